@@ -1,34 +1,37 @@
 """Bench `loop`: the corner's whole transistor loop, with the logic in d_cosim.
 
 Run by signoff (command bench, every block a cell) or by hand:
-    python3 benches/loop.py --corner typ [--cycles 450] [--steps 50] [--behav dco,bbpd]
+    python3 benches/loop.py --corner typ [--steps 50] [--cycles CAP] [--behav dco,bbpd]
 
 What it does, in order (architecture: "Benches, model and how each row is measured";
-design review R6, R7, R11):
- 1. measures the DCO at this corner (`dco_probe`): the coarse code that brackets
-    4.0 GHz at fine 16, the fine unit and both proportional steps there, each as a
-    long-window frequency difference inside one transient;
- 2. preloads the logic's registers from that: coarse code, integrator (fine units
-    with fraction) for 4.0 GHz, and the loop's gains;
- 3. simulates the whole deck: bias, DCO with its coils, divide-by-2, the two
-    CML-to-CMOS buffers, the spine gate into 500 fF, the TSPC chain with re-phase
-    and retiming, the detector, and the logic (d_cosim, Icarus), from reset through
-    re-phase, gear 0, gear 1, gear 2 and the lock window, with a 15 ps reference
-    phase step at cycle STEP_CYCLE;
- 4. prints `locked` (1 when the lock flag rose before the step and held to the end),
-    `power_analog_mw` (analog supply over the locked window; the specification's
-    `power_mw` adds the logic's OpenSTA power, not built yet), and
-    `step_error_first_cut_pct` (model/loop.py, the first-cut sampled model, run
-    noise-free from the same preload and re-phase residue with the measured steps and
-    the run's gear schedule; both phase-error responses averaged over 8 reference
-    cycles, largest difference over the cycles after the step (up to 200; the capped
-    run has 80) as a share of the step; the specification's `step_error_pct` comes
-    with the fitted model).
+design review R6, R7, R11, L1, L2, L5, L6):
+ 1. measures the DCO at this corner (`dco_probe`) with its real loads (the deck fragment
+    analog/dco_loaded.sp, the same the loop deck holds): the coarse code that brackets
+    4.0 GHz at fine 16, the fine unit, both proportional steps and their mids, and the
+    coarse steps around it, each as a long-window frequency difference in one transient;
+ 2. fits the loop model (model/loop.py) to those steps and preloads the logic: coarse
+    code and integrator for 4.0 GHz; every other register is its default
+    (model/registers.toml, the one source);
+ 3. computes the run's cap from the registers: start-up, the model's latest lock over the
+    bench's own starts, the step's margin and the cycles after the step;
+ 4. simulates the whole deck: bias, DCO with its coils, divide-by-2, the two
+    CML-to-CMOS buffers, the spine gate into 500 fF, the TSPC chain with re-phase and
+    retiming, the detector, and the logic (d_cosim, Icarus), from reset through
+    re-phase, gears 0, 1 and 2 and the lock; the wrapper's harness raises the 15 ps
+    reference step 8 cycles after the lock (typ) or gear 2's entry (slow, fast) and
+    ends the run 72 cycles after the step (ngspice's stop when);
+ 5. prints `locked` (1 when the lock flag rose, before the step by construction, and
+    held to the end), `power_analog_mw` (analog supply from the lock to the end, the
+    spine running; no figure without a lock; the specification's `power_mw` adds the
+    logic's OpenSTA power, not built yet), and `step_error_pct`: the model fitted to
+    this corner's measured steps, run noise-free from the same preload and re-phase
+    residue with the step at the same cycle; both phase-error responses averaged over 8
+    reference cycles and taken from their means over the 32 cycles before the step, the
+    largest difference over the 72 cycles after it, as a share of the step.
 Exits non-zero when a simulation fails.
 """
 import argparse
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -43,19 +46,33 @@ sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 import loop as loop_model  # noqa: E402
+import registers  # noqa: E402
 
 T_REF_S = 8e-9
 F_TARGET_HZ = 4.0e9
 STEP_PS = 15.0
 FRAC_BITS = 10
 
-# Registers of the transistor run (the logic's cfg_* inputs; the APB block of the next
-# issue writes them). Gains in fine units x 2^10 a cycle.
-# The integrator is preloaded for 4.0 GHz, so gear 0 runs without its integral (only the
-# re-phase residue is left to pull in, at 6 fine units = 12 ps a cycle) and gears 1 and 2
-# take the integral; the cycle counts fit the run into the cycle cap (docs/notes/loop-pilot.md).
-REGS = dict(KP0=6, KI0=0, KI1=32, KI2=48, SETTLE=8, G0=32, G1=48, LOCK_WIN=32, LOCK_GOOD=2,
-            RUN_LOCK=32, RUN_MAX=64, HOP_STEP=12288, RPH_HOLD=2)
+# Registers of the transistor run: the register defaults (model/registers.toml, the one
+# source the logic's reset values and the model read too, design review L3); the run sets
+# only the preloads (coarse code, integrator, fraction) from its own DCO probe.
+REGS = registers.defaults()
+
+# The run's length (design review L1, L6). The reference phase step follows the run
+# itself: the bench's harness in the d_cosim wrapper raises the step STEP_MARGIN
+# reference cycles after the lock flag (typ; at slow and fast, where only the comparison
+# is asked, after gear 2's entry) and ends the run AFTER_STEP cycles after the step
+# (ngspice's "stop when"). The cap on the run is computed from the registers: the
+# start-up, the latest lock of the model over the bench's own starts (this corner's
+# measured steps, preload error +-PRELOAD_ERR_HZ, re-phase residue +-RESIDUE_S), the
+# margin and the cycles after the step.
+STEP_MARGIN = 8            # reference cycles from the lock (or gear 2) to the step
+AFTER_STEP = 72            # the comparison's cycles after the step (at least 64)
+STARTUP_CYCLES = 22        # reset release to gear 0: reset synchronisers, power-on re-phase,
+                           # load, SETTLE_CYCLES, re-phase (rtl/seq.sv, rtl/rephase.sv)
+PRELOAD_ERR_HZ = 1.0e6     # the probe's preload against the loop's DCO: same fragment, same step
+RESIDUE_S = 0.5e-9         # re-phase residue bound of the bench's starts (row rephase_residue: 0.28 ns worst)
+T_LEAD_S = 10e-9           # the probe's start: the bias and the tank settle before the first window
 
 
 def corner():
@@ -109,12 +126,12 @@ def run_deck(body, workdir, name, corner_name, behav):
 # ----------------------------------------------------------------------------------
 
 def dco_deck(segments, step_ps):
-    """DCO with its coils alone, the loop's loads on its outputs (div2_ms's input
-    stands in as 10 fF a side), controls stepping through `segments`: a list of
-    (t_start_s, dict of control levels). Writes wave.raw with OUTP-OUTN."""
+    """The DCO with its real loads (analog/dco_loaded.sp: bias, DCO and coils, div2_ms,
+    both c2c; the same fragment the loop deck holds, design review L2), controls
+    stepping through `segments`: a list of (t_start_s, dict of control levels). Writes
+    wave.raw with OUTP-OUTN."""
     names = BITS_C + BITS_F + ["up", "acq", "trk"]
     lines = ["* ---- SUPPLIES", "VDD vdd 0 {vdd}", "VEN en 0 {vdd}",
-             "XBIAS vdd 0 en vbn vbp bias_cgm",
              "* ---- STIMULUS: control lines, PWL through the segments"]
     for n in names:
         pts = []
@@ -127,17 +144,18 @@ def dco_deck(segments, step_ps):
                 if prev != v:
                     # 200 ps edges: 16 fine lines switching at once with 20 ps edges stop
                     # ngspice (docs/notes/dco-trap-edges.md)
-                    pts.append(f"{t0:.6e} {{{prev}*vdd}} {t0 + 200e-12:.6e} {{{v}*vdd}}")
+                    t = T_LEAD_S + t0
+                    pts.append(f"{t:.6e} {{{prev}*vdd}} {t + 200e-12:.6e} {{{v}*vdd}}")
         lines.append(f"V{n} {n} 0 PWL({' '.join(pts)})")
-    t_stop = segments[-1][0] + segments[-1][1]["_len"]
-    lines += ["* ---- DUT",
+    t_stop = T_LEAD_S + segments[-1][0] + segments[-1][1]["_len"]
+    lines += ["* ---- DUT: the DCO with its real loads",
               f".include {ROOT / 'analog' / 'dco_tank.sp'}",
-              f"XDCO vdd 0 outp outn vbn vbp en {' '.join(names[:38])} up acq trk dco_tank",
-              "CLP outp 0 10f", "CLN outn 0 10f",
-              "* start-up kick: breaks the tank's symmetry",
-              "IKICK 0 outp PWL(0 0 10p 200u 60p 200u 70p 0)",
+              f".include {ROOT / 'analog' / 'dco_loaded.sp'}",
+              f"XDL vdd 0 en {' '.join(names)} outp outn d2p d2n ck2g cks dco_loaded",
+              "* start: an unbalanced tank and divider, the bias near its point (no balance to hang on)",
+              ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0 v(xdl.vbn)=0.5 v(xdl.vbp)=0.5",
               "* ---- CONTROL", ".options method=trap", ".control", "set filetype=binary",
-              f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p",
+              f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p uic",
               "let vd = v(outp)-v(outn)", "write wave.raw vd i(vdd)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -156,6 +174,7 @@ def freq_windows(wave, segments, settle_cycles=16):
     tx = measure.crossings(t, vd, 0.0)
     out = []
     for t0, lv in segments:
+        t0 += T_LEAD_S
         t1 = t0 + lv["_len"]
         x = tx[(tx > t0) & (tx < t1)][settle_cycles:]
         if len(x) < 8:
@@ -179,11 +198,15 @@ def dco_probe(workdir, corner_name, behav, step_ps=5):
         run_deck(body, workdir, "dco_search", corner_name, behav)
         return freq_windows(measure.read_raw(workdir / "wave.raw"), segs)
 
-    # one transient through a coarse grid, then the code bracketing 4.0 GHz
-    grid = list(range(0, 64, 8)) + [63]
+    # one transient through a coarse grid; the code for 4.0 GHz predicted from it by
+    # f = 1 / sqrt(L (C0 + k C)) (a straight line in 1/f^2 between the grid's codes), then
+    # one transient over the codes around the prediction
+    grid = [0, 16, 32, 48, 63]
     fg = f_at(grid)
-    lo = max([c for c, f in zip(grid, fg) if f <= F_TARGET_HZ], default=0)
-    fine_codes = list(range(lo, min(lo + 9, 64)))
+    inv2 = 1.0 / np.asarray(fg) ** 2
+    guess = float(np.interp(1.0 / F_TARGET_HZ ** 2, inv2[::-1], np.asarray(grid, float)[::-1]))
+    lo = int(np.clip(round(guess) - 2, 0, 59))
+    fine_codes = list(range(lo, lo + 5))
     ff = f_at(fine_codes)
     below = [(c, f) for c, f in zip(fine_codes, ff) if f <= F_TARGET_HZ]
     above = [(c, f) for c, f in zip(fine_codes, ff) if f > F_TARGET_HZ]
@@ -191,7 +214,7 @@ def dco_probe(workdir, corner_name, behav, step_ps=5):
         raise RuntimeError(f"DCO probe: no code reaches 4.0 GHz at fine 16 (highest {max(fg) / 1e9:.4f} GHz)")
     code, f16 = min(above + below, key=lambda cf: abs(cf[1] - F_TARGET_HZ))
 
-    long_len = 160 * 250e-12
+    long_len = 112 * 250e-12   # 112 DCO cycles a window (32 to settle, 80 measured)
     segs, t0 = [], 0.0
     for lv in (dict(fine_levels(8), trk=0), dict(fine_levels(24), trk=0),
                dict(fine_levels(16), trk=1, acq=1, up=0), dict(fine_levels(16), trk=1, acq=1, up=1),
@@ -202,27 +225,73 @@ def dco_probe(workdir, corner_name, behav, step_ps=5):
     run_deck(body, workdir, "dco_steps", corner_name, behav)
     f = freq_windows(measure.read_raw(workdir / "wave.raw"), segs, settle_cycles=32)
     kfine = (f[1] - f[0]) / 16
-    return dict(code=code, f16_hz=f16, kfine_hz=kfine, kp_acq_hz=f[3] - f[2], kp_trk_hz=f[5] - f[4])
+    f_park16 = 0.5 * (f[0] + f[1])           # fine 16, proportional cell parked
+    steps = {c: f2 - f1 for c, f1, c2, f2 in zip(fine_codes, ff, fine_codes[1:], ff[1:])}
+    return dict(code=code, f16_hz=f_park16, kfine_hz=kfine, kp_acq_hz=f[3] - f[2], kp_trk_hz=f[5] - f[4],
+                acq_mid_hz=0.5 * (f[2] + f[3]) - f_park16, trk_mid_hz=0.5 * (f[4] + f[5]) - f_park16,
+                coarse_steps_hz=steps)
 
 
 # ----------------------------------------------------------------------------------
-# 2. The whole loop
+# 2. The model at this corner, and the run's cap from the registers
 # ----------------------------------------------------------------------------------
 
-def reference_pwl(n_cycles, t0_s, step_cycle, step_s, tr_s=30e-12):
-    """125 MHz reference, full swing, rising edges at t0 + k T (+ step_s from step_cycle on)."""
+def fitted_dco(probe):
+    """model/loop.py's DCO at the lock band with this corner's measured steps (R7)."""
+    return loop_model.Dco(f0_hz=probe["f16_hz"] - 16 * probe["kfine_hz"], code0=probe["code"],
+                          kfine_hz=probe["kfine_hz"], kp_acq_hz=probe["kp_acq_hz"],
+                          kp_trk_hz=probe["kp_trk_hz"], acq_mid_hz=probe["acq_mid_hz"],
+                          trk_mid_hz=probe["trk_mid_hz"], coarse_steps_hz=probe["coarse_steps_hz"],
+                          coarse_step_hz=float(np.median(list(probe["coarse_steps_hz"].values()))))
+
+
+def preload_lsb(probe):
+    """Integrator preload for 4.0 GHz in gears 0 and 1 (acquisition pair's mid), 2^-10 units."""
+    units = (F_TARGET_HZ - (probe["f16_hz"] - 16 * probe["kfine_hz"]) - probe["acq_mid_hz"]) / probe["kfine_hz"]
+    return int(round(units * loop_model.ONE))
+
+
+def latest_trigger(probe, step_on_lock, n_cycles=600):
+    """The latest lock (or gear 2 entry) of the model, from gear 0's start, over the
+    bench's own starts: preload error +-PRELOAD_ERR_HZ and re-phase residue +-RESIDUE_S."""
+    dco, int0 = fitted_dco(probe), preload_lsb(probe)
+    worst = 0
+    for df in (-PRELOAD_ERR_HZ, 0.0, PRELOAD_ERR_HZ):
+        for e0 in (-RESIDUE_S, -0.5 * RESIDUE_S, 0.0, 0.5 * RESIDUE_S, RESIDUE_S):
+            d = loop_model.Dco(**{**dco.__dict__, "f0_hz": dco.f0_hz + df})
+            out = loop_model.simulate(d, REGS, n_cycles, e0_s=e0, int0_lsb=int0)
+            if step_on_lock:
+                k = loop_model.lock_cycle(out)
+            else:
+                g2 = np.flatnonzero(out["gear"] == 2)
+                k = int(g2[0]) if len(g2) else -1
+            if k < 0 or out["slips"]:
+                raise RuntimeError(f"model: no lock from the bench's start (preload {df / 1e6:+.1f} MHz, "
+                                   f"residue {e0 * 1e12:+.0f} ps) within {n_cycles} cycles")
+            worst = max(worst, k)
+    return worst
+
+
+# ----------------------------------------------------------------------------------
+# 3. The whole loop
+# ----------------------------------------------------------------------------------
+
+def reference_pwl(name, node, n_cycles, t0_s, shift_s=0.0, tr_s=30e-12):
+    """125 MHz reference, full swing, rising edges at t0 + k T + shift."""
     pts = ["0 0"]
     for k in range(n_cycles + 1):
-        tk = t0_s + k * T_REF_S + (step_s if k >= step_cycle else 0.0)
+        tk = t0_s + k * T_REF_S + shift_s
         pts.append(f"{tk:.6e} 0 {tk + tr_s:.6e} {{vdd}} {tk + T_REF_S / 2:.6e} {{vdd}} {tk + T_REF_S / 2 + tr_s:.6e} 0")
-    return "VREF ref 0 PWL(" + " ".join(pts) + ")"
+    return f"V{name} {node} 0 PWL(" + " ".join(pts) + ")"
 
 
-def loop_deck(n_cycles, step_ps, step_cycle, vvp):
+DIG_OUT = ["step_en", "done", "spine_en", "lock", "rph", "trk", "acq", "gear1", "gear0"] + BITS_C + BITS_F
+T0_REF_S = 2e-9
+
+
+def loop_deck(n_cycles, step_ps, vvp):
     """The whole loop: every analog block and the logic, from reset to the end."""
-    dig_out = ["spine_en", "lock", "rph", "trk", "acq", "gear1", "gear0"] + BITS_C + BITS_F
-    t0_ref = 2e-9
-    t_stop = t0_ref + n_cycles * T_REF_S
+    t_stop = T0_REF_S + n_cycles * T_REF_S
     lines = [
         "* ================================ OPTIONS ================================",
         ".options method=trap",
@@ -231,19 +300,19 @@ def loop_deck(n_cycles, step_ps, step_cycle, vvp):
         "VDDA vdda 0 {vdd}",
         "VEN en 0 {vdd}",
         "* ================================ STIMULUS ===============================",
-        "* reference 125 MHz, 30 ps edges, a 15 ps phase step (later) at step_cycle",
-        reference_pwl(n_cycles, t0_ref, step_cycle, STEP_PS * 1e-12),
+        "* reference 125 MHz, 30 ps edges; the bench's harness (tb/loop_cosim.v) switches",
+        f"* to the copy {STEP_PS:g} ps later on a falling edge once its trigger has come",
+        reference_pwl("REFE", "ref_early", n_cycles, T0_REF_S),
+        reference_pwl("REFL", "ref_late", n_cycles, T0_REF_S, STEP_PS * 1e-12),
+        "BREF ref 0 V = v(step_en) > {0.5*vdd} ? v(ref_late) : v(ref_early)",
         "* en (rst_n of the logic) released after the DCO and the chain run",
         "VRST rst_n 0 PWL(0 0 20n 0 20.05n {vdd})",
         "* ================================ DUT ====================================",
         f".include {ROOT / 'analog' / 'dco_tank.sp'}",
+        f".include {ROOT / 'analog' / 'dco_loaded.sp'}",
         f".include {ROOT / 'analog' / 'divchain.sp'}",
-        "XBIAS vdda 0 en vbn vbp bias_cgm",
-        f"XDCO vdda 0 outp outn vbn vbp en {' '.join(BITS_C + BITS_F)} up acq trk dco_tank",
-        "XDIV vdda 0 outp outn d2p d2n vbn div2_ms",
-        "* ck2g copy of the CML-to-CMOS buffer (half output stage) and the spine copy",
-        "XCKG vdda 0 d2p d2n ck2g c2c drive=0.5",
-        "XCKS vdda 0 d2p d2n cks c2c drive=1",
+        "* the DCO with its real loads: the same fragment as the probe's (L2)",
+        f"XDL vdda 0 en {' '.join(BITS_C + BITS_F)} up acq trk outp outn d2p d2n ck2g cks dco_loaded",
         "XGATE vdda 0 cks spine_en spine spine_gate",
         "CSPINE spine 0 500f",
         "XCHAIN vdda 0 ck2g rph clkfb divchain",
@@ -256,19 +325,21 @@ def loop_deck(n_cycles, step_ps, step_cycle, vvp):
         ".model dac_out dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=100p t_fall=100p",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1p",
         "AIN [clkfb ref upd rst_n] [d_clkfb d_ref d_upd d_rstn] adc_in",
-        "ALOG [d_rstn d_upd d_ref d_clkfb] [" + " ".join("d_" + n for n in dig_out) + "] logic",
-        "AOUT [" + " ".join("d_" + n for n in dig_out) + "] [" + " ".join(dig_out) + "] dac_out",
+        "ALOG [d_rstn d_upd d_ref d_clkfb] [" + " ".join("d_" + n for n in DIG_OUT) + "] logic",
+        "AOUT [" + " ".join("d_" + n for n in DIG_OUT) + "] [" + " ".join(DIG_OUT) + "] dac_out",
         "* start from these node voltages (no operating point: the logic holds the chain",
         "* in reset, the DCO starts from an unbalanced tank, the divider from an unbalanced",
         "* state (docs/notes/clkpath-div-symmetric-start.md), the bias from near its point)",
-        ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0 v(vbn)=0.5 v(vbp)=0.5",
+        ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0 v(xdl.vbn)=0.5 v(xdl.vbp)=0.5",
         "* ================================ CONTROL ================================",
         ".control",
         "set filetype=binary",
         "* XSPICE lowers the truncation tolerance to 1 when any A device is present, which",
         "* cut the steps to 2 ps and tripled the run (docs/notes/loop-xspice-trtol.md)",
         "set xtrtol=7",
-        "save v(ref) v(clkfb) v(lock) v(gear1) v(gear0) v(rph) v(up) v(spine) i(vdda) "
+        "* the harness's done: the step's response is in (L1); the cap is the tran's end",
+        "stop when v(done) > 0.5",
+        "save v(ref) v(clkfb) v(lock) v(gear1) v(gear0) v(rph) v(up) v(spine) v(step_en) v(done) i(vdda) "
         + " ".join(f"v({n})" for n in BITS_C),
         f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p uic",
         "write loop.raw",
@@ -280,14 +351,11 @@ def loop_deck(n_cycles, step_ps, step_cycle, vvp):
     return "\n".join(lines) + "\n"
 
 
-def build_logic(workdir, regs, probe):
-    """Compile the logic with this run's register values (the wrapper's parameters)."""
-    pre_int = int(round(probe["int_units"] * (1 << FRAC_BITS)))
-    params = dict(PRELOAD=1, PRE_C=probe["code"], PRE_INT=pre_int, PRE_FRAC=0, KP0=regs["KP0"],
-                  KI0=regs["KI0"], KI1=regs["KI1"], KI2=regs["KI2"], SETTLE_CYCLES=regs["SETTLE"],
-                  G0_CYCLES=regs["G0"], G1_CYCLES=regs["G1"], LOCK_WIN=regs["LOCK_WIN"],
-                  LOCK_GOOD=regs["LOCK_GOOD"], RUN_LOCK=regs["RUN_LOCK"], RUN_MAX=regs["RUN_MAX"],
-                  HOP_STEP=regs["HOP_STEP"], RPH_HOLD=regs["RPH_HOLD"])
+def build_logic(workdir, probe, step_on_lock):
+    """Compile the logic with this run's preloads and the harness's counts (tb/loop_cosim.v);
+    every other register takes its default from reg_defaults_pkg."""
+    params = dict(PRELOAD=1, PRE_C=probe["code"], PRE_INT=preload_lsb(probe), PRE_FRAC=0,
+                  STEP_ON_LOCK=int(step_on_lock), STEP_MARGIN=STEP_MARGIN, AFTER_STEP=AFTER_STEP)
     args = [f"-Ploop_cosim.{k}={v}" for k, v in params.items()]
     proc = subprocess.run(["sh", str(ROOT / "tb" / "build_cosim.sh"), str(workdir)] + args,
                           capture_output=True, text=True)
@@ -297,70 +365,67 @@ def build_logic(workdir, regs, probe):
 
 
 # ----------------------------------------------------------------------------------
-# 3. What the run shows
+# 4. What the run shows
 # ----------------------------------------------------------------------------------
 
-def sample_at(t, v, times):
-    """The waveform's value at each of `times` (linear interpolation)."""
-    return np.interp(times, t, v)
-
-
-def analyse(wave, vdd, step_cycle):
-    """Per reference edge: phase error, gear, lock; and the run's figures."""
+def analyse(wave, vdd):
+    """Per reference edge: phase error, gear, lock, step; the run's figures."""
     t = wave["time"]
     ref_edges = measure.crossings(t, wave["v(ref)"], 0.5 * vdd)
     fb_edges = measure.crossings(t, wave["v(clkfb)"], 0.5 * vdd)
-    lock = sample_at(t, wave["v(lock)"], ref_edges) > 0.5 * vdd
-    gear = 2 * (sample_at(t, wave["v(gear1)"], ref_edges) > 0.5 * vdd) + \
-        (sample_at(t, wave["v(gear0)"], ref_edges) > 0.5 * vdd)
+    at = lambda name: np.interp(ref_edges, t, wave[name]) > 0.5 * vdd  # noqa: E731
+    lock, stepped = at("v(lock)"), at("v(step_en)")
+    gear = 2 * at("v(gear1)") + at("v(gear0)")
     tr, e = measure.phase_error(ref_edges, fb_edges)
     err = np.full(len(ref_edges), np.nan)
     err[np.searchsorted(ref_edges, tr)] = e
-    return dict(ref_edges=ref_edges, fb_edges=fb_edges, lock=lock, gear=gear, e_s=err)
+    step_cycle = int(np.argmax(stepped)) if stepped.any() else -1
+    return dict(ref_edges=ref_edges, fb_edges=fb_edges, lock=lock, gear=gear, e_s=err, step_cycle=step_cycle)
 
 
-def model_response(probe, per, step_cycle):
-    """The model (model/loop.py), noise-free from the same preload and re-phase residue,
-    with the transistor run's gear schedule: e_k from the first gear-0 edge on."""
+def model_response(probe, per):
+    """The fitted model, noise-free, from the same preload and re-phase residue at the
+    first gear-0 edge, with the step at the same cycle: e_k from that edge on."""
     g0 = int(np.argmax(per["gear"] == 0))
-    gears = per["gear"][g0:].astype(int)
-    lp = loop_model.Loop(f_center_hz=probe["f16_hz"] - 16 * probe["kfine_hz"], kfine_hz=probe["kfine_hz"],
-                         kp_acq_hz=probe["kp_acq_hz"], kp_trk_hz=probe["kp_trk_hz"], kp0_units=REGS["KP0"],
-                         ki_lsb={0: REGS["KI0"], 1: REGS["KI1"], 2: REGS["KI2"], 3: 0})
     e0 = per["e_s"][g0]
-    n = len(gears)
-    m = loop_model.simulate(lp, n, e0_s=e0 if np.isfinite(e0) else 0.0,
-                            int0_lsb=int(round(probe["int_units"] * (1 << FRAC_BITS))),
-                            step_at=step_cycle - g0, step_s=STEP_PS * 1e-12,
-                            gear_fn=lambda k: min(gears[k], 2) if gears[k] != 3 else 2)
-    return g0, m["e_s"]
+    n = len(per["e_s"]) - g0
+    out = loop_model.simulate(fitted_dco(probe), REGS, n, e0_s=e0 if np.isfinite(e0) else 0.0,
+                              int0_lsb=preload_lsb(probe), step_at=per["step_cycle"] - g0,
+                              step_s=STEP_PS * 1e-12)
+    return g0, out
 
 
-def step_error_pct(per, model_e, g0, step_cycle, window=200, avg=8):
+def step_error_pct(per, model_e, g0, window, avg=8):
     """Largest difference of the two responses to the step over `window` cycles, each
     averaged over `avg` cycles and taken from its mean over the 32 cycles before the
     step, as a share of the step."""
-    e_tr = per["e_s"]
-    pre_tr = np.nanmean(e_tr[step_cycle - 32:step_cycle])
-    pre_mo = np.mean(model_e[step_cycle - g0 - 32:step_cycle - g0])
-    a = measure.block_average(e_tr[step_cycle:step_cycle + window] - pre_tr, avg)
-    b = measure.block_average(model_e[step_cycle - g0:step_cycle - g0 + window] - pre_mo, avg)
+    e_tr, k = per["e_s"], per["step_cycle"]
+    pre_tr = np.nanmean(e_tr[k - 32:k])
+    pre_mo = np.mean(model_e[k - g0 - 32:k - g0])
+    seg = e_tr[k:k + window]
+    finite = np.isfinite(seg)
+    seg = seg[:int(np.argmin(finite)) if not finite.all() else len(seg)]  # to the last measured edge
+    a = measure.block_average(seg - pre_tr, avg)
+    b = measure.block_average(model_e[k - g0:k - g0 + window] - pre_mo, avg)
     n = min(len(a), len(b))
-    if n == 0 or not np.all(np.isfinite(a[:n])):
-        raise RuntimeError("no phase-error response after the step")
+    if n * avg < 64 or not np.all(np.isfinite(a[:n])):
+        raise RuntimeError(f"only {n * avg} cycles of phase-error response after the step (at least 64)")
     return 100 * np.max(np.abs(a[:n] - b[:n])) / (STEP_PS * 1e-12)
 
 
-def plot(per, model_e, g0, path, title):
+def plot(per, model, g0, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     k = np.arange(len(per["e_s"]))
+    me = model["e_s"]
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True, gridspec_kw=dict(height_ratios=[3, 1]))
-    ax[0].plot(k, per["e_s"] * 1e12, ".-", ms=2, lw=0.6, label="bench run (clk_fb - ref)")
-    ax[0].plot(k[g0:g0 + len(model_e)], model_e * 1e12, lw=0.8, alpha=0.8, label="model, noise-free")
+    ax[0].plot(k, per["e_s"] * 1e12, ".-", ms=2, lw=0.6, label="transistor run (clk_fb - ref)")
+    ax[0].plot(k[g0:g0 + len(me)], me * 1e12, lw=0.8, alpha=0.8, label="model, noise-free, same start")
+    if per["step_cycle"] >= 0:
+        ax[0].axvline(per["step_cycle"], color="grey", lw=0.6, ls="--")
     ax[0].set_ylabel("phase error (ps)")
-    ax[0].set_ylim(-60, 60)
+    ax[0].set_ylim(-80, 80)
     ax[0].legend(fontsize=7, loc="upper right")
     ax[0].set_title(title, fontsize=9)
     ax[1].step(k, per["gear"], where="post", lw=0.8, label="gear (3 = park)")
@@ -375,9 +440,8 @@ def plot(per, model_e, g0, path, title):
 def main():
     ap = argparse.ArgumentParser(description="loop bench")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
-    ap.add_argument("--cycles", type=int, default=250, help="reference cycles of the whole loop")
     ap.add_argument("--steps", type=int, default=50, help="time steps a DCO cycle")
-    ap.add_argument("--step-cycle", type=int, default=170, help="reference cycle of the 15 ps step")
+    ap.add_argument("--cycles", type=int, default=0, help="cap on the run, reference cycles (0: from the registers)")
     ap.add_argument("--behav", default="", help="cells to take as behavioural views (runs by hand only)")
     ap.add_argument("--dir", default=None)
     a = ap.parse_args()
@@ -386,54 +450,68 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_vdd(a.corner)
     step_ps = round(250.0 / a.steps, 3)
+    # typ: the lock is the row, so the step follows the lock; slow and fast: only the
+    # comparison is asked, so the step follows gear 2's entry (L6)
+    step_on_lock = a.corner == "typ"
     t_start = time.time()
     try:
         probe = dco_probe(workdir / "probe", a.corner, behav)
-        probe["int_units"] = 16 + (F_TARGET_HZ - probe["f16_hz"]) / probe["kfine_hz"]
-        if not 4 <= probe["int_units"] <= 28:
-            raise RuntimeError(f"DCO probe: integrator preload {probe['int_units']:.2f} units is off the fine bank")
-        vvp = build_logic(workdir, REGS, probe)
-        run_deck(loop_deck(a.cycles, step_ps, a.step_cycle, vvp), workdir, "loop", a.corner, behav)
+        units = preload_lsb(probe) / loop_model.ONE
+        if not REGS["CENTRE_MARGIN"] <= units <= 32 - REGS["CENTRE_MARGIN"]:
+            raise RuntimeError(f"DCO probe: integrator preload {units:.2f} units is off the centred fine range")
+        latest = latest_trigger(probe, step_on_lock)
+        cap = a.cycles or STARTUP_CYCLES + latest + STEP_MARGIN + AFTER_STEP + 4
+        print(f"# model's latest {'lock' if step_on_lock else 'gear 2 entry'}: {latest} cycles after gear 0; "
+              f"cap {cap} cycles", file=sys.stderr)
+        vvp = build_logic(workdir, probe, step_on_lock)
+        run_deck(loop_deck(cap, step_ps, vvp), workdir, "loop", a.corner, behav)
         wave = measure.read_raw(workdir / "loop.raw")
     except (RuntimeError, subprocess.SubprocessError, OSError, ValueError) as err:
         print(f"loop.py: {err}", file=sys.stderr)
         return 1
-    per = analyse(wave, vdd, a.step_cycle)
-    lock, n_edges = per["lock"], len(per["ref_edges"])
-    locked_at = int(np.argmax(lock)) if lock.any() else -1
-    locked = int(0 <= locked_at < a.step_cycle and lock[locked_at:].all() and n_edges > a.step_cycle + 64)
+    per = analyse(wave, vdd)
+    lock, n_edges, k_step = per["lock"], len(per["ref_edges"]), per["step_cycle"]
     t = wave["time"]
-    t_lock = per["ref_edges"][locked_at] if locked_at >= 0 else t[-1] - 100 * T_REF_S
-    power_mw = 1e3 * measure.mean_power(t, -wave["i(vdda)"], vdd, t0=t_lock)
-    g0, model_e = model_response(probe, per, a.step_cycle)
     print(f"code_4ghz = {probe['code']}")
     print(f"kfine_mhz = {probe['kfine_hz'] / 1e6:.4f}")
     print(f"kp_acq_khz = {probe['kp_acq_hz'] / 1e3:.2f}")
     print(f"kp_trk_khz = {probe['kp_trk_hz'] / 1e3:.2f}")
-    print(f"preload_units = {probe['int_units']:.3f}")
+    print(f"preload_units = {preload_lsb(probe) / loop_model.ONE:.3f}")
+    print(f"cap_cycles = {cap}")
+    g0, model = model_response(probe, per)
+    print(f"gear0_cycle = {g0}")
     print(f"residue_ps = {per['e_s'][g0] * 1e12:.1f}")
+    print(f"step_cycle = {k_step}")
+    locked_at = int(np.argmax(lock)) if lock.any() else -1
+    # locked: the lock flag rose (before the step, by the harness's construction) and held
+    # from then to the end, with at least 64 cycles of response after the step
+    locked = int(locked_at >= 0 and 0 <= k_step and locked_at < k_step and lock[locked_at:].all()
+                 and n_edges - k_step >= 64)
     print(f"lock_cycle = {locked_at}")
     e = per["e_s"]
-    if locked_at >= 0:
-        pre = e[locked_at:a.step_cycle]
+    if locked_at >= 0 and k_step > locked_at:
+        pre = e[locked_at:k_step]
         print(f"pp_locked_ps = {1e12 * (np.nanmax(pre) - np.nanmin(pre)):.2f}")
         print(f"mean_locked_ps = {1e12 * np.nanmean(pre):.2f}")
-    d = np.sign(e[a.step_cycle:])
-    print(f"step_run = {loop_model.longest_run(d[np.isfinite(d)])}")
-    # The specification's figures step_error_pct (against the fitted model) and power_mw
-    # (analog plus the logic's OpenSTA power) are printed once those parts exist; until
-    # then the first-cut comparison and the analog part carry their own names, and the
-    # rows model_agreement and power stay on signoff/pending.
-    try:
-        print(f"step_error_first_cut_pct = {step_error_pct(per, model_e, g0, a.step_cycle):.1f}")
-    except RuntimeError as err:
-        print(f"loop.py: {err}", file=sys.stderr)
-    print(f"power_analog_mw = {power_mw:.3f}")
+    if k_step >= 0:
+        d = np.sign(e[k_step:])
+        print(f"step_run = {loop_model.longest_run(d[np.isfinite(d)])}")
+        try:
+            print(f"step_error_pct = {step_error_pct(per, model['e_s'], g0, AFTER_STEP):.1f}")
+        except RuntimeError as err:
+            print(f"loop.py: {err}", file=sys.stderr)
+    # power only from a locked window with the spine running (L5): lock to the end
+    if locked:
+        t_lock = per["ref_edges"][locked_at] + 2 * T_REF_S
+        power_mw = 1e3 * measure.mean_power(t, -wave["i(vdda)"], vdd, t0=t_lock)
+        # The specification's power_mw adds the logic's OpenSTA power (not built): until
+        # then the analog part carries its own name and the row power stays pending.
+        print(f"power_analog_mw = {power_mw:.3f}")
     print(f"cycles = {n_edges}")
     print(f"sim_points = {len(t)}")
     print(f"locked = {locked}")
     print(f"# wall time {time.time() - t_start:.0f} s, run folder {workdir}", file=sys.stderr)
-    plot(per, model_e, g0, workdir / f"lock_{a.corner}.png",
+    plot(per, model, g0, workdir / f"lock_{a.corner}.png",
          f"shrewdclock loop bench, {a.corner}, {'behavioural: ' + ','.join(behav) if behav else 'transistors'}")
     return 0
 

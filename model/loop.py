@@ -1,92 +1,278 @@
 """Sampled model of the bang-bang loop, one line per block of the block diagram.
 
 Time runs in reference cycles k. The phase error is e_k = t_fb,k - t_ref,k in seconds
-(positive: clk_fb late, the reference came first, UP = 1). The loop, as the logic
-and the analog blocks do it:
+(positive: clk_fb late, the reference came first, UP = 1). The loop, as the analog
+blocks and the logic (rtl/) do it:
 
-    d_k      = sign(e_k)                                   (bbpd: UP = 1 when e_k > 0)
-    u_k      = d_{k-1}                                     (UPD on the falling edge: one cycle late)
-    I_{k}    = I_{k-1} + Ki(gear) * u_k                    (integrator, fine units)
-    F_k      = floor(I_k) + c_k + Kp0 * u_k [gear 0]       (delta-sigma carry c_k, thermometer 0..32)
-    f_k      = f_c + Kfine * F_k + Kp(gear)/2 * d_k        (DCO; the analog step follows d_k at once)
-    e_{k+1}  = e_k + N / f_k - T_ref                       (divider: N DCO periods a feedback cycle)
+    d_k     = +1 if (e_k + n_k) mod T_ref < T_ref/2 else -1   bbpd on wrapped phase (a slip shows)
+    u_k     = d_{k-1}                                       UPD captured on clk_fb's fall: one cycle (R9)
+    I_k     = I_{k-1} + Ki(gear) u_k                        integrator, 2^-10 fine units
+    F_k     = floor(I_k) + c_k + Kp0 u_k [gear 0]           first-order delta-sigma carry c_k, 0..32
+    C_k     = C_{k-1} +- 1 when I_k leaves M..32-M units    coarse hop, I_k -+ the hop step
+                                                            (M = CENTRE_MARGIN in gear 0, else 0)
+    f_k     = f(C_k) + Kfine F_k + f_p(gear) + Kp(gear)/2 d_k   DCO; the analog step follows d_k at once
+    e_{k+1} = e_k + N / f_k - T_ref                         divider: N DCO periods a feedback cycle
 
-Frequencies in Hz, times in s. The parameters are the block benches' figures at the
-corner (fine unit, proportional steps, coarse step) and the logic's registers.
+Gear shifts (rtl/seq.sv, rtl/gear_window.sv): in gears 0 and 1 the decisions and the
+integrator are watched in windows of 2^SHIFT_WIN_LOG2 cycles; at a window's end the
+gear shifts when the gear has run G_MIN cycles and the window's longest run of equal
+decisions is at most SHIFT_RUN and its UP count lies within W/2 +- W/4 (the decisions
+alternate), or when it has run G_MAX
+cycles; the integrator then takes the window's mean, so the next gear starts near the
+frequency the loop had found (design review L3).
+
+Lock (rtl/lock_detect.sv): in gear 2, windows of LOCK_WIN cycles whose UP count lies
+within LOCK_WIN/2 +- LOCK_WIN/4 and with no run of RUN_LOCK; lock after LOCK_GOOD good
+windows in a row; a run of RUN_MAX drops lock and re-phases.
+
+Frequencies in Hz, times in s, integrator in 2^-10 fine units (LSB). The DCO's
+parameters are the corner's bench figures at the lock band (R7); the registers come
+from model/registers.toml, the one source of defaults.
 """
 from dataclasses import dataclass, field
 
 import numpy as np
 
 FRAC_BITS = 10
+ONE = 1 << FRAC_BITS       # one fine unit in integrator LSB
+FINE_UNITS = 32
+INT_MAX = FINE_UNITS * ONE  # the integrator's top: 32.0 units
 N_DIV = 32
 T_REF_S = 8e-9
 
+PARK, G0, G1, G2, HOP = "park", "g0", "g1", "g2", "hop"
+GEAR_OF = {PARK: 3, G0: 0, G1: 1, G2: 2, HOP: 1}
+
 
 @dataclass
-class Loop:
-    """Measured steps of the DCO and the logic's registers (gains in fine units a cycle)."""
-    f_center_hz: float = 4.0e9 - 16e6   # DCO at the preloaded coarse code with F = 0
-    kfine_hz: float = 1.0e6             # one fine unit
-    kp_acq_hz: float = 400e3            # analog step, acquisition (UP 1 minus UP 0)
-    kp_trk_hz: float = 100e3            # analog step, tracking
-    kp0_units: int = 4                  # gear 0 digital proportional
-    ki_lsb: dict = field(default_factory=lambda: {0: 512, 1: 64, 2: 16})  # integral, 2^-10 units a cycle
-    g0_cycles: int = 96
-    g1_cycles: int = 32
-    t_ref_s: float = T_REF_S
-    n_div: int = N_DIV
+class Dco:
+    """The DCO at the lock band, as its bench measures it (one corner)."""
+    f0_hz: float = 4.0e9 - 16e6    # coarse code `code0`, F = 0, proportional cell parked
+    code0: int = 32
+    kfine_hz: float = 1.0e6         # one fine unit
+    kp_acq_hz: float = 400e3        # UP = 1 minus UP = 0, ACQ = TRK = 1
+    kp_trk_hz: float = 100e3        # the same, ACQ = 0, TRK = 1
+    acq_mid_hz: float = 0.0         # mid of the acquisition pair against the parked cell
+    trk_mid_hz: float = 0.0         # mid of the tracking pair against the parked cell
+    coarse_step_hz: float = 13e6    # one coarse code (each pair: coarse_steps_hz)
+    coarse_steps_hz: dict = field(default_factory=dict)  # {code: f(code + 1) - f(code)}
+
+    def coarse_offset_hz(self, code):
+        """f(C) - f(C0) at F = 0: the sum of the steps between the two codes."""
+        lo, hi = sorted((self.code0, code))
+        s = sum(self.coarse_steps_hz.get(c, self.coarse_step_hz) for c in range(lo, hi))
+        return s if code >= self.code0 else -s
+
+    def frequency(self, code, fine_units, d, gear):
+        """f = f(C) + Kfine F + f_p + Kp/2 d (gear 0/1: acquisition pair; 2: tracking; 3: parked)."""
+        if gear in (0, 1):
+            prop = self.acq_mid_hz + 0.5 * self.kp_acq_hz * d
+        elif gear == 2:
+            prop = self.trk_mid_hz + 0.5 * self.kp_trk_hz * d
+        else:
+            prop = 0.0
+        return self.f0_hz + self.coarse_offset_hz(code) + self.kfine_hz * fine_units + prop
 
 
-def dco_frequency(loop, fine_units, d, gear):
-    """f = f_c + Kfine * F + Kp(gear)/2 * d, d = +-1 (UP = 1 raises f)."""
-    kp = loop.kp_acq_hz if gear < 2 else loop.kp_trk_hz
-    return loop.f_center_hz + loop.kfine_hz * fine_units + 0.5 * kp * d
+def detector(e_s, noise_s=0.0, t_ref_s=T_REF_S):
+    """bbpd on wrapped phase: UP (+1) when the reference edge came in the half period
+    before clk_fb's edge, i.e. (e + n) mod T < T/2."""
+    return 1 if ((e_s + noise_s) % t_ref_s) < 0.5 * t_ref_s else -1
 
 
-def gear_at(loop, k):
-    """Gear schedule after re-phase: gear 0, then gear 1, then gear 2."""
-    if k < loop.g0_cycles:
-        return 0
-    if k < loop.g0_cycles + loop.g1_cycles:
-        return 1
-    return 2
+class Logic:
+    """The loop core of rtl/ (seq, gear_window, loop_filter, dsm, lock_detect), cycle
+    by cycle at clk_fb's rising edge. `edge(u)` takes the decision captured on the
+    falling edge before it and returns the codes for the cycle that starts."""
+
+    def __init__(self, regs, code0, int0_lsb, frac0=0, state=G0):
+        self.r = regs
+        self.code, self.integ, self.acc = code0, int(int0_lsb), int(frac0)
+        self.state, self.cnt = state, 0
+        self.fine = self._units(self.integ, 0, 0)[0]
+        # gear window
+        self.wcnt, self.wsum, self.wrun, self.wlast, self.wmax, self.wups = 0, 0, 0, 0, 0, 0
+        self.win_done, self.win_mean, self.win_alt = False, self.integ, False
+        # lock detector
+        self.lwin, self.lups, self.lspoil, self.lgood = 0, 0, False, 0
+        self.lrun, self.llast, self.lock, self.longest = 0, 0, False, 0
+        self.hops, self.lost, self.shifts = 0, False, []
+        self.level = 0            # gear 0's step: gains KP0 >> level, KI0 >> level
+        self.k = 0
+
+    @property
+    def gear(self):
+        return GEAR_OF[self.state]
+
+    def _ki(self, gear):
+        return {0: self.r["KI0"] >> self.level, 1: self.r["KI1"], 2: self.r["KI2"]}.get(gear, 0)
+
+    def _units(self, integ, acc, prop):
+        """dsm: carry of acc + frac(I), units = floor(I) + carry + prop, clipped 0..32."""
+        s = acc + (integ & (ONE - 1))
+        carry = s >> FRAC_BITS
+        units = int(np.clip((integ >> FRAC_BITS) + carry + prop, 0, FINE_UNITS))
+        return units, s & (ONE - 1)
+
+    def _g_limits(self):
+        if self.state == G0:
+            return self.r["G0_MIN"], self.r["G0_MAX"]
+        return self.r["G1_MIN"], self.r["G1_MAX"]
+
+    def edge(self, u):
+        """One rising edge of clk_fb with the captured decision u = +-1."""
+        r, gear = self.r, self.gear
+        run = gear != 3
+        # --- seq: the shift decision (from the window that closed on the last edge)
+        shift = False
+        nxt = self.state
+        if self.state in (G0, G1, HOP) and self.win_done:
+            g_min, g_max = self._g_limits()
+            if (self.cnt >= g_min and self.win_alt) or self.cnt >= g_max:
+                shift = True
+                if self.state == G0 and self.level < r["G0_STEPS"] and self.cnt < g_max:
+                    self.level += 1           # gear 0's next step: half the gains
+                else:
+                    nxt = {G0: G1, G1: G2, HOP: G2}[self.state]
+        # --- loop_filter: integrator, hop, or the window's mean at a shift
+        hop = False
+        if shift:
+            integ = self.win_mean
+        elif run:
+            integ = self.integ + self._ki(gear) * u
+            margin = r["CENTRE_MARGIN"] * ONE if gear == 0 else 0   # fine centring in gear 0
+            if integ > INT_MAX - margin and self.code < 63:
+                self.code += 1
+                integ -= r["HOP_STEP"]
+                hop = True
+            elif integ < margin and self.code > 0:
+                self.code -= 1
+                integ += r["HOP_STEP"]
+                hop = True
+            integ = int(np.clip(integ, 0, INT_MAX))
+        else:
+            integ = self.integ
+        prop = (r["KP0"] >> self.level) * u if (gear == 0 and not shift) else 0
+        self.fine, self.acc = self._units(integ, self.acc, prop)
+        integ_before, self.integ = self.integ, integ
+        # --- gear_window: runs and the integrator's sum over 2^SHIFT_WIN_LOG2 cycles
+        if gear in (0, 1) and not shift:   # (a shift restarts the window)
+            wlog2 = r["SHIFT_WIN_LOG2"] if gear == 0 else r["SHIFT_WIN1_LOG2"]
+            w = 1 << wlog2
+            self.wrun = self.wrun + 1 if (self.wrun and u == self.wlast) else 1
+            self.wlast = u
+            wmax = max(self.wmax, self.wrun)
+            wsum = self.wsum + integ_before
+            if self.wcnt == w - 1:
+                self.win_done, self.win_mean = True, wsum >> wlog2
+                ups = self.wups + (u > 0)
+                self.win_alt = wmax <= r["SHIFT_RUN"] and abs(2 * ups - w) <= (w >> 1)
+                self.wups = 0
+                self.wcnt, self.wsum, self.wmax = 0, 0, 0
+            else:
+                self.win_done = False
+                self.wcnt, self.wsum, self.wmax = self.wcnt + 1, wsum, wmax
+                self.wups += u > 0
+        else:
+            self.wcnt = self.wsum = self.wmax = self.wrun = self.wups = 0
+            self.win_done = False
+        # --- lock_detect (gear 2; held through a hop's settling)
+        self.lost = False
+        if self.state == G2:
+            self.lrun = self.lrun + 1 if (self.lrun and u == self.llast) else 1
+            self.llast = u
+            self.longest = max(self.longest, self.lrun)
+            ups = self.lups + (u > 0)
+            spoil = self.lspoil or self.lrun >= r["RUN_LOCK"]
+            if self.lrun >= r["RUN_MAX"]:
+                self.lock, self.lost, self.lgood = False, True, 0
+                self.lwin, self.lups, self.lspoil = 0, 0, False
+            elif self.lwin + 1 >= r["LOCK_WIN"]:
+                lo = (r["LOCK_WIN"] >> 1) - (r["LOCK_WIN"] >> 2)
+                hi = (r["LOCK_WIN"] >> 1) + (r["LOCK_WIN"] >> 2)
+                good = (not spoil) and lo <= ups <= hi
+                self.lgood = min(self.lgood + 1, 15) if good else 0
+                if good and self.lgood >= r["LOCK_GOOD"]:
+                    self.lock = True
+                self.lwin, self.lups, self.lspoil = 0, 0, False
+            else:
+                self.lwin, self.lups, self.lspoil = self.lwin + 1, ups, spoil
+        elif self.state != HOP:
+            self.lwin = self.lups = self.lgood = self.lrun = 0
+            self.lspoil, self.lock = False, False
+        # --- seq: next state
+        if self.state == G2:
+            if self.lost:
+                nxt = G0          # re-phase (outside the model), then gear 0 from the kept codes
+            elif hop:
+                nxt = HOP
+        self.hops += hop
+        if shift and nxt == self.state:
+            self.shifts.append((self.k, self.state, f"{self.state}/{self.level}"))
+            self.cnt += 1
+        elif nxt != self.state:
+            if shift:
+                self.shifts.append((self.k, self.state, nxt))
+            if nxt == G0:
+                self.level = 0
+            self.state, self.cnt = nxt, 0
+            if nxt == HOP:
+                self.wcnt = self.wsum = self.wmax = self.wrun = self.wups = 0
+        else:
+            self.cnt += 1
+        self.k += 1
+        return self.code, self.fine
 
 
-def simulate(loop, n_cycles, e0_s=0.0, int0_lsb=16 << FRAC_BITS, step_at=None, step_s=0.0,
-             gear_fn=None, jitter_s=0.0, seed=1):
-    """Run the loop n_cycles reference cycles from phase error e0 and integrator int0.
-    A reference phase step of step_s (reference later by step_s) at cycle step_at.
-    Returns a dict of arrays: e_s, d, fine, f_hz, gear, integ."""
+def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0=0,
+             step_at=None, step_s=0.0, jitter_s=0.0, seed=1, offset_s=0.0, state=G0):
+    """Run the loop n_cycles reference cycles from phase error e0 (after the re-phase),
+    coarse code code0 and integrator int0, starting in `state` (gear 0 after a
+    re-phase). A reference phase step of step_s (the reference later by step_s) at
+    cycle step_at; detector noise of jitter_s rms (seeded) and a static offset offset_s.
+    Returns a dict of arrays: e_s, d, gear, lock, integ, fine, code, f_hz; and slips."""
     rng = np.random.default_rng(seed)
-    gear_fn = gear_fn or (lambda k: gear_at(loop, k))
-    one = 1 << FRAC_BITS
-    e, integ, frac_acc, u = e0_s, int0_lsb, 0, 0
-    out = {key: np.zeros(n_cycles) for key in ("e_s", "d", "fine", "f_hz", "gear", "integ")}
+    code0 = dco.code0 if code0 is None else code0
+    lg = Logic(regs, code0, int0_lsb, frac0, state)
+    keys = ("e_s", "d", "gear", "lock", "integ", "fine", "code", "f_hz")
+    out = {key: np.zeros(n_cycles) for key in keys}
+    e, u, slips = e0_s, 0, 0
     for k in range(n_cycles):
-        gear = gear_fn(k)
         if step_at is not None and k == step_at:
             e -= step_s                       # reference edge later: feedback comes earlier
-        d = 1 if e + jitter_s * rng.standard_normal() > 0 else -1
-        # integrator and DSM update on this rising edge from last cycle's decision (u)
-        integ = int(np.clip(integ + loop.ki_lsb[gear] * u, 0, 32 * one - 1))
-        frac_acc += integ & (one - 1)
-        carry = 1 if frac_acc >= one else 0
-        frac_acc -= carry * one
-        fine = (integ >> FRAC_BITS) + carry + (loop.kp0_units * u if gear == 0 else 0)
-        fine = int(np.clip(fine, 0, 32))
-        f = dco_frequency(loop, fine, d, gear)
-        for key, val in (("e_s", e), ("d", d), ("fine", fine), ("f_hz", f), ("gear", gear), ("integ", integ)):
+        code, fine = lg.edge(u) if k > 0 else (lg.code, lg.fine)
+        d = detector(e, jitter_s * rng.standard_normal() + offset_s)
+        f = dco.frequency(code, fine, d, lg.gear)
+        for key, val in zip(keys, (e, d, lg.gear, lg.lock, lg.integ, fine, code, f)):
             out[key][k] = val
-        e = e + loop.n_div / f - loop.t_ref_s
-        u = d
+        e_next = e + N_DIV / f - T_REF_S
+        if abs(e_next) > 0.5 * T_REF_S:       # the detector now compares the next reference edge
+            slips += 1
+        e, u = e_next, d
+    out["slips"] = slips
+    out["shifts"] = lg.shifts
+    out["hops"] = lg.hops
     return out
 
 
 def longest_run(d):
     """Longest run of equal decisions in d."""
+    d = np.asarray(d)
+    if len(d) == 0:
+        return 0
     best = run = 1
     for a, b in zip(d[:-1], d[1:]):
         run = run + 1 if a == b else 1
         best = max(best, run)
     return best
+
+
+def lock_cycle(out):
+    """First cycle of lock from which the flag holds to the end (-1: never)."""
+    lock = out["lock"] > 0
+    if not lock.any() or not lock[-1]:
+        return -1
+    k = len(lock) - 1
+    while k > 0 and lock[k - 1]:
+        k -= 1
+    return k

@@ -18,24 +18,32 @@ module clkgen #(
   input  logic        clk_ref,                 // raw reference, 125 MHz
   input  logic        rst_n,                   // asynchronous reset from en, active low
   input  logic        upd,                     // detector decision (1: reference first, DCO slow)
-  // register values (the APB register block of the next issue drives them)
+  // register values (the APB register block drives them; their reset values are
+  // reg_defaults_pkg's, generated from model/registers.toml)
   input  logic        cfg_preload,             // 1: preload codes, skip the band search
   input  logic [5:0]  cfg_pre_c,               // preload coarse code
   input  logic [15:0] cfg_pre_int,             // preload integrator, fine units x 2^FRAC_BITS
   input  logic [9:0]  cfg_pre_frac,            // preload delta-sigma accumulator (fraction phase)
-  input  logic [5:0]  cfg_kp0,                 // gear 0 digital proportional, fine units (4)
-  input  logic [15:0] cfg_ki0,                 // gear 0 integral, fine units x 2^FRAC_BITS (512)
-  input  logic [15:0] cfg_ki1,                 // gear 1 integral (64)
-  input  logic [15:0] cfg_ki2,                 // gear 2 integral (16)
-  input  logic [7:0]  cfg_settle_cycles,       // parked cycles after loading (8)
-  input  logic [15:0] cfg_g0_cycles,           // gear 0 cycles (96)
-  input  logic [15:0] cfg_g1_cycles,           // gear 1 cycles (32)
-  input  logic [7:0]  cfg_lock_win,            // lock window, cycles (32)
-  input  logic [3:0]  cfg_lock_good,           // good windows in a row for lock (2)
-  input  logic [7:0]  cfg_run_lock,            // run that spoils a window (16)
-  input  logic [7:0]  cfg_run_max,             // run that drops lock (64)
-  input  logic [15:0] cfg_hop_step,            // coarse step, fine units x 2^FRAC_BITS (12288)
-  input  logic [3:0]  cfg_rph_hold,            // reference cycles RPH is held (2)
+  input  logic [5:0]  cfg_kp0,                 // gear 0 digital proportional, fine units
+  input  logic [15:0] cfg_ki0,                 // gear 0 integral, fine units x 2^FRAC_BITS
+  input  logic [15:0] cfg_ki1,                 // gear 1 integral
+  input  logic [15:0] cfg_ki2,                 // gear 2 integral
+  input  logic [7:0]  cfg_settle_cycles,       // parked cycles after loading
+  input  logic [15:0] cfg_g0_min,              // gear 0: cycles before it may step on
+  input  logic [15:0] cfg_g0_max,              // gear 0: cycles after which it goes to gear 1 anyway
+  input  logic [1:0]  cfg_g0_steps,            // gear 0: levels of halved gains before gear 1
+  input  logic [15:0] cfg_g1_min,              // gear 1: cycles before it may shift
+  input  logic [15:0] cfg_g1_max,              // gear 1: cycles after which it shifts anyway
+  input  logic [2:0]  cfg_win_log2,            // gear 0's windows: 2^N cycles
+  input  logic [2:0]  cfg_win1_log2,           // gear 1's windows: 2^N cycles
+  input  logic [7:0]  cfg_shift_run,           // longest run an alternating window may hold
+  input  logic [3:0]  cfg_centre_margin,       // gear 0 keeps the integrator within M..32-M units
+  input  logic [7:0]  cfg_lock_win,            // lock window, cycles
+  input  logic [3:0]  cfg_lock_good,           // good windows in a row for lock
+  input  logic [7:0]  cfg_run_lock,            // run that spoils a window
+  input  logic [7:0]  cfg_run_max,             // run that drops lock
+  input  logic [15:0] cfg_hop_step,            // coarse step, fine units x 2^FRAC_BITS
+  input  logic [3:0]  cfg_rph_hold,            // reference cycles RPH is held
   input  logic        cfg_spine_force,         // 1: spine gate open regardless of lock
   // to the analog blocks
   output logic [5:0]  c,                       // coarse code, C + 1 raises the frequency
@@ -72,6 +80,12 @@ module clkgen #(
   logic [5:0]  load_c;        // coarse code to load
   logic [15:0] load_int;      // integrator to load
   logic [9:0]  load_frac;     // accumulator to load
+  logic [1:0]  level;         // seq: gear 0's level
+  logic        shift;         // seq: a gear step this edge
+  logic        win_clear;     // seq: restart the gear window
+  logic        win_done;      // gear_window: a window closed
+  logic        win_alt;       // gear_window: it alternated
+  logic [15:0] win_mean;      // gear_window: its mean integrator
 
   // Reset release, one synchroniser a domain.
   sync2 u_sync_rst_fb  (.clk_dst(clk_fb), .rst_dst_n(rst_n), .d(1'b1), .q(rst_fb_n));
@@ -93,9 +107,14 @@ module clkgen #(
     .rst_fb_n          (rst_fb_n),
     .cfg_preload       (cfg_preload),
     .cfg_settle_cycles (cfg_settle_cycles),
-    .cfg_g0_cycles     (cfg_g0_cycles),
-    .cfg_g1_cycles     (cfg_g1_cycles),
-    .search_done       (1'b1),          // band_search comes in the next issue
+    .cfg_g0_min        (cfg_g0_min),
+    .cfg_g0_max        (cfg_g0_max),
+    .cfg_g0_steps      (cfg_g0_steps),
+    .cfg_g1_min        (cfg_g1_min),
+    .cfg_g1_max        (cfg_g1_max),
+    .win_done          (win_done),
+    .win_alt           (win_alt),
+    .search_done       (1'b1),          // band_search is wired in with the rest of the logic
     .rph_done_s        (rph_done_s),
     .hop               (hop),
     .lost              (lost),
@@ -103,6 +122,9 @@ module clkgen #(
     .search_start      (search_start),
     .rph_req           (rph_req),
     .gear              (gear),
+    .level             (level),
+    .shift             (shift),
+    .win_clear         (win_clear),
     .acq               (acq),
     .trk               (trk),
     .ld_enable         (ld_enable),
@@ -115,6 +137,10 @@ module clkgen #(
     .rst_fb_n     (rst_fb_n),
     .upd_q        (upd_q),
     .gear         (gear),
+    .level        (level),
+    .shift        (shift),
+    .win_mean     (win_mean),
+    .cfg_centre_margin (cfg_centre_margin),
     .load         (load),
     .load_c       (load_c),
     .load_int     (load_int),
@@ -129,6 +155,20 @@ module clkgen #(
     .prop_d       (prop_d),
     .hop          (hop),
     .hops         (hops)
+  );
+
+  gear_window u_gw (
+    .clk_fb        (clk_fb),
+    .rst_fb_n      (rst_fb_n),
+    .active        (gear == 2'd0 || gear == 2'd1),
+    .clear         (win_clear),
+    .upd_q         (upd_q),
+    .int_q         (int_q),
+    .cfg_win_log2  ((gear == 2'd0) ? cfg_win_log2 : cfg_win1_log2),
+    .cfg_shift_run (cfg_shift_run),
+    .win_done      (win_done),
+    .win_alt       (win_alt),
+    .win_mean      (win_mean)
   );
 
   dsm #(.FRAC_BITS(FRAC_BITS)) u_dsm (

@@ -5,12 +5,16 @@
 //   s[n]       = +1 if upd_q else -1
 //   int[n+1]   = int[n] + s[n] * KI(gear)           fine units x 2^FRAC_BITS
 //   prop[n]    = s[n] * KP0 in gear 0, else 0       whole fine units, added to F by dsm
-//   fine overflow (int[n+1] > FINE_UNITS or < 0):
+//   in gear 0 both gains are shifted down by seq's level: KP0 >> level, KI0 >> level
+//   at a gear step (shift): int[n+1] = win_mean     the window's mean carried across (L3)
+//   fine overflow (int[n+1] above FINE_UNITS - M or below M, M = CENTRE_MARGIN
+//   in gear 0 (fine centring before tracking), 0 in the other gears):
 //     C[n+1]   = C[n] +- 1 (saturating 0..63)       C + 1 raises the DCO frequency
 //     int[n+1] = int[n+1] -+ hop_step               keeps the frequency across the hop
 // gear: 0 pull-in (KI0, digital KP0), 1 acquisition (KI1), 2 tracking (KI2),
 // 3 park (integrator and coarse code frozen). The analog proportional cell
-// (ACQ, TRK) is set by seq from the same gear.
+// (ACQ, TRK) is set by seq from the same gear. model/loop.py (Logic.edge) is
+// the same filter in Python.
 // upd_q is the ONE flop that captured UPD on clk_fb's falling edge (clkgen);
 // the integrator moves on the next rising edge: latency exactly one cycle (R9).
 // Clock: clk_fb. Reset: rst_fb_n (C = 32, integrator 16.0 units).
@@ -23,6 +27,10 @@ module loop_filter #(
   input  logic               rst_fb_n,      // synchronised reset, active low
   input  logic               upd_q,         // decision, captured on clk_fb's falling edge
   input  logic [1:0]         gear,          // 0 pull-in, 1 acquisition, 2 tracking, 3 park
+  input  logic [1:0]         level,         // gear 0's level: gains KP0 >> level, KI0 >> level
+  input  logic               shift,         // a gear step this edge: take the window's mean
+  input  logic [15:0]        win_mean,      // the window's mean integrator (gear_window)
+  input  logic [3:0]         cfg_centre_margin, // gear 0 hops when the integrator leaves M..32-M units
   input  logic               load,          // preload coarse code, integrator and hop step this edge
   input  logic [5:0]         load_c,        // preload coarse code
   input  logic [15:0]        load_int,      // preload integrator, fine units x 2^FRAC_BITS (0..32.0)
@@ -52,11 +60,13 @@ module loop_filter #(
   logic [5:0]         c_d;       // coarse code after a hop
   logic               hop_d;     // a hop happens this edge
   logic               run;       // gear 0..2: the loop filter runs
+  logic signed [19:0] hi;        // upper hop threshold, 2^-FRAC_BITS units
+  logic signed [19:0] lo;        // lower hop threshold
 
   always_comb begin
     run = (gear != 2'd3);
     case (gear)
-      2'd0:    ki = $signed({4'd0, cfg_ki0});
+      2'd0:    ki = $signed({4'd0, cfg_ki0 >> level});
       2'd1:    ki = $signed({4'd0, cfg_ki1});
       2'd2:    ki = $signed({4'd0, cfg_ki2});
       default: ki = 20'sd0;
@@ -65,13 +75,15 @@ module loop_filter #(
     next  = sum;
     c_d   = c;
     hop_d = 1'b0;
-    if (sum > INT_MAX) begin           // fine range exhausted upwards: next coarse code up
+    lo    = (gear == 2'd0) ? $signed({6'd0, cfg_centre_margin, 10'd0}) : 20'sd0;
+    hi    = INT_MAX - lo;
+    if (sum > hi) begin                // fine range exhausted upwards: next coarse code up
       if (c != 6'd63) begin
         c_d   = c + 6'd1;
         next  = sum - $signed({4'd0, hop_step_q});
         hop_d = 1'b1;
       end
-    end else if (sum < 0) begin        // fine range exhausted downwards: next coarse code down
+    end else if (sum < lo) begin       // fine range exhausted downwards: next coarse code down
       if (c != 6'd0) begin
         c_d   = c - 6'd1;
         next  = sum + $signed({4'd0, hop_step_q});
@@ -88,9 +100,12 @@ module loop_filter #(
     if (load) begin
       int_d  = load_int;
       prop_d = 8'sd0;
+    end else if (shift) begin
+      int_d  = win_mean;
+      prop_d = 8'sd0;
     end else if (run) begin
       int_d  = next_lo;
-      prop_d = (gear == 2'd0) ? (upd_q ? $signed({2'b00, cfg_kp0}) : -$signed({2'b00, cfg_kp0})) : 8'sd0;
+      prop_d = (gear == 2'd0) ? (upd_q ? $signed({2'b00, cfg_kp0 >> level}) : -$signed({2'b00, cfg_kp0 >> level})) : 8'sd0;
     end else begin
       int_d  = int_q;
       prop_d = 8'sd0;
@@ -101,7 +116,7 @@ module loop_filter #(
     if (!rst_fb_n) begin
       int_q      <= 16'(INT_MAX >>> 1);   // mid: 16.0 units
       c          <= 6'd32;                // mid coarse code
-      hop_step_q <= 16'd12288;            // 12 units, the design value of one coarse step
+      hop_step_q <= reg_defaults_pkg::HOP_STEP_RST;  // the design value of one coarse step
       hop        <= 1'b0;
       hops       <= 8'd0;
     end else if (load) begin
@@ -111,9 +126,9 @@ module loop_filter #(
       hop        <= 1'b0;
     end else begin
       int_q      <= int_d;
-      c          <= run ? c_d : c;
-      hop        <= run & hop_d;
-      if (run && hop_d && hops != 8'hff)
+      c          <= (run && !shift) ? c_d : c;
+      hop        <= run & !shift & hop_d;
+      if (run && !shift && hop_d && hops != 8'hff)
         hops <= hops + 8'd1;
     end
   end

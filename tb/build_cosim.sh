@@ -12,7 +12,9 @@ out=$1
 shift
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$out"
-# loop_cosim.v first: its timescale (1ps/1ps) carries over to the RTL files.
+# The register defaults' package first (loop_cosim's parameters read it), then
+# loop_cosim.v, whose timescale (1ps/1ps) carries over to the RTL files.
 iverilog -g2012 -s loop_cosim "$@" -o "$out/loop_cosim.vvp" \
-  "$root/tb/loop_cosim.v" "$root"/rtl/*.sv
+  "$root/rtl/reg_defaults_pkg.sv" "$root/tb/loop_cosim.v" \
+  $(ls "$root"/rtl/*.sv | grep -v '/reg_defaults_pkg\.sv$')
 echo "wrote $out/loop_cosim.vvp"

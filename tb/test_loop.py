@@ -15,6 +15,8 @@ test_coarse_hop         fine overflow hops C by +-1 and moves the integrator by
                         to gear 1 with the lock flag held (R3).
 """
 import random
+import sys
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
@@ -26,16 +28,37 @@ FRAC_BITS = 10
 UNIT = 1 << FRAC_BITS
 FINE_UNITS = 32
 
-# Design values of the registers (architecture, Logic; this issue's brief).
-DESIGN = dict(
-    cfg_preload=1, cfg_pre_c=40, cfg_pre_int=16 * UNIT, cfg_pre_frac=0,
-    cfg_kp0=4, cfg_ki0=512, cfg_ki1=64, cfg_ki2=16,
-    cfg_settle_cycles=8, cfg_g0_cycles=96, cfg_g1_cycles=32,
-    cfg_lock_win=32, cfg_lock_good=2, cfg_run_lock=16, cfg_run_max=64,
-    cfg_hop_step=12 * UNIT, cfg_rph_hold=2, cfg_spine_force=0,
-)
+# The register defaults (model/registers.toml, the one source: design review L3) as
+# clkgen's cfg_* inputs, plus this file's preload.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import registers  # noqa: E402
+
+REG = registers.defaults()
+CFG_OF = dict(KP0="cfg_kp0", KI0="cfg_ki0", KI1="cfg_ki1", KI2="cfg_ki2", SETTLE_CYCLES="cfg_settle_cycles",
+              G0_MIN="cfg_g0_min", G0_MAX="cfg_g0_max", G0_STEPS="cfg_g0_steps", G1_MIN="cfg_g1_min",
+              G1_MAX="cfg_g1_max", SHIFT_WIN_LOG2="cfg_win_log2", SHIFT_WIN1_LOG2="cfg_win1_log2",
+              SHIFT_RUN="cfg_shift_run", CENTRE_MARGIN="cfg_centre_margin", LOCK_WIN="cfg_lock_win",
+              LOCK_GOOD="cfg_lock_good", RUN_LOCK="cfg_run_lock", RUN_MAX="cfg_run_max",
+              HOP_STEP="cfg_hop_step", RPH_HOLD="cfg_rph_hold", SPINE_FORCE="cfg_spine_force")
+DESIGN = {CFG_OF[name]: value for name, value in REG.items() if name in CFG_OF}
+DESIGN.update(cfg_preload=1, cfg_pre_c=40, cfg_pre_int=16 * UNIT, cfg_pre_frac=0)
 
 GEAR_PARK = 3
+
+
+def model_gear_cycles():
+    """Cycles of gear 0 and gear 1 that model/loop.py's logic spends with alternating
+    decisions from gear 0's first edge (the RTL must agree)."""
+    import loop as loop_model
+    lg = loop_model.Logic(REG, 40, 16 * UNIT, state=loop_model.G0)
+    gears, u = [], 1
+    for _ in range(400):
+        gears.append(lg.gear)
+        if lg.gear == 2:
+            break
+        lg.edge(u)
+        u = -u
+    return gears.count(0), gears.count(1)
 
 
 def val(sig):
@@ -89,7 +112,9 @@ def therm(units):
 @cocotb.test()
 async def test_integral_latency(dut):
     """R9: a decision present at clk_fb's falling edge moves int and F on the next rising edge."""
-    regs = await start(dut, cfg_g0_cycles=2000)  # stay in gear 0: both KI0 and KP0 act
+    # stay in gear 0 at level 0 (both KI0 and KP0 act), no centring hops, a small KI0
+    # so the random walk of the integrator stays inside the fine range
+    regs = await start(dut, cfg_g0_min=2000, cfg_g0_max=4000, cfg_centre_margin=0, cfg_ki0=512)
     await wait_gear(dut, 0, 200)
     rng = random.Random(9)
     ki, kp = regs["cfg_ki0"], regs["cfg_kp0"]
@@ -164,8 +189,11 @@ async def test_lock_and_loss(dut):
         await after_rise(dut)
         n += 1
         assert n < 400, "gear 2 not reached"
-    assert gear_seen.count(0) == regs["cfg_g0_cycles"], f"gear 0 lasted {gear_seen.count(0)} cycles"
-    assert gear_seen.count(1) == regs["cfg_g1_cycles"], f"gear 1 lasted {gear_seen.count(1)} cycles"
+    # the gears last as long as the model's logic (model/loop.py) says for alternating
+    # decisions: gear 0 steps through its levels at each window's end, then gear 1
+    n0, n1 = model_gear_cycles()
+    assert abs(gear_seen.count(0) - n0) <= 1, f"gear 0 lasted {gear_seen.count(0)} cycles, model {n0}"
+    assert abs(gear_seen.count(1) - n1) <= 1, f"gear 1 lasted {gear_seen.count(1)} cycles, model {n1}"
     assert val(dut.acq) == 0 and val(dut.trk) == 1, "gear 2 must be ACQ=0 TRK=1"
     # lock after LOCK_GOOD good windows
     t_lock = None
@@ -231,7 +259,8 @@ async def test_coarse_hop(dut):
     """Fine overflow hops C and moves the integrator by the hop step; saturation; a hop in gear 2."""
     hop_step = 12 * UNIT
     # upward: integrator 31.75 units + KI0 passes 32 -> C + 1, integrator - 12 units
-    regs = await start(dut, cfg_pre_c=40, cfg_pre_int=32 * UNIT - 256, cfg_g0_cycles=2000)
+    regs = await start(dut, cfg_pre_c=40, cfg_pre_int=32 * UNIT - 256, cfg_g0_min=2000, cfg_g0_max=4000,
+                       cfg_centre_margin=0)
     dut.upd.value = 1
     await wait_gear(dut, 0, 200)
     assert val(dut.c) == 40 and val(dut.hops) == 0
@@ -256,7 +285,8 @@ async def test_coarse_hop(dut):
 @cocotb.test()
 async def test_coarse_saturation(dut):
     """At C = 63 an upward overflow does not hop: the integrator holds at 32 units."""
-    await start(dut, cfg_pre_c=63, cfg_pre_int=32 * UNIT - 256, cfg_g0_cycles=2000)
+    await start(dut, cfg_pre_c=63, cfg_pre_int=32 * UNIT - 256, cfg_g0_min=2000, cfg_g0_max=4000,
+                cfg_centre_margin=0)
     dut.upd.value = 1
     await wait_gear(dut, 0, 200)
     for _ in range(4):
@@ -268,8 +298,11 @@ async def test_coarse_saturation(dut):
 
 @cocotb.test()
 async def test_hop_in_tracking(dut):
-    """R3: a hop in gear 2 drops to gear 1 for G1_CYCLES with the lock flag held, then back to gear 2."""
-    regs = await start(dut, cfg_pre_c=40, cfg_pre_int=32000)
+    """R3: a hop in gear 2 drops to gear 1 (HOP) with the lock flag held, then back to
+    gear 2 on gear 1's shift rule."""
+    # no centring hops in gear 0 (the preload sits near the top of the fine range), and
+    # a larger tracking integral so a run of UP crosses 32 units before RUN_MAX
+    regs = await start(dut, cfg_pre_c=40, cfg_pre_int=32000, cfg_centre_margin=0, cfg_ki2=64)
     upd = 0
     await wait_gear(dut, 0, 200)
     while not val(dut.lock):
@@ -286,17 +319,19 @@ async def test_hop_in_tracking(dut):
         assert n < regs["cfg_run_max"], "no hop before the run reached RUN_MAX"
     assert val(dut.c) == 41
     dut._log.info("hop in tracking after a run of %d", n)
-    # back to alternating; gear 1 for G1_CYCLES with lock held, then gear 2
+    # back to alternating: gear 1 with lock held, then gear 2
     g1 = 0
-    for _ in range(regs["cfg_g1_cycles"] + 20):
+    for _ in range(regs["cfg_g1_max"] + 20):
         dut.upd.value = upd
         upd ^= 1
         await after_rise(dut)
         assert val(dut.lock) == 1, "lock flag dropped by a hop in tracking"
         g1 += val(dut.gear) == 1
+        if g1 and val(dut.gear) == 2:
+            break
     assert val(dut.gear) == 2, "did not return to gear 2"
     dut._log.info("after the hop: %d cycles in gear 1 with lock held, back in gear 2", g1)
-    assert regs["cfg_g1_cycles"] - 1 <= g1 <= regs["cfg_g1_cycles"] + 1, f"gear 1 lasted {g1} cycles"
+    assert regs["cfg_g1_min"] <= g1 <= regs["cfg_g1_max"] + 2, f"gear 1 lasted {g1} cycles"
 
 
 @cocotb.test()
