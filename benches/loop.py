@@ -68,7 +68,7 @@ REGS = registers.defaults()
 # margin and the cycles after the step.
 STEP_MARGIN = 8            # reference cycles from the lock (or gear 2) to the step
 AFTER_STEP = 72            # the comparison's cycles after the step (at least 64)
-STARTUP_CYCLES = 22        # reset release to gear 0: reset synchronisers, power-on re-phase,
+STARTUP_CYCLES = 27        # reset release to gear 0 (~23): reset synchronisers, power-on re-phase, registers,
                            # load, SETTLE_CYCLES, re-phase (rtl/seq.sv, rtl/rephase.sv)
 PRELOAD_ERR_HZ = 1.0e6     # the probe's preload against the loop's DCO: same fragment, same step
 RESIDUE_S = 0.5e-9         # re-phase residue bound of the bench's starts (row rephase_residue: 0.28 ns worst)

@@ -1,15 +1,32 @@
-// clkgen: top of shrewdclock's logic (this issue: the loop, the re-phase and
-// the lock flag; band search, monitor, self-test and the APB register block
-// come next and will drive the cfg_* inputs).
+// clkgen: top of shrewdclock's logic: the loop core, band search, monitor,
+// self-test, watchdog, re-phase with its time-out, and the APB register block.
 //
-// Clock domains: clk_fb (loop core, 125 MHz locked, timed at 6.25 ns) and
-// clk_ref (raw 125 MHz reference, re-phase only). rst_n comes from `en`,
-// asserts asynchronously and is released into each domain through sync2.
+// Clock domains:
+//   clk_fb  loop core (seq, loop_filter, gear_window, dsm, lock_detect,
+//           band_search, monitor, selftest) and regs' clk_fb side;
+//           125 MHz locked, timed at 6.25 ns
+//   clk_ref raw reference: rephase, the ref/4 divider, the watchdog
+//   pclk    APB (regs) and rph_timeout, which must keep running when the
+//           reference and clk_fb stop (case 1: >= 50 MHz keeps the lost
+//           reference flag under 4 us)
+// Resets: rst_n comes from en, asserts at once and is released into each
+// domain through sync2. The loop core's reset is en's AND the watchdog's
+// (wd_rst_n, R5), so a stopped clk_fb restarts the core from START; regs'
+// clk_fb side, refdiv4_sync and the watchdog's own clk_fb counter see en
+// alone. rst_p_n is the APB's PRESETn: the registers keep what software wrote
+// while en is low (write the registers, then raise en).
 // UPD is captured in ONE flop on clk_fb's falling edge, 4 ns after the
 // detector's decision, and fanned out from there (R9).
-// All outputs are registers of clk_fb and change on its rising edge, except
-// rph (a register of clk_ref) and spine_en (lock OR the static override).
-// Reset state: parked (acq = trk = 0), C = 32, F mid (16 units), integrator 16.0.
+// Outputs: registers of clk_fb, except
+//   rph      rephase's RPH (clk_ref register) AND NOT rph_timeout's kill (pclk
+//            register; they never change together): the chain runs again when
+//            a re-phase outlives the reference (case 1)
+//   c        a mux of registers: selftest's override while c_ovr_valid, the
+//            band search's code while seq searches, else loop_filter's code
+//   spine_en lock OR the static override (R12)
+//   APB      regs' (prdata, pslverr combinational from the bus)
+// Reset state: parked (acq = trk = 0), C = 32, F mid (16 units), integrator
+// 16.0, RPH high (the chain held while en is low).
 
 module clkgen #(
   parameter int FRAC_BITS = 10                 // fraction bits of the integrator
@@ -18,58 +35,54 @@ module clkgen #(
   input  logic        clk_ref,                 // raw reference, 125 MHz
   input  logic        rst_n,                   // asynchronous reset from en, active low
   input  logic        upd,                     // detector decision (1: reference first, DCO slow)
-  // register values (the APB register block drives them; their reset values are
-  // reg_defaults_pkg's, generated from model/registers.toml)
-  input  logic        cfg_preload,             // 1: preload codes, skip the band search
-  input  logic [5:0]  cfg_pre_c,               // preload coarse code
-  input  logic [15:0] cfg_pre_int,             // preload integrator, fine units x 2^FRAC_BITS
-  input  logic [9:0]  cfg_pre_frac,            // preload delta-sigma accumulator (fraction phase)
-  input  logic [5:0]  cfg_kp0,                 // gear 0 digital proportional, fine units
-  input  logic [15:0] cfg_ki0,                 // gear 0 integral, fine units x 2^FRAC_BITS
-  input  logic [15:0] cfg_ki1,                 // gear 1 integral
-  input  logic [15:0] cfg_ki2,                 // gear 2 integral
-  input  logic [7:0]  cfg_settle_cycles,       // parked cycles after loading
-  input  logic [15:0] cfg_g0_min,              // gear 0: cycles before it may step on
-  input  logic [15:0] cfg_g0_max,              // gear 0: cycles after which it goes to gear 1 anyway
-  input  logic [1:0]  cfg_g0_steps,            // gear 0: levels of halved gains before gear 1
-  input  logic [15:0] cfg_g1_min,              // gear 1: cycles before it may shift
-  input  logic [15:0] cfg_g1_max,              // gear 1: cycles after which it shifts anyway
-  input  logic [2:0]  cfg_win_log2,            // gear 0's windows: 2^N cycles
-  input  logic [2:0]  cfg_win1_log2,           // gear 1's windows: 2^N cycles
-  input  logic [7:0]  cfg_shift_run,           // longest run an alternating window may hold
-  input  logic [3:0]  cfg_centre_margin,       // gear 0 keeps the integrator within M..32-M units
-  input  logic [7:0]  cfg_lock_win,            // lock window, cycles
-  input  logic [3:0]  cfg_lock_good,           // good windows in a row for lock
-  input  logic [7:0]  cfg_run_lock,            // run that spoils a window
-  input  logic [7:0]  cfg_run_max,             // run that drops lock
-  input  logic [15:0] cfg_hop_step,            // coarse step, fine units x 2^FRAC_BITS
-  input  logic [3:0]  cfg_rph_hold,            // reference cycles RPH is held
-  input  logic        cfg_spine_force,         // 1: spine gate open regardless of lock
+  // APB (regs)
+  input  logic        pclk,                    // APB clock, free running (also rph_timeout's)
+  input  logic        rst_p_n,                 // APB reset (PRESETn), active low
+  input  logic        psel,                    // APB select
+  input  logic        penable,                 // APB enable (access phase)
+  input  logic        pwrite,                  // APB write
+  input  logic [11:0] paddr,                   // APB byte address
+  input  logic [31:0] pwdata,                  // APB write data
+  output logic [31:0] prdata,                  // APB read data
+  output logic        pready,                  // APB ready: always 1
+  output logic        pslverr,                 // APB error: a refused access
   // to the analog blocks
   output logic [5:0]  c,                       // coarse code, C + 1 raises the frequency
   output logic [31:0] f,                       // fine thermometer, F[k] = 1 raises the frequency
   output logic        acq,                     // proportional cell, acquisition half
   output logic        trk,                     // proportional cell, tracking half
-  output logic        rph,                     // re-phase of the TSPC chain (clk_ref domain)
+  output logic        rph,                     // re-phase of the TSPC chain (holds it while high)
   output logic        spine_en,                // spine gate enable (R12)
   // status
   output logic        lock,                    // lock flag
+  output logic        clk_valid,               // fabric clock valid: lock, count whole and in its window (R12)
   output logic [1:0]  gear,                    // 0 pull-in, 1 acquisition, 2 tracking, 3 park
-  output logic [7:0]  hops,                    // coarse hops since reset
-  output logic [7:0]  longest_run,             // longest run of equal decisions in gear 2
-  output logic [3:0]  seq_state                // sequencer state
+  output logic        ref_lost                 // the reference is lost (monitor)
 );
 
-  logic        rst_fb_n;      // reset released into clk_fb
-  logic        rst_ref_n;     // reset released into clk_ref
+  // ---- resets ----
+  logic        rst_ref_n;     // en released into clk_ref
+  logic        rst_fb_en_n;   // en released into clk_fb (regs, refdiv4_sync, watchdog)
+  logic        rst_fb_n;      // loop core: en and the watchdog, released into clk_fb
+  logic        rst_pe_n;      // en released into pclk (regs' crossings, rph_timeout)
+  logic        wd_rst_n;      // watchdog: 0 resets the loop core (clk_ref register)
+
+  // ---- loop core ----
   logic        upd_q;         // THE capture flop of UPD (falling edge of clk_fb)
   logic        load;          // seq: load the codes
-  logic        search_start;  // seq: band search runs (no band_search yet)
+  logic        load_search;   // seq: the load takes the band search's code
+  logic        search_start;  // seq: band search runs
+  logic        c_search;      // seq: C from the band search
   logic        rph_req;       // seq -> rephase (clk_fb domain)
+  logic        rph_raw;       // rephase's RPH (clk_ref register)
   logic        rph_done;      // rephase -> seq (clk_ref domain)
   logic        rph_done_s;    // rph_done in clk_fb
+  logic        rph_kill;      // rph_timeout: release the chain (pclk register)
   logic        ld_enable;     // lock_detect counts
   logic        ld_hold;       // lock_detect blanked, lock kept
+  logic        dsm_freeze;    // seq: hold the DSM
+  logic        mon_restart;   // seq: the monitor's window starts again
+  logic        open_ack;      // seq: parked for the self-test
   logic        hop;           // loop_filter hopped
   logic        lost;          // lock_detect lost lock
   logic [15:0] int_q;         // integrator
@@ -77,6 +90,7 @@ module clkgen #(
   logic signed [7:0] prop_d;  // digital proportional of this edge
   logic [9:0]  dsm_acc;       // delta-sigma accumulator
   logic [5:0]  units;         // fine units on
+  logic [5:0]  lf_c;          // loop_filter's coarse code (the kept code)
   logic [5:0]  load_c;        // coarse code to load
   logic [15:0] load_int;      // integrator to load
   logic [9:0]  load_frac;     // accumulator to load
@@ -86,10 +100,76 @@ module clkgen #(
   logic        win_done;      // gear_window: a window closed
   logic        win_alt;       // gear_window: it alternated
   logic [15:0] win_mean;      // gear_window: its mean integrator
+  logic [3:0]  seq_state;     // seq: state
+  logic [7:0]  hops;          // loop_filter: hops since reset
+  logic [7:0]  longest_run;   // lock_detect: longest run in gear 2
 
-  // Reset release, one synchroniser a domain.
-  sync2 u_sync_rst_fb  (.clk_dst(clk_fb), .rst_dst_n(rst_n), .d(1'b1), .q(rst_fb_n));
-  sync2 u_sync_rst_ref (.clk_dst(clk_ref), .rst_dst_n(rst_n), .d(1'b1), .q(rst_ref_n));
+  // ---- ref/4, band search, monitor, self-test, watchdog ----
+  logic        ref4_rise;     // one clk_fb cycle a ref/4 rising edge
+  logic        ref4, ref4_s;  // ref/4 and its synchronised copy (unused but for tests)
+  logic [5:0]  bs_code;       // band search: trial or found code
+  logic        bs_busy;       // band search: searching
+  logic        bs_done;       // band search: result ready
+  logic        no_band;       // band search: no band in reach
+  logic [11:0] bs_cnt;        // band search: last window's count
+  logic [11:0] mon_cnt;       // monitor: count of the last window
+  logic        mon_cnt_valid; // monitor: pulse, a new count
+  logic        cnt_full;      // monitor: a whole window since the re-phase
+  logic        freq_ok;       // monitor: the count within its limits
+  logic        freq_hi;       // monitor: above
+  logic        freq_lo;       // monitor: below
+  logic        freq_ev;       // monitor: pulse, out of limits in tracking
+  logic [8:0]  mon_dens;      // monitor: UP decisions in the last 256
+  logic        dens_ev;       // monitor: pulse, density out of limits
+  logic [7:0]  mon_run;       // monitor: longest run of the last density window
+  logic        run_ev;        // monitor: pulse, a run reached MON_RUN_MAX
+  logic        lost_ev;       // monitor: pulse, ref_lost rose
+  logic [7:0]  mon_hops;      // monitor: hops since clear
+  logic        open_req;      // selftest: park the loop
+  logic [5:0]  c_ovr;         // selftest: forced coarse code
+  logic        c_ovr_valid;   // selftest: force it
+  logic        st_busy;       // selftest: running
+  logic        st_pass;       // selftest: passed
+  logic        st_fail;       // selftest: failed
+  logic signed [12:0] st_delta; // selftest: count change
+  logic        fb_alive;      // watchdog: clk_fb runs (clk_ref)
+  logic        wd_tog;        // watchdog: flips at each firing (clk_ref)
+
+  // ---- registers (regs' outputs, clk_fb) ----
+  logic        cfg_valid, gains_pending, st_start, mon_clear;
+  logic [5:0]  cfg_kp0;
+  logic [15:0] cfg_ki0, cfg_ki1, cfg_ki2;
+  logic [1:0]  cfg_g0_steps;
+  logic [2:0]  cfg_shift_win_log2, cfg_shift_win1_log2;
+  logic [7:0]  cfg_shift_run;
+  logic [15:0] cfg_g0_min, cfg_g0_max, cfg_g1_min, cfg_g1_max;
+  logic [3:0]  cfg_centre_margin;
+  logic [7:0]  cfg_settle_cycles, cfg_lock_win, cfg_run_lock, cfg_run_max;
+  logic [3:0]  cfg_lock_good;
+  logic [15:0] cfg_hop_step;
+  logic [3:0]  cfg_rph_hold;
+  logic        cfg_spine_force;
+  logic        cfg_preload;
+  logic [5:0]  cfg_pre_c;
+  logic [15:0] cfg_pre_int;
+  logic [9:0]  cfg_pre_frac;
+  logic        cfg_man_band;
+  logic [5:0]  cfg_man_c;
+  logic [1:0]  cfg_lock_rule;
+  logic [7:0]  cfg_search_settle;
+  logic [3:0]  cfg_search_margin;
+  logic [5:0]  cfg_mon_slice;
+  logic [11:0] cfg_mon_cnt_min, cfg_mon_cnt_max;
+  logic [8:0]  cfg_mon_dens_lo, cfg_mon_dens_hi;
+  logic [7:0]  cfg_mon_run_max, cfg_mon_ref_lost;
+  logic [5:0]  cfg_st_step;
+  logic [7:0]  cfg_st_min_counts, cfg_st_settle;
+
+  // Reset release, one synchroniser a domain (and the loop core's own).
+  sync2 u_sync_rst_ref   (.clk_dst(clk_ref), .rst_dst_n(rst_n),            .d(1'b1), .q(rst_ref_n));
+  sync2 u_sync_rst_fb_en (.clk_dst(clk_fb),  .rst_dst_n(rst_n),            .d(1'b1), .q(rst_fb_en_n));
+  sync2 u_sync_rst_fb    (.clk_dst(clk_fb),  .rst_dst_n(rst_n & wd_rst_n), .d(1'b1), .q(rst_fb_n));
+  sync2 u_sync_rst_pe    (.clk_dst(pclk),    .rst_dst_n(rst_n),            .d(1'b1), .q(rst_pe_n));
 
   // R9: UPD captured once, on the falling edge, 4 ns after the decision.
   always_ff @(negedge clk_fb or negedge rst_fb_n) begin
@@ -97,14 +177,16 @@ module clkgen #(
     else           upd_q <= upd;
   end
 
-  // Codes loaded at start: the preload registers, or mid codes.
-  assign load_c    = cfg_preload ? cfg_pre_c    : 6'd32;
-  assign load_int  = cfg_preload ? cfg_pre_int  : 16'(16 << FRAC_BITS);
-  assign load_frac = cfg_preload ? cfg_pre_frac : 10'd0;
+  // Codes loaded: the band search's code with the integrator at mid (after a
+  // search), the preload registers, or mid codes.
+  assign load_c    = load_search ? bs_code : (cfg_preload ? cfg_pre_c    : 6'd32);
+  assign load_int  = (load_search || !cfg_preload) ? 16'(16 << FRAC_BITS) : cfg_pre_int;
+  assign load_frac = (load_search || !cfg_preload) ? 10'd0 : cfg_pre_frac;
 
   seq u_seq (
     .clk_fb            (clk_fb),
     .rst_fb_n          (rst_fb_n),
+    .cfg_valid         (cfg_valid),
     .cfg_preload       (cfg_preload),
     .cfg_settle_cycles (cfg_settle_cycles),
     .cfg_g0_min        (cfg_g0_min),
@@ -114,12 +196,16 @@ module clkgen #(
     .cfg_g1_max        (cfg_g1_max),
     .win_done          (win_done),
     .win_alt           (win_alt),
-    .search_done       (1'b1),          // band_search is wired in with the rest of the logic
+    .search_done       (bs_done),
     .rph_done_s        (rph_done_s),
     .hop               (hop),
     .lost              (lost),
+    .ref_lost          (ref_lost),
+    .open_req          (open_req),
     .load              (load),
+    .load_search       (load_search),
     .search_start      (search_start),
+    .c_search          (c_search),
     .rph_req           (rph_req),
     .gear              (gear),
     .level             (level),
@@ -129,32 +215,35 @@ module clkgen #(
     .trk               (trk),
     .ld_enable         (ld_enable),
     .ld_hold           (ld_hold),
+    .dsm_freeze        (dsm_freeze),
+    .mon_restart       (mon_restart),
+    .open_ack          (open_ack),
     .state_q           (seq_state)
   );
 
   loop_filter #(.FRAC_BITS(FRAC_BITS)) u_lf (
-    .clk_fb       (clk_fb),
-    .rst_fb_n     (rst_fb_n),
-    .upd_q        (upd_q),
-    .gear         (gear),
-    .level        (level),
-    .shift        (shift),
-    .win_mean     (win_mean),
+    .clk_fb            (clk_fb),
+    .rst_fb_n          (rst_fb_n),
+    .upd_q             (upd_q),
+    .gear              (gear),
+    .level             (level),
+    .shift             (shift),
+    .win_mean          (win_mean),
     .cfg_centre_margin (cfg_centre_margin),
-    .load         (load),
-    .load_c       (load_c),
-    .load_int     (load_int),
-    .cfg_hop_step (cfg_hop_step),
-    .cfg_kp0      (cfg_kp0),
-    .cfg_ki0      (cfg_ki0),
-    .cfg_ki1      (cfg_ki1),
-    .cfg_ki2      (cfg_ki2),
-    .c            (c),
-    .int_q        (int_q),
-    .int_d        (int_d),
-    .prop_d       (prop_d),
-    .hop          (hop),
-    .hops         (hops)
+    .load              (load),
+    .load_c            (load_c),
+    .load_int          (load_int),
+    .cfg_hop_step      (cfg_hop_step),
+    .cfg_kp0           (cfg_kp0),
+    .cfg_ki0           (cfg_ki0),
+    .cfg_ki1           (cfg_ki1),
+    .cfg_ki2           (cfg_ki2),
+    .c                 (lf_c),
+    .int_q             (int_q),
+    .int_d             (int_d),
+    .prop_d            (prop_d),
+    .hop               (hop),
+    .hops              (hops)
   );
 
   gear_window u_gw (
@@ -164,7 +253,7 @@ module clkgen #(
     .clear         (win_clear),
     .upd_q         (upd_q),
     .int_q         (int_q),
-    .cfg_win_log2  ((gear == 2'd0) ? cfg_win_log2 : cfg_win1_log2),
+    .cfg_win_log2  ((gear == 2'd0) ? cfg_shift_win_log2 : cfg_shift_win1_log2),
     .cfg_shift_run (cfg_shift_run),
     .win_done      (win_done),
     .win_alt       (win_alt),
@@ -175,6 +264,7 @@ module clkgen #(
     .clk_fb   (clk_fb),
     .rst_fb_n (rst_fb_n),
     .load     (load),
+    .freeze   (dsm_freeze),
     .load_acc (load_frac),
     .int_d    (int_d),
     .prop_d   (prop_d),
@@ -189,6 +279,9 @@ module clkgen #(
     .upd_q         (upd_q),
     .enable        (ld_enable),
     .hold          (ld_hold),
+    .cnt_full      (cnt_full),
+    .freq_ok       (freq_ok),
+    .cfg_lock_rule (cfg_lock_rule),
     .cfg_lock_win  (cfg_lock_win),
     .cfg_lock_good (cfg_lock_good),
     .cfg_run_lock  (cfg_run_lock),
@@ -202,14 +295,215 @@ module clkgen #(
     .clk_ref      (clk_ref),
     .rst_ref_n    (rst_ref_n),
     .rph_req      (rph_req),
-    .cfg_rph_hold (cfg_rph_hold),
-    .rph          (rph),
+    .cfg_rph_hold (cfg_rph_hold),   // quasi-static into clk_ref: changes only by a write, read while RPH holds
+    .rph          (rph_raw),
     .rph_done     (rph_done)
   );
 
   sync2 u_sync_rph_done (.clk_dst(clk_fb), .rst_dst_n(rst_fb_n), .d(rph_done), .q(rph_done_s));
 
-  // R12: the spine runs only at lock, unless the register forces it open.
+  // Case 1: a re-phase that no reference edge ends is released by a time-out on pclk.
+  rph_timeout u_rto (
+    .clk_free   (pclk),
+    .rst_free_n (rst_pe_n),
+    .rph        (rph_raw),
+    .rph_kill   (rph_kill)
+  );
+
+  assign rph = rph_raw & ~rph_kill;
+
+  refdiv4_sync u_ref4 (
+    .clk_ref   (clk_ref),
+    .rst_ref_n (rst_ref_n),
+    .clk_fb    (clk_fb),
+    .rst_fb_n  (rst_fb_en_n),
+    .ref4      (ref4),
+    .ref4_s    (ref4_s),
+    .ref4_rise (ref4_rise)
+  );
+
+  band_search u_bs (
+    .clk_fb       (clk_fb),
+    .rst_fb_n     (rst_fb_n),
+    .start        (search_start),
+    .freeze       (ref_lost),
+    .ref4_rise    (ref4_rise),
+    .cfg_settle   (cfg_search_settle),
+    .cfg_margin   (cfg_search_margin),
+    .cfg_man_band (cfg_man_band),
+    .cfg_man_c    (cfg_man_c),
+    .code         (bs_code),
+    .busy         (bs_busy),
+    .done         (bs_done),
+    .no_band      (no_band),
+    .last_cnt     (bs_cnt)
+  );
+
+  monitor u_mon (
+    .clk_fb       (clk_fb),
+    .rst_fb_n     (rst_fb_n),
+    .upd_q        (upd_q),
+    .ref4_rise    (ref4_rise),
+    .enable       (ld_enable),
+    .blank        (ld_hold),
+    .hop          (hop),
+    .clear        (mon_clear),
+    .restart      (mon_restart),
+    .check        (ld_enable & ~ld_hold),
+    .cfg_slice    (cfg_mon_slice),
+    .cfg_cnt_min  (cfg_mon_cnt_min),
+    .cfg_cnt_max  (cfg_mon_cnt_max),
+    .cfg_dens_lo  (cfg_mon_dens_lo),
+    .cfg_dens_hi  (cfg_mon_dens_hi),
+    .cfg_run_max  (cfg_mon_run_max),
+    .cfg_ref_lost (cfg_mon_ref_lost),
+    .cnt          (mon_cnt),
+    .cnt_valid    (mon_cnt_valid),
+    .cnt_full     (cnt_full),
+    .freq_ok      (freq_ok),
+    .freq_hi      (freq_hi),
+    .freq_lo      (freq_lo),
+    .freq_ev      (freq_ev),
+    .dens         (mon_dens),
+    .dens_ev      (dens_ev),
+    .run_long     (mon_run),
+    .run_ev       (run_ev),
+    .ref_lost     (ref_lost),
+    .lost_ev      (lost_ev),
+    .hop_cnt      (mon_hops)
+  );
+
+  selftest u_st (
+    .clk_fb         (clk_fb),
+    .rst_fb_n       (rst_fb_n),
+    .start          (st_start),
+    .cfg_step       (cfg_st_step),
+    .cfg_min_counts (cfg_st_min_counts),
+    .cfg_settle     (cfg_st_settle),
+    .c_kept         (lf_c),
+    .open_ack       (open_ack),
+    .mon_cnt        (mon_cnt),
+    .mon_cnt_valid  (mon_cnt_valid),
+    .mon_freq_hi    (freq_hi),
+    .mon_freq_lo    (freq_lo),
+    .ref_lost       (ref_lost),
+    .open_req       (open_req),
+    .c_ovr          (c_ovr),
+    .c_ovr_valid    (c_ovr_valid),
+    .busy           (st_busy),
+    .passed         (st_pass),
+    .failed         (st_fail),
+    .delta          (st_delta)
+  );
+
+  // R5: clk_fb stopped for WD_CYCLES reference cycles resets the loop core.
+  watchdog u_wd (
+    .clk_ref   (clk_ref),
+    .rst_ref_n (rst_ref_n),
+    .clk_fb    (clk_fb),
+    .rst_fb_n  (rst_fb_en_n),
+    .rph       (rph_raw),
+    .wd_rst_n  (wd_rst_n),
+    .fb_alive  (fb_alive),
+    .wd_tog    (wd_tog)
+  );
+
+  // The coarse code on the DCO: the self-test's step, the band search's trial, or the loop's.
+  assign c = c_ovr_valid ? c_ovr : (c_search ? bs_code : lf_c);
+
+  // R12: the spine runs only at lock, unless the register forces it open; the
+  // clock-valid flag also needs the monitor's whole count in its window.
   assign spine_en = lock | cfg_spine_force;
+
+  always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+    if (!rst_fb_n) clk_valid <= 1'b0;
+    else           clk_valid <= lock & cnt_full & freq_ok;
+  end
+
+  regs u_regs (
+    .pclk                (pclk),
+    .rst_p_n             (rst_p_n),
+    .rst_pe_n            (rst_pe_n),
+    .psel                (psel),
+    .penable             (penable),
+    .pwrite              (pwrite),
+    .paddr               (paddr),
+    .pwdata              (pwdata),
+    .prdata              (prdata),
+    .pready              (pready),
+    .pslverr             (pslverr),
+    .wd_tog              (wd_tog),
+    .fb_alive            (fb_alive),
+    .rph_kill            (rph_kill),
+    .clk_fb              (clk_fb),
+    .rst_fb_n            (rst_fb_en_n),
+    .lock                (lock),
+    .gear                (gear),
+    .seq_state           (seq_state),
+    .c                   (c),
+    .hops                (hops),
+    .longest_run         (longest_run),
+    .no_band             (no_band),
+    .search_done         (bs_done),
+    .ref_lost            (ref_lost),
+    .freq_ok             (freq_ok),
+    .mon_cnt             (mon_cnt),
+    .mon_dens            (mon_dens),
+    .mon_run             (mon_run),
+    .mon_hops            (mon_hops),
+    .freq_ev             (freq_ev),
+    .dens_ev             (dens_ev),
+    .run_ev              (run_ev),
+    .lost_ev             (lost_ev),
+    .st_busy             (st_busy),
+    .st_pass             (st_pass),
+    .st_fail             (st_fail),
+    .st_delta            (st_delta),
+    .clk_valid           (clk_valid),
+    .cfg_valid           (cfg_valid),
+    .gains_pending       (gains_pending),
+    .st_start            (st_start),
+    .mon_clear           (mon_clear),
+    .cfg_kp0             (cfg_kp0),
+    .cfg_ki0             (cfg_ki0),
+    .cfg_g0_steps        (cfg_g0_steps),
+    .cfg_ki1             (cfg_ki1),
+    .cfg_ki2             (cfg_ki2),
+    .cfg_shift_win_log2  (cfg_shift_win_log2),
+    .cfg_shift_win1_log2 (cfg_shift_win1_log2),
+    .cfg_shift_run       (cfg_shift_run),
+    .cfg_g0_min          (cfg_g0_min),
+    .cfg_g0_max          (cfg_g0_max),
+    .cfg_g1_min          (cfg_g1_min),
+    .cfg_g1_max          (cfg_g1_max),
+    .cfg_centre_margin   (cfg_centre_margin),
+    .cfg_settle_cycles   (cfg_settle_cycles),
+    .cfg_lock_win        (cfg_lock_win),
+    .cfg_lock_good       (cfg_lock_good),
+    .cfg_run_lock        (cfg_run_lock),
+    .cfg_run_max         (cfg_run_max),
+    .cfg_hop_step        (cfg_hop_step),
+    .cfg_rph_hold        (cfg_rph_hold),
+    .cfg_spine_force     (cfg_spine_force),
+    .cfg_preload         (cfg_preload),
+    .cfg_pre_c           (cfg_pre_c),
+    .cfg_pre_int         (cfg_pre_int),
+    .cfg_pre_frac        (cfg_pre_frac),
+    .cfg_man_band        (cfg_man_band),
+    .cfg_man_c           (cfg_man_c),
+    .cfg_lock_rule       (cfg_lock_rule),
+    .cfg_search_settle   (cfg_search_settle),
+    .cfg_search_margin   (cfg_search_margin),
+    .cfg_mon_slice       (cfg_mon_slice),
+    .cfg_mon_cnt_min     (cfg_mon_cnt_min),
+    .cfg_mon_cnt_max     (cfg_mon_cnt_max),
+    .cfg_mon_dens_lo     (cfg_mon_dens_lo),
+    .cfg_mon_dens_hi     (cfg_mon_dens_hi),
+    .cfg_mon_run_max     (cfg_mon_run_max),
+    .cfg_mon_ref_lost    (cfg_mon_ref_lost),
+    .cfg_st_step         (cfg_st_step),
+    .cfg_st_min_counts   (cfg_st_min_counts),
+    .cfg_st_settle       (cfg_st_settle)
+  );
 
 endmodule

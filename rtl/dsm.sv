@@ -8,6 +8,7 @@
 // It works on the integrator's next value (int_d) and the proportional term of
 // the same edge, so F changes on the same clk_fb rising edge as the integrator:
 // the integral and proportional latency is exactly one cycle from UPD's capture (R9).
+// freeze (seq: lost reference, self-test) holds the accumulator and F as they are.
 // Clock: clk_fb. Reset: rst_fb_n (F to mid: FINE_UNITS/2 units on).
 
 module dsm #(
@@ -17,6 +18,7 @@ module dsm #(
   input  logic                 clk_fb,     // loop clock, 125 MHz locked
   input  logic                 rst_fb_n,   // synchronised reset, active low
   input  logic                 load,       // preload: acc <= load_acc this edge
+  input  logic                 freeze,     // hold acc and F (lost reference, self-test park)
   input  logic [FRAC_BITS-1:0] load_acc,   // preload value of the accumulator (the "fraction" register)
   input  logic [15:0]          int_d,      // integrator's next value, fine units x 2^FRAC_BITS
   input  logic signed [7:0]    prop_d,     // digital proportional term of this edge, whole fine units
@@ -55,7 +57,7 @@ module dsm #(
       acc_q   <= '0;
       units_q <= 6'(FINE_UNITS / 2);
       f       <= {{(FINE_UNITS/2){1'b0}}, {(FINE_UNITS/2){1'b1}}};  // mid: half the units on
-    end else begin
+    end else if (!freeze || load) begin
       acc_q   <= load ? load_acc : acc_low;
       units_q <= units_d;
       f       <= f_d;

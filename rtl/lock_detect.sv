@@ -1,15 +1,26 @@
-// lock_detect: lock flag from the early/late density and the longest run of
-// equal decisions, in gear 2 (first cut; the frequency count of the monitor
-// joins it in the next issue, R1).
+// lock_detect: lock flag and loss of lock in gear 2, from the early/late density
+// and the longest run of equal decisions (the phase criteria) and from the
+// monitor's frequency count (R1), as LOCK_RULE selects.
 //
-//   window of LOCK_WIN cycles is good when
+// Phase criteria (LOCK_RULE bit 0):
+//   a window of LOCK_WIN cycles is good when
 //     LOCK_WIN/2 - LOCK_WIN/4 <= (UP decisions in it) <= LOCK_WIN/2 + LOCK_WIN/4
 //     and no run of equal decisions reached RUN_LOCK in it;
-//   lock rises after LOCK_GOOD good windows in a row;
-//   lock falls (and lost pulses) when a run of equal decisions reaches RUN_MAX.
+//   they hold after LOCK_GOOD good windows in a row;
+//   a run of equal decisions reaching RUN_MAX breaks them: lock falls, lost pulses.
+// Count criterion (LOCK_RULE bit 1), from the monitor:
+//   cnt_full low (no whole window since the re-phase): the count does not judge;
+//   cnt_full high: the lock needs freq_ok, and a count outside its window
+//   (cnt_full and not freq_ok) drops the lock and pulses lost. A 1 % frequency
+//   step runs only ~50 cycles on the wrapped phase, below RUN_MAX: the count
+//   catches it.
+//   LOCK_RULE = 1: phase criteria alone; 3: both (the default); 2: the count
+//   alone (lock once a whole window is counted and in its limits).
 // enable: gear 2 is running. hold: a hop in tracking is settling in gear 1 (R3):
-// the run monitor and the windows are blanked and the lock flag is kept.
+// the checks and the windows are blanked and the lock flag is kept.
 // Neither: all cleared, lock low.
+// Outputs are registers; the count is read from the monitor's registers, so it
+// acts one cycle after the monitor's edge.
 // Clock: clk_fb. Reset: rst_fb_n (not locked).
 
 module lock_detect (
@@ -17,13 +28,16 @@ module lock_detect (
   input  logic       rst_fb_n,       // synchronised reset, active low
   input  logic       upd_q,          // decision, captured on clk_fb's falling edge
   input  logic       enable,         // gear 2: count windows and runs
-  input  logic       hold,           // hop settling: blank the run monitor, keep lock
+  input  logic       hold,           // hop settling: blank the checks, keep lock
+  input  logic       cnt_full,       // monitor: a whole count window since the re-phase
+  input  logic       freq_ok,        // monitor: that window's count within MON_CNT_MIN..MAX
+  input  logic [1:0] cfg_lock_rule,  // bit 0: phase criteria, bit 1: count criterion (default 3)
   input  logic [7:0] cfg_lock_win,   // window length, cycles (default 32)
-  input  logic [3:0] cfg_lock_good,  // good windows in a row for lock (default 2)
-  input  logic [7:0] cfg_run_lock,   // a run this long spoils a window (default 16)
-  input  logic [7:0] cfg_run_max,    // a run this long drops lock (default 64)
+  input  logic [3:0] cfg_lock_good,  // good windows in a row for lock (default 1)
+  input  logic [7:0] cfg_run_lock,   // a run this long spoils a window (default 24)
+  input  logic [7:0] cfg_run_max,    // a run this long drops lock (default 96)
   output logic       lock,           // lock flag
-  output logic       lost,           // one-cycle pulse: a run reached RUN_MAX in gear 2
+  output logic       lost,           // one-cycle pulse: loss of lock (run or count) in gear 2
   output logic [7:0] longest_run     // longest run of equal decisions since gear 2 was entered
 );
 
@@ -33,6 +47,7 @@ module lock_detect (
   logic [3:0] good_cnt;   // good windows in a row
   logic [7:0] run;        // length of the current run of equal decisions (0: none yet)
   logic       last;       // the previous decision
+  logic       plock;      // the phase criteria hold
 
   logic [7:0] run_d;      // run including this decision, saturating
   logic [7:0] ups_d;      // UP count including this decision
@@ -41,6 +56,16 @@ module lock_detect (
   logic [7:0] ups_lo;     // LOCK_WIN/2 - LOCK_WIN/4
   logic [7:0] ups_hi;     // LOCK_WIN/2 + LOCK_WIN/4
   logic       good;       // the window that closes now is good
+  logic       run_bad;    // phase criteria on and a run reached RUN_MAX
+  logic       count_bad;  // count criterion on and a whole window outside its limits
+  logic       count_ok;   // the count lets the lock stand
+  logic       plock_d;    // plock after this edge
+  logic       rule_phase; // LOCK_RULE bit 0
+  logic       rule_count; // LOCK_RULE bit 1
+
+  // continuous assignments (not always_comb) for the bit selects: Icarus keeps exact sensitivities
+  assign rule_phase = cfg_lock_rule[0];
+  assign rule_count = cfg_lock_rule[1];
 
   always_comb begin
     run_d     = (run != 8'd0 && upd_q == last) ? ((run == 8'hff) ? run : run + 8'd1) : 8'd1;
@@ -50,6 +75,15 @@ module lock_detect (
     ups_lo    = (cfg_lock_win >> 1) - (cfg_lock_win >> 2);
     ups_hi    = (cfg_lock_win >> 1) + (cfg_lock_win >> 2);
     good      = !spoiled_d && ups_d >= ups_lo && ups_d <= ups_hi;
+    run_bad   = rule_phase && (run_d >= cfg_run_max);
+    count_bad = rule_count && cnt_full && !freq_ok;
+    // rule 3: the count blocks only once it is whole; rule 2: it alone must pass
+    count_ok  = !rule_count || (rule_phase ? !count_bad : (cnt_full && freq_ok));
+    plock_d   = plock;
+    if (run_bad || count_bad)
+      plock_d = 1'b0;
+    else if (win_end && good && ({1'b0, good_cnt} + 5'd1 >= {1'b0, cfg_lock_good}))
+      plock_d = 1'b1;
   end
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
@@ -60,16 +94,18 @@ module lock_detect (
       good_cnt    <= 4'd0;
       run         <= 8'd0;
       last        <= 1'b0;
+      plock       <= 1'b0;
       lock        <= 1'b0;
       lost        <= 1'b0;
       longest_run <= 8'd0;
     end else if (enable && !hold) begin
-      run  <= run_d;
-      last <= upd_q;
+      run   <= run_d;
+      last  <= upd_q;
+      plock <= plock_d;
+      lock  <= (plock_d || !rule_phase) && count_ok && !(run_bad || count_bad);
       if (run_d > longest_run)
         longest_run <= run_d;
-      if (run_d >= cfg_run_max) begin       // a run too long: loss of lock, start again
-        lock     <= 1'b0;
+      if (run_bad || count_bad) begin       // loss of lock: start again
         lost     <= 1'b1;
         good_cnt <= 4'd0;
         win_cnt  <= 8'd0;
@@ -84,8 +120,6 @@ module lock_detect (
           if (good) begin
             if (good_cnt != 4'hf)
               good_cnt <= good_cnt + 4'd1;
-            if ({1'b0, good_cnt} + 5'd1 >= {1'b0, cfg_lock_good})
-              lock <= 1'b1;
           end else begin
             good_cnt <= 4'd0;
           end
@@ -96,7 +130,7 @@ module lock_detect (
         end
       end
     end else begin
-      // hold: blank the run monitor and windows, keep lock and longest_run;
+      // hold: blank the checks and windows, keep lock and longest_run;
       // neither enable nor hold: clear all
       win_cnt  <= 8'd0;
       ups      <= 8'd0;
@@ -105,6 +139,7 @@ module lock_detect (
       run      <= 8'd0;
       lost     <= 1'b0;
       if (!hold) begin
+        plock       <= 1'b0;
         lock        <= 1'b0;
         longest_run <= 8'd0;
       end

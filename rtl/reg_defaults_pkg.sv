@@ -22,7 +22,7 @@ package reg_defaults_pkg;
   localparam logic [7:0] LOCK_WIN_RST        = 8'd32;  // lock window, cycles
   localparam logic [3:0] LOCK_GOOD_RST       = 4'd1;  // good windows in a row for lock
   localparam logic [7:0] RUN_LOCK_RST        = 8'd24;  // a run of equal decisions this long spoils a lock window
-  localparam logic [7:0] RUN_MAX_RST         = 8'd96;  // a run of equal decisions this long drops lock (above a 15 ps step's run in tracking, 66 in the model; a 1 % step runs to it in 0.8 us)
+  localparam logic [7:0] RUN_MAX_RST         = 8'd96;  // a run of equal decisions this long drops lock (above a 15 ps step's run in tracking, 66 in the model; a frequency step of 1 % runs only ~50 cycles on the wrapped phase: the monitor's count catches that)
   localparam logic [15:0] HOP_STEP_RST        = 16'd12288;  // design value of one coarse step, fine units x 2^10
   localparam logic [3:0] RPH_HOLD_RST        = 4'd2;  // reference cycles RPH holds the divider chain
   localparam logic [0:0] SPINE_FORCE_RST     = 1'd0;  // 1: spine gate open regardless of lock
@@ -35,7 +35,7 @@ package reg_defaults_pkg;
   localparam logic [11:0] MON_CNT_MAX_RST  = 12'd257;  // most clk_fb edges in the window that pass (a 1 % step gives 258.6)
   localparam logic [8:0] MON_DENS_LO_RST  = 9'd64;  // fewest UP decisions in 256 that pass (gear 2)
   localparam logic [8:0] MON_DENS_HI_RST  = 9'd192;  // most UP decisions in 256 that pass (gear 2)
-  localparam logic [7:0] MON_RUN_MAX_RST  = 8'd64;  // run of equal decisions that flags in gear 2: above a 15 ps step's run (46); a 1 % step runs only 50 on the wrapped phase, the count flags it
+  localparam logic [7:0] MON_RUN_MAX_RST  = 8'd96;  // run of equal decisions that flags in gear 2: above a 15 ps step's run in tracking (66 in the model with KI2 6); a 1 % step runs only ~50 on the wrapped phase, the count flags it
   localparam logic [7:0] MON_REF_LOST_RST = 8'd64;  // clk_fb cycles without a ref/4 edge that flag a lost reference
   // [selftest]
   localparam logic [5:0] ST_STEP_RST       = 6'd8;  // coarse codes the self-test steps (about 6 counts)

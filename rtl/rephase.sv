@@ -6,13 +6,17 @@
 // drop into its 2 GHz clock, so clk_fb restarts a fixed delay after that
 // reference edge. seq reads rph_done through sync2 in clk_fb and then drops
 // rph_req; rph_done falls when the synchronised rph_req has fallen.
-// TODO (issue 4, case 1): a reference lost during re-phase leaves RPH high and
-// clk_fb stopped for good; release it by a re-phase timeout counted on a clock
-// that still runs then (pclk), which resets rephase and seq. Not built in this issue.
+// A reference lost during the hold leaves RPH high (this block has no clock);
+// clkgen then releases the chain by rph_timeout's kill (counted on pclk, second
+// review case 1), seq drops its request on the lost-reference flag, and when the
+// reference returns this block ends its hold and handshake on its own.
 // Reset holds the chain (RPH high): while en is low the divider chain and clk_fb
 // stand still in their held state, which also gives the analog deck a defined
 // operating point; after the reset's release RPH drops on a reference edge
-// RPH_HOLD cycles later, so clk_fb starts re-phased (the power-on re-phase).
+// RPH_HOLD_RST cycles later (the register's default: cfg_rph_hold is a register
+// of clk_fb, which does not run yet), so clk_fb starts re-phased (the power-on
+// re-phase). Later re-phases hold cfg_rph_hold cycles (quasi-static here: a new
+// value lands only while clk_fb runs, never during a hold).
 // Clock: clk_ref (raw 125 MHz reference). Reset: rst_ref_n (RPH high, holding).
 
 module rephase (
@@ -33,6 +37,8 @@ module rephase (
   state_t     state;
   logic       req_s;   // rph_req synchronised into clk_ref
   logic [3:0] cnt;     // reference cycles RPH has been high
+  logic       por;     // the power-on re-phase (the hold after reset)
+  logic [3:0] hold;    // cycles this hold lasts
 
   sync2 u_sync_req (
     .clk_dst   (clk_ref),
@@ -41,12 +47,15 @@ module rephase (
     .q         (req_s)
   );
 
+  assign hold = por ? reg_defaults_pkg::RPH_HOLD_RST : cfg_rph_hold;
+
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       state    <= S_HOLD;
       cnt      <= 4'd0;
       rph      <= 1'b1;
       rph_done <= 1'b0;
+      por      <= 1'b1;
     end else begin
       case (state)
         S_IDLE: begin
@@ -58,9 +67,10 @@ module rephase (
           end
         end
         S_HOLD: begin
-          if ({1'b0, cnt} + 5'd1 >= {1'b0, cfg_rph_hold}) begin
+          if ({1'b0, cnt} + 5'd1 >= {1'b0, hold}) begin
             rph      <= 1'b0;
             rph_done <= 1'b1;
+            por      <= 1'b0;
             state    <= S_DONE;
           end else begin
             cnt <= cnt + 4'd1;

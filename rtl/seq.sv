@@ -1,11 +1,14 @@
-// seq: start-up and gear sequencer (first cut for the preloaded start).
+// seq: start-up and gear sequencer.
 //
-// Cold start, after the synchronised release of rst_fb_n:
-//   START -> LOAD (preload registers, or mid codes when PRELOAD = 0)
-//   -> SETTLE (parked, SETTLE_CYCLES) -> SEARCH (band search: skipped when
-//   PRELOAD = 1; a pass-through on search_done until band_search is built)
-//   -> RPH_REQ (re-phase request to rephase, loop parked; gear 0 starts as
-//   soon as rph_done arrives, rephase ends its handshake on its own)
+// Cold start, after the synchronised release of rst_fb_n (en, or the watchdog):
+//   START (waits for regs' cfg_valid: the clk_fb copy of the registers holds
+//   what was written) -> LOAD (preload registers, or mid codes C = 32 and 16.0
+//   units when PRELOAD = 0) -> SETTLE (parked, SETTLE_CYCLES)
+//   -> SEARCH (band search, C = band_search's trial code; skipped when
+//   PRELOAD = 1) -> SLOAD (the found code loaded with the integrator at 16.0)
+//   -> re-phase: RPH_REQ (request to rephase, loop parked; gear 0 starts as soon
+//   as rph_done arrives, rephase ends its handshake on its own; RPH_WAIT first
+//   when the last handshake has not ended yet)
 //   -> G0 -> G1 -> G2 (tracking, lock detection).
 // Gear shifts (design review L3): gear_window closes a window every 2^WIN_LOG2
 // cycles in gears 0 and 1; at a window's end the sequencer steps on when the
@@ -16,16 +19,27 @@
 // that edge) loads the integrator with the window's mean.
 // In G2 a coarse hop drops to HOP: gear 1 with the run monitor blanked and
 // the lock flag held (R3), back to G2 on the same shift rule.
-// Loss of lock (lost): re-acquire from the kept codes: re-phase, G0 (from
-// level 0), G1, G2 (second review, case 3: gear 0 after every re-phase).
-// Not built in this issue: fine centring before tracking, the lost-reference
-// freeze, the clk_fb watchdog (R5), the failed-relock return to band search.
+// Loss of lock (lost: a run of RUN_MAX, or the frequency count outside its
+// window): re-acquire from the kept codes: re-phase, G0 (from level 0), G1, G2
+// (second review, case 3: gear 0 after every re-phase).
+// Lost reference (monitor's ref_lost), from any state but the band search
+// (band_search has its own freeze): LOST, parked (integrator, coarse code and
+// hops frozen, the DSM frozen by dsm_freeze, ACQ = TRK = 0), no re-phase
+// requested (a request in progress is dropped); when ref_lost falls (after
+// fresh ref/4 edges), re-phase and relock from the kept codes.
+// Self-test (selftest's open_req, taken in G0, G1, G2 or HOP): ST, parked as in
+// LOST (C may be overridden by selftest meanwhile), open_ack high; when open_req
+// falls, re-phase and relock from the kept codes.
+// mon_restart is high while the monitor's frequency window must start again:
+// every parked state but ST (the self-test reads the counts).
+// Not built: the failed-relock return to band search, the learned hop step.
 // Outputs are registers and change on the clk_fb rising edge.
 // Clock: clk_fb. Reset: rst_fb_n (parked, START).
 
 module seq (
   input  logic        clk_fb,            // loop clock
   input  logic        rst_fb_n,          // synchronised reset, active low
+  input  logic        cfg_valid,         // regs: the configuration copy in clk_fb is current
   input  logic        cfg_preload,       // 1: start from the preload registers, skip the band search
   input  logic [7:0]  cfg_settle_cycles, // parked cycles after loading
   input  logic [15:0] cfg_g0_min,        // gear 0: cycles before it may step on
@@ -35,12 +49,16 @@ module seq (
   input  logic [15:0] cfg_g1_max,        // gear 1: cycles after which it shifts anyway
   input  logic        win_done,          // gear_window: a window closed on the last edge
   input  logic        win_alt,           // gear_window: its decisions alternate
-  input  logic        search_done,       // band search finished (tied high until band_search exists)
+  input  logic        search_done,       // band_search: result ready
   input  logic        rph_done_s,        // rephase's rph_done, synchronised into clk_fb
   input  logic        hop,               // loop_filter hopped the coarse code
-  input  logic        lost,              // lock_detect: a run reached RUN_MAX in gear 2
-  output logic        load,              // load the codes (preload or mid) this cycle
+  input  logic        lost,              // lock_detect: loss of lock in gear 2
+  input  logic        ref_lost,          // monitor: lost reference (level)
+  input  logic        open_req,          // selftest: park the loop
+  output logic        load,              // load the codes this cycle
+  output logic        load_search,       // with load: the band search's code (else preload or mid)
   output logic        search_start,      // band search runs (level, for band_search)
+  output logic        c_search,          // C comes from band_search (SEARCH, SLOAD)
   output logic        rph_req,           // re-phase request to rephase (level)
   output logic [1:0]  gear,              // 0 pull-in, 1 acquisition, 2 tracking, 3 park
   output logic [1:0]  level,             // gear 0's level: its gains are KP0 >> level, KI0 >> level
@@ -50,27 +68,36 @@ module seq (
   output logic        trk,               // proportional cell: tracking half (0: parked at mid)
   output logic        ld_enable,         // lock_detect counts (gear 2)
   output logic        ld_hold,           // lock_detect blanked, lock kept (hop settling)
+  output logic        dsm_freeze,        // dsm holds acc and F (lost reference, self-test)
+  output logic        mon_restart,       // monitor: discard the frequency window
+  output logic        open_ack,          // selftest: the loop is parked
   output logic [3:0]  state_q            // sequencer state, for the status register
 );
 
   typedef enum logic [3:0] {
-    S_START   = 4'd0,   // after reset, parked
-    S_LOAD    = 4'd1,   // codes loaded on this cycle's edge
-    S_SETTLE  = 4'd2,   // parked while the DCO settles at the loaded codes
-    S_SEARCH  = 4'd3,   // band search (skipped when preloaded)
-    S_RPH_REQ = 4'd4,   // re-phase requested, waiting for done
-    S_G0      = 4'd6,   // gear 0: pull-in
-    S_G1      = 4'd7,   // gear 1: acquisition
-    S_G2      = 4'd8,   // gear 2: tracking, lock detection
-    S_HOP     = 4'd9    // gear 1 after a hop in tracking, lock held
+    S_START    = 4'd0,   // after reset, parked, waiting for cfg_valid
+    S_LOAD     = 4'd1,   // codes loaded on this cycle's edge
+    S_SETTLE   = 4'd2,   // parked while the DCO settles at the loaded codes
+    S_SEARCH   = 4'd3,   // band search (skipped when preloaded)
+    S_RPH_REQ  = 4'd4,   // re-phase requested, waiting for done
+    S_RPH_WAIT = 4'd5,   // the last re-phase handshake still ending
+    S_G0       = 4'd6,   // gear 0: pull-in
+    S_G1       = 4'd7,   // gear 1: acquisition
+    S_G2       = 4'd8,   // gear 2: tracking, lock detection
+    S_HOP      = 4'd9,   // gear 1 after a hop in tracking, lock held
+    S_SLOAD    = 4'd10,  // the band search's code loaded on this cycle's edge
+    S_LOST     = 4'd11,  // reference lost: parked, frozen
+    S_ST       = 4'd12   // self-test: parked, frozen, open_ack
   } state_t;
 
   state_t      state, state_d;
+  state_t      rph_go;     // where a re-phase starts from
   logic [15:0] cnt;        // cycles spent in the current state
   logic [16:0] cnt_next;   // cnt + 1, one bit wider
 
   logic        g_ready;    // the gear in force may step on at this window's end
   logic        g_timeout;  // the gear in force has run its G_MAX cycles
+  logic        running;    // G0, G1, G2 or HOP
 
   always_comb begin
     cnt_next  = {1'b0, cnt} + 17'd1;
@@ -81,23 +108,42 @@ module seq (
       S_G1, S_HOP:  begin g_ready = (cnt >= cfg_g1_min); g_timeout = (cnt >= cfg_g1_max); end
       default:      ;
     endcase
-    shift   = win_done && ((g_ready && win_alt) || g_timeout);
+    running = (state == S_G0) || (state == S_G1) || (state == S_G2) || (state == S_HOP);
+    shift   = running && win_done && ((g_ready && win_alt) || g_timeout);
+    if (ref_lost)        rph_go = S_LOST;
+    else if (rph_done_s) rph_go = S_RPH_WAIT;
+    else                 rph_go = S_RPH_REQ;
     state_d = state;
     case (state)
-      S_START:   state_d = S_LOAD;
-      S_LOAD:    state_d = S_SETTLE;
-      S_SETTLE:  if (cnt_next >= {9'd0, cfg_settle_cycles}) begin
-                   if (cfg_preload) state_d = S_RPH_REQ;  // preloaded: no band search
-                   else             state_d = S_SEARCH;
-                 end
-      S_SEARCH:  if (search_done) state_d = S_RPH_REQ;
-      S_RPH_REQ: if (rph_done_s) state_d = S_G0;
-      S_G0:      if (shift && (level == cfg_g0_steps || g_timeout)) state_d = S_G1;
-      S_G1:      if (shift) state_d = S_G2;
-      S_G2:      if (lost) state_d = S_RPH_REQ;
-                 else if (hop) state_d = S_HOP;
-      S_HOP:     if (shift) state_d = S_G2;
-      default:   state_d = S_START;
+      S_START:    if (cfg_valid) state_d = S_LOAD;
+      S_LOAD:     state_d = S_SETTLE;
+      S_SETTLE:   if (cnt_next >= {9'd0, cfg_settle_cycles}) begin
+                    if (cfg_preload) state_d = rph_go;   // preloaded: no band search
+                    else             state_d = S_SEARCH;
+                  end
+      S_SEARCH:   if (search_done) state_d = S_SLOAD;  // band_search freezes itself on ref_lost
+      S_SLOAD:    state_d = rph_go;
+      S_RPH_WAIT: if (ref_lost) state_d = S_LOST;
+                  else if (!rph_done_s) state_d = S_RPH_REQ;
+      S_RPH_REQ:  if (ref_lost) state_d = S_LOST;      // drop the request, wait for the reference
+                  else if (rph_done_s) state_d = S_G0;
+      S_G0:       if (ref_lost) state_d = S_LOST;
+                  else if (open_req) state_d = S_ST;
+                  else if (shift && (level == cfg_g0_steps || g_timeout)) state_d = S_G1;
+      S_G1:       if (ref_lost) state_d = S_LOST;
+                  else if (open_req) state_d = S_ST;
+                  else if (shift) state_d = S_G2;
+      S_G2:       if (ref_lost) state_d = S_LOST;
+                  else if (open_req) state_d = S_ST;
+                  else if (lost) state_d = rph_go;
+                  else if (hop) state_d = S_HOP;
+      S_HOP:      if (ref_lost) state_d = S_LOST;
+                  else if (open_req) state_d = S_ST;
+                  else if (shift) state_d = S_G2;
+      S_LOST:     if (!ref_lost) state_d = rph_go;      // (rph_go is not S_LOST here)
+      S_ST:       if (ref_lost) state_d = S_LOST;
+                  else if (!open_req) state_d = rph_go;
+      default:    state_d = S_START;
     endcase
     win_clear = shift || (state_d != state);
   end
@@ -107,22 +153,33 @@ module seq (
       state        <= S_START;
       cnt          <= 16'd0;
       load         <= 1'b0;
+      load_search  <= 1'b0;
       search_start <= 1'b0;
+      c_search     <= 1'b0;
       rph_req      <= 1'b0;
       gear         <= 2'd3;
       acq          <= 1'b0;
       trk          <= 1'b0;
       ld_enable    <= 1'b0;
       ld_hold      <= 1'b0;
+      dsm_freeze   <= 1'b0;
+      mon_restart  <= 1'b1;
+      open_ack     <= 1'b0;
       level        <= 2'd0;
     end else begin
       state        <= state_d;
       cnt          <= (state_d != state) ? 16'd0 : (cnt_next[16] ? cnt : cnt_next[15:0]);  // cycles in this state
-      load         <= (state_d == S_LOAD);
+      load         <= (state_d == S_LOAD) || (state_d == S_SLOAD);
+      load_search  <= (state_d == S_SLOAD);
       search_start <= (state_d == S_SEARCH);
+      c_search     <= (state_d == S_SEARCH) || (state_d == S_SLOAD);
       rph_req      <= (state_d == S_RPH_REQ);
       ld_enable    <= (state_d == S_G2);
       ld_hold      <= (state_d == S_HOP);
+      dsm_freeze   <= (state_d == S_LOST) || (state_d == S_ST);
+      mon_restart  <= !((state_d == S_G0) || (state_d == S_G1) || (state_d == S_G2)
+                        || (state_d == S_HOP) || (state_d == S_ST));
+      open_ack     <= (state_d == S_ST);
       if (state_d != S_G0)
         level <= 2'd0;
       else if (state == S_G0 && shift && level != cfg_g0_steps)

@@ -1,10 +1,12 @@
 * cosim_smoke: the loop logic (tb/loop_cosim.v) in ngspice's d_cosim on Icarus
 * Ideal 125 MHz clk_fb and reference, an UPD held high and then alternating;
 * prints that the coarse code hops, F moves, the gears run and lock rises.
-* Build the logic first (the register values are the wrapper's parameters):
-*   tb/build_cosim.sh RUN -Ploop_cosim.PRE_C=40 -Ploop_cosim.PRE_INT=32000 \
-*     -Ploop_cosim.G0_CYCLES=24 -Ploop_cosim.G1_CYCLES=8
+* Build the logic first (the preloads are the wrapper's parameters; its APB
+* master writes them, pclk = the reference; the other registers keep their defaults):
+*   tb/build_cosim.sh RUN -Ploop_cosim.PRE_C=40 -Ploop_cosim.PRE_INT=32000
 * then, in RUN:  ngspice -b cosim_smoke.sp   (RUN holds loop_cosim.vvp)
+* (`make -C tb smoke` does both.) clk_fb here is an ideal clock that runs on
+* through the re-phases; the loop bench's chain stops it while RPH is high.
 
 *======================================================================
 * OPTIONS
@@ -43,17 +45,18 @@ AIN  [clk_fb clk_ref upd rst_n] [d_clk_fb d_clk_ref d_upd d_rst_n] adc_in
 * ports in declaration order (checked here, ngspice-45 with Icarus 13;
 * docs/notes/rtl-dcosim-port-width.md), so the nodes read as written:
 * din[3:0]          = {rst_n, upd, clk_ref, clk_fb}
-* dout[12:0],dout_f = {spine_en, lock, rph, trk, acq, gear[1:0], c[5:0]}, f[31:0]
+* dout[14:0],dout_f = {step_en, done, spine_en, lock, rph, trk, acq, gear[1:0], c[5:0]}, f[31:0]
 ALOG [d_rst_n d_upd d_clk_ref d_clk_fb]
-+    [d_spine_en d_lock d_rph d_trk d_acq d_gear1 d_gear0 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f31 d_f30 d_f29 d_f28 d_f27 d_f26 d_f25 d_f24 d_f23 d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] logic
-AOUT [d_spine_en d_lock d_rph d_trk d_acq d_gear1 d_gear0 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f31 d_f30 d_f29 d_f28 d_f27 d_f26 d_f25 d_f24 d_f23 d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
-+    [spine_en lock rph trk acq gear1 gear0 c5 c4 c3 c2 c1 c0 f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0] dac_out
++    [d_step_en d_done d_spine_en d_lock d_rph d_trk d_acq d_gear1 d_gear0 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f31 d_f30 d_f29 d_f28 d_f27 d_f26 d_f25 d_f24 d_f23 d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] logic
+AOUT [d_step_en d_done d_spine_en d_lock d_rph d_trk d_acq d_gear1 d_gear0 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f31 d_f30 d_f29 d_f28 d_f27 d_f26 d_f25 d_f24 d_f23 d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
++    [step_en done spine_en lock rph trk acq gear1 gear0 c5 c4 c3 c2 c1 c0 f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0] dac_out
 
 *======================================================================
 * MEASURES
 *======================================================================
 * fine units on (sum of F), coarse code, gear (3 park, 0, 1, 2), times of the
-* first re-phase, gear 0, gear 2 (acq falls) and lock, and lock and spine_en at the end
+* sequencer's re-phase (after the power-on one, which ends near 52 ns), gear 0,
+* gear 2 (acq falls) and lock, and lock and spine_en at the end
 
 *======================================================================
 * CONTROL
@@ -101,11 +104,11 @@ let code = code + 8*v(c3)/1.2
 let code = code + 16*v(c4)/1.2
 let code = code + 32*v(c5)/1.2
 let gearv = v(gear0)/1.2 + 2*v(gear1)/1.2
-meas tran c_start   find code at=100n
+meas tran c_start   find code at=180n
 meas tran c_end     find code at=1190n
 meas tran units_min min units from=400n to=1190n
 meas tran units_max max units from=400n to=1190n
-meas tran t_rph     when v(rph)=0.6 rise=1
+meas tran t_rph     when v(rph)=0.6 rise=1 td=60n
 meas tran t_gear0   when gearv=1.5 fall=1
 meas tran t_gear2   when v(acq)=0.6 fall=1
 meas tran t_lock    when v(lock)=0.6 rise=1

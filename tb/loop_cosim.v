@@ -1,8 +1,10 @@
 // loop_cosim: clkgen wrapped for ngspice's d_cosim (Icarus, simulation="ivlng").
-// Vectors only, so the port order is unambiguous; the register values are
-// parameters: the preloads are set per bench run at compile time,
+// Vectors only, so the port order is unambiguous. The preloads are parameters,
+// set per bench run at compile time,
 //   tb/build_cosim.sh OUTDIR -Ploop_cosim.PRE_C=40 -Ploop_cosim.PRE_INT=16384 ...
-// and the rest default to the register defaults (reg_defaults_pkg).
+// and a small APB master of this wrapper writes them into clkgen's registers at
+// start; every other register keeps its reset value (reg_defaults_pkg, the
+// register defaults of model/registers.toml).
 //
 // Ports, in this order (d_cosim concatenates them in declaration order, and
 // lists each vector's nodes MOST significant bit first):
@@ -16,39 +18,25 @@
 // listed MSB first. The output is two ports, not one 45-bit vector, because
 // the ivlng shim holds one 32-bit word a port (docs/notes/rtl-dcosim-port-width.md).
 //   gear: 0 pull-in, 1 acquisition, 2 tracking, 3 park
-//   acq, trk: proportional cell halves; rph: re-phase (clk_ref domain)
+//   acq, trk: proportional cell halves; rph: re-phase (to the chain)
+// The transistor bench has no clock but the reference: pclk = clk_ref. The
+// wrapper's own PRESETn is low until the first reference edge (from time 0, not
+// from en), so its APB master writes PRELOAD, PRE_C, PRE_INT and PRE_FRAC back to
+// back on reference edges 2 to 9 (the last write is taken on edge 10), while en's
+// power-on re-phase still holds the chain; clkgen's register block sends its
+// table into clk_fb only after that burst (no table while a write is under way),
+// as soon as the clk_fb side is out of reset, and seq loads the preload when the
+// table has landed (cfg_valid).
 // tb/cosim_smoke.sp is the smallest deck that runs it.
 `timescale 1ps/1ps
 
 module loop_cosim #(
-  // Preload (the loop bench sets these from its DCO probe, per run):
+  // Preload (the loop bench sets these from its DCO probe, per run), written
+  // through APB at start; every other register keeps its reset value.
   parameter PRELOAD        = 1,      // 1: preload codes, skip the band search
   parameter PRE_C          = 32,     // preload coarse code
   parameter PRE_INT        = 16384,  // preload integrator, fine units x 1024 (16.0 units)
   parameter PRE_FRAC       = 0,      // preload delta-sigma accumulator
-  // Everything else: the register defaults (model/registers.toml through the
-  // generated reg_defaults_pkg), never a second copy of the numbers.
-  parameter KP0            = reg_defaults_pkg::KP0_RST,
-  parameter KI0            = reg_defaults_pkg::KI0_RST,
-  parameter KI1            = reg_defaults_pkg::KI1_RST,
-  parameter KI2            = reg_defaults_pkg::KI2_RST,
-  parameter SETTLE_CYCLES  = reg_defaults_pkg::SETTLE_CYCLES_RST,
-  parameter G0_MIN         = reg_defaults_pkg::G0_MIN_RST,
-  parameter G0_MAX         = reg_defaults_pkg::G0_MAX_RST,
-  parameter G0_STEPS       = reg_defaults_pkg::G0_STEPS_RST,
-  parameter G1_MIN         = reg_defaults_pkg::G1_MIN_RST,
-  parameter G1_MAX         = reg_defaults_pkg::G1_MAX_RST,
-  parameter SHIFT_WIN_LOG2 = reg_defaults_pkg::SHIFT_WIN_LOG2_RST,
-  parameter SHIFT_WIN1_LOG2 = reg_defaults_pkg::SHIFT_WIN1_LOG2_RST,
-  parameter SHIFT_RUN      = reg_defaults_pkg::SHIFT_RUN_RST,
-  parameter CENTRE_MARGIN  = reg_defaults_pkg::CENTRE_MARGIN_RST,
-  parameter LOCK_WIN       = reg_defaults_pkg::LOCK_WIN_RST,
-  parameter LOCK_GOOD      = reg_defaults_pkg::LOCK_GOOD_RST,
-  parameter RUN_LOCK       = reg_defaults_pkg::RUN_LOCK_RST,
-  parameter RUN_MAX        = reg_defaults_pkg::RUN_MAX_RST,
-  parameter HOP_STEP       = reg_defaults_pkg::HOP_STEP_RST,
-  parameter RPH_HOLD       = reg_defaults_pkg::RPH_HOLD_RST,
-  parameter SPINE_FORCE    = reg_defaults_pkg::SPINE_FORCE_RST,
   // The loop bench's own harness (not the product's logic): the reference phase
   // step and the end of the run follow the run itself (design review L1).
   parameter STEP_ON_LOCK   = 1,      // 1: the step follows the lock flag; 0: gear 2's entry
@@ -62,52 +50,63 @@ module loop_cosim #(
 
   wire [5:0]  c;
   wire [31:0] f;
-  wire        acq, trk, rph, spine_en, lock;
+  wire        acq, trk, rph, spine_en, lock, clk_valid, ref_lost;
   wire [1:0]  gear;
-  wire [7:0]  hops, longest_run;
-  wire [3:0]  seq_state;
+  wire [31:0] prdata;
+  wire        pready, pslverr;
+  wire        pclk = din[1];         // the reference: the bench's only clock
+
+  // The wrapper's APB master: PRESETn from time 0, then four writes back to back
+  // (setup, access), in the order of the table below.
+  reg         prst_n  = 1'b0;        // PRESETn: low until the first pclk edge
+  reg  [2:0]  wr_k    = 3'd0;        // write under way (4: done)
+  reg         psel    = 1'b0;
+  reg         penable = 1'b0;
+  // (continuous assignments: an always @(*) would not run at time 0 in Icarus)
+  wire [11:0] paddr  = 12'h180 + {7'd0, wr_k[1:0], 2'b00};           // PRELOAD, PRE_C, PRE_INT, PRE_FRAC
+  wire [31:0] pwdata = (wr_k == 3'd0) ? PRELOAD : (wr_k == 3'd1) ? PRE_C :
+                       (wr_k == 3'd2) ? PRE_INT : PRE_FRAC;
+
+  always @(posedge pclk) begin
+    prst_n <= 1'b1;
+    if (prst_n && wr_k < 3'd4) begin
+      if (!psel) begin
+        psel <= 1'b1;                                // setup
+      end else if (!penable) begin
+        penable <= 1'b1;                             // access
+      end else if (pready) begin                     // taken on this edge
+        penable <= 1'b0;
+        psel    <= (wr_k < 3'd3);                    // the next write's setup at once
+        wr_k    <= wr_k + 3'd1;
+      end
+    end
+  end
 
   clkgen u_clkgen (
-    .clk_fb            (din[0]),
-    .clk_ref           (din[1]),
-    .upd               (din[2]),
-    .rst_n             (din[3]),
-    .cfg_preload       (PRELOAD[0]),
-    .cfg_pre_c         (PRE_C[5:0]),
-    .cfg_pre_int       (PRE_INT[15:0]),
-    .cfg_pre_frac      (PRE_FRAC[9:0]),
-    .cfg_kp0           (KP0[5:0]),
-    .cfg_ki0           (KI0[15:0]),
-    .cfg_ki1           (KI1[15:0]),
-    .cfg_ki2           (KI2[15:0]),
-    .cfg_settle_cycles (SETTLE_CYCLES[7:0]),
-    .cfg_g0_min        (G0_MIN[15:0]),
-    .cfg_g0_max        (G0_MAX[15:0]),
-    .cfg_g0_steps      (G0_STEPS[1:0]),
-    .cfg_g1_min        (G1_MIN[15:0]),
-    .cfg_g1_max        (G1_MAX[15:0]),
-    .cfg_win_log2      (SHIFT_WIN_LOG2[2:0]),
-    .cfg_win1_log2     (SHIFT_WIN1_LOG2[2:0]),
-    .cfg_shift_run     (SHIFT_RUN[7:0]),
-    .cfg_centre_margin (CENTRE_MARGIN[3:0]),
-    .cfg_lock_win      (LOCK_WIN[7:0]),
-    .cfg_lock_good     (LOCK_GOOD[3:0]),
-    .cfg_run_lock      (RUN_LOCK[7:0]),
-    .cfg_run_max       (RUN_MAX[7:0]),
-    .cfg_hop_step      (HOP_STEP[15:0]),
-    .cfg_rph_hold      (RPH_HOLD[3:0]),
-    .cfg_spine_force   (SPINE_FORCE[0]),
-    .c                 (c),
-    .f                 (f),
-    .acq               (acq),
-    .trk               (trk),
-    .rph               (rph),
-    .spine_en          (spine_en),
-    .lock              (lock),
-    .gear              (gear),
-    .hops              (hops),
-    .longest_run       (longest_run),
-    .seq_state         (seq_state)
+    .clk_fb    (din[0]),
+    .clk_ref   (din[1]),
+    .upd       (din[2]),
+    .rst_n     (din[3]),
+    .pclk      (pclk),
+    .rst_p_n   (prst_n),
+    .psel      (psel),
+    .penable   (penable),
+    .pwrite    (1'b1),
+    .paddr     (paddr),
+    .pwdata    (pwdata),
+    .prdata    (prdata),
+    .pready    (pready),
+    .pslverr   (pslverr),
+    .c         (c),
+    .f         (f),
+    .acq       (acq),
+    .trk       (trk),
+    .rph       (rph),
+    .spine_en  (spine_en),
+    .lock      (lock),
+    .clk_valid (clk_valid),
+    .gear      (gear),
+    .ref_lost  (ref_lost)
   );
 
   // Bench harness, in the reference's domain: once the trigger has been seen

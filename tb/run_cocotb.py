@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 """Runs the cocotb regression of the logic on Icarus and prints its counts.
 
-    python3 tb/run_cocotb.py [--build DIR]
+    python3 tb/run_cocotb.py [--build DIR] [--only test_monitor,test_regs]
 
-Builds rtl/*.sv with clkgen on top (iverilog -g2012), runs every tb/test_*.py,
-prints `tests = N`, `failures = M` and exits non-zero when a test failed.
+Each tb/test_*.py names its toplevel in a module-level line `TOPLEVEL = "monitor"`
+(default clkgen). rtl/*.sv is built once a toplevel (iverilog -g2012), with
+rtl/reg_defaults_pkg.sv first, since the modules import it; every test module
+then runs on its toplevel's build. Prints `tests = N`, `failures = M` and exits
+non-zero when a test failed or none ran.
 """
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -14,26 +18,49 @@ from cocotb_tools.runner import get_results, get_runner
 
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
+PACKAGE = ROOT / "rtl" / "reg_defaults_pkg.sv"
+
+
+def sources():
+    """rtl/*.sv with the register-defaults package first."""
+    rest = sorted(p for p in (ROOT / "rtl").glob("*.sv") if p != PACKAGE)
+    return [PACKAGE] + rest
+
+
+def toplevel(test_file):
+    """The TOPLEVEL a test module names (clkgen when it names none)."""
+    m = re.search(r'^TOPLEVEL\s*=\s*["\'](\w+)["\']', test_file.read_text(), re.MULTILINE)
+    return m.group(1) if m else "clkgen"
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--build", default=str(ROOT / "build" / "runs" / "rtl_cocotb"), help="build and run folder")
+    ap.add_argument("--only", default="", help="comma-separated test modules to run (default: all)")
     args = ap.parse_args()
     build = Path(args.build)
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    modules = sorted(p.stem for p in TB.glob("test_*.py"))
+    files = sorted(TB.glob("test_*.py"))
+    if args.only:
+        wanted = {w.strip() for w in args.only.split(",") if w.strip()}
+        files = [f for f in files if f.stem in wanted]
+    by_top = {}
+    for f in files:
+        by_top.setdefault(toplevel(f), []).append(f.stem)
     runner = get_runner("icarus")
-    runner.build(sources=sources, hdl_toplevel="clkgen", build_args=["-g2012"],
-                 timescale=("1ns", "1ps"), build_dir=build, always=True)
     total = failed = 0
-    for module in modules:
-        xml = runner.test(test_module=module, hdl_toplevel="clkgen", build_dir=build,
-                          test_dir=build, seed=1, extra_env={"PYTHONPATH": str(TB)},
-                          results_xml=str(build / f"{module}.xml"))
-        n, f = get_results(xml)
-        total += n
-        failed += f
+    for top, modules in sorted(by_top.items()):
+        top_build = build / top
+        # the loop bench's d_cosim wrapper is a test-bench file, not rtl/: add it for its tests
+        extra = [TB / f"{top}.v"] if (TB / f"{top}.v").exists() else []
+        runner.build(sources=sources() + extra, hdl_toplevel=top, build_args=["-g2012"],
+                     timescale=("1ns", "1ps"), build_dir=top_build, always=True)
+        for module in modules:
+            xml = runner.test(test_module=module, hdl_toplevel=top, build_dir=top_build,
+                              test_dir=top_build, seed=1, extra_env={"PYTHONPATH": str(TB)},
+                              results_xml=str(top_build / f"{module}.xml"))
+            n, f = get_results(xml)
+            total += n
+            failed += f
     print(f"tests = {total}")
     print(f"failures = {failed}")
     return 1 if failed or total == 0 else 0

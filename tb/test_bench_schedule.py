@@ -3,7 +3,9 @@ own d_cosim wrapper (tb/loop_cosim.v, with its step-and-stop harness), the regis
 defaults and the bench's timing, closed around the loop model's DCO, divider and
 detector (model/loop.py) in Python.
 
-test_step_follows_lock   the reset release, the power-on re-phase, gears 0, 1, 2 and
+test_step_follows_lock   the reset release, the power-on re-phase, the wrapper's APB
+                         writes of the preload (taken before seq loads: no band search,
+                         gear 0 within 20 clk_fb edges), gears 0, 1, 2 and
                          the lock come first; the harness raises the reference step
                          STEP_MARGIN reference cycles after the lock, and `done`
                          AFTER_STEP cycles after the step; the lock holds through the
@@ -137,6 +139,10 @@ async def test_step_follows_lock(dut):
     gears = [g for _, _, g, _, _ in log]
     assert 0 in gears and 2 in gears, f"gears seen {sorted(set(gears))}"
     k_g0 = gears.index(0)
+    # the start-up: the wrapper's APB writes landed before seq loaded (PRELOAD = 1 in the
+    # clk_fb copy, no band search), and gear 0 came within 20 clk_fb edges
+    assert dut.u_clkgen.u_regs.cfg_preload.value == 1, "PRELOAD did not reach the clk_fb copy"
+    assert k_g0 < 20, f"gear 0 only at clk_fb edge {k_g0}"
     locks = [k for k, (_, lk, _, _, _) in enumerate(log) if lk]
     if not locks:
         dut._log.info("edges (e ps, gear, units, c): %s", elog[::3])

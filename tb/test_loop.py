@@ -1,18 +1,31 @@
 """cocotb checks of the loop logic (clkgen) on Icarus.
 
+The registers are written through APB (pclk 100 MHz) while en is low, as
+software would; what is not written keeps its reset value (reg_defaults_pkg,
+from model/registers.toml). clk_fb and the reference are free 125 MHz clocks
+(clk_fb does not stop during a re-phase) except in the last case, which closes
+the loop around models of the reference, DCO, divider chain and detector
+(tb/models.py, ClkgenEnv).
+
 test_integral_latency   R9: UPD is captured on clk_fb's falling edge and the
                         integrator and F move on the next rising edge, exactly.
 test_lock_and_loss      lock rises in gear 2 with alternating decisions, holds
                         through runs shorter than RUN_MAX, falls at a run of
                         RUN_MAX, and the loop re-acquires (re-phase, gears 0, 1, 2)
-                        and relocks; spine_en follows lock and its override (R12).
-test_chain_held_in_reset RPH holds the chain in reset and drops on a reference
-                        edge after the release (power-on re-phase).
-test_lost_reference_during_rephase_is_flagged  second review, case 1: an
-                        expected failure (listed miss) until the monitor exists.
+                        and relocks; spine_en follows lock and its override (R12),
+                        the override written through APB while running.
 test_coarse_hop         fine overflow hops C by +-1 and moves the integrator by
                         the hop step; C saturates at 63; a hop in tracking drops
                         to gear 1 with the lock flag held (R3).
+test_cold_start_mid_codes PRELOAD = 0: reset values, the band search from the mid
+                        code, gear 0 from the found code with the integrator at 16.0.
+test_chain_held_in_reset RPH holds the chain in reset and drops on a reference
+                        edge after the release (power-on re-phase).
+test_lost_reference_during_rephase_is_flagged  second review, case 1: the
+                        reference stops while a re-phase holds the chain; the
+                        re-phase time-out (pclk) releases the chain and the monitor
+                        flags the lost reference within 4 us; the loop relocks when
+                        the reference returns.
 """
 import random
 import sys
@@ -20,28 +33,24 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+
+from models import FLAGS, FLAG, Apb, ClkgenEnv, now_ps, write_regs
 
 T_FB_NS = 8          # clk_fb period at lock, 125 MHz
 T_REF_NS = 8         # reference period
+T_PCLK_NS = 10       # APB clock
 FRAC_BITS = 10
 UNIT = 1 << FRAC_BITS
 FINE_UNITS = 32
 
-# The register defaults (model/registers.toml, the one source: design review L3) as
-# clkgen's cfg_* inputs, plus this file's preload.
+# The register defaults (model/registers.toml, the one source: design review L3),
+# plus this file's preload, written through APB.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import registers  # noqa: E402
 
 REG = registers.defaults()
-CFG_OF = dict(KP0="cfg_kp0", KI0="cfg_ki0", KI1="cfg_ki1", KI2="cfg_ki2", SETTLE_CYCLES="cfg_settle_cycles",
-              G0_MIN="cfg_g0_min", G0_MAX="cfg_g0_max", G0_STEPS="cfg_g0_steps", G1_MIN="cfg_g1_min",
-              G1_MAX="cfg_g1_max", SHIFT_WIN_LOG2="cfg_win_log2", SHIFT_WIN1_LOG2="cfg_win1_log2",
-              SHIFT_RUN="cfg_shift_run", CENTRE_MARGIN="cfg_centre_margin", LOCK_WIN="cfg_lock_win",
-              LOCK_GOOD="cfg_lock_good", RUN_LOCK="cfg_run_lock", RUN_MAX="cfg_run_max",
-              HOP_STEP="cfg_hop_step", RPH_HOLD="cfg_rph_hold", SPINE_FORCE="cfg_spine_force")
-DESIGN = {CFG_OF[name]: value for name, value in REG.items() if name in CFG_OF}
-DESIGN.update(cfg_preload=1, cfg_pre_c=40, cfg_pre_int=16 * UNIT, cfg_pre_frac=0)
+DESIGN = dict(REG, PRELOAD=1, PRE_C=40, PRE_INT=16 * UNIT, PRE_FRAC=0)
 
 GEAR_PARK = 3
 
@@ -68,19 +77,26 @@ def val(sig):
 
 
 async def start(dut, **cfg):
-    """Clocks, registers and a reset release; returns the register values used."""
+    """Clocks, APB writes of the registers that differ from their defaults (en low),
+    and en's release; returns the register values in force."""
     regs = dict(DESIGN, **cfg)
-    for name, value in regs.items():
-        getattr(dut, name).value = value
+    apb = Apb(dut)
     dut.upd.value = 0
     dut.rst_n.value = 0
+    dut.rst_p_n.value = 0
+    cocotb.start_soon(Clock(dut.pclk, T_PCLK_NS, unit="ns").start())
     cocotb.start_soon(Clock(dut.clk_fb, T_FB_NS, unit="ns").start())
     await Timer(3, unit="ns")  # reference edges 3 ns after clk_fb's: unrelated phases
     cocotb.start_soon(Clock(dut.clk_ref, T_REF_NS, unit="ns").start())
-    for _ in range(4):
-        await RisingEdge(dut.clk_fb)
+    for _ in range(3):
+        await RisingEdge(dut.pclk)
+    dut.rst_p_n.value = 1
+    await write_regs(apb, {k: v for k, v in regs.items() if k in registers.defaults() and v != REG[k]
+                           and k not in ("WD_CYCLES", "WD_PULSE", "RPH_TIMEOUT")})
+    await RisingEdge(dut.clk_fb)
     await Timer(2, unit="ns")
     dut.rst_n.value = 1
+    dut._apb = apb
     return regs
 
 
@@ -114,10 +130,10 @@ async def test_integral_latency(dut):
     """R9: a decision present at clk_fb's falling edge moves int and F on the next rising edge."""
     # stay in gear 0 at level 0 (both KI0 and KP0 act), no centring hops, a small KI0
     # so the random walk of the integrator stays inside the fine range
-    regs = await start(dut, cfg_g0_min=2000, cfg_g0_max=4000, cfg_centre_margin=0, cfg_ki0=512)
+    regs = await start(dut, G0_MIN=2000, G0_MAX=4000, CENTRE_MARGIN=0, KI0=512)
     await wait_gear(dut, 0, 200)
     rng = random.Random(9)
-    ki, kp = regs["cfg_ki0"], regs["cfg_kp0"]
+    ki, kp = regs["KI0"], regs["KP0"]
     upd = 1
     dut.upd.value = upd
     await after_rise(dut)
@@ -165,7 +181,7 @@ async def drive_alternating(dut, cycles, first=0):
 async def test_lock_and_loss(dut):
     """Lock rises with alternating UPD in gear 2; falls at a run of RUN_MAX; relock from kept codes."""
     regs = await start(dut)
-    win, good, run_max = regs["cfg_lock_win"], regs["cfg_lock_good"], regs["cfg_run_max"]
+    win, good, run_max = regs["LOCK_WIN"], regs["LOCK_GOOD"], regs["RUN_MAX"]
     assert val(dut.gear) == GEAR_PARK and val(dut.acq) == 0 and val(dut.trk) == 0
     assert val(dut.spine_en) == 0, "spine open before lock"
     # cold start: settle, re-phase (RPH must pulse), gear 0, gear 1, gear 2
@@ -246,8 +262,13 @@ async def test_lock_and_loss(dut):
     assert gears == [GEAR_PARK, 0, 1, 2], f"re-acquisition gears {gears}"
     assert val(dut.lock) == 1, "no relock"
     assert val(dut.c) == c_kept, "coarse code not kept through re-acquisition"
-    # register override of the spine gate
-    dut.cfg_spine_force.value = 1
+    # register override of the spine gate, written while the loop runs
+    assert not await dut._apb.write(0x100 + 4 * 19, 1)   # SPINE_FORCE
+    for _ in range(20):
+        dut.upd.value = upd
+        upd ^= 1
+        await after_rise(dut)
+    assert val(dut.lock) == 1 and val(dut.spine_en) == 1
     dut.upd.value = 1
     for _ in range(run_max + 4):
         await after_rise(dut)
@@ -259,15 +280,14 @@ async def test_coarse_hop(dut):
     """Fine overflow hops C and moves the integrator by the hop step; saturation; a hop in gear 2."""
     hop_step = 12 * UNIT
     # upward: integrator 31.75 units + KI0 passes 32 -> C + 1, integrator - 12 units
-    regs = await start(dut, cfg_pre_c=40, cfg_pre_int=32 * UNIT - 256, cfg_g0_min=2000, cfg_g0_max=4000,
-                       cfg_centre_margin=0)
+    regs = await start(dut, PRE_C=40, PRE_INT=32 * UNIT - 256, G0_MIN=2000, G0_MAX=4000, CENTRE_MARGIN=0)
     dut.upd.value = 1
     await wait_gear(dut, 0, 200)
     assert val(dut.c) == 40 and val(dut.hops) == 0
     int_old = val(dut.u_lf.int_q)
     await after_rise(dut)
     assert val(dut.c) == 41, f"C = {val(dut.c)} after an upward overflow"
-    assert val(dut.u_lf.int_q) == int_old + regs["cfg_ki0"] - hop_step
+    assert val(dut.u_lf.int_q) == int_old + regs["KI0"] - hop_step
     await after_rise(dut)
     assert val(dut.hops) == 1
     # downward: run the integrator below 0 with UPD = 0
@@ -285,8 +305,7 @@ async def test_coarse_hop(dut):
 @cocotb.test()
 async def test_coarse_saturation(dut):
     """At C = 63 an upward overflow does not hop: the integrator holds at 32 units."""
-    await start(dut, cfg_pre_c=63, cfg_pre_int=32 * UNIT - 256, cfg_g0_min=2000, cfg_g0_max=4000,
-                cfg_centre_margin=0)
+    await start(dut, PRE_C=63, PRE_INT=32 * UNIT - 256, G0_MIN=2000, G0_MAX=4000, CENTRE_MARGIN=0)
     dut.upd.value = 1
     await wait_gear(dut, 0, 200)
     for _ in range(4):
@@ -301,8 +320,8 @@ async def test_hop_in_tracking(dut):
     """R3: a hop in gear 2 drops to gear 1 (HOP) with the lock flag held, then back to
     gear 2 on gear 1's shift rule."""
     # no centring hops in gear 0 (the preload sits near the top of the fine range), and
-    # a larger tracking integral so a run of UP crosses 32 units before RUN_MAX
-    regs = await start(dut, cfg_pre_c=40, cfg_pre_int=32000, cfg_centre_margin=0, cfg_ki2=64)
+    # a larger tracking integral (still below KI1) so a run of UP crosses 32 units before RUN_MAX
+    regs = await start(dut, PRE_C=40, PRE_INT=32000, CENTRE_MARGIN=0, KI2=32)
     upd = 0
     await wait_gear(dut, 0, 200)
     while not val(dut.lock):
@@ -316,12 +335,12 @@ async def test_hop_in_tracking(dut):
     while val(dut.hops) == 0:
         await after_rise(dut)
         n += 1
-        assert n < regs["cfg_run_max"], "no hop before the run reached RUN_MAX"
+        assert n < regs["RUN_MAX"], "no hop before the run reached RUN_MAX"
     assert val(dut.c) == 41
     dut._log.info("hop in tracking after a run of %d", n)
     # back to alternating: gear 1 with lock held, then gear 2
     g1 = 0
-    for _ in range(regs["cfg_g1_max"] + 20):
+    for _ in range(regs["G1_MAX"] + 20):
         dut.upd.value = upd
         upd ^= 1
         await after_rise(dut)
@@ -331,68 +350,109 @@ async def test_hop_in_tracking(dut):
             break
     assert val(dut.gear) == 2, "did not return to gear 2"
     dut._log.info("after the hop: %d cycles in gear 1 with lock held, back in gear 2", g1)
-    assert regs["cfg_g1_min"] <= g1 <= regs["cfg_g1_max"] + 2, f"gear 1 lasted {g1} cycles"
+    assert regs["G1_MIN"] <= g1 <= regs["G1_MAX"] + 2, f"gear 1 lasted {g1} cycles"
 
 
 @cocotb.test()
 async def test_cold_start_mid_codes(dut):
-    """PRELOAD = 0: mid codes (C = 32, integrator 16.0), the band search state passes, safe reset values."""
-    await start(dut, cfg_preload=0, cfg_pre_c=5, cfg_pre_int=3 * UNIT)
+    """PRELOAD = 0 (the default): reset values, mid codes loaded, the band search from the
+    mid code (C follows its trial code), then gear 0 from the found code with the
+    integrator at 16.0 units (the preload registers are not used)."""
+    await start(dut, PRELOAD=0, PRE_C=5, PRE_INT=3 * UNIT)
     # reset values while parked: C mid, F mid, proportional cell parked, spine closed
     assert val(dut.c) == 32 and val(dut.f) == therm(16)
     assert val(dut.acq) == 0 and val(dut.trk) == 0 and val(dut.spine_en) == 0
-    await wait_gear(dut, 0, 200)
-    assert val(dut.c) == 32, "PRELOAD = 0 must start from the mid coarse code"
-    assert val(dut.u_lf.int_q) in (16 * UNIT, 16 * UNIT - DESIGN["cfg_ki0"], 16 * UNIT + DESIGN["cfg_ki0"])
+    trials = []
+    for _ in range(4000):
+        if val(dut.gear) == 0:
+            break
+        if val(dut.u_seq.c_search) and (not trials or trials[-1] != val(dut.c)):
+            trials.append(val(dut.c))
+            assert val(dut.c) == val(dut.u_bs.code), "C is not the band search's code during the search"
+        await after_rise(dut)
+    else:
+        raise AssertionError("gear 0 not reached after the band search")
+    assert trials and trials[0] == 32, f"band search trials {trials}: must start from the mid code"
+    found = val(dut.u_bs.code)
+    dut._log.info("band search trials %s, found %d (clk_fb = reference: every count 256 +- 1)", trials, found)
+    assert val(dut.c) == found, "gear 0 does not start from the found code"
+    assert val(dut.u_lf.int_q) in (16 * UNIT, 16 * UNIT - DESIGN["KI0"], 16 * UNIT + DESIGN["KI0"])
 
 
 @cocotb.test()
 async def test_chain_held_in_reset(dut):
     """RPH holds the divider chain while en (rst_n) is low, and drops on a reference
     rising edge RPH_HOLD reference cycles after the reset's release (power-on re-phase)."""
-    for name, value in DESIGN.items():
-        getattr(dut, name).value = value
+    Apb(dut)
     dut.upd.value = 0
     dut.rst_n.value = 0
+    dut.rst_p_n.value = 0
     await Timer(1, unit="ns")
     assert val(dut.rph) == 1, "chain not held in reset"
+    cocotb.start_soon(Clock(dut.pclk, T_PCLK_NS, unit="ns").start())
     cocotb.start_soon(Clock(dut.clk_ref, T_REF_NS, unit="ns").start())
     for _ in range(3):
         await RisingEdge(dut.clk_ref)
         assert val(dut.rph) == 1, "chain released while in reset"
+    dut.rst_p_n.value = 1
     await Timer(2, unit="ns")
     dut.rst_n.value = 1
     # two flops of reset synchroniser, then RPH_HOLD cycles of hold
-    for n in range(2 + DESIGN["cfg_rph_hold"] + 2):
+    for n in range(2 + REG["RPH_HOLD"] + 2):
         await RisingEdge(dut.clk_ref)
         await Timer(100, unit="ps")
         if val(dut.rph) == 0:
             break
     else:
         raise AssertionError("RPH still high after the reset's release")
-    assert n >= DESIGN["cfg_rph_hold"], f"RPH dropped after {n + 1} reference edges, before its hold"
+    assert n >= REG["RPH_HOLD"], f"RPH dropped after {n + 1} reference edges, before its hold"
 
 
-@cocotb.test(expect_fail=True)
+async def lock_in_env(env, limit_us=20.0):
+    """Waits for the lock flag; returns the microseconds it took."""
+    return await env.until(lambda: val(env.dut.lock) == 1, limit_us, "lock")
+
+
+@cocotb.test()
 async def test_lost_reference_during_rephase_is_flagged(dut):
-    """Second review, case 1 (a listed miss, signoff/pending `case1`): the reference is
-    lost while the loop is locked; loss of lock starts a re-phase, whose RPH holds the
-    divider chain until a reference edge that never comes, so clk_fb stops too. The
-    monitor must flag the lost reference within 4 us. The logic has no lost-reference
-    flag and no re-phase timeout yet (monitor, watchdog: next issue), so this case
-    fails and is kept as an expected failure until they exist."""
-    regs = await start(dut)
-    await wait_gear(dut, 2, 400)
-    # the reference stops: every decision is now the same (no reference edge: UP = 0)
-    dut.upd.value = 0
-    stopped = False
-    for _ in range(200):
-        await after_rise(dut)
-        if val(dut.rph):
-            stopped = True
-            break
-    assert stopped, "no re-phase after the reference stopped"
-    # the chain is held by RPH and no reference edge comes: clk_fb and clk_ref stand
-    # still (the test's clocks keep running, so look only at the flag)
-    await Timer(4000, unit="ns")
-    assert hasattr(dut, "ref_lost") and val(dut.ref_lost) == 1, "lost reference not flagged within 4 us"
+    """Second review, case 1: the loop is locked; a frequency step of 1 % drops the lock
+    (the monitor's count), and the reference is lost just as the re-phase's RPH holds
+    the divider chain, so no reference edge ends the re-phase and clk_fb stands still
+    too. rph_timeout (on pclk, which still runs) releases the chain after RPH_TIMEOUT
+    cycles, clk_fb runs again and the monitor flags the lost reference: within 4 us of
+    the reference's loss. When the reference returns the loop re-phases and relocks."""
+    env = ClkgenEnv(dut)
+    await env.start(regs=dict(PRELOAD=1, PRE_C=40, PRE_INT=16 * UNIT))
+    t_lock = await lock_in_env(env)
+    dut._log.info("locked %.2f us after en", t_lock)
+    await env.fb_cycles(300)                        # the count whole and in its window
+    assert val(dut.lock) and val(dut.clk_valid)
+    env.f_offset_hz = 0.01 * 4.0e9                   # 1 %: the count drops the lock, a re-phase follows
+    t_step = now_ps()
+    await First(RisingEdge(dut.rph), Timer(8, unit="us"))
+    assert val(dut.rph) == 1, "no re-phase within 8 us of the 1 % step"
+    dut._log.info("1 %% step: lock dropped and the re-phase began %.2f us after it", (now_ps() - t_step) * 1e-6)
+    env.ref_stop()                                   # the reference goes just as RPH holds the chain
+    t0 = now_ps()
+    held = val(dut.rph)
+    await Timer(200, unit="ns")
+    assert val(dut.rph) == 1 and held, "the chain is not held by the re-phase"
+    edges = env.edges
+    await Timer(500, unit="ns")
+    assert env.edges == edges, "clk_fb runs while the chain is held"
+    await env.until(lambda: val(dut.ref_lost) == 1, 4.0, "lost reference flag")
+    t_flag = (now_ps() - t0) * 1e-6
+    dut._log.info("lost reference flagged %.2f us after the reference stopped (the chain released by "
+                  "rph_timeout, pclk 100 MHz)", t_flag)
+    assert t_flag <= 4.0, f"flag after {t_flag:.2f} us"
+    assert val(dut.gear) == 3 and val(dut.acq) == 0 and val(dut.trk) == 0, "loop not parked while the reference is lost"
+    # the register block has the flags too (lost reference, RPH time-out)
+    await Timer(500, unit="ns")
+    fl, _ = await env.apb.read(FLAGS)
+    assert (fl >> FLAG["REF_LOST"]) & 1 and (fl >> FLAG["RPH_TO"]) & 1, f"FLAGS {fl:#x}"
+    # the reference returns (the 1 % step gone too): re-phase on fresh edges, relock
+    env.f_offset_hz = 0.0
+    env.ref_start()
+    await env.until(lambda: val(dut.ref_lost) == 0, 2.0, "ref_lost falling after the reference's return")
+    t_re = await lock_in_env(env)
+    dut._log.info("relocked %.2f us after the reference's return flag fell", t_re)

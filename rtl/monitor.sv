@@ -1,0 +1,238 @@
+// monitor: frequency count, early/late density, longest run, lost reference
+// and coarse hops, for the register block, lock_detect, seq and selftest.
+//
+// Frequency: clk_fb edges counted over a sliding window of 8 slices; a slice
+// runs from one ref4_rise to the MON_SLICE-th after it (8: 32 reference
+// cycles), so the window is 256 reference cycles and at lock cnt = 32 x
+// MON_SLICE (256) +-1 (the slices' ends telescope: the sum has the +-1 of one
+// window). At each slice's end, once 8 slices are in:
+//   freq_hi = cnt > MON_CNT_MAX,  freq_lo = cnt < MON_CNT_MIN,  freq_ok = neither,
+//   freq_ev pulses when either.
+// A 1 % step is 2.6 counts (258.6 against 257): the first window wholly after
+// it ends within 256 + 32 reference cycles (2.3 us), and each slice after it is
+// a new chance, so it is flagged within about 2.6 us. A window of back-to-back
+// blocks would take up to two windows (4.1 us). The run check can't flag it: the
+// detector sees the phase wrapped to +-4 ns, so 80 ps a cycle gives runs of 50
+// (half the 100-cycle beat), below MON_RUN_MAX.
+// A slice that a lost reference interrupts is discarded and the window starts
+// again (8 slices before the next cnt); freq_ok is low while the reference is lost.
+// restart does the same while high, keeping freq_ok: seq holds it through a
+// re-phase, when clk_fb stands still and a window would count short.
+// cnt_full is high once a whole window has been counted since the last restart or
+// lost reference (lock_detect: the count may judge the lock only then, R1).
+// freq_ev only while check is high (tracking: the band search and acquisition
+// are off frequency on purpose); cnt and freq_hi, freq_lo, freq_ok always.
+// Density and run (enable = gear 2, not blank = no hop settling, R3):
+//   dens  = UP decisions in each window of 256 cycles; dens_ev when outside
+//           MON_DENS_LO .. MON_DENS_HI;
+//   run   = length of the current run of equal decisions; run_ev when it
+//           reaches MON_RUN_MAX (64: a 15 ps step in tracking runs about 41;
+//           a frequency error the loop can't follow, below 0.8 %, runs longer);
+//           run_long = longest run in the last density window.
+// Lost reference: no ref4_rise for MON_REF_LOST clk_fb cycles (64: 0.42 to
+// 0.62 us; ref4_rise comes every 3.3 to 4.9 cycles): ref_lost rises and lost_ev
+// pulses; ref_lost falls after 4 ref4_rise in a row with no such gap.
+// Hops: hop_cnt counts loop_filter's hop pulses, saturating, until clear.
+// Outputs are registers; the *_ev are one-cycle pulses.
+// Clock: clk_fb. Reset: rst_fb_n (all clear).
+
+module monitor #(
+  parameter int SLICES = 8           // slices in the sliding window
+) (
+  input  logic        clk_fb,        // loop clock
+  input  logic        rst_fb_n,      // loop core reset, active low
+  input  logic        upd_q,         // THE capture flop of UPD (clkgen, falling edge)
+  input  logic        ref4_rise,     // refdiv4_sync: one cycle a ref/4 rising edge
+  input  logic        enable,        // gear 2: density and run checks count
+  input  logic        blank,         // hop settling in gear 1 (R3): density and run checks blanked
+  input  logic        hop,           // loop_filter: the coarse code hopped (pulse)
+  input  logic        clear,         // pulse: clear the hop count
+  input  logic        restart,       // re-phase in progress: discard the frequency window
+  input  logic        check,         // tracking: out-of-window counts raise freq_ev
+  input  logic [5:0]  cfg_slice,     // MON_SLICE, ref/4 periods a slice (8; 1 to 32)
+  input  logic [11:0] cfg_cnt_min,   // MON_CNT_MIN (255)
+  input  logic [11:0] cfg_cnt_max,   // MON_CNT_MAX (257)
+  input  logic [8:0]  cfg_dens_lo,   // MON_DENS_LO, UP decisions in 256 (64)
+  input  logic [8:0]  cfg_dens_hi,   // MON_DENS_HI (192)
+  input  logic [7:0]  cfg_run_max,   // MON_RUN_MAX (64)
+  input  logic [7:0]  cfg_ref_lost,  // MON_REF_LOST, clk_fb cycles (64)
+  output logic [11:0] cnt,           // clk_fb edges in the last window
+  output logic        cnt_valid,     // pulse: cnt and freq_* are new (each slice, once 8 are in)
+  output logic        cnt_full,      // a whole window counted since the last restart or lost reference
+  output logic        freq_ok,       // last window within MON_CNT_MIN .. MON_CNT_MAX, reference present
+  output logic        freq_hi,       // last window above MON_CNT_MAX
+  output logic        freq_lo,       // last window below MON_CNT_MIN
+  output logic        freq_ev,       // pulse: a window outside its limits, while check
+  output logic [8:0]  dens,          // UP decisions in the last density window (of 256)
+  output logic        dens_ev,       // pulse: a density window outside its limits
+  output logic [7:0]  run_long,      // longest run in the last density window
+  output logic        run_ev,        // pulse: a run reached MON_RUN_MAX
+  output logic        ref_lost,      // no ref/4 edge for MON_REF_LOST cycles (level)
+  output logic        lost_ev,       // pulse: ref_lost rose
+  output logic [7:0]  hop_cnt        // hops since clear, saturating at 255
+);
+
+  // frequency window
+  logic        win_on;            // a slice is open
+  logic [5:0]  sl_edges;          // ref4_rise since it opened
+  logic [7:0]  fcnt;              // clk_fb edges since it opened, saturating
+  logic [7:0]  fmeas;             // fcnt including this edge
+  logic [7:0]  slice_q [SLICES];  // the last SLICES slice counts
+  logic [2:0]  wr_ptr;            // slot of the oldest slice
+  logic [3:0]  filled;            // slices in the window (0 .. SLICES)
+  logic [11:0] sum;               // sum of the slices in the window
+  logic [11:0] sum_d;             // the sum with this slice in, the oldest out
+  // density and run
+  logic [7:0]  dcyc;       // cycles done in the density window
+  logic [8:0]  ups;        // UP decisions in it
+  logic [8:0]  ups_d;      // including this decision
+  logic [7:0]  run;        // current run (0: none yet)
+  logic [7:0]  run_d;      // including this decision, saturating
+  logic        last;       // previous decision
+  logic [7:0]  win_max;    // longest run in the density window
+  logic [7:0]  win_max_d;  // including this decision
+  logic        counting;   // density and run checks active
+  // lost reference
+  logic [7:0]  gap;        // clk_fb cycles since the last ref4_rise, saturating
+  logic [2:0]  back;       // ref4_rise seen since the reference came back
+
+  always_comb begin
+    fmeas     = (fcnt == 8'hff) ? fcnt : fcnt + 8'd1;
+    sum_d     = sum + {4'd0, fmeas} - ((filled == 4'(SLICES)) ? {4'd0, slice_q[wr_ptr]} : 12'd0);
+    counting  = enable && !blank;
+    run_d     = (run != 8'd0 && upd_q == last) ? ((run == 8'hff) ? run : run + 8'd1) : 8'd1;
+    ups_d     = ups + {8'd0, upd_q};
+    win_max_d = (run_d > win_max) ? run_d : win_max;
+  end
+
+  // Frequency count over the sliding window.
+  always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
+      win_on    <= 1'b0;
+      sl_edges  <= 6'd0;
+      fcnt      <= 8'd0;
+      for (int k = 0; k < SLICES; k++) slice_q[k] <= 8'd0;
+      wr_ptr    <= 3'd0;
+      filled    <= 4'd0;
+      sum       <= 12'd0;
+      cnt       <= 12'd0;
+      cnt_valid <= 1'b0;
+      cnt_full  <= 1'b0;
+      freq_ok   <= 1'b0;
+      freq_hi   <= 1'b0;
+      freq_lo   <= 1'b0;
+      freq_ev   <= 1'b0;
+    end else begin
+      cnt_valid <= 1'b0;
+      freq_ev   <= 1'b0;
+      if (ref_lost || restart) begin           // discard, start the window again
+        win_on   <= 1'b0;
+        filled   <= 4'd0;
+        sum      <= 12'd0;
+        cnt_full <= 1'b0;
+        if (ref_lost) freq_ok <= 1'b0;
+      end else if (ref4_rise && !win_on) begin
+        win_on   <= 1'b1;
+        sl_edges <= 6'd0;
+        fcnt     <= 8'd0;
+      end else if (ref4_rise && {1'b0, sl_edges} + 7'd1 >= {1'b0, cfg_slice}) begin
+        slice_q[wr_ptr] <= fmeas;
+        wr_ptr          <= wr_ptr + 3'd1;
+        sum             <= sum_d;
+        if (filled != 4'(SLICES)) filled <= filled + 4'd1;
+        if (filled + 4'd1 >= 4'(SLICES)) begin  // the window is full with this slice
+          cnt       <= sum_d;
+          cnt_valid <= 1'b1;
+          cnt_full  <= 1'b1;
+          freq_hi   <= (sum_d > cfg_cnt_max);
+          freq_lo   <= (sum_d < cfg_cnt_min);
+          freq_ok   <= (sum_d <= cfg_cnt_max) && (sum_d >= cfg_cnt_min);
+          freq_ev   <= check && ((sum_d > cfg_cnt_max) || (sum_d < cfg_cnt_min));
+        end
+        sl_edges <= 6'd0;
+        fcnt     <= 8'd0;
+      end else if (win_on) begin
+        fcnt <= fmeas;
+        if (ref4_rise) sl_edges <= sl_edges + 6'd1;
+      end
+    end
+  end
+
+  // Density and run of the decisions, in gear 2.
+  always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
+      dcyc     <= 8'd0;
+      ups      <= 9'd0;
+      run      <= 8'd0;
+      last     <= 1'b0;
+      win_max  <= 8'd0;
+      dens     <= 9'd0;
+      dens_ev  <= 1'b0;
+      run_long <= 8'd0;
+      run_ev   <= 1'b0;
+    end else if (counting) begin
+      run    <= run_d;
+      last   <= upd_q;
+      run_ev <= (run_d >= cfg_run_max) && (run < cfg_run_max);
+      dcyc   <= dcyc + 8'd1;                         // wraps: a window of 256
+      if (dcyc == 8'hff) begin
+        dens     <= ups_d;
+        dens_ev  <= (ups_d < cfg_dens_lo) || (ups_d > cfg_dens_hi);
+        run_long <= win_max_d;
+        ups      <= 9'd0;
+        win_max  <= 8'd0;
+      end else begin
+        dens_ev  <= 1'b0;
+        ups      <= ups_d;
+        win_max  <= win_max_d;
+      end
+    end else begin
+      dcyc    <= 8'd0;
+      ups     <= 9'd0;
+      run     <= 8'd0;
+      win_max <= 8'd0;
+      dens_ev <= 1'b0;
+      run_ev  <= 1'b0;
+    end
+  end
+
+  // Lost reference.
+  always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
+      gap      <= 8'd0;
+      back     <= 3'd0;
+      ref_lost <= 1'b0;
+      lost_ev  <= 1'b0;
+    end else begin
+      lost_ev <= 1'b0;
+      if (ref4_rise) begin
+        gap <= 8'd0;
+        if (ref_lost) begin
+          if (back == 3'd3) begin
+            ref_lost <= 1'b0;
+            back     <= 3'd0;
+          end else begin
+            back <= back + 3'd1;
+          end
+        end
+      end else begin
+        if (gap != 8'hff) gap <= gap + 8'd1;
+        if ({1'b0, gap} + 9'd1 >= {1'b0, cfg_ref_lost}) begin
+          back <= 3'd0;
+          if (!ref_lost) begin
+            ref_lost <= 1'b1;
+            lost_ev  <= 1'b1;
+          end
+        end
+      end
+    end
+  end
+
+  // Coarse hops.
+  always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+    if (!rst_fb_n)                      hop_cnt <= 8'd0;
+    else if (clear)                     hop_cnt <= 8'd0;
+    else if (hop && hop_cnt != 8'hff)   hop_cnt <= hop_cnt + 8'd1;
+  end
+
+endmodule

@@ -1,7 +1,8 @@
 # Review table
 
-Each finding of the plan's design review (R1 to R12) and each case of the second
-review (cases 1 to 4), the test or run that shows it fixed, and its state:
+Each finding of the plan's design review (R1 to R12), each case of the second review
+(cases 1 to 4) and each finding of the review of the first transistor loop (L1 to L7),
+the test or run that shows it fixed, and its state:
 **open** (nothing shows it yet), **shown** (the named run shows it, with the figure),
 or the issue that will show it. A finding marked open has a row in `signoff/pending`.
 
@@ -23,3 +24,11 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | case 2 coarse hop after lock breaks 6 ps | step per code pair, forced hops in dj_pp at every corner | model `dj_pp` with forced hops | open: model next issue |
 | case 3 relock enters gear 1 with up to 1 ns | gear 0 after every re-phase; relock worst over residues to 1 ns | tests/test_model_relock.py (model: from residues of 0.5 to 1 ns, gear 1 alone still leaves 340 to 530 ps after 500 cycles; gear 0 first brings the error inside +-20 ps); `seq` runs gear 0 after each re-phase (cocotb `test_lock_and_loss`), the `loop` bench too | fixed; relock_us worst over residues needs the model bench (`case3_relock`) |
 | case 4 duty bench leaves out the spine gate | fabric bench through spine_gate into 500 fF; gate sized as the spine driver | fabric bench at slow with mismatch | open: fabric bench next issue; gate sized as the driver (docs/blocks/spine_gate.md) |
+| L1 loop bench can't show a lock | the step follows the lock by construction; run length from the step | the wrapper's harness (tb/loop_cosim.v: step 8 reference cycles after the lock, `done` 72 after the step, ngspice `stop when`); cap from the registers and the model's latest lock (benches/loop.py); cocotb `test_bench_schedule.test_step_follows_lock` (the logic in the bench's wrapper closed around the model: lock before the step, held through it) | @L1@ |
+| L2 lock hangs on an exact preload | gear 0 with its integral; the DCO with its real loads in probe and loop; schedule designed on a grid of starts | analog/dco_loaded.sp in both decks; `python3 model/design.py` and pytest `tests/test_model_grid.py` (85 starts a corner, -32 to +32 MHz, -1 to +1 ns, each corner's steps, noise-free and 1.5 ps jitter: every start locks, no slip, within 600 cycles) | @L2@ |
+| L3 two register sets, unstable under noise | one source of register defaults chosen on the model; KI2 < KI1; shift on alternation with the mean carried across | model/registers.toml (generated rtl/reg_defaults_pkg.sv; read by the model, the loop bench, cocotb); gear_window, seq levels, loop_filter mean (docs/notes/loop-gear-shift.md); cocotb `test_lock_and_loss` (gear lengths equal the model's) | @L3@ |
+| L4 static phase error judged on a bench that can't see the systematic term | refbuf (REF path copying clk_fb's output stage and load) in the loop and in the detector and retiming bench with mismatch; the loop prints the locked mean phase error | bench `bbpd` (row `static_phase_error`), `loop.mean_locked_ps` | @L4@ |
+| L5 quoted analog power from an unlocked run | power only from a locked window with the spine running | benches/loop.py prints `power_analog_mw` only when `locked` = 1, over the lock to the end of the run (spine gate open from the lock); 5.07 mW taken out of the README and notes | @L5@ |
+| L6 the transistor loop doesn't fit CI | 60 minutes at typ, 45 at slow and fast; the loop's rows first; cycle counts from the registers | the locked file lists the loop's rows first; start-up before gear 0 cut from ~28 to ~19 cycles; step 8 cycles after the lock (typ) or gear 2's entry (slow, fast); 72 cycles after the step; each bench's time in the README | @L6@ |
+| L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the layout issue (issue 7) | open: not built in this issue (`L7` in signoff/pending) |
+
