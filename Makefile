@@ -8,7 +8,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIMDIR   = build/signoff/shrewdclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv lock check pytest cocotb signoff pending dco loop bbpd divider clean
+.PHONY: all venv lock check pytest cocotb synth signoff pending dco loop bbpd divider model rtl design regs clean
 
 all: lock
 
@@ -28,14 +28,18 @@ lock: $(PY)
 	cp $(call SIMDIR,loop)/lock_typ.png docs/plots/lock_typ.png
 	@echo "lock transient: docs/plots/lock_typ.png; run folder: $(call SIMDIR,loop)"
 
-# Tests: our measurement code, the logic's cocotb regression, the sign-off, the pending list.
-check: pytest cocotb signoff pending
+# Tests: our measurement code and the model's grid, the logic's cocotb regression and its
+# synthesis check (no latch), the sign-off, the pending list.
+check: pytest cocotb synth signoff pending
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests
 
 cocotb: $(PY)
 	PATH=$(abspath $(VENV))/bin:$$PATH $(MAKE) -C tb
+
+synth:
+	TMPDIR=/tmp $(MAKE) -C tb synth
 
 signoff: $(PY)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)
@@ -44,9 +48,17 @@ pending:
 	@echo "---- signoff/pending: what is not built or not met yet ----"
 	@cat signoff/pending
 
-dco loop bbpd divider: $(PY)
+dco loop bbpd divider model rtl: $(PY)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
 	@echo "results: $(call SIMDIR,$@)"
+
+# The gear schedule on the model over its grid of starts (model/design.py).
+design: $(PY)
+	$(PY) model/design.py
+
+# The logic's register reset values from the one source of defaults.
+regs:
+	python3 model/registers.py
 
 clean:
 	rm -rf build tb/sim_build tb/results.xml

@@ -105,6 +105,6 @@ XMU2 UP  LQB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMD1 UPD LQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMD2 UPD LQB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
-* wire load, removed once drawn: UP's route to the DCO's proportional cell
-CWUP UP VSS 5f
+* (UP's route to the DCO's proportional cell is one 5 fF wire load, carried by the dco
+*  cell with the other bank control lines: analog/dco.sp CWUP)
 .ends bbpd

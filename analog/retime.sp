@@ -22,8 +22,9 @@
 *   VSS   ground
 *   D     in   data, rail-to-rail (stage 4's Q, 125 MHz)
 *   CK    in   clock, rail-to-rail (stage 2's Q, 500 MHz): low = transparent
-*   Q     out  clk_fb; load 45 fF (30 fF clk_fb wire in divchain, ~10 fF the
-*              detector's clock input, ~5 fF the logic's clock buffer)
+*   Q     out  clk_fb; load ~41 fF (30 fF clk_fb wire in divchain, 7.8 fF the
+*              detector's clock input as the bbpd bench measures it, 3 fF the
+*              logic's clock buffer)
 * Ports, retime_sync (in order):
 *   VDD, VSS   supply
 *   D     in   RPH from the logic, asynchronous to CK
@@ -31,7 +32,7 @@
 *   QB    out  not D, sampled on CK's falling edge (~2.5 fF: stage 1's cut and
 *              stage 3's hold pull-up)
 *   HG    out  D sampled and CK low (~1 fF: stage 2's and stage 4's hold devices)
-* Budget: 0.2 mW at typ for retime with its 45 fF (measured:
+* Budget: 0.2 mW at typ for retime with its ~41 fF (measured:
 *   docs/blocks/retime.md); retime_sync runs at ck2g's rate, within the
 *   chain's 0.5 mW.
 *

@@ -1,33 +1,54 @@
 #!/usr/bin/env python3
-"""bbpd bench: flip skew, its systematic terms, resolution time and power of the detector.
+"""bbpd bench: the detector and retiming bench of the specification (static phase error).
 
-Skew is REF's edge time minus FB's edge time, at the ideal sources ahead of two
-chip-like driver inverters per input (benches/bbpd.sp). A negative skew (REF first)
-must give UP = 1. The flip skew is found by a binary search run several skews at a
-time: each transient carries, for each of the two previous decisions (UP = 0 and
-UP = 1), a preset cycle of +-PRESET_PS skew followed by a test cycle, K_TESTS test
-skews spread over the interval still open. Four passes of seven skews narrow 80 ps
-to 0.02 ps; a fifth transient measures the terms, the resolution time and the power.
+The detector (bbpd) is driven as in the loop: FB is clk_fb from the real retiming latch
+(retime), clocked as in analog/divchain.sp by a stage-2-like 500 MHz clock CK (clk_fb
+rises on CK's falling edge) with a stage-4-like D, into its 30 fF wire and the logic's
+clock buffer; REF comes from the reference pad's edge through the replica path
+(refbuf), which copies that output stage and load. UP and UPD carry their loads
+(benches/bbpd.sp). Every device, stand-ins included, carries its mismatch in a signoff
+sample.
+
+Skew is measured at the sources: the reference's edge into refbuf (REFIN crossing
+mid-rail) minus the edge that makes clk_fb (CK falling through mid-rail at the latch's
+pin). A negative skew (reference first) must give UP = 1. The flip skew is found by two
+binary searches run together, one after UP = 0 and one after UP = 1: each transient
+holds, for each search, a preset cycle of +-PRESET_PS skew and then a test cycle at the
+middle of the interval still open (four reference cycles in all). A one-cycle transient
+first measures CK's edge; the interval starts at zero skew +- SPAN_PS and nine halvings
+narrow it to 0.08 ps (a search that closes on an end of it moves on past that end). A
+last transient measures the terms, the resolution time and the power at 1 ps either
+side of the flip. Every transient starts from stated node voltages (uic): the latches'
+balance points are never the solver's to choose.
 
     python3 benches/bbpd.py --corner typ [--dir RUN] [--mismatch-seed N]
 
 Figures (name = number):
-  offset_src_ps    flip skew at the ideal sources, mean of the two searches (after
-                   UP = 0 and after UP = 1); includes the stand-in drivers' mismatch
-  offset_ps        the same at the block's pins: offset_src_ps - sys_pin_ps. The
-                   detector balances when the two edges reach its pins together (R8),
-                   so this is its static phase error; the drivers belong to the
-                   retiming flop and the reference replica path
-  sys_hyst_ps      flip skew after UP = 1 minus flip skew after UP = 0
-  sys_pin_ps       the drivers' term: FB pin's delay minus REF pin's, at skew 0
-  sys_sa_ps        the sense amplifier's own asymmetry: the pins drive the input pair
-                   directly (no input buffers), so this is offset_ps itself
-  t_resolve_ps     the sense amplifier's decision time: FB pin's rising edge to its two
-                   outputs XP, XN lying half the supply apart, at 1 ps either side of
-                   the flip skew, the later of the two (R9)
-  t_upd_ps         the same to UPD's mid-rail crossing (what the logic captures 4 ns on)
+  offset_ps        flip skew at the sources, mean of the two searches: the static phase
+                   error (REFIN against CK, each at mid-rail)
+  flip_after_dn_ps / flip_after_up_ps   the two searches' flip skews
+  sys_hyst_ps      flip after UP = 1 minus flip after UP = 0
+  d_ref_ps         REFIN to the detector's REF pin, mid-rail to mid-rail (refbuf)
+  d_fb_ps          CK to the detector's FB pin, mid-rail to mid-rail (retime)
+  sys_path_ps      d_fb_ps - d_ref_ps: the replica path's term in offset_ps (at
+                   balance the pins' edges meet, so a replica faster than clk_fb's path
+                   by this much needs the reference this much later)
+  offset_pin_ps    offset_ps - sys_path_ps: the flip skew at the detector's pins
+                   (REF pin minus FB pin, mid-rail), its own offset against these edges
+  sys_shape_ps     REF pin minus FB pin crossing a quarter of the supply, less the same
+                   at mid-rail: how the two pins' edges differ where the input pair
+                   starts to conduct (0 for like edges; the L4 term)
+  slope_ref_mv_ps / slope_fb_mv_ps   20-80 % edge rates at the pins
+  c_ref_pin_ff / c_fb_pin_ff   charge into each detector pin over its rising edge, over
+                   the supply: the pins' loads; sys_load_ff is their difference
+  d_ck_ps          the stage-2-like stand-in's delay, srcck to CK (not a term: the skew
+                   starts at CK)
+  t_resolve_ps     FB pin's rising edge to XP, XN lying half the supply apart, at 1 ps
+                   either side of the flip skew, the later of the two (R9)
+  t_upd_ps         the same to UPD's mid-rail crossing (the logic captures it 4 ns on)
   t_upd_far_ps     the same at a large skew (+-PRESET_PS)
-  power_mw         the detector's supply power over the alternating-decision cycles
+  power_mw         the detector's supply power over the timed cycles (alternating)
+  refbuf_power_mw  the replica path's supply power over the same cycles
 
 Inside signoff the models and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
 the run works in $SIGNOFF_DIR. Outside, --mismatch-seed N uses the kit's mos_*_mismatch
@@ -44,56 +65,78 @@ import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = Path(__file__).with_suffix(".sp")
+CELLS = ["bbpd", "retime", "refbuf"]
 
 T_CYC_PS = 8000.0      # 125 MHz reference period
-T_HIGH_PS = 4000.0     # both clocks are squares
-T_START_PS = 1000.0    # first FB edge
-EDGE_PS = 40.0         # ideal sources' ramp (the drivers shape it)
+T_HALF_PS = 4000.0     # the reference and D are squares
+T_CK_PS = 2000.0       # stage-2-like clock, 500 MHz
+T_START_PS = 1500.0    # first cycle's srcck rising edge (CK falls, clk_fb rises)
+EDGE_PS = 30.0         # srcck's ramp (a stage-1-like edge into the stand-in)
+REF_EDGE_PS = 30.0     # REFIN's ramp: the reference pad's output, as in the loop deck
+D_EDGE_PS = 40.0       # stage-4-like D's ramp
+D_AFTER_PS = 150.0     # D's edge after CK's rising edge: the ripple of stages 3 and 4
 PRESET_PS = 100.0      # skew of the preset cycles: a clear decision
-K_TESTS = 7            # test skews a search a pass
-PASSES = 4             # 80 ps / 8^4 = 0.02 ps
-SPAN_PS = (-40.0, 40.0)
-TMAX_PS = (5, 4, 3)    # maximum time step: 50 steps a 4 GHz cycle, or finer
-READ_AT_PS = 7000.0    # decision read 7 ns after the FB edge (held by the SR latch)
+SPAN_PS = 20.0         # first interval: zero skew +- SPAN_PS
+RESOLUTION_PS = 0.1    # the searches stop at this width: 40 ps / 2^9 = 0.08 ps
+TMAX_PS = (10, 5, 3)   # search transients' maximum time step, and the reruns' (see
+                       # simulate): 10 ps moved no flip against 5 ps (20 ps moved it 0.1)
+TMAX_FINAL_PS = (5, 4, 3)  # the terms' transient: crossings interpolated on 5 ps at most
+READ_AT_PS = 3000.0    # decision read 3 ns after the edge (held by the SR latch)
 
 
-def pwl(name, node, rises_ps):
-    """A 0-to-vdd square source with a rising edge at each time of RISES_PS."""
-    pts = ["0 0"]
-    for t in rises_ps:
-        pts += [f"{t:.4f}p 0", f"{t + EDGE_PS:.4f}p {{vdd}}",
-                f"{t + T_HIGH_PS:.4f}p {{vdd}}", f"{t + T_HIGH_PS + EDGE_PS:.4f}p 0"]
-    body = "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
-    return f"V{name} {node} 0 PWL(\n+ {body} )"
+def ramp_pts(t_mid, edge, lo, hi):
+    return [f"{t_mid - edge / 2:.4f}p {lo}", f"{t_mid + edge / 2:.4f}p {hi}"]
+
+
+def stimulus(offsets_ps):
+    """Sources for one transient, cycle k starting at T_k = T_START + k T_CYC (srcck's rising
+    mid-rail, after which CK falls and clk_fb rises); REFIN's rising mid-rail at T_k + u_k."""
+    n = len(offsets_ps)
+    t0 = cycle_starts(n)
+    tstop = t0[-1] + READ_AT_PS + 100.0
+    # srcck: high at t = 0 (CK low, latch open), every 2 ns a rising edge at T_START + 2 ns m
+    ck = ["0 {vdd}"]
+    m = -1
+    while True:
+        t_rise = T_START_PS + m * T_CK_PS
+        t_fall = t_rise - T_CK_PS / 2
+        if t_fall > tstop:
+            break
+        if t_fall > EDGE_PS:
+            ck += ramp_pts(t_fall, EDGE_PS, "{vdd}", "0")
+        if t_rise > EDGE_PS and t_rise < tstop:
+            ck += ramp_pts(t_rise, EDGE_PS, "0", "{vdd}")
+        m += 1
+    d, ref = ["0 0"], ["0 0"]
+    for t, u in zip(t0, offsets_ps):
+        t_d = t - T_CK_PS / 2 + D_AFTER_PS
+        d += ramp_pts(t_d, D_EDGE_PS, "0", "{vdd}") + ramp_pts(t_d + T_HALF_PS, D_EDGE_PS, "{vdd}", "0")
+        ref += (ramp_pts(t + u, REF_EDGE_PS, "0", "{vdd}")
+                + ramp_pts(t + u + T_HALF_PS, REF_EDGE_PS, "{vdd}", "0"))
+    lines = []
+    for name, node, pts in (("SCK", "srcck", ck), ("SD", "d", d), ("SREF", "refin", ref)):
+        body = "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
+        lines.append(f"V{name} {node} 0 PWL(\n+ {body} )")
+    return "\n".join(lines), tstop
 
 
 def cycle_starts(n):
     return [T_START_PS + k * T_CYC_PS for k in range(n)]
 
 
-def deck(skews_ps, measures, vdd):
-    """Deck text for one transient: one FB edge a cycle, REF edge at the given skews."""
-    n = len(skews_ps)
-    t0 = cycle_starts(n)
-    stim = "\n".join([pwl("SFB", "srcfb", t0),
-                      pwl("SREF", "srcref", [t + s for t, s in zip(t0, skews_ps)])])
-    tstop = t0[-1] + T_CYC_PS
+def deck(offsets_ps, measures):
+    """Deck text for one transient: REFIN's edge u_k after srcck's in each cycle."""
+    stim, tstop = stimulus(offsets_ps)
     text = TEMPLATE.read_text()
     text = text.replace("@STIMULUS@", stim).replace("@TSTOP@", f"{tstop:.0f}p")
     return text.replace("@MEASURES@", "\n".join(measures))
 
 
-def search_cycles(points0, points1):
-    """Cycle list: a warm-up, then (preset, test) pairs: after UP = 0 for POINTS0, after
-    UP = 1 for POINTS1. Returns skews and the index of each test cycle."""
-    skews, idx0, idx1 = [-PRESET_PS], [], []
-    for s in points0:
-        skews += [PRESET_PS, s]
-        idx0.append(len(skews) - 1)
-    for s in points1:
-        skews += [-PRESET_PS, s]
-        idx1.append(len(skews) - 1)
-    return skews, idx0, idx1
+def ck_measures(vdd):
+    """The stand-in's delay in the first cycle: CK's falling mid-rail after srcck's rising."""
+    t = T_START_PS
+    return [f"meas tran tck0 when v(ck)={vdd / 2} fall=1 td={t - 500:.1f}p",
+            f"let d_ck_psx = (tck0 - {t * 1e-12:.6e}) * 1e12", "print d_ck_psx"]
 
 
 def decision_measures(idx):
@@ -101,17 +144,17 @@ def decision_measures(idx):
     return [f"meas tran dec_{i} find v(up) at={t0[i] + READ_AT_PS:.1f}p" for i in idx]
 
 
-def simulate(text, workdir, corner, name, fatal=True):
-    """Run one transient at 5 ps maximum step. ngspice now and then stops at a source
-    breakpoint with 'Timestep too small' (met on this bench's drivers alone); the same
-    deck is then rerun at a smaller maximum step, which only adds accuracy."""
-    for tmax in TMAX_PS:
+def simulate(text, workdir, corner, name, fatal=True, tmaxes=TMAX_PS):
+    """Run one transient at the first maximum step of TMAXES. ngspice now and then stops
+    at a source breakpoint with 'Timestep too small'; the same deck is then rerun at a
+    smaller maximum step, which only adds accuracy."""
+    for tmax in tmaxes:
         try:
-            out = spice.run(text.replace("@TMAX@", f"{tmax}p"), workdir, corner, ["bbpd"],
+            out = spice.run(text.replace("@TMAX@", f"{tmax}p"), workdir, corner, CELLS,
                             seed=SEED, name=name)
             return spice.figures(out)
         except RuntimeError as err:
-            if "Timestep too small" in str(err) and tmax != TMAX_PS[-1]:
+            if "Timestep too small" in str(err) and tmax != tmaxes[-1]:
                 print(f"# {name}: timestep too small at {tmax} ps maximum step, rerun smaller")
                 continue
             print(err, file=sys.stderr)
@@ -128,95 +171,131 @@ def decisions(fig, idx, vdd):
     return [fig[f"dec_{i}"] > vdd / 2 for i in idx]
 
 
-def narrow(lo, hi, points, ups):
-    """UP = 1 below the flip, UP = 0 above it: keep the last UP = 1 and the first UP = 0."""
-    for s, up in zip(points, ups):
-        if up:
-            lo = max(lo, s)
-        else:
-            hi = min(hi, s)
-    if lo >= hi:
-        raise ValueError(f"decisions not monotonic in skew: {list(zip(points, ups))}")
-    return lo, hi
+def search_transient(points0, points1, workdir, corner, vdd, name, d_ck):
+    """One transient: (preset, test) pairs, after UP = 0 for POINTS0, after UP = 1 for
+    POINTS1 (offsets from srcck's edge). Returns the decisions and the stand-in's delay."""
+    offs, idx0, idx1 = [], [], []
+    for s in points0:
+        offs += [d_ck + PRESET_PS, s]
+        idx0.append(len(offs) - 1)
+    for s in points1:
+        offs += [d_ck - PRESET_PS, s]
+        idx1.append(len(offs) - 1)
+    fig = simulate(deck(offs, decision_measures(idx0 + idx1) + ck_measures(vdd)),
+                   workdir, corner, name)
+    if "d_ck_psx" not in fig:
+        print("bbpd: CK's edge was not measured", file=sys.stderr)
+        sys.exit(1)
+    return decisions(fig, idx0, vdd), decisions(fig, idx1, vdd), fig["d_ck_psx"]
 
 
-def interior(lo, hi):
-    return [lo + (hi - lo) * (k + 1) / (K_TESTS + 1) for k in range(K_TESTS)]
+def stand_in_delay(workdir, corner, vdd):
+    """A one-cycle transient: the stage-2-like stand-in's delay, srcck to CK (ps)."""
+    fig = simulate(deck([PRESET_PS], ck_measures(vdd)), workdir, corner, "ck")
+    if "d_ck_psx" not in fig:
+        print("bbpd: CK's edge was not measured", file=sys.stderr)
+        sys.exit(1)
+    return fig["d_ck_psx"]
 
 
 def flip_search(workdir, corner, vdd):
-    """Both searches at once; returns the flip skews after UP = 0 and after UP = 1 (ps)."""
-    win = [list(SPAN_PS), list(SPAN_PS)]
-    for npass in range(PASSES + 2):
-        first = npass == 0
-        pts = [([w[0]] if first else []) + interior(*w) + ([w[1]] if first else []) for w in win]
-        skews, idx0, idx1 = search_cycles(*pts)
-        fig = simulate(deck(skews, decision_measures(idx0 + idx1), vdd), workdir, corner,
-                       f"search{npass}")
-        ups = [decisions(fig, idx0, vdd), decisions(fig, idx1, vdd)]
-        if first:
-            grow = False
-            for w, p, u in zip(win, pts, ups):
-                if not u[0]:          # flip below the span: widen downwards
-                    w[0], w[1], grow = w[0] - 4 * (w[1] - w[0]), w[0], True
-                elif u[-1]:           # flip above the span
-                    w[0], w[1], grow = w[1], w[1] + 4 * (w[1] - w[0]), True
-            if grow:
-                continue
-        for k in range(2):
-            try:
-                win[k] = list(narrow(*win[k], pts[k], ups[k]))
-            except ValueError as err:
-                print(f"bbpd: {err}", file=sys.stderr)
+    """Both searches at once, in offsets u of REFIN's edge from srcck's; returns the flip
+    offsets after UP = 0 and after UP = 1 and the stand-in's delay (ps). The interval
+    starts at zero skew +- SPAN_PS; a search that closes on one of its ends has not
+    bracketed its flip, and its interval moves on past that end."""
+    d_ck = stand_in_delay(workdir, corner, vdd)
+    start = [d_ck - SPAN_PS, d_ck + SPAN_PS]
+    win = [list(start), list(start)]
+    npass = 0
+    for moves in range(4):
+        while any(w[1] - w[0] > RESOLUTION_PS for w in win):
+            mids = [(w[0] + w[1]) / 2 for w in win]
+            up0, up1, d = search_transient([mids[0]], [mids[1]], workdir, corner, vdd,
+                                           f"search{npass}", d_ck)
+            npass += 1
+            if abs(d - d_ck) > 0.05:
+                print(f"bbpd: the stand-in's delay moved between transients: {d_ck} {d}",
+                      file=sys.stderr)
                 sys.exit(1)
-        if all(w[1] - w[0] <= 0.05 for w in win):
-            break
-    if any(w[1] - w[0] > 0.1 for w in win):
-        print(f"bbpd: search did not close to 0.1 ps: {win}", file=sys.stderr)
-        sys.exit(1)
-    return [(w[0] + w[1]) / 2 for w in win]
+            for w, m, u in zip(win, mids, (up0[0], up1[0])):
+                if w[1] - w[0] > RESOLUTION_PS:
+                    w[0 if u else 1] = m
+        moved = False
+        for k, w in enumerate(win):
+            if w[1] >= start[1] - RESOLUTION_PS:
+                print(f"# search {k} closed on its upper end {start[1]:.1f} ps: moved on")
+                win[k], moved = [start[1], start[1] + 4 * SPAN_PS], True
+            elif w[0] <= start[0] + RESOLUTION_PS:
+                print(f"# search {k} closed on its lower end {start[0]:.1f} ps: moved on")
+                win[k], moved = [start[0] - 4 * SPAN_PS, start[0]], True
+        if not moved:
+            return (win[0][0] + win[0][1]) / 2, (win[1][0] + win[1][1]) / 2, d_ck
+        start = [min(w[0] for w in win), max(w[1] for w in win)]
+    print(f"bbpd: the flip was not bracketed: {win}", file=sys.stderr)
+    sys.exit(1)
 
 
-def final_run(workdir, corner, vdd, flip0, flip1, internals=True):
-    """Terms at skew 0, resolution near balance, clock-to-output at a large skew, power."""
+def final_run(workdir, corner, vdd, flip0, flip1, d_ck, internals=True):
+    """Terms, resolution and power in the cycles 1 ps either side of the flip."""
     half = vdd / 2
-    # each timed cycle follows the opposite decision, so UPD moves in it
     plan = [
-        ("warm", -PRESET_PS),                                # UP = 1
-        ("near_dn", flip1 + 1.0),                            # after UP = 1 -> UP = 0
-        ("near_up", flip0 - 1.0),                            # after UP = 0 -> UP = 1
-        ("far_dn", PRESET_PS), ("far_up", -PRESET_PS),
-        ("zero", 0.0),
-        ("alt1", -20.0), ("alt2", 20.0), ("alt3", -20.0), ("alt4", 20.0),
+        ("warm", d_ck - PRESET_PS),          # UP = 1
+        ("near_dn", flip1 + 1.0),                # after UP = 1 -> UP = 0
+        ("near_up", flip0 - 1.0),                # after UP = 0 -> UP = 1
+        ("far_dn", d_ck + PRESET_PS),        # after UP = 1 -> UP = 0
+        ("far_up", d_ck - PRESET_PS),        # after UP = 0 -> UP = 1
     ]
-    skews = [s for _, s in plan]
     t0 = cycle_starts(len(plan))
     at = {name: t for (name, _), t in zip(plan, t0)}
     m = []
-    for name in ("near_dn", "near_up", "far_up", "far_dn"):
-        ta = at[name]
-        m += [f"meas tran tfb_{name} when v(fb)={half} rise=1 td={ta - 500:.1f}p",
-              f"meas tran tupd_{name} when v(upd)={half} cross=1 td={ta:.1f}p",
+    for name in ("near_dn", "near_up", "far_dn", "far_up"):
+        td = at[name] - 500
+        m += [f"meas tran tfb_{name} when v(fbp)={half} rise=1 td={td:.1f}p",
+              f"meas tran tupd_{name} when v(upd)={half} cross=1 td={at[name]:.1f}p",
               f"let dupd_{name} = (tupd_{name} - tfb_{name}) * 1e12",
               f"print dupd_{name}"]
+    for name in ("near_dn", "near_up"):
+        ta, td = at[name], at[name] - 500
+        m += [f"meas tran dec_{name} find v(up) at={ta + READ_AT_PS:.1f}p",
+              f"meas tran tck_{name} when v(ck)={half} fall=1 td={td:.1f}p",
+              f"meas tran tin_{name} when v(refin)={half} rise=1 td={td:.1f}p",
+              f"meas tran tref_{name} when v(refp)={half} rise=1 td={td:.1f}p",
+              f"meas tran tql_{name} when v(refp)={0.25 * vdd} rise=1 td={td:.1f}p",
+              f"meas tran tfl_{name} when v(fbp)={0.25 * vdd} rise=1 td={td:.1f}p",
+              f"meas tran tr2_{name} when v(refp)={0.2 * vdd} rise=1 td={td:.1f}p",
+              f"meas tran tr8_{name} when v(refp)={0.8 * vdd} rise=1 td={td:.1f}p",
+              f"meas tran tf2_{name} when v(fbp)={0.2 * vdd} rise=1 td={td:.1f}p",
+              f"meas tran tf8_{name} when v(fbp)={0.8 * vdd} rise=1 td={td:.1f}p",
+              f"meas tran qref_{name} integ i(vpref) from={td:.1f}p to={ta + 1000:.1f}p",
+              f"meas tran qfb_{name} integ i(vpfb) from={td:.1f}p to={ta + 1000:.1f}p",
+              f"let d_ref_{name} = (tref_{name} - tin_{name}) * 1e12",
+              f"let d_fb_{name} = (tfb_{name} - tck_{name}) * 1e12",
+              f"let shape_{name} = ((tql_{name} - tfl_{name}) - (tref_{name} - tfb_{name})) * 1e12",
+              f"let sref_{name} = {0.6 * vdd * 1e3} / ((tr8_{name} - tr2_{name}) * 1e12)",
+              f"let sfb_{name} = {0.6 * vdd * 1e3} / ((tf8_{name} - tf2_{name}) * 1e12)",
+              f"let cref_{name} = qref_{name} / {vdd} * 1e15",
+              f"let cfb_{name} = qfb_{name} / {vdd} * 1e15"]
+        m += [f"print {v}_{name}" for v in ("d_ref", "d_fb", "shape", "sref", "sfb", "cref", "cfb")]
     if internals:
         m.append("let xsplit = abs(v(xdut.xp) - v(xdut.xn))")
-        for name in ("near_dn", "near_up", "far_up", "far_dn"):
+        for name in ("near_dn", "near_up"):
             m += [f"meas tran tsa_{name} when xsplit={half} rise=1 td={at[name]:.1f}p",
                   f"let dsa_{name} = (tsa_{name} - tfb_{name}) * 1e12",
                   f"print dsa_{name}"]
-    for name in ("near_dn", "near_up"):
-        m.append(f"meas tran dec_{name} find v(up) at={at[name] + READ_AT_PS:.1f}p")
-    tz = at["zero"] - 500
-    m += [f"meas tran tpin_ref when v(ref)={half} rise=1 td={tz:.1f}p",
-          f"meas tran tpin_fb when v(fb)={half} rise=1 td={tz:.1f}p",
-          "let sys_pin_s = tpin_fb - tpin_ref"]
-    m += ["let sys_pin_psx = sys_pin_s * 1e12", "print sys_pin_psx"]
-    p0, p1 = at["near_dn"], at["alt4"] + T_CYC_PS
+    p0, p1 = at["near_dn"] - 500, at["far_up"] + T_CYC_PS - 500
     m += [f"meas tran iavg avg i(vdd) from={p0:.1f}p to={p1:.1f}p",
-          f"let power_mwx = -iavg * {vdd} * 1e3", "print power_mwx"]
-    text = deck(skews, m, vdd)
-    return simulate(text, workdir, corner, "final", fatal=not internals)
+          f"meas tran iavgrb avg i(vrb) from={p0:.1f}p to={p1:.1f}p",
+          f"let power_mwx = -iavg * {vdd} * 1e3", "print power_mwx",
+          f"let refbuf_power_mwx = -iavgrb * {vdd} * 1e3", "print refbuf_power_mwx"]
+    # the power window runs to the fifth cycle's end: one more (warm) cycle closes it
+    offs = [u for _, u in plan] + [d_ck + PRESET_PS]
+    return simulate(deck(offs, m + ck_measures(vdd)), workdir, corner, "final",
+                    fatal=not internals, tmaxes=TMAX_FINAL_PS)
+
+
+def mean(fig, key):
+    vals = [fig.get(f"{key}_{n}") for n in ("near_dn", "near_up")]
+    return None if None in vals else sum(vals) / 2
 
 
 def main():
@@ -240,40 +319,49 @@ def main():
                    or ROOT / "build" / "runs" / f"bbpd_{a.corner}{tag}")
     vdd = spice.corner_vdd(a.corner)
 
-    flip0, flip1 = flip_search(workdir, a.corner, vdd)
-    print(f"flip_after_dn_ps = {flip0:.3f}")
-    print(f"flip_after_up_ps = {flip1:.3f}")
-    fig = final_run(workdir, a.corner, vdd, flip0, flip1)
+    u0, u1, d_ck = flip_search(workdir, a.corner, vdd)
+    fig = final_run(workdir, a.corner, vdd, u0, u1, d_ck)
     if fig is None:
         # an extracted netlist may not keep the internal node names: measure without them
-        print("# final: internal nodes not found, terms and t_resolve_ps left out")
-        fig = final_run(workdir, a.corner, vdd, flip0, flip1, internals=False)
-    offset = (flip0 + flip1) / 2
+        print("# final: internal nodes not found, t_resolve_ps left out")
+        fig = final_run(workdir, a.corner, vdd, u0, u1, d_ck, internals=False)
     if fig.get("dec_near_dn", vdd) > vdd / 2 or fig.get("dec_near_up", 0) < vdd / 2:
         print("bbpd: decisions at 1 ps either side of the flip skew disagree with the search",
               file=sys.stderr)
         return 1
+    terms = {k: mean(fig, k) for k in ("d_ref", "d_fb", "shape", "sref", "sfb", "cref", "cfb", "dsa")}
     upd = [fig.get(f"dupd_{n}") for n in ("near_dn", "near_up")]
-    upd_far = [fig.get(f"dupd_{n}") for n in ("far_up", "far_dn")]
-    sa = [fig.get(f"dsa_{n}") for n in ("near_dn", "near_up")]
-    if None in upd or None in upd_far or "power_mwx" not in fig:
-        print("bbpd: a timing or power measure failed", file=sys.stderr)
+    upd_far = [fig.get(f"dupd_{n}") for n in ("far_dn", "far_up")]
+    missing = [k for k, v in terms.items() if v is None and k != "dsa"]
+    if missing or None in upd or None in upd_far or "power_mwx" not in fig:
+        print(f"bbpd: a timing, charge or power measure failed {missing}", file=sys.stderr)
         return 1
-    if "sys_pin_psx" not in fig:
-        print("bbpd: the pin crossings were not measured", file=sys.stderr)
-        return 1
-    # offset at the block's pins: the source skew at the flip less the drivers' term
-    offset_pin = offset - fig["sys_pin_psx"]
-    print(f"offset_src_ps = {offset:.3f}")
-    print(f"offset_ps = {offset_pin:.3f}")
+    # the flips against CK's edge as the search's transients place it (the final
+    # transient's finer steps place CK's edge and the flips alike, 0.3 ps apart)
+    flip0, flip1 = u0 - d_ck, u1 - d_ck
+    offset = (flip0 + flip1) / 2
+    sys_path = terms["d_fb"] - terms["d_ref"]
+    print(f"flip_after_dn_ps = {flip0:.3f}")
+    print(f"flip_after_up_ps = {flip1:.3f}")
+    print(f"offset_ps = {offset:.3f}")
     print(f"sys_hyst_ps = {flip1 - flip0:.3f}")
-    print(f"sys_pin_ps = {fig['sys_pin_psx']:.3f}")
-    print(f"sys_sa_ps = {offset_pin:.3f}")
-    if None not in sa:
-        print(f"t_resolve_ps = {max(sa):.1f}")
+    print(f"d_ref_ps = {terms['d_ref']:.3f}")
+    print(f"d_fb_ps = {terms['d_fb']:.3f}")
+    print(f"sys_path_ps = {sys_path:.3f}")
+    print(f"offset_pin_ps = {offset - sys_path:.3f}")
+    print(f"sys_shape_ps = {terms['shape']:.3f}")
+    print(f"slope_ref_mv_ps = {terms['sref']:.2f}")
+    print(f"slope_fb_mv_ps = {terms['sfb']:.2f}")
+    print(f"c_ref_pin_ff = {terms['cref']:.2f}")
+    print(f"c_fb_pin_ff = {terms['cfb']:.2f}")
+    print(f"sys_load_ff = {terms['cref'] - terms['cfb']:.3f}")
+    print(f"d_ck_ps = {d_ck:.2f}")
+    if terms["dsa"] is not None:
+        print(f"t_resolve_ps = {max(fig['dsa_near_dn'], fig['dsa_near_up']):.1f}")
     print(f"t_upd_ps = {max(upd):.1f}")
     print(f"t_upd_far_ps = {max(upd_far):.1f}")
     print(f"power_mw = {fig['power_mwx']:.4f}")
+    print(f"refbuf_power_mw = {fig['refbuf_power_mwx']:.4f}")
     print(f"# run folder: {workdir}")
     return 0
 

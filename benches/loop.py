@@ -72,7 +72,7 @@ STARTUP_CYCLES = 27        # reset release to gear 0 (~23): reset synchronisers,
                            # load, SETTLE_CYCLES, re-phase (rtl/seq.sv, rtl/rephase.sv)
 PRELOAD_ERR_HZ = 1.0e6     # the probe's preload against the loop's DCO: same fragment, same step
 RESIDUE_S = 0.5e-9         # re-phase residue bound of the bench's starts (row rephase_residue: 0.28 ns worst)
-T_LEAD_S = 10e-9           # the probe's start: the bias and the tank settle before the first window
+T_LEAD_S = 4e-9            # the probe's start: the tank's oscillation builds up before the first window
 
 
 def corner():
@@ -152,10 +152,13 @@ def dco_deck(segments, step_ps):
               f".include {ROOT / 'analog' / 'dco_tank.sp'}",
               f".include {ROOT / 'analog' / 'dco_loaded.sp'}",
               f"XDL vdd 0 en {' '.join(names)} outp outn d2p d2n ck2g cks dco_loaded",
-              "* start: an unbalanced tank and divider, the bias near its point (no balance to hang on)",
-              ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0 v(xdl.vbn)=0.5 v(xdl.vbp)=0.5",
+              "* start: the operating point with the tank and the divider held unbalanced (.ic,",
+              "* no uic), so the bias networks start settled and nothing starts on a balance",
+              "* (from uic the supply current crept for ~150 ns and spoiled the steps: ",
+              "* docs/notes/loop-probe-start.md)",
+              ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0",
               "* ---- CONTROL", ".options method=trap", ".control", "set filetype=binary",
-              f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p uic",
+              f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p",
               "let vd = v(outp)-v(outn)", "write wave.raw vd i(vdd)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -316,7 +319,9 @@ def loop_deck(n_cycles, step_ps, vvp):
         "XGATE vdda 0 cks spine_en spine spine_gate",
         "CSPINE spine 0 500f",
         "XCHAIN vdda 0 ck2g rph clkfb divchain",
-        "XPD vdda 0 ref clkfb up upd bbpd",
+        "* the reference's path to the detector: a copy of clk_fb's output stage and load (R8, L4)",
+        "XREFBUF vdda 0 ref refb refbuf",
+        "XPD vdda 0 refb clkfb up upd bbpd",
         "* the logic's clk_fb buffer input (its own buffer, R8)",
         "CLOGB clkfb 0 3f",
         "* ---- the logic in d_cosim (Icarus), explicit small delays everywhere",
@@ -339,7 +344,7 @@ def loop_deck(n_cycles, step_ps, vvp):
         "set xtrtol=7",
         "* the harness's done: the step's response is in (L1); the cap is the tran's end",
         "stop when v(done) > 0.5",
-        "save v(ref) v(clkfb) v(lock) v(gear1) v(gear0) v(rph) v(up) v(spine) v(step_en) v(done) i(vdda) "
+        "save v(ref) v(clkfb) v(xchain.q2) v(lock) v(gear1) v(gear0) v(rph) v(up) v(spine) v(step_en) v(done) i(vdda) "
         + " ".join(f"v({n})" for n in BITS_C),
         f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p uic",
         "write loop.raw",
@@ -380,7 +385,17 @@ def analyse(wave, vdd):
     err = np.full(len(ref_edges), np.nan)
     err[np.searchsorted(ref_edges, tr)] = e
     step_cycle = int(np.argmax(stepped)) if stepped.any() else -1
-    return dict(ref_edges=ref_edges, fb_edges=fb_edges, lock=lock, gear=gear, e_s=err, step_cycle=step_cycle)
+    # skew at the sources, as the detector and retiming bench measures it: the reference's
+    # edge (into refbuf) minus the stage-2 falling edge that made clk_fb's edge (CK of the
+    # retiming latch)
+    q2_fall = measure.crossings(t, wave["v(xchain.q2)"], 0.5 * vdd, rising=False)
+    src = np.full(len(ref_edges), np.nan)
+    for k, tfb in zip(np.searchsorted(ref_edges, tr), tr + e):
+        j = np.searchsorted(q2_fall, tfb) - 1
+        if j >= 0 and tfb - q2_fall[j] < 1e-9:
+            src[k] = ref_edges[k] - q2_fall[j]
+    return dict(ref_edges=ref_edges, fb_edges=fb_edges, lock=lock, gear=gear, e_s=err, step_cycle=step_cycle,
+                src_s=src)
 
 
 def model_response(probe, per):
@@ -493,6 +508,8 @@ def main():
         pre = e[locked_at:k_step]
         print(f"pp_locked_ps = {1e12 * (np.nanmax(pre) - np.nanmin(pre)):.2f}")
         print(f"mean_locked_ps = {1e12 * np.nanmean(pre):.2f}")
+        # the locked static phase error at the sources, beside the bbpd bench's offset_ps (L4)
+        print(f"src_skew_locked_ps = {1e12 * np.nanmean(per['src_s'][locked_at:k_step]):.2f}")
     if k_step >= 0:
         d = np.sign(e[k_step:])
         print(f"step_run = {loop_model.longest_run(d[np.isfinite(d)])}")

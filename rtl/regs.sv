@@ -197,7 +197,7 @@ module regs
       R_G0_STEPS:       row = {1'b1, 16'(G0_STEPS_RST),       16'd0,  16'd3};
       R_KI1:            row = {1'b1, 16'(KI1_RST),            16'd1,  16'hffff};  // > KI2
       R_KI2:            row = {1'b1, 16'(KI2_RST),            16'd0,  16'hfffe};  // < KI1
-      R_SHIFT_WIN_LOG2: row = {1'b1, 16'(SHIFT_WIN_LOG2_RST), 16'd2,  16'd7};
+      R_SHIFT_WIN_LOG2: row = {1'b1, 16'(SHIFT_WIN_LOG2_RST), 16'd2,  16'd4};  // gear_window holds 2^4 at most
       R_SHIFT_RUN:      row = {1'b1, 16'(SHIFT_RUN_RST),      16'd1,  16'd255};
       R_G0_MIN:         row = {1'b1, 16'(G0_MIN_RST),         16'd1,  16'hffff};  // <= G0_MAX
       R_G0_MAX:         row = {1'b1, 16'(G0_MAX_RST),         16'd1,  16'hffff};
@@ -212,7 +212,7 @@ module regs
       R_HOP_STEP:       row = {1'b1, 16'(HOP_STEP_RST),       16'd1,  16'd32768}; // at most 32.0 units
       R_RPH_HOLD:       row = {1'b1, 16'(RPH_HOLD_RST),       16'd1,  16'd15};
       R_SPINE_FORCE:    row = {1'b1, 16'(SPINE_FORCE_RST),    16'd0,  16'd1};
-      R_SHIFT_WIN1_LOG2:row = {1'b1, 16'(SHIFT_WIN1_LOG2_RST),16'd2,  16'd7};
+      R_SHIFT_WIN1_LOG2:row = {1'b1, 16'(SHIFT_WIN1_LOG2_RST),16'd2,  16'd4};  // gear_window holds 2^4 at most
       R_PRELOAD:        row = {1'b1, 16'(PRELOAD_RST),        16'd0,  16'd1};
       R_PRE_C:          row = {1'b1, 16'(PRE_C_RST),          16'd0,  16'd63};
       R_PRE_INT:        row = {1'b1, 16'(PRE_INT_RST),        16'd0,  16'd32768}; // at most 32.0 units

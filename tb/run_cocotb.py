@@ -10,6 +10,7 @@ then runs on its toplevel's build. Prints `tests = N`, `failures = M` and exits
 non-zero when a test failed or none ran.
 """
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -35,7 +36,10 @@ def toplevel(test_file):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--build", default=str(ROOT / "build" / "runs" / "rtl_cocotb"), help="build and run folder")
+    # signoff's bench `rtl` runs it with $SIGNOFF_DIR as its folder
+    default_build = Path(os.environ["SIGNOFF_DIR"]) / "cocotb" if os.environ.get("SIGNOFF_DIR") \
+        else ROOT / "build" / "runs" / "rtl_cocotb"
+    ap.add_argument("--build", default=str(default_build), help="build and run folder")
     ap.add_argument("--only", default="", help="comma-separated test modules to run (default: all)")
     args = ap.parse_args()
     build = Path(args.build)

@@ -1,11 +1,12 @@
-# shrewdclock datasheet (first cut: schematic)
+# shrewdclock datasheet (schematic and model)
 
 2.0 GHz fabric clock generator: bang-bang digital PLL with gear shifting, IHP SG13G2
 1.2 V CMOS. Reference 125 MHz, DCO 4.0 GHz, N = 32, fabric clock 2.0 GHz into a
 500 fF spine.
 
 **Source of every figure below: schematic** (transistor netlists of analog/, no block
-drawn or extracted yet), or **model** where it says so. Each table names the run that
+drawn or extracted yet), or **model** (model/loop.py fitted to the benches' figures)
+where the row's bench is `model`, or **logic** (cocotb on Icarus) where it is `rtl`. Each table names the run that
 made it. Rows not met or not built are listed in `signoff/pending`; nothing here is
 signed off (only a `signoff run` ending in SIGNOFF PASS is).
 
@@ -52,22 +53,54 @@ Run: signoff run of commit d945123 on a clean clone with CI=true, 2026-12-20; th
 | detector_resolution | at most 500 | 139.8 .. 146.9 (31 samples) | 215.6 .. 227 (31 samples) | 91.4 .. 96.3 (31 samples) | ps |
 <!-- results:end -->
 
+## Interface
+
+| pin | direction | description |
+|---|---|---|
+| ref | in | 125 MHz reference, CMOS; reaches the detector through `refbuf` (a copy of clk_fb's output stage and load) |
+| en | in | enable; low holds the loop core in reset and the divider chain in its re-phase hold |
+| spine | out | 2.0 GHz fabric clock, through the glitch-free gate opened at lock (or by SPINE_FORCE) |
+| pclk, presetn, psel, penable, pwrite, paddr[11:0], pwdata[31:0] | in | APB3 register port (pclk free-running, 50 MHz or more: it times the re-phase's time-out) |
+| prdata[31:0], pready, pslverr | out | APB3 read data; pready is always 1; pslverr on a refused access |
+| vdda, vss | supply | 1.2 V analog supply |
+
+Lock, gear, clock-valid, the monitor's reports and the status flags are read through
+APB. The register map (addresses, reset values, accepted ranges and what a refused
+access does) is docs/blocks/logic.md, section "Register map"; every reset value comes
+from model/registers.toml, the one source of register defaults, through the generated
+rtl/reg_defaults_pkg.sv.
+
+**Lock rule** (LOCK_RULE, default 3). In tracking (gear 2), a window of LOCK_WIN = 32
+decisions is good when its UP count lies within 16 +- 8 and no run of equal decisions
+reaches RUN_LOCK = 24; LOCK_GOOD = 1 good window raises the lock flag (bit 0). Once the
+monitor's frequency count (clk_fb edges over 256 reference cycles, a sliding window of 8
+slices) is whole after a re-phase, the lock also needs that count within its window
+(bit 1, R1); a count outside it, or a run of RUN_MAX = 96, drops the lock and starts a
+re-phase. CLK_VALID (STATUS bit 14) = lock and a whole count within its window.
+
+## Operating modes
+
+| mode | what the logic does | shown by |
+|---|---|---|
+| cold start | en rises: reset released into each domain, power-on re-phase, registers into clk_fb, band search (binary, MSB first, 256 reference cycles a step), load of the found code with the integrator at mid, re-phase, gear 0 in four levels, gear 1, gear 2, lock | cocotb `test_clkgen.test_spine_and_clock_valid` (lock 14.9 us after en against the test's DCO) |
+| preloaded start | PRELOAD = 1: the search is skipped and PRE_C, PRE_INT, PRE_FRAC loaded; the transistor loop bench starts so | bench `loop`; cocotb `test_bench_schedule` |
+| relock | loss of lock (a run of RUN_MAX, or the count outside its window): re-phase, gear 0 from level 0, gear 1, gear 2, from the kept codes | cocotb `test_loop.test_lock_and_loss` |
+| lost reference | no ref/4 edge for MON_REF_LOST clk_fb cycles: integrator, hops and delta-sigma frozen, proportional cell parked, no re-phase; a re-phase stuck on a lost reference is released by its time-out on pclk; on fresh reference edges: re-phase and relock | cocotb `test_clkgen.test_lost_reference_freezes`, `test_loop.test_lost_reference_during_rephase_is_flagged` (flag 1.84 us) |
+| clk_fb stopped | the reference-clocked watchdog resets the loop core 16 reference cycles after clk_fb's last edge (R5) | cocotb `test_clkgen.test_watchdog_resets_core` |
+| self-test | CTRL.ST_START: the loop opens, the coarse code steps by ST_STEP, the monitor must report the count's move and flag it; pass or fail in STATUS, codes restored, relock | cocotb `test_clkgen.test_selftest_real_monitor`; planted fault `monitor_freq_flag_stuck` |
+| manual band | MAN_BAND = 1: the band search gives MAN_C at once | cocotb `test_band_search.test_manual_band` |
+
+## Not signed off
+
+Nothing here is signed off: only a `signoff run` whose last line is SIGNOFF PASS is.
+What is not built or not met is in `signoff/pending`, each row with its reason and best
+figure; the review table is docs/review.md.
+@NOT_SIGNED@
+
 ## Block figures
 
 Each block page in docs/blocks/ gives its own bench's figures with the run folder and
 date: dco (tuning range, steps, power), div2_ms / c2c / spine_gate (benches/clkpath.sp),
 tspc_div2 / retime (benches/divider.py: division 3.3 to 4.9 GHz, re-phase, retiming
-margin), bbpd (benches/bbpd.py: offset, resolution), bias_cgm (benches/bias.sp).
-
-## Interface
-
-| pin | direction | description |
-|---|---|---|
-| ref | in | 125 MHz reference, CMOS |
-| en | in | enable; low holds the logic in reset and the divider chain in its re-phase hold |
-| spine | out | 2.0 GHz fabric clock, opened by the glitch-free gate at lock (or by its override) |
-| lock | out | lock flag (logic) |
-| vdda, vss | supply | 1.2 V analog supply |
-
-The register block (APB) comes in the next issue; until then the loop bench sets the
-registers as parameters of the logic's d_cosim wrapper (tb/loop_cosim.v).
+margin), bbpd and refbuf (benches/bbpd.py: offset, systematic terms, resolution),
+bias_cgm (benches/bias.sp), logic (cocotb cases, synthesis).

@@ -1,7 +1,9 @@
 # bbpd: bang-bang phase detector
 
 Source: `analog/bbpd.sp` (subcircuit `bbpd`, 26 MOS devices).
-Bench: `benches/bbpd.py` with the deck template `benches/bbpd.sp`.
+Bench: `benches/bbpd.py` with the deck template `benches/bbpd.sp`: the specification's
+detector and retiming bench (the detector with the real retiming latch on FB and the
+replica path `refbuf` on REF).
 
 ## Purpose
 
@@ -19,10 +21,10 @@ edge of clk_fb, 4 ns after the decision (R9).
 |---|---|---|---|
 | VDD | in | supply | 1.2 V (1.14 to 1.26 V); no static current |
 | VSS | in | ground | |
-| REF | in | reference, 125 MHz | CMOS square from the reference pad's replica path; ~6 fF pin load, the same gates as FB's |
-| FB | in | clk_fb, 125 MHz | at lock its rising edge fires the decision (a leading reference fires it that lead earlier); ~6 fF pin load |
+| REF | in | reference, 125 MHz | from `refbuf`, the reference's replica of clk_fb's output stage and load; 7.7 fF pin load at typ (c_ref_pin_ff), the same gates as FB's |
+| FB | in | clk_fb, 125 MHz | from the retiming latch; at lock its rising edge fires the decision (a leading reference fires it that lead earlier); 7.8 fF pin load at typ (c_fb_pin_ff) |
 | UP | out | clk_fb | decision to the DCO's proportional cell; carries its own 5 fF wire load (removed once drawn) |
-| UPD | out | clk_fb | the same decision to the logic; valid from ~0.43 ns after FB rises (slow) until the next decision |
+| UPD | out | clk_fb | the same decision to the logic; valid from ~0.45 ns after FB rises (slow, t_upd_ps 447 nominal, 465 the largest of 30 samples) until the next decision |
 
 ## Sizing argument
 
@@ -32,99 +34,128 @@ edge of clk_fb, 4 ns after the decision (R9).
   (0.5u PMOS). There is no clock net: the precharge of XP and XN is on only while
   both inputs are low, so no net carries a working load on one side and a dummy on
   the other, and REF and FB see the same load. At zero skew both halves see the same
-  waveforms and the amplifier's own timing cancels. The nominal flip skew is 0.000
-  ps at all three corners (the two searches close at -0.01 and +0.01 ps).
+  waveforms and the amplifier's own timing cancels. With identical drivers on both
+  pins (the former bench) the nominal flip skew was 0.000 ps at all three corners.
+  With the real drivers, whose edges differ a little in shape, it is 0.3 to 1.0 ps
+  at the pins (offset_pin_ps, nominal, below).
 - **No overturn, no history.** The latch NMOS sit on the pair's drains, so a late
   input can't pull down the side that has already lost. While one input is high and
   the other low the precharge is off, so an early edge draws no current against it.
   AP and AN are not precharged but equalised (two 0.5u PMOS in the same stack form);
   XP and XN each drive one inverter ahead of the latch, the same load whatever the
-  latch holds. Hysteresis: 0.020 ps, the search's resolution (without the
-  equaliser -0.06 ps at typ, -0.18 ps at slow).
+  latch holds. Hysteresis: within one step of the search (0.08 ps; means over 30
+  samples +0.005, +0.008, -0.003 ps at typ, slow, fast; without the equaliser the
+  former bench gave -0.06 ps at typ, -0.18 ps at slow).
 - **Speed.** No tail: the first rising edge switches its half of the amplifier on
-  directly; regeneration tau ~50 ps at slow near balance. t_resolve_ps 221 at slow,
-  well inside R9's 0.5 ns.
+  directly; regeneration tau ~50 ps at slow near balance. t_resolve_ps 246 at slow
+  with the real drivers' slower edges (221 with the former stand-ins), well inside
+  R9's 0.5 ns.
 - **Blind band at the wrap.** The precharge window is 4 ns - |skew|. Below ~0.25 ns
   of it (slow; ~0.15 ns at typ and fast) XP/XN are not restored and the last
   decision is kept, where the old sampling detector followed the sign up to the
   wrap. This only touches acquisition; at lock the skew is a few ps.
 - **Mismatch.** The pair's Vt (sigma ~7.6 mV per 2u/0.13u NMOS, ~11 mV between
-  them) on the pins' edges (15 mV/ps at typ, 10 mV/ps at slow with the bench's
-  drivers) is ~0.7 to 1 ps. No input buffers add their own.
+  them) on the pins' edges (10 mV/ps at typ, 6.9 mV/ps at slow from the retiming
+  latch and refbuf) is ~1 to 1.6 ps; over 30 samples offset_pin_ps has a sigma of
+  1.06 ps at typ and 1.56 ps at slow. No input buffers add their own. The larger
+  part of the static phase error's spread is the two drivers' (below).
 - **Power.** ~0.01 mW at typ, against 0.3 mW budgeted.
 - **Devices.** 26 MOS and one wire-load capacitor (was 50, of which 20 in two input
   buffers: docs/notes/bbpd-device-budget.md).
 
-## Bench
+## Bench: the detector and retiming bench
 
-`python3 benches/bbpd.py --corner {typ,slow,fast} [--mismatch-seed N]`. REF and FB
-come from ideal 40 ps ramps through two chip-like inverters each (N 1u/P 2u, then
-N 2u/P 4u) into 30 fF of wire load per pin; UP carries a 3 fF gate load besides its
-wire, UPD 5 fF. The flip skew is found by two binary searches at once (after an
-UP = 0 cycle and after an UP = 1 cycle), seven skews a transient, four transients,
-to 0.02 ps; a fifth transient measures the terms, the resolution time and the power.
-Maximum step 5 ps, trap; a transient that stops with "Timestep too small"
-(met on the drivers alone, at a source breakpoint) is rerun at 4 ps, then 3 ps.
+`python3 benches/bbpd.py --corner {typ,slow,fast} [--mismatch-seed N]`, or through
+signoff, `signoff sim signoff/shrewdclock.toml bbpd --corner CORNER` (cells bbpd,
+retime, refbuf; 30 mismatch samples for the row `static_phase_error`, every device in
+the deck drawn, stand-ins included).
 
-Figures: `offset_ps` (flip skew at the block's pins), `offset_src_ps` (at the
-sources, including the stand-in drivers), `sys_hyst_ps`, `sys_pin_ps` (drivers),
-`sys_sa_ps` (amplifier; the pins drive it directly, so it equals `offset_ps`),
-`t_resolve_ps` (FB pin to XP/XN half a supply apart, 1 ps either side of the flip),
-`t_upd_ps` (FB pin to UPD, same cycles), `t_upd_far_ps` (FB pin to UPD at +-100 ps),
-`power_mw`. The input buffers' term `sys_load_ps` of the 50-device version is gone
-with the buffers.
+- **FB** is clk_fb from the real retiming latch (`retime`), clocked as in
+  `analog/divchain.sp`: its clock CK is a stage-2-like 500 MHz square (an ideal
+  30 ps-edged source through a copy of stage 2's output devices, P 4u and a 1.2u NMOS
+  2-stack, loaded with stage 3's clock gates), so clk_fb rises on CK's falling edge;
+  its D is a stage-4-like 125 MHz edge 150 ps after CK's rising edge, while the latch
+  is closed. clk_fb carries its 30 fF wire and the logic's 3 fF clock-buffer input.
+- **REF** comes from `refbuf` (docs/blocks/refbuf.md) driven by REFIN, a 30 ps-edged
+  125 MHz square (the loop deck's reference).
+- **UP** carries the DCO's proportional cell (two NAND2 inputs of N 1.5u / P 1.5u) and
+  its 5 fF wire, besides the detector's own 5 fF; **UPD** 5 fF (the logic's flop).
+- **Skew at the sources:** REFIN's mid-rail crossing minus CK's falling mid-rail
+  crossing at the latch's pin. A one-cycle transient measures CK's edge (d_ck_ps, the
+  stand-in's delay); then two binary searches run together, one after UP = 0 and one
+  after UP = 1, each transient holding a preset cycle (+-100 ps) and a test cycle per
+  search, from zero skew +- 20 ps down to 0.08 ps (nine transients of four reference
+  cycles; a search that closes on an end of its interval moves on past it). A last
+  transient takes the terms, the resolution time and the power in cycles 1 ps either
+  side of the flip. Search transients at a 10 ps maximum step, the last at 5 ps
+  (docs/notes/bbpd-bench-reference-points.md).
+- **Start:** every transient starts from stated node voltages (`.ic` with `uic`):
+  CK low, D, REFIN, clk_fb and REF low, the detector precharged and its SR latch
+  holding UP = 1, so no latch's balance point is left to the solver.
+
+Figures: `offset_ps` (flip skew at the sources, the mean of the two searches: the
+static phase error), `flip_after_dn_ps`, `flip_after_up_ps`, `sys_hyst_ps`; the path
+term `sys_path_ps` = `d_fb_ps` - `d_ref_ps` (CK to the FB pin against REFIN to the
+REF pin, mid-rail to mid-rail); `offset_pin_ps` = `offset_ps` - `sys_path_ps` (the
+flip skew at the pins: the detector's own offset against these two edges);
+`sys_shape_ps` (REF pin minus FB pin at a quarter of the supply, less the same at
+mid-rail: the L4 term, the edges' shape), `slope_ref_mv_ps`, `slope_fb_mv_ps`; the
+pins' loads `c_ref_pin_ff`, `c_fb_pin_ff` (charge into each pin over its rising edge)
+and `sys_load_ff`; `d_ck_ps`; `t_resolve_ps` (FB pin to XP, XN half the supply apart,
+1 ps either side of the flip, R9), `t_upd_ps`, `t_upd_far_ps` (at +-100 ps),
+`power_mw` (the detector), `refbuf_power_mw`.
 
 ## Results
 
-Nominal models (run folders `build/runs/bbpd_slim_<corner>`, `benches/bbpd.py`,
-2026-12-20), against the 50-device version (`build/runs/bbpd_<corner>`, same bench):
+Runs of `signoff sim signoff/shrewdclock.toml bbpd --corner typ`, `--corner slow` and
+`--corner fast` (`-j 3`), 2026-12-20, schematic: 30 mismatch samples and the nominal
+run each. The row's values (mean - 3 sigma, mean + 3 sigma) are from the runs'
+`spec/table.md`; the terms' means and sigmas over the 30 samples from the runs' logs.
 
-| figure | typ | slow | fast | typ, 50 dev. | slow, 50 dev. | fast, 50 dev. |
-|---|---|---|---|---|---|---|
-| offset_ps | 0.000 | 0.000 | 0.000 | 0.010 | 0.010 | 0.010 |
-| sys_hyst_ps | 0.020 | 0.020 | 0.020 | 0.000 | 0.000 | 0.000 |
-| sys_sa_ps | 0.000 | 0.000 | 0.000 | -0.000 | -0.000 | -0.000 |
-| t_resolve_ps | 142.7 | 220.5 | 93.7 | 264.1 | 385.8 | 184.9 |
-| t_upd_ps | 289.9 | 425.9 | 198.8 | 450.7 | 644.6 | 320.0 |
-| t_upd_far_ps | 232.1 | 323.4 | 166.1 | 387.5 | 540.3 | 281.6 |
-| power_mw | 0.0092 | 0.0083 | 0.0104 | 0.0489 | 0.0430 | 0.0559 |
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| offset_ps, mean - 3 sigma / mean + 3 sigma (row static_phase_error) | -8.12 / +6.39 | -7.16 / +11.18 | -8.16 / +3.00 | -15 / +15 |
+| offset_ps, mean (sigma) of 30 | -0.87 (2.42) | +2.01 (3.06) | -2.58 (1.86) | |
+| offset_ps, nominal | -0.66 | +2.31 | -2.50 | |
+| sys_path_ps, mean (sigma) | -1.33 (1.86) | +1.20 (2.25) | -2.90 (1.45) | |
+| offset_pin_ps, mean (sigma) | +0.46 (1.06) | +0.81 (1.56) | +0.32 (0.76) | |
+| sys_hyst_ps, mean (sigma) | +0.005 (0.020) | +0.008 (0.024) | -0.003 (0.032) | |
+| sys_shape_ps, mean (sigma) | 3.34 (0.62) | 4.61 (0.73) | 3.16 (0.47) | |
+| sys_load_ff, mean (sigma) | -0.12 (0.07) | -0.11 (0.07) | -0.15 (0.08) | |
+| d_fb_ps / d_ref_ps, nominal | 82.01 / 83.26 | 116.01 / 114.69 | 58.44 / 61.27 | |
+| slope_fb_mv_ps / slope_ref_mv_ps, nominal | 9.17 / 10.07 | 6.26 / 6.87 | 13.35 / 15.07 | |
+| t_resolve_ps, nominal (largest of 30) | 168.0 (173.2) | 245.5 (255.9) | 112.2 (117.2) | 500 (row detector_resolution) |
+| t_upd_ps / t_upd_far_ps, nominal | 311.1 / 237.4 | 446.7 / 329.5 | 214.1 / 169.9 | |
+| power_mw, nominal | 0.0114 | 0.0103 | 0.0130 | |
+| wall time, 31 runs on 3 cores | 12 min 28 s | 11 min 5 s | 10 min 55 s | |
 
-sys_hyst_ps: both searches close within one step (0.02 ps) of zero skew, one on
-each side, so the hysteresis is below the search's resolution in both versions.
+Reading it:
 
-A look at the mismatch spread: the kit's `mos_<process>_mismatch` sections, one
-seed each (run folders `build/runs/bbpd_slim_<corner>_mm<seed>`, 2026-12-20). Not
-the signoff statistic (30 samples); signoff draws its own.
+- The static phase error holds +-15 ps at every corner; the worst is +11.2 ps at slow.
+- The systematic part (the nominal offset) is -2.5 to +2.3 ps over the corners, almost
+  all of it the replica path against clk_fb's (sys_path_ps); the detector's own
+  offset at its pins is 0.3 to 1.0 ps nominal (the two edges differ in shape by
+  sys_shape_ps, 3 to 5 ps at a quarter of the supply, and the detector barely sees
+  it), the hysteresis within one search step and the pins' loads within 0.15 fF.
+- The spread is mostly the two drivers' own mismatch (d_fb_ps sigma 1.37, d_ref_ps
+  1.28 at typ; both are 2-stacks of 7u PMOS at L = 0.13u, each carrying the kit's
+  2 nm of length mismatch), then the detector's (offset_pin_ps).
+- Wall times with the machine loaded (load average 7 to 11 on 8 cores); each run
+  takes about a minute of one core, so the bench's `minutes` is 10 a run.
 
-| corner | seed | offset_ps | offset_src_ps | sys_pin_ps | sys_hyst_ps | t_resolve_ps |
-|---|---|---|---|---|---|---|
-| typ | 11 | 0.592 | 2.412 | 1.820 | 0.000 | 140.3 |
-| typ | 12 | -0.891 | -4.951 | -4.060 | 0.000 | 141.6 |
-| typ | 13 | -0.053 | 3.057 | 3.110 | 0.000 | 142.7 |
-| typ | 14 | -0.339 | -1.699 | -1.360 | 0.020 | 145.3 |
-| slow | 11 | 0.861 | 3.291 | 2.430 | 0.000 | 216.9 |
-| slow | 12 | -1.126 | -6.396 | -5.270 | 0.000 | 219.7 |
-| fast | 11 | 0.368 | 1.748 | 1.380 | 0.000 | 92.0 |
+The former bench (identical stand-in inverters on both pins, 30 fF each, run of
+2026-12-20 on the 26-device detector) gave a nominal offset of 0.000 ps at every
+corner, t_resolve_ps 142.7 / 220.5 / 93.7, and 3.79 ps (3 sigma of 30 samples at
+typ); it could not see the drivers' term, which is why it was replaced (review L4).
 
-At typ the four pin-referred offsets have a mean of -0.17 ps and a standard
-deviation of 0.62 ps (50-device version: 0.4 and 1.0 ps; four samples are no
-statistic). Referred to the sources, with the stand-in drivers' mismatch, the
-standard deviation is 3.8 ps (was 4.0 ps).
-
-R9 asks the amplifier to resolve within 0.5 ns at slow near balance:
-`t_resolve_ps` is 0.22 ns at slow. UPD follows ~0.2 ns later, ~0.43 ns after FB
-rises, 3.5 ns before the logic's capture edge.
-
-Also run (transients in `build/runs/bbpd_slim/`, 2026-12-20): steady skews of 3.3 to
-3.8 ns either side after an opposite preset (the blind band above); XP/XN restore
-time after the later falling edge (0.48 ns slow, 0.34 ns typ, 0.24 ns fast).
-
-Not run: the 30-sample mismatch statistic (signoff runs it), the bench with the
-real retiming flop and reference replica path in place of the stand-in drivers,
-the transistor loop with this version, extracted layout.
+Not run: the transistor loop with refbuf in place, extracted layout.
 
 ## Design notes
 
+- `docs/notes/bbpd-bench-reference-points.md`: where the skew is taken from (CK's
+  stand-in delay), the sign of the path term, the search's time step.
+- `docs/notes/refbuf-input-inverter.md`: the replica path's delay balance over the
+  corners.
 - `docs/notes/bbpd-device-budget.md`: from 50 devices to 26; what was removed, the
   earlier-decision and blind-band changes, and a rejected 25-device PMOS-input
   version (0.8 to 1.4 ps offset, 0.8 ps hysteresis).
@@ -135,10 +166,12 @@ the transistor loop with this version, extracted layout.
   4 ps hysteresis.
 - UP rises through one latch node (set pulls LQB down) and falls through two (reset
   pulls LQ down, LQB rises through a 1u PMOS): at slow near balance UPD = 0 comes
-  426 ps after FB, UPD = 1 323 ps (final transient of `bbpd_slim_slow`), and UP
+  426 ps after FB, UPD = 1 323 ps (final transient of `bbpd_slim_slow`, the former
+  bench), and UP
   alike, a duty lean of ~1.3 % to UP, a constant frequency term the integral path
   takes out.
-- The stand-in drivers' mismatch (1u/2u and 2u/4u inverters) moves the flip by
-  1.4 to 5.3 ps per sample at the sources, several times the detector's own; the
-  retiming flop's output stage and the reference replica path must be sized for
-  matching, as that term goes straight into the static phase error.
+- In the former bench the stand-in drivers' mismatch (1u/2u and 2u/4u inverters)
+  moved the flip by 1.4 to 5.3 ps per sample at the sources, several times the
+  detector's own. With the real drivers it is still the larger term: sys_path_ps has
+  a sigma of 1.86 ps at typ and 2.25 ps at slow, against 1.06 and 1.56 ps for the
+  detector's own (offset_pin_ps).

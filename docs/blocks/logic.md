@@ -312,7 +312,7 @@ the package's default.
 | 0x108 | G0_STEPS [loop] | 2 | 3 | 0 to 3 | gear 0 levels of halved gains before gear 1 (8, 4, 2, 1 units) |
 | 0x10C | KI1 [loop] | 16 | 64 | 1 to 65535, > KI2; safe point | gear 1 integral step, fine units x 2^10 |
 | 0x110 | KI2 [loop] | 16 | 6 | 0 to 65534, < KI1; safe point | gear 2 integral step, fine units x 2^10 (KI2 < KI1) |
-| 0x114 | SHIFT_WIN_LOG2 [loop] | 3 | 3 | 2 to 7 | gear 0's windows of 2^N cycles: it steps on only at a window's end |
+| 0x114 | SHIFT_WIN_LOG2 [loop] | 3 | 3 | 2 to 4 | gear 0's windows of 2^N cycles: it steps on only at a window's end |
 | 0x118 | SHIFT_RUN [loop] | 8 | 4 | 1 to 255 | a window alternates when its longest run is at most this (and its UP count is W/2 +- W/4) |
 | 0x11C | G0_MIN [loop] | 16 | 8 | 1 to 65535, <= G0_MAX | gear 0 runs at least this many cycles |
 | 0x120 | G0_MAX [loop] | 16 | 160 | 1 to 65535, >= G0_MIN | gear 0 goes to gear 1 after this many cycles, alternating or not |
@@ -327,7 +327,7 @@ the package's default.
 | 0x144 | HOP_STEP [loop] | 16 | 12288 | 1 to 32768 | design value of one coarse step, fine units x 2^10 |
 | 0x148 | RPH_HOLD [loop] | 4 | 2 | 1 to 15 | reference cycles RPH holds the divider chain |
 | 0x14C | SPINE_FORCE [loop] | 1 | 0 | 0 to 1 | 1: spine gate open regardless of lock |
-| 0x150 | SHIFT_WIN1_LOG2 [loop] | 3 | 4 | 2 to 7 | gear 1's windows of 2^N cycles (longer: its mean sets tracking's start within the 100 kHz step) |
+| 0x150 | SHIFT_WIN1_LOG2 [loop] | 3 | 4 | 2 to 4 | gear 1's windows of 2^N cycles (longer: its mean sets tracking's start within the 100 kHz step) |
 | 0x180 | PRELOAD [regs] | 1 | 0 | 0 to 1 | 1: start from PRE_C, PRE_INT, PRE_FRAC and skip the band search |
 | 0x184 | PRE_C [regs] | 6 | 32 | 0 to 63 | preload coarse code |
 | 0x188 | PRE_INT [regs] | 16 | 16384 | 0 to 32768 | preload integrator, fine units x 2^10 (0 to 32.0 units) |
