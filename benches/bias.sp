@@ -16,6 +16,14 @@
 * of its final value, and started (1 when both start-ups reached the same
 * operating point and settled before the last 25 cycles of their phase).
 
+* Start: uic from every node at 0 V with VDD (a PWL from 0) and EN at 0 V, the
+* power-on state, which is a solution of the circuit: no operating point is
+* solved. The constant-gm loop is a balance with two states, zero current and
+* its operating point; the start-up circuit must leave the zero state, so the
+* bench states that state as its start rather than take whichever point the
+* solver finds. The shut-state current at the end is an operating point with
+* EN = 0, which has one state (VBN held at VSS, VBP at VDD).
+
 ******************************************************************** OPTIONS
 .option method=trap
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7

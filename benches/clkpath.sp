@@ -40,10 +40,17 @@ VINP INP 0 sin({vcm_src_v} {ampl_v} {fin})
 VINN INN 0 sin({vcm_src_v} {-ampl_v} {fin})
 * gate enable from the logic, held open
 VEN EN 0 {vdd}
-* start-up kick: a noiseless run keeps the symmetric divider at its balanced
-* point (outputs following the input at f_in, no division; seen at fast), where
-* a real one starts from its noise; the operating point is solved with the
-* outputs held apart, then released
+* Start (each of the three runs): the operating point solved with div2_ms's
+* outputs held 0.3 V apart (.ic), released at t = 0. div2_ms is a balance: from
+* its free operating point a noiseless run keeps the symmetric divider balanced
+* (outputs following the input at f_in, no division; seen at fast), where a real
+* one leaves it on its noise (docs/notes/clkpath-div-symmetric-start.md). Held
+* apart, the operating point has no balance left to choose: both c2c have one
+* state each, and the spine gate's latch takes EN = 1 in CK's first low phase,
+* 120 input periods before the measures. At slow ngspice reaches this point by
+* gmin stepping. No uic: with it, .ic acts only through capacitors, the bias
+* line (MOS gates only) starts at 0 V, and div2_ms, without tail current, loses
+* the stated imbalance (docs/notes/divider-uic-start.md).
 .ic v(DIVP)={vdd-0.1} v(DIVN)={vdd-0.4}
 
 *************************************************************************** DUT

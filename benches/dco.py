@@ -19,6 +19,19 @@ while the oscillator keeps running (no restart between settings), two at a time:
 Every window is counted in DCO cycles: a settling count after each switch, then the
 frequency from N rising zero crossings of OUTP - OUTN.  Figures are printed as
 name = number.
+
+The coils (analog/dco_tank.sp, analog/coil_pi.sp) take the corner's coil_l_scale from
+the header (signoff's, or spice.corner_header by hand); each deck echoes the value it
+simulated with, printed as coil_l_scale.
+
+Start: each transient starts from a stated state with no operating point (`uic`):
+every node at 0 V, the supply and the controls at their values from t = 0, and a
+stated kick, 200 uA for 50 ps into OUTP, that makes the tank's start unbalanced the
+same way at every corner. The DC operating point is the oscillator's unstable
+equilibrium, which a noiseless transient can hold for an unknown time, and at the
+fast corner ngspice reached it only by gmin stepping (docs/notes/dco-start-uic.md).
+The bias nodes, the coarse bank's switch nodes (rppd, ~1 ns) and the proportional
+cell's taps settle within a few ns; the first window waits 104 cycles (~26 ns).
 """
 import argparse
 import os
@@ -34,7 +47,10 @@ import spice  # noqa: E402
 from measure import crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-T_NOM_PS = 250.0          # nominal DCO period, only to place the control edges
+T_NOM_PS = 250.0          # nominal DCO period: the settling time after a switch
+T_SLOW_PS = 1000 / 3.3    # longest period expected (3.3 GHz, below code 0 at every
+                          # corner): sizes each window's time, so that its count of
+                          # cycles ends before the next switch (docs/notes/dco-window-overrun.md)
 EXTRA_OPTIONS = " klu"      # KLU: ~10 % faster here than Sparse on this deck (no .noise)
 EDGE_PS = 100.0          # control edge time (20 ps edges on all 32 fine lines at once stopped trap)
 BITS_C = [f"C{k}" for k in range(5, -1, -1)]
@@ -56,8 +72,8 @@ def schedule(settings):
     Returns the segments with start times (nominal periods) and the stop time [s]."""
     segs, t = [], 0.0
     for label, lv, settle, meas in settings:
-        length = (settle + meas + 2) * T_NOM_PS * 1e-12
-        segs.append(dict(label=label, lv=lv, t0=t, settle=settle, meas=meas))
+        length = (settle * T_NOM_PS + (meas + 2) * T_SLOW_PS) * 1e-12
+        segs.append(dict(label=label, lv=lv, t0=t, t1=t + length, settle=settle, meas=meas))
         t += length
     return segs, t
 
@@ -94,12 +110,18 @@ def deck(segs, t_stop, step_ps, title):
         "IBP vbp 0 20u",
         "XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1",
         "* ============================== STIMULUS =============================",
-        "* start-up kick: 200 uA for 50 ps into OUTP breaks the tank's symmetry",
+        "* start: no operating point (tran ... uic): every node at 0 V, the supply and the",
+        "* controls at their values from t = 0, and this stated kick, 200 uA for 50 ps into",
+        "* OUTP (10 fC), so the tank starts unbalanced the same way at every corner. The",
+        "* operating point is the oscillator's unstable equilibrium (at fast ngspice found",
+        "* it only by gmin stepping). No .ic: with uic it acts only through capacitors, and",
+        "* a kit cap_cmim's unlisted inner node (0 V) overrides it (docs/notes/dco-start-uic.md)",
         "IKICK 0 outp PWL(0 0 10p 200u 60p 200u 70p 0)",
     ]
     lines += [pwl(n, segs) for n in CONTROLS]
     lines += [
         "* ============================== DUT ==================================",
+        "* dco with its two coils; the coils take the header's coil_l_scale (no default)",
         f".include {ROOT / 'analog' / 'dco_tank.sp'}",
         f"XDUT vdd 0 outp outn vbn vbp en {ports} up acq trk dco_tank",
         "* div2_ms input stand-in: its AC-coupling capacitors' load, 10 fF a side",
@@ -107,10 +129,13 @@ def deck(segs, t_stop, step_ps, title):
         "CLDN outn 0 10f",
         "* ============================== MEASURES =============================",
         "* frequency, swing and power are taken by benches/dco.py from wave.txt",
+        "* the coils' scale this deck simulated with, for the bench's record",
+        ".csparam coil_l_scale_used={coil_l_scale}",
         "* ============================== CONTROL ==============================",
         ".control",
+        "echo coil_l_scale_used = $&coil_l_scale_used",
         "save v(outp) v(outn) i(VDD)",
-        f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p",
+        f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p uic",
         "wrdata wave.txt v(outp) v(outn) i(VDD)",
         "quit",
         ".endc",
@@ -136,6 +161,9 @@ def windows(segs, t, vp, vn, ivdd, vdd):
         if k1 >= len(tc):
             raise RuntimeError(f"dco bench: too few cycles in window {s['label']} (oscillator stopped?)")
         ta, tb = tc[k0], tc[k1]
+        if tb > s["t1"]:
+            raise RuntimeError(f"dco bench: window {s['label']} ends {(tb - s['t1']) * 1e12:.0f} ps after "
+                               f"its segment (the next switch): period above {T_SLOW_PS:.0f} ps?")
         m = (t >= ta) & (t <= tb)
         # period: least-squares slope of the crossing times over the window's cycles
         period_s = np.polyfit(np.arange(s["meas"] + 1), tc[k0:k1 + 1], 1)[0]
@@ -151,23 +179,28 @@ def windows(segs, t, vp, vn, ivdd, vdd):
 def simulate(name, settings, step_ps, workdir, corner):
     segs, t_stop = schedule(settings)
     run_dir = Path(workdir) / name
-    spice.run(deck(segs, t_stop, step_ps, name), run_dir, corner, cells=["dco"], name=name)
+    out = spice.run(deck(segs, t_stop, step_ps, name), run_dir, corner, cells=["dco"], name=name)
+    used = spice.figures(out).get("coil_l_scale_used")
+    if used is None:
+        raise RuntimeError(f"dco bench: {name} did not echo its coil_l_scale")
     t, vp, vn, ivdd = load_wave(run_dir / "wave.txt")
-    return windows(segs, t, vp, vn, ivdd, spice.corner_vdd(corner))
+    w = windows(segs, t, vp, vn, ivdd, spice.corner_vdd(corner))
+    w["_coil_l_scale"] = used
+    return w
 
 
 def sweep_settings(codes, settle_code=24, settle_fine=8, meas=20):
     """Each code at fine 0 then fine 32; the first window also waits for start-up."""
     s = []
     for c in codes:
-        s.append((f"c{c}_f0", controls(c, 0), settle_code + (40 if not s else 0), meas))
+        s.append((f"c{c}_f0", controls(c, 0), settle_code + (80 if not s else 0), meas))
         s.append((f"c{c}_f32", controls(c, 32), settle_fine, meas))
     return s
 
 
 def steps_settings(code, meas_fine=100, meas_prop=300, settle=30):
     """Fine and proportional steps at one code, each setting held for a long window."""
-    s = [("f0", controls(code, 0), 60, meas_fine),
+    s = [("f0", controls(code, 0), 100, meas_fine),
          ("f15", controls(code, 15), settle, meas_fine),
          ("f16", controls(code, 16), settle, meas_fine),
          ("f32", controls(code, 32), settle, meas_fine)]
@@ -200,7 +233,7 @@ def main():
         except Exception as err:  # reported below; the bench then fails
             errs.append(f"{name}: {err}")
 
-    ends = [("c0_f0", controls(0, 0), 64, 20), ("c0_f32", controls(0, 32), 8, 20),
+    ends = [("c0_f0", controls(0, 0), 104, 20), ("c0_f32", controls(0, 32), 8, 20),
             ("c63_f0", controls(63, 0), 24, 20), ("c63_f32", controls(63, 32), 8, 20)]
     # two processes at a time: the sweep's two halves, then the end codes with the steps
     half = len(codes) // 2
@@ -234,7 +267,13 @@ def main():
     if errs:
         print("\n".join(errs), file=sys.stderr)
         return 1
+    scales = {r.pop("_coil_l_scale") for r in res.values()}
+    if len(scales) != 1:
+        print(f"# the decks ran with different coil_l_scale: {sorted(scales)}", file=sys.stderr)
+        return 1
     en, st = res["ends"], res["steps"]
+    scale = scales.pop()
+    print(f"coil_l_scale = {scale:.4f}")
     print(f"f_low_ghz = {en['c0_f0']['f_hz'] / 1e9:.5f}")
     print(f"f_high_ghz = {en['c63_f32']['f_hz'] / 1e9:.5f}")
     print(f"f_low_trap50_ghz = {f0[0] / 1e9:.5f}")
@@ -265,11 +304,11 @@ def main():
     print(f"cm_mv = {st['f16']['cm_v'] * 1e3:.1f}")
     print(f"bench_wall_min = {(time.time() - t_start) / 60:.1f}")
     print(f"# run folder: {workdir}")
-    plot(codes, f0, f32, a.corner)
+    plot(codes, f0, f32, a.corner, scale)
     return 0
 
 
-def plot(codes, f0, f32, corner):
+def plot(codes, f0, f32, corner, scale):
     """docs/plots/dco_tuning_<corner>.png, when matplotlib is installed."""
     try:
         import matplotlib
@@ -285,7 +324,7 @@ def plot(codes, f0, f32, corner):
         ax.axhline(y, color="k", lw=0.6, ls="--")
     ax.set_xlabel("coarse code")
     ax.set_ylabel("f [GHz]")
-    ax.set_title(f"DCO tuning, {corner} corner")
+    ax.set_title(f"DCO tuning, {corner} corner (coil L x {scale:g})")
     ax.legend()
     fig.tight_layout()
     out = ROOT / "docs" / "plots" / f"dco_tuning_{corner}.png"

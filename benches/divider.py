@@ -21,6 +21,19 @@ unrelated to any clock, released again. Prints `name = number`:
                                  edge must land while the latch is closed (> 0)
     tspc_power_mw, retime_power_mw, sync_power_mw   supply power at DCO 4.0 GHz
 
+Start (every run): the operating point (with rshunt, below), then RPH held from
+t = 0. The synchroniser passes the hold in ck2g's first low phases and forces the
+stages to Q = 0, 0, 1, 1 with clk_fb high, so whatever state the operating point gave
+the TSPC loops and latches is overwritten long before the first release (10.2 ns or
+later); the bench checks that clk_fb sat high for the 3 ns before that release and
+that ck2g ran through them, and fails the run otherwise (`start_held`). With the real
+front, div2_ms is a balance (two cross-coupled latches driven symmetrically: a
+noiseless run can stay at its balanced point,
+docs/notes/clkpath-div-symmetric-start.md), so its operating point is solved with its
+outputs held apart (.ic, released at t = 0). No uic: with it the bias line starts at
+0 V, div2_ms has no tail current and loses the stated imbalance, and ck2g started only
+after the first release (docs/notes/divider-uic-start.md).
+
 Run by hand: python3 benches/divider.py --corner typ [--front ideal]. Inside
 signoff it reads $SIGNOFF_HEADER / $SIGNOFF_NETLIST (benches/spice.py) and works
 in $SIGNOFF_DIR; it exits non-zero when a simulation fails.
@@ -57,6 +70,11 @@ DECK = """divider bench -- {title}
 *   have no DC path with the clock at a rail, and the real front starts ck2g
 *   near mid-rail; without it the operating point does not converge. 1.2 pA
 *   at 1.2 V: far below the devices' own leakage, a 5 ms time constant on 5 fF
+* Start: that operating point, then RPH held from t = 0 (STIMULUS): the hold forces
+*   the stages to Q = 0, 0, 1, 1 and clk_fb high within a few ck2g cycles, whatever
+*   state the operating point left in the TSPC loops and latches; the bench checks
+*   clk_fb held high and ck2g running before the first release. The real front's
+*   start: see its .ic
 .include {divchain}
 * ---------------------------------------------------------------- PARAMETERS
 .param fdco_ghz={fdco_ghz} tref_ns={tref} tlogic_ns={tlogic} shift_ns={shift_ns:.4f}
@@ -103,7 +121,12 @@ CD2P d2p 0 20f
 CD2N d2n 0 20f
 *   the spine c2c's inputs on div2_ms, ~12 fF a side plus wire
 XC2C vddf 0 d2p d2n ck2g c2c drive=0.5
-*   the ck2g copy of c2c"""
+*   the ck2g copy of c2c
+.ic v(d2p)={{vdd-0.1}} v(d2n)={{vdd-0.4}}
+*   start of div2_ms, a balance (its latches are driven symmetrically: a noiseless
+*   run can hold the balanced point): the operating point is solved with its
+*   outputs held 0.3 V apart, then they are released at t = 0 (no uic: the bias
+*   line and the AC couplings start at their operating point)"""
 
 
 def crossings(t, v, level, rising=True):
@@ -172,6 +195,17 @@ def analyse(case, path):
         s = rphs_dn[rphs_dn > t_ref][0]
         rel_margin.append(ck_up[ck_up > s][0] - s)
     out["rephase"], out["delay"], out["release_to_rise"] = rephase, delay, rel_margin
+
+    # --- the defined start: held from t = 0, clk_fb must sit high for the 3 ns before
+    # the first release (the hold has overwritten the operating point's state)
+    # and ck2g ran through those 3 ns (a held clk_fb with no clock is no start state)
+    t_rel = case["ref_rel"][0] + T_LOGIC_NS
+    pre = (t > t_rel - 3.0) & (t < t_rel)
+    n_ck = np.count_nonzero((ck_up > t_rel - 3.0) & (ck_up < t_rel))
+    out["start_held"] = int(fb[pre].min() > 0.9 * vdd0 and n_ck >= int(3.0 / tck))
+    if not out["start_held"]:
+        raise RuntimeError(f"{case['name']}: not in its start state before the first release "
+                           f"(clk_fb min {fb[pre].min():.3f} V, {n_ck} ck2g edges in 3 ns)")
 
     # --- division: clk_fb periods while running (after each release's first edge)
     windows = [(delay[0] + case["ref_rel"][0], case["hold_at"]),
@@ -284,6 +318,7 @@ def main():
         print(f"retime_margin_{n[4:]}_min_pct = {min(m):.1f}")
         print(f"retime_margin_{n[4:]}_max_pct = {max(m):.1f}")
     print(f"retime_after_close_min_ps = {min(x for r in res.values() for x in r['after_close']):.1f}")
+    print(f"start_held = {int(all(r['start_held'] for r in res.values()))}")
     print(f"hold_clean = {int(all(r['hold_clean'] for r in res.values()))}")
     print(f"hold_min_pulse_ns = {min(r['hold_min_pulse_ns'] for r in res.values()):.3f}")
     print(f"tspc_power_mw = {p0['tspc_mw']:.4f}")

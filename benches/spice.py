@@ -5,6 +5,11 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST; outside it (while designing, and for the
 project's own tests) the same header is written here from the corner table of
 signoff/shrewdclock.limits.toml and the cells are read from analog/.
 
+The corners' own parameters (params = {coil_l_scale = ...} in that table) reach
+every deck as `.param` lines of the header: signoff writes them into
+$SIGNOFF_HEADER, corner_header() writes them from the same table. The coil model has
+no default, so a deck without the parameter stops in ngspice ("Undefined parameter").
+
     python3 benches/spice.py DECK.sp --corner typ [--cells dco div2_ms ...] [--dir RUN]
 
 prints what ngspice printed and exits non-zero when the simulation fails.
@@ -14,6 +19,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,23 +27,43 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
 
-# The corners of the locked limits file: process, supply, temperature, passives.
-CORNERS = {
-    "typ": dict(process="tt", vdd=1.2, temp=25, res="typ", cap="typ", hbt="typ", dio="tt"),
-    "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs", dio="ss"),
-    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs", dio="ff"),
-}
+LIMITS = ROOT / "signoff" / "shrewdclock.limits.toml"
+# Parameters that every corner must give the decks: the coils' inductance against its
+# design value (analog/coil_pi.sp reads it; it has no default there either).
+CORNER_PARAMS = ("coil_l_scale",)
+
+
+def read_corners(path=LIMITS):
+    """The corners of the locked limits file: process, supply, temperature, passives,
+    and their own parameters. The diode section follows the process as signoff's does."""
+    with open(path, "rb") as fh:
+        table = tomllib.load(fh)
+    found = {}
+    for c in table.get("corner", []):
+        params = dict(c.get("params", {}))
+        missing = [name for name in CORNER_PARAMS if name not in params]
+        if missing:
+            raise SystemExit(f"spice.py: corner '{c['name']}' of {path} gives no {', '.join(missing)}")
+        p = c["process"]
+        found[c["name"]] = dict(process=p, vdd=c["vdd"], temp=c["temp"], res=c.get("res", "typ"),
+                                cap=c.get("cap", "typ"), hbt=c.get("hbt", "typ"),
+                                dio=p if p in ("ss", "ff") else "tt", params=params)
+    return found
+
+
+CORNERS = read_corners()
 
 # Every analog block, one file each; the coil model is an ideal R-L-C network
 # (the kit has no inductor model), so it rides along as an include.
-BLOCKS = ["bias_cgm", "dco", "div2_ms", "c2c", "spine_gate", "tspc_div2", "retime", "bbpd"]
+BLOCKS = ["bias_cgm", "dco", "div2_ms", "c2c", "spine_gate", "tspc_div2", "retime", "bbpd", "refbuf"]
 INCLUDES = ["analog/coil_pi.sp"]
 
 
 def corner_header(corner, seed=1):
-    """The .lib lines, temperature and supply parameter of one corner (as signoff writes them)."""
+    """The .lib lines, temperature, supply and the corner's own parameters (coil_l_scale),
+    as signoff writes them."""
     if corner not in CORNERS:
-        raise SystemExit(f"spice.py: unknown corner '{corner}' (typ, slow, fast)")
+        raise SystemExit(f"spice.py: unknown corner '{corner}' ({', '.join(CORNERS)})")
     c = CORNERS[corner]
     p = c["process"]
     return "\n".join([
@@ -51,6 +77,7 @@ def corner_header(corner, seed=1):
         f".option seed={seed}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
+        *(f".param {name}={value}" for name, value in c["params"].items()),
         "",
     ])
 
@@ -72,15 +99,17 @@ def spiceinit():
 def header_and_cells(corner="typ", cells=None, seed=1):
     """Model header and cell netlist: signoff's when it runs us, else our own."""
     head, net = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    text = ""
+    text, have = "", ""
     if head and net:
+        have = Path(head).read_text()
         text += f".include {head}\n.include {net}\n"
     else:
         text += corner_header(corner, seed)
         for name in (BLOCKS if cells is None else cells):
             text += f".include {ROOT / 'analog' / (name + '.sp')}\n"
     for inc in INCLUDES:
-        if (ROOT / inc).exists():
+        # signoff's header already includes [spice] include (the coil model): once is enough
+        if (ROOT / inc).exists() and str(ROOT / inc) not in have:
             text += f".include {ROOT / inc}\n"
     return text
 
