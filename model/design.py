@@ -1,4 +1,5 @@
-"""The gear schedule on the model over a grid of starts (design review L2, L3).
+"""The gear schedule on the model over a grid of starts (design review L2, L3), and the
+learned hop step on a temperature ramp (R3).
 
     python3 model/design.py [--corner typ|slow|fast|all] [--jitter-ps 1.5]
 
@@ -11,6 +12,15 @@ which the lock flag holds, cycle slips, hops, and after the lock the peak-to-pea
 error and the longest run of equal decisions. Prints a line a start set and the worst
 of each; exits non-zero when a start does not lock within LOCK_CYCLES_MAX, slips, or
 breaks the limits below. tests/test_model_grid.py runs the same grid.
+
+The ramp (R3, second review case 2; tests/test_model_hop.py): the loop locks at C = 32
+with the integrator at 20 units; the DCO then drifts slower until the fine range
+overflows and C hops to 33, faster until it hops back to 32, and slower again until it
+hops to 33 once more: three hops across the pair (32, 33), each in tracking. The DCO's
+coarse step is HOP_STEP -30 %, 0 and +30 % and the corner's own measured step. For each:
+the hops with the step each used against the DCO's, the lock held from the first lock,
+slips, the longest run after the lock (against RUN_MAX and MON_RUN_MAX) and the largest
+phase error after the lock.
 """
 import argparse
 import sys
@@ -33,8 +43,17 @@ CORNER_STEPS = {
 FREQ_ERRORS_HZ = np.arange(-32e6, 32.1e6, 4e6)
 RESIDUES_S = np.array([-1000, -500, 0, 500, 1000]) * 1e-12
 STEP_ERRORS = (0.0,)                 # the corner's coarse step (the hop step's design value is 12 units)
-R3_STEP_ERRORS = (-0.3, 0.3)         # R3: the coarse step 30 % off either way, reported, not yet held
-                                     # (the learned hop step is not built: signoff/pending R3)
+R3_STEP_ERRORS = (-0.3, 0.3)         # R3: the coarse step 30 % off either way at the starts, reported
+                                     # (gear 0's hops in acquisition learn nothing; tests/test_model_hop.py
+                                     # lists the starts that break as expected misses)
+RAMP_STEPS = (("HOP_STEP -30 %", -0.3), ("HOP_STEP", 0.0), ("HOP_STEP +30 %", 0.3),
+              ("corner's step", None))   # the DCO's coarse step in the ramp (None: CORNER_STEPS)
+RAMP_HZ = 1e3                        # the ramp's drift, Hz a reference cycle (fast for a temperature,
+                                     # slow for the tracking loop: KI2 moves 6.4 kHz a cycle)
+RAMP_I0 = 20.0                       # integrator at the lock before the ramp, fine units
+LEARNED_MAX_UNITS = 0.25             # a learned step's error: below gear 1's 400 kHz proportional step
+PHASE_MAX_S = 1e-9                   # the phase error after lock stays below this: the monitor's
+                                     # count (256 +-1 clk_fb edges a window) sees no step
 LOCK_CYCLES_MAX = 600                # every start locks within this many cycles of gear 0 (4.8 us)
 DJ_PP_MAX_S = 5.0e-12                # noise-free peak-to-peak after lock: the 6 ps row, with margin
 N_CYCLES = 800
@@ -84,6 +103,71 @@ def faults(rows, jitter_s=0.0, regs=None):
     return bad
 
 
+def ramp(corner, step_error=None, regs=None, rate_hz=RAMP_HZ, jitter_s=0.0, seed=1):
+    """The temperature ramp across the fine range's ends at one corner; the DCO's coarse
+    step is HOP_STEP (1 + step_error) in the corner's fine units, or the corner's
+    measured step when step_error is None. Returns the run's figures."""
+    regs = regs or registers.defaults()
+    st = CORNER_STEPS[corner]
+    kf = st["kfine_hz"]
+    step_hz = st["coarse_step_hz"] if step_error is None else regs["HOP_STEP"] / loop.ONE * kf * (1 + step_error)
+    s_units = step_hz / kf
+    dco = loop.Dco(f0_hz=4.0e9 - RAMP_I0 * kf, code0=32, kfine_hz=kf, kp_acq_hz=st["kp_acq_hz"],
+                   kp_trk_hz=st["kp_trk_hz"], coarse_step_hz=step_hz)
+    # the integrator's need at C = 32, fine units: 20 while it locks, 34 (hop up), then
+    # 2 units below 0 at C = 33 (hop down), then 34 at C = 32 again (hop up)
+    need = [RAMP_I0, 34.0, s_units - 2.0, 34.0]
+    prof = [np.full(1500, need[0])]
+    for a, b in zip(need[:-1], need[1:]):
+        prof += [np.linspace(a, b, int(abs(b - a) * kf / rate_hz)), np.full(500, b)]
+    need_units = np.concatenate(prof)
+    drift_hz = -(need_units - RAMP_I0) * kf          # the DCO slower: the integrator must rise
+    out = loop.simulate(dco, regs, len(need_units), e0_s=0.0, int0_lsb=int(RAMP_I0 * loop.ONE),
+                        drift_hz=drift_hz, jitter_s=jitter_s, seed=seed)
+    lock = out["lock"] > 0
+    k = int(np.argmax(lock)) if lock.any() else -1
+    after = slice(k, None) if k >= 0 else slice(len(lock), None)
+    # per hop after the lock: cycle, pair, direction, step used (LSB), its error (units), and the
+    # largest phase error in the 400 cycles after it (its settling)
+    hops = [(c, p, dr, used, (used / loop.ONE - s_units), float(np.abs(out["e_s"][c:c + 400]).max()))
+            for c, p, dr, used, g in out["hop_log"] if k >= 0 and c >= k]
+    return dict(lock=k, unlocked=int((~lock[after]).sum()) if k >= 0 else -1, slips=out["slips"],
+                run=loop.longest_run(out["d"][after]) if k >= 0 else 0,
+                phase_max_s=float(np.abs(out["e_s"][after]).max()) if k >= 0 else np.nan,
+                hops=hops, hops_counted=out["hops"] - sum(1 for h in out["hop_log"] if k < 0 or h[0] < k),
+                step_units=s_units, learned=out["logic"].learned)
+
+
+def ramp_faults(r, regs=None):
+    """What breaks R3's rules in a ramp's figures: a false flag (a run of RUN_MAX or
+    MON_RUN_MAX, a loss of lock, a slip, a phase error the count would see), fewer than
+    three hops across the pair (32, 33), or a later hop across it further than 1/4 unit off or
+    no closer than the first (when the first was further off than that)."""
+    regs = regs or registers.defaults()
+    bad = []
+    if r["lock"] < 0:
+        return ["no lock"]
+    if r["unlocked"]:
+        bad.append(f"lock fell for {r['unlocked']} cycles after the first lock")
+    if r["slips"]:
+        bad.append(f"{r['slips']} cycle slips")
+    if r["run"] >= min(regs["RUN_MAX"], regs["MON_RUN_MAX"]):
+        bad.append(f"run of {r['run']} after lock")
+    if r["phase_max_s"] >= PHASE_MAX_S:
+        bad.append(f"phase error {r['phase_max_s'] * 1e12:.0f} ps after lock")
+    pairs = [(h[1], h[2]) for h in r["hops"]]
+    if pairs != [(32, 1), (32, -1), (32, 1)]:
+        bad.append(f"hops (pair, direction) {pairs}, not three across (32, 33)")
+    elif r["hops_counted"] != 3:
+        bad.append(f"{r['hops_counted']} hops counted")
+    else:
+        e1 = abs(r["hops"][0][4])
+        for h in r["hops"][1:]:
+            if abs(h[4]) > LEARNED_MAX_UNITS or (abs(h[4]) >= e1 and e1 > LEARNED_MAX_UNITS):
+                bad.append(f"a later hop {h[4]:+.3f} units off, the first {r['hops'][0][4]:+.3f}")
+    return bad
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="all")
@@ -103,9 +187,21 @@ def main():
                   f"pp after lock worst {np.nanmax([x['pp_s'] for x in r]) * 1e12:.2f} ps, "
                   f"longest run after lock {max(x['run'] for x in r)}")
             bad_all += [f"{c}, jitter {j * 1e12:.1f} ps: {b}" for b in faults(rows, j)]
-        r3 = faults(grid(c, 0.0, step_errors=R3_STEP_ERRORS))
-        print(f"{c:4s} R3 (coarse step 30 % off the hop step, noise-free): {len(r3)} starts break a limit "
-              f"(not held yet: the learned hop step is not built)")
+        r3 = [row for row in grid(c, 0.0, step_errors=R3_STEP_ERRORS) if faults([row])]
+        print(f"{c:4s} R3 starts (the corner's coarse step 30 % off either way, noise-free): {len(r3)} "
+              f"starts break a limit (gear 0's hops in acquisition: nothing learned yet)"
+              + "".join(f"; {df / 1e6:+.0f} MHz {e0 * 1e12:+.0f} ps {err:+.0%}" for df, e0, err, _ in r3))
+        for label, err in RAMP_STEPS:
+            r = ramp(c, err)
+            hops = ", ".join(f"{'up' if h[2] > 0 else 'down'} {h[3] / loop.ONE:.3f} ({h[4]:+.3f}, "
+                             f"{h[5] * 1e12:.0f} ps)" for h in r["hops"])
+            rf = ramp_faults(r)
+            print(f"{c:4s} R3 ramp, step {label} ({r['step_units']:.2f} units): hops, step used (off by, phase "
+                  f"within in the 400 cycles after) "
+                  f"{hops}; lock {'held' if not r['unlocked'] else 'fell'}, slips {r['slips']}, longest run "
+                  f"after lock {r['run']}, phase after lock within {r['phase_max_s'] * 1e12:.0f} ps"
+                  f"{'' if not rf else '; BREAKS: ' + '; '.join(rf)}")
+            bad_all += [f"{c}, ramp {label}: {b}" for b in rf]
     for b in bad_all:
         print("FAULT", b)
     return 1 if bad_all else 0

@@ -8,8 +8,9 @@ blocks and the logic (rtl/) do it:
     u_k     = d_{k-1}                                       UPD captured on clk_fb's fall: one cycle (R9)
     I_k     = I_{k-1} + Ki(gear) u_k                        integrator, 2^-10 fine units
     F_k     = floor(I_k) + c_k + Kp0 u_k [gear 0]           first-order delta-sigma carry c_k, 0..32
-    C_k     = C_{k-1} +- 1 when I_k leaves M..32-M units    coarse hop, I_k -+ the hop step
+    C_k     = C_{k-1} +- 1 when I_k leaves M..32-M units    coarse hop, I_k -+ S(pair)
                                                             (M = CENTRE_MARGIN in gear 0, else 0)
+    S(pair) = HOP_STEP + 2^7 corr(pair)                     the step learned for the pair (c, c+1)
     f_k     = f(C_k) + Kfine F_k + f_p(gear) + Kp(gear)/2 d_k   DCO; the analog step follows d_k at once
     e_{k+1} = e_k + N / f_k - T_ref                         divider: N DCO periods a feedback cycle
 
@@ -20,6 +21,17 @@ decisions is at most SHIFT_RUN and its UP count lies within W/2 +- W/4 (the deci
 alternate), or when it has run G_MAX
 cycles; the integrator then takes the window's mean, so the next gear starts near the
 frequency the loop had found (design review L3).
+
+Learned hop step (rtl/loop_filter.sv, design review R3): a hop in gear 2 across the pair
+(c, c+1) keeps the integrator before it, I_pre (the tracking loop's frequency); the loop
+settles in gear 1 (HOP) and, when it shifts back to gear 2 on an alternating window, the
+window's mean I_set is where the hop should have put it, so the pair's true step is
+
+    S = I_pre - I_set (hop up),  S = I_set - I_pre (hop down)
+    corr(pair) = clip(round((S - HOP_STEP) / 2^7), -64, 63)    1/8 fine unit, +-8 units
+
+kept in a table of the LEARN_PAIRS most recent pairs (a pair not in it: corr 0, the
+design value); the next hop across the pair, up or down, moves the integrator by S.
 
 Lock (rtl/lock_detect.sv): in gear 2, windows of LOCK_WIN cycles whose UP count lies
 within LOCK_WIN/2 +- LOCK_WIN/4 and with no run of RUN_LOCK; lock after LOCK_GOOD good
@@ -40,8 +52,11 @@ INT_MAX = FINE_UNITS * ONE  # the integrator's top: 32.0 units
 N_DIV = 32
 T_REF_S = 8e-9
 
-PARK, G0, G1, G2, HOP = "park", "g0", "g1", "g2", "hop"
-GEAR_OF = {PARK: 3, G0: 0, G1: 1, G2: 2, HOP: 1}
+PARK, G0, G1, G2, HOP0, HOP = "park", "g0", "g1", "g2", "hop0", "hop"
+GEAR_OF = {PARK: 3, G0: 0, G1: 1, G2: 2, HOP0: 0, HOP: 1}
+LEARN_PAIRS = 4            # learned hop steps kept: the most recent pairs (rtl/loop_filter.sv)
+CORR_LSB = 1 << 7          # a learned correction's unit: 1/8 fine unit
+CORR_MIN, CORR_MAX = -64, 63  # 7-bit signed: -8.0 .. +7.875 units against HOP_STEP
 
 
 @dataclass
@@ -97,6 +112,11 @@ class Logic:
         self.lwin, self.lups, self.lspoil, self.lgood = 0, 0, False, 0
         self.lrun, self.llast, self.lock, self.longest = 0, 0, False, 0
         self.hops, self.lost, self.shifts = 0, False, []
+        # learned hop steps: LEARN_PAIRS entries [pair, corr] (None: empty), filled in turn
+        self.learned, self.lptr = [None] * LEARN_PAIRS, 0
+        self.pend = None          # (pair, direction, I_pre) of a hop in gear 2, until it is learned
+        self.hop_q, self.known_q = False, False  # the hop flop and its step's origin (seq acts on it next edge)
+        self.hop_log = []         # per hop: (cycle, pair, direction +1 up / -1 down, step used, gear)
         self.level = 0            # gear 0's step: gains KP0 >> level, KI0 >> level
         self.k = 0
 
@@ -114,8 +134,31 @@ class Logic:
         units = int(np.clip((integ >> FRAC_BITS) + carry + prop, 0, FINE_UNITS))
         return units, s & (ONE - 1)
 
+    def _entry(self, pair):
+        """Index of the table's first entry for the pair, or None."""
+        for i, e in enumerate(self.learned):
+            if e is not None and e[0] == pair:
+                return i
+        return None
+
+    def hop_step(self, pair):
+        """The step a hop across (pair, pair + 1) moves the integrator by, LSB."""
+        i = self._entry(pair)
+        return max(0, self.r["HOP_STEP"] + (self.learned[i][1] * CORR_LSB if i is not None else 0))
+
+    def _learn(self, i_set):
+        """The loop settled after a hop in gear 2 with the integrator at i_set: the pair's step."""
+        pair, direction, i_pre = self.pend
+        s = (i_pre - i_set) if direction > 0 else (i_set - i_pre)
+        corr = int(np.clip((s - self.r["HOP_STEP"] + CORR_LSB // 2) >> 7, CORR_MIN, CORR_MAX))
+        i = self._entry(pair)
+        if i is None:
+            i, self.lptr = self.lptr, (self.lptr + 1) % LEARN_PAIRS
+        self.learned[i] = [pair, corr]
+        self.pend = None
+
     def _g_limits(self):
-        if self.state == G0:
+        if self.state in (G0, HOP0):
             return self.r["G0_MIN"], self.r["G0_MAX"]
         return self.r["G1_MIN"], self.r["G1_MAX"]
 
@@ -124,30 +167,41 @@ class Logic:
         r, gear = self.r, self.gear
         run = gear != 3
         # --- seq: the shift decision (from the window that closed on the last edge)
-        shift = False
+        shift = learn = False
         nxt = self.state
-        if self.state in (G0, G1, HOP) and self.win_done:
+        if self.state in (G0, G1, HOP0, HOP) and self.win_done:
             g_min, g_max = self._g_limits()
             if (self.cnt >= g_min and self.win_alt) or self.cnt >= g_max:
                 shift = True
-                if self.state == G0 and self.level < r["G0_STEPS"] and self.cnt < g_max:
+                # gear 1 ends after a hop in tracking: the window's mean is where the hop
+                # should have put the integrator; learn the pair's step from it
+                learn = self.state == HOP
+                if self.state in (G0, HOP0) and self.level < r["G0_STEPS"] and self.cnt < g_max:
                     self.level += 1           # gear 0's next step: half the gains
                 else:
-                    nxt = {G0: G1, G1: G2, HOP: G2}[self.state]
+                    nxt = {G0: G1, G1: G2, HOP0: HOP, HOP: G2}[self.state]
         # --- loop_filter: integrator, hop, or the window's mean at a shift
         hop = False
         if shift:
             integ = self.win_mean
+            if learn and self.pend is not None:
+                self._learn(self.win_mean)
         elif run:
             integ = self.integ + self._ki(gear) * u
-            margin = r["CENTRE_MARGIN"] * ONE if gear == 0 else 0   # fine centring in gear 0
+            margin = r["CENTRE_MARGIN"] * ONE if self.state == G0 else 0   # fine centring in gear 0
+            direction = 0
             if integ > INT_MAX - margin and self.code < 63:
-                self.code += 1
-                integ -= r["HOP_STEP"]
-                hop = True
+                direction, pair = 1, self.code
             elif integ < margin and self.code > 0:
-                self.code -= 1
-                integ += r["HOP_STEP"]
+                direction, pair = -1, self.code - 1
+            if direction:
+                known = self._entry(pair) is not None
+                step = self.hop_step(pair)
+                self.hop_log.append((self.k, pair, direction, step, gear))
+                # a hop in tracking keeps where the integrator was; any other hop ends a pending learn
+                self.pend = (pair, direction, integ) if gear == 2 else None
+                self.code += direction
+                integ -= direction * step
                 hop = True
             integ = int(np.clip(integ, 0, INT_MAX))
         else:
@@ -176,6 +230,8 @@ class Logic:
         else:
             self.wcnt = self.wsum = self.wmax = self.wrun = self.wups = 0
             self.win_done = False
+        hop_q, known_q = self.hop_q, self.known_q
+        self.hop_q, self.known_q = hop, (hop and known)
         # --- lock_detect (gear 2; held through a hop's settling)
         self.lost = False
         if self.state == G2:
@@ -197,15 +253,15 @@ class Logic:
                 self.lwin, self.lups, self.lspoil = 0, 0, False
             else:
                 self.lwin, self.lups, self.lspoil = self.lwin + 1, ups, spoil
-        elif self.state != HOP:
+        elif self.state not in (HOP0, HOP):
             self.lwin = self.lups = self.lgood = self.lrun = 0
             self.lspoil, self.lock = False, False
-        # --- seq: next state
+        # --- seq: next state (on the hop flop: the edge after the hop)
         if self.state == G2:
             if self.lost:
                 nxt = G0          # re-phase (outside the model), then gear 0 from the kept codes
-            elif hop:
-                nxt = HOP
+            elif hop_q:
+                nxt = HOP if known_q else HOP0   # a learned step settles in gear 1, else from gear 0
         self.hops += hop
         if shift and nxt == self.state:
             self.shifts.append((self.k, self.state, f"{self.state}/{self.level}"))
@@ -213,10 +269,10 @@ class Logic:
         elif nxt != self.state:
             if shift:
                 self.shifts.append((self.k, self.state, nxt))
-            if nxt == G0:
+            if nxt in (G0, HOP0):
                 self.level = 0
             self.state, self.cnt = nxt, 0
-            if nxt == HOP:
+            if nxt in (HOP0, HOP):
                 self.wcnt = self.wsum = self.wmax = self.wrun = self.wups = 0
         else:
             self.cnt += 1
@@ -225,12 +281,15 @@ class Logic:
 
 
 def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0=0,
-             step_at=None, step_s=0.0, jitter_s=0.0, seed=1, offset_s=0.0, state=G0):
+             step_at=None, step_s=0.0, jitter_s=0.0, seed=1, offset_s=0.0, state=G0, drift_hz=None):
     """Run the loop n_cycles reference cycles from phase error e0 (after the re-phase),
     coarse code code0 and integrator int0, starting in `state` (gear 0 after a
     re-phase). A reference phase step of step_s (the reference later by step_s) at
-    cycle step_at; detector noise of jitter_s rms (seeded) and a static offset offset_s.
-    Returns a dict of arrays: e_s, d, gear, lock, integ, fine, code, f_hz; and slips."""
+    cycle step_at; detector noise of jitter_s rms (seeded) and a static offset offset_s;
+    drift_hz (an array of n_cycles, or None) adds to the DCO's frequency at each cycle
+    (a temperature ramp). Returns a dict of arrays: e_s, d, gear, lock, integ, fine, code,
+    f_hz; slips, shifts, hops, hop_log (per hop: cycle, pair, direction, step used, gear)
+    and the logic itself (`logic`)."""
     rng = np.random.default_rng(seed)
     code0 = dco.code0 if code0 is None else code0
     lg = Logic(regs, code0, int0_lsb, frac0, state)
@@ -242,7 +301,7 @@ def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0
             e -= step_s                       # reference edge later: feedback comes earlier
         code, fine = lg.edge(u) if k > 0 else (lg.code, lg.fine)
         d = detector(e, jitter_s * rng.standard_normal() + offset_s)
-        f = dco.frequency(code, fine, d, lg.gear)
+        f = dco.frequency(code, fine, d, lg.gear) + (drift_hz[k] if drift_hz is not None else 0.0)
         for key, val in zip(keys, (e, d, lg.gear, lg.lock, lg.integ, fine, code, f)):
             out[key][k] = val
         e_next = e + N_DIV / f - T_REF_S
@@ -252,6 +311,8 @@ def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0
     out["slips"] = slips
     out["shifts"] = lg.shifts
     out["hops"] = lg.hops
+    out["hop_log"] = lg.hop_log
+    out["logic"] = lg
     return out
 
 

@@ -84,6 +84,8 @@ module clkgen #(
   logic        mon_restart;   // seq: the monitor's window starts again
   logic        open_ack;      // seq: parked for the self-test
   logic        hop;           // loop_filter hopped
+  logic        hop_known;     // loop_filter: that hop's step was learned
+  logic        learn;         // seq: a hop's settling ends, learn its step
   logic        lost;          // lock_detect lost lock
   logic [15:0] int_q;         // integrator
   logic [15:0] int_d;         // integrator's next value
@@ -199,6 +201,7 @@ module clkgen #(
     .search_done       (bs_done),
     .rph_done_s        (rph_done_s),
     .hop               (hop),
+    .hop_known         (hop_known),
     .lost              (lost),
     .ref_lost          (ref_lost),
     .open_req          (open_req),
@@ -210,6 +213,7 @@ module clkgen #(
     .gear              (gear),
     .level             (level),
     .shift             (shift),
+    .learn             (learn),
     .win_clear         (win_clear),
     .acq               (acq),
     .trk               (trk),
@@ -230,6 +234,8 @@ module clkgen #(
     .shift             (shift),
     .win_mean          (win_mean),
     .cfg_centre_margin (cfg_centre_margin),
+    .settle            (ld_hold),
+    .learn             (learn),
     .load              (load),
     .load_c            (load_c),
     .load_int          (load_int),
@@ -243,6 +249,7 @@ module clkgen #(
     .int_d             (int_d),
     .prop_d            (prop_d),
     .hop               (hop),
+    .hop_known         (hop_known),
     .hops              (hops)
   );
 

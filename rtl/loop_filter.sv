@@ -8,20 +8,38 @@
 //   in gear 0 both gains are shifted down by seq's level: KP0 >> level, KI0 >> level
 //   at a gear step (shift): int[n+1] = win_mean     the window's mean carried across (L3)
 //   fine overflow (int[n+1] above FINE_UNITS - M or below M, M = CENTRE_MARGIN
-//   in gear 0 (fine centring before tracking), 0 in the other gears):
+//   in gear 0 of the acquisition (fine centring before tracking), 0 in the other
+//   gears and in a hop's settling):
 //     C[n+1]   = C[n] +- 1 (saturating 0..63)       C + 1 raises the DCO frequency
-//     int[n+1] = int[n+1] -+ hop_step               keeps the frequency across the hop
+//     int[n+1] = int[n+1] -+ S(pair)                keeps the frequency across the hop
+// Learned hop step (design review R3, second review case 2): the pair (p, p+1)
+// the hop crosses (p = C up, C - 1 down) has the step
+//     S(pair)  = max(0, HOP_STEP + 2^7 corr)         corr from the table, else 0
+// The table holds the LEARN_PAIRS most recent pairs: valid, pair, corr (7-bit
+// signed, 1/8 fine unit: -8.0 .. +7.875 units). A hop in gear 2 keeps its pair,
+// direction and the integrator before it (sum: the tracking loop's frequency);
+// any other hop drops it. The hop settles (seq: from gear 0 when the pair is
+// not in the table, else in gear 1) and at the shift back to gear 2 (learn) the
+// window's mean is where the hop should have put the integrator:
+//     S        = sum - win_mean (up), win_mean - sum (down)
+//     corr     = clip((S - HOP_STEP + 2^6) >>> 7, -64, 63)
+// written to the pair's entry (the first that holds it) or else to the entry
+// the pointer names (the oldest), which then moves on. hop_known tells seq
+// whether the hop's step came from the table. load empties the table.
+// Cost: 4 x (1 + 6 + 7) table + 2 pointer + 28 pending (valid, pair, direction,
+// 20-bit sum) + 1 hop_known = 87 flops.
 // gear: 0 pull-in (KI0, digital KP0), 1 acquisition (KI1), 2 tracking (KI2),
 // 3 park (integrator and coarse code frozen). The analog proportional cell
 // (ACQ, TRK) is set by seq from the same gear. model/loop.py (Logic.edge) is
 // the same filter in Python.
 // upd_q is the ONE flop that captured UPD on clk_fb's falling edge (clkgen);
 // the integrator moves on the next rising edge: latency exactly one cycle (R9).
-// Clock: clk_fb. Reset: rst_fb_n (C = 32, integrator 16.0 units).
+// Clock: clk_fb. Reset: rst_fb_n (C = 32, integrator 16.0 units, table empty).
 
 module loop_filter #(
   parameter int FRAC_BITS  = 10,  // fraction bits of the integrator
-  parameter int FINE_UNITS = 32   // fine bank range, units
+  parameter int FINE_UNITS = 32,  // fine bank range, units
+  parameter int LEARN_PAIRS = 4   // learned hop steps kept (most recent pairs)
 ) (
   input  logic               clk_fb,        // loop clock
   input  logic               rst_fb_n,      // synchronised reset, active low
@@ -31,6 +49,8 @@ module loop_filter #(
   input  logic               shift,         // a gear step this edge: take the window's mean
   input  logic [15:0]        win_mean,      // the window's mean integrator (gear_window)
   input  logic [3:0]         cfg_centre_margin, // gear 0 hops when the integrator leaves M..32-M units
+  input  logic               settle,        // a hop's settling (seq HOP0 / HOP): no centring
+  input  logic               learn,         // with shift: the settling after a hop in gear 2 ends
   input  logic               load,          // preload coarse code, integrator and hop step this edge
   input  logic [5:0]         load_c,        // preload coarse code
   input  logic [15:0]        load_int,      // preload integrator, fine units x 2^FRAC_BITS (0..32.0)
@@ -44,14 +64,37 @@ module loop_filter #(
   output logic [15:0]        int_d,         // integrator's next value (to dsm, same edge)
   output logic signed [7:0]  prop_d,        // digital proportional term of this edge (to dsm)
   output logic               hop,           // one-cycle pulse: the coarse code hopped this edge
+  output logic               hop_known,     // with hop: its step came from the learned table
   output logic [7:0]         hops           // hops counted since reset, saturating
 );
 
   localparam logic signed [19:0] INT_MAX = 20'(FINE_UNITS * (1 << FRAC_BITS));  // 32.0 units
 
-  // Learned coarse step: loaded with the design value; the next issue updates
-  // it from the integrator's move at earlier hops (R3). Kept as a register now.
-  logic [15:0]        hop_step_q;
+  localparam int PW = $clog2(LEARN_PAIRS);
+
+  logic [15:0]        hop_step_q;   // design value of the coarse step (HOP_STEP, taken at load)
+
+  // learned table and the pending hop
+  logic               t_valid [LEARN_PAIRS];
+  logic [5:0]         t_pair  [LEARN_PAIRS];
+  logic signed [6:0]  t_corr  [LEARN_PAIRS];
+  logic [PW-1:0]      t_ptr;        // the oldest entry: written next on a new pair
+  logic               pend_v;       // a hop in gear 2 waits for its settling's end
+  logic [5:0]         pend_pair;
+  logic               pend_up;
+  logic signed [19:0] pend_sum;     // the integrator before that hop
+
+  logic               up_hit, dn_hit;    // the pairs above and below C are in the table
+  logic signed [6:0]  up_corr, dn_corr;
+  logic signed [19:0] step_up, step_dn;  // S of the pair above / below C
+  logic               known_d;           // this edge's hop uses a learned step
+  logic signed [19:0] s_meas;            // learned step: where the settling put the integrator
+  logic signed [20:0] c_diff;            // S - HOP_STEP + half an LSB of corr
+  logic signed [13:0] c_raw;             // (S - HOP_STEP) / 2^7, rounded
+  logic signed [6:0]  c_new;             // clipped to 7 bits
+  logic               w_hit;             // the pending pair is in the table
+  logic [PW-1:0]      w_idx;             // entry to write at learn
+  logic               do_learn;          // learn this edge
 
   logic signed [19:0] ki;        // integral step of the gear in force
   logic signed [19:0] sum;       // integrator plus step, before the overflow check
@@ -62,6 +105,30 @@ module loop_filter #(
   logic               run;       // gear 0..2: the loop filter runs
   logic signed [19:0] hi;        // upper hop threshold, 2^-FRAC_BITS units
   logic signed [19:0] lo;        // lower hop threshold
+
+  // first table entry holding a pair (lowest index first: the same entry is read and written)
+  always_comb begin
+    up_hit = 1'b0; up_corr = 7'sd0;
+    dn_hit = 1'b0; dn_corr = 7'sd0;
+    w_hit  = 1'b0; w_idx   = t_ptr;
+    for (int i = LEARN_PAIRS - 1; i >= 0; i--) begin
+      if (t_valid[i] && t_pair[i] == c)          begin up_hit = 1'b1; up_corr = t_corr[i]; end
+      if (t_valid[i] && t_pair[i] == c - 6'd1)   begin dn_hit = 1'b1; dn_corr = t_corr[i]; end
+      if (t_valid[i] && t_pair[i] == pend_pair)  begin w_hit  = 1'b1; w_idx   = PW'(i); end
+    end
+    step_up = $signed({4'd0, hop_step_q}) + (20'(up_corr) <<< 7);
+    step_dn = $signed({4'd0, hop_step_q}) + (20'(dn_corr) <<< 7);
+    if (step_up < 0) step_up = 20'sd0;
+    if (step_dn < 0) step_dn = 20'sd0;
+    // the learned step at the settling's end
+    s_meas = pend_up ? (pend_sum - $signed({4'd0, win_mean})) : ($signed({4'd0, win_mean}) - pend_sum);
+    c_diff = 21'(s_meas) - $signed({5'd0, hop_step_q}) + 21'sd64;
+    c_raw  = 14'(c_diff >>> 7);
+    if (c_raw > 14'sd63)       c_new = 7'sd63;
+    else if (c_raw < -14'sd64) c_new = -7'sd64;
+    else                       c_new = 7'(c_raw);
+    do_learn = shift && learn && pend_v;
+  end
 
   always_comb begin
     run = (gear != 2'd3);
@@ -75,19 +142,22 @@ module loop_filter #(
     next  = sum;
     c_d   = c;
     hop_d = 1'b0;
-    lo    = (gear == 2'd0) ? $signed({6'd0, cfg_centre_margin, 10'd0}) : 20'sd0;
+    known_d = 1'b0;
+    lo    = (gear == 2'd0 && !settle) ? $signed({6'd0, cfg_centre_margin, 10'd0}) : 20'sd0;
     hi    = INT_MAX - lo;
     if (sum > hi) begin                // fine range exhausted upwards: next coarse code up
       if (c != 6'd63) begin
         c_d   = c + 6'd1;
-        next  = sum - $signed({4'd0, hop_step_q});
+        next  = sum - step_up;
         hop_d = 1'b1;
+        known_d = up_hit;
       end
     end else if (sum < lo) begin       // fine range exhausted downwards: next coarse code down
       if (c != 6'd0) begin
         c_d   = c - 6'd1;
-        next  = sum + $signed({4'd0, hop_step_q});
+        next  = sum + step_dn;
         hop_d = 1'b1;
+        known_d = dn_hit;
       end
     end
     if (next > INT_MAX) next = INT_MAX;  // coarse code saturated (or step too small): hold at the end
@@ -118,18 +188,47 @@ module loop_filter #(
       c          <= 6'd32;                // mid coarse code
       hop_step_q <= reg_defaults_pkg::HOP_STEP_RST;  // the design value of one coarse step
       hop        <= 1'b0;
+      hop_known  <= 1'b0;
       hops       <= 8'd0;
+      t_ptr      <= '0;
+      pend_v     <= 1'b0;
+      pend_pair  <= 6'd0;
+      pend_up    <= 1'b0;
+      pend_sum   <= 20'sd0;
+      for (int i = 0; i < LEARN_PAIRS; i++) begin
+        t_valid[i] <= 1'b0;
+        t_pair[i]  <= 6'd0;
+        t_corr[i]  <= 7'sd0;
+      end
     end else if (load) begin
       int_q      <= load_int;
       c          <= load_c;
       hop_step_q <= cfg_hop_step;
       hop        <= 1'b0;
+      hop_known  <= 1'b0;
+      t_ptr      <= '0;
+      pend_v     <= 1'b0;
+      for (int i = 0; i < LEARN_PAIRS; i++) t_valid[i] <= 1'b0;
     end else begin
       int_q      <= int_d;
       c          <= (run && !shift) ? c_d : c;
       hop        <= run & !shift & hop_d;
+      hop_known  <= run & !shift & hop_d & known_d;
       if (run && !shift && hop_d && hops != 8'hff)
         hops <= hops + 8'd1;
+      if (run && !shift && hop_d) begin
+        // a hop in tracking waits for its settling's end; any other hop drops it
+        pend_v    <= (gear == 2'd2);
+        pend_pair <= (sum > hi) ? c : c - 6'd1;
+        pend_up   <= (sum > hi);
+        pend_sum  <= sum;
+      end else if (do_learn) begin
+        pend_v         <= 1'b0;
+        t_valid[w_idx] <= 1'b1;
+        t_pair[w_idx]  <= pend_pair;
+        t_corr[w_idx]  <= c_new;
+        if (!w_hit) t_ptr <= (t_ptr == PW'(LEARN_PAIRS - 1)) ? '0 : t_ptr + 1'b1;
+      end
     end
   end
 

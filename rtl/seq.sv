@@ -17,8 +17,12 @@
 // G0_STEPS: KP0 >> level, KI0 >> level), so the phase handed on shrinks with
 // each step; after the last level it goes to gear 1. Each step (shift = 1 for
 // that edge) loads the integrator with the window's mean.
-// In G2 a coarse hop drops to HOP: gear 1 with the run monitor blanked and
-// the lock flag held (R3), back to G2 on the same shift rule.
+// In G2 a coarse hop (seen on loop_filter's hop flop, the edge after it) starts
+// its settling with the run monitor blanked and the lock flag held (R3): when
+// its step was learned (hop_known) HOP, gear 1, back to G2 on gear 1's shift
+// rule; else HOP0 first, gear 0's levels from level 0 with no centring (its
+// digital proportional takes the step's error, up to +-8 units), then HOP. The
+// shift from HOP to G2 has loop_filter learn the pair's step (learn).
 // Loss of lock (lost: a run of RUN_MAX, or the frequency count outside its
 // window): re-acquire from the kept codes: re-phase, G0 (from level 0), G1, G2
 // (second review, case 3: gear 0 after every re-phase).
@@ -27,12 +31,12 @@
 // hops frozen, the DSM frozen by dsm_freeze, ACQ = TRK = 0), no re-phase
 // requested (a request in progress is dropped); when ref_lost falls (after
 // fresh ref/4 edges), re-phase and relock from the kept codes.
-// Self-test (selftest's open_req, taken in G0, G1, G2 or HOP): ST, parked as in
+// Self-test (selftest's open_req, taken in G0, G1, G2, HOP0 or HOP): ST, parked as in
 // LOST (C may be overridden by selftest meanwhile), open_ack high; when open_req
 // falls, re-phase and relock from the kept codes.
 // mon_restart is high while the monitor's frequency window must start again:
 // every parked state but ST (the self-test reads the counts).
-// Not built: the failed-relock return to band search, the learned hop step.
+// Not built: the failed-relock return to band search.
 // Outputs are registers and change on the clk_fb rising edge.
 // Clock: clk_fb. Reset: rst_fb_n (parked, START).
 
@@ -52,6 +56,7 @@ module seq (
   input  logic        search_done,       // band_search: result ready
   input  logic        rph_done_s,        // rephase's rph_done, synchronised into clk_fb
   input  logic        hop,               // loop_filter hopped the coarse code
+  input  logic        hop_known,         // with hop: the hop's step was learned
   input  logic        lost,              // lock_detect: loss of lock in gear 2
   input  logic        ref_lost,          // monitor: lost reference (level)
   input  logic        open_req,          // selftest: park the loop
@@ -63,11 +68,12 @@ module seq (
   output logic [1:0]  gear,              // 0 pull-in, 1 acquisition, 2 tracking, 3 park
   output logic [1:0]  level,             // gear 0's level: its gains are KP0 >> level, KI0 >> level
   output logic        shift,             // this edge steps on: the integrator takes the window's mean
+  output logic        learn,             // with shift: a hop's settling ends, loop_filter learns its step
   output logic        win_clear,         // gear_window restarts this edge
   output logic        acq,               // proportional cell: acquisition half (400 kHz with trk)
   output logic        trk,               // proportional cell: tracking half (0: parked at mid)
   output logic        ld_enable,         // lock_detect counts (gear 2)
-  output logic        ld_hold,           // lock_detect blanked, lock kept (hop settling)
+  output logic        ld_hold,           // lock_detect blanked, lock kept (hop settling, HOP0 or HOP)
   output logic        dsm_freeze,        // dsm holds acc and F (lost reference, self-test)
   output logic        mon_restart,       // monitor: discard the frequency window
   output logic        open_ack,          // selftest: the loop is parked
@@ -87,7 +93,8 @@ module seq (
     S_HOP      = 4'd9,   // gear 1 after a hop in tracking, lock held
     S_SLOAD    = 4'd10,  // the band search's code loaded on this cycle's edge
     S_LOST     = 4'd11,  // reference lost: parked, frozen
-    S_ST       = 4'd12   // self-test: parked, frozen, open_ack
+    S_ST       = 4'd12,  // self-test: parked, frozen, open_ack
+    S_HOP0     = 4'd13   // gear 0's levels after a hop in tracking with an unlearned step, lock held
   } state_t;
 
   state_t      state, state_d;
@@ -97,19 +104,21 @@ module seq (
 
   logic        g_ready;    // the gear in force may step on at this window's end
   logic        g_timeout;  // the gear in force has run its G_MAX cycles
-  logic        running;    // G0, G1, G2 or HOP
+  logic        running;    // G0, G1, G2, HOP0 or HOP
 
   always_comb begin
     cnt_next  = {1'b0, cnt} + 17'd1;
     g_ready   = 1'b0;
     g_timeout = 1'b0;
     case (state)
-      S_G0:         begin g_ready = (cnt >= cfg_g0_min); g_timeout = (cnt >= cfg_g0_max); end
+      S_G0, S_HOP0: begin g_ready = (cnt >= cfg_g0_min); g_timeout = (cnt >= cfg_g0_max); end
       S_G1, S_HOP:  begin g_ready = (cnt >= cfg_g1_min); g_timeout = (cnt >= cfg_g1_max); end
       default:      ;
     endcase
-    running = (state == S_G0) || (state == S_G1) || (state == S_G2) || (state == S_HOP);
+    running = (state == S_G0) || (state == S_G1) || (state == S_G2) || (state == S_HOP0)
+              || (state == S_HOP);
     shift   = running && win_done && ((g_ready && win_alt) || g_timeout);
+    learn   = shift && (state == S_HOP);
     if (ref_lost)        rph_go = S_LOST;
     else if (rph_done_s) rph_go = S_RPH_WAIT;
     else                 rph_go = S_RPH_REQ;
@@ -136,7 +145,11 @@ module seq (
       S_G2:       if (ref_lost) state_d = S_LOST;
                   else if (open_req) state_d = S_ST;
                   else if (lost) state_d = rph_go;
-                  else if (hop) state_d = S_HOP;
+                  else if (hop && hop_known) state_d = S_HOP;
+                  else if (hop) state_d = S_HOP0;
+      S_HOP0:     if (ref_lost) state_d = S_LOST;
+                  else if (open_req) state_d = S_ST;
+                  else if (shift && (level == cfg_g0_steps || g_timeout)) state_d = S_HOP;
       S_HOP:      if (ref_lost) state_d = S_LOST;
                   else if (open_req) state_d = S_ST;
                   else if (shift) state_d = S_G2;
@@ -175,17 +188,17 @@ module seq (
       c_search     <= (state_d == S_SEARCH) || (state_d == S_SLOAD);
       rph_req      <= (state_d == S_RPH_REQ);
       ld_enable    <= (state_d == S_G2);
-      ld_hold      <= (state_d == S_HOP);
+      ld_hold      <= (state_d == S_HOP0) || (state_d == S_HOP);
       dsm_freeze   <= (state_d == S_LOST) || (state_d == S_ST);
       mon_restart  <= !((state_d == S_G0) || (state_d == S_G1) || (state_d == S_G2)
-                        || (state_d == S_HOP) || (state_d == S_ST));
+                        || (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_ST));
       open_ack     <= (state_d == S_ST);
-      if (state_d != S_G0)
+      if (state_d != S_G0 && state_d != S_HOP0)
         level <= 2'd0;
-      else if (state == S_G0 && shift && level != cfg_g0_steps)
+      else if ((state == S_G0 || state == S_HOP0) && shift && level != cfg_g0_steps)
         level <= level + 2'd1;          // gear 0's next level: half the gains
       case (state_d)
-        S_G0:         begin gear <= 2'd0; acq <= 1'b1; trk <= 1'b1; end
+        S_G0, S_HOP0: begin gear <= 2'd0; acq <= 1'b1; trk <= 1'b1; end
         S_G1, S_HOP:  begin gear <= 2'd1; acq <= 1'b1; trk <= 1'b1; end
         S_G2:         begin gear <= 2'd2; acq <= 1'b0; trk <= 1'b1; end
         default:      begin gear <= 2'd3; acq <= 1'b0; trk <= 1'b0; end

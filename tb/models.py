@@ -250,16 +250,20 @@ class ClkgenEnv:
 
     ref_stop() / ref_start(): the reference stops low (on its grid) and comes back on it.
     f_offset_hz: added to the DCO's frequency (a frequency step).
+    residue_ps: clk_fb's first edge after a re-phase comes a reference period and this
+    after RPH falls (the re-phase residue; RESIDUE_PS unless given).
     kill() / revive(): the DCO or divider fails and clk_fb stands still (R5).
     edges: clk_fb rising edges so far; on_edge(fn): fn(env) after each edge's codes are read.
     """
 
-    def __init__(self, dut, dco=None, t_ref_ps=T_REF_PS, ref_phase_ps=3000.0, pclk_ps=10000):
+    def __init__(self, dut, dco=None, t_ref_ps=T_REF_PS, ref_phase_ps=3000.0, pclk_ps=10000,
+                 residue_ps=RESIDUE_PS):
         self.dut = dut
         self.dco = dco or env_dco()
         self.t_ref = float(t_ref_ps)
         self.ref_phase = float(ref_phase_ps)
         self.pclk_ps = pclk_ps
+        self.residue_ps = float(residue_ps)
         self.ref_running = True
         self.ref_resume = Event()
         self.last_rise = None
@@ -350,7 +354,7 @@ class ClkgenEnv:
                 else:
                     await Timer(1, unit="ns")
                     continue
-                t = now_ps() + self.t_ref + RESIDUE_PS
+                t = now_ps() + self.t_ref + self.residue_ps
             if self.dead:
                 await self.alive.wait()
                 t = max(t, now_ps() + 1000.0)

@@ -15,8 +15,10 @@ test_lock_and_loss      lock rises in gear 2 with alternating decisions, holds
                         and relocks; spine_en follows lock and its override (R12),
                         the override written through APB while running.
 test_coarse_hop         fine overflow hops C by +-1 and moves the integrator by
-                        the hop step; C saturates at 63; a hop in tracking drops
-                        to gear 1 with the lock flag held (R3).
+                        the hop step; C saturates at 63; a hop in tracking with
+                        an unlearned step settles in gear 0's levels (HOP0), then
+                        gear 1 (HOP), with the lock flag held (R3). The learned
+                        step itself: tb/test_hop.py.
 test_cold_start_mid_codes PRELOAD = 0: reset values, the band search from the mid
                         code, gear 0 from the found code with the integrator at 16.0.
 test_chain_held_in_reset RPH holds the chain in reset and drops on a reference
@@ -317,8 +319,8 @@ async def test_coarse_saturation(dut):
 
 @cocotb.test()
 async def test_hop_in_tracking(dut):
-    """R3: a hop in gear 2 drops to gear 1 (HOP) with the lock flag held, then back to
-    gear 2 on gear 1's shift rule."""
+    """R3: a hop in gear 2 (its pair not learned yet) drops to gear 0's levels (HOP0),
+    then gear 1 (HOP), with the lock flag held, then back to gear 2 on gear 1's shift rule."""
     # no centring hops in gear 0 (the preload sits near the top of the fine range), and
     # a larger tracking integral (still below KI1) so a run of UP crosses 32 units before RUN_MAX
     regs = await start(dut, PRE_C=40, PRE_INT=32000, CENTRE_MARGIN=0, KI2=32)
@@ -338,18 +340,21 @@ async def test_hop_in_tracking(dut):
         assert n < regs["RUN_MAX"], "no hop before the run reached RUN_MAX"
     assert val(dut.c) == 41
     dut._log.info("hop in tracking after a run of %d", n)
-    # back to alternating: gear 1 with lock held, then gear 2
-    g1 = 0
-    for _ in range(regs["G1_MAX"] + 20):
+    # back to alternating: gear 0's levels and gear 1 with lock held, then gear 2
+    g0 = g1 = 0
+    for _ in range(regs["G0_MAX"] + regs["G1_MAX"] + 20):
         dut.upd.value = upd
         upd ^= 1
         await after_rise(dut)
         assert val(dut.lock) == 1, "lock flag dropped by a hop in tracking"
+        assert val(dut.ld_hold) == 1 or val(dut.gear) == 2, "lock detector not held in the hop's settling"
+        g0 += val(dut.gear) == 0
         g1 += val(dut.gear) == 1
         if g1 and val(dut.gear) == 2:
             break
+    assert g0 >= regs["G0_MIN"], f"gear 0 lasted {g0} cycles after the hop (unlearned step: HOP0)"
     assert val(dut.gear) == 2, "did not return to gear 2"
-    dut._log.info("after the hop: %d cycles in gear 1 with lock held, back in gear 2", g1)
+    dut._log.info("after the hop: %d cycles in gear 0, %d in gear 1 with lock held, back in gear 2", g0, g1)
     assert regs["G1_MIN"] <= g1 <= regs["G1_MAX"] + 2, f"gear 1 lasted {g1} cycles"
 
 

@@ -1,0 +1,636 @@
+"""Bench `model`: the loop model fitted to this corner's transistors, and its
+deterministic jitter after lock (row dj_pp), without and with coarse hops in tracking;
+then the logic (cocotb, RTL) against the fitted model: lock time, the monitor's flags
+and the relock (rows lock_time, ref_loss_flag, freq_step_flag, relock).
+
+Run by signoff (command bench, every block a cell, once a corner) or by hand:
+    python3 benches/model.py --corner typ [--dir build/runs/NAME/typ]
+    python3 benches/model.py --refit RUN/measured.json --dir build/runs/NAME/typ
+
+What it does, in order (architecture: "Benches, model and how each row is measured";
+design review R3, R7, R9, R11; second review case 2):
+ 1. measures at this corner, through the transistor netlists:
+    - the DCO at the lock band with its real loads (analog/dco_loaded.sp), by the
+      loop bench's probe (benches/loop.py `dco_probe`): the coarse code that brackets
+      4.0 GHz, the fine unit, both proportional steps and their mids, and the coarse
+      steps of the code pairs around it;
+    - the coarse steps of two more code pairs on each side (one transient, the probe's
+      windows), for the hops;
+    - the frequency's temperature coefficient at the lock code (R3): the same window
+      at the corner's temperature -10 C and +10 C (`option temp`), one short transient
+      each;
+    - the detector (bbpd) with like edges on both pins into equal loads (the REF
+      replica's aim, R8): its flip skew after UP = 0 and after UP = 1 (offset and
+      hysteresis), and its FB-pin edge to UPD at 1 ps from balance (R9: the model's
+      one-cycle latency needs UPD settled before clk_fb's falling edge, 4 ns on);
+ 2. fits model/loop.py's Dco to these figures (benches/loop.py `fitted_dco`) and runs
+    the model noise-free (model/loop.py's Logic, the logic's filter, hop and gears, with
+    the register defaults of model/registers.toml; the detector with the measured
+    offset and hysteresis):
+    - without hops: from 64 starts with the lock frequency spread across one fine unit
+      (the delta-sigma's limit cycle changes with the fraction) and the loop bench's own
+      starts (preload -1, 0, +1 MHz, re-phase residue +-0.5 ns), the phase error's peak-to-peak over DJ_WINDOW cycles from
+      the lock flag's rise, worst over the starts: dj_pp_nohop_ps;
+    - with forced hops (second review case 2, R3): for each measured code pair, the
+      loop locked at the pair's lower code with the integrator at HOP_START_UNITS, then
+      the DCO drifting at DRIFT_HZ a cycle (a temperature ramp) so that the integrator
+      runs over its top and the logic hops the coarse code up by its fixed HOP_STEP
+      against the pair's measured step; HOLD cycles later the drift reverses and the
+      integrator runs under its bottom, so the logic hops back down across the same
+      pair; the phase error's peak-to-peak from the lock flag's rise to HOLD cycles
+      after the second hop, worst over the pairs: dj_pp_hop_ps;
+    - dj_pp_ps, the row's figure: the worse of the two.
+ 3. runs cocotb with the RTL (rtl/clkgen.sv, the whole logic; Icarus, built from
+    tb/run_cocotb.py's sources() under the run folder's cocotb/) against the fitted
+    model: tb/figures_clkgen.py, with tb/models.py's ClkgenEnv (a Python DCO with the
+    fitted Dco, the divider chain and the detector driving clk_fb and UPD) and every
+    register at its default. The fitted Dco goes to cocotb/dco.json ($FIGURES_DCO), the
+    cases' figures come back in cocotb/figures_clkgen.json; the cases and their caps
+    are tb/figures_cases.py's. All times are simulated time. Each figure is the worst
+    of its cases:
+    - lock_time_us: cold start with the band search (PRELOAD 0), the fitted tuning
+      curve shifted by -30, -10, 0, +10, +30 MHz (R1) with re-phase residues -1, -0.5,
+      0, +0.5, +1 ns (R2): en rising to the lock flag's first rise, which must then
+      hold 256 cycles with clock-valid rising;
+    - ref_loss_flag_us: locked from the preload (the fitted Dco's code and integrator
+      for 4.0 GHz), clock-valid and 300 cycles of tracking, the reference stops after
+      one of four consecutive edges (each phase of the ref/4 divider): its last edge to
+      the lost-reference flag;
+    - freq_step_flag_us: locked as above, the reference's frequency steps by +1 % and
+      -1 % (phase-continuous), at four places 8 cycles apart (the monitor's window
+      slides by slices of 32 cycles): the
+      step's edge to the lock flag's fall, which must come with the monitor's flag
+      (FLAGS.FREQ or FLAGS.RUN read back);
+    - relock_us (stretch): locked as above, a 2 us reference dropout (last edge to
+      first edge back, on the reference's grid; lock must fall and the reference be
+      flagged lost in it), re-phase residues +-0.25, 0.5, 0.75, 1.0 ns: the first edge
+      back to the lock flag's rise.
+    Each case prints as a `#` line (its figure, or why it failed) on stderr. A case
+    that does not lock or flag within its cap (tb/figures_cases.py CAPS_US, well above
+    the limits) fails the bench, as does a case that does not run.
+ With --refit the model and cocotb run from a run's measured.json (no ngspice).
+
+Figures (name = number; the units are in the names):
+  code_4ghz, kfine_mhz, kp_acq_khz, kp_trk_khz, acq_mid_khz, trk_mid_khz   the probe's
+  coarse_step_min_mhz / coarse_step_max_mhz   over the measured pairs
+  hop_step_err_worst_pct   the measured step farthest from HOP_STEP, against HOP_STEP
+  tc_ppm_per_c             (1/f) df/dT at the lock code, fine 16, over T +- 10 C
+  pd_offset_ps             the detector's flip skew (REF pin minus FB pin; the model's
+                           static offset), mean of the two searches
+  pd_hyst_ps               flip after UP = 1 minus flip after UP = 0
+  pd_t_upd_ps              FB pin's rising mid-rail to UPD's mid-rail, at 1 ps either
+                           side of the flip, the later
+  lock_cycles_max          the latest lock of the no-hop starts, cycles from gear 0
+  dj_pp_nohop_ps, dj_pp_hop_ps, dj_pp_ps
+  hop_pairs, hops_min, hops_max   forced-hop runs and the hops each made (2 expected)
+  hop_lock_held            1 when the lock flag held from its rise to the end in every
+                           forced-hop run (the hop drops to gear 1 with lock held)
+  hop_run_max              the longest run of equal decisions after lock in those runs
+  slips                    cycle slips over every model run
+  lock_time_us, ref_loss_flag_us, freq_step_flag_us, relock_us   cocotb, microseconds
+                           of simulated time, worst over each row's cases
+Exits non-zero when a simulation fails, a model run does not lock, or a cocotb case
+fails or does not run.
+"""
+import argparse
+import importlib.util
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "model"))
+import loop  # noqa: E402  (model/loop.py: the loop model)
+import measure  # noqa: E402
+import registers  # noqa: E402
+import spice  # noqa: E402
+
+sys.path.append(str(ROOT / "tb"))
+import figures_cases  # noqa: E402  (tb/: the cocotb figures' cases and arithmetic)
+import run_cocotb  # noqa: E402  (tb/: the logic's sources, as the rtl bench builds them)
+
+
+def _load_loop_bench():
+    """benches/loop.py under its own name (model/loop.py holds the name `loop`): its DCO
+    probe, deck and fit are used here as they are, not copied."""
+    spec = importlib.util.spec_from_file_location("loop_bench", HERE / "loop.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+loop_bench = _load_loop_bench()
+
+REGS = registers.defaults()
+ONE = loop.ONE
+T_REF_S = loop.T_REF_S
+F_TARGET_HZ = 4.0e9
+
+# ---- the model's runs ------------------------------------------------------------
+DJ_WINDOW = 2000           # cycles after the lock flag's rise over which dj is taken
+LOCK_MAX = 600             # every start locks within this many cycles of gear 0
+FRACTIONS = 64             # no-hop starts: the lock frequency at 64 places across one fine
+                           # unit (the delta-sigma's limit cycle changes with the fraction)
+PRELOAD_ERRS_HZ = (-1.0e6, 0.0, 1.0e6)         # and the loop bench's own starts (benches/loop.py)
+RESIDUES_S = (-0.5e-9, 0.5e-9)
+HOP_START_UNITS = 20.0     # forced hops: the integrator at lock (inside gear 0's centred band)
+DRIFT_HZ = 400.0           # forced hops: the DCO's drift a reference cycle (quasi-static:
+                           # 5 % of tracking's integral step, ~8.6 kHz; see drift_check)
+HOLD = 2000                # cycles after each hop before the drift reverses / the run ends
+HOP_RUN_MAX = 200000       # cap on a forced-hop run, cycles
+
+# ---- the measurements ------------------------------------------------------------
+SPAN_MORE = 2              # coarse pairs measured beyond the probe's, on each side
+DT_C = 10.0                # temperature coefficient: T +- DT_C
+PD_PERIOD_PS = 8000.0      # detector deck: the reference period
+PD_START_PS = 1500.0       # first cycle's FB source edge
+PD_EDGE_PS = 40.0          # the ideal sources' ramps before the stand-in drivers
+PD_PRESET_PS = 100.0       # preset cycles' skew: a clear decision
+PD_SPAN_PS = 12.0          # the flip is sought within +-PD_SPAN_PS (a broken detector fails)
+PD_POINTS = 3              # test points a search a transient (the interval shrinks 4x)
+PD_RESOLUTION_PS = 0.05    # the searches stop below this width (24 ps / 4^5 = 0.023 ps)
+PD_READ_PS = 3000.0        # decision read 3 ns after the cycle's edge (held by the SR latch)
+
+
+def corner_temp_c(corner):
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(spice.CORNERS[corner]["temp"])
+
+
+# ----------------------------------------------------------------------------------
+# 1a. The DCO: probe, wider coarse span, temperature coefficient
+# ----------------------------------------------------------------------------------
+
+def dco_windows(workdir, corner, name, windows, temp_c=None, step_ps=5):
+    """One transient of the probe's deck (benches/loop.py dco_deck) through `windows`, a
+    list of (code, fine units) parked, 48 DCO cycles each (16 settle, 32 measured), at
+    the corner's temperature or at temp_c (an `option temp` line ahead of the tran).
+    Returns the windows' mean frequencies, Hz."""
+    seg_len = 48 * 250e-12
+    segs = [(k * seg_len, dict(loop_bench.fine_levels(u), **loop_bench.code_levels(c), trk=0, acq=0, up=0,
+                               _len=seg_len))
+            for k, (c, u) in enumerate(windows)]
+    body = loop_bench.dco_deck(segs, step_ps)
+    if temp_c is not None:
+        body = body.replace(".control\n", f".control\noption temp={temp_c:g}\n", 1)
+    loop_bench.run_deck(body, workdir, name, corner, [])
+    return loop_bench.freq_windows(measure.read_raw(workdir / "wave.raw"), segs)
+
+
+def wider_steps(workdir, corner, probe):
+    """Coarse steps f(c + 1) - f(c) at fine 16 of SPAN_MORE more pairs on each side of the
+    probe's, each pair inside one transient: {code: step_hz}."""
+    lo, hi = min(probe["coarse_steps_hz"]), max(probe["coarse_steps_hz"]) + 1
+    codes = sorted({c for c in list(range(lo - SPAN_MORE, lo + 1)) + list(range(hi, hi + SPAN_MORE + 1))
+                    if 0 <= c <= 63})
+    f = dict(zip(codes, dco_windows(workdir, corner, "dco_span", [(c, 16) for c in codes])))
+    return {c: f[c + 1] - f[c] for c in codes if c + 1 in f and c not in probe["coarse_steps_hz"]}
+
+
+def tc_fit_ppm_per_c(temps_c, freqs_hz, f_ref_hz):
+    """Temperature coefficient by least squares on f(T) = f0 + s T:
+        tc = s / f_ref * 1e6   ppm per degree C."""
+    t = np.asarray(temps_c, float)
+    f = np.asarray(freqs_hz, float)
+    slope = np.sum((t - t.mean()) * (f - f.mean())) / np.sum((t - t.mean()) ** 2)
+    return 1e6 * slope / f_ref_hz
+
+
+def dco_tc(workdir, corner, probe):
+    """f at the lock code, fine 16, parked, at T - DT_C and T + DT_C; returns
+    (tc_ppm_per_c, {temp: f_hz})."""
+    t0 = corner_temp_c(corner)
+    f = {}
+    for t in (t0 - DT_C, t0 + DT_C):
+        f[t] = dco_windows(workdir, corner, f"dco_tc{t:+.0f}", [(probe["code"], 16)], temp_c=t)[0]
+    return tc_fit_ppm_per_c(list(f), list(f.values()), probe["f16_hz"]), f
+
+
+# ----------------------------------------------------------------------------------
+# 1b. The detector: flip skew after each decision, and UPD's timing near balance
+# ----------------------------------------------------------------------------------
+
+def pd_deck(skews_ps, measures):
+    """The detector (bbpd) between two like stand-in drivers (two inverters each, the
+    retiming latch's and the replica's output stage, N 1u/P 2u then N 2u/P 4u) into
+    equal 30 fF wires; UP and UPD with their loads. Cycle k: FB's source edge at
+    T_k = PD_START + k PD_PERIOD, REF's at T_k + s_k (s > 0: the reference late, UP = 0)."""
+    n = len(skews_ps)
+    t_stop = PD_START_PS + n * PD_PERIOD_PS
+
+    def pwl(name, node, shift):
+        pts = ["0 0"]
+        for k, s in enumerate(shift):
+            t = PD_START_PS + k * PD_PERIOD_PS + s
+            for t_mid, lo, hi in ((t, "0", "{vdd}"), (t + PD_PERIOD_PS / 2, "{vdd}", "0")):
+                pts += [f"{t_mid - PD_EDGE_PS / 2:.4f}p {lo}", f"{t_mid + PD_EDGE_PS / 2:.4f}p {hi}"]
+        body = "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
+        return f"V{name} {node} 0 PWL(\n+ {body} )"
+
+    return "\n".join([
+        "* model bench: the detector's flip skew and UPD timing",
+        "* ================================ OPTIONS ================================",
+        ".option method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7",
+        "* ================================ SUPPLIES ===============================",
+        "* VDD the detector, VDRV the stand-in drivers",
+        "VDD  vdd  0 {vdd}",
+        "VDRV vdrv 0 {vdd}",
+        "* ================================ STIMULUS ===============================",
+        pwl("SFB", "srcfb", [0.0] * n),
+        pwl("SREF", "srcref", skews_ps),
+        "* like stand-in drivers: two inverters each into the same wire load",
+        "XR1N refa srcref 0    0    sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "XR1P refa srcref vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "XR2N ref  refa   0    0    sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
+        "XR2P ref  refa   vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
+        "XF1N fba  srcfb  0    0    sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "XF1P fba  srcfb  vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "XF2N fb   fba    0    0    sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
+        "XF2P fb   fba    vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
+        "* wire load, 30 fF on each pin (clk_fb's wire; the replica carries its copy)",
+        "CWREF ref 0 30f",
+        "CWFB  fb  0 30f",
+        "* ================================ DUT ====================================",
+        "XDUT vdd 0 ref fb up upd bbpd",
+        "* UP into the DCO's proportional cell (3 fF of gates), UPD into the capture flop",
+        "CUP  up  0 3f",
+        "CUPD upd 0 5f",
+        "* the SR latch starts holding UP = 1 (its balance is never the solver's to choose)",
+        ".ic v(xdut.lq)={vdd} v(xdut.lqb)=0",
+        "* ================================ CONTROL ================================",
+        ".control",
+        f"tran 1p {t_stop:.1f}p 0 5p",
+        *measures,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def pd_cycle_start_ps(k):
+    return PD_START_PS + k * PD_PERIOD_PS
+
+
+def pd_decisions(workdir, corner, name, skews_ps, idx, vdd):
+    """Run the detector deck; the decisions (UP > vdd/2) of the cycles in idx."""
+    m = [f"meas tran dec_{i} find v(up) at={pd_cycle_start_ps(i) + PD_READ_PS:.1f}p" for i in idx]
+    fig = spice.figures(spice.run(pd_deck(skews_ps, m), workdir, corner, ["bbpd"], name=name))
+    missing = [i for i in idx if f"dec_{i}" not in fig]
+    if missing:
+        raise RuntimeError(f"detector: decisions not measured in cycles {missing}")
+    return [fig[f"dec_{i}"] > vdd / 2 for i in idx]
+
+
+def pd_flip_search(workdir, corner, vdd):
+    """Two searches of the flip skew at once, one after UP = 0 and one after UP = 1: each
+    transient holds, for each search, PD_POINTS test cycles spread over its open interval,
+    each behind a preset cycle (+PD_PRESET: UP = 0; -PD_PRESET: UP = 1). The decision is
+    UP = 1 for skews below the flip. Returns (flip after UP = 0, flip after UP = 1), ps."""
+    win = [[-PD_SPAN_PS, PD_SPAN_PS], [-PD_SPAN_PS, PD_SPAN_PS]]
+    n = 0
+    while max(w[1] - w[0] for w in win) > PD_RESOLUTION_PS:
+        skews, idx, where = [], [], []
+        for s, (w, preset) in enumerate(zip(win, (PD_PRESET_PS, -PD_PRESET_PS))):
+            pts = np.linspace(w[0], w[1], PD_POINTS + 2) if n == 0 else np.linspace(w[0], w[1], PD_POINTS + 2)[1:-1]
+            for p in pts:
+                skews += [preset, float(p)]
+                idx.append(len(skews) - 1)
+                where.append((s, float(p)))
+        ups = pd_decisions(workdir, corner, f"pd_search{n}", skews, idx, vdd)
+        for s in (0, 1):
+            res = [(p, u) for (ss, p), u in zip(where, ups) if ss == s]
+            if n == 0 and (not res[0][1] or res[-1][1]):
+                raise RuntimeError(f"detector: the flip after UP = {s} lies beyond +-{PD_SPAN_PS} ps "
+                                   f"(decisions {[int(u) for _, u in res]})")
+            below = [p for p, u in res if u]
+            above = [p for p, u in res if not u]
+            lo = max([win[s][0]] + below)
+            hi = min([win[s][1]] + above)
+            if lo > hi:
+                raise RuntimeError(f"detector: decisions not monotonic in the skew after UP = {s}: {res}")
+            win[s] = [lo, hi]
+        n += 1
+    return 0.5 * sum(win[0]), 0.5 * sum(win[1])
+
+
+def pd_upd_timing(workdir, corner, vdd, flip0_ps, flip1_ps):
+    """FB pin's rising mid-rail to UPD's mid-rail crossing, at 1 ps either side of the
+    flip: a warm cycle (UP = 1), then flip1 + 1 ps (UP falls), then flip0 - 1 ps (UP
+    rises). Returns the later of the two, ps."""
+    plan = [("warm", -PD_PRESET_PS), ("near_dn", flip1_ps + 1.0), ("near_up", flip0_ps - 1.0)]
+    half = vdd / 2
+    m = []
+    for k, (name, _) in enumerate(plan[1:], start=1):
+        t = pd_cycle_start_ps(k)
+        m += [f"meas tran tfb_{name} when v(fb)={half} rise=1 td={t - 500:.1f}p",
+              f"meas tran tupd_{name} when v(upd)={half} cross=1 td={t - 500:.1f}p",
+              f"meas tran dec_{name} find v(up) at={t + PD_READ_PS:.1f}p",
+              f"let dupd_{name} = (tupd_{name} - tfb_{name}) * 1e12",
+              f"print dupd_{name}"]
+    fig = spice.figures(spice.run(pd_deck([s for _, s in plan], m), workdir, corner, ["bbpd"], name="pd_upd"))
+    need = ["dupd_near_dn", "dupd_near_up", "dec_near_dn", "dec_near_up"]
+    if any(k not in fig for k in need):
+        raise RuntimeError(f"detector: UPD timing not measured ({[k for k in need if k not in fig]})")
+    if fig["dec_near_dn"] > half or fig["dec_near_up"] < half:
+        raise RuntimeError("detector: decisions 1 ps either side of the flip disagree with the search")
+    return max(fig["dupd_near_dn"], fig["dupd_near_up"])
+
+
+# ----------------------------------------------------------------------------------
+# 2. The model: the loop noise-free, with a drifting DCO and the detector's offsets
+# ----------------------------------------------------------------------------------
+
+def run_loop(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, flips_s=(0.0, 0.0),
+             drift=None, logic=loop.Logic):
+    """model/loop.py's `simulate` loop, noise-free, with two additions the bench needs:
+      d_k   = +1 if (e_k + s(d_{k-1})) mod T < T/2 else -1   flip skew s after UP = 0 / 1
+      f_k   = f(C_k, F_k, d_k, gear) + D_k                    the DCO drifted by D_k
+      e_k+1 = e_k + N / f_k - T_ref
+    drift: None, or (start, rate_hz, hold): from cycle `start` D grows by rate_hz a cycle;
+    `hold` cycles after the first hop it runs back at the same rate; the run ends `hold`
+    cycles after the second hop (else at n_cycles).
+    logic: model/loop.py's Logic (a variant of it only for proposals run by hand).
+    Returns a dict of arrays (e_s, d, gear, lock, integ, fine, code, drift_hz, hops), slips."""
+    code0 = dco.code0 if code0 is None else code0
+    lg = logic(regs, code0, int0_lsb, 0, loop.G0)
+    keys = ("e_s", "d", "gear", "lock", "integ", "fine", "code", "drift_hz", "hops")
+    out = {key: np.zeros(n_cycles) for key in keys}
+    e, u, slips, d_hz, rate, hop_at = e0_s, 0, 0, 0.0, 0.0, []
+    n = n_cycles
+    for k in range(n_cycles):
+        code, fine = lg.edge(u) if k > 0 else (lg.code, lg.fine)
+        if drift is not None:
+            start, rate_hz, hold = drift
+            if lg.hops > len(hop_at):
+                hop_at.append(k)
+            if k == start:
+                rate = rate_hz
+            if len(hop_at) == 1 and k == hop_at[0] + hold:
+                rate = -rate_hz
+            if len(hop_at) == 2 and k == hop_at[1] + hold:
+                n = k
+                break
+            d_hz += rate
+        s = flips_s[1] if u > 0 else flips_s[0] if u < 0 else 0.5 * (flips_s[0] + flips_s[1])
+        d = loop.detector(e, s)
+        f = dco.frequency(code, fine, d, lg.gear) + d_hz
+        for key, val in zip(keys, (e, d, lg.gear, lg.lock, lg.integ, fine, code, d_hz, lg.hops)):
+            out[key][k] = val
+        e_next = e + loop.N_DIV / f - T_REF_S
+        if abs(e_next) > 0.5 * T_REF_S:
+            slips += 1
+        e, u = e_next, d
+    out = {key: val[:n] for key, val in out.items()}
+    out["slips"] = slips
+    return out
+
+
+def dj_pp_s(e_s, k_from, n=None):
+    """Deterministic jitter: max(e) - min(e) over e[k_from : k_from + n] (to the end
+    when n is None)."""
+    seg = np.asarray(e_s, float)[k_from:None if n is None else k_from + n]
+    if len(seg) == 0:
+        raise ValueError("no cycles in the dj window")
+    return float(seg.max() - seg.min())
+
+
+def flips_from(pd):
+    return (pd["flip0_ps"] * 1e-12, pd["flip1_ps"] * 1e-12)
+
+
+def nohop_starts(kfine_hz):
+    """(preload error, re-phase residue) of the no-hop runs: residue 0 with the DCO off the
+    preload by (j / FRACTIONS - 1/2) fine units, j = 0 .. FRACTIONS - 1; and the loop
+    bench's starts, preload error -1, 0, +1 MHz with residue -0.5 and +0.5 ns."""
+    starts = [(kfine_hz * (j / FRACTIONS - 0.5), 0.0) for j in range(FRACTIONS)]
+    return starts + [(df, e0) for df in PRELOAD_ERRS_HZ for e0 in RESIDUES_S]
+
+
+def dj_nohop(dco, int0_lsb, flips_s):
+    """Noise-free runs from each start of nohop_starts: DJ_WINDOW cycles from the lock
+    flag's rise. Returns (worst dj, latest lock, slips)."""
+    worst, latest, slips = 0.0, 0, 0
+    for df, e0 in nohop_starts(dco.kfine_hz):
+        d = loop.Dco(**{**dco.__dict__, "f0_hz": dco.f0_hz + df})
+        out = run_loop(d, REGS, LOCK_MAX + DJ_WINDOW, e0_s=e0, int0_lsb=int0_lsb, flips_s=flips_s)
+        k = loop.lock_cycle(out)
+        if k < 0 or k > LOCK_MAX:
+            raise RuntimeError(f"model: no lock within {LOCK_MAX} cycles from preload {df / 1e6:+.3f} MHz, "
+                               f"residue {e0 * 1e12:+.0f} ps")
+        worst = max(worst, dj_pp_s(out["e_s"], k, DJ_WINDOW))
+        latest, slips = max(latest, k), slips + out["slips"]
+    return worst, latest, slips
+
+
+def hop_dco(dco, code, units):
+    """The fitted DCO shifted so that 4.0 GHz lies at coarse code `code`, integrator
+    `units`, tracking pair's mid (a temperature away from the lock band's code)."""
+    f0 = F_TARGET_HZ - units * dco.kfine_hz - dco.trk_mid_hz - dco.coarse_offset_hz(code)
+    return loop.Dco(**{**dco.__dict__, "f0_hz": f0})
+
+
+def hop_run(dco, code, flips_s, regs=None, logic=loop.Logic):
+    """Case 2: locked at `code` with the integrator at HOP_START_UNITS, the DCO drifting
+    down (the integrator climbs over its top: hop up across code, code + 1), then back
+    (under its bottom: hop down across the same pair). Returns the run and its figures."""
+    regs = regs or REGS
+    d = hop_dco(dco, code, HOP_START_UNITS)
+    int0 = int(round((F_TARGET_HZ - d.f0_hz - d.coarse_offset_hz(code) - d.acq_mid_hz) / d.kfine_hz * ONE))
+    out = run_loop(d, regs, HOP_RUN_MAX, int0_lsb=int0, code0=code, flips_s=flips_s,
+                   drift=(LOCK_MAX, -DRIFT_HZ, HOLD), logic=logic)
+    k = loop.lock_cycle(out)
+    lock = out["lock"] > 0
+    k_rise = int(np.argmax(lock)) if lock.any() else -1
+    if k_rise < 0 or k_rise > LOCK_MAX:
+        raise RuntimeError(f"model: no lock within {LOCK_MAX} cycles at code {code} (hop run)")
+    return out, dict(dj_s=dj_pp_s(out["e_s"], k_rise), hops=int(out["hops"][-1]),
+                     held=int(k == k_rise), run=loop.longest_run(out["d"][k_rise:]),
+                     slips=out["slips"], codes=(int(out["code"].min()), int(out["code"].max())))
+
+
+# ----------------------------------------------------------------------------------
+# 3. The bench
+# ----------------------------------------------------------------------------------
+
+def measure_all(workdir, corner):
+    """Every transistor figure the fit needs; returns (probe, tc, temps, pd)."""
+    vdd = spice.corner_vdd(corner)
+    probe = loop_bench.dco_probe(workdir / "probe", corner, [])
+    probe["coarse_steps_hz"].update(wider_steps(workdir / "span", corner, probe))
+    tc, f_t = dco_tc(workdir / "tc", corner, probe)
+    flip0, flip1 = pd_flip_search(workdir / "pd", corner, vdd)
+    t_upd = pd_upd_timing(workdir / "pd", corner, vdd, flip0, flip1)
+    pd = dict(flip0_ps=flip0, flip1_ps=flip1, t_upd_ps=t_upd)
+    return probe, tc, f_t, pd
+
+
+def fit_and_run(probe, pd):
+    """The fitted model's runs: returns the figures as {name: value}."""
+    dco = loop_bench.fitted_dco(probe)
+    flips = flips_from(pd)
+    fig = {}
+    nohop, latest, slips = dj_nohop(dco, loop_bench.preload_lsb(probe), flips)
+    fig["lock_cycles_max"] = latest
+    fig["dj_pp_nohop_ps"] = nohop * 1e12
+    runs = [hop_run(dco, c, flips)[1] for c in sorted(probe["coarse_steps_hz"])]
+    fig["dj_pp_hop_ps"] = max(r["dj_s"] for r in runs) * 1e12
+    fig["dj_pp_ps"] = max(fig["dj_pp_nohop_ps"], fig["dj_pp_hop_ps"])
+    fig["hop_pairs"] = len(runs)
+    fig["hops_min"] = min(r["hops"] for r in runs)
+    fig["hops_max"] = max(r["hops"] for r in runs)
+    fig["hop_lock_held"] = int(all(r["held"] for r in runs))
+    fig["hop_run_max"] = max(r["run"] for r in runs)
+    fig["slips"] = slips + sum(r["slips"] for r in runs)
+    return fig, runs
+
+
+# ----------------------------------------------------------------------------------
+# 4. cocotb: the logic against the fitted model
+# ----------------------------------------------------------------------------------
+
+COCOTB_MODULE = "figures_clkgen"        # tb/figures_clkgen.py
+COCOTB_ROWS = ("lock_time_us", "ref_loss_flag_us", "freq_step_flag_us", "relock_us")
+
+
+def cocotb_figures(dco, workdir):
+    """rtl/ (run_cocotb's sources) built on Icarus under workdir/cocotb, then
+    tb/figures_clkgen.py run against `dco` (written to dco.json there, named by
+    $FIGURES_DCO). Returns (records, {row: worst}, problems, (tests, failed tests)).
+    Raises RuntimeError when the build or the simulator fails."""
+    from cocotb_tools.runner import get_results, get_runner
+    build = (workdir / "cocotb").resolve()
+    build.mkdir(parents=True, exist_ok=True)
+    dco_file = build / "dco.json"
+    dco_file.write_text(figures_cases.dco_to_json(dco))
+    out = build / f"{COCOTB_MODULE}.json"
+    out.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=run_cocotb.sources(), hdl_toplevel="clkgen", build_args=["-g2012"],
+                 timescale=("1ns", "1ps"), build_dir=build, always=True, log_file=build / "build.log")
+    xml = runner.test(test_module=COCOTB_MODULE, hdl_toplevel="clkgen", build_dir=build, test_dir=build,
+                      seed=1, extra_env={"PYTHONPATH": str(ROOT / "tb"), "FIGURES_DCO": str(dco_file)},
+                      results_xml=str(build / f"{COCOTB_MODULE}.xml"), log_file=build / "sim.log")
+    tests, failed = get_results(xml)
+    records = json.loads(out.read_text()) if out.exists() else []
+    worst, problems = figures_cases.worst(records)
+    return records, worst, problems, (tests, failed)
+
+
+def save_measured(path, corner, probe, tc, f_t, pd):
+    """The run's transistor figures, for a refit by hand (--refit)."""
+    probe = {k: ({str(c): float(v) for c, v in val.items()} if k == "coarse_steps_hz" else
+                 (int(val) if k == "code" else float(val))) for k, val in probe.items()}
+    path.write_text(json.dumps(dict(corner=corner, probe=probe, tc_ppm_per_c=float(tc),
+                                    f_at_temp_hz={str(t): float(f) for t, f in f_t.items()},
+                                    pd={k: float(v) for k, v in pd.items()}), indent=1) + "\n")
+
+
+def load_measured(path):
+    m = json.loads(path.read_text())
+    probe = dict(m["probe"], coarse_steps_hz={int(c): v for c, v in m["probe"]["coarse_steps_hz"].items()})
+    return probe, m["tc_ppm_per_c"], {float(t): f for t, f in m["f_at_temp_hz"].items()}, m["pd"]
+
+
+def step_figures(probe):
+    steps = probe["coarse_steps_hz"]
+    hop_units = REGS["HOP_STEP"] / ONE
+    err = {c: s / probe["kfine_hz"] / hop_units - 1 for c, s in steps.items()}
+    worst = max(err, key=lambda c: abs(err[c]))
+    return dict(coarse_step_min_mhz=min(steps.values()) / 1e6, coarse_step_max_mhz=max(steps.values()) / 1e6,
+                hop_step_err_worst_pct=100 * err[worst]), err
+
+
+def main():
+    ap = argparse.ArgumentParser(description="model bench")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
+    ap.add_argument("--dir", default=None)
+    ap.add_argument("--refit", default=None,
+                    help="by hand: rerun only the model from a run's measured.json (no simulation)")
+    a = ap.parse_args()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or a.dir or ROOT / "build" / "runs" / f"model_{a.corner}")
+    workdir.mkdir(parents=True, exist_ok=True)
+    t_start = time.time()
+    if a.refit:
+        if os.environ.get("SIGNOFF_DIR"):
+            print("model.py: --refit is for runs by hand; signoff measures", file=sys.stderr)
+            return 1
+        probe, tc, f_t, pd = load_measured(Path(a.refit))
+        print(f"# refit from {a.refit}: no simulation in this run", file=sys.stderr)
+    else:
+        try:
+            probe, tc, f_t, pd = measure_all(workdir, a.corner)
+        except (RuntimeError, OSError, ValueError) as err:
+            print(f"model.py: {err}", file=sys.stderr)
+            return 1
+        save_measured(workdir / "measured.json", a.corner, probe, tc, f_t, pd)
+    t_meas = time.time() - t_start
+    print(f"code_4ghz = {probe['code']}")
+    print(f"f16_ghz = {probe['f16_hz'] / 1e9:.6f}")
+    print(f"kfine_mhz = {probe['kfine_hz'] / 1e6:.4f}")
+    print(f"kp_acq_khz = {probe['kp_acq_hz'] / 1e3:.2f}")
+    print(f"kp_trk_khz = {probe['kp_trk_hz'] / 1e3:.2f}")
+    print(f"acq_mid_khz = {probe['acq_mid_hz'] / 1e3:.2f}")
+    print(f"trk_mid_khz = {probe['trk_mid_hz'] / 1e3:.2f}")
+    for c in sorted(probe["coarse_steps_hz"]):
+        print(f"coarse_step_{c}_{c + 1}_mhz = {probe['coarse_steps_hz'][c] / 1e6:.4f}")
+    sf, _ = step_figures(probe)
+    for k, v in sf.items():
+        print(f"{k} = {v:.4f}" if "mhz" in k else f"{k} = {v:.2f}")
+    for t, f in f_t.items():
+        print(f"# f at {t:g} C: {f / 1e9:.6f} GHz", file=sys.stderr)
+    print(f"tc_ppm_per_c = {tc:.3f}")
+    print(f"pd_offset_ps = {0.5 * (pd['flip0_ps'] + pd['flip1_ps']):.3f}")
+    print(f"pd_hyst_ps = {pd['flip1_ps'] - pd['flip0_ps']:.3f}")
+    print(f"pd_t_upd_ps = {pd['t_upd_ps']:.1f}")
+    if pd["t_upd_ps"] > 0.5 * T_REF_S * 1e12 - 500:
+        print("model.py: UPD settles too close to clk_fb's falling edge for the model's one-cycle latency",
+              file=sys.stderr)
+        return 1
+    try:
+        fig, runs = fit_and_run(probe, pd)
+    except RuntimeError as err:
+        print(f"model.py: {err}", file=sys.stderr)
+        return 1
+    for c, r in zip(sorted(probe["coarse_steps_hz"]), runs):
+        print(f"# hop run across {c}/{c + 1}: dj {r['dj_s'] * 1e12:.2f} ps, hops {r['hops']}, "
+              f"lock held {r['held']}, longest run {r['run']}, codes {r['codes']}", file=sys.stderr)
+    for k in ("lock_cycles_max", "hop_pairs", "hops_min", "hops_max", "hop_lock_held", "hop_run_max", "slips"):
+        print(f"{k} = {fig[k]}")
+    for k in ("dj_pp_nohop_ps", "dj_pp_hop_ps", "dj_pp_ps"):
+        print(f"{k} = {fig[k]:.3f}")
+    sys.stdout.flush()
+    t_cc = time.time()
+    try:
+        records, worst, problems, (tests, failed) = cocotb_figures(loop_bench.fitted_dco(probe), workdir)
+    except (RuntimeError, OSError, ValueError) as err:
+        print(f"model.py: cocotb figures: {err} (logs in {workdir / 'cocotb'})", file=sys.stderr)
+        return 1
+    for r in records:
+        what = f"{r['value']:.3f} us ({r.get('note', '')})" if "value" in r else f"FAILED: {r['error']}"
+        print(f"# {r['figure']}, {r['case']}: {what}", file=sys.stderr)
+    for k in COCOTB_ROWS:
+        if k in worst:
+            print(f"{k} = {worst[k]:.3f}")
+    print(f"# cocotb figures: {tests} cases, {failed} failed, wall time {time.time() - t_cc:.0f} s",
+          file=sys.stderr)
+    if problems or failed or tests == 0:
+        for p in problems:
+            print(f"model.py: {p}", file=sys.stderr)
+        if failed and not problems:
+            print(f"model.py: {failed} cocotb cases failed (log {workdir / 'cocotb' / 'sim.log'})", file=sys.stderr)
+        if tests == 0:
+            print("model.py: no cocotb case ran", file=sys.stderr)
+        return 1
+    print(f"# wall time {time.time() - t_start:.0f} s (transistor figures {t_meas:.0f} s), run folder {workdir}",
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,7 +8,7 @@ the DCO divided by two, gated onto a 500 fF spine once the loop has locked.
 
 ## Block diagram
 
-    ref 125 MHz ──────────────────► REF ┌──────────┐ UP (direct) ──────────────────┐
+    ref 125 MHz ─► refbuf ────────► REF ┌──────────┐ UP (direct) ──────────────────┐
                                         │   bbpd   │─► UPD ─► logic (rtl/, captured   ▼
       clk_fb ──────────────────────────►│ SA + latch│         on clk_fb's fall)  C,F ┌──────────┐
          ▲                              └──────────┘         ACQ TRK ───────────►│ dco_tank │ 4.0 GHz

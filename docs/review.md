@@ -12,15 +12,15 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | R2 phase acquisition after the search is too slow | re-phase input on the TSPC chain, released on a retimed reference edge, clk_fb within 1 ns | own row `rephase_residue` (`divider.rephase_ns`, worst over four reference phases, every corner); cocotb `test_chain_held_in_reset` | shown on the schematic: 0.271 ns at slow (`signoff sim ... divider --corner slow`, 2026-12-20); typ and fast in the signoff run; model from the worst residue: next issue |
 | R3 coarse hops in tracking | fine centring, hop drops to gear 1 with the learned step, run monitor blanked, lock held, counted | model with a temperature ramp across the carry, +-30 % step error, every corner | open: hop, count and drop to gear 1 are in the RTL; learned step, model and the `dco` bench's temperature coefficient come next |
 | R4 DCO range short at both corners | range from the tank's composition, a step beyond each limit at slow and fast | `dco` bench at all three corners, end codes at 200 steps a cycle | shown on the schematic: rows dco_low, dco_high, band_overlap, coarse_step met at fast (3.741 / 4.439 GHz, 279 %, 12.9 MHz; `signoff sim ... dco --corner fast`, 2026-12-20) and at typ and slow in benches/dco.py runs (docs/blocks/dco.md); extracted: open (`dco_layout`) |
-| R5 divider range narrower than the DCO's | every divider stage and the retiming work from 3.3 to 4.9 GHz at every corner; watchdog | own rows `divider_range_low`, `divider_range_high` (the whole chain from an ideal DCO sine, every corner) | divider: shown on the schematic (1 and 1 at slow, same run as R2); watchdog and the cocotb case with clk_fb stopped: open (`watchdog`, `R5`) |
+| R5 divider range narrower than the DCO's | every divider stage and the retiming work from 3.3 to 4.9 GHz at every corner; watchdog | own rows `divider_range_low`, `divider_range_high` (the whole chain from an ideal DCO sine, every corner) | divider: shown on the schematic (1 and 1 at slow, same run as R2); watchdog: shown by cocotb `test_clkgen.test_watchdog_resets_core` (clk_fb stopped in tracking: the loop core reset within WD_CYCLES reference cycles, relock from START; bench `rtl`) |
 | R6 transistor loop can't lock within 500 cycles | preload from the model's state, re-phase, short lock window, pilot sets the cap | `loop` bench (row `lock_typ`), pilot in docs/notes/loop-pilot.md | open: the pilot is recorded and the cap set (250 cycles), but the first all-transistor run did not lock (docs/notes/loop-preload-load.md; `lock_typ` pending) and the run takes longer than 50 minutes (`loop_bench_time`) |
 | R7 model fitted at the wrong code | steps measured at the code that brackets 4.0 GHz at each corner, long-window differences in one transient | `dco` bench `fine_unit_mhz`, `kp_acq_khz`, `kp_trk_khz`; the `loop` bench's own probe (`kfine_mhz`, `kp_acq_khz`, `kp_trk_khz`, `code_4ghz`) feeds the model comparison | shown for the measurement (docs/blocks/dco.md, every corner); the fitted model: next issue |
-| R8 static phase error under-budgeted | REF path carries a copy of the feedback clock path; logic takes clk_fb from its own buffer; terms printed | `bbpd` bench at all corners with mismatch (row `static_phase_error`) | detector alone met on the schematic: 3.79 ps, 3 sigma of 30 samples at typ (`signoff sim ... bbpd --corner typ`, 2026-12-20); REF and FB drive the same gates (docs/blocks/bbpd.md); the real retiming latch and loads in the bench: open (`bbpd_bench_loads`) |
+| R8 static phase error under-budgeted | REF path carries a copy of the feedback clock path; logic takes clk_fb from its own buffer; terms printed | `bbpd` bench at all corners with mismatch (row `static_phase_error`) | shown on the schematic: the detector and retiming bench (detector, the real retiming latch clocked as in the chain, refbuf, real loads, mismatch on every device, 30 samples) gives mean +- 3 sigma within -8.16 .. +11.18 ps over the corners, worst +11.18 ps at slow (`signoff sim ... bbpd --corner typ/slow/fast`, 2026-12-20, docs/blocks/bbpd.md); extracted: with the layout |
 | R9 logic races the detector for UPD | UPD captured in one flop on the falling edge; integral latency exactly one cycle | cocotb `test_integral_latency` (60 random UPD changes around the falling edge); own row `detector_resolution` (`bbpd.t_resolve_ps` at most 500 ps) | shown: the cocotb case passes (`make cocotb`); resolution 142.7 ps typ, 220.5 ps slow (bbpd bench runs, docs/blocks/bbpd.md) |
 | R10 retiming window with a 2 GHz clock | retime on a clock whose period covers the spread, 25 to 75 % | own row `retime_margin` (`divider.retime_margin_pct`, every corner) | shown on the schematic: 30.0 % at slow, 4.9 GHz (same run as R2); the retiming latch closes on stage 2's falling edge (docs/blocks/retime.md) |
 | R11 model and transistors not compared like for like | model noise-free from the same preload, 15 ps step in tracking, run threshold 64 above the step's run | `loop` bench: the first-cut model from the same preload, residue and gear schedule (`step_error_first_cut_pct`), `step_run` | first cut built; the fitted model and row `model_agreement`: open |
-| R12 spine carries trial frequencies | glitch-free gate opened at lock, override, clock-valid flag | cocotb of the gate enable through cold start, loss of lock, relock; fabric bench through the gate | open: `spine_gate` cell and `spine_en` = lock in the RTL; cocotb case and fabric bench next issue |
-| case 1 lost reference stops clk_fb through re-phase | re-phase only after fresh ref/4 edges; release RPH by a timeout on ck2g | cocotb with the reference stopped during re-phase | open: ref/4, watchdog and monitor come in the next issue |
+| R12 spine carries trial frequencies | glitch-free gate opened at lock, override, clock-valid flag | cocotb of the gate enable through cold start, loss of lock, relock; fabric bench through the gate | cocotb half shown: `test_clkgen.test_spine_and_clock_valid` (spine gate and clock-valid follow the lock through cold start with the band search, loss of lock by a 1 % step and relock; bench `rtl`); fabric bench through the gate: open (`fabric_bench`, issue 8) |
+| case 1 lost reference stops clk_fb through re-phase | re-phase only after fresh ref/4 edges; release RPH by a timeout on ck2g | cocotb with the reference stopped during re-phase | shown: cocotb `test_rph_timeout` and `test_loop.test_lost_reference_during_rephase_is_flagged` (RPH released by its time-out on ck2g, flagged 1.84 us after the last edge; bench `rtl`) |
 | case 2 coarse hop after lock breaks 6 ps | step per code pair, forced hops in dj_pp at every corner | model `dj_pp` with forced hops | open: model next issue |
 | case 3 relock enters gear 1 with up to 1 ns | gear 0 after every re-phase; relock worst over residues to 1 ns | tests/test_model_relock.py (model: from residues of 0.5 to 1 ns, gear 1 alone still leaves 340 to 530 ps after 500 cycles; gear 0 first brings the error inside +-20 ps); `seq` runs gear 0 after each re-phase (cocotb `test_lock_and_loss`), the `loop` bench too | fixed; relock_us worst over residues needs the model bench (`case3_relock`) |
 | case 4 duty bench leaves out the spine gate | fabric bench through spine_gate into 500 fF; gate sized as the spine driver | fabric bench at slow with mismatch | open: fabric bench next issue; gate sized as the driver (docs/blocks/spine_gate.md) |
