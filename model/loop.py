@@ -21,6 +21,10 @@ decisions is at most SHIFT_RUN and its UP count lies within W/2 +- W/4 (the deci
 alternate), or when it has run G_MAX
 cycles; the integrator then takes the window's mean, so the next gear starts near the
 frequency the loop had found (design review L3).
+A hop inside a window moves the samples summed so far by the hop's own step (-S up,
++S down, times the samples, that edge's included), so the mean is the integrator in the
+new code's frame (design review R3; a window across a hop averaged two codes, off by up
+to a coarse step); the mean is clipped to 0..32 units.
 
 Learned hop step (rtl/loop_filter.sv, design review R3): a hop in gear 2 across the pair
 (c, c+1) keeps the integrator before it, I_pre (the tracking loop's frequency); the loop
@@ -35,7 +39,14 @@ design value); the next hop across the pair, up or down, moves the integrator by
 
 Lock (rtl/lock_detect.sv): in gear 2, windows of LOCK_WIN cycles whose UP count lies
 within LOCK_WIN/2 +- LOCK_WIN/4 and with no run of RUN_LOCK; lock after LOCK_GOOD good
-windows in a row; a run of RUN_MAX drops lock and re-phases.
+windows in a row; a run of RUN_MAX drops lock and re-phases. These phase criteria are
+the part of the lock rule the model has. The count criterion (LOCK_RULE bit 1) is the
+monitor's, which the model has not: the lock also needs the clk_fb count since the
+re-phase (at least one slice of 32 cycles, the missing slices at their aim; the whole
+256-cycle window once it is in) within MON_CNT_MIN..MAX, which a loop that pulls in
+meets long before the phase criteria hold (tb/test_bench_schedule.py and tb/test_hop.py
+compare the lock flag with the model's); it keeps the lock low on a DCO far off
+(docs/notes/lock-false-no-band.md).
 
 Frequencies in Hz, times in s, integrator in 2^-10 fine units (LSB). The DCO's
 parameters are the corner's bench figures at the lock band (R7); the registers come
@@ -217,8 +228,10 @@ class Logic:
             self.wlast = u
             wmax = max(self.wmax, self.wrun)
             wsum = self.wsum + integ_before
+            if hop:   # the samples so far (this edge's included) into the new code's frame (R3)
+                wsum -= direction * step * (self.wcnt + 1)
             if self.wcnt == w - 1:
-                self.win_done, self.win_mean = True, wsum >> wlog2
+                self.win_done, self.win_mean = True, int(np.clip(wsum >> wlog2, 0, INT_MAX))
                 ups = self.wups + (u > 0)
                 self.win_alt = wmax <= r["SHIFT_RUN"] and abs(2 * ups - w) <= (w >> 1)
                 self.wups = 0

@@ -84,6 +84,7 @@ module clkgen #(
   logic        mon_restart;   // seq: the monitor's window starts again
   logic        open_ack;      // seq: parked for the self-test
   logic        hop;           // loop_filter hopped
+  logic signed [19:0] hop_shift; // loop_filter: this edge's hop moves the integrator by this
   logic        hop_known;     // loop_filter: that hop's step was learned
   logic        learn;         // seq: a hop's settling ends, learn its step
   logic        lost;          // lock_detect lost lock
@@ -117,6 +118,8 @@ module clkgen #(
   logic [11:0] mon_cnt;       // monitor: count of the last window
   logic        mon_cnt_valid; // monitor: pulse, a new count
   logic        cnt_full;      // monitor: a whole window since the re-phase
+  logic        part_in;       // monitor: a slice since the re-phase
+  logic        part_ok;       // monitor: the window so far within its limits
   logic        freq_ok;       // monitor: the count within its limits
   logic        freq_hi;       // monitor: above
   logic        freq_lo;       // monitor: below
@@ -199,6 +202,7 @@ module clkgen #(
     .win_done          (win_done),
     .win_alt           (win_alt),
     .search_done       (bs_done),
+    .no_band           (no_band),
     .rph_done_s        (rph_done_s),
     .hop               (hop),
     .hop_known         (hop_known),
@@ -248,6 +252,7 @@ module clkgen #(
     .int_q             (int_q),
     .int_d             (int_d),
     .prop_d            (prop_d),
+    .hop_shift         (hop_shift),
     .hop               (hop),
     .hop_known         (hop_known),
     .hops              (hops)
@@ -260,6 +265,7 @@ module clkgen #(
     .clear         (win_clear),
     .upd_q         (upd_q),
     .int_q         (int_q),
+    .hop_shift     (hop_shift),
     .cfg_win_log2  ((gear == 2'd0) ? cfg_shift_win_log2 : cfg_shift_win1_log2),
     .cfg_shift_run (cfg_shift_run),
     .win_done      (win_done),
@@ -288,6 +294,8 @@ module clkgen #(
     .hold          (ld_hold),
     .cnt_full      (cnt_full),
     .freq_ok       (freq_ok),
+    .part_in       (part_in),
+    .part_ok       (part_ok),
     .cfg_lock_rule (cfg_lock_rule),
     .cfg_lock_win  (cfg_lock_win),
     .cfg_lock_good (cfg_lock_good),
@@ -367,6 +375,8 @@ module clkgen #(
     .cnt          (mon_cnt),
     .cnt_valid    (mon_cnt_valid),
     .cnt_full     (cnt_full),
+    .part_in      (part_in),
+    .part_ok      (part_ok),
     .freq_ok      (freq_ok),
     .freq_hi      (freq_hi),
     .freq_lo      (freq_lo),

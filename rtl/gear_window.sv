@@ -8,8 +8,19 @@
 //     ups      = UP decisions in the window
 //     maxrun   = longest run of equal decisions  (a run may start in the window before)
 //   at the window's last edge (registered, valid for one cycle as win_done):
-//     win_mean = sum >> cfg_win_log2
+//     win_mean = clip(sum >> cfg_win_log2, 0, 32.0 units)
 //     win_alt  = maxrun <= cfg_shift_run and |2 ups - W| <= W/2
+// A coarse hop on an edge of the window (loop_filter's hop_shift: the integrator
+// moved by -S up, +S down) also moves the samples summed so far, this edge's
+// included, into the new code's frame (design review R3): in effect
+//     sum     += hop_shift x (samples so far)
+// so a window that spans a hop averages the integrator in one code; without it
+// the mean handed to the next gear was off by up to a coarse step. Built without
+// the multiplier (a 20 x 6 bit one cost ~660 cells): the sum is kept in the
+// window's first code, each sample less dsh (the shifts of the hops before it in
+// the window), and the mean moved by the window's whole shift at its end:
+//     win_mean = clip((sum of (int_q - dsh)) >> cfg_win_log2 + dsh_end, 0, 32.0)
+// which is the same number (a whole dsh_end x W comes out of the floor exactly).
 // clear restarts the window (a shift, a change of state, gear 2 or park).
 // Clock: clk_fb. Reset: rst_fb_n (empty window).
 
@@ -22,6 +33,7 @@ module gear_window #(
   input  logic        clear,                  // restart the window this edge
   input  logic        upd_q,                  // decision captured on clk_fb's falling edge
   input  logic [15:0] int_q,                  // integrator before this edge, 2^-10 fine units
+  input  logic signed [19:0] hop_shift,       // loop_filter: this edge's hop moves the integrator by this (0: none)
   input  logic [2:0]  cfg_win_log2,           // window length, log2 cycles (1..LOG2_MAX)
   input  logic [7:0]  cfg_shift_run,          // longest run a window may hold and still alternate
   output logic        win_done,               // a window closed on the last edge
@@ -30,7 +42,14 @@ module gear_window #(
 );
 
   logic [LOG2_MAX:0]    wcnt;    // edges done in this window
-  logic [LOG2_MAX+15:0] wsum;    // integrator sum so far
+  // shifts: a hop moves the integrator by |S| < 2^17; dsh holds a few hops' worth.
+  // sum: up to 2^LOG2_MAX samples of 0..2^15 less dsh: signed
+  localparam int DW = 20;
+  localparam int SW = LOG2_MAX + DW;
+  localparam logic signed [SW-1:0] MEAN_MAX = SW'(32 << 10);   // 32.0 units
+
+  logic signed [SW-1:0] wsum;    // sum so far of int_q - dsh (the window's first code)
+  logic signed [DW-1:0] dsh;     // the shifts of this window's hops on the edges before
   logic [LOG2_MAX:0]    wups;    // UP decisions so far
   logic [7:0]           wrun;    // current run of equal decisions (0: none yet)
   logic                 wlast;   // the previous decision
@@ -38,7 +57,9 @@ module gear_window #(
 
   logic [7:0]           run_d;   // run including this decision, saturating
   logic [7:0]           max_d;   // longest run including this decision
-  logic [LOG2_MAX+15:0] sum_d;   // sum including this edge
+  logic signed [SW-1:0] sum_d;   // sum including this edge's sample
+  logic signed [DW-1:0] dsh_d;   // dsh including this edge's hop
+  logic signed [SW-1:0] mean_d;  // the window's mean in the last code, before the clip
   logic [LOG2_MAX:0]    ups_d;   // UP count including this edge
   logic [LOG2_MAX:0]    w;       // window length, cycles
   logic                 last_edge;
@@ -49,7 +70,10 @@ module gear_window #(
     w         = (LOG2_MAX + 1)'(1) << cfg_win_log2;
     run_d     = (wrun != 8'd0 && upd_q == wlast) ? ((wrun == 8'hff) ? wrun : wrun + 8'd1) : 8'd1;
     max_d     = (run_d > wmax) ? run_d : wmax;
-    sum_d     = wsum + {{LOG2_MAX{1'b0}}, int_q};
+    // this edge's sample is the integrator before this edge's hop: in the frame of dsh
+    sum_d     = wsum + $signed({{(SW-16){1'b0}}, int_q}) - SW'(dsh);
+    dsh_d     = dsh + DW'(hop_shift);
+    mean_d    = (sum_d >>> cfg_win_log2) + SW'(dsh_d);
     ups_d     = wups + {{LOG2_MAX{1'b0}}, upd_q};
     last_edge = (wcnt + 1'b1 == w);
     two_ups   = {ups_d, 1'b0};
@@ -60,6 +84,7 @@ module gear_window #(
     if (!rst_fb_n) begin
       wcnt     <= '0;
       wsum     <= '0;
+      dsh      <= '0;
       wups     <= '0;
       wrun     <= 8'd0;
       wlast    <= 1'b0;
@@ -70,6 +95,7 @@ module gear_window #(
     end else if (!active || clear) begin
       wcnt     <= '0;
       wsum     <= '0;
+      dsh      <= '0;
       wups     <= '0;
       wrun     <= 8'd0;
       wmax     <= 8'd0;
@@ -79,16 +105,18 @@ module gear_window #(
       wlast <= upd_q;
       if (last_edge) begin
         win_done <= 1'b1;
-        win_mean <= 16'(sum_d >> cfg_win_log2);
+        win_mean <= (mean_d < 0) ? 16'd0 : ((mean_d > MEAN_MAX) ? 16'(MEAN_MAX) : 16'(mean_d));
         win_alt  <= (max_d <= cfg_shift_run) && (dev <= ({1'b0, w} >> 1));
         wcnt     <= '0;
         wsum     <= '0;
+        dsh      <= '0;
         wups     <= '0;
         wmax     <= 8'd0;
       end else begin
         win_done <= 1'b0;
         wcnt     <= wcnt + 1'b1;
         wsum     <= sum_d;
+        dsh      <= dsh_d;
         wups     <= ups_d;
         wmax     <= max_d;
       end

@@ -9,11 +9,17 @@
 //   they hold after LOCK_GOOD good windows in a row;
 //   a run of equal decisions reaching RUN_MAX breaks them: lock falls, lost pulses.
 // Count criterion (LOCK_RULE bit 1), from the monitor:
-//   cnt_full low (no whole window since the re-phase): the count does not judge;
-//   cnt_full high: the lock needs freq_ok, and a count outside its window
-//   (cnt_full and not freq_ok) drops the lock and pulses lost. A 1 % frequency
-//   step runs only ~50 cycles on the wrapped phase, below RUN_MAX: the count
-//   catches it.
+//   cnt_full high (a whole window since the re-phase): the lock needs freq_ok, and
+//   a count outside its window (cnt_full and not freq_ok) drops the lock and
+//   pulses lost. A 1 % frequency step runs only ~50 cycles on the wrapped phase,
+//   below RUN_MAX: the count catches it.
+//   cnt_full low: the lock needs part_in and part_ok, the window so far with its
+//   missing slices at their aim (at least one slice since the re-phase); it
+//   neither drops the lock with lost nor re-phases, it only keeps the flag low.
+//   (Before: the count did not judge until it was whole, so with a DCO 1 GHz fast
+//   and no band in reach the phase criteria alone raised the lock, on a fast phase
+//   wrap that looks alternating, for ~1.5 us after each re-phase, and the spine
+//   gate opened at a wrong frequency: R12, R1, docs/notes/lock-false-no-band.md.)
 //   LOCK_RULE = 1: phase criteria alone; 3: both (the default); 2: the count
 //   alone (lock once a whole window is counted and in its limits).
 // enable: gear 2 is running. hold: a hop in tracking is settling in gear 1 (R3):
@@ -31,6 +37,8 @@ module lock_detect (
   input  logic       hold,           // hop settling: blank the checks, keep lock
   input  logic       cnt_full,       // monitor: a whole count window since the re-phase
   input  logic       freq_ok,        // monitor: that window's count within MON_CNT_MIN..MAX
+  input  logic       part_in,        // monitor: a slice counted since the re-phase
+  input  logic       part_ok,        // monitor: the window so far, missing slices at their aim, within MIN..MAX
   input  logic [1:0] cfg_lock_rule,  // bit 0: phase criteria, bit 1: count criterion (default 3)
   input  logic [7:0] cfg_lock_win,   // window length, cycles (default 32)
   input  logic [3:0] cfg_lock_good,  // good windows in a row for lock (default 1)
@@ -77,8 +85,10 @@ module lock_detect (
     good      = !spoiled_d && ups_d >= ups_lo && ups_d <= ups_hi;
     run_bad   = rule_phase && (run_d >= cfg_run_max);
     count_bad = rule_count && cnt_full && !freq_ok;
-    // rule 3: the count blocks only once it is whole; rule 2: it alone must pass
-    count_ok  = !rule_count || (rule_phase ? !count_bad : (cnt_full && freq_ok));
+    // rule 3: the whole count when it is in, else the window so far (at least a
+    // slice); rule 2: the whole count alone must pass
+    count_ok  = !rule_count || (rule_phase ? (cnt_full ? freq_ok : (part_in && part_ok))
+                                           : (cnt_full && freq_ok));
     plock_d   = plock;
     if (run_bad || count_bad)
       plock_d = 1'b0;

@@ -12,6 +12,8 @@
 //   gears and in a hop's settling):
 //     C[n+1]   = C[n] +- 1 (saturating 0..63)       C + 1 raises the DCO frequency
 //     int[n+1] = int[n+1] -+ S(pair)                keeps the frequency across the hop
+//   hop_shift = -S(pair) up, +S(pair) down, on the hop's edge (else 0): gear_window
+//   moves its window's sum by it, so its mean stays in one code (R3)
 // Learned hop step (design review R3, second review case 2): the pair (p, p+1)
 // the hop crosses (p = C up, C - 1 down) has the step
 //     S(pair)  = max(0, HOP_STEP + 2^7 corr)         corr from the table, else 0
@@ -63,6 +65,7 @@ module loop_filter #(
   output logic [15:0]        int_q,         // integrator, fine units x 2^FRAC_BITS
   output logic [15:0]        int_d,         // integrator's next value (to dsm, same edge)
   output logic signed [7:0]  prop_d,        // digital proportional term of this edge (to dsm)
+  output logic signed [19:0] hop_shift,     // this edge's hop: -S up, +S down, else 0 (gear_window, R3)
   output logic               hop,           // one-cycle pulse: the coarse code hopped this edge
   output logic               hop_known,     // with hop: its step came from the learned table
   output logic [7:0]         hops           // hops counted since reset, saturating
@@ -165,6 +168,10 @@ module loop_filter #(
   end
 
   assign next_lo = next[15:0];
+
+  // The step this edge's hop takes (before the clamp): gear_window moves its sum by it,
+  // so a window across the hop averages in the new code (R3). Only when the hop is taken.
+  assign hop_shift = (!load && run && !shift && hop_d) ? ((sum > hi) ? -step_up : step_dn) : 20'sd0;
 
   always_comb begin
     if (load) begin

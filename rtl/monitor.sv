@@ -19,7 +19,16 @@
 // restart does the same while high, keeping freq_ok: seq holds it through a
 // re-phase, when clk_fb stands still and a window would count short.
 // cnt_full is high once a whole window has been counted since the last restart or
-// lost reference (lock_detect: the count may judge the lock only then, R1).
+// lost reference (lock_detect: the count may drop the lock only then, R1).
+// Before that the window so far is judged at each slice's end, its missing slices
+// counted at their aim (4 x MON_SLICE each: the clk_fb edges at 4.0 GHz):
+//   part_ok = MON_CNT_MIN <= sum + (slices missing) x 4 x MON_SLICE <= MON_CNT_MAX
+// The slices telescope, so the sum so far also carries only the +-1 of its two ends:
+// one slice fails a DCO more than 6 % off (1 GHz off: 40 against 32), four more than
+// 1.6 %, the whole window more than 0.8 %. part_in rises with the first
+// slice since the restart or lost reference. Once the window is full, part_ok is
+// freq_ok's check. lock_detect needs part_ok to raise the lock before cnt_full, so a
+// DCO far off (no band in reach) can't lock on the phase criteria alone (R12, R1).
 // freq_ev only while check is high (tracking: the band search and acquisition
 // are off frequency on purpose); cnt and freq_hi, freq_lo, freq_ok always.
 // Density and run (enable = gear 2, not blank = no hop settling, R3):
@@ -59,6 +68,8 @@ module monitor #(
   output logic [11:0] cnt,           // clk_fb edges in the last window
   output logic        cnt_valid,     // pulse: cnt and freq_* are new (each slice, once 8 are in)
   output logic        cnt_full,      // a whole window counted since the last restart or lost reference
+  output logic        part_in,       // a slice counted since the last restart or lost reference
+  output logic        part_ok,       // the window so far (missing slices at their aim) within MON_CNT_MIN .. MAX
   output logic        freq_ok,       // last window within MON_CNT_MIN .. MON_CNT_MAX, reference present
   output logic        freq_hi,       // last window above MON_CNT_MAX
   output logic        freq_lo,       // last window below MON_CNT_MIN
@@ -82,6 +93,10 @@ module monitor #(
   logic [3:0]  filled;            // slices in the window (0 .. SLICES)
   logic [11:0] sum;               // sum of the slices in the window
   logic [11:0] sum_d;             // the sum with this slice in, the oldest out
+  logic [3:0]  missing;           // slices still missing from the window after this one
+  logic [11:0] part_d;            // sum_d with the missing slices at their aim
+  logic        over_d;            // part_d > MON_CNT_MAX (shared: once full, part_d is sum_d)
+  logic        under_d;           // part_d < MON_CNT_MIN
   // density and run
   logic [7:0]  dcyc;       // cycles done in the density window
   logic [8:0]  ups;        // UP decisions in it
@@ -99,6 +114,10 @@ module monitor #(
   always_comb begin
     fmeas     = (fcnt == 8'hff) ? fcnt : fcnt + 8'd1;
     sum_d     = sum + {4'd0, fmeas} - ((filled == 4'(SLICES)) ? {4'd0, slice_q[wr_ptr]} : 12'd0);
+    missing   = (filled >= 4'(SLICES - 1)) ? 4'd0 : 4'(SLICES - 1) - filled;
+    part_d    = sum_d + 12'(missing * {cfg_slice, 2'b00});
+    over_d    = (part_d > cfg_cnt_max);
+    under_d   = (part_d < cfg_cnt_min);
     counting  = enable && !blank;
     run_d     = (run != 8'd0 && upd_q == last) ? ((run == 8'hff) ? run : run + 8'd1) : 8'd1;
     ups_d     = ups + {8'd0, upd_q};
@@ -118,6 +137,8 @@ module monitor #(
       cnt       <= 12'd0;
       cnt_valid <= 1'b0;
       cnt_full  <= 1'b0;
+      part_in   <= 1'b0;
+      part_ok   <= 1'b0;
       freq_ok   <= 1'b0;
       freq_hi   <= 1'b0;
       freq_lo   <= 1'b0;
@@ -130,6 +151,8 @@ module monitor #(
         filled   <= 4'd0;
         sum      <= 12'd0;
         cnt_full <= 1'b0;
+        part_in  <= 1'b0;
+        part_ok  <= 1'b0;
         if (ref_lost) freq_ok <= 1'b0;
       end else if (ref4_rise && !win_on) begin
         win_on   <= 1'b1;
@@ -140,14 +163,16 @@ module monitor #(
         wr_ptr          <= wr_ptr + 3'd1;
         sum             <= sum_d;
         if (filled != 4'(SLICES)) filled <= filled + 4'd1;
+        part_in         <= 1'b1;
+        part_ok         <= !over_d && !under_d;
         if (filled + 4'd1 >= 4'(SLICES)) begin  // the window is full with this slice
           cnt       <= sum_d;
           cnt_valid <= 1'b1;
           cnt_full  <= 1'b1;
-          freq_hi   <= (sum_d > cfg_cnt_max);
-          freq_lo   <= (sum_d < cfg_cnt_min);
-          freq_ok   <= (sum_d <= cfg_cnt_max) && (sum_d >= cfg_cnt_min);
-          freq_ev   <= check && ((sum_d > cfg_cnt_max) || (sum_d < cfg_cnt_min));
+          freq_hi   <= over_d;                   // (no slice missing: part_d = sum_d)
+          freq_lo   <= under_d;
+          freq_ok   <= !over_d && !under_d;
+          freq_ev   <= check && (over_d || under_d);
         end
         sl_edges <= 6'd0;
         fcnt     <= 8'd0;

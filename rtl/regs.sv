@@ -34,7 +34,9 @@
 // alone) returns the registers to the defaults and sends that table too.
 // Safe point for the loop gains (KP0, KI0, KI1, KI2): the gains the loop uses
 // take the written values only while lock is low, or on a cycle when the gear
-// changes (a hop in tracking drops to gear 1, a gear shift, a self-test's park);
+// changes (a hop in tracking settles through gear 0's levels, seq's HOP0, when
+// its pair's step is not learned, or in gear 1, HOP, when it is; a gear shift;
+// a self-test's park);
 // while locked in tracking a new gain waits, and gains_pending is high.
 // Status into pclk: a snapshot of the clk_fb status, taken whenever the
 // previous one has arrived (sync_bus, free running); the monitor's event pulses

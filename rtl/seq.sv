@@ -6,6 +6,13 @@
 //   units when PRELOAD = 0) -> SETTLE (parked, SETTLE_CYCLES)
 //   -> SEARCH (band search, C = band_search's trial code; skipped when
 //   PRELOAD = 1) -> SLOAD (the found code loaded with the integrator at 16.0)
+//   -> NOBAND instead of the re-phase when band_search found no band in reach
+//   (its no_band): parked (gear 3, ACQ = TRK = 0) at the nearer end code, which
+//   SLOAD loaded, no re-phase, no lock; it stays there until the loop core's
+//   next reset (en low and high again, or the watchdog): a new search needs a
+//   new en. Status: STATUS.NO_BAND (band_search keeps it), FLAGS.NO_BAND and
+//   STATUS.SEQ_STATE = 14. (Before: the loop ran on from the end code, a DCO
+//   far off locked on the phase criteria and opened the spine gate; R12, R1.)
 //   -> re-phase: RPH_REQ (request to rephase, loop parked; gear 0 starts as soon
 //   as rph_done arrives, rephase ends its handshake on its own; RPH_WAIT first
 //   when the last handshake has not ended yet)
@@ -54,6 +61,7 @@ module seq (
   input  logic        win_done,          // gear_window: a window closed on the last edge
   input  logic        win_alt,           // gear_window: its decisions alternate
   input  logic        search_done,       // band_search: result ready
+  input  logic        no_band,           // band_search: no band in reach (with search_done)
   input  logic        rph_done_s,        // rephase's rph_done, synchronised into clk_fb
   input  logic        hop,               // loop_filter hopped the coarse code
   input  logic        hop_known,         // with hop: the hop's step was learned
@@ -94,7 +102,8 @@ module seq (
     S_SLOAD    = 4'd10,  // the band search's code loaded on this cycle's edge
     S_LOST     = 4'd11,  // reference lost: parked, frozen
     S_ST       = 4'd12,  // self-test: parked, frozen, open_ack
-    S_HOP0     = 4'd13   // gear 0's levels after a hop in tracking with an unlearned step, lock held
+    S_HOP0     = 4'd13,  // gear 0's levels after a hop in tracking with an unlearned step, lock held
+    S_NOBAND   = 4'd14   // no band in reach: parked at the end code until the next reset
   } state_t;
 
   state_t      state, state_d;
@@ -131,7 +140,9 @@ module seq (
                     else             state_d = S_SEARCH;
                   end
       S_SEARCH:   if (search_done) state_d = S_SLOAD;  // band_search freezes itself on ref_lost
-      S_SLOAD:    state_d = rph_go;
+      S_SLOAD:    if (no_band) state_d = S_NOBAND;     // no band: no loop, no lock (R12)
+                  else state_d = rph_go;
+      S_NOBAND:   state_d = S_NOBAND;                    // until the next reset (en, watchdog)
       S_RPH_WAIT: if (ref_lost) state_d = S_LOST;
                   else if (!rph_done_s) state_d = S_RPH_REQ;
       S_RPH_REQ:  if (ref_lost) state_d = S_LOST;      // drop the request, wait for the reference

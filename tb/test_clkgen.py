@@ -29,12 +29,25 @@ test_register_write_while_locked  while locked: a gain (KI2) waits for the safe 
                                (GAINS_PENDING), a monitor threshold acts at once, a
                                preload write does not touch the kept codes; lock and
                                spine gate hold throughout.
+test_no_band_no_lock           R12, R1: a DCO 1 GHz fast (no band in reach), cold start
+                               with the band search: it parks at C 0 with no_band, seq
+                               parks in NOBAND (gear 3, no re-phase); lock, spine_en and
+                               clock-valid never rise over 40 us; STATUS.NO_BAND,
+                               SEQ_STATE 14 and FLAGS.NO_BAND read over APB.
+test_far_dco_count_blocks_lock R1: the same DCO from a manual band at C 0 (the search
+                               skipped, so the loop runs): the phase criteria hold on
+                               the fast phase wrap, but the window so far (a slice
+                               since the re-phase, missing slices at their aim) is off,
+                               so lock, spine_en and clock-valid never rise over 40 us.
 """
 import cocotb
 from cocotb.triggers import First, RisingEdge, Timer
 
 from models import (CODES, CTRL, FLAG, FLAGS, MONCNT, STAT, STATUS, WDCNT, ClkgenEnv, addr, env_dco,
                     now_ps, val, write_regs)
+
+S_NOBAND = 14     # seq's state: no band in reach, parked until the next en
+FAR_HZ = 1.0e9    # the DCO's offset with no band in reach (code 0 is ~470 MHz above 4.0 GHz)
 
 UNIT = 1024
 PRELOADED = dict(PRELOAD=1, PRE_C=40, PRE_INT=16 * UNIT)
@@ -240,3 +253,77 @@ async def test_register_write_while_locked(dut):
         data, err = await env.apb.read(addr(name))
         assert not err and data == v, f"{name} reads {data}"
     dut._log.info("KI2 pending while locked, MON_RUN_MAX, RUN_LOCK, PRE_C in force; C %d kept, lock held", c_kept)
+
+
+def far_dco():
+    """The test's DCO 1 GHz fast: no coarse code reaches 4.0 GHz."""
+    d = env_dco()
+    d.f0_hz += FAR_HZ
+    return d
+
+
+def watch_closed(log):
+    """An on_edge watcher: lock, spine_en and clock-valid must stay low at every edge."""
+    def watch(e):
+        d = e.dut
+        row = (now_ps() * 1e-6, val(d.lock), val(d.spine_en), val(d.clk_valid), val(d.u_ld.plock),
+               val(d.u_mon.part_in), val(d.u_mon.part_ok), val(d.u_seq.state_q))
+        log.append(row)
+        assert not (row[1] or row[2] or row[3]), f"lock {row[1]}, spine_en {row[2]}, clock-valid {row[3]} " \
+                                                 f"at {row[0]:.2f} us with no band in reach"
+    return watch
+
+
+@cocotb.test()
+async def test_no_band_no_lock(dut):
+    """R12, R1: no band in reach: parked in NOBAND, no lock, spine gate and clock-valid
+    closed over 40 us, the status readable."""
+    env = ClkgenEnv(dut, dco=far_dco())
+    log = []
+    env.on_edge(watch_closed(log))
+    await env.start()                                      # every register at its default: PRELOAD 0
+    t_en = now_ps()
+    await env.until(lambda: val(dut.u_seq.state_q) == S_NOBAND, 25.0, "NOBAND after the band search")
+    t_nb = (now_ps() - t_en) * 1e-6
+    assert val(dut.c) == 0 and val(dut.u_bs.no_band) == 1, f"C {val(dut.c)}, no_band {val(dut.u_bs.no_band)}"
+    dut._log.info("band search: no band, parked at C 0 (count %d of 256), NOBAND %.2f us after en",
+                  val(dut.u_bs.last_cnt), t_nb)
+    rph_seen = False
+    while now_ps() - t_en < 40e6 or now_ps() - t_en < (t_nb + 20.0) * 1e6:
+        await env.fb_cycles(1)
+        rph_seen |= bool(val(dut.rph))
+        assert val(dut.u_seq.state_q) == S_NOBAND and val(dut.gear) == 3, "seq left NOBAND"
+        assert val(dut.acq) == 0 and val(dut.trk) == 0 and val(dut.c) == 0, "loop not parked at C 0"
+    assert not rph_seen, "a re-phase after no band was found"
+    t_end = (now_ps() - t_en) * 1e-6
+    st, fl = await env.read(STATUS), await env.read(FLAGS)
+    assert bit(st, "no_band"), f"STATUS {st:#x}"
+    assert (st >> STAT["seq_state"]) & 0xF == S_NOBAND and not bit(st, "lock") and not bit(st, "clk_valid"), \
+        f"STATUS {st:#x}"
+    assert (fl >> FLAG["NO_BAND"]) & 1 and not (fl >> FLAG["UNLOCK"]) & 1, f"FLAGS {fl:#x}"
+    assert not any(r[1] or r[2] or r[3] for r in log), "lock, spine gate or clock-valid rose"
+    dut._log.info("%.1f us from en, %d clk_fb edges: lock, spine_en, clock-valid never rose; STATUS %#x "
+                  "(NO_BAND, SEQ_STATE %d), FLAGS %#x", t_end, len(log), st, S_NOBAND, fl)
+
+
+@cocotb.test()
+async def test_far_dco_count_blocks_lock(dut):
+    """R1: a manual band at C 0 with the DCO 1 GHz fast: the loop runs, the phase criteria
+    hold on the fast wrap, the count so far keeps the lock, spine gate and clock-valid low."""
+    env = ClkgenEnv(dut, dco=far_dco())
+    log = []
+    env.on_edge(watch_closed(log))
+    await env.start(regs=dict(MAN_BAND=1, MAN_C=0))
+    t_en = now_ps()
+    while now_ps() - t_en < 40e6:
+        await env.fb_cycles(1)
+    plock_edges = sum(r[4] for r in log)
+    gated = sum(1 for r in log if r[4] and r[5] and not r[6])
+    g2 = sum(1 for r in log if r[7] == 8)
+    dut._log.info("40 us, %d clk_fb edges (%d in G2): the phase criteria held at %d edges, %d of them with "
+                  "a slice in and the count so far off; lock, spine_en, clock-valid never rose",
+                  len(log), g2, plock_edges, gated)
+    assert plock_edges > 0 and gated > 0, "the phase criteria never held: the case does not test the count rule"
+    assert not any(r[1] or r[2] or r[3] for r in log)
+    fl = await env.read(FLAGS)
+    assert not (fl >> FLAG["NO_BAND"]) & 1, f"FLAGS {fl:#x} (a manual band sets no NO_BAND)"

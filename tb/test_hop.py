@@ -13,6 +13,16 @@ test_learned_hop_against_model
     settles in gear 1 alone. The lock flag holds from the first lock to the end, and the
     logic's coarse code, fine units, integrator, gear and lock flag equal the model's
     at every clk_fb edge.
+
+test_gear_window_across_hop_against_model
+    Design review R3: the typ start 8 MHz slow with a +1 ns re-phase residue and the
+    DCO's coarse step 30 % above HOP_STEP (model/design.py's start that the move below
+    took off tests/test_model_hop.py's misses). Gear 0's centring hops C inside its
+    windows; gear_window moves the window's sum into the new code at each hop (the
+    hop's step times the samples so far), as model/loop.py does. The logic's C, F,
+    integrator, gear and lock flag equal the model's at every clk_fb edge, and each
+    closed window's mean too; at least one hop falls inside a window with samples in
+    it; the loop locks with no slip.
 """
 import sys
 from pathlib import Path
@@ -24,6 +34,7 @@ from cocotb.triggers import RisingEdge, Timer
 from models import Apb, write_regs
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import design  # noqa: E402
 import loop as loop_model  # noqa: E402
 import registers  # noqa: E402
 
@@ -158,3 +169,49 @@ async def test_learned_hop_against_model(dut, step_error):
     assert val(dut.hops) == hops_at_lock + 2, "hops not counted"
     dut._log.info("first hop %.2f units off, the second %.3f; lock held %d edges; model and logic "
                   "equal at each of %d edges", err1, err2, k - lock_seen, k)
+
+
+@cocotb.test()
+async def test_gear_window_across_hop_against_model(dut):
+    """R3: hops inside gear 0's windows move the window's sum, in the logic as in the model."""
+    st = design.CORNER_STEPS["typ"]
+    kf = st["kfine_hz"]
+    dco = loop_model.Dco(f0_hz=4.0e9 - 16 * kf - 8e6, code0=C0, kfine_hz=kf, kp_acq_hz=st["kp_acq_hz"],
+                         kp_trk_hz=st["kp_trk_hz"], coarse_step_hz=st["coarse_step_hz"] * 1.3)
+    regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=16 * UNIT, PRE_FRAC=0)
+    await start(dut, regs)
+    for _ in range(200):
+        await after_rise(dut)
+        if val(dut.gear) == 0:
+            break
+    assert val(dut.gear) == 0, "gear 0 not reached"
+    lg = loop_model.Logic(REG, val(dut.c), val(dut.u_lf.int_q), val(dut.u_dsm.acc_q), state=loop_model.G0)
+    e = 1.0e-9                                      # the re-phase's residue
+    in_window, means, lock_at = [], 0, None
+    for k in range(800):
+        units = bin(val(dut.f)).count("1")
+        code, gear = val(dut.c), val(dut.gear)
+        got = (code, units, val(dut.u_lf.int_q), gear, val(dut.lock))
+        want = (lg.code, lg.fine, lg.integ, lg.gear, int(lg.lock))
+        assert got == want, f"edge {k}: logic (C, F, int, gear, lock) {got}, model {want}"
+        if val(dut.u_gw.win_done) or lg.win_done:
+            assert (val(dut.u_gw.win_done), val(dut.u_gw.win_mean)) == (int(lg.win_done), lg.win_mean), (
+                f"edge {k}: window (done, mean) logic {(val(dut.u_gw.win_done), val(dut.u_gw.win_mean))}, "
+                f"model {(lg.win_done, lg.win_mean)}")
+            means += 1
+        if lock_at is None and lg.lock:
+            lock_at = k
+        d = loop_model.detector(e)
+        dut.upd.value = 1 if d > 0 else 0
+        f = dco.frequency(code, units, d, gear)
+        e += loop_model.N_DIV / f - loop_model.T_REF_S
+        assert abs(e) < 0.5 * loop_model.T_REF_S, f"cycle slip at edge {k}"
+        await after_rise(dut)
+        n_hops, samples = len(lg.hop_log), lg.wcnt
+        lg.edge(d)
+        if len(lg.hop_log) > n_hops and lg.hop_log[-1][4] in (0, 1) and samples > 0:
+            in_window.append((k, lg.hop_log[-1][1], lg.hop_log[-1][2], samples + 1))
+    dut._log.info("hops inside a gear window (edge, pair, direction, samples moved): %s; %d window means equal; "
+                  "lock at edge %s; model and logic equal at each of 800 edges", in_window, means, lock_at)
+    assert in_window, "no hop inside a gear window: the case does not test the move"
+    assert lock_at is not None and val(dut.lock), "no lock"

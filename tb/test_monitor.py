@@ -24,6 +24,11 @@ test_density_and_blank      alternating decisions pass, 4 UP in 5 flags the dens
 test_hops                   hop pulses counted, saturating, cleared
 test_restart_and_check      clk_fb stopped for a re-phase inside restart: no short
                             count, no flag; check low: freq_hi without freq_ev
+test_partial_window         after a restart, before the window is whole (R12, R1): part_in
+                            rises with the first slice, within 37 cycles; part_ok judges
+                            the window so far with its missing slices at their aim: at
+                            every slice at 4.0 GHz, off from the first slice at +-10 %,
+                            off by the fourth at +-2 %; once whole it is freq_ok
 """
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
@@ -315,3 +320,38 @@ async def test_restart_and_check(dut):
     w = Watch(dut)
     await w.cycles(256 * 3)
     assert val(dut.freq_hi) == 1 and w.n["freq_ev"] == 0, "freq_ev with check low"
+
+
+@cocotb.test()
+async def test_partial_window(dut):
+    """part_in and part_ok from the first slice after a restart, at and off 4.0 GHz."""
+    loop = Loop(dut, closed=False)
+    await setup(dut, loop, enable=0)
+    for pct, bad_from in ((0.0, None), (10.0, 1), (-10.0, 1), (2.0, 4), (-2.0, 4)):
+        loop.f_free = F0 * (1 + pct / 100)
+        dut.restart.value = 1
+        for _ in range(8):
+            await RisingEdge(dut.clk_fb)
+        dut.restart.value = 0
+        oks, last, cycles, first_at = [], 0, 0, None
+        while len(oks) < 8:                          # the 8 slice ends after the restart
+            await RisingEdge(dut.clk_fb)
+            await Timer(1, unit="ps")
+            cycles += 1
+            filled = val(dut.filled)
+            if filled != last:
+                last = filled
+                oks.append(val(dut.part_ok))
+                first_at = first_at or cycles
+                assert val(dut.part_in) == 1
+                if filled == 8:
+                    assert val(dut.cnt_full) == 1 and val(dut.part_ok) == val(dut.freq_ok)
+            elif filled == 0:
+                assert val(dut.part_in) == 0 and val(dut.part_ok) == 0, "part_in or part_ok before a slice"
+            assert cycles < 400, "the slices did not come"
+        dut._log.info("DCO %+.0f %%: part_ok at each slice's end %s (first slice %d cycles after the restart)",
+                      pct, oks, first_at)
+        if bad_from is None:
+            assert all(oks) and first_at <= 38, f"part_ok {oks}, first slice after {first_at} cycles"
+        else:
+            assert not any(oks[bad_from - 1:]), f"part_ok {oks} at {pct:+.0f} %"

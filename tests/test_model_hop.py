@@ -24,14 +24,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import design  # noqa: E402
 
 # (corner, frequency error MHz, re-phase residue ps, coarse step error): starts that break
-# a limit with the learned hop step built (`python3 model/design.py`, 2026-12-20)
+# a limit with the learned hop step built and the gear window's sum moved into the new
+# code at a hop (`python3 model/design.py`, 2026-12-20). That move took typ -8 MHz and
+# slow -28 MHz (+1 ns, +30 %) off this list: a window across a gear-0 hop no longer hands
+# on a mean averaged over two codes (docs/notes/loop-learned-hop.md).
 MISS_REASON = ("acquisition with the coarse step 30 % above HOP_STEP: gear 0's centring hops "
                "(margin 7) move the integrator by HOP_STEP, nothing is learned before tracking, "
                "and gear 0 hops to and fro across the pair and slips (R3, open)")
 EXPECTED_MISSES = [
-    ("typ", -8, 1000, 0.3),
     ("slow", -32, 1000, 0.3),
-    ("slow", -28, 1000, 0.3),
     ("slow", 32, 1000, 0.3),
 ]
 

@@ -72,11 +72,15 @@ rtl/reg_defaults_pkg.sv.
 
 **Lock rule** (LOCK_RULE, default 3). In tracking (gear 2), a window of LOCK_WIN = 32
 decisions is good when its UP count lies within 16 +- 8 and no run of equal decisions
-reaches RUN_LOCK = 24; LOCK_GOOD = 1 good window raises the lock flag (bit 0). Once the
-monitor's frequency count (clk_fb edges over 256 reference cycles, a sliding window of 8
-slices) is whole after a re-phase, the lock also needs that count within its window
-(bit 1, R1); a count outside it, or a run of RUN_MAX = 96, drops the lock and starts a
-re-phase. CLK_VALID (STATUS bit 14) = lock and a whole count within its window.
+reaches RUN_LOCK = 24; LOCK_GOOD = 1 good window raises the lock flag (bit 0). The lock
+also needs the monitor's frequency count (clk_fb edges over 256 reference cycles, a
+sliding window of 8 slices of 32) within MON_CNT_MIN..MAX (bit 1, R1): once the window
+is whole after a re-phase, that count; before, the count since the re-phase (at least
+one slice) with its missing slices at their aim. A whole count outside its window, or
+a run of RUN_MAX = 96, drops the lock and starts a re-phase. CLK_VALID (STATUS bit 14)
+= lock and a whole count within its window. No band in reach (STATUS.NO_BAND, FLAGS.NO_BAND):
+the loop parks at the end code with lock low and the spine gate closed, SEQ_STATE 14
+(NOBAND), until en falls and rises again (docs/notes/lock-false-no-band.md).
 
 ## Operating modes
 
@@ -89,6 +93,8 @@ re-phase. CLK_VALID (STATUS bit 14) = lock and a whole count within its window.
 | clk_fb stopped | the reference-clocked watchdog resets the loop core 16 reference cycles after clk_fb's last edge (R5) | cocotb `test_clkgen.test_watchdog_resets_core` |
 | self-test | CTRL.ST_START: the loop opens, the coarse code steps by ST_STEP, the monitor must report the count's move and flag it; pass or fail in STATUS, codes restored, relock | cocotb `test_clkgen.test_selftest_real_monitor`; planted fault `monitor_freq_flag_stuck` |
 | manual band | MAN_BAND = 1: the band search gives MAN_C at once | cocotb `test_band_search.test_manual_band` |
+| no band in reach | the band search parks at the nearer end code and sets STATUS.NO_BAND and FLAGS.NO_BAND; the sequencer parks (SEQ_STATE 14): no re-phase, lock, spine gate and clock-valid held low until en falls and rises again (or the watchdog resets the core); before the count's whole window is in, the lock also needs the running count within its limits | cocotb `test_clkgen.test_no_band_no_lock`, `test_clkgen.test_far_dco_count_blocks_lock`, `test_band_search.test_no_band_slow`/`_fast` |
+| hop in tracking | fine overflow: the coarse code hops by one and the integrator moves by the pair's learned step (HOP_STEP until learned); an unlearned pair settles through gear 0's levels, a learned one in gear 1, both with the lock flag held and the run monitor blanked; the pair's step is learned at the return to tracking (a table of the 4 most recent pairs) | cocotb `test_hop`; pytest `tests/test_model_hop.py` |
 
 ## Not signed off
 

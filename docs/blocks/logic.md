@@ -290,7 +290,7 @@ Crossings:
 | 0x000 | ID | R | 0x5343_0001 ("SC", version 1) |
 | 0x004 | CTRL | W (reads 0) | 0 ST_START: start the self-test; 1 MON_CLEAR: clear the monitor's hop count; other bits refused |
 | 0x008 | FLAGS | R, write 1 to clear | sticky: 0 FREQ (a window's count outside MON_CNT_MIN..MAX), 1 DENS (density outside MON_DENS_LO..HI), 2 RUN (a run reached MON_RUN_MAX), 3 REF_LOST, 4 WD (the watchdog fired), 5 NO_BAND, 6 ST_FAIL, 7 BAD (a refused access), 8 UNLOCK (lock fell), 9 RPH_TO (RPH released by its time-out) |
-| 0x00C | STATUS | R | live: 0 LOCK, 2:1 GEAR, 6:3 SEQ_STATE, 7 NO_BAND, 8 SEARCH_DONE, 9 REF_LOST, 10 FREQ_OK, 11 ST_BUSY, 12 ST_PASS, 13 ST_FAIL, 14 CLK_VALID (fabric clock valid, R12), 15 GAINS_PENDING, 16 CFG_VALID (the `clk_fb` copy is refreshed), 17 CFG_BUSY (writes not yet in `clk_fb`), 18 FB_ALIVE (the watchdog sees `clk_fb`), 19 RPH_KILL. SEQ_STATE: 0 START, 1 LOAD, 2 SETTLE, 3 SEARCH, 4 RPH_REQ, 5 RPH_WAIT, 6 G0, 7 G1, 8 G2, 9 HOP, 10 SLOAD, 11 LOST (reference lost), 12 ST (self-test park) |
+| 0x00C | STATUS | R | live: 0 LOCK, 2:1 GEAR, 6:3 SEQ_STATE, 7 NO_BAND, 8 SEARCH_DONE, 9 REF_LOST, 10 FREQ_OK, 11 ST_BUSY, 12 ST_PASS, 13 ST_FAIL, 14 CLK_VALID (fabric clock valid, R12), 15 GAINS_PENDING, 16 CFG_VALID (the `clk_fb` copy is refreshed), 17 CFG_BUSY (writes not yet in `clk_fb`), 18 FB_ALIVE (the watchdog sees `clk_fb`), 19 RPH_KILL. SEQ_STATE: 0 START, 1 LOAD, 2 SETTLE, 3 SEARCH, 4 RPH_REQ, 5 RPH_WAIT, 6 G0, 7 G1, 8 G2, 9 HOP, 10 SLOAD, 11 LOST (reference lost), 12 ST (self-test park), 13 HOP0 (gear 0's levels after a hop across a pair whose step is not yet learned, lock held), 14 NOBAND (no band in reach: parked at the end code, lock and spine gate held low, until the next reset) |
 | 0x010 | CODES | R | 5:0 coarse code C, 15:8 hops since reset, 23:16 longest run in gear 2 (`lock_detect`) |
 | 0x014 | MON_CNT | R | 11:0 frequency count of the last window (256 at lock), 28:16 self-test count change (signed) |
 | 0x018 | MON_DENS | R | 8:0 UP decisions in the last 256 (gear 2), 23:16 longest run in that window, 31:24 hops since MON_CLEAR |

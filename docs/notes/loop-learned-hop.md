@@ -73,12 +73,42 @@ levels: its phase wanders up to 47 ps for about 100 cycles with the lock flag he
 A learned pair's hop wanders 2 to 4 ps.
 
 **Not solved: hops in acquisition.** The grid's starts with the corner's coarse step
-30 % off still break at 1 start at typ (-8 MHz, +1 ns, +30 %) and 3 at slow (-32, -28
-and +32 MHz, +1 ns, +30 %), as before: gear 0's centring hops move by HOP_STEP and
-nothing has been learned yet. tests/test_model_hop.py lists them as expected misses
-(strict). On the model, carrying the gear window's sum into the new code's frame at a
-hop (a window that spans a hop averages the integrator across two codes) removes the
-typ start and slow's -28 MHz one; that change is in rtl/gear_window.sv and is not made.
+30 % off broke at 1 start at typ (-8 MHz, +1 ns, +30 %) and 3 at slow (-32, -28 and
++32 MHz, +1 ns, +30 %): gear 0's centring hops move by HOP_STEP and nothing has been
+learned yet. The gear window's move below removed the typ start and slow's -28 MHz one;
+slow's -32 and +32 MHz starts still break (no lock within 600 cycles, 208 and 515 cycle
+slips: gear 0 hops to and fro across the pair) and tests/test_model_hop.py lists them
+as expected misses (strict).
+
+**The gear window across a hop (R3).** rtl/gear_window.sv summed the integrator over
+its window (8 cycles in gear 0, 16 in gear 1) to hand its mean to the next gear, and a
+hop inside the window moved the integrator by a whole coarse step between two samples:
+the mean then averaged two codes and was off by up to a step (12 units, 13 MHz) times
+the share of samples before the hop. Gear 0's centring hops fall inside its windows
+often (the cocotb case below: 6 of the first 110 cycles). Now, at a hop, the samples
+summed so far, that edge's included, move into the new code: the sum changes by the
+step the hop used (-S up, +S down) times the samples so far, in model/loop.py as
+written. The logic does the same without a multiplier: it sums each sample less the
+shifts of the window's earlier hops and adds the window's whole shift to the mean at
+its end, which is the same number (loop_filter's new hop_shift output gives the step);
+the mean is clipped to 0..32 units in both. `python3 model/design.py`, before and after
+(noise-free grid of 85 starts a corner; R3 starts with the step 30 % off): typ R3
+starts breaking a limit 1 -> 0; slow 3 -> 2; fast 0 -> 0; slow's worst lock 529 -> 431
+cycles (1.5 ps jitter: 513 -> 487); every other figure the same (typ and fast worst
+lock 457 and 261, medians 189 / 205 / 189, slips 0, pp after lock 4.28 / 3.66 / 4.90
+ps; the ramps' learned steps unchanged, as their hops settle in windows that start
+after the hop). tb/test_hop.py's test_gear_window_across_hop_against_model runs the
+typ -8 MHz start (+1 ns, step +30 %) on the logic beside the model: 6 hops inside a
+window with samples in it, every closed window's mean (20) and C, F, integrator, gear
+and lock at each of 800 edges equal, lock at edge 213. The model bench's refit
+(`benches/model.py --refit` on build/runs/helper-figures/measured_typ_signoff.json, its
+cocotb figures on the whole logic), before and after this change and the lock rule of
+docs/notes/lock-false-no-band.md: lock_time_us 15.503 -> 15.343 (its worst case, f0 +0
+MHz and residue +1 ns, 15.503 -> 15.055: faster, so the window's move, not the lock
+rule), relock_us 2.288 -> 1.904 (residue +1 ns, the kept C 33 hopped to 34 in gear 0),
+ref_loss_flag_us 0.544, freq_step_flag_us 1.832 and dj_pp_ps 64.903 unchanged. Cost
+(tb/synth.sh, typical Liberty): gear_window 477 -> 848 cells, 65 -> 89 flops (a 20 x 6
+bit multiplier instead: 1138 cells); loop_filter's hop_shift 1624 -> 1700 cells.
 
 **In the logic.** rtl/loop_filter.sv (the table, the pending hop, the step used,
 hop_known), rtl/seq.sv (HOP0, learn, ld_hold over both settling states), rtl/clkgen.sv
