@@ -23,14 +23,20 @@ venv: $(PY)
 
 # Main job: the transistor loop at the typical corner; prints lock and power and
 # writes docs/plots/lock_typ.png.
+# signoff sim exits non-zero while a row of the bench is unmeasured (power: the logic's
+# part is not built, signoff/pending), so the job's own verdict is the bench's `locked`.
 lock: $(PY)
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) loop --corner typ
+	-PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) loop --corner typ
 	cp $(call SIMDIR,loop)/lock_typ.png docs/plots/lock_typ.png
 	@echo "lock transient: docs/plots/lock_typ.png; run folder: $(call SIMDIR,loop)"
+	@grep -q '^locked = 1' $(call SIMDIR,loop)/command.log || { echo "the loop did not lock" >&2; exit 1; }
 
 # Tests: our measurement code and the model's grid, the logic's cocotb regression and its
 # synthesis check (no latch), the sign-off, the pending list.
-check: pytest cocotb synth signoff pending
+# The sign-off's benches take the longest, so the other three run beside it.
+check:
+	$(MAKE) -j4 pytest cocotb synth signoff
+	$(MAKE) pending
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests

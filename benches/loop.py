@@ -31,6 +31,7 @@ design review R6, R7, R11, L1, L2, L5, L6):
 Exits non-zero when a simulation fails.
 """
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -402,7 +403,12 @@ def model_response(probe, per):
     """The fitted model, noise-free, from the same preload and re-phase residue at the
     first gear-0 edge, with the step at the same cycle: e_k from that edge on."""
     g0 = int(np.argmax(per["gear"] == 0))
-    e0 = per["e_s"][g0]
+    # the residue against the loop's own balance: clk_fb - ref at the first gear-0 edge less
+    # the run's locked mean over the 32 cycles before the step (refbuf's delay from the
+    # reference pin to the detector and the static error, which the model has not)
+    ks = per["step_cycle"]
+    off = np.nanmean(per["e_s"][ks - 32:ks]) if ks >= 32 else 0.0
+    e0 = per["e_s"][g0] - (off if np.isfinite(off) else 0.0)
     n = len(per["e_s"]) - g0
     out = loop_model.simulate(fitted_dco(probe), REGS, n, e0_s=e0 if np.isfinite(e0) else 0.0,
                               int0_lsb=preload_lsb(probe), step_at=per["step_cycle"] - g0,
@@ -434,9 +440,17 @@ def plot(per, model, g0, path, title):
     import matplotlib.pyplot as plt
     k = np.arange(len(per["e_s"]))
     me = model["e_s"]
+    # each response about its own mean over the 32 cycles before the step, as the
+    # comparison takes them: the transistor run's mean holds refbuf's delay (the reference
+    # pin to the detector) and the static error, which the model has not
+    ks = per["step_cycle"]
+    off_t = np.nanmean(per["e_s"][ks - 32:ks]) if ks >= 32 else 0.0
+    off_m = np.mean(me[ks - 32 - g0:ks - g0]) if ks - g0 >= 32 else 0.0
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True, gridspec_kw=dict(height_ratios=[3, 1]))
-    ax[0].plot(k, per["e_s"] * 1e12, ".-", ms=2, lw=0.6, label="transistor run (clk_fb - ref)")
-    ax[0].plot(k[g0:g0 + len(me)], me * 1e12, lw=0.8, alpha=0.8, label="model, noise-free, same start")
+    ax[0].plot(k, (per["e_s"] - off_t) * 1e12, ".-", ms=2, lw=0.6,
+               label=f"transistor run: clk_fb - ref less its locked mean ({off_t * 1e12:.1f} ps)")
+    ax[0].plot(k[g0:g0 + len(me)], (me - off_m) * 1e12, lw=0.8, alpha=0.8,
+               label=f"model, noise-free, same start, less its mean ({off_m * 1e12:.1f} ps)")
     if per["step_cycle"] >= 0:
         ax[0].axvline(per["step_cycle"], color="grey", lw=0.6, ls="--")
     ax[0].set_ylabel("phase error (ps)")
@@ -452,6 +466,19 @@ def plot(per, model, g0, path, title):
     plt.close(fig)
 
 
+def save_probe(path, probe):
+    """The probe's figures, for a replot by hand (--replot)."""
+    path.write_text(json.dumps({k: ({str(c): float(x) for c, x in v.items()} if k == "coarse_steps_hz" else
+                                    (int(v) if k == "code" else float(v))) for k, v in probe.items()},
+                               indent=1) + "\n")
+
+
+def load_probe(path):
+    probe = json.loads(path.read_text())
+    probe["coarse_steps_hz"] = {int(c): v for c, v in probe["coarse_steps_hz"].items()}
+    return probe
+
+
 def main():
     ap = argparse.ArgumentParser(description="loop bench")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
@@ -459,6 +486,9 @@ def main():
     ap.add_argument("--cycles", type=int, default=0, help="cap on the run, reference cycles (0: from the registers)")
     ap.add_argument("--behav", default="", help="cells to take as behavioural views (runs by hand only)")
     ap.add_argument("--dir", default=None)
+    ap.add_argument("--replot", action="store_true",
+                    help="by hand: redo the figures and the plot from the run folder's loop.raw and "
+                         "probe.json (no simulation)")
     a = ap.parse_args()
     behav = [b for b in a.behav.split(",") if b]
     workdir = Path(os.environ.get("SIGNOFF_DIR") or a.dir or ROOT / "build" / "runs" / f"loop_{a.corner}")
@@ -469,21 +499,31 @@ def main():
     # comparison is asked, so the step follows gear 2's entry (L6)
     step_on_lock = a.corner == "typ"
     t_start = time.time()
-    try:
-        probe = dco_probe(workdir / "probe", a.corner, behav)
-        units = preload_lsb(probe) / loop_model.ONE
-        if not REGS["CENTRE_MARGIN"] <= units <= 32 - REGS["CENTRE_MARGIN"]:
-            raise RuntimeError(f"DCO probe: integrator preload {units:.2f} units is off the centred fine range")
-        latest = latest_trigger(probe, step_on_lock)
-        cap = a.cycles or STARTUP_CYCLES + latest + STEP_MARGIN + AFTER_STEP + 4
-        print(f"# model's latest {'lock' if step_on_lock else 'gear 2 entry'}: {latest} cycles after gear 0; "
-              f"cap {cap} cycles", file=sys.stderr)
-        vvp = build_logic(workdir, probe, step_on_lock)
-        run_deck(loop_deck(cap, step_ps, vvp), workdir, "loop", a.corner, behav)
+    if a.replot:
+        if os.environ.get("SIGNOFF_DIR"):
+            print("loop.py: --replot is for runs by hand; signoff simulates", file=sys.stderr)
+            return 1
+        probe = load_probe(workdir / "probe.json")
+        cap = 0
         wave = measure.read_raw(workdir / "loop.raw")
-    except (RuntimeError, subprocess.SubprocessError, OSError, ValueError) as err:
-        print(f"loop.py: {err}", file=sys.stderr)
-        return 1
+        print(f"# replot of {workdir}: no simulation in this run", file=sys.stderr)
+    else:
+        try:
+            probe = dco_probe(workdir / "probe", a.corner, behav)
+            save_probe(workdir / "probe.json", probe)
+            units = preload_lsb(probe) / loop_model.ONE
+            if not REGS["CENTRE_MARGIN"] <= units <= 32 - REGS["CENTRE_MARGIN"]:
+                raise RuntimeError(f"DCO probe: integrator preload {units:.2f} units is off the centred fine range")
+            latest = latest_trigger(probe, step_on_lock)
+            cap = a.cycles or STARTUP_CYCLES + latest + STEP_MARGIN + AFTER_STEP + 4
+            print(f"# model's latest {'lock' if step_on_lock else 'gear 2 entry'}: {latest} cycles after gear 0; "
+                  f"cap {cap} cycles", file=sys.stderr)
+            vvp = build_logic(workdir, probe, step_on_lock)
+            run_deck(loop_deck(cap, step_ps, vvp), workdir, "loop", a.corner, behav)
+            wave = measure.read_raw(workdir / "loop.raw")
+        except (RuntimeError, subprocess.SubprocessError, OSError, ValueError) as err:
+            print(f"loop.py: {err}", file=sys.stderr)
+            return 1
     per = analyse(wave, vdd)
     lock, n_edges, k_step = per["lock"], len(per["ref_edges"]), per["step_cycle"]
     t = wave["time"]
@@ -495,7 +535,7 @@ def main():
     print(f"cap_cycles = {cap}")
     g0, model = model_response(probe, per)
     print(f"gear0_cycle = {g0}")
-    print(f"residue_ps = {per['e_s'][g0] * 1e12:.1f}")
+    print(f"residue_ps = {model['e_s'][0] * 1e12:.1f}")
     print(f"step_cycle = {k_step}")
     locked_at = int(np.argmax(lock)) if lock.any() else -1
     # locked: the lock flag rose (before the step, by the harness's construction) and held
