@@ -18,16 +18,17 @@ design review R6, R7, R11, L1, L2, L5, L6):
     CML-to-CMOS buffers, the spine gate into 500 fF, the TSPC chain with re-phase and
     retiming, the detector, and the logic (d_cosim, Icarus), from reset through
     re-phase, gears 0, 1 and 2 and the lock; the wrapper's harness raises the 15 ps
-    reference step 8 cycles after the lock (typ) or gear 2's entry (slow, fast) and
+    reference step 8 cycles after the lock (at every corner) and
     ends the run 72 cycles after the step (ngspice's stop when);
  5. prints `locked` (1 when the lock flag rose, before the step by construction, and
     held to the end), `power_analog_mw` (analog supply from the lock to the end, the
     spine running; no figure without a lock; the specification's `power_mw` adds the
     logic's OpenSTA power, not built yet), and `step_error_pct`: the model fitted to
-    this corner's measured steps, run noise-free from the same preload and re-phase
-    residue with the step at the same cycle; both phase-error responses averaged over 8
-    reference cycles and taken from their means over the 32 cycles before the step, the
-    largest difference over the 72 cycles after it, as a share of the step.
+    this corner's measured steps, run noise-free from the same preload and the re-phase
+    residue against the loop's balance, its step as many cycles after its own lock as the
+    run's came after the run's; both phase-error responses averaged over 8 reference
+    cycles and taken from their means over the 32 cycles before their steps, the largest
+    difference over the 72 cycles after them, as a share of the step.
 Exits non-zero when a simulation fails.
 """
 import argparse
@@ -61,8 +62,9 @@ REGS = registers.defaults()
 
 # The run's length (design review L1, L6). The reference phase step follows the run
 # itself: the bench's harness in the d_cosim wrapper raises the step STEP_MARGIN
-# reference cycles after the lock flag (typ; at slow and fast, where only the comparison
-# is asked, after gear 2's entry) and ends the run AFTER_STEP cycles after the step
+# reference cycles after the lock flag (at every corner; the harness can also follow gear
+# 2's entry, which the comparison can't use: docs/notes/loop-slow-step-gear.md) and ends
+# the run AFTER_STEP cycles after the step
 # (ngspice's "stop when"). The cap on the run is computed from the registers: the
 # start-up, the latest lock of the model over the bench's own starts (this corner's
 # measured steps, preload error +-PRELOAD_ERR_HZ, re-phase residue +-RESIDUE_S), the
@@ -399,9 +401,19 @@ def analyse(wave, vdd):
                 src_s=src)
 
 
-def model_response(probe, per):
+def trigger_cycle(lock, gear, step_on_lock):
+    """The cycle the step follows: the lock flag's rise (typ) or gear 2's entry; -1 if none."""
+    hit = np.flatnonzero(lock > 0) if step_on_lock else np.flatnonzero(gear == 2)
+    return int(hit[0]) if len(hit) else -1
+
+
+def model_response(probe, per, step_on_lock):
     """The fitted model, noise-free, from the same preload and re-phase residue at the
-    first gear-0 edge, with the step at the same cycle: e_k from that edge on."""
+    first gear-0 edge; its step comes as far after its own trigger (its lock, or its gear 2
+    entry) as the run's came after the run's, so that both answer the step in the same
+    gear and state however their acquisitions differ in length (R11: like for like).
+    Returns the first gear-0 edge g0, the model's run from it (e_k, gear, ...) and the
+    model's step cycle counted from g0."""
     g0 = int(np.argmax(per["gear"] == 0))
     # the residue against the loop's own balance: clk_fb - ref at the first gear-0 edge less
     # the run's locked mean over the 32 cycles before the step (refbuf's delay from the
@@ -409,48 +421,59 @@ def model_response(probe, per):
     ks = per["step_cycle"]
     off = np.nanmean(per["e_s"][ks - 32:ks]) if ks >= 32 else 0.0
     e0 = per["e_s"][g0] - (off if np.isfinite(off) else 0.0)
-    n = len(per["e_s"]) - g0
-    out = loop_model.simulate(fitted_dco(probe), REGS, n, e0_s=e0 if np.isfinite(e0) else 0.0,
-                              int0_lsb=preload_lsb(probe), step_at=per["step_cycle"] - g0,
+    e0 = e0 if np.isfinite(e0) else 0.0
+    margin = ks - trigger_cycle(per["lock"], per["gear"], step_on_lock)
+    dco, int0 = fitted_dco(probe), preload_lsb(probe)
+    n = len(per["e_s"]) - g0 + 400           # room for a model slower to its trigger
+    free = loop_model.simulate(dco, REGS, n, e0_s=e0, int0_lsb=int0)
+    km = trigger_cycle(free["lock"], free["gear"], step_on_lock)
+    if ks < 0 or margin < 0 or km < 0:
+        raise RuntimeError("no step to compare: the run's or the model's trigger never came")
+    km += margin
+    out = loop_model.simulate(dco, REGS, km + AFTER_STEP + 8, e0_s=e0, int0_lsb=int0, step_at=km,
                               step_s=STEP_PS * 1e-12)
-    return g0, out
+    return g0, out, km
 
 
-def step_error_pct(per, model_e, g0, window, avg=8):
-    """Largest difference of the two responses to the step over `window` cycles, each
-    averaged over `avg` cycles and taken from its mean over the 32 cycles before the
-    step, as a share of the step."""
+def step_error_pct(per, model_e, km, window, avg=8):
+    """Largest difference of the two responses to the step over `window` cycles from each
+    one's own step (the run's at per["step_cycle"], the model's at km), each averaged over
+    `avg` cycles and taken from its mean over the 32 cycles before its step, as a share of
+    the step."""
     e_tr, k = per["e_s"], per["step_cycle"]
     pre_tr = np.nanmean(e_tr[k - 32:k])
-    pre_mo = np.mean(model_e[k - g0 - 32:k - g0])
+    pre_mo = np.mean(model_e[km - 32:km])
     seg = e_tr[k:k + window]
     finite = np.isfinite(seg)
     seg = seg[:int(np.argmin(finite)) if not finite.all() else len(seg)]  # to the last measured edge
     a = measure.block_average(seg - pre_tr, avg)
-    b = measure.block_average(model_e[k - g0:k - g0 + window] - pre_mo, avg)
+    b = measure.block_average(model_e[km:km + window] - pre_mo, avg)
     n = min(len(a), len(b))
     if n * avg < 64 or not np.all(np.isfinite(a[:n])):
         raise RuntimeError(f"only {n * avg} cycles of phase-error response after the step (at least 64)")
     return 100 * np.max(np.abs(a[:n] - b[:n])) / (STEP_PS * 1e-12)
 
 
-def plot(per, model, g0, path, title):
+def plot(per, model, km, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     k = np.arange(len(per["e_s"]))
     me = model["e_s"]
-    # each response about its own mean over the 32 cycles before the step, as the
+    # each response about its own mean over the 32 cycles before its step, as the
     # comparison takes them: the transistor run's mean holds refbuf's delay (the reference
-    # pin to the detector) and the static error, which the model has not
+    # pin to the detector) and the static error, which the model has not; the model drawn
+    # with its step on the run's
     ks = per["step_cycle"]
     off_t = np.nanmean(per["e_s"][ks - 32:ks]) if ks >= 32 else 0.0
-    off_m = np.mean(me[ks - 32 - g0:ks - g0]) if ks - g0 >= 32 else 0.0
+    off_m = np.mean(me[km - 32:km]) if km >= 32 else 0.0
+    shift = ks - km
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True, gridspec_kw=dict(height_ratios=[3, 1]))
     ax[0].plot(k, (per["e_s"] - off_t) * 1e12, ".-", ms=2, lw=0.6,
                label=f"transistor run: clk_fb - ref less its locked mean ({off_t * 1e12:.1f} ps)")
-    ax[0].plot(k[g0:g0 + len(me)], (me - off_m) * 1e12, lw=0.8, alpha=0.8,
-               label=f"model, noise-free, same start, less its mean ({off_m * 1e12:.1f} ps)")
+    ax[0].plot(np.arange(len(me)) + shift, (me - off_m) * 1e12, lw=0.8, alpha=0.8,
+               label=f"model, noise-free, same start, less its mean ({off_m * 1e12:.1f} ps); "
+                     f"its step drawn on the run's ({shift:+d} cycles)")
     if per["step_cycle"] >= 0:
         ax[0].axvline(per["step_cycle"], color="grey", lw=0.6, ls="--")
     ax[0].set_ylabel("phase error (ps)")
@@ -495,9 +518,10 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_vdd(a.corner)
     step_ps = round(250.0 / a.steps, 3)
-    # typ: the lock is the row, so the step follows the lock; slow and fast: only the
-    # comparison is asked, so the step follows gear 2's entry (L6)
-    step_on_lock = a.corner == "typ"
+    # the step follows the lock at every corner: the comparison with the model needs both
+    # in settled tracking; a step soon after gear 2's entry met the model still in gear 1,
+    # or both with the gear shift's own frequency error (docs/notes/loop-slow-step-gear.md)
+    step_on_lock = True
     t_start = time.time()
     if a.replot:
         if os.environ.get("SIGNOFF_DIR"):
@@ -533,9 +557,14 @@ def main():
     print(f"kp_trk_khz = {probe['kp_trk_hz'] / 1e3:.2f}")
     print(f"preload_units = {preload_lsb(probe) / loop_model.ONE:.3f}")
     print(f"cap_cycles = {cap}")
-    g0, model = model_response(probe, per)
+    try:
+        g0, model, km = model_response(probe, per, step_on_lock)
+    except RuntimeError as err:
+        print(f"loop.py: {err}", file=sys.stderr)
+        g0, model, km = int(np.argmax(per["gear"] == 0)), None, -1
     print(f"gear0_cycle = {g0}")
-    print(f"residue_ps = {model['e_s'][0] * 1e12:.1f}")
+    if model is not None:
+        print(f"residue_ps = {model['e_s'][0] * 1e12:.1f}")
     print(f"step_cycle = {k_step}")
     locked_at = int(np.argmax(lock)) if lock.any() else -1
     # locked: the lock flag rose (before the step, by the harness's construction) and held
@@ -554,7 +583,10 @@ def main():
         d = np.sign(e[k_step:])
         print(f"step_run = {loop_model.longest_run(d[np.isfinite(d)])}")
         try:
-            print(f"step_error_pct = {step_error_pct(per, model['e_s'], g0, AFTER_STEP):.1f}")
+            if model is None:
+                raise RuntimeError("no model response to compare")
+            print(f"model_step_cycle = {g0 + km}")
+            print(f"step_error_pct = {step_error_pct(per, model['e_s'], km, AFTER_STEP):.1f}")
         except RuntimeError as err:
             print(f"loop.py: {err}", file=sys.stderr)
     # power only from a locked window with the spine running (L5): lock to the end
@@ -568,8 +600,9 @@ def main():
     print(f"sim_points = {len(t)}")
     print(f"locked = {locked}")
     print(f"# wall time {time.time() - t_start:.0f} s, run folder {workdir}", file=sys.stderr)
-    plot(per, model, g0, workdir / f"lock_{a.corner}.png",
-         f"shrewdclock loop bench, {a.corner}, {'behavioural: ' + ','.join(behav) if behav else 'transistors'}")
+    if model is not None:
+        plot(per, model, km, workdir / f"lock_{a.corner}.png",
+             f"shrewdclock loop bench, {a.corner}, {'behavioural: ' + ','.join(behav) if behav else 'transistors'}")
     return 0
 
 

@@ -101,7 +101,16 @@ the loop parks at the end code with lock low and the spine gate closed, SEQ_STAT
 Nothing here is signed off: only a `signoff run` whose last line is SIGNOFF PASS is.
 What is not built or not met is in `signoff/pending`, each row with its reason and best
 figure; the review table is docs/review.md.
-@NOT_SIGNED@
+What stands open at this release of the schematic, in short (the pending list has each
+row's figure and reason):
+- `dj_pp`: the first coarse hop across a pair after lock swings the phase 57 to 79 ps
+  in the model (docs/notes/dj-pp-first-hop.md); without hops 4.5 to 4.6 ps.
+- `jitter_rms`, `dco_phase_noise`: no device-noise bench yet (the DCO's layout issue).
+- `power`: the analog part is measured (7.234 mW at typ, locked, spine running); the
+  logic's part needs the OpenROAD flow.
+- `logic_setup_slack`, `logic_hold_slack`, `logic_drc`: the logic's flow is not built.
+- every DCO row is judged on the schematic: the DCO is not drawn (`dco_layout`, L7).
+- stretch rows: `relock` misses at slow (2.032 us over 2 us); `fabric_duty` has no bench.
 
 ## Block figures
 

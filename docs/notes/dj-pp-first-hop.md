@@ -29,5 +29,11 @@ lock, to about a quarter of a fine unit. The lock code's two neighbouring pairs 
 learned during the cold start, before the lock flag: a hop up and back, a hop down
 and back, each settled as now, about 420 reference cycles (3.4 us), which the lock-time
 row's 25 us holds (15.3 us now). A pair further away is crossed only after a drift of
-more than one coarse step (about 100 C at typ's -20 ppm/C). Not built: the row stays on
+more than one coarse step (about 100 C at typ's -20 ppm/C). A model check of the idea
+(2026-12-20, a one-off script, not kept: model/loop.py's Logic with its table filled at
+the start with the two neighbouring pairs' true steps rounded to the table's 1/8 unit,
+then benches/model.py's `hop_run` on the typ run's measured figures): the forced hops
+across each of the 8 measured pairs give 4.59 to 5.10 ps, lock held, longest run 23 to
+27, against 64.9 ps without. A learned step can be off by more than the rounding (up to
+0.225 unit in tb/test_hop.py), so the margin is thin. Not built: the row stays on
 `signoff/pending` with its best figure.

@@ -23,3 +23,7 @@ mean. Redone from the same run's waveform (`python3 benches/loop.py --corner typ
 probe of the same corner and deck, identical to the loop's printed ones):
 `step_error_pct` 11.2 -> 6.3, and the two responses ring alike from gear 0 on
 (docs/plots/lock_typ.png). The bench now saves its probe as probe.json for such replots.
+
+Later the same day the model's step moved to as many cycles after the model's own lock as
+the run's came after the run's (docs/notes/loop-slow-step-gear.md); the same replot then
+gives 10.2 %.
