@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Runs the cocotb regression of the logic on Icarus and prints its counts.
 
-    python3 tb/run_cocotb.py [--build DIR] [--only test_monitor,test_regs]
+    python3 tb/run_cocotb.py [--build DIR] [--only test_monitor,test_regs] [--figure]
 
 Each tb/test_*.py names its toplevel in a module-level line `TOPLEVEL = "monitor"`
 (default clkgen). rtl/*.sv is built once a toplevel (iverilog -g2012), with
 rtl/reg_defaults_pkg.sv first, since the modules import it; every test module
 then runs on its toplevel's build. Prints `tests = N`, `failures = M` and exits
-non-zero when a test failed or none ran.
+non-zero when a test failed or none ran. With --figure (signoff's bench `rtl`, whose
+figure is `failures`) a run whose tests all ran exits 0 whatever M is, so that M is
+judged; a build that fails or a run with no test still exits non-zero.
 """
 import argparse
 import os
@@ -41,6 +43,8 @@ def main():
         else ROOT / "build" / "runs" / "rtl_cocotb"
     ap.add_argument("--build", default=str(default_build), help="build and run folder")
     ap.add_argument("--only", default="", help="comma-separated test modules to run (default: all)")
+    ap.add_argument("--figure", action="store_true",
+                    help="exit 0 when the tests ran, failed or not: the count of failures is the figure")
     args = ap.parse_args()
     build = Path(args.build)
     files = sorted(TB.glob("test_*.py"))
@@ -67,7 +71,9 @@ def main():
             failed += f
     print(f"tests = {total}")
     print(f"failures = {failed}")
-    return 1 if failed or total == 0 else 0
+    if total == 0:
+        return 1
+    return 0 if args.figure else (1 if failed else 0)
 
 
 if __name__ == "__main__":
