@@ -119,8 +119,11 @@ Resets, each released through its own `sync2`:
   LOCK_WIN/2 ± LOCK_WIN/4 and no run reached RUN_LOCK; they hold after LOCK_GOOD
   good windows; a run of RUN_MAX breaks them (lock falls, `lost`). Bit 1, the
   count (R1): while the monitor's window is not whole since the re-phase
-  (256 reference cycles), the count does not judge; once whole, the lock needs
-  it within MON_CNT_MIN..MAX, and a count outside drops the lock (`lost`). A 1 %
+  (256 reference cycles), the lock needs the running count (the slices counted so
+  far, each missing slice taken at its aim) within MON_CNT_MIN..MAX and at least
+  one slice counted, which keeps a far-off DCO from a false lock
+  (docs/notes/lock-false-no-band.md) but drops nothing; once whole, the lock needs
+  the whole count within MON_CNT_MIN..MAX, and a count outside drops the lock (`lost`). A 1 %
   step runs only ~50 cycles on the wrapped phase, below RUN_MAX = 96: only the
   count catches it. LOCK_RULE = 2 is the count alone. A failed pull-in in gear 2
   re-acquires the same way.
@@ -334,7 +337,7 @@ the package's default.
 | 0x18C | PRE_FRAC [regs] | 10 | 0 | 0 to 1023 | preload delta-sigma accumulator |
 | 0x190 | MAN_BAND [regs] | 1 | 0 | 0 to 1 | 1: the band search takes MAN_C instead of searching |
 | 0x194 | MAN_C [regs] | 6 | 32 | 0 to 63 | manual band, coarse code |
-| 0x198 | LOCK_RULE [regs] | 2 | 3 | 1 to 3 | lock needs: bit 0 density and run windows, bit 1 also the monitor's count in MON_CNT_MIN..MAX (R1); the count judges only once its window is whole after a re-phase, and a count outside drops the lock |
+| 0x198 | LOCK_RULE [regs] | 2 | 3 | 1 to 3 | lock needs: bit 0 density and run windows, bit 1 also the monitor's count in MON_CNT_MIN..MAX (R1); before its window is whole after a re-phase the running count must be in range for the lock to rise, once whole a count outside drops the lock |
 | 0x1A0 | SEARCH_SETTLE [search] | 8 | 16 | 1 to 255 | clk_fb cycles the band search waits after each code change |
 | 0x1A4 | SEARCH_MARGIN [search] | 4 | 1 | 0 to 15 | counts beyond 256 at an end code that mean no band is in reach |
 | 0x1B0 | MON_SLICE [monitor] | 6 | 8 | 1 to 32 | slice of the sliding frequency-count window, ref/4 periods (8: 32 reference cycles; the window is 8 slices, 256) |
