@@ -24,3 +24,8 @@ so: 10.2 % (6.3 % with both steps on the same cycle, which only held there becau
 model locked first). The slow run's cap becomes 292 cycles (the model's latest lock
 from the bench's starts, 181 cycles after gear 0), about a hundred more than before:
 longer than review L6's 45 minutes (`loop_bench_time` in signoff/pending).
+
+**Afterwards.** In the clean-clone CI run of 41abf2d, with the step after the lock, slow
+gave 8.8 % (lock at 145, 226 cycles, 86.4 minutes) and typ 10.2 %; the run at fast was
+stopped by its 100-minute time-out before its step, so `model_agreement` has no fast
+value there (signoff/pending, `loop_bench_time`).
