@@ -47,8 +47,10 @@ cocotb: $(PY)
 synth:
 	TMPDIR=/tmp $(MAKE) -C tb synth
 
+# -j 6: the three loop runs (the longest, started first) keep whole cores while the other
+# benches share three (docs/notes/loop-bench-time.md)
 signoff: $(PY)
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG) -j 6
 
 pending:
 	@echo "---- signoff/pending: what is not built or not met yet ----"

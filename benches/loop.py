@@ -18,8 +18,8 @@ design review R6, R7, R11, L1, L2, L5, L6):
     CML-to-CMOS buffers, the spine gate into 500 fF, the TSPC chain with re-phase and
     retiming, the detector, and the logic (d_cosim, Icarus), from reset through
     re-phase, gears 0, 1 and 2 and the lock; the wrapper's harness raises the 15 ps
-    reference step 8 cycles after the lock (at every corner) and
-    ends the run 72 cycles after the step (ngspice's stop when);
+    reference step 2 cycles after the lock (at every corner) and
+    ends the run 66 cycles after the step (ngspice's stop when);
  5. prints `locked` (1 when the lock flag rose, before the step by construction, and
     held to the end), `power_analog_mw` (analog supply from the lock to the end, the
     spine running; no figure without a lock; the specification's `power_mw` adds the
@@ -28,7 +28,7 @@ design review R6, R7, R11, L1, L2, L5, L6):
     residue against the loop's balance, its step as many cycles after its own lock as the
     run's came after the run's; both phase-error responses averaged over 8 reference
     cycles and taken from their means over the 32 cycles before their steps, the largest
-    difference over the 72 cycles after them, as a share of the step.
+    difference over the 64 cycles after them, as a share of the step.
 Exits non-zero when a simulation fails.
 """
 import argparse
@@ -69,8 +69,11 @@ REGS = registers.defaults()
 # start-up, the latest lock of the model over the bench's own starts (this corner's
 # measured steps, preload error +-PRELOAD_ERR_HZ, re-phase residue +-RESIDUE_S), the
 # margin and the cycles after the step.
-STEP_MARGIN = 8            # reference cycles from the lock (or gear 2) to the step
-AFTER_STEP = 72            # the comparison's cycles after the step (at least 64)
+STEP_MARGIN = 2            # reference cycles from the lock (or gear 2) to the step: the 32 cycles
+                           # before the step that set each response's mean lie in the lock window
+COMPARE = 64               # the comparison's cycles after the step (eight 8-cycle means)
+AFTER_STEP = COMPARE + 2   # reference cycles from the step to the run's end: the comparison's, and
+                           # one more each for the last edge's clk_fb and the stop
 STARTUP_CYCLES = 27        # reset release to gear 0 (~23): reset synchronisers, power-on re-phase, registers,
                            # load, SETTLE_CYCLES, re-phase (rtl/seq.sv, rtl/rephase.sv)
 PRELOAD_ERR_HZ = 1.0e6     # the probe's preload against the loop's DCO: same fragment, same step
@@ -586,7 +589,7 @@ def main():
             if model is None:
                 raise RuntimeError("no model response to compare")
             print(f"model_step_cycle = {g0 + km}")
-            print(f"step_error_pct = {step_error_pct(per, model['e_s'], km, AFTER_STEP):.1f}")
+            print(f"step_error_pct = {step_error_pct(per, model['e_s'], km, COMPARE):.1f}")
         except RuntimeError as err:
             print(f"loop.py: {err}", file=sys.stderr)
     # power only from a locked window with the spine running (L5): lock to the end

@@ -79,6 +79,18 @@ async def after_rise(dut):
     await Timer(1, unit="ns")
 
 
+async def start_in_gear0(dut, regs):
+    """Reset with `regs`, run to gear 0's first edge, and return the model's logic in the
+    logic's state there (coarse code, integrator, delta-sigma accumulator)."""
+    await start(dut, regs)
+    for _ in range(200):
+        await after_rise(dut)
+        if val(dut.gear) == 0:
+            break
+    assert val(dut.gear) == 0, "gear 0 not reached"
+    return loop_model.Logic(REG, val(dut.c), val(dut.u_lf.int_q), val(dut.u_dsm.acc_q), state=loop_model.G0)
+
+
 @cocotb.test()
 @cocotb.parametrize(step_error=[0.3, -0.3])
 async def test_learned_hop_against_model(dut, step_error):
@@ -89,13 +101,7 @@ async def test_learned_hop_against_model(dut, step_error):
     dco = loop_model.Dco(f0_hz=4.0e9 - I_LOCK * kf, code0=C0, kfine_hz=kf, kp_acq_hz=410.1e3,
                          kp_trk_hz=103.2e3, coarse_step_hz=step_hz)
     regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=int(I_LOCK * UNIT), PRE_FRAC=0)
-    await start(dut, regs)
-    for _ in range(200):
-        await after_rise(dut)
-        if val(dut.gear) == 0:
-            break
-    assert val(dut.gear) == 0, "gear 0 not reached"
-    lg = loop_model.Logic(REG, val(dut.c), val(dut.u_lf.int_q), val(dut.u_dsm.acc_q), state=loop_model.G0)
+    lg = await start_in_gear0(dut, regs)
     # the drift: flat until locked, slower by (32 - I_LOCK + 2) units (the integrator would
     # need 2 units above the top at C0), then faster until it would need 2 units below 0 at C0 + 1
     up_units = 32 - I_LOCK + 2
@@ -179,13 +185,7 @@ async def test_gear_window_across_hop_against_model(dut):
     dco = loop_model.Dco(f0_hz=4.0e9 - 16 * kf - 8e6, code0=C0, kfine_hz=kf, kp_acq_hz=st["kp_acq_hz"],
                          kp_trk_hz=st["kp_trk_hz"], coarse_step_hz=st["coarse_step_hz"] * 1.3)
     regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=16 * UNIT, PRE_FRAC=0)
-    await start(dut, regs)
-    for _ in range(200):
-        await after_rise(dut)
-        if val(dut.gear) == 0:
-            break
-    assert val(dut.gear) == 0, "gear 0 not reached"
-    lg = loop_model.Logic(REG, val(dut.c), val(dut.u_lf.int_q), val(dut.u_dsm.acc_q), state=loop_model.G0)
+    lg = await start_in_gear0(dut, regs)
     e = 1.0e-9                                      # the re-phase's residue
     in_window, means, lock_at = [], 0, None
     for k in range(800):

@@ -1,0 +1,43 @@
+# The loop bench doesn't fit review L6's minutes
+
+**Seen.** Review L6 asks the loop bench for 60 minutes at typ and 45 at slow and fast on
+a loaded machine. The recorded attempts:
+
+| attempt | what changed | typ | slow | fast |
+|---|---|---|---|---|
+| 1 | cap 250 cycles, step at a fixed cycle (issue 2's bench) | time-out at 75 min, no figure | time-out | time-out |
+| 2 | step from the lock, start-up cut to ~25 cycles, cycle counts from the registers (clean-clone CI of 41abf2d) | 88.8 min, 223 cycles | 86.4 min, 226 | stopped at its 100-minute time-out |
+| 3 | step 2 cycles after the lock (was 8), the run ends 66 cycles after the step (was 72): runs by hand, three loop runs at once on the 8 cores (short tests and a contention check beside them for some minutes), 2026-12-21 00:01 | 70.1 min, 211 cycles (`build/runs/loop_typ_s50`) | not run by hand | 78.0 min, 227 cycles (`build/runs/loop_fast_s1`) |
+
+The same attempt at 40 steps a DCO cycle instead of 50 (`--steps 40`, typ, same hour)
+took 73.0 minutes for 244 cycles: 16 % fewer time points a cycle (1,359 against 1,627)
+but 8 % more time a point (12.2 against 11.3 ms), and its probe still ran at 50 steps, so
+its DCO ran ~3 MHz below the probe's and the lock came at 175. 50 steps stay.
+
+**Cause.** The cost is the deck, not the schedule around it: 11 to 12 ms a time point
+(78 % of it device evaluation of ~210 PSP transistors, 3.6 Newton iterations a point,
+`rusage` of the CI run of 41abf2d) and 1,627 points a reference cycle at 50 steps a DCO
+cycle, so 18 s a reference cycle on a machine with three runs, 20.6 s in CI. The lock
+itself comes 117 to 134 cycles after gear 0 (gear 0 about 50, gear 1 about 33, the
+32-cycle lock window), and the step's response needs at least 64 cycles; with the 25
+cycles of start-up that is at least 210 cycles, 63 minutes at 18 s. The gear schedule
+was searched on the model for a faster lock (SHIFT_WIN_LOG2 2 or 3, SHIFT_WIN1_LOG2 3 or
+4, G0_STEPS 1 to 3, KP0 4 or 8, each over 81 starts at the three corners' measured steps,
+residue -0.5 to +0.5 ns, preload +-1 MHz, a one-off script): the median lock moves by at
+most 13 cycles and every faster set has a worst start two to five times later than the
+register defaults' 189 cycles, so the defaults stay.
+
+**Fix (this attempt).** The step 2 cycles after the lock and 66 cycles after it (64 for
+the comparison, one for the last edge's clk_fb, one for the stop); `make check` runs
+`signoff run -j 6`, so that the three loop runs keep whole cores while the other
+benches share three (the other benches took ~190 core-minutes in the CI of 41abf2d and
+finish inside the loop's time). The step's 2 cycles move each response's 32-cycle mean
+before the step into the lock window: typ's comparison went from 10.2 to 11.8 %, fast
+gave 19.4 % (row `model_agreement`, at most 20). The model alone, its step moved from 0
+to 16 cycles after its lock, differs from itself by 3 to 7 % of the step (the bang-bang
+limit cycle's state at the step), so part of each figure is that state, not the model.
+
+**Still open.** 60 and 45 minutes are not reached; a faster lock needs a gear schedule
+whose worst start is as good as the present one's, or a cheaper deck (fewer devices to
+evaluate, issue 7's DCO). `loop_bench_time` stays in signoff/pending with the figures of
+the clean-clone run.
