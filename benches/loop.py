@@ -18,7 +18,7 @@ design review R6, R7, R11, L1, L2, L5, L6):
     CML-to-CMOS buffers, the spine gate into 500 fF, the TSPC chain with re-phase and
     retiming, the detector, and the logic (d_cosim, Icarus), from reset through
     re-phase, gears 0, 1 and 2 and the lock; the wrapper's harness raises the 15 ps
-    reference step 2 cycles after the lock (at every corner) and
+    reference step 8 cycles after the lock (at every corner) and
     ends the run 66 cycles after the step (ngspice's stop when);
  5. prints `locked` (1 when the lock flag rose, before the step by construction, and
     held to the end), `power_analog_mw` (analog supply from the lock to the end, the
@@ -69,8 +69,8 @@ REGS = registers.defaults()
 # start-up, the latest lock of the model over the bench's own starts (this corner's
 # measured steps, preload error +-PRELOAD_ERR_HZ, re-phase residue +-RESIDUE_S), the
 # margin and the cycles after the step.
-STEP_MARGIN = 2            # reference cycles from the lock (or gear 2) to the step: the 32 cycles
-                           # before the step that set each response's mean lie in the lock window
+STEP_MARGIN = 8            # reference cycles from the lock (or gear 2) to the step: 8 settled
+                           # tracking cycles (2 gave 26.1 % at slow: docs/notes/loop-bench-time.md)
 COMPARE = 64               # the comparison's cycles after the step (eight 8-cycle means)
 AFTER_STEP = COMPARE + 2   # reference cycles from the step to the run's end: the comparison's, and
                            # one more each for the last edge's clk_fb and the stop

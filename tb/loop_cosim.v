@@ -40,7 +40,7 @@ module loop_cosim #(
   // The loop bench's own harness (not the product's logic): the reference phase
   // step and the end of the run follow the run itself (design review L1).
   parameter STEP_ON_LOCK   = 1,      // 1: the step follows the lock flag; 0: gear 2's entry
-  parameter STEP_MARGIN    = 2,      // reference cycles from the trigger to the step
+  parameter STEP_MARGIN    = 8,      // reference cycles from the trigger to the step
   parameter AFTER_STEP     = 66      // reference cycles from the step to the end of the run
 ) (
   input  wire [3:0]  din,     // {rst_n, upd, clk_ref, clk_fb}

@@ -32,7 +32,7 @@ T_RST_PS = 20000          # the bench releases rst_n at 20 ns
 T_RESOLVE_PS = 150        # detector decision after clk_fb's edge (bbpd bench: 92 to 227 ps)
 STEP_PS = 15
 # the wrapper's defaults: preload C = 32, integrator 16.0 units; the bench's harness counts
-STEP_MARGIN, AFTER_STEP = 2, 66    # benches/loop.py's STEP_MARGIN and AFTER_STEP
+STEP_MARGIN, AFTER_STEP = 8, 66    # benches/loop.py's STEP_MARGIN and AFTER_STEP
 
 
 def bits(v, lo, n):

@@ -35,5 +35,17 @@ the start with the two neighbouring pairs' true steps rounded to the table's 1/8
 then benches/model.py's `hop_run` on the typ run's measured figures): the forced hops
 across each of the 8 measured pairs give 4.59 to 5.10 ps, lock held, longest run 23 to
 27, against 64.9 ps without. A learned step can be off by more than the rounding (up to
-0.225 unit in tb/test_hop.py), so the margin is thin. Not built: the row stays on
-`signoff/pending` with its best figure.
+0.225 unit in tb/test_hop.py), so the margin is thin.
+
+**Model study of the calibration (2026-12-21, a one-off script, not kept).** Each pair's
+step learned the way the logic learns it, by one earlier up-and-back hop across the pair
+(`hop_run` once with model/loop.py's Logic, its learned table then carried into a second
+`hop_run` from the same start), on the measured figures of the clean-clone CI run of
+41abf2d (`spec/model/CORNER/measured.json`): the learned steps lie within 0.10 unit of
+the measured ones, and the forced hops of case 2 give 4.59 to 5.10 ps at typ, 4.54 to
+4.96 at slow and 4.88 to 4.95 at fast, lock held, longest run 22 to 28 (the first hop
+across each pair in the same runs: 56.6 to 78.9 ps). So one up-and-back hop across each
+of the lock code's two neighbouring pairs before the lock flag would bring the row inside
+its 6 ps with about 0.9 ps to spare. Not built yet (it changes the cold start in the
+model and the logic alike, with its cocotb cases): the row stays on `signoff/pending`
+with its best figure.

@@ -7,7 +7,8 @@ a loaded machine. The recorded attempts:
 |---|---|---|---|---|
 | 1 | cap 250 cycles, step at a fixed cycle (issue 2's bench) | time-out at 75 min, no figure | time-out | time-out |
 | 2 | step from the lock, start-up cut to ~25 cycles, cycle counts from the registers (clean-clone CI of 41abf2d) | 88.8 min, 223 cycles | 86.4 min, 226 | stopped at its 100-minute time-out |
-| 3 | step 2 cycles after the lock (was 8), the run ends 66 cycles after the step (was 72): runs by hand, three loop runs at once on the 8 cores (short tests and a contention check beside them for some minutes), 2026-12-21 00:01 | 70.1 min, 211 cycles (`build/runs/loop_typ_s50`) | not run by hand | 78.0 min, 227 cycles (`build/runs/loop_fast_s1`) |
+| 3 | step 2 cycles after the lock (was 8), the run ends 66 cycles after the step (was 72), `signoff run -j 6`: by hand, three loop runs at once on the 8 cores (short tests and a contention check beside them for some minutes), 2026-12-21 00:01; then the clean-clone CI of 9914979 | by hand 70.1 min, 211 cycles (`build/runs/loop_typ_s50`); CI 73.0 min, 211 cycles, 11.8 % | CI 70.6 min, 214 cycles, but `step_error_pct` 26.1 % (row `model_agreement`: at most 20) | by hand 78.0 min, 227 cycles, 19.4 % (`build/runs/loop_fast_s1`); the CI run was stopped once slow had failed |
+| 3b | the step 8 cycles after the lock again, the rest as in 3 | see the README's bench times (the clean-clone CI of the commit after 9914979) | | |
 
 The same attempt at 40 steps a DCO cycle instead of 50 (`--steps 40`, typ, same hour)
 took 73.0 minutes for 244 cycles: 16 % fewer time points a cycle (1,359 against 1,627)
@@ -27,15 +28,20 @@ residue -0.5 to +0.5 ns, preload +-1 MHz, a one-off script): the median lock mov
 most 13 cycles and every faster set has a worst start two to five times later than the
 register defaults' 189 cycles, so the defaults stay.
 
-**Fix (this attempt).** The step 2 cycles after the lock and 66 cycles after it (64 for
-the comparison, one for the last edge's clk_fb, one for the stop); `make check` runs
-`signoff run -j 6`, so that the three loop runs keep whole cores while the other
-benches share three (the other benches took ~190 core-minutes in the CI of 41abf2d and
-finish inside the loop's time). The step's 2 cycles move each response's 32-cycle mean
-before the step into the lock window: typ's comparison went from 10.2 to 11.8 %, fast
-gave 19.4 % (row `model_agreement`, at most 20). The model alone, its step moved from 0
-to 16 cycles after its lock, differs from itself by 3 to 7 % of the step (the bang-bang
-limit cycle's state at the step), so part of each figure is that state, not the model.
+**Fix (this attempt).** The run ends 66 cycles after the step (64 for the comparison, one
+for the last edge's clk_fb, one for the stop), and `make check` runs `signoff run -j 6`,
+so that the three loop runs keep whole cores while the other benches share three (they
+took ~190 core-minutes in the CI of 41abf2d and finish inside the loop's time): in the
+CI of 9914979 a reference cycle cost 18.4 s at typ against 20.6 s in the CI of 41abf2d.
+The step 2 cycles after the lock instead of 8 was tried too and taken back: each
+response's mean over the 32 cycles before its step then reaches back before the lock,
+and slow's comparison went from 8.8 to 26.1 % (typ 10.2 to 11.8 %, fast 19.4 %). The
+model alone, its step moved from 0 to 16 cycles after its lock, differs from itself by
+3 to 7 % of the step (the bang-bang limit cycle's state at the step), so part of each
+figure is that state, not the model. With the step 8 cycles after the lock and 64 cycles
+compared (a part of the 72 compared before), the comparison can only equal or undercut
+the CI of 41abf2d at typ and slow, and the fast run of the project's CI of af91e8b,
+where `model_agreement` passed at every corner.
 
 **Still open.** 60 and 45 minutes are not reached; a faster lock needs a gear schedule
 whose worst start is as good as the present one's, or a cheaper deck (fewer devices to

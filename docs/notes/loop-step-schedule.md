@@ -12,8 +12,8 @@ comparison needs.
 
 **Fix.**
 - The bench's own harness (in the d_cosim wrapper tb/loop_cosim.v, not in the product's
-  logic) raises `step_en` STEP_MARGIN reference cycles after the lock flag rose (8 at first,
-  2 since 2026-12-21: docs/notes/loop-bench-time.md; at every corner since
+  logic) raises `step_en` STEP_MARGIN reference cycles after the lock flag rose (8; 2 was tried on 2026-12-21
+  and gave 26.1 % at slow: docs/notes/loop-bench-time.md; at every corner since
   docs/notes/loop-slow-step-gear.md), on a falling reference edge, and the deck's B source then passes the copy of
   the reference that is 15 ps later. `done` rises AFTER_STEP reference cycles (72 at first, 66 since) after
   the step and ngspice's `stop when v(done) > 0.5` ends the transient there. So the step
