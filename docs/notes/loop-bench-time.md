@@ -8,7 +8,7 @@ a loaded machine. The recorded attempts:
 | 1 | cap 250 cycles, step at a fixed cycle (issue 2's bench) | time-out at 75 min, no figure | time-out | time-out |
 | 2 | step from the lock, start-up cut to ~25 cycles, cycle counts from the registers (clean-clone CI of 41abf2d) | 88.8 min, 223 cycles | 86.4 min, 226 | stopped at its 100-minute time-out |
 | 3 | step 2 cycles after the lock (was 8), the run ends 66 cycles after the step (was 72), `signoff run -j 6`: by hand, three loop runs at once on the 8 cores (short tests and a contention check beside them for some minutes), 2026-12-21 00:01; then the clean-clone CI of 9914979 | by hand 70.1 min, 211 cycles (`build/runs/loop_typ_s50`); CI 73.0 min, 211 cycles, 11.8 % | CI 70.6 min, 214 cycles, but `step_error_pct` 26.1 % (row `model_agreement`: at most 20) | by hand 78.0 min, 227 cycles, 19.4 % (`build/runs/loop_fast_s1`); the CI run was stopped once slow had failed |
-| 3b | the step 8 cycles after the lock again, the rest as in 3 | see the README's bench times (the clean-clone CI of the commit after 9914979) | | |
+| 3b | the step 8 cycles after the lock again, the rest as in 3 (clean-clone CI of 6c18b72, 98 minutes in all, SIGNOFF OPEN) | 84.4 min, 217 cycles, 10.2 % | 82.3 min, 220 cycles, 8.8 % | 96.0 min, 233 cycles, 11.1 %, 4 minutes inside its time-out of 100 (raised to 110 after it) |
 
 The same attempt at 40 steps a DCO cycle instead of 50 (`--steps 40`, typ, same hour)
 took 73.0 minutes for 244 cycles: 16 % fewer time points a cycle (1,359 against 1,627)
