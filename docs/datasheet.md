@@ -104,13 +104,15 @@ figure; the review table is docs/review.md.
 What stands open at this release of the schematic, in short (the pending list has each
 row's figure and reason):
 - `dj_pp`: the first coarse hop across a pair after lock swings the phase 57 to 79 ps
-  in the model (docs/notes/dj-pp-first-hop.md); without hops 4.5 to 4.6 ps.
+  in the model (bench `model`, clean-clone CI run of 6c18b72; docs/notes/dj-pp-first-hop.md);
+  without hops 4.5 to 4.6 ps.
 - `jitter_rms`, `dco_phase_noise`: no device-noise bench yet (the DCO's layout issue).
-- `power`: the analog part is measured (7.234 mW at typ, locked, spine running); the
+- `power`: the analog part is measured (7.234 mW at typ, locked, spine running; bench `loop`, schematic,
+  clean-clone CI run of 6c18b72); the
   logic's part needs the OpenROAD flow.
 - `logic_setup_slack`, `logic_hold_slack`, `logic_drc`: the logic's flow is not built.
 - every DCO row is judged on the schematic: the DCO is not drawn (`dco_layout`, L7).
-- stretch rows: `relock` misses at slow (2.032 us over 2 us); `fabric_duty` has no bench.
+- stretch rows: `relock` misses at slow (2.032 us over 2 us, model, same run); `fabric_duty` has no bench.
 
 ## Block figures
 

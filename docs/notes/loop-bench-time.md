@@ -43,6 +43,13 @@ compared (a part of the 72 compared before), the comparison can only equal or un
 the CI of 41abf2d at typ and slow, and the fast run of the project's CI of af91e8b,
 where `model_agreement` passed at every corner.
 
+**What the comparison gave up.** It now covers 64 cycles after the step, not 72. 64 is
+the architecture's least (R11: "at least 64"), but it is a narrower window than before,
+so the figure can only stay the same or drop. In the CI of 6c18b72, typ and slow gave the
+same figures with 64 cycles as the CI of 41abf2d gave with 72 (10.2 and 8.8 %). No CI has
+compared fast over 72 cycles with the step 8 cycles after the lock. The project's CI of
+af91e8b did, and the row passed there, but that run's figure is not on record here.
+
 **Still open.** 60 and 45 minutes are not reached; a faster lock needs a gear schedule
 whose worst start is as good as the present one's, or a cheaper deck (fewer devices to
 evaluate, issue 7's DCO). `loop_bench_time` stays in signoff/pending with the figures of
