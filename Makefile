@@ -3,12 +3,13 @@
 # corner's models and the cells; CORNER is typ, slow or fast.
 
 CONFIG  := signoff/shrewdclock.toml
+PDK_ROOT ?= /opt/pdk
 CORNER  ?= typ
 VENV    := .venv
 PY      := $(VENV)/bin/python
 SIMDIR   = build/signoff/shrewdclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv lock check pytest cocotb synth signoff pending dco loop bbpd divider model rtl design regs clean
+.PHONY: all venv lock check pytest cocotb synth signoff pending dco dco_pn loop bbpd divider model rtl design regs layout clean
 
 all: lock
 
@@ -25,7 +26,7 @@ venv: $(PY)
 # writes docs/plots/lock_typ.png.
 # signoff sim exits non-zero while a row of the bench is unmeasured (power: the logic's
 # part is not built, signoff/pending), so the job's own verdict is the bench's `locked`.
-lock: $(PY)
+lock: $(PY) layout
 	-PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) loop --corner typ
 	cp $(call SIMDIR,loop)/lock_typ.png docs/plots/lock_typ.png
 	@echo "lock transient: docs/plots/lock_typ.png; run folder: $(call SIMDIR,loop)"
@@ -49,14 +50,15 @@ synth:
 
 # -j 6: the three loop runs (the longest, started first) keep whole cores while the other
 # benches share three (docs/notes/loop-bench-time.md)
-signoff: $(PY)
+signoff: $(PY) layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG) -j 6
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/dco.toml
 
 pending:
 	@echo "---- signoff/pending: what is not built or not met yet ----"
 	@cat signoff/pending
 
-dco loop bbpd divider model rtl: $(PY)
+dco dco_pn loop bbpd divider model rtl: $(PY) layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
 	@echo "results: $(call SIMDIR,$@)"
 
@@ -67,6 +69,16 @@ design: $(PY)
 # The logic's register reset values from the one source of defaults.
 regs:
 	python3 model/registers.py
+
+# The DCO's layout (layout/dco.tcl, Magic with the kit's device generators), then the
+# rppd EXTBlock that Magic's GDS lacks: build/layout/dco.gds, which signoff/dco.toml checks;
+# then its extraction (capacitance only, signoff extract) with the parallel devices merged
+# (layout/merge.py): build/extracted/dco_merged.spice, the dco that the benches simulate.
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dco.tcl </dev/null
+	python3 layout/extblock.py build/layout/dco_magic.gds build/layout/dco.gds
+	signoff extract signoff/dco.toml dco
+	python3 layout/merge.py build/extracted/dco.spice build/extracted/dco_merged.spice
 
 clean:
 	rm -rf build tb/sim_build tb/results.xml

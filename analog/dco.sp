@@ -50,58 +50,15 @@ XCRS  VDD VSS OUTP OUTN C5 C4 C3 C2 C1 C0 dco_coarse
 XFIN  VSS OUTP OUTN F31 F30 F29 F28 F27 F26 F25 F24 F23 F22 F21 F20 F19 F18 F17 F16
 + F15 F14 F13 F12 F11 F10 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 dco_fine
 XPRP  VDD VSS OUTP OUTN UP ACQ TRK dco_prop
-* CFIX     fixed tank capacitor cap_cmim 10.8u x 10.8u (~0.18 pF differential): the
-*          core, banks and loads alone put the top code well above 4.4 GHz; this brings
-*          it to ~4.42 GHz (13u with the earlier coarse cell, whose switch nodes carried
-*          less capacitance when out: docs/notes/dco-device-budget.md).
+* CFIX     fixed tank capacitor cap_cmim 7.6u x 7.6u (~0.09 pF differential), sized on the
+*          extracted cell: the drawn tank's wiring, the junctions and the core's RF fingers
+*          add ~0.09 to 0.12 pF differential and took 7.8 % off the top code at slow with
+*          the schematic's 10.8u (3.99 GHz, under dco_high's 4.08); 7.6u centres the
+*          extracted range at every corner (docs/notes/dco-extracted-shift.md). The
+*          schematic alone now runs ~4 % above the extracted cell.
 *          As MIM it follows the cap corners (+-10 %), which widens the range at the
-*          corners the way R4 needs (slow: lower, fast: higher) only by ~1.5 % in f
-XCFIX OUTP OUTN cap_cmim w=10.8u l=10.8u m=1
-* wire load, removed once drawn: DCO outputs to div2_ms, 20 fF a side
-CWOP OUTP VSS 20f
-CWON OUTN VSS 20f
-* wire load, removed once drawn: bank control lines, 5 fF each
-CWC5 C5 VSS 5f
-CWC4 C4 VSS 5f
-CWC3 C3 VSS 5f
-CWC2 C2 VSS 5f
-CWC1 C1 VSS 5f
-CWC0 C0 VSS 5f
-CWF31 F31 VSS 5f
-CWF30 F30 VSS 5f
-CWF29 F29 VSS 5f
-CWF28 F28 VSS 5f
-CWF27 F27 VSS 5f
-CWF26 F26 VSS 5f
-CWF25 F25 VSS 5f
-CWF24 F24 VSS 5f
-CWF23 F23 VSS 5f
-CWF22 F22 VSS 5f
-CWF21 F21 VSS 5f
-CWF20 F20 VSS 5f
-CWF19 F19 VSS 5f
-CWF18 F18 VSS 5f
-CWF17 F17 VSS 5f
-CWF16 F16 VSS 5f
-CWF15 F15 VSS 5f
-CWF14 F14 VSS 5f
-CWF13 F13 VSS 5f
-CWF12 F12 VSS 5f
-CWF11 F11 VSS 5f
-CWF10 F10 VSS 5f
-CWF9 F9 VSS 5f
-CWF8 F8 VSS 5f
-CWF7 F7 VSS 5f
-CWF6 F6 VSS 5f
-CWF5 F5 VSS 5f
-CWF4 F4 VSS 5f
-CWF3 F3 VSS 5f
-CWF2 F2 VSS 5f
-CWF1 F1 VSS 5f
-CWF0 F0 VSS 5f
-CWUP UP VSS 5f
-CWACQ ACQ VSS 5f
-CWTRK TRK VSS 5f
+*          corners the way R4 needs (slow: lower, fast: higher) only by ~1 % in f
+XCFIX OUTP OUTN cap_cmim w=7.6u l=7.6u m=1
 .ends dco
 
 * ---------------------------------------------------------------------------------

@@ -35,6 +35,7 @@ cell's taps settle within a few ns; the first window waits 104 cycles (~26 ns).
 """
 import argparse
 import os
+import re
 import sys
 import threading
 import time
@@ -134,9 +135,9 @@ def deck(segs, t_stop, step_ps, title):
         "* ============================== CONTROL ==============================",
         ".control",
         "echo coil_l_scale_used = $&coil_l_scale_used",
-        "save v(outp) v(outn) i(VDD)",
+        "save v(outp) v(outn) i(VDD) v(xdut.ls)",
         f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p uic",
-        "wrdata wave.txt v(outp) v(outn) i(VDD)",
+        "wrdata wave.txt v(outp) v(outn) i(VDD) v(xdut.ls)",
         "quit",
         ".endc",
         ".end",
@@ -145,12 +146,13 @@ def deck(segs, t_stop, step_ps, title):
 
 
 def load_wave(path):
-    """wrdata columns: t v(outp) t v(outn) t i(vdd)."""
+    """wrdata columns: t v(outp) t v(outn) t i(vdd) t v(xdut.ls) (the NMOS pair's
+    common source, dco port LS)."""
     d = np.loadtxt(path)
-    return d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    return d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
 
 
-def windows(segs, t, vp, vn, ivdd, vdd):
+def windows(segs, t, vp, vn, ivdd, vdd, ls=None):
     """Per segment: frequency over its measure count of cycles after its settle count,
     peak swing a side, common mode and supply power over the same cycles."""
     tc = crossings(t, vp - vn, 0.0)
@@ -171,6 +173,7 @@ def windows(segs, t, vp, vn, ivdd, vdd):
             f_hz=1.0 / period_s,
             swing_v=0.5 * ((vp[m].max() - vp[m].min()) + (vn[m].max() - vn[m].min())) / 2,
             cm_v=0.5 * (vp[m].mean() + vn[m].mean()),
+            ls_v=float(ls[m].mean()) if ls is not None else float("nan"),
             power_w=-np.trapezoid(ivdd[m], t[m]) / (tb - ta) * vdd,
         )
     return out
@@ -183,10 +186,56 @@ def simulate(name, settings, step_ps, workdir, corner):
     used = spice.figures(out).get("coil_l_scale_used")
     if used is None:
         raise RuntimeError(f"dco bench: {name} did not echo its coil_l_scale")
-    t, vp, vn, ivdd = load_wave(run_dir / "wave.txt")
-    w = windows(segs, t, vp, vn, ivdd, spice.corner_vdd(corner))
+    t, vp, vn, ivdd, ls = load_wave(run_dir / "wave.txt")
+    w = windows(segs, t, vp, vn, ivdd, spice.corner_vdd(corner), ls)
     w["_coil_l_scale"] = used
     return w
+
+
+def core_sizes():
+    """W, L, ng of the core's NMOS and PMOS pair devices, read from dco_core in
+    analog/dco.sp (the extracted cell has the same sizes under other names)."""
+    text = (ROOT / "analog" / "dco.sp").read_text()
+    core = text[text.index(".subckt dco_core"):text.index(".ends dco_core")]
+    sizes = {}
+    for name, model in (("XMN1", "sg13_lv_nmos"), ("XMP1", "sg13_lv_pmos")):
+        line = next(x for x in core.splitlines() if x.startswith(name + " "))
+        kv = dict(re.findall(r"(\w+)=([\w.]+)", line))
+        sizes[model] = (kv["w"], kv["l"], kv["ng"])
+    return sizes
+
+
+def core_points(workdir, corner, cm_v, ls_v, vdd):
+    """The core pairs' DC points while oscillating: a replica of each pair device at the
+    time averages of its terminals (gate and drain at the outputs' common mode, source
+    at LS for the NMOS and VDD for the PMOS; bulk as in the core), one .op.
+    Returns per device Vgs, Vth, Vgs - Vth, Id and gm/Id (magnitudes for the PMOS)."""
+    sz = core_sizes()
+    wn, ln, ngn = sz["sg13_lv_nmos"]
+    wp, lp, ngp = sz["sg13_lv_pmos"]
+    deck = "\n".join([
+        "* dco bench: core pairs' DC points (replicas at the oscillating averages)",
+        f"VDD vdd 0 {vdd}",
+        f"VCM cm 0 {cm_v:.6f}",
+        f"VLS ls 0 {ls_v:.6f}",
+        f"XMN cm cm ls 0 sg13_lv_nmos w={wn} l={ln} ng={ngn} m=1",
+        f"XMP cm cm vdd vdd sg13_lv_pmos w={wp} l={lp} ng={ngp} m=1",
+        ".control",
+        "op",
+        *(f"print @n.xm{d}.nsg13_lv_{k}mos[{q}]" for d, k in (("n", "n"), ("p", "p"))
+          for q in ("vgs", "vth", "ids", "gm")),
+        "quit",
+        ".endc",
+        ".end", ""])
+    out = spice.run(deck, Path(workdir) / "core_op", corner, cells=[], name="core_op")
+    vals = {}
+    for m in re.finditer(r"@n\.xm([np])\.nsg13_lv_[np]mos\[(\w+)\]\s*=\s*(\S+)", out):
+        vals[(m.group(1), m.group(2))] = abs(float(m.group(3)))
+    res = {}
+    for d in ("n", "p"):
+        vgs, vth, ids, gm = (vals[(d, q)] for q in ("vgs", "vth", "ids", "gm"))
+        res[d] = dict(vgs=vgs, vth=vth, vov=vgs - vth, ids=ids, gm_id=gm / ids)
+    return res
 
 
 def sweep_settings(codes, settle_code=24, settle_fine=8, meas=20):
@@ -302,6 +351,21 @@ def main():
     print(f"power_mw = {st['f16']['power_w'] * 1e3:.3f}")
     print(f"swing_mv = {min(v['swing_v'] for v in st.values()) * 1e3:.1f}")
     print(f"cm_mv = {st['f16']['cm_v'] * 1e3:.1f}")
+    # the core's DC points at the 4 GHz code (design review L7): Vgs - Vth and gm/Id of
+    # each pair device at the time averages of its terminals while oscillating
+    vdd = spice.corner_vdd(a.corner)
+    print(f"core_i_ma = {st['f16']['power_w'] / vdd * 1e3:.3f}")
+    print(f"ls_mv = {st['f16']['ls_v'] * 1e3:.1f}")
+    try:
+        cp = core_points(workdir, a.corner, st["f16"]["cm_v"], st["f16"]["ls_v"], vdd)
+    except Exception as err:  # a failed .op fails the bench
+        print(f"dco bench: core DC points: {err}", file=sys.stderr)
+        return 1
+    for d, name in (("n", "mn"), ("p", "mp")):
+        print(f"core_{name}_vgs_mv = {cp[d]['vgs'] * 1e3:.1f}")
+        print(f"core_{name}_vth_mv = {cp[d]['vth'] * 1e3:.1f}")
+        print(f"core_{name}_vov_mv = {cp[d]['vov'] * 1e3:.1f}")
+        print(f"core_{name}_gm_id = {cp[d]['gm_id']:.2f}")
     print(f"bench_wall_min = {(time.time() - t_start) / 60:.1f}")
     print(f"# run folder: {workdir}")
     plot(codes, f0, f32, a.corner, scale)

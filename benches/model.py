@@ -1,7 +1,8 @@
-"""Bench `model`: the loop model fitted to this corner's transistors, and its
-deterministic jitter after lock (row dj_pp), without and with coarse hops in tracking;
-then the logic (cocotb, RTL) against the fitted model: lock time, the monitor's flags
-and the relock (rows lock_time, ref_loss_flag, freq_step_flag, relock).
+"""Bench `model`: the loop model fitted to this corner's transistors, its integrated
+jitter at the typical corner (row jitter_rms) and its deterministic jitter after lock
+(row dj_pp), without and with coarse hops in tracking; then the logic (cocotb, RTL)
+against the fitted model: lock time, the monitor's flags and the relock (rows
+lock_time, ref_loss_flag, freq_step_flag, relock).
 
 Run by signoff (command bench, every block a cell, once a corner) or by hand:
     python3 benches/model.py --corner typ [--dir build/runs/NAME/typ]
@@ -23,10 +24,27 @@ design review R3, R7, R9, R11; second review case 2):
       replica's aim, R8): its flip skew after UP = 0 and after UP = 1 (offset and
       hysteresis), and its FB-pin edge to UPD at 1 ps from balance (R9: the model's
       one-cycle latency needs UPD settled before clk_fb's falling edge, 4 ns on);
- 2. fits model/loop.py's Dco to these figures (benches/loop.py `fitted_dco`) and runs
-    the model noise-free (model/loop.py's Logic, the logic's filter, hop and gears, with
-    the register defaults of model/registers.toml; the detector with the measured
-    offset and hysteresis):
+    - at JITTER_CORNERS (typ) only, the loop's noise sources: the detector's (with the
+      reference's replica path) and the divider chain's white timing noise a cycle,
+      from .noise at each edge's bias point (benches/noise_sources.py), and the DCO's
+      phase noise at the coarse code nearest 4.0 GHz, L = a2/df^2 + a3/df^3, from its
+      impulse sensitivity and .noise (benches/pn.py `dco_noise`);
+ 2. at JITTER_CORNERS, the integrated jitter (row jitter_rms): model/noise.py, the
+    tracking loop linearised in z (the proportional cell's tracking step Kp, switched
+    pd_t_upd_ps after clk_fb's edge; the integral KI2 through the fine bank, one cycle
+    late), the bang-bang detector as K_bb = sqrt(2/pi) / sigma_t with sigma_t, the rms
+    of the detector's input, found by iteration; the sources above, the reference's
+    -150 dBc/Hz floor (x32 at 4 GHz), the delta-sigma's error and the detector's own
+    residue (its limit cycle, linearised); each source's phase noise at the output over
+    10 kHz .. 62.5 MHz (the DCO's edges at 4.0 GHz, with the hold of the codes between
+    edges) and its integral; the plot pn_sources.png in the run folder (phase noise by
+    source); and a time-domain check: the same sources drawn (seeded) into
+    model/loop.py's loop locked in tracking at TD_FRACTIONS lock frequencies across a
+    fine unit (the DCO's white part only), TD_CYCLES cycles each;
+    then fits model/loop.py's Dco to the measured figures (benches/loop.py `fitted_dco`)
+    and runs the model noise-free (model/loop.py's Logic, the logic's filter, hop and
+    gears, with the register defaults of model/registers.toml; the detector with the
+    measured offset and hysteresis):
     - without hops: from 64 starts with the lock frequency spread across one fine unit
       (the delta-sigma's limit cycle changes with the fraction) and the loop bench's own
       starts (preload -1, 0, +1 MHz, re-phase residue +-0.5 ns), the phase error's peak-to-peak over DJ_WINDOW cycles from
@@ -82,6 +100,19 @@ Figures (name = number; the units are in the names):
                            side of the flip, the later
   lock_cycles_max          the latest lock of the no-hop starts, cycles from gear 0
   dj_pp_nohop_ps, dj_pp_hop_ps, dj_pp_ps
+  jitter_rms_ps            (typ) integrated jitter 10 kHz .. 62.5 MHz of the DCO's edges
+                           (the same in seconds for the 2.0 GHz fabric clock, up to the
+                           divide-by-2's and the spine's own edge noise), all sources (RSS)
+  jitter_dco_ps, jitter_ref_ps, jitter_pd_ps, jitter_div_ps, jitter_dsm_ps, jitter_bb_ps
+                           each source's share: DCO, reference floor, detector with the
+                           replica path, divider chain, delta-sigma, bang-bang residue
+  sigma_t_ps, k_bb_per_ps  the detector input's rms and the detector's gain at it
+  loop_bw_mhz, loop_peak_db   where |G/(1+G)|^2 falls to 1/2, and its peak
+  dco_pn_1mhz_dbc          the DCO's L(1 MHz) at the lock code (benches/pn.py)
+  pd_sigma_fs, div_sigma_fs   the detector's and the divider chain's timing noise a cycle
+  jitter_seq_ps            jitter_rms_ps without the hold (the DCO sampled at clk_fb's edges)
+  jitter_td_ps, sigma_t_td_ps, td_lock_share_min   the time-domain check: worst over the
+                           lock frequencies, and the least share of its cycles with lock up
   hop_pairs, hops_min, hops_max   forced-hop runs and the hops each made (2 expected)
   hop_lock_held            1 when the lock flag held from its rise to the end in every
                            forced-hop run (the hop drops to gear 1 with lock held)
@@ -90,7 +121,8 @@ Figures (name = number; the units are in the names):
   lock_time_us, ref_loss_flag_us, freq_step_flag_us, relock_us   cocotb, microseconds
                            of simulated time, worst over each row's cases
 Exits non-zero when a simulation fails, a model run does not lock, or a cocotb case
-fails or does not run.
+fails or does not run. Files in the run folder: measured.json (the transistor figures and
+the noise sources, for --refit), pn_sources.png (typ: docs/plots/pn_sources.png's source).
 """
 import argparse
 import importlib.util
@@ -108,6 +140,8 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 import loop  # noqa: E402  (model/loop.py: the loop model)
 import measure  # noqa: E402
+import noise as loop_noise  # noqa: E402  (model/noise.py: the loop's phase noise, linearised)
+import noise_sources  # noqa: E402  (benches/noise_sources.py: detector and divider noise)
 import registers  # noqa: E402
 import spice  # noqa: E402
 
@@ -144,6 +178,12 @@ DRIFT_HZ = 400.0           # forced hops: the DCO's drift a reference cycle (qua
                            # 5 % of tracking's integral step, ~8.6 kHz; see drift_check)
 HOLD = 2000                # cycles after each hop before the drift reverses / the run ends
 HOP_RUN_MAX = 200000       # cap on a forced-hop run, cycles
+
+# ---- the integrated jitter (row jitter_rms, typical corner) --------------------------
+JITTER_CORNERS = ("typ",)  # the row's corner: the noise measurements and the jitter run there only
+TD_FRACTIONS = 8           # the time-domain check: the lock frequency at 8 places across a fine unit
+TD_CYCLES = 1 << 17        # ... each run this many cycles after TD_SETTLE (Welch segments of 2^16)
+TD_SETTLE = 4000
 
 # ---- the measurements ------------------------------------------------------------
 SPAN_MORE = 2              # coarse pairs measured beyond the probe's, on each side
@@ -459,7 +499,8 @@ def hop_run(dco, code, flips_s, regs=None, logic=loop.Logic):
 # ----------------------------------------------------------------------------------
 
 def measure_all(workdir, corner):
-    """Every transistor figure the fit needs; returns (probe, tc, temps, pd)."""
+    """Every transistor figure the fit needs; returns (probe, tc, temps, pd, noise) (noise:
+    None outside JITTER_CORNERS)."""
     vdd = spice.corner_vdd(corner)
     probe = loop_bench.dco_probe(workdir / "probe", corner, [])
     probe["coarse_steps_hz"].update(wider_steps(workdir / "span", corner, probe))
@@ -467,7 +508,83 @@ def measure_all(workdir, corner):
     flip0, flip1 = pd_flip_search(workdir / "pd", corner, vdd)
     t_upd = pd_upd_timing(workdir / "pd", corner, vdd, flip0, flip1)
     pd = dict(flip0_ps=flip0, flip1_ps=flip1, t_upd_ps=t_upd)
-    return probe, tc, f_t, pd
+    nz = measure_noise(workdir, corner) if corner in JITTER_CORNERS else None
+    return probe, tc, f_t, pd, nz
+
+
+def measure_noise(workdir, corner):
+    """The loop's noise sources through the transistor netlists: the detector's and the
+    divider chain's white timing noise (benches/noise_sources.py) and the DCO's phase
+    noise at the coarse code nearest 4.0 GHz (benches/pn.py dco_noise: impulse sensitivity
+    and .noise). Returns a dict for save_measured."""
+    import pn  # benches/pn.py (imported here: only the jitter's corners need it)
+    t0 = time.time()
+    pdn = noise_sources.detector_noise(workdir / "noise_pd", corner)
+    divn = noise_sources.divider_noise(workdir / "noise_div", corner)
+    noise_sources.print_edges("detector", pdn["edges"])
+    noise_sources.print_edges("divider", divn["edges"])
+    t1 = time.time()
+    # the code: dco_noise's own search (nearest 4.0 GHz at fine 16, its kicks' period
+    # follows from it), on the dco cell with its coils as benches/pn.py builds it
+    dn = pn.dco_noise(workdir / "pn", corner, log=lambda m: print(m if m.startswith("#") else f"# {m}",
+                                                                     file=sys.stderr))
+    print(f"# noise sources: detector and divider {t1 - t0:.0f} s, DCO {time.time() - t1:.0f} s", file=sys.stderr)
+    return dict(sigma_pd_s=pdn["sigma_s"], sigma_div_s=divn["sigma_s"], pd_pin_skew_ps=pdn["pin_skew_ps"],
+                edges={e["name"]: e["sigma_s"] for e in pdn["edges"] + divn["edges"]},
+                dco=dict(f0_hz=dn["f0_hz"], code=dn["code"], pn_1mhz_dbc=dn["pn_1mhz_dbc"], a2=dn["a2"], a3=dn["a3"],
+                         sources={k: dict(a2=v["a2"], a3=v["a3"]) for k, v in dn["sources"].items()}))
+
+
+def jitter_run(probe, pd, nz, workdir, corner):
+    """Row jitter_rms: model/noise.py with this corner's measured loop (tracking step, fine
+    unit, the register KI2, the proportional step's delay taken as the detector's UPD
+    delay: UP is the same latch's other buffer) and the measured sources, the reference's
+    -150 dBc/Hz floor; the phase-noise plot by source; and the time-domain check (the
+    noise drawn into model/loop.py's loop, TD_FRACTIONS lock frequencies, the DCO's white
+    part only). Returns (figures, result)."""
+    g = loop_noise.gains_from(probe["kp_trk_hz"], probe["kfine_hz"], REGS["KI2"], t_prop_s=pd["t_upd_ps"] * 1e-12)
+    dn = nz["dco"]
+    src = loop_noise.make_sources(g, nz["sigma_pd_s"], nz["sigma_div_s"], loop_noise.dco_psd(dn["a2"], dn["a3"]))
+    res = loop_noise.jitter(g, src)
+    fig = {"jitter_rms_ps": res["total_rms_s"] * 1e12}
+    for name in ("dco", "ref", "pd", "div", "dsm", "bb"):
+        fig[f"jitter_{name}_ps"] = res["rms_s"][name] * 1e12
+    fig["sigma_t_ps"] = res["sigma_x_s"] * 1e12
+    fig["k_bb_per_ps"] = res["k_bb"] * 1e-12
+    fig["loop_bw_mhz"] = res["bw_hz"] / 1e6
+    fig["loop_peak_db"] = res["peak_db"]
+    fig["dco_pn_1mhz_dbc"] = dn["pn_1mhz_dbc"]
+    fig["pd_sigma_fs"] = nz["sigma_pd_s"] * 1e15
+    fig["div_sigma_fs"] = nz["sigma_div_s"] * 1e15
+    seq = loop_noise.jitter(g, src, held=False)
+    fig["jitter_seq_ps"] = seq["total_rms_s"] * 1e12
+    # the time-domain check
+    dco = loop_bench.fitted_dco(probe)
+    td = []
+    for j in range(TD_FRACTIONS):
+        # 4.0 GHz at the integrator's mid plus j/TD_FRACTIONS of a unit, in tracking (the
+        # delta-sigma's pattern changes with the fraction), whatever the code's own f
+        units = 16 + j / TD_FRACTIONS
+        d = loop.Dco(**{**dco.__dict__, "f0_hz": F_TARGET_HZ - dco.trk_mid_hz - dco.kfine_hz * units})
+        int0 = int(round(units * ONE))
+        r = loop_noise.time_domain(d, REGS, int0, nz["sigma_pd_s"], nz["sigma_div_s"], dn["a2"],
+                                   n=TD_CYCLES, settle=TD_SETTLE, seed=1 + j)
+        td.append(r)
+        print(f"# time-domain check, lock {j}/{TD_FRACTIONS} fine unit off the preload: sigma_t "
+              f"{r['sigma_x_s'] * 1e12:.3f} ps, jitter {r['rms_s'] * 1e12:.3f} ps "
+              f"(sampled {r['rms_seq_s'] * 1e12:.3f}), "
+              f"lock held {r['lock_share']:.3f}, hops {r['hops']}", file=sys.stderr)
+    fig["jitter_td_ps"] = max(r["rms_s"] for r in td) * 1e12
+    fig["sigma_t_td_ps"] = max(r["sigma_x_s"] for r in td) * 1e12
+    fig["td_lock_share_min"] = min(r["lock_share"] for r in td)
+    run = "/".join(Path(workdir).resolve().parts[-3:])
+    title = (f"shrewdclock {corner}: phase noise by source at the DCO (4.0 GHz), model/noise.py\n"
+             f"sigma_t {fig['sigma_t_ps']:.3f} ps, K_bb {fig['k_bb_per_ps']:.3f}/ps, loop "
+             f"{fig['loop_bw_mhz']:.2f} MHz; sources: benches/noise_sources.py, benches/pn.py\n"
+             f"bench model, run .../{run}")
+    if not loop_noise.plot(res, workdir / "pn_sources.png", title):
+        print("# matplotlib not installed: no pn_sources.png", file=sys.stderr)
+    return fig, res
 
 
 def fit_and_run(probe, pd):
@@ -522,19 +639,20 @@ def cocotb_figures(dco, workdir):
     return records, worst, problems, (tests, failed)
 
 
-def save_measured(path, corner, probe, tc, f_t, pd):
+def save_measured(path, corner, probe, tc, f_t, pd, nz=None):
     """The run's transistor figures, for a refit by hand (--refit)."""
     probe = {k: ({str(c): float(v) for c, v in val.items()} if k == "coarse_steps_hz" else
                  (int(val) if k == "code" else float(val))) for k, val in probe.items()}
     path.write_text(json.dumps(dict(corner=corner, probe=probe, tc_ppm_per_c=float(tc),
                                     f_at_temp_hz={str(t): float(f) for t, f in f_t.items()},
-                                    pd={k: float(v) for k, v in pd.items()}), indent=1) + "\n")
+                                    pd={k: float(v) for k, v in pd.items()}, noise=nz), indent=1,
+                               default=float) + "\n")
 
 
 def load_measured(path):
     m = json.loads(path.read_text())
     probe = dict(m["probe"], coarse_steps_hz={int(c): v for c, v in m["probe"]["coarse_steps_hz"].items()})
-    return probe, m["tc_ppm_per_c"], {float(t): f for t, f in m["f_at_temp_hz"].items()}, m["pd"]
+    return probe, m["tc_ppm_per_c"], {float(t): f for t, f in m["f_at_temp_hz"].items()}, m["pd"], m.get("noise")
 
 
 def step_figures(probe):
@@ -560,15 +678,15 @@ def main():
         if os.environ.get("SIGNOFF_DIR"):
             print("model.py: --refit is for runs by hand; signoff measures", file=sys.stderr)
             return 1
-        probe, tc, f_t, pd = load_measured(Path(a.refit))
+        probe, tc, f_t, pd, nz = load_measured(Path(a.refit))
         print(f"# refit from {a.refit}: no simulation in this run", file=sys.stderr)
     else:
         try:
-            probe, tc, f_t, pd = measure_all(workdir, a.corner)
-        except (RuntimeError, OSError, ValueError) as err:
+            probe, tc, f_t, pd, nz = measure_all(workdir, a.corner)
+        except (RuntimeError, OSError, ValueError, KeyError, IndexError) as err:
             print(f"model.py: {err}", file=sys.stderr)
             return 1
-        save_measured(workdir / "measured.json", a.corner, probe, tc, f_t, pd)
+        save_measured(workdir / "measured.json", a.corner, probe, tc, f_t, pd, nz)
     t_meas = time.time() - t_start
     print(f"code_4ghz = {probe['code']}")
     print(f"f16_ghz = {probe['f16_hz'] / 1e9:.6f}")
@@ -592,6 +710,23 @@ def main():
         print("model.py: UPD settles too close to clk_fb's falling edge for the model's one-cycle latency",
               file=sys.stderr)
         return 1
+    if nz is not None:
+        t_j = time.time()
+        try:
+            jfig, _ = jitter_run(probe, pd, nz, workdir, a.corner)
+        except (RuntimeError, ValueError) as err:
+            print(f"model.py: jitter: {err}", file=sys.stderr)
+            return 1
+        for k, v in jfig.items():
+            print(f"{k} = {v:.4f}" if k.startswith(("jitter_", "sigma_", "k_bb")) else f"{k} = {v:.3f}")
+        print(f"# jitter: model/noise.py and the time-domain check {time.time() - t_j:.0f} s; "
+              f"plot {workdir / 'pn_sources.png'}", file=sys.stderr)
+        sys.stdout.flush()
+    elif a.corner in JITTER_CORNERS:
+        print(f"model.py: jitter: {a.refit} holds no noise measurements: no jitter_rms_ps", file=sys.stderr)
+    else:
+        print(f"# jitter: measured and computed at {', '.join(JITTER_CORNERS)} only (row jitter_rms)",
+              file=sys.stderr)
     try:
         fig, runs = fit_and_run(probe, pd)
     except RuntimeError as err:

@@ -26,8 +26,10 @@ level above (dco + tank coil + degeneration coil) used by the benches and the lo
 | ACQ | in | logic | 1: 400 kHz step; 0: 100 kHz step |
 | TRK | in | logic | 1: the cell follows UP; 0: parked at mid |
 
-All controls are full-swing 0/VDD. Wire loads in the schematic (removed once drawn):
-20 fF on each output, 5 fF on each control line.
+All controls are full-swing 0/VDD. The wire loads of the nets that the level above
+routes, 20 fF on each output (to div2_ms) and 5 fF on each control line (from the
+logic), are in analog/dco_tank.sp, outside the drawn cell; the cell's own wiring comes
+from its extraction.
 
 ## Sizing argument
 
@@ -70,7 +72,7 @@ All controls are full-swing 0/VDD. Wire loads in the schematic (removed once dra
   carry RF while a part is parked, and their AC ground must not depend on UP
   (docs/notes/dco-device-budget.md).
 - Device count: 60 MOS instances (core 5, coarse 6, fine 32, proportional 17; 107
-  before), 24 cap_cmim, 17 rppd, plus 43 wire-load capacitors; the coarse bits and
+  before), 24 cap_cmim, 17 rppd (the 43 wire-load capacitors are in the level above); the coarse bits and
   core use m/ng for devices in parallel.
 
 ## Bench
@@ -132,9 +134,40 @@ versions, see the notes).
 Not run: the frequency's temperature coefficient (architecture, dco bench), phase
 noise (`dco_pn`), extraction, mismatch, the loop with this cell.
 
+## Core DC points (review L7)
+
+The dco bench prints, at the 4 GHz code (fine 16), the core current, the swing and each
+pair device's DC point while it oscillates: a replica of the device at the time averages
+of its terminals (gate and drain at the outputs' common mode; source at LS for the NMOS,
+VDD for the PMOS), one `.op`, PSP's Vth (`benches/dco.py` `core_points`). Extracted cell
+(build/extracted/dco_merged.spice), runs of 2026-12-21 (`python3 benches/dco.py --corner C
+--dir build/runs/ext/dco2_C` with $SIGNOFF_HEADER and $SIGNOFF_NETLIST on that netlist):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| core current (mA, supply at the 4 GHz code) | 2.236 | 1.775 | 2.730 |
+| power (mW) | 2.683 | 2.023 | 3.440 |
+| swing a side (mV, least window) | 572.1 | 467.3 | 657.6 |
+| outputs' common mode (mV) | 565.5 | 537.9 | 600.0 |
+| LS, the NMOS sources (mV) | 29.6 | 30.3 | 32.3 |
+| NMOS pair Vgs / Vth (mV) | 535.9 / 332.3 | 507.7 / 317.8 | 567.7 / 317.5 |
+| NMOS pair Vgs - Vth (mV) | +203.6 | +189.8 | +250.2 |
+| NMOS pair gm/Id (1/V) | 8.51 | 8.04 | 7.70 |
+| PMOS pair (current reuse) Vsg / Vth (mV) | 634.5 / 383.0 | 602.1 / 365.9 | 660.0 / 369.1 |
+| PMOS pair Vsg - Vth (mV) | +251.5 | +236.1 | +290.9 |
+| PMOS pair gm/Id (1/V) | 7.32 | 7.28 | 6.57 |
+
+L7 is not met: the current-reuse PMOS sit 0.24 to 0.29 V above threshold, and the current
+follows process, supply and temperature (1.78 to 2.73 mA). Three recorded attempts at the
+specified core (AC-coupled PMOS gates biased below threshold, a tail mirror from VBN) and
+why none fits 1.14 V are in `docs/notes/dco-l7-subthreshold.md`; the row stays on
+`signoff/pending`.
+
 ## Design notes
 
 - `docs/notes/dco-headroom.md`: a mirrored tail does not fit 1.14 V; self-biased core.
+- `docs/notes/dco-l7-subthreshold.md`: review L7's sub-threshold current-reuse devices and
+  bias-set current, three attempts; none fits 1.14 V.
 - `docs/notes/dco-top-frequency.md`: first tank at 5.5 GHz; fixed MIM, smaller units.
 - `docs/notes/dco-trap-edges.md`: 20 ps edges on all fine lines stopped trap.
 - `docs/notes/dco-prop-acq-step.md`: shared tap saturated; one varactor a tap.
