@@ -9,7 +9,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIMDIR   = build/signoff/shrewdclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv lock check pytest cocotb synth signoff pending dco dco_pn loop bbpd divider model rtl design regs layout clean
+.PHONY: all venv lock check pytest cocotb synth signoff signoff_dco pending dco dco_pn loop bbpd divider model rtl design regs layout clean
 
 all: lock
 
@@ -26,7 +26,7 @@ venv: $(PY)
 # writes docs/plots/lock_typ.png.
 # signoff sim exits non-zero while a row of the bench is unmeasured (power: the logic's
 # part is not built, signoff/pending), so the job's own verdict is the bench's `locked`.
-lock: $(PY) layout
+lock: $(PY)
 	-PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) loop --corner typ
 	cp $(call SIMDIR,loop)/lock_typ.png docs/plots/lock_typ.png
 	@echo "lock transient: docs/plots/lock_typ.png; run folder: $(call SIMDIR,loop)"
@@ -36,7 +36,7 @@ lock: $(PY) layout
 # synthesis check (no latch), the sign-off, the pending list.
 # The sign-off's benches take the longest, so the other three run beside it.
 check:
-	$(MAKE) -j4 pytest cocotb synth signoff
+	$(MAKE) -j5 pytest cocotb synth signoff signoff_dco
 	$(MAKE) pending
 
 pytest: $(PY)
@@ -50,15 +50,19 @@ synth:
 
 # -j 6: the three loop runs (the longest, started first) keep whole cores while the other
 # benches share three (docs/notes/loop-bench-time.md)
-signoff: $(PY) layout
+signoff: $(PY)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG) -j 6
+
+# The drawn DCO alone: DRC (the kit's KLayout deck), LVS (netgen), its extraction and
+# its wiring row (signoff/dco.toml), beside the main run.
+signoff_dco: $(PY) layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/dco.toml
 
 pending:
 	@echo "---- signoff/pending: what is not built or not met yet ----"
 	@cat signoff/pending
 
-dco dco_pn loop bbpd divider model rtl: $(PY) layout
+dco dco_pn loop bbpd divider model rtl: $(PY)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
 	@echo "results: $(call SIMDIR,$@)"
 

@@ -163,7 +163,7 @@ def dco_deck(segments, step_ps):
               "* (from uic the supply current crept for ~150 ns and spoiled the steps: ",
               "* docs/notes/loop-probe-start.md)",
               ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0",
-              "* ---- CONTROL", ".options method=trap klu", ".control", "set filetype=binary",
+              "* ---- CONTROL", ".options method=trap", ".control", "set filetype=binary",
               f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p",
               "let vd = v(outp)-v(outn)", "write wave.raw vd i(vdd)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -303,9 +303,7 @@ def loop_deck(n_cycles, step_ps, vvp):
     t_stop = T0_REF_S + n_cycles * T_REF_S
     lines = [
         "* ================================ OPTIONS ================================",
-        "* KLU: with the extracted dco (1,118 wiring capacitors) Sparse took ~4 times the CPU",
-        "* a time point, KLU the schematic's (docs/notes/loop-klu-extracted.md)",
-        ".options method=trap klu",
+        ".options method=trap",
         "* ================================ SUPPLIES ===============================",
         "* one analog supply for every block; the logic runs in d_cosim (its power: OpenSTA)",
         "VDDA vdda 0 {vdd}",

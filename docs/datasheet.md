@@ -4,8 +4,9 @@
 1.2 V CMOS. Reference 125 MHz, DCO 4.0 GHz, N = 32, fabric clock 2.0 GHz into a
 500 fF spine.
 
-**Source of every figure below: schematic** (transistor netlists of analog/, no block
-drawn or extracted yet), or **model** (model/loop.py fitted to the benches' figures)
+**Source of every figure below: schematic** (transistor netlists of analog/; the DCO is
+drawn, layout/dco.tcl, and passes DRC and LVS alone, but no bench simulates its
+extraction yet: `dco_layout`), or **model** (model/loop.py fitted to the benches' figures)
 where the row's bench is `model`, or **logic** (cocotb on Icarus) where it is `rtl`. Each table names the run that
 made it. Rows not met or not built are listed in `signoff/pending`; nothing here is
 signed off (only a `signoff run` ending in SIGNOFF PASS is).
@@ -52,6 +53,42 @@ Run: signoff run of commit 6c18b72 on a clean clone (.ci/run with an empty HOME 
 | R10: where stage 4's edge lands in the retiming clock's period before its sampling edge, worst over the run | at least 25, at most 75 | 30 | % | slow | 30 | 38.8 | met on the schematic |
 | R9: the detector resolves within 0.5 ns of clk_fb's edge at 1 ps from balance, long before the logic's falling-edge capture | at most 500 | 245.5 | ps | slow | 112.3 | 245.5 | met on the schematic |
 <!-- results:end -->
+
+## Phase noise and jitter
+
+**DCO phase noise at 1 MHz** (bench `dco_pn`, benches/pn.py: impulse sensitivity function
+from charge kicks and `.noise` at 32 bias points of a cycle; docs/blocks/dco.md "Noise"):
+-116.12 dBc/Hz at slow and -118.77 at typ on the schematic (runs build/runs/pn_slow_final
+and build/runs/pn_typ_final, 2026-12-21, XCFIX 7.6 um); -116.58 dBc/Hz at slow on the
+drawn cell's extraction (the dco_pn bench of a clean-clone CI run of f669988, which was
+stopped later); limit -106 at slow. The signoff run's figure is in the table above.
+
+**Integrated jitter, 10 kHz to 62.5 MHz, typical corner: 0.621 ps rms** (limit 3 ps).
+Source: **model** (model/noise.py); every noise source but the reference is measured on
+the **schematic** through the transistor netlists at typ. Run: bench `model` by hand,
+`python3 benches/model.py --corner typ --dir build/runs/jitter_model_typ2`, 2026-12-21,
+897 s (0.563 ps with the extracted DCO, the model bench of the same CI run). The figure is
+the timing jitter of the DCO's 4.0 GHz edges; in seconds it is the same for the 2.0 GHz
+fabric clock, apart from the edge noise of the divide-by-2 and spine buffer, which is not
+added.
+
+| source | how it is obtained | share |
+|---|---|---|
+| fine bank's delta-sigma | first-order, error taken as white (1/12 unit^2), Kfine 1.100 MHz (bench) | 0.538 ps |
+| bang-bang detector's residue | its limit cycle, linearised: (pi/2 - 1) sigma_t^2 white | 0.238 ps |
+| reference | -150 dBc/Hz floor (-119.9 dBc/Hz at 4 GHz in band) | 0.153 ps |
+| detector and replica path | `.noise` at the decision's bias point and at refbuf's edges: 239 fs a cycle | 0.081 ps |
+| divider chain | `.noise` at nine edges from div2_ms to clk_fb: 217 fs a cycle | 0.074 ps |
+| DCO | impulse sensitivity and `.noise` (benches/pn.py): -118.85 dBc/Hz at 1 MHz | 0.064 ps |
+
+The loop at this point: K_bb = 0.863/ps at sigma_t = 0.925 ps; bandwidth 3.79 MHz with
+4.8 dB of peaking. Time-domain check (the same sources through the loop model's sign
+detector, filter and delta-sigma, 8 lock frequencies across a fine unit): 0.558 to
+0.660 ps, and 1.016 ps where the delta-sigma idles
+(docs/notes/jitter-limit-cycle-idle-dsm.md). The plot is docs/plots/pn_sources.png, from
+the same run. Not included: flicker noise of the detector and divider, the spine path,
+supply and substrate noise, bias_cgm's noise into the DCO, noise folded by the sampling,
+and hops and gear shifts. Corners: typ only.
 
 ## Interface
 
@@ -101,17 +138,20 @@ the loop parks at the end code with lock low and the spine gate closed, SEQ_STAT
 Nothing here is signed off: only a `signoff run` whose last line is SIGNOFF PASS is.
 What is not built or not met is in `signoff/pending`, each row with its reason and best
 figure; the review table is docs/review.md.
-What stands open at this release of the schematic, in short (the pending list has each
+What stands open at this release, in short (the pending list has each
 row's figure and reason):
 - `dj_pp`: the first coarse hop across a pair after lock swings the phase 57 to 79 ps
   in the model (bench `model`, clean-clone CI run of 6c18b72; docs/notes/dj-pp-first-hop.md);
   without hops 4.5 to 4.6 ps.
-- `jitter_rms`, `dco_phase_noise`: no device-noise bench yet (the DCO's layout issue).
-- `power`: the analog part is measured (7.234 mW at typ, locked, spine running; bench `loop`, schematic,
-  clean-clone CI run of 6c18b72); the
-  logic's part needs the OpenROAD flow.
+- `power`: the analog part is measured (bench `loop`); the logic's part needs the
+  OpenROAD flow (issue 8).
 - `logic_setup_slack`, `logic_hold_slack`, `logic_drc`: the logic's flow is not built.
-- every DCO row is judged on the schematic: the DCO is not drawn (`dco_layout`, L7).
+- L7: the DCO's current-reuse PMOS sit 0.24 to 0.29 V above threshold and its current
+  follows the corner (docs/notes/dco-l7-subthreshold.md: three attempts).
+- `dco_layout`: the DCO is drawn and DRC/LVS clean alone; its extraction, put into the
+  benches by hand, meets the DCO rows but is not in them yet: a cold start at slow drops
+  its lock flag (docs/notes/lock-partial-count-slow.md) and the loop deck's solver
+  (docs/notes/loop-klu-extracted.md).
 - stretch rows: `relock` misses at slow (2.032 us over 2 us, model, same run); `fabric_duty` has no bench.
 
 ## Block figures

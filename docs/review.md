@@ -11,7 +11,7 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | R1 band search leaves more error than the loop pulls in | gear 0 (+-4 fine units, 1/2 unit a cycle) pulls in +-32 MHz and +-1 ns without a slip; lock needs the frequency count | model on wrapped phase and cocotb from starts 30 MHz off, every corner | shown on the model and the logic: bench `model`'s cocotb of the whole logic against each corner's fitted loop, cold starts with the band search from DCO curves shifted -30 to +30 MHz and residues to +-1 ns: every start locks, worst `lock_time_us` 15.34 typ (refit), 15.28 slow, 15.21 fast (runs of 2026-12-20); the grid of 85 starts a corner without slip (`tests/test_model_grid.py`) |
 | R2 phase acquisition after the search is too slow | re-phase input on the TSPC chain, released on a retimed reference edge, clk_fb within 1 ns | own row `rephase_residue` (`divider.rephase_ns`, worst over four reference phases, every corner); cocotb `test_chain_held_in_reset` | shown on the schematic: 0.271 ns at slow (`signoff sim ... divider --corner slow`, 2026-12-20); typ and fast in the signoff run; model from the worst residue: next issue |
 | R3 coarse hops in tracking | fine centring, hop drops to gear 1 with the learned step, run monitor blanked, lock held, counted | model with a temperature ramp across the carry, +-30 % step error, every corner | shown on the model for hops in tracking: learned step per code pair, an unlearned pair settled through gear 0's levels, a temperature ramp across the carry with the step -30 %, 0, +30 % and each corner's own, lock held, no run over RUN_MAX, hops counted (`tests/test_model_hop.py`; cocotb `test_hop` on the logic, equal to the model cycle for cycle); temperature coefficient measured by bench `model` (-19.8 ppm/C typ, -45.9 slow); open: two slow starts of the grid with the step 30 % off, hops in acquisition (`R3` in signoff/pending) |
-| R4 DCO range short at both corners | range from the tank's composition, a step beyond each limit at slow and fast | `dco` bench at all three corners, end codes at 200 steps a cycle | shown on the schematic: rows dco_low, dco_high, band_overlap, coarse_step met at fast (3.741 / 4.439 GHz, 279 %, 12.9 MHz; `signoff sim ... dco --corner fast`, 2026-12-20) and at typ and slow in benches/dco.py runs (docs/blocks/dco.md); extracted: open (`dco_layout`) |
+| R4 DCO range short at both corners | range from the tank's composition, a step beyond each limit at slow and fast | `dco` bench at all three corners, end codes at 200 steps a cycle | shown on the schematic (signoff runs; README table) and, by hand, on the drawn cell's extraction with XCFIX 7.6 um (build/extracted/dco_merged.spice): 3.564 to 4.317 GHz at slow, 3.829 to 4.474 at fast, 3.693 to 4.401 at typ, many coarse steps beyond each limit (runs build/runs/ext/dco2_C, 2026-12-21; docs/notes/dco-extracted-shift.md); the extracted cell is not in the benches yet (`dco_layout`) |
 | R5 divider range narrower than the DCO's | every divider stage and the retiming work from 3.3 to 4.9 GHz at every corner; watchdog | own rows `divider_range_low`, `divider_range_high` (the whole chain from an ideal DCO sine, every corner) | divider: shown on the schematic (1 and 1 at slow, same run as R2); watchdog: shown by cocotb `test_clkgen.test_watchdog_resets_core` (clk_fb stopped in tracking: the loop core reset within WD_CYCLES reference cycles, relock from START; bench `rtl`) |
 | R6 transistor loop can't lock within 500 cycles | preload from the model's state, re-phase, short lock window, pilot sets the cap | `loop` bench (row `lock_typ`), pilot in docs/notes/loop-pilot.md | shown on the schematic: preload from the probe with the real loads, re-phase, gear 0, 1, 2 and the lock at cycle 142 of 217 (clean-clone CI run of commit 6c18b72, 2026-12-21); the run takes longer than 50 minutes (`loop_bench_time`) |
 | R7 model fitted at the wrong code | steps measured at the code that brackets 4.0 GHz at each corner, long-window differences in one transient | `dco` bench `fine_unit_mhz`, `kp_acq_khz`, `kp_trk_khz`; the `loop` bench's own probe (`kfine_mhz`, `kp_acq_khz`, `kp_trk_khz`, `code_4ghz`) feeds the model comparison | shown for the measurement (docs/blocks/dco.md, every corner); the fitted model: next issue |
@@ -30,5 +30,5 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | L4 static phase error judged on a bench that can't see the systematic term | refbuf (REF path copying clk_fb's output stage and load) in the loop and in the detector and retiming bench with mismatch; the loop prints the locked mean phase error | bench `bbpd` (row `static_phase_error`), `loop.mean_locked_ps` | shown on the schematic: bench `bbpd` (worst mean + 3 sigma +11.16 ps at slow); the transistor loop's locked skew at the sources 5.51 ps at typ, inside the bench's typ band -8.14 .. +6.40 ps; clk_fb lags the reference pin by refbuf's delay, 82.6 ps (`mean_locked_ps`); all from the clean-clone CI run of commit 6c18b72, 2026-12-21 |
 | L5 quoted analog power from an unlocked run | power only from a locked window with the spine running | benches/loop.py prints `power_analog_mw` only when `locked` = 1, over the lock to the end of the run (spine gate open from the lock); 5.07 mW taken out of the README and notes | shown: `power_analog_mw` 7.234 at typ over the locked window with the spine running (clean-clone CI run of commit 6c18b72, 2026-12-21); the row `power` waits for the logic's OpenSTA part (issue 8) |
 | L6 the transistor loop doesn't fit CI | 60 minutes at typ, 45 at slow and fast; the loop's rows first; cycle counts from the registers | the locked file lists the loop's rows first; start-up before gear 0 cut from ~28 to ~25 cycles; the step 8 cycles after the lock at every corner, the run's end 66 cycles after the step (was 72; docs/notes/loop-bench-time.md, attempt 3); `signoff run -j 6` in `make check`, so the three loop runs keep whole cores; each bench's time in the README | open: the loop bench took 84.4 min at typ, 82.3 at slow and 96.0 at fast (clean-clone CI run of commit 6c18b72, 2026-12-21; the whole CI 98 minutes), over the 60 and 45 minutes asked; three attempts in docs/notes/loop-bench-time.md; each bench's time in the README (`loop_bench_time` in signoff/pending) |
-| L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the layout issue (issue 7) | open: not built in this issue (`L7` in signoff/pending) |
+| L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.25 V (typ), +0.24 (slow), +0.29 (fast) above threshold and the core current goes 1.78 to 2.73 mA with the corner (extracted dco, runs build/runs/ext/dco2_C of 2026-12-21); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
 

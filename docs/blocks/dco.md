@@ -34,9 +34,10 @@ from its extraction.
 ## Sizing argument
 
 - Tank: 2 nH differential coil (Q = 10 at 4 GHz, 5 Ohm series), ~0.66 pF at the top
-  code to ~0.96 pF at code 0. The core, banks and loads give ~0.41 pF; a fixed
-  10.8 x 10.8 um cap_cmim across the tank (~0.18 pF) sets the top near 4.4 GHz (13 um
-  with the earlier coarse cell, whose switch nodes carried less capacitance).
+  code to ~0.96 pF at code 0 (schematic). The core, banks and loads give ~0.41 pF; a fixed
+  10.8 x 10.8 um cap_cmim across the tank (~0.18 pF) sets the top near 4.4 GHz. The drawn
+  cell's wiring and junctions add ~0.09 to 0.12 pF differential: with the extracted cell
+  in the benches it becomes 7.6 um (docs/notes/dco-extracted-shift.md).
 - Core: NMOS pair W = 40 um and PMOS pair W = 80 um, both L = 0.26 um (2 x Lmin for
   flicker), in one current (current reuse, both pairs give -gm); ~22 mS against the
   ~8 mS a ~250 Ohm/side tank needs. The NMOS sources return through the 1.2 nH
@@ -92,6 +93,37 @@ time; about 9.5 minutes wall a corner (60-device cell).
 
 ## Results
 
+### Extracted cell
+
+The drawn cell (layout/dco.tcl) drawn with XCFIX 7.6 um, by hand: Magic's extraction,
+capacitance only, with its parallel devices merged (build/extracted/dco_merged.spice,
+`make layout`). Runs of 2026-12-21, `python3 benches/dco.py --corner C --dir
+build/runs/ext/dco2_C` with $SIGNOFF_HEADER and $SIGNOFF_NETLIST on that netlist (three
+corners side by side on a loaded machine). The signoff runs still simulate the schematic
+with XCFIX 10.8 um (the README's table): the extracted cell goes into the benches with
+the fixes listed under `dco_layout` in signoff/pending.
+
+| figure | limit / plan | typ | slow | fast |
+|---|---|---|---|---|
+| f_low_ghz (code 0, fine 0, 200 steps) | <= 3.92 | 3.69250 | 3.56432 | 3.82869 |
+| f_high_ghz (code 63, fine 32, 200 steps) | >= 4.08 | 4.40063 | 4.31718 | 4.47371 |
+| overlap_min_pct | >= 30 | 186.2 | 145.0 | 260.1 |
+| coarse_step_max_mhz | <= 20 | 13.55 | 14.85 | 11.83 |
+| coarse_step_min_mhz |  | 8.23 | 8.61 | 7.60 |
+| dnl_max_lsb (in 1/f^2) | <= 0.25 | 0.037 | 0.035 | 0.039 |
+| code_4ghz |  | 32 | 41 | 19 |
+| fine_unit_mhz (0 to 32, /32) | ~1 | 0.9823 | 0.9670 | 1.0266 |
+| fine_unit_mid_mhz (15 to 16) | ~1 | 0.9807 | 0.9636 | 1.0311 |
+| kp_acq_khz | 400 | 356.5 | 365.8 | 335.2 |
+| kp_trk_khz | 100 | 100.3 | 99.8 | 97.1 |
+| park_shift_khz | 0 | 9.8 | 14.2 | 6.9 |
+| park_trk_shift_khz | 0 | 3.9 | 5.8 | 3.7 |
+| power_mw (4 GHz code) | 3.0 at typ | 2.683 | 2.023 | 3.440 |
+| swing_mv | >= 250 | 572.1 | 467.3 | 657.6 |
+| bench_wall_min |  | 11.7 | 11.3 | 11.9 |
+
+### Schematic cell (before the layout)
+
 Cell of 60 MOS devices: runs of 2026-12-20 (the machine's date),
 `build/runs/dco_slim_<corner>` (`python3 benches/dco.py --corner <corner> --dir
 build/runs/dco_slim_<corner>`). Beside them, the cell of 107 devices it replaces, from
@@ -134,14 +166,52 @@ versions, see the notes).
 Not run: the frequency's temperature coefficient (architecture, dco bench), phase
 noise (`dco_pn`), extraction, mismatch, the loop with this cell.
 
+## Noise
+
+Bench `benches/dco_pn.py` (signoff command bench, cell dco; by hand `python3
+benches/dco_pn.py --corner C --dir build/runs/pn_C`), method in `benches/pn.py`:
+Hajimiri and Lee's ISF theory ("A General Theory of Phase Noise in Electrical
+Oscillators", sections III to V). At the coarse code nearest 4.0 GHz at fine 16 (a short
+search at 50 steps a cycle), proportional cell parked, bias_cgm stand-in on VBN/VBP:
+- ISF: 10 fC kicks (3 ps, alternate signs, one every 8 cycles) into OUTP and OUTN (24
+  each), LT and LS (16 each), trap at 200 steps a cycle, after 260 cycles of start-up;
+  each kick's lasting phase shift is the step in the rising zero crossings of
+  OUTP - OUTN against a smooth trend plus a relaxation tail a kick; a Fourier series
+  through the kicks gives each node's ISF.
+- Sources: one cycle with every node saved gives 32 bias points; at each, .noise
+  (Sparse solver) with the four injection nodes held by voltage sources and every node
+  of the cell held through 1 MH inductors (DC only) gives each device's cross-spectral
+  matrix of its currents into OUTP, OUTN, LT, LS: at f0 for the white part (the coils'
+  series R appears as 4kT/Rp) and at 10/100 kHz for the flicker coefficient.
+- L(df) = sum over devices of a2/df^2 + a3/df^3: a2 from the cycle mean of
+  Gamma^T M Gamma, a3 from the DC ISF of each source's flicker current, grouped by
+  source. q_max = V_diff,peak / (w0^2 L_tank).
+
+| figure | slow, extracted by hand (XCFIX 7.6 um) | typ, schematic | slow, schematic |
+|---|---|---|---|
+| code, f0 | 41, 4.00087 GHz | 13, 4.00208 GHz | 23, 4.00552 GHz |
+| pn_1mhz_dbc (limit at slow: <= -106) | -116.58 | -118.77 | -116.12 |
+| largest parts at 1 MHz | the cell's devices -117.95, tank coil -122.82 | core_mp -122.2, core_mn -125.6, tank_coil -125.9 | core_mp -119.7, tank_coil -122.5, core_mn -123.4 |
+| isf_rms (differential), q_max | 0.7145, 721.0 fC | 0.714, 897.5 fC | 0.715, 696.7 fC |
+| a2 (Hz), a3 (Hz^2), 1/f^3 corner | 2.152, 4.50e4, 20.9 kHz | 1.254, 7.23e4, 58 kHz | 2.398, 4.49e4, 19 kHz |
+| run | the dco_pn bench of a clean-clone CI run of f669988, stopped later for other benches (9.2 min) | build/runs/pn_typ_final (7.8 min) | build/runs/pn_slow_final (7.6 min) |
+
+The schematic runs are of the cell with XCFIX at 7.6 um (hence codes 13 and 23,
+2026-12-21); the signoff runs judge the row on the schematic with XCFIX 10.8 um. On the extracted netlist the devices have flat names, so the
+bench groups them as one source (`pn_1mhz_dco__dbc`, the cell's devices) beside the
+coils. The flicker terms are probably low by ~1 dB: the kicks miss a slow part of the
+ISF's DC term (docs/notes/dco-pn-slow-gamma-dc.md). Not run: fast.
+
 ## Core DC points (review L7)
 
 The dco bench prints, at the 4 GHz code (fine 16), the core current, the swing and each
 pair device's DC point while it oscillates: a replica of the device at the time averages
 of its terminals (gate and drain at the outputs' common mode; source at LS for the NMOS,
 VDD for the PMOS), one `.op`, PSP's Vth (`benches/dco.py` `core_points`). Extracted cell
-(build/extracted/dco_merged.spice), runs of 2026-12-21 (`python3 benches/dco.py --corner C
---dir build/runs/ext/dco2_C` with $SIGNOFF_HEADER and $SIGNOFF_NETLIST on that netlist):
+(build/extracted/dco_merged.spice, XCFIX 7.6 um, by hand), runs of 2026-12-21
+(`python3 benches/dco.py --corner C --dir build/runs/ext/dco2_C` with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST on that netlist); the signoff runs print the same figures on the
+schematic:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -166,6 +236,13 @@ why none fits 1.14 V are in `docs/notes/dco-l7-subthreshold.md`; the row stays o
 ## Design notes
 
 - `docs/notes/dco-headroom.md`: a mirrored tail does not fit 1.14 V; self-biased core.
+- `docs/notes/dco-pn-kick-fit.md`, `dco-pn-start.md`, `dco-pn-slow-gamma-dc.md`: the noise
+  bench's kick fit, its start with a mirror-biased core, the slow DC term.
+- `docs/notes/dco-extracted-shift.md`: the extracted cell 8 % low at the top; XCFIX 7.6 um.
+- `docs/notes/dco-extracted-rfmode.md`, `docs/notes/loop-klu-extracted.md`: the extraction's
+  RF core and Sparse's cost; the project's own extraction and KLU.
+- `docs/notes/dco-layout-*.md`: the layout's failures (binary units, generator sizes,
+  notches, small MIMs, the row, stale cells, substrate VSS).
 - `docs/notes/dco-l7-subthreshold.md`: review L7's sub-threshold current-reuse devices and
   bias-set current, three attempts; none fits 1.14 V.
 - `docs/notes/dco-top-frequency.md`: first tank at 5.5 GHz; fixed MIM, smaller units.
