@@ -77,7 +77,8 @@ regs:
 # The DCO's layout (layout/dco.tcl, Magic with the kit's device generators), then the
 # rppd EXTBlock that Magic's GDS lacks: build/layout/dco.gds, which signoff/dco.toml checks;
 # then its extraction (capacitance only, signoff extract) with the parallel devices merged
-# (layout/merge.py): build/extracted/dco_merged.spice, the dco that the benches simulate.
+# (layout/merge.py): build/extracted/dco_merged.spice, for the benches once the extracted
+# dco goes into them (signoff/pending dco_layout); today they simulate the schematic.
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dco.tcl </dev/null
 	python3 layout/extblock.py build/layout/dco_magic.gds build/layout/dco.gds

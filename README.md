@@ -95,8 +95,8 @@ Wall minutes of each bench in that run (all benches share the machine's cores; a
 In that run `make check` ran `signoff run -j 6`, so the three loop runs kept whole cores,
 and nothing else ran on the machine. The loop bench met review L6's 60 minutes at typ
 and stayed over its 45 at slow and fast (`loop_bench_time` in signoff/pending); the
-clean-clone run of 6c18b72 had taken 84.4, 82.3 and 96.0 minutes for the same cycle
-counts (docs/notes/loop-bench-time.md).
+clean-clone run of 6c18b72 had taken 84.4, 82.3 and 96.0 minutes for 217, 220 and 233
+cycles (this run: 217, 236 and 233; docs/notes/loop-bench-time.md).
 
 ## Set up and run
 

@@ -30,5 +30,5 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | L4 static phase error judged on a bench that can't see the systematic term | refbuf (REF path copying clk_fb's output stage and load) in the loop and in the detector and retiming bench with mismatch; the loop prints the locked mean phase error | bench `bbpd` (row `static_phase_error`), `loop.mean_locked_ps` | shown on the schematic: bench `bbpd` (worst mean + 3 sigma +11.16 ps at slow); the transistor loop's locked skew at the sources 5.51 ps at typ, inside the bench's typ band -8.14 .. +6.40 ps; clk_fb lags the reference pin by refbuf's delay, 82.6 ps (`mean_locked_ps`); all from the clean-clone CI run of commit 6c18b72, 2026-12-21 |
 | L5 quoted analog power from an unlocked run | power only from a locked window with the spine running | benches/loop.py prints `power_analog_mw` only when `locked` = 1, over the lock to the end of the run (spine gate open from the lock); 5.07 mW taken out of the README and notes | shown: `power_analog_mw` 7.234 at typ over the locked window with the spine running (clean-clone CI run of commit 6c18b72, 2026-12-21); the row `power` waits for the logic's OpenSTA part (issue 8) |
 | L6 the transistor loop doesn't fit CI | 60 minutes at typ, 45 at slow and fast; the loop's rows first; cycle counts from the registers | the locked file lists the loop's rows first; start-up before gear 0 cut from ~28 to ~25 cycles; the step 8 cycles after the lock at every corner, the run's end 66 cycles after the step (was 72; docs/notes/loop-bench-time.md, attempt 3); `signoff run -j 6` in `make check`, so the three loop runs keep whole cores; each bench's time in the README | open: the loop bench took 55.2 min at typ (met), 56.3 at slow and 62.6 at fast (clean-clone CI run of commit 106bb35, 2026-12-21, nothing else on the machine; the whole CI 64 minutes), over the 45 minutes asked at slow and fast (84.4, 82.3, 96.0 in the run of 6c18b72); three attempts in docs/notes/loop-bench-time.md; each bench's time in the README (`loop_bench_time` in signoff/pending) |
-| L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.25 V (typ), +0.24 (slow), +0.29 (fast) above threshold and the core current goes 1.78 to 2.73 mA with the corner (extracted dco, runs build/runs/ext/dco2_C of 2026-12-21); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
+| L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.252 V (typ), +0.237 (slow), +0.291 (fast) above threshold and the core current goes 1.78 to 2.74 mA with the corner (bench dco on the schematic, clean-clone CI run of 106bb35, 2026-12-21; the extraction by hand, runs build/runs/ext/dco2_C, gives the same within 1 mV); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
 
