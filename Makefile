@@ -26,7 +26,7 @@ venv: $(PY)
 # writes docs/plots/lock_typ.png.
 # signoff sim exits non-zero while a row of the bench is unmeasured (power: the logic's
 # part is not built, signoff/pending), so the job's own verdict is the bench's `locked`.
-lock: $(PY)
+lock: $(PY) layout
 	-PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) loop --corner typ
 	cp $(call SIMDIR,loop)/lock_typ.png docs/plots/lock_typ.png
 	@echo "lock transient: docs/plots/lock_typ.png; run folder: $(call SIMDIR,loop)"
@@ -50,7 +50,7 @@ synth:
 
 # -j 6: the three loop runs (the longest, started first) keep whole cores while the other
 # benches share three (docs/notes/loop-bench-time.md)
-signoff: $(PY)
+signoff: $(PY) layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG) -j 6
 
 # The drawn DCO alone: DRC (the kit's KLayout deck), LVS (netgen), its extraction and
@@ -62,7 +62,7 @@ pending:
 	@echo "---- signoff/pending: what is not built or not met yet ----"
 	@cat signoff/pending
 
-dco dco_pn loop bbpd divider model rtl: $(PY)
+dco dco_pn loop bbpd divider model rtl: $(PY) layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
 	@echo "results: $(call SIMDIR,$@)"
 
@@ -77,8 +77,7 @@ regs:
 # The DCO's layout (layout/dco.tcl, Magic with the kit's device generators), then the
 # rppd EXTBlock that Magic's GDS lacks: build/layout/dco.gds, which signoff/dco.toml checks;
 # then its extraction (capacitance only, signoff extract) with the parallel devices merged
-# (layout/merge.py): build/extracted/dco_merged.spice, for the benches once the extracted
-# dco goes into them (signoff/pending dco_layout); today they simulate the schematic.
+# (layout/merge.py): build/extracted/dco_merged.spice, the dco that the benches simulate.
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dco.tcl </dev/null
 	python3 layout/extblock.py build/layout/dco_magic.gds build/layout/dco.gds

@@ -50,17 +50,15 @@ XCRS  VDD VSS OUTP OUTN C5 C4 C3 C2 C1 C0 dco_coarse
 XFIN  VSS OUTP OUTN F31 F30 F29 F28 F27 F26 F25 F24 F23 F22 F21 F20 F19 F18 F17 F16
 + F15 F14 F13 F12 F11 F10 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 dco_fine
 XPRP  VDD VSS OUTP OUTN UP ACQ TRK dco_prop
-* CFIX     fixed tank capacitor cap_cmim 10.8u x 10.8u (~0.18 pF differential): the
-*          core, banks and loads alone put the top code well above 4.4 GHz; this brings
-*          it to ~4.42 GHz (13u with the earlier coarse cell, whose switch nodes carried
-*          less capacitance when out: docs/notes/dco-device-budget.md).
+* CFIX     fixed tank capacitor cap_cmim 7.6u x 7.6u (~0.09 pF differential), sized on the
+*          extracted cell: the drawn tank's wiring, the junctions and the core's RF fingers
+*          add ~0.09 to 0.12 pF differential and took 7.8 % off the top code at slow with
+*          the schematic's 10.8u (3.99 GHz, under dco_high's 4.08); 7.6u centres the
+*          extracted range at every corner (docs/notes/dco-extracted-shift.md). The
+*          schematic alone now runs ~4 % above the extracted cell.
 *          As MIM it follows the cap corners (+-10 %), which widens the range at the
-*          corners the way R4 needs (slow: lower, fast: higher) only by ~1.5 % in f.
-*          The drawn cell's extraction adds ~0.09 to 0.12 pF differential and puts the
-*          top code at slow at 3.99 GHz, under dco_high: with the extracted cell in the
-*          benches this becomes 7.6u (docs/notes/dco-extracted-shift.md; not yet, the
-*          benches still simulate this schematic: signoff/pending dco_layout)
-XCFIX OUTP OUTN cap_cmim w=10.8u l=10.8u m=1
+*          corners the way R4 needs (slow: lower, fast: higher) only by ~1 % in f
+XCFIX OUTP OUTN cap_cmim w=7.6u l=7.6u m=1
 .ends dco
 
 * ---------------------------------------------------------------------------------

@@ -163,7 +163,11 @@ def dco_deck(segments, step_ps):
               "* (from uic the supply current crept for ~150 ns and spoiled the steps: ",
               "* docs/notes/loop-probe-start.md)",
               ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0",
-              "* ---- CONTROL", ".options method=trap", ".control", "set filetype=binary",
+              "* ---- CONTROL",
+              "* KLU: with the extracted dco (1,118 wiring capacitors) Sparse took ~4 times the",
+              "* CPU a time point here; from the operating point KLU runs at every corner",
+              "* (docs/notes/loop-klu-extracted.md)",
+              ".options method=trap klu", ".control", "set filetype=binary",
               f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p",
               "let vd = v(outp)-v(outn)", "write wave.raw vd i(vdd)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -303,6 +307,9 @@ def loop_deck(n_cycles, step_ps, vvp):
     t_stop = T0_REF_S + n_cycles * T_REF_S
     lines = [
         "* ================================ OPTIONS ================================",
+        "* Sparse, not KLU: from uic KLU chooses its pivots once, at the first point, with",
+        "* the supply at 0 V, and at slow that order fails near 1 ns (NaN on the bias);",
+        "* on this deck Sparse costs about the same (docs/notes/loop-klu-extracted.md)",
         ".options method=trap",
         "* ================================ SUPPLIES ===============================",
         "* one analog supply for every block; the logic runs in d_cosim (its power: OpenSTA)",

@@ -489,10 +489,9 @@ set portat(TRK) [list metal3 [expr {$xl1 - 0.3}] $ytr(mid,TRK) 0.4 0.3]
 # ------------------------------------------------------------------ top: XCFIX
 # On the OUTP side: top plate by a TopMetal1 strap onto the OUTP bus, bottom plate on
 # a Metal5 tab under the OUTP bus to a TopVia1 into the OUTN bus.
-# Its side cfix_um follows XCFIX in analog/dco.sp (10.8 um; 7.6 um once the extracted
-# cell is in the benches: docs/notes/dco-extracted-shift.md); the right edge stays where
-# the bottom plate's Metal5 tab meets it.
-set cfix_um 10.8
+# Its side cfix_um follows XCFIX in analog/dco.sp (sized on the extracted tank); the
+# right edge stays where the bottom plate's Metal5 tab meets it.
+set cfix_um 7.6
 set xcf [expr {-6.1 - $cfix_um/2.0}]
 set yX [expr {$ytop_prop + 7.0}]
 DEV cfix cap_cmim [list w $cfix_um l $cfix_um] $xcf $yX

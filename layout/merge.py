@@ -24,9 +24,8 @@ schematic. The output is the same circuit:
     between two nets keeps rfmode 0 here, a varactor keeps its rfmode=1
     (docs/notes/dco-extracted-rfmode.md).
 Comments and everything else pass through. The generated file is written under build/
-and never committed. It is for the benches once the extracted dco goes into them: then
-signoff/shrewdclock.toml names it as the dco's `extracted` netlist, which signoff matches
-against the schematic (today no bench reads it: signoff/pending dco_layout).
+and never committed; signoff/shrewdclock.toml names it as the dco's `extracted` netlist,
+which signoff matches against the schematic.
 """
 import re
 import sys

@@ -32,19 +32,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import registers  # noqa: E402
 
-# Each corner's DCO steps at the code that brackets 4.0 GHz (R7), from the dco bench
-# (`python3 benches/dco.py --corner C`, 2026-12-20, 60-device cell; docs/blocks/dco.md):
-# fine unit (15 to 16), both proportional steps, the coarse step near the lock band.
+# Each corner's DCO steps at the code that brackets 4.0 GHz (R7), from the dco bench on
+# the extracted cell (layout/dco.tcl through layout/merge.py; `python3 benches/dco.py
+# --corner C` with $SIGNOFF_NETLIST on build/extracted/dco_merged.spice, 2026-12-21,
+# build/runs/ext/dco2_C; docs/blocks/dco.md): fine unit (15 to 16), both proportional
+# steps, the coarse step at the lock code.
 CORNER_STEPS = {
-    "typ": dict(kfine_hz=1.0982e6, kp_acq_hz=410.1e3, kp_trk_hz=103.2e3, coarse_step_hz=13.0e6),
-    "slow": dict(kfine_hz=1.0576e6, kp_acq_hz=421.0e3, kp_trk_hz=101.9e3, coarse_step_hz=13.5e6),
-    "fast": dict(kfine_hz=1.1873e6, kp_acq_hz=386.6e3, kp_trk_hz=101.9e3, coarse_step_hz=12.5e6),
+    "typ": dict(kfine_hz=0.9807e6, kp_acq_hz=356.5e3, kp_trk_hz=100.3e3, coarse_step_hz=10.5e6),
+    "slow": dict(kfine_hz=0.9636e6, kp_acq_hz=365.8e3, kp_trk_hz=99.8e3, coarse_step_hz=11.8e6),
+    "fast": dict(kfine_hz=1.0311e6, kp_acq_hz=335.2e3, kp_trk_hz=97.1e3, coarse_step_hz=8.7e6),
 }
-# The extracted cell with XCFIX 7.6 um (not yet in the benches, signoff/pending dco_layout)
-# measured kfine 0.981 / 0.964 / 1.031 MHz, kp_acq 356.5 / 365.8 / 335.2 kHz, kp_trk
-# 100.3 / 99.8 / 97.1 kHz and coarse steps 10.5 / 11.8 / 8.7 MHz at typ / slow / fast
-# (build/runs/ext/dco2_C, 2026-12-21); on those steps the grid and R3's lists of misses
-# change (docs/notes/dco-extracted-shift.md).
 FREQ_ERRORS_HZ = np.arange(-32e6, 32.1e6, 4e6)
 RESIDUES_S = np.array([-1000, -500, 0, 500, 1000]) * 1e-12
 STEP_ERRORS = (0.0,)                 # the corner's coarse step (the hop step's design value is 12 units)

@@ -41,10 +41,11 @@ Lock (rtl/lock_detect.sv): in gear 2, windows of LOCK_WIN cycles whose UP count 
 within LOCK_WIN/2 +- LOCK_WIN/4 and with no run of RUN_LOCK; lock after LOCK_GOOD good
 windows in a row; a run of RUN_MAX drops lock and re-phases. These phase criteria are
 the part of the lock rule the model has. The count criterion (LOCK_RULE bit 1) is the
-monitor's, which the model has not: the lock also needs the clk_fb count since the
-re-phase (at least one slice of 32 cycles, the missing slices at their aim; the whole
+monitor's, which the model has not: the lock also needs the clk_fb count since gear 1
+began (at least one slice of 32 cycles, the missing slices at their aim; the whole
 256-cycle window once it is in) within MON_CNT_MIN..MAX, which a loop that pulls in
-meets long before the phase criteria hold (tb/test_bench_schedule.py and tb/test_hop.py
+meets before the phase criteria hold (gear 1's 16 cycles at least and gear 2's first
+lock window of 32 outlast the first slice's 37) (tb/test_bench_schedule.py and tb/test_hop.py
 compare the lock flag with the model's); it keeps the lock low on a DCO far off
 (docs/notes/lock-false-no-band.md).
 

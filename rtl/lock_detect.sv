@@ -9,12 +9,12 @@
 //   they hold after LOCK_GOOD good windows in a row;
 //   a run of equal decisions reaching RUN_MAX breaks them: lock falls, lost pulses.
 // Count criterion (LOCK_RULE bit 1), from the monitor:
-//   cnt_full high (a whole window since the re-phase): the lock needs freq_ok, and
+//   cnt_full high (a whole window since gear 1 began): the lock needs freq_ok, and
 //   a count outside its window (cnt_full and not freq_ok) drops the lock and
 //   pulses lost. A 1 % frequency step runs only ~50 cycles on the wrapped phase,
 //   below RUN_MAX: the count catches it.
 //   cnt_full low: the lock needs part_in and part_ok, the window so far with its
-//   missing slices at their aim (at least one slice since the re-phase); it
+//   missing slices at their aim (at least one slice since gear 1 began); it
 //   neither drops the lock with lost nor re-phases, it only keeps the flag low.
 //   (Before: the count did not judge until it was whole, so with a DCO 1 GHz fast
 //   and no band in reach the phase criteria alone raised the lock, on a fast phase
@@ -35,9 +35,9 @@ module lock_detect (
   input  logic       upd_q,          // decision, captured on clk_fb's falling edge
   input  logic       enable,         // gear 2: count windows and runs
   input  logic       hold,           // hop settling: blank the checks, keep lock
-  input  logic       cnt_full,       // monitor: a whole count window since the re-phase
+  input  logic       cnt_full,       // monitor: a whole count window since gear 1 began
   input  logic       freq_ok,        // monitor: that window's count within MON_CNT_MIN..MAX
-  input  logic       part_in,        // monitor: a slice counted since the re-phase
+  input  logic       part_in,        // monitor: a slice counted since gear 1 began
   input  logic       part_ok,        // monitor: the window so far, missing slices at their aim, within MIN..MAX
   input  logic [1:0] cfg_lock_rule,  // bit 0: phase criteria, bit 1: count criterion (default 3)
   input  logic [7:0] cfg_lock_win,   // window length, cycles (default 32)

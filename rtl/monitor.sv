@@ -17,7 +17,8 @@
 // A slice that a lost reference interrupts is discarded and the window starts
 // again (8 slices before the next cnt); freq_ok is low while the reference is lost.
 // restart does the same while high, keeping freq_ok: seq holds it through a
-// re-phase, when clk_fb stands still and a window would count short.
+// re-phase, when clk_fb stands still and a window would count short, and pulses
+// it as gear 1 begins, so the count that gates the lock leaves out the pull-in.
 // cnt_full is high once a whole window has been counted since the last restart or
 // lost reference (lock_detect: the count may drop the lock only then, R1).
 // Before that the window so far is judged at each slice's end, its missing slices
@@ -56,7 +57,7 @@ module monitor #(
   input  logic        blank,         // hop settling in gear 1 (R3): density and run checks blanked
   input  logic        hop,           // loop_filter: the coarse code hopped (pulse)
   input  logic        clear,         // pulse: clear the hop count
-  input  logic        restart,       // re-phase in progress: discard the frequency window
+  input  logic        restart,       // parked, or gear 1 begins: discard the frequency window
   input  logic        check,         // tracking: out-of-window counts raise freq_ev
   input  logic [5:0]  cfg_slice,     // MON_SLICE, ref/4 periods a slice (8; 1 to 32)
   input  logic [11:0] cfg_cnt_min,   // MON_CNT_MIN (255)

@@ -1,13 +1,22 @@
 // refdiv4_sync: the reference divided by 4 in the clk_ref domain, and read in
-// clk_fb through sync2. ref/4 is a square wave of 4 reference cycles (32 ns at
-// 125 MHz): each of its levels lasts 16 ns, longer than the slowest clk_fb period
-// (9.7 ns at 103 MHz), so sync2 sees every level and every edge.
-// ref4_rise pulses for one clk_fb cycle at each rising edge of ref/4, 3 to 4
-// clk_fb edges after it (sync2, edge flop, pulse flop): the band search and the
-// monitor count clk_fb edges between these pulses, 64 of them making 256
-// reference cycles; each end of such a window moves by up to one clk_fb cycle
-// (the synchroniser), so a count carries +-1.
-// Clocks: clk_ref, clk_fb. Resets: rst_ref_n, rst_fb_n (all low).
+// clk_fb. ref/4 is a square wave of 4 reference cycles (32 ns at 125 MHz): each of
+// its levels lasts 16 ns, longer than the slowest clk_fb period (9.7 ns at
+// 103 MHz), so clk_fb sees every level and every edge.
+// ref4 is taken first on clk_fb's falling edge, then through sync2 (a three-flop
+// synchroniser, its first flop with half a cycle to settle). At lock clk_fb's
+// rising edge sits on the reference's, and so on ref4's edges, with the
+// detector's dither: a rising-edge first flop then took each ref4 edge one
+// cycle early or late at random, and the monitor's count over any stretch moved
+// by +-1 at each end (a lock flag dropped at slow on the partial count,
+// docs/notes/lock-partial-count-slow.md). The falling edge is half a clk_fb
+// cycle (3.3 to 4.9 ns) from the locked edge, so at lock every ref4 edge is
+// taken on the same clk_fb cycle and the count is exact.
+// ref4_rise pulses for one clk_fb cycle at each rising edge of ref/4, 3.5 to 4.5
+// clk_fb cycles after it (falling-edge flop, sync2, edge flop, pulse flop): the
+// band search and the monitor count clk_fb edges between these pulses, 64 of
+// them making 256 reference cycles; off lock each end of such a window moves by
+// up to one clk_fb cycle (the synchroniser), so a count carries +-1.
+// Clocks: clk_ref, clk_fb (both edges). Resets: rst_ref_n, rst_fb_n (all low).
 
 module refdiv4_sync (
   input  logic clk_ref,    // raw reference, 125 MHz
@@ -20,6 +29,7 @@ module refdiv4_sync (
 );
 
   logic ref2;    // reference / 2, the divider's low bit
+  logic ref4_n;  // ref4 taken on clk_fb's falling edge (the synchroniser's first flop)
   logic ref4_d;  // ref4_s one clk_fb cycle later
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -32,7 +42,13 @@ module refdiv4_sync (
     end
   end
 
-  sync2 u_sync_ref4 (.clk_dst(clk_fb), .rst_dst_n(rst_fb_n), .d(ref4), .q(ref4_s));
+  // half a cycle away from the locked edge (see above)
+  always_ff @(negedge clk_fb or negedge rst_fb_n) begin
+    if (!rst_fb_n) ref4_n <= 1'b0;
+    else           ref4_n <= ref4;
+  end
+
+  sync2 u_sync_ref4 (.clk_dst(clk_fb), .rst_dst_n(rst_fb_n), .d(ref4_n), .q(ref4_s));
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin

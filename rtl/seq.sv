@@ -42,7 +42,14 @@
 // LOST (C may be overridden by selftest meanwhile), open_ack high; when open_req
 // falls, re-phase and relock from the kept codes.
 // mon_restart is high while the monitor's frequency window must start again:
-// every parked state but ST (the self-test reads the counts).
+// every parked state but ST (the self-test reads the counts), and for the first
+// cycle of G1 after G0, so that the count that gates the lock leaves out the
+// pull-in: a window from the re-phase carried gear 0's own phase movement (a
+// clk_fb cycle or more from a DCO 30 MHz off), which at slow dropped a lock
+// flag on the partial count (docs/notes/lock-partial-count-slow.md). Gear 1
+// runs at least 16 cycles and gear 2's first lock window 32, so the first slice
+// (at most 37 cycles) is in before the phase criteria can raise the lock. A
+// hop's settling (HOP0, HOP) keeps the window (the lock is held through it).
 // Not built: the failed-relock return to band search.
 // Outputs are registers and change on the clk_fb rising edge.
 // Clock: clk_fb. Reset: rst_fb_n (parked, START).
@@ -202,7 +209,8 @@ module seq (
       ld_hold      <= (state_d == S_HOP0) || (state_d == S_HOP);
       dsm_freeze   <= (state_d == S_LOST) || (state_d == S_ST);
       mon_restart  <= !((state_d == S_G0) || (state_d == S_G1) || (state_d == S_G2)
-                        || (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_ST));
+                        || (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_ST))
+                      || (state == S_G0 && state_d == S_G1);   // the pull-in left out
       open_ack     <= (state_d == S_ST);
       if (state_d != S_G0 && state_d != S_HOP0)
         level <= 2'd0;

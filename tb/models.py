@@ -4,7 +4,8 @@ DcoClock     clk_fb from a DCO whose frequency follows a function (of the coarse
              code, or of anything the test sets); edges keep their ideal (float)
              times, so frequencies finer than the 1 ps time step add up right.
 Ref4Sync     the reference's ref/4 read into clk_fb as rtl/refdiv4_sync does
-             (sync2, edge flop, pulse flop): drives a ref4_rise input; the
+             (falling-edge flop, sync2, edge flop, pulse flop): drives a
+             ref4_rise input; the
              reference can be stopped (lost) and restarted.
 Apb          an APB3 master (psel, penable, pwrite, paddr, pwdata; prdata,
              pready, pslverr).
@@ -113,8 +114,9 @@ class DcoClock:
 
 
 class Ref4Sync:
-    """ref/4 of a reference with period t_ref_ps and phase phase_ps, sampled at
-    each rising edge of clk as refdiv4_sync does; drives `rise_sig`.
+    """ref/4 of a reference with period t_ref_ps and phase phase_ps, taken at each
+    falling edge of clk and then through the rising-edge flops, as refdiv4_sync
+    does; drives `rise_sig`.
 
     The reference stops at stop() (ref/4 keeps its level) and restarts at
     start() with the same phase grid.
@@ -139,13 +141,20 @@ class Ref4Sync:
     def start(self):
         self.frozen = None
 
+    async def _falling(self):
+        while True:
+            await FallingEdge(self.clk)
+            self.neg = self.level(now_ps())
+
     async def run(self):
         meta = q = d = 0
+        self.neg = 0
         self.rise_sig.value = 0
+        cocotb.start_soon(self._falling())
         while True:
             await RisingEdge(self.clk)
             rise = q & (1 - d)
-            d, q, meta = q, meta, self.level(now_ps())
+            d, q, meta = q, meta, self.neg
             self.rise_sig.value = rise
             self.rises += rise
 

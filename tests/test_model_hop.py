@@ -25,15 +25,23 @@ import design  # noqa: E402
 
 # (corner, frequency error MHz, re-phase residue ps, coarse step error): starts that break
 # a limit with the learned hop step built and the gear window's sum moved into the new
-# code at a hop (`python3 model/design.py`, 2026-12-20). That move took typ -8 MHz and
-# slow -28 MHz (+1 ns, +30 %) off this list: a window across a gear-0 hop no longer hands
-# on a mean averaged over two codes (docs/notes/loop-learned-hop.md).
-MISS_REASON = ("acquisition with the coarse step 30 % above HOP_STEP: gear 0's centring hops "
+# code at a hop. On the schematic's steps (2026-12-20) they were slow -32 and +32 MHz
+# (+1 ns, +30 %); with the extracted DCO's steps (model/design.py CORNER_STEPS,
+# `python3 model/design.py --corner all`, 2026-12-21: a fine unit of 0.96 to 1.03 MHz, a
+# coarse step of 8.7 to 11.8 MHz) the set is the six below: four at slow, one at typ
+# with the step 30 % above HOP_STEP, and one at fast with it 30 % below (a long run of
+# equal decisions and 19 ps after the lock). Which far starts break moves with the
+# steps: the subset test below holds every other start.
+MISS_REASON = ("acquisition with the coarse step 30 % off HOP_STEP: gear 0's centring hops "
                "(margin 7) move the integrator by HOP_STEP, nothing is learned before tracking, "
-               "and gear 0 hops to and fro across the pair and slips (R3, open)")
+               "and gear 0 hops to and fro across the pair and slips, or settles late (R3, open)")
 EXPECTED_MISSES = [
+    ("typ", -28, -1000, 0.3),
     ("slow", -32, 1000, 0.3),
+    ("slow", -28, -1000, 0.3),
+    ("slow", 28, 1000, 0.3),
     ("slow", 32, 1000, 0.3),
+    ("fast", -28, 1000, -0.3),
 ]
 
 

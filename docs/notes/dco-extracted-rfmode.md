@@ -13,12 +13,12 @@ loop deck carries the same DCO, and its fast run already took 96 of its 110 minu
 **Cause.** The RF network adds nodes and fast time constants at the core's gates, the
 devices that switch hardest; the time step follows them.
 
-**Fix (with the extracted cell in the benches; not yet).** The benches are to simulate the project's own extraction (`extracted` in
-in signoff/shrewdclock.toml, which signoff matches against the schematic): Magic's devices
+**Fix.** The benches simulate the project's own extraction (`extracted` in
+signoff/shrewdclock.toml, which signoff matches against the schematic): Magic's devices
 merged by layout/merge.py, with rfmode as the schematic has it. The core is drawn with
 the kit's standard generators (sg13g2::sg13_lv_nmos_draw / sg13_lv_pmos_draw, no RF
 layout), so a MOS between two nets keeps rfmode 0; a MOS whose drain and source are one
 net (a varactor) keeps rfmode=1. Every wiring and junction capacitance of the extraction
-is kept. The difference from signoff's netlist goes on signoff/pending with it (today
-under `dco_layout`): with the RF core the frequency sits ~1 % lower (3.973 against 4.025 GHz
+is kept. The difference from signoff's netlist is listed on signoff/pending
+(`dco_rfmode`): with the RF core the frequency sits ~1 % lower (3.973 against 4.025 GHz
 at code 33, typ, with every rfmode removed), within the range's margins.

@@ -13,13 +13,12 @@ device (ad/as/pd/ps, none in the schematic), and the core's fingers, which Magic
 extracts with rfmode=1 (more gate capacitance). At the top code that is ~0.116 pF
 differential on ~0.66 pF; at code 0 ~0.087 pF.
 
-**Fix (measured by hand; it goes in with the extracted cell).** The fixed tank capacitor
-XCFIX, the one part of the tank that is there only to place the range, goes from 10.8 um
-to 7.6 um square (~0.09 pF less, differential),
+**Fix.** The fixed tank capacitor XCFIX, the one part of the tank that is there only to
+place the range, went from 10.8 um to 7.6 um square (~0.09 pF less, differential),
 chosen on the extracted cell from the two ends of the range: at slow the top must stay a
 few steps above 4.08 GHz, at fast code 0 a few steps below 3.92 GHz. Extracted, codes 0
 and 63 (fine 0 and 32, 50 steps a cycle, build/runs/ext/ends_<corner>): slow 3.541 to
-4.275 GHz, fast 3.779 to 4.400 GHz. Until the extracted cell is in the benches (signoff/pending
-`dco_layout`), analog/dco.sp and layout/dco.tcl keep 10.8 um, so the schematic stays in
-range and the drawn cell matches it; model/design.py keeps the schematic's steps and
-records the extracted ones.
+4.275 GHz, fast 3.779 to 4.400 GHz. The schematic alone now runs ~4 % above the
+extracted cell, and the benches simulate the extracted one (signoff/shrewdclock.toml).
+The loop is designed from the extracted cell's measured steps (model/design.py's
+CORNER_STEPS).

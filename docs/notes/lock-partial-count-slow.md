@@ -34,9 +34,22 @@ but a lock lost and taken again on a cold start): the first window's count after
 re-phase carries the acquisition's own phase movement. Reverted; the count that gates
 the lock must start after the acquisition.
 
-**Fix (not built; the next attempt).** Take ref4 into clk_fb half a clk_fb cycle away
-from the locked edge (its first flop on the falling edge), so that at lock no slice end
-moves with the dither, and restart the monitor's window when gear 2 starts, so that no
-acquisition slip reaches the count that gates the lock; then the cocotb regression, the
-model bench at every corner and the loop bench. Until then `lock_time` is on
-signoff/pending with this case.
+**Fix (built).** Both halves together:
+- rtl/refdiv4_sync.sv takes ref4 on clk_fb's falling edge first, then through sync2: at
+  lock the falling edge is half a clk_fb cycle from the reference's edge, so every ref4
+  edge is taken on the same clk_fb cycle whatever the detector's dither. cocotb
+  `test_refdiv4_sync.test_locked_edge_exact` (clk_fb on the reference's edge, +-20 ps of
+  seeded random dither) sees 4 clk_fb cycles between every two ref4_rise over 406
+  periods; with the rising-edge first flop the same case sees 3, 4 and 5.
+- rtl/seq.sv pulses mon_restart on the first cycle of gear 1 after gear 0, so the
+  monitor's window leaves out gear 0's pull-in. A restart at gear 2's start (tried first)
+  made the count gate the lock: the first slice after it (up to 37 cycles) outlasts the
+  phase criteria's first window (32), and the lock came 1 to 5 cycles later than the
+  model's (tb/test_hop.py and test_loop.py compare them edge by edge; four cases
+  failed). At gear 1's start, gear 1's 16 cycles at least and gear 2's first window of
+  32 outlast the first slice, so the phase criteria alone set the lock's timing again.
+
+The refit of the same measured.json at slow (build/runs/refit_slow/b, 2026-12-21): all
+45 cases pass, the 25 cold starts lock in 14.26 to 15.47 us and hold (the case above at
+14.46 us), relock 2.040 us; at typ and fast from the same run's measured.json, 45 of 45
+each (lock 15.34 and 15.22 us worst). The cocotb regression: 57 tests, 0 failures.
