@@ -8,27 +8,27 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 
 | finding | what it asks | test or run | state |
 |---|---|---|---|
-| R1 band search leaves more error than the loop pulls in | gear 0 (+-4 fine units, 1/2 unit a cycle) pulls in +-32 MHz and +-1 ns without a slip; lock needs the frequency count | model on wrapped phase and cocotb from starts 30 MHz off, every corner | shown on the model and the logic: bench `model`'s cocotb of the whole logic against each corner's fitted loop, cold starts with the band search from DCO curves shifted -30 to +30 MHz and residues to +-1 ns: every start locks, worst `lock_time_us` 15.34 typ (refit), 15.28 slow, 15.21 fast (runs of 2026-12-20); the grid of 85 starts a corner without slip (`tests/test_model_grid.py`) |
+| R1 band search leaves more error than the loop pulls in | gear 0 (+-4 fine units, 1/2 unit a cycle) pulls in +-32 MHz and +-1 ns without a slip; lock needs the frequency count | model on wrapped phase and cocotb from starts 30 MHz off, every corner | shown on the model and the logic: bench `model`'s cocotb of the whole logic against each corner's fitted loop, cold starts with the band search from DCO curves shifted -30 to +30 MHz and residues to +-1 ns: every start locks and holds its lock flag, worst `lock_time_us` 15.34 typ, 15.47 slow, 15.22 fast with the extracted DCO (clean-clone CI run of 0b2dfd9, 2026-12-21; the count that gates the lock starts with gear 1 and takes ref/4 on clk_fb's falling edge, docs/notes/lock-partial-count-slow.md); the grid of 85 starts a corner without slip (`tests/test_model_grid.py`; one typ start over the grid's own 5 ps bound after lock, `grid_typ_pp`) |
 | R2 phase acquisition after the search is too slow | re-phase input on the TSPC chain, released on a retimed reference edge, clk_fb within 1 ns | own row `rephase_residue` (`divider.rephase_ns`, worst over four reference phases, every corner); cocotb `test_chain_held_in_reset` | shown on the schematic: 0.271 ns at slow (`signoff sim ... divider --corner slow`, 2026-12-20); typ and fast in the signoff run; model from the worst residue: next issue |
-| R3 coarse hops in tracking | fine centring, hop drops to gear 1 with the learned step, run monitor blanked, lock held, counted | model with a temperature ramp across the carry, +-30 % step error, every corner | shown on the model for hops in tracking: learned step per code pair, an unlearned pair settled through gear 0's levels, a temperature ramp across the carry with the step -30 %, 0, +30 % and each corner's own, lock held, no run over RUN_MAX, hops counted (`tests/test_model_hop.py`; cocotb `test_hop` on the logic, equal to the model cycle for cycle); temperature coefficient measured by bench `model` (-19.8 ppm/C typ, -45.9 slow); open: two slow starts of the grid with the step 30 % off, hops in acquisition (`R3` in signoff/pending) |
-| R4 DCO range short at both corners | range from the tank's composition, a step beyond each limit at slow and fast | `dco` bench at all three corners, end codes at 200 steps a cycle | shown on the schematic (signoff runs; README table) and, by hand, on the drawn cell's extraction with XCFIX 7.6 um (build/extracted/dco_merged.spice): 3.564 to 4.317 GHz at slow, 3.829 to 4.474 at fast, 3.693 to 4.401 at typ, many coarse steps beyond each limit (runs build/runs/ext/dco2_C, 2026-12-21; docs/notes/dco-extracted-shift.md); the extracted cell is not in the benches yet (`dco_layout`) |
+| R3 coarse hops in tracking | fine centring, hop drops to gear 1 with the learned step, run monitor blanked, lock held, counted | model with a temperature ramp across the carry, +-30 % step error, every corner | shown on the model for hops in tracking: learned step per code pair, an unlearned pair settled through gear 0's levels, a temperature ramp across the carry with the step -30 %, 0, +30 % and each corner's own, lock held, no run over RUN_MAX, hops counted (`tests/test_model_hop.py`; cocotb `test_hop` on the logic, equal to the model cycle for cycle); temperature coefficient measured by bench `model` on the extracted DCO (-22.6 ppm/C typ, -43.4 slow; run of 0b2dfd9); open: six starts of the grid with the step 30 % off and the extracted DCO's steps (four at slow, one at typ, one at fast), hops in acquisition (`R3` in signoff/pending) |
+| R4 DCO range short at both corners | range from the tank's composition, a step beyond each limit at slow and fast | `dco` bench at all three corners, end codes at 200 steps a cycle | shown on the drawn cell's extraction (XCFIX 7.6 um, build/extracted/dco_merged.spice, which every bench that holds the DCO simulates): 3.564 to 4.317 GHz at slow, 3.829 to 4.474 at fast, 3.693 to 4.401 at typ, many coarse steps beyond each limit (bench dco in the clean-clone CI run of 0b2dfd9, 2026-12-21; docs/notes/dco-extracted-shift.md); on the schematic with XCFIX 10.8 um before it, 3.521 to 4.336 at slow (run of 106bb35) |
 | R5 divider range narrower than the DCO's | every divider stage and the retiming work from 3.3 to 4.9 GHz at every corner; watchdog | own rows `divider_range_low`, `divider_range_high` (the whole chain from an ideal DCO sine, every corner) | divider: shown on the schematic (1 and 1 at slow, same run as R2); watchdog: shown by cocotb `test_clkgen.test_watchdog_resets_core` (clk_fb stopped in tracking: the loop core reset within WD_CYCLES reference cycles, relock from START; bench `rtl`) |
-| R6 transistor loop can't lock within 500 cycles | preload from the model's state, re-phase, short lock window, pilot sets the cap | `loop` bench (row `lock_typ`), pilot in docs/notes/loop-pilot.md | shown on the schematic: preload from the probe with the real loads, re-phase, gear 0, 1, 2 and the lock at cycle 142 of 217 (clean-clone CI run of commit 6c18b72, 2026-12-21); the run takes longer than 50 minutes (`loop_bench_time`) |
+| R6 transistor loop can't lock within 500 cycles | preload from the model's state, re-phase, short lock window, pilot sets the cap | `loop` bench (row `lock_typ`), pilot in docs/notes/loop-pilot.md | shown with the extracted DCO: preload from the probe with the real loads, re-phase, gear 0, 1, 2 and the lock at cycle 174 of 249 at typ (193 at slow, 182 at fast; clean-clone CI run of commit 0b2dfd9, 2026-12-21; on the schematic, cycle 142 in the run of 106bb35); the run takes longer than 50 minutes (`loop_bench_time`) |
 | R7 model fitted at the wrong code | steps measured at the code that brackets 4.0 GHz at each corner, long-window differences in one transient | `dco` bench `fine_unit_mhz`, `kp_acq_khz`, `kp_trk_khz`; the `loop` bench's own probe (`kfine_mhz`, `kp_acq_khz`, `kp_trk_khz`, `code_4ghz`) feeds the model comparison | shown for the measurement (docs/blocks/dco.md, every corner); the fitted model: next issue |
 | R8 static phase error under-budgeted | REF path carries a copy of the feedback clock path; logic takes clk_fb from its own buffer; terms printed | `bbpd` bench at all corners with mismatch (row `static_phase_error`) | shown on the schematic: the detector and retiming bench (detector, the real retiming latch clocked as in the chain, refbuf, real loads, mismatch on every device, 30 samples) gives mean +- 3 sigma within -8.16 .. +11.18 ps over the corners, worst +11.18 ps at slow (`signoff sim ... bbpd --corner typ/slow/fast`, 2026-12-20, docs/blocks/bbpd.md); extracted: with the layout |
 | R9 logic races the detector for UPD | UPD captured in one flop on the falling edge; integral latency exactly one cycle | cocotb `test_integral_latency` (60 random UPD changes around the falling edge); own row `detector_resolution` (`bbpd.t_resolve_ps` at most 500 ps) | shown: the cocotb case passes (`make cocotb`); resolution 142.7 ps typ, 220.5 ps slow (bbpd bench runs, docs/blocks/bbpd.md) |
 | R10 retiming window with a 2 GHz clock | retime on a clock whose period covers the spread, 25 to 75 % | own row `retime_margin` (`divider.retime_margin_pct`, every corner) | shown on the schematic: 30.0 % at slow, 4.9 GHz (same run as R2); the retiming latch closes on stage 2's falling edge (docs/blocks/retime.md) |
-| R11 model and transistors not compared like for like | model noise-free from the same preload, 15 ps step in tracking, run threshold 64 above the step's run | `loop` bench: the fitted model from the same preload, residue and gear schedule (`step_error_pct`), `step_run` | shown at every corner on the schematic: the fitted model noise-free from the same preload and the residue against the loop's balance, the 15 ps step 8 cycles after each one's own lock, 64 cycles compared: `step_error_pct` 6.6 typ, 3.5 slow, 14.2 fast (clean-clone CI run of commit 106bb35, 2026-12-21; 10.2, 8.8, 11.1 in the run of 6c18b72); docs/notes/loop-model-start-offset.md, loop-slow-step-gear.md, loop-bench-time.md |
+| R11 model and transistors not compared like for like | model noise-free from the same preload, 15 ps step in tracking, run threshold 64 above the step's run | `loop` bench: the fitted model from the same preload, residue and gear schedule (`step_error_pct`), `step_run` | shown at typ and fast, open at slow: the fitted model noise-free from the same preload and the residue against the loop's balance, the 15 ps step 8 cycles after each one's own lock, 64 cycles compared: `step_error_pct` 9.8 typ, 34.2 slow, 5.4 fast with the extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 6.6, 3.5, 14.2 on the schematic in the run of 106bb35). At slow the two responses have the same shape, the model 8 cycles ahead, and the model alone with its step moved over 62 cycles gives 4.0 to 44.2 % against the same run: the comparison does not yet put the model in the run's locked state (docs/notes/loop-step-error-extracted-slow.md; `model_agreement` in signoff/pending); docs/notes/loop-model-start-offset.md, loop-slow-step-gear.md, loop-bench-time.md |
 | R12 spine carries trial frequencies | glitch-free gate opened at lock, override, clock-valid flag | cocotb of the gate enable through cold start, loss of lock, relock; fabric bench through the gate | cocotb half shown: `test_clkgen.test_spine_and_clock_valid` (spine gate and clock-valid follow the lock through cold start with the band search, loss of lock by a 1 % step and relock; bench `rtl`); fabric bench through the gate: open (`fabric_bench`, issue 8) |
 | case 1 lost reference stops clk_fb through re-phase | re-phase only after fresh ref/4 edges; release RPH by a timeout on ck2g | cocotb with the reference stopped during re-phase | shown: cocotb `test_rph_timeout` and `test_loop.test_lost_reference_during_rephase_is_flagged` (RPH released by its time-out on ck2g, flagged 1.84 us after the last edge; bench `rtl`) |
-| case 2 coarse hop after lock breaks 6 ps | step per code pair, forced hops in dj_pp at every corner | model `dj_pp` with forced hops | built, row unmet: bench `model` runs forced hops up and down across each measured pair at every corner; the second hop across a pair uses its learned step (1 to 3 ps), but the first swings 57 to 79 ps (`dj_pp` 64.8 typ, 80.1 slow, 76.1 fast, clean-clone CI run of commit 106bb35; a model study of the next attempt, the two neighbouring pairs learned before the lock, gives 4.54 to 5.10 ps: docs/notes/dj-pp-first-hop.md, `shrewdclock:spec:dj_pp` in signoff/pending) |
-| case 3 relock enters gear 1 with up to 1 ns | gear 0 after every re-phase; relock worst over residues to 1 ns | tests/test_model_relock.py (model: from residues of 0.5 to 1 ns, gear 1 alone still leaves 340 to 530 ps after 500 cycles; gear 0 first brings the error inside +-20 ps); `seq` runs gear 0 after each re-phase (cocotb `test_lock_and_loss`), the `loop` bench too | shown on the model and the logic: gear 0 after every re-phase; bench `model`'s cocotb relock after a 2 us dropout, worst over residues to +-1 ns: 1.904 us typ (refit), 1.776 fast, 2.032 slow, over the stretch row's 2 us (`relock_row` in signoff/pending) |
+| case 2 coarse hop after lock breaks 6 ps | step per code pair, forced hops in dj_pp at every corner | model `dj_pp` with forced hops | built, row unmet: bench `model` runs forced hops up and down across each measured pair at every corner; the second hop across a pair uses its learned step (1 to 3 ps), but the first swings 57 to 70 ps (`dj_pp` 56.8 typ, 69.5 slow, 69.0 fast with the extracted DCO, clean-clone CI run of commit 0b2dfd9; 64.8, 80.1, 76.1 on the schematic, run of 106bb35; a model study of the next attempt, the two neighbouring pairs learned before the lock, gives 4.54 to 5.10 ps: docs/notes/dj-pp-first-hop.md, `shrewdclock:spec:dj_pp` in signoff/pending) |
+| case 3 relock enters gear 1 with up to 1 ns | gear 0 after every re-phase; relock worst over residues to 1 ns | tests/test_model_relock.py (model: from residues of 0.5 to 1 ns, gear 1 alone still leaves 340 to 530 ps after 500 cycles; gear 0 first brings the error inside +-20 ps); `seq` runs gear 0 after each re-phase (cocotb `test_lock_and_loss`), the `loop` bench too | shown on the model and the logic: gear 0 after every re-phase; bench `model`'s cocotb relock after a 2 us dropout, worst over residues to +-1 ns: 1.976 us typ, 1.912 fast, 2.040 slow with the extracted DCO (clean-clone CI run of 0b2dfd9; 1.904, 1.776, 2.032 on the schematic), over the stretch row's 2 us (`relock_row` in signoff/pending) |
 | case 4 duty bench leaves out the spine gate | fabric bench through spine_gate into 500 fF; gate sized as the spine driver | fabric bench at slow with mismatch | open: fabric bench next issue; gate sized as the driver (docs/blocks/spine_gate.md) |
 | L1 loop bench can't show a lock | the step follows the lock by construction; run length from the step | the wrapper's harness (tb/loop_cosim.v: step 8 reference cycles after the lock, `done` 66 after the step (72 before 2026-12-21), ngspice `stop when`); cap from the registers and the model's latest lock (benches/loop.py); cocotb `test_bench_schedule.test_step_follows_lock` (the logic in the bench's wrapper closed around the model: lock before the step, held through it) | shown on the schematic: the typical transistor loop locked at cycle 142, the step came at 151 by the harness, the run ended 66 cycles later, `locked` = 1 (clean-clone CI run of commit 6c18b72, 2026-12-21; slow locked at 145, fast at 158, each held through its step); cocotb `test_bench_schedule` passes |
 | L2 lock hangs on an exact preload | gear 0 with its integral; the DCO with its real loads in probe and loop; schedule designed on a grid of starts | analog/dco_loaded.sp in both decks; `python3 model/design.py` and pytest `tests/test_model_grid.py` (85 starts a corner, -32 to +32 MHz, -1 to +1 ns, each corner's steps, noise-free and 1.5 ps jitter: every start locks, no slip, within 600 cycles) | shown: every start of the model's grid locks (`tests/test_model_grid.py`), and the transistor loop from its own probe's preload (13.38 units) locked at cycle 142 (clean-clone CI run of commit 6c18b72, 2026-12-21) |
 | L3 two register sets, unstable under noise | one source of register defaults chosen on the model; KI2 < KI1; shift on alternation with the mean carried across | model/registers.toml (generated rtl/reg_defaults_pkg.sv; read by the model, the loop bench, cocotb); gear_window, seq levels, loop_filter mean (docs/notes/loop-gear-shift.md); cocotb `test_lock_and_loss` (gear lengths equal the model's) | shown on the model and the logic: one source of defaults (model/registers.toml, generated rtl/reg_defaults_pkg.sv), KI2 6 < KI1 64; the grid noise-free and with 1.5 ps jitter locks every start, longest run after lock inside RUN_MAX (`tests/test_model_grid.py`); cocotb `test_bench_schedule` (lock at edge 181, model 189) |
 | L4 static phase error judged on a bench that can't see the systematic term | refbuf (REF path copying clk_fb's output stage and load) in the loop and in the detector and retiming bench with mismatch; the loop prints the locked mean phase error | bench `bbpd` (row `static_phase_error`), `loop.mean_locked_ps` | shown on the schematic: bench `bbpd` (worst mean + 3 sigma +11.16 ps at slow); the transistor loop's locked skew at the sources 5.51 ps at typ, inside the bench's typ band -8.14 .. +6.40 ps; clk_fb lags the reference pin by refbuf's delay, 82.6 ps (`mean_locked_ps`); all from the clean-clone CI run of commit 6c18b72, 2026-12-21 |
-| L5 quoted analog power from an unlocked run | power only from a locked window with the spine running | benches/loop.py prints `power_analog_mw` only when `locked` = 1, over the lock to the end of the run (spine gate open from the lock); 5.07 mW taken out of the README and notes | shown: `power_analog_mw` 7.234 at typ over the locked window with the spine running (clean-clone CI run of commit 6c18b72, 2026-12-21); the row `power` waits for the logic's OpenSTA part (issue 8) |
-| L6 the transistor loop doesn't fit CI | 60 minutes at typ, 45 at slow and fast; the loop's rows first; cycle counts from the registers | the locked file lists the loop's rows first; start-up before gear 0 cut from ~28 to ~25 cycles; the step 8 cycles after the lock at every corner, the run's end 66 cycles after the step (was 72; docs/notes/loop-bench-time.md, attempt 3); `signoff run -j 6` in `make check`, so the three loop runs keep whole cores; each bench's time in the README | open: the loop bench took 55.2 min at typ (met), 56.3 at slow and 62.6 at fast (clean-clone CI run of commit 106bb35, 2026-12-21, nothing else on the machine; the whole CI 64 minutes), over the 45 minutes asked at slow and fast (84.4, 82.3, 96.0 in the run of 6c18b72); three attempts in docs/notes/loop-bench-time.md; each bench's time in the README (`loop_bench_time` in signoff/pending) |
-| L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.252 V (typ), +0.237 (slow), +0.291 (fast) above threshold and the core current goes 1.78 to 2.74 mA with the corner (bench dco on the schematic, clean-clone CI run of 106bb35, 2026-12-21; the extraction by hand, runs build/runs/ext/dco2_C, gives the same within 1 mV); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
+| L5 quoted analog power from an unlocked run | power only from a locked window with the spine running | benches/loop.py prints `power_analog_mw` only when `locked` = 1, over the lock to the end of the run (spine gate open from the lock); 5.07 mW taken out of the README and notes | shown: `power_analog_mw` 7.220 at typ over the locked window with the spine running, extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 7.234 on the schematic, run of 6c18b72); the row `power` waits for the logic's OpenSTA part (issue 8) |
+| L6 the transistor loop doesn't fit CI | 60 minutes at typ, 45 at slow and fast; the loop's rows first; cycle counts from the registers | the locked file lists the loop's rows first; start-up before gear 0 cut from ~28 to ~25 cycles; the step 8 cycles after the lock at every corner, the run's end 66 cycles after the step (was 72; docs/notes/loop-bench-time.md, attempt 3); `signoff run -j 6` in `make check`, so the three loop runs keep whole cores; each bench's time in the README | open: with the extracted DCO the loop bench took 76.4 min at typ, 78.5 at slow and 82.1 at fast (clean-clone CI run of commit 0b2dfd9, 2026-12-21, with two helpers' benches on the machine; 60.8, 60.3, 67.2 in the run of 0a298cd with one), about 10 % more a time point than the schematic's (docs/notes/loop-klu-extracted.md); on the schematic with nothing else running, 55.2 (met), 56.3 and 62.6 (run of 106bb35); three attempts in docs/notes/loop-bench-time.md; each bench's time in the README (`loop_bench_time` in signoff/pending) |
+| L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.252 V (typ), +0.236 (slow), +0.291 (fast) above threshold and the core current goes 1.78 to 2.73 mA with the corner (bench dco on the extracted DCO, clean-clone CI run of 0b2dfd9, 2026-12-21; the schematic gave the same within 1 mV, run of 106bb35); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
 

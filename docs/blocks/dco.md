@@ -35,9 +35,10 @@ from its extraction.
 
 - Tank: 2 nH differential coil (Q = 10 at 4 GHz, 5 Ohm series), ~0.66 pF at the top
   code to ~0.96 pF at code 0 (schematic). The core, banks and loads give ~0.41 pF; a fixed
-  10.8 x 10.8 um cap_cmim across the tank (~0.18 pF) sets the top near 4.4 GHz. The drawn
-  cell's wiring and junctions add ~0.09 to 0.12 pF differential: with the extracted cell
-  in the benches it becomes 7.6 um (docs/notes/dco-extracted-shift.md).
+  cap_cmim across the tank sets the top: 10.8 x 10.8 um (~0.18 pF) put it near 4.4 GHz on
+  the schematic; the drawn cell's wiring and junctions add ~0.09 to 0.12 pF
+  differential, so it is 7.6 x 7.6 um (~0.09 pF), sized on the extracted cell that the
+  benches simulate (docs/notes/dco-extracted-shift.md).
 - Core: NMOS pair W = 40 um and PMOS pair W = 80 um, both L = 0.26 um (2 x Lmin for
   flicker), in one current (current reuse, both pairs give -gm); ~22 mS against the
   ~8 mS a ~250 Ohm/side tank needs. The NMOS sources return through the 1.2 nH
@@ -95,13 +96,14 @@ time; about 9.5 minutes wall a corner (60-device cell).
 
 ### Extracted cell
 
-The drawn cell (layout/dco.tcl) drawn with XCFIX 7.6 um, by hand: Magic's extraction,
-capacitance only, with its parallel devices merged (build/extracted/dco_merged.spice,
-`make layout`). Runs of 2026-12-21, `python3 benches/dco.py --corner C --dir
-build/runs/ext/dco2_C` with $SIGNOFF_HEADER and $SIGNOFF_NETLIST on that netlist (three
-corners side by side on a loaded machine). The signoff runs still simulate the schematic
-with XCFIX 10.8 um (the README's table): the extracted cell goes into the benches with
-the fixes listed under `dco_layout` in signoff/pending.
+The drawn cell (layout/dco.tcl) with XCFIX 7.6 um: Magic's extraction, capacitance
+only, with its parallel devices merged (build/extracted/dco_merged.spice, `make
+layout`); this is the dco every bench simulates. Source: **extracted**. Runs: bench `dco`
+in the clean-clone CI runs of 0a298cd and 0b2dfd9 (2026-12-21; the wall minutes below
+are 0a298cd's), which print every figure below to the digit as the runs by hand of the
+same netlist did (`python3 benches/dco.py --corner C --dir build/runs/ext/dco2_C` with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST on it, 2026-12-21, 11.3 to 11.9 minutes a corner on
+a loaded machine).
 
 | figure | limit / plan | typ | slow | fast |
 |---|---|---|---|---|
@@ -120,7 +122,7 @@ the fixes listed under `dco_layout` in signoff/pending.
 | park_trk_shift_khz | 0 | 3.9 | 5.8 | 3.7 |
 | power_mw (4 GHz code) | 3.0 at typ | 2.683 | 2.023 | 3.440 |
 | swing_mv | >= 250 | 572.1 | 467.3 | 657.6 |
-| bench_wall_min |  | 11.7 | 11.3 | 11.9 |
+| bench_wall_min |  | 9.3 | 9.1 | 9.7 |
 
 ### Schematic cell (before the layout)
 
@@ -156,7 +158,8 @@ Tuning range against R4 (bands wholly outside the row's limits, fine 0 to 32, 50
 steps a cycle), 60-device cell: typ, codes 0-24 below 3.92 GHz and 42-63 above
 4.08 GHz; slow, codes 0-30 below and 45-63 above; fast, codes 0-17 below and 37-63 above. Many coarse steps
 lie beyond each limit at every corner run, before extraction. Plots:
-`docs/plots/dco_tuning_<corner>.png`.
+`docs/plots/dco_tuning_<corner>.png`, now of the extracted cell (written by bench `dco`
+in the clean-clone CI run of 0b2dfd9, 2026-12-21).
 
 A residual the bench does not print: with the cell parked (TRK = 0), UP moves the
 frequency by 0.5 kHz, with ACQ = 0 or 1 (code 33, 200-cycle windows,
@@ -187,17 +190,17 @@ search at 50 steps a cycle), proportional cell parked, bias_cgm stand-in on VBN/
   Gamma^T M Gamma, a3 from the DC ISF of each source's flicker current, grouped by
   source. q_max = V_diff,peak / (w0^2 L_tank).
 
-| figure | slow, extracted by hand (XCFIX 7.6 um) | typ, schematic | slow, schematic |
+| figure | slow, extracted (XCFIX 7.6 um) | typ, schematic | slow, schematic |
 |---|---|---|---|
 | code, f0 | 41, 4.00087 GHz | 13, 4.00208 GHz | 23, 4.00552 GHz |
 | pn_1mhz_dbc (limit at slow: <= -106) | -116.58 | -118.77 | -116.12 |
 | largest parts at 1 MHz | the cell's devices -117.95, tank coil -122.82 | core_mp -122.2, core_mn -125.6, tank_coil -125.9 | core_mp -119.7, tank_coil -122.5, core_mn -123.4 |
 | isf_rms (differential), q_max | 0.7145, 721.0 fC | 0.714, 897.5 fC | 0.715, 696.7 fC |
 | a2 (Hz), a3 (Hz^2), 1/f^3 corner | 2.152, 4.50e4, 20.9 kHz | 1.254, 7.23e4, 58 kHz | 2.398, 4.49e4, 19 kHz |
-| run | the dco_pn bench of a clean-clone CI run of f669988, stopped later for other benches (9.2 min) | build/runs/pn_typ_final (7.8 min) | build/runs/pn_slow_final (7.6 min) |
+| run | bench dco_pn in the clean-clone CI runs of f669988 (9.2 min) and 0a298cd (6.9 min), the same figures | build/runs/pn_typ_final (7.8 min) | build/runs/pn_slow_final (7.6 min) |
 
 The schematic runs are of the cell with XCFIX at 7.6 um (hence codes 13 and 23,
-2026-12-21); the signoff runs judge the row on the schematic with XCFIX 10.8 um. On the extracted netlist the devices have flat names, so the
+2026-12-21); the signoff runs judge the row on the extracted cell. On the extracted netlist the devices have flat names, so the
 bench groups them as one source (`pn_1mhz_dco__dbc`, the cell's devices) beside the
 coils. The flicker terms are probably low by ~1 dB: the kicks miss a slow part of the
 ISF's DC term (docs/notes/dco-pn-slow-gamma-dc.md). Not run: fast.
@@ -208,10 +211,9 @@ The dco bench prints, at the 4 GHz code (fine 16), the core current, the swing a
 pair device's DC point while it oscillates: a replica of the device at the time averages
 of its terminals (gate and drain at the outputs' common mode; source at LS for the NMOS,
 VDD for the PMOS), one `.op`, PSP's Vth (`benches/dco.py` `core_points`). Extracted cell
-(build/extracted/dco_merged.spice, XCFIX 7.6 um, by hand), runs of 2026-12-21
-(`python3 benches/dco.py --corner C --dir build/runs/ext/dco2_C` with $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST on that netlist); the signoff runs print the same figures on the
-schematic:
+(build/extracted/dco_merged.spice, XCFIX 7.6 um): bench `dco` in the clean-clone CI run
+of 0a298cd (2026-12-21), the same figures as the runs by hand of the same netlist
+(build/runs/ext/dco2_C):
 
 | figure | typ | slow | fast |
 |---|---|---|---|

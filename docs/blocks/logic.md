@@ -55,7 +55,7 @@ Conventions:
 | rph | out | clk_ref, pclk | re-phase to the chain: rephase's RPH AND NOT rph_timeout's kill; high in reset (the chain stands still while `en` is low) |
 | spine_en | out | clk_fb | lock OR SPINE_FORCE (R12) |
 | lock | out | clk_fb | lock flag |
-| clk_valid | out | clk_fb | clock-valid flag (R12): lock, the monitor's count whole since the re-phase and in its window |
+| clk_valid | out | clk_fb | clock-valid flag (R12): lock, the monitor's count whole since gear 1 began and in its window |
 | gear[1:0] | out | clk_fb | 0 pull-in, 1 acquisition, 2 tracking, 3 park |
 | ref_lost | out | clk_fb | the reference is lost (monitor) |
 
@@ -118,7 +118,9 @@ Resets, each released through its own `sync2`:
   LOCK_WIN decisions in gear 2, good when the UP count is within
   LOCK_WIN/2 ± LOCK_WIN/4 and no run reached RUN_LOCK; they hold after LOCK_GOOD
   good windows; a run of RUN_MAX breaks them (lock falls, `lost`). Bit 1, the
-  count (R1): while the monitor's window is not whole since the re-phase
+  count (R1): the monitor's window starts again at each re-phase and when gear 1
+  begins (gear 0's pull-in left out; ref/4 taken on clk_fb's falling edge, so the
+  count at lock is exact: docs/notes/lock-partial-count-slow.md); while it is not whole
   (256 reference cycles), the lock needs the running count (the slices counted so
   far, each missing slice taken at its aim) within MON_CNT_MIN..MAX and at least
   one slice counted, which keeps a far-off DCO from a false lock
@@ -163,8 +165,10 @@ Resets, each released through its own `sync2`:
 ## Benches and results
 
 - **cocotb regression.** `make -C tb` (PATH with the project's .venv) on Icarus 13,
-  at the register defaults unless stated. It prints `tests = 50`, `failures = 0`
-  (run 2026-12-20). The clkgen cases write their registers through APB while
+  at the register defaults unless stated. It prints `tests = 57`, `failures = 0`
+  (the clean-clone CI run of 0b2dfd9, 2026-12-21; the figures below are that run's
+  where they changed with the monitor's window at gear 1 and the falling-edge ref/4,
+  earlier runs' elsewhere). The clkgen cases write their registers through APB while
   `en` is low.
   - tb/test_loop.py (clkgen, free 125 MHz clocks; the last case closed-loop):
     - `test_integral_latency` (R9): 60 cycles in gear 0 with random UPD changed
@@ -180,10 +184,10 @@ Resets, each released through its own `sync2`:
       32, 48, 56, 60, 62, 63 on C, gear 0 from the found code at 16.0 units.
     - `test_chain_held_in_reset`: RPH high in reset, drops after RPH_HOLD edges.
     - `test_lost_reference_during_rephase_is_flagged` (case 1): locked, a 1 % DCO
-      step drops the lock (1.34 us), the reference stops as the re-phase's RPH
-      rises; the chain is released by rph_timeout and ref_lost rises 1.84 us after
+      step drops the lock (1.50 us), the reference stops as the re-phase's RPH
+      rises; the chain is released by rph_timeout and ref_lost rises 1.83 us after
       the reference stopped (pclk 100 MHz); FLAGS.REF_LOST and RPH_TO set; relock
-      1.51 us after the reference's return.
+      1.00 us after the reference's return flag fell.
   - tb/test_clkgen.py (clkgen closed around the reference, DCO, chain and
     detector models of tb/models.py):
     - `test_watchdog_resets_core` (R5): clk_fb stopped in tracking; the core is in
@@ -193,23 +197,23 @@ Resets, each released through its own `sync2`:
       200 cycles with integrator, C, F, DSM and hops frozen, parked, no RPH;
       ref_lost falls after 18 reference edges, then the re-phase; relock with C kept.
     - `test_spine_and_clock_valid` (R12, R1): cold start with the band search (C 40
-      found, gear 0 13.5 us after en), lock at 14.9 us, clock-valid at 15.6 us;
+      found, gear 0 13.5 us after en), lock at 14.9 us, clock-valid at 16.2 us;
       spine_en = lock and clock-valid = its rule at every edge; a 1 % step: the
-      count (258) drops lock, spine gate and clock-valid 1.70 us later while the
-      longest run was 51; relock 2.0 us later at C 37, clock-valid again; FLAGS.UNLOCK
+      count (258) drops lock, spine gate and clock-valid 1.44 us later while the
+      longest run was 51; relock 2.15 us later at C 37, clock-valid again; FLAGS.UNLOCK
       and FREQ.
-    - `test_selftest_real_monitor`: the loop parks, C 40 → 48, the count moves +7,
-      ST_PASS; C restored and relock 1.5 us later.
+    - `test_selftest_real_monitor`: the loop parks, C 40 → 48, the count moves +6,
+      ST_PASS; C restored and relock 1.25 us later.
     - `test_register_write_while_locked`: KI2 waits (GAINS_PENDING), MON_RUN_MAX,
       RUN_LOCK and PRE_C act at once (0.1 us), C kept, lock and spine gate held.
   - tb/test_bench_schedule.py (the loop bench's wrapper, closed around the model's
     DCO and detector): the preload reaches the clk_fb copy, gear 0 at clk_fb edge
     15 (10 before the register block was wired in), lock 181 edges later (model
     189), the step after the lock, `done` AFTER_STEP cycles after it.
-  - Per block: test_band_search (6), test_monitor (7), test_selftest (6),
+  - Per block: test_band_search (6), test_monitor (8), test_selftest (6),
     test_regs (10: the crossing as above, `test_en_reset_refresh` 6 cycles to
     cfg_valid, one table for a burst, `test_presetn_alone`), test_watchdog (3),
-    test_rph_timeout (2), test_refdiv4_sync (2).
+    test_rph_timeout (2), test_refdiv4_sync (3).
 - **d_cosim smoke.** `make -C tb smoke` compiles the wrapper with PRE_C = 40,
   PRE_INT = 32000 (its APB master writes them) and runs `tb/cosim_smoke.sp` in
   ngspice-45 with ideal 125 MHz clocks, UPD high until 380 ns then alternating
