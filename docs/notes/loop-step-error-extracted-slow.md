@@ -36,10 +36,12 @@ this run and on the schematic's of 106bb35), so the best one is close to a rando
 state apart.
 
 **Fix (not built; the next attempt).** Like for like (R11) in the loop's state as well as
-in its gear: the loop deck saves the fine lines F0..F31 too, and the model's step is put
-where its fine-code history over the 32 cycles before the step best matches the run's
-(the delta-sigma's phase and the integrator's fraction), not a fixed count after its own
-lock. The row's limit and the response window stay as they are.
+in its gear: the logic in the loop deck (tb/loop_cosim.v's harness) prints its
+integrator and delta-sigma accumulator at the step, and the model's step response starts
+from those values and the run's phase error at that cycle, instead of from its own lock
+a fixed count of cycles earlier; failing that, the deck saves the fine lines F0..F31 and
+the model's step is put where its fine-code history over the 32 cycles before matches the
+run's. The row's limit and the response window stay as they are.
 
 **State.** `model_agreement` is on signoff/pending with this figure (attempt 1 with the
 extracted DCO).
