@@ -309,7 +309,7 @@ def loop_deck(n_cycles, step_ps, vvp):
         "* ================================ OPTIONS ================================",
         "* Sparse, not KLU: from uic KLU chooses its pivots once, at the first point, with",
         "* the supply at 0 V, and at slow that order fails near 1 ns (NaN on the bias);",
-        "* on this deck Sparse costs about the same (docs/notes/loop-klu-extracted.md)",
+        "* on this deck Sparse costs about 10 % more a time point (docs/notes/loop-klu-extracted.md)",
         ".options method=trap",
         "* ================================ SUPPLIES ===============================",
         "* one analog supply for every block; the logic runs in d_cosim (its power: OpenSTA)",

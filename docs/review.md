@@ -25,9 +25,9 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | case 3 relock enters gear 1 with up to 1 ns | gear 0 after every re-phase; relock worst over residues to 1 ns | tests/test_model_relock.py (model: from residues of 0.5 to 1 ns, gear 1 alone still leaves 340 to 530 ps after 500 cycles; gear 0 first brings the error inside +-20 ps); `seq` runs gear 0 after each re-phase (cocotb `test_lock_and_loss`), the `loop` bench too | shown on the model and the logic: gear 0 after every re-phase; bench `model`'s cocotb relock after a 2 us dropout, worst over residues to +-1 ns: 1.976 us typ, 1.912 fast, 2.040 slow with the extracted DCO (clean-clone CI run of 0b2dfd9; 1.904, 1.776, 2.032 on the schematic), over the stretch row's 2 us (`relock_row` in signoff/pending) |
 | case 4 duty bench leaves out the spine gate | fabric bench through spine_gate into 500 fF; gate sized as the spine driver | fabric bench at slow with mismatch | open: fabric bench next issue; gate sized as the driver (docs/blocks/spine_gate.md) |
 | L1 loop bench can't show a lock | the step follows the lock by construction; run length from the step | the wrapper's harness (tb/loop_cosim.v: step 8 reference cycles after the lock, `done` 66 after the step (72 before 2026-12-21), ngspice `stop when`); cap from the registers and the model's latest lock (benches/loop.py); cocotb `test_bench_schedule.test_step_follows_lock` (the logic in the bench's wrapper closed around the model: lock before the step, held through it) | shown on the schematic: the typical transistor loop locked at cycle 142, the step came at 151 by the harness, the run ended 66 cycles later, `locked` = 1 (clean-clone CI run of commit 6c18b72, 2026-12-21; slow locked at 145, fast at 158, each held through its step); cocotb `test_bench_schedule` passes |
-| L2 lock hangs on an exact preload | gear 0 with its integral; the DCO with its real loads in probe and loop; schedule designed on a grid of starts | analog/dco_loaded.sp in both decks; `python3 model/design.py` and pytest `tests/test_model_grid.py` (85 starts a corner, -32 to +32 MHz, -1 to +1 ns, each corner's steps, noise-free and 1.5 ps jitter: every start locks, no slip, within 600 cycles) | shown: every start of the model's grid locks (`tests/test_model_grid.py`), and the transistor loop from its own probe's preload (13.38 units) locked at cycle 142 (clean-clone CI run of commit 6c18b72, 2026-12-21) |
+| L2 lock hangs on an exact preload | gear 0 with its integral; the DCO with its real loads in probe and loop; schedule designed on a grid of starts | analog/dco_loaded.sp in both decks; `python3 model/design.py` and pytest `tests/test_model_grid.py` (85 starts a corner, -32 to +32 MHz, -1 to +1 ns, each corner's steps, noise-free and 1.5 ps jitter: every start locks, no slip, within 600 cycles) | shown: every start of the model's grid locks (`tests/test_model_grid.py`; with the extracted DCO's steps one typ start spans 6.14 ps after its lock, over the grid's own 5 ps bound, `grid_typ_pp`), and the transistor loop with the extracted DCO from its own probe's preload (12.34 units) locked at cycle 174 (clean-clone CI run of commit 0b2dfd9, 2026-12-21; on the schematic 13.38 units and cycle 142, run of 6c18b72) |
 | L3 two register sets, unstable under noise | one source of register defaults chosen on the model; KI2 < KI1; shift on alternation with the mean carried across | model/registers.toml (generated rtl/reg_defaults_pkg.sv; read by the model, the loop bench, cocotb); gear_window, seq levels, loop_filter mean (docs/notes/loop-gear-shift.md); cocotb `test_lock_and_loss` (gear lengths equal the model's) | shown on the model and the logic: one source of defaults (model/registers.toml, generated rtl/reg_defaults_pkg.sv), KI2 6 < KI1 64; the grid noise-free and with 1.5 ps jitter locks every start, longest run after lock inside RUN_MAX (`tests/test_model_grid.py`); cocotb `test_bench_schedule` (lock at edge 181, model 189) |
-| L4 static phase error judged on a bench that can't see the systematic term | refbuf (REF path copying clk_fb's output stage and load) in the loop and in the detector and retiming bench with mismatch; the loop prints the locked mean phase error | bench `bbpd` (row `static_phase_error`), `loop.mean_locked_ps` | shown on the schematic: bench `bbpd` (worst mean + 3 sigma +11.16 ps at slow); the transistor loop's locked skew at the sources 5.51 ps at typ, inside the bench's typ band -8.14 .. +6.40 ps; clk_fb lags the reference pin by refbuf's delay, 82.6 ps (`mean_locked_ps`); all from the clean-clone CI run of commit 6c18b72, 2026-12-21 |
+| L4 static phase error judged on a bench that can't see the systematic term | refbuf (REF path copying clk_fb's output stage and load) in the loop and in the detector and retiming bench with mismatch; the loop prints the locked mean phase error | bench `bbpd` (row `static_phase_error`), `loop.mean_locked_ps` | shown on the schematic: bench `bbpd` (worst mean + 3 sigma +11.16 ps at slow); the transistor loop's locked skew at the sources 5.52 ps at typ with the extracted DCO, inside the bench's typ band -8.14 .. +6.40 ps; clk_fb lags the reference pin by refbuf's delay, 82.6 ps (`mean_locked_ps`); all from the clean-clone CI run of commit 0b2dfd9, 2026-12-21 |
 | L5 quoted analog power from an unlocked run | power only from a locked window with the spine running | benches/loop.py prints `power_analog_mw` only when `locked` = 1, over the lock to the end of the run (spine gate open from the lock); 5.07 mW taken out of the README and notes | shown: `power_analog_mw` 7.220 at typ over the locked window with the spine running, extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 7.234 on the schematic, run of 6c18b72); the row `power` waits for the logic's OpenSTA part (issue 8) |
 | L6 the transistor loop doesn't fit CI | 60 minutes at typ, 45 at slow and fast; the loop's rows first; cycle counts from the registers | the locked file lists the loop's rows first; start-up before gear 0 cut from ~28 to ~25 cycles; the step 8 cycles after the lock at every corner, the run's end 66 cycles after the step (was 72; docs/notes/loop-bench-time.md, attempt 3); `signoff run -j 6` in `make check`, so the three loop runs keep whole cores; each bench's time in the README | open: with the extracted DCO the loop bench took 76.4 min at typ, 78.5 at slow and 82.1 at fast (clean-clone CI run of commit 0b2dfd9, 2026-12-21, with two helpers' benches on the machine; 60.8, 60.3, 67.2 in the run of 0a298cd with one), about 10 % more a time point than the schematic's (docs/notes/loop-klu-extracted.md); on the schematic with nothing else running, 55.2 (met), 56.3 and 62.6 (run of 106bb35); three attempts in docs/notes/loop-bench-time.md; each bench's time in the README (`loop_bench_time` in signoff/pending) |
 | L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.252 V (typ), +0.236 (slow), +0.291 (fast) above threshold and the core current goes 1.78 to 2.73 mA with the corner (bench dco on the extracted DCO, clean-clone CI run of 0b2dfd9, 2026-12-21; the schematic gave the same within 1 mV, run of 106bb35); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
