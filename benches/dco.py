@@ -8,6 +8,11 @@ Inside signoff it reads $SIGNOFF_HEADER / $SIGNOFF_NETLIST (through spice.header
 and works in $SIGNOFF_DIR; by hand it writes the corner's header itself and works in
 build/runs/dco_<corner>. It exits non-zero when a simulation fails.
 
+The decks are benches/dco.sp (the transients) and benches/dco_core_op.sp (the core
+pairs' DC points); this script writes the files they include into each run's folder
+(the header and cells, the control lines' PWL sources, the transient's settings) and
+reads their results.
+
 Four transients, each one ngspice process with every control stepped by PWL sources
 while the oscillator keeps running (no restart between settings), two at a time:
   sweep_lo, sweep_hi  every coarse code (0-31, 32-63) at fine 0 and fine 32, 50 steps
@@ -48,11 +53,12 @@ import spice  # noqa: E402
 from measure import crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+DECK = Path(__file__).with_suffix(".sp")                # the bench deck, benches/dco.sp
+CORE_DECK = Path(__file__).with_name("dco_core_op.sp")  # the core pairs' DC points
 T_NOM_PS = 250.0          # nominal DCO period: the settling time after a switch
 T_SLOW_PS = 1000 / 3.3    # longest period expected (3.3 GHz, below code 0 at every
                           # corner): sizes each window's time, so that its count of
                           # cycles ends before the next switch (docs/notes/dco-window-overrun.md)
-EXTRA_OPTIONS = " klu"      # KLU: ~10 % faster here than Sparse on this deck (no .noise)
 EDGE_PS = 100.0          # control edge time (20 ps edges on all 32 fine lines at once stopped trap)
 BITS_C = [f"C{k}" for k in range(5, -1, -1)]
 BITS_F = [f"F{k}" for k in range(31, -1, -1)]
@@ -95,54 +101,17 @@ def pwl(name, segs):
 
 
 def deck(segs, t_stop, step_ps, title):
-    """The bench deck: OPTIONS, PARAMETERS, SUPPLIES, STIMULUS, DUT, MEASURES, CONTROL."""
-    ports = " ".join(n.lower() for n in BITS_C + BITS_F)
-    lines = [
-        f"* dco bench: {title}",
-        "* ============================== OPTIONS ==============================",
-        ".options method=trap" + EXTRA_OPTIONS,
-        "* ============================== PARAMETERS ===========================",
-        f".param step_ps={step_ps}",
-        "* ============================== SUPPLIES =============================",
-        "VDD vdd 0 {vdd}",
-        "* bias_cgm stand-in: 20 uA into the diode-connected reference devices",
-        "IBN vdd vbn 20u",
-        "XMBN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
-        "IBP vbp 0 20u",
-        "XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1",
-        "* ============================== STIMULUS =============================",
-        "* start: no operating point (tran ... uic): every node at 0 V, the supply and the",
-        "* controls at their values from t = 0, and this stated kick, 200 uA for 50 ps into",
-        "* OUTP (10 fC), so the tank starts unbalanced the same way at every corner. The",
-        "* operating point is the oscillator's unstable equilibrium (at fast ngspice found",
-        "* it only by gmin stepping). No .ic: with uic it acts only through capacitors, and",
-        "* a kit cap_cmim's unlisted inner node (0 V) overrides it (docs/notes/dco-start-uic.md)",
-        "IKICK 0 outp PWL(0 0 10p 200u 60p 200u 70p 0)",
-    ]
-    lines += [pwl(n, segs) for n in CONTROLS]
-    lines += [
-        "* ============================== DUT ==================================",
-        "* dco with its two coils; the coils take the header's coil_l_scale (no default)",
-        f".include {ROOT / 'analog' / 'dco_tank.sp'}",
-        f"XDUT vdd 0 outp outn vbn vbp en {ports} up acq trk dco_tank",
-        "* div2_ms input stand-in: its AC-coupling capacitors' load, 10 fF a side",
-        "CLDP outp 0 10f",
-        "CLDN outn 0 10f",
-        "* ============================== MEASURES =============================",
-        "* frequency, swing and power are taken by benches/dco.py from wave.txt",
-        "* the coils' scale this deck simulated with, for the bench's record",
-        ".csparam coil_l_scale_used={coil_l_scale}",
-        "* ============================== CONTROL ==============================",
-        ".control",
-        "echo coil_l_scale_used = $&coil_l_scale_used",
-        "save v(outp) v(outn) i(VDD) v(xdut.ls)",
-        f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p uic",
-        "wrdata wave.txt v(outp) v(outn) i(VDD) v(xdut.ls)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    """The files of one run that the bench deck (benches/dco.sp: OPTIONS, PARAMETERS,
+    SUPPLIES, STIMULUS, DUT, MEASURES, CONTROL) includes, by name: the time step, one PWL
+    source a control line through the segments, and the transient's settings. TITLE names
+    the run in each file."""
+    return {
+        "dco_params.sp": f"* dco bench: {title}, the time step\n.param step_ps={step_ps}\n",
+        "dco_controls.sp": f"* dco bench: {title}, the control lines\n"
+                           + "\n".join(pwl(n, segs) for n in CONTROLS) + "\n",
+        "dco_run.ctl": (f"* dco bench: {title}, the transient\n"
+                        f'set tstep="{step_ps}p"\nset tstop="{t_stop:.6e}"\nset tmax="{step_ps}p"\n'),
+    }
 
 
 def load_wave(path):
@@ -182,7 +151,8 @@ def windows(segs, t, vp, vn, ivdd, vdd, ls=None):
 def simulate(name, settings, step_ps, workdir, corner):
     segs, t_stop = schedule(settings)
     run_dir = Path(workdir) / name
-    out = spice.run(deck(segs, t_stop, step_ps, name), run_dir, corner, cells=["dco"], name=name)
+    files = {"cells.sp": spice.header_and_cells(corner, ["dco"]), **deck(segs, t_stop, step_ps, name)}
+    out = spice.run_bench(DECK, run_dir, files, name)
     used = spice.figures(out).get("coil_l_scale_used")
     if used is None:
         raise RuntimeError(f"dco bench: {name} did not echo its coil_l_scale")
@@ -213,21 +183,12 @@ def core_points(workdir, corner, cm_v, ls_v, vdd):
     sz = core_sizes()
     wn, ln, ngn = sz["sg13_lv_nmos"]
     wp, lp, ngp = sz["sg13_lv_pmos"]
-    deck = "\n".join([
-        "* dco bench: core pairs' DC points (replicas at the oscillating averages)",
-        f"VDD vdd 0 {vdd}",
-        f"VCM cm 0 {cm_v:.6f}",
-        f"VLS ls 0 {ls_v:.6f}",
-        f"XMN cm cm ls 0 sg13_lv_nmos w={wn} l={ln} ng={ngn} m=1",
-        f"XMP cm cm vdd vdd sg13_lv_pmos w={wp} l={lp} ng={ngp} m=1",
-        ".control",
-        "op",
-        *(f"print @n.xm{d}.nsg13_lv_{k}mos[{q}]" for d, k in (("n", "n"), ("p", "p"))
-          for q in ("vgs", "vth", "ids", "gm")),
-        "quit",
-        ".endc",
-        ".end", ""])
-    out = spice.run(deck, Path(workdir) / "core_op", corner, cells=[], name="core_op")
+    params = "\n".join([
+        "* dco bench: the core pairs' DC points, the run's parameters",
+        f".param vdd_v={vdd} cm_v={cm_v:.6f} ls_v={ls_v:.6f}",
+        f".param w_mn={wn} l_mn={ln} ng_mn={ngn} w_mp={wp} l_mp={lp} ng_mp={ngp}", ""])
+    files = {"cells.sp": spice.header_and_cells(corner, []), "core_params.sp": params}
+    out = spice.run_bench(CORE_DECK, Path(workdir) / "core_op", files, "core_op")
     vals = {}
     for m in re.finditer(r"@n\.xm([np])\.nsg13_lv_[np]mos\[(\w+)\]\s*=\s*(\S+)", out):
         vals[(m.group(1), m.group(2))] = abs(float(m.group(3)))

@@ -36,7 +36,9 @@ after the first release (docs/notes/divider-uic-start.md).
 
 Run by hand: python3 benches/divider.py --corner typ [--front ideal]. Inside
 signoff it reads $SIGNOFF_HEADER / $SIGNOFF_NETLIST (benches/spice.py) and works
-in $SIGNOFF_DIR; it exits non-zero when a simulation fails.
+in $SIGNOFF_DIR; it exits non-zero when a simulation fails. The deck is
+benches/divider.sp; each run has its own folder under the bench's, where this script
+writes the files the deck includes and reads the vectors back.
 """
 import argparse
 import os
@@ -55,7 +57,6 @@ ROOT = Path(__file__).resolve().parent.parent
 T_REF_NS = 8.0                 # 125 MHz reference period
 T_LOGIC_NS = 0.2               # RPH falls this long after the reference edge (logic flop)
 REF0_NS = 2.0                  # first reference rising edge
-LOAD_FF = 15.0                 # detector clock input ~10 fF + logic clock buffer ~5 fF
 STEPS_PER_DCO_CYCLE = 50       # trap; max step = DCO period / 50
 
 # Re-phase sequence, in reference cycles: release on edge 1, hold again half-way
@@ -63,70 +64,7 @@ STEPS_PER_DCO_CYCLE = 50       # trap; max step = DCO period / 50
 # 3 cycles later (two clk_fb periods at 3.3 GHz).
 REL1_EDGE, HOLD_AT_CYCLES, REL2_EDGE, END_CYCLES = 1, 6.5, 9, 12.0
 
-DECK = """divider bench -- {title}
-* ---------------------------------------------------------------- OPTIONS
-.option method=trap rshunt=1e12
-*   rshunt: 1 TOhm from every node to ground. The TSPC stages' dynamic nodes
-*   have no DC path with the clock at a rail, and the real front starts ck2g
-*   near mid-rail; without it the operating point does not converge. 1.2 pA
-*   at 1.2 V: far below the devices' own leakage, a 5 ms time constant on 5 fF
-* Start: that operating point, then RPH held from t = 0 (STIMULUS): the hold forces
-*   the stages to Q = 0, 0, 1, 1 and clk_fb high within a few ck2g cycles, whatever
-*   state the operating point left in the TSPC loops and latches; the bench checks
-*   clk_fb held high and ck2g running before the first release. The real front's
-*   start: see its .ic
-.include {divchain}
-* ---------------------------------------------------------------- PARAMETERS
-.param fdco_ghz={fdco_ghz} tref_ns={tref} tlogic_ns={tlogic} shift_ns={shift_ns:.4f}
-.param tdco_ns={{1/fdco_ghz}} tck_ns={{2/fdco_ghz}}
-* ---------------------------------------------------------------- SUPPLIES
-VDD vdd 0 {{vdd}}
-VDDF vddf 0 {{vdd}}
-*   VDDF: the front end (div2_ms, c2c, bias stand-in), kept apart from the DUT's power
-* ---------------------------------------------------------------- STIMULUS
-VREF ref 0 pulse(0 {{vdd}} {{({ref0}+shift_ns)*1n}} 20p 20p {{tref_ns/2*1n-20p}} {{tref_ns*1n}})
-*   ideal 125 MHz reference: only the timing origin of the measures
-VRPH rph 0 pwl({rph_pwl})
-*   the logic's RPH: held from the start, dropped {tlogic} ns after reference edges
-*   {rel1} and {rel2}, raised again at {hold_at:.2f} ns (unrelated to any clock)
-{front}
-* ---------------------------------------------------------------- DUT
-XDUT vdd 0 ck2g rph clkfb divchain
-CL clkfb 0 {load}f
-*   detector clock input and the logic's clock buffer (the 30 fF wire is in divchain)
-* ---------------------------------------------------------------- MEASURES
-* in Python (benches/divider.py) from the vectors written below
-* ---------------------------------------------------------------- CONTROL
-.control
-set num_threads=1
-tran {tstep}p {tstop:.2f}n 0 {tstep}p
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt v(ref) v(rph) v(ck2g) v(xdut.rphsb) v(xdut.q1) v(xdut.q2) v(xdut.q4) v(clkfb) i(v.xdut.vmt) i(v.xdut.vms) i(v.xdut.vmr) v(vdd)
-.endc
-.end
-"""
-
-FRONT_IDEAL = """VCK ck2g 0 pulse(0 {{vdd}} {t0:.4f}n 25p 25p {{tck_ns/2*1n-25p}} {{tck_ns*1n}})
-*   ideal ck2g, rail-to-rail, 25 ps edges (the c2c ck2g copy's slope)"""
-
-FRONT_REAL = """VINP inp 0 sin(0.6 0.4 {{fdco_ghz*1g}} 0 0 0)
-VINN inn 0 sin(0.6 0.4 {{fdco_ghz*1g}} 0 0 180)
-*   ideal differential DCO, 0.4 V peak a side
-IB vddf vbn 20u
-XMB vbn vbn 0 0 sg13_lv_nmos w=2u l=1u
-*   stand-in for bias_cgm's VBN: its diode, 20 uA
-XDIV vddf 0 inp inn d2p d2n vbn div2_ms
-CD2P d2p 0 20f
-CD2N d2n 0 20f
-*   the spine c2c's inputs on div2_ms, ~12 fF a side plus wire
-XC2C vddf 0 d2p d2n ck2g c2c drive=0.5
-*   the ck2g copy of c2c
-.ic v(d2p)={{vdd-0.1}} v(d2n)={{vdd-0.4}}
-*   start of div2_ms, a balance (its latches are driven symmetrically: a noiseless
-*   run can hold the balanced point): the operating point is solved with its
-*   outputs held 0.3 V apart, then they are released at t = 0 (no uic: the bias
-*   line and the AC couplings start at their operating point)"""
+DECK = Path(__file__).with_suffix(".sp")   # the bench deck, benches/divider.sp
 
 
 def crossings(t, v, level, rising=True):
@@ -145,8 +83,9 @@ def rph_pwl(rel1, rel2, hold_at, tstop):
 
 
 def make_case(name, fdco_ghz, phase, front):
-    """Deck of one run: DCO frequency, the reference's phase against ck2g (share of
-    a ck2g period), and the front end."""
+    """One run: DCO frequency, the reference's phase against ck2g (share of a ck2g
+    period), and the front end. Its files are those the bench deck (benches/divider.sp)
+    includes, by name: the parameters, RPH's PWL source and the transient's settings."""
     tck = 2.0 / fdco_ghz
     shift = phase * tck
     rel1 = REF0_NS + shift + REL1_EDGE * T_REF_NS + T_LOGIC_NS
@@ -155,14 +94,29 @@ def make_case(name, fdco_ghz, phase, front):
     tstop = REF0_NS + END_CYCLES * T_REF_NS + tck
     tstep = 1000.0 / fdco_ghz / STEPS_PER_DCO_CYCLE
     tstep = float(f"{min(5.0, tstep):.2f}")
-    fr = (FRONT_IDEAL.format(t0=1.0) if front == "ideal" else FRONT_REAL.format())
-    deck = DECK.format(title=f"{name}: DCO {fdco_ghz} GHz, reference shifted {phase:.2f} ck2g period, front {front}",
-                       divchain=ROOT / "analog" / "divchain.sp", fdco_ghz=fdco_ghz, tref=T_REF_NS,
-                       tlogic=T_LOGIC_NS, shift_ns=shift, ref0=REF0_NS, rph_pwl=rph_pwl(rel1, rel2, hold_at, tstop),
-                       rel1=REL1_EDGE, rel2=REL2_EDGE, hold_at=hold_at, front=fr, load=LOAD_FF,
-                       tstep=tstep, tstop=tstop, name=name)
-    return dict(name=name, fdco=fdco_ghz, phase=phase, deck=deck,
+    title = f"* divider bench: {name}: DCO {fdco_ghz} GHz, reference shifted {phase:.2f} ck2g period, front {front}"
+    files = {
+        "divider_params.sp": "\n".join([
+            title,
+            f".param fdco_ghz={fdco_ghz} tref_ns={T_REF_NS} tlogic_ns={T_LOGIC_NS} ref0_ns={REF0_NS} shift_ns={shift:.4f}",
+            f".param front_real={int(front == 'real')}", ""]),
+        "divider_rph.sp": "\n".join([
+            title,
+            f"*   the logic's RPH: held from the start, dropped {T_LOGIC_NS} ns after reference edges",
+            f"*   {REL1_EDGE} and {REL2_EDGE}, raised again at {hold_at:.2f} ns (unrelated to any clock)",
+            f"VRPH rph 0 pwl({rph_pwl(rel1, rel2, hold_at, tstop)})", ""]),
+        "divider_run.ctl": "\n".join([
+            title, f'set tstep="{tstep}p"', f'set tstop="{tstop:.2f}n"', f'set tmax="{tstep}p"', ""]),
+    }
+    return dict(name=name, fdco=fdco_ghz, phase=phase, files=files,
                 ref_rel=[rel1 - T_LOGIC_NS, rel2 - T_LOGIC_NS], hold_at=hold_at, tstop=tstop)
+
+
+def simulate_case(case, work, corner, cells):
+    """Run the bench deck for CASE in its own folder under WORK (the header and CELLS
+    beside its own files); its vectors go to wave.txt there."""
+    files = {"cells.sp": spice.header_and_cells(corner, cells), **case["files"]}
+    return spice.run_bench(DECK, Path(work) / case["name"], files, case["name"])
 
 
 def analyse(case, path):
@@ -273,7 +227,9 @@ def main():
     if front == "auto":
         have = all((ROOT / "analog" / f"{c}.sp").exists() for c in ("div2_ms", "c2c"))
         front = "real" if have or os.environ.get("SIGNOFF_NETLIST") else "ideal"
-    cells = ["tspc_div2", "retime"] + (["div2_ms", "c2c"] if front == "real" else [])
+    # div2_ms and c2c with either front: the deck holds the real front in a .if branch,
+    # and ngspice must know a subcircuit of the branch it leaves out too
+    cells = ["tspc_div2", "retime", "div2_ms", "c2c"]
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"divider_{a.corner}_{front}")
     work.mkdir(parents=True, exist_ok=True)
 
@@ -281,9 +237,9 @@ def main():
     cases += [make_case("div_3g3", 3.3, 0.0, front), make_case("div_4g9", 4.9, 0.0, front)]
 
     def one(c):
-        if not (a.reuse and (work / f"{c['name']}.txt").exists()):
-            spice.run(c["deck"], work, a.corner, cells, name=c["name"])
-        return analyse(c, work / f"{c['name']}.txt")
+        if not (a.reuse and (work / c["name"] / "wave.txt").exists()):
+            simulate_case(c, work, a.corner, cells)
+        return analyse(c, work / c["name"] / "wave.txt")
 
     try:
         with ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as pool:

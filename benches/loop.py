@@ -43,6 +43,8 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
+PROBE_DECK = HERE / "loop_probe.sp"   # the DCO probe's deck (dco_deck)
+LOOP_DECK = HERE / "loop.sp"          # the whole loop's deck (loop_deck)
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
@@ -111,12 +113,27 @@ def cells_text(corner_name, behav):
     return text
 
 
+class BenchDeck(str):
+    """A bench deck's text (benches/loop_probe.sp or benches/loop.sp) with the files of its
+    run that it includes (`files`: file name -> text), as dco_deck and loop_deck give it.
+    replace() keeps the files, so that a caller may edit the deck's text (benches/model.py
+    adds an `option temp` line to the probe's control block)."""
+
+    def __new__(cls, text, files):
+        deck = super().__new__(cls, text)
+        deck.files = dict(files)
+        return deck
+
+    def replace(self, old, new, count=-1):
+        return BenchDeck(str.replace(self, old, new, count), self.files)
+
+
 def run_deck(body, workdir, name, corner_name, behav):
-    """Write title + cells + body, run ngspice in batch in workdir; return its output."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(spice.spiceinit())
-    text = f"* loop bench: {name}\n" + cells_text(corner_name, behav) + body
-    (workdir / f"{name}.sp").write_text(text)
+    """Write the deck BODY (a BenchDeck: dco_deck, loop_deck) into workdir as NAME.sp, with
+    the files it includes: cells.sp (cells_text) and the run's own (BODY.files); run
+    ngspice in batch there; return its output."""
+    files = {"cells.sp": cells_text(corner_name, behav), **body.files}
+    spice.write_bench(str(body), workdir, files, name)
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(out)
@@ -132,13 +149,14 @@ def run_deck(body, workdir, name, corner_name, behav):
 # ----------------------------------------------------------------------------------
 
 def dco_deck(segments, step_ps):
-    """The DCO with its real loads (analog/dco_loaded.sp: bias, DCO and coils, div2_ms,
-    both c2c; the same fragment the loop deck holds, design review L2), controls
-    stepping through `segments`: a list of (t_start_s, dict of control levels). Writes
-    wave.raw with OUTP-OUTN."""
+    """The DCO probe's deck, benches/loop_probe.sp (the DCO with its real loads,
+    analog/dco_loaded.sp: bias, DCO and coils, div2_ms, both c2c; the same fragment the
+    loop deck holds, design review L2), and the files of this run that it includes: the
+    control lines stepping through `segments`, a list of (t_start_s, dict of control
+    levels) from T_LEAD_S on, and the transient's settings. The run writes wave.raw with
+    OUTP-OUTN."""
     names = BITS_C + BITS_F + ["up", "acq", "trk"]
-    lines = ["* ---- SUPPLIES", "VDD vdd 0 {vdd}", "VEN en 0 {vdd}",
-             "* ---- STIMULUS: control lines, PWL through the segments"]
+    lines = ["* loop bench: the DCO probe's control lines, PWL through the segments"]
     for n in names:
         pts = []
         for k, (t0, lv) in enumerate(segments):
@@ -154,23 +172,10 @@ def dco_deck(segments, step_ps):
                     pts.append(f"{t:.6e} {{{prev}*vdd}} {t + 200e-12:.6e} {{{v}*vdd}}")
         lines.append(f"V{n} {n} 0 PWL({' '.join(pts)})")
     t_stop = T_LEAD_S + segments[-1][0] + segments[-1][1]["_len"]
-    lines += ["* ---- DUT: the DCO with its real loads",
-              f".include {ROOT / 'analog' / 'dco_tank.sp'}",
-              f".include {ROOT / 'analog' / 'dco_loaded.sp'}",
-              f"XDL vdd 0 en {' '.join(names)} outp outn d2p d2n ck2g cks dco_loaded",
-              "* start: the operating point with the tank and the divider held unbalanced (.ic,",
-              "* no uic), so the bias networks start settled and nothing starts on a balance",
-              "* (from uic the supply current crept for ~150 ns and spoiled the steps: ",
-              "* docs/notes/loop-probe-start.md)",
-              ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0",
-              "* ---- CONTROL",
-              "* KLU: with the extracted dco (1,118 wiring capacitors) Sparse took ~4 times the",
-              "* CPU a time point here; from the operating point KLU runs at every corner",
-              "* (docs/notes/loop-klu-extracted.md)",
-              ".options method=trap klu", ".control", "set filetype=binary",
-              f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p",
-              "let vd = v(outp)-v(outn)", "write wave.raw vd i(vdd)", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    run = ["* loop bench: the DCO probe's transient",
+           f'set tstep="{step_ps}p"', f'set tstop="{t_stop:.6e}"', f'set tmax="{step_ps}p"']
+    return BenchDeck(PROBE_DECK.read_text(), {"probe_controls.sp": "\n".join(lines) + "\n",
+                                              "probe_run.ctl": "\n".join(run) + "\n"})
 
 
 def fine_levels(units):
@@ -203,24 +208,24 @@ def dco_probe(workdir, corner_name, behav, step_ps=5):
     seg_len = 48 * 250e-12   # 48 DCO cycles a window (16 to settle, 32 measured)
     base = dict(fine_levels(16), trk=0, acq=0, up=0, _len=seg_len)
 
-    def f_at(codes):
+    def f_at(codes, run):
         segs = []
         for k, c in enumerate(codes):
             segs.append((k * seg_len, dict(base, **code_levels(c))))
         body = dco_deck(segs, step_ps)
-        run_deck(body, workdir, "dco_search", corner_name, behav)
-        return freq_windows(measure.read_raw(workdir / "wave.raw"), segs)
+        run_deck(body, workdir / run, "dco_search", corner_name, behav)
+        return freq_windows(measure.read_raw(workdir / run / "wave.raw"), segs)
 
     # one transient through a coarse grid; the code for 4.0 GHz predicted from it by
     # f = 1 / sqrt(L (C0 + k C)) (a straight line in 1/f^2 between the grid's codes), then
-    # one transient over the codes around the prediction
+    # one transient over the codes around the prediction; each in its own folder
     grid = [0, 16, 32, 48, 63]
-    fg = f_at(grid)
+    fg = f_at(grid, "search_grid")
     inv2 = 1.0 / np.asarray(fg) ** 2
     guess = float(np.interp(1.0 / F_TARGET_HZ ** 2, inv2[::-1], np.asarray(grid, float)[::-1]))
     lo = int(np.clip(round(guess) - 2, 0, 59))
     fine_codes = list(range(lo, lo + 5))
-    ff = f_at(fine_codes)
+    ff = f_at(fine_codes, "search_codes")
     below = [(c, f) for c, f in zip(fine_codes, ff) if f <= F_TARGET_HZ]
     above = [(c, f) for c, f in zip(fine_codes, ff) if f > F_TARGET_HZ]
     if not above:
@@ -235,8 +240,8 @@ def dco_probe(workdir, corner_name, behav, step_ps=5):
         segs.append((t0, dict(lv, **code_levels(code), _len=long_len)))
         t0 += long_len
     body = dco_deck(segs, step_ps)
-    run_deck(body, workdir, "dco_steps", corner_name, behav)
-    f = freq_windows(measure.read_raw(workdir / "wave.raw"), segs, settle_cycles=32)
+    run_deck(body, workdir / "steps", "dco_steps", corner_name, behav)
+    f = freq_windows(measure.read_raw(workdir / "steps" / "wave.raw"), segs, settle_cycles=32)
     kfine = (f[1] - f[0]) / 16
     f_park16 = 0.5 * (f[0] + f[1])           # fine 16, proportional cell parked
     steps = {c: f2 - f1 for c, f1, c2, f2 in zip(fine_codes, ff, fine_codes[1:], ff[1:])}
@@ -298,75 +303,26 @@ def reference_pwl(name, node, n_cycles, t0_s, shift_s=0.0, tr_s=30e-12):
     return f"V{name} {node} 0 PWL(" + " ".join(pts) + ")"
 
 
-DIG_OUT = ["step_en", "done", "spine_en", "lock", "rph", "trk", "acq", "gear1", "gear0"] + BITS_C + BITS_F
 T0_REF_S = 2e-9
 
 
 def loop_deck(n_cycles, step_ps, vvp):
-    """The whole loop: every analog block and the logic, from reset to the end."""
+    """The whole loop's deck, benches/loop.sp (every analog block and the logic, from reset
+    to the end), and the files of this run that it includes: the reference and its
+    stepped copy over N_CYCLES, the logic's d_cosim model on VVP, the transient's
+    settings (its stop time the cap)."""
     t_stop = T0_REF_S + n_cycles * T_REF_S
-    lines = [
-        "* ================================ OPTIONS ================================",
-        "* Sparse, not KLU: from uic KLU chooses its pivots once, at the first point, with",
-        "* the supply at 0 V, and at slow that order fails near 1 ns (NaN on the bias);",
-        "* on this deck Sparse costs about 10 % more a time point (docs/notes/loop-klu-extracted.md)",
-        ".options method=trap",
-        "* ================================ SUPPLIES ===============================",
-        "* one analog supply for every block; the logic runs in d_cosim (its power: OpenSTA)",
-        "VDDA vdda 0 {vdd}",
-        "VEN en 0 {vdd}",
-        "* ================================ STIMULUS ===============================",
-        "* reference 125 MHz, 30 ps edges; the bench's harness (tb/loop_cosim.v) switches",
-        f"* to the copy {STEP_PS:g} ps later on a falling edge once its trigger has come",
-        reference_pwl("REFE", "ref_early", n_cycles, T0_REF_S),
-        reference_pwl("REFL", "ref_late", n_cycles, T0_REF_S, STEP_PS * 1e-12),
-        "BREF ref 0 V = v(step_en) > {0.5*vdd} ? v(ref_late) : v(ref_early)",
-        "* en (rst_n of the logic) released after the DCO and the chain run",
-        "VRST rst_n 0 PWL(0 0 20n 0 20.05n {vdd})",
-        "* ================================ DUT ====================================",
-        f".include {ROOT / 'analog' / 'dco_tank.sp'}",
-        f".include {ROOT / 'analog' / 'dco_loaded.sp'}",
-        f".include {ROOT / 'analog' / 'divchain.sp'}",
-        "* the DCO with its real loads: the same fragment as the probe's (L2)",
-        f"XDL vdda 0 en {' '.join(BITS_C + BITS_F)} up acq trk outp outn d2p d2n ck2g cks dco_loaded",
-        "XGATE vdda 0 cks spine_en spine spine_gate",
-        "CSPINE spine 0 500f",
-        "XCHAIN vdda 0 ck2g rph clkfb divchain",
-        "* the reference's path to the detector: a copy of clk_fb's output stage and load (R8, L4)",
-        "XREFBUF vdda 0 ref refb refbuf",
-        "XPD vdda 0 refb clkfb up upd bbpd",
-        "* the logic's clk_fb buffer input (its own buffer, R8)",
-        "CLOGB clkfb 0 3f",
-        "* ---- the logic in d_cosim (Icarus), explicit small delays everywhere",
-        ".model adc_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p",
-        "* the logic's outputs: 100 ps edges, as a standard cell driving a bank line",
-        ".model dac_out dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=100p t_fall=100p",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1p",
-        "AIN [clkfb ref upd rst_n] [d_clkfb d_ref d_upd d_rstn] adc_in",
-        "ALOG [d_rstn d_upd d_ref d_clkfb] [" + " ".join("d_" + n for n in DIG_OUT) + "] logic",
-        "AOUT [" + " ".join("d_" + n for n in DIG_OUT) + "] [" + " ".join(DIG_OUT) + "] dac_out",
-        "* start from these node voltages (no operating point: the logic holds the chain",
-        "* in reset, the DCO starts from an unbalanced tank, the divider from an unbalanced",
-        "* state (docs/notes/clkpath-div-symmetric-start.md), the bias from near its point)",
-        ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0 v(xdl.vbn)=0.5 v(xdl.vbp)=0.5",
-        "* ================================ CONTROL ================================",
-        ".control",
-        "set filetype=binary",
-        "* XSPICE lowers the truncation tolerance to 1 when any A device is present, which",
-        "* cut the steps to 2 ps and tripled the run (docs/notes/loop-xspice-trtol.md)",
-        "set xtrtol=7",
-        "* the harness's done: the step's response is in (L1); the cap is the tran's end",
-        "stop when v(done) > 0.5",
-        "save v(ref) v(clkfb) v(xchain.q2) v(lock) v(gear1) v(gear0) v(rph) v(up) v(spine) v(step_en) v(done) i(vdda) "
-        + " ".join(f"v({n})" for n in BITS_C),
-        f"tran {step_ps}p {t_stop:.6e} 0 {step_ps}p uic",
-        "write loop.raw",
-        "rusage everything",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ref = ["* loop bench: the reference, 125 MHz, 30 ps edges, and its copy "
+           f"{STEP_PS:g} ps later, over {n_cycles} cycles",
+           reference_pwl("REFE", "ref_early", n_cycles, T0_REF_S),
+           reference_pwl("REFL", "ref_late", n_cycles, T0_REF_S, STEP_PS * 1e-12)]
+    logic = ["* loop bench: the logic compiled for this run (tb/build_cosim.sh)",
+             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1p"]
+    run = ["* loop bench: the transient, its stop the cap on the run",
+           f'set tstep="{step_ps}p"', f'set tstop="{t_stop:.6e}"', f'set tmax="{step_ps}p"']
+    return BenchDeck(LOOP_DECK.read_text(), {"loop_reference.sp": "\n".join(ref) + "\n",
+                                             "loop_logic.sp": "\n".join(logic) + "\n",
+                                             "loop_run.ctl": "\n".join(run) + "\n"})
 
 
 def build_logic(workdir, probe, step_on_lock):

@@ -125,8 +125,42 @@ def run(deck, workdir, corner="typ", cells=None, seed=1, timeout_s=None, name="d
     text = title + "\n" + header_and_cells(corner, cells, seed) + body
     path = workdir / f"{name}.sp"
     path.write_text(text)
+    return batch(workdir, name, timeout_s)
+
+
+def write_bench(deck, workdir, files, name):
+    """Write a plain bench deck of benches/ (DECK: its path, or its text) into WORKDIR as
+    NAME.sp, with the files it .includes there (FILES: file name -> text: cells.sp,
+    parameters, PWL sources, the transient's settings) and analog/, a link to the
+    project's analog/, for its `.include analog/...` lines. Returns the deck's path."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit())
+    for fname, text in files.items():
+        (workdir / fname).write_text(text)
+    link = workdir / "analog"
+    if not (link.is_symlink() and link.resolve() == (ROOT / "analog").resolve()):
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(ROOT / "analog", target_is_directory=True)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck.read_text() if isinstance(deck, Path) else deck)
+    return path
+
+
+def run_bench(deck, workdir, files, name, timeout_s=None):
+    """Run a plain bench deck of benches/ in WORKDIR (write_bench) in batch. Returns stdout;
+    raises RuntimeError when ngspice fails or prints an error."""
+    write_bench(deck, workdir, files, name)
+    return batch(workdir, name, timeout_s)
+
+
+def batch(workdir, name, timeout_s=None):
+    """Run WORKDIR/NAME.sp in ngspice's batch mode there; its output goes to NAME.log.
+    Returns stdout; raises RuntimeError when ngspice fails or prints an error."""
+    workdir = Path(workdir)
     env = dict(os.environ, PDK_ROOT=str(PDK.parent), PDK="ihp-sg13g2")
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
+    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True,
                           timeout=timeout_s, env=env)
     out = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(out)
