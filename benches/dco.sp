@@ -10,7 +10,8 @@
 *                     levels {0*vdd} or {1*vdd}, switching at each setting's start with
 *                     100 ps edges (EDGE_PS)
 *   dco_run.ctl       the transient's time step, stop time and maximum step (tran below)
-*   analog/           a link to the project's analog/ (the coils' level, dco_tank.sp)
+*   analog/           copies of the project's analog/ files it includes: dco_tank.sp
+*                     (the coils' level)
 * and reads back wave.txt (wrdata) and the echoed coil_l_scale_used.
 
 *** OPTIONS ************************************************************************

@@ -6,7 +6,8 @@
 *   cells.sp          the corner's header (models, .temp, .param vdd, coil_l_scale), no cell
 *   core_params.sp    .param vdd_v (the corner's supply), cm_v and ls_v (the steps
 *                     transient's averages at fine 16), and the pair devices' sizes as
-*                     analog/dco.sp's dco_core gives them: w_mn l_mn ng_mn (XMN1), w_mp l_mp ng_mp (XMP1)
+*                     analog/dco.sp's dco_core gives them: w_mn l_mn ng_mn (XMN1),
+*                     w_mp l_mp ng_mp (XMP1)
 * and reads back the printed operating point of each replica (Vgs, Vth, Id, gm).
 
 *** OPTIONS ************************************************************************

@@ -12,7 +12,8 @@
 *   divider_params.sp    .param fdco_ghz, tref_ns, tlogic_ns, ref0_ns, shift_ns, front_real
 *   divider_rph.sp       VRPH, the logic's RPH as a PWL source
 *   divider_run.ctl      the transient's time step, stop time and maximum step (tran below)
-*   analog/              a link to the project's analog/ (divchain.sp, the level above)
+*   analog/              copies of the project's analog/ files it includes:
+*                        divchain.sp (the level above the cells)
 * and reads back wave.txt (wrdata): every measure is taken in benches/divider.py.
 *
 * Start: the operating point (with rshunt, OPTIONS), then RPH held from t = 0: the hold

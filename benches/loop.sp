@@ -15,8 +15,8 @@
 *                       preloads from the DCO probe), by its path in the run folder
 *   loop_run.ctl        the transient's time step, stop time (the cap on the run's
 *                       cycles) and maximum step (tran below)
-*   analog/             a link to the project's analog/ (dco_tank.sp, dco_loaded.sp,
-*                       divchain.sp: the levels above the cells)
+*   analog/             copies of the project's analog/ files it includes: dco_tank.sp,
+*                       dco_loaded.sp, divchain.sp (the levels above the cells)
 * and reads back loop.raw.
 
 *** OPTIONS ************************************************************************

@@ -11,7 +11,8 @@
 *   probe_controls.sp    one PWL source a control line (C5..C0, F31..F0, UP, ACQ, TRK),
 *                        levels {0*vdd} or {1*vdd}, one segment after another from 4 ns on
 *   probe_run.ctl        the transient's time step, stop time and maximum step (tran below)
-*   analog/              a link to the project's analog/ (dco_tank.sp, dco_loaded.sp)
+*   analog/              copies of the project's analog/ files it includes: dco_tank.sp,
+*                        dco_loaded.sp
 * and reads back wave.raw (OUTP - OUTN and the supply current).
 
 *** OPTIONS ************************************************************************

@@ -130,21 +130,24 @@ def run(deck, workdir, corner="typ", cells=None, seed=1, timeout_s=None, name="d
 
 def write_bench(deck, workdir, files, name):
     """Write a plain bench deck of benches/ (DECK: its path, or its text) into WORKDIR as
-    NAME.sp, with the files it .includes there (FILES: file name -> text: cells.sp,
-    parameters, PWL sources, the transient's settings) and analog/, a link to the
-    project's analog/, for its `.include analog/...` lines. Returns the deck's path."""
+    NAME.sp, with the files it .includes there: FILES (file name -> text: cells.sp,
+    parameters, PWL sources, the transient's settings) and, under analog/, a copy of each
+    project file that the deck includes as `.include analog/NAME` (the levels above the
+    cells), so that the run folder holds what ran. Returns the deck's path."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(spiceinit())
     for fname, text in files.items():
         (workdir / fname).write_text(text)
-    link = workdir / "analog"
-    if not (link.is_symlink() and link.resolve() == (ROOT / "analog").resolve()):
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(ROOT / "analog", target_is_directory=True)
+    text = deck.read_text() if isinstance(deck, Path) else deck
+    local = workdir / "analog"
+    if local.is_symlink():
+        local.unlink()   # a run folder of an earlier version linked analog/ itself
+    for inc in re.findall(r"^\.include\s+analog/(\S+)\s*$", text, re.M | re.I):
+        local.mkdir(exist_ok=True)
+        (local / inc).write_text((ROOT / "analog" / inc).read_text())
     path = workdir / f"{name}.sp"
-    path.write_text(deck.read_text() if isinstance(deck, Path) else deck)
+    path.write_text(text)
     return path
 
 
