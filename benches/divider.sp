@@ -6,9 +6,11 @@
 * benches/divider.py runs this deck once a case (DCO frequency, the reference's phase
 * against ck2g, the front), each in its own run folder, and fills there:
 *   cells.sp             the corner's header (models, .temp, .param vdd) and the cells
-*                        (tspc_div2, retime; div2_ms, c2c with the real front):
-*                        $SIGNOFF_HEADER and $SIGNOFF_NETLIST inside signoff, benches/
-*                        spice.py's own header and analog/ by hand
+*                        tspc_div2, retime, div2_ms and c2c, with either front (ngspice
+*                        needs the subcircuits of the .if branch it leaves out too:
+*                        docs/notes/bench-deck-if-subckt.md): $SIGNOFF_HEADER and
+*                        $SIGNOFF_NETLIST inside signoff, benches/spice.py's own header
+*                        and analog/ by hand
 *   divider_params.sp    .param fdco_ghz, tref_ns, tlogic_ns, ref0_ns, shift_ns, front_real
 *   divider_rph.sp       VRPH, the logic's RPH as a PWL source
 *   divider_run.ctl      the transient's time step, stop time and maximum step (tran below)
