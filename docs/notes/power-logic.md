@@ -1,0 +1,57 @@
+# The logic's power (row `power`, its OpenSTA part)
+
+**What is measured.** `benches/logic_power.py`: the switching activity of a gate-level
+simulation of clkgen's netlist (the kit's sg13g2_stdcell Verilog models, Icarus, zero
+delay), in the wrapper `tb/clkgen_power.v`, closed through cocotb against the fitted
+loop model's DCO, divider and detector as the logic's cocotb tests close it
+(`tb/models.py` ClkgenEnv, `model/loop.py` Dco). It starts as the loop bench starts:
+the bench's preload (PRELOAD, PRE_C, PRE_INT, PRE_FRAC) written through APB while en
+is low, every other register at its reset value, pclk at the SDC's 50 MHz (the loop
+bench's d_cosim wrapper clocks APB with the reference instead). The run goes to the lock,
+2 reference cycles more (where the loop bench's analog window starts), then dumps a VCD
+of u_clkgen over 128 reference cycles (1.024 us), gear 2 and locked throughout (checked).
+OpenSTA then reads the typical Liberty, the netlist, the SPEF when given, the SDC when
+given and the three clocks, `read_vcd` of the window, `report_activity_annotation` and
+`report_power`. The netlist's run is also checked edge for edge against the RTL's from
+the same start (codes, gear, lock at every clk_fb edge), which would catch a race of
+zero-delay cells.
+
+**Activity.** OpenSTA annotates pins, not nets: every pin of the netlist gets its
+activity from the VCD (37,497 of 37,497 on the development netlist; 51,270 of 51,270
+on the clock-tree netlist below). A pin without activity fails the run.
+
+**Figures** (runs of 2026-12-21, commit cd4c622, typical Liberty, no SPEF, 128-cycle
+window, lock 225 reference cycles after en in both):
+
+| netlist | total mW | internal | switching | leakage | sequential | combinational | clock |
+|---|---|---|---|---|---|---|---|
+| Yosys, tb/synth.sh's script (`python3 benches/logic_power.py`) | 10.967 | 10.740 | 0.225 | 0.002 | 10.583 | 0.382 | 0.002 |
+| the flow's clock-tree stage (wip-flow's 4_cts.odb written out, its SDC) | 22.202 | 19.291 | 2.908 | 0.004 | 10.579 | 0.648 | 10.975 |
+
+A 512-cycle window gives 10.996 mW on the development netlist. The activity simulation
+took 2.6 to 3.3 s, OpenSTA 1.0 to 1.7 s, the RTL run beside it about 1 s.
+The clock-tree netlist is not the routed one (no SPEF, no routing): the `power` row needs
+the routed netlist, which the loop bench takes from the flow in its own run.
+
+**Failure: OpenSTA gives a clock network its clock's rate, not the VCD's.** With the
+SDC's clk_fb at 6.8 ns the figure would carry its fastest clock, not the locked one.
+Cause: report_power takes a clock network's activity from `create_clock`'s period even
+where the VCD annotates it (tests/test_logic_power.py: a clock of 20 ns on a net the
+VCD toggles every 10 ns halves its switching power). Fix: each clock's period is taken
+from the window's own count of its port's edges (8.000, 8.000 and 20.078 ns; pclk's
+51.2 periods in the window count as 51), checked within 2 % of 8, 8 and 20 ns.
+
+**Failure: cocotb's Icarus runner suppresses the dump.** It starts vvp with `-none`
+(or `-fst` when asked for waves), which overrides `$dumpfile`. Fix: a runner subclass
+that passes `-vcd` in its place.
+
+**Failure: the logic alone takes most of the row's budget.** 22.2 mW on the clock-tree
+netlist, with the analog supply's 7.220 mW (loop bench, extracted DCO, clean-clone CI run
+of 0b2dfd9), is 29.4 mW against the row's 24 mW, before the routing's wires. Cause: a
+flop whose data stands still still takes about 54 fJ of internal energy a clock cycle
+(6.7 uW at 125 MHz, 2.7 uW at 50 MHz), and the development netlist holds 1,168 flops
+on clk_fb (283 of them the register table's clk_fb side, 96 the status snapshot's) and
+830 on pclk (282 the table's pclk side, 278 the configuration words); the flow's tree
+adds 522 sg13g2_buf_16 (CTS_CLUSTER_SIZE 8), 11.0 mW. Not fixed here: gating the clock
+of the register copies that change only on a write, and a tree of smaller buffers, are
+for the logic's and the flow's owners.
