@@ -13,12 +13,16 @@ loop, and OpenSTA's report_power on the netlist with that activity.
    bench's analog power window starts 2 reference cycles after the lock), then dumps a
    VCD of u_clkgen over a window of `window` reference cycles only (tb/power_window.py).
 2. sta_power(): OpenSTA with the typical Liberty, the netlist, the SPEF when given, the
-   SDC's clocks with clk_fb at its locked 125 MHz, read_vcd of the window, then
-   report_activity_annotation (pins with activity from the VCD against all pins) and
-   report_power: the total and its split (internal, switching, leakage; sequential,
-   combinational, clock).
-Every step raises RuntimeError when it fails or its report can't be parsed; a pin left
-without activity from the VCD is a missing measurement and fails the run too.
+   SDC when given, the SDC's three clocks at the periods the window's own edges give
+   (clock_periods(): clk_fb locked at 125 MHz, clk_ref 125 MHz, pclk 50 MHz; OpenSTA
+   takes a clock network's rate from its clock, not from the VCD), read_vcd of the
+   window, then report_activity_annotation (pins with activity from the VCD against
+   all pins) and report_power: the total and its split (internal, switching, leakage;
+   sequential, combinational, clock).
+The netlist's run is checked edge for edge against the RTL's from the same start (a race
+of zero-delay cells would part them). Every step raises RuntimeError when it fails or
+its report can't be parsed; a pin left without activity from the VCD is a missing
+measurement and fails the run too.
 
 By hand, on a netlist of your own (default: Yosys synthesis of clkgen with
 tb/synth.sh's script into the run folder, no SPEF), with the DCO of the extracted cell's
