@@ -356,8 +356,43 @@ def sta_power(workdir, netlist_v, spef, vcd, scope, sdc=None, top="clkgen", cloc
     counts, missing = parse_annotation(out)
     groups = parse_power(out.split("@@power")[1])
     warnings = [ln for ln in out.splitlines() if ln.startswith("Warning")]
+    left_out = spef_left_out(warnings, spef)
     return dict(groups=groups, annotation=counts, unannotated=missing, sta_s=time.time() - t0,
-                warnings=warnings)
+                warnings=warnings, spef_left_out=left_out)
+
+
+# Cells the flow places that its netlist leaves out: the antenna diodes (no function and
+# no power of their own; only their pin capacitance is lost, a few fF on a few nets)
+PHYSICAL_ONLY = ("sg13g2_antennanp",)
+
+
+def spef_left_out(warnings, spef):
+    """OpenSTA's warnings must all be the SPEF's instances that the netlist leaves out
+    ("instance X:A not found", "net X not found"), and each of those a physical-only
+    cell (PHYSICAL_ONLY, its type read from the SPEF); returns their names. Any other
+    warning raises."""
+    names, other = set(), []
+    for ln in warnings:
+        m = re.match(r"Warning 16(?:48|50): .*?, (?:instance (\S+):\S+|net (\S+)) not found\.$", ln)
+        if m and spef:
+            names.add(m.group(1) or m.group(2))
+        else:
+            other.append(ln)
+    if other:
+        raise RuntimeError("sta: " + " | ".join(other[:5]))
+    if not names:
+        return []
+    text = Path(spef).read_text()
+    ids = {name: key for key, name in re.findall(r"^(\*\d+) (\S+)$", text.split("*PORTS")[0], re.MULTILINE)
+           if name in names}
+    bad = []
+    for name in sorted(names):
+        cell = re.search(rf"^\*I \{ids[name]}:\S+ \w \*D (\S+)$", text, re.MULTILINE) if name in ids else None
+        if not cell or cell.group(1) not in PHYSICAL_ONLY:
+            bad.append(f"{name} ({cell.group(1) if cell else 'not in the SPEF'})")
+    if bad:
+        raise RuntimeError(f"sta: the SPEF holds cells the netlist has not: {bad[:5]}")
+    return sorted(names)
 
 
 # ----------------------------------------------------------------------------------
@@ -402,7 +437,7 @@ def logic_power(workdir, netlist_v, spef, regs, dco=None, window=128, sdc=None, 
         groups_w=g, pins_vcd=ann.get("vcd", 0), pins_total=pins, window_cycles=act["window_cycles"],
         lock_ref_cycles=act["lock_ref_cycles"], window_fb_edges=act["window_fb_edges"],
         fb_edges_matching_rtl=len(act["trace"]), rtl_s=ref["activity_s"],
-        clock_periods_ns={k: v[1] for k, v in clocks.items()},
+        clock_periods_ns={k: v[1] for k, v in clocks.items()}, spef_left_out=sta["spef_left_out"],
         activity_s=act["activity_s"], sta_s=sta["sta_s"], spef=str(spef) if spef else None,
         sdc=str(sdc) if sdc else None, netlist=str(netlist_v), run_dir=str(workdir))
     (workdir / "logic_power.json").write_text(json.dumps(out, indent=1, default=str) + "\n")
@@ -509,6 +544,7 @@ def print_figures(res):
     for name, ns in res["clock_periods_ns"].items():
         print(f"{name}_period_ns = {ns:.4f}")
     print(f"fb_edges_matching_rtl = {res['fb_edges_matching_rtl']}")
+    print(f"spef_cells_left_out = {len(res['spef_left_out'])}")
     print(f"activity_s = {res['activity_s']:.1f}")
     print(f"sta_s = {res['sta_s']:.1f}")
 

@@ -11,8 +11,8 @@ By hand, D = 80 transitions / 400 ns = 2e8 /s, duty 0.5, V = 1.2 V:
              (bilinear); u2's input slews are u1's rise_transition / fall_transition
   leakage    each inverter: the states' leakage weighted by duty 0.5
 With a made a clock, OpenSTA takes its net's rate from the clock's period, not from
-the VCD: logic_power sets each clock's period from the window's own count of its edges
-(clock_periods), which this checks on the VCD here.
+the VCD (it warns when they differ): logic_power sets each clock's period from the
+window's own count of its edges (clock_periods), which this checks on the VCD here.
 """
 import os
 import re
@@ -145,15 +145,18 @@ def test_power_by_hand(tiny_run):
 
 
 def test_a_clock_net_runs_at_its_clock_period(tiny_run):
-    """a as a clock: its network's switching at the period's rate, whatever the VCD says;
-    the period clock_periods() takes from the VCD gives the hand answer."""
+    """a as a clock: the period clock_periods() takes from the VCD gives the hand answer;
+    another period is refused."""
     work, _ = tiny_run
     periods = lp.clock_periods(work / "tiny.vcd", "tb/dut", T0_PS, T0_PS + N_TOGGLES * HALF_PS,
                                clocks={"a_clk": ("a", 10.0)})
     assert periods["a_clk"][1] == pytest.approx(10.0)
     want = by_hand()["switching"]
     assert clocked(work, periods["a_clk"][1])["clock"]["switching"] == pytest.approx(want, rel=0.01)
-    assert clocked(work, 20.0)["clock"]["switching"] == pytest.approx(want / 2, rel=0.01)
+    # a clock period off the VCD's: OpenSTA warns (1452) and takes the period's rate;
+    # logic_power refuses any warning
+    with pytest.raises(RuntimeError, match="1452"):
+        clocked(work, 20.0)
     with pytest.raises(RuntimeError):
         lp.clock_periods(work / "tiny.vcd", "tb/dut", T0_PS, T0_PS + N_TOGGLES * HALF_PS,
                          clocks={"a_clk": ("a", 8.0)})
@@ -187,3 +190,19 @@ def test_reports_that_do_not_parse():
     assert lp.parse_annotation(good) == ({"vcd": 3, "unannotated": 1}, ["x/A"])
     with pytest.raises(RuntimeError):
         lp.parse_annotation(good.replace("vcd 3", "vcd 2"))
+
+
+def test_spef_cells_left_out(tmp_path):
+    """A SPEF instance the netlist lacks passes only when it is an antenna diode; any
+    other warning fails."""
+    spef = tmp_path / "x.spef"
+    spef.write_text("*NAME_MAP\n*5 ANTENNA_1\n*6 u9\n*PORTS\n*D_NET *7 0.01\n*CONN\n"
+                    "*I *5:A I *D sg13g2_antennanp\n*I *6:A I *D sg13g2_inv_1\n*END\n")
+    diode = [f"Warning 1648: {spef} line 9, instance ANTENNA_1:A not found.",
+             f"Warning 1650: {spef} line 12, net ANTENNA_1 not found."]
+    assert lp.spef_left_out(diode, spef) == ["ANTENNA_1"]
+    with pytest.raises(RuntimeError):
+        lp.spef_left_out([f"Warning 1648: {spef} line 10, instance u9:A not found."], spef)
+    with pytest.raises(RuntimeError):
+        lp.spef_left_out(["Warning 2: something else."], spef)
+    assert lp.spef_left_out([], None) == []
