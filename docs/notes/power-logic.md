@@ -17,41 +17,49 @@ the same start (codes, gear, lock at every clk_fb edge), which would catch a rac
 zero-delay cells.
 
 **Activity.** OpenSTA annotates pins, not nets: every pin of the netlist gets its
-activity from the VCD (37,497 of 37,497 on the development netlist; 51,270 of 51,270
-on the clock-tree netlist below). A pin without activity fails the run.
+activity from the VCD (37,497 of 37,497 on the development netlist, 51,270 of 51,270 on
+the clock-tree netlist, 51,428 of 51,428 on the routed one). A pin without activity
+fails the run.
 
-**Figures** (runs of 2026-12-21, commit cd4c622, typical Liberty, no SPEF, 128-cycle
-window, lock 225 reference cycles after en in both):
+**Figures** (runs of 2026-12-21, commit 3b74285, `python3 benches/logic_power.py` with
+the arguments named, typical Liberty, 128-cycle window, the by-hand DCO of
+`typ_dco()`, lock 225 reference cycles after en in each; mW):
 
-| netlist | total mW | internal | switching | leakage | sequential | combinational | clock |
+| netlist | total | internal | switching | leakage | sequential | combinational | clock |
 |---|---|---|---|---|---|---|---|
-| Yosys, tb/synth.sh's script (`python3 benches/logic_power.py`) | 10.967 | 10.740 | 0.225 | 0.002 | 10.583 | 0.382 | 0.002 |
-| the flow's clock-tree stage (wip-flow's 4_cts.odb written out, its SDC) | 22.202 | 19.291 | 2.908 | 0.004 | 10.579 | 0.648 | 10.975 |
+| Yosys with tb/synth.sh's script (no arguments), no SPEF | 10.967 | 10.740 | 0.225 | 0.002 | 10.583 | 0.382 | 0.002 |
+| wip-flow's clock-tree stage (4_cts.odb written out; its SDC), no SPEF | 22.202 | 19.291 | 2.908 | 0.004 | 10.579 | 0.648 | 10.975 |
+| wip-flow's routed 6_final.v with its SPEF and SDC | 23.166 | 19.195 | 3.968 | 0.004 | 10.522 | 0.834 | 11.810 |
 
-A 512-cycle window gives 10.996 mW on the development netlist. The activity simulation
-took 2.6 to 3.3 s, OpenSTA 1.0 to 1.7 s, the RTL run beside it about 1 s.
-The clock-tree netlist is not the routed one (no SPEF, no routing): the `power` row needs
-the routed netlist, which the loop bench takes from the flow in its own run.
+The last two are wip-flow's own build (build/flowtest, 22:26, its branch at 400b45a),
+read from its tree; the loop bench runs the flow itself. On the routed netlist with the
+DCO and preload of a loop-bench probe run by hand at typ (schematic DCO, code 14) the
+figure is 23.557 mW. A 512-cycle window gives 10.996 mW on the development netlist. The
+activity simulation took 2.6 to 3.7 s, OpenSTA 1.2 to 4.2 s, the RTL run beside the
+netlist's about 1 s.
 
 **Failure: OpenSTA gives a clock network its clock's rate, not the VCD's.** With the
 SDC's clk_fb at 6.8 ns the figure would carry its fastest clock, not the locked one.
 Cause: report_power takes a clock network's activity from `create_clock`'s period even
-where the VCD annotates it (tests/test_logic_power.py: a clock of 20 ns on a net the
-VCD toggles every 10 ns halves its switching power). Fix: each clock's period is taken
-from the window's own count of its port's edges (8.000, 8.000 and 20.078 ns; pclk's
-51.2 periods in the window count as 51), checked within 2 % of 8, 8 and 20 ns.
+where the VCD annotates it (by hand on the two inverters of tests/test_logic_power.py,
+build/power/try: a clock of 20 ns on a net the VCD toggles every 10 ns halved its
+switching power; OpenSTA warns "vcd period differs from SDC clock period", 1452). Fix:
+each clock's period is taken from the window's own count of its port's edges (8.000,
+8.000 and 20.078 ns; pclk's 51.2 periods in the window count as 51), checked within 2 %
+of 8, 8 and 20 ns, and any OpenSTA warning fails the run (the one kind let through: the
+SPEF's antenna diodes, which the flow's netlist leaves out; 4 on the routed netlist).
 
 **Failure: cocotb's Icarus runner suppresses the dump.** It starts vvp with `-none`
 (or `-fst` when asked for waves), which overrides `$dumpfile`. Fix: a runner subclass
 that passes `-vcd` in its place.
 
-**Failure: the logic alone takes most of the row's budget.** 22.2 mW on the clock-tree
+**Failure: the logic alone takes most of the row's budget.** 23.2 mW on the routed
 netlist, with the analog supply's 7.220 mW (loop bench, extracted DCO, clean-clone CI run
-of 0b2dfd9), is 29.4 mW against the row's 24 mW, before the routing's wires. Cause: a
-flop whose data stands still still takes about 54 fJ of internal energy a clock cycle
-(6.7 uW at 125 MHz, 2.7 uW at 50 MHz), and the development netlist holds 1,168 flops
-on clk_fb (283 of them the register table's clk_fb side, 96 the status snapshot's) and
-830 on pclk (282 the table's pclk side, 278 the configuration words); the flow's tree
-adds 522 sg13g2_buf_16 (CTS_CLUSTER_SIZE 8), 11.0 mW. Not fixed here: gating the clock
-of the register copies that change only on a write, and a tree of smaller buffers, are
-for the logic's and the flow's owners.
+of 0b2dfd9), is 30.4 mW against the row's 24 mW. Cause: a flop whose data stands still
+still takes about 54 fJ of internal energy a clock cycle (6.7 uW at 125 MHz, 2.7 uW at
+50 MHz), and the development netlist holds 1,168 flops on clk_fb (283 of them the
+register table's clk_fb side, 96 the status snapshot's) and 830 on pclk (282 the table's
+pclk side, 278 the configuration words); the flow's clock tree (522 sg13g2_buf_16 at
+CTS_CLUSTER_SIZE 8) is the clock group's 11.8 mW on the routed netlist. Not fixed here:
+gating the clock of the register copies that change only on a write, and a tree of
+smaller buffers, are for the logic's and the flow's owners.
