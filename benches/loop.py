@@ -22,8 +22,10 @@ design review R6, R7, R11, L1, L2, L5, L6):
     ends the run 66 cycles after the step (ngspice's stop when);
  5. prints `locked` (1 when the lock flag rose, before the step by construction, and
     held to the end), `power_analog_mw` (analog supply from the lock to the end, the
-    spine running; no figure without a lock; the specification's `power_mw` adds the
-    logic's OpenSTA power, not built yet), and `step_error_pct`: the model fitted to
+    spine running; no figure without a lock), at typ `power_logic_mw` (OpenSTA on the
+    flow's routed netlist with the activity of a locked window of the same registers
+    and fitted DCO: benches/logic_power.py, run in the background beside the transistor
+    run) and `power_mw`, their sum, and `step_error_pct`: the model fitted to
     this corner's measured steps, run noise-free from the same preload and the re-phase
     residue against the loop's balance, its step as many cycles after its own lock as the
     run's came after the run's; both phase-error responses averaged over 8 reference
@@ -49,6 +51,7 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 import loop as loop_model  # noqa: E402
 import registers  # noqa: E402
+import logic_power  # noqa: E402
 
 T_REF_S = 8e-9
 F_TARGET_HZ = 4.0e9
@@ -533,6 +536,10 @@ def main():
     # or both with the gear shift's own frequency error (docs/notes/loop-slow-step-gear.md)
     step_on_lock = True
     t_start = time.time()
+    # the logic's power (typ only): the flow's routed netlist and the locked window's
+    # activity, in the background with 1 thread beside the transistor run
+    # (benches/logic_power.py); power_mw = power_analog_mw + power_logic_mw
+    logic = logic_power.start_beside(workdir / "logic") if a.corner == "typ" and not a.replot else None
     if a.replot:
         if os.environ.get("SIGNOFF_DIR"):
             print("loop.py: --replot is for runs by hand; signoff simulates", file=sys.stderr)
@@ -545,6 +552,9 @@ def main():
         try:
             probe = dco_probe(workdir / "probe", a.corner, behav)
             save_probe(workdir / "probe.json", probe)
+            if logic:
+                logic_power.send(logic, dict(REGS, PRELOAD=1, PRE_C=probe["code"], PRE_INT=preload_lsb(probe),
+                                             PRE_FRAC=0), fitted_dco(probe))
             units = preload_lsb(probe) / loop_model.ONE
             if not REGS["CENTRE_MARGIN"] <= units <= 32 - REGS["CENTRE_MARGIN"]:
                 raise RuntimeError(f"DCO probe: integrator preload {units:.2f} units is off the centred fine range")
@@ -557,6 +567,8 @@ def main():
             wave = measure.read_raw(workdir / "loop.raw")
         except (RuntimeError, subprocess.SubprocessError, OSError, ValueError) as err:
             print(f"loop.py: {err}", file=sys.stderr)
+            if logic:
+                logic_power.stop(logic)
             return 1
     per = analyse(wave, vdd)
     lock, n_edges, k_step = per["lock"], len(per["ref_edges"]), per["step_cycle"]
@@ -603,9 +615,16 @@ def main():
     if locked:
         t_lock = per["ref_edges"][locked_at] + 2 * T_REF_S
         power_mw = 1e3 * measure.mean_power(t, -wave["i(vdda)"], vdd, t0=t_lock)
-        # The specification's power_mw adds the logic's OpenSTA power (not built): until
-        # then the analog part carries its own name and the row power stays pending.
         print(f"power_analog_mw = {power_mw:.3f}")
+    if logic and not locked:
+        logic_power.stop(logic)               # no power figure without a lock
+    elif logic:
+        res, why = logic_power.join(logic)
+        if res:
+            print(f"power_logic_mw = {res['power_logic_mw']:.3f}")
+            print(f"power_mw = {power_mw + res['power_logic_mw']:.3f}")
+        else:
+            print(f"loop.py: power_mw not measured: the logic's power failed ({why})", file=sys.stderr)
     print(f"cycles = {n_edges}")
     print(f"sim_points = {len(t)}")
     print(f"locked = {locked}")
