@@ -30,8 +30,9 @@ fabric -- the fabric clock's duty at the spine: div2_ms, both c2c, spine_gate in
 *   duty_div_pct        div2_ms's OUTP - OUTN above zero
 *   tr_spine_ps / tf_spine_ps   spine rise and fall times, 20 to 80 % of VDD, means
 *   f_spine_ghz         spine frequency over the window (checks the division)
-*   c_in_c2c_spine_ff   charge into the spine copy's INP over div2_ms's rising OUTP,
-*                       over that swing: the load the spine copy puts on the divider
+*   c_in_c2c_spine_ff   charge into the spine copy's INP while div2_ms's OUTP rises
+*                       from 10 to 90 % of its swing, over that 80 % of the swing: the
+*                       load the spine copy puts on the divider
 *   power_div_mw, power_c2c_spine_mw, power_c2c_ck2g_mw, power_gate_mw
 *                       each block's own supply over the window
 
@@ -190,16 +191,18 @@ meas tran td0 when vdiff=0 rise=1 td=$&tset
 meas tran tdend when vdiff=0 rise=$&n1 td=$&tset
 let dutyd = 100*hid/(tdend - td0)
 
-* ---- the spine copy's input load: charge into INP over one rising OUTP, over its swing
-* (the low in the window's first period, then the high in the half period after it)
+* ---- the spine copy's input load: charge into its INP while div2_ms's OUTP rises
+* from 10 to 90 % of its swing (its low and high over the window's first period), over
+* that 80 % of the swing
 let tw = ts0 + tper
-meas tran tlo min_at v(DIVP) from=$&ts0 to=$&tw
-let tw = tlo + 0.75*tper
-meas tran thi max_at v(DIVP) from=$&tlo to=$&tw
-meas tran vlo find v(DIVP) at=$&tlo
-meas tran vhi find v(DIVP) at=$&thi
-meas tran qin integ i(VSP) from=$&tlo to=$&thi
-let cin_ff = 1e15*qin/(vhi - vlo)
+meas tran vlo min v(DIVP) from=$&ts0 to=$&tw
+meas tran vhi max v(DIVP) from=$&ts0 to=$&tw
+let v10 = vlo + 0.1*(vhi - vlo)
+let v90 = vlo + 0.9*(vhi - vlo)
+meas tran t10 when v(DIVP)=$&v10 rise=1 td=$&ts0
+meas tran t90 when v(DIVP)=$&v90 rise=1 td=$&t10
+meas tran qin integ i(VSP) from=$&t10 to=$&t90
+let cin_ff = 1e15*qin/(v90 - v10)
 
 * ---- each block's power over the window
 meas tran idiv avg i(VDIV) from=$&ts0 to=$&tsend

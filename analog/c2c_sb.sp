@@ -1,0 +1,44 @@
+* c2c_sb -- CML-to-CMOS buffer with self-biased inputs: a variant of c2c for the
+* spine copy only, a recorded attempt at the fabric duty's mismatch
+* (docs/notes/fabric-c2c-replica-mismatch.md). Measured in bench fabric alone
+* (python3 benches/fabric.py --spine-cell c2c_sb); not in the loop, not a cell of
+* signoff/shrewdclock.toml.
+* Each CML phase is AC-coupled onto a CMOS inverter biased by a resistor from its
+* own output, so its input sits at its own switching threshold: the replica inverter
+* of c2c, whose threshold mismatches the input inverters', is gone. The feedback
+* also holds the first inverter's output mean at that threshold, so the second
+* inverter sees its input swing about a level that no longer carries the first
+* stage's offset times its gain. Everything after the input inverters is c2c's.
+*
+* Ports (in order), as c2c:
+*   VDD   supply      1.2 V +-5 %
+*   VSS   ground
+*   INP   in   div2_ms OUTP, 2.0 GHz CML (~0.3 to 0.45 V single-ended swing)
+*   INN   in   div2_ms OUTN
+*   OUT   out  2.0 GHz rail-to-rail, in phase with INP
+* Parameter: drive -- scales the output inverter as in c2c (1 = spine copy).
+* Budget: c2c's less the replica's ~50 uA.
+*
+.subckt c2c_sb VDD VSS INP INN OUT drive=1
+XCP INP AP cap_cmim w=6.5u l=6.5u
+XCN INN AN cap_cmim w=6.5u l=6.5u
+*   XCP/XCN 63 fF (6.5u x 6.5u), as c2c: ~80 % of the CML swing reaches the gate
+XRBP XP AP VSS rhigh w=0.5u l=70u
+XRBN XN AN VSS rhigh w=0.5u l=70u
+*   XRBP/XRBN ~210 kOhm (150 squares of rhigh at 1.36 kOhm; ~25 % less at 125 C):
+*           a feedback resistor, so the inverter's gain A divides it: R/(1+A) with
+*           A ~ 8 is ~20 kOhm, and 20k x 75 fF puts the input's high-pass corner near
+*           100 MHz, far below 1.65 GHz; rppd would need 800 squares for the same
+XM3 XP AP VSS VSS sg13_lv_nmos w=2u l=0.13u
+XM4 XP AP VDD VDD sg13_lv_pmos w=4u l=0.13u
+XM5 XN AN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XM6 XN AN VDD VDD sg13_lv_pmos w=4u l=0.13u
+*   M3..M6  input inverters, as c2c (2u/4u, P/N 2:1); XP carries no load but its
+*           own bias resistor: it keeps the divider's loads equal
+XM11 Y XN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XM12 Y XN VDD VDD sg13_lv_pmos w=4u l=0.13u
+*   M11/M12 second inverter, as c2c
+XM13 OUT Y VSS VSS sg13_lv_nmos w={4u*drive} l=0.13u
+XM14 OUT Y VDD VDD sg13_lv_pmos w={8u*drive} l=0.13u
+*   M13/M14 output inverter, as c2c
+.ends c2c_sb
