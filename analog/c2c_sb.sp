@@ -35,8 +35,13 @@ XM5 XN AN VSS VSS sg13_lv_nmos w=2u l=0.13u
 XM6 XN AN VDD VDD sg13_lv_pmos w=4u l=0.13u
 *   M3..M6  input inverters, as c2c (2u/4u, P/N 2:1); XP carries no load but its
 *           own bias resistor: it keeps the divider's loads equal
-XM11 Y XN VSS VSS sg13_lv_nmos w=2u l=0.13u
-XM12 Y XN VDD VDD sg13_lv_pmos w=4u l=0.13u
+XC2 XN BN cap_cmim w=5u l=5u
+*   XC2     37 fF (5u x 5u): the second inverter AC-coupled too, ~4 x its gate
+XRB2 Y BN VSS rhigh w=0.5u l=70u
+*   XRB2    ~210 kOhm from its own output, as XRBN: the second inverter switches at
+*           its own threshold, not at the first one's (their mismatch is not seen)
+XM11 Y BN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XM12 Y BN VDD VDD sg13_lv_pmos w=4u l=0.13u
 *   M11/M12 second inverter, as c2c
 XM13 OUT Y VSS VSS sg13_lv_nmos w={4u*drive} l=0.13u
 XM14 OUT Y VDD VDD sg13_lv_pmos w={8u*drive} l=0.13u

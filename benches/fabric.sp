@@ -30,9 +30,9 @@ fabric -- the fabric clock's duty at the spine: div2_ms, both c2c, spine_gate in
 *   duty_div_pct        div2_ms's OUTP - OUTN above zero
 *   tr_spine_ps / tf_spine_ps   spine rise and fall times, 20 to 80 % of VDD, means
 *   f_spine_ghz         spine frequency over the window (checks the division)
-*   c_in_c2c_spine_ff   charge into the spine copy's INP while div2_ms's OUTP rises
-*                       from 10 to 90 % of its swing, over that 80 % of the swing: the
-*                       load the spine copy puts on the divider
+*   c_in_c2c_spine_ff   the spine copy's input capacitance at 2.0 GHz: the current into
+*                       its INP over div2_ms's OUTP, fundamentals over the window: the
+*                       load it puts on the divider
 *   power_div_mw, power_c2c_spine_mw, power_c2c_ck2g_mw, power_gate_mw
 *                       each block's own supply over the window
 
@@ -191,18 +191,19 @@ meas tran td0 when vdiff=0 rise=1 td=$&tset
 meas tran tdend when vdiff=0 rise=$&n1 td=$&tset
 let dutyd = 100*hid/(tdend - td0)
 
-* ---- the spine copy's input load: charge into its INP while div2_ms's OUTP rises
-* from 10 to 90 % of its swing (its low and high over the window's first period), over
-* that 80 % of the swing
-let tw = ts0 + tper
-meas tran vlo min v(DIVP) from=$&ts0 to=$&tw
-meas tran vhi max v(DIVP) from=$&ts0 to=$&tw
-let v10 = vlo + 0.1*(vhi - vlo)
-let v90 = vlo + 0.9*(vhi - vlo)
-meas tran t10 when v(DIVP)=$&v10 rise=1 td=$&ts0
-meas tran t90 when v(DIVP)=$&v90 rise=1 td=$&t10
-meas tran qin integ i(VSP) from=$&t10 to=$&t90
-let cin_ff = 1e15*qin/(v90 - v10)
+* ---- the spine copy's input load at the clock's fundamental: the cosine and sine
+* parts of OUTP and of the current into the spine copy's INP over the window's whole
+* periods, C = Im(I / V) / w = (ai bv - bi av) / ((av^2 + bv^2) w)
+let wout = 2*pi*fout
+let vc = v(DIVP)*cos(wout*time)
+let vs = v(DIVP)*sin(wout*time)
+let ic = i(VSP)*cos(wout*time)
+let is = i(VSP)*sin(wout*time)
+meas tran av integ vc from=$&ts0 to=$&tsend
+meas tran bv integ vs from=$&ts0 to=$&tsend
+meas tran ai integ ic from=$&ts0 to=$&tsend
+meas tran bi integ is from=$&ts0 to=$&tsend
+let cin_ff = 1e15*(ai*bv - bi*av)/((av*av + bv*bv)*wout)
 
 * ---- each block's power over the window
 meas tran idiv avg i(VDIV) from=$&ts0 to=$&tsend
