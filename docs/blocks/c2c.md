@@ -52,7 +52,14 @@ The spine copy uses far less than the plan's 2.5 mW because `spine_gate` drives 
 The c2c outputs' own duty (printed by the development copy of the bench, not by
 clkpath.sp) was 49.2 to 50.2 % at typ and slow for 3.3 and 4.0 GHz; the spine copy's
 was 45.8 % at slow and 4.9 GHz (note `clkpath-spine-slow-4g9`).
-Not run: mismatch, the fabric bench's duty with mismatch, the real TSPC load.
+Bench `fabric` (docs/blocks/fabric.md), slow, 30 mismatch samples, run of 2026-12-21 at
+commit 71a794a, with the extracted DCO's 467 mV swing: the spine copy's output duty
+50.70 % mean, sigma 5.44 % (the ck2g copy's 51.26 %, sigma 4.57 %); its input
+capacitance at 2 GHz 17.81 fF; power 0.340 mW (spine copy) and 0.225 mW (ck2g copy).
+The replica-biased input amplifies the threshold mismatch: the spine misses its row
+(docs/notes/fabric-c2c-replica-mismatch.md; the recorded attempt c2c_sb, in that bench
+alone, gives the spine copy's output sigma 0.16 %).
+Not run: the real TSPC load.
 
 ## Design notes
 
