@@ -75,7 +75,8 @@ half AC-coupled and self-biased, output NMOS trimmed) as the spine copy, in this
 alone (`python3 benches/fabric.py --corner slow --samples 30 --jobs 1 --spine-cell
 c2c_sb`, commit 71a794a, 4 min 20 s on one core): spine 50.153 % +- 3 x 0.518 % (48.60
 to 51.71 %), c2c_sb's output 50.01 % sigma 0.16; input capacitance 15.21 fF, power
-0.307 mW. The note has the four forms and what each fixed.
+0.307 mW; at typ 49.76 % +- 3 x 0.38 %, at fast 49.83 % +- 3 x 0.30 % (same script,
+2 cores). The note has the four forms and what each fixed.
 
 Not run: the extracted path (nothing of it is drawn), the real DCO waveform, the real
 bias_cgm, a supply or temperature sweep, and the loop with c2c_sb.

@@ -51,8 +51,9 @@ limit applies at 2.0 GHz, where slow gives 48.95 %.
 Bench `fabric` (docs/blocks/fabric.md), EN = 1, slow, 30 mismatch samples, run of
 2026-12-21 at commit 71a794a: spine duty 50.91 % +- 3 x 7.05 % (row fabric_duty, 48 to
 52 %: missed, from the spine copy of c2c; the gate's own mismatch alone gives 0.37 %
-sigma in a diagnostic run, docs/notes/fabric-c2c-replica-mismatch.md); rise 85.2 ps and
-fall 70.3 ps (20-80 %), power 1.830 mW.
+sigma in a diagnostic run with c2c_sb driving it,
+docs/notes/fabric-c2c-replica-mismatch.md); rise 85.2 ps and fall 70.3 ps (20-80 %),
+power 1.830 mW.
 Not run: EN toggling (glitch-freedom is by construction, not yet shown by a bench),
 the extracted spine.
 

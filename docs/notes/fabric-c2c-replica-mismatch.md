@@ -59,7 +59,8 @@ Form 3's output resistor at 210 kOhm did not settle (0.2 % drift between the win
 halves): a rail-to-rail output gives that loop little gain, so it settles at R x C, and
 45 kOhm (3 ns) does.
 
-Form 4 without mismatch (`python3 benches/spice.py`, the same deck with c2c_sb, the
+Form 4 at the other corners, 30 samples each (same script and day; the row asks slow
+only): typ 49.76 % +- 3 x 0.38 %, fast 49.83 % +- 3 x 0.30 %. Form 4 without mismatch (`python3 benches/spice.py`, the same deck with c2c_sb, the
 DCO's slow swing at every corner): spine 49.96 % slow, 49.63 typ, 49.73 fast (c2c:
 51.09, 51.44, 51.00). Load on div2_ms, the spine copy's input capacitance at 2 GHz
 (`c_in_c2c_spine_ff`, 30-sample mean at slow): 15.21 fF (sigma 0.17) against c2c's
