@@ -11,14 +11,14 @@ fabric -- the fabric clock's duty at the spine: div2_ms, both c2c, spine_gate in
 * The cells are the schematics (wire loads as below); nothing here is extracted.
 *
 * Source. The DCO is replaced by an ideal differential sine of the extracted DCO's own
-* swing and common mode at slow (bench dco, clean-clone CI run of 0b2dfd9: 467 mV
-* peak a side, 537 mV common mode). A sine, not the tank's real drive: the LC tank
-* filters its harmonics, div2_ms AC-couples the input (common mode irrelevant) and
-* switches at the phases' crossings, so what reaches the duty is where INP and INN
-* cross; an exact sine pair crosses every half period. The source is therefore ideal:
-* duty of each phase 50 %, INN the exact complement of INP (no phase imbalance, no
-* amplitude imbalance). The DCO-to-divider wire load (20 fF a side) sits on an ideal
-* source here and has no effect, so it is left out.
+* swing at slow (bench dco, clean-clone CI run of 0b2dfd9: 467 mV peak a side) and the
+* schematic cell's common mode there (537 mV, docs/blocks/dco.md). A sine, not the
+* tank's real drive: the LC tank filters its harmonics, div2_ms AC-couples the input
+* (common mode irrelevant) and switches at the phases' crossings, so what reaches the
+* duty is where INP and INN cross; an exact sine pair crosses every half period. The
+* source is therefore ideal: duty of each phase 50 %, INN the exact complement of INP
+* (no phase imbalance, no amplitude imbalance). The DCO-to-divider wire load (20 fF a
+* side) sits on an ideal source here and has no effect, so it is left out.
 *
 * Figures (name = number), each over N_MEAS output periods after N_SETTLE output
 * periods, crossings at VDD/2 (CMOS) or at zero difference (CML):
@@ -42,7 +42,8 @@ fabric -- the fabric clock's duty at the spine: div2_ms, both c2c, spine_gate in
 ******************************************************************** PARAMETERS
 * fin_hz      the DCO frequency at lock (2.0 GHz fabric clock)
 * ampl_v      peak a side of the extracted DCO at slow (bench dco, run of 0b2dfd9)
-* vcm_src_v   its common mode (div2_ms AC-couples it: any value works)
+* vcm_src_v   the schematic DCO's common mode at slow (div2_ms AC-couples it: any
+*             value works)
 * cspine_ff   the 500 fF fabric spine (specification)
 * cck2g_ff    ck2g's load: the TSPC chain's input and its wire
 * n_settle    output periods before the measures: c2c's input coupling (31 kOhm x

@@ -13,7 +13,7 @@ schematic cells with their wire loads.
 
 | node | driven by | load | note |
 |---|---|---|---|
-| INP, INN | ideal sine pair, 4.0 GHz, 467 mV peak a side, 537 mV common mode | div2_ms | the extracted DCO's swing and common mode at slow (bench dco, run of 0b2dfd9) |
+| INP, INN | ideal sine pair, 4.0 GHz, 467 mV peak a side, 537 mV common mode | div2_ms | the extracted DCO's swing at slow (bench dco, run of 0b2dfd9) and the schematic cell's common mode (docs/blocks/dco.md; AC-coupled, no effect) |
 | DIVP, DIVN | div2_ms (tails from a 20 uA diode stand-in of bias_cgm) | both c2c copies | as in analog/dco_loaded.sp |
 | CKS | c2c, drive=1 (spine copy) | spine_gate's CK | |
 | CKG | c2c, drive=0.5 (ck2g copy) | 20 fF | the TSPC chain and its wire |
