@@ -45,9 +45,11 @@ edges, load and supply current (`tests/test_fabric_measures.py`).
 ## Results
 
 Schematic cells, slow corner, 30 mismatch samples, `signoff sim signoff/shrewdclock.toml
-fabric --corner slow --samples 30 -j 2`, run of 2026-12-21 at commit 71a794a (the same
-duty figures at bf48166); wall time 2 min 14 s on 2 cores with the machine loaded
-(load average ~7.5 of 8), 2 min 5 s at bf48166.
+fabric --corner slow --samples 30 -j 2`, runs of 2026-12-21 at commits 71a794a and
+9344010 (every figure the same to the digits printed; the duty figures also at bf48166);
+wall time 2 min 5 s at 9344010 and 2 min 14 s at 71a794a on 2 cores, the machine loaded
+(load average ~7.5 of 8). The row's figures as signoff's spec/table.md gives them: mean
++- 3 sigma 29.752 to 72.077 %, "missed on the schematic (stretch)".
 
 | figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit |
 |---|---|---|---|---|---|
