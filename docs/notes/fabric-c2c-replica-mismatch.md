@@ -14,8 +14,8 @@ samples):
 | ck2g copy of c2c (`duty_ck2g_pct`) | 51.26 | 4.57 |
 | spine (`duty_pct`) | 50.91 | 7.05 |
 
-The spine follows the spine copy's output (correlation 0.996, slope ~1.3: the gate
-stretches its input's error); the divider's own spread is small.
+The spine follows the spine copy's output (correlation 0.996, fitted slope 1.29: the
+gate stretches its input's error); the divider's own spread is small.
 
 **Cause.** At slow (ss, 1.14 V, 125 C) the input inverter does not switch. Its input AN
 carries +-0.17 V of the divider's swing about the replica's threshold, and its output XN
@@ -24,8 +24,8 @@ replica's 0.5686 V to 0.1 mV, yet XN crosses mid-rail only near AN's extremes (0
 and 0.714 V). The inverter works as a linear amplifier, so the mismatch between the
 replica's threshold and its own (the kit's sigma Vt is 3.9 mV um / sqrt(WL) for NMOS,
 7.6 mV at 2u x 0.13u) reaches XN's mean multiplied by its gain, and the second inverter
-compares that mean with a threshold of its own. The output inverter adds the same once
-more, smaller. Nominally (no mismatch) the chain gives 51.09 % at slow (here with the
+compares that mean with a threshold of its own (the output inverter does the same
+once more; the diagnostic runs below give each inverter's share). Nominally (no mismatch) the chain gives 51.09 % at slow (here with the
 DCO's 467 mV swing; benches/clkpath.sp's 300 mV gave 48.95 %).
 
 **Fix proposed** (the lost record): each input inverter self-biased by a resistor from
