@@ -2,7 +2,8 @@
 * spine copy only, a recorded attempt at the fabric duty's mismatch
 * (docs/notes/fabric-c2c-replica-mismatch.md). Measured in bench fabric alone
 * (python3 benches/fabric.py --spine-cell c2c_sb); not in the loop, not a cell of
-* signoff/shrewdclock.toml.
+* signoff/shrewdclock.toml. It uses rhigh, which is not among the specification's devices (sg13_lv
+* MOS, cap_cmim, rppd): adopted, its three resistors would be rppd of ~800, 800 and 170 squares.
 * Each CML phase is AC-coupled onto a CMOS inverter biased by a resistor from its
 * own output, so its input sits at its own switching threshold: the replica inverter
 * of c2c, whose threshold mismatches the input inverter's, is gone. The INN half's

@@ -75,3 +75,8 @@ loop's runs are redone: that is the lead's to decide. What remains of the spread
 mostly spine_gate's own (0.37 %) and div2_ms's (0.24 %). The ck2g copy (stock c2c) keeps
 a 4.4 to 4.6 % sigma of duty; the TSPC chain toggles on rising edges and no row judges
 its duty.
+
+**Why the attempt is not adopted yet.** Beside the loop's rerun that it needs, c2c_sb
+biases through rhigh, which is not among the specification's devices (sg13_lv MOS,
+cap_cmim, rppd); with rppd (~260 Ohm a square) its resistors would be ~800, 800 and
+170 squares long. The row stays on the pending list as `fabric_row`.
