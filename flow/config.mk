@@ -1,0 +1,49 @@
+# ORFS configuration of shrewdclock's logic (top clkgen) on ihp-sg13g2.
+# Run from the run folder that bench flow prepares (benches/flow.py): it holds
+# src/ (a copy of rtl/*.sv) and flow/ (a copy of this folder), and every path
+# here is relative to it. make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
+export DESIGN_NAME     = clkgen
+export DESIGN_NICKNAME = clkgen
+export PLATFORM        = ihp-sg13g2
+
+# SystemVerilog through read_slang, the package first (as tb/synth.sh reads it).
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = src/reg_defaults_pkg.sv \
+  $(filter-out src/reg_defaults_pkg.sv,$(sort $(wildcard src/*.sv)))
+export SDC_FILE   = flow/clkgen.sdc
+# the SDC again for POST_CTS_TCL (SDC_FILE is unset there)
+export CLKGEN_SDC = flow/clkgen.sdc
+
+# Both Liberty corners in every repair (the stock flow repairs one), and the
+# slow one for synthesis's mapping.
+export CORNERS  = slow fast
+export LIB_FILES = $(SLOW_LIB_FILES)
+# ns over-repair of hold, so the routed clock's extra skew is covered
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan: 691.2 x 691.7 um core (cell grid: 0.48 x 3.78 um) at 0.55 placement density (~16,300 cells:
+# at the platform's 0.65 and a smaller core, detailed routing left
+# thousands of violations where cells crowd Metal2's pin access).
+export DIE_AREA  = 0 0 726.72 729.54
+export CORE_AREA = 17.76 18.9 708.96 710.64
+export PLACE_DENSITY = 0.55
+# tracks on the cells' grid
+export MAKE_TRACKS   = flow/make_tracks.tcl
+# layer adjustments
+export FASTROUTE_TCL = flow/fastroute.tcl
+
+# Clock tree: Liberty's fanout limit of 8 binds the clock nets too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+# Timing repair after the tree in POST_CTS_TCL, with the SDC read again.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = flow/post_cts.tcl
+
+# Filler only: decap cells placed before detailed routing broke its rules.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Bench flow times the routed design itself, one corner at a time.
+export SKIP_REPORT_METRICS = 1
+
+# CI shares the machine with three transistor loop runs.
+export NUM_CORES = 3
