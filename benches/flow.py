@@ -11,7 +11,7 @@ Stages, each timed:
      corner, 1.08 V 125 C, then its fast one, 1.32 V -40 C), each in its own process.
   3. The kit's KLayout DRC (libs.tech/klayout/tech/drc/run_drc.py) on the routed GDS:
      its main deck (front-end and back-end tables) and its extra rules (sg13g2_maximal),
-     on 3 threads. Not run: the density deck (metal fill is a step of the chip that
+     one after the other, each on 3 threads. Not run: the density deck (metal fill is a step of the chip that
      holds this block, not of the block: no fill is drawn here) and the antenna deck
      (the flow's own repair_antennas and check_antennas cover antennas).
   Not run: the flow's `make lvs`, which fails as installed (docs/notes/flow-lvs.md).
@@ -209,8 +209,11 @@ def count_lyrdb(report: Path) -> int:
 def run_drc(workdir: Path, gds: Path, threads: int) -> int:
     """The kit's KLayout DRC on the routed GDS: main deck and extra rules, no density.
 
-    run_drc.py runs its tables in --mp processes, each KLayout with --density_thr threads
-    (its default is every core): threads processes of one thread each.
+    run_drc.py gives each KLayout run --density_thr threads (its default is every core),
+    and with --mp above 1 runs its tables in that many processes at once. Here one
+    process: the main deck's tables in one KLayout run, then the extra rules, each on
+    `threads` threads (in processes of one thread each, the extra rules alone ran on
+    one thread for over 15 minutes after the tables had ended).
     """
     deck = env_path("PDK_ROOT") / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
     python = os.environ.get("PYTHON_EXE") or sys.executable
@@ -219,7 +222,7 @@ def run_drc(workdir: Path, gds: Path, threads: int) -> int:
         shutil.rmtree(drc_dir)
     drc_dir.mkdir()
     cmd = [python, str(deck / "run_drc.py"), f"--path={gds}", f"--topcell={DESIGN}",
-           f"--run_dir={drc_dir}", f"--mp={threads}", "--density_thr=1", "--no_density"]
+           f"--run_dir={drc_dir}", "--mp=1", f"--density_thr={threads}", "--no_density"]
     log = workdir / "drc.log"
     with open(log, "w") as f:
         proc = subprocess.run(cmd, cwd=workdir, stdout=f, stderr=subprocess.STDOUT)

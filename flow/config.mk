@@ -14,6 +14,11 @@ export SDC_FILE   = flow/clkgen.sdc
 # the SDC again for POST_CTS_TCL (SDC_FILE is unset there)
 export CLKGEN_SDC = flow/clkgen.sdc
 
+# ABC's delay target: the tightest window of the design, half of clk_fb's 6.8 ns (UPD's
+# falling-edge capture into the rising edge's registers). Stated here: the platform reads
+# it from the SDC's first -period, which here is a variable, and gave ABC -D 0.
+export ABC_CLOCK_PERIOD_IN_PS = 3400
+
 # Both Liberty corners in every repair (the stock flow repairs one), and the
 # slow one for synthesis's mapping.
 export CORNERS  = slow fast
