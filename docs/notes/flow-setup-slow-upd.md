@@ -1,11 +1,12 @@
 # flow: setup misses at slow on UPD's half-cycle path
 
-**Seen.** Bench flow by hand on the working tree of 400b45a (2026-12-21, build/flowtest,
-`python3 benches/flow.py --dir build/flowtest`): after routing, OpenSTA with the kit's
-slow Liberty alone (1.08 V, 125 C) and OpenRCX's SPEF gives setup_slack_slow_ns =
--6.059; with the fast Liberty alone -0.530. Every other path group meets setup at both
-corners (the worst of them at slow: APB pwdata[3] -> prdata[28], +0.169 ns; the reset
-release into the monitor, +1.767 ns). Hold meets at both (+0.308 slow, +0.102 fast).
+**Seen.** Bench flow in `signoff sim signoff/shrewdclock.toml flow --corner typ` at commit
+611ac04 (2026-12-21; the same figures as the first run by hand, build/flowtest, with the
+flow/ of 400b45a): after routing, OpenSTA with the kit's slow Liberty alone (1.08 V,
+125 C) and OpenRCX's SPEF gives setup_slack_slow_ns = -6.059; with the fast Liberty
+alone -0.530. Every other path group meets setup at both corners (the worst of them at
+slow: APB pwdata[3] -> prdata[28], +0.169 ns; the reset release into the monitor,
++1.767 ns). Hold meets at both (+0.308 ns slow, +0.102 ns fast).
 
 **Path.** Start `upd_q` (the one flop that takes UPD, on clk_fb's falling edge, R9),
 end `u_dsm.f[25]` (a bit of the fine thermometer, clk_fb's rising edge): 45 cells after
