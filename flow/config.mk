@@ -40,6 +40,10 @@ export FASTROUTE_TCL = flow/fastroute.tcl
 # Clock tree: Liberty's fanout limit of 8 binds the clock nets too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The tree of buf_2 only: the inferred tree took buf_16 at every level and cost 11.8 mW of
+# the logic's 23.2 mW at typ; buf_4 gave 4.39 mW, buf_2 3.37 mW, with the same hold and
+# slew margins (docs/notes/power-logic.md)
+export CTS_BUF_LIST = sg13g2_buf_2
 # Timing repair after the tree in POST_CTS_TCL, with the SDC read again.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = flow/post_cts.tcl

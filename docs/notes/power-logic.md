@@ -63,3 +63,20 @@ pclk side, 278 the configuration words); the flow's clock tree (522 sg13g2_buf_1
 CTS_CLUSTER_SIZE 8) is the clock group's 11.8 mW on the routed netlist. Not fixed here:
 gating the clock of the register copies that change only on a write, and a tree of
 smaller buffers, are for the logic's and the flow's owners.
+
+**Fix of the clock tree (2026-12-21).** CTS_BUF_LIST names one buffer in flow/config.mk.
+The same RTL (main at 6f0f638) through the flow with `python3 benches/flow.py --threads 2
+--no-drc`, then `python3 benches/logic_power.py --netlist .../6_final.v --spef
+.../6_final.spef --sdc .../6_final.sdc` (the by-hand DCO, 128 cycles):
+
+| clock tree | cells | clock group | total of the logic | setup slow / fast | hold slow / fast |
+|---|---|---|---|---|---|
+| inferred (buf_16), run of 611ac04 | 15,798 | 11.810 | 23.166 | -6.059 / -0.530 | +0.308 / +0.102 |
+| buf_4 only | 15,813 | 4.391 | 15.677 | -5.705 / -0.399 | +0.312 / +0.103 |
+| buf_2 only (kept) | 15,819 | 3.369 | 14.576 | -5.928 / -0.492 | +0.317 / +0.104 |
+
+Each tree has 522 buffers (337 on clk_fb, 176 on pclk, 9 on clk_ref) and no slew or
+capacitance violation. With buf_2 the logic and the analog supply's 7.220 mW of the
+last clean-clone CI run make 21.8 mW against the row's 24 mW. The sequential group
+(10.36 mW: the flops' own clock energy) is now the largest share; gating the clock of
+the register copies that change only on a write is the next step for margin.
