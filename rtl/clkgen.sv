@@ -4,7 +4,8 @@
 // Clock domains:
 //   clk_fb  loop core (seq, loop_filter, gear_window, dsm, lock_detect,
 //           band_search, monitor, selftest) and regs' clk_fb side;
-//           125 MHz locked, timed at 6.25 ns
+//           125 MHz locked, timed at 6.8 ns (the drawn DCO's fastest clk_fb,
+//           fast corner, + 5 %: architecture, Logic)
 //   clk_ref raw reference: rephase, the ref/4 divider, the watchdog
 //   pclk    APB (regs) and rph_timeout, which must keep running when the
 //           reference and clk_fb stop (case 1: >= 50 MHz keeps the lost
@@ -16,7 +17,10 @@
 // alone. rst_p_n is the APB's PRESETn: the registers keep what software wrote
 // while en is low (write the registers, then raise en).
 // UPD is captured in ONE flop on clk_fb's falling edge, 4 ns after the
-// detector's decision, and fanned out from there (R9).
+// detector's decision, and fanned out from there (R9). It has half a cycle to the
+// next rising edge, so the blocks that read it compute both outcomes from
+// rising-edge state and upd_q only picks a lane at their registers' D inputs;
+// the flow buffers its fanout.
 // Outputs: registers of clk_fb, except
 //   rph      rephase's RPH (clk_ref register) AND NOT rph_timeout's kill (pclk
 //            register; they never change together): the chain runs again when
@@ -84,13 +88,13 @@ module clkgen #(
   logic        mon_restart;   // seq: the monitor's window starts again
   logic        open_ack;      // seq: parked for the self-test
   logic        hop;           // loop_filter hopped
-  logic signed [19:0] hop_shift; // loop_filter: this edge's hop moves the integrator by this
+  logic [1:0][19:0] hop_shift_l; // loop_filter: this edge's hop moves the integrator by this, if UPD = 0 / 1
   logic        hop_known;     // loop_filter: that hop's step was learned
   logic        learn;         // seq: a hop's settling ends, learn its step
   logic        lost;          // lock_detect lost lock
   logic [15:0] int_q;         // integrator
-  logic [15:0] int_d;         // integrator's next value
-  logic signed [7:0] prop_d;  // digital proportional of this edge
+  logic [1:0][15:0] int_d_l;  // integrator's next value, if UPD = 0 / 1
+  logic [1:0][7:0] prop_d_l;  // digital proportional of this edge, if UPD = 0 / 1
   logic [9:0]  dsm_acc;       // delta-sigma accumulator
   logic [5:0]  units;         // fine units on
   logic [5:0]  lf_c;          // loop_filter's coarse code (the kept code)
@@ -250,9 +254,9 @@ module clkgen #(
     .cfg_ki2           (cfg_ki2),
     .c                 (lf_c),
     .int_q             (int_q),
-    .int_d             (int_d),
-    .prop_d            (prop_d),
-    .hop_shift         (hop_shift),
+    .int_d_l           (int_d_l),
+    .prop_d_l          (prop_d_l),
+    .hop_shift_l       (hop_shift_l),
     .hop               (hop),
     .hop_known         (hop_known),
     .hops              (hops)
@@ -265,7 +269,7 @@ module clkgen #(
     .clear         (win_clear),
     .upd_q         (upd_q),
     .int_q         (int_q),
-    .hop_shift     (hop_shift),
+    .hop_shift_l   (hop_shift_l),
     .cfg_win_log2  ((gear == 2'd0) ? cfg_shift_win_log2 : cfg_shift_win1_log2),
     .cfg_shift_run (cfg_shift_run),
     .win_done      (win_done),
@@ -279,8 +283,9 @@ module clkgen #(
     .load     (load),
     .freeze   (dsm_freeze),
     .load_acc (load_frac),
-    .int_d    (int_d),
-    .prop_d   (prop_d),
+    .upd_q    (upd_q),
+    .int_d_l  (int_d_l),
+    .prop_d_l (prop_d_l),
     .acc_q    (dsm_acc),
     .units_q  (units),
     .f        (f)

@@ -9,6 +9,9 @@
 // the same edge, so F changes on the same clk_fb rising edge as the integrator:
 // the integral and proportional latency is exactly one cycle from UPD's capture (R9).
 // freeze (seq: lost reference, self-test) holds the accumulator and F as they are.
+// Timing: loop_filter hands over both lanes (int_d_l[u], prop_d_l[u]: if UPD = u);
+// each lane's accumulator, units and F are computed here from rising-edge state,
+// and upd_q (the one capture flop, clkgen) picks one at the registers (R9).
 // Clock: clk_fb. Reset: rst_fb_n (F to mid: FINE_UNITS/2 units on).
 
 module dsm #(
@@ -20,36 +23,43 @@ module dsm #(
   input  logic                 load,       // preload: acc <= load_acc this edge
   input  logic                 freeze,     // hold acc and F (lost reference, self-test park)
   input  logic [FRAC_BITS-1:0] load_acc,   // preload value of the accumulator (the "fraction" register)
-  input  logic [15:0]          int_d,      // integrator's next value, fine units x 2^FRAC_BITS
-  input  logic signed [7:0]    prop_d,     // digital proportional term of this edge, whole fine units
+  input  logic                 upd_q,      // decision, captured on clk_fb's falling edge: picks the lane
+  input  logic [1:0][15:0]     int_d_l,    // integrator's next value if UPD = 0 / 1, fine units x 2^FRAC_BITS
+  input  logic [1:0][7:0]      prop_d_l,   // digital proportional term if UPD = 0 / 1, whole fine units, signed
   output logic [FRAC_BITS-1:0] acc_q,      // accumulator state
   output logic [5:0]           units_q,    // fine units on (0..FINE_UNITS)
   output logic [FINE_UNITS-1:0] f          // thermometer to the fine bank, F[k]=1 raises the frequency
 );
 
-  logic [FRAC_BITS:0]   acc_sum;  // accumulator plus fraction, with its carry
-  logic [FRAC_BITS-1:0] acc_low;  // accumulator's next value (sum without its carry)
-  logic                 carry;    // DSM output bit of this edge
-  logic [15:0]          int_units;// integer part of the integrator, whole fine units
-  logic signed [17:0]   units_raw;// integer part + carry + proportional, before clipping
-  logic [5:0]           units_d;  // clipped unit count
-  logic [FINE_UNITS-1:0] f_d;     // thermometer of units_d
+  for (genvar u = 0; u < 2; u++) begin : g_lane
+    logic [15:0]           int_d;    // this lane's integrator
+    logic signed [7:0]     prop_d;   // this lane's proportional term
+    logic [FRAC_BITS:0]    acc_sum;  // accumulator plus fraction, with its carry
+    logic [FRAC_BITS-1:0]  acc_low;  // accumulator's next value (sum without its carry)
+    logic                  carry;    // DSM output bit of this edge
+    logic [15:0]           int_units;// integer part of the integrator, whole fine units
+    logic signed [17:0]    units_raw;// integer part + carry + proportional, before clipping
+    logic [5:0]            units_d;  // clipped unit count
+    logic [FINE_UNITS-1:0] f_d;      // thermometer of units_d
 
-  // Continuous assignments (not always_comb) for the part selects: Icarus
-  // then keeps exact sensitivities.
-  assign acc_sum   = {1'b0, acc_q} + {1'b0, int_d[FRAC_BITS-1:0]};
-  assign acc_low   = acc_sum[FRAC_BITS-1:0];
-  assign carry     = load ? 1'b0 : acc_sum[FRAC_BITS];
-  assign int_units = int_d >> FRAC_BITS;
-  assign units_raw = $signed({2'b00, int_units}) + $signed({17'd0, carry})
-                   + $signed({{10{prop_d[7]}}, prop_d});
-  assign units_d   = (units_raw < 0)          ? 6'd0 :
-                     (units_raw > FINE_UNITS) ? 6'(FINE_UNITS) :
-                                                units_raw[5:0];
+    // Continuous assignments (not always_comb) for the part selects: Icarus
+    // then keeps exact sensitivities.
+    assign int_d     = int_d_l[u];
+    assign prop_d    = prop_d_l[u];
+    assign acc_sum   = {1'b0, acc_q} + {1'b0, int_d[FRAC_BITS-1:0]};
+    assign acc_low   = acc_sum[FRAC_BITS-1:0];
+    assign carry     = load ? 1'b0 : acc_sum[FRAC_BITS];
+    assign int_units = int_d >> FRAC_BITS;
+    assign units_raw = $signed({2'b00, int_units}) + $signed({17'd0, carry})
+                     + $signed({{10{prop_d[7]}}, prop_d});
+    assign units_d   = (units_raw < 0)          ? 6'd0 :
+                       (units_raw > FINE_UNITS) ? 6'(FINE_UNITS) :
+                                                  units_raw[5:0];
 
-  always_comb begin
-    for (int k = 0; k < FINE_UNITS; k++)
-      f_d[k] = (k < units_d);
+    always_comb begin
+      for (int k = 0; k < FINE_UNITS; k++)
+        f_d[k] = (k < units_d);
+    end
   end
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
@@ -58,9 +68,9 @@ module dsm #(
       units_q <= 6'(FINE_UNITS / 2);
       f       <= {{(FINE_UNITS/2){1'b0}}, {(FINE_UNITS/2){1'b1}}};  // mid: half the units on
     end else if (!freeze || load) begin
-      acc_q   <= load ? load_acc : acc_low;
-      units_q <= units_d;
-      f       <= f_d;
+      acc_q   <= load ? load_acc : (upd_q ? g_lane[1].acc_low : g_lane[0].acc_low);
+      units_q <= upd_q ? g_lane[1].units_d : g_lane[0].units_d;
+      f       <= upd_q ? g_lane[1].f_d     : g_lane[0].f_d;
     end
   end
 

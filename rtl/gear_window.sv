@@ -22,6 +22,10 @@
 //     win_mean = clip((sum of (int_q - dsh)) >> cfg_win_log2 + dsh_end, 0, 32.0)
 // which is the same number (a whole dsh_end x W comes out of the floor exactly).
 // clear restarts the window (a shift, a change of state, gear 2 or park).
+// Timing: what the decision changes (runs, UP count, the hop's shift, the mean and
+// the verdict) is computed for both decisions (g_lane[u]: UPD = u, with
+// loop_filter's hop_shift_l[u]) from rising-edge state; upd_q picks the lane at
+// the registers (R9).
 // Clock: clk_fb. Reset: rst_fb_n (empty window).
 
 module gear_window #(
@@ -33,7 +37,7 @@ module gear_window #(
   input  logic        clear,                  // restart the window this edge
   input  logic        upd_q,                  // decision captured on clk_fb's falling edge
   input  logic [15:0] int_q,                  // integrator before this edge, 2^-10 fine units
-  input  logic signed [19:0] hop_shift,       // loop_filter: this edge's hop moves the integrator by this (0: none)
+  input  logic [1:0][19:0] hop_shift_l,       // loop_filter: this edge's hop if UPD = 0 / 1 moves the integrator by this (0: none), signed
   input  logic [2:0]  cfg_win_log2,           // window length, log2 cycles (1..LOG2_MAX)
   input  logic [7:0]  cfg_shift_run,          // longest run a window may hold and still alternate
   output logic        win_done,               // a window closed on the last edge
@@ -55,29 +59,39 @@ module gear_window #(
   logic                 wlast;   // the previous decision
   logic [7:0]           wmax;    // longest run so far in this window
 
-  logic [7:0]           run_d;   // run including this decision, saturating
-  logic [7:0]           max_d;   // longest run including this decision
   logic signed [SW-1:0] sum_d;   // sum including this edge's sample
-  logic signed [DW-1:0] dsh_d;   // dsh including this edge's hop
-  logic signed [SW-1:0] mean_d;  // the window's mean in the last code, before the clip
-  logic [LOG2_MAX:0]    ups_d;   // UP count including this edge
   logic [LOG2_MAX:0]    w;       // window length, cycles
   logic                 last_edge;
-  logic [LOG2_MAX+1:0]  two_ups; // 2 ups
-  logic [LOG2_MAX+1:0]  dev;     // |2 ups - W|
 
   always_comb begin
     w         = (LOG2_MAX + 1)'(1) << cfg_win_log2;
-    run_d     = (wrun != 8'd0 && upd_q == wlast) ? ((wrun == 8'hff) ? wrun : wrun + 8'd1) : 8'd1;
-    max_d     = (run_d > wmax) ? run_d : wmax;
     // this edge's sample is the integrator before this edge's hop: in the frame of dsh
     sum_d     = wsum + $signed({{(SW-16){1'b0}}, int_q}) - SW'(dsh);
-    dsh_d     = dsh + DW'(hop_shift);
-    mean_d    = (sum_d >>> cfg_win_log2) + SW'(dsh_d);
-    ups_d     = wups + {{LOG2_MAX{1'b0}}, upd_q};
     last_edge = (wcnt + 1'b1 == w);
-    two_ups   = {ups_d, 1'b0};
-    dev       = (two_ups >= {1'b0, w}) ? (two_ups - {1'b0, w}) : ({1'b0, w} - two_ups);
+  end
+
+  // The two lanes: what this edge's decision u changes.
+  for (genvar u = 0; u < 2; u++) begin : g_lane
+    logic [7:0]           run_d;   // run including this decision, saturating
+    logic [7:0]           max_d;   // longest run including this decision
+    logic signed [DW-1:0] dsh_d;   // dsh including this edge's hop
+    logic signed [SW-1:0] mean_d;  // the window's mean in the last code, before the clip
+    logic [15:0]          mean_c;  // clipped
+    logic [LOG2_MAX:0]    ups_d;   // UP count including this edge
+    logic [LOG2_MAX+1:0]  two_ups; // 2 ups
+    logic [LOG2_MAX+1:0]  dev;     // |2 ups - W|
+    logic                 alt;     // the window alternates
+    always_comb begin
+      run_d   = (wrun != 8'd0 && 1'(u) == wlast) ? ((wrun == 8'hff) ? wrun : wrun + 8'd1) : 8'd1;
+      max_d   = (run_d > wmax) ? run_d : wmax;
+      dsh_d   = dsh + DW'($signed(hop_shift_l[u]));
+      mean_d  = (sum_d >>> cfg_win_log2) + SW'(dsh_d);
+      mean_c  = (mean_d < 0) ? 16'd0 : ((mean_d > MEAN_MAX) ? 16'(MEAN_MAX) : 16'(mean_d));
+      ups_d   = wups + (LOG2_MAX + 1)'(u);
+      two_ups = {ups_d, 1'b0};
+      dev     = (two_ups >= {1'b0, w}) ? (two_ups - {1'b0, w}) : ({1'b0, w} - two_ups);
+      alt     = (max_d <= cfg_shift_run) && (dev <= ({1'b0, w} >> 1));
+    end
   end
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
@@ -101,12 +115,13 @@ module gear_window #(
       wmax     <= 8'd0;
       win_done <= 1'b0;
     end else begin
-      wrun  <= run_d;
+      // upd_q picks the lane at each register's D input
+      wrun  <= upd_q ? g_lane[1].run_d : g_lane[0].run_d;
       wlast <= upd_q;
       if (last_edge) begin
         win_done <= 1'b1;
-        win_mean <= (mean_d < 0) ? 16'd0 : ((mean_d > MEAN_MAX) ? 16'(MEAN_MAX) : 16'(mean_d));
-        win_alt  <= (max_d <= cfg_shift_run) && (dev <= ({1'b0, w} >> 1));
+        win_mean <= upd_q ? g_lane[1].mean_c : g_lane[0].mean_c;
+        win_alt  <= upd_q ? g_lane[1].alt    : g_lane[0].alt;
         wcnt     <= '0;
         wsum     <= '0;
         dsh      <= '0;
@@ -116,9 +131,9 @@ module gear_window #(
         win_done <= 1'b0;
         wcnt     <= wcnt + 1'b1;
         wsum     <= sum_d;
-        dsh      <= dsh_d;
-        wups     <= ups_d;
-        wmax     <= max_d;
+        dsh      <= upd_q ? g_lane[1].dsh_d : g_lane[0].dsh_d;
+        wups     <= upd_q ? g_lane[1].ups_d : g_lane[0].ups_d;
+        wmax     <= upd_q ? g_lane[1].max_d : g_lane[0].max_d;
       end
     end
   end

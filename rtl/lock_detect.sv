@@ -27,6 +27,9 @@
 // Neither: all cleared, lock low.
 // Outputs are registers; the count is read from the monitor's registers, so it
 // acts one cycle after the monitor's edge.
+// Timing: each register's next value in gear 2 is computed for both decisions
+// (g_lane[u]: UPD = u) from rising-edge state; upd_q picks the lane at the
+// registers (R9).
 // Clock: clk_fb. Reset: rst_fb_n (not locked).
 
 module lock_detect (
@@ -57,17 +60,11 @@ module lock_detect (
   logic       last;       // the previous decision
   logic       plock;      // the phase criteria hold
 
-  logic [7:0] run_d;      // run including this decision, saturating
-  logic [7:0] ups_d;      // UP count including this decision
-  logic       spoiled_d;  // window spoiled including this decision
   logic       win_end;    // this decision closes the window
   logic [7:0] ups_lo;     // LOCK_WIN/2 - LOCK_WIN/4
   logic [7:0] ups_hi;     // LOCK_WIN/2 + LOCK_WIN/4
-  logic       good;       // the window that closes now is good
-  logic       run_bad;    // phase criteria on and a run reached RUN_MAX
   logic       count_bad;  // count criterion on and a whole window outside its limits
   logic       count_ok;   // the count lets the lock stand
-  logic       plock_d;    // plock after this edge
   logic       rule_phase; // LOCK_RULE bit 0
   logic       rule_count; // LOCK_RULE bit 1
 
@@ -76,24 +73,62 @@ module lock_detect (
   assign rule_count = cfg_lock_rule[1];
 
   always_comb begin
-    run_d     = (run != 8'd0 && upd_q == last) ? ((run == 8'hff) ? run : run + 8'd1) : 8'd1;
-    ups_d     = ups + {7'd0, upd_q};
-    spoiled_d = spoiled | (run_d >= cfg_run_lock);
     win_end   = (win_cnt + 8'd1 >= cfg_lock_win);
     ups_lo    = (cfg_lock_win >> 1) - (cfg_lock_win >> 2);
     ups_hi    = (cfg_lock_win >> 1) + (cfg_lock_win >> 2);
-    good      = !spoiled_d && ups_d >= ups_lo && ups_d <= ups_hi;
-    run_bad   = rule_phase && (run_d >= cfg_run_max);
     count_bad = rule_count && cnt_full && !freq_ok;
     // rule 3: the whole count when it is in, else the window so far (at least a
     // slice); rule 2: the whole count alone must pass
     count_ok  = !rule_count || (rule_phase ? (cnt_full ? freq_ok : (part_in && part_ok))
                                            : (cnt_full && freq_ok));
-    plock_d   = plock;
-    if (run_bad || count_bad)
-      plock_d = 1'b0;
-    else if (win_end && good && ({1'b0, good_cnt} + 5'd1 >= {1'b0, cfg_lock_good}))
-      plock_d = 1'b1;
+  end
+
+  // The two lanes: the registers' next values in gear 2 (enable, no hold) for UPD = u.
+  for (genvar u = 0; u < 2; u++) begin : g_lane
+    logic [7:0] run_d;      // run including this decision, saturating
+    logic [7:0] ups_d;      // UP count including this decision
+    logic       spoiled_d;  // window spoiled including this decision
+    logic       good;       // the window that closes now is good
+    logic       run_bad;    // phase criteria on and a run reached RUN_MAX
+    logic       plock_d;    // plock after this edge
+    logic       lock_n;     // lock after this edge
+    logic [7:0] longest_n;  // longest_run after this edge
+    logic       lost_n;     // lost after this edge
+    logic [3:0] good_cnt_n; // the window counters after this edge
+    logic [7:0] win_cnt_n;
+    logic [7:0] ups_n;
+    logic       spoiled_n;
+    always_comb begin
+      run_d     = (run != 8'd0 && 1'(u) == last) ? ((run == 8'hff) ? run : run + 8'd1) : 8'd1;
+      ups_d     = ups + 8'(u);
+      spoiled_d = spoiled | (run_d >= cfg_run_lock);
+      good      = !spoiled_d && ups_d >= ups_lo && ups_d <= ups_hi;
+      run_bad   = rule_phase && (run_d >= cfg_run_max);
+      plock_d   = plock;
+      if (run_bad || count_bad)
+        plock_d = 1'b0;
+      else if (win_end && good && ({1'b0, good_cnt} + 5'd1 >= {1'b0, cfg_lock_good}))
+        plock_d = 1'b1;
+      lock_n    = (plock_d || !rule_phase) && count_ok && !(run_bad || count_bad);
+      longest_n = (run_d > longest_run) ? run_d : longest_run;
+      lost_n     = run_bad || count_bad;
+      good_cnt_n = good_cnt;
+      win_cnt_n  = win_cnt + 8'd1;
+      ups_n      = ups_d;
+      spoiled_n  = spoiled_d;
+      if (run_bad || count_bad) begin       // loss of lock: start again
+        good_cnt_n = 4'd0;
+        win_cnt_n  = 8'd0;
+        ups_n      = 8'd0;
+        spoiled_n  = 1'b0;
+      end else if (win_end) begin
+        win_cnt_n = 8'd0;
+        ups_n     = 8'd0;
+        spoiled_n = 1'b0;
+        if (good) good_cnt_n = (good_cnt != 4'hf) ? good_cnt + 4'd1 : good_cnt;
+        else      good_cnt_n = 4'd0;
+      end
+    end
   end
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
@@ -109,36 +144,17 @@ module lock_detect (
       lost        <= 1'b0;
       longest_run <= 8'd0;
     end else if (enable && !hold) begin
-      run   <= run_d;
-      last  <= upd_q;
-      plock <= plock_d;
-      lock  <= (plock_d || !rule_phase) && count_ok && !(run_bad || count_bad);
-      if (run_d > longest_run)
-        longest_run <= run_d;
-      if (run_bad || count_bad) begin       // loss of lock: start again
-        lost     <= 1'b1;
-        good_cnt <= 4'd0;
-        win_cnt  <= 8'd0;
-        ups      <= 8'd0;
-        spoiled  <= 1'b0;
-      end else begin
-        lost <= 1'b0;
-        if (win_end) begin
-          win_cnt <= 8'd0;
-          ups     <= 8'd0;
-          spoiled <= 1'b0;
-          if (good) begin
-            if (good_cnt != 4'hf)
-              good_cnt <= good_cnt + 4'd1;
-          end else begin
-            good_cnt <= 4'd0;
-          end
-        end else begin
-          win_cnt <= win_cnt + 8'd1;
-          ups     <= ups_d;
-          spoiled <= spoiled_d;
-        end
-      end
+      // upd_q picks the lane at each register's D input
+      run         <= upd_q ? g_lane[1].run_d      : g_lane[0].run_d;
+      last        <= upd_q;
+      plock       <= upd_q ? g_lane[1].plock_d    : g_lane[0].plock_d;
+      lock        <= upd_q ? g_lane[1].lock_n     : g_lane[0].lock_n;
+      longest_run <= upd_q ? g_lane[1].longest_n  : g_lane[0].longest_n;
+      lost        <= upd_q ? g_lane[1].lost_n     : g_lane[0].lost_n;
+      good_cnt    <= upd_q ? g_lane[1].good_cnt_n : g_lane[0].good_cnt_n;
+      win_cnt     <= upd_q ? g_lane[1].win_cnt_n  : g_lane[0].win_cnt_n;
+      ups         <= upd_q ? g_lane[1].ups_n      : g_lane[0].ups_n;
+      spoiled     <= upd_q ? g_lane[1].spoiled_n  : g_lane[0].spoiled_n;
     end else begin
       // hold: blank the checks and windows, keep lock and longest_run;
       // neither enable nor hold: clear all

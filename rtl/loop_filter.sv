@@ -36,6 +36,11 @@
 // the same filter in Python.
 // upd_q is the ONE flop that captured UPD on clk_fb's falling edge (clkgen);
 // the integrator moves on the next rising edge: latency exactly one cycle (R9).
+// Timing: upd_q has half a cycle. Every value UPD decides is computed twice, in
+// two lanes (g_lane[0]: UPD = 0, g_lane[1]: UPD = 1), from rising-edge state
+// alone; upd_q only picks a lane at the registers' D inputs, and the lanes'
+// int_d, prop_d and hop_shift go out as pairs (int_d_l[u]: if UPD = u) to dsm
+// and gear_window, which pick their own lanes the same way.
 // Clock: clk_fb. Reset: rst_fb_n (C = 32, integrator 16.0 units, table empty).
 
 module loop_filter #(
@@ -63,9 +68,9 @@ module loop_filter #(
   input  logic [15:0]        cfg_ki2,       // gear 2 integral step
   output logic [5:0]         c,             // coarse code to the DCO, 0..63
   output logic [15:0]        int_q,         // integrator, fine units x 2^FRAC_BITS
-  output logic [15:0]        int_d,         // integrator's next value (to dsm, same edge)
-  output logic signed [7:0]  prop_d,        // digital proportional term of this edge (to dsm)
-  output logic signed [19:0] hop_shift,     // this edge's hop: -S up, +S down, else 0 (gear_window, R3)
+  output logic [1:0][15:0]   int_d_l,       // integrator's next value if UPD = 0 / 1 (to dsm, same edge)
+  output logic [1:0][7:0]    prop_d_l,      // digital proportional term if UPD = 0 / 1, signed (to dsm)
+  output logic [1:0][19:0]   hop_shift_l,   // this edge's hop if UPD = 0 / 1: -S up, +S down, else 0, signed (gear_window, R3)
   output logic               hop,           // one-cycle pulse: the coarse code hopped this edge
   output logic               hop_known,     // with hop: its step came from the learned table
   output logic [7:0]         hops           // hops counted since reset, saturating
@@ -100,11 +105,7 @@ module loop_filter #(
   logic               do_learn;          // learn this edge
 
   logic signed [19:0] ki;        // integral step of the gear in force
-  logic signed [19:0] sum;       // integrator plus step, before the overflow check
-  logic signed [19:0] next;      // integrator after a hop and the clamp
-  logic [15:0]        next_lo;   // next, in the integrator's width (0..32.0 after the clamp)
-  logic [5:0]         c_d;       // coarse code after a hop
-  logic               hop_d;     // a hop happens this edge
+  logic signed [7:0]  kp;        // digital proportional step (gear 0), whole fine units
   logic               run;       // gear 0..2: the loop filter runs
   logic signed [19:0] hi;        // upper hop threshold, 2^-FRAC_BITS units
   logic signed [19:0] lo;        // lower hop threshold
@@ -133,6 +134,7 @@ module loop_filter #(
     do_learn = shift && learn && pend_v;
   end
 
+  // lane-independent: the gear's gains and the hop thresholds
   always_comb begin
     run = (gear != 2'd3);
     case (gear)
@@ -141,53 +143,86 @@ module loop_filter #(
       2'd2:    ki = $signed({4'd0, cfg_ki2});
       default: ki = 20'sd0;
     endcase
-    sum   = $signed({4'd0, int_q}) + (upd_q ? ki : -ki);
-    next  = sum;
-    c_d   = c;
-    hop_d = 1'b0;
-    known_d = 1'b0;
-    lo    = (gear == 2'd0 && !settle) ? $signed({6'd0, cfg_centre_margin, 10'd0}) : 20'sd0;
-    hi    = INT_MAX - lo;
-    if (sum > hi) begin                // fine range exhausted upwards: next coarse code up
-      if (c != 6'd63) begin
-        c_d   = c + 6'd1;
-        next  = sum - step_up;
-        hop_d = 1'b1;
-        known_d = up_hit;
-      end
-    end else if (sum < lo) begin       // fine range exhausted downwards: next coarse code down
-      if (c != 6'd0) begin
-        c_d   = c - 6'd1;
-        next  = sum + step_dn;
-        hop_d = 1'b1;
-        known_d = dn_hit;
-      end
-    end
-    if (next > INT_MAX) next = INT_MAX;  // coarse code saturated (or step too small): hold at the end
-    if (next < 0)       next = 20'sd0;
+    kp = (gear == 2'd0) ? $signed({2'b00, cfg_kp0 >> level}) : 8'sd0;
+    lo = (gear == 2'd0 && !settle) ? $signed({6'd0, cfg_centre_margin, 10'd0}) : 20'sd0;
+    hi = INT_MAX - lo;
   end
 
-  assign next_lo = next[15:0];
-
-  // The step this edge's hop takes (before the clamp): gear_window moves its sum by it,
-  // so a window across the hop averages in the new code (R3). Only when the hop is taken.
-  assign hop_shift = (!load && run && !shift && hop_d) ? ((sum > hi) ? -step_up : step_dn) : 20'sd0;
-
-  always_comb begin
-    if (load) begin
-      int_d  = load_int;
-      prop_d = 8'sd0;
-    end else if (shift) begin
-      int_d  = win_mean;
-      prop_d = 8'sd0;
-    end else if (run) begin
-      int_d  = next_lo;
-      prop_d = (gear == 2'd0) ? (upd_q ? $signed({2'b00, cfg_kp0 >> level}) : -$signed({2'b00, cfg_kp0 >> level})) : 8'sd0;
-    end else begin
-      int_d  = int_q;
-      prop_d = 8'sd0;
+  // The two lanes: this edge's filter for UPD = u.
+  for (genvar u = 0; u < 2; u++) begin : g_lane
+    logic signed [19:0] sum;      // integrator plus step, before the overflow check
+    logic signed [19:0] next;     // integrator after a hop and the clamp
+    logic               up;       // the fine range is exhausted upwards
+    logic [5:0]         c_d;      // coarse code after a hop
+    logic               hop_d;    // a hop happens this edge
+    logic               known_d;  // that hop uses a learned step
+    logic               take;     // the hop is taken (running, no gear step, no load)
+    logic [15:0]        int_n;    // integrator's next value
+    logic signed [7:0]  prop_n;   // digital proportional term
+    logic signed [19:0] shift_n;  // hop_shift
+    logic [5:0]         c_n;      // the registers' next values (not load)
+    logic               known_n;
+    logic [7:0]         hops_n;
+    logic               pend_v_n;
+    logic [5:0]         pend_pair_n;
+    logic               pend_up_n;
+    logic signed [19:0] pend_sum_n;
+    always_comb begin
+      sum     = $signed({4'd0, int_q}) + ((u == 1) ? ki : -ki);
+      up      = (sum > hi);
+      next    = sum;
+      c_d     = c;
+      hop_d   = 1'b0;
+      known_d = 1'b0;
+      if (up) begin                      // fine range exhausted upwards: next coarse code up
+        if (c != 6'd63) begin
+          c_d     = c + 6'd1;
+          next    = sum - step_up;
+          hop_d   = 1'b1;
+          known_d = up_hit;
+        end
+      end else if (sum < lo) begin       // fine range exhausted downwards: next coarse code down
+        if (c != 6'd0) begin
+          c_d     = c - 6'd1;
+          next    = sum + step_dn;
+          hop_d   = 1'b1;
+          known_d = dn_hit;
+        end
+      end
+      if (next > INT_MAX) next = INT_MAX;  // coarse code saturated (or step too small): hold at the end
+      if (next < 0)       next = 20'sd0;
+      take = run && !shift && hop_d;
+      // The step this edge's hop takes (before the clamp): gear_window moves its sum by it,
+      // so a window across the hop averages in the new code (R3). Only when the hop is taken.
+      shift_n = (!load && take) ? (up ? -step_up : step_dn) : 20'sd0;
+      c_n     = (run && !shift) ? c_d : c;
+      known_n = take & known_d;
+      hops_n  = (take && hops != 8'hff) ? hops + 8'd1 : hops;
+      // a hop in tracking waits for its settling's end; any other hop drops it
+      // (do_learn needs a gear step, so it never meets a hop taken)
+      pend_v_n    = take ? (gear == 2'd2) : (do_learn ? 1'b0 : pend_v);
+      pend_pair_n = take ? (up ? c : c - 6'd1) : pend_pair;
+      pend_up_n   = take ? up : pend_up;
+      pend_sum_n  = take ? sum : pend_sum;
+      if (load) begin
+        int_n  = load_int;
+        prop_n = 8'sd0;
+      end else if (shift) begin
+        int_n  = win_mean;
+        prop_n = 8'sd0;
+      end else if (run) begin
+        int_n  = next[15:0];               // 0..32.0 after the clamp
+        prop_n = (u == 1) ? kp : -kp;
+      end else begin
+        int_n  = int_q;
+        prop_n = 8'sd0;
+      end
     end
   end
+
+  assign int_d_l     = {g_lane[1].int_n,   g_lane[0].int_n};
+  assign prop_d_l    = {g_lane[1].prop_n,  g_lane[0].prop_n};
+  assign hop_shift_l = {g_lane[1].shift_n, g_lane[0].shift_n};
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
@@ -217,20 +252,18 @@ module loop_filter #(
       pend_v     <= 1'b0;
       for (int i = 0; i < LEARN_PAIRS; i++) t_valid[i] <= 1'b0;
     end else begin
-      int_q      <= int_d;
-      c          <= (run && !shift) ? c_d : c;
-      hop        <= run & !shift & hop_d;
-      hop_known  <= run & !shift & hop_d & known_d;
-      if (run && !shift && hop_d && hops != 8'hff)
-        hops <= hops + 8'd1;
-      if (run && !shift && hop_d) begin
-        // a hop in tracking waits for its settling's end; any other hop drops it
-        pend_v    <= (gear == 2'd2);
-        pend_pair <= (sum > hi) ? c : c - 6'd1;
-        pend_up   <= (sum > hi);
-        pend_sum  <= sum;
-      end else if (do_learn) begin
-        pend_v         <= 1'b0;
+      // upd_q picks the lane at each register's D input (R9: the flow buffers its fanout)
+      int_q      <= upd_q ? g_lane[1].int_n       : g_lane[0].int_n;
+      c          <= upd_q ? g_lane[1].c_n         : g_lane[0].c_n;
+      hop        <= upd_q ? g_lane[1].take        : g_lane[0].take;
+      hop_known  <= upd_q ? g_lane[1].known_n     : g_lane[0].known_n;
+      hops       <= upd_q ? g_lane[1].hops_n      : g_lane[0].hops_n;
+      pend_v     <= upd_q ? g_lane[1].pend_v_n    : g_lane[0].pend_v_n;
+      pend_pair  <= upd_q ? g_lane[1].pend_pair_n : g_lane[0].pend_pair_n;
+      pend_up    <= upd_q ? g_lane[1].pend_up_n   : g_lane[0].pend_up_n;
+      pend_sum   <= upd_q ? g_lane[1].pend_sum_n  : g_lane[0].pend_sum_n;
+      // the table learns at a gear step, which no decision changes
+      if (do_learn) begin
         t_valid[w_idx] <= 1'b1;
         t_pair[w_idx]  <= pend_pair;
         t_corr[w_idx]  <= c_new;
