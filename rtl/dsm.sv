@@ -1,7 +1,8 @@
 // dsm: first-order delta-sigma of the integrator's fraction at the reference
 // (clk_fb) rate, and the fine bank's thermometer code.
 //
-//   acc[n+1], carry[n] = acc[n] + frac(int[n])          (FRAC_BITS wide, carry out)
+//   acc[n+1], carry[n] = acc[n] + frac(int[n])          (FRAC_BITS wide, carry out;
+//                                                        one adder with the units)
 //   units[n]           = clip(int_units[n] + carry[n] + prop[n], 0, FINE_UNITS)
 //   F[k]               = (k < units[n])                  F[k] = 1 raises the DCO frequency
 //
@@ -34,31 +35,29 @@ module dsm #(
   for (genvar u = 0; u < 2; u++) begin : g_lane
     logic [15:0]           int_d;    // this lane's integrator
     logic signed [7:0]     prop_d;   // this lane's proportional term
-    logic [FRAC_BITS:0]    acc_sum;  // accumulator plus fraction, with its carry
-    logic [FRAC_BITS-1:0]  acc_low;  // accumulator's next value (sum without its carry)
-    logic                  carry;    // DSM output bit of this edge
-    logic [15:0]           int_units;// integer part of the integrator, whole fine units
+    logic signed [17:0]    total;    // int_d + acc + prop x 2^FRAC_BITS: carry and units in one adder
+    logic [FRAC_BITS-1:0]  acc_low;  // accumulator's next value (the sum's fraction)
     logic signed [17:0]    units_raw;// integer part + carry + proportional, before clipping
     logic [5:0]            units_d;  // clipped unit count
     logic [FINE_UNITS-1:0] f_d;      // thermometer of units_d
 
     // Continuous assignments (not always_comb) for the part selects: Icarus
-    // then keeps exact sensitivities.
+    // then keeps exact sensitivities. The accumulator's carry is the sum's bit
+    // FRAC_BITS, so one adder gives both (a load adds no accumulator: no carry).
     assign int_d     = int_d_l[u];
     assign prop_d    = prop_d_l[u];
-    assign acc_sum   = {1'b0, acc_q} + {1'b0, int_d[FRAC_BITS-1:0]};
-    assign acc_low   = acc_sum[FRAC_BITS-1:0];
-    assign carry     = load ? 1'b0 : acc_sum[FRAC_BITS];
-    assign int_units = int_d >> FRAC_BITS;
-    assign units_raw = $signed({2'b00, int_units}) + $signed({17'd0, carry})
-                     + $signed({{10{prop_d[7]}}, prop_d});
+    assign total     = $signed({2'b00, int_d}) + $signed({8'd0, load ? {FRAC_BITS{1'b0}} : acc_q})
+                     + $signed({prop_d, {FRAC_BITS{1'b0}}});
+    assign acc_low   = total[FRAC_BITS-1:0];
+    assign units_raw = total >>> FRAC_BITS;
     assign units_d   = (units_raw < 0)          ? 6'd0 :
                        (units_raw > FINE_UNITS) ? 6'(FINE_UNITS) :
                                                   units_raw[5:0];
 
+    // F[k] = (k < units_d), compared before the clip (the same for k < FINE_UNITS)
     always_comb begin
       for (int k = 0; k < FINE_UNITS; k++)
-        f_d[k] = (k < units_d);
+        f_d[k] = (units_raw > k);
     end
   end
 
