@@ -28,8 +28,9 @@
 // written to the pair's entry (the first that holds it) or else to the entry
 // the pointer names (the oldest), which then moves on. hop_known tells seq
 // whether the hop's step came from the table. load empties the table.
-// Cost: 4 x (1 + 6 + 7) table + 2 pointer + 28 pending (valid, pair, direction,
-// 20-bit sum) + 1 hop_known = 87 flops.
+// Cost: 4 x (1 + 6 + 7 + 17) table (the step S beside corr: no adder between C and
+// the hop) + 2 pointer + 28 pending (valid, pair, direction, 20-bit sum) + 1
+// hop_known = 155 flops.
 // gear: 0 pull-in (KI0, digital KP0), 1 acquisition (KI1), 2 tracking (KI2),
 // 3 park (integrator and coarse code frozen). The analog proportional cell
 // (ACQ, TRK) is set by seq from the same gear. model/loop.py (Logic.edge) is
@@ -86,6 +87,7 @@ module loop_filter #(
   logic               t_valid [LEARN_PAIRS];
   logic [5:0]         t_pair  [LEARN_PAIRS];
   logic signed [6:0]  t_corr  [LEARN_PAIRS];
+  logic [16:0]        t_step  [LEARN_PAIRS];  // the entry's S = max(0, HOP_STEP + 2^7 corr), kept with corr
   logic [PW-1:0]      t_ptr;        // the oldest entry: written next on a new pair
   logic               pend_v;       // a hop in gear 2 waits for its settling's end
   logic [5:0]         pend_pair;
@@ -93,13 +95,16 @@ module loop_filter #(
   logic signed [19:0] pend_sum;     // the integrator before that hop
 
   logic               up_hit, dn_hit;    // the pairs above and below C are in the table
-  logic signed [6:0]  up_corr, dn_corr;
+  logic [16:0]        up_step, dn_step;  // their learned steps
   logic signed [19:0] step_up, step_dn;  // S of the pair above / below C
   logic               known_d;           // this edge's hop uses a learned step
   logic signed [19:0] s_meas;            // learned step: where the settling put the integrator
   logic signed [20:0] c_diff;            // S - HOP_STEP + half an LSB of corr
   logic signed [13:0] c_raw;             // (S - HOP_STEP) / 2^7, rounded
   logic signed [6:0]  c_new;             // clipped to 7 bits
+  logic signed [21:0] s_round;           // HOP_STEP + 2^7 c_raw
+  logic signed [21:0] s_clip;            // HOP_STEP + 2^7 c_new
+  logic [16:0]        s_new;             // max(0, s_clip): the entry's step
   logic               w_hit;             // the pending pair is in the table
   logic [PW-1:0]      w_idx;             // entry to write at learn
   logic               do_learn;          // learn this edge
@@ -112,18 +117,17 @@ module loop_filter #(
 
   // first table entry holding a pair (lowest index first: the same entry is read and written)
   always_comb begin
-    up_hit = 1'b0; up_corr = 7'sd0;
-    dn_hit = 1'b0; dn_corr = 7'sd0;
+    up_hit = 1'b0; up_step = 17'd0;
+    dn_hit = 1'b0; dn_step = 17'd0;
     w_hit  = 1'b0; w_idx   = t_ptr;
     for (int i = LEARN_PAIRS - 1; i >= 0; i--) begin
-      if (t_valid[i] && t_pair[i] == c)          begin up_hit = 1'b1; up_corr = t_corr[i]; end
-      if (t_valid[i] && t_pair[i] == c - 6'd1)   begin dn_hit = 1'b1; dn_corr = t_corr[i]; end
+      if (t_valid[i] && t_pair[i] == c)          begin up_hit = 1'b1; up_step = t_step[i]; end
+      if (t_valid[i] && t_pair[i] == c - 6'd1)   begin dn_hit = 1'b1; dn_step = t_step[i]; end
       if (t_valid[i] && t_pair[i] == pend_pair)  begin w_hit  = 1'b1; w_idx   = PW'(i); end
     end
-    step_up = $signed({4'd0, hop_step_q}) + (20'(up_corr) <<< 7);
-    step_dn = $signed({4'd0, hop_step_q}) + (20'(dn_corr) <<< 7);
-    if (step_up < 0) step_up = 20'sd0;
-    if (step_dn < 0) step_dn = 20'sd0;
+    // the learned steps are registers (t_step): no adder between C and the hop
+    step_up = up_hit ? $signed({3'd0, up_step}) : $signed({4'd0, hop_step_q});
+    step_dn = dn_hit ? $signed({3'd0, dn_step}) : $signed({4'd0, hop_step_q});
     // the learned step at the settling's end
     s_meas = pend_up ? (pend_sum - $signed({4'd0, win_mean})) : ($signed({4'd0, win_mean}) - pend_sum);
     c_diff = 21'(s_meas) - $signed({5'd0, hop_step_q}) + 21'sd64;
@@ -131,6 +135,13 @@ module loop_filter #(
     if (c_raw > 14'sd63)       c_new = 7'sd63;
     else if (c_raw < -14'sd64) c_new = -7'sd64;
     else                       c_new = 7'(c_raw);
+    // the new entry's step, max(0, HOP_STEP + 2^7 c_new): the three outcomes of the
+    // clip summed beside it (2^7 c_raw is c_diff with its 7 low bits cleared)
+    s_round = $signed({6'd0, hop_step_q}) + 22'(c_diff & ~21'sd127);
+    if (c_raw > 14'sd63)       s_clip = $signed({6'd0, hop_step_q}) + 22'sd8064;
+    else if (c_raw < -14'sd64) s_clip = $signed({6'd0, hop_step_q}) - 22'sd8192;
+    else                       s_clip = s_round;
+    s_new = (s_clip < 0) ? 17'd0 : s_clip[16:0];
     do_learn = shift && learn && pend_v;
   end
 
@@ -241,6 +252,7 @@ module loop_filter #(
         t_valid[i] <= 1'b0;
         t_pair[i]  <= 6'd0;
         t_corr[i]  <= 7'sd0;
+        t_step[i]  <= 17'd0;
       end
     end else if (load) begin
       int_q      <= load_int;
@@ -267,6 +279,7 @@ module loop_filter #(
         t_valid[w_idx] <= 1'b1;
         t_pair[w_idx]  <= pend_pair;
         t_corr[w_idx]  <= c_new;
+        t_step[w_idx]  <= s_new;
         if (!w_hit) t_ptr <= (t_ptr == PW'(LEARN_PAIRS - 1)) ? '0 : t_ptr + 1'b1;
       end
     end
