@@ -88,7 +88,10 @@ module clkgen #(
   logic        mon_restart;   // seq: the monitor's window starts again
   logic        open_ack;      // seq: parked for the self-test
   logic        hop;           // loop_filter hopped
-  logic [1:0][19:0] hop_shift_l; // loop_filter: this edge's hop moves the integrator by this, if UPD = 0 / 1
+  logic [19:0] step_up;       // loop_filter: the hop step of the pair above C
+  logic [19:0] step_dn;       // loop_filter: the hop step of the pair below C
+  logic [1:0]  hop_up_l;      // loop_filter: this edge hops up, if UPD = 0 / 1
+  logic [1:0]  hop_dn_l;      // loop_filter: this edge hops down, if UPD = 0 / 1
   logic        hop_known;     // loop_filter: that hop's step was learned
   logic        learn;         // seq: a hop's settling ends, learn its step
   logic        lost;          // lock_detect lost lock
@@ -256,7 +259,10 @@ module clkgen #(
     .int_q             (int_q),
     .int_d_l           (int_d_l),
     .prop_d_l          (prop_d_l),
-    .hop_shift_l       (hop_shift_l),
+    .step_up           (step_up),
+    .step_dn           (step_dn),
+    .hop_up_l          (hop_up_l),
+    .hop_dn_l          (hop_dn_l),
     .hop               (hop),
     .hop_known         (hop_known),
     .hops              (hops)
@@ -269,7 +275,10 @@ module clkgen #(
     .clear         (win_clear),
     .upd_q         (upd_q),
     .int_q         (int_q),
-    .hop_shift_l   (hop_shift_l),
+    .step_up       (step_up),
+    .step_dn       (step_dn),
+    .hop_up_l      (hop_up_l),
+    .hop_dn_l      (hop_dn_l),
     .cfg_win_log2  ((gear == 2'd0) ? cfg_shift_win_log2 : cfg_shift_win1_log2),
     .cfg_shift_run (cfg_shift_run),
     .win_done      (win_done),

@@ -24,8 +24,9 @@
 // clear restarts the window (a shift, a change of state, gear 2 or park).
 // Timing: what the decision changes (runs, UP count, the hop's shift, the mean and
 // the verdict) is computed for both decisions (g_lane[u]: UPD = u, with
-// loop_filter's hop_shift_l[u]) from rising-edge state; upd_q picks the lane at
-// the registers (R9).
+// loop_filter's hop_up_l[u], hop_dn_l[u]) from rising-edge state; upd_q picks the
+// lane at the registers (R9). The hop's three outcomes (none, -step_up, +step_dn)
+// are summed into dsh and the mean before the decision, which only selects one.
 // Clock: clk_fb. Reset: rst_fb_n (empty window).
 
 module gear_window #(
@@ -37,7 +38,10 @@ module gear_window #(
   input  logic        clear,                  // restart the window this edge
   input  logic        upd_q,                  // decision captured on clk_fb's falling edge
   input  logic [15:0] int_q,                  // integrator before this edge, 2^-10 fine units
-  input  logic [1:0][19:0] hop_shift_l,       // loop_filter: this edge's hop if UPD = 0 / 1 moves the integrator by this (0: none), signed
+  input  logic [19:0] step_up,                // loop_filter: S of the pair above C (a hop up moves the integrator by -S)
+  input  logic [19:0] step_dn,                // loop_filter: S of the pair below C (a hop down: +S)
+  input  logic [1:0]  hop_up_l,               // loop_filter: this edge hops up, if UPD = 0 / 1
+  input  logic [1:0]  hop_dn_l,               // loop_filter: this edge hops down, if UPD = 0 / 1
   input  logic [2:0]  cfg_win_log2,           // window length, log2 cycles (1..LOG2_MAX)
   input  logic [7:0]  cfg_shift_run,          // longest run a window may hold and still alternate
   output logic        win_done,               // a window closed on the last edge
@@ -62,12 +66,24 @@ module gear_window #(
   logic signed [SW-1:0] sum_d;   // sum including this edge's sample
   logic [LOG2_MAX:0]    w;       // window length, cycles
   logic                 last_edge;
+  logic signed [SW-1:0] base;    // the window's mean in its first code
+  logic signed [DW-1:0] dsh_h [3]; // dsh including this edge's hop: none, up, down
+  logic [15:0]          mean_h [3]; // the clipped mean for each
+  logic signed [SW-1:0] mean_r;  // (loop variable) before the clip
 
   always_comb begin
     w         = (LOG2_MAX + 1)'(1) << cfg_win_log2;
     // this edge's sample is the integrator before this edge's hop: in the frame of dsh
     sum_d     = wsum + $signed({{(SW-16){1'b0}}, int_q}) - SW'(dsh);
     last_edge = (wcnt + 1'b1 == w);
+    base      = sum_d >>> cfg_win_log2;
+    dsh_h[0]  = dsh;
+    dsh_h[1]  = dsh - $signed(step_up);
+    dsh_h[2]  = dsh + $signed(step_dn);
+    for (int h = 0; h < 3; h++) begin
+      mean_r    = base + SW'(dsh_h[h]);
+      mean_h[h] = (mean_r < 0) ? 16'd0 : ((mean_r > MEAN_MAX) ? 16'(MEAN_MAX) : 16'(mean_r));
+    end
   end
 
   // The two lanes: what this edge's decision u changes.
@@ -75,8 +91,7 @@ module gear_window #(
     logic [7:0]           run_d;   // run including this decision, saturating
     logic [7:0]           max_d;   // longest run including this decision
     logic signed [DW-1:0] dsh_d;   // dsh including this edge's hop
-    logic signed [SW-1:0] mean_d;  // the window's mean in the last code, before the clip
-    logic [15:0]          mean_c;  // clipped
+    logic [15:0]          mean_c;  // the window's mean in the last code, clipped
     logic [LOG2_MAX:0]    ups_d;   // UP count including this edge
     logic [LOG2_MAX+1:0]  two_ups; // 2 ups
     logic [LOG2_MAX+1:0]  dev;     // |2 ups - W|
@@ -84,9 +99,8 @@ module gear_window #(
     always_comb begin
       run_d   = (wrun != 8'd0 && 1'(u) == wlast) ? ((wrun == 8'hff) ? wrun : wrun + 8'd1) : 8'd1;
       max_d   = (run_d > wmax) ? run_d : wmax;
-      dsh_d   = dsh + DW'($signed(hop_shift_l[u]));
-      mean_d  = (sum_d >>> cfg_win_log2) + SW'(dsh_d);
-      mean_c  = (mean_d < 0) ? 16'd0 : ((mean_d > MEAN_MAX) ? 16'(MEAN_MAX) : 16'(mean_d));
+      dsh_d   = hop_up_l[u] ? dsh_h[1] : (hop_dn_l[u] ? dsh_h[2] : dsh_h[0]);
+      mean_c  = hop_up_l[u] ? mean_h[1] : (hop_dn_l[u] ? mean_h[2] : mean_h[0]);
       ups_d   = wups + (LOG2_MAX + 1)'(u);
       two_ups = {ups_d, 1'b0};
       dev     = (two_ups >= {1'b0, w}) ? (two_ups - {1'b0, w}) : ({1'b0, w} - two_ups);

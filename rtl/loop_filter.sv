@@ -13,7 +13,9 @@
 //     C[n+1]   = C[n] +- 1 (saturating 0..63)       C + 1 raises the DCO frequency
 //     int[n+1] = int[n+1] -+ S(pair)                keeps the frequency across the hop
 //   hop_shift = -S(pair) up, +S(pair) down, on the hop's edge (else 0): gear_window
-//   moves its window's sum by it, so its mean stays in one code (R3)
+//   moves its window's sum by it, so its mean stays in one code (R3); it gets the
+//   two steps (step_up, step_dn) and each lane's hop (hop_up_l, hop_dn_l) apart,
+//   so that it sums its candidates before the decision
 // Learned hop step (design review R3, second review case 2): the pair (p, p+1)
 // the hop crosses (p = C up, C - 1 down) has the step
 //     S(pair)  = max(0, HOP_STEP + 2^7 corr)         corr from the table, else 0
@@ -40,7 +42,7 @@
 // Timing: upd_q has half a cycle. Every value UPD decides is computed twice, in
 // two lanes (g_lane[0]: UPD = 0, g_lane[1]: UPD = 1), from rising-edge state
 // alone; upd_q only picks a lane at the registers' D inputs, and the lanes'
-// int_d, prop_d and hop_shift go out as pairs (int_d_l[u]: if UPD = u) to dsm
+// int_d, prop_d and the hop go out as pairs (int_d_l[u]: if UPD = u) to dsm
 // and gear_window, which pick their own lanes the same way.
 // Clock: clk_fb. Reset: rst_fb_n (C = 32, integrator 16.0 units, table empty).
 
@@ -71,7 +73,10 @@ module loop_filter #(
   output logic [15:0]        int_q,         // integrator, fine units x 2^FRAC_BITS
   output logic [1:0][15:0]   int_d_l,       // integrator's next value if UPD = 0 / 1 (to dsm, same edge)
   output logic [1:0][7:0]    prop_d_l,      // digital proportional term if UPD = 0 / 1, signed (to dsm)
-  output logic [1:0][19:0]   hop_shift_l,   // this edge's hop if UPD = 0 / 1: -S up, +S down, else 0, signed (gear_window, R3)
+  output logic [19:0]        step_up,       // S of the pair above C, signed, >= 0 (gear_window, R3)
+  output logic [19:0]        step_dn,       // S of the pair below C, signed, >= 0
+  output logic [1:0]         hop_up_l,      // this edge hops up if UPD = 0 / 1: hop_shift = -step_up (gear_window)
+  output logic [1:0]         hop_dn_l,      // this edge hops down if UPD = 0 / 1: hop_shift = +step_dn
   output logic               hop,           // one-cycle pulse: the coarse code hopped this edge
   output logic               hop_known,     // with hop: its step came from the learned table
   output logic [7:0]         hops           // hops counted since reset, saturating
@@ -96,7 +101,6 @@ module loop_filter #(
 
   logic               up_hit, dn_hit;    // the pairs above and below C are in the table
   logic [16:0]        up_step, dn_step;  // their learned steps
-  logic signed [19:0] step_up, step_dn;  // S of the pair above / below C
   logic               known_d;           // this edge's hop uses a learned step
   logic signed [19:0] s_meas;            // learned step: where the settling put the integrator
   logic signed [20:0] c_diff;            // S - HOP_STEP + half an LSB of corr
@@ -126,8 +130,8 @@ module loop_filter #(
       if (t_valid[i] && t_pair[i] == pend_pair)  begin w_hit  = 1'b1; w_idx   = PW'(i); end
     end
     // the learned steps are registers (t_step): no adder between C and the hop
-    step_up = up_hit ? $signed({3'd0, up_step}) : $signed({4'd0, hop_step_q});
-    step_dn = dn_hit ? $signed({3'd0, dn_step}) : $signed({4'd0, hop_step_q});
+    step_up = up_hit ? {3'd0, up_step} : {4'd0, hop_step_q};
+    step_dn = dn_hit ? {3'd0, dn_step} : {4'd0, hop_step_q};
     // the learned step at the settling's end
     s_meas = pend_up ? (pend_sum - $signed({4'd0, win_mean})) : ($signed({4'd0, win_mean}) - pend_sum);
     c_diff = 21'(s_meas) - $signed({5'd0, hop_step_q}) + 21'sd64;
@@ -170,7 +174,8 @@ module loop_filter #(
     logic               take;     // the hop is taken (running, no gear step, no load)
     logic [15:0]        int_n;    // integrator's next value
     logic signed [7:0]  prop_n;   // digital proportional term
-    logic signed [19:0] shift_n;  // hop_shift
+    logic               hup_n;    // the hop taken, up (hop_shift = -step_up)
+    logic               hdn_n;    // the hop taken, down (hop_shift = +step_dn)
     logic [5:0]         c_n;      // the registers' next values (not load)
     logic               known_n;
     logic [7:0]         hops_n;
@@ -188,14 +193,14 @@ module loop_filter #(
       if (up) begin                      // fine range exhausted upwards: next coarse code up
         if (c != 6'd63) begin
           c_d     = c + 6'd1;
-          next    = sum - step_up;
+          next    = sum - $signed(step_up);
           hop_d   = 1'b1;
           known_d = up_hit;
         end
       end else if (sum < lo) begin       // fine range exhausted downwards: next coarse code down
         if (c != 6'd0) begin
           c_d     = c - 6'd1;
-          next    = sum + step_dn;
+          next    = sum + $signed(step_dn);
           hop_d   = 1'b1;
           known_d = dn_hit;
         end
@@ -205,7 +210,8 @@ module loop_filter #(
       take = run && !shift && hop_d;
       // The step this edge's hop takes (before the clamp): gear_window moves its sum by it,
       // so a window across the hop averages in the new code (R3). Only when the hop is taken.
-      shift_n = (!load && take) ? (up ? -step_up : step_dn) : 20'sd0;
+      hup_n   = !load && take && up;
+      hdn_n   = !load && take && !up;
       c_n     = (run && !shift) ? c_d : c;
       known_n = take & known_d;
       hops_n  = (take && hops != 8'hff) ? hops + 8'd1 : hops;
@@ -233,7 +239,8 @@ module loop_filter #(
 
   assign int_d_l     = {g_lane[1].int_n,   g_lane[0].int_n};
   assign prop_d_l    = {g_lane[1].prop_n,  g_lane[0].prop_n};
-  assign hop_shift_l = {g_lane[1].shift_n, g_lane[0].shift_n};
+  assign hop_up_l    = {g_lane[1].hup_n,   g_lane[0].hup_n};
+  assign hop_dn_l    = {g_lane[1].hdn_n,   g_lane[0].hdn_n};
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
