@@ -163,9 +163,20 @@ module loop_filter #(
     hi = INT_MAX - lo;
   end
 
+  // the integrator's clamp to 0..32.0 units: a saturated coarse code (or a step too
+  // small) holds it at the end
+  function automatic logic signed [19:0] clamp_int(input logic signed [19:0] x);
+    if (x > INT_MAX)  return INT_MAX;
+    else if (x < 0)   return 20'sd0;
+    else              return x;
+  endfunction
+
   // The two lanes: this edge's filter for UPD = u.
   for (genvar u = 0; u < 2; u++) begin : g_lane
+    logic signed [19:0] kis;      // this lane's integral step, +-KI
     logic signed [19:0] sum;      // integrator plus step, before the overflow check
+    logic signed [19:0] sum_up;   // sum - S (a hop up), summed beside sum
+    logic signed [19:0] sum_dn;   // sum + S (a hop down)
     logic signed [19:0] next;     // integrator after a hop and the clamp
     logic               up;       // the fine range is exhausted upwards
     logic [5:0]         c_d;      // coarse code after a hop
@@ -184,29 +195,31 @@ module loop_filter #(
     logic               pend_up_n;
     logic signed [19:0] pend_sum_n;
     always_comb begin
-      sum     = $signed({4'd0, int_q}) + ((u == 1) ? ki : -ki);
+      // the three outcomes summed at once, each clamped on its own; the decision selects
+      kis     = (u == 1) ? ki : -ki;
+      sum     = $signed({4'd0, int_q}) + kis;
+      sum_up  = $signed({4'd0, int_q}) + (kis - $signed(step_up));
+      sum_dn  = $signed({4'd0, int_q}) + (kis + $signed(step_dn));
       up      = (sum > hi);
-      next    = sum;
+      next    = clamp_int(sum);
       c_d     = c;
       hop_d   = 1'b0;
       known_d = 1'b0;
       if (up) begin                      // fine range exhausted upwards: next coarse code up
         if (c != 6'd63) begin
           c_d     = c + 6'd1;
-          next    = sum - $signed(step_up);
+          next    = clamp_int(sum_up);
           hop_d   = 1'b1;
           known_d = up_hit;
         end
       end else if (sum < lo) begin       // fine range exhausted downwards: next coarse code down
         if (c != 6'd0) begin
           c_d     = c - 6'd1;
-          next    = sum + $signed(step_dn);
+          next    = clamp_int(sum_dn);
           hop_d   = 1'b1;
           known_d = dn_hit;
         end
       end
-      if (next > INT_MAX) next = INT_MAX;  // coarse code saturated (or step too small): hold at the end
-      if (next < 0)       next = 20'sd0;
       take = run && !shift && hop_d;
       // The step this edge's hop takes (before the clamp): gear_window moves its sum by it,
       // so a window across the hop averages in the new code (R3). Only when the hop is taken.
