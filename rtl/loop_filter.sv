@@ -30,9 +30,10 @@
 // written to the pair's entry (the first that holds it) or else to the entry
 // the pointer names (the oldest), which then moves on. hop_known tells seq
 // whether the hop's step came from the table. load empties the table.
-// Cost: 4 x (1 + 6 + 7 + 17) table (the step S beside corr: no adder between C and
-// the hop) + 2 pointer + 28 pending (valid, pair, direction, 20-bit sum) + 1
-// hop_known = 155 flops.
+// Cost: 4 x (1 + 6 + 7 + 17) table (the step S beside corr) + 2 pointer + 28
+// pending (valid, pair, direction, 20-bit sum) + 1 hop_known + 2 x (1 + 17) the
+// pairs about C, looked up an edge ahead (no table, no adder between C and the
+// hop) = 191 flops.
 // gear: 0 pull-in (KI0, digital KP0), 1 acquisition (KI1), 2 tracking (KI2),
 // 3 park (integrator and coarse code frozen). The analog proportional cell
 // (ACQ, TRK) is set by seq from the same gear. model/loop.py (Logic.edge) is
@@ -99,8 +100,11 @@ module loop_filter #(
   logic               pend_up;
   logic signed [19:0] pend_sum;     // the integrator before that hop
 
-  logic               up_hit, dn_hit;    // the pairs above and below C are in the table
-  logic [16:0]        up_step, dn_step;  // their learned steps
+  logic               up_hit, dn_hit;    // the pairs above and below C are in the table (registers)
+  logic [16:0]        up_step, dn_step;  // their steps S, learned or HOP_STEP (registers)
+  logic [3:0][5:0]    lk_key;            // pairs C-2 .. C+1: those of C's next value
+  logic [3:0]         lk_hit;            // in the table after this edge's write
+  logic [3:0][16:0]   lk_step;           // their steps after this edge's write
   logic               known_d;           // this edge's hop uses a learned step
   logic signed [19:0] s_meas;            // learned step: where the settling put the integrator
   logic signed [20:0] c_diff;            // S - HOP_STEP + half an LSB of corr
@@ -121,17 +125,14 @@ module loop_filter #(
 
   // first table entry holding a pair (lowest index first: the same entry is read and written)
   always_comb begin
-    up_hit = 1'b0; up_step = 17'd0;
-    dn_hit = 1'b0; dn_step = 17'd0;
     w_hit  = 1'b0; w_idx   = t_ptr;
     for (int i = LEARN_PAIRS - 1; i >= 0; i--) begin
-      if (t_valid[i] && t_pair[i] == c)          begin up_hit = 1'b1; up_step = t_step[i]; end
-      if (t_valid[i] && t_pair[i] == c - 6'd1)   begin dn_hit = 1'b1; dn_step = t_step[i]; end
       if (t_valid[i] && t_pair[i] == pend_pair)  begin w_hit  = 1'b1; w_idx   = PW'(i); end
     end
-    // the learned steps are registers (t_step): no adder between C and the hop
-    step_up = up_hit ? {3'd0, up_step} : {4'd0, hop_step_q};
-    step_dn = dn_hit ? {3'd0, dn_step} : {4'd0, hop_step_q};
+    // the steps of the pairs above and below C are registers, looked up one edge
+    // ahead (below): no table and no adder between C and the hop
+    step_up = {3'd0, up_step};
+    step_dn = {3'd0, dn_step};
     // the learned step at the settling's end
     s_meas = pend_up ? (pend_sum - $signed({4'd0, win_mean})) : ($signed({4'd0, win_mean}) - pend_sum);
     c_diff = 21'(s_meas) - $signed({5'd0, hop_step_q}) + 21'sd64;
@@ -147,6 +148,29 @@ module loop_filter #(
     else                       s_clip = s_round;
     s_new = (s_clip < 0) ? 17'd0 : s_clip[16:0];
     do_learn = shift && learn && pend_v;
+  end
+
+  // The table after this edge, read for the pairs C-2 .. C+1: C moves by one at
+  // most (a load empties the table). The pairs are unique in the table; the write
+  // at learn gives pend_pair its new step and, when it takes the oldest entry,
+  // drops the pair that entry held.
+  always_comb begin
+    for (int k = 0; k < 4; k++) begin
+      lk_key[k]  = c + 6'(k) - 6'd2;
+      lk_hit[k]  = 1'b0;
+      lk_step[k] = {1'b0, hop_step_q};
+      for (int i = LEARN_PAIRS - 1; i >= 0; i--)
+        if (t_valid[i] && t_pair[i] == lk_key[k]) begin lk_hit[k] = 1'b1; lk_step[k] = t_step[i]; end
+      if (do_learn) begin
+        if (pend_pair == lk_key[k]) begin
+          lk_hit[k]  = 1'b1;
+          lk_step[k] = s_new;
+        end else if (!w_hit && t_valid[t_ptr] && t_pair[t_ptr] == lk_key[k]) begin
+          lk_hit[k]  = 1'b0;
+          lk_step[k] = {1'b0, hop_step_q};
+        end
+      end
+    end
   end
 
   // lane-independent: the gear's gains and the hop thresholds
@@ -194,6 +218,12 @@ module loop_filter #(
     logic [5:0]         pend_pair_n;
     logic               pend_up_n;
     logic signed [19:0] pend_sum_n;
+    logic               mv_up;        // C moves up this edge
+    logic               mv_dn;        // C moves down this edge
+    logic               up_hit_n;     // the pairs about C's next value, from the lookup
+    logic [16:0]        up_step_n;
+    logic               dn_hit_n;
+    logic [16:0]        dn_step_n;
     always_comb begin
       // the three outcomes summed at once, each clamped on its own; the decision selects
       kis     = (u == 1) ? ki : -ki;
@@ -234,6 +264,12 @@ module loop_filter #(
       pend_pair_n = take ? (up ? c : c - 6'd1) : pend_pair;
       pend_up_n   = take ? up : pend_up;
       pend_sum_n  = take ? sum : pend_sum;
+      mv_up       = take && up;
+      mv_dn       = take && !up;
+      up_hit_n    = mv_up ? lk_hit[3]  : (mv_dn ? lk_hit[1]  : lk_hit[2]);
+      up_step_n   = mv_up ? lk_step[3] : (mv_dn ? lk_step[1] : lk_step[2]);
+      dn_hit_n    = mv_up ? lk_hit[2]  : (mv_dn ? lk_hit[0]  : lk_hit[1]);
+      dn_step_n   = mv_up ? lk_step[2] : (mv_dn ? lk_step[0] : lk_step[1]);
       if (load) begin
         int_n  = load_int;
         prop_n = 8'sd0;
@@ -268,6 +304,10 @@ module loop_filter #(
       pend_pair  <= 6'd0;
       pend_up    <= 1'b0;
       pend_sum   <= 20'sd0;
+      up_hit     <= 1'b0;                 // the table is empty
+      dn_hit     <= 1'b0;
+      up_step    <= 17'(reg_defaults_pkg::HOP_STEP_RST);
+      dn_step    <= 17'(reg_defaults_pkg::HOP_STEP_RST);
       for (int i = 0; i < LEARN_PAIRS; i++) begin
         t_valid[i] <= 1'b0;
         t_pair[i]  <= 6'd0;
@@ -282,6 +322,10 @@ module loop_filter #(
       hop_known  <= 1'b0;
       t_ptr      <= '0;
       pend_v     <= 1'b0;
+      up_hit     <= 1'b0;                 // the table is emptied
+      dn_hit     <= 1'b0;
+      up_step    <= {1'b0, cfg_hop_step};
+      dn_step    <= {1'b0, cfg_hop_step};
       for (int i = 0; i < LEARN_PAIRS; i++) t_valid[i] <= 1'b0;
     end else begin
       // upd_q picks the lane at each register's D input (R9: the flow buffers its fanout)
@@ -294,6 +338,10 @@ module loop_filter #(
       pend_pair  <= upd_q ? g_lane[1].pend_pair_n : g_lane[0].pend_pair_n;
       pend_up    <= upd_q ? g_lane[1].pend_up_n   : g_lane[0].pend_up_n;
       pend_sum   <= upd_q ? g_lane[1].pend_sum_n  : g_lane[0].pend_sum_n;
+      up_hit     <= upd_q ? g_lane[1].up_hit_n    : g_lane[0].up_hit_n;
+      up_step    <= upd_q ? g_lane[1].up_step_n   : g_lane[0].up_step_n;
+      dn_hit     <= upd_q ? g_lane[1].dn_hit_n    : g_lane[0].dn_hit_n;
+      dn_step    <= upd_q ? g_lane[1].dn_step_n   : g_lane[0].dn_step_n;
       // the table learns at a gear step, which no decision changes
       if (do_learn) begin
         t_valid[w_idx] <= 1'b1;
