@@ -105,6 +105,8 @@ module clkgen #(
   logic [15:0] load_int;      // integrator to load
   logic [9:0]  load_frac;     // accumulator to load
   logic [1:0]  level;         // seq: gear 0's level
+  logic [1:0]  gear_n;        // seq: gear after this edge
+  logic [1:0]  level_n;       // seq: level after this edge
   logic        shift;         // seq: a gear step this edge
   logic        win_clear;     // seq: restart the gear window
   logic        win_done;      // gear_window: a window closed
@@ -149,8 +151,9 @@ module clkgen #(
 
   // ---- registers (regs' outputs, clk_fb) ----
   logic        cfg_valid, gains_pending, st_start, mon_clear;
-  logic [5:0]  cfg_kp0;
+  logic [5:0]  cfg_kp0, cfg_kp0_n;
   logic [15:0] cfg_ki0, cfg_ki1, cfg_ki2;
+  logic [15:0] cfg_ki0_n, cfg_ki1_n, cfg_ki2_n; // the gains after this edge (loop_filter's gain registers)
   logic [1:0]  cfg_g0_steps;
   logic [2:0]  cfg_shift_win_log2, cfg_shift_win1_log2;
   logic [7:0]  cfg_shift_run;
@@ -223,6 +226,8 @@ module clkgen #(
     .rph_req           (rph_req),
     .gear              (gear),
     .level             (level),
+    .gear_n            (gear_n),
+    .level_n           (level_n),
     .shift             (shift),
     .learn             (learn),
     .win_clear         (win_clear),
@@ -241,7 +246,6 @@ module clkgen #(
     .rst_fb_n          (rst_fb_n),
     .upd_q             (upd_q),
     .gear              (gear),
-    .level             (level),
     .shift             (shift),
     .win_mean          (win_mean),
     .cfg_centre_margin (cfg_centre_margin),
@@ -251,10 +255,12 @@ module clkgen #(
     .load_c            (load_c),
     .load_int          (load_int),
     .cfg_hop_step      (cfg_hop_step),
-    .cfg_kp0           (cfg_kp0),
-    .cfg_ki0           (cfg_ki0),
-    .cfg_ki1           (cfg_ki1),
-    .cfg_ki2           (cfg_ki2),
+    .gear_n            (gear_n),
+    .level_n           (level_n),
+    .cfg_kp0_n         (cfg_kp0_n),
+    .cfg_ki0_n         (cfg_ki0_n),
+    .cfg_ki1_n         (cfg_ki1_n),
+    .cfg_ki2_n         (cfg_ki2_n),
     .c                 (lf_c),
     .int_q             (int_q),
     .int_d_l           (int_d_l),
@@ -500,6 +506,10 @@ module clkgen #(
     .cfg_g0_steps        (cfg_g0_steps),
     .cfg_ki1             (cfg_ki1),
     .cfg_ki2             (cfg_ki2),
+    .cfg_kp0_n           (cfg_kp0_n),
+    .cfg_ki0_n           (cfg_ki0_n),
+    .cfg_ki1_n           (cfg_ki1_n),
+    .cfg_ki2_n           (cfg_ki2_n),
     .cfg_shift_win_log2  (cfg_shift_win_log2),
     .cfg_shift_win1_log2 (cfg_shift_win1_log2),
     .cfg_shift_run       (cfg_shift_run),

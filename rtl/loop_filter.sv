@@ -6,6 +6,8 @@
 //   int[n+1]   = int[n] + s[n] * KI(gear)           fine units x 2^FRAC_BITS
 //   prop[n]    = s[n] * KP0 in gear 0, else 0       whole fine units, added to F by dsm
 //   in gear 0 both gains are shifted down by seq's level: KP0 >> level, KI0 >> level
+//   (KI and KP are registers, taken an edge ahead from seq's gear_n, level_n and
+//   regs' gains after the edge, so that no gain mux sits before the sum)
 //   at a gear step (shift): int[n+1] = win_mean     the window's mean carried across (L3)
 //   fine overflow (int[n+1] above FINE_UNITS - M or below M, M = CENTRE_MARGIN
 //   in gear 0 of the acquisition (fine centring before tracking), 0 in the other
@@ -56,7 +58,6 @@ module loop_filter #(
   input  logic               rst_fb_n,      // synchronised reset, active low
   input  logic               upd_q,         // decision, captured on clk_fb's falling edge
   input  logic [1:0]         gear,          // 0 pull-in, 1 acquisition, 2 tracking, 3 park
-  input  logic [1:0]         level,         // gear 0's level: gains KP0 >> level, KI0 >> level
   input  logic               shift,         // a gear step this edge: take the window's mean
   input  logic [15:0]        win_mean,      // the window's mean integrator (gear_window)
   input  logic [3:0]         cfg_centre_margin, // gear 0 hops when the integrator leaves M..32-M units
@@ -66,10 +67,12 @@ module loop_filter #(
   input  logic [5:0]         load_c,        // preload coarse code
   input  logic [15:0]        load_int,      // preload integrator, fine units x 2^FRAC_BITS (0..32.0)
   input  logic [15:0]        cfg_hop_step,  // design value of the coarse step, fine units x 2^FRAC_BITS
-  input  logic [5:0]         cfg_kp0,       // gear 0 digital proportional, whole fine units
-  input  logic [15:0]        cfg_ki0,       // gear 0 integral step, fine units x 2^FRAC_BITS
-  input  logic [15:0]        cfg_ki1,       // gear 1 integral step
-  input  logic [15:0]        cfg_ki2,       // gear 2 integral step
+  input  logic [1:0]         gear_n,        // seq: gear after this edge (the gain registers)
+  input  logic [1:0]         level_n,       // seq: level after this edge
+  input  logic [5:0]         cfg_kp0_n,     // gear 0 digital proportional after this edge, whole fine units (regs)
+  input  logic [15:0]        cfg_ki0_n,     // gear 0 integral step after this edge, fine units x 2^FRAC_BITS
+  input  logic [15:0]        cfg_ki1_n,     // gear 1 integral step after this edge
+  input  logic [15:0]        cfg_ki2_n,     // gear 2 integral step after this edge
   output logic [5:0]         c,             // coarse code to the DCO, 0..63
   output logic [15:0]        int_q,         // integrator, fine units x 2^FRAC_BITS
   output logic [1:0][15:0]   int_d_l,       // integrator's next value if UPD = 0 / 1 (to dsm, same edge)
@@ -117,8 +120,10 @@ module loop_filter #(
   logic [PW-1:0]      w_idx;             // entry to write at learn
   logic               do_learn;          // learn this edge
 
-  logic signed [19:0] ki;        // integral step of the gear in force
-  logic signed [7:0]  kp;        // digital proportional step (gear 0), whole fine units
+  logic signed [19:0] ki;        // integral step of the gear in force (register)
+  logic signed [7:0]  kp;        // digital proportional step (gear 0), whole fine units (register)
+  logic signed [19:0] ki_n;      // ki after this edge, from seq's next gear and level and regs' next gains
+  logic signed [7:0]  kp_n;      // kp after this edge
   logic               run;       // gear 0..2: the loop filter runs
   logic signed [19:0] hi;        // upper hop threshold, 2^-FRAC_BITS units
   logic signed [19:0] lo;        // lower hop threshold
@@ -173,16 +178,16 @@ module loop_filter #(
     end
   end
 
-  // lane-independent: the gear's gains and the hop thresholds
+  // lane-independent: the gear's gains (registers, chosen an edge ahead) and the hop thresholds
   always_comb begin
     run = (gear != 2'd3);
-    case (gear)
-      2'd0:    ki = $signed({4'd0, cfg_ki0 >> level});
-      2'd1:    ki = $signed({4'd0, cfg_ki1});
-      2'd2:    ki = $signed({4'd0, cfg_ki2});
-      default: ki = 20'sd0;
+    case (gear_n)
+      2'd0:    ki_n = $signed({4'd0, cfg_ki0_n >> level_n});
+      2'd1:    ki_n = $signed({4'd0, cfg_ki1_n});
+      2'd2:    ki_n = $signed({4'd0, cfg_ki2_n});
+      default: ki_n = 20'sd0;
     endcase
-    kp = (gear == 2'd0) ? $signed({2'b00, cfg_kp0 >> level}) : 8'sd0;
+    kp_n = (gear_n == 2'd0) ? $signed({2'b00, cfg_kp0_n >> level_n}) : 8'sd0;
     lo = (gear == 2'd0 && !settle) ? $signed({6'd0, cfg_centre_margin, 10'd0}) : 20'sd0;
     hi = INT_MAX - lo;
   end
@@ -295,6 +300,8 @@ module loop_filter #(
     if (!rst_fb_n) begin
       int_q      <= 16'(INT_MAX >>> 1);   // mid: 16.0 units
       c          <= 6'd32;                // mid coarse code
+      ki         <= 20'sd0;               // parked (seq's gear 3 at reset)
+      kp         <= 8'sd0;
       hop_step_q <= reg_defaults_pkg::HOP_STEP_RST;  // the design value of one coarse step
       hop        <= 1'b0;
       hop_known  <= 1'b0;
@@ -315,6 +322,8 @@ module loop_filter #(
         t_step[i]  <= 17'd0;
       end
     end else if (load) begin
+      ki         <= ki_n;
+      kp         <= kp_n;
       int_q      <= load_int;
       c          <= load_c;
       hop_step_q <= cfg_hop_step;
@@ -328,6 +337,8 @@ module loop_filter #(
       dn_step    <= {1'b0, cfg_hop_step};
       for (int i = 0; i < LEARN_PAIRS; i++) t_valid[i] <= 1'b0;
     end else begin
+      ki         <= ki_n;
+      kp         <= kp_n;
       // upd_q picks the lane at each register's D input (R9: the flow buffers its fanout)
       int_q      <= upd_q ? g_lane[1].int_n       : g_lane[0].int_n;
       c          <= upd_q ? g_lane[1].c_n         : g_lane[0].c_n;

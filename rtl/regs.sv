@@ -101,6 +101,10 @@ module regs
   output logic [1:0]         cfg_g0_steps,      // G0_STEPS
   output logic [15:0]        cfg_ki1,           // KI1 (at the safe point)
   output logic [15:0]        cfg_ki2,           // KI2 (at the safe point)
+  output logic [5:0]         cfg_kp0_n,         // KP0 after this edge (loop_filter's gain registers)
+  output logic [15:0]        cfg_ki0_n,         // KI0 after this edge
+  output logic [15:0]        cfg_ki1_n,         // KI1 after this edge
+  output logic [15:0]        cfg_ki2_n,         // KI2 after this edge
   output logic [2:0]         cfg_shift_win_log2,// SHIFT_WIN_LOG2
   output logic [2:0]         cfg_shift_win1_log2,// SHIFT_WIN1_LOG2
   output logic [7:0]         cfg_shift_run,     // SHIFT_RUN
@@ -550,15 +554,18 @@ module regs
       cfg_ki1 <= KI1_RST;
       cfg_ki2 <= KI2_RST;
     end else begin
-      gear_d <= gear;
-      if (safe) begin
-        cfg_kp0 <= cfg_fb[R_KP0][5:0];
-        cfg_ki0 <= cfg_fb[R_KI0];
-        cfg_ki1 <= cfg_fb[R_KI1];
-        cfg_ki2 <= cfg_fb[R_KI2];
-      end
+      gear_d  <= gear;
+      cfg_kp0 <= cfg_kp0_n;
+      cfg_ki0 <= cfg_ki0_n;
+      cfg_ki1 <= cfg_ki1_n;
+      cfg_ki2 <= cfg_ki2_n;
     end
   end
+
+  assign cfg_kp0_n = safe ? cfg_fb[R_KP0][5:0] : cfg_kp0;
+  assign cfg_ki0_n = safe ? cfg_fb[R_KI0]      : cfg_ki0;
+  assign cfg_ki1_n = safe ? cfg_fb[R_KI1]      : cfg_ki1;
+  assign cfg_ki2_n = safe ? cfg_fb[R_KI2]      : cfg_ki2;
 
   assign gains_pending = (cfg_kp0 != cfg_fb[R_KP0][5:0]) || (cfg_ki0 != cfg_fb[R_KI0])
                       || (cfg_ki1 != cfg_fb[R_KI1])       || (cfg_ki2 != cfg_fb[R_KI2]);

@@ -82,6 +82,8 @@ module seq (
   output logic        rph_req,           // re-phase request to rephase (level)
   output logic [1:0]  gear,              // 0 pull-in, 1 acquisition, 2 tracking, 3 park
   output logic [1:0]  level,             // gear 0's level: its gains are KP0 >> level, KI0 >> level
+  output logic [1:0]  gear_n,            // gear after this edge (loop_filter's gain registers)
+  output logic [1:0]  level_n,           // level after this edge
   output logic        shift,             // this edge steps on: the integrator takes the window's mean
   output logic        learn,             // with shift: a hop's settling ends, loop_filter learns its step
   output logic        win_clear,         // gear_window restarts this edge
@@ -177,6 +179,19 @@ module seq (
       default:    state_d = S_START;
     endcase
     win_clear = shift || (state_d != state);
+    // gear and level after this edge
+    if (state_d != S_G0 && state_d != S_HOP0)
+      level_n = 2'd0;
+    else if ((state == S_G0 || state == S_HOP0) && shift && level != cfg_g0_steps)
+      level_n = level + 2'd1;           // gear 0's next level: half the gains
+    else
+      level_n = level;
+    case (state_d)
+      S_G0, S_HOP0: gear_n = 2'd0;
+      S_G1, S_HOP:  gear_n = 2'd1;
+      S_G2:         gear_n = 2'd2;
+      default:      gear_n = 2'd3;
+    endcase
   end
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
@@ -212,15 +227,13 @@ module seq (
                         || (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_ST))
                       || (state == S_G0 && state_d == S_G1);   // the pull-in left out
       open_ack     <= (state_d == S_ST);
-      if (state_d != S_G0 && state_d != S_HOP0)
-        level <= 2'd0;
-      else if ((state == S_G0 || state == S_HOP0) && shift && level != cfg_g0_steps)
-        level <= level + 2'd1;          // gear 0's next level: half the gains
+      level        <= level_n;
+      gear         <= gear_n;
       case (state_d)
-        S_G0, S_HOP0: begin gear <= 2'd0; acq <= 1'b1; trk <= 1'b1; end
-        S_G1, S_HOP:  begin gear <= 2'd1; acq <= 1'b1; trk <= 1'b1; end
-        S_G2:         begin gear <= 2'd2; acq <= 1'b0; trk <= 1'b1; end
-        default:      begin gear <= 2'd3; acq <= 1'b0; trk <= 1'b0; end
+        S_G0, S_HOP0: begin acq <= 1'b1; trk <= 1'b1; end
+        S_G1, S_HOP:  begin acq <= 1'b1; trk <= 1'b1; end
+        S_G2:         begin acq <= 1'b0; trk <= 1'b1; end
+        default:      begin acq <= 1'b0; trk <= 1'b0; end
       endcase
     end
   end
