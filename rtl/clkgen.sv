@@ -96,8 +96,7 @@ module clkgen #(
   logic        learn;         // seq: a hop's settling ends, learn its step
   logic        lost;          // lock_detect lost lock
   logic [15:0] int_q;         // integrator
-  logic [1:0][15:0] int_d_l;  // integrator's next value, if UPD = 0 / 1
-  logic [1:0][7:0] prop_d_l;  // digital proportional of this edge, if UPD = 0 / 1
+  logic [1:0][17:0] dsm_sum_l; // dsm's sum (integrator's next value + accumulator + proportional), if UPD = 0 / 1
   logic [9:0]  dsm_acc;       // delta-sigma accumulator
   logic [5:0]  units;         // fine units on
   logic [5:0]  lf_c;          // loop_filter's coarse code (the kept code)
@@ -263,8 +262,8 @@ module clkgen #(
     .cfg_ki2_n         (cfg_ki2_n),
     .c                 (lf_c),
     .int_q             (int_q),
-    .int_d_l           (int_d_l),
-    .prop_d_l          (prop_d_l),
+    .dsm_acc           (dsm_acc),
+    .dsm_sum_l         (dsm_sum_l),
     .step_up           (step_up),
     .step_dn           (step_dn),
     .hop_up_l          (hop_up_l),
@@ -299,8 +298,7 @@ module clkgen #(
     .freeze   (dsm_freeze),
     .load_acc (load_frac),
     .upd_q    (upd_q),
-    .int_d_l  (int_d_l),
-    .prop_d_l (prop_d_l),
+    .dsm_sum_l (dsm_sum_l),
     .acc_q    (dsm_acc),
     .units_q  (units),
     .f        (f)

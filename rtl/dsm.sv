@@ -9,10 +9,13 @@
 // It works on the integrator's next value (int_d) and the proportional term of
 // the same edge, so F changes on the same clk_fb rising edge as the integrator:
 // the integral and proportional latency is exactly one cycle from UPD's capture (R9).
+// The sum int_d + acc + prop x 2^FRAC_BITS (acc none at a load) is loop_filter's
+// (dsm_sum_l), summed there beside the integrator's outcomes: its fraction is acc's
+// next value, and its bits above are int_units + carry + prop.
 // freeze (seq: lost reference, self-test) holds the accumulator and F as they are.
-// Timing: loop_filter hands over both lanes (int_d_l[u], prop_d_l[u]: if UPD = u);
-// each lane's accumulator, units and F are computed here from rising-edge state,
-// and upd_q (the one capture flop, clkgen) picks one at the registers (R9).
+// Timing: loop_filter hands over both lanes (dsm_sum_l[u]: if UPD = u); each
+// lane's accumulator, units and F are computed here from rising-edge state, and
+// upd_q (the one capture flop, clkgen) picks one at the registers (R9).
 // Clock: clk_fb. Reset: rst_fb_n (F to mid: FINE_UNITS/2 units on).
 
 module dsm #(
@@ -25,17 +28,14 @@ module dsm #(
   input  logic                 freeze,     // hold acc and F (lost reference, self-test park)
   input  logic [FRAC_BITS-1:0] load_acc,   // preload value of the accumulator (the "fraction" register)
   input  logic                 upd_q,      // decision, captured on clk_fb's falling edge: picks the lane
-  input  logic [1:0][15:0]     int_d_l,    // integrator's next value if UPD = 0 / 1, fine units x 2^FRAC_BITS
-  input  logic [1:0][7:0]      prop_d_l,   // digital proportional term if UPD = 0 / 1, whole fine units, signed
+  input  logic [1:0][17:0]     dsm_sum_l,  // int_d + acc + prop x 2^FRAC_BITS if UPD = 0 / 1, signed (loop_filter)
   output logic [FRAC_BITS-1:0] acc_q,      // accumulator state
   output logic [5:0]           units_q,    // fine units on (0..FINE_UNITS)
   output logic [FINE_UNITS-1:0] f          // thermometer to the fine bank, F[k]=1 raises the frequency
 );
 
   for (genvar u = 0; u < 2; u++) begin : g_lane
-    logic [15:0]           int_d;    // this lane's integrator
-    logic signed [7:0]     prop_d;   // this lane's proportional term
-    logic signed [17:0]    total;    // int_d + acc + prop x 2^FRAC_BITS: carry and units in one adder
+    logic signed [17:0]    total;    // int_d + acc + prop x 2^FRAC_BITS: carry and units in one sum
     logic [FRAC_BITS-1:0]  acc_low;  // accumulator's next value (the sum's fraction)
     logic signed [17:0]    units_raw;// integer part + carry + proportional, before clipping
     logic [5:0]            units_d;  // clipped unit count
@@ -43,11 +43,8 @@ module dsm #(
 
     // Continuous assignments (not always_comb) for the part selects: Icarus
     // then keeps exact sensitivities. The accumulator's carry is the sum's bit
-    // FRAC_BITS, so one adder gives both (a load adds no accumulator: no carry).
-    assign int_d     = int_d_l[u];
-    assign prop_d    = prop_d_l[u];
-    assign total     = $signed({2'b00, int_d}) + $signed({8'd0, load ? {FRAC_BITS{1'b0}} : acc_q})
-                     + $signed({prop_d, {FRAC_BITS{1'b0}}});
+    // FRAC_BITS, so one sum gives both (a load adds no accumulator: no carry).
+    assign total     = $signed(dsm_sum_l[u]);
     assign acc_low   = total[FRAC_BITS-1:0];
     assign units_raw = total >>> FRAC_BITS;
     assign units_d   = (units_raw < 0)          ? 6'd0 :

@@ -45,8 +45,11 @@
 // Timing: upd_q has half a cycle. Every value UPD decides is computed twice, in
 // two lanes (g_lane[0]: UPD = 0, g_lane[1]: UPD = 1), from rising-edge state
 // alone; upd_q only picks a lane at the registers' D inputs, and the lanes'
-// int_d, prop_d and the hop go out as pairs (int_d_l[u]: if UPD = u) to dsm
-// and gear_window, which pick their own lanes the same way.
+// dsm's sum and the hop go out as pairs (dsm_sum_l[u]: if UPD = u) to dsm and
+// gear_window, which pick their own lanes the same way. dsm's sum
+//   int_d + acc + prop x 2^FRAC_BITS     (acc: dsm's accumulator, none at a load)
+// is summed here for each outcome beside the integrator's (acc + prop x 2^10 is
+// prop and acc side by side: no adder), so the decision and the clamp only select.
 // Clock: clk_fb. Reset: rst_fb_n (C = 32, integrator 16.0 units, table empty).
 
 module loop_filter #(
@@ -75,8 +78,8 @@ module loop_filter #(
   input  logic [15:0]        cfg_ki2_n,     // gear 2 integral step after this edge
   output logic [5:0]         c,             // coarse code to the DCO, 0..63
   output logic [15:0]        int_q,         // integrator, fine units x 2^FRAC_BITS
-  output logic [1:0][15:0]   int_d_l,       // integrator's next value if UPD = 0 / 1 (to dsm, same edge)
-  output logic [1:0][7:0]    prop_d_l,      // digital proportional term if UPD = 0 / 1, signed (to dsm)
+  input  logic [FRAC_BITS-1:0] dsm_acc,     // dsm's accumulator (acc_q)
+  output logic [1:0][17:0]   dsm_sum_l,     // dsm's sum if UPD = 0 / 1: int_d + acc + prop x 2^FRAC_BITS, signed
   output logic [19:0]        step_up,       // S of the pair above C, signed, >= 0 (gear_window, R3)
   output logic [19:0]        step_dn,       // S of the pair below C, signed, >= 0
   output logic [1:0]         hop_up_l,      // this edge hops up if UPD = 0 / 1: hop_shift = -step_up (gear_window)
@@ -200,6 +203,16 @@ module loop_filter #(
     else              return x;
   endfunction
 
+  // dsm's sum for a candidate x of the integrator, t = x + accp: the clamp's ends
+  // give INT_MAX + accp and accp
+  function automatic logic signed [19:0] clamp_dsm(input logic signed [19:0] x,
+                                                   input logic signed [19:0] t,
+                                                   input logic signed [19:0] accp);
+    if (x > INT_MAX)  return INT_MAX + accp;
+    else if (x < 0)   return accp;
+    else              return t;
+  endfunction
+
   // The two lanes: this edge's filter for UPD = u.
   for (genvar u = 0; u < 2; u++) begin : g_lane
     logic signed [19:0] kis;      // this lane's integral step, +-KI
@@ -208,12 +221,18 @@ module loop_filter #(
     logic signed [19:0] sum_dn;   // sum + S (a hop down)
     logic signed [19:0] next;     // integrator after a hop and the clamp
     logic               up;       // the fine range is exhausted upwards
+    logic signed [7:0]  prop_r;   // the proportional term while running, +-KP
+    logic signed [19:0] accp;     // acc + prop_r x 2^FRAC_BITS: the two side by side
+    logic signed [19:0] t_sum;    // dsm's sum for each outcome, before the clamp
+    logic signed [19:0] t_up;
+    logic signed [19:0] t_dn;
+    logic signed [19:0] dsm_r;    // dsm's sum while running, after the clamp
+    logic signed [19:0] dsm_n;    // dsm's sum
     logic [5:0]         c_d;      // coarse code after a hop
     logic               hop_d;    // a hop happens this edge
     logic               known_d;  // that hop uses a learned step
     logic               take;     // the hop is taken (running, no gear step, no load)
     logic [15:0]        int_n;    // integrator's next value
-    logic signed [7:0]  prop_n;   // digital proportional term
     logic               hup_n;    // the hop taken, up (hop_shift = -step_up)
     logic               hdn_n;    // the hop taken, down (hop_shift = +step_dn)
     logic [5:0]         c_n;      // the registers' next values (not load)
@@ -235,8 +254,14 @@ module loop_filter #(
       sum     = $signed({4'd0, int_q}) + kis;
       sum_up  = $signed({4'd0, int_q}) + (kis - $signed(step_up));
       sum_dn  = $signed({4'd0, int_q}) + (kis + $signed(step_dn));
+      prop_r  = (u == 1) ? kp : -kp;
+      accp    = $signed({{(20 - 8 - FRAC_BITS){prop_r[7]}}, prop_r, dsm_acc});
+      t_sum   = $signed({4'd0, int_q}) + (kis + accp);
+      t_up    = $signed({4'd0, int_q}) + (kis - $signed(step_up) + accp);
+      t_dn    = $signed({4'd0, int_q}) + (kis + $signed(step_dn) + accp);
       up      = (sum > hi);
       next    = clamp_int(sum);
+      dsm_r   = clamp_dsm(sum, t_sum, accp);
       c_d     = c;
       hop_d   = 1'b0;
       known_d = 1'b0;
@@ -244,6 +269,7 @@ module loop_filter #(
         if (c != 6'd63) begin
           c_d     = c + 6'd1;
           next    = clamp_int(sum_up);
+          dsm_r   = clamp_dsm(sum_up, t_up, accp);
           hop_d   = 1'b1;
           known_d = up_hit;
         end
@@ -251,6 +277,7 @@ module loop_filter #(
         if (c != 6'd0) begin
           c_d     = c - 6'd1;
           next    = clamp_int(sum_dn);
+          dsm_r   = clamp_dsm(sum_dn, t_dn, accp);
           hop_d   = 1'b1;
           known_d = dn_hit;
         end
@@ -275,24 +302,23 @@ module loop_filter #(
       up_step_n   = mv_up ? lk_step[3] : (mv_dn ? lk_step[1] : lk_step[2]);
       dn_hit_n    = mv_up ? lk_hit[2]  : (mv_dn ? lk_hit[0]  : lk_hit[1]);
       dn_step_n   = mv_up ? lk_step[2] : (mv_dn ? lk_step[0] : lk_step[1]);
-      if (load) begin
-        int_n  = load_int;
-        prop_n = 8'sd0;
-      end else if (shift) begin
-        int_n  = win_mean;
-        prop_n = 8'sd0;
+      if (load) begin                      // no accumulator, no proportional term
+        int_n = load_int;
+        dsm_n = $signed({4'd0, load_int});
+      end else if (shift) begin            // no proportional term
+        int_n = win_mean;
+        dsm_n = $signed({4'd0, win_mean}) + $signed({10'd0, dsm_acc});
       end else if (run) begin
-        int_n  = next[15:0];               // 0..32.0 after the clamp
-        prop_n = (u == 1) ? kp : -kp;
+        int_n = next[15:0];                // 0..32.0 after the clamp
+        dsm_n = dsm_r;
       end else begin
-        int_n  = int_q;
-        prop_n = 8'sd0;
+        int_n = int_q;
+        dsm_n = $signed({4'd0, int_q}) + $signed({10'd0, dsm_acc});
       end
     end
   end
 
-  assign int_d_l     = {g_lane[1].int_n,   g_lane[0].int_n};
-  assign prop_d_l    = {g_lane[1].prop_n,  g_lane[0].prop_n};
+  assign dsm_sum_l   = {g_lane[1].dsm_n[17:0], g_lane[0].dsm_n[17:0]};
   assign hop_up_l    = {g_lane[1].hup_n,   g_lane[0].hup_n};
   assign hop_dn_l    = {g_lane[1].hdn_n,   g_lane[0].hdn_n};
 
