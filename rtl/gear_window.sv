@@ -27,6 +27,10 @@
 // loop_filter's hop_up_l[u], hop_dn_l[u]) from rising-edge state; upd_q picks the
 // lane at the registers (R9). The hop's three outcomes (none, -step_up, +step_dn)
 // are summed into dsh and the mean before the decision, which only selects one.
+// The mean is one sum, shifted once: a whole dsh_end x W comes out of the floor
+// exactly, so
+//     win_mean = clip((sum of (int_q - dsh) + dsh_end x W) >> cfg_win_log2, 0, 32.0)
+// with dsh_end = dsh + this edge's hop, each addend shifted by cfg_win_log2.
 // Clock: clk_fb. Reset: rst_fb_n (empty window).
 
 module gear_window #(
@@ -66,23 +70,51 @@ module gear_window #(
   logic signed [SW-1:0] sum_d;   // sum including this edge's sample
   logic [LOG2_MAX:0]    w;       // window length, cycles
   logic                 last_edge;
-  logic signed [SW-1:0] base;    // the window's mean in its first code
   logic signed [DW-1:0] dsh_h [3]; // dsh including this edge's hop: none, up, down
   logic [15:0]          mean_h [3]; // the clipped mean for each
-  logic signed [SW-1:0] mean_r;  // (loop variable) before the clip
+  localparam int VW = SW + LOG2_MAX + 2;
+  logic signed [VW-1:0] mean_v [3]; // the window's sum in the last code, before the shift
+  logic signed [VW-1:0] mean_r;  // (loop variable) the mean before the clip
+
+  // x x 2^k and x / 2^k (floor) for the window's length, as constant shifts: no
+  // shifter for synthesis to share between the hop's candidates (which would put
+  // the decision before it)
+  function automatic logic signed [VW-1:0] shl_win(input logic signed [VW-1:0] x, input logic [2:0] k);
+    case (k)
+      3'd0:    return x;
+      3'd1:    return x <<< 1;
+      3'd2:    return x <<< 2;
+      3'd3:    return x <<< 3;
+      default: return x <<< 4;
+    endcase
+  endfunction
+  function automatic logic signed [VW-1:0] shr_win(input logic signed [VW-1:0] x, input logic [2:0] k);
+    case (k)
+      3'd0:    return x;
+      3'd1:    return x >>> 1;
+      3'd2:    return x >>> 2;
+      3'd3:    return x >>> 3;
+      default: return x >>> 4;
+    endcase
+  endfunction
 
   always_comb begin
     w         = (LOG2_MAX + 1)'(1) << cfg_win_log2;
     // this edge's sample is the integrator before this edge's hop: in the frame of dsh
     sum_d     = wsum + $signed({{(SW-16){1'b0}}, int_q}) - SW'(dsh);
     last_edge = (wcnt + 1'b1 == w);
-    base      = sum_d >>> cfg_win_log2;
     dsh_h[0]  = dsh;
     dsh_h[1]  = dsh - $signed(step_up);
     dsh_h[2]  = dsh + $signed(step_dn);
+    // one sum each (the hop's addend first, so that no partial sum is shared)
+    mean_v[0] = shl_win(VW'(dsh), cfg_win_log2) + VW'(wsum) + $signed({{(VW-16){1'b0}}, int_q}) - VW'(dsh);
+    mean_v[1] = -shl_win(VW'($signed(step_up)), cfg_win_log2) + VW'(wsum) + $signed({{(VW-16){1'b0}}, int_q})
+                - VW'(dsh) + shl_win(VW'(dsh), cfg_win_log2);
+    mean_v[2] = shl_win(VW'($signed(step_dn)), cfg_win_log2) + VW'(wsum) + $signed({{(VW-16){1'b0}}, int_q})
+                - VW'(dsh) + shl_win(VW'(dsh), cfg_win_log2);
     for (int h = 0; h < 3; h++) begin
-      mean_r    = base + SW'(dsh_h[h]);
-      mean_h[h] = (mean_r < 0) ? 16'd0 : ((mean_r > MEAN_MAX) ? 16'(MEAN_MAX) : 16'(mean_r));
+      mean_r    = shr_win(mean_v[h], cfg_win_log2);
+      mean_h[h] = (mean_r < 0) ? 16'd0 : ((mean_r > VW'(MEAN_MAX)) ? 16'(MEAN_MAX) : 16'(mean_r));
     end
   end
 
