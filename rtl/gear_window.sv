@@ -112,9 +112,12 @@ module gear_window #(
                 - VW'(dsh) + shl_win(VW'(dsh), cfg_win_log2);
     mean_v[2] = shl_win(VW'($signed(step_dn)), cfg_win_log2) + VW'(wsum) + $signed({{(VW-16){1'b0}}, int_q})
                 - VW'(dsh) + shl_win(VW'(dsh), cfg_win_log2);
+    // the clip judged on the sum before its shift, beside it:
+    //   mean < 0 <=> sum < 0,  mean > MEAN_MAX <=> sum >= (MEAN_MAX + 1) x 2^k
     for (int h = 0; h < 3; h++) begin
       mean_r    = shr_win(mean_v[h], cfg_win_log2);
-      mean_h[h] = (mean_r < 0) ? 16'd0 : ((mean_r > VW'(MEAN_MAX)) ? 16'(MEAN_MAX) : 16'(mean_r));
+      mean_h[h] = (mean_v[h] < 0) ? 16'd0
+                : ((mean_v[h] >= shl_win(VW'(MEAN_MAX) + VW'(1), cfg_win_log2)) ? 16'(MEAN_MAX) : 16'(mean_r));
     end
   end
 
