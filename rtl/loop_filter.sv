@@ -6,8 +6,9 @@
 //   int[n+1]   = int[n] + s[n] * KI(gear)           fine units x 2^FRAC_BITS
 //   prop[n]    = s[n] * KP0 in gear 0, else 0       whole fine units, added to F by dsm
 //   in gear 0 both gains are shifted down by seq's level: KP0 >> level, KI0 >> level
-//   (KI and KP are registers, taken an edge ahead from seq's gear_n, level_n and
-//   regs' gains after the edge, so that no gain mux sits before the sum)
+//   (KI and KP, and -KI and -KP, are registers, taken an edge ahead from seq's
+//   gear_n, level_n and regs' gains after the edge, so that no gain mux and no
+//   negation sits before the sums)
 //   at a gear step (shift): int[n+1] = win_mean     the window's mean carried across (L3)
 //   fine overflow (int[n+1] above FINE_UNITS - M or below M, M = CENTRE_MARGIN
 //   in gear 0 of the acquisition (fine centring before tracking), 0 in the other
@@ -125,7 +126,12 @@ module loop_filter #(
 
   logic signed [19:0] ki;        // integral step of the gear in force (register)
   logic signed [7:0]  kp;        // digital proportional step (gear 0), whole fine units (register)
+  logic signed [19:0] ki_neg;    // -ki (register: no negation before the sums)
+  logic signed [7:0]  kp_neg;    // -kp (register)
   logic signed [19:0] ki_n;      // ki after this edge, from seq's next gear and level and regs' next gains
+  logic signed [19:0] ki_neg_n;  // -ki after this edge (each gain negated before the gear's mux)
+  logic signed [7:0]  kp_neg_n;  // -kp after this edge
+  logic [3:0][19:0]   ki0_neg_l; // -(KI0 >> l) for the four levels l, signed
   logic signed [7:0]  kp_n;      // kp after this edge
   logic               run;       // gear 0..2: the loop filter runs
   logic signed [19:0] hi;        // upper hop threshold, 2^-FRAC_BITS units
@@ -191,6 +197,15 @@ module loop_filter #(
       default: ki_n = 20'sd0;
     endcase
     kp_n = (gear_n == 2'd0) ? $signed({2'b00, cfg_kp0_n >> level_n}) : 8'sd0;
+    // gear 0's four levels negated before level_n and gear_n pick one (both come late)
+    for (int l = 0; l < 4; l++) ki0_neg_l[l] = -$signed({4'd0, cfg_ki0_n >> l});
+    case (gear_n)
+      2'd0:    ki_neg_n = ki0_neg_l[level_n];
+      2'd1:    ki_neg_n = -$signed({4'd0, cfg_ki1_n});
+      2'd2:    ki_neg_n = -$signed({4'd0, cfg_ki2_n});
+      default: ki_neg_n = 20'sd0;
+    endcase
+    kp_neg_n = (gear_n == 2'd0) ? -$signed({2'b00, cfg_kp0_n >> level_n}) : 8'sd0;
     lo = (gear == 2'd0 && !settle) ? $signed({6'd0, cfg_centre_margin, 10'd0}) : 20'sd0;
     hi = INT_MAX - lo;
   end
@@ -250,15 +265,16 @@ module loop_filter #(
     logic [16:0]        dn_step_n;
     always_comb begin
       // the three outcomes summed at once, each clamped on its own; the decision selects
-      kis     = (u == 1) ? ki : -ki;
+      // (each one sum of its addends, ordered so that no two share a partial sum)
+      kis     = (u == 1) ? ki : ki_neg;
       sum     = $signed({4'd0, int_q}) + kis;
-      sum_up  = $signed({4'd0, int_q}) + (kis - $signed(step_up));
-      sum_dn  = $signed({4'd0, int_q}) + (kis + $signed(step_dn));
-      prop_r  = (u == 1) ? kp : -kp;
+      sum_up  = kis + $signed({4'd0, int_q}) - $signed(step_up);
+      sum_dn  = $signed(step_dn) + $signed({4'd0, int_q}) + kis;
+      prop_r  = (u == 1) ? kp : kp_neg;
       accp    = $signed({{(20 - 8 - FRAC_BITS){prop_r[7]}}, prop_r, dsm_acc});
-      t_sum   = $signed({4'd0, int_q}) + (kis + accp);
-      t_up    = $signed({4'd0, int_q}) + (kis - $signed(step_up) + accp);
-      t_dn    = $signed({4'd0, int_q}) + (kis + $signed(step_dn) + accp);
+      t_sum   = accp + $signed({4'd0, int_q}) + kis;
+      t_up    = accp + kis + $signed({4'd0, int_q}) - $signed(step_up);
+      t_dn    = $signed(step_dn) + accp + kis + $signed({4'd0, int_q});
       up      = (sum > hi);
       next    = clamp_int(sum);
       dsm_r   = clamp_dsm(sum, t_sum, accp);
@@ -328,6 +344,8 @@ module loop_filter #(
       c          <= 6'd32;                // mid coarse code
       ki         <= 20'sd0;               // parked (seq's gear 3 at reset)
       kp         <= 8'sd0;
+      ki_neg     <= 20'sd0;
+      kp_neg     <= 8'sd0;
       hop_step_q <= reg_defaults_pkg::HOP_STEP_RST;  // the design value of one coarse step
       hop        <= 1'b0;
       hop_known  <= 1'b0;
@@ -350,6 +368,8 @@ module loop_filter #(
     end else if (load) begin
       ki         <= ki_n;
       kp         <= kp_n;
+      ki_neg     <= ki_neg_n;
+      kp_neg     <= kp_neg_n;
       int_q      <= load_int;
       c          <= load_c;
       hop_step_q <= cfg_hop_step;
@@ -365,6 +385,8 @@ module loop_filter #(
     end else begin
       ki         <= ki_n;
       kp         <= kp_n;
+      ki_neg     <= ki_neg_n;
+      kp_neg     <= kp_neg_n;
       // upd_q picks the lane at each register's D input (R9: the flow buffers its fanout)
       int_q      <= upd_q ? g_lane[1].int_n       : g_lane[0].int_n;
       c          <= upd_q ? g_lane[1].c_n         : g_lane[0].c_n;
