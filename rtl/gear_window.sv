@@ -31,6 +31,9 @@
 // exactly, so
 //     win_mean = clip((sum of (int_q - dsh) + dsh_end x W) >> cfg_win_log2, 0, 32.0)
 // with dsh_end = dsh + this edge's hop, each addend shifted by cfg_win_log2.
+// The window's last edge registers that sum (its bits 19:0, all the shift reads)
+// with its window length and the clip's verdicts; win_mean is their shift and
+// clip, a function of registers that change only there (as the register it was).
 // Clock: clk_fb. Reset: rst_fb_n (empty window).
 
 module gear_window #(
@@ -75,10 +78,14 @@ module gear_window #(
   logic [LOG2_MAX:0]    w;       // window length, cycles
   logic                 last_edge;
   logic signed [DW-1:0] dsh_h [3]; // dsh including this edge's hop: none, up, down
-  logic [15:0]          mean_h [3]; // the clipped mean for each
+  logic [2:0]           mean_lo;   // each candidate's mean < 0
+  logic [2:0]           mean_hi;   // each candidate's mean > 32.0 units
+  logic [19:0]          win_v;     // the last window's sum (bits 19:0), before the shift
+  logic [2:0]           win_k;     // its window length, log2 cycles
+  logic                 win_lo;    // its mean clipped to 0
+  logic                 win_hi;    // its mean clipped to 32.0 units
   localparam int VW = SW + LOG2_MAX + 2;
   logic signed [VW-1:0] mean_v [3]; // the window's sum in the last code, before the shift
-  logic signed [VW-1:0] mean_r;  // (loop variable) the mean before the clip
 
   // x x 2^k and x / 2^k (floor) for the window's length, as constant shifts: no
   // shifter for synthesis to share between the hop's candidates (which would put
@@ -125,9 +132,8 @@ module gear_window #(
     // the clip judged on the sum before its shift, beside it:
     //   mean < 0 <=> sum < 0,  mean > MEAN_MAX <=> sum >= (MEAN_MAX + 1) x 2^k
     for (int h = 0; h < 3; h++) begin
-      mean_r    = shr_win(mean_v[h], cfg_win_log2);
-      mean_h[h] = (mean_v[h] < 0) ? 16'd0
-                : ((mean_v[h] >= shl_win(VW'(MEAN_MAX) + VW'(1), cfg_win_log2)) ? 16'(MEAN_MAX) : 16'(mean_r));
+      mean_lo[h] = (mean_v[h] < 0);
+      mean_hi[h] = (mean_v[h] >= shl_win(VW'(MEAN_MAX) + VW'(1), cfg_win_log2));
     end
   end
 
@@ -136,7 +142,9 @@ module gear_window #(
     logic [7:0]           run_d;   // run including this decision, saturating
     logic [7:0]           max_d;   // longest run including this decision
     logic signed [DW-1:0] dsh_d;   // dsh including this edge's hop
-    logic [15:0]          mean_c;  // the window's mean in the last code, clipped
+    logic [19:0]          v_c;     // the window's sum in the last code, before the shift
+    logic                 lo_c;    // its mean < 0
+    logic                 hi_c;    // its mean > 32.0 units
     logic [LOG2_MAX:0]    ups_d;   // UP count including this edge
     logic [LOG2_MAX+1:0]  two_ups; // 2 ups
     logic [LOG2_MAX+1:0]  dev;     // |2 ups - W|
@@ -145,7 +153,9 @@ module gear_window #(
       run_d   = (wrun != 8'd0 && 1'(u) == wlast) ? ((wrun == 8'hff) ? wrun : wrun + 8'd1) : 8'd1;
       max_d   = (run_d > wmax) ? run_d : wmax;
       dsh_d   = hop_up_l[u] ? dsh_h[1] : (hop_dn_l[u] ? dsh_h[2] : dsh_h[0]);
-      mean_c  = hop_up_l[u] ? mean_h[1] : (hop_dn_l[u] ? mean_h[2] : mean_h[0]);
+      v_c     = hop_up_l[u] ? mean_v[1][19:0] : (hop_dn_l[u] ? mean_v[2][19:0] : mean_v[0][19:0]);
+      lo_c    = hop_up_l[u] ? mean_lo[1] : (hop_dn_l[u] ? mean_lo[2] : mean_lo[0]);
+      hi_c    = hop_up_l[u] ? mean_hi[1] : (hop_dn_l[u] ? mean_hi[2] : mean_hi[0]);
       ups_d   = wups + (LOG2_MAX + 1)'(u);
       two_ups = {ups_d, 1'b0};
       dev     = (two_ups >= {1'b0, w}) ? (two_ups - {1'b0, w}) : ({1'b0, w} - two_ups);
@@ -164,7 +174,10 @@ module gear_window #(
       wmax     <= 8'd0;
       win_done <= 1'b0;
       win_alt  <= 1'b0;
-      win_mean <= 16'd0;
+      win_v    <= 20'd0;                 // win_mean 0
+      win_k    <= 3'd0;
+      win_lo   <= 1'b0;
+      win_hi   <= 1'b0;
     end else if (!active || clear) begin
       wcnt     <= '0;
       wsum     <= '0;
@@ -179,7 +192,10 @@ module gear_window #(
       wlast <= upd_q;
       if (last_edge) begin
         win_done <= 1'b1;
-        win_mean <= upd_q ? g_lane[1].mean_c : g_lane[0].mean_c;
+        win_v    <= upd_q ? g_lane[1].v_c  : g_lane[0].v_c;
+        win_lo   <= upd_q ? g_lane[1].lo_c : g_lane[0].lo_c;
+        win_hi   <= upd_q ? g_lane[1].hi_c : g_lane[0].hi_c;
+        win_k    <= cfg_win_log2;
         win_alt  <= upd_q ? g_lane[1].alt    : g_lane[0].alt;
         wcnt     <= '0;
         wsum     <= '0;
@@ -195,6 +211,13 @@ module gear_window #(
         wmax     <= upd_q ? g_lane[1].max_d : g_lane[0].max_d;
       end
     end
+  end
+
+  // the last window's mean: its sum shifted by its window length, and clipped
+  always_comb begin
+    if (win_lo)      win_mean = 16'd0;
+    else if (win_hi) win_mean = 16'(MEAN_MAX);
+    else             win_mean = 16'(shr_win(VW'($signed({1'b0, win_v})), win_k));
   end
 
 endmodule
