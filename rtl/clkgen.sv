@@ -155,6 +155,7 @@ module clkgen #(
   logic [15:0] cfg_ki0_n, cfg_ki1_n, cfg_ki2_n; // the gains after this edge (loop_filter's gain registers)
   logic [1:0]  cfg_g0_steps;
   logic [2:0]  cfg_shift_win_log2, cfg_shift_win1_log2;
+  logic [2:0]  cfg_shift_win_log2_n, cfg_shift_win1_log2_n; // after this edge (gear_window's register)
   logic [7:0]  cfg_shift_run;
   logic [15:0] cfg_g0_min, cfg_g0_max, cfg_g1_min, cfg_g1_max;
   logic [3:0]  cfg_centre_margin;
@@ -285,8 +286,8 @@ module clkgen #(
     .hop_up_l      (hop_up_l),
     .hop_dn_l      (hop_dn_l),
     .gear0_n       (gear_n == 2'd0),
-    .cfg_win0_log2 (cfg_shift_win_log2),
-    .cfg_win1_log2 (cfg_shift_win1_log2),
+    .cfg_win0_log2_n (cfg_shift_win_log2_n),
+    .cfg_win1_log2_n (cfg_shift_win1_log2_n),
     .cfg_shift_run (cfg_shift_run),
     .win_done      (win_done),
     .win_alt       (win_alt),
@@ -512,6 +513,8 @@ module clkgen #(
     .cfg_ki2_n           (cfg_ki2_n),
     .cfg_shift_win_log2  (cfg_shift_win_log2),
     .cfg_shift_win1_log2 (cfg_shift_win1_log2),
+    .cfg_shift_win_log2_n  (cfg_shift_win_log2_n),
+    .cfg_shift_win1_log2_n (cfg_shift_win1_log2_n),
     .cfg_shift_run       (cfg_shift_run),
     .cfg_g0_min          (cfg_g0_min),
     .cfg_g0_max          (cfg_g0_max),

@@ -50,8 +50,8 @@ module gear_window #(
   input  logic [1:0]  hop_up_l,               // loop_filter: this edge hops up, if UPD = 0 / 1
   input  logic [1:0]  hop_dn_l,               // loop_filter: this edge hops down, if UPD = 0 / 1
   input  logic        gear0_n,                // seq: gear 0 after this edge (the window length's select)
-  input  logic [2:0]  cfg_win0_log2,          // window length in gear 0, log2 cycles (1..LOG2_MAX)
-  input  logic [2:0]  cfg_win1_log2,          // window length in gear 1
+  input  logic [2:0]  cfg_win0_log2_n,        // window length in gear 0 after this edge, log2 cycles (1..LOG2_MAX; regs)
+  input  logic [2:0]  cfg_win1_log2_n,        // window length in gear 1 after this edge
   input  logic [7:0]  cfg_shift_run,          // longest run a window may hold and still alternate
   output logic        win_done,               // a window closed on the last edge
   output logic        win_alt,                // that window's decisions alternate
@@ -72,8 +72,8 @@ module gear_window #(
   logic                 wlast;   // the previous decision
   logic [7:0]           wmax;    // longest run so far in this window
 
-  logic                 gear0;   // gear 0 runs (register, of seq's gear after the edge: gear == 0)
-  logic [2:0]           cfg_win_log2; // the window length in force, log2 cycles
+  logic [2:0]           cfg_win_log2; // the window length in force, log2 cycles (register, kept
+                                 // in step with seq's gear and regs' copy: taken from their values after the edge)
   logic signed [SW-1:0] sum_d;   // sum including this edge's sample
   logic [LOG2_MAX:0]    w;       // window length, cycles
   logic                 last_edge;
@@ -109,13 +109,15 @@ module gear_window #(
     endcase
   endfunction
 
+  // The window length in force. Its reset value is the default's: after a reset of
+  // the loop core alone (the watchdog) it may differ from the copy's for the first
+  // cycle, while seq parks (gear 3) and the window is held empty, so no window uses it.
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
-    if (!rst_fb_n) gear0 <= 1'b0;               // seq parks (gear 3) at reset
-    else           gear0 <= gear0_n;
+    if (!rst_fb_n) cfg_win_log2 <= 3'(reg_defaults_pkg::SHIFT_WIN1_LOG2_RST);
+    else           cfg_win_log2 <= gear0_n ? cfg_win0_log2_n : cfg_win1_log2_n;
   end
 
   always_comb begin
-    cfg_win_log2 = gear0 ? cfg_win0_log2 : cfg_win1_log2;
     w         = (LOG2_MAX + 1)'(1) << cfg_win_log2;
     // this edge's sample is the integrator before this edge's hop: in the frame of dsh
     sum_d     = wsum + $signed({{(SW-16){1'b0}}, int_q}) - SW'(dsh);

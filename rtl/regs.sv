@@ -107,6 +107,8 @@ module regs
   output logic [15:0]        cfg_ki2_n,         // KI2 after this edge
   output logic [2:0]         cfg_shift_win_log2,// SHIFT_WIN_LOG2
   output logic [2:0]         cfg_shift_win1_log2,// SHIFT_WIN1_LOG2
+  output logic [2:0]         cfg_shift_win_log2_n,  // SHIFT_WIN_LOG2 after this edge (gear_window's register)
+  output logic [2:0]         cfg_shift_win1_log2_n, // SHIFT_WIN1_LOG2 after this edge
   output logic [7:0]         cfg_shift_run,     // SHIFT_RUN
   output logic [15:0]        cfg_g0_min,        // G0_MIN
   output logic [15:0]        cfg_g0_max,        // G0_MAX
@@ -321,6 +323,7 @@ module regs
   logic        tbl_send;        // a table to send
   logic        tbl_take;        // it is taken this cycle
   logic [TW-1:0] tbl_fb;        // the table in clk_fb (the copy)
+  logic [TW-1:0] tbl_fb_n;      // the copy after this clk_fb edge
   logic        tbl_load_fb;     // pulse: a new table in clk_fb
   logic        act_ready;       // the actions' sync_bus is idle
   logic        act_send;        // actions to send
@@ -500,6 +503,7 @@ module regs
     .clk_dst   (clk_fb),
     .rst_dst_n (rst_fb_n),
     .dst_data  (tbl_fb),
+    .dst_data_n(tbl_fb_n),
     .dst_load  (tbl_load_fb)
   );
 
@@ -573,6 +577,8 @@ module regs
   assign cfg_g0_steps       = cfg_fb[R_G0_STEPS][1:0];
   assign cfg_shift_win_log2 = cfg_fb[R_SHIFT_WIN_LOG2][2:0];
   assign cfg_shift_win1_log2= cfg_fb[R_SHIFT_WIN1_LOG2][2:0];
+  assign cfg_shift_win_log2_n  = tbl_fb_n[16*R_SHIFT_WIN_LOG2 +: 3];
+  assign cfg_shift_win1_log2_n = tbl_fb_n[16*R_SHIFT_WIN1_LOG2 +: 3];
   assign cfg_shift_run      = cfg_fb[R_SHIFT_RUN][7:0];
   assign cfg_g0_min         = cfg_fb[R_G0_MIN];
   assign cfg_g0_max         = cfg_fb[R_G0_MAX];
