@@ -224,6 +224,73 @@ Resets, each released through its own `sync2`:
 - **Synthesis.** `make -C tb synth` (above). Not run: timing (the `flow` bench)
   and power (OpenSTA).
 
+## Timing (quick, without the flow)
+
+clk_fb is timed at 6.8 ns (architecture, Logic). UPD is captured in one flop on
+clk_fb's falling edge (R9), so it has half a cycle to the registers it feeds.
+
+**How it was run** (2026-12-21, a script of this worktree's build/, not committed):
+Yosys with `tb/synth.sh`'s script and the slow Liberty
+(sg13g2_stdcell_slow_1p08V_125C), flattened; then OpenROAD's `repair_design
+-buffer_gain 4`, which buffers every net to the Liberty's fanout limit of 8 with no
+placement and no wire load, and its OpenSTA. Without that buffering the capture flop
+of UPD drives about 300 loads and the loop core's reset 2,000, and every slack read
+is theirs ([rtl-timing-unbuffered](../notes/rtl-timing-unbuffered.md)). Constraints:
+clk_fb 6.8 ns, clk_ref 8 ns and pclk 20 ns asynchronous (false paths between them,
+except into a synchroniser's first stage, timed at its clock's period); `upd` 0.5 ns
+after clk_fb's rising edge, taken on the falling edge; APB inputs and outputs 6 ns
+(30 % of pclk); the resets' ports false paths, recovery not checked. Setup at slow
+only. Not run: the flow (placement, clock tree, wires, sizing), hold (the flow's, at
+fast), the typ and fast corners, power.
+
+**Results** (slow, no wires, fanout buffered; cells and area from `make synth`, typ):
+
+| | before (0118e5e) | after (9a4f765) |
+|---|---|---|
+| half cycle: upd_q to the lanes' registers | -8.20 ns | +1.47 ns |
+| worst whole cycle (clk_fb) | -6.00 ns | -0.76 ns |
+| clk_fb endpoints below 0 / below +1.0 ns | 223 / 289 | 128 / 254 |
+| clk_ref | +5.67 ns | +5.65 ns |
+| APB pwdata to prdata (worst of pclk) | +5.16 ns | +4.88 ns |
+| cells, flops, area | 10,213, 2,030, 182,978 µm² | 15,242, 2,162, 237,525 µm² |
+
+The aim, +1.0 ns of margin without wires, is not reached: the worst path misses it by
+1.76 ns ([rtl-timing-margin](../notes/rtl-timing-margin.md)).
+
+**The changes, one commit each** (each with the cocotb regression: 57 tests, 0
+failures; slack in ns at slow as above; area in µm² at typ):
+
+| commit | change | half cycle | worst whole cycle | cells | area |
+|---|---|---|---|---|---|
+| 0118e5e | before | -8.20 | -6.00 (upd_q's chain: integrator, hop, F) | 10,213 | 182,978 |
+| 5f0d1ee | lanes: both outcomes of UPD from rising-edge state, upd_q picks one at the registers' D inputs ([rtl-timing-half-cycle](../notes/rtl-timing-half-cycle.md)) | +1.72 | -6.23 | 11,547 | 195,094 |
+| 144ca9c | dsm: carry and units in one adder, F compared before the clip | +1.69 | -6.03 | 11,577 | 195,195 |
+| c0e4df1 | learned hop steps as registers beside corr | +1.42 | -5.52 | 11,757 | 199,052 |
+| 64cf95c | gear_window: the hop's three outcomes summed before the decision | +1.49 | -5.43 | 11,938 | 200,849 |
+| 26ab092 | loop_filter: the integrator's three outcomes summed at once | +1.48 | -5.03 | 12,147 | 202,984 |
+| 3751822 | the steps about C as registers, looked up an edge ahead | +1.43 | -4.28 | 12,905 | 212,114 |
+| 1478a9d | KI and KP as registers, from the next gear, level and gains | +1.58 | -3.95 | 12,899 | 213,583 |
+| 8f33889 | dsm's sum summed in loop_filter for each outcome | +1.33 | -2.58 | 13,904 | 224,377 |
+| 7f4b8f6 | gear_window's mean as one sum shifted once, constant shifts ([rtl-timing-shared-shifter](../notes/rtl-timing-shared-shifter.md)) | +1.47 | -2.23 | 15,091 | 234,582 |
+| d8923a1 | gear_window's clip judged before the shift | +1.27 | -1.95 | 15,077 | 235,170 |
+| c8de779 | gear_window's own "gear 0" register | +1.48 | -1.89 | 15,101 | 235,559 |
+| 574ea1c | -KI and -KP as registers, sums ordered to share no partial sum | +1.48 | -2.10 (F -1.33 to -0.49) | 15,361 | 238,591 |
+| 8018251 | gear_window registers its sum before the shift; win_mean their shift and clip | +1.10 | -1.04 | 15,211 | 236,744 |
+| 9a4f765 | the window length as a register, from the next gear and copy | +1.47 | -0.76 | 15,242 | 237,525 |
+
+ABC's mapping of unchanged logic moved by up to 0.4 ns between these runs (574ea1c:
+gear_window's mean, untouched, from -1.89 to -2.10 ns): a change smaller than that is
+not judged by one run.
+
+**Paths left below +1.0 ns at 9a4f765**: F and the unit count (dsm's registers) from
+loop_filter's integrator and gains through dsm's sum, the decision's and the clamp's
+selects and the thermometer, -0.76; the learned step's write at the end of a hop's
+settling (up_step, dn_step, t_step) from gear_window's registers through win_mean,
+-0.45; gear_window's clip to 32.0 units, -0.33; gear_window's sum +0.04; dsm's
+accumulator +0.10; the monitor's part_ok +0.31; loop_filter's hop count +0.32, its
+pending hop +0.65, C +0.87. The half-cycle path is the lane select alone: upd_q, its
+buffer tree (three levels) and a mux or two before each D input.
+
 ## Design notes
 
 - [rtl-dcosim-port-width](../notes/rtl-dcosim-port-width.md): a 45-bit d_cosim
