@@ -516,6 +516,7 @@ module regs
     .clk_dst   (clk_fb),
     .rst_dst_n (rst_fb_n),
     .dst_data  (act_fb),
+    .dst_data_n(),                  // (the word after the edge: not needed here)
     .dst_load  (act_load_fb)
   );
 
@@ -633,6 +634,7 @@ module regs
     .clk_dst   (pclk),
     .rst_dst_n (rst_p_n),
     .dst_data  (snap),
+    .dst_data_n(),                  // (the word after the edge: not needed here)
     .dst_load  (snap_load)
   );
 
