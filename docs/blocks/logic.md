@@ -243,7 +243,8 @@ after clk_fb's rising edge, taken on the falling edge; APB inputs and outputs 6 
 only. Not run: the flow (placement, clock tree, wires, sizing), hold (the flow's, at
 fast), the typ and fast corners, power.
 
-**Results** (slow, no wires, fanout buffered; cells and area from `make synth`, typ):
+**Results** (slow, no wires, fanout buffered; cells and area from `make synth`, typ;
+b127812, which only names two unconnected ports, gives 9a4f765's netlist):
 
 | | before (0118e5e) | after (9a4f765) |
 |---|---|---|
