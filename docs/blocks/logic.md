@@ -263,7 +263,7 @@ failures; slack in ns at slow as above; area in µm² at typ):
 
 | commit | change | half cycle | worst whole cycle | cells | area |
 |---|---|---|---|---|---|
-| 0118e5e | before | -8.20 | -6.00 (upd_q's chain: integrator, hop, F) | 10,213 | 182,978 |
+| 0118e5e | before | -8.20 | -6.00 (loop_filter through the hop into F) | 10,213 | 182,978 |
 | 5f0d1ee | lanes: both outcomes of UPD from rising-edge state, upd_q picks one at the registers' D inputs ([rtl-timing-half-cycle](../notes/rtl-timing-half-cycle.md)) | +1.72 | -6.23 | 11,547 | 195,094 |
 | 144ca9c | dsm: carry and units in one adder, F compared before the clip | +1.69 | -6.03 | 11,577 | 195,195 |
 | c0e4df1 | learned hop steps as registers beside corr | +1.42 | -5.52 | 11,757 | 199,052 |
