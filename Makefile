@@ -9,7 +9,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIMDIR   = build/signoff/shrewdclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv lock check pytest cocotb synth signoff signoff_dco pending dco dco_pn loop bbpd divider model rtl design regs layout clean
+.PHONY: all venv lock check pytest cocotb synth signoff signoff_dco pending dco dco_pn loop bbpd divider model rtl fabric flow design regs layout clean
 
 all: lock
 
@@ -63,6 +63,13 @@ pending:
 	@cat signoff/pending
 
 dco dco_pn loop bbpd divider model rtl: $(PY) layout
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
+	@echo "results: $(call SIMDIR,$@)"
+
+# benches that hold no dco: the fabric clock's duty (CORNER=slow for its row, with
+# --samples 30 by hand) and the logic's OpenROAD flow (no corners: it times the logic at
+# the kit's slow and fast Liberty itself)
+fabric flow: $(PY)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
 	@echo "results: $(call SIMDIR,$@)"
 

@@ -126,7 +126,8 @@ on `signoff/pending`) or SIGNOFF PASS, and non-zero on SIGNOFF FAIL or ERROR. On
 signed off while `signoff/pending` has rows.
 
 One bench at one corner: `make dco CORNER=slow`, `make dco_pn CORNER=slow`, `make loop`,
-`make bbpd`, `make divider`, `make model`; the DCO's layout, DRC- and LVS-checked and
+`make bbpd`, `make divider`, `make model`, `make fabric CORNER=slow`, `make flow` (the logic's
+OpenROAD flow, timing and DRC; about 50 minutes); the DCO's layout, DRC- and LVS-checked and
 extracted: `make layout` (build/layout/dco.gds, build/extracted/dco_merged.spice), then
 `signoff run signoff/dco.toml`; the logic's regression alone: `make cocotb` (or `make rtl` through
 signoff), its synthesis check `make synth`; the gear schedule on the model's grid of
@@ -147,11 +148,15 @@ By hand, without signoff: `python3 benches/loop.py --corner typ` (add
 - Python 3.11 with numpy, scipy, control, matplotlib, cocotb and pytest (the Makefile
   installs them into `.venv`).
 - Yosys with read_slang (the logic's synthesis check to sg13g2_stdcell, `make synth`).
+- OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` (platform ihp-sg13g2), OpenSTA
+  (`sta`) and KLayout with the kit's DRC decks: bench `flow` (flow/) and the logic's
+  power in bench `loop` (benches/logic_power.py).
 
 ## Folders
 
 `analog/` subcircuits · `analog/behav/` behavioural views · `rtl/` SystemVerilog ·
-`model/` the loop model · `benches/` benches and their scripts · `layout/` the DCO's
+`model/` the loop model · `benches/` benches and their scripts · `flow/` the logic's
+OpenROAD configuration, SDC and timing script · `layout/` the DCO's
 Magic script and its helpers · `tb/` cocotb tests and
 the d_cosim wrapper · `tests/` pytest of our own measurements · `signoff/` the
 configuration, the locked limits copy and `pending` · `docs/` datasheet, block pages,

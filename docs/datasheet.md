@@ -94,6 +94,55 @@ the same run. Not included: flicker noise of the detector and divider, the spine
 supply and substrate noise, bias_cgm's noise into the DCO, noise folded by the sampling,
 and hops and gear shifts. Corners: typ only.
 
+## Power at typ
+
+Row `power` (at most 24 mW, typ): `loop.power_mw` = `power_analog_mw` + `power_logic_mw`.
+- **Analog** (`power_analog_mw`): the one analog supply of the typical transistor loop run
+  (bias, DCO extracted, div2_ms, both c2c, spine_gate into 500 fF, the TSPC chain and
+  retiming, refbuf, bbpd; **schematic** for every block but the DCO), averaged from 2
+  reference cycles after the lock flag to the run's end, the spine running (L5).
+- **Logic** (`power_logic_mw`): OpenSTA's `report_power` at the typical Liberty on the
+  logic's **routed** netlist with its SPEF (the loop bench runs the flow itself, in the
+  background beside the transistor run: benches/flow.py's `run_flow`, flow/config.mk),
+  with switching activity from a **cocotb gate-level run** of that netlist (Icarus, zero
+  delay) closed against the loop model fitted to the bench's own DCO probe, with the
+  loop bench's registers and preload, over 128 reference cycles of the locked state
+  (benches/logic_power.py, tb/clkgen_power.v, tb/power_window.py); pclk at 50 MHz, the
+  least the interface allows. It is not the activity of the transistor run itself: the
+  d_cosim logic there is RTL, whose net names a gate-level netlist does not share.
+
+By block (runs by hand of 2026-12-21, main's RTL, the flow with the buf_2 clock tree;
+the analog split from the last clean-clone CI run, 0b2dfd9, and bench `fabric`'s and
+the block pages' figures):
+
+| part | mW | source |
+|---|---|---|
+| analog supply, whole | 7.220 | loop bench at typ, clean-clone CI run of 0b2dfd9 |
+| logic, flops (their clock energy: 2,027 flops) | 10.361 | OpenSTA, routed netlist |
+| logic, clock tree (522 sg13g2_buf_2) | 3.369 | OpenSTA, routed netlist |
+| logic, combinational | 0.847 | OpenSTA, routed netlist |
+| logic, leakage | 0.003 | OpenSTA, routed netlist |
+| **total** | **21.8** | sum; the signoff run's figure is in the table above |
+
+The analog blocks' own shares are on their pages (docs/blocks/): the DCO 2.68 mW at its
+4.0 GHz code (bench dco), c2c's spine copy and spine_gate in bench fabric.
+
+## The logic's implementation
+
+Bench `flow` (benches/flow.py, flow/): the ORFS flow of the machine's OpenROAD on
+ihp-sg13g2 for clkgen and below, its own SDC (clk_fb 6.8 ns, the drawn DCO's fastest;
+clk_ref 8 ns; pclk 20 ns; the three asynchronous, crossing only through the named
+synchronisers; UPD 0.5 ns after clk_fb's rise, captured on its fall; APB delays 30 % of
+pclk), the clock tree of sg13g2_buf_2, timing of the routed design with OpenRCX's SPEF
+one Liberty corner at a time, and the kit's KLayout DRC (main deck and extra rules; the
+density deck is the chip's, with its fill; antennas are checked by the flow). The flow's
+`make lvs` is not run: it fails as installed (docs/notes/flow-lvs.md). Plot:
+docs/plots/logic_layout.png (flow/plot_layout.py, from the signoff sim run of 611ac04).
+
+Setup misses at slow: UPD's half-cycle path (docs/notes/flow-setup-slow-upd.md,
+flow-setup-rtl-restructure.md; `shrewdclock:spec:logic_setup_slack` in
+signoff/pending); the figures are in the table above.
+
 ## Interface
 
 | pin | direction | description |
@@ -155,9 +204,9 @@ row's figure and reason):
 - `dj_pp`: the first coarse hop across a pair after lock swings the phase 57 to 70 ps
   in the model (bench `model`, same run; docs/notes/dj-pp-first-hop.md); without hops
   4.1 to 4.5 ps.
-- `power`: the analog part is measured (bench `loop`); the logic's part needs the
-  OpenROAD flow (issue 8).
-- `logic_setup_slack`, `logic_hold_slack`, `logic_drc`: the logic's flow is not built.
+- `logic_setup_slack`: -5.93 ns at slow on UPD's half-cycle path (bench flow by hand,
+  main's RTL); an RTL restructure reached -1.36 ns but put the power row over 24 mW
+  (docs/notes/flow-setup-rtl-restructure.md). Hold and DRC meet their rows.
 - L7: the DCO's current-reuse PMOS sit 0.24 to 0.29 V above threshold and its current
   follows the corner (docs/notes/dco-l7-subthreshold.md: three attempts).
 - `dco_rfmode`: the benches simulate the project's own merge of Magic's extraction,
@@ -166,7 +215,9 @@ row's figure and reason):
 - `grid_typ_pp`: with the extracted DCO's steps one start of the model's grid at typ
   spans 6.14 ps after the lock, over the grid's own 5 ps bound (it locks).
 - stretch rows: `relock` misses at slow (2.040 us over 2 us, model, same run);
-  `fabric_duty` has no bench.
+  `fabric_duty` misses at slow: 50.91 % +- 3 x 7.05 % with mismatch, on the schematic
+  (bench fabric; the spine copy of c2c; docs/notes/fabric-c2c-replica-mismatch.md).
+- T1 to T8 of the third review: open (issues 13 and 14; signoff/pending).
 
 ## Block figures
 
