@@ -158,9 +158,10 @@ Resets, each released through its own `sync2`:
   per-register mailbox, whose refresh took 0.53 us with five registers written
   (about 60 reference cycles of the transistor run before gear 0).
 - **Size.** Yosys with read_slang to sg13g2_stdcell (typ), `tb/synth.sh`: clkgen
-  8,728 cells, 1,918 flops, 163,193 µm², no latch; regs alone 1,322 flops
-  (configuration ×3: APB copy, the table in flight, the clk_fb copy),
-  100,485 µm² (run 2026-12-20).
+  10,213 cells, 2,030 flops, 182,978 µm², no latch (`make synth`, 2026-12-21, main at
+  60d7e20); the routed logic (bench flow) has 15,819 cells with its buffers and clock
+  tree. The register block's configuration is held three times (APB copy, the table in
+  flight, the clk_fb copy), which the logic's power shows (docs/notes/power-logic.md).
 
 ## Benches and results
 
@@ -221,8 +222,13 @@ Resets, each released through its own `sync2`:
   `f_units_max = 27`, `t_rph_ns = 156` (the sequencer's re-phase),
   `t_gear0_ns = 193`, `t_gear2_ns = 809`, `t_lock_ns = 1065`, lock and spine_en
   high at the end.
-- **Synthesis.** `make -C tb synth` (above). Not run: timing (the `flow` bench)
-  and power (OpenSTA).
+- **Synthesis.** `make -C tb synth` (above).
+- **Implementation.** Bench `flow` (flow/, benches/flow.py; datasheet, "The logic's
+  implementation"): routed on ihp-sg13g2 with clk_fb at 6.8 ns, hold and DRC met, setup
+  missed at slow on UPD's half-cycle path (-5.93 ns by hand; docs/notes/flow-setup-slow-upd.md,
+  flow-setup-rtl-restructure.md). Power: OpenSTA on the routed netlist with the activity
+  of a cocotb gate-level run in the locked state, 14.58 mW at typ by hand
+  (benches/logic_power.py, docs/notes/power-logic.md).
 
 ## Design notes
 
@@ -239,8 +245,7 @@ Resets, each released through its own `sync2`:
 - **Coarse code polarity.** C + 1 is assumed to raise the DCO frequency, the same
   sense as F. If the coarse bank adds capacitance with C, swap the ± of the hop
   in `loop_filter` (two lines).
-- **Not built:** the learned hop step (R3); the return to the band search after a
-  failed relock; `search_done` in STATUS is band_search's level, high only while
+- **Not built:** the return to the band search after a failed relock; `search_done` in STATUS is band_search's level, high only while
   the search result is held.
 
 ## Register map
