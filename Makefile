@@ -22,10 +22,11 @@ $(PY): pyproject.toml
 
 venv: $(PY)
 
-# Main job: the transistor loop at the typical corner; prints lock and power and
+# Main job: the transistor loop at the typical corner; prints lock and power (the analog
+# supply, and the logic's from the flow run beside it: benches/logic_power.py) and
 # writes docs/plots/lock_typ.png.
-# signoff sim exits non-zero while a row of the bench is unmeasured (power: the logic's
-# part is not built, signoff/pending), so the job's own verdict is the bench's `locked`.
+# signoff sim exits non-zero when a row of the bench misses, so the job's own verdict is
+# the bench's `locked`; its other rows are judged by `make check`.
 lock: $(PY) layout
 	-PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) loop --corner typ
 	cp $(call SIMDIR,loop)/lock_typ.png docs/plots/lock_typ.png
