@@ -127,10 +127,14 @@ def run_flow(workdir: Path, threads: int = 3, drc: bool = False) -> dict:
     prepare(workdir)
     make = ["make", "-f", str(flow_home / "Makefile"), "DESIGN_CONFIG=flow/config.mk",
             "WORK_HOME=.", f"NUM_CORES={threads}"]
+    # ORFS's make runs serially: a parallel make from above (`make check` runs the sign-off
+    # under -j, whose MAKEFLAGS every child inherits) asks for 2_1_floorplan.sdc before the
+    # floorplan step has written it, and stops (docs/notes/flow-parallel-make.md)
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     minutes = {}
     for stage in STAGES:
         t0 = time.monotonic()
-        run_logged(make + [stage], workdir, workdir / f"make_{stage}.log")
+        run_logged(make + [stage], workdir, workdir / f"make_{stage}.log", env=env)
         minutes[stage] = (time.monotonic() - t0) / 60.0
     res = results_dir(workdir)
     out = {"netlist": res / "6_final.v", "odb": res / "6_final.odb",
