@@ -111,18 +111,17 @@ Row `power` (at most 24 mW, typ): `loop.power_mw` = `power_analog_mw` + `power_l
   least the interface allows. It is not the activity of the transistor run itself: the
   d_cosim logic there is RTL, whose net names a gate-level netlist does not share.
 
-By block (runs by hand of 2026-12-21, main's RTL, the flow with the buf_2 clock tree;
-the analog split from the last clean-clone CI run, 0b2dfd9, and bench `fabric`'s and
-the block pages' figures):
+By part (bench `loop` at typ in the clean-clone CI run of 6c8c549, 2026-12-21; the
+logic's split from that run's logic/logic_power.json, OpenSTA's groups):
 
 | part | mW | source |
 |---|---|---|
-| analog supply, whole | 7.220 | loop bench at typ, clean-clone CI run of 0b2dfd9 |
-| logic, flops (their clock energy: 2,027 flops) | 10.361 | OpenSTA, routed netlist |
-| logic, clock tree (522 sg13g2_buf_2) | 3.369 | OpenSTA, routed netlist |
-| logic, combinational | 0.847 | OpenSTA, routed netlist |
-| logic, leakage | 0.003 | OpenSTA, routed netlist |
-| **total** | **21.8** | sum; the signoff run's figure is in the table above |
+| analog supply, whole | 7.220 | transistor loop run, locked window (DCO extracted, the rest schematic) |
+| logic, flops (their clock energy; 2,027 flops) | 10.415 | OpenSTA, routed netlist, gate-level activity |
+| logic, clock tree (522 sg13g2_buf_2) | 3.369 | same |
+| logic, combinational | 1.091 | same |
+| logic, leakage (in the groups above) | 0.003 | same |
+| **total, `loop.power_mw`** | **22.094** | row `power`, at most 24 |
 
 The analog blocks' own shares are on their pages (docs/blocks/): the DCO 2.68 mW at its
 4.0 GHz code (bench dco), c2c's spine copy and spine_gate in bench fabric.

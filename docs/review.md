@@ -29,7 +29,7 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | L2 lock hangs on an exact preload | gear 0 with its integral; the DCO with its real loads in probe and loop; schedule designed on a grid of starts | analog/dco_loaded.sp in both decks; `python3 model/design.py` and pytest `tests/test_model_grid.py` (85 starts a corner, -32 to +32 MHz, -1 to +1 ns, each corner's steps, noise-free and 1.5 ps jitter: every start locks, no slip, within 600 cycles) | shown: every start of the model's grid locks (`tests/test_model_grid.py`; with the extracted DCO's steps one typ start spans 6.14 ps after its lock, over the grid's own 5 ps bound, `grid_typ_pp`), and the transistor loop with the extracted DCO from its own probe's preload (12.34 units) locked at cycle 174 (clean-clone CI run of commit 0b2dfd9, 2026-12-21; on the schematic 13.38 units and cycle 142, run of 6c18b72) |
 | L3 two register sets, unstable under noise | one source of register defaults chosen on the model; KI2 < KI1; shift on alternation with the mean carried across | model/registers.toml (generated rtl/reg_defaults_pkg.sv; read by the model, the loop bench, cocotb); gear_window, seq levels, loop_filter mean (docs/notes/loop-gear-shift.md); cocotb `test_lock_and_loss` (gear lengths equal the model's) | shown on the model and the logic: one source of defaults (model/registers.toml, generated rtl/reg_defaults_pkg.sv), KI2 6 < KI1 64; the grid noise-free and with 1.5 ps jitter locks every start, longest run after lock inside RUN_MAX (`tests/test_model_grid.py`); cocotb `test_bench_schedule` (lock at edge 181, model 189) |
 | L4 static phase error judged on a bench that can't see the systematic term | refbuf (REF path copying clk_fb's output stage and load) in the loop and in the detector and retiming bench with mismatch; the loop prints the locked mean phase error | bench `bbpd` (row `static_phase_error`), `loop.mean_locked_ps` | shown on the schematic: bench `bbpd` (worst mean + 3 sigma +11.16 ps at slow); the transistor loop's locked skew at the sources 5.52 ps at typ with the extracted DCO, inside the bench's typ band -8.14 .. +6.40 ps; clk_fb lags the reference pin by refbuf's delay, 82.6 ps (`mean_locked_ps`); all from the clean-clone CI run of commit 0b2dfd9, 2026-12-21 |
-| L5 quoted analog power from an unlocked run | power only from a locked window with the spine running | benches/loop.py prints `power_analog_mw` only when `locked` = 1, over the lock to the end of the run (spine gate open from the lock); 5.07 mW taken out of the README and notes | shown: `power_analog_mw` 7.220 at typ over the locked window with the spine running, extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 7.234 on the schematic, run of 6c18b72); the row `power` adds the logic's power from OpenSTA on the routed netlist (the loop bench runs the flow itself beside the transistor run) with the activity of a cocotb gate-level run in the locked state: 14.58 mW by hand with the buf_2 clock tree (docs/notes/power-logic.md); the clean-clone CI run's figure is in the README |
+| L5 quoted analog power from an unlocked run | power only from a locked window with the spine running | benches/loop.py prints `power_analog_mw` only when `locked` = 1, over the lock to the end of the run (spine gate open from the lock); 5.07 mW taken out of the README and notes | shown: `power_analog_mw` 7.220 at typ over the locked window with the spine running, extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 7.234 on the schematic, run of 6c18b72); the row `power` adds the logic's power from OpenSTA on the routed netlist (the loop bench runs the flow itself beside the transistor run) with the activity of a cocotb gate-level run in the locked state: `power_mw` 22.094 mW at typ, 7.220 analog and 14.874 logic, in the clean-clone CI run of 6c8c549 (2026-12-21; row `power` met; docs/notes/power-logic.md) |
 | L6 the transistor loop doesn't fit CI | 60 minutes at typ, 45 at slow and fast; the loop's rows first; cycle counts from the registers | the locked file lists the loop's rows first; start-up before gear 0 cut from ~28 to ~25 cycles; the step 8 cycles after the lock at every corner, the run's end 66 cycles after the step (was 72; docs/notes/loop-bench-time.md, attempt 3); `signoff run -j 6` in `make check`, so the three loop runs keep whole cores; each bench's time in the README | open: in the clean-clone CI run of 8386450 (2026-12-21, with nothing else on the machine) the loop bench took 43 min at typ (met), 43 at slow (met) and 46 at fast, 1 over its 45; earlier, with the extracted DCO the loop bench took 76.4 min at typ, 78.5 at slow and 82.1 at fast (clean-clone CI run of commit 0b2dfd9, 2026-12-21, with two helpers' benches on the machine; 60.8, 60.3, 67.2 in the run of 0a298cd with one), about 10 % more a time point than the schematic's (docs/notes/loop-klu-extracted.md); on the schematic with nothing else running, 55.2 (met), 56.3 and 62.6 (run of 106bb35); three attempts in docs/notes/loop-bench-time.md; each bench's time in the README (`loop_bench_time` in signoff/pending) |
 | L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.252 V (typ), +0.236 (slow), +0.291 (fast) above threshold and the core current goes 1.78 to 2.73 mA with the corner (bench dco on the extracted DCO, clean-clone CI run of 0b2dfd9, 2026-12-21; the schematic gave the same within 1 mV, run of 106bb35); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
 | T1 a coarse hop across a binary carry kicks the DCO's phase by tens of ps | coarse units that switch in and out fast and alike (at most 1 ps a hop at every corner), the coarse and the fine change of a hop landing together; the dco bench hops and prints the kick; the model adds the kick to each hop | bench `dco` with hops of the extracted DCO (31 <-> 32, a one-bit pair, a hop with the fine bank's jump), own row `hop_kick`; bench `model`'s forced hops with the kicks | open: not built; the review measured +23.5 / +18.3 ps at typ, -8.7 / -15.2 at slow and +35.8 / +31.8 at fast across 31 <-> 32 on the extracted DCO of 0118e5e, and no bench of the project hops the transistors yet (issue 13; `T1` in signoff/pending) |

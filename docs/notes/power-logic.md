@@ -80,3 +80,10 @@ capacitance violation. With buf_2 the logic and the analog supply's 7.220 mW of 
 last clean-clone CI run make 21.8 mW against the row's 24 mW. The sequential group
 (10.36 mW: the flops' own clock energy) is now the largest share; gating the clock of
 the register copies that change only on a write is the next step for margin.
+
+**In the clean-clone CI run of 6c8c549 (2026-12-21).** The loop bench at typ ran the flow
+in the background on 1 thread beside the transistor run and gave `power_logic_mw =
+14.874` (sequential 10.415, clock 3.369, combinational 1.091 mW) with its own probe's DCO
+and preload, and `power_mw = 22.094` with the analog supply's 7.220 mW: the row `power`
+meets its 24 mW. The first clean-clone CI, of 8386450, had no figure: ORFS stopped at the
+floorplan under make check's parallel make (docs/notes/flow-parallel-make.md).
