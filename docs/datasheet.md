@@ -203,7 +203,7 @@ row's figure and reason):
 - `dj_pp`: the first coarse hop across a pair after lock swings the phase 57 to 70 ps
   in the model (bench `model`, same run; docs/notes/dj-pp-first-hop.md); without hops
   4.1 to 4.5 ps.
-- `logic_setup_slack`: -5.93 ns at slow on UPD's half-cycle path (bench flow by hand,
+- `logic_setup_slack`: -5.93 ns at slow on UPD's half-cycle path (bench flow in the clean-clone CI run of 6c8c549,
   main's RTL); an RTL restructure reached -1.36 ns but put the power row over 24 mW
   (docs/notes/flow-setup-rtl-restructure.md). Hold and DRC meet their rows.
 - L7: the DCO's current-reuse PMOS sit 0.24 to 0.29 V above threshold and its current
