@@ -45,7 +45,7 @@ def from_logs(spec):
         cells = []
         for corner in ("typ", "slow", "fast"):
             values = []
-            for log in sorted((spec / bench).glob(f"{corner}*/command.log")):
+            for log in sorted(logs(spec / bench, corner)):
                 found = dict(NUMBER.findall(log.read_text()))
                 if name in found:
                     values.append(float(found[name]))
@@ -59,19 +59,32 @@ def from_logs(spec):
     return "\n".join(lines)
 
 
+def log_name(folder):
+    """A run folder's log: command.log of a command bench, run.log of a deck bench."""
+    for name in ("command.log", "run.log"):
+        if (folder / f"{name}.cmd").exists():
+            return name
+    return None
+
+
+def logs(bench, corner):
+    """The logs of a bench's runs at a corner (its mismatch samples too)."""
+    return [d / log_name(d) for d in bench.glob(f"{corner}*") if log_name(d) and (d / log_name(d)).exists()]
+
+
 def times(spec):
     """Wall minutes of each bench at each corner, from its run folders' file times."""
     lines = ["| bench | typ | slow | fast | runs |", "|---|---|---|---|---|"]
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         cells, runs = [], 0
         for corner in ("typ", "slow", "fast"):
-            folders = [d for d in bench.glob(f"{corner}*") if (d / "command.log.cmd").exists()]
+            folders = [d for d in bench.glob(f"{corner}*") if log_name(d)]
             if not folders:
                 cells.append("-")
                 continue
             runs += len(folders)
-            t0 = min((d / "command.log.cmd").stat().st_mtime for d in folders)
-            t1 = max((d / "command.log").stat().st_mtime for d in folders if (d / "command.log").exists())
+            t0 = min((d / f"{log_name(d)}.cmd").stat().st_mtime for d in folders)
+            t1 = max((d / log_name(d)).stat().st_mtime for d in folders if (d / log_name(d)).exists())
             cells.append(f"{(t1 - t0) / 60:.1f}")
         lines.append(f"| {bench.name} | " + " | ".join(cells) + f" | {runs} |")
     return "\n".join(lines)
