@@ -98,8 +98,8 @@ Wall minutes of each bench in that run (all benches share the machine's cores; a
 In that run `make check` ran `signoff run -j 6` with nothing else on the machine; the loop
 bench at typ also ran the logic's flow in the background for the power row. Review L6 asks
 60 minutes at typ and 45 at slow and fast (`loop_bench_time` in signoff/pending). The table
-was made from the benches' printed figures before signoff's verdict; the rows and what
-"on the schematic" means are in docs/datasheet.md, and every unmet row is on signoff/pending.
+was made from the benches' printed figures before signoff's verdict; every unmet row is on
+signoff/pending.
 
 Plots, each from the run that made it: docs/plots/lock_typ.png (the transistor loop's
 lock and step at typ, bench `loop`) and docs/plots/pn_sources.png (phase noise by source,
