@@ -36,6 +36,7 @@ Exits non-zero when a simulation fails.
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -131,14 +132,37 @@ class BenchDeck(str):
         return BenchDeck(str.replace(self, old, new, count), self.files)
 
 
+# ngspice's and Icarus's lines that mean the logic did not come up in d_cosim. A missing
+# or unreadable .vvp (Icarus: "Unable to open input file") leaves the co-simulator with
+# no ports, and XSPICE only warns ("mismatched XSPICE/co-simulator input counts: 4/0")
+# and runs on with the logic's outputs undriven: the codes at 0 and no lock, for the
+# whole run (design review T8). Any port-count mismatch is one of these lines. run_deck
+# watches ngspice's output as it runs and stops the run at the first.
+COSIM_FATAL = re.compile(r"mismatched XSPICE/co-simulator|d_cosim failed to load|Cannot open shared library"
+                         r"|Unable to open input file|Error unloading co-simulation", re.I)
+
+
 def run_deck(body, workdir, name, corner_name, behav):
     """Write the deck BODY (a BenchDeck: dco_deck, loop_deck) into workdir as NAME.sp, with
     the files it includes: cells.sp (cells_text) and the run's own (BODY.files); run
-    ngspice in batch there; return its output."""
+    ngspice in batch there, reading its output as it comes; return its output. A line of
+    COSIM_FATAL stops the run at once (the logic is not in it) with a RuntimeError."""
     files = {"cells.sp": cells_text(corner_name, behav), **body.files}
     spice.write_bench(str(body), workdir, files, name)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
-    out = proc.stdout + proc.stderr
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace") as proc:
+        for line in proc.stdout:
+            lines.append(line)
+            if COSIM_FATAL.search(line):
+                proc.kill()
+                proc.wait()
+                (workdir / f"{name}.log").write_text("".join(lines))
+                raise RuntimeError(f"ngspice in {workdir / name}.sp: the logic did not load in d_cosim, "
+                                   f"run stopped at once: {line.strip()} (a d_cosim path must survive "
+                                   f"ngspice's case folding: docs/notes/loop-cosim-case-folding.md)")
+        proc.wait()
+    out = "".join(lines)
     (workdir / f"{name}.log").write_text(out)
     fatal = [ln for ln in out.splitlines() if "error" in ln.lower() and "no error" not in ln.lower()
              or "Timestep too small" in ln or "aborted" in ln.lower()]
@@ -309,23 +333,40 @@ def reference_pwl(name, node, n_cycles, t0_s, shift_s=0.0, tr_s=30e-12):
 T0_REF_S = 2e-9
 
 
+COSIM_VVP = "loop_cosim.vvp"   # the compiled logic's name in the run folder: d_cosim's sim_args
+
+
+def cosim_arg(vvp_name):
+    """d_cosim's sim_args for the compiled logic: its bare file name, which Icarus opens
+    in the run folder (ngspice's working directory). ngspice folds the case of the whole
+    netlist line, sim_args' string too, so an absolute path with a capital letter reached
+    Icarus in lower case and the run went on without its logic (design review T8): the
+    name holds no folder and no capital letter."""
+    if vvp_name != vvp_name.lower() or "/" in vvp_name or "\\" in vvp_name or '"' in vvp_name:
+        raise ValueError(f"d_cosim's sim_args '{vvp_name}': a bare lower-case file name in the run "
+                         "folder, which ngspice's case folding can't change")
+    return f'sim_args=["{vvp_name}"]'
+
+
 def loop_deck(n_cycles, step_ps, vvp):
     """The whole loop's deck, benches/loop.sp (every analog block and the logic, from reset
     to the end), and the files of this run that it includes: the reference and its
-    stepped copy over N_CYCLES, the logic's d_cosim model on VVP, the transient's
-    settings (its stop time the cap)."""
+    stepped copy over N_CYCLES, the logic's d_cosim model on the compiled logic VVP
+    (copied into the run folder as COSIM_VVP, and named there by that name alone:
+    cosim_arg), the transient's settings (its stop time the cap)."""
     t_stop = T0_REF_S + n_cycles * T_REF_S
     ref = ["* loop bench: the reference, 125 MHz, 30 ps edges, and its copy "
            f"{STEP_PS:g} ps later, over {n_cycles} cycles",
            reference_pwl("REFE", "ref_early", n_cycles, T0_REF_S),
            reference_pwl("REFL", "ref_late", n_cycles, T0_REF_S, STEP_PS * 1e-12)]
-    logic = ["* loop bench: the logic compiled for this run (tb/build_cosim.sh)",
-             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1p"]
+    logic = ["* loop bench: the logic compiled for this run (tb/build_cosim.sh), in the run folder",
+             f".model logic d_cosim simulation=\"ivlng\" {cosim_arg(COSIM_VVP)} delay=1p"]
     run = ["* loop bench: the transient, its stop the cap on the run",
            f'set tstep="{step_ps}p"', f'set tstop="{t_stop:.6e}"', f'set tmax="{step_ps}p"']
     return BenchDeck(LOOP_DECK.read_text(), {"loop_reference.sp": "\n".join(ref) + "\n",
                                              "loop_logic.sp": "\n".join(logic) + "\n",
-                                             "loop_run.ctl": "\n".join(run) + "\n"})
+                                             "loop_run.ctl": "\n".join(run) + "\n",
+                                             COSIM_VVP: Path(vvp).read_text()})
 
 
 def build_logic(workdir, probe, step_on_lock):
@@ -344,6 +385,14 @@ def build_logic(workdir, probe, step_on_lock):
 # ----------------------------------------------------------------------------------
 # 4. What the run shows
 # ----------------------------------------------------------------------------------
+
+def logic_drove(wave, vdd):
+    """The logic's outputs reached the deck: RPH rose above mid-rail (the logic's
+    power-on re-phase holds the chain from reset). Without its logic d_cosim's outputs
+    are undriven and every line stays at 0 (design review T8)."""
+    if not np.max(wave["v(rph)"]) > 0.5 * vdd:
+        raise RuntimeError("the logic never drove RPH: the run went without its logic in d_cosim")
+
 
 def analyse(wave, vdd):
     """Per reference edge: phase error, gear, lock, step; the run's figures."""
@@ -521,6 +570,7 @@ def main():
             vvp = build_logic(workdir, probe, step_on_lock)
             run_deck(loop_deck(cap, step_ps, vvp), workdir, "loop", a.corner, behav)
             wave = measure.read_raw(workdir / "loop.raw")
+            logic_drove(wave, vdd)
         except (RuntimeError, subprocess.SubprocessError, OSError, ValueError) as err:
             print(f"loop.py: {err}", file=sys.stderr)
             if logic:

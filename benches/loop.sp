@@ -10,9 +10,14 @@
 *                       and analog/ (or analog/behav/ for the cells named by --behav)
 *   loop_reference.sp   VREFE and VREFL: the reference and its copy STEP_PS (15 ps)
 *                       later, PWL sources over the run's cycles
-*   loop_logic.sp       .model logic d_cosim simulation="ivlng" sim_args=["RUN/loop_cosim.vvp"]
+*   loop_logic.sp       .model logic d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"]
 *                       delay=1p: the logic compiled for this run (tb/build_cosim.sh, its
-*                       preloads from the DCO probe), by its path in the run folder
+*                       preloads from the DCO probe), by its bare lower-case name in the
+*                       run folder, ngspice's working directory: ngspice folds the case of
+*                       sim_args, and an absolute path with a capital letter reached
+*                       Icarus in lower case (design review T8,
+*                       docs/notes/loop-cosim-case-folding.md)
+*   loop_cosim.vvp      that compiled logic
 *   loop_run.ctl        the transient's time step, stop time (the cap on the run's
 *                       cycles) and maximum step (tran below)
 *   analog/             copies of the project's analog/ files it includes: dco_tank.sp,
@@ -65,7 +70,10 @@ CLOGB clkfb 0 3f
 .model adc_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 * the logic's outputs: 100 ps edges, as a standard cell driving a bank line
 .model dac_out dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=100p t_fall=100p
-* the logic itself, this run's compiled copy (.model logic d_cosim)
+* the logic itself, this run's compiled copy (.model logic d_cosim). XSPICE only warns
+* when the co-simulator's port counts differ from the instance's ("mismatched
+* XSPICE/co-simulator input counts: 4/0" when Icarus found no file) and runs on without
+* the logic: benches/loop.py stops the run at once on that line (COSIM_FATAL)
 .include loop_logic.sp
 AIN [clkfb ref upd rst_n] [d_clkfb d_ref d_upd d_rstn] adc_in
 * one input vector, one output vector: the harness's step_en and done, the spine's
