@@ -29,6 +29,10 @@ IBN vdd vbn 20u
 XMBN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 IBP vbp 0 20u
 XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+* bias start: with uic (below) the lines start at 0 V with every node, and the 20 uA
+* charges them onto the diodes' gates; no .ic: under uic it does not act on a node of
+* MOS gates only (docs/notes/bench-bias-start.md). This revision of the dco uses neither
+* line (its core is self-biased, analog/dco.sp), so their start reaches no device.
 
 *** STIMULUS ***********************************************************************
 * start: no operating point (tran ... uic): every node at 0 V, the supply and the

@@ -32,7 +32,11 @@ noiseless run can stay at its balanced point,
 docs/notes/clkpath-div-symmetric-start.md), so its operating point is solved with its
 outputs held apart (.ic, released at t = 0). No uic: with it the bias line starts at
 0 V, div2_ms has no tail current and loses the stated imbalance, and ck2g started only
-after the first release (docs/notes/divider-uic-start.md).
+after the first release (docs/notes/divider-uic-start.md). The bias line VBN is held
+through the operating point at its own design point at this corner, measured first
+alone (bias_start_v: the stand-in's 20 uA in its 2u/1u diode), and released with the
+outputs: left to the solver, or started from a .nodeset, the operating point can fail
+with "trouble with node vbn" (docs/notes/bench-bias-start.md).
 
 Run by hand: python3 benches/divider.py --corner typ [--front ideal]. Inside
 signoff it reads $SIGNOFF_HEADER / $SIGNOFF_NETLIST (benches/spice.py) and works
@@ -42,6 +46,7 @@ writes the files the deck includes and reads the vectors back.
 """
 import argparse
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -82,10 +87,39 @@ def rph_pwl(rel1, rel2, hold_at, tstop):
     return " ".join(f"{t:.4f}n {{{'vdd' if lv else '0'}}}" for t, lv in pts)
 
 
-def make_case(name, fdco_ghz, phase, front):
+BIAS_START_DECK = """* divider bench: the bias stand-in's design point (benches/divider.py, bias_start_v)
+* bias_cgm's VBN branch as the real front's stand-in: 20 uA into the diode NMOS alone
+VDD vdd 0 {vdd}
+IB vdd vbn 20u
+XMB vbn vbn 0 0 sg13_lv_nmos w=2u l=1u
+.control
+op
+print v(vbn)
+quit
+.endc
+.end
+"""
+
+
+def bias_start_v(workdir, corner):
+    """VBN of the bias stand-in at this corner (its own design point: 0.50 V at typ,
+    0.46 .. 0.55 V over corners as analog/bias_cgm.sp gives), from one .op of the
+    stand-in alone in WORKDIR: the start the divider deck states for its bias line."""
+    out = spice.run(BIAS_START_DECK, workdir, corner, cells=[], name="bias_start")
+    m = re.search(r"^v\(vbn\)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M | re.I)
+    if not m:
+        raise RuntimeError(f"bias start: no v(vbn) in {Path(workdir) / 'bias_start.log'}")
+    vbn = float(m.group(1))
+    if not 0.3 < vbn < 0.8:
+        raise RuntimeError(f"bias start: v(vbn) = {vbn:.4f} V, off the bias's design point")
+    return vbn
+
+
+def make_case(name, fdco_ghz, phase, front, vbn_v=0.5):
     """One run: DCO frequency, the reference's phase against ck2g (share of a ck2g
     period), and the front end. Its files are those the bench deck (benches/divider.sp)
-    includes, by name: the parameters, RPH's PWL source and the transient's settings."""
+    includes, by name: the parameters (with VBN_V, the bias line's start), RPH's PWL source
+    and the transient's settings."""
     tck = 2.0 / fdco_ghz
     shift = phase * tck
     rel1 = REF0_NS + shift + REL1_EDGE * T_REF_NS + T_LOGIC_NS
@@ -99,7 +133,7 @@ def make_case(name, fdco_ghz, phase, front):
         "divider_params.sp": "\n".join([
             title,
             f".param fdco_ghz={fdco_ghz} tref_ns={T_REF_NS} tlogic_ns={T_LOGIC_NS} ref0_ns={REF0_NS} shift_ns={shift:.4f}",
-            f".param front_real={int(front == 'real')}", ""]),
+            f".param front_real={int(front == 'real')} vbn_start_v={vbn_v:.6f}", ""]),
         "divider_rph.sp": "\n".join([
             title,
             f"*   the logic's RPH: held from the start, dropped {T_LOGIC_NS} ns after reference edges",
@@ -233,8 +267,15 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"divider_{a.corner}_{front}")
     work.mkdir(parents=True, exist_ok=True)
 
-    cases = [make_case(f"rephase_p{int(p * 100):02d}", 4.0, p, front) for p in (0.0, 0.25, 0.5, 0.75)]
-    cases += [make_case("div_3g3", 3.3, 0.0, front), make_case("div_4g9", 4.9, 0.0, front)]
+    try:
+        vbn = bias_start_v(work / "bias_start", a.corner) if front == "real" else 0.5
+    except RuntimeError as err:
+        print(f"divider.py: {err}", file=sys.stderr)
+        return 1
+    if front == "real":
+        print(f"# bias start: vbn = {vbn:.4f} V (the stand-in alone at {a.corner})")
+    cases = [make_case(f"rephase_p{int(p * 100):02d}", 4.0, p, front, vbn) for p in (0.0, 0.25, 0.5, 0.75)]
+    cases += [make_case("div_3g3", 3.3, 0.0, front, vbn), make_case("div_4g9", 4.9, 0.0, front, vbn)]
 
     def one(c):
         if not (a.reuse and (work / c["name"] / "wave.txt").exists()):

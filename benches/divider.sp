@@ -11,7 +11,8 @@
 *                        docs/notes/bench-deck-if-subckt.md): $SIGNOFF_HEADER and
 *                        $SIGNOFF_NETLIST inside signoff, benches/spice.py's own header
 *                        and analog/ by hand
-*   divider_params.sp    .param fdco_ghz, tref_ns, tlogic_ns, ref0_ns, shift_ns, front_real
+*   divider_params.sp    .param fdco_ghz, tref_ns, tlogic_ns, ref0_ns, shift_ns, front_real,
+*                        vbn_start_v
 *   divider_rph.sp       VRPH, the logic's RPH as a PWL source
 *   divider_run.ctl      the transient's time step, stop time and maximum step (tran below)
 *   analog/              copies of the project's analog/ files it includes:
@@ -39,6 +40,7 @@
 * ref0_ns     the first reference rising edge, before the shift
 * shift_ns    the reference's shift against ck2g (a share of a ck2g period)
 * front_real  1: div2_ms and c2c from an ideal sine; 0: an ideal ck2g
+* vbn_start_v the bias stand-in's VBN at this corner, measured alone (the real front's start)
 .include divider_params.sp
 .param tdco_ns={1/fdco_ghz} tck_ns={2/fdco_ghz}
 
@@ -70,7 +72,13 @@ XC2C vddf 0 d2p d2n ck2g c2c drive=0.5
 * can hold the balanced point, docs/notes/clkpath-div-symmetric-start.md): the
 * operating point is solved with its outputs held 0.3 V apart, then they are released
 * at t = 0 (no uic: the bias line and the AC couplings start at their operating point)
-.ic v(d2p)={vdd-0.1} v(d2n)={vdd-0.4}
+* The bias line's start: VBN held at the stand-in's own design point at this corner
+* (vbn_start_v, divider_params.sp: benches/divider.py measures the 20 uA in the 2u/1u
+* diode alone, bias_cgm's VBN branch, 0.50 V at typ) through the operating point and
+* released at t = 0 with the outputs. Left to the solver, or started from a .nodeset,
+* this deck's operating point can end "Transient op failed, timestep too small;
+* trouble with node vbn" (a .nodeset did at typ and fast: docs/notes/bench-bias-start.md)
+.ic v(d2p)={vdd-0.1} v(d2n)={vdd-0.4} v(vbn)={vbn_start_v}
 .else
 * ideal ck2g, rail-to-rail, 25 ps edges (the c2c ck2g copy's slope)
 VCK ck2g 0 pulse(0 {vdd} 1n 25p 25p {tck_ns/2*1n-25p} {tck_ns*1n})

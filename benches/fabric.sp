@@ -82,6 +82,10 @@ VEN EN 0 {vdd}
 * at t = 0 (docs/notes/clkpath-div-symmetric-start.md; no uic:
 * docs/notes/divider-uic-start.md)
 .ic v(DIVP)={vdd-0.1} v(DIVN)={vdd-0.4}
+* bias start: the operating point's search starts from VBN at the bias's design point,
+* 0.50 V (0.46 .. 0.55 V over corners: analog/bias_cgm.sp, bench bias), and solves it
+* free from there (.nodeset; docs/notes/bench-bias-start.md)
+.nodeset v(VBN)=0.5
 
 *************************************************************************** DUT
 XDIV  VDD_DIV  0 INP INN DIVP DIVN VBN div2_ms

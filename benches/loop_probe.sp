@@ -49,6 +49,11 @@ XDL vdd 0 en c5 c4 c3 c2 c1 c0
 * the supply current crept for ~150 ns and spoiled the steps:
 * docs/notes/loop-probe-start.md)
 .ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0
+* bias start: bias_cgm is a balance with two states (zero current and its operating
+* point); the operating point's search starts from its design point, VBN 0.50 V and VSG
+* 0.70 V on VBP (0.46 .. 0.55 V and 0.65 .. 0.74 V over corners: analog/bias_cgm.sp,
+* bench bias), and solves it free from there (.nodeset; docs/notes/bench-bias-start.md)
+.nodeset v(xdl.vbn)=0.5 v(xdl.vbp)={vdd-0.7}
 
 *** MEASURES ***********************************************************************
 * each segment's mean frequency is taken by benches/loop.py (freq_windows) from wave.raw

@@ -97,7 +97,9 @@ VDD vdd 0 {{vdd}}
 @STIMULUS@
 IB vdd vbn 20u
 XMB vbn vbn 0 0 sg13_lv_nmos w=2u l=1u
-*   IB, XMB: stand-in for bias_cgm's VBN (its diode at 20 uA, benches/divider.py)
+*   IB, XMB: stand-in for bias_cgm's VBN (its diode at 20 uA, benches/divider.py); its
+*   start: the transient's .ic at the stand-in's own design point (below), each .noise
+*   deck holds it at the transient's value with every node
 * ---- DUT: div2_ms, the ck2g copy of c2c, the chain and its retiming latch
 XDIV vdd 0 inp inn d2p d2n vbn div2_ms
 CD2P d2p 0 20f
@@ -290,8 +292,13 @@ def divider_noise(workdir, corner):
     def deck(stim, extra):
         return base.replace("@STIMULUS@", stim).replace("@EXTRA@", extra)
 
-    ctl = "\n".join([".ic v(d2p)={vdd-0.1} v(d2n)={vdd-0.4}",
-                     "*   div2_ms's start off its balance (benches/divider.py)",
+    # the bias line's start: the stand-in's own design point at this corner, measured
+    # alone (benches/divider.py bias_start_v; a .nodeset stopped this deck's operating
+    # point: docs/notes/bench-bias-start.md)
+    vbn = divider_bench().bias_start_v(workdir / "bias_start", corner)
+    ctl = "\n".join([f".ic v(d2p)={{vdd-0.1}} v(d2n)={{vdd-0.4}} v(vbn)={vbn:.6f}",
+                     "*   div2_ms's start off its balance, the bias line at its design point",
+                     "*   (benches/divider.py)",
                      ".control", f"tran {TMAX_PS}p {DIV_TSTOP_NS}n {DIV_TSTART_NS}n {TMAX_PS}p",
                      "set filetype=binary", "write div_tran.raw", ".endc"])
     spice.run(deck(div_stimulus("tran"), ctl), workdir, corner, DIV_CELLS, name="div_tran")
@@ -319,6 +326,15 @@ def divider_noise(workdir, corner):
 PD_CELLS = ["bbpd", "retime", "refbuf"]
 PD_SOURCES = ("vdd", "vrb", "vrt", "vdrv", "srcck", "d", "refin")   # supplies and stimuli
 PD_PINS = ("refp", "fbp")        # the detector's pins, behind 0 V sources from ref and fb
+
+
+def divider_bench():
+    """benches/divider.py, for its bias stand-in's start (bias_start_v): used as it is."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("divider_bench", HERE / "divider.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
 
 
 def bbpd_bench():

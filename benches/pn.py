@@ -293,6 +293,11 @@ def bench_lines(code, fine=16, extra=()):
         "XMBN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
         "IBP vbp 0 20u",
         "XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "* bias start: the kick transients start from uic, the lines at 0 V with every node (an",
+        "* .ic does not act on a node of MOS gates only under uic); the .noise decks solve each",
+        "* line alone, a current into its diode. This revision of the dco uses neither line (its",
+        "* core is self-biased, analog/dco.sp), so their start reaches no device",
+        "* (docs/notes/bench-bias-start.md)",
     ]
     lines += [f"V{n} {n.lower()} 0 {{{lv[n]}*vdd}}" for n in dco.CONTROLS]
     lines += list(extra)
