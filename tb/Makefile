@@ -31,5 +31,7 @@ smoke:
 	cp cosim_smoke.sp $(SMOKE)/
 	printf 'set num_threads=1\n' > $(SMOKE)/.spiceinit
 	cd $(SMOKE) && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1
+	@! grep -E 'mismatched XSPICE/co-simulator|Unable to open input file|failed to load simulation binary' \
+	  $(SMOKE)/cosim_smoke.log || { echo "smoke: the logic did not load (T8)" >&2; exit 1; }
 	@grep -E '^[a-z_0-9]+ = ' $(SMOKE)/cosim_smoke.log
 	@echo "log: $(SMOKE)/cosim_smoke.log"

@@ -39,4 +39,4 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | T5 the jitter row carries the optimistic figure | the worse of the linearised model and the time-domain check; the datasheet says which shares are computed | bench `model`'s `jitter_rms_ps` | open: the row still carries the linearised 0.563 ps against the time-domain check's 0.887 ps where the delta-sigma idles (issue 14; `T5` in signoff/pending) |
 | T6 the results tables' status words need their legend | the table stays signoff's; README and datasheet say what "on the schematic" means there and which rows come from the model | README and datasheet beside the table | open: issue 14 (`T6` in signoff/pending) |
 | T7 a small reference phase hit in tracking drops the lock | a long run in tracking shifts back to gear 1 with the lock and the spine held; the lock drops only on the count or a run gear 1 can't end | model and RTL alike with cocotb cases; bench `model` with reference phase steps at every corner, own row `phase_hit` | open: not built; the review's model run dropped the lock on a +25 ps step at slow and fast (run of 97 to 98 over RUN_MAX 96) (issue 13; `T7` in signoff/pending) |
-| T8 the loop bench runs without its logic when the checkout's path has a capital letter | a path for d_cosim that case folding can't break; the bench fails at once on the port-count warning | a test of the bench's deck and log check | open: the deck still passes the compiled logic's absolute path in `sim_args` (issue 13; `T8` in signoff/pending) |
+| T8 the loop bench runs without its logic when the checkout's path has a capital letter | a path for d_cosim that case folding can't break; the bench fails at once on the port-count warning | a test of the bench's deck and log check (tests/test_loop_cosim_path.py: a 2-cycle run from a run folder with capital letters has its logic; the deck with the absolute path planted back in stops within a second with the error); tb's smoke run fails on the same warnings | fixed (issue 13): d_cosim names the compiled logic by a bare lower-case name copied into the run folder, and benches/loop.py stops the run at once on XSPICE's port-count warning or Icarus's missing file, and fails a run in which the logic never drove RPH (docs/notes/loop-cosim-case-folding.md) |
