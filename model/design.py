@@ -170,6 +170,57 @@ def ramp_faults(r, regs=None):
     return bad
 
 
+# Phase hits (design review T7; tests/test_model_ride.py): reference phase steps in tracking,
+# at seeded random moments after the lock, with and without detector jitter. A run of
+# RUN_RIDE while locked rides through (gear 0's levels, integrator held at tracking's mean,
+# lock held); the lock must hold with no re-phase and no slip.
+HIT_SIZES_S = np.array([10, 25, 50, 100, 200, 300, 500]) * 1e-12   # either way
+HIT_AFTER = (50, 400)                # the hit lands this many cycles after the lock, seeded uniform
+HIT_RUN = 1500                       # cycles run after the hit
+HIT_SETTLE_S = 10e-12                # settled: the phase error within this from then on
+
+
+def phase_hit(corner, step_s, jitter_s=0.0, seed=1, regs=None):
+    """Locked from the grid's centre start (4.0 GHz at 16 units, residue 0.3 ns) at one
+    corner; a reference phase step of step_s (the reference later) a seeded random number
+    of cycles after the lock. Returns the run's figures: held (the lock flag high from
+    the hit to the end: no loss, no re-phase), rides, slips, the longest run after the
+    hit, and the settling (cycles from the hit until the phase error stays within
+    HIT_SETTLE_S and the loop is back in gear 2)."""
+    regs = regs or registers.defaults()
+    st = CORNER_STEPS[corner]
+    dco = loop.Dco(f0_hz=4.0e9 - 16 * st["kfine_hz"], code0=32, kfine_hz=st["kfine_hz"],
+                   kp_acq_hz=st["kp_acq_hz"], kp_trk_hz=st["kp_trk_hz"], coarse_step_hz=st["coarse_step_hz"])
+    pre = loop.simulate(dco, regs, N_CYCLES, e0_s=0.3e-9, int0_lsb=16 * loop.ONE, jitter_s=jitter_s, seed=seed)
+    k_lock = loop.lock_cycle(pre)
+    if k_lock < 0:
+        raise RuntimeError(f"{corner}: no lock before the phase hit")
+    at = k_lock + int(np.random.default_rng(seed).integers(*HIT_AFTER))
+    out = loop.simulate(dco, regs, at + HIT_RUN, e0_s=0.3e-9, int0_lsb=16 * loop.ONE, step_at=at,
+                        step_s=step_s, jitter_s=jitter_s, seed=seed)
+    after = slice(at, None)
+    e, gear = out["e_s"][after], out["gear"][after]
+    ok = (np.abs(e) < HIT_SETTLE_S) & (gear == 2)
+    bad = np.nonzero(~ok)[0]
+    settle = int(bad[-1] + 1) if len(bad) else 0
+    return dict(at=at, held=bool((out["lock"][k_lock:] > 0).all()), rides=out["logic"].rides,
+                slips=out["slips"], run=loop.longest_run(out["d"][after]),
+                settle=settle if settle < HIT_RUN else -1)
+
+
+def hit_faults(corner, r, step_s, jitter_s):
+    """What breaks T7's rule in a phase hit's figures."""
+    where = f"{corner}, step {step_s * 1e12:+.0f} ps, jitter {jitter_s * 1e12:.1f} ps"
+    bad = []
+    if not r["held"]:
+        bad.append(f"{where}: the lock fell (re-phase)")
+    if r["slips"]:
+        bad.append(f"{where}: {r['slips']} slips")
+    if r["settle"] < 0:
+        bad.append(f"{where}: not settled within {HIT_RUN} cycles")
+    return bad
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="all")
@@ -193,6 +244,20 @@ def main():
         print(f"{c:4s} R3 starts (the corner's coarse step 30 % off either way, noise-free): {len(r3)} "
               f"starts break a limit (gear 0's hops in acquisition: nothing learned yet)"
               + "".join(f"; {df / 1e6:+.0f} MHz {e0 * 1e12:+.0f} ps {err:+.0%}" for df, e0, err, _ in r3))
+        for j in jitters:
+            worst, rides, faults_hit = (0, None), 0, []
+            for i, size in enumerate(HIT_SIZES_S):
+                for sign in (1, -1):
+                    r = phase_hit(c, sign * size, j, seed=1 + i)
+                    faults_hit += hit_faults(c, r, sign * size, j)
+                    rides = max(rides, r["rides"])
+                    if r["settle"] > worst[0]:
+                        worst = (r["settle"], sign * size)
+            print(f"{c:4s} phase hits +-{HIT_SIZES_S[0] * 1e12:.0f} to {HIT_SIZES_S[-1] * 1e12:.0f} ps, jitter "
+                  f"{j * 1e12:.1f} ps: lock {'held in every run' if not faults_hit else 'FELL'}, rides a run up to "
+                  f"{rides}, longest settling {worst[0]} cycles ({worst[0] * loop.T_REF_S * 1e6:.2f} us, "
+                  f"{worst[1] * 1e12:+.0f} ps)")
+            bad_all += faults_hit
         for label, err in RAMP_STEPS:
             r = ramp(c, err)
             hops = ", ".join(f"{'up' if h[2] > 0 else 'down'} {h[3] / loop.ONE:.3f} ({h[4]:+.3f}, "

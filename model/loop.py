@@ -39,7 +39,25 @@ design value); the next hop across the pair, up or down, moves the integrator by
 
 Lock (rtl/lock_detect.sv): in gear 2, windows of LOCK_WIN cycles whose UP count lies
 within LOCK_WIN/2 +- LOCK_WIN/4 and with no run of RUN_LOCK; lock after LOCK_GOOD good
-windows in a row; a run of RUN_MAX drops lock and re-phases. These phase criteria are
+windows in a row; a run of RUN_MAX drops lock and re-phases.
+
+Ride-through (design review T7; rtl/lock_detect.sv, rtl/seq.sv, rtl/loop_filter.sv): a
+run of RUN_RIDE while locked, with a good window since the lock rose (a proven lock),
+starts a ride (RIDE) instead of waiting for RUN_MAX:
+
+    I       = A >> AVG_LOG2      on the edge into RIDE (a repeated ride, with no good
+                                 window since the last: I kept)
+    A_k+1   = A_k + I_k - A_k / 2^AVG_LOG2 in gear 2, else I_k+1 2^AVG_LOG2   tracking's mean
+    RIDE    = gear 0's levels (KP0 >> level digital proportional, 8 to 1 units) with the
+              integral step 0 and no centring, lock flag held, run monitor blanked;
+              back to gear 2 after the last level on gear 0's shift rule
+
+A phase hit moved no frequency, so the integrator goes back to tracking's mean (the run
+had moved it) and the proportional alone pulls the phase back; a frequency step within
+tracking's reach takes several rides, the later ones keeping the integrator tracking's
+integral has moved. The ride's run still counts: a run of RUN_MAX in it (a hit beyond
+about 1.2 ns, or a frequency error the proportional can't hold) drops the lock; a lock
+not yet proven does not ride and falls at a run of RUN_MAX, as before. These phase criteria are
 the part of the lock rule the model has. The count criterion (LOCK_RULE bit 1) is the
 monitor's, which the model has not: the lock also needs the clk_fb count since gear 1
 began (at least one slice of 32 cycles, the missing slices at their aim; the whole
@@ -64,9 +82,11 @@ INT_MAX = FINE_UNITS * ONE  # the integrator's top: 32.0 units
 N_DIV = 32
 T_REF_S = 8e-9
 
-PARK, G0, G1, G2, HOP0, HOP = "park", "g0", "g1", "g2", "hop0", "hop"
-GEAR_OF = {PARK: 3, G0: 0, G1: 1, G2: 2, HOP0: 0, HOP: 1}
+PARK, G0, G1, G2, HOP0, HOP, RIDE = "park", "g0", "g1", "g2", "hop0", "hop", "ride"
+GEAR_OF = {PARK: 3, G0: 0, G1: 1, G2: 2, HOP0: 0, HOP: 1, RIDE: 0}
+SETTLING = (HOP0, HOP, RIDE)   # lock flag held, run monitor blanked (seq's ld_hold)
 LEARN_PAIRS = 4            # learned hop steps kept: the most recent pairs (rtl/loop_filter.sv)
+AVG_LOG2 = 7               # tracking's mean integrator: a first-order average over 2^7 cycles (T7)
 CORR_LSB = 1 << 7          # a learned correction's unit: 1/8 fine unit
 CORR_MIN, CORR_MAX = -64, 63  # 7-bit signed: -8.0 .. +7.875 units against HOP_STEP
 
@@ -128,6 +148,12 @@ class Logic:
         self.learned, self.lptr = [None] * LEARN_PAIRS, 0
         self.pend = None          # (pair, direction, I_pre) of a hop in gear 2, until it is learned
         self.hop_q, self.known_q = False, False  # the hop flop and its step's origin (seq acts on it next edge)
+        self.rarm = True          # no good window since the lock rose: no ride
+        self.rrep = False         # a ride ran and no good window since: the next ride keeps the integrator
+        self.rkeep_q = False      # with ride_q: that ride keeps the integrator
+        self.ride_q = False       # lock_detect's ride flop: a run of RUN_RIDE in locked tracking (seq acts next edge)
+        self.rides = 0            # ride-throughs started
+        self.iavg = self.integ << AVG_LOG2   # tracking's mean integrator (2^-AVG_LOG2 LSB): the ride's start
         self.hop_log = []         # per hop: (cycle, pair, direction +1 up / -1 down, step used, gear)
         self.level = 0            # gear 0's step: gains KP0 >> level, KI0 >> level
         self.k = 0
@@ -137,6 +163,8 @@ class Logic:
         return GEAR_OF[self.state]
 
     def _ki(self, gear):
+        if self.state == RIDE:
+            return 0              # a phase hit moved no frequency: the integrator holds
         return {0: self.r["KI0"] >> self.level, 1: self.r["KI1"], 2: self.r["KI2"]}.get(gear, 0)
 
     def _units(self, integ, acc, prop):
@@ -170,7 +198,7 @@ class Logic:
         self.pend = None
 
     def _g_limits(self):
-        if self.state in (G0, HOP0):
+        if self.state in (G0, HOP0, RIDE):
             return self.r["G0_MIN"], self.r["G0_MAX"]
         return self.r["G1_MIN"], self.r["G1_MAX"]
 
@@ -181,20 +209,27 @@ class Logic:
         # --- seq: the shift decision (from the window that closed on the last edge)
         shift = learn = False
         nxt = self.state
-        if self.state in (G0, G1, HOP0, HOP) and self.win_done:
+        if self.state in (G0, G1, HOP0, HOP, RIDE) and self.win_done:
             g_min, g_max = self._g_limits()
             if (self.cnt >= g_min and self.win_alt) or self.cnt >= g_max:
                 shift = True
                 # gear 1 ends after a hop in tracking: the window's mean is where the hop
                 # should have put the integrator; learn the pair's step from it
                 learn = self.state == HOP
-                if self.state in (G0, HOP0) and self.level < r["G0_STEPS"] and self.cnt < g_max:
+                if self.state in (G0, HOP0, RIDE) and self.level < r["G0_STEPS"] and self.cnt < g_max:
                     self.level += 1           # gear 0's next step: half the gains
                 else:
-                    nxt = {G0: G1, G1: G2, HOP0: HOP, HOP: G2}[self.state]
+                    nxt = {G0: G1, G1: G2, HOP0: HOP, HOP: G2, RIDE: G2}[self.state]
         # --- loop_filter: integrator, hop, or the window's mean at a shift
         hop = False
-        if shift:
+        # a ride-through starts this edge (seq): the integrator goes back to where it was
+        # before the run began (a phase hit moved no frequency; T7)
+        # a ride that follows another with no good window between (a frequency step, not a
+        # hit) keeps the integrator: tracking's integral has been moving it to the new frequency
+        ride_go = self.state == G2 and self.ride_q and not self.hop_q
+        if ride_go:
+            integ = self.integ if self.rkeep_q else self.iavg >> AVG_LOG2
+        elif shift:
             integ = self.win_mean
             if learn and self.pend is not None:
                 self._learn(self.win_mean)
@@ -220,6 +255,12 @@ class Logic:
             integ = self.integ
         prop = (r["KP0"] >> self.level) * u if (gear == 0 and not shift) else 0
         self.fine, self.acc = self._units(integ, self.acc, prop)
+        # the integrator's mean in tracking, first order, 2^AVG_LOG2 cycles (set to the
+        # integrator in every other state, so it starts from each gear 2's first value)
+        if self.state == G2:
+            self.iavg += self.integ - (self.iavg >> AVG_LOG2)
+        else:
+            self.iavg = integ << AVG_LOG2
         integ_before, self.integ = self.integ, integ
         # --- gear_window: runs and the integrator's sum over 2^SHIFT_WIN_LOG2 cycles
         if gear in (0, 1) and not shift:   # (a shift restarts the window)
@@ -246,36 +287,71 @@ class Logic:
             self.win_done = False
         hop_q, known_q = self.hop_q, self.known_q
         self.hop_q, self.known_q = hop, (hop and known)
-        # --- lock_detect (gear 2; held through a hop's settling)
-        self.lost = False
+        # --- lock_detect (gear 2; held through a hop's settling and a ride-through; the ride's
+        # flags act on seq and loop_filter on the next edge, as the registers do)
+        self.lost, ride, rkeep = False, False, False
         if self.state == G2:
             self.lrun = self.lrun + 1 if (self.lrun and u == self.llast) else 1
             self.llast = u
             self.longest = max(self.longest, self.lrun)
             ups = self.lups + (u > 0)
             spoil = self.lspoil or self.lrun >= r["RUN_LOCK"]
+            lock_before = self.lock
+            # a run of RUN_MAX drops the lock (a lock with no good window since it rose,
+            # not yet proven, does not ride: it falls at RUN_MAX as before)
             if self.lrun >= r["RUN_MAX"]:
                 self.lock, self.lost, self.lgood = False, True, 0
                 self.lwin, self.lups, self.lspoil = 0, 0, False
-            elif self.lwin + 1 >= r["LOCK_WIN"]:
-                lo = (r["LOCK_WIN"] >> 1) - (r["LOCK_WIN"] >> 2)
-                hi = (r["LOCK_WIN"] >> 1) + (r["LOCK_WIN"] >> 2)
-                good = (not spoil) and lo <= ups <= hi
-                self.lgood = min(self.lgood + 1, 15) if good else 0
-                if good and self.lgood >= r["LOCK_GOOD"]:
-                    self.lock = True
-                self.lwin, self.lups, self.lspoil = 0, 0, False
             else:
-                self.lwin, self.lups, self.lspoil = self.lwin + 1, ups, spoil
-        elif self.state not in (HOP0, HOP):
+                # a long run while locked (and proven): ride it through (T7), lock held
+                ride = self.lock and not self.rarm and self.lrun >= r["RUN_RIDE"]
+                good = False
+                if self.lwin + 1 >= r["LOCK_WIN"]:
+                    lo = (r["LOCK_WIN"] >> 1) - (r["LOCK_WIN"] >> 2)
+                    hi = (r["LOCK_WIN"] >> 1) + (r["LOCK_WIN"] >> 2)
+                    good = (not spoil) and lo <= ups <= hi
+                    self.lgood = min(self.lgood + 1, 15) if good else 0
+                    if good and self.lgood >= r["LOCK_GOOD"]:
+                        self.lock = True
+                    self.lwin, self.lups, self.lspoil = 0, 0, False
+                else:
+                    self.lwin, self.lups, self.lspoil = self.lwin + 1, ups, spoil
+                if ride:
+                    self.lrun = 0                    # the ride's run counts from here
+                    rkeep, self.rrep = self.rrep, True
+                elif good:
+                    self.rrep = False                # a good window: the next ride starts from the mean
+                if not lock_before:
+                    self.rarm = True                 # not locked yet: a lock must prove itself first
+                elif good:
+                    self.rarm = False                # a good window while locked: the next long run may ride
+        elif self.state == RIDE:
+            # windows blanked, lock kept; the run counts from the ride's start and a
+            # run of RUN_MAX that the ride does not end drops the lock
+            self.lwin = self.lups = self.lgood = 0
+            self.lspoil = False
+            self.lrun = self.lrun + 1 if (self.lrun and u == self.llast) else 1
+            self.llast = u
+            if self.lrun >= r["RUN_MAX"]:
+                self.lock, self.lost, self.lrun = False, True, 0
+        elif self.state in (HOP0, HOP):
             self.lwin = self.lups = self.lgood = self.lrun = 0
-            self.lspoil, self.lock = False, False
+            self.lspoil = False
+        else:
+            self.lwin = self.lups = self.lgood = self.lrun = 0
+            self.lspoil, self.lock, self.rarm, self.rrep = False, False, True, False
+        ride_q, self.ride_q, self.rkeep_q = self.ride_q, ride, rkeep
         # --- seq: next state (on the hop flop: the edge after the hop)
         if self.state == G2:
             if self.lost:
                 nxt = G0          # re-phase (outside the model), then gear 0 from the kept codes
             elif hop_q:
                 nxt = HOP if known_q else HOP0   # a learned step settles in gear 1, else from gear 0
+            elif ride_q:
+                nxt = RIDE        # ride-through: gear 0's levels, integrator held, lock held
+                self.rides += 1
+        elif self.state == RIDE and self.lost:
+            nxt = G0              # a run the ride could not end: re-phase
         self.hops += hop
         if shift and nxt == self.state:
             self.shifts.append((self.k, self.state, f"{self.state}/{self.level}"))
@@ -283,10 +359,10 @@ class Logic:
         elif nxt != self.state:
             if shift:
                 self.shifts.append((self.k, self.state, nxt))
-            if nxt in (G0, HOP0):
+            if nxt in (G0, HOP0, RIDE):
                 self.level = 0
             self.state, self.cnt = nxt, 0
-            if nxt in (HOP0, HOP):
+            if nxt in (HOP0, HOP, RIDE):
                 self.wcnt = self.wsum = self.wmax = self.wrun = self.wups = 0
         else:
             self.cnt += 1

@@ -88,6 +88,10 @@ module clkgen #(
   logic        hop_known;     // loop_filter: that hop's step was learned
   logic        learn;         // seq: a hop's settling ends, learn its step
   logic        lost;          // lock_detect lost lock
+  logic        ride;          // lock_detect: a run of RUN_RIDE while locked (T7)
+  logic        ride_keep;     // lock_detect: with ride, a repeated ride keeps the integrator
+  logic        ld_ride;       // seq: a ride-through runs
+  logic        ride_go;       // seq: this edge enters the ride
   logic [15:0] int_q;         // integrator
   logic [15:0] int_d;         // integrator's next value
   logic signed [7:0] prop_d;  // digital proportional of this edge
@@ -149,7 +153,7 @@ module clkgen #(
   logic [7:0]  cfg_shift_run;
   logic [15:0] cfg_g0_min, cfg_g0_max, cfg_g1_min, cfg_g1_max;
   logic [3:0]  cfg_centre_margin;
-  logic [7:0]  cfg_settle_cycles, cfg_lock_win, cfg_run_lock, cfg_run_max;
+  logic [7:0]  cfg_settle_cycles, cfg_lock_win, cfg_run_lock, cfg_run_max, cfg_run_ride;
   logic [3:0]  cfg_lock_good;
   logic [15:0] cfg_hop_step;
   logic [3:0]  cfg_rph_hold;
@@ -207,6 +211,7 @@ module clkgen #(
     .hop               (hop),
     .hop_known         (hop_known),
     .lost              (lost),
+    .ride              (ride),
     .ref_lost          (ref_lost),
     .open_req          (open_req),
     .load              (load),
@@ -223,6 +228,8 @@ module clkgen #(
     .trk               (trk),
     .ld_enable         (ld_enable),
     .ld_hold           (ld_hold),
+    .ld_ride           (ld_ride),
+    .ride_go           (ride_go),
     .dsm_freeze        (dsm_freeze),
     .mon_restart       (mon_restart),
     .open_ack          (open_ack),
@@ -240,6 +247,9 @@ module clkgen #(
     .cfg_centre_margin (cfg_centre_margin),
     .settle            (ld_hold),
     .learn             (learn),
+    .ride              (ld_ride),
+    .ride_go           (ride_go),
+    .ride_keep         (ride_keep),
     .load              (load),
     .load_c            (load_c),
     .load_int          (load_int),
@@ -292,6 +302,7 @@ module clkgen #(
     .upd_q         (upd_q),
     .enable        (ld_enable),
     .hold          (ld_hold),
+    .ride_mode     (ld_ride),
     .cnt_full      (cnt_full),
     .freq_ok       (freq_ok),
     .part_in       (part_in),
@@ -301,8 +312,11 @@ module clkgen #(
     .cfg_lock_good (cfg_lock_good),
     .cfg_run_lock  (cfg_run_lock),
     .cfg_run_max   (cfg_run_max),
+    .cfg_run_ride  (cfg_run_ride),
     .lock          (lock),
     .lost          (lost),
+    .ride          (ride),
+    .ride_keep     (ride_keep),
     .longest_run   (longest_run)
   );
 
@@ -364,7 +378,7 @@ module clkgen #(
     .hop          (hop),
     .clear        (mon_clear),
     .restart      (mon_restart),
-    .check        (ld_enable & ~ld_hold),
+    .check        ((ld_enable & ~ld_hold) | ld_ride),   // tracking, and a ride (lock held: T7)
     .cfg_slice    (cfg_mon_slice),
     .cfg_cnt_min  (cfg_mon_cnt_min),
     .cfg_cnt_max  (cfg_mon_cnt_max),
@@ -499,6 +513,7 @@ module clkgen #(
     .cfg_lock_good       (cfg_lock_good),
     .cfg_run_lock        (cfg_run_lock),
     .cfg_run_max         (cfg_run_max),
+    .cfg_run_ride        (cfg_run_ride),
     .cfg_hop_step        (cfg_hop_step),
     .cfg_rph_hold        (cfg_rph_hold),
     .cfg_spine_force     (cfg_spine_force),

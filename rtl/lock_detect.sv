@@ -22,8 +22,21 @@
 //   gate opened at a wrong frequency: R12, R1, docs/notes/lock-false-no-band.md.)
 //   LOCK_RULE = 1: phase criteria alone; 3: both (the default); 2: the count
 //   alone (lock once a whole window is counted and in its limits).
-// enable: gear 2 is running. hold: a hop in tracking is settling in gear 1 (R3):
-// the checks and the windows are blanked and the lock flag is kept.
+// Ride-through (T7): in gear 2 with the lock flag high, a run reaching RUN_RIDE
+// (below RUN_MAX) pulses ride instead: seq rides it through (RIDE: gear 0's
+// digital proportional with the integrator held, lock kept) and the run counts
+// again from 0. Only a proven lock rides: ride_arm is high while the lock is
+// low and from its rise until a good window closes with the lock high; a lock
+// not yet proven falls at a run of RUN_MAX as before (a lock raised before the
+// loop settled; the loop bench's step 8 cycles after the lock). A
+// frequency step within the tracking loop's reach may take several rides: a
+// ride that follows another with no good window between (ride_rep) pulses
+// ride_keep with ride, and loop_filter then keeps the integrator that tracking's
+// integral has been moving to the new frequency, instead of tracking's mean. In the ride (ride_mode, with hold) the windows are blanked and
+// the lock kept, but the run still counts: a run of RUN_MAX that the ride can't
+// end, or a whole count window outside its limits, drops the lock (lost).
+// enable: gear 2 is running. hold: a hop in tracking is settling (R3) or a ride
+// runs: the checks and the windows are blanked and the lock flag is kept.
 // Neither: all cleared, lock low.
 // Outputs are registers; the count is read from the monitor's registers, so it
 // acts one cycle after the monitor's edge.
@@ -34,7 +47,8 @@ module lock_detect (
   input  logic       rst_fb_n,       // synchronised reset, active low
   input  logic       upd_q,          // decision, captured on clk_fb's falling edge
   input  logic       enable,         // gear 2: count windows and runs
-  input  logic       hold,           // hop settling: blank the checks, keep lock
+  input  logic       hold,           // hop settling or ride: blank the checks, keep lock
+  input  logic       ride_mode,      // with hold: a ride-through runs, the run and the count still judge
   input  logic       cnt_full,       // monitor: a whole count window since gear 1 began
   input  logic       freq_ok,        // monitor: that window's count within MON_CNT_MIN..MAX
   input  logic       part_in,        // monitor: a slice counted since gear 1 began
@@ -44,8 +58,11 @@ module lock_detect (
   input  logic [3:0] cfg_lock_good,  // good windows in a row for lock (default 1)
   input  logic [7:0] cfg_run_lock,   // a run this long spoils a window (default 24)
   input  logic [7:0] cfg_run_max,    // a run this long drops lock (default 96)
+  input  logic [7:0] cfg_run_ride,   // a run this long while locked rides through (default 48)
   output logic       lock,           // lock flag
-  output logic       lost,           // one-cycle pulse: loss of lock (run or count) in gear 2
+  output logic       lost,           // one-cycle pulse: loss of lock (run or count) in gear 2 or a ride
+  output logic       ride,           // one-cycle pulse: a run of RUN_RIDE while locked in gear 2
+  output logic       ride_keep,      // with ride: another ride ran since the last good window
   output logic [7:0] longest_run     // longest run of equal decisions since gear 2 was entered
 );
 
@@ -70,6 +87,9 @@ module lock_detect (
   logic       plock_d;    // plock after this edge
   logic       rule_phase; // LOCK_RULE bit 0
   logic       rule_count; // LOCK_RULE bit 1
+  logic       ride_d;     // this decision starts a ride-through
+  logic       ride_rep;   // a ride ran and no good window since
+  logic       ride_arm;   // no good window since the lock rose: no ride
 
   // continuous assignments (not always_comb) for the bit selects: Icarus keeps exact sensitivities
   assign rule_phase = cfg_lock_rule[0];
@@ -89,6 +109,7 @@ module lock_detect (
     // slice); rule 2: the whole count alone must pass
     count_ok  = !rule_count || (rule_phase ? (cnt_full ? freq_ok : (part_in && part_ok))
                                            : (cnt_full && freq_ok));
+    ride_d    = lock && !ride_arm && rule_phase && !(run_bad || count_bad) && (run_d >= cfg_run_ride);
     plock_d   = plock;
     if (run_bad || count_bad)
       plock_d = 1'b0;
@@ -107,9 +128,23 @@ module lock_detect (
       plock       <= 1'b0;
       lock        <= 1'b0;
       lost        <= 1'b0;
+      ride        <= 1'b0;
+      ride_arm    <= 1'b1;
+      ride_rep    <= 1'b0;
+      ride_keep   <= 1'b0;
       longest_run <= 8'd0;
     end else if (enable && !hold) begin
-      run   <= run_d;
+      ride      <= ride_d;
+      ride_keep <= ride_d && ride_rep;
+      if (ride_d)
+        ride_rep <= 1'b1;
+      else if (!(run_bad || count_bad) && win_end && good)
+        ride_rep <= 1'b0;
+      if (run_bad || count_bad || !lock)
+        ride_arm <= 1'b1;
+      else if (win_end && good)
+        ride_arm <= 1'b0;               // a good window while locked: the next long run may ride
+      run   <= ride_d ? 8'd0 : run_d;   // the ride's run counts from here
       last  <= upd_q;
       plock <= plock_d;
       lock  <= (plock_d || !rule_phase) && count_ok && !(run_bad || count_bad);
@@ -139,6 +174,24 @@ module lock_detect (
           spoiled <= spoiled_d;
         end
       end
+    end else if (hold && ride_mode) begin
+      // ride: windows blanked, lock kept; a run of RUN_MAX or a bad count drops it
+      ride      <= 1'b0;
+      ride_keep <= 1'b0;
+      win_cnt  <= 8'd0;
+      ups      <= 8'd0;
+      spoiled  <= 1'b0;
+      good_cnt <= 4'd0;
+      last     <= upd_q;
+      if (run_bad || count_bad) begin
+        run   <= 8'd0;
+        lost  <= 1'b1;
+        plock <= 1'b0;
+        lock  <= 1'b0;
+      end else begin
+        run  <= run_d;
+        lost <= 1'b0;
+      end
     end else begin
       // hold: blank the checks and windows, keep lock and longest_run;
       // neither enable nor hold: clear all
@@ -148,7 +201,11 @@ module lock_detect (
       good_cnt <= 4'd0;
       run      <= 8'd0;
       lost     <= 1'b0;
+      ride     <= 1'b0;
+      ride_keep <= 1'b0;
       if (!hold) begin
+        ride_arm    <= 1'b1;
+        ride_rep    <= 1'b0;
         plock       <= 1'b0;
         lock        <= 1'b0;
         longest_run <= 8'd0;

@@ -30,6 +30,15 @@
 // whether the hop's step came from the table. load empties the table.
 // Cost: 4 x (1 + 6 + 7) table + 2 pointer + 28 pending (valid, pair, direction,
 // 20-bit sum) + 1 hop_known = 87 flops.
+// Ride-through (T7): the mean of the integrator in tracking,
+//     avg[n+1] = avg[n] + int[n] - avg[n] / 2^AVG_LOG2   in gear 2 (else int[n+1] 2^AVG_LOG2)
+// (first order, 2^7 = 128 cycles) is where the integrator goes on the edge seq
+// enters RIDE (ride_go): the run that started the ride moved the integrator off
+// the frequency, a phase hit moved none. In RIDE (ride) the integral step is 0:
+// gear 0's digital proportional alone takes the hit, and no hop can happen.
+// A ride that follows another with no good window between (ride_keep: a
+// frequency step, not a hit) keeps the integrator instead.
+// Cost: 23 flops.
 // gear: 0 pull-in (KI0, digital KP0), 1 acquisition (KI1), 2 tracking (KI2),
 // 3 park (integrator and coarse code frozen). The analog proportional cell
 // (ACQ, TRK) is set by seq from the same gear. model/loop.py (Logic.edge) is
@@ -53,6 +62,9 @@ module loop_filter #(
   input  logic [3:0]         cfg_centre_margin, // gear 0 hops when the integrator leaves M..32-M units
   input  logic               settle,        // a hop's settling (seq HOP0 / HOP): no centring
   input  logic               learn,         // with shift: the settling after a hop in gear 2 ends
+  input  logic               ride,          // seq RIDE: the integrator holds (integral step 0)
+  input  logic               ride_go,       // this edge enters RIDE: the integrator takes tracking's mean
+  input  logic               ride_keep,     // with ride_go: a repeated ride keeps the integrator
   input  logic               load,          // preload coarse code, integrator and hop step this edge
   input  logic [5:0]         load_c,        // preload coarse code
   input  logic [15:0]        load_int,      // preload integrator, fine units x 2^FRAC_BITS (0..32.0)
@@ -74,6 +86,12 @@ module loop_filter #(
   localparam logic signed [19:0] INT_MAX = 20'(FINE_UNITS * (1 << FRAC_BITS));  // 32.0 units
 
   localparam int PW = $clog2(LEARN_PAIRS);
+  localparam int AVG_LOG2 = 7;  // tracking's mean integrator: first order over 2^7 cycles (model/loop.py AVG_LOG2)
+
+  logic [15+AVG_LOG2:0] avg_q;  // tracking's mean integrator, 2^-AVG_LOG2 LSB
+  logic [15:0]          avg_int;  // its whole LSB
+  // a continuous assignment (not in always_comb) for the part select: Icarus keeps exact sensitivities
+  assign avg_int = avg_q[15+AVG_LOG2:AVG_LOG2];
 
   logic [15:0]        hop_step_q;   // design value of the coarse step (HOP_STEP, taken at load)
 
@@ -135,7 +153,8 @@ module loop_filter #(
 
   always_comb begin
     run = (gear != 2'd3);
-    case (gear)
+    if (ride) ki = 20'sd0;
+    else case (gear)
       2'd0:    ki = $signed({4'd0, cfg_ki0 >> level});
       2'd1:    ki = $signed({4'd0, cfg_ki1});
       2'd2:    ki = $signed({4'd0, cfg_ki2});
@@ -171,11 +190,14 @@ module loop_filter #(
 
   // The step this edge's hop takes (before the clamp): gear_window moves its sum by it,
   // so a window across the hop averages in the new code (R3). Only when the hop is taken.
-  assign hop_shift = (!load && run && !shift && hop_d) ? ((sum > hi) ? -step_up : step_dn) : 20'sd0;
+  assign hop_shift = (!load && run && !shift && !ride_go && hop_d) ? ((sum > hi) ? -step_up : step_dn) : 20'sd0;
 
   always_comb begin
     if (load) begin
       int_d  = load_int;
+      prop_d = 8'sd0;
+    end else if (ride_go) begin
+      int_d  = ride_keep ? int_q : avg_int;
       prop_d = 8'sd0;
     end else if (shift) begin
       int_d  = win_mean;
@@ -197,6 +219,7 @@ module loop_filter #(
       hop        <= 1'b0;
       hop_known  <= 1'b0;
       hops       <= 8'd0;
+      avg_q      <= {16'(INT_MAX >>> 1), {AVG_LOG2{1'b0}}};
       t_ptr      <= '0;
       pend_v     <= 1'b0;
       pend_pair  <= 6'd0;
@@ -209,6 +232,7 @@ module loop_filter #(
       end
     end else if (load) begin
       int_q      <= load_int;
+      avg_q      <= {load_int, {AVG_LOG2{1'b0}}};
       c          <= load_c;
       hop_step_q <= cfg_hop_step;
       hop        <= 1'b0;
@@ -218,12 +242,14 @@ module loop_filter #(
       for (int i = 0; i < LEARN_PAIRS; i++) t_valid[i] <= 1'b0;
     end else begin
       int_q      <= int_d;
-      c          <= (run && !shift) ? c_d : c;
-      hop        <= run & !shift & hop_d;
-      hop_known  <= run & !shift & hop_d & known_d;
-      if (run && !shift && hop_d && hops != 8'hff)
+      avg_q      <= (gear == 2'd2) ? avg_q + {{AVG_LOG2{1'b0}}, int_q} - {{AVG_LOG2{1'b0}}, avg_int}
+                                   : {int_d, {AVG_LOG2{1'b0}}};
+      c          <= (run && !shift && !ride_go) ? c_d : c;
+      hop        <= run & !shift & !ride_go & hop_d;
+      hop_known  <= run & !shift & !ride_go & hop_d & known_d;
+      if (run && !shift && !ride_go && hop_d && hops != 8'hff)
         hops <= hops + 8'd1;
-      if (run && !shift && hop_d) begin
+      if (run && !shift && !ride_go && hop_d) begin
         // a hop in tracking waits for its settling's end; any other hop drops it
         pend_v    <= (gear == 2'd2);
         pend_pair <= (sum > hi) ? c : c - 6'd1;

@@ -114,6 +114,7 @@ module regs
   output logic [3:0]         cfg_lock_good,     // LOCK_GOOD
   output logic [7:0]         cfg_run_lock,      // RUN_LOCK
   output logic [7:0]         cfg_run_max,       // RUN_MAX
+  output logic [7:0]         cfg_run_ride,      // RUN_RIDE
   output logic [15:0]        cfg_hop_step,      // HOP_STEP
   output logic [3:0]         cfg_rph_hold,      // RPH_HOLD (quasi-static into clk_ref)
   output logic               cfg_spine_force,   // SPINE_FORCE
@@ -165,7 +166,8 @@ module regs
   localparam logic [5:0] R_HOP_STEP       = 6'd17;
   localparam logic [5:0] R_RPH_HOLD       = 6'd18;
   localparam logic [5:0] R_SPINE_FORCE    = 6'd19;
-  localparam logic [5:0] R_SHIFT_WIN1_LOG2= 6'd20;   // 21 .. 31 kept for [loop]
+  localparam logic [5:0] R_SHIFT_WIN1_LOG2= 6'd20;
+  localparam logic [5:0] R_RUN_RIDE       = 6'd21;   // 22 .. 31 kept for [loop]
   localparam logic [5:0] R_PRELOAD        = 6'd32;
   localparam logic [5:0] R_PRE_C          = 6'd33;
   localparam logic [5:0] R_PRE_INT        = 6'd34;
@@ -215,6 +217,7 @@ module regs
       R_RPH_HOLD:       row = {1'b1, 16'(RPH_HOLD_RST),       16'd1,  16'd15};
       R_SPINE_FORCE:    row = {1'b1, 16'(SPINE_FORCE_RST),    16'd0,  16'd1};
       R_SHIFT_WIN1_LOG2:row = {1'b1, 16'(SHIFT_WIN1_LOG2_RST),16'd2,  16'd4};  // gear_window holds 2^4 at most
+      R_RUN_RIDE:       row = {1'b1, 16'(RUN_RIDE_RST),       16'd2,  16'd255};
       R_PRELOAD:        row = {1'b1, 16'(PRELOAD_RST),        16'd0,  16'd1};
       R_PRE_C:          row = {1'b1, 16'(PRE_C_RST),          16'd0,  16'd63};
       R_PRE_INT:        row = {1'b1, 16'(PRE_INT_RST),        16'd0,  16'd32768}; // at most 32.0 units
@@ -577,6 +580,7 @@ module regs
   assign cfg_lock_good      = cfg_fb[R_LOCK_GOOD][3:0];
   assign cfg_run_lock       = cfg_fb[R_RUN_LOCK][7:0];
   assign cfg_run_max        = cfg_fb[R_RUN_MAX][7:0];
+  assign cfg_run_ride       = cfg_fb[R_RUN_RIDE][7:0];
   assign cfg_hop_step       = cfg_fb[R_HOP_STEP];
   assign cfg_rph_hold       = cfg_fb[R_RPH_HOLD][3:0];
   assign cfg_spine_force    = cfg_fb[R_SPINE_FORCE][0];

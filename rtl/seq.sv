@@ -30,6 +30,15 @@
 // rule; else HOP0 first, gear 0's levels from level 0 with no centring (its
 // digital proportional takes the step's error, up to +-8 units), then HOP. The
 // shift from HOP to G2 has loop_filter learn the pair's step (learn).
+// Ride-through (T7): in G2 a run of RUN_RIDE while locked (lock_detect's ride)
+// goes to RIDE: gear 0's levels from level 0 (its digital proportional takes
+// the phase hit, KP0 >> level) with the integrator held (loop_filter's ride)
+// and no centring, the lock flag held and the run monitor blanked (ld_hold),
+// back to G2 after gear 0's last level on its shift rule. On the edge into
+// RIDE (ride_go) loop_filter sets the integrator to tracking's mean (before the
+// run moved it): a phase hit moved no frequency. lock_detect still counts the
+// ride's run (ld_ride): a run of RUN_MAX that the ride can't end, or a count
+// outside its window, drops the lock (lost) and re-phases.
 // Loss of lock (lost: a run of RUN_MAX, or the frequency count outside its
 // window): re-acquire from the kept codes: re-phase, G0 (from level 0), G1, G2
 // (second review, case 3: gear 0 after every re-phase).
@@ -72,7 +81,8 @@ module seq (
   input  logic        rph_done_s,        // rephase's rph_done, synchronised into clk_fb
   input  logic        hop,               // loop_filter hopped the coarse code
   input  logic        hop_known,         // with hop: the hop's step was learned
-  input  logic        lost,              // lock_detect: loss of lock in gear 2
+  input  logic        lost,              // lock_detect: loss of lock in gear 2 or a ride
+  input  logic        ride,              // lock_detect: a run of RUN_RIDE while locked in gear 2
   input  logic        ref_lost,          // monitor: lost reference (level)
   input  logic        open_req,          // selftest: park the loop
   output logic        load,              // load the codes this cycle
@@ -88,7 +98,9 @@ module seq (
   output logic        acq,               // proportional cell: acquisition half (400 kHz with trk)
   output logic        trk,               // proportional cell: tracking half (0: parked at mid)
   output logic        ld_enable,         // lock_detect counts (gear 2)
-  output logic        ld_hold,           // lock_detect blanked, lock kept (hop settling, HOP0 or HOP)
+  output logic        ld_hold,           // lock_detect blanked, lock kept (hop settling, HOP0 or HOP; RIDE)
+  output logic        ld_ride,           // RIDE: lock_detect counts the ride's run; loop_filter holds the integrator
+  output logic        ride_go,           // this edge enters RIDE: loop_filter loads tracking's mean integrator
   output logic        dsm_freeze,        // dsm holds acc and F (lost reference, self-test)
   output logic        mon_restart,       // monitor: discard the frequency window
   output logic        open_ack,          // selftest: the loop is parked
@@ -110,7 +122,8 @@ module seq (
     S_LOST     = 4'd11,  // reference lost: parked, frozen
     S_ST       = 4'd12,  // self-test: parked, frozen, open_ack
     S_HOP0     = 4'd13,  // gear 0's levels after a hop in tracking with an unlearned step, lock held
-    S_NOBAND   = 4'd14   // no band in reach: parked at the end code until the next reset
+    S_NOBAND   = 4'd14,  // no band in reach: parked at the end code until the next reset
+    S_RIDE     = 4'd15   // ride-through of a long run in tracking: gear 0's levels, integrator held, lock held
   } state_t;
 
   state_t      state, state_d;
@@ -127,12 +140,12 @@ module seq (
     g_ready   = 1'b0;
     g_timeout = 1'b0;
     case (state)
-      S_G0, S_HOP0: begin g_ready = (cnt >= cfg_g0_min); g_timeout = (cnt >= cfg_g0_max); end
+      S_G0, S_HOP0, S_RIDE: begin g_ready = (cnt >= cfg_g0_min); g_timeout = (cnt >= cfg_g0_max); end
       S_G1, S_HOP:  begin g_ready = (cnt >= cfg_g1_min); g_timeout = (cnt >= cfg_g1_max); end
       default:      ;
     endcase
     running = (state == S_G0) || (state == S_G1) || (state == S_G2) || (state == S_HOP0)
-              || (state == S_HOP);
+              || (state == S_HOP) || (state == S_RIDE);
     shift   = running && win_done && ((g_ready && win_alt) || g_timeout);
     learn   = shift && (state == S_HOP);
     if (ref_lost)        rph_go = S_LOST;
@@ -165,18 +178,24 @@ module seq (
                   else if (lost) state_d = rph_go;
                   else if (hop && hop_known) state_d = S_HOP;
                   else if (hop) state_d = S_HOP0;
+                  else if (ride) state_d = S_RIDE;
       S_HOP0:     if (ref_lost) state_d = S_LOST;
                   else if (open_req) state_d = S_ST;
                   else if (shift && (level == cfg_g0_steps || g_timeout)) state_d = S_HOP;
       S_HOP:      if (ref_lost) state_d = S_LOST;
                   else if (open_req) state_d = S_ST;
                   else if (shift) state_d = S_G2;
+      S_RIDE:     if (ref_lost) state_d = S_LOST;
+                  else if (open_req) state_d = S_ST;
+                  else if (lost) state_d = rph_go;
+                  else if (shift && (level == cfg_g0_steps || g_timeout)) state_d = S_G2;
       S_LOST:     if (!ref_lost) state_d = rph_go;      // (rph_go is not S_LOST here)
       S_ST:       if (ref_lost) state_d = S_LOST;
                   else if (!open_req) state_d = rph_go;
       default:    state_d = S_START;
     endcase
     win_clear = shift || (state_d != state);
+    ride_go   = (state == S_G2) && (state_d == S_RIDE);
   end
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
@@ -193,6 +212,7 @@ module seq (
       trk          <= 1'b0;
       ld_enable    <= 1'b0;
       ld_hold      <= 1'b0;
+      ld_ride      <= 1'b0;
       dsm_freeze   <= 1'b0;
       mon_restart  <= 1'b1;
       open_ack     <= 1'b0;
@@ -206,18 +226,20 @@ module seq (
       c_search     <= (state_d == S_SEARCH) || (state_d == S_SLOAD);
       rph_req      <= (state_d == S_RPH_REQ);
       ld_enable    <= (state_d == S_G2);
-      ld_hold      <= (state_d == S_HOP0) || (state_d == S_HOP);
+      ld_hold      <= (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_RIDE);
+      ld_ride      <= (state_d == S_RIDE);
       dsm_freeze   <= (state_d == S_LOST) || (state_d == S_ST);
       mon_restart  <= !((state_d == S_G0) || (state_d == S_G1) || (state_d == S_G2)
-                        || (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_ST))
+                        || (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_RIDE)
+                        || (state_d == S_ST))
                       || (state == S_G0 && state_d == S_G1);   // the pull-in left out
       open_ack     <= (state_d == S_ST);
-      if (state_d != S_G0 && state_d != S_HOP0)
+      if (state_d != S_G0 && state_d != S_HOP0 && state_d != S_RIDE)
         level <= 2'd0;
-      else if ((state == S_G0 || state == S_HOP0) && shift && level != cfg_g0_steps)
+      else if ((state == S_G0 || state == S_HOP0 || state == S_RIDE) && shift && level != cfg_g0_steps)
         level <= level + 2'd1;          // gear 0's next level: half the gains
       case (state_d)
-        S_G0, S_HOP0: begin gear <= 2'd0; acq <= 1'b1; trk <= 1'b1; end
+        S_G0, S_HOP0, S_RIDE: begin gear <= 2'd0; acq <= 1'b1; trk <= 1'b1; end
         S_G1, S_HOP:  begin gear <= 2'd1; acq <= 1'b1; trk <= 1'b1; end
         S_G2:         begin gear <= 2'd2; acq <= 1'b0; trk <= 1'b1; end
         default:      begin gear <= 2'd3; acq <= 1'b0; trk <= 1'b0; end

@@ -10,8 +10,10 @@ the loop around models of the reference, DCO, divider chain and detector
 test_integral_latency   R9: UPD is captured on clk_fb's falling edge and the
                         integrator and F move on the next rising edge, exactly.
 test_lock_and_loss      lock rises in gear 2 with alternating decisions, holds
-                        through runs shorter than RUN_MAX, falls at a run of
-                        RUN_MAX, and the loop re-acquires (re-phase, gears 0, 1, 2)
+                        through runs shorter than RUN_MAX (the lock just risen:
+                        no ride yet); once proven by a good window, a run of
+                        RUN_RIDE rides (seq's RIDE, lock held: T7) and a run of
+                        RUN_MAX in the ride drops the lock; the loop re-acquires (re-phase, gears 0, 1, 2)
                         and relocks; spine_en follows lock and its override (R12),
                         the override written through APB while running.
 test_coarse_hop         fine overflow hops C by +-1 and moves the integrator by
@@ -55,6 +57,7 @@ REG = registers.defaults()
 DESIGN = dict(REG, PRELOAD=1, PRE_C=40, PRE_INT=16 * UNIT, PRE_FRAC=0)
 
 GEAR_PARK = 3
+S_RIDE = 15       # seq's ride-through of a long run on a proven lock (T7)
 
 
 def model_gear_cycles():
@@ -226,7 +229,7 @@ async def test_lock_and_loss(dut):
     assert good * win <= t_lock <= good * win + 3, f"lock after {t_lock} cycles of gear 2"
     assert val(dut.spine_en) == 1, "spine gate not opened at lock"
     dut._log.info("lock rose %d cycles after gear 2 began", t_lock)
-    # a run shorter than RUN_MAX keeps the lock
+    # a run shorter than RUN_MAX keeps the lock (the lock has just risen: not proven, no ride)
     dut.upd.value = 1
     for _ in range(run_max - 8):
         await after_rise(dut)
@@ -234,19 +237,26 @@ async def test_lock_and_loss(dut):
     last = await drive_alternating(dut, 40, first=1)
     assert last == 0 and val(dut.lock) == 1
     upd = 0
-    # a run of RUN_MAX drops the lock (the run starts with the first UP after a DOWN)
+    # the lock is proven now (a good window since its rise): a run of RUN_RIDE rides (T7:
+    # seq's RIDE, lock and spine held), and a run of RUN_MAX in the ride drops the lock
+    run_ride = regs["RUN_RIDE"]
     dut.upd.value = 1
-    t_loss = None
-    for k in range(run_max + 8):
+    t_ride = t_loss = None
+    for k in range(run_ride + run_max + 16):
         await after_rise(dut)
+        if t_ride is None and val(dut.u_seq.state_q) == S_RIDE:
+            t_ride = k + 1
+            assert val(dut.lock) and val(dut.spine_en), "lock or spine gate fell at the ride"
         if not val(dut.lock):
             t_loss = k + 1
             break
-    assert t_loss is not None, "lock held through a run of RUN_MAX"
-    assert run_max <= t_loss <= run_max + 3, f"lock fell {t_loss} cycles into the run"
+    assert t_ride is not None and run_ride <= t_ride <= run_ride + 3, f"ride {t_ride} cycles into the run"
+    assert t_loss is not None, "lock held through a run of RUN_MAX in the ride"
+    assert run_max - 3 <= t_loss - t_ride <= run_max + 3, f"lock fell {t_loss - t_ride} cycles into the ride"
     assert val(dut.spine_en) == 0, "spine gate open after loss of lock"
     longest = val(dut.longest_run)
-    dut._log.info("lock fell %d cycles into a run; longest_run = %d", t_loss, longest)
+    dut._log.info("ride %d cycles into a run, lock fell %d cycles into the ride; longest_run = %d",
+                  t_ride, t_loss - t_ride, longest)
     # re-acquisition from the kept codes: re-phase, gear 0, gear 1, gear 2, relock
     c_kept = val(dut.c)
     gears, saw_rph = [], False
@@ -272,7 +282,7 @@ async def test_lock_and_loss(dut):
         await after_rise(dut)
     assert val(dut.lock) == 1 and val(dut.spine_en) == 1
     dut.upd.value = 1
-    for _ in range(run_max + 4):
+    for _ in range(run_ride + run_max + 16):   # a ride first if the lock is proven by now
         await after_rise(dut)
     assert val(dut.lock) == 0 and val(dut.spine_en) == 1, "override did not hold the spine gate open"
 
