@@ -62,8 +62,10 @@ FRAC_BITS = 10
 
 # Registers of the transistor run: the register defaults (model/registers.toml, the one
 # source the logic's reset values and the model read too, design review L3); the run sets
-# only the preloads (coarse code, integrator, fraction) from its own DCO probe.
-REGS = registers.defaults()
+# the preloads (coarse code, integrator, fraction) from its own DCO probe, and LEARN_SKIP
+# (no learning hops before the lock: ~420 reference cycles the run can't afford, issue 13
+# item 6), in the logic (build_logic) and in its model alike.
+REGS = dict(registers.defaults(), LEARN_SKIP=1)
 
 # The run's length (design review L1, L6). The reference phase step follows the run
 # itself: the bench's harness in the d_cosim wrapper raises the step STEP_MARGIN
@@ -331,7 +333,7 @@ def loop_deck(n_cycles, step_ps, vvp):
 def build_logic(workdir, probe, step_on_lock):
     """Compile the logic with this run's preloads and the harness's counts (tb/loop_cosim.v);
     every other register takes its default from reg_defaults_pkg."""
-    params = dict(PRELOAD=1, PRE_C=probe["code"], PRE_INT=preload_lsb(probe), PRE_FRAC=0,
+    params = dict(PRELOAD=1, PRE_C=probe["code"], PRE_INT=preload_lsb(probe), PRE_FRAC=0, LEARN_SKIP=1,
                   STEP_ON_LOCK=int(step_on_lock), STEP_MARGIN=STEP_MARGIN, AFTER_STEP=AFTER_STEP)
     args = [f"-Ploop_cosim.{k}={v}" for k, v in params.items()]
     proc = subprocess.run(["sh", str(ROOT / "tb" / "build_cosim.sh"), str(workdir)] + args,

@@ -11,7 +11,12 @@ design value either way (R3). For each start: the cycle from gear 0's first edge
 which the lock flag holds, cycle slips, hops, and after the lock the peak-to-peak phase
 error and the longest run of equal decisions. Prints a line a start set and the worst
 of each; exits non-zero when a start does not lock within LOCK_CYCLES_MAX, slips, or
-breaks the limits below. tests/test_model_grid.py runs the same grid.
+breaks the limits below. tests/test_model_grid.py runs the same grid. The lock includes
+the learning hops before it (issue 13 item 6: the lock code's neighbouring pairs).
+
+Also: phase hits in tracking (T7, `phase_hit`, tests/test_model_ride.py), the learning
+hops from the grid's centre start (`learning`) and the far ramp across a second pair
+after the lock (T2, `far_ramp`; both tests/test_model_learn.py).
 
 The ramp (R3, second review case 2; tests/test_model_hop.py): the loop locks at C = 32
 with the integrator at 20 units; the DCO then drifts slower until the fine range
@@ -56,9 +61,10 @@ RAMP_I0 = 20.0                       # integrator at the lock before the ramp, f
 LEARNED_MAX_UNITS = 0.25             # a learned step's error: below gear 1's 400 kHz proportional step
 PHASE_MAX_S = 1e-9                   # the phase error after lock stays below this: the monitor's
                                      # count (256 +-1 clk_fb edges a window) sees no step
-LOCK_CYCLES_MAX = 600                # every start locks within this many cycles of gear 0 (4.8 us)
+LOCK_CYCLES_MAX = 1100               # every start locks within this many cycles of gear 0 (8.8 us): acquisition
+                                     # (600 before the learning hops) and the learning hops (up to 500)
 DJ_PP_MAX_S = 5.0e-12                # noise-free peak-to-peak after lock: the 6 ps row, with margin
-N_CYCLES = 800
+N_CYCLES = 1600
 
 
 def start(corner, df_hz, e0_s, step_error=0.0, regs=None, jitter_s=0.0, seed=1):
@@ -138,6 +144,89 @@ def ramp(corner, step_error=None, regs=None, rate_hz=RAMP_HZ, jitter_s=0.0, seed
                 phase_max_s=float(np.abs(out["e_s"][after]).max()) if k >= 0 else np.nan,
                 hops=hops, hops_counted=out["hops"] - sum(1 for h in out["hop_log"] if k < 0 or h[0] < k),
                 step_units=s_units, learned=out["logic"].learned)
+
+
+FAR_RATE_HZ = 2e3                    # the far ramp's drift, Hz a reference cycle
+FAR_DELTA_HZ = (-0.9e6, 0.0, 0.9e6)  # the far pair's step against the corner's (code-to-code spread)
+
+
+def far_ramp(corner, delta_hz=0.0, regs=None, rate_hz=FAR_RATE_HZ, jitter_s=0.0, seed=1):
+    """T2's drift across a second pair: locked at C = 32 with the integrator at 16 units
+    (the learning hops learn (31, 32) and (32, 33) before the lock), the DCO then drifts
+    slower until C hops up across (32, 33) (learned) and on until it hops up across
+    (33, 34), not learned, whose step is the corner's plus delta_hz. Returns the run's
+    figures: the hops after the lock (cycle, pair, direction, step used, its error in
+    units, the largest phase error in the 400 cycles after), lock held, slips, the
+    longest run after the lock and the table at the end."""
+    regs = regs or registers.defaults()
+    st = CORNER_STEPS[corner]
+    kf, step_hz = st["kfine_hz"], st["coarse_step_hz"]
+    steps = {33: step_hz + delta_hz}
+    dco = loop.Dco(f0_hz=4.0e9 - 16.0 * kf, code0=32, kfine_hz=kf, kp_acq_hz=st["kp_acq_hz"],
+                   kp_trk_hz=st["kp_trk_hz"], coarse_step_hz=step_hz, coarse_steps_hz=steps)
+    # the integrator's need in C = 32's frame: 16 while it locks and learns, then up to
+    # 2 units above the top at C = 33 (32 + S(32) + 2), then held
+    top = 32.0 + step_hz / kf + 2.0
+    n_flat = 1500
+    ramp_n = int((top - 16.0) * kf / rate_hz)
+    need = np.concatenate([np.full(n_flat, 16.0), np.linspace(16.0, top, ramp_n), np.full(600, top)])
+    out = loop.simulate(dco, regs, len(need), e0_s=0.3e-9, int0_lsb=16 * loop.ONE,
+                        drift_hz=-(need - 16.0) * kf, jitter_s=jitter_s, seed=seed)
+    lock = out["lock"] > 0
+    k = int(np.argmax(lock)) if lock.any() else -1
+    after = slice(k, None) if k >= 0 else slice(len(lock), None)
+    true_units = {32: step_hz / kf, 33: (step_hz + delta_hz) / kf, 31: step_hz / kf}
+    hops = [(c, p, dr, used, used / loop.ONE - true_units.get(p, step_hz / kf),
+             float(np.abs(out["e_s"][c:c + 400]).max()))
+            for c, p, dr, used, g in out["hop_log"] if k >= 0 and c >= k]
+    lg = out["logic"]
+    hop0_level = [lvl for kk, st_, lvl in lg.hop0_log if k >= 0 and kk >= k]
+    errors = {p: (regs["HOP_STEP"] + c * loop.CORR_LSB) / loop.ONE - true_units.get(p, step_hz / kf)
+              for p, c in filter(None, lg.learned)}
+    return dict(lock=k, unlocked=int((~lock[after]).sum()) if k >= 0 else -1, slips=out["slips"],
+                run=loop.longest_run(out["d"][after]) if k >= 0 else 0, hops=hops, hop0_level=hop0_level,
+                learned=lg.learned, learn_log=lg.learn_log, errors=errors)
+
+
+LEARN_CYCLES_MAX = 500              # the learning hops add at most this many cycles to the lock (4 us)
+FAR_PHASE_MAX_S = 12e-12             # an unlearned pair's hop after the lock: the phase within this
+
+
+def learning(corner, regs=None, jitter_s=0.0, seed=1):
+    """The grid's centre start with the learning hops: the lock cycle with and without them
+    (LEARN_SKIP), the learning hops (cycle, pair, direction) and each learned pair's error
+    against the DCO's step, units."""
+    regs = regs or registers.defaults()
+    st = CORNER_STEPS[corner]
+    dco = loop.Dco(f0_hz=4.0e9 - 16 * st["kfine_hz"], code0=32, kfine_hz=st["kfine_hz"],
+                   kp_acq_hz=st["kp_acq_hz"], kp_trk_hz=st["kp_trk_hz"], coarse_step_hz=st["coarse_step_hz"])
+    out = loop.simulate(dco, regs, N_CYCLES, e0_s=0.3e-9, int0_lsb=16 * loop.ONE, jitter_s=jitter_s, seed=seed)
+    skip = loop.simulate(dco, dict(regs, LEARN_SKIP=1), N_CYCLES, e0_s=0.3e-9, int0_lsb=16 * loop.ONE,
+                         jitter_s=jitter_s, seed=seed)
+    lg = out["logic"]
+    s_units = st["coarse_step_hz"] / st["kfine_hz"]
+    errors = {p: (regs["HOP_STEP"] + c * loop.CORR_LSB) / loop.ONE - s_units for p, c in filter(None, lg.learned)}
+    return dict(lock=loop.lock_cycle(out), lock_skip=loop.lock_cycle(skip), slips=out["slips"],
+                learn_log=lg.learn_log, errors=errors)
+
+
+def far_faults(r):
+    """What breaks T2's rule in a far ramp's figures."""
+    bad = []
+    if r["lock"] < 0:
+        return ["no lock"]
+    if r["unlocked"] or r["slips"]:
+        bad.append(f"lock fell for {r['unlocked']} cycles, {r['slips']} slips")
+    if [(h[1], h[2]) for h in r["hops"]] != [(32, 1), (33, 1)]:
+        bad.append(f"hops after the lock {[(h[1], h[2]) for h in r['hops']]}")
+        return bad
+    if r["hops"][1][5] > FAR_PHASE_MAX_S:
+        bad.append(f"the unlearned pair's hop: phase to {r['hops'][1][5] * 1e12:.1f} ps")
+    if r["hop0_level"] != [registers.defaults()["G0_STEPS"]]:
+        bad.append(f"HOP0 entered at levels {r['hop0_level']}")
+    if 33 not in r["errors"] or abs(r["errors"][33]) > LEARNED_MAX_UNITS:
+        bad.append(f"the far pair learned {r['errors'].get(33)} units off")
+    return bad
 
 
 def ramp_faults(r, regs=None):
@@ -258,6 +347,24 @@ def main():
                   f"{rides}, longest settling {worst[0]} cycles ({worst[0] * loop.T_REF_S * 1e6:.2f} us, "
                   f"{worst[1] * 1e12:+.0f} ps)")
             bad_all += faults_hit
+        r = learning(c)
+        print(f"{c:4s} learning hops before the lock (centre start): "
+              f"{[(p, 'up' if d > 0 else 'down') for _, p, d in r['learn_log']]}, learned off by "
+              + ", ".join(f"({p}, {p + 1}) {e:+.3f}" for p, e in sorted(r["errors"].items()))
+              + f" units; lock at cycle {r['lock']} ({r['lock_skip']} with LEARN_SKIP)")
+        bad_all += [f"{c}, learning: {b}" for b in ([] if r["lock"] >= 0 and r["slips"] == 0 and
+                    r["lock"] - r["lock_skip"] <= LEARN_CYCLES_MAX else ["lock late or slips"])]
+        for dlt in FAR_DELTA_HZ:
+            r = far_ramp(c, dlt)
+            rf = far_faults(r)
+            h = r["hops"][1] if len(r["hops"]) > 1 else None
+            print(f"{c:4s} far ramp, the pair (33, 34) {dlt / 1e6:+.1f} MHz off the corner's step: "
+                  + (f"its hop used a step {h[4]:+.3f} units off, settled in HOP0 at level {r['hop0_level']}, "
+                     f"phase within {h[5] * 1e12:.1f} ps in the 400 cycles after, learned after it "
+                     f"{r['errors'].get(33, float('nan')):+.3f} units off; " if h else "")
+                  + f"lock {'held' if not r['unlocked'] else 'fell'}, slips {r['slips']}, longest run "
+                  f"after lock {r['run']}" + ("" if not rf else "; BREAKS: " + "; ".join(rf)))
+            bad_all += [f"{c}, far ramp {dlt / 1e6:+.1f} MHz: {b}" for b in rf]
         for label, err in RAMP_STEPS:
             r = ramp(c, err)
             hops = ", ".join(f"{'up' if h[2] > 0 else 'down'} {h[3] / loop.ONE:.3f} ({h[4]:+.3f}, "

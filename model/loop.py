@@ -34,8 +34,20 @@ window's mean I_set is where the hop should have put it, so the pair's true step
     S = I_pre - I_set (hop up),  S = I_set - I_pre (hop down)
     corr(pair) = clip(round((S - HOP_STEP) / 2^7), -64, 63)    1/8 fine unit, +-8 units
 
-kept in a table of the LEARN_PAIRS most recent pairs (a pair not in it: corr 0, the
-design value); the next hop across the pair, up or down, moves the integrator by S.
+kept in a table of the LEARN_PAIRS most recent pairs (a pair not in it: the last
+correction learned, any pair's, 0 before one is: the corner's offset from HOP_STEP); the
+next hop across the pair, up or down, moves the integrator by S. An unlearned pair's hop
+settles from gear 0's levels (HOP0) starting at the last one (KP0 >> G0_STEPS) when
+locked (T2: level 0's 8 units swung the phase 16 ps a cycle), at the one before it before
+the lock.
+
+Learning hops before the lock (rtl/seq.sv, issue 13 item 6): in gear 2, while the lock
+is not yet allowed, each window that would raise it (the loop settled at this code)
+takes the next step: a hop up across (c0, c0 + 1) and back, then down across
+(c0 - 1, c0) and back, each only for a pair not learned whose hop lands LEARN_MARGIN
+inside the fine range (else that pair is far: a drift of at least 32 - S - LEARN_MARGIN
+units), each settled and learned as a hop in tracking; with nothing left the lock rises.
+LEARN_SKIP = 1 skips it (the transistor loop bench's preload start).
 
 Lock (rtl/lock_detect.sv): in gear 2, windows of LOCK_WIN cycles whose UP count lies
 within LOCK_WIN/2 +- LOCK_WIN/4 and with no run of RUN_LOCK; lock after LOCK_GOOD good
@@ -86,7 +98,22 @@ PARK, G0, G1, G2, HOP0, HOP, RIDE = "park", "g0", "g1", "g2", "hop0", "hop", "ri
 GEAR_OF = {PARK: 3, G0: 0, G1: 1, G2: 2, HOP0: 0, HOP: 1, RIDE: 0}
 SETTLING = (HOP0, HOP, RIDE)   # lock flag held, run monitor blanked (seq's ld_hold)
 LEARN_PAIRS = 4            # learned hop steps kept: the most recent pairs (rtl/loop_filter.sv)
+LEARN_MARGIN = 2 * ONE     # a learning hop is taken only if the integrator lands this far inside the range
 AVG_LOG2 = 7               # tracking's mean integrator: a first-order average over 2^7 cycles (T7)
+UNKNOWN_FROM_LAST = True   # an unlearned pair's step: HOP_STEP with the last correction learned
+HOP0_FROM = "issue13"      # "zero": every unlearned hop from level 0, as before issue 13 (comparisons by hand)
+
+
+def HOP0_LEVEL(regs, locked):
+    """Gear 0's level an unlearned hop's settling (HOP0) starts at: after the lock the last
+    (KP0 >> G0_STEPS, 1 unit), not level 0's 8 units (T2); before it (the learning hops)
+    the one before the last (2 units), which keeps the integrator's swing inside the
+    range the learning hop left (LEARN_MARGIN)."""
+    if HOP0_FROM == "zero":
+        return 0
+    return regs["G0_STEPS"] if locked else max(regs["G0_STEPS"] - 1, 0)
+
+
 CORR_LSB = 1 << 7          # a learned correction's unit: 1/8 fine unit
 CORR_MIN, CORR_MAX = -64, 63  # 7-bit signed: -8.0 .. +7.875 units against HOP_STEP
 
@@ -146,6 +173,7 @@ class Logic:
         self.hops, self.lost, self.shifts = 0, False, []
         # learned hop steps: LEARN_PAIRS entries [pair, corr] (None: empty), filled in turn
         self.learned, self.lptr = [None] * LEARN_PAIRS, 0
+        self.last_corr = 0        # the last correction learned: an unlearned pair's estimate
         self.pend = None          # (pair, direction, I_pre) of a hop in gear 2, until it is learned
         self.hop_q, self.known_q = False, False  # the hop flop and its step's origin (seq acts on it next edge)
         self.rarm = True          # no good window since the lock rose: no ride
@@ -156,6 +184,14 @@ class Logic:
         self.iavg = self.integ << AVG_LOG2   # tracking's mean integrator (2^-AVG_LOG2 LSB): the ride's start
         self.hop_log = []         # per hop: (cycle, pair, direction +1 up / -1 down, step used, gear)
         self.level = 0            # gear 0's step: gains KP0 >> level, KI0 >> level
+        # learning hops before the lock (seq, issue 13 item 6): the step of learning (0 up
+        # next, 1 back down, 2 down next, 3 back up, 4 done: the lock may rise), the lock code
+        self.lrn, self.c0 = (4 if regs.get("LEARN_SKIP", 0) else 0), code0
+        self.force_q = 0          # seq's forced hop for the next edge: +1 up, -1 down
+        self.ready_q = False      # lock_detect: a window would have raised the lock (not yet allowed)
+        self.lock_set_q = False   # seq: nothing (more) to learn, raise the lock now
+        self.learn_log = []       # per learning hop: (cycle, pair, direction)
+        self.hop0_log = []        # per entry into HOP0: (cycle, state before, level)
         self.k = 0
 
     @property
@@ -182,9 +218,12 @@ class Logic:
         return None
 
     def hop_step(self, pair):
-        """The step a hop across (pair, pair + 1) moves the integrator by, LSB."""
+        """The step a hop across (pair, pair + 1) moves the integrator by, LSB: the pair's
+        learned step, else HOP_STEP with the last correction learned (any pair: the
+        corner's offset from the design value; 0 before anything is learned)."""
         i = self._entry(pair)
-        return max(0, self.r["HOP_STEP"] + (self.learned[i][1] * CORR_LSB if i is not None else 0))
+        corr = self.learned[i][1] if i is not None else (self.last_corr if UNKNOWN_FROM_LAST else 0)
+        return max(0, self.r["HOP_STEP"] + corr * CORR_LSB)
 
     def _learn(self, i_set):
         """The loop settled after a hop in gear 2 with the integrator at i_set: the pair's step."""
@@ -195,7 +234,36 @@ class Logic:
         if i is None:
             i, self.lptr = self.lptr, (self.lptr + 1) % LEARN_PAIRS
         self.learned[i] = [pair, corr]
+        self.last_corr = corr
         self.pend = None
+
+    def _learn_step(self, can_up, can_dn):
+        """seq's learning sequence, one step at each ready: hop up across (c0, c0 + 1) and
+        back, then down across (c0 - 1, c0) and back, each pair only when it is not learned
+        and the hop lands inside the range; when nothing is left, the lock rises."""
+        if self.lrn == 0:
+            self.c0 = self.code
+            if can_up:
+                self.force_q, self.lrn = 1, 1
+                return
+            self.lrn = 2
+        elif self.lrn == 1:
+            self.lrn = 2
+            if self.code == self.c0 + 1:
+                self.force_q = -1
+                return
+        elif self.lrn == 3:
+            self.lrn = 4
+            if self.code == self.c0 - 1:
+                self.force_q = 1
+                return
+        if self.lrn == 2:
+            if self.code == self.c0 and can_dn:
+                self.force_q, self.lrn = -1, 3
+                return
+            self.lrn = 4
+        if self.lrn == 4:
+            self.lock_set_q = True
 
     def _g_limits(self):
         if self.state in (G0, HOP0, RIDE):
@@ -206,6 +274,13 @@ class Logic:
         """One rising edge of clk_fb with the captured decision u = +-1."""
         r, gear = self.r, self.gear
         run = gear != 3
+        lock_prev = self.lock     # the lock flag before this edge (seq reads the register)
+        # loop_filter: the pairs above and below C not learned yet and reachable by a
+        # learning hop (the integrator lands LEARN_MARGIN inside the range), before this edge
+        can_up = (self.code < 63 and self._entry(self.code) is None
+                  and self.integ - self.hop_step(self.code) >= LEARN_MARGIN)
+        can_dn = (self.code > 0 and self._entry(self.code - 1) is None
+                  and self.integ + self.hop_step(self.code - 1) <= INT_MAX - LEARN_MARGIN)
         # --- seq: the shift decision (from the window that closed on the last edge)
         shift = learn = False
         nxt = self.state
@@ -237,14 +312,17 @@ class Logic:
             integ = self.integ + self._ki(gear) * u
             margin = r["CENTRE_MARGIN"] * ONE if self.state == G0 else 0   # fine centring in gear 0
             direction = 0
-            if integ > INT_MAX - margin and self.code < 63:
+            force = self.force_q if gear == 2 else 0   # seq's learning hop (tracking only)
+            if (integ > INT_MAX - margin or force > 0) and self.code < 63:
                 direction, pair = 1, self.code
-            elif integ < margin and self.code > 0:
+            elif (integ < margin or force < 0) and self.code > 0:
                 direction, pair = -1, self.code - 1
             if direction:
                 known = self._entry(pair) is not None
                 step = self.hop_step(pair)
                 self.hop_log.append((self.k, pair, direction, step, gear))
+                if force:
+                    self.learn_log.append((self.k, pair, direction))
                 # a hop in tracking keeps where the integrator was; any other hop ends a pending learn
                 self.pend = (pair, direction, integ) if gear == 2 else None
                 self.code += direction
@@ -289,7 +367,8 @@ class Logic:
         self.hop_q, self.known_q = hop, (hop and known)
         # --- lock_detect (gear 2; held through a hop's settling and a ride-through; the ride's
         # flags act on seq and loop_filter on the next edge, as the registers do)
-        self.lost, ride, rkeep = False, False, False
+        self.lost, ride, rkeep, ready = False, False, False, False
+        lock_set, self.lock_set_q = self.lock_set_q, False
         if self.state == G2:
             self.lrun = self.lrun + 1 if (self.lrun and u == self.llast) else 1
             self.llast = u
@@ -312,10 +391,15 @@ class Logic:
                     good = (not spoil) and lo <= ups <= hi
                     self.lgood = min(self.lgood + 1, 15) if good else 0
                     if good and self.lgood >= r["LOCK_GOOD"]:
-                        self.lock = True
+                        if self.lrn == 4:
+                            self.lock = True
+                        else:
+                            ready = True     # learning first: seq hops, or lets the lock rise
                     self.lwin, self.lups, self.lspoil = 0, 0, False
                 else:
                     self.lwin, self.lups, self.lspoil = self.lwin + 1, ups, spoil
+                if lock_set:
+                    self.lock = True                 # seq: nothing (more) to learn
                 if ride:
                     self.lrun = 0                    # the ride's run counts from here
                     rkeep, self.rrep = self.rrep, True
@@ -341,6 +425,12 @@ class Logic:
             self.lwin = self.lups = self.lgood = self.lrun = 0
             self.lspoil, self.lock, self.rarm, self.rrep = False, False, True, False
         ride_q, self.ride_q, self.rkeep_q = self.ride_q, ride, rkeep
+        ready_q, self.ready_q = self.ready_q, ready
+        # --- seq: the learning hops before the lock (on lock_detect's ready: a window that
+        # would have raised the lock, so the loop has settled at this code)
+        self.force_q = 0
+        if self.state == G2 and ready_q and not hop_q and self.lrn < 4:
+            self._learn_step(can_up, can_dn)
         # --- seq: next state (on the hop flop: the edge after the hop)
         if self.state == G2:
             if self.lost:
@@ -359,8 +449,13 @@ class Logic:
         elif nxt != self.state:
             if shift:
                 self.shifts.append((self.k, self.state, nxt))
-            if nxt in (G0, HOP0, RIDE):
+            if nxt in (G0, RIDE):
                 self.level = 0
+            elif nxt == HOP0:
+                self.level = HOP0_LEVEL(r, lock_prev)
+                self.hop0_log.append((self.k, self.state, self.level))
+            if nxt == G0:
+                self.lrn = 4 if r.get("LEARN_SKIP", 0) else 0   # a re-phase: learn again what is not known
             self.state, self.cnt = nxt, 0
             if nxt in (HOP0, HOP, RIDE):
                 self.wcnt = self.wsum = self.wmax = self.wrun = self.wups = 0

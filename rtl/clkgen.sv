@@ -90,6 +90,14 @@ module clkgen #(
   logic        lost;          // lock_detect lost lock
   logic        ride;          // lock_detect: a run of RUN_RIDE while locked (T7)
   logic        ride_keep;     // lock_detect: with ride, a repeated ride keeps the integrator
+  logic        ld_ready;      // lock_detect: a window would raise the lock (learning first)
+  logic        lock_en;       // seq: the lock may rise
+  logic        lock_set;      // seq: raise the lock now
+  logic        force_up;      // seq: a learning hop up
+  logic        force_dn;      // seq: a learning hop down
+  logic        can_up;        // loop_filter: the pair above C may be learned
+  logic        can_dn;        // loop_filter: the pair below C may be learned
+  logic        cfg_learn_skip;
   logic        ld_ride;       // seq: a ride-through runs
   logic        ride_go;       // seq: this edge enters the ride
   logic [15:0] int_q;         // integrator
@@ -203,6 +211,7 @@ module clkgen #(
     .cfg_g0_steps      (cfg_g0_steps),
     .cfg_g1_min        (cfg_g1_min),
     .cfg_g1_max        (cfg_g1_max),
+    .cfg_learn_skip    (cfg_learn_skip),
     .win_done          (win_done),
     .win_alt           (win_alt),
     .search_done       (bs_done),
@@ -212,6 +221,11 @@ module clkgen #(
     .hop_known         (hop_known),
     .lost              (lost),
     .ride              (ride),
+    .ready             (ld_ready),
+    .lock              (lock),
+    .can_up            (can_up),
+    .can_dn            (can_dn),
+    .c                 (lf_c),
     .ref_lost          (ref_lost),
     .open_req          (open_req),
     .load              (load),
@@ -230,6 +244,10 @@ module clkgen #(
     .ld_hold           (ld_hold),
     .ld_ride           (ld_ride),
     .ride_go           (ride_go),
+    .force_up          (force_up),
+    .force_dn          (force_dn),
+    .lock_en           (lock_en),
+    .lock_set          (lock_set),
     .dsm_freeze        (dsm_freeze),
     .mon_restart       (mon_restart),
     .open_ack          (open_ack),
@@ -250,6 +268,10 @@ module clkgen #(
     .ride              (ld_ride),
     .ride_go           (ride_go),
     .ride_keep         (ride_keep),
+    .force_up          (force_up),
+    .force_dn          (force_dn),
+    .can_up            (can_up),
+    .can_dn            (can_dn),
     .load              (load),
     .load_c            (load_c),
     .load_int          (load_int),
@@ -313,10 +335,13 @@ module clkgen #(
     .cfg_run_lock  (cfg_run_lock),
     .cfg_run_max   (cfg_run_max),
     .cfg_run_ride  (cfg_run_ride),
+    .lock_en       (lock_en),
+    .lock_set      (lock_set),
     .lock          (lock),
     .lost          (lost),
     .ride          (ride),
     .ride_keep     (ride_keep),
+    .ready         (ld_ready),
     .longest_run   (longest_run)
   );
 
@@ -524,6 +549,7 @@ module clkgen #(
     .cfg_man_band        (cfg_man_band),
     .cfg_man_c           (cfg_man_c),
     .cfg_lock_rule       (cfg_lock_rule),
+    .cfg_learn_skip      (cfg_learn_skip),
     .cfg_search_settle   (cfg_search_settle),
     .cfg_search_margin   (cfg_search_margin),
     .cfg_mon_slice       (cfg_mon_slice),

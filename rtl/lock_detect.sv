@@ -35,6 +35,10 @@
 // integral has been moving to the new frequency, instead of tracking's mean. In the ride (ride_mode, with hold) the windows are blanked and
 // the lock kept, but the run still counts: a run of RUN_MAX that the ride can't
 // end, or a whole count window outside its limits, drops the lock (lost).
+// Learning before the lock (seq, issue 13 item 6): the lock rises on a good
+// window only while lock_en is high; else the window pulses ready and seq hops
+// to learn a neighbouring pair, or, with nothing (more) to learn, pulses
+// lock_set, which raises the lock on the next edge.
 // enable: gear 2 is running. hold: a hop in tracking is settling (R3) or a ride
 // runs: the checks and the windows are blanked and the lock flag is kept.
 // Neither: all cleared, lock low.
@@ -59,10 +63,13 @@ module lock_detect (
   input  logic [7:0] cfg_run_lock,   // a run this long spoils a window (default 24)
   input  logic [7:0] cfg_run_max,    // a run this long drops lock (default 96)
   input  logic [7:0] cfg_run_ride,   // a run this long while locked rides through (default 48)
+  input  logic       lock_en,        // seq: the lock may rise on a good window (learning done)
+  input  logic       lock_set,       // seq: raise the lock now (nothing more to learn)
   output logic       lock,           // lock flag
   output logic       lost,           // one-cycle pulse: loss of lock (run or count) in gear 2 or a ride
   output logic       ride,           // one-cycle pulse: a run of RUN_RIDE while locked in gear 2
   output logic       ride_keep,      // with ride: another ride ran since the last good window
+  output logic       ready,          // one-cycle pulse: a window would have raised the lock (lock_en low)
   output logic [7:0] longest_run     // longest run of equal decisions since gear 2 was entered
 );
 
@@ -88,6 +95,7 @@ module lock_detect (
   logic       rule_phase; // LOCK_RULE bit 0
   logic       rule_count; // LOCK_RULE bit 1
   logic       ride_d;     // this decision starts a ride-through
+  logic       rise;       // this window raises the phase criteria
   logic       ride_rep;   // a ride ran and no good window since
   logic       ride_arm;   // no good window since the lock rose: no ride
 
@@ -110,10 +118,11 @@ module lock_detect (
     count_ok  = !rule_count || (rule_phase ? (cnt_full ? freq_ok : (part_in && part_ok))
                                            : (cnt_full && freq_ok));
     ride_d    = lock && !ride_arm && rule_phase && !(run_bad || count_bad) && (run_d >= cfg_run_ride);
+    rise      = win_end && good && ({1'b0, good_cnt} + 5'd1 >= {1'b0, cfg_lock_good});
     plock_d   = plock;
     if (run_bad || count_bad)
       plock_d = 1'b0;
-    else if (win_end && good && ({1'b0, good_cnt} + 5'd1 >= {1'b0, cfg_lock_good}))
+    else if ((rise && lock_en) || lock_set)
       plock_d = 1'b1;
   end
 
@@ -132,8 +141,10 @@ module lock_detect (
       ride_arm    <= 1'b1;
       ride_rep    <= 1'b0;
       ride_keep   <= 1'b0;
+      ready       <= 1'b0;
       longest_run <= 8'd0;
     end else if (enable && !hold) begin
+      ready     <= rule_phase && rise && !lock_en && !(run_bad || count_bad);
       ride      <= ride_d;
       ride_keep <= ride_d && ride_rep;
       if (ride_d)
@@ -178,6 +189,7 @@ module lock_detect (
       // ride: windows blanked, lock kept; a run of RUN_MAX or a bad count drops it
       ride      <= 1'b0;
       ride_keep <= 1'b0;
+      ready     <= 1'b0;
       win_cnt  <= 8'd0;
       ups      <= 8'd0;
       spoiled  <= 1'b0;
@@ -203,6 +215,7 @@ module lock_detect (
       lost     <= 1'b0;
       ride     <= 1'b0;
       ride_keep <= 1'b0;
+      ready    <= 1'b0;
       if (!hold) begin
         ride_arm    <= 1'b1;
         ride_rep    <= 1'b0;

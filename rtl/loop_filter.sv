@@ -16,7 +16,9 @@
 //   moves its window's sum by it, so its mean stays in one code (R3)
 // Learned hop step (design review R3, second review case 2): the pair (p, p+1)
 // the hop crosses (p = C up, C - 1 down) has the step
-//     S(pair)  = max(0, HOP_STEP + 2^7 corr)         corr from the table, else 0
+//     S(pair)  = max(0, HOP_STEP + 2^7 corr)         corr from the table, else the
+//                                                   last correction learned (any pair: the
+//                                                   corner's offset; 0 until one is learned)
 // The table holds the LEARN_PAIRS most recent pairs: valid, pair, corr (7-bit
 // signed, 1/8 fine unit: -8.0 .. +7.875 units). A hop in gear 2 keeps its pair,
 // direction and the integrator before it (sum: the tracking loop's frequency);
@@ -65,6 +67,10 @@ module loop_filter #(
   input  logic               ride,          // seq RIDE: the integrator holds (integral step 0)
   input  logic               ride_go,       // this edge enters RIDE: the integrator takes tracking's mean
   input  logic               ride_keep,     // with ride_go: a repeated ride keeps the integrator
+  input  logic               force_up,      // seq: a learning hop up this edge (gear 2 only)
+  input  logic               force_dn,      // seq: a learning hop down this edge (gear 2 only)
+  output logic               can_up,        // the pair above C is not learned and a hop up lands LEARN_MARGIN inside
+  output logic               can_dn,        // the same for the pair below C
   input  logic               load,          // preload coarse code, integrator and hop step this edge
   input  logic [5:0]         load_c,        // preload coarse code
   input  logic [15:0]        load_int,      // preload integrator, fine units x 2^FRAC_BITS (0..32.0)
@@ -86,7 +92,8 @@ module loop_filter #(
   localparam logic signed [19:0] INT_MAX = 20'(FINE_UNITS * (1 << FRAC_BITS));  // 32.0 units
 
   localparam int PW = $clog2(LEARN_PAIRS);
-  localparam int AVG_LOG2 = 7;  // tracking's mean integrator: first order over 2^7 cycles (model/loop.py AVG_LOG2)
+  localparam int AVG_LOG2 = 7;
+  localparam logic signed [19:0] LEARN_MARGIN = 20'sd2048;  // 2 units: a learning hop's landing inside the range (model/loop.py)  // tracking's mean integrator: first order over 2^7 cycles (model/loop.py AVG_LOG2)
 
   logic [15+AVG_LOG2:0] avg_q;  // tracking's mean integrator, 2^-AVG_LOG2 LSB
   logic [15:0]          avg_int;  // its whole LSB
@@ -104,6 +111,7 @@ module loop_filter #(
   logic [5:0]         pend_pair;
   logic               pend_up;
   logic signed [19:0] pend_sum;     // the integrator before that hop
+  logic signed [6:0]  last_corr;    // the last correction learned: the estimate for a pair not in the table
 
   logic               up_hit, dn_hit;    // the pairs above and below C are in the table
   logic signed [6:0]  up_corr, dn_corr;
@@ -123,14 +131,15 @@ module loop_filter #(
   logic [15:0]        next_lo;   // next, in the integrator's width (0..32.0 after the clamp)
   logic [5:0]         c_d;       // coarse code after a hop
   logic               hop_d;     // a hop happens this edge
+  logic               up_d;      // the hop (if any) goes up
   logic               run;       // gear 0..2: the loop filter runs
   logic signed [19:0] hi;        // upper hop threshold, 2^-FRAC_BITS units
   logic signed [19:0] lo;        // lower hop threshold
 
   // first table entry holding a pair (lowest index first: the same entry is read and written)
   always_comb begin
-    up_hit = 1'b0; up_corr = 7'sd0;
-    dn_hit = 1'b0; dn_corr = 7'sd0;
+    up_hit = 1'b0; up_corr = last_corr;   // a pair not in the table: the last correction learned
+    dn_hit = 1'b0; dn_corr = last_corr;
     w_hit  = 1'b0; w_idx   = t_ptr;
     for (int i = LEARN_PAIRS - 1; i >= 0; i--) begin
       if (t_valid[i] && t_pair[i] == c)          begin up_hit = 1'b1; up_corr = t_corr[i]; end
@@ -149,6 +158,9 @@ module loop_filter #(
     else if (c_raw < -14'sd64) c_new = -7'sd64;
     else                       c_new = 7'(c_raw);
     do_learn = shift && learn && pend_v;
+    // learning hops before the lock (seq): the pair not learned yet, the landing inside
+    can_up = (c != 6'd63) && !up_hit && ($signed({4'd0, int_q}) - step_up >= LEARN_MARGIN);
+    can_dn = (c != 6'd0)  && !dn_hit && ($signed({4'd0, int_q}) + step_dn <= INT_MAX - LEARN_MARGIN);
   end
 
   always_comb begin
@@ -167,14 +179,15 @@ module loop_filter #(
     known_d = 1'b0;
     lo    = (gear == 2'd0 && !settle) ? $signed({6'd0, cfg_centre_margin, 10'd0}) : 20'sd0;
     hi    = INT_MAX - lo;
-    if (sum > hi) begin                // fine range exhausted upwards: next coarse code up
+    up_d  = (sum > hi) || (force_up && gear == 2'd2);
+    if (up_d) begin                    // fine range exhausted upwards (or a learning hop): next coarse code up
       if (c != 6'd63) begin
         c_d   = c + 6'd1;
         next  = sum - step_up;
         hop_d = 1'b1;
         known_d = up_hit;
       end
-    end else if (sum < lo) begin       // fine range exhausted downwards: next coarse code down
+    end else if ((sum < lo) || (force_dn && gear == 2'd2)) begin   // downwards: next coarse code down
       if (c != 6'd0) begin
         c_d   = c - 6'd1;
         next  = sum + step_dn;
@@ -190,7 +203,7 @@ module loop_filter #(
 
   // The step this edge's hop takes (before the clamp): gear_window moves its sum by it,
   // so a window across the hop averages in the new code (R3). Only when the hop is taken.
-  assign hop_shift = (!load && run && !shift && !ride_go && hop_d) ? ((sum > hi) ? -step_up : step_dn) : 20'sd0;
+  assign hop_shift = (!load && run && !shift && !ride_go && hop_d) ? (up_d ? -step_up : step_dn) : 20'sd0;
 
   always_comb begin
     if (load) begin
@@ -225,6 +238,7 @@ module loop_filter #(
       pend_pair  <= 6'd0;
       pend_up    <= 1'b0;
       pend_sum   <= 20'sd0;
+      last_corr  <= 7'sd0;
       for (int i = 0; i < LEARN_PAIRS; i++) begin
         t_valid[i] <= 1'b0;
         t_pair[i]  <= 6'd0;
@@ -239,6 +253,7 @@ module loop_filter #(
       hop_known  <= 1'b0;
       t_ptr      <= '0;
       pend_v     <= 1'b0;
+      last_corr  <= 7'sd0;
       for (int i = 0; i < LEARN_PAIRS; i++) t_valid[i] <= 1'b0;
     end else begin
       int_q      <= int_d;
@@ -252,14 +267,15 @@ module loop_filter #(
       if (run && !shift && !ride_go && hop_d) begin
         // a hop in tracking waits for its settling's end; any other hop drops it
         pend_v    <= (gear == 2'd2);
-        pend_pair <= (sum > hi) ? c : c - 6'd1;
-        pend_up   <= (sum > hi);
+        pend_pair <= up_d ? c : c - 6'd1;
+        pend_up   <= up_d;
         pend_sum  <= sum;
       end else if (do_learn) begin
         pend_v         <= 1'b0;
         t_valid[w_idx] <= 1'b1;
         t_pair[w_idx]  <= pend_pair;
         t_corr[w_idx]  <= c_new;
+        last_corr      <= c_new;
         if (!w_hit) t_ptr <= (t_ptr == PW'(LEARN_PAIRS - 1)) ? '0 : t_ptr + 1'b1;
       end
     end

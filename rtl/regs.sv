@@ -126,6 +126,7 @@ module regs
   output logic               cfg_man_band,      // MAN_BAND
   output logic [5:0]         cfg_man_c,         // MAN_C
   output logic [1:0]         cfg_lock_rule,     // LOCK_RULE
+  output logic               cfg_learn_skip,    // LEARN_SKIP
   // [search]
   output logic [7:0]         cfg_search_settle, // SEARCH_SETTLE
   output logic [3:0]         cfg_search_margin, // SEARCH_MARGIN
@@ -175,6 +176,7 @@ module regs
   localparam logic [5:0] R_MAN_BAND       = 6'd36;
   localparam logic [5:0] R_MAN_C          = 6'd37;
   localparam logic [5:0] R_LOCK_RULE      = 6'd38;
+  localparam logic [5:0] R_LEARN_SKIP     = 6'd39;
   localparam logic [5:0] R_SEARCH_SETTLE  = 6'd40;
   localparam logic [5:0] R_SEARCH_MARGIN  = 6'd41;
   localparam logic [5:0] R_MON_SLICE      = 6'd44;
@@ -225,6 +227,7 @@ module regs
       R_MAN_BAND:       row = {1'b1, 16'(MAN_BAND_RST),       16'd0,  16'd1};
       R_MAN_C:          row = {1'b1, 16'(MAN_C_RST),          16'd0,  16'd63};
       R_LOCK_RULE:      row = {1'b1, 16'(LOCK_RULE_RST),      16'd1,  16'd3};
+      R_LEARN_SKIP:     row = {1'b1, 16'(LEARN_SKIP_RST),     16'd0,  16'd1};
       R_SEARCH_SETTLE:  row = {1'b1, 16'(SEARCH_SETTLE_RST),  16'd1,  16'd255};
       R_SEARCH_MARGIN:  row = {1'b1, 16'(SEARCH_MARGIN_RST),  16'd0,  16'd15};
       R_MON_SLICE:      row = {1'b1, 16'(MON_SLICE_RST),      16'd1,  16'd32};    // window of 8 slices: up to 1024 reference cycles
@@ -591,6 +594,7 @@ module regs
   assign cfg_man_band       = cfg_fb[R_MAN_BAND][0];
   assign cfg_man_c          = cfg_fb[R_MAN_C][5:0];
   assign cfg_lock_rule      = cfg_fb[R_LOCK_RULE][1:0];
+  assign cfg_learn_skip     = cfg_fb[R_LEARN_SKIP][0];
   assign cfg_search_settle  = cfg_fb[R_SEARCH_SETTLE][7:0];
   assign cfg_search_margin  = cfg_fb[R_SEARCH_MARGIN][3:0];
   assign cfg_mon_slice      = cfg_fb[R_MON_SLICE][5:0];

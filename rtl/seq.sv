@@ -39,6 +39,19 @@
 // run moved it): a phase hit moved no frequency. lock_detect still counts the
 // ride's run (ld_ride): a run of RUN_MAX that the ride can't end, or a count
 // outside its window, drops the lock (lost) and re-phases.
+// Learning hops before the lock (issue 13 item 6, review T2): in G2, while the
+// lock is not yet allowed (lock_en low), each window that would raise it
+// (lock_detect's ready: the loop has settled at this code) takes the next step:
+// at the lock code c0, a hop up across (c0, c0 + 1) when that pair is not
+// learned and the hop lands inside the fine range (loop_filter's can_up), then
+// the hop back down; then a hop down across (c0 - 1, c0) (can_dn) and back up.
+// Each hop is a loop_filter hop in tracking (force_up, force_dn the edge
+// after), settles as any other hop (HOP0 from the level before gear 0's last
+// when its pair is not learned, then HOP) and is learned at the shift back to G2. When no step is left (lrn = 4),
+// lock_set has the lock rise at once. LEARN_SKIP = 1 (the loop bench after a
+// preload) skips it all; a re-phase starts it again, for the pairs not known.
+// A hop after the lock across a pair not learned yet settles from gear 0's
+// last level (KP0 >> G0_STEPS, 1 unit), not level 0's 8 units (T2).
 // Loss of lock (lost: a run of RUN_MAX, or the frequency count outside its
 // window): re-acquire from the kept codes: re-phase, G0 (from level 0), G1, G2
 // (second review, case 3: gear 0 after every re-phase).
@@ -74,6 +87,7 @@ module seq (
   input  logic [1:0]  cfg_g0_steps,      // gear 0: levels of halved gains before gear 1
   input  logic [15:0] cfg_g1_min,        // gear 1 (and after a hop in tracking): cycles before it may shift
   input  logic [15:0] cfg_g1_max,        // gear 1: cycles after which it shifts anyway
+  input  logic        cfg_learn_skip,    // 1: no learning hops before the lock
   input  logic        win_done,          // gear_window: a window closed on the last edge
   input  logic        win_alt,           // gear_window: its decisions alternate
   input  logic        search_done,       // band_search: result ready
@@ -83,6 +97,11 @@ module seq (
   input  logic        hop_known,         // with hop: the hop's step was learned
   input  logic        lost,              // lock_detect: loss of lock in gear 2 or a ride
   input  logic        ride,              // lock_detect: a run of RUN_RIDE while locked in gear 2
+  input  logic        ready,             // lock_detect: a window would raise the lock (lock_en low)
+  input  logic        lock,              // lock_detect: the lock flag
+  input  logic        can_up,            // loop_filter: a learning hop up is needed and lands inside
+  input  logic        can_dn,            // loop_filter: the same, down
+  input  logic [5:0]  c,                 // loop_filter: the coarse code
   input  logic        ref_lost,          // monitor: lost reference (level)
   input  logic        open_req,          // selftest: park the loop
   output logic        load,              // load the codes this cycle
@@ -101,6 +120,10 @@ module seq (
   output logic        ld_hold,           // lock_detect blanked, lock kept (hop settling, HOP0 or HOP; RIDE)
   output logic        ld_ride,           // RIDE: lock_detect counts the ride's run; loop_filter holds the integrator
   output logic        ride_go,           // this edge enters RIDE: loop_filter loads tracking's mean integrator
+  output logic        force_up,          // loop_filter: a learning hop up on the next edge
+  output logic        force_dn,          // loop_filter: a learning hop down on the next edge
+  output logic        lock_en,           // lock_detect: the lock may rise (learning done or skipped)
+  output logic        lock_set,          // lock_detect: nothing (more) to learn, the lock rises now
   output logic        dsm_freeze,        // dsm holds acc and F (lost reference, self-test)
   output logic        mon_restart,       // monitor: discard the frequency window
   output logic        open_ack,          // selftest: the loop is parked
@@ -134,6 +157,10 @@ module seq (
   logic        g_ready;    // the gear in force may step on at this window's end
   logic        g_timeout;  // the gear in force has run its G_MAX cycles
   logic        running;    // G0, G1, G2, HOP0 or HOP
+  logic [2:0]  lrn;        // learning: 0 up next, 1 back down, 2 down next, 3 back up, 4 done
+  logic [5:0]  c0;         // the lock code the learning hops leave from
+  logic [2:0]  lrn_d;
+  logic        fup_d, fdn_d, lset_d;
 
   always_comb begin
     cnt_next  = {1'b0, cnt} + 17'd1;
@@ -195,6 +222,28 @@ module seq (
       default:    state_d = S_START;
     endcase
     win_clear = shift || (state_d != state);
+    // the learning step (model/loop.py Logic._learn_step)
+    lrn_d  = lrn;
+    fup_d  = 1'b0;
+    fdn_d  = 1'b0;
+    lset_d = 1'b0;
+    if (state == S_G2 && ready && !hop && lrn != 3'd4) begin
+      case (lrn)
+        3'd0:    if (can_up) begin fup_d = 1'b1; lrn_d = 3'd1; end
+                 else if (can_dn) begin fdn_d = 1'b1; lrn_d = 3'd3; end
+                 else begin lrn_d = 3'd4; lset_d = 1'b1; end
+        3'd1:    if (c == c0 + 6'd1) begin fdn_d = 1'b1; lrn_d = 3'd2; end
+                 else if (c == c0 && can_dn) begin fdn_d = 1'b1; lrn_d = 3'd3; end
+                 else begin lrn_d = 3'd4; lset_d = 1'b1; end
+        3'd2:    if (c == c0 && can_dn) begin fdn_d = 1'b1; lrn_d = 3'd3; end
+                 else begin lrn_d = 3'd4; lset_d = 1'b1; end
+        default: begin                  // 3: back up
+                   lrn_d = 3'd4;
+                   if (c == c0 - 6'd1) fup_d = 1'b1;
+                   else lset_d = 1'b1;
+                 end
+      endcase
+    end
     ride_go   = (state == S_G2) && (state_d == S_RIDE);
   end
 
@@ -213,6 +262,11 @@ module seq (
       ld_enable    <= 1'b0;
       ld_hold      <= 1'b0;
       ld_ride      <= 1'b0;
+      lrn          <= 3'd0;
+      c0           <= 6'd32;
+      force_up     <= 1'b0;
+      force_dn     <= 1'b0;
+      lock_set     <= 1'b0;
       dsm_freeze   <= 1'b0;
       mon_restart  <= 1'b1;
       open_ack     <= 1'b0;
@@ -228,13 +282,26 @@ module seq (
       ld_enable    <= (state_d == S_G2);
       ld_hold      <= (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_RIDE);
       ld_ride      <= (state_d == S_RIDE);
+      force_up     <= fup_d;
+      force_dn     <= fdn_d;
+      lock_set     <= lset_d;
+      if (state_d == S_G0 && state != S_G0)
+        lrn <= cfg_learn_skip ? 3'd4 : 3'd0;   // a re-phase: learn again what is not known
+      else
+        lrn <= lrn_d;
+      if (state == S_G2 && ready && !hop && lrn == 3'd0)
+        c0 <= c;
       dsm_freeze   <= (state_d == S_LOST) || (state_d == S_ST);
       mon_restart  <= !((state_d == S_G0) || (state_d == S_G1) || (state_d == S_G2)
                         || (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_RIDE)
                         || (state_d == S_ST))
                       || (state == S_G0 && state_d == S_G1);   // the pull-in left out
       open_ack     <= (state_d == S_ST);
-      if (state_d != S_G0 && state_d != S_HOP0 && state_d != S_RIDE)
+      if (state == S_G2 && state_d == S_HOP0)
+        // an unlearned hop settles from gear 0's last level after the lock (T2), from the
+        // one before it before the lock (the learning hops)
+        level <= lock ? cfg_g0_steps : ((cfg_g0_steps == 2'd0) ? 2'd0 : cfg_g0_steps - 2'd1);
+      else if (state_d != S_G0 && state_d != S_HOP0 && state_d != S_RIDE)
         level <= 2'd0;
       else if ((state == S_G0 || state == S_HOP0 || state == S_RIDE) && shift && level != cfg_g0_steps)
         level <= level + 2'd1;          // gear 0's next level: half the gains
@@ -248,5 +315,6 @@ module seq (
   end
 
   assign state_q = state;
+  assign lock_en = (lrn == 3'd4);
 
 endmodule

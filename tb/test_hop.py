@@ -6,8 +6,9 @@ test_learned_hop_against_model
     The loop locks at C = 40 with the integrator near the top of the fine range; the
     DCO then drifts slower (a temperature ramp) until the fine range overflows and C
     hops to 41, and back faster until it hops down to 40 again. The DCO's coarse step
-    is 30 % above HOP_STEP, then 30 % below. The first hop moves the integrator by HOP_STEP (the pair is
-    not learned: its settling runs gear 0's levels, HOP0, then gear 1, HOP); at the
+    is 30 % above HOP_STEP, then 30 % below. LEARN_SKIP = 1 (no learning hops before the
+    lock), so the first hop moves the integrator by HOP_STEP (the pair is not learned: its
+    settling runs gear 0's levels from the last, HOP0, then gear 1, HOP); at the
     shift back to gear 2 the pair's step is learned; the second hop across the same
     pair moves the integrator by the learned step, within 1/4 unit of the DCO's, and
     settles in gear 1 alone. The lock flag holds from the first lock to the end, and the
@@ -88,7 +89,7 @@ async def start_in_gear0(dut, regs):
         if val(dut.gear) == 0:
             break
     assert val(dut.gear) == 0, "gear 0 not reached"
-    return loop_model.Logic(REG, val(dut.c), val(dut.u_lf.int_q), val(dut.u_dsm.acc_q), state=loop_model.G0)
+    return loop_model.Logic(regs, val(dut.c), val(dut.u_lf.int_q), val(dut.u_dsm.acc_q), state=loop_model.G0)
 
 
 @cocotb.test()
@@ -100,7 +101,9 @@ async def test_learned_hop_against_model(dut, step_error):
     s_units = step_hz / kf
     dco = loop_model.Dco(f0_hz=4.0e9 - I_LOCK * kf, code0=C0, kfine_hz=kf, kp_acq_hz=410.1e3,
                          kp_trk_hz=103.2e3, coarse_step_hz=step_hz)
-    regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=int(I_LOCK * UNIT), PRE_FRAC=0)
+    # LEARN_SKIP: no learning hops before the lock, so the ramp's first hop after the lock
+    # crosses a pair not learned (tb/test_learn.py has the learning hops)
+    regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=int(I_LOCK * UNIT), PRE_FRAC=0, LEARN_SKIP=1)
     lg = await start_in_gear0(dut, regs)
     # the drift: flat until locked, slower by (32 - I_LOCK + 2) units (the integrator would
     # need 2 units above the top at C0), then faster until it would need 2 units below 0 at C0 + 1
@@ -108,7 +111,7 @@ async def test_learned_hop_against_model(dut, step_error):
     down_units = (32 + 2 - s_units) + 2            # at C0 + 1: from 34 - S units to -2
     e = 0.3e-9                                      # the re-phase's residue
     drift, phase, k = 0.0, "wait", 0
-    lock_seen, hops, shifts_seen = None, [], []
+    lock_seen, hops, shifts_seen, hop0_levels = None, [], [], []
     while True:
         units = bin(val(dut.f)).count("1")
         code, gear = val(dut.c), val(dut.gear)
@@ -150,7 +153,10 @@ async def test_learned_hop_against_model(dut, step_error):
         if len(lg.hop_log) > n_hops and lock_seen is not None:
             hops.append((k, val(dut.c), lg.hop_log[-1]))
         if lock_seen is not None:
-            shifts_seen.append(val(dut.u_seq.state_q))
+            st = val(dut.u_seq.state_q)
+            if st == 13 and (not shifts_seen or shifts_seen[-1] != 13):
+                hop0_levels.append(val(dut.u_seq.level))
+            shifts_seen.append(st)
         assert k < 40000, "ramp did not end"
     # after the lock, two hops across the pair (C0, C0 + 1): up with HOP_STEP, down with
     # the learned step
@@ -168,7 +174,9 @@ async def test_learned_hop_against_model(dut, step_error):
                else None for i in range(loop_model.LEARN_PAIRS)]
     assert entries == [tuple(x) if x else None for x in lg.learned], f"table {entries}, model {lg.learned}"
     assert entries[0][0] == C0 and abs(entries[0][1] * 128 / UNIT - (s_units - REG["HOP_STEP"] / UNIT)) <= LEARNED_MAX_UNITS
-    # the first hop's settling ran HOP0 then HOP, the second HOP alone
+    # the first hop's settling ran HOP0 (from gear 0's last level, after the lock: T2) then
+    # HOP, the second HOP alone
+    assert hop0_levels and set(hop0_levels) == {REG["G0_STEPS"]}, f"HOP0 entered at levels {hop0_levels}"
     runs = [s for i, s in enumerate(shifts_seen) if i == 0 or s != shifts_seen[i - 1]]
     hop_states = [s for s in runs if s in GEAR_OF_STATE]
     assert hop_states == [13, 9, 9], f"settling states {hop_states}"

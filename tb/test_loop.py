@@ -54,7 +54,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import registers  # noqa: E402
 
 REG = registers.defaults()
-DESIGN = dict(REG, PRELOAD=1, PRE_C=40, PRE_INT=16 * UNIT, PRE_FRAC=0)
+# LEARN_SKIP: these cases drive UPD by hand (no DCO), so no learning hops before the lock
+# (tb/test_learn.py closes the loop for those)
+DESIGN = dict(REG, PRELOAD=1, PRE_C=40, PRE_INT=16 * UNIT, PRE_FRAC=0, LEARN_SKIP=1)
 
 GEAR_PARK = 3
 S_RIDE = 15       # seq's ride-through of a long run on a proven lock (T7)

@@ -31,17 +31,18 @@ import design  # noqa: E402
 # coarse step of 8.7 to 11.8 MHz) the set is the six below: four at slow, one at typ
 # with the step 30 % above HOP_STEP, and one at fast with it 30 % below (a long run of
 # equal decisions and 19 ps after the lock). Which far starts break moves with the
-# steps: the subset test below holds every other start.
+# steps: the subset test below holds every other start. With the learning hops before
+# the lock (issue 13 item 6, 2026-12-22) the typ and fast starts pass (their strict
+# expected misses passed: removed); the four slow ones still break (no lock within
+# design.LOCK_CYCLES_MAX, or a run or phase error after it).
 MISS_REASON = ("acquisition with the coarse step 30 % off HOP_STEP: gear 0's centring hops "
                "(margin 7) move the integrator by HOP_STEP, nothing is learned before tracking, "
                "and gear 0 hops to and fro across the pair and slips, or settles late (R3, open)")
 EXPECTED_MISSES = [
-    ("typ", -28, -1000, 0.3),
     ("slow", -32, 1000, 0.3),
     ("slow", -28, -1000, 0.3),
     ("slow", 28, 1000, 0.3),
     ("slow", 32, 1000, 0.3),
-    ("fast", -28, 1000, -0.3),
 ]
 
 

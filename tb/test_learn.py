@@ -1,0 +1,182 @@
+"""cocotb checks of the learning hops before the lock and of a hop after the lock across a
+pair not learned (issue 13 items 6 and 8, design review T2), on the whole logic
+(clkgen) closed around the loop model's DCO and detector (model/loop.py, the typical
+corner's measured steps: model/design.py CORNER_STEPS), with the model's Logic run
+beside it from the same decisions: C, F, the integrator, the gear and the lock flag
+equal at every clk_fb edge.
+
+test_learning_hops_at_cold_start   from the preload (C = 40, the integrator at 16.0
+                                   units), before the lock flag: a hop up across
+                                   (40, 41) and back, a hop down across (39, 40) and
+                                   back (seq's force_up / force_dn, each settled as a
+                                   hop in tracking and learned at its end); the lock
+                                   rises only after the last; both pairs in the table
+                                   within 1/4 unit of the DCO's step.
+test_learn_skip                    LEARN_SKIP = 1 (the loop bench's preload start): no
+                                   hop before the lock, which rises on the first good
+                                   window in gear 2, as before the learning was built.
+test_unlearned_hop_after_lock      the far ramp (model/design.py far_ramp): after the
+                                   lock and the learning, the DCO drifts until C hops
+                                   up across (40, 41), learned, and on across (41, 42),
+                                   not learned, whose step is the corner's +0.9 MHz:
+                                   that hop moves the integrator by HOP_STEP with the
+                                   last correction learned, settles from gear 0's last
+                                   level (HOP0 at level G0_STEPS, not level 0) and then
+                                   gear 1, with the lock flag held, and its pair is
+                                   learned after it.
+"""
+import sys
+from pathlib import Path
+
+import cocotb
+
+from test_hop import after_rise, start_in_gear0
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import design  # noqa: E402
+import loop as loop_model  # noqa: E402
+import registers  # noqa: E402
+
+REG = registers.defaults()
+UNIT = loop_model.ONE
+C0 = 40
+S_HOP0 = 13
+
+
+def val(sig):
+    v = sig.value
+    return v.to_unsigned() if hasattr(v, "to_unsigned") else int(v)
+
+
+def corner_dco(far_delta_hz=None):
+    st = design.CORNER_STEPS["typ"]
+    steps = {} if far_delta_hz is None else {C0 + 1: st["coarse_step_hz"] + far_delta_hz}
+    return loop_model.Dco(f0_hz=4.0e9 - 16 * st["kfine_hz"], code0=C0, kfine_hz=st["kfine_hz"],
+                          kp_acq_hz=st["kp_acq_hz"], kp_trk_hz=st["kp_trk_hz"],
+                          coarse_step_hz=st["coarse_step_hz"], coarse_steps_hz=steps)
+
+
+async def closed_loop(dut, lg, dco, n, drift=None, watch=None):
+    """n clk_fb edges of the logic around the model's DCO and detector, the model's Logic
+    beside it; drift(k) adds to the DCO's frequency; watch(k) runs at each edge."""
+    e, lock_at = 0.3e-9, None
+    for k in range(n):
+        units = bin(val(dut.f)).count("1")
+        code, gear = val(dut.c), val(dut.gear)
+        got = (code, units, val(dut.u_lf.int_q), gear, val(dut.lock))
+        want = (lg.code, lg.fine, lg.integ, lg.gear, int(lg.lock))
+        assert got == want, f"edge {k}: logic (C, F, int, gear, lock) {got}, model {want}"
+        if lock_at is None and lg.lock:
+            lock_at = k
+        if watch:
+            watch(k, lock_at)
+        d = loop_model.detector(e)
+        dut.upd.value = 1 if d > 0 else 0
+        f = dco.frequency(code, units, d, gear) + (drift(k) if drift else 0.0)
+        e += loop_model.N_DIV / f - loop_model.T_REF_S
+        assert abs(e) < 0.5 * loop_model.T_REF_S, f"cycle slip at edge {k}"
+        await after_rise(dut)
+        lg.edge(d)
+    return lock_at
+
+
+def table(dut):
+    return [(val(dut.u_lf.t_pair[i]), dut.u_lf.t_corr[i].value.to_signed()) if val(dut.u_lf.t_valid[i])
+            else None for i in range(loop_model.LEARN_PAIRS)]
+
+
+@cocotb.test()
+async def test_learning_hops_at_cold_start(dut):
+    """The four learning hops before the lock flag, in the logic as in the model."""
+    dco = corner_dco()
+    regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=16 * UNIT, PRE_FRAC=0)
+    lg = await start_in_gear0(dut, regs)
+    hops = []
+
+    def watch(k, lock_at):
+        if val(dut.u_lf.hop):
+            hops.append((k, val(dut.c), lock_at))
+
+    lock_at = await closed_loop(dut, lg, dco, 1200, watch=watch)
+    assert lock_at is not None and val(dut.lock), "no lock"
+    forced = [(p, dr) for _, p, dr in lg.learn_log]
+    assert forced == [(C0, 1), (C0, -1), (C0 - 1, -1), (C0 - 1, 1)], f"learning hops {forced}"
+    assert all(h[2] is None for h in hops), f"a hop after the lock: (edge, C after, lock at) {hops}"
+    assert lock_at > lg.learn_log[-1][0], "the lock rose before the last learning hop"
+    assert table(dut) == [tuple(x) if x else None for x in lg.learned]
+    s_units = dco.coarse_step_hz / dco.kfine_hz
+    learned = {p: (REG["HOP_STEP"] + corr * 128) / UNIT for p, corr in filter(None, table(dut))}
+    assert set(learned) == {C0, C0 - 1} and all(abs(v - s_units) <= design.LEARNED_MAX_UNITS
+                                                for v in learned.values()), f"learned {learned}, DCO {s_units:.3f}"
+    skip = loop_model.simulate(dco, dict(REG, LEARN_SKIP=1), 1200, e0_s=0.3e-9, int0_lsb=16 * UNIT)
+    dut._log.info("hops (edge, C after) %s, the learning hops at edges %s; lock at edge %d (%d without the learning, LEARN_SKIP); "
+                  "learned steps %s units, the DCO's %.3f", [h[:2] for h in hops], [h[0] for h in lg.learn_log], lock_at,
+                  loop_model.lock_cycle(skip), {p: round(v, 3) for p, v in learned.items()}, s_units)
+
+
+@cocotb.test()
+async def test_learn_skip(dut):
+    """LEARN_SKIP = 1: no hop before the lock."""
+    dco = corner_dco()
+    regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=16 * UNIT, PRE_FRAC=0, LEARN_SKIP=1)
+    lg = await start_in_gear0(dut, regs)
+    g2_hops = []
+
+    def watch(k, lock_at):
+        if val(dut.u_lf.hop) and val(dut.gear) == 2:
+            g2_hops.append(k)
+
+    lock_at = await closed_loop(dut, lg, dco, 400, watch=watch)
+    assert lock_at is not None and val(dut.lock), "no lock"
+    assert not g2_hops and not lg.learn_log and all(x is None for x in table(dut)), (
+        f"hops in gear 2 {g2_hops}, learning hops {lg.learn_log}, table {table(dut)}")
+    # the model before the learning: the lock on the first good window of gear 2
+    g2 = next(k for k, (_, st, _) in enumerate(lg.shifts) if st == loop_model.G1)
+    dut._log.info("LEARN_SKIP: lock at edge %d, no hop in gear 2, table empty (gear 2 from edge %d; "
+                  "%d centring hops in gear 0)", lock_at, lg.shifts[g2][0], val(dut.hops))
+
+
+@cocotb.test()
+async def test_unlearned_hop_after_lock(dut):
+    """A drift across a second pair after the lock: its hop settles from gear 0's last level."""
+    far = 0.9e6
+    dco = corner_dco(far)
+    kf = dco.kfine_hz
+    regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=16 * UNIT, PRE_FRAC=0)
+    lg = await start_in_gear0(dut, regs)
+    rate, top = design.FAR_RATE_HZ, 32.0 + dco.coarse_step_hz / kf + 2.0
+    state = dict(start=None)
+    hop0 = []
+
+    def drift(k):
+        if state["start"] is None:
+            return 0.0
+        need = min(16.0 + (k - state["start"]) * rate / kf, top)
+        return -(need - 16.0) * kf
+
+    def watch(k, lock_at):
+        if lock_at is not None and state["start"] is None and k >= lock_at + 200:
+            state["start"] = k
+        if lock_at is not None:
+            assert val(dut.lock) and val(dut.spine_en), f"lock fell at edge {k}"
+            if val(dut.u_seq.state_q) == S_HOP0 and (not hop0 or hop0[-1][0] != k - 1):
+                hop0.append((k, val(dut.u_seq.level), val(dut.c)))
+            elif val(dut.u_seq.state_q) == S_HOP0:
+                hop0[-1] = (k, hop0[-1][1], hop0[-1][2])
+
+    n = 1200 + int((top - 16.0) * kf / rate) + 800
+    lock_at = await closed_loop(dut, lg, dco, n, drift=drift, watch=watch)
+    after = [(c, p, dr, used) for c, p, dr, used, g in lg.hop_log if c >= lock_at]
+    assert [(p, dr) for _, p, dr, _ in after] == [(C0, 1), (C0 + 1, 1)], f"hops after the lock {after}"
+    used = after[1][3]
+    learned_before = [x for x in lg.learned if x is not None]
+    assert hop0 and all(h[1] == REG["G0_STEPS"] for h in hop0) and hop0[0][2] == C0 + 2, (
+        f"HOP0 after the lock (last edge, level, C) {hop0}")
+    s_far = (dco.coarse_step_hz + far) / kf
+    entry = {p: (REG["HOP_STEP"] + corr * 128) / UNIT for p, corr in filter(None, table(dut))}
+    assert C0 + 1 in entry and abs(entry[C0 + 1] - s_far) <= design.LEARNED_MAX_UNITS, (
+        f"the far pair learned as {entry.get(C0 + 1)}, the DCO's {s_far:.3f}")
+    dut._log.info("after the lock: hops %s; the unlearned pair's hop used %.3f units (the DCO's %.3f), "
+                  "settled in HOP0 at level %d; learned after it %.3f; table %s; lock held %d edges",
+                  [(p, dr) for _, p, dr, _ in after], used / UNIT, s_far, hop0[0][1], entry[C0 + 1],
+                  learned_before, n - lock_at)
