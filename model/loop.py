@@ -319,7 +319,9 @@ class Logic:
                 direction, pair = -1, self.code - 1
             if direction:
                 known = self._entry(pair) is not None
-                step = self.hop_step(pair)
+                # gear 0's centring hops (acquisition) by HOP_STEP alone: with the learned
+                # steps a relock after the learning hopped more and locked later
+                step = r["HOP_STEP"] if self.state == G0 else self.hop_step(pair)
                 self.hop_log.append((self.k, pair, direction, step, gear))
                 if force:
                     self.learn_log.append((self.k, pair, direction))

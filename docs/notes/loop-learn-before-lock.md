@@ -25,6 +25,10 @@ the model equal at every clk_fb edge through the learning and a far ramp).
    (the learning hops) HOP0 starts at the level before the last (2 units).
 3. *An unlearned pair's step* is HOP_STEP with the last correction learned (any pair's:
    the corner's offset from the design value), not HOP_STEP alone; 0 until one is learned.
+   Gear 0's centring hops (acquisition, G0) move by HOP_STEP alone, learned or not: with
+   the learned steps a relock after the learning hopped to and fro more (the model from
+   C 32 at fast with the table filled: 4 to 6 hops against 2 to 4, and later in 4 of 5
+   residues), and the fast corner's relock figure below went from 1.91 to 2.18 us.
 4. LEARN_SKIP (new register, index 39 at 0x19C, bit 0, reset 0): 1 skips the learning
    hops, the lock rising on its first good window as before. tb/loop_cosim.v writes it
    (its parameter LEARN_SKIP, default 1, a fifth APB write after the preloads: the burst
@@ -75,11 +79,15 @@ tests/test_model_hop.py hold them):
   4.09 / 4.34 ps at typ / slow / fast, lock held, against 55.0 / 68.2 / 65.7 ps with the
   logic before issue 13 (loop.HOP0_FROM "zero", loop.UNKNOWN_FROM_LAST False) and 9.85 /
   6.53 / 66.8 ps with LEARN_SKIP (the unlearned first hop from the last level).
-- The model bench's cocotb figures, by hand (tb/figures_clkgen.py on the whole logic,
-  the slow corner's measured steps as the Dco, f0 2 MHz low; not the model bench's fit):
-  lock_time 15.38 -> 17.93 us (row: 25 us), relock 2.104 -> 2.056 us (the stretch row's
-  2 us: still missed; item 8 not mended), freq_step_flag 1.48 -> 1.51 us, ref_loss_flag
-  0.544 us both.
+- The model bench's cocotb figures, by hand (tb/figures_clkgen.py on the whole logic
+  through build/figs.py, not kept; each corner's measured steps as the Dco, f0 2 MHz
+  low; not the model bench's fit; 2026-12-22), bd006df -> this change, typ / slow / fast:
+  lock_time 15.25 / 15.38 / 15.35 -> 18.74 / 17.93 / 18.45 us (row: 25 us);
+  freq_step_flag 1.48 -> 1.51 us; ref_loss_flag 0.544 us unchanged; relock 2.040 /
+  2.104 / 1.912 -> 2.128 / 2.120 / 1.992 us (with the centring hops on the learned
+  steps: 2.064 / 2.056 / 2.184). The relock stretch row (2 us) is not mended (item 8):
+  the figure moves by +-0.2 us with the state the dropout leaves, and the learning
+  neither adds nor removes a step of the relock (the kept code's pairs are known).
 
 **For the model bench (benches/model.py, not changed here).** Its `run_loop` reverses
 the forced drift on `Logic.hops`, which now counts the 2 to 4 learning hops before the
@@ -87,8 +95,12 @@ lock too (as the logic's HOPS counter does); `Logic.learn_log` lists them. Its L
 (600) is close to the learning's lock (the no-hop starts lock at 279 to 585 cycles on
 the corner steps' Dco).
 
+**Item 8.** R3's six broken acquisition starts: four remain (slow, the coarse step 30 %
+above HOP_STEP: tests/test_model_hop.py's strict expected misses), typ's and fast's pass.
+The relock stretch row: not mended (above).
+
 **Cost.** seq: lrn, c0, force_up, force_dn, lock_set (12 flops); lock_detect: ready (1);
 loop_filter: last_corr (7); regs: LEARN_SKIP. `tb/synth.sh` (clkgen, typical Liberty,
-2026-12-22): 11,028 cells and 2,108 flops, against 10,728 and 2,083 after the
+2026-12-22): 10,993 cells and 2,108 flops, against 10,728 and 2,083 after the
 ride-through (docs/notes/loop-ride-through.md) and 10,213 and 2,030 before issue 13
 (bd006df); no latch.
