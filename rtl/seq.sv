@@ -16,7 +16,8 @@
 //   -> re-phase: RPH_REQ (request to rephase, loop parked; gear 0 starts as soon
 //   as rph_done arrives, rephase ends its handshake on its own; RPH_WAIT first
 //   when the last handshake has not ended yet)
-//   -> G0 -> G1 -> G2 (tracking, lock detection).
+//   -> G0 -> G1 -> G2 (tracking, lock detection; the learning hops before the
+//   lock, below), and from G2 the settling states HOP0, HOP and RIDE.
 // Gear shifts (design review L3): gear_window closes a window every 2^WIN_LOG2
 // cycles in gears 0 and 1; at a window's end the sequencer steps on when the
 // gear has run G_MIN cycles and the window alternated, or when it has run
@@ -60,7 +61,7 @@
 // hops frozen, the DSM frozen by dsm_freeze, ACQ = TRK = 0), no re-phase
 // requested (a request in progress is dropped); when ref_lost falls (after
 // fresh ref/4 edges), re-phase and relock from the kept codes.
-// Self-test (selftest's open_req, taken in G0, G1, G2, HOP0 or HOP): ST, parked as in
+// Self-test (selftest's open_req, taken in G0, G1, G2, HOP0, HOP or RIDE): ST, parked as in
 // LOST (C may be overridden by selftest meanwhile), open_ack high; when open_req
 // falls, re-phase and relock from the kept codes.
 // mon_restart is high while the monitor's frequency window must start again:
