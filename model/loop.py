@@ -68,9 +68,10 @@ A phase hit moved no frequency, so the integrator goes back to tracking's mean (
 had moved it) and the proportional alone pulls the phase back; a frequency step within
 tracking's reach takes several rides, the later ones keeping the integrator tracking's
 integral has moved. The ride's run still counts: a run of RUN_MAX in it (a hit beyond
-about 1.2 ns, or a frequency error the proportional can't hold) drops the lock; a lock
-not yet proven does not ride and falls at a run of RUN_MAX, as before. These phase criteria are
-the part of the lock rule the model has. The count criterion (LOCK_RULE bit 1) is the
+1.2 to 2 ns by corner, or a frequency error the proportional can't hold) drops the lock; a lock
+not yet proven does not ride and falls at a run of RUN_MAX, as before.
+
+The lock's phase criteria (above) are the part of the lock rule the model has. The count criterion (LOCK_RULE bit 1) is the
 monitor's, which the model has not: the lock also needs the clk_fb count since gear 1
 began (at least one slice of 32 cycles, the missing slices at their aim; the whole
 256-cycle window once it is in) within MON_CNT_MIN..MAX, which a loop that pulls in
