@@ -34,13 +34,44 @@ window's mean I_set is where the hop should have put it, so the pair's true step
     S = I_pre - I_set (hop up),  S = I_set - I_pre (hop down)
     corr(pair) = clip(round((S - HOP_STEP) / 2^7), -64, 63)    1/8 fine unit, +-8 units
 
-kept in a table of the LEARN_PAIRS most recent pairs (a pair not in it: corr 0, the
-design value); the next hop across the pair, up or down, moves the integrator by S.
+kept in a table of the LEARN_PAIRS most recent pairs (a pair not in it: the last
+correction learned, any pair's, 0 before one is: the corner's offset from HOP_STEP); the
+next hop across the pair, up or down, moves the integrator by S. An unlearned pair's hop
+settles from gear 0's levels (HOP0) starting at the last one (KP0 >> G0_STEPS) when
+locked (T2: level 0's 8 units swung the phase 16 ps a cycle), at the one before it before
+the lock.
+
+Learning hops before the lock (rtl/seq.sv, issue 13 item 6): in gear 2, while the lock
+is not yet allowed, each window that would raise it (the loop settled at this code)
+takes the next step: a hop up across (c0, c0 + 1) and back, then down across
+(c0 - 1, c0) and back, each only for a pair not learned whose hop lands LEARN_MARGIN
+inside the fine range (else that pair is far: a drift of at least 32 - S - LEARN_MARGIN
+units), each settled and learned as a hop in tracking; with nothing left the lock rises.
+LEARN_SKIP = 1 skips it (the transistor loop bench's preload start).
 
 Lock (rtl/lock_detect.sv): in gear 2, windows of LOCK_WIN cycles whose UP count lies
 within LOCK_WIN/2 +- LOCK_WIN/4 and with no run of RUN_LOCK; lock after LOCK_GOOD good
-windows in a row; a run of RUN_MAX drops lock and re-phases. These phase criteria are
-the part of the lock rule the model has. The count criterion (LOCK_RULE bit 1) is the
+windows in a row; a run of RUN_MAX drops lock and re-phases.
+
+Ride-through (design review T7; rtl/lock_detect.sv, rtl/seq.sv, rtl/loop_filter.sv): a
+run of RUN_RIDE while locked, with a good window since the lock rose (a proven lock),
+starts a ride (RIDE) instead of waiting for RUN_MAX:
+
+    I       = A >> AVG_LOG2      on the edge into RIDE (a repeated ride, with no good
+                                 window since the last: I kept)
+    A_k+1   = A_k + I_k - A_k / 2^AVG_LOG2 in gear 2, else I_k+1 2^AVG_LOG2   tracking's mean
+    RIDE    = gear 0's levels (KP0 >> level digital proportional, 8 to 1 units) with the
+              integral step 0 and no centring, lock flag held, run monitor blanked;
+              back to gear 2 after the last level on gear 0's shift rule
+
+A phase hit moved no frequency, so the integrator goes back to tracking's mean (the run
+had moved it) and the proportional alone pulls the phase back; a frequency step within
+tracking's reach takes several rides, the later ones keeping the integrator tracking's
+integral has moved. The ride's run still counts: a run of RUN_MAX in it (a hit beyond
+1.2 to 2 ns by corner, or a frequency error the proportional can't hold) drops the lock; a lock
+not yet proven does not ride and falls at a run of RUN_MAX, as before.
+
+The lock's phase criteria (above) are the part of the lock rule the model has. The count criterion (LOCK_RULE bit 1) is the
 monitor's, which the model has not: the lock also needs the clk_fb count since gear 1
 began (at least one slice of 32 cycles, the missing slices at their aim; the whole
 256-cycle window once it is in) within MON_CNT_MIN..MAX, which a loop that pulls in
@@ -64,9 +95,26 @@ INT_MAX = FINE_UNITS * ONE  # the integrator's top: 32.0 units
 N_DIV = 32
 T_REF_S = 8e-9
 
-PARK, G0, G1, G2, HOP0, HOP = "park", "g0", "g1", "g2", "hop0", "hop"
-GEAR_OF = {PARK: 3, G0: 0, G1: 1, G2: 2, HOP0: 0, HOP: 1}
+PARK, G0, G1, G2, HOP0, HOP, RIDE = "park", "g0", "g1", "g2", "hop0", "hop", "ride"
+GEAR_OF = {PARK: 3, G0: 0, G1: 1, G2: 2, HOP0: 0, HOP: 1, RIDE: 0}
+SETTLING = (HOP0, HOP, RIDE)   # lock flag held, run monitor blanked (seq's ld_hold)
 LEARN_PAIRS = 4            # learned hop steps kept: the most recent pairs (rtl/loop_filter.sv)
+LEARN_MARGIN = 2 * ONE     # a learning hop is taken only if the integrator lands this far inside the range
+AVG_LOG2 = 7               # tracking's mean integrator: a first-order average over 2^7 cycles (T7)
+UNKNOWN_FROM_LAST = True   # an unlearned pair's step: HOP_STEP with the last correction learned
+HOP0_FROM = "issue13"      # "zero": every unlearned hop from level 0, as before issue 13 (comparisons by hand)
+
+
+def HOP0_LEVEL(regs, locked):
+    """Gear 0's level an unlearned hop's settling (HOP0) starts at: after the lock the last
+    (KP0 >> G0_STEPS, 1 unit), not level 0's 8 units (T2); before it (the learning hops)
+    the one before the last (2 units), which keeps the integrator's swing inside the
+    range the learning hop left (LEARN_MARGIN)."""
+    if HOP0_FROM == "zero":
+        return 0
+    return regs["G0_STEPS"] if locked else max(regs["G0_STEPS"] - 1, 0)
+
+
 CORR_LSB = 1 << 7          # a learned correction's unit: 1/8 fine unit
 CORR_MIN, CORR_MAX = -64, 63  # 7-bit signed: -8.0 .. +7.875 units against HOP_STEP
 
@@ -126,10 +174,25 @@ class Logic:
         self.hops, self.lost, self.shifts = 0, False, []
         # learned hop steps: LEARN_PAIRS entries [pair, corr] (None: empty), filled in turn
         self.learned, self.lptr = [None] * LEARN_PAIRS, 0
+        self.last_corr = 0        # the last correction learned: an unlearned pair's estimate
         self.pend = None          # (pair, direction, I_pre) of a hop in gear 2, until it is learned
         self.hop_q, self.known_q = False, False  # the hop flop and its step's origin (seq acts on it next edge)
+        self.rarm = True          # no good window since the lock rose: no ride
+        self.rrep = False         # a ride ran and no good window since: the next ride keeps the integrator
+        self.rkeep_q = False      # with ride_q: that ride keeps the integrator
+        self.ride_q = False       # lock_detect's ride flop: a run of RUN_RIDE in locked tracking (seq acts next edge)
+        self.rides = 0            # ride-throughs started
+        self.iavg = self.integ << AVG_LOG2   # tracking's mean integrator (2^-AVG_LOG2 LSB): the ride's start
         self.hop_log = []         # per hop: (cycle, pair, direction +1 up / -1 down, step used, gear)
         self.level = 0            # gear 0's step: gains KP0 >> level, KI0 >> level
+        # learning hops before the lock (seq, issue 13 item 6): the step of learning (0 up
+        # next, 1 back down, 2 down next, 3 back up, 4 done: the lock may rise), the lock code
+        self.lrn, self.c0 = (4 if regs.get("LEARN_SKIP", 0) else 0), code0
+        self.force_q = 0          # seq's forced hop for the next edge: +1 up, -1 down
+        self.ready_q = False      # lock_detect: a window would have raised the lock (not yet allowed)
+        self.lock_set_q = False   # seq: nothing (more) to learn, raise the lock now
+        self.learn_log = []       # per learning hop: (cycle, pair, direction)
+        self.hop0_log = []        # per entry into HOP0: (cycle, state before, level)
         self.k = 0
 
     @property
@@ -137,6 +200,8 @@ class Logic:
         return GEAR_OF[self.state]
 
     def _ki(self, gear):
+        if self.state == RIDE:
+            return 0              # a phase hit moved no frequency: the integrator holds
         return {0: self.r["KI0"] >> self.level, 1: self.r["KI1"], 2: self.r["KI2"]}.get(gear, 0)
 
     def _units(self, integ, acc, prop):
@@ -154,9 +219,12 @@ class Logic:
         return None
 
     def hop_step(self, pair):
-        """The step a hop across (pair, pair + 1) moves the integrator by, LSB."""
+        """The step a hop across (pair, pair + 1) moves the integrator by, LSB: the pair's
+        learned step, else HOP_STEP with the last correction learned (any pair: the
+        corner's offset from the design value; 0 before anything is learned)."""
         i = self._entry(pair)
-        return max(0, self.r["HOP_STEP"] + (self.learned[i][1] * CORR_LSB if i is not None else 0))
+        corr = self.learned[i][1] if i is not None else (self.last_corr if UNKNOWN_FROM_LAST else 0)
+        return max(0, self.r["HOP_STEP"] + corr * CORR_LSB)
 
     def _learn(self, i_set):
         """The loop settled after a hop in gear 2 with the integrator at i_set: the pair's step."""
@@ -167,10 +235,39 @@ class Logic:
         if i is None:
             i, self.lptr = self.lptr, (self.lptr + 1) % LEARN_PAIRS
         self.learned[i] = [pair, corr]
+        self.last_corr = corr
         self.pend = None
 
+    def _learn_step(self, can_up, can_dn):
+        """seq's learning sequence, one step at each ready: hop up across (c0, c0 + 1) and
+        back, then down across (c0 - 1, c0) and back, each pair only when it is not learned
+        and the hop lands inside the range; when nothing is left, the lock rises."""
+        if self.lrn == 0:
+            self.c0 = self.code
+            if can_up:
+                self.force_q, self.lrn = 1, 1
+                return
+            self.lrn = 2
+        elif self.lrn == 1:
+            self.lrn = 2
+            if self.code == self.c0 + 1:
+                self.force_q = -1
+                return
+        elif self.lrn == 3:
+            self.lrn = 4
+            if self.code == self.c0 - 1:
+                self.force_q = 1
+                return
+        if self.lrn == 2:
+            if self.code == self.c0 and can_dn:
+                self.force_q, self.lrn = -1, 3
+                return
+            self.lrn = 4
+        if self.lrn == 4:
+            self.lock_set_q = True
+
     def _g_limits(self):
-        if self.state in (G0, HOP0):
+        if self.state in (G0, HOP0, RIDE):
             return self.r["G0_MIN"], self.r["G0_MAX"]
         return self.r["G1_MIN"], self.r["G1_MAX"]
 
@@ -178,23 +275,37 @@ class Logic:
         """One rising edge of clk_fb with the captured decision u = +-1."""
         r, gear = self.r, self.gear
         run = gear != 3
+        lock_prev = self.lock     # the lock flag before this edge (seq reads the register)
+        # loop_filter: the pairs above and below C not learned yet and reachable by a
+        # learning hop (the integrator lands LEARN_MARGIN inside the range), before this edge
+        can_up = (self.code < 63 and self._entry(self.code) is None
+                  and self.integ - self.hop_step(self.code) >= LEARN_MARGIN)
+        can_dn = (self.code > 0 and self._entry(self.code - 1) is None
+                  and self.integ + self.hop_step(self.code - 1) <= INT_MAX - LEARN_MARGIN)
         # --- seq: the shift decision (from the window that closed on the last edge)
         shift = learn = False
         nxt = self.state
-        if self.state in (G0, G1, HOP0, HOP) and self.win_done:
+        if self.state in (G0, G1, HOP0, HOP, RIDE) and self.win_done:
             g_min, g_max = self._g_limits()
             if (self.cnt >= g_min and self.win_alt) or self.cnt >= g_max:
                 shift = True
                 # gear 1 ends after a hop in tracking: the window's mean is where the hop
                 # should have put the integrator; learn the pair's step from it
                 learn = self.state == HOP
-                if self.state in (G0, HOP0) and self.level < r["G0_STEPS"] and self.cnt < g_max:
+                if self.state in (G0, HOP0, RIDE) and self.level < r["G0_STEPS"] and self.cnt < g_max:
                     self.level += 1           # gear 0's next step: half the gains
                 else:
-                    nxt = {G0: G1, G1: G2, HOP0: HOP, HOP: G2}[self.state]
+                    nxt = {G0: G1, G1: G2, HOP0: HOP, HOP: G2, RIDE: G2}[self.state]
         # --- loop_filter: integrator, hop, or the window's mean at a shift
         hop = False
-        if shift:
+        # a ride-through starts this edge (seq): the integrator goes back to where it was
+        # before the run began (a phase hit moved no frequency; T7)
+        # a ride that follows another with no good window between (a frequency step, not a
+        # hit) keeps the integrator: tracking's integral has been moving it to the new frequency
+        ride_go = self.state == G2 and self.ride_q and not self.hop_q
+        if ride_go:
+            integ = self.integ if self.rkeep_q else self.iavg >> AVG_LOG2
+        elif shift:
             integ = self.win_mean
             if learn and self.pend is not None:
                 self._learn(self.win_mean)
@@ -202,14 +313,19 @@ class Logic:
             integ = self.integ + self._ki(gear) * u
             margin = r["CENTRE_MARGIN"] * ONE if self.state == G0 else 0   # fine centring in gear 0
             direction = 0
-            if integ > INT_MAX - margin and self.code < 63:
+            force = self.force_q if gear == 2 else 0   # seq's learning hop (tracking only)
+            if (integ > INT_MAX - margin or force > 0) and self.code < 63:
                 direction, pair = 1, self.code
-            elif integ < margin and self.code > 0:
+            elif (integ < margin or force < 0) and self.code > 0:
                 direction, pair = -1, self.code - 1
             if direction:
                 known = self._entry(pair) is not None
-                step = self.hop_step(pair)
+                # gear 0's centring hops (acquisition) by HOP_STEP alone: with the learned
+                # steps a relock after the learning hopped more and locked later
+                step = r["HOP_STEP"] if self.state == G0 else self.hop_step(pair)
                 self.hop_log.append((self.k, pair, direction, step, gear))
+                if force:
+                    self.learn_log.append((self.k, pair, direction))
                 # a hop in tracking keeps where the integrator was; any other hop ends a pending learn
                 self.pend = (pair, direction, integ) if gear == 2 else None
                 self.code += direction
@@ -220,6 +336,12 @@ class Logic:
             integ = self.integ
         prop = (r["KP0"] >> self.level) * u if (gear == 0 and not shift) else 0
         self.fine, self.acc = self._units(integ, self.acc, prop)
+        # the integrator's mean in tracking, first order, 2^AVG_LOG2 cycles (set to the
+        # integrator in every other state, so it starts from each gear 2's first value)
+        if self.state == G2:
+            self.iavg += self.integ - (self.iavg >> AVG_LOG2)
+        else:
+            self.iavg = integ << AVG_LOG2
         integ_before, self.integ = self.integ, integ
         # --- gear_window: runs and the integrator's sum over 2^SHIFT_WIN_LOG2 cycles
         if gear in (0, 1) and not shift:   # (a shift restarts the window)
@@ -246,36 +368,83 @@ class Logic:
             self.win_done = False
         hop_q, known_q = self.hop_q, self.known_q
         self.hop_q, self.known_q = hop, (hop and known)
-        # --- lock_detect (gear 2; held through a hop's settling)
-        self.lost = False
+        # --- lock_detect (gear 2; held through a hop's settling and a ride-through; the ride's
+        # flags act on seq and loop_filter on the next edge, as the registers do)
+        self.lost, ride, rkeep, ready = False, False, False, False
+        lock_set, self.lock_set_q = self.lock_set_q, False
         if self.state == G2:
             self.lrun = self.lrun + 1 if (self.lrun and u == self.llast) else 1
             self.llast = u
             self.longest = max(self.longest, self.lrun)
             ups = self.lups + (u > 0)
             spoil = self.lspoil or self.lrun >= r["RUN_LOCK"]
+            lock_before = self.lock
+            # a run of RUN_MAX drops the lock (a lock with no good window since it rose,
+            # not yet proven, does not ride: it falls at RUN_MAX as before)
             if self.lrun >= r["RUN_MAX"]:
                 self.lock, self.lost, self.lgood = False, True, 0
                 self.lwin, self.lups, self.lspoil = 0, 0, False
-            elif self.lwin + 1 >= r["LOCK_WIN"]:
-                lo = (r["LOCK_WIN"] >> 1) - (r["LOCK_WIN"] >> 2)
-                hi = (r["LOCK_WIN"] >> 1) + (r["LOCK_WIN"] >> 2)
-                good = (not spoil) and lo <= ups <= hi
-                self.lgood = min(self.lgood + 1, 15) if good else 0
-                if good and self.lgood >= r["LOCK_GOOD"]:
-                    self.lock = True
-                self.lwin, self.lups, self.lspoil = 0, 0, False
             else:
-                self.lwin, self.lups, self.lspoil = self.lwin + 1, ups, spoil
-        elif self.state not in (HOP0, HOP):
+                # a long run while locked (and proven): ride it through (T7), lock held
+                ride = self.lock and not self.rarm and self.lrun >= r["RUN_RIDE"]
+                good = False
+                if self.lwin + 1 >= r["LOCK_WIN"]:
+                    lo = (r["LOCK_WIN"] >> 1) - (r["LOCK_WIN"] >> 2)
+                    hi = (r["LOCK_WIN"] >> 1) + (r["LOCK_WIN"] >> 2)
+                    good = (not spoil) and lo <= ups <= hi
+                    self.lgood = min(self.lgood + 1, 15) if good else 0
+                    if good and self.lgood >= r["LOCK_GOOD"]:
+                        if self.lrn == 4:
+                            self.lock = True
+                        else:
+                            ready = True     # learning first: seq hops, or lets the lock rise
+                    self.lwin, self.lups, self.lspoil = 0, 0, False
+                else:
+                    self.lwin, self.lups, self.lspoil = self.lwin + 1, ups, spoil
+                if lock_set:
+                    self.lock = True                 # seq: nothing (more) to learn
+                if ride:
+                    self.lrun = 0                    # the ride's run counts from here
+                    rkeep, self.rrep = self.rrep, True
+                elif good:
+                    self.rrep = False                # a good window: the next ride starts from the mean
+                if not lock_before:
+                    self.rarm = True                 # not locked yet: a lock must prove itself first
+                elif good:
+                    self.rarm = False                # a good window while locked: the next long run may ride
+        elif self.state == RIDE:
+            # windows blanked, lock kept; the run counts from the ride's start and a
+            # run of RUN_MAX that the ride does not end drops the lock
+            self.lwin = self.lups = self.lgood = 0
+            self.lspoil = False
+            self.lrun = self.lrun + 1 if (self.lrun and u == self.llast) else 1
+            self.llast = u
+            if self.lrun >= r["RUN_MAX"]:
+                self.lock, self.lost, self.lrun = False, True, 0
+        elif self.state in (HOP0, HOP):
             self.lwin = self.lups = self.lgood = self.lrun = 0
-            self.lspoil, self.lock = False, False
+            self.lspoil = False
+        else:
+            self.lwin = self.lups = self.lgood = self.lrun = 0
+            self.lspoil, self.lock, self.rarm, self.rrep = False, False, True, False
+        ride_q, self.ride_q, self.rkeep_q = self.ride_q, ride, rkeep
+        ready_q, self.ready_q = self.ready_q, ready
+        # --- seq: the learning hops before the lock (on lock_detect's ready: a window that
+        # would have raised the lock, so the loop has settled at this code)
+        self.force_q = 0
+        if self.state == G2 and ready_q and not hop_q and self.lrn < 4:
+            self._learn_step(can_up, can_dn)
         # --- seq: next state (on the hop flop: the edge after the hop)
         if self.state == G2:
             if self.lost:
                 nxt = G0          # re-phase (outside the model), then gear 0 from the kept codes
             elif hop_q:
                 nxt = HOP if known_q else HOP0   # a learned step settles in gear 1, else from gear 0
+            elif ride_q:
+                nxt = RIDE        # ride-through: gear 0's levels, integrator held, lock held
+                self.rides += 1
+        elif self.state == RIDE and self.lost:
+            nxt = G0              # a run the ride could not end: re-phase
         self.hops += hop
         if shift and nxt == self.state:
             self.shifts.append((self.k, self.state, f"{self.state}/{self.level}"))
@@ -283,10 +452,15 @@ class Logic:
         elif nxt != self.state:
             if shift:
                 self.shifts.append((self.k, self.state, nxt))
-            if nxt in (G0, HOP0):
+            if nxt in (G0, RIDE):
                 self.level = 0
+            elif nxt == HOP0:
+                self.level = HOP0_LEVEL(r, lock_prev)
+                self.hop0_log.append((self.k, self.state, self.level))
+            if nxt == G0:
+                self.lrn = 4 if r.get("LEARN_SKIP", 0) else 0   # a re-phase: learn again what is not known
             self.state, self.cnt = nxt, 0
-            if nxt in (HOP0, HOP):
+            if nxt in (HOP0, HOP, RIDE):
                 self.wcnt = self.wsum = self.wmax = self.wrun = self.wups = 0
         else:
             self.cnt += 1

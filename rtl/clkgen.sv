@@ -88,6 +88,18 @@ module clkgen #(
   logic        hop_known;     // loop_filter: that hop's step was learned
   logic        learn;         // seq: a hop's settling ends, learn its step
   logic        lost;          // lock_detect lost lock
+  logic        ride;          // lock_detect: a run of RUN_RIDE while locked (T7)
+  logic        ride_keep;     // lock_detect: with ride, a repeated ride keeps the integrator
+  logic        ld_ready;      // lock_detect: a window would raise the lock (learning first)
+  logic        lock_en;       // seq: the lock may rise
+  logic        lock_set;      // seq: raise the lock now
+  logic        force_up;      // seq: a learning hop up
+  logic        force_dn;      // seq: a learning hop down
+  logic        can_up;        // loop_filter: the pair above C may be learned
+  logic        can_dn;        // loop_filter: the pair below C may be learned
+  logic        cfg_learn_skip;
+  logic        ld_ride;       // seq: a ride-through runs
+  logic        ride_go;       // seq: this edge enters the ride
   logic [15:0] int_q;         // integrator
   logic [15:0] int_d;         // integrator's next value
   logic signed [7:0] prop_d;  // digital proportional of this edge
@@ -149,7 +161,7 @@ module clkgen #(
   logic [7:0]  cfg_shift_run;
   logic [15:0] cfg_g0_min, cfg_g0_max, cfg_g1_min, cfg_g1_max;
   logic [3:0]  cfg_centre_margin;
-  logic [7:0]  cfg_settle_cycles, cfg_lock_win, cfg_run_lock, cfg_run_max;
+  logic [7:0]  cfg_settle_cycles, cfg_lock_win, cfg_run_lock, cfg_run_max, cfg_run_ride;
   logic [3:0]  cfg_lock_good;
   logic [15:0] cfg_hop_step;
   logic [3:0]  cfg_rph_hold;
@@ -199,6 +211,7 @@ module clkgen #(
     .cfg_g0_steps      (cfg_g0_steps),
     .cfg_g1_min        (cfg_g1_min),
     .cfg_g1_max        (cfg_g1_max),
+    .cfg_learn_skip    (cfg_learn_skip),
     .win_done          (win_done),
     .win_alt           (win_alt),
     .search_done       (bs_done),
@@ -207,6 +220,12 @@ module clkgen #(
     .hop               (hop),
     .hop_known         (hop_known),
     .lost              (lost),
+    .ride              (ride),
+    .ready             (ld_ready),
+    .lock              (lock),
+    .can_up            (can_up),
+    .can_dn            (can_dn),
+    .c                 (lf_c),
     .ref_lost          (ref_lost),
     .open_req          (open_req),
     .load              (load),
@@ -223,6 +242,12 @@ module clkgen #(
     .trk               (trk),
     .ld_enable         (ld_enable),
     .ld_hold           (ld_hold),
+    .ld_ride           (ld_ride),
+    .ride_go           (ride_go),
+    .force_up          (force_up),
+    .force_dn          (force_dn),
+    .lock_en           (lock_en),
+    .lock_set          (lock_set),
     .dsm_freeze        (dsm_freeze),
     .mon_restart       (mon_restart),
     .open_ack          (open_ack),
@@ -240,6 +265,13 @@ module clkgen #(
     .cfg_centre_margin (cfg_centre_margin),
     .settle            (ld_hold),
     .learn             (learn),
+    .ride              (ld_ride),
+    .ride_go           (ride_go),
+    .ride_keep         (ride_keep),
+    .force_up          (force_up),
+    .force_dn          (force_dn),
+    .can_up            (can_up),
+    .can_dn            (can_dn),
     .load              (load),
     .load_c            (load_c),
     .load_int          (load_int),
@@ -292,6 +324,7 @@ module clkgen #(
     .upd_q         (upd_q),
     .enable        (ld_enable),
     .hold          (ld_hold),
+    .ride_mode     (ld_ride),
     .cnt_full      (cnt_full),
     .freq_ok       (freq_ok),
     .part_in       (part_in),
@@ -301,8 +334,14 @@ module clkgen #(
     .cfg_lock_good (cfg_lock_good),
     .cfg_run_lock  (cfg_run_lock),
     .cfg_run_max   (cfg_run_max),
+    .cfg_run_ride  (cfg_run_ride),
+    .lock_en       (lock_en),
+    .lock_set      (lock_set),
     .lock          (lock),
     .lost          (lost),
+    .ride          (ride),
+    .ride_keep     (ride_keep),
+    .ready         (ld_ready),
     .longest_run   (longest_run)
   );
 
@@ -364,7 +403,7 @@ module clkgen #(
     .hop          (hop),
     .clear        (mon_clear),
     .restart      (mon_restart),
-    .check        (ld_enable & ~ld_hold),
+    .check        ((ld_enable & ~ld_hold) | ld_ride),   // tracking, and a ride (lock held: T7)
     .cfg_slice    (cfg_mon_slice),
     .cfg_cnt_min  (cfg_mon_cnt_min),
     .cfg_cnt_max  (cfg_mon_cnt_max),
@@ -499,6 +538,7 @@ module clkgen #(
     .cfg_lock_good       (cfg_lock_good),
     .cfg_run_lock        (cfg_run_lock),
     .cfg_run_max         (cfg_run_max),
+    .cfg_run_ride        (cfg_run_ride),
     .cfg_hop_step        (cfg_hop_step),
     .cfg_rph_hold        (cfg_rph_hold),
     .cfg_spine_force     (cfg_spine_force),
@@ -509,6 +549,7 @@ module clkgen #(
     .cfg_man_band        (cfg_man_band),
     .cfg_man_c           (cfg_man_c),
     .cfg_lock_rule       (cfg_lock_rule),
+    .cfg_learn_skip      (cfg_learn_skip),
     .cfg_search_settle   (cfg_search_settle),
     .cfg_search_margin   (cfg_search_margin),
     .cfg_mon_slice       (cfg_mon_slice),

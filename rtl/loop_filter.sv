@@ -16,7 +16,9 @@
 //   moves its window's sum by it, so its mean stays in one code (R3)
 // Learned hop step (design review R3, second review case 2): the pair (p, p+1)
 // the hop crosses (p = C up, C - 1 down) has the step
-//     S(pair)  = max(0, HOP_STEP + 2^7 corr)         corr from the table, else 0
+//     S(pair)  = max(0, HOP_STEP + 2^7 corr)         corr from the table, else the
+//                                                   last correction learned (any pair: the
+//                                                   corner's offset; 0 until one is learned)
 // The table holds the LEARN_PAIRS most recent pairs: valid, pair, corr (7-bit
 // signed, 1/8 fine unit: -8.0 .. +7.875 units). A hop in gear 2 keeps its pair,
 // direction and the integrator before it (sum: the tracking loop's frequency);
@@ -30,6 +32,15 @@
 // whether the hop's step came from the table. load empties the table.
 // Cost: 4 x (1 + 6 + 7) table + 2 pointer + 28 pending (valid, pair, direction,
 // 20-bit sum) + 1 hop_known = 87 flops.
+// Ride-through (T7): the mean of the integrator in tracking,
+//     avg[n+1] = avg[n] + int[n] - avg[n] / 2^AVG_LOG2   in gear 2 (else int[n+1] 2^AVG_LOG2)
+// (first order, 2^7 = 128 cycles) is where the integrator goes on the edge seq
+// enters RIDE (ride_go): the run that started the ride moved the integrator off
+// the frequency, a phase hit moved none. In RIDE (ride) the integral step is 0:
+// gear 0's digital proportional alone takes the hit, and no hop can happen.
+// A ride that follows another with no good window between (ride_keep: a
+// frequency step, not a hit) keeps the integrator instead.
+// Cost: 23 flops.
 // gear: 0 pull-in (KI0, digital KP0), 1 acquisition (KI1), 2 tracking (KI2),
 // 3 park (integrator and coarse code frozen). The analog proportional cell
 // (ACQ, TRK) is set by seq from the same gear. model/loop.py (Logic.edge) is
@@ -53,6 +64,13 @@ module loop_filter #(
   input  logic [3:0]         cfg_centre_margin, // gear 0 hops when the integrator leaves M..32-M units
   input  logic               settle,        // a hop's settling (seq HOP0 / HOP): no centring
   input  logic               learn,         // with shift: the settling after a hop in gear 2 ends
+  input  logic               ride,          // seq RIDE: the integrator holds (integral step 0)
+  input  logic               ride_go,       // this edge enters RIDE: the integrator takes tracking's mean
+  input  logic               ride_keep,     // with ride_go: a repeated ride keeps the integrator
+  input  logic               force_up,      // seq: a learning hop up this edge (gear 2 only)
+  input  logic               force_dn,      // seq: a learning hop down this edge (gear 2 only)
+  output logic               can_up,        // the pair above C is not learned and a hop up lands LEARN_MARGIN inside
+  output logic               can_dn,        // the same for the pair below C
   input  logic               load,          // preload coarse code, integrator and hop step this edge
   input  logic [5:0]         load_c,        // preload coarse code
   input  logic [15:0]        load_int,      // preload integrator, fine units x 2^FRAC_BITS (0..32.0)
@@ -74,6 +92,13 @@ module loop_filter #(
   localparam logic signed [19:0] INT_MAX = 20'(FINE_UNITS * (1 << FRAC_BITS));  // 32.0 units
 
   localparam int PW = $clog2(LEARN_PAIRS);
+  localparam int AVG_LOG2 = 7;
+  localparam logic signed [19:0] LEARN_MARGIN = 20'sd2048;  // 2 units: a learning hop's landing inside the range (model/loop.py)  // tracking's mean integrator: first order over 2^7 cycles (model/loop.py AVG_LOG2)
+
+  logic [15+AVG_LOG2:0] avg_q;  // tracking's mean integrator, 2^-AVG_LOG2 LSB
+  logic [15:0]          avg_int;  // its whole LSB
+  // a continuous assignment (not in always_comb) for the part select: Icarus keeps exact sensitivities
+  assign avg_int = avg_q[15+AVG_LOG2:AVG_LOG2];
 
   logic [15:0]        hop_step_q;   // design value of the coarse step (HOP_STEP, taken at load)
 
@@ -86,8 +111,11 @@ module loop_filter #(
   logic [5:0]         pend_pair;
   logic               pend_up;
   logic signed [19:0] pend_sum;     // the integrator before that hop
+  logic signed [6:0]  last_corr;    // the last correction learned: the estimate for a pair not in the table
 
+  logic               centring;          // gear 0 of the acquisition: centring hops by HOP_STEP
   logic               up_hit, dn_hit;    // the pairs above and below C are in the table
+  assign centring = (gear == 2'd0) && !settle;
   logic signed [6:0]  up_corr, dn_corr;
   logic signed [19:0] step_up, step_dn;  // S of the pair above / below C
   logic               known_d;           // this edge's hop uses a learned step
@@ -105,22 +133,25 @@ module loop_filter #(
   logic [15:0]        next_lo;   // next, in the integrator's width (0..32.0 after the clamp)
   logic [5:0]         c_d;       // coarse code after a hop
   logic               hop_d;     // a hop happens this edge
+  logic               up_d;      // the hop (if any) goes up
   logic               run;       // gear 0..2: the loop filter runs
   logic signed [19:0] hi;        // upper hop threshold, 2^-FRAC_BITS units
   logic signed [19:0] lo;        // lower hop threshold
 
   // first table entry holding a pair (lowest index first: the same entry is read and written)
   always_comb begin
-    up_hit = 1'b0; up_corr = 7'sd0;
-    dn_hit = 1'b0; dn_corr = 7'sd0;
+    up_hit = 1'b0; up_corr = last_corr;   // a pair not in the table: the last correction learned
+    dn_hit = 1'b0; dn_corr = last_corr;
     w_hit  = 1'b0; w_idx   = t_ptr;
     for (int i = LEARN_PAIRS - 1; i >= 0; i--) begin
       if (t_valid[i] && t_pair[i] == c)          begin up_hit = 1'b1; up_corr = t_corr[i]; end
       if (t_valid[i] && t_pair[i] == c - 6'd1)   begin dn_hit = 1'b1; dn_corr = t_corr[i]; end
       if (t_valid[i] && t_pair[i] == pend_pair)  begin w_hit  = 1'b1; w_idx   = PW'(i); end
     end
-    step_up = $signed({4'd0, hop_step_q}) + (20'(up_corr) <<< 7);
-    step_dn = $signed({4'd0, hop_step_q}) + (20'(dn_corr) <<< 7);
+    // gear 0's centring hops (acquisition) move by HOP_STEP alone: with the learned steps a
+    // relock after the learning hopped more and locked later (docs/notes/loop-learn-before-lock.md)
+    step_up = $signed({4'd0, hop_step_q}) + (centring ? 20'sd0 : (20'(up_corr) <<< 7));
+    step_dn = $signed({4'd0, hop_step_q}) + (centring ? 20'sd0 : (20'(dn_corr) <<< 7));
     if (step_up < 0) step_up = 20'sd0;
     if (step_dn < 0) step_dn = 20'sd0;
     // the learned step at the settling's end
@@ -131,11 +162,15 @@ module loop_filter #(
     else if (c_raw < -14'sd64) c_new = -7'sd64;
     else                       c_new = 7'(c_raw);
     do_learn = shift && learn && pend_v;
+    // learning hops before the lock (seq): the pair not learned yet, the landing inside
+    can_up = (c != 6'd63) && !up_hit && ($signed({4'd0, int_q}) - step_up >= LEARN_MARGIN);
+    can_dn = (c != 6'd0)  && !dn_hit && ($signed({4'd0, int_q}) + step_dn <= INT_MAX - LEARN_MARGIN);
   end
 
   always_comb begin
     run = (gear != 2'd3);
-    case (gear)
+    if (ride) ki = 20'sd0;
+    else case (gear)
       2'd0:    ki = $signed({4'd0, cfg_ki0 >> level});
       2'd1:    ki = $signed({4'd0, cfg_ki1});
       2'd2:    ki = $signed({4'd0, cfg_ki2});
@@ -148,14 +183,15 @@ module loop_filter #(
     known_d = 1'b0;
     lo    = (gear == 2'd0 && !settle) ? $signed({6'd0, cfg_centre_margin, 10'd0}) : 20'sd0;
     hi    = INT_MAX - lo;
-    if (sum > hi) begin                // fine range exhausted upwards: next coarse code up
+    up_d  = (sum > hi) || (force_up && gear == 2'd2);
+    if (up_d) begin                    // fine range exhausted upwards (or a learning hop): next coarse code up
       if (c != 6'd63) begin
         c_d   = c + 6'd1;
         next  = sum - step_up;
         hop_d = 1'b1;
         known_d = up_hit;
       end
-    end else if (sum < lo) begin       // fine range exhausted downwards: next coarse code down
+    end else if ((sum < lo) || (force_dn && gear == 2'd2)) begin   // downwards: next coarse code down
       if (c != 6'd0) begin
         c_d   = c - 6'd1;
         next  = sum + step_dn;
@@ -171,11 +207,14 @@ module loop_filter #(
 
   // The step this edge's hop takes (before the clamp): gear_window moves its sum by it,
   // so a window across the hop averages in the new code (R3). Only when the hop is taken.
-  assign hop_shift = (!load && run && !shift && hop_d) ? ((sum > hi) ? -step_up : step_dn) : 20'sd0;
+  assign hop_shift = (!load && run && !shift && !ride_go && hop_d) ? (up_d ? -step_up : step_dn) : 20'sd0;
 
   always_comb begin
     if (load) begin
       int_d  = load_int;
+      prop_d = 8'sd0;
+    end else if (ride_go) begin
+      int_d  = ride_keep ? int_q : avg_int;
       prop_d = 8'sd0;
     end else if (shift) begin
       int_d  = win_mean;
@@ -197,11 +236,13 @@ module loop_filter #(
       hop        <= 1'b0;
       hop_known  <= 1'b0;
       hops       <= 8'd0;
+      avg_q      <= {16'(INT_MAX >>> 1), {AVG_LOG2{1'b0}}};
       t_ptr      <= '0;
       pend_v     <= 1'b0;
       pend_pair  <= 6'd0;
       pend_up    <= 1'b0;
       pend_sum   <= 20'sd0;
+      last_corr  <= 7'sd0;
       for (int i = 0; i < LEARN_PAIRS; i++) begin
         t_valid[i] <= 1'b0;
         t_pair[i]  <= 6'd0;
@@ -209,31 +250,36 @@ module loop_filter #(
       end
     end else if (load) begin
       int_q      <= load_int;
+      avg_q      <= {load_int, {AVG_LOG2{1'b0}}};
       c          <= load_c;
       hop_step_q <= cfg_hop_step;
       hop        <= 1'b0;
       hop_known  <= 1'b0;
       t_ptr      <= '0;
       pend_v     <= 1'b0;
+      last_corr  <= 7'sd0;
       for (int i = 0; i < LEARN_PAIRS; i++) t_valid[i] <= 1'b0;
     end else begin
       int_q      <= int_d;
-      c          <= (run && !shift) ? c_d : c;
-      hop        <= run & !shift & hop_d;
-      hop_known  <= run & !shift & hop_d & known_d;
-      if (run && !shift && hop_d && hops != 8'hff)
+      avg_q      <= (gear == 2'd2) ? avg_q + {{AVG_LOG2{1'b0}}, int_q} - {{AVG_LOG2{1'b0}}, avg_int}
+                                   : {int_d, {AVG_LOG2{1'b0}}};
+      c          <= (run && !shift && !ride_go) ? c_d : c;
+      hop        <= run & !shift & !ride_go & hop_d;
+      hop_known  <= run & !shift & !ride_go & hop_d & known_d;
+      if (run && !shift && !ride_go && hop_d && hops != 8'hff)
         hops <= hops + 8'd1;
-      if (run && !shift && hop_d) begin
+      if (run && !shift && !ride_go && hop_d) begin
         // a hop in tracking waits for its settling's end; any other hop drops it
         pend_v    <= (gear == 2'd2);
-        pend_pair <= (sum > hi) ? c : c - 6'd1;
-        pend_up   <= (sum > hi);
+        pend_pair <= up_d ? c : c - 6'd1;
+        pend_up   <= up_d;
         pend_sum  <= sum;
       end else if (do_learn) begin
         pend_v         <= 1'b0;
         t_valid[w_idx] <= 1'b1;
         t_pair[w_idx]  <= pend_pair;
         t_corr[w_idx]  <= c_new;
+        last_corr      <= c_new;
         if (!w_hit) t_ptr <= (t_ptr == PW'(LEARN_PAIRS - 1)) ? '0 : t_ptr + 1'b1;
       end
     end

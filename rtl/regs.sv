@@ -114,6 +114,7 @@ module regs
   output logic [3:0]         cfg_lock_good,     // LOCK_GOOD
   output logic [7:0]         cfg_run_lock,      // RUN_LOCK
   output logic [7:0]         cfg_run_max,       // RUN_MAX
+  output logic [7:0]         cfg_run_ride,      // RUN_RIDE
   output logic [15:0]        cfg_hop_step,      // HOP_STEP
   output logic [3:0]         cfg_rph_hold,      // RPH_HOLD (quasi-static into clk_ref)
   output logic               cfg_spine_force,   // SPINE_FORCE
@@ -125,6 +126,7 @@ module regs
   output logic               cfg_man_band,      // MAN_BAND
   output logic [5:0]         cfg_man_c,         // MAN_C
   output logic [1:0]         cfg_lock_rule,     // LOCK_RULE
+  output logic               cfg_learn_skip,    // LEARN_SKIP
   // [search]
   output logic [7:0]         cfg_search_settle, // SEARCH_SETTLE
   output logic [3:0]         cfg_search_margin, // SEARCH_MARGIN
@@ -165,7 +167,8 @@ module regs
   localparam logic [5:0] R_HOP_STEP       = 6'd17;
   localparam logic [5:0] R_RPH_HOLD       = 6'd18;
   localparam logic [5:0] R_SPINE_FORCE    = 6'd19;
-  localparam logic [5:0] R_SHIFT_WIN1_LOG2= 6'd20;   // 21 .. 31 kept for [loop]
+  localparam logic [5:0] R_SHIFT_WIN1_LOG2= 6'd20;
+  localparam logic [5:0] R_RUN_RIDE       = 6'd21;   // 22 .. 31 kept for [loop]
   localparam logic [5:0] R_PRELOAD        = 6'd32;
   localparam logic [5:0] R_PRE_C          = 6'd33;
   localparam logic [5:0] R_PRE_INT        = 6'd34;
@@ -173,6 +176,7 @@ module regs
   localparam logic [5:0] R_MAN_BAND       = 6'd36;
   localparam logic [5:0] R_MAN_C          = 6'd37;
   localparam logic [5:0] R_LOCK_RULE      = 6'd38;
+  localparam logic [5:0] R_LEARN_SKIP     = 6'd39;
   localparam logic [5:0] R_SEARCH_SETTLE  = 6'd40;
   localparam logic [5:0] R_SEARCH_MARGIN  = 6'd41;
   localparam logic [5:0] R_MON_SLICE      = 6'd44;
@@ -215,6 +219,7 @@ module regs
       R_RPH_HOLD:       row = {1'b1, 16'(RPH_HOLD_RST),       16'd1,  16'd15};
       R_SPINE_FORCE:    row = {1'b1, 16'(SPINE_FORCE_RST),    16'd0,  16'd1};
       R_SHIFT_WIN1_LOG2:row = {1'b1, 16'(SHIFT_WIN1_LOG2_RST),16'd2,  16'd4};  // gear_window holds 2^4 at most
+      R_RUN_RIDE:       row = {1'b1, 16'(RUN_RIDE_RST),       16'd2,  16'd255};
       R_PRELOAD:        row = {1'b1, 16'(PRELOAD_RST),        16'd0,  16'd1};
       R_PRE_C:          row = {1'b1, 16'(PRE_C_RST),          16'd0,  16'd63};
       R_PRE_INT:        row = {1'b1, 16'(PRE_INT_RST),        16'd0,  16'd32768}; // at most 32.0 units
@@ -222,6 +227,7 @@ module regs
       R_MAN_BAND:       row = {1'b1, 16'(MAN_BAND_RST),       16'd0,  16'd1};
       R_MAN_C:          row = {1'b1, 16'(MAN_C_RST),          16'd0,  16'd63};
       R_LOCK_RULE:      row = {1'b1, 16'(LOCK_RULE_RST),      16'd1,  16'd3};
+      R_LEARN_SKIP:     row = {1'b1, 16'(LEARN_SKIP_RST),     16'd0,  16'd1};
       R_SEARCH_SETTLE:  row = {1'b1, 16'(SEARCH_SETTLE_RST),  16'd1,  16'd255};
       R_SEARCH_MARGIN:  row = {1'b1, 16'(SEARCH_MARGIN_RST),  16'd0,  16'd15};
       R_MON_SLICE:      row = {1'b1, 16'(MON_SLICE_RST),      16'd1,  16'd32};    // window of 8 slices: up to 1024 reference cycles
@@ -577,6 +583,7 @@ module regs
   assign cfg_lock_good      = cfg_fb[R_LOCK_GOOD][3:0];
   assign cfg_run_lock       = cfg_fb[R_RUN_LOCK][7:0];
   assign cfg_run_max        = cfg_fb[R_RUN_MAX][7:0];
+  assign cfg_run_ride       = cfg_fb[R_RUN_RIDE][7:0];
   assign cfg_hop_step       = cfg_fb[R_HOP_STEP];
   assign cfg_rph_hold       = cfg_fb[R_RPH_HOLD][3:0];
   assign cfg_spine_force    = cfg_fb[R_SPINE_FORCE][0];
@@ -587,6 +594,7 @@ module regs
   assign cfg_man_band       = cfg_fb[R_MAN_BAND][0];
   assign cfg_man_c          = cfg_fb[R_MAN_C][5:0];
   assign cfg_lock_rule      = cfg_fb[R_LOCK_RULE][1:0];
+  assign cfg_learn_skip     = cfg_fb[R_LEARN_SKIP][0];
   assign cfg_search_settle  = cfg_fb[R_SEARCH_SETTLE][7:0];
   assign cfg_search_margin  = cfg_fb[R_SEARCH_MARGIN][3:0];
   assign cfg_mon_slice      = cfg_fb[R_MON_SLICE][5:0];
