@@ -1,15 +1,17 @@
 """Bench `model`: the loop model fitted to this corner's transistors, its integrated
 jitter at the typical corner (row jitter_rms) and its deterministic jitter after lock
-(row dj_pp), without and with coarse hops in tracking; then the logic (cocotb, RTL)
-against the fitted model: lock time, the monitor's flags and the relock (rows
-lock_time, ref_loss_flag, freq_step_flag, relock).
+(row dj_pp), without and with coarse hops in tracking, each hop with its measured kick;
+reference phase hits in tracking (row phase_hit); then the logic (cocotb, RTL) against
+the fitted model: lock time, the monitor's flags and the relock (rows lock_time,
+ref_loss_flag, freq_step_flag, relock).
 
 Run by signoff (command bench, every block a cell, once a corner) or by hand:
     python3 benches/model.py --corner typ [--dir build/runs/NAME/typ]
     python3 benches/model.py --refit RUN/measured.json --dir build/runs/NAME/typ
+        [--kicks KICKS.json] [--model-only]
 
 What it does, in order (architecture: "Benches, model and how each row is measured";
-design review R3, R7, R9, R11; second review case 2):
+design review R3, R7, R9, R11, T1, T2, T7; second review case 2):
  1. measures at this corner, through the transistor netlists:
     - the DCO at the lock band with its real loads (analog/dco_loaded.sp), by the
       loop bench's probe (benches/loop.py `dco_probe`): the coarse code that brackets
@@ -24,6 +26,12 @@ design review R3, R7, R9, R11; second review case 2):
       replica's aim, R8): its flip skew after UP = 0 and after UP = 1 (offset and
       hysteresis), and its FB-pin edge to UPD at 1 ps from balance (R9: the model's
       one-cycle latency needs UPD settled before clk_fb's falling edge, 4 ns on);
+    - the kick of each coarse hop (T1): benches/hops.py's measure_kicks, this bench's
+      own short transient hopping the extracted DCO (a major carry, a one-bit pair and
+      a one-bit hop with the fine bank's jump, both ways; lines fitted to the zero
+      crossings before and after each hop); hops.kick_for_hop gives every pair's hop up
+      and down from them (model/loop.py's Dco.kicks_s). While benches/hops.py is not in
+      the tree the bench says so and takes every kick as zero (hop_kicks_measured = 0);
     - at JITTER_CORNERS (typ) only, the loop's noise sources: the detector's (with the
       reference's replica path) and the divider chain's white timing noise a cycle,
       from .noise at each edge's bias point (benches/noise_sources.py), and the DCO's
@@ -49,15 +57,30 @@ design review R3, R7, R9, R11; second review case 2):
       (the delta-sigma's limit cycle changes with the fraction) and the loop bench's own
       starts (preload -1, 0, +1 MHz, re-phase residue +-0.5 ns), the phase error's peak-to-peak over DJ_WINDOW cycles from
       the lock flag's rise, worst over the starts: dj_pp_nohop_ps;
-    - with forced hops (second review case 2, R3): for each measured code pair, the
-      loop locked at the pair's lower code with the integrator at HOP_START_UNITS, then
-      the DCO drifting at DRIFT_HZ a cycle (a temperature ramp) so that the integrator
-      runs over its top and the logic hops the coarse code up by its fixed HOP_STEP
-      against the pair's measured step; HOLD cycles later the drift reverses and the
-      integrator runs under its bottom, so the logic hops back down across the same
-      pair; the phase error's peak-to-peak from the lock flag's rise to HOLD cycles
-      after the second hop, worst over the pairs: dj_pp_hop_ps;
+    - with forced hops (second review case 2, R3, T2), each hop with its kick: the loop
+      locked at the lock code C (the probe's) with the integrator HOP_START_UNITS from
+      the end it will leave by, then the DCO drifting at DRIFT_HZ a cycle (a temperature
+      ramp) so that the integrator runs over its top (or under its bottom) and the logic
+      hops; HOLD cycles after the last hop out the drift reverses and the logic hops as
+      many times back. Four runs (hop_cases): up1 across (C, C+1) and back, down1 across
+      (C-1, C) and back, up2 on across (C+1, C+2) and back twice, down2 on across
+      (C-2, C-1) and back twice: the lock code's two neighbouring pairs and the pairs
+      two codes from it, up and down. The phase error's peak-to-peak from the lock
+      flag's rise to HOLD cycles after the run's last hop: dj_pp_hop_CASE_ps; each hop's
+      own, from 256 cycles before it to HOLD cycles after it: dj_pp_hop_CASE_I_ps;
+      the worst run: dj_pp_hop_ps;
     - dj_pp_ps, the row's figure: the worse of the two.
+    - phase hits (T7): a reference phase step of each size of PHASE_HIT_PS (5 to 300 ps),
+      either way, without and with PHASE_HIT_JITTER_S (1.5 ps rms) at the detector's
+      input, PHASE_HIT_DRAWS seeded draws each of the start (the lock frequency anywhere
+      across a fine unit of the preload, the re-phase residue within +-0.5 ns) and of
+      the moment (32 to 543 cycles after the lock flag's rise), at least PHASE_HIT_POST
+      cycles after it. A run holds when the lock flag (and with it the spine gate, spine_en =
+      lock) stays up from its rise to the end with no run to RUN_MAX (no re-phase), and
+      the phase error settles: its settling is the cycles until it stays inside the
+      range its twin run (the same start and noise, no step) spans over the same
+      cycles, widened by 1 ps and a quarter of that range either side, at least
+      PHASE_HIT_TAIL cycles before the end. phase_hit_held: 1 when every run held.
  3. runs cocotb with the RTL (rtl/clkgen.sv, the whole logic; Icarus, built from
     tb/run_cocotb.py's sources() under the run folder's cocotb/) against the fitted
     model: tb/figures_clkgen.py, with tb/models.py's ClkgenEnv (a Python DCO with the
@@ -86,7 +109,8 @@ design review R3, R7, R9, R11; second review case 2):
     Each case prints as a `#` line (its figure, or why it failed) on stderr. A case
     that does not lock or flag within its cap (tb/figures_cases.py CAPS_US, well above
     the limits) fails the bench, as does a case that does not run.
- With --refit the model and cocotb run from a run's measured.json (no ngspice).
+ With --refit the model and cocotb run from a run's measured.json (no ngspice); --kicks
+ takes a hop measurement from a file instead, --model-only stops before cocotb (by hand).
 
 Figures (name = number; the units are in the names):
   code_4ghz, kfine_mhz, kp_acq_khz, kp_trk_khz, acq_mid_khz, trk_mid_khz   the probe's
@@ -113,16 +137,29 @@ Figures (name = number; the units are in the names):
   jitter_seq_ps            jitter_rms_ps without the hold (the DCO sampled at clk_fb's edges)
   jitter_td_ps, sigma_t_td_ps, td_lock_share_min   the time-domain check: worst over the
                            lock frequencies, and the least share of its cycles with lock up
-  hop_pairs, hops_min, hops_max   forced-hop runs and the hops each made (2 expected)
+  hop_kicks_measured       1 when the kicks come from this run's hop transient, 0 when
+                           benches/hops.py is not in the tree (every kick zero)
+  kick_KIND_ps             the measured kicks (benches/hops.py's kinds), when measured
+  dj_pp_hop_CASE_ps, dj_pp_hop_CASE_I_ps   each forced-hop run's dj, each hop's (above)
+  hop_pairs, hops_min, hops_max   code pairs the forced hops crossed, and the hops each run
+                           made after its drift began (2 or 4 expected)
   hop_lock_held            1 when the lock flag held from its rise to the end in every
                            forced-hop run (the hop drops to gear 1 with lock held)
   hop_run_max              the longest run of equal decisions after lock in those runs
+  phase_hit_runs, phase_hit_held   the phase-hit runs, and 1 when every one held (row phase_hit)
+  phase_hit_dropped        runs that lost the lock or did not settle
+  phase_hit_unsettled      runs whose phase error did not settle within the run
+  phase_hit_settle_cycles_max   the longest settling, reference cycles
+  phase_hit_run_max        the longest run of equal decisions after a step
+  phase_hit_drop_min_ps    the smallest step (magnitude) of a run that did not hold
+                           (printed only when one did not)
   slips                    cycle slips over every model run
   lock_time_us, ref_loss_flag_us, freq_step_flag_us, relock_us   cocotb, microseconds
                            of simulated time, worst over each row's cases
-Exits non-zero when a simulation fails, a model run does not lock, or a cocotb case
-fails or does not run. Files in the run folder: measured.json (the transistor figures and
-the noise sources, for --refit), pn_sources.png (typ: docs/plots/pn_sources.png's source).
+Exits non-zero when a simulation fails (the hop transient's too), a model run does not
+lock, a forced-hop run does not make its hops, or a cocotb case fails or does not run.
+Files in the run folder: measured.json (the transistor figures, the noise sources and
+the kicks, for --refit), pn_sources.png (typ: docs/plots/pn_sources.png's source).
 """
 import argparse
 import importlib.util
@@ -177,7 +214,19 @@ HOP_START_UNITS = 20.0     # forced hops: the integrator at lock (inside gear 0'
 DRIFT_HZ = 400.0           # forced hops: the DCO's drift a reference cycle (quasi-static:
                            # 5 % of tracking's integral step, ~8.6 kHz; see drift_check)
 HOLD = 2000                # cycles after each hop before the drift reverses / the run ends
-HOP_RUN_MAX = 200000       # cap on a forced-hop run, cycles
+HOP_RUN_MAX = 300000       # cap on a forced-hop run, cycles (two hops out and back: ~160000)
+
+# ---- reference phase hits in tracking (row phase_hit, design review T7) --------------
+PHASE_HIT_PS = (5, 10, 15, 20, 25, 30, 40, 50, 70, 100, 150, 200, 300)   # each either way
+PHASE_HIT_JITTER_S = 1.5e-12   # the runs with detector noise: 1.5 ps rms at its input
+PHASE_HIT_DRAWS = 3        # draws of start and moment for each size, sign and noise
+PHASE_HIT_SEED = 1000      # run i takes seeds PHASE_HIT_SEED + 2 i (start and moment) and + 1 (noise)
+PHASE_HIT_RESIDUE_S = 0.5e-9   # the re-phase residue drawn within +-this (the loop bench's starts)
+PHASE_HIT_DELAY = (32, 544)    # the step this many cycles after the lock flag's rise (drawn)
+PHASE_HIT_POST = 3000      # cycles run after the step
+PHASE_HIT_TAIL = 512       # settled: inside its twin run's range (no step) widened by ...
+PHASE_HIT_WIDEN_S = 1.0e-12    # ... 1 ps and ...
+PHASE_HIT_WIDEN_SHARE = 0.25   # ... a quarter of that range either side, from at least 512 cycles before the end
 
 # ---- the integrated jitter (row jitter_rms, typical corner) --------------------------
 JITTER_CORNERS = ("typ",)  # the row's corner: the noise measurements and the jitter run there only
@@ -387,47 +436,62 @@ def pd_upd_timing(workdir, corner, vdd, flip0_ps, flip1_ps):
 # ----------------------------------------------------------------------------------
 
 def run_loop(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, flips_s=(0.0, 0.0),
-             drift=None, logic=loop.Logic):
-    """model/loop.py's `simulate` loop, noise-free, with two additions the bench needs:
-      d_k   = +1 if (e_k + s(d_{k-1})) mod T < T/2 else -1   flip skew s after UP = 0 / 1
+             drift=None, logic=loop.Logic, jitter_s=0.0, seed=1, hit=None):
+    """model/loop.py's `simulate` loop with what the bench needs beside it:
+      d_k   = +1 if (e_k + s(d_{k-1}) + n_k) mod T < T/2 else -1   flip skew s after UP = 0 / 1,
+                                                                  detector noise n_k (jitter_s rms)
       f_k   = f(C_k, F_k, d_k, gear) + D_k                    the DCO drifted by D_k
-      e_k+1 = e_k + N / f_k - T_ref
-    drift: None, or (start, rate_hz, hold): from cycle `start` D grows by rate_hz a cycle;
-    `hold` cycles after the first hop it runs back at the same rate; the run ends `hold`
-    cycles after the second hop (else at n_cycles).
+      e_k+1 = e_k + N / f_k - T_ref + kick(C_k-1, C_k)          a hop's kick (dco.kicks_s), as simulate
+    drift: None, or (start, rate_hz, hold[, hops_out]): from cycle `start` D grows by rate_hz a
+    cycle; `hold` cycles after hop number hops_out (default 1; hops counted from `start`) it
+    runs back at the same rate; the run ends `hold` cycles after hop number 2 hops_out (else
+    at n_cycles).
+    hit: None, or (delay, step_s): a reference phase step of step_s (the reference later)
+    `delay` cycles after the lock flag's first rise; the run ends at n_cycles.
+    jitter_s, seed: the detector's input noise, Gaussian, seeded (numpy default_rng(seed)).
     logic: model/loop.py's Logic (a variant of it only for proposals run by hand).
-    Returns a dict of arrays (e_s, d, gear, lock, integ, fine, code, drift_hz, hops), slips."""
+    Returns a dict of arrays (e_s, d, gear, lock, lost, integ, fine, code, drift_hz, hops),
+    slips, step_at (the phase step's cycle, -1 if none) and the logic itself (`logic`)."""
+    rng = np.random.default_rng(seed)
     code0 = dco.code0 if code0 is None else code0
     lg = logic(regs, code0, int0_lsb, 0, loop.G0)
-    keys = ("e_s", "d", "gear", "lock", "integ", "fine", "code", "drift_hz", "hops")
+    keys = ("e_s", "d", "gear", "lock", "lost", "integ", "fine", "code", "drift_hz", "hops")
     out = {key: np.zeros(n_cycles) for key in keys}
-    e, u, slips, d_hz, rate, hop_at = e0_s, 0, 0, 0.0, 0.0, []
-    n = n_cycles
+    e, u, slips, d_hz, rate, hop_at, code_was = e0_s, 0, 0, 0.0, 0.0, [], lg.code
+    n, step_at = n_cycles, -1
     for k in range(n_cycles):
+        if k == step_at:
+            e -= hit[1]                       # reference edge later: feedback comes earlier
         code, fine = lg.edge(u) if k > 0 else (lg.code, lg.fine)
+        if hit is not None and step_at < 0 and lg.lock:
+            step_at = k + hit[0]              # the lock flag's first rise, at this edge
+        kick, code_was = dco.hop_kick_s(code_was, code), code
         if drift is not None:
-            start, rate_hz, hold = drift
-            if lg.hops > len(hop_at):
-                hop_at.append(k)
+            start, rate_hz, hold = drift[:3]
+            hops_out = drift[3] if len(drift) > 3 else 1
             if k == start:
-                rate = rate_hz
-            if len(hop_at) == 1 and k == hop_at[0] + hold:
+                rate, hops0 = rate_hz, lg.hops     # hops before the drift (the logic's own) not counted
+            if k > start and lg.hops - hops0 > len(hop_at):
+                hop_at.append(k)
+            if len(hop_at) == hops_out and k == hop_at[-1] + hold:
                 rate = -rate_hz
-            if len(hop_at) == 2 and k == hop_at[1] + hold:
+            if len(hop_at) == 2 * hops_out and k == hop_at[-1] + hold:
                 n = k
                 break
             d_hz += rate
         s = flips_s[1] if u > 0 else flips_s[0] if u < 0 else 0.5 * (flips_s[0] + flips_s[1])
-        d = loop.detector(e, s)
+        d = loop.detector(e, s + jitter_s * rng.standard_normal())
         f = dco.frequency(code, fine, d, lg.gear) + d_hz
-        for key, val in zip(keys, (e, d, lg.gear, lg.lock, lg.integ, fine, code, d_hz, lg.hops)):
+        for key, val in zip(keys, (e, d, lg.gear, lg.lock, lg.lost, lg.integ, fine, code, d_hz, lg.hops)):
             out[key][k] = val
-        e_next = e + loop.N_DIV / f - T_REF_S
+        e_next = e + loop.N_DIV / f - T_REF_S + kick
         if abs(e_next) > 0.5 * T_REF_S:
             slips += 1
         e, u = e_next, d
     out = {key: val[:n] for key, val in out.items()}
     out["slips"] = slips
+    out["step_at"] = step_at if step_at < n else -1
+    out["logic"] = lg
     return out
 
 
@@ -475,23 +539,131 @@ def hop_dco(dco, code, units):
     return loop.Dco(**{**dco.__dict__, "f0_hz": f0})
 
 
-def hop_run(dco, code, flips_s, regs=None, logic=loop.Logic):
-    """Case 2: locked at `code` with the integrator at HOP_START_UNITS, the DCO drifting
-    down (the integrator climbs over its top: hop up across code, code + 1), then back
-    (under its bottom: hop down across the same pair). Returns the run and its figures."""
+def hop_cases(code):
+    """Case 2's forced hops from the lock code (design review T2): (name, direction, hops
+    out): across each of the lock code's two neighbouring pairs and on across the pair two
+    codes from it, up and down; each run hops back the same way it went."""
+    return [("up1", 1, 1), ("down1", -1, 1), ("up2", 1, 2), ("down2", -1, 2)]
+
+
+def hop_pairs_needed(code):
+    """The code pairs (lower code) that hop_cases(code) cross: code - 2 .. code + 1."""
+    return list(range(code - 2, code + 2))
+
+
+def hop_run(dco, code, flips_s, way=1, hops_out=1, regs=None, logic=loop.Logic):
+    """Case 2: locked at `code` with the integrator HOP_START_UNITS from the fine bank's end
+    that `way` leaves by (up: from the bottom, so it runs over the top), then the DCO
+    drifting at DRIFT_HZ a cycle against `way` so that the logic hops `hops_out` times that
+    way; HOLD cycles later the drift reverses and it hops as many times back. Returns the
+    run and its figures: dj from the lock flag's rise to the end, and each hop's own (the
+    phase error's peak-to-peak from 256 cycles before it to HOLD cycles after it, or the
+    next hop)."""
     regs = regs or REGS
-    d = hop_dco(dco, code, HOP_START_UNITS)
+    units = HOP_START_UNITS if way > 0 else loop.FINE_UNITS - HOP_START_UNITS
+    d = hop_dco(dco, code, units)
     int0 = int(round((F_TARGET_HZ - d.f0_hz - d.coarse_offset_hz(code) - d.acq_mid_hz) / d.kfine_hz * ONE))
     out = run_loop(d, regs, HOP_RUN_MAX, int0_lsb=int0, code0=code, flips_s=flips_s,
-                   drift=(LOCK_MAX, -DRIFT_HZ, HOLD), logic=logic)
+                   drift=(LOCK_MAX, -way * DRIFT_HZ, HOLD, hops_out), logic=logic)
     k = loop.lock_cycle(out)
     lock = out["lock"] > 0
     k_rise = int(np.argmax(lock)) if lock.any() else -1
     if k_rise < 0 or k_rise > LOCK_MAX:
         raise RuntimeError(f"model: no lock within {LOCK_MAX} cycles at code {code} (hop run)")
-    return out, dict(dj_s=dj_pp_s(out["e_s"], k_rise), hops=int(out["hops"][-1]),
+    # the logic's hop log counts its edges (the run's cycle k is edge k - 1): in the run's cycles
+    log = [(h[0] + 1,) + tuple(h[1:5]) for h in getattr(out["logic"], "hop_log", []) if h[0] + 1 > LOCK_MAX]
+    if len(log) != 2 * hops_out or len(out["e_s"]) == HOP_RUN_MAX:
+        raise RuntimeError(f"model: forced-hop run from code {code} ({way:+d} x {hops_out}) made {len(log)} "
+                           f"hops after the drift began in {len(out['e_s'])} cycles, not {2 * hops_out}")
+    hops = []
+    for i, (kh, pair, direction, step, gear) in enumerate(log):
+        k_end = min(kh + HOLD, log[i + 1][0] if i + 1 < len(log) else len(out["e_s"]))
+        before, after = (pair, pair + 1) if direction > 0 else (pair + 1, pair)
+        hops.append(dict(cycle=kh, pair=pair, direction=direction, kind=hop_kind(before, after),
+                         kick_s=d.hop_kick_s(before, after), step_units=step / ONE,
+                         true_units=d.coarse_steps_hz.get(pair, d.coarse_step_hz) / d.kfine_hz,
+                         gear_after=int(out["gear"][min(kh + 2, len(out["gear"]) - 1)]),
+                         dj_s=dj_pp_s(out["e_s"][:k_end], max(k_rise, kh - 256)),
+                         run=loop.longest_run(out["d"][kh:k_end])))
+    return out, dict(dj_s=dj_pp_s(out["e_s"], k_rise), hops=len(log), hop=hops,
                      held=int(k == k_rise), run=loop.longest_run(out["d"][k_rise:]),
-                     slips=out["slips"], codes=(int(out["code"].min()), int(out["code"].max())))
+                     slips=out["slips"], codes=(int(out["code"][k_rise:].min()), int(out["code"][k_rise:].max())))
+
+
+# ----------------------------------------------------------------------------------
+# 2b. Reference phase hits in tracking (design review T7)
+# ----------------------------------------------------------------------------------
+
+def phase_hit_cases():
+    """(step_s, jitter_s, draw) of the phase-hit runs: every size of PHASE_HIT_PS either
+    way, without and with the detector's PHASE_HIT_JITTER_S, PHASE_HIT_DRAWS draws each."""
+    return [(sign * ps * 1e-12, j, n) for ps in PHASE_HIT_PS for sign in (1, -1)
+            for j in (0.0, PHASE_HIT_JITTER_S) for n in range(PHASE_HIT_DRAWS)]
+
+
+def settle_cycles(e_s, e_twin_s, k_step, tail=PHASE_HIT_TAIL, widen_s=PHASE_HIT_WIDEN_S):
+    """Cycles from the step at k_step until the phase error stays, to the end, inside the
+    range its twin run (the same start and noise, no step) spans over the same cycles,
+    widened either side by widen_s and PHASE_HIT_WIDEN_SHARE of that range (the detector's
+    noise makes the two runs wander apart by about that much): the loop's own wander.
+    None when it leaves that band
+    inside the run's last `tail` cycles (not settled within the run)."""
+    e, t = np.asarray(e_s, float), np.asarray(e_twin_s, float)
+    if k_step < 0 or len(e) - k_step < 2 * tail or len(t) != len(e):
+        raise ValueError("phase hit: too few cycles after the step to judge its settling")
+    ref = t[k_step:]
+    w = widen_s + PHASE_HIT_WIDEN_SHARE * (ref.max() - ref.min())
+    outside = np.flatnonzero((e[k_step:] < ref.min() - w) | (e[k_step:] > ref.max() + w))
+    n = int(outside[-1]) + 1 if len(outside) else 0
+    return n if k_step + n <= len(e) - tail else None
+
+
+def phase_hit_run(dco, int0_lsb, flips_s, step_s, jitter_s, seed, regs=None, logic=loop.Logic):
+    """One phase-hit run: the start drawn from `seed` (the lock frequency anywhere across a
+    fine unit of the preload, the re-phase residue within +-PHASE_HIT_RESIDUE_S), lock from
+    gear 0, then a reference phase step of step_s (the reference later) at a moment drawn
+    PHASE_HIT_DELAY cycles after the lock flag's rise, PHASE_HIT_POST cycles more; the
+    detector's noise jitter_s rms, seeded; and its twin without the step, for the settling.
+    Returns the run and its figures."""
+    regs = regs or REGS
+    rng = np.random.default_rng(seed)
+    df = dco.kfine_hz * (rng.random() - 0.5)
+    e0 = PHASE_HIT_RESIDUE_S * (2 * rng.random() - 1)
+    delay = int(rng.integers(*PHASE_HIT_DELAY))
+    d = loop.Dco(**{**dco.__dict__, "f0_hz": dco.f0_hz + df})
+    out, twin = (run_loop(d, regs, LOCK_MAX + PHASE_HIT_DELAY[1] + PHASE_HIT_POST, e0_s=e0, int0_lsb=int0_lsb,
+                          flips_s=flips_s, jitter_s=jitter_s, seed=seed + 1, hit=(delay, step), logic=logic)
+                 for step in (step_s, 0.0))
+    lock = out["lock"] > 0
+    k_rise = int(np.argmax(lock)) if lock.any() else -1
+    k = out["step_at"]
+    if k_rise < 0 or k_rise > LOCK_MAX or k < 0:
+        raise RuntimeError(f"model: phase hit {step_s * 1e12:+.0f} ps (seed {seed}): no lock within {LOCK_MAX} cycles")
+    held = bool(lock[k_rise:].all() and not out["lost"][k_rise:].any())
+    settle = settle_cycles(out["e_s"], twin["e_s"], k)
+    return out, dict(step_s=step_s, jitter_s=jitter_s, seed=seed, df_hz=df, e0_s=e0, delay=delay, held=held,
+                     settle=settle, run=loop.longest_run(out["d"][k:]), hops=int(out["hops"][-1] - out["hops"][k]),
+                     slips=out["slips"])
+
+
+def phase_hits(dco, int0_lsb, flips_s, regs=None, logic=loop.Logic):
+    """Every case of phase_hit_cases (seeds PHASE_HIT_SEED + 2 i): the runs' figures."""
+    return [phase_hit_run(dco, int0_lsb, flips_s, step, jit, PHASE_HIT_SEED + 2 * i, regs, logic)[1]
+            for i, (step, jit, _) in enumerate(phase_hit_cases())]
+
+
+def phase_hit_figures(runs):
+    """phase_hit_held (1 when every run kept the lock, so the spine, with no re-phase, and
+    settled), the count of runs that did not, the longest settling and run."""
+    bad = [r for r in runs if not r["held"] or r["settle"] is None]
+    settled = [r["settle"] for r in runs if r["settle"] is not None]
+    fig = dict(phase_hit_runs=len(runs), phase_hit_held=int(not bad), phase_hit_dropped=len(bad),
+               phase_hit_unsettled=sum(r["settle"] is None for r in runs),
+               phase_hit_settle_cycles_max=max(settled) if settled else -1,
+               phase_hit_run_max=max(r["run"] for r in runs))
+    if bad:
+        fig["phase_hit_drop_min_ps"] = min(abs(r["step_s"]) for r in bad) * 1e12
+    return fig
 
 
 # ----------------------------------------------------------------------------------
@@ -587,24 +759,100 @@ def jitter_run(probe, pd, nz, workdir, corner):
     return fig, res
 
 
-def fit_and_run(probe, pd):
-    """The fitted model's runs: returns the figures as {name: value}."""
+def fit_and_run(probe, pd, kicks=None):
+    """The fitted model's runs, each hop with its kick (kicks: the hop measurement, or None:
+    every kick zero): returns the figures as {name: value}, the forced-hop runs
+    [(case, figures)] and the phase hits."""
     dco = loop_bench.fitted_dco(probe)
+    dco.kicks_s = kick_table(kicks, pair_steps_units(probe)) if kicks is not None else {}
     flips = flips_from(pd)
     fig = {}
     nohop, latest, slips = dj_nohop(dco, loop_bench.preload_lsb(probe), flips)
     fig["lock_cycles_max"] = latest
     fig["dj_pp_nohop_ps"] = nohop * 1e12
-    runs = [hop_run(dco, c, flips)[1] for c in sorted(probe["coarse_steps_hz"])]
-    fig["dj_pp_hop_ps"] = max(r["dj_s"] for r in runs) * 1e12
+    missing = [c for c in hop_pairs_needed(dco.code0) if c not in probe["coarse_steps_hz"]]
+    if missing:
+        raise RuntimeError(f"model: the forced hops cross pairs {missing} whose steps were not measured")
+    runs = []
+    for name, way, n_out in hop_cases(dco.code0):
+        runs.append((name, hop_run(dco, dco.code0, flips, way, n_out)[1]))
+        fig[f"dj_pp_hop_{name}_ps"] = runs[-1][1]["dj_s"] * 1e12
+    fig["dj_pp_hop_ps"] = max(r["dj_s"] for _, r in runs) * 1e12
     fig["dj_pp_ps"] = max(fig["dj_pp_nohop_ps"], fig["dj_pp_hop_ps"])
-    fig["hop_pairs"] = len(runs)
-    fig["hops_min"] = min(r["hops"] for r in runs)
-    fig["hops_max"] = max(r["hops"] for r in runs)
-    fig["hop_lock_held"] = int(all(r["held"] for r in runs))
-    fig["hop_run_max"] = max(r["run"] for r in runs)
-    fig["slips"] = slips + sum(r["slips"] for r in runs)
-    return fig, runs
+    fig["hop_pairs"] = len({h["pair"] for _, r in runs for h in r["hop"]})
+    fig["hops_min"] = min(r["hops"] for _, r in runs)
+    fig["hops_max"] = max(r["hops"] for _, r in runs)
+    fig["hop_lock_held"] = int(all(r["held"] for _, r in runs))
+    fig["hop_run_max"] = max(r["run"] for _, r in runs)
+    hits = phase_hits(dco, loop_bench.preload_lsb(probe), flips)
+    fig.update(phase_hit_figures(hits))
+    fig["slips"] = slips + sum(r["slips"] for _, r in runs)
+    return fig, runs, hits
+
+
+# ----------------------------------------------------------------------------------
+# 3b. A hop's kick (design review T1, issue 13 items 4 and 5)
+# ----------------------------------------------------------------------------------
+
+HOPS_PY = HERE / "hops.py"   # the DCO hop measurement (measure_kicks, kick_for_hop)
+
+
+def _hops_module():
+    """benches/hops.py, the DCO's hop measurement, or None while it is not in this tree."""
+    if not HOPS_PY.exists():
+        return None
+    import hops  # noqa: PLC0415  (benches/hops.py)
+    return hops
+
+
+def kick_table(kicks, steps_units):
+    """Dco.kicks_s from a hop measurement `kicks` (benches/hops.py measure_kicks' dict:
+    kicks_s by kind and step_units): the kick of every pair's hop up and down by
+    hops.kick_for_hop, with the fine bank's jump of the pair's own step (steps_units:
+    {pair: the pair's measured coarse step in fine units}; the learned step comes to it;
+    pairs not measured take the design HOP_STEP)."""
+    hops = _hops_module()
+    if hops is None:
+        raise RuntimeError(f"kicks: {HOPS_PY.name} (kick_for_hop) is not in this tree")
+    return {loop.kick_key(c, w): hops.kick_for_hop(kicks, c, w, steps_units.get(c, REGS["HOP_STEP"] / ONE))
+            for c in range(63) for w in (1, -1)}
+
+
+def measure_kicks(workdir, corner, probe):
+    """The kicks of this corner's hops (design review T1, issue 13 item 5): this bench's own
+    transient of the DCO's hops (benches/hops.py measure_kicks: the extracted DCO with the
+    code lines driven as the logic drives them, lines fitted to the zero crossings before
+    and after each hop; the fine bank's jump of the lock code's pair), in workdir. Returns
+    (the measurement's dict, or None while benches/hops.py is not in this tree, and what
+    was done). A failed measurement raises."""
+    hops = _hops_module()
+    if hops is None:
+        return None, "not measured: benches/hops.py (the DCO's hop transient) is not in this tree; every kick zero"
+    s = probe["coarse_steps_hz"][probe["code"]] / probe["kfine_hz"]
+    m = hops.measure_kicks(workdir, corner, s)
+    return (dict(kicks_s=dict(m["kicks_s"]), step_units=m["step_units"]),
+            f"measured by benches/hops.py in {workdir} ({m['wall_s']:.0f} s, fine jump {m['step_units']} units)")
+
+
+def load_kicks(path):
+    """A hop measurement by hand (--kicks): JSON {"kicks_ps": {kind: ps}, "step_units": S}
+    with the kinds benches/hops.py measures."""
+    m = json.loads(Path(path).read_text())
+    try:
+        return dict(kicks_s={k: float(v) * 1e-12 for k, v in m["kicks_ps"].items()}, step_units=m["step_units"])
+    except (KeyError, TypeError, AttributeError) as err:
+        raise ValueError(f"kicks: {path} is not {{\"kicks_ps\": {{kind: ps}}, \"step_units\": S}} ({err})") from None
+
+
+def pair_steps_units(probe):
+    """{pair: the measured coarse step in fine units}."""
+    return {c: v / probe["kfine_hz"] for c, v in probe["coarse_steps_hz"].items()}
+
+
+def hop_kind(code_before, code_after):
+    """A hop's name for the log: `carry` or `one-bit`, the bits that flip, the direction."""
+    n = bin(code_before ^ code_after).count("1")
+    return f"{'one-bit' if n == 1 else f'carry, {n} bits'} {'up' if code_after > code_before else 'down'}"
 
 
 # ----------------------------------------------------------------------------------
@@ -639,13 +887,37 @@ def cocotb_figures(dco, workdir):
     return records, worst, problems, (tests, failed)
 
 
-def save_measured(path, corner, probe, tc, f_t, pd, nz=None):
+def print_phase_hits(hits, fig):
+    """The phase hits: a `#` line for each size (both signs, with and without noise), then
+    the figures."""
+    for ps in PHASE_HIT_PS:
+        for sign in (1, -1):
+            rs = [r for r in hits if round(r["step_s"] * 1e12) == sign * ps]
+            held = sum(r["held"] and r["settle"] is not None for r in rs)
+            st = [r["settle"] for r in rs if r["settle"] is not None]
+            print(f"# phase hit {sign * ps:+d} ps: held {held}/{len(rs)}, longest run {max(r['run'] for r in rs)}, "
+                  f"settled in at most {max(st) if st else '-'} cycles"
+                  + (f" ({len(rs) - len(st)} not settled)" if len(st) < len(rs) else ""), file=sys.stderr)
+    for k in ("phase_hit_runs", "phase_hit_held", "phase_hit_dropped", "phase_hit_unsettled",
+              "phase_hit_settle_cycles_max", "phase_hit_run_max"):
+        print(f"{k} = {fig[k]}")
+    if "phase_hit_drop_min_ps" in fig:
+        print(f"phase_hit_drop_min_ps = {fig['phase_hit_drop_min_ps']:.1f}")
+    print(f"# phase hits: longest settling {fig['phase_hit_settle_cycles_max'] * T_REF_S * 1e6:.2f} us",
+          file=sys.stderr)
+
+
+def save_measured(path, corner, probe, tc, f_t, pd, nz=None, kicks=None):
     """The run's transistor figures, for a refit by hand (--refit)."""
     probe = {k: ({str(c): float(v) for c, v in val.items()} if k == "coarse_steps_hz" else
                  (int(val) if k == "code" else float(val))) for k, val in probe.items()}
     path.write_text(json.dumps(dict(corner=corner, probe=probe, tc_ppm_per_c=float(tc),
                                     f_at_temp_hz={str(t): float(f) for t, f in f_t.items()},
-                                    pd={k: float(v) for k, v in pd.items()}, noise=nz), indent=1,
+                                    pd={k: float(v) for k, v in pd.items()}, noise=nz,
+                                    kicks=None if kicks is None else dict(
+                                        kicks_ps={k: v * 1e12 for k, v in kicks["kicks_s"].items()},
+                                        step_units=kicks["step_units"])),
+                               indent=1,
                                default=float) + "\n")
 
 
@@ -653,6 +925,15 @@ def load_measured(path):
     m = json.loads(path.read_text())
     probe = dict(m["probe"], coarse_steps_hz={int(c): v for c, v in m["probe"]["coarse_steps_hz"].items()})
     return probe, m["tc_ppm_per_c"], {float(t): f for t, f in m["f_at_temp_hz"].items()}, m["pd"], m.get("noise")
+
+
+def load_kicks_measured(path):
+    """The hop measurement a run made (its measured.json), or (None, why)."""
+    k = json.loads(path.read_text()).get("kicks")
+    if k is None:
+        return None, f"{path} holds no measured kicks: every kick zero"
+    return (dict(kicks_s={kind: v * 1e-12 for kind, v in k["kicks_ps"].items()}, step_units=k["step_units"]),
+            f"measured in the run of {path}")
 
 
 def step_figures(probe):
@@ -670,23 +951,31 @@ def main():
     ap.add_argument("--dir", default=None)
     ap.add_argument("--refit", default=None,
                     help="by hand: rerun only the model from a run's measured.json (no simulation)")
+    ap.add_argument("--kicks", default=None,
+                    help='by hand: a hop measurement, JSON {"kicks_ps": {kind: ps}, "step_units": S} '
+                         "(benches/hops.py's kinds)")
+    ap.add_argument("--model-only", action="store_true", help="by hand: stop before cocotb")
     a = ap.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or a.dir or ROOT / "build" / "runs" / f"model_{a.corner}")
     workdir.mkdir(parents=True, exist_ok=True)
     t_start = time.time()
+    if (a.refit or a.kicks or a.model_only) and os.environ.get("SIGNOFF_DIR"):
+        print("model.py: --refit, --kicks and --model-only are for runs by hand; signoff measures", file=sys.stderr)
+        return 1
     if a.refit:
-        if os.environ.get("SIGNOFF_DIR"):
-            print("model.py: --refit is for runs by hand; signoff measures", file=sys.stderr)
-            return 1
         probe, tc, f_t, pd, nz = load_measured(Path(a.refit))
+        kicks, kick_why = load_kicks_measured(Path(a.refit))
         print(f"# refit from {a.refit}: no simulation in this run", file=sys.stderr)
     else:
         try:
             probe, tc, f_t, pd, nz = measure_all(workdir, a.corner)
+            kicks, kick_why = measure_kicks(workdir / "kicks", a.corner, probe)
         except (RuntimeError, OSError, ValueError, KeyError, IndexError) as err:
             print(f"model.py: {err}", file=sys.stderr)
             return 1
-        save_measured(workdir / "measured.json", a.corner, probe, tc, f_t, pd, nz)
+        save_measured(workdir / "measured.json", a.corner, probe, tc, f_t, pd, nz, kicks)
+    if a.kicks:
+        kicks, kick_why = load_kicks(a.kicks), f"by hand from {a.kicks}"
     t_meas = time.time() - t_start
     print(f"code_4ghz = {probe['code']}")
     print(f"f16_ghz = {probe['f16_hz'] / 1e9:.6f}")
@@ -727,19 +1016,35 @@ def main():
     else:
         print(f"# jitter: measured and computed at {', '.join(JITTER_CORNERS)} only (row jitter_rms)",
               file=sys.stderr)
+    print(f"hop_kicks_measured = {int(kicks is not None)}")
+    print(f"# hop kicks: {kick_why}", file=sys.stderr)
+    for kind, v in sorted((kicks or {}).get("kicks_s", {}).items()):
+        print(f"kick_{kind}_ps = {v * 1e12:.3f}")
+    t_m = time.time()
     try:
-        fig, runs = fit_and_run(probe, pd)
-    except RuntimeError as err:
+        fig, runs, hits = fit_and_run(probe, pd, kicks)
+    except (RuntimeError, ValueError) as err:
         print(f"model.py: {err}", file=sys.stderr)
         return 1
-    for c, r in zip(sorted(probe["coarse_steps_hz"]), runs):
-        print(f"# hop run across {c}/{c + 1}: dj {r['dj_s'] * 1e12:.2f} ps, hops {r['hops']}, "
+    for name, r in runs:
+        print(f"# forced hops {name} from code {probe['code']}: dj {r['dj_s'] * 1e12:.2f} ps, hops {r['hops']}, "
               f"lock held {r['held']}, longest run {r['run']}, codes {r['codes']}", file=sys.stderr)
+        for i, h in enumerate(r["hop"]):
+            a_, b_ = (h["pair"], h["pair"] + 1) if h["direction"] > 0 else (h["pair"] + 1, h["pair"])
+            print(f"#   hop {i + 1} at cycle {h['cycle']}: {a_} -> {b_} ({h['kind']}), kick {h['kick_s'] * 1e12:+.3f} ps, "
+                  f"step {h['step_units']:.3f} units (measured {h['true_units']:.3f}), settled from gear "
+                  f"{h['gear_after']}, dj over it {h['dj_s'] * 1e12:.2f} ps, longest run {h['run']}", file=sys.stderr)
+            print(f"dj_pp_hop_{name}_{i + 1}_ps = {h['dj_s'] * 1e12:.3f}")
     for k in ("lock_cycles_max", "hop_pairs", "hops_min", "hops_max", "hop_lock_held", "hop_run_max", "slips"):
         print(f"{k} = {fig[k]}")
-    for k in ("dj_pp_nohop_ps", "dj_pp_hop_ps", "dj_pp_ps"):
+    for k in ["dj_pp_nohop_ps"] + [f"dj_pp_hop_{name}_ps" for name, _ in runs] + ["dj_pp_hop_ps", "dj_pp_ps"]:
         print(f"{k} = {fig[k]:.3f}")
+    print_phase_hits(hits, fig)
+    print(f"# model runs (forced hops, phase hits): {time.time() - t_m:.0f} s", file=sys.stderr)
     sys.stdout.flush()
+    if a.model_only:
+        print(f"# --model-only: no cocotb; wall time {time.time() - t_start:.0f} s", file=sys.stderr)
+        return 0
     t_cc = time.time()
     try:
         records, worst, problems, (tests, failed) = cocotb_figures(loop_bench.fitted_dco(probe), workdir)

@@ -12,7 +12,20 @@ blocks and the logic (rtl/) do it:
                                                             (M = CENTRE_MARGIN in gear 0, else 0)
     S(pair) = HOP_STEP + 2^7 corr(pair)                     the step learned for the pair (c, c+1)
     f_k     = f(C_k) + Kfine F_k + f_p(gear) + Kp(gear)/2 d_k   DCO; the analog step follows d_k at once
-    e_{k+1} = e_k + N / f_k - T_ref                         divider: N DCO periods a feedback cycle
+    e_{k+1} = e_k + N / f_k - T_ref + kick(C_{k-1}, C_k)    divider: N DCO periods a feedback cycle
+
+A coarse hop is an analog event in the DCO (design review T1): the units switch in and
+out along their own edges, so the tank passes through a wrong frequency for a few
+hundred ps and its edges come out shifted. The model takes that as a timing offset of
+the DCO's edges in the cycle of the hop (it settles in about 2 ns, inside the 8 ns
+cycle), the kick of that hop at the corner (Dco.kicks_s, positive: the edges later, so
+clk_fb later):
+
+    kick(C, C') = K[min(C, C'), up if C' > C else down]   for C' != C, else 0
+
+one entry a pair and direction, the coarse bits' part and the fine bank's jump of the
+same clk_fb edge together (the model bench builds the table from its own transient of
+the DCO's hops); a pair not in the table: 0, an instant step as before T1.
 
 Gear shifts (rtl/seq.sv, rtl/gear_window.sv): in gears 0 and 1 the decisions and the
 integrator are watched in windows of 2^SHIFT_WIN_LOG2 cycles; at a window's end the
@@ -71,6 +84,11 @@ CORR_LSB = 1 << 7          # a learned correction's unit: 1/8 fine unit
 CORR_MIN, CORR_MAX = -64, 63  # 7-bit signed: -8.0 .. +7.875 units against HOP_STEP
 
 
+def kick_key(pair, direction):
+    """Dco.kicks_s's key of the hop across (pair, pair + 1), direction +1 up or -1 down."""
+    return f"{pair}_{'up' if direction > 0 else 'down'}"
+
+
 @dataclass
 class Dco:
     """The DCO at the lock band, as its bench measures it (one corner)."""
@@ -83,6 +101,14 @@ class Dco:
     trk_mid_hz: float = 0.0         # mid of the tracking pair against the parked cell
     coarse_step_hz: float = 13e6    # one coarse code (each pair: coarse_steps_hz)
     coarse_steps_hz: dict = field(default_factory=dict)  # {code: f(code + 1) - f(code)}
+    kicks_s: dict = field(default_factory=dict)  # {kick_key(pair, dir): s} a hop's timing offset (missing: 0)
+
+    def hop_kick_s(self, code_before, code_after):
+        """The timing offset a hop from code_before to code_after puts into the DCO's
+        edges, s (positive: later); 0 for no hop or a pair not in kicks_s."""
+        if code_after == code_before:
+            return 0.0
+        return self.kicks_s.get(kick_key(min(code_before, code_after), code_after - code_before), 0.0)
 
     def coarse_offset_hz(self, code):
         """f(C) - f(C0) at F = 0: the sum of the steps between the two codes."""
@@ -301,24 +327,26 @@ def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0
     re-phase). A reference phase step of step_s (the reference later by step_s) at
     cycle step_at; detector noise of jitter_s rms (seeded) and a static offset offset_s;
     drift_hz (an array of n_cycles, or None) adds to the DCO's frequency at each cycle
-    (a temperature ramp). Returns a dict of arrays: e_s, d, gear, lock, integ, fine, code,
-    f_hz; slips, shifts, hops, hop_log (per hop: cycle, pair, direction, step used, gear)
+    (a temperature ramp); each coarse hop adds the DCO's kick of that hop (dco.kicks_s) to
+    the phase error at the next edge. Returns a dict of arrays: e_s, d, gear, lock, integ,
+    fine, code, f_hz; slips, shifts, hops, hop_log (per hop: cycle, pair, direction, step used, gear)
     and the logic itself (`logic`)."""
     rng = np.random.default_rng(seed)
     code0 = dco.code0 if code0 is None else code0
     lg = Logic(regs, code0, int0_lsb, frac0, state)
     keys = ("e_s", "d", "gear", "lock", "integ", "fine", "code", "f_hz")
     out = {key: np.zeros(n_cycles) for key in keys}
-    e, u, slips = e0_s, 0, 0
+    e, u, slips, code_was = e0_s, 0, 0, lg.code
     for k in range(n_cycles):
         if step_at is not None and k == step_at:
             e -= step_s                       # reference edge later: feedback comes earlier
         code, fine = lg.edge(u) if k > 0 else (lg.code, lg.fine)
+        kick, code_was = dco.hop_kick_s(code_was, code), code   # a hop's kick in this cycle's edges
         d = detector(e, jitter_s * rng.standard_normal() + offset_s)
         f = dco.frequency(code, fine, d, lg.gear) + (drift_hz[k] if drift_hz is not None else 0.0)
         for key, val in zip(keys, (e, d, lg.gear, lg.lock, lg.integ, fine, code, f)):
             out[key][k] = val
-        e_next = e + N_DIV / f - T_REF_S
+        e_next = e + N_DIV / f - T_REF_S + kick
         if abs(e_next) > 0.5 * T_REF_S:       # the detector now compares the next reference edge
             slips += 1
         e, u = e_next, d
