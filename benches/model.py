@@ -77,10 +77,11 @@ design review R3, R7, R9, R11, T1, T2, T7; second review case 2):
       the moment (32 to 543 cycles after the lock flag's rise), at least PHASE_HIT_POST
       cycles after it. A run holds when the lock flag (and with it the spine gate, spine_en =
       lock) stays up from its rise to the end with no run to RUN_MAX (no re-phase), and
-      the phase error settles: its settling is the cycles until it stays inside the
-      range its twin run (the same start and noise, no step) spans over the same
-      cycles, widened by 1 ps and a quarter of that range either side, at least
-      PHASE_HIT_TAIL cycles before the end. phase_hit_held: 1 when every run held.
+      the phase error settles: its settling is the cycles until its mean over 32
+      cycles stays inside the range its twin run's (the same start and noise, no step)
+      spans over the same cycles, widened by 1 ps and a quarter of that range either
+      side, at least PHASE_HIT_TAIL cycles before the end. phase_hit_held: 1 when every
+      run held.
  3. runs cocotb with the RTL (rtl/clkgen.sv, the whole logic; Icarus, built from
     tb/run_cocotb.py's sources() under the run folder's cocotb/) against the fitted
     model: tb/figures_clkgen.py, with tb/models.py's ClkgenEnv (a Python DCO with the
@@ -224,9 +225,10 @@ PHASE_HIT_SEED = 1000      # run i takes seeds PHASE_HIT_SEED + 2 i (start and m
 PHASE_HIT_RESIDUE_S = 0.5e-9   # the re-phase residue drawn within +-this (the loop bench's starts)
 PHASE_HIT_DELAY = (32, 544)    # the step this many cycles after the lock flag's rise (drawn)
 PHASE_HIT_POST = 3000      # cycles run after the step
-PHASE_HIT_TAIL = 512       # settled: inside its twin run's range (no step) widened by ...
-PHASE_HIT_WIDEN_S = 1.0e-12    # ... 1 ps and ...
-PHASE_HIT_WIDEN_SHARE = 0.25   # ... a quarter of that range either side, from at least 512 cycles before the end
+PHASE_HIT_SMOOTH = 32      # settled: the phase error's mean over 32 cycles (a lock window) ...
+PHASE_HIT_WIDEN_S = 1.0e-12    # ... inside its twin run's (no step) widened by 1 ps and ...
+PHASE_HIT_WIDEN_SHARE = 0.25   # ... a quarter of that range either side ...
+PHASE_HIT_TAIL = 512       # ... from at least 512 cycles before the end
 
 # ---- the integrated jitter (row jitter_rms, typical corner) --------------------------
 JITTER_CORNERS = ("typ",)  # the row's corner: the noise measurements and the jitter run there only
@@ -601,19 +603,28 @@ def phase_hit_cases():
             for j in (0.0, PHASE_HIT_JITTER_S) for n in range(PHASE_HIT_DRAWS)]
 
 
-def settle_cycles(e_s, e_twin_s, k_step, tail=PHASE_HIT_TAIL, widen_s=PHASE_HIT_WIDEN_S):
-    """Cycles from the step at k_step until the phase error stays, to the end, inside the
-    range its twin run (the same start and noise, no step) spans over the same cycles,
-    widened either side by widen_s and PHASE_HIT_WIDEN_SHARE of that range (the detector's
-    noise makes the two runs wander apart by about that much): the loop's own wander.
-    None when it leaves that band
-    inside the run's last `tail` cycles (not settled within the run)."""
+def moving_mean(x, n):
+    """Mean of each n consecutive samples: y[i] = mean(x[i : i + n]), len(x) - n + 1 values."""
+    c = np.cumsum(np.concatenate([[0.0], np.asarray(x, float)]))
+    return (c[n:] - c[:-n]) / n
+
+
+def settle_cycles(e_s, e_twin_s, k_step, tail=PHASE_HIT_TAIL, widen_s=PHASE_HIT_WIDEN_S,
+                  smooth=PHASE_HIT_SMOOTH):
+    """Cycles from the step at k_step until the phase error's mean over `smooth` cycles
+    stays, to the end, inside the range that its twin run's (the same start and noise, no
+    step) mean spans over the same cycles, widened either side by widen_s and
+    PHASE_HIT_WIDEN_SHARE of that range: the loop's own wander. The mean leaves out the
+    delta-sigma's limit cycle, whose pattern (up to dj_pp_nohop_ps) changes with the
+    integrator's state, so differs between the two runs once the hit has moved it. None
+    when the mean leaves that band within the run's last `tail` cycles (not settled
+    within the run)."""
     e, t = np.asarray(e_s, float), np.asarray(e_twin_s, float)
     if k_step < 0 or len(e) - k_step < 2 * tail or len(t) != len(e):
         raise ValueError("phase hit: too few cycles after the step to judge its settling")
-    ref = t[k_step:]
-    w = widen_s + PHASE_HIT_WIDEN_SHARE * (ref.max() - ref.min())
-    outside = np.flatnonzero((e[k_step:] < ref.min() - w) | (e[k_step:] > ref.max() + w))
+    me, mt = moving_mean(e[k_step:], smooth), moving_mean(t[k_step:], smooth)
+    w = widen_s + PHASE_HIT_WIDEN_SHARE * (mt.max() - mt.min())
+    outside = np.flatnonzero((me < mt.min() - w) | (me > mt.max() + w))
     n = int(outside[-1]) + 1 if len(outside) else 0
     return n if k_step + n <= len(e) - tail else None
 

@@ -38,25 +38,40 @@ def test_the_step_comes_after_the_lock_and_moves_the_phase_error_by_itself():
 
 
 def test_settle_of_a_decay_into_a_flat_twin():
-    """Twin flat at 0 (range 0: the band is +-1 ps); the run 50 ps e^(-n/50) from the step:
-    it last lies outside at n = 195 (50 e^(-195/50) = 1.01 ps), so it settles in 196."""
+    """Twin flat at 0 (the band is +-1 ps); the run 50 ps e^(-n/50) from the step. Its mean
+    over the 32 cycles from n is 50 e^(-n/50) g, g = (1 - e^(-32/50)) / (32 (1 - e^(-1/50))):
+    it settles at the first n where that is at most 1 ps."""
     k, n = 100, 3000
     twin = np.zeros(n)
     e = np.zeros(n)
     e[k:] = 50e-12 * np.exp(-np.arange(n - k) / 50.0)
-    assert bench.settle_cycles(e, twin, k) == 196
+    g = (1 - np.exp(-32 / 50)) / (32 * (1 - np.exp(-1 / 50)))
+    expect = int(np.floor(50 * np.log(50 * g))) + 1
+    assert bench.settle_cycles(e, twin, k) == expect
+
+
+def test_settle_leaves_out_a_limit_cycle_spike_but_not_a_shift():
+    """Late in the run a one-cycle 10 ps spike moves the 32-cycle mean by 0.31 ps: still
+    settled; 32 cycles at +1.2 ps move it past the 1 ps band inside the last 512 cycles:
+    not settled within the run."""
+    k, n = 100, 3000
+    twin = np.zeros(n)
+    e = np.zeros(n)
+    e[2900] = 10e-12
+    assert bench.settle_cycles(e, twin, k) == 0
+    e[2800:2832] = 1.2e-12
+    assert bench.settle_cycles(e, twin, k) is None
 
 
 def test_settle_band_widens_with_the_twins_wander():
-    """Twin a +-2 ps sawtooth: band +-(2 + 1 + 0.25 x 4) = +-4 ps; a 3.9 ps excursion late in
-    the run stays inside, a 4.1 ps one there means not settled within the run."""
+    """Twin ramping 0 to 4 ps over the run: band its range widened by 1 + 0.25 x 4 = 2 ps;
+    the run 1.9 ps above the twin's top at the end is settled, 2.1 ps is not."""
     k, n = 100, 3000
-    twin = 2e-12 * np.sign(np.sin(np.arange(n) / 7.0))
-    e = twin.copy()
-    e[2900] = 3.9e-12
-    assert bench.settle_cycles(e, twin, k) == 0
-    e[2900] = 4.1e-12
-    assert bench.settle_cycles(e, twin, k) is None
+    twin = np.linspace(0, 4e-12, n)
+    for above, settled in ((1.9e-12, True), (2.1e-12, False)):
+        e = twin.copy()
+        e[-600:] = 4e-12 + above
+        assert (bench.settle_cycles(e, twin, k) is not None) == settled
 
 
 def test_settle_needs_cycles_after_the_step():
