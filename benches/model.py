@@ -839,20 +839,39 @@ def measure_kicks(workdir, corner, probe):
     hops = _hops_module()
     if hops is None:
         return None, "not measured: benches/hops.py (the DCO's hop transient) is not in this tree; every kick zero"
-    s = probe["coarse_steps_hz"][probe["code"]] / probe["kfine_hz"]
-    m = hops.measure_kicks(workdir, corner, s)
-    return (dict(kicks_s=dict(m["kicks_s"]), step_units=m["step_units"]),
+    steps = pair_steps_units(probe)
+    # the fine bank's jump: the lock code's pair's step at the one-bit pair; at the carry
+    # pair (31, 32) its own step where this bench measured it, else the same
+    m = hops.measure_kicks(workdir, corner, steps[probe["code"]], carry_step_units=steps.get(hops.CARRY[0]))
+    return (kick_record(m),
             f"measured by benches/hops.py in {workdir} ({m['wall_s']:.0f} s, fine jump {m['step_units']} units)")
 
 
+def kick_record(m):
+    """What kick_for_hop reads of a hop measurement: kicks_s and the fine jumps' step_units
+    (every key ending so)."""
+    return {k: (dict(v) if k == "kicks_s" else v) for k, v in m.items() if k == "kicks_s" or k.endswith("step_units")}
+
+
 def load_kicks(path):
-    """A hop measurement by hand (--kicks): JSON {"kicks_ps": {kind: ps}, "step_units": S}
-    with the kinds benches/hops.py measures."""
-    m = json.loads(Path(path).read_text())
+    """A hop measurement from a file (--kicks by hand, or a run's measured.json "kicks"):
+    JSON {"kicks_ps": {kind: ps}, "step_units": S, ...} with the kinds and the step_units
+    keys of benches/hops.py's measure_kicks."""
+    m = json.loads(Path(path).read_text()) if not isinstance(path, dict) else path
     try:
-        return dict(kicks_s={k: float(v) * 1e-12 for k, v in m["kicks_ps"].items()}, step_units=m["step_units"])
+        rec = {k: v for k, v in m.items() if k.endswith("step_units")}
+        rec["kicks_s"] = {k: float(v) * 1e-12 for k, v in m["kicks_ps"].items()}
+        if "step_units" not in rec:
+            raise KeyError("step_units")
     except (KeyError, TypeError, AttributeError) as err:
         raise ValueError(f"kicks: {path} is not {{\"kicks_ps\": {{kind: ps}}, \"step_units\": S}} ({err})") from None
+    return rec
+
+
+def save_kicks(kicks):
+    """load_kicks' form of a hop measurement (kicks_ps in ps)."""
+    return {**{k: v for k, v in kicks.items() if k != "kicks_s"},
+            "kicks_ps": {k: v * 1e12 for k, v in kicks["kicks_s"].items()}}
 
 
 def pair_steps_units(probe):
@@ -925,9 +944,7 @@ def save_measured(path, corner, probe, tc, f_t, pd, nz=None, kicks=None):
     path.write_text(json.dumps(dict(corner=corner, probe=probe, tc_ppm_per_c=float(tc),
                                     f_at_temp_hz={str(t): float(f) for t, f in f_t.items()},
                                     pd={k: float(v) for k, v in pd.items()}, noise=nz,
-                                    kicks=None if kicks is None else dict(
-                                        kicks_ps={k: v * 1e12 for k, v in kicks["kicks_s"].items()},
-                                        step_units=kicks["step_units"])),
+                                    kicks=None if kicks is None else save_kicks(kicks)),
                                indent=1,
                                default=float) + "\n")
 
@@ -943,8 +960,7 @@ def load_kicks_measured(path):
     k = json.loads(path.read_text()).get("kicks")
     if k is None:
         return None, f"{path} holds no measured kicks: every kick zero"
-    return (dict(kicks_s={kind: v * 1e-12 for kind, v in k["kicks_ps"].items()}, step_units=k["step_units"]),
-            f"measured in the run of {path}")
+    return load_kicks(k), f"measured in the run of {path}"
 
 
 def step_figures(probe):

@@ -103,10 +103,11 @@ def test_a_kick_moves_the_phase_error_once_at_the_hop():
 
 def test_load_kicks_takes_ps(tmp_path):
     f = tmp_path / "kicks.json"
-    f.write_text('{"kicks_ps": {"carry_up": 23.5, "one_bit_down": -3.0}, "step_units": 12}')
+    f.write_text('{"kicks_ps": {"carry_up": 23.5, "one_bit_down": -3.0}, "step_units": 12, "carry_step_units": 11}')
     k = bench.load_kicks(f)
     assert k["kicks_s"] == pytest.approx({"carry_up": 23.5e-12, "one_bit_down": -3.0e-12})
-    assert k["step_units"] == 12
+    assert (k["step_units"], k["carry_step_units"]) == (12, 11)
+    assert bench.load_kicks(bench.save_kicks(k)) == k
     f.write_text('{"carry_up": 1.0}')
     with pytest.raises(ValueError):
         bench.load_kicks(f)
@@ -116,13 +117,15 @@ def test_kick_table_from_the_hop_measurement():
     """With benches/hops.py in the tree: every pair up and down, the carry pair (31, 32)
     its measured carry plus the fine jump's share at that pair's step. Without it: the
     hook measures nothing and says so, and a table can't be built."""
-    m = dict(kicks_s={"carry_up": 20e-12, "carry_down": 15e-12, "one_bit_up": 3e-12, "one_bit_down": 2e-12,
-                      "fine_jump_up": 4e-12, "fine_jump_down": 2e-12}, step_units=12)
+    m = dict(kicks_s={"carry_up": 20e-12, "carry_down": 15e-12, "carry_jump_up": 21e-12, "carry_jump_down": 15e-12,
+                      "one_bit_up": 3e-12, "one_bit_down": 2e-12, "fine_jump_up": 4e-12, "fine_jump_down": 2e-12},
+             step_units=12, carry_step_units=12)
     if bench.HOPS_PY.exists():
-        t = bench.kick_table(m, {31: 6.0})
+        t = bench.kick_table(m, {31: 6.0, 40: 6.0})
         assert len(t) == 2 * 63
-        assert t[loop.kick_key(31, 1)] == pytest.approx(20e-12 + (4e-12 - 3e-12) * 6.0 / 12)
+        assert t[loop.kick_key(31, 1)] == pytest.approx(20e-12 + (21e-12 - 20e-12) * 6.0 / 12)
         assert t[loop.kick_key(31, -1)] == pytest.approx(15e-12)
+        assert t[loop.kick_key(40, 1)] == pytest.approx(3e-12 + (4e-12 - 3e-12) * 6.0 / 12)
     else:
         kicks, why = bench.measure_kicks(Path("unused"), "typ", {})
         assert kicks is None and "zero" in why
