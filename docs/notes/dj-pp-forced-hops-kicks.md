@@ -17,6 +17,20 @@ commit e1ecc66 with benches/hops.py and benches/dco_hop.sp of wip-hop 994fdf3 be
 Lock held in every run (hop_lock_held 1). Without kicks (typ, the same measured figures
 refitted by hand) the learned hops back gave 3.39 to 4.45 ps.
 
+The same bench at a292e48 with wip-hop 73d0089's benches/hops.py (the carry pair now
+also hopped with its own fine jump; signoff sim at typ, 2026-12-22, 16.0 minutes):
+kicks carry +23.3 / +18.4 ps (with the fine jump +23.5 / +18.4), one-bit +2.9 / -2.1 ps.
+The learned hop back across the major carry (31 -> 32, kick +23.5 ps) made a run of 115
+decisions, over RUN_MAX: the lock dropped (hop_lock_held 0) and gear 0 took the code on
+to 33, `dj_pp_ps = 82.208` at typ. A kick of 20 ps or more is itself a phase hit of the
+size that today's logic does not ride (docs/notes/phase-hit-drops-lock.md).
+
+Tried by hand on helper L's logic in progress (wip-logic's working model/loop.py and
+registers at 05:37, the neighbouring pairs learned before the lock and an unlearned hop
+settled from gear 0's last level), on the same typ figures and kicks: up1 5.20 ps, down1
+4.79 ps (both inside 6 ps), up2 12.80 ps (the pair two codes away, not learned, from
+gear 0's last level), down2 36.92 ps (the major carry's kick), lock held in all four.
+
 **Cause.** Two, each enough alone. (1) The first hop across a pair after lock settles
 through gear 0's levels, which swing the phase by 50 to 67 ps (design review T2; the
 logic's learning of the neighbouring pairs before the lock is helper L's, issue 13 item
@@ -27,6 +41,7 @@ unit, moves the phase by its kick: a few ps for a one-bit or a two- or three-bit
 4.5 ps no-hop dither, the row's 6 ps leaves about 1 ps for a hop's kick (design review
 T1: the coarse unit that switches in and out alike, issue 13 item 1).
 
-**Fix.** Not in this bench: the model now shows both. The row stays on
+**Fix.** Not in this bench: the model now shows both, and that learning alone leaves
+the row to the kicks and to the pairs not yet learned. The row stays on
 `signoff/pending` (its row is the lead's) until the learning logic and the redrawn
 coarse bank land and a run shows it met.
