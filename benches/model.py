@@ -206,7 +206,8 @@ F_TARGET_HZ = 4.0e9
 
 # ---- the model's runs ------------------------------------------------------------
 DJ_WINDOW = 2000           # cycles after the lock flag's rise over which dj is taken
-LOCK_MAX = 600             # every start locks within this many cycles of gear 0
+LOCK_MAX = 1100            # every start locks within this many cycles of gear 0 (the learning hops before
+                           # the lock add 308 to 388 cycles: docs/notes/loop-learn-before-lock.md)
 FRACTIONS = 64             # no-hop starts: the lock frequency at 64 places across one fine
                            # unit (the delta-sigma's limit cycle changes with the fraction)
 PRELOAD_ERRS_HZ = (-1.0e6, 0.0, 1.0e6)         # and the loop bench's own starts (benches/loop.py)
