@@ -25,6 +25,19 @@ Every window is counted in DCO cycles: a settling count after each switch, then 
 frequency from N rising zero crossings of OUTP - OUTN.  Figures are printed as
 name = number.
 
+A fifth transient (benches/hops.py on its deck benches/dco_hop.sp, beside ends and
+steps, two processes at a time) hops the codes as the logic drives them in the loop
+deck (every changing line from one instant with the loop deck's dac_out edges), fine
+16, the proportional cell parked: the carry 31 <-> 32, the one-bit pair 40 <-> 41, and
+40 <-> 41 with a real hop's fine jump (fine 16 -> 16 - S and back, S the pair's coarse
+step over the fine unit from the sweep, rounded). Each hop's timing offset: lines
+fitted to the rising zero crossings of OUTP - OUTN over 24 cycles before the change and
+24 cycles from 5 ns after it, the after-line at the hop's phase less the hop's instant
+(hops.hop_offset). Positive: the edges after the hop come late (the DCO lost phase);
+negative: early. Printed hop_<kind>_ps for each, hop_kick_ps the largest magnitude of
+the six, and hop_span_31_40_ps (31 -> 40 on the way, a cross-check of the method
+against the design review's T1, not a hop the logic makes, outside hop_kick).
+
 The coils (analog/dco_tank.sp, analog/coil_pi.sp) take the corner's coil_l_scale from
 the header (signoff's, or spice.corner_header by hand); each deck echoes the value it
 simulated with, printed as coil_l_scale.
@@ -49,6 +62,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import hops  # noqa: E402
 import spice  # noqa: E402
 from measure import crossings  # noqa: E402
 
@@ -268,14 +282,37 @@ def main():
         return 1
     i4 = min(inband, key=lambda i: abs((f0[i] + f32[i]) / 2 - 4e9))
     code4 = codes[i4]
-    th = [threading.Thread(target=job, args=("ends", ends, 1.25)),
-          threading.Thread(target=job, args=("steps", steps_settings(code4), 5.0))]
-    for x in th:
-        x.start()
-    for x in th:
-        x.join()
+    # S for the fine-jump hops: the coarse step of the one-bit pair over its fine unit
+    lo, hi = hops.ONE_BIT
+    if f"c{lo}_f0" in sw and f"c{hi}_f0" in sw:
+        step_units = (sw[f"c{hi}_f0"]["f_hz"] - sw[f"c{lo}_f0"]["f_hz"]) / (
+            (sw[f"c{lo}_f32"]["f_hz"] - sw[f"c{lo}_f0"]["f_hz"]) / 32)
+    else:
+        step_units = 12.0   # a sweep by hand without the pair: HOP_STEP's design value
+
+    def hop_job():
+        try:
+            res["hops"] = hops.measure_kicks(workdir, a.corner, step_units)
+        except Exception as err:  # reported below; the bench then fails
+            errs.append(f"hops: {err}")
+
+    # two processes at a time: ends and steps, and the hops when the first of them ends
+    queue = [threading.Thread(target=job, args=("ends", ends, 1.25)),
+             threading.Thread(target=job, args=("steps", steps_settings(code4), 5.0)),
+             threading.Thread(target=hop_job)]
+    running = []
+    while queue or running:
+        running = [x for x in running if x.is_alive()]
+        while queue and len(running) < 2:
+            running.append(queue.pop(0))
+            running[-1].start()
+        time.sleep(0.5)
     if errs:
         print("\n".join(errs), file=sys.stderr)
+        return 1
+    hp = res.pop("hops")
+    if hp["coil_l_scale"] not in {r["_coil_l_scale"] for r in res.values()}:
+        print(f"# the hop deck ran with coil_l_scale {hp['coil_l_scale']}", file=sys.stderr)
         return 1
     scales = {r.pop("_coil_l_scale") for r in res.values()}
     if len(scales) != 1:
@@ -327,6 +364,18 @@ def main():
         print(f"core_{name}_vth_mv = {cp[d]['vth'] * 1e3:.1f}")
         print(f"core_{name}_vov_mv = {cp[d]['vov'] * 1e3:.1f}")
         print(f"core_{name}_gm_id = {cp[d]['gm_id']:.2f}")
+    # the hops (design review T1): timing offsets, positive = the edges after the hop late
+    for h in hp["hops"]:
+        print(f"# hop {h['kind']}: ({h['frm'][0]}, fine {h['frm'][1]}) -> ({h['to'][0]}, fine {h['to'][1]}), "
+              f"f {h['f_before_hz'] / 1e9:.5f} -> {h['f_after_hz'] / 1e9:.5f} GHz, "
+              f"fit residuals {h['resid_before_s'] * 1e15:.0f} / {h['resid_after_s'] * 1e15:.0f} fs rms")
+    print(f"hop_step_units = {hp['step_units']}")
+    for kind in hops.KINDS:
+        print(f"hop_{kind}_ps = {hp['kicks_s'][kind] * 1e12:+.2f}")
+    span = next(h for h in hp["hops"] if h["kind"].startswith("span_"))
+    print(f"hop_{span['kind']}_ps = {span['offset_s'] * 1e12:+.2f}")
+    print(f"hop_kick_ps = {max(abs(v) for v in hp['kicks_s'].values()) * 1e12:.2f}")
+    print(f"hop_wall_min = {hp['wall_s'] / 60:.1f}")
     print(f"bench_wall_min = {(time.time() - t_start) / 60:.1f}")
     print(f"# run folder: {workdir}")
     plot(codes, f0, f32, a.corner, scale)

@@ -269,7 +269,7 @@ def kick_for_hop(kicks, pair, direction, step_units=None):
     returned at the model's corner). Positive: the edges after the hop come late, so the
     model adds it to the feedback edge's time (e_k of model/loop.py grows by it).
 
-    The rule, from the measured hops (docs/notes/dco-hop-kick-rule.md): each coarse bit
+    The rule, from the measured hops (docs/notes/dco-hop-kick.md): each coarse bit
     that flips kicks by its weight times the kick of one unit switching that way, the
     kicks of the flipping bits add, and the fine bank's jump adds its own part:
 
