@@ -66,3 +66,51 @@ def test_bridge_edges_are_read_from_a_deck(tmp_path):
     deck.write_text("* x\n.model dac_out dac_bridge out_low=0\n")
     with pytest.raises(RuntimeError, match="t_rise"):
         hops.bridge_edges(deck)
+
+
+KICKS = dict(kicks_s=dict(carry_up=23e-12, carry_down=18e-12, one_bit_up=3e-12, one_bit_down=-2e-12,
+                          fine_jump_up=2.5e-12, fine_jump_down=-2.25e-12), step_units=12)
+
+
+def test_bit_weights():
+    assert hops.bit_weights(40, 41) == (1, 0)
+    assert hops.bit_weights(41, 42) == (2, 1)
+    assert hops.bit_weights(32, 31) == (31, 32)
+    assert hops.bit_weights(15, 16) == (16, 15)
+
+
+def test_kick_rule_by_the_weights_that_flip():
+    """Each flipping bit adds its weight times one unit's kick that way; the fine jump
+    adds its own part, scaled by the hop's step; the measured carry pair is taken as
+    measured."""
+    fj_up, fj_down = -0.5e-12, -0.25e-12             # fine_jump_* - one_bit_*
+    assert hops.kick_for_hop(KICKS, 40, +1) == pytest.approx(3e-12 + fj_up)
+    assert hops.kick_for_hop(KICKS, 40, -1) == pytest.approx(-2e-12 + fj_down)
+    assert hops.kick_for_hop(KICKS, 41, +1) == pytest.approx(2 * 3e-12 - 2e-12 + fj_up)
+    assert hops.kick_for_hop(KICKS, 15, -1) == pytest.approx(-16 * 2e-12 + 15 * 3e-12 + fj_down)
+    assert hops.kick_for_hop(KICKS, 31, +1) == pytest.approx(23e-12 + fj_up)
+    assert hops.kick_for_hop(KICKS, 31, -1) == pytest.approx(18e-12 + fj_down)
+    assert hops.kick_for_hop(KICKS, 40, +1, step_units=6) == pytest.approx(3e-12 + fj_up / 2)
+    with pytest.raises(ValueError):
+        hops.kick_for_hop(KICKS, 63, +1)
+
+
+def test_plan_covers_the_kinds_both_ways():
+    settings, kinds = hops.plan(12.4)
+    assert len(kinds) == len(settings) - 1
+    got = dict(zip(kinds, zip(settings[:-1], settings[1:])))
+    assert got["carry_up"] == ((31, 16), (32, 16)) and got["carry_down"] == ((32, 16), (31, 16))
+    assert got["one_bit_up"] == ((40, 16), (41, 16)) and got["one_bit_down"] == ((41, 16), (40, 16))
+    assert got["fine_jump_up"] == ((40, 16), (41, 4)) and got["fine_jump_down"] == ((41, 4), (40, 16))
+    assert set(hops.KINDS) <= set(kinds)
+
+
+def test_every_changing_line_ramps_from_the_same_instant():
+    settings = [(31, 16), (32, 4)]
+    t0, t_hop, _ = hops.schedule(settings, (100e-12, 100e-12))
+    assert t_hop[0] == pytest.approx(t0[1] + 50e-12)
+    for name in ["C5", "C0", "F4", "F15"]:
+        line = hops.pwl(name, settings, t0, (100e-12, 100e-12))
+        pts = [float(x) for x in line.split("PWL(")[1].rstrip(")").split()[0::2]]
+        assert pts[1] == pytest.approx(t0[1]) and pts[2] == pytest.approx(t0[1] + 100e-12), name
+    assert "PWL(0.000000e+00 {1*vdd})" in hops.pwl("F16", [(31, 17), (32, 17)], t0, (100e-12, 100e-12))
