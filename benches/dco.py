@@ -28,14 +28,14 @@ name = number.
 A fifth transient (benches/hops.py on its deck benches/dco_hop.sp, beside ends and
 steps, two processes at a time) hops the codes as the logic drives them in the loop
 deck (every changing line from one instant with the loop deck's dac_out edges), fine
-16, the proportional cell parked: the carry 31 <-> 32, the one-bit pair 40 <-> 41, and
-40 <-> 41 with a real hop's fine jump (fine 16 -> 16 - S and back, S the pair's coarse
+16, the proportional cell parked: the carry 31 <-> 32 and the one-bit pair 40 <-> 41,
+each also with a real hop's fine jump (fine 16 -> 16 - S and back, S the pair's coarse
 step over the fine unit from the sweep, rounded). Each hop's timing offset: lines
 fitted to the rising zero crossings of OUTP - OUTN over 24 cycles before the change and
 24 cycles from 5 ns after it, the after-line at the hop's phase less the hop's instant
 (hops.hop_offset). Positive: the edges after the hop come late (the DCO lost phase);
 negative: early. Printed hop_<kind>_ps for each, hop_kick_ps the largest magnitude of
-the six, and hop_span_31_40_ps (31 -> 40 on the way, a cross-check of the method
+the eight, and hop_span_31_40_ps (31 -> 40 on the way, a cross-check of the method
 against the design review's T1, not a hop the logic makes, outside hop_kick).
 
 The coils (analog/dco_tank.sp, analog/coil_pi.sp) take the corner's coil_l_scale from
@@ -282,17 +282,18 @@ def main():
         return 1
     i4 = min(inband, key=lambda i: abs((f0[i] + f32[i]) / 2 - 4e9))
     code4 = codes[i4]
-    # S for the fine-jump hops: the coarse step of the one-bit pair over its fine unit
-    lo, hi = hops.ONE_BIT
-    if f"c{lo}_f0" in sw and f"c{hi}_f0" in sw:
-        step_units = (sw[f"c{hi}_f0"]["f_hz"] - sw[f"c{lo}_f0"]["f_hz"]) / (
+    # S for the fine-jump hops: each pair's coarse step over its fine unit (the step the
+    # logic learns there); a sweep by hand without the pair: HOP_STEP's design value, 12
+    def pair_step_units(lo, hi):
+        if f"c{lo}_f0" not in sw or f"c{hi}_f0" not in sw:
+            return 12.0
+        return (sw[f"c{hi}_f0"]["f_hz"] - sw[f"c{lo}_f0"]["f_hz"]) / (
             (sw[f"c{lo}_f32"]["f_hz"] - sw[f"c{lo}_f0"]["f_hz"]) / 32)
-    else:
-        step_units = 12.0   # a sweep by hand without the pair: HOP_STEP's design value
+    step_units, carry_step_units = pair_step_units(*hops.ONE_BIT), pair_step_units(*hops.CARRY)
 
     def hop_job():
         try:
-            res["hops"] = hops.measure_kicks(workdir, a.corner, step_units)
+            res["hops"] = hops.measure_kicks(workdir, a.corner, step_units, carry_step_units)
         except Exception as err:  # reported below; the bench then fails
             errs.append(f"hops: {err}")
 
@@ -370,6 +371,7 @@ def main():
               f"f {h['f_before_hz'] / 1e9:.5f} -> {h['f_after_hz'] / 1e9:.5f} GHz, "
               f"fit residuals {h['resid_before_s'] * 1e15:.0f} / {h['resid_after_s'] * 1e15:.0f} fs rms")
     print(f"hop_step_units = {hp['step_units']}")
+    print(f"hop_carry_step_units = {hp['carry_step_units']}")
     for kind in hops.KINDS:
         print(f"hop_{kind}_ps = {hp['kicks_s'][kind] * 1e12:+.2f}")
     span = next(h for h in hp["hops"] if h["kind"].startswith("span_"))

@@ -22,13 +22,15 @@ t_h with its phase continuous (what model/loop.py does). Positive: the edges aft
 hop come late (the DCO lost phase, as if it had run slow for a while); negative: early.
 
 The hops of the plan (measure_kicks), both ways, at fine 16 unless said:
-    carry_up / carry_down          31 -> 32 / 32 -> 31: the major carry, all six bits flip
-    one_bit_up / one_bit_down      40 -> 41 / 41 -> 40: bit 0 alone
-    fine_jump_up / fine_jump_down  40 -> 41 with fine 16 -> 16 - S, and back (41, 16 - S)
-                                   -> (40, 16): a real hop's fine jump, S the learned step
-                                   in fine units (the pair's coarse step over the fine unit)
-and, on the way, 31 -> 40 (five bits flip; not a hop the logic makes: printed as a
-cross-check of the method against the design review's T1 figure, outside hop_kick).
+    carry_up / carry_down            31 -> 32 / 32 -> 31: the major carry, all six bits flip
+    carry_jump_up / carry_jump_down  the same with a real hop's fine jump: (31, 16) ->
+                                     (32, 16 - S) and back
+    one_bit_up / one_bit_down        40 -> 41 / 41 -> 40: bit 0 alone
+    fine_jump_up / fine_jump_down    (40, 16) -> (41, 16 - S) and back
+S is the learned step in fine units (the pair's coarse step over the fine unit). On the
+way, 31 -> 40 (five bits flip; not a hop the logic makes: a cross-check of the method
+against the design review's T1 figure, outside hop_kick). kick_for_hop gives the model
+the kick of a hop across any pair from these.
 
     python3 benches/hops.py --corner typ [--dir RUN] [--step-units S] [--pairs 15,16 39,40]
 
@@ -62,7 +64,8 @@ T_SLOW_S = 1 / 3.3e9      # longest period expected (below code 0 at every corne
 FINE_BASE = 16
 CARRY = (31, 32)
 ONE_BIT = (40, 41)
-KINDS = ("carry_up", "carry_down", "one_bit_up", "one_bit_down", "fine_jump_up", "fine_jump_down")
+KINDS = ("carry_up", "carry_down", "carry_jump_up", "carry_jump_down", "one_bit_up", "one_bit_down",
+         "fine_jump_up", "fine_jump_down")
 BITS_C = [f"C{k}" for k in range(5, -1, -1)]
 BITS_F = [f"F{k}" for k in range(31, -1, -1)]
 CONTROLS = ["EN"] + BITS_C + BITS_F + ["UP", "ACQ", "TRK"]
@@ -207,51 +210,63 @@ def run_hops(workdir, corner, settings, name="hops", step_ps=STEP_PS, settle_s=S
     return hops, scale
 
 
-def plan(step_units, carry=CARRY, one_bit=ONE_BIT, fine=FINE_BASE, pairs=()):
-    """The settings of measure_kicks and the kind of each hop (None: not in the kicks).
-    pairs: further (c, c + 1) pairs hopped up and back at fine 16 after the plan."""
+def plan(step_units, carry_step_units=None, carry=CARRY, one_bit=ONE_BIT, fine=FINE_BASE, pairs=()):
+    """The settings of measure_kicks and the kind of each hop, S = step_units at the
+    one-bit pair and carry_step_units (None: the same) at the carry pair, in whole fine
+    lines. pairs: further (c, c + 1) pairs hopped up and back at fine 16 after the plan."""
     s = int(round(step_units))
-    if not 0 <= fine - s <= 32:
-        raise ValueError(f"hops: fine {fine} - S {s} is off the fine bank")
+    sc = s if carry_step_units is None else int(round(carry_step_units))
+    for x in (s, sc):
+        if not 0 <= fine - x <= 32:
+            raise ValueError(f"hops: fine {fine} - S {x} is off the fine bank")
     lo, hi = carry
     a, b = one_bit
-    settings = [(lo, fine), (hi, fine), (lo, fine), (a, fine), (b, fine), (a, fine), (b, fine - s), (a, fine)]
-    kinds = ["carry_up", "carry_down", f"span_{lo}_{a}", "one_bit_up", "one_bit_down",
-             "fine_jump_up", "fine_jump_down"]
+    settings = [(lo, fine), (hi, fine), (lo, fine), (hi, fine - sc), (lo, fine),
+                (a, fine), (b, fine), (a, fine), (b, fine - s), (a, fine)]
+    kinds = ["carry_up", "carry_down", "carry_jump_up", "carry_jump_down", f"span_{lo}_{a}",
+             "one_bit_up", "one_bit_down", "fine_jump_up", "fine_jump_down"]
     for p, q in pairs:
         settings += [(p, fine), (q, fine), (p, fine)]
         kinds += [f"span_{settings[-4][0]}_{p}", f"pair_{p}_{q}_up", f"pair_{p}_{q}_down"]
     return settings, kinds
 
 
-def measure_kicks(workdir, corner, step_units, name="hops", pairs=(), settle_s=SETTLE_S, extra_settle_s=()):
-    """The kicks of a coarse hop on this corner's DCO, measured by one transient of
-    benches/dco_hop.sp (about 60 ns of the DCO, 5 ps steps; one ngspice process, one
-    thread) in workdir/name.
+def measure_kicks(workdir, corner, step_units, carry_step_units=None, name="hops", pairs=(), settle_s=SETTLE_S,
+                  extra_settle_s=()):
+    """The kicks of the coarse hops on this corner's DCO, measured by one transient of
+    benches/dco_hop.sp (about 90 ns of the DCO at 5 ps steps, about 1 minute; one ngspice
+    process, one thread) in workdir/name.
 
-    workdir      the caller's own run folder (the model bench its own: benches share no
-                 results); corner: the corner's name (inside signoff the header and the
-                 cell come from $SIGNOFF_HEADER / $SIGNOFF_NETLIST whatever it says)
-    step_units   S, the fine bank's jump of a real hop in fine units (the coarse step of
-                 the pair (40, 41) over the fine unit, or the learned step); rounded to
-                 whole fine lines for the transient
+    workdir           the caller's own run folder (the model bench its own: benches share
+                      no results)
+    corner            the corner's name (inside signoff the header and the cell come from
+                      $SIGNOFF_HEADER / $SIGNOFF_NETLIST whatever it says)
+    step_units        S at the one-bit pair (40, 41): the fine bank's jump of a real hop
+                      there, in fine units (the pair's coarse step over the fine unit, the
+                      step the logic learns); rounded to whole fine lines
+    carry_step_units  the same at the carry pair (31, 32); None: step_units
     Returns dict:
-      kicks_s     {kind: offset in s} for the kinds of KINDS (carry_up, carry_down,
-                  one_bit_up, one_bit_down, fine_jump_up, fine_jump_down), the sign as
-                  in hop_offset (positive: the edges after the hop late)
-      hops        every hop of the transient: dict(kind, frm, to, offset_s, f_before_hz,
-                  f_after_hz, ...), the cross-check 31 -> 40 as kind 'span_31_40'
-      step_units  the whole fine lines S the fine-jump hops moved
+      kicks_s           {kind: offset [s]} for every kind of KINDS: carry_up, carry_down
+                        (31 <-> 32, fine 16), carry_jump_up, carry_jump_down (the same with
+                        the fine jump: (31, 16) -> (32, 16 - S) and back), one_bit_up,
+                        one_bit_down (40 <-> 41, fine 16), fine_jump_up, fine_jump_down
+                        ((40, 16) -> (41, 16 - S) and back); positive: the edges after the
+                        hop come late (hop_offset)
+      hops              every hop of the transient: dict(kind, frm, to, offset_s,
+                        f_before_hz, f_after_hz, resid_before_s, resid_after_s); the
+                        cross-check 31 -> 40 is kind 'span_31_40'
+      step_units, carry_step_units   the whole fine lines the fine jumps moved
       coil_l_scale, wall_s
     Raises RuntimeError when the simulation or a fit fails."""
     t_start = time.time()
-    settings, kinds = plan(step_units, pairs=pairs)
+    settings, kinds = plan(step_units, carry_step_units, pairs=pairs)
     hops, scale = run_hops(workdir, corner, settings, name, settle_s=settle_s, extra_settle_s=extra_settle_s)
     for h, k in zip(hops, kinds):
         h["kind"] = k
     kicks = {h["kind"]: h["offset_s"] for h in hops if h["kind"] in KINDS}
-    return dict(kicks_s=kicks, hops=hops, step_units=int(round(step_units)), coil_l_scale=scale,
-                wall_s=time.time() - t_start)
+    sc = step_units if carry_step_units is None else carry_step_units
+    return dict(kicks_s=kicks, hops=hops, step_units=int(round(step_units)), carry_step_units=int(round(sc)),
+                coil_l_scale=scale, wall_s=time.time() - t_start)
 
 
 def bit_weights(code_from, code_to):
@@ -266,45 +281,46 @@ def kick_for_hop(kicks, pair, direction, step_units=None):
     """The timing offset [s] to add to the phase at a hop in the model: the hop across
     pair (c, c + 1), direction +1 (c -> c + 1, the fine code moving by -S) or -1
     (c + 1 -> c, fine +S), on the DCO whose kicks `kicks` holds (what measure_kicks
-    returned at the model's corner). Positive: the edges after the hop come late, so the
-    model adds it to the feedback edge's time (e_k of model/loop.py grows by it).
+    returned at the model's own corner). Positive: the edges after the hop come late,
+    so the model adds it to the feedback edges' time from the hop on (e_k of
+    model/loop.py grows by it once).
 
-    The rule, from the measured hops (docs/notes/dco-hop-kick.md): each coarse bit
-    that flips kicks by its weight times the kick of one unit switching that way, the
-    kicks of the flipping bits add, and the fine bank's jump adds its own part:
+    The rule, from the measured hops (docs/notes/dco-hop-kick.md): each coarse bit that
+    flips kicks by its weight times the kick of one unit switching that way, the bits'
+    kicks add, and the fine bank's jump adds its part, in proportion to the lines it moves:
 
         kick = W_out k_out + W_in k_in + (k_fj - k_1) S_hop / S_meas
-        k_out = one_bit_up, k_in = one_bit_down   (40 -> 41 and back: one unit)
-        W_out, W_in = bit_weights(c_from, c_to)    (summed 2^b of the bits rising, falling)
-        k_fj - k_1 = fine_jump_<dir> - one_bit_<dir>   (the same pair with and without the
-                                                         fine bank's jump of S_meas units)
+        W_out, W_in = bit_weights(c_from, c_to)     summed 2^b of the bits rising, falling
+        k_out, k_in = one_bit_up, one_bit_down      one unit out, one unit in (40 <-> 41)
+        k_fj - k_1  = fine_jump_<dir> - one_bit_<dir>, S_meas = kicks['step_units']
 
-    except across the measured carry pair (31, 32) itself, where the measured carry kick
-    of that direction replaces the first two terms (all six bits flip there, and the
-    bits' sum misses the measured kick by about 10 %: the tank goes far off for a while).
-    A hop across (c, c + 1) with c odd flips one bit more than the pair below it, so the
-    kick grows with the bits that flip, by their weight.
+    Across the measured carry pair (31, 32) itself the measured kicks are taken instead:
+    carry_<dir> + (carry_jump_<dir> - carry_<dir>) S_hop / S_meas, S_meas =
+    kicks['carry_step_units'] (all six bits flip there and the bits' sum misses by up to
+    5 ps). So a carry's kick grows with the weights of the bits that flip, and the
+    direction of each; it is not the count of bits alone.
 
-    kicks       dict of measure_kicks: kicks['kicks_s'] (the six kinds of KINDS, s) and
-                kicks['step_units'] (S_meas, the fine lines of its fine-jump hops)
+    kicks       the dict of measure_kicks (its kicks_s, step_units, carry_step_units)
     pair        c, the lower code of the pair, 0..62
     direction   +1 up, -1 down
     step_units  S_hop, the fine units the hop moves the integrator by (the logic's
-                HOP_STEP or the learned step); None: S_meas
+                HOP_STEP or the learned step); None: the measured hop's own S
     Returns the kick in seconds."""
     if not 0 <= pair <= 62 or direction not in (1, -1):
         raise ValueError(f"hops: no hop across ({pair}, {pair + 1}) direction {direction}")
     k = kicks["kicks_s"]
-    c_from, c_to = (pair, pair + 1) if direction > 0 else (pair + 1, pair)
     way = "up" if direction > 0 else "down"
     if (pair, pair + 1) == CARRY:
-        coarse = k[f"carry_{way}"]
+        s_meas = kicks["carry_step_units"]
+        coarse, fine = k[f"carry_{way}"], k[f"carry_jump_{way}"] - k[f"carry_{way}"]
     else:
+        c_from, c_to = (pair, pair + 1) if direction > 0 else (pair + 1, pair)
         w_out, w_in = bit_weights(c_from, c_to)
+        s_meas = kicks["step_units"]
         coarse = w_out * k["one_bit_up"] + w_in * k["one_bit_down"]
-    s_hop = kicks["step_units"] if step_units is None else step_units
-    fine = (k[f"fine_jump_{way}"] - k[f"one_bit_{way}"]) * s_hop / kicks["step_units"]
-    return coarse + fine
+        fine = k[f"fine_jump_{way}"] - k[f"one_bit_{way}"]
+    s_hop = s_meas if step_units is None else step_units
+    return coarse + (fine * s_hop / s_meas if s_meas else 0.0)
 
 
 def main():

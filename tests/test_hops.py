@@ -68,8 +68,9 @@ def test_bridge_edges_are_read_from_a_deck(tmp_path):
         hops.bridge_edges(deck)
 
 
-KICKS = dict(kicks_s=dict(carry_up=23e-12, carry_down=18e-12, one_bit_up=3e-12, one_bit_down=-2e-12,
-                          fine_jump_up=2.5e-12, fine_jump_down=-2.25e-12), step_units=12)
+KICKS = dict(kicks_s=dict(carry_up=23e-12, carry_down=18e-12, carry_jump_up=24e-12, carry_jump_down=17e-12,
+                          one_bit_up=3e-12, one_bit_down=-2e-12, fine_jump_up=2.5e-12, fine_jump_down=-2.25e-12),
+             step_units=12, carry_step_units=10)
 
 
 def test_bit_weights():
@@ -88,18 +89,20 @@ def test_kick_rule_by_the_weights_that_flip():
     assert hops.kick_for_hop(KICKS, 40, -1) == pytest.approx(-2e-12 + fj_down)
     assert hops.kick_for_hop(KICKS, 41, +1) == pytest.approx(2 * 3e-12 - 2e-12 + fj_up)
     assert hops.kick_for_hop(KICKS, 15, -1) == pytest.approx(-16 * 2e-12 + 15 * 3e-12 + fj_down)
-    assert hops.kick_for_hop(KICKS, 31, +1) == pytest.approx(23e-12 + fj_up)
-    assert hops.kick_for_hop(KICKS, 31, -1) == pytest.approx(18e-12 + fj_down)
+    assert hops.kick_for_hop(KICKS, 31, +1) == pytest.approx(24e-12)
+    assert hops.kick_for_hop(KICKS, 31, -1) == pytest.approx(17e-12)
+    assert hops.kick_for_hop(KICKS, 31, +1, step_units=5) == pytest.approx(23.5e-12)
     assert hops.kick_for_hop(KICKS, 40, +1, step_units=6) == pytest.approx(3e-12 + fj_up / 2)
     with pytest.raises(ValueError):
         hops.kick_for_hop(KICKS, 63, +1)
 
 
 def test_plan_covers_the_kinds_both_ways():
-    settings, kinds = hops.plan(12.4)
+    settings, kinds = hops.plan(12.4, 10.6)
     assert len(kinds) == len(settings) - 1
     got = dict(zip(kinds, zip(settings[:-1], settings[1:])))
     assert got["carry_up"] == ((31, 16), (32, 16)) and got["carry_down"] == ((32, 16), (31, 16))
+    assert got["carry_jump_up"] == ((31, 16), (32, 5)) and got["carry_jump_down"] == ((32, 5), (31, 16))
     assert got["one_bit_up"] == ((40, 16), (41, 16)) and got["one_bit_down"] == ((41, 16), (40, 16))
     assert got["fine_jump_up"] == ((40, 16), (41, 4)) and got["fine_jump_down"] == ((41, 4), (40, 16))
     assert set(hops.KINDS) <= set(kinds)

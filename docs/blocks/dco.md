@@ -89,8 +89,10 @@ that brackets 4.0 GHz, fine 0/15/16/32 (100-cycle windows) and the proportional 
 (acquisition and tracking, UP 0 and 1, parked; 300-cycle windows), with supply power
 and swing. Frequency is the least-squares slope of the rising zero crossings of
 OUTP - OUTN over the window. A stand-in for bias_cgm (20 uA into the reference
-diodes) and 10 fF a side for the div2_ms input are in the bench. Two processes at a
-time; about 9.5 minutes wall a corner (60-device cell).
+diodes) and 10 fF a side for the div2_ms input are in the bench. A fifth transient
+hops the codes (`benches/hops.py`, deck `benches/dco_hop.sp`; below, Hops). Two
+processes at a time; about 9.5 minutes wall a corner (60-device cell; the hops' 1 minute
+runs beside the steps).
 
 ## Results
 
@@ -168,6 +170,56 @@ versions, see the notes).
 
 Not run: the frequency's temperature coefficient (architecture, dco bench), phase
 noise (`dco_pn`), extraction, mismatch, the loop with this cell.
+
+## Hops (design review T1)
+
+A hop of the binary coarse bank is an analog event, so the bench hops the extracted
+cell and measures what the model cannot assume: the phase's timing offset at each code
+change. One transient a corner (`benches/hops.py` `measure_kicks`, deck
+`benches/dco_hop.sp`, the same dco_tank and loads as `benches/dco.sp`), the oscillator
+running through its settings with no restart: fine 16, the proportional cell parked
+(TRK = 0, ACQ = 0, UP = 0), trap at 5 ps (50 steps a cycle). At each change every control
+line that changes ramps from the same instant with the loop deck's `dac_out` edges
+(t_rise = t_fall = 100 ps, read from `benches/loop.sp`): the logic's coarse and fine
+outputs change on one clk_fb edge there. Each setting is held 5 ns for settling and then
+24 cycles. The offset: least-squares lines through the rising zero crossings of
+OUTP - OUTN (indexed with none missing) over the 24 cycles before the change and 24
+cycles from 5 ns after it; the after-line at the phase the before-line has at the hop's
+instant (the lines crossing half the supply), less that instant. **Positive: the edges
+after the hop come late** (the DCO lost phase, as if it ran slow a while). The fine-jump
+hops move fine 16 -> 16 - S at 40 -> 41 and back, S the pair's coarse step over the
+fine unit (from the bench's sweep, rounded: the step the logic would learn there).
+`hop_kick_ps` is the largest magnitude of the six hops; 31 -> 40 (on the way from the
+carry to the one-bit pair, five bits flip) is printed as a cross-check of the method
+against the review's figure, outside the row (the logic never hops nine codes).
+
+Extracted cell (build/extracted/dco_merged.spice), bench `dco` by `signoff sim
+signoff/shrewdclock.toml dco --corner C` of commit 0411fbf, 2026-12-22; ps:
+
+| hop | typ | slow | fast | review T1 (typ / slow / fast) |
+|---|---|---|---|---|
+| carry_up 31 -> 32 | +23.33 | -8.67 | +35.72 | +23.5 / -8.7 / +35.8 |
+| carry_down 32 -> 31 | +18.37 | -14.93 | +31.89 | +18.3 / -15.2 / +31.8 |
+| one_bit_up 40 -> 41 | +2.86 | +3.11 | +2.42 | +3.0 / +3.3 / +2.6 |
+| one_bit_down 41 -> 40 | -2.11 | -3.33 | -1.32 | |
+| fine_jump_up 40 -> 41, fine 16 -> 16 - S | +2.73 | +2.97 | +2.32 | |
+| fine_jump_down 41 -> 40, fine 16 - S -> 16 | -2.21 | -3.36 | -1.37 | |
+| S (fine units), hop_step_units | 11 | 12 | 8 | |
+| span 31 -> 40 (cross-check) | +39.40 | +16.03 | +45.91 | +40.6 / +17.2 / +47.0 |
+| **hop_kick_ps** (limit <= 1) | **23.33** | **14.93** | **35.72** | |
+| hop_wall_min (bench_wall_min) | 0.9 (9.4) | 0.9 (9.5) | 1.0 (9.4) | |
+
+Row `hop_kick` is missed at every corner by 15 to 36 times (`signoff/pending`). Each
+unit is biased through its rppd from its code line, so it leaves the tank (code bit
+0 -> 1, frequency up) about 1.05 ns late at typ and comes in (1 -> 0) about 0.78 ns late
+(one unit: 2.86 ps and -2.11 ps over its step of 11.1 MHz at 4.09 GHz); at a carry 32
+units go out late and 31 come in earlier, and the tank sits at a wrong frequency
+meanwhile. At slow the two delays nearly match for one unit (+3.11 / -3.33) and the
+carry's sign turns. The fine bank's jump adds little (within 0.15 ps of the one-bit hop
+alone at every corner): its varactors follow their lines, so the coarse bank's delay is
+what a hop's two halves do not share (issue 13 A 2). The fix is the coarse unit's
+(issue 13 part A); the rule by which the model takes these kicks for any pair is in
+`docs/notes/dco-hop-kick.md`.
 
 ## Noise
 
@@ -249,6 +301,9 @@ why none fits 1.14 V are in `docs/notes/dco-l7-subthreshold.md`; the row stays o
   bias-set current, three attempts; none fits 1.14 V.
 - `docs/notes/dco-top-frequency.md`: first tank at 5.5 GHz; fixed MIM, smaller units.
 - `docs/notes/dco-trap-edges.md`: 20 ps edges on all fine lines stopped trap.
+- `docs/notes/dco-hop-kick.md`: a coarse hop kicks the phase by up to 36 ps (row
+  hop_kick), the kick rule for the model; `docs/notes/dco-hop-settle.md`: a hop's lines
+  fitted from 2 ns after it missed 1 ps of the slow corner's settling.
 - `docs/notes/dco-prop-acq-step.md`: shared tap saturated; one varactor a tap.
 - `docs/notes/dco-device-budget.md`: 107 MOS cut to 60 for the loop deck; rppd-biased
   coarse switches, shared gate lines in the proportional cell, and three parking
