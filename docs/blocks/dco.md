@@ -186,40 +186,45 @@ outputs change on one clk_fb edge there. Each setting is held 5 ns for settling 
 OUTP - OUTN (indexed with none missing) over the 24 cycles before the change and 24
 cycles from 5 ns after it; the after-line at the phase the before-line has at the hop's
 instant (the lines crossing half the supply), less that instant. **Positive: the edges
-after the hop come late** (the DCO lost phase, as if it ran slow a while). The fine-jump
-hops move fine 16 -> 16 - S at 40 -> 41 and back, S the pair's coarse step over the
-fine unit (from the bench's sweep, rounded: the step the logic would learn there).
-`hop_kick_ps` is the largest magnitude of the six hops; 31 -> 40 (on the way from the
+after the hop come late** (the DCO lost phase, as if it ran slow a while). The carry
+and the one-bit pair are each hopped without and with a real hop's fine jump (fine
+16 -> 16 - S and back), S the pair's coarse step over the fine unit (from the bench's
+sweep, rounded: the step the logic would learn there).
+`hop_kick_ps` is the largest magnitude of the eight hops; 31 -> 40 (on the way from the
 carry to the one-bit pair, five bits flip) is printed as a cross-check of the method
 against the review's figure, outside the row (the logic never hops nine codes).
 
 Extracted cell (build/extracted/dco_merged.spice), bench `dco` by `signoff sim
-signoff/shrewdclock.toml dco --corner C` of commit 0411fbf, 2026-12-22; ps:
+signoff/shrewdclock.toml dco --corner C` of commit 73d0089, 2026-12-22; ps:
 
 | hop | typ | slow | fast | review T1 (typ / slow / fast) |
 |---|---|---|---|---|
 | carry_up 31 -> 32 | +23.33 | -8.67 | +35.72 | +23.5 / -8.7 / +35.8 |
 | carry_down 32 -> 31 | +18.37 | -14.93 | +31.89 | +18.3 / -15.2 / +31.8 |
-| one_bit_up 40 -> 41 | +2.86 | +3.11 | +2.42 | +3.0 / +3.3 / +2.6 |
-| one_bit_down 41 -> 40 | -2.11 | -3.33 | -1.32 | |
-| fine_jump_up 40 -> 41, fine 16 -> 16 - S | +2.73 | +2.97 | +2.32 | |
-| fine_jump_down 41 -> 40, fine 16 - S -> 16 | -2.21 | -3.36 | -1.37 | |
-| S (fine units), hop_step_units | 11 | 12 | 8 | |
-| span 31 -> 40 (cross-check) | +39.40 | +16.03 | +45.91 | +40.6 / +17.2 / +47.0 |
-| **hop_kick_ps** (limit <= 1) | **23.33** | **14.93** | **35.72** | |
-| hop_wall_min (bench_wall_min) | 0.9 (9.4) | 0.9 (9.5) | 1.0 (9.4) | |
+| carry_jump_up (31, 16) -> (32, 16 - S) | +23.51 | -7.97 | +35.80 | |
+| carry_jump_down (32, 16 - S) -> (31, 16) | +18.37 | -14.80 | +31.83 | |
+| one_bit_up 40 -> 41 | +2.85 | +3.11 | +2.44 | +3.0 / +3.3 / +2.6 |
+| one_bit_down 41 -> 40 | -2.10 | -3.34 | -1.31 | |
+| fine_jump_up (40, 16) -> (41, 16 - S) | +2.70 | +2.99 | +2.37 | |
+| fine_jump_down (41, 16 - S) -> (40, 16) | -2.22 | -3.40 | -1.40 | |
+| S at (31, 32) / at (40, 41), fine units | 11 / 11 | 13 / 12 | 9 / 8 | |
+| span 31 -> 40 (cross-check) | +39.40 | +16.03 | +45.95 | +40.6 / +17.2 / +47.0 |
+| **hop_kick_ps** (limit <= 1) | **23.51** | **14.93** | **35.80** | |
+| hop_wall_min (bench_wall_min) | 0.9 (9.8) | 1.0 (8.9) | 1.0 (9.7) | |
 
 Row `hop_kick` is missed at every corner by 15 to 36 times (`signoff/pending`). Each
 unit is biased through its rppd from its code line, so it leaves the tank (code bit
-0 -> 1, frequency up) about 1.05 ns late at typ and comes in (1 -> 0) about 0.78 ns late
-(one unit: 2.86 ps and -2.11 ps over its step of 11.1 MHz at 4.09 GHz); at a carry 32
+0 -> 1, frequency up) about 1.05 ns late at typ and comes in (1 -> 0) about 0.77 ns late
+(one unit: +2.85 ps and -2.10 ps over its step of 11.1 MHz at 4.09 GHz); at a carry 32
 units go out late and 31 come in earlier, and the tank sits at a wrong frequency
-meanwhile. At slow the two delays nearly match for one unit (+3.11 / -3.33) and the
-carry's sign turns. The fine bank's jump adds little (within 0.15 ps of the one-bit hop
-alone at every corner): its varactors follow their lines, so the coarse bank's delay is
-what a hop's two halves do not share (issue 13 A 2). The fix is the coarse unit's
-(issue 13 part A); the rule by which the model takes these kicks for any pair is in
-`docs/notes/dco-hop-kick.md`.
+meanwhile. At slow the two delays nearly match for one unit (+3.11 / -3.34) and the
+carry's sign turns. The fine bank's jump changes a hop's kick by at most 0.15 ps at the
+one-bit pair and 0.7 ps at the carry (slow): its varactors follow their lines, so a
+real hop's kick is the coarse bank's late switching (issue 13 A 2). The fix is the
+coarse unit's (issue 13 part A); the rule by which the model takes these kicks for any
+pair, `benches/hops.py` `kick_for_hop`, and its check on further pairs are in
+`docs/notes/dco-hop-kick.md`; the settling the fit waits for in
+`docs/notes/dco-hop-settle.md`.
 
 ## Noise
 
