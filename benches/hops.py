@@ -11,7 +11,8 @@ logic's coarse and fine outputs change on one clk_fb edge.
 The fit (hop_offset): the rising zero crossings of OUTP - OUTN, indexed k = 0, 1, ...
 with none missing, get one least-squares line t_k = a1 + b1 k over the FIT_CYCLES
 cycles before the change and one, t_k = a2 + b2 k, over FIT_CYCLES cycles from
-SETTLE_S after it (the coarse switch nodes and the tank settle in about 2 ns). With
+SETTLE_S (5 ns) after it (the coarse switch nodes settle in 2 to 5 ns: at slow a fit
+from 2 ns missed 1 ps, docs/notes/dco-hop-settle.md). With
 t_h the hop's instant (the lines crossing half the supply) and k_h = (t_h - a1) / b1
 the phase at it, the timing offset is
 
@@ -34,8 +35,9 @@ the kick of a hop across any pair from these.
 
     python3 benches/hops.py --corner typ [--dir RUN] [--step-units S] [--pairs 15,16 39,40]
 
-(by hand; inside signoff the dco bench calls measure_kicks, and the model bench may, on
-its own run folder). --pairs adds further one-bit-or-carry hops (up and back, fine 16)
+(by hand: the cell from analog/ unless $SIGNOFF_HEADER and $SIGNOFF_NETLIST name the
+extracted one; inside signoff the dco bench calls measure_kicks, and the model bench may,
+on its own run folder). --pairs adds further one-bit-or-carry hops (up and back, fine 16)
 after the plan, for a look at how the kick grows with the bits that flip.
 """
 import argparse
@@ -234,7 +236,7 @@ def plan(step_units, carry_step_units=None, carry=CARRY, one_bit=ONE_BIT, fine=F
 def measure_kicks(workdir, corner, step_units, carry_step_units=None, name="hops", pairs=(), settle_s=SETTLE_S,
                   extra_settle_s=()):
     """The kicks of the coarse hops on this corner's DCO, measured by one transient of
-    benches/dco_hop.sp (about 90 ns of the DCO at 5 ps steps, about 1 minute; one ngspice
+    benches/dco_hop.sp (about 150 ns of the DCO at 5 ps steps, about 1 minute; one ngspice
     process, one thread) in workdir/name.
 
     workdir           the caller's own run folder (the model bench its own: benches share
