@@ -89,8 +89,10 @@ that brackets 4.0 GHz, fine 0/15/16/32 (100-cycle windows) and the proportional 
 (acquisition and tracking, UP 0 and 1, parked; 300-cycle windows), with supply power
 and swing. Frequency is the least-squares slope of the rising zero crossings of
 OUTP - OUTN over the window. A stand-in for bias_cgm (20 uA into the reference
-diodes) and 10 fF a side for the div2_ms input are in the bench. Two processes at a
-time; about 9.5 minutes wall a corner (60-device cell).
+diodes) and 10 fF a side for the div2_ms input are in the bench. A fifth transient
+hops the codes (`benches/hops.py`, deck `benches/dco_hop.sp`; below, Hops). Two
+processes at a time; about 9.5 minutes wall a corner (60-device cell; the hops' 1 minute
+runs beside the steps).
 
 ## Results
 
@@ -168,6 +170,61 @@ versions, see the notes).
 
 Not run: the frequency's temperature coefficient (architecture, dco bench), phase
 noise (`dco_pn`), extraction, mismatch, the loop with this cell.
+
+## Hops (design review T1)
+
+A hop of the binary coarse bank is an analog event, so the bench hops the extracted
+cell and measures what the model cannot assume: the phase's timing offset at each code
+change. One transient a corner (`benches/hops.py` `measure_kicks`, deck
+`benches/dco_hop.sp`, the same dco_tank and loads as `benches/dco.sp`), the oscillator
+running through its settings with no restart: fine 16, the proportional cell parked
+(TRK = 0, ACQ = 0, UP = 0), trap at 5 ps (50 steps a cycle). At each change every control
+line that changes ramps from the same instant with the loop deck's `dac_out` edges
+(t_rise = t_fall = 100 ps, read from `benches/loop.sp`): the logic's coarse and fine
+outputs change on one clk_fb edge there. Each setting is held 5 ns for settling and then
+24 cycles. The offset: least-squares lines through the rising zero crossings of
+OUTP - OUTN (indexed with none missing) over the 24 cycles before the change and 24
+cycles from 5 ns after it; the after-line at the phase the before-line has at the hop's
+instant (the lines crossing half the supply), less that instant. **Positive: the edges
+after the hop come late** (the DCO lost phase, as if it ran slow a while). The carry
+and the one-bit pair are each hopped without and with a real hop's fine jump (fine
+16 -> 16 - S and back), S the pair's coarse step over the fine unit (from the bench's
+sweep, rounded: the step the logic would learn there).
+`hop_kick_ps` is the largest magnitude of the eight hops; 31 -> 40 (on the way from the
+carry to the one-bit pair, five bits flip) is printed as a cross-check of the method
+against the review's figure, outside the row (the logic never hops nine codes).
+
+Extracted cell (build/extracted/dco_merged.spice), bench `dco` by `signoff sim
+signoff/shrewdclock.toml dco --corner C` of commit 73d0089, 2026-12-22; ps:
+
+| hop | typ | slow | fast | review T1 (typ / slow / fast) |
+|---|---|---|---|---|
+| carry_up 31 -> 32 | +23.33 | -8.67 | +35.72 | +23.5 / -8.7 / +35.8 |
+| carry_down 32 -> 31 | +18.37 | -14.93 | +31.89 | +18.3 / -15.2 / +31.8 |
+| carry_jump_up (31, 16) -> (32, 16 - S) | +23.51 | -7.97 | +35.80 | |
+| carry_jump_down (32, 16 - S) -> (31, 16) | +18.37 | -14.80 | +31.83 | |
+| one_bit_up 40 -> 41 | +2.85 | +3.11 | +2.44 | +3.0 / +3.3 / +2.6 |
+| one_bit_down 41 -> 40 | -2.10 | -3.34 | -1.31 | |
+| fine_jump_up (40, 16) -> (41, 16 - S) | +2.70 | +2.99 | +2.37 | |
+| fine_jump_down (41, 16 - S) -> (40, 16) | -2.22 | -3.40 | -1.40 | |
+| S at (31, 32) / at (40, 41), fine units | 11 / 11 | 13 / 12 | 9 / 8 | |
+| span 31 -> 40 (cross-check) | +39.40 | +16.03 | +45.95 | +40.6 / +17.2 / +47.0 |
+| **hop_kick_ps** (limit <= 1) | **23.51** | **14.93** | **35.80** | |
+| hop_wall_min (bench_wall_min) | 0.9 (9.8) | 1.0 (8.9) | 1.0 (9.7) | |
+
+Row `hop_kick` is missed at every corner by 15 to 36 times (`signoff/pending`). Each
+unit is biased through its rppd from its code line, so it leaves the tank (code bit
+0 -> 1, frequency up) about 1.05 ns late at typ and comes in (1 -> 0) about 0.77 ns late
+(one unit: +2.85 ps and -2.10 ps over its step of 11.1 MHz at 4.09 GHz); at a carry 32
+units go out late and 31 come in earlier, and the tank sits at a wrong frequency
+meanwhile. At slow the two delays nearly match for one unit (+3.11 / -3.34) and the
+carry's sign turns. The fine bank's jump changes a hop's kick by at most 0.15 ps at the
+one-bit pair and 0.7 ps at the carry (slow): its varactors follow their lines, so a
+real hop's kick is the coarse bank's late switching (issue 13 A 2). The fix is the
+coarse unit's (issue 13 part A); the rule by which the model takes these kicks for any
+pair, `benches/hops.py` `kick_for_hop`, and its check on further pairs are in
+`docs/notes/dco-hop-kick.md`; the settling the fit waits for in
+`docs/notes/dco-hop-settle.md`.
 
 ## Noise
 
@@ -249,6 +306,9 @@ why none fits 1.14 V are in `docs/notes/dco-l7-subthreshold.md`; the row stays o
   bias-set current, three attempts; none fits 1.14 V.
 - `docs/notes/dco-top-frequency.md`: first tank at 5.5 GHz; fixed MIM, smaller units.
 - `docs/notes/dco-trap-edges.md`: 20 ps edges on all fine lines stopped trap.
+- `docs/notes/dco-hop-kick.md`: a coarse hop kicks the phase by up to 36 ps (row
+  hop_kick), the kick rule for the model; `docs/notes/dco-hop-settle.md`: a hop's lines
+  fitted from 2 ns after it missed 1 ps of the slow corner's settling.
 - `docs/notes/dco-prop-acq-step.md`: shared tap saturated; one varactor a tap.
 - `docs/notes/dco-device-budget.md`: 107 MOS cut to 60 for the loop deck; rppd-biased
   coarse switches, shared gate lines in the proportional cell, and three parking
