@@ -30,8 +30,8 @@ design review R3, R7, R9, R11, T1, T2, T7; second review case 2):
       own short transient hopping the extracted DCO (a major carry, a one-bit pair and
       a one-bit hop with the fine bank's jump, both ways; lines fitted to the zero
       crossings before and after each hop); hops.kick_for_hop gives every pair's hop up
-      and down from them (model/loop.py's Dco.kicks_s). While benches/hops.py is not in
-      the tree the bench says so and takes every kick as zero (hop_kicks_measured = 0);
+      and down from them (model/loop.py's Dco.kicks_s). Without benches/hops.py the bench
+      fails; kicks from a file (--kicks, by hand only) print hop_kicks_measured = 0;
     - at JITTER_CORNERS (typ) only, the loop's noise sources: the detector's (with the
       reference's replica path) and the divider chain's white timing noise a cycle,
       from .noise at each edge's bias point (benches/noise_sources.py), and the DCO's
@@ -139,7 +139,7 @@ Figures (name = number; the units are in the names):
   jitter_td_ps, sigma_t_td_ps, td_lock_share_min   the time-domain check: worst over the
                            lock frequencies, and the least share of its cycles with lock up
   hop_kicks_measured       1 when the kicks come from this run's hop transient, 0 when
-                           benches/hops.py is not in the tree (every kick zero)
+                           they were read from a file (--kicks or --refit, by hand only)
   kick_KIND_ps             the measured kicks (benches/hops.py's kinds), when measured
   dj_pp_hop_CASE_ps, dj_pp_hop_CASE_I_ps   each forced-hop run's dj, each hop's (above)
   hop_pairs, hops_min, hops_max   code pairs the forced hops crossed, and the hops each run
@@ -810,9 +810,9 @@ HOPS_PY = HERE / "hops.py"   # the DCO hop measurement (measure_kicks, kick_for_
 
 
 def _hops_module():
-    """benches/hops.py, the DCO's hop measurement, or None while it is not in this tree."""
+    """benches/hops.py, the DCO's hop measurement; a tree without it fails the bench."""
     if not HOPS_PY.exists():
-        return None
+        raise RuntimeError(f"kicks: {HOPS_PY} (the DCO's hop transient) is missing")
     import hops  # noqa: PLC0415  (benches/hops.py)
     return hops
 
@@ -824,8 +824,6 @@ def kick_table(kicks, steps_units):
     {pair: the pair's measured coarse step in fine units}; the learned step comes to it;
     pairs not measured take the design HOP_STEP)."""
     hops = _hops_module()
-    if hops is None:
-        raise RuntimeError(f"kicks: {HOPS_PY.name} (kick_for_hop) is not in this tree")
     return {loop.kick_key(c, w): hops.kick_for_hop(kicks, c, w, steps_units.get(c, REGS["HOP_STEP"] / ONE))
             for c in range(63) for w in (1, -1)}
 
@@ -838,8 +836,6 @@ def measure_kicks(workdir, corner, probe):
     (the measurement's dict, or None while benches/hops.py is not in this tree, and what
     was done). A failed measurement raises."""
     hops = _hops_module()
-    if hops is None:
-        return None, "not measured: benches/hops.py (the DCO's hop transient) is not in this tree; every kick zero"
     steps = pair_steps_units(probe)
     # the fine bank's jump: the lock code's pair's step at the one-bit pair; at the carry
     # pair (31, 32) its own step where this bench measured it, else the same
@@ -1044,7 +1040,7 @@ def main():
     else:
         print(f"# jitter: measured and computed at {', '.join(JITTER_CORNERS)} only (row jitter_rms)",
               file=sys.stderr)
-    print(f"hop_kicks_measured = {int(kicks is not None)}")
+    print(f"hop_kicks_measured = {int(kicks is not None and not (a.refit or a.kicks))}")
     print(f"# hop kicks: {kick_why}", file=sys.stderr)
     for kind, v in sorted((kicks or {}).get("kicks_s", {}).items()):
         print(f"kick_{kind}_ps = {v * 1e12:.3f}")
