@@ -178,15 +178,16 @@ the loop parks at the end code with lock low and the spine gate closed, SEQ_STAT
 
 | mode | what the logic does | shown by |
 |---|---|---|
-| cold start | en rises: reset released into each domain, power-on re-phase, registers into clk_fb, band search (binary, MSB first, 256 reference cycles a step), load of the found code with the integrator at mid, re-phase, gear 0 in four levels, gear 1, gear 2, lock | cocotb `test_clkgen.test_spine_and_clock_valid` (lock 14.9 us after en against the test's DCO) |
-| preloaded start | PRELOAD = 1: the search is skipped and PRE_C, PRE_INT, PRE_FRAC loaded; the transistor loop bench starts so | bench `loop`; cocotb `test_bench_schedule` |
+| cold start | en rises: reset released into each domain, power-on re-phase, registers into clk_fb, band search (binary, MSB first, 256 reference cycles a step), load of the found code with the integrator at mid, re-phase, gear 0 in four levels, gear 1, gear 2; then, before the lock flag, the learning hops: up across the lock code's upper pair and back, down across its lower pair and back, each settled and its step learned (about 420 reference cycles; LEARN_SKIP = 1 skips them), lock | cocotb `test_clkgen.test_spine_and_clock_valid` (lock 14.9 us after en against the test's DCO) |
+| preloaded start | PRELOAD = 1: the search is skipped and PRE_C, PRE_INT, PRE_FRAC loaded; the transistor loop bench starts so, with LEARN_SKIP = 1 (no learning hops: its run can't afford the 420 cycles, about 18 s each) | bench `loop`; cocotb `test_bench_schedule` |
 | relock | loss of lock (a run of RUN_MAX, or the count outside its window): re-phase, gear 0 from level 0, gear 1, gear 2, from the kept codes | cocotb `test_loop.test_lock_and_loss` |
 | lost reference | no ref/4 edge for MON_REF_LOST clk_fb cycles: integrator, hops and delta-sigma frozen, proportional cell parked, no re-phase; a re-phase stuck on a lost reference is released by its time-out on pclk; on fresh reference edges: re-phase and relock | cocotb `test_clkgen.test_lost_reference_freezes`, `test_loop.test_lost_reference_during_rephase_is_flagged` (flag 1.84 us) |
 | clk_fb stopped | the reference-clocked watchdog resets the loop core 16 reference cycles after clk_fb's last edge (R5) | cocotb `test_clkgen.test_watchdog_resets_core` |
 | self-test | CTRL.ST_START: the loop opens, the coarse code steps by ST_STEP, the monitor must report the count's move and flag it; pass or fail in STATUS, codes restored, relock | cocotb `test_clkgen.test_selftest_real_monitor`; planted fault `monitor_freq_flag_stuck` |
 | manual band | MAN_BAND = 1: the band search gives MAN_C at once | cocotb `test_band_search.test_manual_band` |
 | no band in reach | the band search parks at the nearer end code and sets STATUS.NO_BAND and FLAGS.NO_BAND; the sequencer parks (SEQ_STATE 14): no re-phase, lock, spine gate and clock-valid held low until en falls and rises again (or the watchdog resets the core); before the count's whole window is in, the lock also needs the running count within its limits | cocotb `test_clkgen.test_no_band_no_lock`, `test_clkgen.test_far_dco_count_blocks_lock`, `test_band_search.test_no_band_slow`/`_fast` |
-| hop in tracking | fine overflow: the coarse code hops by one and the integrator moves by the pair's learned step (HOP_STEP until learned); an unlearned pair settles through gear 0's levels, a learned one in gear 1, both with the lock flag held and the run monitor blanked; the pair's step is learned at the return to tracking (a table of the 4 most recent pairs) | cocotb `test_hop`; pytest `tests/test_model_hop.py` |
+| hop in tracking | fine overflow: the coarse code hops by one and the integrator moves by the pair's learned step (HOP_STEP plus the last correction learned until the pair is learned); an unlearned pair settles from gear 0's last level (1 unit), a learned one in gear 1, both with the lock flag held and the run monitor blanked; the pair's step is learned at the return to tracking (a table of the 4 most recent pairs) | cocotb `test_hop`, `test_learn`; pytest `tests/test_model_hop.py`, `tests/test_model_learn.py` |
+| reference phase hit | a run of RUN_RIDE = 48 equal decisions on a proven lock in tracking (a good window since the lock rose) rides through: gear 0's levels with the integrator at tracking's mean, lock flag and spine held, no re-phase (SEQ_STATE 15); the lock drops on the count, a lost reference, or a run of RUN_MAX inside the ride (a hit beyond about 1.2 ns at slow) | cocotb `test_ride`; pytest `tests/test_model_ride.py`; bench `model`'s row `phase_hit` |
 
 ## Not signed off
 

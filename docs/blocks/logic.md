@@ -302,7 +302,7 @@ Crossings:
 | 0x000 | ID | R | 0x5343_0001 ("SC", version 1) |
 | 0x004 | CTRL | W (reads 0) | 0 ST_START: start the self-test; 1 MON_CLEAR: clear the monitor's hop count; other bits refused |
 | 0x008 | FLAGS | R, write 1 to clear | sticky: 0 FREQ (a window's count outside MON_CNT_MIN..MAX), 1 DENS (density outside MON_DENS_LO..HI), 2 RUN (a run reached MON_RUN_MAX), 3 REF_LOST, 4 WD (the watchdog fired), 5 NO_BAND, 6 ST_FAIL, 7 BAD (a refused access), 8 UNLOCK (lock fell), 9 RPH_TO (RPH released by its time-out) |
-| 0x00C | STATUS | R | live: 0 LOCK, 2:1 GEAR, 6:3 SEQ_STATE, 7 NO_BAND, 8 SEARCH_DONE, 9 REF_LOST, 10 FREQ_OK, 11 ST_BUSY, 12 ST_PASS, 13 ST_FAIL, 14 CLK_VALID (fabric clock valid, R12), 15 GAINS_PENDING, 16 CFG_VALID (the `clk_fb` copy is refreshed), 17 CFG_BUSY (writes not yet in `clk_fb`), 18 FB_ALIVE (the watchdog sees `clk_fb`), 19 RPH_KILL. SEQ_STATE: 0 START, 1 LOAD, 2 SETTLE, 3 SEARCH, 4 RPH_REQ, 5 RPH_WAIT, 6 G0, 7 G1, 8 G2, 9 HOP, 10 SLOAD, 11 LOST (reference lost), 12 ST (self-test park), 13 HOP0 (gear 0's levels after a hop across a pair whose step is not yet learned, lock held), 14 NOBAND (no band in reach: parked at the end code, lock and spine gate held low, until the next reset) |
+| 0x00C | STATUS | R | live: 0 LOCK, 2:1 GEAR, 6:3 SEQ_STATE, 7 NO_BAND, 8 SEARCH_DONE, 9 REF_LOST, 10 FREQ_OK, 11 ST_BUSY, 12 ST_PASS, 13 ST_FAIL, 14 CLK_VALID (fabric clock valid, R12), 15 GAINS_PENDING, 16 CFG_VALID (the `clk_fb` copy is refreshed), 17 CFG_BUSY (writes not yet in `clk_fb`), 18 FB_ALIVE (the watchdog sees `clk_fb`), 19 RPH_KILL. SEQ_STATE: 0 START, 1 LOAD, 2 SETTLE, 3 SEARCH, 4 RPH_REQ, 5 RPH_WAIT, 6 G0, 7 G1, 8 G2, 9 HOP, 10 SLOAD, 11 LOST (reference lost), 12 ST (self-test park), 13 HOP0 (gear 0's levels after a hop across a pair whose step is not yet learned, lock held), 14 NOBAND (no band in reach: parked at the end code, lock and spine gate held low, until the next reset), 15 RIDE (a phase hit ridden through: gear 0's levels with lock and spine held) |
 | 0x010 | CODES | R | 5:0 coarse code C, 15:8 hops since reset, 23:16 longest run in gear 2 (`lock_detect`) |
 | 0x014 | MON_CNT | R | 11:0 frequency count of the last window (256 at lock), 28:16 self-test count change (signed) |
 | 0x018 | MON_DENS | R | 8:0 UP decisions in the last 256 (gear 2), 23:16 longest run in that window, 31:24 hops since MON_CLEAR |
@@ -340,6 +340,7 @@ the package's default.
 | 0x148 | RPH_HOLD [loop] | 4 | 2 | 1 to 15 | reference cycles RPH holds the divider chain |
 | 0x14C | SPINE_FORCE [loop] | 1 | 0 | 0 to 1 | 1: spine gate open regardless of lock |
 | 0x150 | SHIFT_WIN1_LOG2 [loop] | 3 | 4 | 2 to 4 | gear 1's windows of 2^N cycles (longer: its mean sets tracking's start within the 100 kHz step) |
+| 0x154 | RUN_RIDE [loop] | 8 | 48 | 2 to 255 | a run of equal decisions this long on a proven lock in tracking rides through (T7: gear 0's levels, the integrator at tracking's mean, lock and spine held; a run of RUN_MAX in the ride drops the lock); a lock with no good window since its rise does not ride; at or above RUN_MAX no ride (docs/notes/loop-ride-through.md) |
 | 0x180 | PRELOAD [regs] | 1 | 0 | 0 to 1 | 1: start from PRE_C, PRE_INT, PRE_FRAC and skip the band search |
 | 0x184 | PRE_C [regs] | 6 | 32 | 0 to 63 | preload coarse code |
 | 0x188 | PRE_INT [regs] | 16 | 16384 | 0 to 32768 | preload integrator, fine units x 2^10 (0 to 32.0 units) |
@@ -347,6 +348,7 @@ the package's default.
 | 0x190 | MAN_BAND [regs] | 1 | 0 | 0 to 1 | 1: the band search takes MAN_C instead of searching |
 | 0x194 | MAN_C [regs] | 6 | 32 | 0 to 63 | manual band, coarse code |
 | 0x198 | LOCK_RULE [regs] | 2 | 3 | 1 to 3 | lock needs: bit 0 density and run windows, bit 1 also the monitor's count in MON_CNT_MIN..MAX (R1); before its window is whole after a re-phase the running count must be in range for the lock to rise, once whole a count outside drops the lock |
+| 0x19C | LEARN_SKIP [regs] | 1 | 0 | 0 to 1 | 1: no learning hops before the lock: the lock rises on its first good window; for a start from a preload that can't afford the ~420 reference cycles of learning (the transistor loop bench sets it) (docs/notes/loop-learn-before-lock.md) |
 | 0x1A0 | SEARCH_SETTLE [search] | 8 | 16 | 1 to 255 | clk_fb cycles the band search waits after each code change |
 | 0x1A4 | SEARCH_MARGIN [search] | 4 | 1 | 0 to 15 | counts beyond 256 at an end code that mean no band is in reach |
 | 0x1B0 | MON_SLICE [monitor] | 6 | 8 | 1 to 32 | slice of the sliding frequency-count window, ref/4 periods (8: 32 reference cycles; the window is 8 slices, 256) |
