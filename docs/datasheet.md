@@ -169,7 +169,9 @@ slices at their aim. The window starts again at each re-phase and when gear 1 be
 so gear 0's pull-in is left out of it, and ref/4 is taken on clk_fb's falling edge, half
 a cycle from the locked edge, so that at lock the count is exact
 (docs/notes/lock-partial-count-slow.md). A whole count outside its window, or
-a run of RUN_MAX = 96, drops the lock and starts a re-phase. CLK_VALID (STATUS bit 14)
+a run of RUN_MAX = 96 (on a lock with no good window since it rose, or inside a ride),
+drops the lock and starts a re-phase; on a proven lock a run of RUN_RIDE = 48 rides
+through in gear 0's levels with the lock held (operating modes, "reference phase hit"). CLK_VALID (STATUS bit 14)
 = lock and a whole count within its window. No band in reach (STATUS.NO_BAND, FLAGS.NO_BAND):
 the loop parks at the end code with lock low and the spine gate closed, SEQ_STATE 14
 (NOBAND), until en falls and rises again (docs/notes/lock-false-no-band.md).
