@@ -226,6 +226,18 @@ pair, `benches/hops.py` `kick_for_hop`, and its check on further pairs are in
 `docs/notes/dco-hop-kick.md`; the settling the fit waits for in
 `docs/notes/dco-hop-settle.md`.
 
+**The first attempt at the fix (not drawn).** analog/dco_coarse_gd.sp: one inverter a
+unit cell (W 0.5u/1.2u, L 0.39u) drives a 4u switch whose nodes sit at a fixed VB
+(~0.1 V from a follower) instead of at the code line. On the schematic (branch
+wip-cunit, 2026-12-22, the method above on a scratch deck) the one-code hops kick at
+most 2.0 ps at typ, 3.3 at slow and 3.0 at fast (31 <-> 32: -0.96 / +1.00, -1.79 /
+-3.34, -0.48 / -0.81 ps), against 35 to 49 ps for the drawn unit on the schematic; the
+RF phase at the hop (+-1 to 2 ps) and VB ~40 mV above its balance at slow remain. Over
+the 1 ps budget, so the layout was not redrawn and no bench holds it
+(docs/notes/dco-coarse-hop-kick.md). The same note times the fine bank against the
+coarse: in a hop the coarse change lands ~100 to 160 ps after the fine one (~0.3 to
+0.5 ps of the kick).
+
 ## Noise
 
 Bench `benches/dco_pn.py` (signoff command bench, cell dco; by hand `python3

@@ -25,3 +25,15 @@ and 103.5 kHz with parking shifts of -1.6 and -0.4 kHz; with 1.7 um the final ty
 (`build/runs/dco_typ`) gave kp_acq_khz = 382.0, kp_trk_khz = 101.7,
 park_shift_khz = -3.6, park_trk_shift_khz = -4.2. The slow corner was not rerun with
 the final cell.
+
+**Third failure: the extracted cell steps 356.5 kHz.** Bench `dco` on the extracted
+cell (clean-clone CI of 0a298cd) gave kp_acq_khz 356.5, 365.8 and 335.2 at typ, slow and
+fast, and the loop's probes 361, 368 and 343 kHz (clean-clone CI of 0118e5e): the drawn
+taps carry more capacitance than the schematic's, which lowers k. **Fix found, not
+applied yet:** the acquisition taps' series CS 1.6u -> 1.7u square. Measured by changing
+the two CS in the extracted netlist (build/extracted/dco_merged.spice) and running the
+bench's proportional steps alone at the 4 GHz code (branch wip-cunit, 2026-12-22):
+393.9 kHz at typ (code 32), 404.6 kHz at slow (code 41) and 370.5 kHz at fast (code 19),
+tracking 100.4, 100.0 and 98.1 kHz; 1.75u gave 413.7 kHz at typ. The step still spreads
+~+-5 % over the corners. analog/dco.sp and the drawn cell keep 1.6u: the change goes in
+with the next redraw of layout/dco.tcl, which the loop then reruns on.

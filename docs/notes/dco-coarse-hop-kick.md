@@ -1,0 +1,137 @@
+# dco: a coarse hop kicks the phase; the unit with its own gate driver
+
+**Seen.** Review T1: on the extracted DCO a hop across the binary carry (31 <-> 32)
+moved the phase by +23.5 / +18.3 ps at typ, -8.7 / -15.2 at slow and +35.8 / +31.8 at
+fast, against a budget of 1 ps a hop (issue 13). The units were set through ~52 kOhm
+rppd from the code lines into their switch nodes (tau ~1.2 ns), so a unit going in
+(node discharging to 0 V) and one going out (node charging to VDD) changed along slow,
+unequal RC edges.
+
+**Method (all figures below).** A scratch deck under build/hop (not kept; bench dco's hop
+deck, benches/dco_hop.sp, came later and hops the drawn cell): benches/dco.sp with the schematic cell, fine 16
+unless stated, proportional cell parked (TRK = 0), code lines as PWL sources with
+100 ps edges, trap at a fixed 5 ps step, 600 cycles of start-up before the first hop
+(104 where VB was a source or there was no VB), 80 cycles a state (60 in the runs of
+31 <-> 32 alone). Lines fitted to 40 rising zero crossings of OUTP - OUTN before the
+change and to 40 from 5 ns after it; the kick is the after-line minus the before-line
+at the code lines' mid-edge (positive: the edges come later, the DCO lost time).
+Runs of 2026-12-22 on the working tree of branch wip-cunit (parent bd006df).
+
+**Before: the code-line-biased unit (schematic, `old_C` runs).**
+
+| hop | typ | slow | fast |
+|---|---|---|---|
+| 31 -> 32 / 32 -> 31 | +35.0 / +29.9 | -2.5 / -8.9 | +48.7 / +44.8 |
+| 31 -> 40 / 40 -> 31 | +52.9 / +5.3 | +24.9 / -35.3 | +60.0 / +23.4 |
+| 40 -> 41 / 41 -> 40 | +3.5 / -2.3 | +3.8 / -3.7 | +3.1 / -1.4 |
+| 31,f23 -> 32,f10 / back | +34.9 / +29.6 | -2.1 / -9.6 | +48.7 / +44.5 |
+| 40,f23 -> 41,f10 / back | +3.4 / -2.3 | +3.7 / -3.8 | +2.9 / -1.5 |
+
+A kick of one sign both ways at a carry is a skew between the units going in and
+those going out (0.1 ps for each ps at 31 <-> 32: 31 units of ~13 MHz at ~4.2 GHz);
+opposite signs are the net step landing late.
+
+**First redesign, and two new causes.** One inverter a unit cell (m = 2^k, W 0.5u/0.7u,
+L 0.13u: 45 ps falling and 80 ps rising gate edges) driving the switch gate, the switch
+nodes held by the same rppd at a DC level VB from a source follower. 31 <-> 32 at typ
+came to -1.0 / +0.7 ps (VB ~0.17 V and still settling, `rd144_typ`), but:
+
+1. *The RF phase at the switching moment.* The kick changed from hop to hop with the
+   phase of the oscillation at the code change, with period half an RF cycle: with
+   VB held at 0.10 V by a source it ran from -2.0 to +4.3 ps over six phases at typ
+   (`vb0.10_typ`), and from -2.1 to -6.2 ps at slow (`ph0_slow`, `ph120_slow`). An
+   out unit's switch nodes swing about +-0.37 V against each other; a switch that
+   closes within a fraction of a cycle equalises them and dumps that charge into the
+   tank at one phase, a step of the tank voltage whose phase effect goes as sin 2 theta.
+   The tank's amplitude fell by 3.5 % at typ and 12.8 % at slow in the cycle after a
+   carry (`inst_C`).
+   *Fix:* the drivers at L = 0.39u (75 ps falling, 135 ps rising at typ, 10-90 %)
+   spread a switch's closing over about half an RF cycle, where sin 2 theta averages
+   out: over twelve phases at typ the spread fell to -7.8 to -6.0 ps (`l39_0_typ`,
+   `l39_120_typ`, VB 0.166 V), the mean then set by the skew alone.
+2. *The skew, which moves with the corner.* The skew's balance moves with VB, about
+   -55 ps/V on the kick at slow (L 0.13u drivers: VB 0.10, 0.166, 0.23 V gave means
+   of -1.2, -4.3, -8.4 ps, `vb0.10_slow`, `ph*_slow`, `vb0.23_slow`; the final
+   drivers: VB 0.04 and 0.10 V gave +0.3 and -3.1 ps, `l39vb0.04_slow`, `wp1.2_slow`),
+   and with the driver's P/N ratio (L 0.39u drivers at typ, VB
+   0.10 V: PMOS 0.7u -3.9 ps, 1.2u -0.3 ps, 1.6u +1.3 ps). With PMOS 1.2u and VB held
+   at 0.10 V the 31 <-> 32 means were -0.3 at typ, -3.1 at slow, +3.7 at fast
+   (`wp1.2_C`): the balance wants VB at ~0.10 V at typ, ~0.045 V at slow (VB 0.04 V:
+   -1.3 to +1.5 ps, `l39vb0.04_slow`) and ~0.15 V at fast.
+   *Partial fix:* VB from a follower (W 0.67u L 0.26u at ~20 uA/um, sunk by a copy of
+   bias_cgm's VBN reference) whose Vgs rises with Vth and temperature: 98, 83 and
+   134 mV at typ, slow and fast while oscillating. That meets typ and fast on the carry
+   alone but leaves slow about 40 mV high. The sink, near triode at VB ~0.1 V and more
+   so at slow, weakens the fall there.
+
+**After: the bank of analog/dco_coarse_gd.sp (`final_typ`, `gen4_slow`, `final_fast`).**
+The slow run is of the same coarse bank with the acquisition taps' CS still at 1.6u (the
+proportional cell is parked in these runs).
+
+| hop | typ | slow | fast |
+|---|---|---|---|
+| 31 -> 32 / 32 -> 31 | -0.96 / +1.00 | -1.79 / -3.34 | -0.48 / -0.81 |
+| 31 -> 40 / 40 -> 31 (twice) | +4.29 / -1.46, +4.09 | +3.52 / -6.77, +2.67 | +4.08 / -1.63, +3.98 |
+| 40 -> 41 / 41 -> 40 | +0.33 / -0.37 | +0.51 / -0.56 | +0.27 / -0.27 |
+| 31,f23 -> 32,f10 / back | -1.43 / -1.81 | -2.74 / -2.21 | +3.00 / -0.57 |
+| 40,f23 -> 41,f10 / back | +0.18 / -0.42 | +0.35 / -0.59 | +0.10 / -0.30 |
+
+**Not met: at most 1 ps a hop.** The hops the locked loop makes (one code, with or
+without the fine bank's jump) reach 2.02 ps at typ, -3.34 ps at slow (the skew, VB
+~40 mV high) and +3.00 ps at fast: the RF-phase part is still +-1 to 2 ps with 135 ps
+gate edges (the same hop, 31,f23 -> 32,f10, gave -1.09 and -1.43 ps at typ in two runs
+whose hops fell at other phases, `gen4_typ` and `final_typ`, and +1.89, -1.45, +2.02 ps
+at three more, its way back -0.53, -0.52, -0.07 ps, `finalph60_typ`: 2.0 ps at typ
+over the phases run). Against the
+code-line-biased unit the carry's kick is 30 to 60 times smaller at typ and fast and
+3 times at slow. The 31 <-> 40 hops, which only the band search makes, carry a net 9
+units that land ~100 ps after the code lines' mid-edge (0.028 ps a ps), hence their
++-2 to 7 ps.
+VB alternatives tried at their DC operating point only (the bank alone, tank nodes at
+0.6 V, `build/dc`, VB at typ / slow / fast in mV): the attempt's follower 98 / 83 / 135;
+its divider's lower arm in rhigh (0.5u x 16u) 103 / 71 / 136; a 6.7 kOhm sink in place
+of MVK 91 / 70 / 124; MVK doubled, W 0.3u 43 / 33 / 64. The follower's Vgs falls at
+slow (125 C outweighs ss) and so holds VB up there; the divider's own supply scaling
+and the rppd/rhigh tempco do most of the fall. None reaches ~45 mV at slow with ~100 at
+typ. The rhigh arm's hop runs (`rh16_typ`, `rh16_slow`): one-code hops -0.90 / +0.46
+and -1.97 / -1.27 ps at typ, -1.96 / -2.13 and +0.05 / -2.83 ps at slow, within the
+RF-phase scatter of the attempt's; not adopted.
+Next: a VB that follows the balance over the corners (~100, ~45, ~150 mV: ~0.55 to
+0.8 mV/K if it were temperature alone; a reference with the slope of a weak-inversion
+diode, or a sink that stays saturated at 40 mV), slower gate edges still (a closing
+spread over a whole RF cycle) with the P/N ratio re-balanced, and the RF-phase part
+measured over more phases at every corner: in the loop a hop comes at a fixed delay
+after a clk_fb edge, so its RF phase is fixed, but not known at design time.
+
+**Fine bank (issue 13, item 3).** The fine lines still drive the varactors' channels
+directly. A fine-only jump of 13 units lands within -35 to +26 ps of the code lines'
+mid-edge (rising lines early, falling late; typ and slow, `inst_C`), and a one-code
+coarse step 105 to 120 ps after it at typ, 145 to 160 ps at slow and ~100 ps at fast
+(from the one-bit hops 40 <-> 41: kick x f / step, `final_typ`, `gen4_slow`,
+`final_fast`). In a hop (coarse +1, fine -13) the coarse change therefore lands ~100
+to 160 ps after the fine one, which alone is worth ~0.3 to 0.5 ps
+(13 MHz x 130 ps / 4.2 GHz) of the hop's kick; the model can carry it as that delay.
+Making them land together would need a delay in each of the 32 fine lines (64 MOS for
+inverter pairs), which the loop deck can't afford; not done.
+
+**What the switch costs (one unit, small-signal at 4 GHz, `build/unitac`, VB 0.105 V).**
+
+| | in: C, Q | out: C, Q | step |
+|---|---|---|---|
+| code-line unit, typ | 6.974 fF, 26.8 | 2.444 fF, 14.0 | 4.531 fF |
+| new unit, typ | 6.978 fF, 30.8 | 2.690 fF, 17.3 | 4.288 fF |
+| code-line unit, slow | 7.630 fF, 17.7 | 2.530 fF, 15.4 | 5.100 fF |
+| new unit, slow | 7.637 fF, 20.0 | 2.816 fF, 19.2 | 4.820 fF |
+| code-line unit, fast | 6.305 fF, 35.0 | 2.352 fF, 13.0 | 3.953 fF |
+| new unit, fast | 6.307 fF, 41.6 | 2.569 fF, 15.9 | 3.739 fF |
+
+The 4u switch (3u before) at Vgs = VDD - VB keeps a lower on-resistance, so the unit's
+Q rises in and out; its larger junction and overlap, at 0.1 V rather than VDD, add
+~0.25 fF of off capacitance: the step falls ~5 % and the span with it. The bank adds
+14 MOS (60 -> 74 in the cell) and ~27 uA at typ for VB.
+
+**Where it stands.** The bank is kept apart in analog/dco_coarse_gd.sp and is not drawn:
+analog/dco.sp's code-line-biased dco_coarse stays what layout/dco.tcl draws, what every
+bench simulates and what the loop holds, since the schematic misses the 1 ps budget
+(row hop_kick, on `signoff/pending` with the drawn cell's figures). This is the
+first recorded attempt at that row.
