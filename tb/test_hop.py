@@ -32,7 +32,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
-from models import Apb, write_regs
+from models import Apb, val, write_regs
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import design  # noqa: E402
@@ -49,11 +49,6 @@ I_LOCK = 16.0          # fine units where the loop locks before the ramp (mid: g
 RAMP_HZ = 2e3          # the drift, Hz a cycle
 GEAR_OF_STATE = {9: 1, 13: 0}   # seq's HOP (gear 1) and HOP0 (gear 0)
 LEARNED_MAX_UNITS = 0.25        # a learned step's error (model/design.py, the same rule)
-
-
-def val(sig):
-    v = sig.value
-    return v.to_unsigned() if hasattr(v, "to_unsigned") else int(v)
 
 
 async def start(dut, regs):
@@ -90,6 +85,17 @@ async def start_in_gear0(dut, regs):
             break
     assert val(dut.gear) == 0, "gear 0 not reached"
     return loop_model.Logic(regs, val(dut.c), val(dut.u_lf.int_q), val(dut.u_dsm.acc_q), state=loop_model.G0)
+
+
+def assert_edge_matches(dut, lg, k):
+    """The logic and the model's Logic agree at edge k: coarse code, fine units, integrator,
+    gear and lock. Returns (code, fine units, gear) of the logic."""
+    units = bin(val(dut.f)).count("1")
+    code, gear = val(dut.c), val(dut.gear)
+    got = (code, units, val(dut.u_lf.int_q), gear, val(dut.lock))
+    want = (lg.code, lg.fine, lg.integ, lg.gear, int(lg.lock))
+    assert got == want, f"edge {k}: logic (C, F, int, gear, lock) {got}, model {want}"
+    return code, units, gear
 
 
 @cocotb.test()
@@ -197,11 +203,7 @@ async def test_gear_window_across_hop_against_model(dut):
     e = 1.0e-9                                      # the re-phase's residue
     in_window, means, lock_at = [], 0, None
     for k in range(800):
-        units = bin(val(dut.f)).count("1")
-        code, gear = val(dut.c), val(dut.gear)
-        got = (code, units, val(dut.u_lf.int_q), gear, val(dut.lock))
-        want = (lg.code, lg.fine, lg.integ, lg.gear, int(lg.lock))
-        assert got == want, f"edge {k}: logic (C, F, int, gear, lock) {got}, model {want}"
+        code, units, gear = assert_edge_matches(dut, lg, k)
         if val(dut.u_gw.win_done) or lg.win_done:
             assert (val(dut.u_gw.win_done), val(dut.u_gw.win_mean)) == (int(lg.win_done), lg.win_mean), (
                 f"edge {k}: window (done, mean) logic {(val(dut.u_gw.win_done), val(dut.u_gw.win_mean))}, "

@@ -30,7 +30,8 @@ from pathlib import Path
 
 import cocotb
 
-from test_hop import after_rise, start_in_gear0
+from models import val
+from test_hop import after_rise, assert_edge_matches, start_in_gear0
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import design  # noqa: E402
@@ -41,11 +42,6 @@ REG = registers.defaults()
 UNIT = loop_model.ONE
 C0 = 40
 S_HOP0 = 13
-
-
-def val(sig):
-    v = sig.value
-    return v.to_unsigned() if hasattr(v, "to_unsigned") else int(v)
 
 
 def corner_dco(far_delta_hz=None):
@@ -61,11 +57,7 @@ async def closed_loop(dut, lg, dco, n, drift=None, watch=None):
     beside it; drift(k) adds to the DCO's frequency; watch(k) runs at each edge."""
     e, lock_at = 0.3e-9, None
     for k in range(n):
-        units = bin(val(dut.f)).count("1")
-        code, gear = val(dut.c), val(dut.gear)
-        got = (code, units, val(dut.u_lf.int_q), gear, val(dut.lock))
-        want = (lg.code, lg.fine, lg.integ, lg.gear, int(lg.lock))
-        assert got == want, f"edge {k}: logic (C, F, int, gear, lock) {got}, model {want}"
+        code, units, gear = assert_edge_matches(dut, lg, k)
         if lock_at is None and lg.lock:
             lock_at = k
         if watch:

@@ -33,7 +33,7 @@ from pathlib import Path
 import cocotb
 
 from models import FLAG, FLAGS, ClkgenEnv, now_ps, val
-from test_hop import after_rise, start_in_gear0
+from test_hop import after_rise, assert_edge_matches, start_in_gear0
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import design  # noqa: E402
@@ -103,11 +103,7 @@ async def test_phase_hit_against_model(dut, hit):
     lg = await start_in_gear0(dut, regs)
     e, lock_at, hit_at, rides, entries, last = 0.3e-9, None, None, 0, 0, None
     for k in range(2000):
-        units = bin(val(dut.f)).count("1")
-        code, gear = val(dut.c), val(dut.gear)
-        got = (code, units, val(dut.u_lf.int_q), gear, val(dut.lock))
-        want = (lg.code, lg.fine, lg.integ, lg.gear, int(lg.lock))
-        assert got == want, f"edge {k}: logic (C, F, int, gear, lock) {got}, model {want}"
+        code, units, gear = assert_edge_matches(dut, lg, k)
         if lock_at is None and lg.lock:
             lock_at = k
         if lock_at is not None and hit_at is None and k == lock_at + 200:
