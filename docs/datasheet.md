@@ -221,6 +221,30 @@ row's figure and reason):
   (bench fabric; the spine copy of c2c; docs/notes/fabric-c2c-replica-mismatch.md).
 - T1 to T8 of the third review: open (issues 13 and 14; signoff/pending).
 
+### The release run
+
+`signoff run signoff/shrewdclock.toml --release -j 6` ran once, on a clone of commit
+bd006df (2026-12-22, 04:21 to 06:46 UTC, beside five helpers' simulations; its spec
+checks took 8432 s). What it printed, in short (the rows as in its `spec/table.md`):
+
+    PASS  lock         2 of 2 items passed, 0 s
+    FAIL  spec         20 of 23 items passed, 8432 s
+            fail model_agreement: 34.2 % (at most 20) at slow; 3 values from 5.4 to 34.2, 1 outside
+            fail dj_pp: 69.529 ps (at most 6) at slow; 3 values from 56.816 to 69.529, 3 outside
+            fail logic_setup_slack: -5.928 ns (at least 0) at typ
+            note: stretch row relock, missed on the schematic: 2.04 us (at most 2) at slow
+            note: stretch row fabric_duty, missed on the schematic: 72.07689 % (at least 48, at most 52) at slow, 3sigma of 30 samples
+    N/A   goals        no [[goal]] has a bound
+    PASS  faults       1 of 1 items passed, 42 s
+    SIGNOFF FAIL shrewdclock (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+Each failed item carried its pending row ("[open: ...]"), which a release run does not
+excuse: the release bars allow nothing open. Every figure it measured is the same as the
+clean-clone CI run of 6c8c549 gave (the benches are seeded): power 22.094 mW, static
+phase error 11.163 ps at slow (3 sigma of 30), cold start 15.469 us, jitter 0.5626 ps,
+DCO 3.5643 to 4.4737 GHz, hold +0.104 ns, DRC 0. The commits after bd006df (issue 13's
+logic, benches and attempts) were not in it.
+
 ## Block figures
 
 Each block page in docs/blocks/ gives its own bench's figures with the run folder and
