@@ -113,17 +113,21 @@ Row `power` (at most 24 mW, typ): `loop.power_mw` = `power_analog_mw` + `power_l
   least the interface allows. It is not the activity of the transistor run itself: the
   d_cosim logic there is RTL, whose net names a gate-level netlist does not share.
 
-By part (bench `loop` at typ in the clean-clone CI run of 6c8c549, 2026-12-21; the
-logic's split from that run's logic/logic_power.json, OpenSTA's groups):
+By part (bench `loop` at typ in the clean-clone CI run of 2711231, 2026-12-22; the
+logic's split from that run's logic/logic_power.json, OpenSTA's groups; the flop and
+clock-buffer counts from its routed netlist 6_final.v):
 
 | part | mW | source |
 |---|---|---|
 | analog supply, whole | 7.220 | transistor loop run, locked window (DCO extracted, the rest schematic) |
-| logic, flops (their clock energy; 2,027 flops) | 10.415 | OpenSTA, routed netlist, gate-level activity |
-| logic, clock tree (522 sg13g2_buf_2) | 3.369 | same |
-| logic, combinational | 1.091 | same |
+| logic, flops (their clock energy; 2,108 flops) | 10.880 | OpenSTA, routed netlist, gate-level activity |
+| logic, clock tree (524 clock buffers, sg13g2_buf_2) | 3.495 | same |
+| logic, combinational | 1.208 | same |
 | logic, leakage (in the groups above) | 0.003 | same |
-| **total, `loop.power_mw`** | **22.094** | row `power`, at most 24 |
+| **total, `loop.power_mw`** | **22.804** | row `power`, at most 24 |
+
+The learning hops and the ride (issue 13) added 81 flops and 0.71 mW of logic against
+the run of 6c8c549 (2,027 flops, 14.874 mW, total 22.094 mW).
 
 The analog blocks' own shares are on their pages (docs/blocks/): the DCO 2.68 mW at its
 4.0 GHz code (bench dco), c2c's spine copy and spine_gate in bench fabric.
@@ -198,30 +202,34 @@ the loop parks at the end code with lock low and the spine gate closed, SEQ_STAT
 Nothing here is signed off: only a `signoff run` whose last line is SIGNOFF PASS is.
 What is not built or not met is in `signoff/pending`, each row with its reason and best
 figure; the review table is docs/review.md.
-What stands open at this release, in short (the pending list has each
-row's figure and reason):
-- `model_agreement`: 34.2 % at slow over its 20 % with the extracted DCO (typ 9.8,
-  fast 5.4; bench `loop`, clean-clone CI run of 0b2dfd9); the fitted model alone gives
-  4.0 to 44.2 % against the same run as its step moves over 62 cycles: the comparison
-  does not yet match the model's locked state to the run's
-  (docs/notes/loop-step-error-extracted-slow.md).
-- `dj_pp`: the first coarse hop across a pair after lock swings the phase 57 to 70 ps
-  in the model (bench `model`, same run; docs/notes/dj-pp-first-hop.md); without hops
-  4.1 to 4.5 ps.
-- `logic_setup_slack`: -5.93 ns at slow on UPD's half-cycle path (bench flow in the clean-clone CI run of 6c8c549,
-  main's RTL); an RTL restructure reached -1.36 ns but put the power row over 24 mW
-  (docs/notes/flow-setup-rtl-restructure.md). Hold and DRC meet their rows.
+What stands open, in short (the pending list has each row's figure and reason; the
+figures are from the clean-clone CI run of 2711231, 2026-12-22, unless a row says):
+- `hop_kick` (T1): a coarse hop kicks the drawn DCO's phase by up to 23.5 / 14.9 / 35.8 ps
+  at typ / slow / fast (bench dco's hops), budget 1 ps; the first attempt at a unit that
+  switches alike, analog/dco_coarse_gd.sp, reaches 2.0 / 3.3 / 3.0 ps on the schematic
+  and is not drawn (docs/notes/dco-coarse-hop-kick.md).
+- `dj_pp`: 71.06 ps at typ (the major carry's kick), 9.50 at slow and 10.47 at fast (the
+  pair two codes from the lock code, not learned before the lock), bench `model`'s forced
+  hops with each hop's measured kick; the learned neighbouring pairs give 5.0 to 7.1 ps,
+  no hops 4.1 to 4.4 ps. Three attempts.
+- `model_agreement`: 45.4 % at slow (typ 8.6, fast 6.5; bench `loop`): the figure moves
+  with where the step lands in the locked delta-sigma pattern (T4, issue 14).
+- `logic_setup_slack`: -6.553 ns at slow, -0.739 at fast on UPD's half-cycle path (bench
+  flow; -5.93 ns before the learning hops and the ride); an RTL restructure reached
+  -1.36 ns but put the power row over 24 mW (docs/notes/flow-setup-rtl-restructure.md).
+  Hold (+0.077 ns) and DRC (0) meet their rows.
 - L7: the DCO's current-reuse PMOS sit 0.24 to 0.29 V above threshold and its current
   follows the corner (docs/notes/dco-l7-subthreshold.md: three attempts).
 - `dco_rfmode`: the benches simulate the project's own merge of Magic's extraction,
   which keeps the schematic's rfmode on the core pairs; signoff's own extraction marks
   them rfmode=1 (docs/notes/dco-extracted-rfmode.md).
-- `grid_typ_pp`: with the extracted DCO's steps one start of the model's grid at typ
-  spans 6.14 ps after the lock, over the grid's own 5 ps bound (it locks).
-- stretch rows: `relock` misses at slow (2.040 us over 2 us, model, same run);
-  `fabric_duty` misses at slow: 50.91 % +- 3 x 7.05 % with mismatch, on the schematic
-  (bench fabric; the spine copy of c2c; docs/notes/fabric-c2c-replica-mismatch.md).
-- T1 to T8 of the third review: open (issues 13 and 14; signoff/pending).
+- stretch rows: `relock` 3.224 us at fast, 2.112 at slow, 2.056 at typ over 2 us (a
+  relock across an unlearned pair makes the learning hops again,
+  docs/notes/relock-learning-hops.md); `fabric_duty` misses at slow: 50.91 % +- 3 x
+  7.05 % with mismatch, on the schematic (bench fabric; docs/notes/fabric-c2c-replica-mismatch.md).
+- R3: four acquisition starts at slow with the coarse step 30 % off still break (model).
+- Third review: T2, T7 and T8 are fixed (docs/review.md); T1 open (above); T3 to T6 are
+  issue 14's (signoff/pending).
 
 ### The release run
 
