@@ -236,7 +236,9 @@ RF phase at the hop (+-1 to 2 ps) and VB ~40 mV above its balance at slow remain
 the 1 ps budget, so the layout was not redrawn and no bench holds it
 (docs/notes/dco-coarse-hop-kick.md). The same note times the fine bank against the
 coarse: in a hop the coarse change lands ~100 to 160 ps after the fine one (~0.3 to
-0.5 ps of the kick).
+0.5 ps of the kick). A second attempt (RC-shaped gate edges, a PMOS-stack VB) removed
+the RF-phase part but landed the net step ~250 ps late: 3.3 / 6.0 / 5.0 ps, worse, not
+kept in the file (same note).
 
 ## Noise
 

@@ -64,7 +64,7 @@ came to -1.0 / +0.7 ps (VB ~0.17 V and still settling, `rd144_typ`), but:
    alone but leaves slow about 40 mV high. The sink, near triode at VB ~0.1 V and more
    so at slow, weakens the fall there.
 
-**After: the bank of analog/dco_coarse_gd.sp (`final_typ`, `gen4_slow`, `final_fast`).**
+**After: the first attempt's bank (analog/dco_coarse_gd.sp; `final_typ`, `gen4_slow`, `final_fast`).**
 The slow run is of the same coarse bank with the acquisition taps' CS still at 1.6u (the
 proportional cell is parked in these runs).
 
@@ -135,3 +135,88 @@ analog/dco.sp's code-line-biased dco_coarse stays what layout/dco.tcl draws, wha
 bench simulates and what the loop holds, since the schematic misses the 1 ps budget
 (row hop_kick, on `signoff/pending` with the drawn cell's figures). This is the
 first recorded attempt at that row.
+
+## Second attempt
+
+**Tried.** The unit's gate driven through a resistor: an inverter W 1u/2u L 0.13u a unit
+(m = 2^k) into rhigh 0.5u x 11u (~30 kOhm) on the switch gate, so both gate edges are
+RC-shaped and pass the switch's threshold at ~2 to 3 V/ns (cause 2); VB first from an
+ideal source to find the balance, then from DC references (cause 1). Switch, unit
+capacitors and node resistors as in the first attempt.
+
+**Method.** As above, in build/hop2 (scratch, not kept): benches/dco.sp's DUT with
+dco_coarse swapped for the candidate, fine 16 (31,23 <-> 32,10 and 40,23 <-> 41,10
+for the fine jump), 60 cycles a state, 5 ps steps, 100 ps code edges; four runs a
+corner with the hops shifted by 0, 62, 125 and 188 ps (a quarter RF cycle each), so
+every one-code hop is met at four or more RF phases. Runs of 2026-12-22 on branch
+wip-cunit (parent 56f5d16). Kicks in ps, positive: the DCO lost time.
+
+| run (gate R, VB) | typ | slow | fast |
+|---|---|---|---|
+| 11u, VB 80 / 140 mV (`fx08`, `fx14`): carry means | +14.8 / +7.2 | | |
+| 11u, VB 140 / 200 mV (`fx14`, `fx20`): carry means | | -2.8 / -12.4 | |
+| 11u, VB 200 / 260 mV (`fx20`, `fx26`): carry means | | | +7.5 / +1.8 |
+| balance VB, from the above | 197 mV | 122 mV | 280 mV |
+| 11u, VB ideal at balance, 4 phases (`bal_*`): largest one-code hop | 1.34 | 1.68 | 1.23 |
+| of which 40 <-> 41 (the net step landing late) | +0.78 / -0.83 | +0.88 / -0.93 | +0.60 / -0.66 |
+| 5u, VB 197 mV, 2 phases (`r5_typ`) | 1.50 | | |
+| 3u, VB 197 mV, 2 phases (`r3_typ`) | 1.84 | | |
+| 11u, VB of the file (PMOS stack), 4 phases (`file_*`) | +3.27 | -6.02 | +4.96 |
+
+**What it showed.**
+1. *The RF-phase part is gone with slow gates.* With 11u the same hop moves by
+   +-0.2 to 0.5 ps over the phases (first attempt: +-1 to 2 ps). Faster gates bring it
+   back (5u: 31,f23 -> 32,f10 from -0.24 to +1.50 ps; 3u: -1.38 to +1.34 ps).
+2. *But a slow gate lands the net step late.* The gate crosses the threshold ~250 ps
+   after the code lines' mid-edge, so a one-code hop (net one unit, ~13 MHz) kicks
+   +-0.003 ps for each ps of it: +-0.8 ps at 11u, +-0.4 at 5u. The fine bank's jump does
+   not change this (the fine varactors switch at the code edge; the late part is the
+   coarse net step in both kinds of hop). Even with VB ideal at every corner no gate
+   resistor tried meets 1 ps: slow edges fail on the delay, fast ones on the RF phase.
+3. *The skew's balance moves more.* The carry's kick moves -127, -160 and -93 ps/V with
+   VB at typ, slow and fast (first attempt -55), and its balance moves from 122 mV at
+   slow to 280 mV at fast (158 mV; first attempt ~45 to ~150). The gate edges cross at
+   0.65 / 0.575 / 0.67 V (typ / slow / fast) and the switch's effective threshold above
+   VB is 0.45 / 0.45 / 0.39 V: both move, so no single DC quantity follows.
+4. *A linear gate capacitor does not help.* cap_cmim 2.5u x 2.5u on each gate with
+   rhigh 5u (`c3fx14`): the corner spread of the kick at VB 140 mV grew (typ +6.9, slow
+   -5.3 against +7.2 and -2.8) and the delay with it (40 <-> 41 +-0.9 to 1.2 ps).
+5. *A speed-up capacitor across the gate resistor fails.* cap_cmim 1.5u and 2u
+   (`cf15_typ`, `cf20_typ`): the gate jumps on the nonlinear gate capacitance, most
+   when off, so rise and fall part (a -1 to -2 ps shift), the RF part returns (-2.8 to
+   +0.7 ps at 2u) and the delay falls only to +-0.7 ps.
+6. *VB references (DC, build/hop2/dc, the bank's own targets 197 / 122 / 280 mV):*
+   follower VM - Vgs (L 0.13u, rppd or rhigh sink, VM 0.5 to 0.6 VDD) moves -20 / +30 mV
+   from typ; a weak-inversion NMOS diode with a resistive tap -6 / +15 mV; two or three
+   PMOS diodes or a PMOS and an NMOS diode from VDD with rppd or rhigh sinks at most
+   -36 / +61 mV (two PMOS W 3u L 0.13u on rhigh 0.5u x 6u: 174 / 138 / 235 mV DC, the
+   file's). Estimated from the slopes, the best leaves 3.7 to 4.2 ps; measured in the
+   bank it settled at ~185 / ~150 / ~236 mV (the switch nodes' leakage at 125 C pulls
+   it, and it still drifts ~10 mV over the first 100 ns at slow), for +3.27 / -6.02 /
+   +4.96 ps.
+
+**Cost, for the record (`build/unitac`, VB 180 / 150 / 236 mV).** Unit Q in / out
+26.5 / 17.1 at typ, 18.1 / 19.0 at slow, 33.1 / 15.6 at fast (code-line unit 26.8 /
+14.0, 17.7 / 15.4, 35.0 / 13.0); step 4.30 / 4.82 / 3.75 fF (code-line 4.53 / 5.10 /
+3.95). Range on the schematic 3.840 - 4.691, 3.710 - 4.615 and 3.977 - 4.748 GHz at
+typ, slow and fast, steps 62 -> 63 of 16.6, 18.3 and 14.3 MHz (the schematic runs ~4 %
+above the extracted cell). 20 MOS (as the first attempt), ~11 uA for VB.
+
+**Not met, and worse than the first attempt** at every corner with a realisable VB
+(3.3 / 6.0 / 5.0 ps against 2.0 / 3.3 / 3.0). analog/dco_coarse_gd.sp keeps the first
+attempt, the better one; this one's devices are those listed under "Tried" and in item 6
+(VB: two PMOS diodes W 3u L 0.13u from VDD on an rhigh 0.5u x 6u sink, the 1 pF
+decoupling kept). Neither is drawn, and dco_coarse stays in the drawn cell. Second
+recorded attempt at row hop_kick.
+
+**Next.** The trade in (1) and (2) is one of the closing's spread against its delay,
+and (3) grows with the spread; a DC VB can't close it. Ways left: (a) take the delay
+out of the row's way by making the fine and coarse steps land together: the same RC
+on the 32 fine lines (32 resistors, no MOS), so a real hop (coarse +1, fine -S) moves
+the frequency by its residue only at the late instant (hops without a fine jump keep
++-0.8 ps); or the model carries the bank's delay (issue 13 item 2), which is the row's
+and the lead's call; (b) a VB servo from a replica that sees the balance itself (a
+replica unit pair toggled in and out, or the switch nodes' swing), since both the edge
+crossing and the switch's threshold over VB (which depends on the swing) move;
+(c) a unit whose closing is spread in the switch rather than the gate (e.g. a series
+resistor in the switch path sized to ~1/(wC) during the transition).
