@@ -302,6 +302,13 @@ def kick_for_hop(kicks, pair, direction, step_units=None):
     5 ps). So a carry's kick grows with the weights of the bits that flip, and the
     direction of each; it is not the count of bits alone.
 
+    The time between a hop's fine and coarse changes (issue 13 item 2): both change on
+    the same clk_fb edge, but the fine varactors follow their lines at once and the coarse
+    units later (the fine change lands ~100 to 160 ps before the coarse one on the
+    schematic, docs/notes/dco-coarse-hop-kick.md, "Fine bank"). The model carries that
+    time through the measured fine-jump hops: the term (k_fj - k_1) is the jump's kick,
+    the delay included, at the DCO and corner the kicks were measured on.
+
     kicks       the dict of measure_kicks (its kicks_s, step_units, carry_step_units)
     pair        c, the lower code of the pair, 0..62
     direction   +1 up, -1 down
