@@ -226,8 +226,8 @@ pair, `benches/hops.py` `kick_for_hop`, and its check on further pairs are in
 `docs/notes/dco-hop-kick.md`; the settling the fit waits for in
 `docs/notes/dco-hop-settle.md`.
 
-**The first attempt at the fix (not drawn).** analog/dco_coarse_gd.sp: one inverter a
-unit cell (W 0.5u/1.2u, L 0.39u) drives a 4u switch whose nodes sit at a fixed VB
+**The first attempt at the fix (not drawn).** analog/dco_coarse_gd.sp as first written
+(its devices are in the note): one inverter a unit cell (W 0.5u/1.2u, L 0.39u) drives a 4u switch whose nodes sit at a fixed VB
 (~0.1 V from a follower) instead of at the code line. On the schematic (branch
 wip-cunit, 2026-12-22, the method above on a scratch deck) the one-code hops kick at
 most 2.0 ps at typ, 3.3 at slow and 3.0 at fast (31 <-> 32: -0.96 / +1.00, -1.79 /
@@ -238,7 +238,13 @@ the 1 ps budget, so the layout was not redrawn and no bench holds it
 coarse: in a hop the coarse change lands ~100 to 160 ps after the fine one (~0.3 to
 0.5 ps of the kick). A second attempt (RC-shaped gate edges, a PMOS-stack VB) removed
 the RF-phase part but landed the net step ~250 ps late: 3.3 / 6.0 / 5.0 ps, worse, not
-kept in the file (same note).
+kept in the file (same note). A third (branch wip-cunit3, now what
+analog/dco_coarse_gd.sp holds, schematic only, not drawn): the first attempt's unit with
+bits 1 to 5 each split into two halves, one of them switched about a quarter RF period
+later through an rppd into its drivers' inputs, so the RF-phase parts of the two halves
+cancel, and the drivers' PMOS at 2.4u, whose balance VB a VDD-referenced pair of diodes
+follows over the corners (211 / 174 / 274 mV): one-code hops at most 0.83 / 0.93 / 0.93 ps at typ / slow / fast over six RF phases a hop, within 1 ps but with 0.07 ps to spare, on the
+schematic (same note, "Third attempt").
 
 ## Noise
 
