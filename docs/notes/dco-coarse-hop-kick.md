@@ -355,7 +355,10 @@ only where measured:
 - the halves' delay is an RC fixed in time, a quarter period at ~4.2 GHz, where these hops
   ran on the schematic; the loop locks at 4.0 GHz on the drawn cell (~4 % below the
   schematic), and the cancellation falls off as the frequency moves from the RC's
-  quarter period (the carry was not run at other codes);
+  quarter period. One check at a lower code: the five-bit carry 15 <-> 16 (15 units
+  in, 16 out) at 4.01 GHz at typ and 3.89 GHz at slow, up and back and with the fine
+  jump (15, 23) <-> (16, 10), four phases (0, 31, 62, 94 ps; runs `X15_<corner>_p*` of
+  the committed file): at most 0.76 ps at typ and 0.80 at slow (fast not run);
 - VB recovers slowly from a many-unit hop: 31 -> 40 pulls it down by ~12 mV at typ and
   ~11 at slow, back within 2 mV after ~40 ns (a hop in that time is shifted by up to
   ~0.4 ps at typ, ~0.55 at slow; in the plan (40, 23) -> (41, 10) comes ~18 ns after it,
