@@ -56,12 +56,13 @@ XB1A VDD VSS VB OUTP OUTN C1 dco_cunit_gd mu=1
 XB1B VDD VSS VB OUTP OUTN C1 dco_cunit_gdd mu=1
 XB0  VDD VSS VB OUTP OUTN C0 dco_cunit_gd mu=1
 * VB -- the switch nodes' DC level, VDD - Vgs(MG1) - |Vgs(MG2)|: 211 / 174 / 274 mV at
-*       typ / slow / fast at DC and while oscillating (VB_OSC), against the balance's
-*       ~209 / ~173 / ~272. VDD's +-60 mV at the corners carries most of the move; the
-*       two diodes' drop at ~2 uA each (a copy, m=8 for ~5 kOhm out) is near constant
-*       over the corners, falling by a few mV at slow (125 C) and at fast (ff).
+*       typ / slow / fast at DC and while oscillating (210 / 174 / 274 mV in the hop
+*       runs), against the balance's ~209 / ~173 / ~272. VDD's -60 / +60 mV at the
+*       corners carries most of the move; the two diodes' drop, ~2 uA a finger, stays
+*       within a few mV over the corners. m=8 (~17 uA) keeps VB's source resistance at
+*       ~5 kOhm: at m=1 (~3 uA) VB sat 20 to 35 mV above its DC value while oscillating.
 * MG1  NMOS diode from VDD, W=0.5u L=0.5u (m=8)
-* MG2  PMOS diode, W=4u L=0.8u (m=8), bulk at VDD
+* MG2  PMOS diode below it, W=4u L=0.8u (m=8), drain and gate at VB, bulk at VDD
 * RG   the sink, rhigh 0.5u x 30u (m=8: ~12 kOhm): ~17 uA at typ, 14 at slow, 25 at
 *      fast; rhigh's negative tempco raises the current at 125 C and holds the diodes'
 *      drop up there, so VB falls with VDD at slow
@@ -88,9 +89,11 @@ XCB OUTN SB cap_cmim w=3u l=3u m={mu}
 XMS SA G SB VSS sg13_lv_nmos w=4u l=0.13u ng=1 m={mu}
 * MDN/MDP  gate driver, CMOS inverter W=0.5u/2.4u L=0.39u a unit (each instance drives
 *        its mu gates, ~5 fF each, with the same edge). L = 3 x Lmin slows the gate
-*        edges from the code line's 100 ps edges, as in the first attempt; the P/N ratio 2.4/0.5 puts the balance VB where the generator's
-*        VDD - Vgs - |Vgs| follows it over the corners (PMOS 1.2u: ~100 / ~49 / ~165 mV,
-*        which no DC reference tried follows within 15 mV)
+*        edges from the code line's 100 ps edges, as in the first attempt; the P/N
+*        ratio 2.4/0.5 puts the balance VB where the generator's VDD - Vgs - |Vgs|
+*        follows it over the corners (PMOS 1.2u: ~100 / ~49 / ~165 mV, which no DC
+*        reference tried came closer than 17 mV to at every corner), and lowers the
+*        kick's slope against VB to -34 / -51 / -25 ps/V
 XMDN G CK VSS VSS sg13_lv_nmos w=0.5u l=0.39u ng=1 m={mu}
 XMDP G CK VDD VDD sg13_lv_pmos w=2.4u l=0.39u ng=1 m={mu}
 * RA/RB  switch-node bias to VB, rppd 0.5u x 100u (~52 kOhm): DC only; after a gate
