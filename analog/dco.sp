@@ -7,12 +7,14 @@
 *               degeneration coil (LS -> LT), which with the source node's
 *               capacitance resonates near 2 x f0 and takes the place of tail shaping
 *   dco_coarse  6-bit binary switched cap_cmim bank, code 0 = lowest frequency; one
-*               switch a bit, its state set by rppd bias from the code line
+*               switch a unit cell, its gate driven by the unit's own inverter from
+*               the code line, its switch nodes held at VB (a follower, sunk from VBN)
 *   dco_fine    32 thermometer MOS varactors, 1 MHz each, F[k]=1 raises f
 *   dco_prop    proportional cell behind capacitive taps: UP=1 raises f by
 *               400 kHz (ACQ=1 TRK=1) or 100 kHz (ACQ=0 TRK=1); parked at mid (TRK=0)
-* MOS count (the loop deck's cost; m= and ng= count once): core 5, coarse 6, fine 32,
-* proportional 17 (4 varactors, 13 logic): 60.
+* MOS count (the loop deck's cost; m= and ng= count once): core 5, coarse 20 (6 switches,
+* 12 driver devices, VB's follower and sink), fine 32, proportional 17 (4 varactors,
+* 13 logic): 74 (60 with the code-line-biased coarse bank before).
 *
 * Ports, in order:
 *   VDD      in     supply, 1.2 V +-5 %
@@ -23,9 +25,10 @@
 *                   coil terminal on the ground side
 *   LS       inout  common source of the NMOS cross-coupled pair; degeneration coil
 *                   terminal on the pair side
-*   VBN      in     bias_cgm NMOS gate voltage (20 uA into w=2u l=1u); not used by
-*                   this revision, the core is self-biased (docs/notes/dco-headroom.md)
-*   VBP      in     bias_cgm PMOS gate voltage; not used, as VBN
+*   VBN      in     bias_cgm NMOS gate voltage (20 uA into w=2u l=1u): the gate of the
+*                   coarse bank's VB sink MVK (one 2u/1u gate, no DC); the core is
+*                   self-biased (docs/notes/dco-headroom.md)
+*   VBP      in     bias_cgm PMOS gate voltage; not used by this revision
 *   EN       in     1 = run; 0 = foot switch off, core current 0 (full-swing logic)
 *   C5..C0   in     coarse code, binary, MSB first; 0 = lowest frequency
 *   F31..F0  in     fine thermometer units; F[k]=1 raises the frequency by one unit
@@ -34,11 +37,13 @@
 *   TRK      in     1 = proportional cell follows UP, 0 = parked at mid
 * Level above: analog/dco_tank.sp puts the tank coil (2 nH) across OUTP-OUTN and the
 * degeneration coil (1.2 nH) across LT-LS.
-* Supply and budget: VDD, 3.0 mW at typ (2.7 mW measured at the 4 GHz code). The banks
-* draw no DC; the proportional cell's FB load draws 23 uA while acquiring only.
+* Supply and budget: VDD, 3.0 mW at typ (2.7 mW measured at the 4 GHz code with the
+* code-line-biased coarse bank). The coarse bank's VB generator draws ~27 uA at typ
+* (~32 uW: divider 12 uA, follower ~15 uA); its drivers draw only while switching;
+* the proportional cell's FB load draws 23 uA while acquiring only.
 * Control inputs: UP sees ~6 um of gate (two NAND2 inputs); C5..C0 each drive 2^k
-* rppd bias resistor pairs (~52 kOhm a side at bit 0 down to ~1.6 kOhm at bit 5, into
-* the switch nodes' capacitance), no DC once settled.
+* driver inputs (NMOS 0.5u and PMOS 1.2u at L 0.39u a unit, ~0.66 um2 of gate, ~9 fF
+* from the gate area: ~9 fF at C0 to ~0.3 pF at C5), no DC.
 * Load: div2_ms input on OUTP/OUTN plus 20 fF wire each side.
 * Tank: 2 nH differential; about 0.66 pF (top code) to 0.96 pF (code 0) differential.
 
@@ -46,7 +51,7 @@
 + F31 F30 F29 F28 F27 F26 F25 F24 F23 F22 F21 F20 F19 F18 F17 F16
 + F15 F14 F13 F12 F11 F10 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 UP ACQ TRK
 XCORE VDD VSS OUTP OUTN LT LS EN dco_core
-XCRS  VDD VSS OUTP OUTN C5 C4 C3 C2 C1 C0 dco_coarse
+XCRS  VDD VSS VBN OUTP OUTN C5 C4 C3 C2 C1 C0 dco_coarse
 XFIN  VSS OUTP OUTN F31 F30 F29 F28 F27 F26 F25 F24 F23 F22 F21 F20 F19 F18 F17 F16
 + F15 F14 F13 F12 F11 F10 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 dco_fine
 XPRP  VDD VSS OUTP OUTN UP ACQ TRK dco_prop
@@ -82,48 +87,90 @@ XMF  LT EN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 m=1
 .ends dco_core
 
 * ---------------------------------------------------------------------------------
-* dco_coarse -- 6-bit binary switched-capacitor bank, differential.
+* dco_coarse -- 6-bit binary switched-capacitor bank, differential, with a gate driver
+* a unit cell (issue 13 part A, the first attempt of docs/notes/dco-coarse-hop-kick.md;
+* drawn since: layout/dco.tcl).
 * Unit cell (bit k is 2^k unit cells, written as one instance per device with
 * m=2^k): cap_cmim from each tank node to a switch node, one NMOS switch between the
-* two switch nodes with its gate at VDD, and an rppd resistor from each switch node to
-* the bit's code line. The code line sets the switch nodes' DC level and so the state:
-*   CK=0  nodes at 0 V, Vgs = VDD: switch on, unit IN (lower frequency)
-*   CK=1  nodes at VDD, Vgs = 0 and the junctions reverse biased: switch off, unit OUT
-* so C code 0 = all 63 units in = lowest frequency, 63 = highest, with no gate in the
-* cell. In the off state the nodes swing about VDD by ~0.65 of the tank swing (~0.37 V
-* peak at typ); the switch, whose source then sits ~1 V above the bulk, has its
-* threshold raised by the body effect above that swing's negative peaks.
-.subckt dco_coarse VDD VSS OUTP OUTN C5 C4 C3 C2 C1 C0
-XB5 VDD VSS OUTP OUTN C5 dco_cunit mu=32
-XB4 VDD VSS OUTP OUTN C4 dco_cunit mu=16
-XB3 VDD VSS OUTP OUTN C3 dco_cunit mu=8
-XB2 VDD VSS OUTP OUTN C2 dco_cunit mu=4
-XB1 VDD VSS OUTP OUTN C1 dco_cunit mu=2
-XB0 VDD VSS OUTP OUTN C0 dco_cunit mu=1
+* two switch nodes, its gate G driven by the unit's own inverter from the code line,
+* and an rppd resistor from each switch node to the bank's bias VB:
+*   CK=0  G = VDD, Vgs = VDD - VB: switch on, unit IN (lower frequency)
+*   CK=1  G = 0 V, Vgs = -VB: switch off, unit OUT
+* so code 0 = all 63 units in = lowest frequency, 63 = highest.
+* Why (docs/notes/dco-coarse-hop-kick.md): with the switch nodes biased from the code
+* lines (the cell drawn before), a hop across the binary carry kicked the extracted
+* DCO's phase by up to 35.8 ps (bench dco's hops): units went in and out along slow,
+* unequal RC edges. At a carry (31 -> 32) 31 units go in and 32 go out on the same
+* clk_fb edge, and the kick is ~0.1 ps for each ps between their effective instants.
+* The drivers are one inverter a unit cell (m=2^k), so every bit's gate edge is alike;
+* their P/N ratio and VB set where a rising and a falling gate edge change C, and those
+* two instants agree at typ. A switch that closes fast on a swinging node pair dumps
+* its charge at one RF phase (a kick ~ sin 2 theta, +-3 ps with 45/80 ps gate edges):
+* the drivers' L = 0.39u spreads the closing over about half an RF period, where that
+* kick averages out. VB follows VM - Vgs (MVF below), which moves the balance over the
+* corners only partly (it wants VB ~45 mV at slow and ~150 mV at fast). On the
+* schematic the one-code hops still kicked up to 2.0, 3.3 and 3.0 ps at typ, slow and
+* fast (runs of 2026-12-22, branch wip-cunit), over row hop_kick's 1 ps a hop.
+.subckt dco_coarse VDD VSS VBN OUTP OUTN C5 C4 C3 C2 C1 C0 rd1_l_um=93
+XB5 VDD VSS VB OUTP OUTN C5 dco_cunit mu=32
+XB4 VDD VSS VB OUTP OUTN C4 dco_cunit mu=16
+XB3 VDD VSS VB OUTP OUTN C3 dco_cunit mu=8
+XB2 VDD VSS VB OUTP OUTN C2 dco_cunit mu=4
+XB1 VDD VSS VB OUTP OUTN C1 dco_cunit mu=2
+XB0 VDD VSS VB OUTP OUTN C0 dco_cunit mu=1
+* VB -- the switch nodes' DC level, VM - Vgs(MVF): MVF's Vgs at ~20 uA/um rises with
+*       Vth and temperature, so VB falls at the slow corner and rises at the fast
+*       one: 98, 83 and 134 mV at typ, slow, fast while oscillating (schematic hop
+*       runs of the note). The kick's balance wants ~100, ~45 and ~150 mV.
+* RD1/RD2  divider, rppd 0.5u x 93u over 0.5u x 100u (~48 and ~52 kOhm): VM = 0.52 VDD,
+*          12 uA
+* CVM      divider decoupling, cap_cmim 6u x 6u (~60 fF): MVF's gate quiet
+XRD1 VDD VM VSS rppd w=0.5u l={rd1_l_um*1u}
+XRD2 VM VSS VSS rppd w=0.5u l=100u
+XCVM VM VSS cap_cmim w=6u l=6u m=1
+* MVF  follower W=0.67u L=0.26u (2 x Lmin: its Vgs above the zero-tempco point),
+*      ~15 uA from MVK at typ
+* MVK  its current sink, a copy of bias_cgm's NMOS reference (W=2u L=1u at VBN, 20 uA
+*      in saturation; at VB ~0.1 V it is near triode, and at slow more so, which
+*      weakens VB's fall there)
+XMVF VDD VM VB VSS sg13_lv_nmos w=0.67u l=0.26u ng=1 m=1
+XMVK VB VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+* CVB  VB decoupling, cap_cmim 4 x 13u x 13u (~1 pF): a carry's net switch charge
+*      moves VB by a few mV (~5 fC for each unit that switches, mostly cancelled
+*      between the units going in and out)
+XCVB VB VSS cap_cmim w=13u l=13u m=4
 .ends dco_coarse
 
 * dco_cunit -- one coarse unit cell; CK=0 switches the unit IN (lower frequency),
 * CK=1 switches it out. mu = number of unit cells in the bit (2^k); every device
 * below carries m={mu}, so the bit is 2^k identical cells in parallel.
-.subckt dco_cunit VDD VSS OUTP OUTN CK mu=1 rb_l_um=100
-* CA/CB  unit capacitor cap_cmim 3u x 3u (~14 fF each): with ~8 fF on each switch node
-*        when out (switch junction, RA's end capacitance) a unit moves ~4.6 fF
-*        differential, and 63 units span 3.65-4.42 GHz (2.72u before the rppd bias,
-*        whose end capacitance lowers the on/off ratio)
+.subckt dco_cunit VDD VSS VB OUTP OUTN CK mu=1 ws_um=4 wn_um=0.5 wp_um=1.2 ld_um=0.39 rb_l_um=100
+* CA/CB  unit capacitor cap_cmim 3u x 3u (~14 fF each): with ~9 fF on each switch node
+*        when out (switch junction, RA's end capacitance) a unit moves ~4.3 fF
+*        differential at typ (small-signal at 4 GHz, VB 0.105 V; the code-line cell
+*        4.5 fF: the larger switch's junction at 0.1 V adds ~0.25 fF off)
 XCA OUTP SA cap_cmim w=3u l=3u m={mu}
 XCB OUTN SB cap_cmim w=3u l=3u m={mu}
-* MS     switch NMOS W=3u L=0.13u, gate at VDD: ~150 Ohm on (nodes at 0 V, Vgs=1.2 V),
-*        unit Q ~1/(w*R*cu/2) ~50; off when the nodes sit at VDD
-XMS SA VDD SB VSS sg13_lv_nmos w=3u l=0.13u ng=1 m={mu}
-* RA/RB  switch-node bias from the code line, rppd 0.5u x 100u (~52 kOhm): settles a
-*        unit in ~1.2 ns after a code change (R x ~22 fF on the node); at 4 GHz it
-*        loads a node by ~48 kOhm and ~4.8 fF (the kit's model puts half the
-*        resistor body's capacitance at each end), so all units out load the tank
-*        by ~1.9 kOhm a side (the pull devices before: ~1.5 kOhm). A shorter RA
-*        costs Q (~25 kOhm at 50u), a longer one range (~9.5 fF at 200u). These
-*        replace an inverter and two pull devices a unit
-XRA SA CK VSS rppd w=0.5u l={rb_l_um*1u} m={mu}
-XRB SB CK VSS rppd w=0.5u l={rb_l_um*1u} m={mu}
+* MS     switch NMOS W=4u L=0.13u: ~150 Ohm on at Vgs = VDD - VB ~1.1 V (as the 3u
+*        switch at Vgs 1.2 V of the code-line cell), unit Q ~31 in and ~17 out at typ
+*        (26.8 and 14.0 for the code-line cell); off at Vgs = -VB
+XMS SA G SB VSS sg13_lv_nmos w={ws_um*1u} l=0.13u ng=1 m={mu}
+* MDN/MDP  gate driver, CMOS inverter W=0.5u/1.2u L=0.39u a unit (m=2^k: each bit
+*        drives its 2^k gates, ~5 fF each, with the same edge). L = 3 x Lmin slows
+*        the gate edges to ~75 ps falling and ~135 ps rising (10-90 %, typ) from the
+*        code line's 100 ps edges, so a closing switch spreads over about half an RF
+*        period; the P/N ratio (1.2/0.5) puts the instant a unit goes in on that of a
+*        unit going out (31 <-> 32 at typ, VB 0.10 V: wp 0.7u gave -6.9 ps, 1.2u
+*        -0.9 to +0.7 ps, 1.6u +1.3 ps on average)
+XMDN G CK VSS VSS sg13_lv_nmos w={wn_um*1u} l={ld_um*1u} ng=1 m={mu}
+XMDP G CK VDD VDD sg13_lv_pmos w={wp_um*1u} l={ld_um*1u} ng=1 m={mu}
+* RA/RB  switch-node bias to VB, rppd 0.5u x 100u (~52 kOhm): DC only; after a gate
+*        edge the switch's charge leaves the nodes in R x ~22 fF ~1.2 ns. At 4 GHz it
+*        loads a node by ~48 kOhm and ~4.8 fF (half the body's capacitance at each
+*        end, the kit's model). A shorter RA costs Q (~25 kOhm at 50u), a longer one
+*        range (~9.5 fF at 200u)
+XRA SA VB VSS rppd w=0.5u l={rb_l_um*1u} m={mu}
+XRB SB VB VSS rppd w=0.5u l={rb_l_um*1u} m={mu}
 .ends dco_cunit
 
 * ---------------------------------------------------------------------------------
@@ -180,7 +227,7 @@ XV31 F31 OUTN F31 VSS sg13_lv_nmos w={wv_um*1u} l={lv_um*1u} ng=1 m=1 rfmode=1
 * gate on a control line and its source/drain on the tap: high C when the gate is
 * ~VDD above the tap's DC level, low C otherwise, i.e. high C = gate AND NOT tap.
 *   tracking part:     VTA (OUTP side), VTB (OUTN side), k ~0.2
-*   acquisition part:  VAA (OUTP side), VAB (OUTN side), k ~0.39 (3x k^2)
+*   acquisition part:  VAA (OUTP side), VAB (OUTN side), k ~0.41 (~3x k^2)
 * Both halves of a part share one gate line, NOT UP while the part follows and 1 while
 * it is parked; the A tap sits at 0 V, the B tap at 0 V while following and at VDD while
 * parked. So following, both halves are at high C for UP=0 and low C for UP=1; parked,
@@ -202,12 +249,15 @@ XCSTA OUTP TTA cap_cmim w=1.6u l=1.6u m=1
 XCPTA TTA VSS cap_cmim w={cp_trk_um*1u} l={cp_trk_um*1u} m=1
 XCSTB OUTN TTB cap_cmim w=1.6u l=1.6u m=1
 XCPTB TTB VSS cap_cmim w={cp_trk_um*1u} l={cp_trk_um*1u} m=1
-* acquisition taps: CS 1.6u x 1.6u, CP 1.3u x 1.3u (~2.6 fF): k ~0.39, 3x the
-*    tracking k^2, so the acquisition part adds 300 kHz to the tracking 100 kHz
-*    (CP 1.7u with a 25 kOhm RB gave 382 kHz in all, earlier cell, dco_typ run)
-XCSAA OUTP TAA cap_cmim w=1.6u l=1.6u m=1
+* acquisition taps: CS 1.7u x 1.7u (~4.6 fF), CP 1.3u x 1.3u (~2.6 fF): k ~0.41,
+*    ~3x the tracking k^2, so the acquisition part adds 300 kHz to the tracking
+*    100 kHz. CS was 1.6u: 361 / 368 / 343 kHz in all at typ / slow / fast (a CI run of
+*    the extracted cell); 1.7u gave 394 / 405 / 371 kHz on the schematic (issue 13),
+*    against the specification's 400 (CP 1.7u with a 25 kOhm RB gave 382 kHz, earlier
+*    cell)
+XCSAA OUTP TAA cap_cmim w=1.7u l=1.7u m=1
 XCPAA TAA VSS cap_cmim w={cp_acq_um*1u} l={cp_acq_um*1u} m=1
-XCSAB OUTN TAB cap_cmim w=1.6u l=1.6u m=1
+XCSAB OUTN TAB cap_cmim w=1.7u l=1.7u m=1
 XCPAB TAB VSS cap_cmim w={cp_acq_um*1u} l={cp_acq_um*1u} m=1
 * RB tap DC bias, rppd 0.5u x 80u (~42 kOhm): >0.3 MOhm seen from the tank through
 *    the tap ratio, no Q loss of note; A taps to VSS, B taps to TRKB and FB (tau

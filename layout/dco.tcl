@@ -188,19 +188,52 @@ set tapx2  1.25
 set edgex  110.8   ;# the cell's side: port labels of the code lines
 
 # ------------------------------------------------------------------ dco_cunit
+# Sizes of the coarse unit cell and of the bank's VB generator (analog/dco.sp dco_cunit
+# and dco_coarse); a change of a driver's size or of the VB generator is a change here
+# (the driver rows follow from the devices' own terminals).
+set cu(ws)  4.0    ;# switch MS, W (L 0.13): fits the 5 um row with both gate contacts
+set cu(wn)  0.5    ;# driver MDN, W
+set cu(wp)  1.2    ;# driver MDP, W
+set cu(ld)  0.39   ;# drivers' L
+set vbg(rd1) 93.0  ;# RD1 (VDD to VM), rppd 0.5 um x this
+set vbg(rd2) 100.0 ;# RD2 (VM to VSS)
+set vbg(cvm) 6.0   ;# CVM, cap_cmim side
+set vbg(mvf) {w 0.67 l 0.26}
+set vbg(mvk) {w 2.0 l 1.0}
+set vbg(cvb) 13.0  ;# CVB, cap_cmim side, four of them
+# Columns at the rows' ends (|x|, um): VB (Metal3, the rppd outer ends), the drivers
+# (NMOS on the left, PMOS on the right), the left ptap column (VSS), the right NTAP
+# column in its NWell (VDD, with a Metal3 column over it), the code lines (Metal3).
+set xvb   108.4
+set xdrv  111.0
+set xpt   109.6
+set xnt   113.1
+set xck   116.0
+set ygl   -1.2     ;# the row's G line (Metal4), from the drivers to the switch's gate
+set yck   1.7      ;# the driver gates' Metal2 line to the code column
+#
 # One coarse unit cell, origin on the axis at the row's centre. Left half (OUTP side):
-# switch drain SA on Metal2 to CA's bottom plate (via stack at x = -1.6 onto a Metal5
-# tab) and to RA's inner end; RA's outer end to the code pad (Metal3) at x = -108.4.
-# The right half mirrors it (OUTN, SB, CB, RB). The switch's gate reaches the VDD
-# spine (Metal3 on the axis, drawn at the top level) through a via above its top pad.
+# switch node SA on Metal2 to CA's bottom plate (via stack at x = -1.6 onto a Metal5
+# tab) and to RA's inner end; RA's outer end to the VB column (Metal3) at x = -108.4.
+# The right half mirrors it (OUTN, SB, CB, RB). The gate driver is split over the two
+# ends: MDN beyond the VB column on the left (source to the ptap column), MDP on the
+# right (source to the NTAP column, VDD); their drains and the switch's bottom gate
+# contact are the row's G line (Metal4 at y = -1.2), their gates the code line C<k>
+# (Metal2 at y = 1.7 out to the bit's code column). The G line crosses both tank buses
+# alike. A bit's G lines are joined on the axis (Metal3, drawn at the top level), as
+# its switch nodes are at x = +-6.6, so that the 2^k cells are the schematic's one node
+# with m = 2^k devices.
 load dco_cunit -silent
-DEV ms sg13_lv_nmos {w 3.0 l 0.13 nf 1} 0 0
-# gate pads: Metal2 grown to the minimum area (M2.d), the top one with its via
-R metal2 -0.1 1.575 0.1 2.35
-R metal2 -0.15 1.9 0.15 2.35
-RC via2 0 2.1 0.2 0.2
-R metal2 -0.1 -2.35 0.1 -1.575
-R metal2 -0.15 -2.35 0.15 -1.9
+set c [DEV ms sg13_lv_nmos [list w $cu(ws) l 0.13 nf 1] 0 0]
+# gate pads: the generator's Metal2 grown sideways to the minimum area (M2.d); the
+# bottom one also outwards, to hold a via to the G line (Metal3 on the axis)
+lassign [TERM $c G 0 0] - yg
+R metal2 -0.4 [expr {$yg - 0.1}] 0.4 [expr {$yg + 0.1}]
+R metal2 -0.4 [expr {-$yg - 0.2}] 0.4 [expr {-$yg + 0.1}]
+RC via2 0 [expr {-$yg - 0.05}] 0.2 0.2
+VW metal3 0 [expr {-$yg - 0.2}] $ygl 0.3
+VIA 0 $ygl 3 4
+HW metal4 [expr {-$xdrv - 0.5}] [expr {$xdrv + 0.5}] $ygl 0.3
 foreach s {-1 1} {
     set side [expr {$s < 0 ? "a" : "b"}]
     # switch node strap, Metal2
@@ -211,12 +244,37 @@ foreach s {-1 1} {
     DEV c$side cap_cmim {w 3.0 l 3.0} [expr {$s*$busx}] 0
     DEV r$side rppd {w 0.5 l 100 guard 0 bar 0} [expr {$s*57.28}] 0 90
     # the bit's switch nodes are joined by a Metal3 line at x = s*6.6 (drawn at the top
-    # level), so that the 2^k cells are the schematic's one node with m = 2^k devices
+    # level)
     RC via2 [expr {$s*6.6}] 0 0.2 0.2
     RC metal3 [expr {$s*6.6}] 0 0.3 0.6
-    # code pad
+    # RA/RB outer end onto the VB column
     HW metal2 [expr {$s*107.4}] [expr {$s*108.7}] 0 0.3
-    VIA [expr {$s*108.4}] 0 2 3
+    VIA [expr {$s*$xvb}] 0 2 3
+    # driver: MDN (left) or MDP (right), without the generator's gate vias (the gate
+    # leaves on Metal1 upwards)
+    set xd [expr {$s*$xdrv}]
+    if {$s < 0} {
+        set d [DEV mdn sg13_lv_nmos [list w $cu(wn) l $cu(ld) nf 1 viagate 0 viasrc 0 botc 0] $xd 0]
+    } else {
+        set d [DEV mdp sg13_lv_pmos [list w $cu(wp) l $cu(ld) nf 1 viagate 0 viasrc 0 botc 0] $xd 0]
+    }
+    # the generator puts D on the left, S on the right: on the left D (outer) is G and
+    # S (inner) VSS; on the right D (inner) is G and S (outer) VDD
+    lassign [TERM $d D $xd 0] xdd ydd
+    lassign [TERM $d S $xd 0] xss yss
+    lassign [TERM $d G $xd 0] xgg ygg
+    # drain to the G line: Metal2 down from the drain's via, a stack to Metal4
+    VW metal2 $xdd $ydd $ygl 0.2
+    VIA $xdd $ygl 2 4
+    # source on Metal1 out to the tie column
+    set xtie [expr {$s < 0 ? -$xpt : $xnt}]
+    HW metal1 $xss $xtie 0 0.3
+    # gate: Metal1 up from the top contact, a via, Metal2 out to the code column
+    VW metal1 $xgg $ygg $yck 0.26
+    RC metal1 $xgg $yck 0.26 0.4
+    RC via1 $xgg $yck 0.2 0.2
+    HW metal2 [expr {$xgg - $s*0.2}] [expr {$s*$xck}] $yck 0.3
+    VIA [expr {$s*$xck}] $yck 2 3
 }
 save dco_cunit
 
@@ -243,24 +301,117 @@ set pitch_c 5.0
 for {set r 0} {$r < 63} {incr r} {
     PLACE u$r dco_cunit 0 [expr {$r*$pitch_c}]
 }
-# code lines: bit, first row, last row; Metal3 at each end, Metal4 across at the first
-# row's upper edge
+# the switch's gate contact height (the unit cell's bottom pad sits at -ygs)
+lassign [TERM [MAKEDEV sg13_lv_nmos [list w $cu(ws) l 0.13 nf 1]] G 0 0] - ygs
+# code lines: bit, first row, last row; Metal3 at each end (x = +-116), Metal4 across at
+# the first row's upper edge. A bit's G lines: Metal3 on the axis from the first row's
+# bottom gate pad to the last row's G line.
 set ybot [expr {-$pitch_c/2.0}]
 foreach {bit r0 r1} {5 0 31 4 32 47 3 48 55 2 56 59 1 60 61 0 62 62} {
     set y0 [expr {$r0*$pitch_c}]
     set y1 [expr {$r1*$pitch_c}]
     set yx [expr {$y0 + $pitch_c/2.0}]
     foreach s {-1 1} {
-        VW metal3 [expr {$s*108.4}] [expr {$y0-0.3}] [expr {max($y1+0.3, $yx+0.3)}] 0.4
-        VIA [expr {$s*108.4}] $yx 3 4
+        VW metal3 [expr {$s*$xck}] [expr {$y0-0.3}] [expr {max($y1+$yck+0.2, $yx+0.3)}] 0.4
+        VIA [expr {$s*$xck}] $yx 3 4
     }
-    HW metal4 -108.4 108.4 $yx 0.4
+    HW metal4 [expr {-$xck}] $xck $yx 0.4
     foreach s {-1 1} {
         VW metal3 [expr {$s*6.6}] [expr {$y0-0.3}] [expr {$y1+0.3}] 0.3
     }
-    set codeport($bit) [list -108.4 $y0]
+    VW metal3 0 [expr {$y0-$ygs-0.2}] [expr {$y1+$ygl}] 0.3
+    set codeport($bit) [list [expr {-$xck}] $y0]
 }
 set ytop_c [expr {62*$pitch_c + $pitch_c/2.0}]
+set ylast [expr {62*$pitch_c}]
+
+# ------------------------------------------------------------------ top: the bank's VB
+# Columns at the rows' ends: VB (Metal3 at x = +-108.4, joined below the bank by a
+# Metal4 line), the left ptap column (VSS of the NMOS drivers, on to the generator's
+# VSS line), the right NTAP column in an NWell over all the PMOS drivers, with a Metal3
+# VDD column over it (a stack at every row) that runs up to the core's VDD line.
+set yvbl [expr {$ybot - 1.1}]    ;# VB line, Metal4
+set ygen [expr {$ybot - 3.0}]    ;# generator row: RD2 (left), RD1 (right), VM across
+set yvss [expr {$ybot - 10.0}]   ;# generator's VSS line, Metal1
+set yvdl [expr {$ybot - 10.5}]   ;# generator's VDD line, Metal3
+foreach s {-1 1} {
+    VW metal3 [expr {$s*$xvb}] [expr {$yvbl - 0.2}] [expr {$ylast + 0.3}] 0.4
+    VIA [expr {$s*$xvb}] $yvbl 3 4
+}
+HW metal4 [expr {-$xvb}] $xvb $yvbl 0.4
+PTAP [expr {-$xpt - 0.3}] [expr {$yvss - 0.3}] [expr {-$xpt + 0.3}] [expr {$ylast + 1.0}]
+R nwell [expr {$xdrv - 1.1}] [expr {$ybot + 0.5}] [expr {$xnt + 1.1}] [expr {$ylast + 2.0}]
+NTAP [expr {$xnt - 0.5}] [expr {$ybot + 0.8}] [expr {$xnt + 0.5}] [expr {$ylast + 1.7}]
+for {set r 0} {$r < 63} {incr r} {
+    VIA $xnt [expr {$r*$pitch_c}] 1 3
+}
+# The generator, below the bank (analog/dco.sp dco_coarse): VM = RD1/RD2 divider, its
+# decoupling CVM on the axis, the follower MVF (VDD, VM, VB) and its sink MVK (VB, VBN,
+# VSS) right of it, VB's decoupling CVB (four cap_cmim) in a row below them. VB rises
+# on Metal4 at x = 8.3 to the VB line.
+# RD2 (left): inner end VM, outer end onto the ptap column; RD1 (right): inner end VM,
+# outer end on Metal2 to the VDD column
+DEV rd2 rppd [list w 0.5 l $vbg(rd2) guard 0 bar 0] [expr {-(7.0 + $vbg(rd2)/2.0 + 0.28)}] $ygen 90
+DEV rd1 rppd [list w 0.5 l $vbg(rd1) guard 0 bar 0] [expr {7.0 + $vbg(rd1)/2.0 + 0.28}] $ygen 90
+set xo2 [expr {-(7.0 + $vbg(rd2) + 0.56)}]
+set xo1 [expr {7.0 + $vbg(rd1) + 0.56}]
+HW metal2 -7.2 7.2 $ygen 0.3
+HW metal2 [expr {$xo2 + 0.2}] [expr {-$xpt - 0.2}] $ygen 0.3
+VIA [expr {-$xpt}] $ygen 1 2
+HW metal2 [expr {$xo1 - 0.2}] [expr {$xnt + 0.2}] $ygen 0.3
+VIA $xnt $ygen 2 3
+# CVM on the axis: top plate from VM (a stack on the VM line, a TopMetal1 strap), bottom
+# plate to the VSS line
+set ycvm [expr {$ygen - 6.5}]
+DEV cvm cap_cmim [list w $vbg(cvm) l $vbg(cvm)] 0 $ycvm
+VIA 0 $ygen 2 6
+VW metal6 0 $ygen $ycvm 1.64
+VIA [expr {-$vbg(cvm)/2.0 - 0.3}] $yvss 1 5
+# MVF and MVK, gate contacts on top only
+set ymv [expr {$ygen - 4.0}]
+set cf [DEV mvf sg13_lv_nmos [concat $vbg(mvf) {nf 1 botc 0}] 6.5 $ymv]
+set ck [DEV mvk sg13_lv_nmos [concat $vbg(mvk) {nf 1 botc 0}] 10.5 $ymv]
+lassign [TERM $cf D 6.5 $ymv] xfd yfd
+lassign [TERM $cf S 6.5 $ymv] xfs -
+lassign [TERM $cf G 6.5 $ymv] xfg yfg
+lassign [TERM $ck D 10.5 $ymv] xkd -
+lassign [TERM $ck S 10.5 $ymv] xks -
+lassign [TERM $ck G 10.5 $ymv] xkg ykg
+# MVF's gate up to the VM line
+VW metal2 $xfg $yfg $ygen 0.2
+# MVF's drain down to the VDD line (Metal3, out to the VDD column)
+VW metal2 $xfd $yfd $yvdl 0.2
+VIA $xfd $yvdl 2 3
+HW metal3 $xfd $xnt $yvdl 0.4
+# VB: MVF's source and MVK's drain on Metal2, up on Metal4 to the VB line
+HW metal2 $xfs $xkd $ymv 0.3
+set xvbr [expr {($xfs + $xkd)/2.0}]
+VIA $xvbr $ymv 2 4
+# MVK's source down to the VSS line; a substrate tie under it
+VW metal2 $xks $ymv $yvss 0.2
+VIA $xks $yvss 1 2
+PTAP [expr {$xks - 1.5}] [expr {$yvss - 0.3}] [expr {$xks + 0.3}] [expr {$yvss + 0.3}]
+# MVK's gate is VBN: its pad grown upwards (the port is labelled on it)
+set portvbn [list metal2 $xkg [expr {$ykg + 0.25}] 0.25 0.7]
+# CVB: four caps in a row below, top plates joined by TopMetal1 and down to the VB
+# riser; bottom plates on Metal1 up to the VSS line
+set ycvb [expr {$yvss - 3.0 - $vbg(cvb)/2.0}]
+set xc0 [expr {13.0 + $vbg(cvb)/2.0}]
+set pcvb [expr {$vbg(cvb) + 2.0}]
+for {set k 0} {$k < 4} {incr k} {
+    set xc [expr {$xc0 + $k*$pcvb}]
+    DEV cvb$k cap_cmim [list w $vbg(cvb) l $vbg(cvb)] $xc $ycvb
+    set xv [expr {$xc - $vbg(cvb)/2.0 - 0.3}]
+    VIA $xv $ycvb 1 5
+    VW metal1 $xv $ycvb $yvss 0.3
+    PTAP [expr {$xv - 0.4}] [expr {$ycvb - 0.4}] [expr {$xv + 0.4}] [expr {$ycvb + 0.4}]
+}
+HW metal6 $xvbr [expr {$xc0 + 3*$pcvb}] $ycvb 1.64
+VIA $xvbr $ycvb 4 6
+VW metal4 $xvbr $ycvb $yvbl 0.4
+# the generator's VSS line, Metal1, from the ptap column to the last cap's tie
+HW metal1 [expr {-$xpt}] [expr {$xc0 + 3*$pcvb - $vbg(cvb)/2.0 - 0.3}] $yvss 0.3
+set ybot_gen [expr {$ycvb - $vbg(cvb)/2.0 - 1.0}]
 
 # ------------------------------------------------------------------ top: fine bank
 set pitch_f 2.5
@@ -284,10 +435,10 @@ set ytop_f [expr {$yf0 + 15*$pitch_f + $pitch_f/2.0}]
 # the axis: CTA for row T, CAA for row Q.
 set yT [expr {$ytop_f + 5.0}]
 set yQ [expr {$yT + 7.0}]
-proc TAPROW {tag s yc cpw} {
+proc TAPROW {tag s yc csw cpw} {
     global busx
     set sx [expr {$s < 0 ? "a" : "b"}]
-    DEV cs$tag$sx cap_cmim {w 1.6 l 1.6} [expr {$s*$busx}] $yc
+    DEV cs$tag$sx cap_cmim [list w $csw l $csw] [expr {$s*$busx}] $yc
     R metal5 [expr {min($s*5.2, $s*8.6)}] [expr {$yc-0.41}] [expr {max($s*5.2, $s*8.6)}] [expr {$yc+0.41}]
     VIA [expr {$s*8.0}] $yc 5 6
     HW metal6 [expr {$s*8.0}] [expr {$s*12.0}] $yc 1.64
@@ -324,8 +475,8 @@ proc TAPROW {tag s yc cpw} {
     return [list $xg [expr {$yc-4.0}] [expr {$s*87.16}] $yr $yv]
 }
 foreach s {-1 1} {
-    set pT($s) [TAPROW t $s $yT 2.8]
-    set pQ($s) [TAPROW q $s $yQ 1.3]
+    set pT($s) [TAPROW t $s $yT 1.6 2.8]
+    set pQ($s) [TAPROW q $s $yQ 1.7 1.3]
 }
 # gate lines CTA (row T) and CAA (row Q), Metal4, across the axis and out to the
 # columns beside the gear logic
@@ -709,13 +860,15 @@ proc CORE {y0} {
 }
 CORE [expr {$yX + 6.0 + 1.0}]
 
-# VDD: the spine (Metal3, through the banks and the proportional cell) and a Metal4 riser
-# on the axis up to the PMOS pair's sources; the gear logic's VDD column up and across
-set ytop_spine [expr {$ytop_prop + 1.0}]
-VIA 0 $ytop_spine 3 4
-VW metal4 0 $ytop_spine $yvdd_core 0.6
+# VDD: from the PMOS pair's sources (on the axis) a Metal4 line across to the gear
+# logic's VDD column and on to the coarse bank's VDD column (Metal3 at x = 113.1, over
+# the drivers' NTAP column, down to the VB generator's VDD line). The coarse switches'
+# gates no longer need VDD: the Metal3 spine on the axis that fed them is gone (the
+# axis carries each bit's G line instead).
 VW metal4 $xvdd $yvdd_low $yvdd_core 0.4
-HW metal4 0 $xvdd $yvdd_core 0.4
+HW metal4 0 [expr {$xnt + 0.2}] $yvdd_core 0.4
+VW metal3 $xnt [expr {$yvdl - 0.2}] $yvdd_core 0.4
+VIA $xnt $yvdd_core 3 4
 
 # ------------------------------------------------------------------ finish
 # tank buses, TopMetal1, over the whole height, doubled by TopMetal2 stitched every 10 um
@@ -727,12 +880,13 @@ foreach s {-1 1} {
         RC via6 [expr {$s*$busx}] $y 1.9 1.9
     }
 }
-# VSS: ptap columns beside the axis, through the banks
+# VSS: ptap columns beside the axis, through the banks and down to the VB generator's
+# VSS line
 foreach s {-1 1} {
-    PTAP [expr {min($s*$tapx1, $s*$tapx2)}] [expr {$ybot}] [expr {max($s*$tapx1, $s*$tapx2)}] $ytop_tap
+    PTAP [expr {min($s*$tapx1, $s*$tapx2)}] [expr {$yvss - 0.3}] [expr {max($s*$tapx1, $s*$tapx2)}] $ytop_tap
 }
-# VDD spine on the axis (the coarse switches' gates)
-VW metal3 0 $ybot $ytop_spine 0.3
+# VBN: the gate of the VB generator's sink MVK (the core does not use it)
+set portat(VBN) $portvbn
 
 # ports, in the order of .subckt dco
 foreach {name idx} {VDD 1 VSS 2 OUTP 3 OUTN 4 LT 5 LS 6 VBN 7 VBP 8 EN 9 UP 48 ACQ 49 TRK 50} {
