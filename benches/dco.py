@@ -48,8 +48,13 @@ stated kick, 200 uA for 50 ps into OUTP, that makes the tank's start unbalanced 
 same way at every corner. The DC operating point is the oscillator's unstable
 equilibrium, which a noiseless transient can hold for an unknown time, and at the
 fast corner ngspice reached it only by gmin stepping (docs/notes/dco-start-uic.md).
-The bias nodes, the coarse bank's switch nodes (rppd, ~1 ns) and the proportional
-cell's taps settle within a few ns; the first window waits 104 cycles (~26 ns).
+The bias lines, the coarse bank's switch nodes (rppd, ~1 ns) and the proportional
+cell's taps settle within a few ns; the coarse bank's VB (1 pF, analog/dco.sp
+dco_coarse) does not: from uic its follower lifts it to ~0.24 V before VBN has turned
+its sink on, and the sink brings it down with a ~35 ns time constant (extracted cell at
+typ: 0.18 V at 26 ns, 0.103 V at 100 ns, 0.099 V at 150 ns; docs/notes/dco-vb-start.md).
+The first window therefore waits START_CYCLES = 600 cycles (~150 ns; 104 before the
+gate-driven bank).
 """
 import argparse
 import os
@@ -73,6 +78,7 @@ T_NOM_PS = 250.0          # nominal DCO period: the settling time after a switch
 T_SLOW_PS = 1000 / 3.3    # longest period expected (3.3 GHz, below code 0 at every
                           # corner): sizes each window's time, so that its count of
                           # cycles ends before the next switch (docs/notes/dco-window-overrun.md)
+START_CYCLES = 600       # the first window's wait from uic: the coarse bank's VB settles (docstring)
 EDGE_PS = 100.0          # control edge time (20 ps edges on all 32 fine lines at once stopped trap)
 BITS_C = [f"C{k}" for k in range(5, -1, -1)]
 BITS_F = [f"F{k}" for k in range(31, -1, -1)]
@@ -214,17 +220,17 @@ def core_points(workdir, corner, cm_v, ls_v, vdd):
 
 
 def sweep_settings(codes, settle_code=24, settle_fine=8, meas=20):
-    """Each code at fine 0 then fine 32; the first window also waits for start-up."""
+    """Each code at fine 0 then fine 32; the first window waits for start-up instead."""
     s = []
     for c in codes:
-        s.append((f"c{c}_f0", controls(c, 0), settle_code + (80 if not s else 0), meas))
+        s.append((f"c{c}_f0", controls(c, 0), settle_code if s else START_CYCLES, meas))
         s.append((f"c{c}_f32", controls(c, 32), settle_fine, meas))
     return s
 
 
 def steps_settings(code, meas_fine=100, meas_prop=300, settle=30):
     """Fine and proportional steps at one code, each setting held for a long window."""
-    s = [("f0", controls(code, 0), 100, meas_fine),
+    s = [("f0", controls(code, 0), START_CYCLES, meas_fine),
          ("f15", controls(code, 15), settle, meas_fine),
          ("f16", controls(code, 16), settle, meas_fine),
          ("f32", controls(code, 32), settle, meas_fine)]
@@ -257,7 +263,7 @@ def main():
         except Exception as err:  # reported below; the bench then fails
             errs.append(f"{name}: {err}")
 
-    ends = [("c0_f0", controls(0, 0), 104, 20), ("c0_f32", controls(0, 32), 8, 20),
+    ends = [("c0_f0", controls(0, 0), START_CYCLES, 20), ("c0_f32", controls(0, 32), 8, 20),
             ("c63_f0", controls(63, 0), 24, 20), ("c63_f32", controls(63, 32), 8, 20)]
     # two processes at a time: the sweep's two halves, then the end codes with the steps
     half = len(codes) // 2

@@ -93,7 +93,11 @@ AOUT [d_step_en d_done d_spine_en d_lock d_rph d_trk d_acq d_gear1 d_gear0
 + f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0] dac_out
 * start from these node voltages (no operating point: the logic holds the chain in
 * reset, the DCO starts from an unbalanced tank, the divider from an unbalanced state
-* (docs/notes/clkpath-div-symmetric-start.md), the bias from near its point)
+* (docs/notes/clkpath-div-symmetric-start.md), the bias from near its point: VBN at
+* bias_cgm's design point, 0.50 V; it reaches div2_ms's tail and the gate of the DCO's
+* coarse-bank VB sink MVK (analog/dco.sp dco_coarse). The bank's VB (1 pF) starts at
+* 0 V and settles in ~150 ns (docs/notes/dco-vb-start.md), inside the ~27 reference
+* cycles (~216 ns) from reset to gear 0)
 .ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0 v(xdl.vbn)=0.5 v(xdl.vbp)=0.5
 
 *** MEASURES ***********************************************************************

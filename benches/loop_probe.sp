@@ -52,7 +52,9 @@ XDL vdd 0 en c5 c4 c3 c2 c1 c0
 * bias start: bias_cgm is a balance with two states (zero current and its operating
 * point); the operating point's search starts from its design point, VBN 0.50 V and VSG
 * 0.70 V on VBP (0.46 .. 0.55 V and 0.65 .. 0.74 V over corners: analog/bias_cgm.sp,
-* bench bias), and solves it free from there (.nodeset; docs/notes/bench-bias-start.md)
+* bench bias), and solves it free from there (.nodeset; docs/notes/bench-bias-start.md).
+* VBN reaches div2_ms's tail and the gate of the DCO's coarse-bank VB sink MVK
+* (analog/dco.sp dco_coarse): the operating point solves the bank's VB with it
 .nodeset v(xdl.vbn)=0.5 v(xdl.vbp)={vdd-0.7}
 
 *** MEASURES ***********************************************************************

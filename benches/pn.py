@@ -295,8 +295,11 @@ def bench_lines(code, fine=16, extra=()):
         "XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1",
         "* bias start: the kick transients start from uic, the lines at 0 V with every node (an",
         "* .ic does not act on a node of MOS gates only under uic); the .noise decks solve each",
-        "* line alone, a current into its diode. This revision of the dco uses neither line (its",
-        "* core is self-biased, analog/dco.sp), so their start reaches no device",
+        "* line alone, a current into its diode. VBN reaches one device of the dco, the gate of",
+        "* the coarse bank's VB sink MVK (analog/dco.sp dco_coarse); VBP none (the core is",
+        "* self-biased). From uic VBN is at its point within 5 ns, the bank's VB in ~150 ns",
+        "* (docs/notes/dco-vb-start.md; the kicks start after START_CYCLES, ~65 ns); the .noise",
+        "* decks hold VB, a node of the dco cell, at the transient's value",
         "* (docs/notes/bench-bias-start.md)",
     ]
     lines += [f"V{n} {n.lower()} 0 {{{lv[n]}*vdd}}" for n in dco.CONTROLS]

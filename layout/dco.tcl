@@ -7,7 +7,9 @@
 # writes build/layout/dco.gds, the file that signoff/dco.toml checks.
 #
 # Every device comes from the kit's generators (sg13g2::sg13_lv_nmos, sg13_lv_pmos,
-# cap_cmim, rppd); all wiring is painted here with box/paint, no router.
+# cap_cmim, rppd); all wiring is painted here with box/paint, no router. The coarse
+# unit's and the VB generator's sizes are parameters (cu(...), vbg(...)) at the head of
+# the dco_cunit section.
 #
 # Floorplan (x = 0 is the tank's mirror axis; OUTP half at x < 0, OUTN half at x > 0):
 #   the tank nodes run as two vertical buses, TopMetal1 3 um wide doubled by TopMetal2
@@ -15,10 +17,15 @@
 #   the whole height; every bank's tank capacitor sits under its bus, so the bus is its
 #   top plate's wire. The coil terminals (ports OUTP, OUTN) are at the buses' top end,
 #   beside the core. From the bottom up:
+#     VB gen.      below the bank: RD1/RD2 divider, CVM, the follower MVF and its sink
+#                  MVK (gate VBN), CVB (four cap_cmim); VB to the bank on a Metal4 line
 #     coarse bank  63 unit cells (dco_cunit) in rows of 5 um: bit 5 = rows 0-31, bit 4
 #                  32-47, bit 3 48-55, bit 2 56-59, bit 1 60-61, bit 0 62; in each row the
-#                  switch on the axis, CA/CB under the buses, RA/RB (100 um) outward; the
-#                  code line C<k> is a Metal3 line at each end joined by Metal4 across
+#                  switch on the axis, CA/CB under the buses, RA/RB (100 um) outward to
+#                  the VB columns, the gate driver split over the row's ends (NMOS left,
+#                  PMOS right) with the row's G line (Metal4) across to the switch's
+#                  gate; the code line C<k> is a Metal3 column at each end joined by
+#                  Metal4 across
 #     fine bank    16 rows of 2.5 um: F<2j> (OUTP) left, F<2j+1> (OUTN) right; Fk leaves
 #                  on Metal2 at the cell's side
 #     prop cell    the tap rows (A halves left, B halves right); its gear logic, RFB and

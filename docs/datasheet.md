@@ -206,8 +206,9 @@ What stands open, in short (the pending list has each row's figure and reason; t
 figures are from the clean-clone CI run of 2711231, 2026-12-22, unless a row says):
 - `hop_kick` (T1): a coarse hop kicks the drawn DCO's phase by up to 23.5 / 14.9 / 35.8 ps
   at typ / slow / fast (bench dco's hops), budget 1 ps; the first attempt at a unit that
-  switches alike, analog/dco_coarse_gd.sp, reaches 2.0 / 3.3 / 3.0 ps on the schematic
-  and is not drawn (docs/notes/dco-coarse-hop-kick.md).
+  switches alike (a gate driver a unit cell) reaches 2.0 / 3.3 / 3.0 ps on the schematic;
+  it is drawn on branch wip-draw as analog/dco.sp's dco_coarse (docs/notes/dco-coarse-hop-kick.md,
+  "Drawn").
 - `dj_pp`: 71.06 ps at typ (the major carry's kick), 9.50 at slow and 10.47 at fast (the
   pair two codes from the lock code, not learned before the lock), bench `model`'s forced
   hops with each hop's measured kick; the learned neighbouring pairs give 5.0 to 7.1 ps,

@@ -32,7 +32,7 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | L5 quoted analog power from an unlocked run | power only from a locked window with the spine running | benches/loop.py prints `power_analog_mw` only when `locked` = 1, over the lock to the end of the run (spine gate open from the lock); 5.07 mW taken out of the README and notes | shown: `power_analog_mw` 7.220 at typ over the locked window with the spine running, extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 7.234 on the schematic, run of 6c18b72); the row `power` adds the logic's power from OpenSTA on the routed netlist (the loop bench runs the flow itself beside the transistor run) with the activity of a cocotb gate-level run in the locked state: `power_mw` 22.094 mW at typ, 7.220 analog and 14.874 logic, in the clean-clone CI run of 6c8c549 (2026-12-21; row `power` met; docs/notes/power-logic.md) |
 | L6 the transistor loop doesn't fit CI | 60 minutes at typ, 45 at slow and fast; the loop's rows first; cycle counts from the registers | the locked file lists the loop's rows first; start-up before gear 0 cut from ~28 to ~25 cycles; the step 8 cycles after the lock at every corner, the run's end 66 cycles after the step (was 72; docs/notes/loop-bench-time.md, attempt 3); `signoff run -j 6` in `make check`, so the three loop runs keep whole cores; each bench's time in the README | open: in the clean-clone CI run of 8386450 (2026-12-21, with nothing else on the machine) the loop bench took 43 min at typ (met), 43 at slow (met) and 46 at fast, 1 over its 45; earlier, with the extracted DCO the loop bench took 76.4 min at typ, 78.5 at slow and 82.1 at fast (clean-clone CI run of commit 0b2dfd9, 2026-12-21, with two helpers' benches on the machine; 60.8, 60.3, 67.2 in the run of 0a298cd with one), about 10 % more a time point than the schematic's (docs/notes/loop-klu-extracted.md); on the schematic with nothing else running, 55.2 (met), 56.3 and 62.6 (run of 106bb35); three attempts in docs/notes/loop-bench-time.md; each bench's time in the README (`loop_bench_time` in signoff/pending) |
 | L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.252 V (typ), +0.236 (slow), +0.291 (fast) above threshold and the core current goes 1.78 to 2.73 mA with the corner (bench dco on the extracted DCO, clean-clone CI run of 0b2dfd9, 2026-12-21; the schematic gave the same within 1 mV, run of 106bb35); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
-| T1 a coarse hop across a binary carry kicks the DCO's phase by tens of ps | coarse units that switch in and out fast and alike (at most 1 ps a hop at every corner), the coarse and the fine change of a hop landing together; the dco bench hops and prints the kick; the model adds the kick to each hop | bench `dco` with hops of the extracted DCO (31 <-> 32, a one-bit pair, a hop with the fine bank's jump), own row `hop_kick`; bench `model`'s forced hops with the kicks | partly built (issue 13): bench `dco` hops the extracted DCO at every corner (benches/hops.py, deck benches/dco_hop.sp) and row `hop_kick` judges it: 23.51 / 14.93 / 35.80 ps at typ / slow / fast on the drawn unit (signoff sim of 73d0089 and the clean-clone CI run of 2711231), the review's figures within 0.3 ps; bench `model` adds each hop's measured kick (kick_for_hop). Not met: the first attempt at the unit, a gate driver a unit cell with its switch nodes at a fixed VB (analog/dco_coarse_gd.sp, schematic only), kicks up to 2.0 / 3.3 / 3.0 ps, over 1 ps, and is not drawn; a second, RC-shaped gate edges with a PMOS-stack VB, 3.3 / 6.0 / 5.0 ps (docs/notes/dco-coarse-hop-kick.md; `T1` and `shrewdclock:spec:hop_kick` in signoff/pending) |
+| T1 a coarse hop across a binary carry kicks the DCO's phase by tens of ps | coarse units that switch in and out fast and alike (at most 1 ps a hop at every corner), the coarse and the fine change of a hop landing together; the dco bench hops and prints the kick; the model adds the kick to each hop | bench `dco` with hops of the extracted DCO (31 <-> 32, a one-bit pair, a hop with the fine bank's jump), own row `hop_kick`; bench `model`'s forced hops with the kicks | partly built (issue 13): bench `dco` hops the extracted DCO at every corner (benches/hops.py, deck benches/dco_hop.sp) and row `hop_kick` judges it: 23.51 / 14.93 / 35.80 ps at typ / slow / fast on the drawn unit (signoff sim of 73d0089 and the clean-clone CI run of 2711231), the review's figures within 0.3 ps; bench `model` adds each hop's measured kick (kick_for_hop). Not met: the first attempt at the unit, a gate driver a unit cell with its switch nodes at a fixed VB (analog/dco.sp dco_coarse since branch wip-draw, which draws it), kicks up to 2.0 / 3.3 / 3.0 ps on the schematic, over 1 ps; a second, RC-shaped gate edges with a PMOS-stack VB, 3.3 / 6.0 / 5.0 ps (docs/notes/dco-coarse-hop-kick.md; `T1` and `shrewdclock:spec:hop_kick` in signoff/pending) |
 | T2 a hop across a pair not yet learned settles through gear 0 at level 0 | the lock code's neighbouring pairs learned before the lock; no hop after lock settles at gear 0's level 0; dj_pp's forced hops include a pair two codes away | model and RTL alike with cocotb cases (learning hops in the cold start, an unlearned hop after lock); bench `model`'s `dj_pp` | fixed in the logic (issue 13): before the lock flag seq hops up across the lock code's upper pair and back and down across its lower pair and back, each settled and learned (both within 0.063 unit on the model at every corner, lock 308 to 388 cycles later; LEARN_SKIP skips it, the loop bench sets it); an unlearned hop after the lock settles from gear 0's last level with HOP_STEP plus the last correction learned (rtl/seq.sv, model/loop.py; tb/test_learn.py, tests/test_model_learn.py; docs/notes/loop-learn-before-lock.md). The row is still missed: in the clean-clone CI run of 2711231 (2026-12-22) the learned neighbouring pairs give 5.0 to 7.1 ps, the pair two codes away, not learned, 7.2 to 10.5 ps, and at typ the major carry's kick (T1) 71.06 ps; the relock stretch row grew at fast (3.224 us: learning hops again, docs/notes/relock-learning-hops.md) (`shrewdclock:spec:dj_pp` in signoff/pending) |
 | T3 the detector and retiming bench misses about 6 ps of the loop's systematic skew | the retiming latch clocked through the real TSPC stages from a ck2g-like edge; the bench's nominal sample within 1 ps of the loop's locked source skew | bench `bbpd` with the real stages; a test against `loop.src_skew_locked_ps` at each corner | open: the bench still clocks the latch from an ideal 30 ps edge; the loop locked at +5.52 / +12.63 / +2.14 ps (typ / slow / fast) against the bench's nominal -0.66 / +2.31 / -2.50 ps (clean-clone CI run of 0118e5e, from the review) (issue 14; `T3` in signoff/pending) |
 | T4 the model-agreement figure measures where the step lands | the model's step response from the logic's own state at the step; the figure's spread over step placements printed | bench `loop`'s `step_error_pct` and `step_error_spread_pct` | open: the model still starts from the preload; 34.2 % at slow (issue 14; `shrewdclock:spec:model_agreement` and `T4` in signoff/pending) |

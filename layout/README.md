@@ -1,15 +1,15 @@
 # layout: the DCO cell `dco`
 
 The project's one drawn layout: the DCO of analog/dco.sp (dco_core, dco_coarse with its
-63 dco_cunit cells, dco_fine, dco_prop and XCFIX) in IHP SG13G2, drawn by a Magic script
-with the kit's device generators. The two coils stay pi models outside the cell
+63 dco_cunit cells and its VB generator, dco_fine, dco_prop and XCFIX) in IHP SG13G2,
+drawn by a Magic script with the kit's device generators. The two coils stay pi models outside the cell
 (analog/coil_pi.sp); OUTP/OUTN and LT/LS are their terminals.
 
 | file | what it is |
 |---|---|
 | dco.tcl | the Magic script: places the kit's generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd) for every device and paints all wiring with box/paint; writes build/layout/dco.mag and dco_magic.gds |
 | extblock.py | adds the rppd EXTBlock (111/0) that Magic's GDS lacks; writes build/layout/dco.gds |
-| merge.py | merges the extracted netlist's parallel devices (each finger and unit cell) back to m = N: build/extracted/dco_merged.spice, the dco that signoff/shrewdclock.toml's benches simulate (generated; this is its generator) |
+| merge.py | merges the extracted netlist's parallel devices (each finger and unit cell) back to m = N: build/extracted/dco_merged.spice, the dco that signoff/shrewdclock.toml's benches simulate (generated; this is its generator). On the gate-driven bank: 199 NMOS, 101 PMOS, 134 rppd and 143 cap_cmim extracted, 60, 14, 20 and 26 merged (the schematic's 60 NMOS, 14 PMOS, 19 rppd with RFB drawn as two 50 um pieces, 26 cap_cmim) |
 | wiring.py | command bench `wiring` of signoff/dco.toml: tank wiring capacitance from the extracted netlist |
 | plot.py | writes docs/plots/dco_layout.png (generated; this is its generator) |
 
@@ -25,14 +25,37 @@ with the kit's device generators. The two coils stay pi models outside the cell
 x = 0 is the tank's mirror axis: the OUTP half at x < 0, the OUTN half at x > 0. The tank
 nodes are two vertical buses (TopMetal1 3 um, doubled by TopMetal2 3 um with a TopVia2
 every 10 um) at x = -4 and +4 um over the whole height; each bank's tank capacitor sits
-under its bus. From the bottom: the coarse bank (63 unit cells as 63 instances of
-dco_cunit in 5 um rows, bit k = 2^k rows; each bit's switch nodes joined so that the bit
-is the schematic's one unit with m = 2^k), the fine bank (16 rows, even units left, odd
+under its bus. From the bottom: the coarse bank's VB generator (below), the coarse bank
+(63 unit cells as 63 instances of dco_cunit in 5 um rows, bit k = 2^k rows; each bit's
+switch nodes and its G lines joined so that the bit is the schematic's one unit with
+m = 2^k), the fine bank (16 rows, even units left, odd
 right), the proportional cell's tap rows (A halves left, B right) with its gear logic,
 RFB and decoupling caps at the right, XCFIX, and the core at the top, next to the coil
 terminals (ports OUTP, OUTN at the buses' top end). Ports are labelled on metal in the
-top cell, in the order of `.subckt dco`; VBN and VBP are labelled on metal of their own,
-unconnected, as the schematic's core does not use them.
+top cell, in the order of `.subckt dco`; VBN on the gate of the VB generator's sink MVK,
+VBP on metal of its own, unconnected, as the schematic's core does not use it.
+
+The coarse unit cell (`dco_cunit`, sizes in `cu(...)` at the head of the dco_cunit
+section): the 4 um switch on the axis (both gate contacts; the bottom one is the row's
+G), CA/CB under the buses, RA/RB (100 um) outward to the VB columns (Metal3 at
+x = +-108.4). The gate driver is split over the row's two ends: the NMOS (0.5/0.39 um)
+beyond the left VB column, its source on a ptap column (VSS), the PMOS (1.2/0.39 um)
+beyond the right one, its source on an NTAP column in an NWell over all 63 rows, with a
+Metal3 VDD column over it. The two drains and the switch's gate are the row's G line,
+Metal4 across the whole row at y = -1.2 um (it crosses both tank buses alike); the two
+gates go on Metal2 at y = +1.7 um to the bit's code column (Metal3 at x = +-116). A
+bit's G lines are joined by Metal3 on the axis, its switch nodes at x = +-6.6, its code
+columns by Metal4 across. The axis no longer carries the VDD spine that held the old
+switches' gates.
+
+The VB generator (sizes in `vbg(...)`), below the bank: RD2 (100 um, left) and RD1
+(93 um, right) in one row with VM joined across the axis on Metal2, RD2's outer end on
+the ptap column, RD1's on Metal2 to the VDD column; CVM (6 um) on the axis, its top
+plate from VM by a TopMetal1 strap; MVF (0.67/0.26 um) and MVK (2/1 um) right of it, VB
+between them rising on Metal4 to a Metal4 line under the bank that joins both VB
+columns; CVB, four 13 um cap_cmim in a row below with their top plates on one
+TopMetal1 strap; VSS on a Metal1 line from the ptap column across to the caps' ties,
+joined to the axis' ptap columns, VDD on a Metal3 line to the VDD column.
 
 The core is drawn by one proc, `CORE`, from the sizes and options at its head
 (`core(mf)`, `mt`, `cx`, `mn`, `mp`, `cc`, `rg`): as analog/dco.sp stands, the
@@ -50,18 +73,27 @@ most 1 Ohm end to end per side (R is not extracted: TopMetal1 18 and TopMetal2
 11 mOhm/sq over ~410 um give ~2.5 and ~1.5 Ohm, ~0.93 Ohm together). The first aims,
 set before any extraction (60 fF a node, 5 fF between), were not met: see below.
 
-Extracted by `signoff run signoff/dco.toml` (SIGNOFF PASS, the core of analog/dco.sp as it
-stood at 05:55 UTC, 2026-12-21),
-bench `wiring`:
+Extracted by `signoff run signoff/dco.toml` (SIGNOFF PASS: DRC, LVS against
+analog/dco.sp, pex, the row), the gate-driven coarse bank with its VB generator, branch
+wip-draw at 3d002b7, 2026-12-22, bench `wiring` (beside it the run of the
+code-line-biased bank, the core of analog/dco.sp as it stood at 05:55 UTC, 2026-12-21):
 
-| figure | value |
-|---|---|
-| wiring on OUTP / OUTN (to every other net) | 156.3 / 159.2 fF |
-| of which between OUTP and OUTN | 34.9 fF |
-| of which to VSS and VDD (both nodes) | 140.5 fF |
-| OUTP/OUTN asymmetry | 1.8 % |
-| all wiring of the cell (pex, dco.wiring_fF) | 2756 fF |
-| cell (dco.area_um2) | 221.6 x 410.4 um = 90,940 um2 |
+| figure | gate-driven bank | code-line-biased bank |
+|---|---|---|
+| wiring on OUTP / OUTN (to every other net) | 157.08 / 159.13 fF | 156.3 / 159.2 fF |
+| of which between OUTP and OUTN | 34.60 fF | 34.9 fF |
+| of which to VSS and VDD (both nodes) | 133.70 fF | 140.5 fF |
+| OUTP/OUTN asymmetry | 1.29 % | 1.8 % |
+| all wiring of the cell (pex, dco.wiring_fF) | 3531 fF | 2756 fF |
+| cell (dco.area_um2) | 232.4 x 436.95 um = 101,547 um2 | 221.6 x 410.4 um = 90,940 um2 |
+
+Against the code-line-biased bank extracted the same day (`make layout` on 198dc6e in
+a scratch copy, build/before, not kept), OUTP's wiring by net: to VDD 25.72 -> 23.60 fF
+and to VSS 42.96 -> 42.29 fF (the VDD spine on the axis is gone), to the bits' G lines
+0 -> 3.66 fF (Metal4 across both buses alike; OUTN the same 3.66 fF), to the switch
+nodes 30.55 -> 30.95 fF (the 4 um switch), to OUTN 34.53 -> 34.60 fF. The cell grew
+by the driver columns at the rows' ends (|x| 109 to 116 um) and the VB generator below
+the bank (~27 um).
 
 Of the 35 fF between OUTP and OUTN, ~21 fF was there before TopMetal2 was added (most of
 it the fringe between the drain stripes and the gate fingers of the crossed pairs); the

@@ -18,9 +18,10 @@ level above (dco + tank coil + degeneration coil) used by the benches and the lo
 | OUTP, OUTN | out | RF 4 GHz | tank nodes; tank coil A on OUTP, B on OUTN; drive div2_ms (AC-coupled) |
 | LT | inout | analog | virtual ground X: drain of the enable foot switch; degeneration-coil end on the ground side |
 | LS | inout | analog | common source of the NMOS cross-coupled pair; degeneration-coil end on the pair side |
-| VBN, VBP | in | bias | bias_cgm gate voltages; not used in this revision (self-biased core, see notes) |
+| VBN | in | bias | bias_cgm's NMOS gate voltage: the gate of the coarse bank's VB sink MVK (2/1 um, no DC); the core is self-biased (see notes) |
+| VBP | in | bias | bias_cgm's PMOS gate voltage; not used in this revision |
 | EN | in | logic | 1 = run; 0 = foot switch off, no core current |
-| C5..C0 | in | logic (clk_fb) | coarse code, binary, MSB first; 0 = lowest frequency; C[k] biases its 2^k unit cells' switch nodes through rppd (~52 kOhm / 2^k a side), no DC once settled |
+| C5..C0 | in | logic (clk_fb) | coarse code, binary, MSB first; 0 = lowest frequency; C[k] drives its 2^k unit cells' gate drivers (NMOS 0.5 um and PMOS 1.2 um at L 0.39 um a unit, ~9 fF of gate a unit from the gate area), no DC |
 | F31..F0 | in | logic (clk_fb) | fine thermometer; F[k] = 1 raises f by one unit (~1 MHz) |
 | UP | in | detector | 1 raises f by the proportional step; ~6 um of gate (two NAND2 inputs) |
 | ACQ | in | logic | 1: 400 kHz step; 0: 100 kHz step |
@@ -46,22 +47,30 @@ from its extraction.
   resonant near 2 f0 (in place of tail shaping); X goes to VSS through a 60 um enable
   switch. A mirrored tail does not fit 1.14 V (notes: dco-headroom), so the current is
   self-set: 2.0 to 3.4 mW at the 4 GHz code over the corners.
-- Coarse: 63 unit cells (bit k = 2^k cells, one SPICE instance per device with
-  m = 2^k): 3 um square cap_cmim each side (~14 fF), a 3 um NMOS switch between
-  them with its gate at VDD (~150 Ohm on, unit Q ~50), and an rppd resistor
-  (0.5 x 100 um, ~52 kOhm) from each switch node to the bit's code line. The code
-  line sets the nodes' DC level: 0 V puts the switch on (unit in), VDD turns it off
-  with the junctions reverse biased (unit out), so code 0 is still the lowest
-  frequency, with no gate in the cell. The resistors' end capacitance (~4.8 fF, the
-  kit's model) raises the off capacitance, hence the larger unit; they load the tank
-  by ~1.9 kOhm a side with all units out. ~4.6 fF differential a unit: steps of 8.7
-  to 14.8 MHz at typ, binary DNL from unit cells.
+- Coarse (issue 13 part A; docs/notes/dco-coarse-hop-kick.md): 63 unit cells (bit k =
+  2^k cells, one SPICE instance per device with m = 2^k): 3 um square cap_cmim each
+  side (~14 fF), a 4 um NMOS switch between them, its gate G driven by the unit's own
+  CMOS inverter from the code line (W 0.5 / 1.2 um, L 0.39 um: ~75 ps falling and
+  ~135 ps rising gate edges at typ, so a closing switch spreads over about half an RF
+  period; the P/N ratio puts a unit going in on a unit going out at typ), and an rppd
+  resistor (0.5 x 100 um, ~52 kOhm) from each switch node to the bank's VB. C[k] = 0
+  puts G at VDD (switch on, Vgs = VDD - VB, unit in), 1 puts it at 0 V (Vgs = -VB, unit
+  out), so code 0 is the lowest frequency. VB ~0.1 V is VM - Vgs of a follower (MVF
+  0.67/0.26 um on a divider RD1/RD2 of rppd, VM = 0.52 VDD, decoupled by CVM 6 um), sunk
+  by MVK, a copy of bias_cgm's NMOS reference at VBN, decoupled by 1 pF (CVB, four 13 um
+  cap_cmim): 98 / 83 / 134 mV at typ / slow / fast on the schematic while oscillating,
+  where the kick's balance wants ~100 / ~45 / ~150 mV. What the switch costs (one unit,
+  small-signal at 4 GHz, schematic, VB 0.105 V, against the code-line-biased unit
+  before): Q in / out 30.8 / 17.3 at typ (26.8 / 14.0), step 4.29 fF (4.53), ~5 % less
+  span; ~27 uA (~32 uW) for VB at typ; 14 MOS more (coarse 20).
 - Fine: 32 sg13_lv_nmos varactors (rfmode=1, W = 0.65 um L = 0.26 um), gate on the
   tank, source/drain on F[k]; one device per unit, alternating between OUTP and OUTN
   (an odd count leaves ~1.6 fF more on one side of ~1.5 pF, negligible).
 - Proportional: four varactors (W = 0.3 um L = 0.26 um), each behind its own
-  capacitive tap (series cap_cmim 1.6 um square, shunt 2.8 um square for the tracking
-  pair, 1.3 um square for the acquisition pair: k^2 three times larger; rppd tap bias
+  capacitive tap (series cap_cmim 1.6 um square and shunt 2.8 um square for the
+  tracking pair; series 1.7 um and shunt 1.3 um square for the acquisition pair, k^2
+  about three times larger: the series cap was 1.6 um, which left kp_acq at 361 / 368 /
+  343 kHz at typ / slow / fast in a CI run of the extracted cell; rppd tap bias
   0.5 x 80 um). A part's two varactors share one gate line, CTA = NAND2(UP, TRK) or
   CAA = NAND2(UP, F) with F = TRK & ACQ, and have their source/drain on the tap; a
   varactor is at high C when its gate is high and its tap low. The A taps sit at
@@ -73,9 +82,10 @@ from its extraction.
   inverter. Each gate line has ~100 fF of MIM decoupling and FB ~30 fF: the lines
   carry RF while a part is parked, and their AC ground must not depend on UP
   (docs/notes/dco-device-budget.md).
-- Device count: 60 MOS instances (core 5, coarse 6, fine 32, proportional 17; 107
-  before), 24 cap_cmim, 17 rppd (the 43 wire-load capacitors are in the level above); the coarse bits and
-  core use m/ng for devices in parallel.
+- Device count: 74 MOS instances (core 5, coarse 20, fine 32, proportional 17; 60 with
+  the code-line-biased coarse bank, 107 before that), 26 cap_cmim, 19 rppd (the 43
+  wire-load capacitors are in the level above); the coarse bits and core use m/ng for
+  devices in parallel.
 
 ## Bench
 

@@ -64,7 +64,7 @@ came to -1.0 / +0.7 ps (VB ~0.17 V and still settling, `rd144_typ`), but:
    alone but leaves slow about 40 mV high. The sink, near triode at VB ~0.1 V and more
    so at slow, weakens the fall there.
 
-**After: the first attempt's bank (analog/dco_coarse_gd.sp; `final_typ`, `gen4_slow`, `final_fast`).**
+**After: the first attempt's bank (then analog/dco_coarse_gd.sp, now analog/dco.sp's dco_coarse; `final_typ`, `gen4_slow`, `final_fast`).**
 The slow run is of the same coarse bank with the acquisition taps' CS still at 1.6u (the
 proportional cell is parked in these runs).
 
@@ -130,7 +130,7 @@ Q rises in and out; its larger junction and overlap, at 0.1 V rather than VDD, a
 ~0.25 fF of off capacitance: the step falls ~5 % and the span with it. The bank adds
 14 MOS (60 -> 74 in the cell) and ~27 uA at typ for VB.
 
-**Where it stands.** The bank is kept apart in analog/dco_coarse_gd.sp and is not drawn:
+**Where it stood** (before "Drawn" below). The bank was kept apart in a file of its own (analog/dco_coarse_gd.sp, folded into analog/dco.sp since) and was not drawn:
 analog/dco.sp's code-line-biased dco_coarse stays what layout/dco.tcl draws, what every
 bench simulates and what the loop holds, since the schematic misses the 1 ps budget
 (row hop_kick, on `signoff/pending` with the drawn cell's figures). This is the
@@ -203,10 +203,10 @@ typ, slow and fast, steps 62 -> 63 of 16.6, 18.3 and 14.3 MHz (the schematic run
 above the extracted cell). 20 MOS (as the first attempt), ~11 uA for VB.
 
 **Not met, and worse than the first attempt** at every corner with a realisable VB
-(3.3 / 6.0 / 5.0 ps against 2.0 / 3.3 / 3.0). analog/dco_coarse_gd.sp keeps the first
-attempt, the better one; this one's devices are those listed under "Tried" and in item 6
+(3.3 / 6.0 / 5.0 ps against 2.0 / 3.3 / 3.0). The first attempt, the better one, was kept
+(then analog/dco_coarse_gd.sp; analog/dco.sp's dco_coarse since it is drawn); this one's devices are those listed under "Tried" and in item 6
 (VB: two PMOS diodes W 3u L 0.13u from VDD on an rhigh 0.5u x 6u sink, the 1 pF
-decoupling kept). Neither is drawn, and dco_coarse stays in the drawn cell. Second
+decoupling kept). Neither was drawn then (the first is now: "Drawn" below). Second
 recorded attempt at row hop_kick.
 
 **Next.** The trade in (1) and (2) is one of the closing's spread against its delay,
