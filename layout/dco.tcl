@@ -208,28 +208,35 @@ set vbg(cvm) 6.0   ;# CVM, cap_cmim side
 set vbg(mvf) {w 0.67 l 0.26}
 set vbg(mvk) {w 2.0 l 1.0}
 set vbg(cvb) 13.0  ;# CVB, cap_cmim side, four of them
-# Columns at the rows' ends (|x|, um): VB (Metal3, the rppd outer ends), the drivers
-# (NMOS on the left, PMOS on the right), the left ptap column (VSS), the right NTAP
-# column in its NWell (VDD, with a Metal3 column over it), the code lines (Metal3).
-set xvb   108.4
-set xdrv  111.0
-set xpt   109.6
-set xnt   113.1
-set xck   116.0
-set ygl   -1.2     ;# the row's G line (Metal4), from the drivers to the switch's gate
-set yck   1.7      ;# the driver gates' Metal2 line to the code column
+# Columns of the bank (|x|, um): the drivers just outside the tank buses (NMOS on the
+# left, PMOS on the right) with their code columns (Metal3) inside them, the left ptap
+# column (VSS) and the right NTAP column in its NWell (VDD) beside them; the resistors
+# start beyond, and their outer ends meet the VB columns (Metal3).
+set xdrv  9.0      ;# driver centre
+set ydrv  1.45     ;# driver centre above the row's centre (the switch-node strap below)
+set xck   7.3      ;# code column (Metal3)
+set xpt   7.6      ;# ptap column (left)
+set xnt   10.6     ;# NTAP column (right)
+set xrin  12.5     ;# the resistors' inner ends
+set xrc   [expr {$xrin + 50.28}]      ;# RA/RB centre (100 um)
+set xvb   [expr {$xrc + 50.28 + 0.84}] ;# VB column, over the outer end's via
+set ygl   -1.2     ;# the row's G line (Metal4), from the drains to the switch's gate
+set yck   2.3      ;# the driver gates' Metal2 line to the code column
 #
 # One coarse unit cell, origin on the axis at the row's centre. Left half (OUTP side):
 # switch node SA on Metal2 to CA's bottom plate (via stack at x = -1.6 onto a Metal5
-# tab) and to RA's inner end; RA's outer end to the VB column (Metal3) at x = -108.4.
-# The right half mirrors it (OUTN, SB, CB, RB). The gate driver is split over the two
-# ends: MDN beyond the VB column on the left (source to the ptap column), MDP on the
-# right (source to the NTAP column, VDD); their drains and the switch's bottom gate
-# contact are the row's G line (Metal4 at y = -1.2), their gates the code line C<k>
-# (Metal2 at y = 1.7 out to the bit's code column). The G line crosses both tank buses
-# alike. A bit's G lines are joined on the axis (Metal3, drawn at the top level), as
-# its switch nodes are at x = +-6.6, so that the 2^k cells are the schematic's one node
-# with m = 2^k devices.
+# tab) and to RA's inner end; RA's outer end to the VB column (Metal3). The right half
+# mirrors it (OUTN, SB, CB, RB). The gate driver sits just outside the buses, above the
+# switch-node strap, split over the two halves: MDN on the left (source to the ptap
+# column), MDP on the right (source to the NTAP column, VDD). Their drains drop on
+# Metal3 across the strap to the row's G line (Metal4 at y = -1.2), which runs ~18 um
+# across both tank buses alike to the switch's bottom gate contact on the axis; their
+# gates go on Metal2 (y = 2.3) to the bit's code column at x = +-7.3. A bit's G lines
+# are joined on the axis (Metal3, drawn at the top level), as its switch nodes are at
+# x = +-6.6 and its code columns across, so that the 2^k cells are the schematic's one
+# node with m = 2^k devices. (A first drawing put the drivers at the rows' ends, ~111 um
+# out: the G lines then loaded the drivers ~3 times the switch's gate,
+# docs/notes/dco-gate-line-load.md.)
 load dco_cunit -silent
 set c [DEV ms sg13_lv_nmos [list w $cu(ws) l 0.13 nf 1] 0 0]
 # gate pads: the generator's Metal2 grown sideways to the minimum area (M2.d); the
@@ -240,49 +247,50 @@ R metal2 -0.4 [expr {-$yg - 0.2}] 0.4 [expr {-$yg + 0.1}]
 RC via2 0 [expr {-$yg - 0.05}] 0.2 0.2
 VW metal3 0 [expr {-$yg - 0.2}] $ygl 0.3
 VIA 0 $ygl 3 4
-HW metal4 [expr {-$xdrv - 0.5}] [expr {$xdrv + 0.5}] $ygl 0.3
 foreach s {-1 1} {
     set side [expr {$s < 0 ? "a" : "b"}]
     # switch node strap, Metal2
-    HW metal2 [expr {$s*0.155}] [expr {$s*7.2}] 0 0.3
+    HW metal2 [expr {$s*0.155}] [expr {$s*($xrin + 0.2)}] 0 0.3
     # bottom plate tab and via stack
     R metal5 [expr {min($s*1.9, $s*1.35)}] -0.3 [expr {max($s*1.9, $s*1.35)}] 0.3
     VIA [expr {$s*1.6}] 0 2 5
     DEV c$side cap_cmim {w 3.0 l 3.0} [expr {$s*$busx}] 0
-    DEV r$side rppd {w 0.5 l 100 guard 0 bar 0} [expr {$s*57.28}] 0 90
+    DEV r$side rppd {w 0.5 l 100 guard 0 bar 0} [expr {$s*$xrc}] 0 90
     # the bit's switch nodes are joined by a Metal3 line at x = s*6.6 (drawn at the top
     # level)
     RC via2 [expr {$s*6.6}] 0 0.2 0.2
     RC metal3 [expr {$s*6.6}] 0 0.3 0.6
     # RA/RB outer end onto the VB column
-    HW metal2 [expr {$s*107.4}] [expr {$s*108.7}] 0 0.3
+    set xo [expr {$s*($xrc + 50.28)}]
+    HW metal2 [expr {$xo - $s*0.2}] [expr {$s*($xvb + 0.3)}] 0 0.3
     VIA [expr {$s*$xvb}] 0 2 3
-    # driver: MDN (left) or MDP (right), without the generator's gate vias (the gate
-    # leaves on Metal1 upwards)
+    # driver: MDN (left) or MDP (right), gate contact on top only
     set xd [expr {$s*$xdrv}]
     if {$s < 0} {
-        set d [DEV mdn sg13_lv_nmos [list w $cu(wn) l $cu(ld) nf 1 viagate 0 viasrc 0 botc 0] $xd 0]
+        set d [DEV mdn sg13_lv_nmos [list w $cu(wn) l $cu(ld) nf 1 viagate 0 viasrc 0 botc 0] $xd $ydrv]
     } else {
-        set d [DEV mdp sg13_lv_pmos [list w $cu(wp) l $cu(ld) nf 1 viagate 0 viasrc 0 botc 0] $xd 0]
+        set d [DEV mdp sg13_lv_pmos [list w $cu(wp) l $cu(ld) nf 1 viagate 0 viasrc 0 botc 0] $xd $ydrv]
     }
     # the generator puts D on the left, S on the right: on the left D (outer) is G and
     # S (inner) VSS; on the right D (inner) is G and S (outer) VDD
-    lassign [TERM $d D $xd 0] xdd ydd
-    lassign [TERM $d S $xd 0] xss yss
-    lassign [TERM $d G $xd 0] xgg ygg
-    # drain to the G line: Metal2 down from the drain's via, a stack to Metal4
-    VW metal2 $xdd $ydd $ygl 0.2
-    VIA $xdd $ygl 2 4
-    # source on Metal1 out to the tie column
-    set xtie [expr {$s < 0 ? -$xpt : $xnt}]
-    HW metal1 $xss $xtie 0 0.3
-    # gate: Metal1 up from the top contact, a via, Metal2 out to the code column
+    lassign [TERM $d D $xd $ydrv] xdd ydd
+    lassign [TERM $d S $xd $ydrv] xss yss
+    lassign [TERM $d G $xd $ydrv] xgg ygg
+    # drain down on Metal3 across the strap to the G line
+    VIA $xdd $ydd 2 3
+    VW metal3 $xdd $ydd $ygl 0.3
+    VIA $xdd $ygl 3 4
+    # source on Metal1 to the tie column
+    HW metal1 $xss [expr {$s*($s < 0 ? $xpt : $xnt)}] $ydd 0.3
+    # gate: Metal1 up from the contact, a via, Metal2 to the code column
     VW metal1 $xgg $ygg $yck 0.26
     RC metal1 $xgg $yck 0.26 0.4
     RC via1 $xgg $yck 0.2 0.2
-    HW metal2 [expr {$xgg - $s*0.2}] [expr {$s*$xck}] $yck 0.3
+    HW metal2 [expr {$xgg + $s*0.2}] [expr {$s*($xck - 0.2)}] $yck 0.3
     VIA [expr {$s*$xck}] $yck 2 3
 }
+# the G line, across the axis between the two drains
+HW metal4 [expr {-$xdrv - 0.6}] [expr {$xdrv - 0.2}] $ygl 0.3
 save dco_cunit
 
 # ------------------------------------------------------------------ fine row
@@ -333,25 +341,30 @@ set ytop_c [expr {62*$pitch_c + $pitch_c/2.0}]
 set ylast [expr {62*$pitch_c}]
 
 # ------------------------------------------------------------------ top: the bank's VB
-# Columns at the rows' ends: VB (Metal3 at x = +-108.4, joined below the bank by a
-# Metal4 line), the left ptap column (VSS of the NMOS drivers, on to the generator's
-# VSS line), the right NTAP column in an NWell over all the PMOS drivers, with a Metal3
-# VDD column over it (a stack at every row) that runs up to the core's VDD line.
+# Columns: VB (Metal3 at the rows' ends, x = +-113.9, joined below the bank by a Metal4
+# line); the left ptap column (VSS of the NMOS drivers, x = -7.6, joined below the bank
+# to the axis' ptap column); the right NTAP column (x = 10.6) in an NWell over all the
+# PMOS drivers, with a Metal3 VDD column over it (a stack at every row) down to the
+# generator's VDD line, which a Metal3 riser at x = 115.5 joins to the core's VDD.
 set yvbl [expr {$ybot - 1.1}]    ;# VB line, Metal4
 set ygen [expr {$ybot - 3.0}]    ;# generator row: RD2 (left), RD1 (right), VM across
 set yvss [expr {$ybot - 10.0}]   ;# generator's VSS line, Metal1
 set yvdl [expr {$ybot - 10.5}]   ;# generator's VDD line, Metal3
+set xvss 108.8                   ;# RD2's outer end down to the VSS line (Metal1)
+set xvdr [expr {$xvb + 1.6}]     ;# VDD riser (Metal3) from the generator to the core's VDD
 foreach s {-1 1} {
     VW metal3 [expr {$s*$xvb}] [expr {$yvbl - 0.2}] [expr {$ylast + 0.3}] 0.4
     VIA [expr {$s*$xvb}] $yvbl 3 4
 }
 HW metal4 [expr {-$xvb}] $xvb $yvbl 0.4
-PTAP [expr {-$xpt - 0.3}] [expr {$yvss - 0.3}] [expr {-$xpt + 0.3}] [expr {$ylast + 1.0}]
-R nwell [expr {$xdrv - 1.1}] [expr {$ybot + 0.5}] [expr {$xnt + 1.1}] [expr {$ylast + 2.0}]
-NTAP [expr {$xnt - 0.5}] [expr {$ybot + 0.8}] [expr {$xnt + 0.5}] [expr {$ylast + 1.7}]
+PTAP [expr {-$xpt - 0.3}] [expr {$ybot - 0.8}] [expr {-$xpt + 0.3}] [expr {$ylast + $ydrv + 0.6}]
+HW metal1 [expr {-$xpt}] [expr {-$tapx1}] [expr {$ybot - 0.5}] 0.3
+R nwell [expr {$xdrv - 1.1}] [expr {$ybot + 0.5}] [expr {$xnt + 1.1}] [expr {$ylast + $ydrv + 1.2}]
+NTAP [expr {$xnt - 0.5}] [expr {$ybot + 0.8}] [expr {$xnt + 0.5}] [expr {$ylast + $ydrv + 0.5}]
 for {set r 0} {$r < 63} {incr r} {
-    VIA $xnt [expr {$r*$pitch_c}] 1 3
+    VIA $xnt [expr {$r*$pitch_c + $ydrv}] 1 3
 }
+VW metal3 $xnt [expr {$yvdl - 0.2}] [expr {$ylast + $ydrv + 0.2}] 0.4
 # The generator, below the bank (analog/dco.sp dco_coarse): VM = RD1/RD2 divider, its
 # decoupling CVM on the axis, the follower MVF (VDD, VM, VB) and its sink MVK (VB, VBN,
 # VSS) right of it, VB's decoupling CVB (four cap_cmim) in a row below them. VB rises
@@ -363,10 +376,11 @@ DEV rd1 rppd [list w 0.5 l $vbg(rd1) guard 0 bar 0] [expr {7.0 + $vbg(rd1)/2.0 +
 set xo2 [expr {-(7.0 + $vbg(rd2) + 0.56)}]
 set xo1 [expr {7.0 + $vbg(rd1) + 0.56}]
 HW metal2 -7.2 7.2 $ygen 0.3
-HW metal2 [expr {$xo2 + 0.2}] [expr {-$xpt - 0.2}] $ygen 0.3
-VIA [expr {-$xpt}] $ygen 1 2
-HW metal2 [expr {$xo1 - 0.2}] [expr {$xnt + 0.2}] $ygen 0.3
-VIA $xnt $ygen 2 3
+HW metal2 [expr {$xo2 + 0.2}] [expr {-$xvss - 0.2}] $ygen 0.3
+VIA [expr {-$xvss}] $ygen 1 2
+VW metal1 [expr {-$xvss}] $ygen $yvss 0.3
+HW metal2 [expr {$xo1 - 0.2}] [expr {$xvdr + 0.2}] $ygen 0.3
+VIA $xvdr $ygen 2 3
 # CVM on the axis: top plate from VM (a stack on the VM line, a TopMetal1 strap), bottom
 # plate to the VSS line
 set ycvm [expr {$ygen - 6.5}]
@@ -389,7 +403,7 @@ VW metal2 $xfg $yfg $ygen 0.2
 # MVF's drain down to the VDD line (Metal3, out to the VDD column)
 VW metal2 $xfd $yfd $yvdl 0.2
 VIA $xfd $yvdl 2 3
-HW metal3 $xfd $xnt $yvdl 0.4
+HW metal3 $xfd [expr {$xvdr + 0.2}] $yvdl 0.4
 # VB: MVF's source and MVK's drain on Metal2, up on Metal4 to the VB line
 HW metal2 $xfs $xkd $ymv 0.3
 set xvbr [expr {($xfs + $xkd)/2.0}]
@@ -417,7 +431,7 @@ HW metal6 $xvbr [expr {$xc0 + 3*$pcvb}] $ycvb 1.64
 VIA $xvbr $ycvb 4 6
 VW metal4 $xvbr $ycvb $yvbl 0.4
 # the generator's VSS line, Metal1, from the ptap column to the last cap's tie
-HW metal1 [expr {-$xpt}] [expr {$xc0 + 3*$pcvb - $vbg(cvb)/2.0 - 0.3}] $yvss 0.3
+HW metal1 [expr {-$xvss}] [expr {$xc0 + 3*$pcvb - $vbg(cvb)/2.0 - 0.3}] $yvss 0.3
 set ybot_gen [expr {$ycvb - $vbg(cvb)/2.0 - 1.0}]
 
 # ------------------------------------------------------------------ top: fine bank
@@ -873,9 +887,9 @@ CORE [expr {$yX + 6.0 + 1.0}]
 # gates no longer need VDD: the Metal3 spine on the axis that fed them is gone (the
 # axis carries each bit's G line instead).
 VW metal4 $xvdd $yvdd_low $yvdd_core 0.4
-HW metal4 0 [expr {$xnt + 0.2}] $yvdd_core 0.4
-VW metal3 $xnt [expr {$yvdl - 0.2}] $yvdd_core 0.4
-VIA $xnt $yvdd_core 3 4
+HW metal4 0 [expr {$xvdr + 0.2}] $yvdd_core 0.4
+VW metal3 $xvdr [expr {$yvdl - 0.2}] $yvdd_core 0.4
+VIA $xvdr $yvdd_core 3 4
 
 # ------------------------------------------------------------------ finish
 # tank buses, TopMetal1, over the whole height, doubled by TopMetal2 stitched every 10 um
