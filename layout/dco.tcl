@@ -22,10 +22,10 @@
 #     coarse bank  63 unit cells (dco_cunit) in rows of 5 um: bit 5 = rows 0-31, bit 4
 #                  32-47, bit 3 48-55, bit 2 56-59, bit 1 60-61, bit 0 62; in each row the
 #                  switch on the axis, CA/CB under the buses, RA/RB (100 um) outward to
-#                  the VB columns, the gate driver split over the row's ends (NMOS left,
-#                  PMOS right) with the row's G line (Metal4) across to the switch's
-#                  gate; the code line C<k> is a Metal3 column at each end joined by
-#                  Metal4 across
+#                  the VB columns at the rows' ends; the gate driver just outside the
+#                  buses (NMOS left, PMOS right) with the row's G line (Metal4) across
+#                  to the switch's gate; the code line C<k> is a Metal3 column beside
+#                  each driver (x = +-7.3) joined by Metal4 across
 #     fine bank    16 rows of 2.5 um: F<2j> (OUTP) left, F<2j+1> (OUTN) right; Fk leaves
 #                  on Metal2 at the cell's side
 #     prop cell    the tap rows (A halves left, B halves right); its gear logic, RFB and
@@ -318,7 +318,7 @@ for {set r 0} {$r < 63} {incr r} {
 }
 # the switch's gate contact height (the unit cell's bottom pad sits at -ygs)
 lassign [TERM [MAKEDEV sg13_lv_nmos [list w $cu(ws) l 0.13 nf 1]] G 0 0] - ygs
-# code lines: bit, first row, last row; Metal3 at each end (x = +-116), Metal4 across at
+# code lines: bit, first row, last row; Metal3 beside each driver (x = +-7.3), Metal4 across at
 # the first row's upper edge. A bit's G lines: Metal3 on the axis from the first row's
 # bottom gate pad to the last row's G line.
 set ybot [expr {-$pitch_c/2.0}]

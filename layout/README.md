@@ -37,25 +37,30 @@ VBP on metal of its own, unconnected, as the schematic's core does not use it.
 
 The coarse unit cell (`dco_cunit`, sizes in `cu(...)` at the head of the dco_cunit
 section): the 4 um switch on the axis (both gate contacts; the bottom one is the row's
-G), CA/CB under the buses, RA/RB (100 um) outward to the VB columns (Metal3 at
-x = +-108.4). The gate driver is split over the row's two ends: the NMOS (0.5/0.39 um)
-beyond the left VB column, its source on a ptap column (VSS), the PMOS (1.2/0.39 um)
-beyond the right one, its source on an NTAP column in an NWell over all 63 rows, with a
-Metal3 VDD column over it. The two drains and the switch's gate are the row's G line,
-Metal4 across the whole row at y = -1.2 um (it crosses both tank buses alike); the two
-gates go on Metal2 at y = +1.7 um to the bit's code column (Metal3 at x = +-116). A
-bit's G lines are joined by Metal3 on the axis, its switch nodes at x = +-6.6, its code
-columns by Metal4 across. The axis no longer carries the VDD spine that held the old
-switches' gates.
+G), CA/CB under the buses, RA/RB (100 um) from |x| = 12.5 um outward to the VB columns
+(Metal3 at x = +-113.9). The gate driver sits just outside the buses, above the
+switch-node strap, split over the two halves: the NMOS (0.5/0.39 um) at x = -9 with its
+source on a ptap column (x = -7.6, VSS), the PMOS (1.2/0.39 um) at x = +9 with its
+source on an NTAP column (x = 10.6) in an NWell over all 63 rows, a Metal3 VDD column
+over it. The two drains drop on Metal3 across the strap to the row's G line, Metal4 at
+y = -1.2 um from x = -9.6 to +8.8 (it crosses both tank buses alike), to the switch's
+gate; the two gates go on Metal2 at y = +2.3 um to the bit's code columns (Metal3 at
+x = +-7.3), joined by Metal4 across at the bit's first row edge. A bit's G lines are
+joined by Metal3 on the axis, its switch nodes at x = +-6.6. The axis no longer carries
+the VDD spine that held the old switches' gates. A first drawing put the drivers at the
+rows' ends (|x| 111 um): the G lines then loaded each driver with 10 to 18 fF of wiring
+where the switch's gate is ~5 fF (docs/notes/dco-gate-line-load.md); now 4.0 to 4.5 fF.
 
 The VB generator (sizes in `vbg(...)`), below the bank: RD2 (100 um, left) and RD1
-(93 um, right) in one row with VM joined across the axis on Metal2, RD2's outer end on
-the ptap column, RD1's on Metal2 to the VDD column; CVM (6 um) on the axis, its top
+(93 um, right) in one row with VM joined across the axis on Metal2, RD2's outer end
+down on Metal1 to the VSS line, RD1's on Metal2 to the VDD riser (Metal3, x = 115.5, up
+to the core's VDD line); CVM (6 um) on the axis, its top
 plate from VM by a TopMetal1 strap; MVF (0.67/0.26 um) and MVK (2/1 um) right of it, VB
 between them rising on Metal4 to a Metal4 line under the bank that joins both VB
 columns; CVB, four 13 um cap_cmim in a row below with their top plates on one
-TopMetal1 strap; VSS on a Metal1 line from the ptap column across to the caps' ties,
-joined to the axis' ptap columns, VDD on a Metal3 line to the VDD column.
+TopMetal1 strap; VSS on a Metal1 line across to the caps' ties, joined to the axis'
+ptap columns; VDD on a Metal3 line from MVF's drain to the bank's VDD column and the
+riser.
 
 The core is drawn by one proc, `CORE`, from the sizes and options at its head
 (`core(mf)`, `mt`, `cx`, `mn`, `mp`, `cc`, `rg`): as analog/dco.sp stands, the
@@ -75,25 +80,27 @@ set before any extraction (60 fF a node, 5 fF between), were not met: see below.
 
 Extracted by `signoff run signoff/dco.toml` (SIGNOFF PASS: DRC, LVS against
 analog/dco.sp, pex, the row), the gate-driven coarse bank with its VB generator, branch
-wip-draw at 3d002b7, 2026-12-22, bench `wiring` (beside it the run of the
-code-line-biased bank, the core of analog/dco.sp as it stood at 05:55 UTC, 2026-12-21):
+wip-draw at 82054c4, 2026-12-22, bench `wiring`; beside it the first drawing of the
+same bank (drivers at the rows' ends, 3d002b7, same day, also SIGNOFF PASS) and the
+code-line-biased bank (the core of analog/dco.sp as it stood at 05:55 UTC, 2026-12-21):
 
-| figure | gate-driven bank | code-line-biased bank |
-|---|---|---|
-| wiring on OUTP / OUTN (to every other net) | 157.08 / 159.13 fF | 156.3 / 159.2 fF |
-| of which between OUTP and OUTN | 34.60 fF | 34.9 fF |
-| of which to VSS and VDD (both nodes) | 133.70 fF | 140.5 fF |
-| OUTP/OUTN asymmetry | 1.29 % | 1.8 % |
-| all wiring of the cell (pex, dco.wiring_fF) | 3531 fF | 2756 fF |
-| cell (dco.area_um2) | 232.4 x 436.95 um = 101,547 um2 | 221.6 x 410.4 um = 90,940 um2 |
+| figure | gate-driven bank | first drawing | code-line-biased bank |
+|---|---|---|---|
+| wiring on OUTP / OUTN (to every other net) | 157.96 / 160.29 fF | 157.08 / 159.13 fF | 156.3 / 159.2 fF |
+| of which between OUTP and OUTN | 34.60 fF | 34.60 fF | 34.9 fF |
+| of which to VSS and VDD (both nodes) | 133.62 fF | 133.70 fF | 140.5 fF |
+| OUTP/OUTN asymmetry | 1.46 % | 1.29 % | 1.8 % |
+| all wiring of the cell (pex, dco.wiring_fF) | 3160 fF | 3531 fF | 2756 fF |
+| cell (dco.area_um2) | 229.9 x 436.95 um = 100,455 um2 | 232.4 x 436.95 um = 101,547 um2 | 221.6 x 410.4 um = 90,940 um2 |
+| G wiring a unit (bit 0 .. bit 5) | 4.14, 4.48, 4.20, 4.06, 3.99, 3.95 fF | 14.4, 17.9, 13.7, 11.6, 10.6, 10.1 fF | (no G) |
 
 Against the code-line-biased bank extracted the same day (`make layout` on 198dc6e in
 a scratch copy, build/before, not kept), OUTP's wiring by net: to VDD 25.72 -> 23.60 fF
-and to VSS 42.96 -> 42.29 fF (the VDD spine on the axis is gone), to the bits' G lines
-0 -> 3.66 fF (Metal4 across both buses alike; OUTN the same 3.66 fF), to the switch
-nodes 30.55 -> 30.95 fF (the 4 um switch), to OUTN 34.53 -> 34.60 fF. The cell grew
-by the driver columns at the rows' ends (|x| 109 to 116 um) and the VB generator below
-the bank (~27 um).
+and to VSS 42.96 -> 42.19 fF (the VDD spine on the axis is gone), to the bits' G lines
+0 -> 3.68 fF (Metal4 across both buses alike; OUTN the same), to the code lines 0.55 ->
+1.75 fF, to the switch nodes 30.55 -> 31.34 fF (the 4 um switch), to OUTN 34.53 ->
+34.60 fF. The cell grew by the VB columns at the rows' ends (|x| 113.9 um) and the VB
+generator below the bank (~27 um).
 
 Of the 35 fF between OUTP and OUTN, ~21 fF was there before TopMetal2 was added (most of
 it the fringe between the drain stripes and the gate fingers of the crossed pairs); the

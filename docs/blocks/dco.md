@@ -85,7 +85,11 @@ from its extraction.
 - Device count: 74 MOS instances (core 5, coarse 20, fine 32, proportional 17; 60 with
   the code-line-biased coarse bank, 107 before that), 26 cap_cmim, 19 rppd (the 43
   wire-load capacitors are in the level above); the coarse bits and core use m/ng for
-  devices in parallel.
+  devices in parallel. Loop deck cost, typ, 24 reference cycles (`python3
+  benches/loop.py --corner typ --cycles 24` by hand with the extracted dco,
+  2026-12-22): the transient 184.96 s with the 60-MOS cell (198dc6e), 195.80 s with the
+  74-MOS cell (82054c4), 7.71 and 8.16 s a reference cycle (+6 %), not on an idle
+  machine.
 
 ## Bench
 
@@ -135,6 +139,37 @@ a loaded machine).
 | power_mw (4 GHz code) | 3.0 at typ | 2.683 | 2.023 | 3.440 |
 | swing_mv | >= 250 | 572.1 | 467.3 | 657.6 |
 | bench_wall_min |  | 9.3 | 9.1 | 9.7 |
+
+### Extracted cell with the gate-driven coarse bank (branch wip-draw)
+
+The cell as drawn now (layout/dco.tcl at 82054c4, 2026-12-22; XCFIX 7.6 um, acquisition
+taps' CS 1.7 um): bench `dco` by `signoff sim signoff/shrewdclock.toml dco --corner C
+--out build/runs/sim_dco_C` on the working tree of branch wip-draw (benches' first
+windows at 600 cycles, docs/notes/dco-vb-start.md). Source: **extracted**. Not a CI run;
+the table above stays the code-line-biased cell's.
+
+| figure | limit / plan | typ | slow |
+|---|---|---|---|
+| f_low_ghz (code 0, fine 0, 200 steps) | <= 3.92 | 3.68962 | 3.56075 |
+| f_high_ghz (code 63, fine 32, 200 steps) | >= 4.08 | 4.29491 | 4.20153 |
+| overlap_min_pct | >= 30 | 226.6 | 177.8 |
+| coarse_step_max_mhz | <= 20 | 11.36 | 12.38 |
+| coarse_step_min_mhz |  | 7.22 | 7.56 |
+| dnl_max_lsb (in 1/f^2) | <= 0.25 | 0.070 | 0.059 |
+| code_4ghz |  | 36 | 47 |
+| fine_unit_mhz / fine_unit_mid_mhz | ~1 | 0.9775 / 0.9779 | 0.9621 / 0.9494 |
+| kp_acq_khz | 400 | 391.2 | 404.6 |
+| kp_trk_khz | 100 | 99.5 | 100.1 |
+| park_shift_khz / park_trk_shift_khz | 0 | 11.7 / 3.8 | 16.3 / 5.8 |
+| power_mw (4 GHz code) | 3.0 at typ | 2.674 | 2.008 |
+| swing_mv | >= 250 | 576.8 | 478.9 |
+| hop_kick_ps | <= 1 | 3.29 | 4.86 |
+| bench_wall_min |  | 11.2 | 11.2 |
+
+Against the code-line-biased cell (the CI table above) the top falls by ~2.4 % at typ
+(4.40063 -> 4.29491 GHz: the units' larger off capacitance, ~5 % less step, and the
+bank's wiring), the range still meets both rows. Rows of the bench: dco_low, dco_high,
+band_overlap, coarse_step met; hop_kick missed. Not run: fast, dco_pn, the loop.
 
 ### Schematic cell (before the layout)
 
@@ -236,19 +271,21 @@ pair, `benches/hops.py` `kick_for_hop`, and its check on further pairs are in
 `docs/notes/dco-hop-kick.md`; the settling the fit waits for in
 `docs/notes/dco-hop-settle.md`.
 
-**The first attempt at the fix (not drawn).** analog/dco_coarse_gd.sp: one inverter a
-unit cell (W 0.5u/1.2u, L 0.39u) drives a 4u switch whose nodes sit at a fixed VB
-(~0.1 V from a follower) instead of at the code line. On the schematic (branch
-wip-cunit, 2026-12-22, the method above on a scratch deck) the one-code hops kick at
+**The first attempt at the fix, drawn (branch wip-draw).** One inverter a unit cell
+(W 0.5u/1.2u, L 0.39u) drives a 4u switch whose nodes sit at VB (~0.1 V from a
+follower) instead of at the code line (analog/dco.sp dco_coarse; sizing above). On the
+schematic (branch wip-cunit, 2026-12-22, a scratch deck) the one-code hops kicked at
 most 2.0 ps at typ, 3.3 at slow and 3.0 at fast (31 <-> 32: -0.96 / +1.00, -1.79 /
--3.34, -0.48 / -0.81 ps), against 35 to 49 ps for the drawn unit on the schematic; the
-RF phase at the hop (+-1 to 2 ps) and VB ~40 mV above its balance at slow remain. Over
-the 1 ps budget, so the layout was not redrawn and no bench holds it
-(docs/notes/dco-coarse-hop-kick.md). The same note times the fine bank against the
-coarse: in a hop the coarse change lands ~100 to 160 ps after the fine one (~0.3 to
-0.5 ps of the kick). A second attempt (RC-shaped gate edges, a PMOS-stack VB) removed
-the RF-phase part but landed the net step ~250 ps late: 3.3 / 6.0 / 5.0 ps, worse, not
-kept in the file (same note).
+-3.34, -0.48 / -0.81 ps); the RF phase at the hop (+-1 to 2 ps) and VB ~40 mV above its
+balance at slow remain. It is drawn (layout/dco.tcl, SIGNOFF PASS of signoff/dco.toml)
+and bench `dco` hops the extracted cell: the figures, with the first drawing's (drivers
+at the rows' ends, docs/notes/dco-gate-line-load.md), are in
+docs/notes/dco-coarse-hop-kick.md, "Drawn"; hop_kick_ps 3.29 at typ, still over the
+1 ps budget. The same note times the fine bank against the coarse: in a hop the coarse
+change lands ~100 to 160 ps after the fine one (~0.3 to 0.5 ps of the kick). A second
+attempt (RC-shaped gate edges, a PMOS-stack VB) removed the RF-phase part but landed
+the net step ~250 ps late: 3.3 / 6.0 / 5.0 ps on the schematic, worse, not kept (same
+note).
 
 ## Noise
 

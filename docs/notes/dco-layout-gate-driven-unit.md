@@ -19,4 +19,5 @@
 starts 0.2 um beyond its via; the switch's bottom gate pad is the generator's pad grown
 to 0.8 x 0.3 um with the Via2 inside it and no VIA-proc pad; the CVM via sits on the VSS
 line; the axis' ptap columns run down to the generator's VSS line, which joins them.
-The next run: SIGNOFF PASS.
+The next run: SIGNOFF PASS. The drawing that followed (drivers beside the buses,
+docs/notes/dco-gate-line-load.md) passed on its first run.
