@@ -148,28 +148,31 @@ taps' CS 1.7 um): bench `dco` by `signoff sim signoff/shrewdclock.toml dco --cor
 windows at 600 cycles, docs/notes/dco-vb-start.md). Source: **extracted**. Not a CI run;
 the table above stays the code-line-biased cell's.
 
-| figure | limit / plan | typ | slow |
-|---|---|---|---|
-| f_low_ghz (code 0, fine 0, 200 steps) | <= 3.92 | 3.68962 | 3.56075 |
-| f_high_ghz (code 63, fine 32, 200 steps) | >= 4.08 | 4.29491 | 4.20153 |
-| overlap_min_pct | >= 30 | 226.6 | 177.8 |
-| coarse_step_max_mhz | <= 20 | 11.36 | 12.38 |
-| coarse_step_min_mhz |  | 7.22 | 7.56 |
-| dnl_max_lsb (in 1/f^2) | <= 0.25 | 0.070 | 0.059 |
-| code_4ghz |  | 36 | 47 |
-| fine_unit_mhz / fine_unit_mid_mhz | ~1 | 0.9775 / 0.9779 | 0.9621 / 0.9494 |
-| kp_acq_khz | 400 | 391.2 | 404.6 |
-| kp_trk_khz | 100 | 99.5 | 100.1 |
-| park_shift_khz / park_trk_shift_khz | 0 | 11.7 / 3.8 | 16.3 / 5.8 |
-| power_mw (4 GHz code) | 3.0 at typ | 2.674 | 2.008 |
-| swing_mv | >= 250 | 576.8 | 478.9 |
-| hop_kick_ps | <= 1 | 3.29 | 4.86 |
-| bench_wall_min |  | 11.2 | 11.2 |
+| figure | limit / plan | typ | slow | fast |
+|---|---|---|---|---|
+| f_low_ghz (code 0, fine 0, 200 steps) | <= 3.92 | 3.68962 | 3.56075 | 3.82570 |
+| f_high_ghz (code 63, fine 32, 200 steps) | >= 4.08 | 4.29491 | 4.20153 | 4.37832 |
+| overlap_min_pct | >= 30 | 226.6 | 177.8 | 311.3 |
+| coarse_step_max_mhz | <= 20 | 11.36 | 12.38 | 9.98 |
+| coarse_step_min_mhz |  | 7.22 | 7.56 | 6.63 |
+| dnl_max_lsb (in 1/f^2) | <= 0.25 | 0.070 | 0.059 | 0.076 |
+| code_4ghz |  | 36 | 47 | 23 |
+| fine_unit_mhz / fine_unit_mid_mhz | ~1 | 0.9775 / 0.9779 | 0.9621 / 0.9494 | 1.0348 / 1.0378 |
+| kp_acq_khz | 400 | 391.2 | 404.6 | 373.4 |
+| kp_trk_khz | 100 | 99.5 | 100.1 | 99.3 |
+| park_shift_khz / park_trk_shift_khz | 0 | 11.7 / 3.8 | 16.3 / 5.8 | 9.0 / 2.0 |
+| power_mw (4 GHz code) | 3.0 at typ | 2.674 | 2.008 | 3.434 |
+| swing_mv | >= 250 | 576.8 | 478.9 | 660.4 |
+| hop_kick_ps | <= 1 | 3.29 | 4.86 | 2.62 |
+| bench_wall_min |  | 11.2 | 11.2 | 12.0 |
 
 Against the code-line-biased cell (the CI table above) the top falls by ~2.4 % at typ
 (4.40063 -> 4.29491 GHz: the units' larger off capacitance, ~5 % less step, and the
 bank's wiring), the range still meets both rows. Rows of the bench: dco_low, dco_high,
-band_overlap, coarse_step met; hop_kick missed. Not run: fast, dco_pn, the loop.
+band_overlap, coarse_step met at all three corners; hop_kick missed. Not run: dco_pn,
+the loop. kp_acq_khz, with the acquisition taps' CS at 1.7 um: 391.2 / 404.6 / 373.4
+kHz at typ / slow / fast (361 / 368 / 343 with 1.6 um in a CI run of the
+code-line-biased cell).
 
 ### Schematic cell (before the layout)
 
@@ -280,8 +283,8 @@ most 2.0 ps at typ, 3.3 at slow and 3.0 at fast (31 <-> 32: -0.96 / +1.00, -1.79
 balance at slow remain. It is drawn (layout/dco.tcl, SIGNOFF PASS of signoff/dco.toml)
 and bench `dco` hops the extracted cell: the figures, with the first drawing's (drivers
 at the rows' ends, docs/notes/dco-gate-line-load.md), are in
-docs/notes/dco-coarse-hop-kick.md, "Drawn"; hop_kick_ps 3.29 at typ, still over the
-1 ps budget. The same note times the fine bank against the coarse: in a hop the coarse
+docs/notes/dco-coarse-hop-kick.md, "Drawn"; hop_kick_ps 3.29 / 4.86 / 2.62 at typ /
+slow / fast, still over the 1 ps budget. The same note times the fine bank against the coarse: in a hop the coarse
 change lands ~100 to 160 ps after the fine one (~0.3 to 0.5 ps of the kick). A second
 attempt (RC-shaped gate edges, a PMOS-stack VB) removed the RF-phase part but landed
 the net step ~250 ps late: 3.3 / 6.0 / 5.0 ps on the schematic, worse, not kept (same

@@ -241,32 +241,34 @@ The benches' first windows now wait 600 cycles for VB to settle from `uic`
 --out build/runs/sim_dco_C` on the working tree of branch wip-draw, 2026-12-22; its hop
 method as in docs/notes/dco-hop-kick.md; ps, positive: the edges after the hop late):
 
-| hop | typ | slow | typ, first drawing | slow, first drawing | typ, first drawing, 104-cycle start |
-|---|---|---|---|---|---|
-| carry_up 31 -> 32 | -2.93 | -4.24 | -4.42 | -8.37 | -8.00 |
-| carry_down 32 -> 31 | -2.17 | -4.47 | -1.27 | -2.89 | -3.49 |
-| carry_jump_up (31, 16) -> (32, 16 - S) | -1.78 | -3.12 | -4.49 | -8.37 | -5.75 |
-| carry_jump_down | -3.29 | -4.86 | -1.90 | -3.15 | -2.06 |
-| one_bit_up 40 -> 41 | +0.23 | +0.39 | +0.46 | +0.79 | +0.49 |
-| one_bit_down 41 -> 40 | -0.30 | -0.50 | -0.60 | -0.95 | -0.62 |
-| fine_jump_up (40, 16) -> (41, 16 - S) | +0.18 | +0.27 | +0.42 | +0.64 | +0.32 |
-| fine_jump_down | -0.44 | -0.52 | -0.69 | -1.06 | -0.72 |
-| S at (31, 32) / at (40, 41), fine units | 9 / 9 | 10 / 11 | 10 / 10 | 11 / 11 | 11 / 10 |
-| span 31 -> 40 (cross-check) | +1.06 | +0.54 | -0.29 | -1.99 | -1.17 |
-| **hop_kick_ps** (limit <= 1) | **3.29** | **4.86** | 4.49 | 8.37 | 8.00 |
+| hop | typ | slow | fast | typ, first drawing | slow, first drawing | typ, first drawing, 104-cycle start |
+|---|---|---|---|---|---|---|
+| carry_up 31 -> 32 | -2.93 | -4.24 | -1.61 | -4.42 | -8.37 | -8.00 |
+| carry_down 32 -> 31 | -2.17 | -4.47 | -2.62 | -1.27 | -2.89 | -3.49 |
+| carry_jump_up (31, 16) -> (32, 16 - S) | -1.78 | -3.12 | -0.03 | -4.49 | -8.37 | -5.75 |
+| carry_jump_down | -3.29 | -4.86 | -2.12 | -1.90 | -3.15 | -2.06 |
+| one_bit_up 40 -> 41 | +0.23 | +0.39 | +0.15 | +0.46 | +0.79 | +0.49 |
+| one_bit_down 41 -> 40 | -0.30 | -0.50 | -0.24 | -0.60 | -0.95 | -0.62 |
+| fine_jump_up (40, 16) -> (41, 16 - S) | +0.18 | +0.27 | +0.06 | +0.42 | +0.64 | +0.32 |
+| fine_jump_down | -0.44 | -0.52 | -0.27 | -0.69 | -1.06 | -0.72 |
+| S at (31, 32) / at (40, 41), fine units | 9 / 9 | 10 / 11 | 7 / 8 | 10 / 10 | 11 / 11 | 11 / 10 |
+| span 31 -> 40 (cross-check) | +1.06 | +0.54 | +0.72 | -0.29 | -1.99 | -1.17 |
+| **hop_kick_ps** (limit <= 1) | **3.29** | **4.86** | **2.62** | 4.49 | 8.37 | 8.00 |
 
-(Run folders: build/runs/sim_dco_typ, sim_dco_slow; the first drawing's
+(Run folders: build/runs/sim_dco_typ, sim_dco_slow, sim_dco_fast; the first drawing's
 sim_dco_typ_first, sim_dco_slow_first; the last column sim_dco_typ_start104, the first
 drawing with the old 104-cycle start, whose first hops met VB still falling.) Against
 the code-line-biased unit drawn before (23.51 / 14.93 ps, docs/notes/dco-hop-kick.md)
-the row's figure is 7 times smaller at typ and 3 times at slow, and the one-bit hops
-fall from +-2 to 3 ps to +-0.2 to 0.5 ps; still over 1 ps. The carry kicks are now of
-one sign both ways (mean -2.5 ps at typ, -4.2 at slow), which this note reads as the
-skew between the units going in and those going out (section "Before"): the drawn cell
-lands the units going out later than the schematic did (the schematic's 31 <-> 32 means
-were ~0 at typ and -2.6 at slow), the extracted gate wiring and the switch nodes'
-wiring being what the schematic lacks. Not run: fast (see below), the model's rule on
-the new kicks (benches/hops.py kick_for_hop reads them as the bench prints them).
+the row's figure is 7 times smaller at typ, 3 times at slow and 14 times at fast
+(35.80 ps), and the one-bit hops fall from +-1.3 to 3.3 ps to +-0.15 to 0.5 ps; still
+over 1 ps at every corner. The carry kicks are now of
+one sign both ways (mean -2.5 ps at typ, -4.2 at slow, -2.1 at fast), which this note
+reads as the skew between the units going in and those going out (section "Before";
+negative both ways: the units going out take effect before those going in, the tank
+runs fast meanwhile), more so in the drawn cell than on the schematic (whose 31 <-> 32 means
+were ~0 at typ, -2.6 at slow and -0.6 at fast), the extracted gate wiring and the switch
+nodes' wiring being what the schematic lacks. Not run: the model with the new kicks
+(benches/hops.py kick_for_hop reads them as the bench prints them), the loop.
 
 **Next.** Re-balance the drivers' P/N ratio (or VB) on the extracted cell; the layout
 keeps the sizes as parameters at the head of the dco_cunit section of layout/dco.tcl
