@@ -18,9 +18,10 @@ level above (dco + tank coil + degeneration coil) used by the benches and the lo
 | OUTP, OUTN | out | RF 4 GHz | tank nodes; tank coil A on OUTP, B on OUTN; drive div2_ms (AC-coupled) |
 | LT | inout | analog | virtual ground X: drain of the enable foot switch; degeneration-coil end on the ground side |
 | LS | inout | analog | common source of the NMOS cross-coupled pair; degeneration-coil end on the pair side |
-| VBN, VBP | in | bias | bias_cgm gate voltages; not used in this revision (self-biased core, see notes) |
+| VBN | in | bias | bias_cgm's NMOS gate voltage: the gate of the coarse bank's VB sink MVK (2/1 um, no DC); the core is self-biased (see notes) |
+| VBP | in | bias | bias_cgm's PMOS gate voltage; not used in this revision |
 | EN | in | logic | 1 = run; 0 = foot switch off, no core current |
-| C5..C0 | in | logic (clk_fb) | coarse code, binary, MSB first; 0 = lowest frequency; C[k] biases its 2^k unit cells' switch nodes through rppd (~52 kOhm / 2^k a side), no DC once settled |
+| C5..C0 | in | logic (clk_fb) | coarse code, binary, MSB first; 0 = lowest frequency; C[k] drives its 2^k unit cells' gate drivers (NMOS 0.5 um and PMOS 1.2 um at L 0.39 um a unit, ~9 fF of gate a unit from the gate area), no DC |
 | F31..F0 | in | logic (clk_fb) | fine thermometer; F[k] = 1 raises f by one unit (~1 MHz) |
 | UP | in | detector | 1 raises f by the proportional step; ~6 um of gate (two NAND2 inputs) |
 | ACQ | in | logic | 1: 400 kHz step; 0: 100 kHz step |
@@ -46,22 +47,30 @@ from its extraction.
   resonant near 2 f0 (in place of tail shaping); X goes to VSS through a 60 um enable
   switch. A mirrored tail does not fit 1.14 V (notes: dco-headroom), so the current is
   self-set: 2.0 to 3.4 mW at the 4 GHz code over the corners.
-- Coarse: 63 unit cells (bit k = 2^k cells, one SPICE instance per device with
-  m = 2^k): 3 um square cap_cmim each side (~14 fF), a 3 um NMOS switch between
-  them with its gate at VDD (~150 Ohm on, unit Q ~50), and an rppd resistor
-  (0.5 x 100 um, ~52 kOhm) from each switch node to the bit's code line. The code
-  line sets the nodes' DC level: 0 V puts the switch on (unit in), VDD turns it off
-  with the junctions reverse biased (unit out), so code 0 is still the lowest
-  frequency, with no gate in the cell. The resistors' end capacitance (~4.8 fF, the
-  kit's model) raises the off capacitance, hence the larger unit; they load the tank
-  by ~1.9 kOhm a side with all units out. ~4.6 fF differential a unit: steps of 8.7
-  to 14.8 MHz at typ, binary DNL from unit cells.
+- Coarse (issue 13 part A; docs/notes/dco-coarse-hop-kick.md): 63 unit cells (bit k =
+  2^k cells, one SPICE instance per device with m = 2^k): 3 um square cap_cmim each
+  side (~14 fF), a 4 um NMOS switch between them, its gate G driven by the unit's own
+  CMOS inverter from the code line (W 0.5 / 1.2 um, L 0.39 um: ~75 ps falling and
+  ~135 ps rising gate edges at typ, so a closing switch spreads over about half an RF
+  period; the P/N ratio puts a unit going in on a unit going out at typ), and an rppd
+  resistor (0.5 x 100 um, ~52 kOhm) from each switch node to the bank's VB. C[k] = 0
+  puts G at VDD (switch on, Vgs = VDD - VB, unit in), 1 puts it at 0 V (Vgs = -VB, unit
+  out), so code 0 is the lowest frequency. VB ~0.1 V is VM - Vgs of a follower (MVF
+  0.67/0.26 um on a divider RD1/RD2 of rppd, VM = 0.52 VDD, decoupled by CVM 6 um), sunk
+  by MVK, a copy of bias_cgm's NMOS reference at VBN, decoupled by 1 pF (CVB, four 13 um
+  cap_cmim): 98 / 83 / 134 mV at typ / slow / fast on the schematic while oscillating,
+  where the kick's balance wants ~100 / ~45 / ~150 mV. What the switch costs (one unit,
+  small-signal at 4 GHz, schematic, VB 0.105 V, against the code-line-biased unit
+  before): Q in / out 30.8 / 17.3 at typ (26.8 / 14.0), step 4.29 fF (4.53), ~5 % less
+  span; ~27 uA (~32 uW) for VB at typ; 14 MOS more (coarse 20).
 - Fine: 32 sg13_lv_nmos varactors (rfmode=1, W = 0.65 um L = 0.26 um), gate on the
   tank, source/drain on F[k]; one device per unit, alternating between OUTP and OUTN
   (an odd count leaves ~1.6 fF more on one side of ~1.5 pF, negligible).
 - Proportional: four varactors (W = 0.3 um L = 0.26 um), each behind its own
-  capacitive tap (series cap_cmim 1.6 um square, shunt 2.8 um square for the tracking
-  pair, 1.3 um square for the acquisition pair: k^2 three times larger; rppd tap bias
+  capacitive tap (series cap_cmim 1.6 um square and shunt 2.8 um square for the
+  tracking pair; series 1.7 um and shunt 1.3 um square for the acquisition pair, k^2
+  about three times larger: the series cap was 1.6 um, which left kp_acq at 361 / 368 /
+  343 kHz at typ / slow / fast in a CI run of the extracted cell; rppd tap bias
   0.5 x 80 um). A part's two varactors share one gate line, CTA = NAND2(UP, TRK) or
   CAA = NAND2(UP, F) with F = TRK & ACQ, and have their source/drain on the tap; a
   varactor is at high C when its gate is high and its tap low. The A taps sit at
@@ -73,9 +82,14 @@ from its extraction.
   inverter. Each gate line has ~100 fF of MIM decoupling and FB ~30 fF: the lines
   carry RF while a part is parked, and their AC ground must not depend on UP
   (docs/notes/dco-device-budget.md).
-- Device count: 60 MOS instances (core 5, coarse 6, fine 32, proportional 17; 107
-  before), 24 cap_cmim, 17 rppd (the 43 wire-load capacitors are in the level above); the coarse bits and
-  core use m/ng for devices in parallel.
+- Device count: 74 MOS instances (core 5, coarse 20, fine 32, proportional 17; 60 with
+  the code-line-biased coarse bank, 107 before that), 26 cap_cmim, 19 rppd (the 43
+  wire-load capacitors are in the level above); the coarse bits and core use m/ng for
+  devices in parallel. Loop deck cost, typ, 24 reference cycles (`python3
+  benches/loop.py --corner typ --cycles 24` by hand with the extracted dco,
+  2026-12-22): the transient 184.96 s with the 60-MOS cell (198dc6e), 195.80 s with the
+  74-MOS cell (82054c4), 7.71 and 8.16 s a reference cycle (+6 %), not on an idle
+  machine.
 
 ## Bench
 
@@ -125,6 +139,40 @@ a loaded machine).
 | power_mw (4 GHz code) | 3.0 at typ | 2.683 | 2.023 | 3.440 |
 | swing_mv | >= 250 | 572.1 | 467.3 | 657.6 |
 | bench_wall_min |  | 9.3 | 9.1 | 9.7 |
+
+### Extracted cell with the gate-driven coarse bank (branch wip-draw)
+
+The cell as drawn now (layout/dco.tcl at 82054c4, 2026-12-22; XCFIX 7.6 um, acquisition
+taps' CS 1.7 um): bench `dco` by `signoff sim signoff/shrewdclock.toml dco --corner C
+--out build/runs/sim_dco_C` on the working tree of branch wip-draw (benches' first
+windows at 600 cycles, docs/notes/dco-vb-start.md). Source: **extracted**. Not a CI run;
+the table above stays the code-line-biased cell's.
+
+| figure | limit / plan | typ | slow | fast |
+|---|---|---|---|---|
+| f_low_ghz (code 0, fine 0, 200 steps) | <= 3.92 | 3.68962 | 3.56075 | 3.82570 |
+| f_high_ghz (code 63, fine 32, 200 steps) | >= 4.08 | 4.29491 | 4.20153 | 4.37832 |
+| overlap_min_pct | >= 30 | 226.6 | 177.8 | 311.3 |
+| coarse_step_max_mhz | <= 20 | 11.36 | 12.38 | 9.98 |
+| coarse_step_min_mhz |  | 7.22 | 7.56 | 6.63 |
+| dnl_max_lsb (in 1/f^2) | <= 0.25 | 0.070 | 0.059 | 0.076 |
+| code_4ghz |  | 36 | 47 | 23 |
+| fine_unit_mhz / fine_unit_mid_mhz | ~1 | 0.9775 / 0.9779 | 0.9621 / 0.9494 | 1.0348 / 1.0378 |
+| kp_acq_khz | 400 | 391.2 | 404.6 | 373.4 |
+| kp_trk_khz | 100 | 99.5 | 100.1 | 99.3 |
+| park_shift_khz / park_trk_shift_khz | 0 | 11.7 / 3.8 | 16.3 / 5.8 | 9.0 / 2.0 |
+| power_mw (4 GHz code) | 3.0 at typ | 2.674 | 2.008 | 3.434 |
+| swing_mv | >= 250 | 576.8 | 478.9 | 660.4 |
+| hop_kick_ps | <= 1 | 3.29 | 4.86 | 2.62 |
+| bench_wall_min |  | 11.2 | 11.2 | 12.0 |
+
+Against the code-line-biased cell (the CI table above) the top falls by ~2.4 % at typ
+(4.40063 -> 4.29491 GHz: the units' larger off capacitance, ~5 % less step, and the
+bank's wiring), the range still meets both rows. Rows of the bench: dco_low, dco_high,
+band_overlap, coarse_step met at all three corners; hop_kick missed. Not run: dco_pn,
+the loop. kp_acq_khz, with the acquisition taps' CS at 1.7 um: 391.2 / 404.6 / 373.4
+kHz at typ / slow / fast (361 / 368 / 343 with 1.6 um in a CI run of the
+code-line-biased cell).
 
 ### Schematic cell (before the layout)
 
@@ -226,20 +274,21 @@ pair, `benches/hops.py` `kick_for_hop`, and its check on further pairs are in
 `docs/notes/dco-hop-kick.md`; the settling the fit waits for in
 `docs/notes/dco-hop-settle.md`.
 
-**The first attempt at the fix (not drawn).** analog/dco_coarse_gd.sp as first written
-(its devices are in the note): one inverter a unit cell (W 0.5u/1.2u, L 0.39u) drives a 4u switch whose nodes sit at a fixed VB
-(~0.1 V from a follower) instead of at the code line. On the schematic (branch
-wip-cunit, 2026-12-22, the method above on a scratch deck) the one-code hops kick at
+**The first attempt at the fix, drawn (branch wip-draw).** One inverter a unit cell
+(W 0.5u/1.2u, L 0.39u) drives a 4u switch whose nodes sit at VB (~0.1 V from a
+follower) instead of at the code line (analog/dco.sp dco_coarse; sizing above). On the
+schematic (branch wip-cunit, 2026-12-22, a scratch deck) the one-code hops kicked at
 most 2.0 ps at typ, 3.3 at slow and 3.0 at fast (31 <-> 32: -0.96 / +1.00, -1.79 /
--3.34, -0.48 / -0.81 ps), against 35 to 49 ps for the drawn unit on the schematic; the
-RF phase at the hop (+-1 to 2 ps) and VB ~40 mV above its balance at slow remain. Over
-the 1 ps budget, so the layout was not redrawn and no bench holds it
-(docs/notes/dco-coarse-hop-kick.md). The same note times the fine bank against the
-coarse: in a hop the coarse change lands ~100 to 160 ps after the fine one (~0.3 to
-0.5 ps of the kick). A second attempt (RC-shaped gate edges, a PMOS-stack VB) removed
-the RF-phase part but landed the net step ~250 ps late: 3.3 / 6.0 / 5.0 ps, worse, not
-kept in the file (same note). A third (branch wip-cunit3, now what
-analog/dco_coarse_gd.sp holds, schematic only, not drawn): the first attempt's unit with
+-3.34, -0.48 / -0.81 ps); the RF phase at the hop (+-1 to 2 ps) and VB ~40 mV above its
+balance at slow remain. It is drawn (layout/dco.tcl, SIGNOFF PASS of signoff/dco.toml)
+and bench `dco` hops the extracted cell: the figures, with the first drawing's (drivers
+at the rows' ends, docs/notes/dco-gate-line-load.md), are in
+docs/notes/dco-coarse-hop-kick.md, "The first attempt drawn"; hop_kick_ps 3.29 / 4.86 / 2.62 at typ /
+slow / fast, still over the 1 ps budget. The same note times the fine bank against the coarse: in a hop the coarse
+change lands ~100 to 160 ps after the fine one (~0.3 to 0.5 ps of the kick). A second
+attempt (RC-shaped gate edges, a PMOS-stack VB) removed the RF-phase part but landed
+the net step ~250 ps late: 3.3 / 6.0 / 5.0 ps on the schematic, worse, not kept (same
+note). A third (branch wip-cunit3, schematic only, not drawn yet; analog/dco_coarse_gd.sp holds it): the first attempt's unit with
 bits 1 to 5 each split into two halves, one of them switched about a quarter RF period
 later through an rppd into its drivers' inputs, so the RF-phase parts of the two halves
 cancel, and the drivers' PMOS at 2.4u, whose balance VB a VDD-referenced pair of diodes

@@ -64,7 +64,7 @@ came to -1.0 / +0.7 ps (VB ~0.17 V and still settling, `rd144_typ`), but:
    alone but leaves slow about 40 mV high. The sink, near triode at VB ~0.1 V and more
    so at slow, weakens the fall there.
 
-**After: the first attempt's bank (analog/dco_coarse_gd.sp; `final_typ`, `gen4_slow`, `final_fast`).**
+**After: the first attempt's bank (then analog/dco_coarse_gd.sp, now analog/dco.sp's dco_coarse; `final_typ`, `gen4_slow`, `final_fast`).**
 The slow run is of the same coarse bank with the acquisition taps' CS still at 1.6u (the
 proportional cell is parked in these runs).
 
@@ -130,7 +130,7 @@ Q rises in and out; its larger junction and overlap, at 0.1 V rather than VDD, a
 ~0.25 fF of off capacitance: the step falls ~5 % and the span with it. The bank adds
 14 MOS (60 -> 74 in the cell) and ~27 uA at typ for VB.
 
-**Where it stands.** The bank is kept apart in analog/dco_coarse_gd.sp and is not drawn:
+**Where it stood** (before "Drawn" below). The bank was kept apart in a file of its own (analog/dco_coarse_gd.sp, folded into analog/dco.sp since) and was not drawn:
 analog/dco.sp's code-line-biased dco_coarse stays what layout/dco.tcl draws, what every
 bench simulates and what the loop holds, since the schematic misses the 1 ps budget
 (row hop_kick, on `signoff/pending` with the drawn cell's figures). This is the
@@ -203,10 +203,10 @@ typ, slow and fast, steps 62 -> 63 of 16.6, 18.3 and 14.3 MHz (the schematic run
 above the extracted cell). 20 MOS (as the first attempt), ~11 uA for VB.
 
 **Not met, and worse than the first attempt** at every corner with a realisable VB
-(3.3 / 6.0 / 5.0 ps against 2.0 / 3.3 / 3.0). analog/dco_coarse_gd.sp keeps the first
-attempt, the better one; this one's devices are those listed under "Tried" and in item 6
+(3.3 / 6.0 / 5.0 ps against 2.0 / 3.3 / 3.0). The first attempt, the better one, was kept
+(then analog/dco_coarse_gd.sp; analog/dco.sp's dco_coarse since it is drawn); this one's devices are those listed under "Tried" and in item 6
 (VB: two PMOS diodes W 3u L 0.13u from VDD on an rhigh 0.5u x 6u sink, the 1 pF
-decoupling kept). Neither is drawn, and dco_coarse stays in the drawn cell. Second
+decoupling kept). Neither was drawn then (the first is now: "Drawn" below). Second
 recorded attempt at row hop_kick.
 
 **Next.** The trade in (1) and (2) is one of the closing's spread against its delay,
@@ -371,3 +371,57 @@ The row is judged on the extracted drawn cell, which still holds dco_coarse: it 
 pending with the drawn cell's figures until this bank is drawn and bench dco hops it;
 the drawn wiring will move the halves' delay and the balance, so the bench's figures
 decide. Third and last recorded attempt at row hop_kick in issue 13.
+
+## The first attempt drawn
+
+**What was drawn** (branch wip-draw, 2026-12-22). The first attempt's bank, its devices
+and sizes unchanged, is analog/dco.sp's dco_coarse / dco_cunit (dco_coarse gains VBN,
+the dco's VBN port feeds it) and layout/dco.tcl draws it: in each 5 um row the 4u switch
+on the axis, its gate driver just outside the tank buses (NMOS at x = -9, PMOS at +9),
+the row's G line on Metal4 across both buses to the switch's gate, the resistors outward
+to VB columns at the rows' ends; the VB generator (divider, CVM, follower, sink, 1 pF)
+below the bank (layout/README.md). `signoff run signoff/dco.toml`: SIGNOFF PASS (DRC,
+LVS against analog/dco.sp, extraction, tank_wiring 160.29 fF against 180). A first
+drawing (3d002b7, also SIGNOFF PASS) put the drivers at the rows' ends, 111 um out; its
+G lines loaded each driver with 10 to 18 fF of wiring, ~3 times the switch's gate
+(docs/notes/dco-gate-line-load.md); the drawing at 82054c4 has 4.0 to 4.5 fF.
+The benches' first windows now wait 600 cycles for VB to settle from `uic`
+(docs/notes/dco-vb-start.md).
+
+**Extracted hops** (bench `dco`, `signoff sim signoff/shrewdclock.toml dco --corner C
+--out build/runs/sim_dco_C` on the working tree of branch wip-draw, 2026-12-22; its hop
+method as in docs/notes/dco-hop-kick.md; ps, positive: the edges after the hop late):
+
+| hop | typ | slow | fast | typ, first drawing | slow, first drawing | typ, first drawing, 104-cycle start |
+|---|---|---|---|---|---|---|
+| carry_up 31 -> 32 | -2.93 | -4.24 | -1.61 | -4.42 | -8.37 | -8.00 |
+| carry_down 32 -> 31 | -2.17 | -4.47 | -2.62 | -1.27 | -2.89 | -3.49 |
+| carry_jump_up (31, 16) -> (32, 16 - S) | -1.78 | -3.12 | -0.03 | -4.49 | -8.37 | -5.75 |
+| carry_jump_down | -3.29 | -4.86 | -2.12 | -1.90 | -3.15 | -2.06 |
+| one_bit_up 40 -> 41 | +0.23 | +0.39 | +0.15 | +0.46 | +0.79 | +0.49 |
+| one_bit_down 41 -> 40 | -0.30 | -0.50 | -0.24 | -0.60 | -0.95 | -0.62 |
+| fine_jump_up (40, 16) -> (41, 16 - S) | +0.18 | +0.27 | +0.06 | +0.42 | +0.64 | +0.32 |
+| fine_jump_down | -0.44 | -0.52 | -0.27 | -0.69 | -1.06 | -0.72 |
+| S at (31, 32) / at (40, 41), fine units | 9 / 9 | 10 / 11 | 7 / 8 | 10 / 10 | 11 / 11 | 11 / 10 |
+| span 31 -> 40 (cross-check) | +1.06 | +0.54 | +0.72 | -0.29 | -1.99 | -1.17 |
+| **hop_kick_ps** (limit <= 1) | **3.29** | **4.86** | **2.62** | 4.49 | 8.37 | 8.00 |
+
+(Run folders: build/runs/sim_dco_typ, sim_dco_slow, sim_dco_fast; the first drawing's
+sim_dco_typ_first, sim_dco_slow_first; the last column sim_dco_typ_start104, the first
+drawing with the old 104-cycle start, whose first hops met VB still falling.) Against
+the code-line-biased unit drawn before (23.51 / 14.93 ps, docs/notes/dco-hop-kick.md)
+the row's figure is 7 times smaller at typ, 3 times at slow and 14 times at fast
+(35.80 ps), and the one-bit hops fall from +-1.3 to 3.3 ps to +-0.15 to 0.5 ps; still
+over 1 ps at every corner. The carry kicks are now of
+one sign both ways (mean -2.5 ps at typ, -4.2 at slow, -2.1 at fast), which this note
+reads as the skew between the units going in and those going out (section "Before";
+negative both ways: the units going out take effect before those going in, the tank
+runs fast meanwhile), more so in the drawn cell than on the schematic (whose 31 <-> 32 means
+were ~0 at typ, -2.6 at slow and -0.6 at fast), the extracted gate wiring and the switch
+nodes' wiring being what the schematic lacks. Not run: the model with the new kicks
+(benches/hops.py kick_for_hop reads them as the bench prints them), the loop.
+
+**Next.** Re-balance the drivers' P/N ratio (or VB) on the extracted cell; the layout
+keeps the sizes as parameters at the head of the dco_cunit section of layout/dco.tcl
+(`cu(...)`, `vbg(...)`), so a change of driver sizes or of the VB generator is a change
+of those lines and a rerun of `make layout` and `signoff run signoff/dco.toml`.
