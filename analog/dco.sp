@@ -112,7 +112,7 @@ XMF  LT EN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 m=1
 * schematic the one-code hops still kicked up to 2.0, 3.3 and 3.0 ps at typ, slow and
 * fast (runs of 2026-12-22, branch wip-cunit), over row hop_kick's 1 ps a hop; the drawn
 * cell, extracted, 3.29, 4.86 and 2.62 ps at typ, slow and fast (bench dco, branch
-* wip-draw, 2026-12-22; docs/notes/dco-coarse-hop-kick.md, "Drawn").
+* wip-draw, 2026-12-22; docs/notes/dco-coarse-hop-kick.md, "Drawn: the first attempt").
 .subckt dco_coarse VDD VSS VBN OUTP OUTN C5 C4 C3 C2 C1 C0 rd1_l_um=93
 XB5 VDD VSS VB OUTP OUTN C5 dco_cunit mu=32
 XB4 VDD VSS VB OUTP OUTN C4 dco_cunit mu=16

@@ -208,7 +208,7 @@ figures are from the clean-clone CI run of 2711231, 2026-12-22, unless a row say
   at typ / slow / fast (bench dco's hops), budget 1 ps; the first attempt at a unit that
   switches alike (a gate driver a unit cell) reaches 2.0 / 3.3 / 3.0 ps on the schematic;
   it is drawn on branch wip-draw as analog/dco.sp's dco_coarse (docs/notes/dco-coarse-hop-kick.md,
-  "Drawn").
+  "Drawn: the first attempt").
 - `dj_pp`: 71.06 ps at typ (the major carry's kick), 9.50 at slow and 10.47 at fast (the
   pair two codes from the lock code, not learned before the lock), bench `model`'s forced
   hops with each hop's measured kick; the learned neighbouring pairs give 5.0 to 7.1 ps,

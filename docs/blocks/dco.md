@@ -283,7 +283,7 @@ most 2.0 ps at typ, 3.3 at slow and 3.0 at fast (31 <-> 32: -0.96 / +1.00, -1.79
 balance at slow remain. It is drawn (layout/dco.tcl, SIGNOFF PASS of signoff/dco.toml)
 and bench `dco` hops the extracted cell: the figures, with the first drawing's (drivers
 at the rows' ends, docs/notes/dco-gate-line-load.md), are in
-docs/notes/dco-coarse-hop-kick.md, "The first attempt drawn"; hop_kick_ps 3.29 / 4.86 / 2.62 at typ /
+docs/notes/dco-coarse-hop-kick.md, "Drawn: the first attempt"; hop_kick_ps 3.29 / 4.86 / 2.62 at typ /
 slow / fast, still over the 1 ps budget. The same note times the fine bank against the coarse: in a hop the coarse
 change lands ~100 to 160 ps after the fine one (~0.3 to 0.5 ps of the kick). A second
 attempt (RC-shaped gate edges, a PMOS-stack VB) removed the RF-phase part but landed

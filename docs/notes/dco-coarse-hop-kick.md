@@ -130,7 +130,7 @@ Q rises in and out; its larger junction and overlap, at 0.1 V rather than VDD, a
 ~0.25 fF of off capacitance: the step falls ~5 % and the span with it. The bank adds
 14 MOS (60 -> 74 in the cell) and ~27 uA at typ for VB.
 
-**Where it stood** (before "Drawn" below). The bank was kept apart in a file of its own (analog/dco_coarse_gd.sp, folded into analog/dco.sp since) and was not drawn:
+**Where it stood** (before "Drawn: the first attempt" below). The bank was kept apart in a file of its own (analog/dco_coarse_gd.sp, folded into analog/dco.sp since) and was not drawn:
 analog/dco.sp's code-line-biased dco_coarse stays what layout/dco.tcl draws, what every
 bench simulates and what the loop holds, since the schematic misses the 1 ps budget
 (row hop_kick, on `signoff/pending` with the drawn cell's figures). This is the
@@ -206,7 +206,7 @@ above the extracted cell). 20 MOS (as the first attempt), ~11 uA for VB.
 (3.3 / 6.0 / 5.0 ps against 2.0 / 3.3 / 3.0). The first attempt, the better one, was kept
 (then analog/dco_coarse_gd.sp; analog/dco.sp's dco_coarse since it is drawn); this one's devices are those listed under "Tried" and in item 6
 (VB: two PMOS diodes W 3u L 0.13u from VDD on an rhigh 0.5u x 6u sink, the 1 pF
-decoupling kept). Neither was drawn then (the first is now: "Drawn" below). Second
+decoupling kept). Neither was drawn then (the first is now: "Drawn: the first attempt" below). Second
 recorded attempt at row hop_kick.
 
 **Next.** The trade in (1) and (2) is one of the closing's spread against its delay,
@@ -372,7 +372,7 @@ pending with the drawn cell's figures until this bank is drawn and bench dco hop
 the drawn wiring will move the halves' delay and the balance, so the bench's figures
 decide. Third and last recorded attempt at row hop_kick in issue 13.
 
-## The first attempt drawn
+## Drawn: the first attempt
 
 **What was drawn** (branch wip-draw, 2026-12-22). The first attempt's bank, its devices
 and sizes unchanged, is analog/dco.sp's dco_coarse / dco_cunit (dco_coarse gains VBN,

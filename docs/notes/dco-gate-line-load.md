@@ -4,7 +4,7 @@
 3d002b7) kicks the carry harder on the extracted cell than on the schematic: bench
 `dco` at typ, 31 -> 32 / 32 -> 31, -4.42 / -1.27 ps (hop_kick_ps 4.49) where the
 schematic runs of docs/notes/dco-coarse-hop-kick.md gave -0.96 / +1.00 (figures and
-runs in that note's "Drawn").
+runs in that note's "Drawn: the first attempt").
 
 **Cause.** The first drawing split each unit's inverter over the row's two ends (the NMOS
 beyond the left VB column at x = -111 um, the PMOS beyond the right one), so the row's
@@ -27,5 +27,5 @@ switch-node strap to a G line of ~18 um, and the code columns run beside the dri
 a unit to the code line; 3.68 fF to each tank node as before. SIGNOFF PASS of
 signoff/dco.toml (tank_wiring 160.29 fF). Bench `dco`: hop_kick_ps 3.29 at typ and 4.86
 at slow, against 4.49 and 8.37 for the first drawing (docs/notes/dco-coarse-hop-kick.md,
-"Drawn"). The drivers' P/N ratio has not been balanced again on the extracted cell;
+"Drawn: the first attempt"). The drivers' P/N ratio has not been balanced again on the extracted cell;
 the sizes are parameters (`cu(...)` in layout/dco.tcl).
