@@ -8,13 +8,15 @@
 *               capacitance resonates near 2 x f0 and takes the place of tail shaping
 *   dco_coarse  6-bit binary switched cap_cmim bank, code 0 = lowest frequency; one
 *               switch a unit cell, its gate driven by the unit's own inverter from
-*               the code line, its switch nodes held at VB (a follower, sunk from VBN)
+*               the code line, bits 1 to 5 in two halves (one a quarter RF period
+*               later), the switch nodes held at VB (two diodes from VDD on an rppd)
 *   dco_fine    32 thermometer MOS varactors, 1 MHz each, F[k]=1 raises f
 *   dco_prop    proportional cell behind capacitive taps: UP=1 raises f by
 *               400 kHz (ACQ=1 TRK=1) or 100 kHz (ACQ=0 TRK=1); parked at mid (TRK=0)
-* MOS count (the loop deck's cost; m= and ng= count once): core 5, coarse 20 (6 switches,
-* 12 driver devices, VB's follower and sink), fine 32, proportional 17 (4 varactors,
-* 13 logic): 74 (60 with the code-line-biased coarse bank before).
+* MOS count (the loop deck's cost; m= and ng= count once): core 5, coarse 35 (11 unit
+* instances of 3: switch and two driver devices; VB's two diodes), fine 32, proportional
+* 17 (4 varactors, 13 logic): 89 (74 with the first attempt's bank, 60 with the
+* code-line-biased bank before it); the coarse bank adds 5 rppd (the B halves' inputs).
 *
 * Ports, in order:
 *   VDD      in     supply, 1.2 V +-5 %
@@ -25,9 +27,9 @@
 *                   coil terminal on the ground side
 *   LS       inout  common source of the NMOS cross-coupled pair; degeneration coil
 *                   terminal on the pair side
-*   VBN      in     bias_cgm NMOS gate voltage (20 uA into w=2u l=1u): the gate of the
-*                   coarse bank's VB sink MVK (one 2u/1u gate, no DC); the core is
-*                   self-biased (docs/notes/dco-headroom.md)
+*   VBN      in     bias_cgm NMOS gate voltage; not used by this revision: the core is
+*                   self-biased (docs/notes/dco-headroom.md) and the coarse bank makes
+*                   its VB from VDD (the first attempt's drawing sank VB from VBN)
 *   VBP      in     bias_cgm PMOS gate voltage; not used by this revision
 *   EN       in     1 = run; 0 = foot switch off, core current 0 (full-swing logic)
 *   C5..C0   in     coarse code, binary, MSB first; 0 = lowest frequency
@@ -38,12 +40,13 @@
 * Level above: analog/dco_tank.sp puts the tank coil (2 nH) across OUTP-OUTN and the
 * degeneration coil (1.2 nH) across LT-LS.
 * Supply and budget: VDD, 3.0 mW at typ (2.7 mW measured at the 4 GHz code with the
-* code-line-biased coarse bank). The coarse bank's VB generator draws ~27 uA at typ
-* (~32 uW: divider 12 uA, follower ~15 uA); its drivers draw only while switching;
-* the proportional cell's FB load draws 23 uA while acquiring only.
+* code-line-biased coarse bank). The coarse bank's VB generator draws ~16 uA at typ
+* (~19 uW; VB / RG, estimated); its drivers draw only while switching; the
+* proportional cell's FB load draws 23 uA while acquiring only.
 * Control inputs: UP sees ~6 um of gate (two NAND2 inputs); C5..C0 each drive 2^k
-* driver inputs (NMOS 0.5u and PMOS 1.2u at L 0.39u a unit, ~0.66 um2 of gate, ~9 fF
-* from the gate area: ~9 fF at C0 to ~0.3 pF at C5), no DC.
+* driver inputs (NMOS 0.5u and PMOS 2.4u at L 0.39u a unit, ~1.13 um2 of gate, ~15 fF
+* from the gate area at the first attempt's 13.6 fF/um2: ~15 fF at C0 to ~0.5 pF at
+* C5; the B halves' half behind a 4.2 kOhm rppd a unit), no DC.
 * Load: div2_ms input on OUTP/OUTN plus 20 fF wire each side.
 * Tank: 2 nH differential; about 0.66 pF (top code) to 0.96 pF (code 0) differential.
 
@@ -51,7 +54,7 @@
 + F31 F30 F29 F28 F27 F26 F25 F24 F23 F22 F21 F20 F19 F18 F17 F16
 + F15 F14 F13 F12 F11 F10 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 UP ACQ TRK
 XCORE VDD VSS OUTP OUTN LT LS EN dco_core
-XCRS  VDD VSS VBN OUTP OUTN C5 C4 C3 C2 C1 C0 dco_coarse
+XCRS  VDD VSS OUTP OUTN C5 C4 C3 C2 C1 C0 dco_coarse
 XFIN  VSS OUTP OUTN F31 F30 F29 F28 F27 F26 F25 F24 F23 F22 F21 F20 F19 F18 F17 F16
 + F15 F14 F13 F12 F11 F10 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 dco_fine
 XPRP  VDD VSS OUTP OUTN UP ACQ TRK dco_prop
@@ -88,90 +91,118 @@ XMF  LT EN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 m=1
 
 * ---------------------------------------------------------------------------------
 * dco_coarse -- 6-bit binary switched-capacitor bank, differential, with a gate driver
-* a unit cell (issue 13 part A, the first attempt of docs/notes/dco-coarse-hop-kick.md;
-* drawn since: layout/dco.tcl).
-* Unit cell (bit k is 2^k unit cells, written as one instance per device with
-* m=2^k): cap_cmim from each tank node to a switch node, one NMOS switch between the
-* two switch nodes, its gate G driven by the unit's own inverter from the code line,
-* and an rppd resistor from each switch node to the bank's bias VB:
+* a unit cell and bits 1 to 5 in two halves (issue 13 part A, the third attempt of
+* docs/notes/dco-coarse-hop-kick.md; drawn since: layout/dco.tcl).
+* Unit cell (written as one instance per device with m = the units of the instance):
+* cap_cmim from each tank node to a switch node, one NMOS switch between the two switch
+* nodes, its gate G driven by the unit's own inverter from the code line, and an rppd
+* resistor from each switch node to the bank's bias VB:
 *   CK=0  G = VDD, Vgs = VDD - VB: switch on, unit IN (lower frequency)
 *   CK=1  G = 0 V, Vgs = -VB: switch off, unit OUT
 * so code 0 = all 63 units in = lowest frequency, 63 = highest.
 * Why (docs/notes/dco-coarse-hop-kick.md): with the switch nodes biased from the code
-* lines (the cell drawn before), a hop across the binary carry kicked the extracted
-* DCO's phase by up to 35.8 ps (bench dco's hops): units went in and out along slow,
-* unequal RC edges. At a carry (31 -> 32) 31 units go in and 32 go out on the same
-* clk_fb edge, and the kick is ~0.1 ps for each ps between their effective instants.
-* The drivers are one inverter a unit cell (m=2^k), so every bit's gate edge is alike;
-* their P/N ratio and VB set where a rising and a falling gate edge change C, and those
-* two instants agree at typ. A switch that closes fast on a swinging node pair dumps
-* its charge at one RF phase (a kick ~ sin 2 theta, +-3 ps with 45/80 ps gate edges):
-* the drivers' L = 0.39u spreads the closing over about half an RF period, where that
-* kick averages out. VB follows VM - Vgs (MVF below), which moves the balance over the
-* corners only partly (it wants VB ~45 mV at slow and ~150 mV at fast). On the
-* schematic the one-code hops still kicked up to 2.0, 3.3 and 3.0 ps at typ, slow and
-* fast (runs of 2026-12-22, branch wip-cunit), over row hop_kick's 1 ps a hop.
-.subckt dco_coarse VDD VSS VBN OUTP OUTN C5 C4 C3 C2 C1 C0 rd1_l_um=93
-XB5 VDD VSS VB OUTP OUTN C5 dco_cunit mu=32
-XB4 VDD VSS VB OUTP OUTN C4 dco_cunit mu=16
-XB3 VDD VSS VB OUTP OUTN C3 dco_cunit mu=8
-XB2 VDD VSS VB OUTP OUTN C2 dco_cunit mu=4
-XB1 VDD VSS VB OUTP OUTN C1 dco_cunit mu=2
-XB0 VDD VSS VB OUTP OUTN C0 dco_cunit mu=1
-* VB -- the switch nodes' DC level, VM - Vgs(MVF): MVF's Vgs at ~20 uA/um rises with
-*       Vth and temperature, so VB falls at the slow corner and rises at the fast
-*       one: 98, 83 and 134 mV at typ, slow, fast while oscillating (schematic hop
-*       runs of the note). The kick's balance wants ~100, ~45 and ~150 mV.
-* RD1/RD2  divider, rppd 0.5u x 93u over 0.5u x 100u (~48 and ~52 kOhm): VM = 0.52 VDD,
-*          12 uA
-* CVM      divider decoupling, cap_cmim 6u x 6u (~60 fF): MVF's gate quiet
-XRD1 VDD VM VSS rppd w=0.5u l={rd1_l_um*1u}
-XRD2 VM VSS VSS rppd w=0.5u l=100u
-XCVM VM VSS cap_cmim w=6u l=6u m=1
-* MVF  follower W=0.67u L=0.26u (2 x Lmin: its Vgs above the zero-tempco point),
-*      ~15 uA from MVK at typ
-* MVK  its current sink, a copy of bias_cgm's NMOS reference (W=2u L=1u at VBN, 20 uA
-*      in saturation; at VB ~0.1 V it is near triode, and at slow more so, which
-*      weakens VB's fall there)
-XMVF VDD VM VB VSS sg13_lv_nmos w=0.67u l=0.26u ng=1 m=1
-XMVK VB VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+* lines (the cell drawn before the first attempt), a hop across the binary carry kicked
+* the extracted DCO's phase by up to 35.8 ps (bench dco's hops). At a carry (31 -> 32)
+* 31 units go in and 32 go out on the same clk_fb edge. Two parts of the kick are set
+* here:
+* - the RF phase at the switching moment: a switch closing on its swinging node pair
+*   dumps a charge whose phase effect goes as sin 2 theta (theta the RF phase at the
+*   closing). Each bit from 1 to 5 is split into two equal halves, A driven straight
+*   from the code line (dco_cunit) and B through an rppd into its drivers' inputs
+*   (dco_cunitd), which moves B's switching by about a quarter RF period at ~4.2 GHz:
+*   B's sin 2 theta part is then about A's with the opposite sign, and the two cancel.
+*   Bit 0 (one unit) stays whole.
+* - the skew between the units going in (G rising) and those going out (G falling): the
+*   drivers' P/N ratio and VB set where the two edges change C. With PMOS 2.4u the
+*   balance VB is ~209 / ~173 / ~272 mV at typ / slow / fast (ideal-VB runs of the
+*   note), and the kick moves -34 / -51 / -25 ps for each volt of VB off it; VB (below)
+*   follows that balance over the corners.
+* On the schematic (with the third attempt's rhigh sink, VB 210 / 174 / 274 mV) the
+* one-code hops kicked at most 0.83 / 0.93 / 0.93 ps at typ / slow / fast over six RF
+* phases (runs of 2026-12-22, branch wip-cunit3), within row hop_kick's 1 ps a hop; the
+* row is judged on the drawn, extracted cell (bench dco's hops).
+* VBN is not a port of the bank: VB is made from VDD (the dco keeps its VBN port, which
+* neither the core nor the bank uses).
+.subckt dco_coarse VDD VSS OUTP OUTN C5 C4 C3 C2 C1 C0
+XB5A VDD VSS VB OUTP OUTN C5 dco_cunit mu=16
+XB5B VDD VSS VB OUTP OUTN C5 dco_cunitd mu=16
+XB4A VDD VSS VB OUTP OUTN C4 dco_cunit mu=8
+XB4B VDD VSS VB OUTP OUTN C4 dco_cunitd mu=8
+XB3A VDD VSS VB OUTP OUTN C3 dco_cunit mu=4
+XB3B VDD VSS VB OUTP OUTN C3 dco_cunitd mu=4
+XB2A VDD VSS VB OUTP OUTN C2 dco_cunit mu=2
+XB2B VDD VSS VB OUTP OUTN C2 dco_cunitd mu=2
+XB1A VDD VSS VB OUTP OUTN C1 dco_cunit mu=1
+XB1B VDD VSS VB OUTP OUTN C1 dco_cunitd mu=1
+XB0  VDD VSS VB OUTP OUTN C0 dco_cunit mu=1
+* VB -- the switch nodes' DC level, VDD - Vgs(MG1) - |Vgs(MG2)|: 207.9 / 177.0 /
+*       275.6 mV at typ / slow / fast at DC (operating point at each corner, DC search
+*       of 2026-12-22, /work/sink/grid2.py), against the balance's ~209 / ~173 / ~272.
+*       VDD's -60 / +60 mV at the corners carries most of the move; the two diodes'
+*       drop, ~2 uA a finger, stays within a few mV over the corners. m=8 keeps VB's
+*       source resistance at a few kOhm: the third attempt's m=1 generator sat 20 to
+*       35 mV above its DC value while oscillating.
+* MG1  NMOS diode from VDD, W=0.4u L=1u (m=8); L 1u: long-channel Vgs, and flicker
+XMG1 VDD VDD NG VSS sg13_lv_nmos w=0.4u l=1u ng=1 m=8
+* MG2  PMOS diode below it, W=8u L=1u (m=8), drain and gate at VB, bulk at VDD
+XMG2 VB VB NG VDD sg13_lv_pmos w=8u l=1u ng=1 m=8
+* RG   the sink, rppd 0.5u x 200u (m=8: ~13 kOhm at typ, ~16 uA): the specification's
+*      devices have no rhigh (the third attempt's sink); with rppd's small tempco the
+*      diodes' sizes above were searched again so that VB keeps the balance
+XRG VB VSS VSS rppd w=0.5u l=200u m=8
 * CVB  VB decoupling, cap_cmim 4 x 13u x 13u (~1 pF): a carry's net switch charge
 *      moves VB by a few mV (~5 fC for each unit that switches, mostly cancelled
 *      between the units going in and out)
 XCVB VB VSS cap_cmim w=13u l=13u m=4
 .ends dco_coarse
 
-* dco_cunit -- one coarse unit cell; CK=0 switches the unit IN (lower frequency),
-* CK=1 switches it out. mu = number of unit cells in the bit (2^k); every device
-* below carries m={mu}, so the bit is 2^k identical cells in parallel.
-.subckt dco_cunit VDD VSS VB OUTP OUTN CK mu=1 ws_um=4 wn_um=0.5 wp_um=1.2 ld_um=0.39 rb_l_um=100
+* dco_cunit -- one coarse unit cell, half A (straight from the code line); CK=0
+* switches the unit IN (lower frequency), CK=1 switches it out. mu = number of unit
+* cells in the instance; every device below carries m={mu}.
+.subckt dco_cunit VDD VSS VB OUTP OUTN CK mu=1
 * CA/CB  unit capacitor cap_cmim 3u x 3u (~14 fF each): with ~9 fF on each switch node
 *        when out (switch junction, RA's end capacitance) a unit moves ~4.3 fF
-*        differential at typ (small-signal at 4 GHz, VB 0.105 V; the code-line cell
-*        4.5 fF: the larger switch's junction at 0.1 V adds ~0.25 fF off)
+*        differential at typ (small-signal at 4 GHz, VB 211 mV; in-state Q 24.7, out
+*        17.0: the note's third attempt)
 XCA OUTP SA cap_cmim w=3u l=3u m={mu}
 XCB OUTN SB cap_cmim w=3u l=3u m={mu}
-* MS     switch NMOS W=4u L=0.13u: ~150 Ohm on at Vgs = VDD - VB ~1.1 V (as the 3u
-*        switch at Vgs 1.2 V of the code-line cell), unit Q ~31 in and ~17 out at typ
-*        (26.8 and 14.0 for the code-line cell); off at Vgs = -VB
-XMS SA G SB VSS sg13_lv_nmos w={ws_um*1u} l=0.13u ng=1 m={mu}
-* MDN/MDP  gate driver, CMOS inverter W=0.5u/1.2u L=0.39u a unit (m=2^k: each bit
-*        drives its 2^k gates, ~5 fF each, with the same edge). L = 3 x Lmin slows
-*        the gate edges to ~75 ps falling and ~135 ps rising (10-90 %, typ) from the
-*        code line's 100 ps edges, so a closing switch spreads over about half an RF
-*        period; the P/N ratio (1.2/0.5) puts the instant a unit goes in on that of a
-*        unit going out (31 <-> 32 at typ, VB 0.10 V: wp 0.7u gave -6.9 ps, 1.2u
-*        -0.9 to +0.7 ps, 1.6u +1.3 ps on average)
-XMDN G CK VSS VSS sg13_lv_nmos w={wn_um*1u} l={ld_um*1u} ng=1 m={mu}
-XMDP G CK VDD VDD sg13_lv_pmos w={wp_um*1u} l={ld_um*1u} ng=1 m={mu}
+* MS     switch NMOS W=4u L=0.13u: on at Vgs = VDD - VB ~1.0 V, off at Vgs = -VB
+XMS SA G SB VSS sg13_lv_nmos w=4u l=0.13u ng=1 m={mu}
+* MDN/MDP  gate driver, CMOS inverter W=0.5u/2.4u L=0.39u a unit (each instance drives
+*        its mu gates, ~5 fF each, with the same edge). L = 3 x Lmin slows the gate
+*        edges from the code line's 100 ps edges, so a closing switch spreads over part
+*        of an RF period; the P/N ratio 2.4/0.5 puts the balance VB where the
+*        generator's VDD - Vgs - |Vgs| follows it over the corners (PMOS 1.2u wanted
+*        ~100 / ~49 / ~165 mV, which no DC reference tried came within 17 mV of at
+*        every corner), and lowers the kick's slope against VB to -34 / -51 / -25 ps/V
+XMDN G CK VSS VSS sg13_lv_nmos w=0.5u l=0.39u ng=1 m={mu}
+XMDP G CK VDD VDD sg13_lv_pmos w=2.4u l=0.39u ng=1 m={mu}
 * RA/RB  switch-node bias to VB, rppd 0.5u x 100u (~52 kOhm): DC only; after a gate
 *        edge the switch's charge leaves the nodes in R x ~22 fF ~1.2 ns. At 4 GHz it
 *        loads a node by ~48 kOhm and ~4.8 fF (half the body's capacitance at each
 *        end, the kit's model). A shorter RA costs Q (~25 kOhm at 50u), a longer one
 *        range (~9.5 fF at 200u)
-XRA SA VB VSS rppd w=0.5u l={rb_l_um*1u} m={mu}
-XRB SB VB VSS rppd w=0.5u l={rb_l_um*1u} m={mu}
+XRA SA VB VSS rppd w=0.5u l=100u m={mu}
+XRB SB VB VSS rppd w=0.5u l=100u m={mu}
 .ends dco_cunit
+
+* dco_cunitd -- the delayed half's unit (half B): dco_cunit with an rppd in series with
+* its driver's input.
+.subckt dco_cunitd VDD VSS VB OUTP OUTN CK mu=1
+* CA/CB, MS, MDN/MDP, RA/RB as dco_cunit
+XCA OUTP SA cap_cmim w=3u l=3u m={mu}
+XCB OUTN SB cap_cmim w=3u l=3u m={mu}
+XMS SA G SB VSS sg13_lv_nmos w=4u l=0.13u ng=1 m={mu}
+* RIN    rppd 0.5u x 8u a unit (4.2 kOhm at typ; m={mu} in parallel for the instance's
+*        mu drivers): into the driver's input (~12 fF, estimated from its gate area) it
+*        moves the half's gate edges by about a quarter RF period; 14u with a 1.2u PMOS
+*        (about the same RC) cancelled best of 11u, 14u and 22u there
+XRIN CK CKD VSS rppd w=0.5u l=8u m={mu}
+XMDN G CKD VSS VSS sg13_lv_nmos w=0.5u l=0.39u ng=1 m={mu}
+XMDP G CKD VDD VDD sg13_lv_pmos w=2.4u l=0.39u ng=1 m={mu}
+XRA SA VB VSS rppd w=0.5u l=100u m={mu}
+XRB SB VB VSS rppd w=0.5u l=100u m={mu}
+.ends dco_cunitd
 
 * ---------------------------------------------------------------------------------
 * dco_fine -- 32 thermometer MOS varactors, one device per unit, straight on the tank.

@@ -200,20 +200,27 @@ set edgex  110.8   ;# the cell's side: port labels of the code lines
 # (the driver rows follow from the devices' own terminals).
 set cu(ws)  4.0    ;# switch MS, W (L 0.13): fits the 5 um row with both gate contacts
 set cu(wn)  0.5    ;# driver MDN, W
-set cu(wp)  1.2    ;# driver MDP, W
+set cu(wp)  2.4    ;# driver MDP, W
 set cu(ld)  0.39   ;# drivers' L
-set vbg(rd1) 93.0  ;# RD1 (VDD to VM), rppd 0.5 um x this
-set vbg(rd2) 100.0 ;# RD2 (VM to VSS)
-set vbg(cvm) 6.0   ;# CVM, cap_cmim side
-set vbg(mvf) {w 0.67 l 0.26}
-set vbg(mvk) {w 2.0 l 1.0}
+set cu(rin) 8.0    ;# the B halves' input resistor RIN, rppd 0.5 um x this
+set vbg(mg1) {w 0.4 l 1.0}   ;# MG1, NMOS diode from VDD (eight)
+set vbg(mg2) {w 8.0 l 1.0}   ;# MG2, PMOS diode to VB (eight)
+set vbg(rg)  200.0           ;# RG, the sink, rppd 0.5 um x this (eight)
 set vbg(cvb) 13.0  ;# CVB, cap_cmim side, four of them
 # Columns of the bank (|x|, um): the drivers just outside the tank buses (NMOS on the
 # left, PMOS on the right) with their code columns (Metal3) inside them, the left ptap
 # column (VSS) and the right NTAP column in its NWell (VDD) beside them; the resistors
 # start beyond, and their outer ends meet the VB columns (Metal3).
 set xdrv  9.0      ;# driver centre
-set ydrv  1.45     ;# driver centre above the row's centre (the switch-node strap below)
+set ydrv  1.45     ;# NMOS driver's centre above the row's centre (the switch-node strap
+                   ;# below)
+set ydrvp [expr {$ydrv - ($cu(wp) - 1.2)/2.0}] ;# PMOS driver's centre: its top (and gate
+                   ;# contact) where a 1.2 um PMOS at ydrv had it; a 2.4 um one reaches
+                   ;# down over the switch-node strap, which its drain's stack clears
+set xrinc [expr {13.4 + $cu(rin)/2.0 + 0.24}] ;# RIN's centre (B rows): inner end at 13.4,
+                   ;# on the PMOS gate's Metal2 line (y = yck), beyond the NTAP column
+set xckb  [expr {$xrinc + $cu(rin)/2.0 + 0.24 + 1.1}] ;# a bit's code column beside the
+                   ;# B rows' RIN outer ends (Metal3), joined to the A half's code line
 set xck   7.3      ;# code column (Metal3)
 set xpt   7.6      ;# ptap column (left)
 set xnt   10.6     ;# NTAP column (right)
@@ -237,7 +244,9 @@ set yck   2.3      ;# the driver gates' Metal2 line to the code column
 # node with m = 2^k devices. (A first drawing put the drivers at the rows' ends, ~111 um
 # out: the G lines then loaded the drivers ~3 times the switch's gate,
 # docs/notes/dco-gate-line-load.md.)
-load dco_cunit -silent
+proc CUNIT {cell delayed} {
+global cu busx xrin xrc xvb xdrv ydrv ydrvp xck xpt xnt ygl yck xrinc xckb
+load $cell -silent
 set c [DEV ms sg13_lv_nmos [list w $cu(ws) l 0.13 nf 1] 0 0]
 # gate pads: the generator's Metal2 grown sideways to the minimum area (M2.d); the
 # bottom one also outwards, to hold a via to the G line (Metal3 on the axis)
@@ -269,15 +278,18 @@ foreach s {-1 1} {
     if {$s < 0} {
         set d [DEV mdn sg13_lv_nmos [list w $cu(wn) l $cu(ld) nf 1 viagate 0 viasrc 0 botc 0] $xd $ydrv]
     } else {
-        set d [DEV mdp sg13_lv_pmos [list w $cu(wp) l $cu(ld) nf 1 viagate 0 viasrc 0 botc 0] $xd $ydrv]
+        # its drain without the generator's Metal2 stripe, which at W = 2.4 um would
+        # reach the switch-node strap: one stack instead
+        set d [DEV mdp sg13_lv_pmos [list w $cu(wp) l $cu(ld) nf 1 viagate 0 viasrc 0 viadrn 0 botc 0] $xd $ydrvp]
     }
+    set yd0 [expr {$s < 0 ? $ydrv : $ydrvp}]
     # the generator puts D on the left, S on the right: on the left D (outer) is G and
     # S (inner) VSS; on the right D (inner) is G and S (outer) VDD
-    lassign [TERM $d D $xd $ydrv] xdd ydd
-    lassign [TERM $d S $xd $ydrv] xss yss
-    lassign [TERM $d G $xd $ydrv] xgg ygg
+    lassign [TERM $d D $xd $yd0] xdd ydd
+    lassign [TERM $d S $xd $yd0] xss yss
+    lassign [TERM $d G $xd $yd0] xgg ygg
     # drain down on Metal3 across the strap to the G line
-    VIA $xdd $ydd 2 3
+    VIA $xdd $ydd [expr {$s < 0 ? 2 : 1}] 3
     VW metal3 $xdd $ydd $ygl 0.3
     VIA $xdd $ygl 3 4
     # source on Metal1 to the tie column
@@ -288,10 +300,22 @@ foreach s {-1 1} {
     RC via1 $xgg $yck 0.2 0.2
     HW metal2 [expr {$xgg + $s*0.2}] [expr {$s*($xck - 0.2)}] $yck 0.3
     VIA [expr {$s*$xck}] $yck 2 3
+    if {$delayed && $s > 0} {
+        # B half: the code column at +-xck carries CKD, the drivers' input; RIN
+        # (horizontal, on the gate's Metal2 line) from CKD out to the bit's code column
+        # at xckb
+        DEV rin rppd [list w 0.5 l $cu(rin) guard 0 bar 0] $xrinc $yck 90
+        HW metal2 $xgg [expr {$xrinc - $cu(rin)/2.0 - 0.24 + 0.2}] $yck 0.3
+        HW metal2 [expr {$xrinc + $cu(rin)/2.0 + 0.24 - 0.2}] [expr {$xckb + 0.2}] $yck 0.3
+        VIA $xckb $yck 2 3
+    }
 }
 # the G line, across the axis between the two drains
 HW metal4 [expr {-$xdrv - 0.6}] [expr {$xdrv - 0.2}] $ygl 0.3
-save dco_cunit
+save $cell
+}
+CUNIT dco_cunit 0
+CUNIT dco_cunitd 1
 
 # ------------------------------------------------------------------ fine row
 # Varactor of fine unit k, left half (s = -1, OUTP) or right (s = 1, OUTN), at row y:
@@ -313,16 +337,24 @@ proc FINE {k s y} {
 # ------------------------------------------------------------------ top: coarse bank
 load dco -silent
 set pitch_c 5.0
-for {set r 0} {$r < 63} {incr r} {
-    PLACE u$r dco_cunit 0 [expr {$r*$pitch_c}]
+# bit, half, first row, last row: bits 1 to 5 as an A half (dco_cunit, straight from the
+# code line) and a B half (dco_cunitd, through RIN) of 2^(k-1) rows each; bit 0 one A row
+set segs {5 A 0 15 5 B 16 31 4 A 32 39 4 B 40 47 3 A 48 51 3 B 52 55 2 A 56 57 2 B 58 59 1 A 60 60 1 B 61 61 0 A 62 62}
+foreach {bit half r0 r1} $segs {
+    for {set r $r0} {$r <= $r1} {incr r} {
+        PLACE u$r [expr {$half eq "B" ? "dco_cunitd" : "dco_cunit"}] 0 [expr {$r*$pitch_c}]
+    }
 }
 # the switch's gate contact height (the unit cell's bottom pad sits at -ygs)
 lassign [TERM [MAKEDEV sg13_lv_nmos [list w $cu(ws) l 0.13 nf 1]] G 0 0] - ygs
-# code lines: bit, first row, last row; Metal3 at each end (x = +-116), Metal4 across at
-# the first row's upper edge. A bit's G lines: Metal3 on the axis from the first row's
-# bottom gate pad to the last row's G line.
+# code lines, one a half: Metal3 at x = +-xck, Metal4 across at the first row's upper
+# edge (in a B half these columns are CKD, the drivers' inputs behind RIN; the A half's
+# Metal4 goes on to the bit's code column at xckb, which runs up the B rows to the RIN
+# outer ends). A half's G lines: Metal3 on the axis from the first row's bottom gate pad
+# to the last row's G line; its switch nodes at x = +-6.6. So each half is the
+# schematic's one instance with m = its rows.
 set ybot [expr {-$pitch_c/2.0}]
-foreach {bit r0 r1} {5 0 31 4 32 47 3 48 55 2 56 59 1 60 61 0 62 62} {
+foreach {bit half r0 r1} $segs {
     set y0 [expr {$r0*$pitch_c}]
     set y1 [expr {$r1*$pitch_c}]
     set yx [expr {$y0 + $pitch_c/2.0}]
@@ -330,12 +362,21 @@ foreach {bit r0 r1} {5 0 31 4 32 47 3 48 55 2 56 59 1 60 61 0 62 62} {
         VW metal3 [expr {$s*$xck}] [expr {$y0-0.3}] [expr {max($y1+$yck+0.2, $yx+0.3)}] 0.4
         VIA [expr {$s*$xck}] $yx 3 4
     }
-    HW metal4 [expr {-$xck}] $xck $yx 0.4
+    if {$half eq "A" && $bit > 0} {
+        HW metal4 [expr {-$xck}] [expr {$xckb + 0.2}] $yx 0.4
+        VIA $xckb $yx 3 4
+        set ycka $yx
+    } else {
+        HW metal4 [expr {-$xck}] $xck $yx 0.4
+    }
+    if {$half eq "B"} {
+        VW metal3 $xckb [expr {$ycka - 0.2}] [expr {$y1 + $yck + 0.2}] 0.4
+    }
     foreach s {-1 1} {
         VW metal3 [expr {$s*6.6}] [expr {$y0-0.3}] [expr {$y1+0.3}] 0.3
     }
     VW metal3 0 [expr {$y0-$ygs-0.2}] [expr {$y1+$ygl}] 0.3
-    set codeport($bit) [list [expr {-$xck}] $y0]
+    if {$half eq "A"} {set codeport($bit) [list [expr {-$xck}] $y0]}
 }
 set ytop_c [expr {62*$pitch_c + $pitch_c/2.0}]
 set ylast [expr {62*$pitch_c}]
@@ -347,10 +388,8 @@ set ylast [expr {62*$pitch_c}]
 # PMOS drivers, with a Metal3 VDD column over it (a stack at every row) down to the
 # generator's VDD line, which a Metal3 riser at x = 115.5 joins to the core's VDD.
 set yvbl [expr {$ybot - 1.1}]    ;# VB line, Metal4
-set ygen [expr {$ybot - 3.0}]    ;# generator row: RD2 (left), RD1 (right), VM across
-set yvss [expr {$ybot - 10.0}]   ;# generator's VSS line, Metal1
-set yvdl [expr {$ybot - 10.5}]   ;# generator's VDD line, Metal3
-set xvss 108.8                   ;# RD2's outer end down to the VSS line (Metal1)
+set yvss [expr {$ybot - 13.5}]   ;# generator's VSS line, Metal1, under RG's eight rows
+set yvdl [expr {$ybot - 14.5}]   ;# generator's VDD line, Metal3
 set xvdr [expr {$xvb + 1.6}]     ;# VDD riser (Metal3) from the generator to the core's VDD
 foreach s {-1 1} {
     VW metal3 [expr {$s*$xvb}] [expr {$yvbl - 0.2}] [expr {$ylast + 0.3}] 0.4
@@ -365,57 +404,106 @@ for {set r 0} {$r < 63} {incr r} {
     VIA $xnt [expr {$r*$pitch_c + $ydrv}] 1 3
 }
 VW metal3 $xnt [expr {$yvdl - 0.2}] [expr {$ylast + $ydrv + 0.2}] 0.4
-# The generator, below the bank (analog/dco.sp dco_coarse): VM = RD1/RD2 divider, its
-# decoupling CVM on the axis, the follower MVF (VDD, VM, VB) and its sink MVK (VB, VBN,
-# VSS) right of it, VB's decoupling CVB (four cap_cmim) in a row below them. VB rises
-# on Metal4 at x = 8.3 to the VB line.
-# RD2 (left): inner end VM, outer end onto the ptap column; RD1 (right): inner end VM,
-# outer end on Metal2 to the VDD column
-DEV rd2 rppd [list w 0.5 l $vbg(rd2) guard 0 bar 0] [expr {-(7.0 + $vbg(rd2)/2.0 + 0.28)}] $ygen 90
-DEV rd1 rppd [list w 0.5 l $vbg(rd1) guard 0 bar 0] [expr {7.0 + $vbg(rd1)/2.0 + 0.28}] $ygen 90
-set xo2 [expr {-(7.0 + $vbg(rd2) + 0.56)}]
-set xo1 [expr {7.0 + $vbg(rd1) + 0.56}]
-HW metal2 -7.2 7.2 $ygen 0.3
-HW metal2 [expr {$xo2 + 0.2}] [expr {-$xvss - 0.2}] $ygen 0.3
-VIA [expr {-$xvss}] $ygen 1 2
-VW metal1 [expr {-$xvss}] $ygen $yvss 0.3
-HW metal2 [expr {$xo1 - 0.2}] [expr {$xvdr + 0.2}] $ygen 0.3
-VIA $xvdr $ygen 2 3
-# CVM on the axis: top plate from VM (a stack on the VM line, a TopMetal1 strap), bottom
-# plate to the VSS line
-set ycvm [expr {$ygen - 6.5}]
-DEV cvm cap_cmim [list w $vbg(cvm) l $vbg(cvm)] 0 $ycvm
-VIA 0 $ygen 2 6
-VW metal6 0 $ygen $ycvm 1.64
-VIA [expr {-$vbg(cvm)/2.0 - 0.3}] $yvss 1 5
-# MVF and MVK, gate contacts on top only
-set ymv [expr {$ygen - 4.0}]
-set cf [DEV mvf sg13_lv_nmos [concat $vbg(mvf) {nf 1 botc 0}] 6.5 $ymv]
-set ck [DEV mvk sg13_lv_nmos [concat $vbg(mvk) {nf 1 botc 0}] 10.5 $ymv]
-lassign [TERM $cf D 6.5 $ymv] xfd yfd
-lassign [TERM $cf S 6.5 $ymv] xfs -
-lassign [TERM $cf G 6.5 $ymv] xfg yfg
-lassign [TERM $ck D 10.5 $ymv] xkd -
-lassign [TERM $ck S 10.5 $ymv] xks -
-lassign [TERM $ck G 10.5 $ymv] xkg ykg
-# MVF's gate up to the VM line
-VW metal2 $xfg $yfg $ygen 0.2
-# MVF's drain down to the VDD line (Metal3, out to the VDD column)
-VW metal2 $xfd $yfd $yvdl 0.2
-VIA $xfd $yvdl 2 3
-HW metal3 $xfd [expr {$xvdr + 0.2}] $yvdl 0.4
-# VB: MVF's source and MVK's drain on Metal2, up on Metal4 to the VB line
-HW metal2 $xfs $xkd $ymv 0.3
-set xvbr [expr {($xfs + $xkd)/2.0}]
-VIA $xvbr $ymv 2 4
-# MVK's source down to the VSS line; a substrate tie under it
-VW metal2 $xks $ymv $yvss 0.2
-VIA $xks $yvss 1 2
-PTAP [expr {$xks - 1.5}] [expr {$yvss - 0.3}] [expr {$xks + 0.3}] [expr {$yvss + 0.3}]
-# MVK's gate is VBN: its pad grown upwards (the port is labelled on it)
-set portvbn [list metal2 $xkg [expr {$ykg + 0.25}] 0.25 0.7]
-# CVB: four caps in a row below, top plates joined by TopMetal1 and down to the VB
-# riser; bottom plates on Metal1 up to the VSS line
+# The generator, below the bank (analog/dco.sp dco_coarse): VB = VDD - Vgs(MG1) -
+# |Vgs(MG2)| on the sink RG. RG: eight 200 um rppd across the axis in rows of 1.2 um
+# under the VB line, their left ends on a Metal2 column at x = -100.24 (VSS: the bank's
+# ptap columns above, the generator's VSS line below), their right ends on one at
+# x = +100.24 up to the VB line. Below the VSS and VDD lines, left of the axis: the eight
+# MG1 (NMOS diodes, gate contacts on top, D and G on a Metal2 line above them, to VDD)
+# over the eight MG2 (PMOS diodes in one NWell, gate contacts below, D and G on a Metal2
+# line under them, VB, on Metal4 to the VB riser at x = 8.5); the MG1 sources (a Metal2
+# line below them) and the MG2 sources (up on Metal2) are NG. CVB, four cap_cmim in a row
+# right of the axis, top plates on one TopMetal1 strap down to the VB riser.
+set xrg [expr {$vbg(rg)/2.0 + 0.24}]   ;# RG's end pads, |x|
+for {set k 0} {$k < 8} {incr k} {
+    set yr [expr {$ybot - 2.5 - 1.2*$k}]
+    DEV rg$k rppd [list w 0.5 l $vbg(rg) guard 0 bar 0] 0 $yr 90
+    set yrlow $yr
+}
+VW metal2 [expr {-$xrg}] $yvss [expr {$ybot - 0.5}] 0.3
+VIA [expr {-$xrg}] [expr {$ybot - 0.5}] 1 2
+VIA [expr {-$xrg}] $yvss 1 2
+HW metal1 [expr {-$xrg}] [expr {-$xpt}] [expr {$ybot - 0.5}] 0.3
+VW metal2 $xrg [expr {$yrlow - 0.2}] $yvbl 0.3
+VIA $xrg $yvbl 2 4
+# MG2 over MG1, devices side by side from x = -14 leftwards, gate contacts on top (the
+# generator's Metal2 on the gate; its S and D without): each row's D and G on a Metal2
+# line over its gates (MG2: VB, on Metal4 to the VB riser at x = 8.5; MG1: VDD), the
+# sources on one Metal3 column a device pair down to the NG line (Metal3) under MG1.
+# MG1's contacts are too close to its gate contact for a stack: Metal1 down from them.
+# MG2's NWell has an NTAP column at each side (LU.a: 20 um), both to VDD.
+set pg1 [concat $vbg(mg1) {nf 1 botc 0 viasrc 0 viadrn 0}]
+set pg2 [concat $vbg(mg2) {nf 1 botc 0 viasrc 0 viadrn 0}]
+set cg1 [MAKEDEV sg13_lv_nmos $pg1]
+set cg2 [MAKEDEV sg13_lv_pmos $pg2]
+lassign [CELLBB $cg2] l2x l2y u2x u2y
+lassign [CELLBB $cg1] l1x l1y u1x u1y
+load dco -silent   ;# (CELLBB of a new cell can leave another one open)
+set pmg [expr {max($u2x - $l2x, $u1x - $l1x) + 0.6}]
+lassign [TERM $cg2 G 0 0] - g2rel
+lassign [TERM $cg1 G 0 0] - g1rel
+set yline2 [expr {$yvdl - 1.0}]
+set ymg2 [expr {$yline2 - 0.6 - $g2rel}]
+set yline1 [expr {$ymg2 + $l2y - 1.3}]
+set ymg1 [expr {$yline1 - 0.6 - $g1rel}]
+set xmg0 -14.0
+set xleft [expr {$xmg0 - 7*$pmg + $l2x}]
+set xright [expr {$xmg0 + $u2x}]
+for {set k 0} {$k < 8} {incr k} {
+    set x [expr {$xmg0 - $k*$pmg}]
+    DEV mg2_$k sg13_lv_pmos $pg2 $x $ymg2
+    lassign [TERM $cg2 D $x $ymg2] xd yd
+    lassign [TERM $cg2 S $x $ymg2] xs -
+    lassign [TERM $cg2 G $x $ymg2] xg yg
+    VIA $xd $yd 1 2
+    VW metal2 $xd $yd $yline2 0.3
+    VW metal2 $xg $yg $yline2 0.3
+    # D and G are one net: Metal2 over the gap between D's riser and the gate's pad
+    R metal2 [expr {$xd - 0.15}] [expr {$yg - 0.4}] [expr {$xg + 0.15}] $yline2
+    VIA $xs $yd 1 3
+    set ys2 $yd
+    DEV mg1_$k sg13_lv_nmos $pg1 $x $ymg1
+    lassign [TERM $cg1 D $x $ymg1] xd yd
+    lassign [TERM $cg1 S $x $ymg1] xs -
+    lassign [TERM $cg1 G $x $ymg1] xg yg
+    set yv1 [expr {$yd - 1.0}]
+    VW metal1 $xd $yd $yv1 0.26
+    VIA $xd $yv1 1 2
+    VW metal2 $xd $yv1 $yline1 0.3
+    VW metal2 $xg $yg $yline1 0.3
+    R metal2 [expr {$xd - 0.15}] [expr {$yg - 0.4}] [expr {$xg + 0.15}] $yline1
+    VW metal1 $xs $yd $yv1 0.26
+    VIA $xs $yv1 1 3
+    VW metal3 $xs $ys2 $yv1 0.3
+}
+set yng $yv1
+set xnl [expr {$xleft - 1.3}]
+set xnr [expr {$xright + 1.3}]
+HW metal2 $xleft [expr {$xright + 0.5}] $yline2 0.3
+HW metal2 $xnl $xright $yline1 0.3
+HW metal3 $xleft $xright $yng 0.3
+R nwell [expr {$xnl - 0.8}] [expr {$ymg2 + $l2y - 0.1}] [expr {$xnr + 0.8}] [expr {$ymg2 + $u2y + 0.1}]
+foreach xn [list $xnl $xnr] {
+    NTAP [expr {$xn - 0.5}] [expr {$ymg2 + $l2y + 0.4}] [expr {$xn + 0.5}] [expr {$ymg2 + $u2y - 0.4}]
+    VIA $xn [expr {$ymg2 + $u2y - 0.9}] 1 3
+}
+# MG1's D and G to VDD (the left NTAP's Metal3 column, on up to the VDD line)
+VIA $xnl $yline1 2 3
+VW metal3 $xnl $yline1 [expr {$yvdl + 0.2}] 0.4
+VW metal3 $xnr [expr {$ymg2 + $u2y - 0.9}] [expr {$yvdl + 0.2}] 0.4
+# MG1's substrate tie: a ptap strip under it, on Metal1 up to the VSS line
+set ypt1 [expr {$yng - 1.0}]
+set xvt [expr {$xright + 2.8}]
+PTAP $xleft [expr {$ypt1 - 0.2}] [expr {$xvt + 0.2}] [expr {$ypt1 + 0.2}]
+VW metal1 $xvt $ypt1 $yvss 0.3
+# MG2's D and G line (VB) on Metal4 to the VB riser
+set xvbr 8.5
+set yg2 $yline2
+VIA [expr {$xright + 0.3}] $yline2 2 4
+HW metal4 [expr {$xright + 0.3}] [expr {$xvbr + 0.2}] $yline2 0.4
+# CVB: four caps in a row right of the axis, top plates joined by TopMetal1 and down to
+# the VB riser (Metal4 at x = 8.5 from MG2's gate line to the VB line); bottom plates on
+# Metal1 up to the VSS line
 set ycvb [expr {$yvss - 3.0 - $vbg(cvb)/2.0}]
 set xc0 [expr {13.0 + $vbg(cvb)/2.0}]
 set pcvb [expr {$vbg(cvb) + 2.0}]
@@ -429,10 +517,12 @@ for {set k 0} {$k < 4} {incr k} {
 }
 HW metal6 $xvbr [expr {$xc0 + 3*$pcvb}] $ycvb 1.64
 VIA $xvbr $ycvb 4 6
-VW metal4 $xvbr $ycvb $yvbl 0.4
-# the generator's VSS line, Metal1, from the ptap column to the last cap's tie
-HW metal1 [expr {-$xvss}] [expr {$xc0 + 3*$pcvb - $vbg(cvb)/2.0 - 0.3}] $yvss 0.3
-set ybot_gen [expr {$ycvb - $vbg(cvb)/2.0 - 1.0}]
+VW metal4 $xvbr [expr {min($yg2, $ycvb)}] $yvbl 0.4
+# the generator's VSS line, Metal1, from RG's left column to the last cap's tie; its VDD
+# line, Metal3, from the VDD column left of MG1/MG2 to the riser at xvdr
+HW metal1 [expr {-$xrg}] [expr {$xc0 + 3*$pcvb - $vbg(cvb)/2.0 - 0.3}] $yvss 0.3
+HW metal3 [expr {$xnl - 0.2}] [expr {$xvdr + 0.2}] $yvdl 0.4
+set ybot_gen [expr {min($ycvb - $vbg(cvb)/2.0, $ypt1) - 1.0}]
 
 # ------------------------------------------------------------------ top: fine bank
 set pitch_f 2.5
@@ -901,13 +991,13 @@ foreach s {-1 1} {
         RC via6 [expr {$s*$busx}] $y 1.9 1.9
     }
 }
-# VSS: ptap columns beside the axis, through the banks and down to the VB generator's
-# VSS line
+# VSS: ptap columns beside the axis, through the banks (joined at the core's foot; the left
+# one also to the bank's left ptap column and on to the VB generator's VSS line)
 foreach s {-1 1} {
-    PTAP [expr {min($s*$tapx1, $s*$tapx2)}] [expr {$yvss - 0.3}] [expr {max($s*$tapx1, $s*$tapx2)}] $ytop_tap
+    PTAP [expr {min($s*$tapx1, $s*$tapx2)}] [expr {$ybot - 0.8}] [expr {max($s*$tapx1, $s*$tapx2)}] $ytop_tap
 }
-# VBN: the gate of the VB generator's sink MVK (the core does not use it)
-set portat(VBN) $portvbn
+# VBN: on metal of its own beside the foot (CORE), unconnected: neither the core nor the
+# coarse bank uses it (the first attempt's drawing had it on the VB sink's gate)
 
 # ports, in the order of .subckt dco
 foreach {name idx} {VDD 1 VSS 2 OUTP 3 OUTN 4 LT 5 LS 6 VBN 7 VBP 8 EN 9 UP 48 ACQ 49 TRK 50} {
