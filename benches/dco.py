@@ -50,11 +50,11 @@ equilibrium, which a noiseless transient can hold for an unknown time, and at th
 fast corner ngspice reached it only by gmin stepping (docs/notes/dco-start-uic.md).
 The bias lines, the coarse bank's switch nodes (rppd, ~1 ns) and the proportional
 cell's taps settle within a few ns; the coarse bank's VB (1 pF, analog/dco.sp
-dco_coarse) does not: from uic its follower lifts it to ~0.24 V before VBN has turned
-its sink on, and the sink brings it down with a ~35 ns time constant (extracted cell at
-typ: 0.18 V at 26 ns, 0.103 V at 100 ns, 0.099 V at 150 ns; docs/notes/dco-vb-start.md).
-The first window therefore waits START_CYCLES = 600 cycles (~150 ns; 104 before the
-gate-driven bank).
+dco_coarse) does not: from uic its two diodes lift it to ~285 mV within 5 ns, above its
+point, and its rppd sink brings it down with a ~30 ns time constant (extracted cell at
+typ: 256 mV at 20 ns, 226 at 50, 211.4 at 100, 208.6 at 150; its DC point 207.9;
+docs/notes/dco-vb-start.md). The first window therefore waits START_CYCLES = 600
+cycles (~150 ns; 104 before the gate-driven bank).
 """
 import argparse
 import os

@@ -31,12 +31,14 @@ IBP vbp 0 20u
 XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 * bias start: with uic (below) the lines start at 0 V with every node, and the 20 uA
 * charges them onto the diodes' gates; no .ic: under uic it does not act on a node of
-* MOS gates only (docs/notes/bench-bias-start.md). VBN reaches one device of the dco,
-* the gate of the coarse bank's VB sink MVK (analog/dco.sp dco_coarse); VBP none (the
-* core is self-biased). VBN is at its point (0.495 V at typ) within 5 ns; the bank's
-* VB, lifted by its follower before the sink conducts, comes down to its point in
-* ~150 ns (docs/notes/dco-vb-start.md), which the first window waits for
-* (benches/dco.py START_CYCLES).
+* MOS gates only (docs/notes/bench-bias-start.md). Neither line reaches a device of the
+* dco (the core is self-biased; the coarse bank makes its VB from VDD, analog/dco.sp
+* dco_coarse); the stand-in stays as in the level above. The bank's VB (1 pF) has no .ic (under
+* uic a kit cap_cmim's inner node holds it): from 0 V its two diodes lift it to
+* ~285 mV within 5 ns and its rppd sink brings it down to its point (207.9 mV at typ,
+* DC) with a ~30 ns time constant, 208.6 mV at 150 ns (extracted cell at typ,
+* docs/notes/dco-vb-start.md), which the first window waits for (benches/dco.py
+* START_CYCLES).
 
 *** STIMULUS ***********************************************************************
 * start: no operating point (tran ... uic): every node at 0 V, the supply and the

@@ -34,10 +34,11 @@ XMBN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 IBP vbp 0 20u
 XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 * bias start: as benches/dco.sp, the lines from 0 V with every node (uic; no .ic, which
-* does not act on a node of MOS gates only). VBN reaches the gate of the coarse bank's
-* VB sink MVK (analog/dco.sp dco_coarse) and is at its point within 5 ns; the bank's VB
-* takes ~150 ns (docs/notes/dco-vb-start.md), which the first setting waits for
-* (benches/hops.py START_CYCLES)
+* does not act on a node of MOS gates only). Neither line reaches a device of the dco;
+* the coarse bank's VB, made from VDD, starts at 0 V with the rest (no .ic, as
+* benches/dco.sp), overshoots to ~285 mV and is within 1 mV of its point at 150 ns
+* (docs/notes/dco-vb-start.md), which the first setting waits for (benches/hops.py
+* START_CYCLES)
 
 *** STIMULUS ***********************************************************************
 * start: no operating point (tran ... uic), every node at 0 V, the supply and the

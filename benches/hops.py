@@ -60,7 +60,7 @@ STEP_PS = 5.0             # 50 steps a cycle at 4 GHz
 SETTLE_S = 5.0e-9         # after a hop, before its after-line's first crossing
 FIT_CYCLES = 24           # cycles in each fitted line
 START_CYCLES = 600        # the first setting waits for the start-up, the coarse bank's VB
-                          # the longest (~35 ns time constant; as benches/dco.py)
+                          # the longest (~30 ns time constant; as benches/dco.py)
 T_NOM_S = 250e-12         # nominal period: sizes the start-up wait
 T_SLOW_S = 1 / 3.3e9      # longest period expected (below code 0 at every corner): sizes
                           # each setting's hold so its fit window ends before the next hop

@@ -94,10 +94,11 @@ AOUT [d_step_en d_done d_spine_en d_lock d_rph d_trk d_acq d_gear1 d_gear0
 * start from these node voltages (no operating point: the logic holds the chain in
 * reset, the DCO starts from an unbalanced tank, the divider from an unbalanced state
 * (docs/notes/clkpath-div-symmetric-start.md), the bias from near its point: VBN at
-* bias_cgm's design point, 0.50 V; it reaches div2_ms's tail and the gate of the DCO's
-* coarse-bank VB sink MVK (analog/dco.sp dco_coarse). The bank's VB (1 pF) starts at
-* 0 V and settles in ~150 ns (docs/notes/dco-vb-start.md), inside the ~27 reference
-* cycles (~216 ns) from reset to gear 0)
+* bias_cgm's design point, 0.50 V; it reaches div2_ms's tail (the DCO does not use it).
+* The DCO's coarse-bank VB (1 pF, made from VDD: analog/dco.sp dco_coarse) starts at
+* 0 V, overshoots to ~285 mV and is within 1 mV of its point at 150 ns
+* (docs/notes/dco-vb-start.md), inside the ~27 reference cycles (~216 ns) from reset to
+* gear 0)
 .ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1} v(d2p)={vdd} v(d2n)=0 v(xdl.vbn)=0.5 v(xdl.vbp)=0.5
 
 *** MEASURES ***********************************************************************

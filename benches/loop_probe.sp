@@ -53,8 +53,8 @@ XDL vdd 0 en c5 c4 c3 c2 c1 c0
 * point); the operating point's search starts from its design point, VBN 0.50 V and VSG
 * 0.70 V on VBP (0.46 .. 0.55 V and 0.65 .. 0.74 V over corners: analog/bias_cgm.sp,
 * bench bias), and solves it free from there (.nodeset; docs/notes/bench-bias-start.md).
-* VBN reaches div2_ms's tail and the gate of the DCO's coarse-bank VB sink MVK
-* (analog/dco.sp dco_coarse): the operating point solves the bank's VB with it
+* VBN reaches div2_ms's tail; the DCO does not use it. The operating point solves the
+* coarse bank's VB from its own diodes on VDD (analog/dco.sp dco_coarse)
 .nodeset v(xdl.vbn)=0.5 v(xdl.vbp)={vdd-0.7}
 
 *** MEASURES ***********************************************************************

@@ -18,10 +18,10 @@ level above (dco + tank coil + degeneration coil) used by the benches and the lo
 | OUTP, OUTN | out | RF 4 GHz | tank nodes; tank coil A on OUTP, B on OUTN; drive div2_ms (AC-coupled) |
 | LT | inout | analog | virtual ground X: drain of the enable foot switch; degeneration-coil end on the ground side |
 | LS | inout | analog | common source of the NMOS cross-coupled pair; degeneration-coil end on the pair side |
-| VBN | in | bias | bias_cgm's NMOS gate voltage: the gate of the coarse bank's VB sink MVK (2/1 um, no DC); the core is self-biased (see notes) |
+| VBN | in | bias | bias_cgm's NMOS gate voltage; not used in this revision: the core is self-biased (see notes) and the coarse bank makes its VB from VDD (the first attempt's drawing sank VB from VBN) |
 | VBP | in | bias | bias_cgm's PMOS gate voltage; not used in this revision |
 | EN | in | logic | 1 = run; 0 = foot switch off, no core current |
-| C5..C0 | in | logic (clk_fb) | coarse code, binary, MSB first; 0 = lowest frequency; C[k] drives its 2^k unit cells' gate drivers (NMOS 0.5 um and PMOS 1.2 um at L 0.39 um a unit, ~9 fF of gate a unit from the gate area), no DC |
+| C5..C0 | in | logic (clk_fb) | coarse code, binary, MSB first; 0 = lowest frequency; C[k] drives its 2^k unit cells' gate drivers (NMOS 0.5 um and PMOS 2.4 um at L 0.39 um a unit, ~15 fF of gate a unit from the gate area; for bits 1 to 5 half of them behind a 4.2 kOhm rppd a unit), no DC |
 | F31..F0 | in | logic (clk_fb) | fine thermometer; F[k] = 1 raises f by one unit (~1 MHz) |
 | UP | in | detector | 1 raises f by the proportional step; ~6 um of gate (two NAND2 inputs) |
 | ACQ | in | logic | 1: 400 kHz step; 0: 100 kHz step |
@@ -47,22 +47,24 @@ from its extraction.
   resonant near 2 f0 (in place of tail shaping); X goes to VSS through a 60 um enable
   switch. A mirrored tail does not fit 1.14 V (notes: dco-headroom), so the current is
   self-set: 2.0 to 3.4 mW at the 4 GHz code over the corners.
-- Coarse (issue 13 part A; docs/notes/dco-coarse-hop-kick.md): 63 unit cells (bit k =
-  2^k cells, one SPICE instance per device with m = 2^k): 3 um square cap_cmim each
-  side (~14 fF), a 4 um NMOS switch between them, its gate G driven by the unit's own
-  CMOS inverter from the code line (W 0.5 / 1.2 um, L 0.39 um: ~75 ps falling and
-  ~135 ps rising gate edges at typ, so a closing switch spreads over about half an RF
-  period; the P/N ratio puts a unit going in on a unit going out at typ), and an rppd
-  resistor (0.5 x 100 um, ~52 kOhm) from each switch node to the bank's VB. C[k] = 0
+- Coarse (issue 13 part A, the third attempt of docs/notes/dco-coarse-hop-kick.md):
+  63 unit cells, one SPICE instance per device with m = the instance's units: 3 um
+  square cap_cmim each side (~14 fF), a 4 um NMOS switch between them, its gate G driven
+  by the unit's own CMOS inverter from the code line (W 0.5 / 2.4 um, L 0.39 um), and an
+  rppd resistor (0.5 x 100 um, ~52 kOhm) from each switch node to the bank's VB. C[k] = 0
   puts G at VDD (switch on, Vgs = VDD - VB, unit in), 1 puts it at 0 V (Vgs = -VB, unit
-  out), so code 0 is the lowest frequency. VB ~0.1 V is VM - Vgs of a follower (MVF
-  0.67/0.26 um on a divider RD1/RD2 of rppd, VM = 0.52 VDD, decoupled by CVM 6 um), sunk
-  by MVK, a copy of bias_cgm's NMOS reference at VBN, decoupled by 1 pF (CVB, four 13 um
-  cap_cmim): 98 / 83 / 134 mV at typ / slow / fast on the schematic while oscillating,
-  where the kick's balance wants ~100 / ~45 / ~150 mV. What the switch costs (one unit,
-  small-signal at 4 GHz, schematic, VB 0.105 V, against the code-line-biased unit
-  before): Q in / out 30.8 / 17.3 at typ (26.8 / 14.0), step 4.29 fF (4.53), ~5 % less
-  span; ~27 uA (~32 uW) for VB at typ; 14 MOS more (coarse 20).
+  out), so code 0 is the lowest frequency. Bits 1 to 5 are each two equal halves: A
+  (dco_cunit) straight from the code line, B (dco_cunitd) through an rppd 0.5 x 8 um
+  (4.2 kOhm) a unit into its drivers' inputs, a quarter RF period later at ~4.2 GHz, so
+  that the RF-phase parts of the two halves' closings cancel; bit 0 is one A unit. VB is
+  VDD - Vgs(MG1) - |Vgs(MG2)|: an NMOS diode (0.4/1 um) and a PMOS diode (8/1 um), each
+  m = 8, on an rppd sink RG (0.5 x 200 um, m = 8), decoupled by 1 pF (CVB, four 13 um
+  cap_cmim): 207.9 / 177.0 / 275.6 mV at typ / slow / fast at DC, on the balance of the
+  drivers' P/N ratio (~209 / ~173 / ~272 mV, where a unit going in and one going out
+  change C at the same instant). One unit, small-signal at 4 GHz (schematic, the note's
+  third attempt, VB 211 mV): Q in / out 24.7 / 17.0 at typ, step 4.30 fF; ~16 uA for VB at
+  typ (estimated from VB and RG); 35 MOS (coarse; 20 in the first attempt) and 5 rppd in
+  the B halves' inputs.
 - Fine: 32 sg13_lv_nmos varactors (rfmode=1, W = 0.65 um L = 0.26 um), gate on the
   tank, source/drain on F[k]; one device per unit, alternating between OUTP and OUTN
   (an odd count leaves ~1.6 fF more on one side of ~1.5 pF, negligible).
@@ -82,8 +84,9 @@ from its extraction.
   inverter. Each gate line has ~100 fF of MIM decoupling and FB ~30 fF: the lines
   carry RF while a part is parked, and their AC ground must not depend on UP
   (docs/notes/dco-device-budget.md).
-- Device count: 74 MOS instances (core 5, coarse 20, fine 32, proportional 17; 60 with
-  the code-line-biased coarse bank, 107 before that), 26 cap_cmim, 19 rppd (the 43
+- Device count: 89 MOS instances (core 5, coarse 35, fine 32, proportional 17; 74 with
+  the first attempt's coarse bank, 60 with the code-line-biased one, 107 before that),
+  35 cap_cmim, 33 rppd (the 43
   wire-load capacitors are in the level above); the coarse bits and core use m/ng for
   devices in parallel.
 
@@ -236,19 +239,22 @@ pair, `benches/hops.py` `kick_for_hop`, and its check on further pairs are in
 `docs/notes/dco-hop-kick.md`; the settling the fit waits for in
 `docs/notes/dco-hop-settle.md`.
 
-**The first attempt at the fix (not drawn).** analog/dco_coarse_gd.sp: one inverter a
+**The first attempt at the fix (drawn on branch wip-draw, replaced by the third).** One inverter a
 unit cell (W 0.5u/1.2u, L 0.39u) drives a 4u switch whose nodes sit at a fixed VB
 (~0.1 V from a follower) instead of at the code line. On the schematic (branch
 wip-cunit, 2026-12-22, the method above on a scratch deck) the one-code hops kick at
 most 2.0 ps at typ, 3.3 at slow and 3.0 at fast (31 <-> 32: -0.96 / +1.00, -1.79 /
 -3.34, -0.48 / -0.81 ps), against 35 to 49 ps for the drawn unit on the schematic; the
 RF phase at the hop (+-1 to 2 ps) and VB ~40 mV above its balance at slow remain. Over
-the 1 ps budget, so the layout was not redrawn and no bench holds it
-(docs/notes/dco-coarse-hop-kick.md). The same note times the fine bank against the
+the 1 ps budget (docs/notes/dco-coarse-hop-kick.md). The same note times the fine bank against the
 coarse: in a hop the coarse change lands ~100 to 160 ps after the fine one (~0.3 to
 0.5 ps of the kick). A second attempt (RC-shaped gate edges, a PMOS-stack VB) removed
 the RF-phase part but landed the net step ~250 ps late: 3.3 / 6.0 / 5.0 ps, worse, not
-kept in the file (same note).
+kept (same note). The third attempt, drawn in the cell since (see Coarse above): bits 1
+to 5 in two halves a quarter RF period apart, drivers' PMOS 2.4 um and VB from two
+diodes on VDD: on the schematic (rhigh sink) at most 0.83 / 0.93 / 0.93 ps at typ /
+slow / fast over six RF phases; the drawn cell's figures are under "Drawn" in the same
+note.
 
 ## Noise
 

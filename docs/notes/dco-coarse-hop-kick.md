@@ -64,7 +64,7 @@ came to -1.0 / +0.7 ps (VB ~0.17 V and still settling, `rd144_typ`), but:
    alone but leaves slow about 40 mV high. The sink, near triode at VB ~0.1 V and more
    so at slow, weakens the fall there.
 
-**After: the first attempt's bank (then analog/dco_coarse_gd.sp, now analog/dco.sp's dco_coarse; `final_typ`, `gen4_slow`, `final_fast`).**
+**After: the first attempt's bank (then analog/dco_coarse_gd.sp, later drawn as analog/dco.sp's dco_coarse on branch wip-draw, replaced by the third attempt's bank since; `final_typ`, `gen4_slow`, `final_fast`).**
 The slow run is of the same coarse bank with the acquisition taps' CS still at 1.6u (the
 proportional cell is parked in these runs).
 
@@ -130,7 +130,7 @@ Q rises in and out; its larger junction and overlap, at 0.1 V rather than VDD, a
 ~0.25 fF of off capacitance: the step falls ~5 % and the span with it. The bank adds
 14 MOS (60 -> 74 in the cell) and ~27 uA at typ for VB.
 
-**Where it stood** (before "Drawn" below). The bank was kept apart in a file of its own (analog/dco_coarse_gd.sp, folded into analog/dco.sp since) and was not drawn:
+**Where it stood** (before the third attempt, "Drawn" below). The bank was kept apart in a file of its own (analog/dco_coarse_gd.sp; drawn on branch wip-draw, replaced by the third attempt since) and was not drawn:
 analog/dco.sp's code-line-biased dco_coarse stays what layout/dco.tcl draws, what every
 bench simulates and what the loop holds, since the schematic misses the 1 ps budget
 (row hop_kick, on `signoff/pending` with the drawn cell's figures). This is the
@@ -204,9 +204,9 @@ above the extracted cell). 20 MOS (as the first attempt), ~11 uA for VB.
 
 **Not met, and worse than the first attempt** at every corner with a realisable VB
 (3.3 / 6.0 / 5.0 ps against 2.0 / 3.3 / 3.0). The first attempt, the better one, was kept
-(then analog/dco_coarse_gd.sp; analog/dco.sp's dco_coarse since it is drawn); this one's devices are those listed under "Tried" and in item 6
+(then analog/dco_coarse_gd.sp; drawn on branch wip-draw, replaced by the third attempt since); this one's devices are those listed under "Tried" and in item 6
 (VB: two PMOS diodes W 3u L 0.13u from VDD on an rhigh 0.5u x 6u sink, the 1 pF
-decoupling kept). Neither was drawn then (the first is now: "Drawn" below). Second
+decoupling kept). Neither was drawn then (the third attempt is: "Drawn" below). Second
 recorded attempt at row hop_kick.
 
 **Next.** The trade in (1) and (2) is one of the closing's spread against its delay,
@@ -220,3 +220,154 @@ replica unit pair toggled in and out, or the switch nodes' swing), since both th
 crossing and the switch's threshold over VB (which depends on the swing) move;
 (c) a unit whose closing is spread in the switch rather than the gate (e.g. a series
 resistor in the switch path sized to ~1/(wC) during the transition).
+
+## Third attempt
+
+**Tried.** Two changes to the first attempt's unit (driver, switch, capacitors and node
+resistors as there), each aimed at one of its two causes:
+1. *The RF phase, cancelled rather than spread.* Each bit from 1 to 5 is split into two
+   equal halves: half A's drivers take the code line directly, half B's through an rppd
+   in series with the driver's input, which moves its gate edges by about a quarter RF
+   period. The RF-phase part of a closing goes as sin 2 theta, so B's is A's with the
+   opposite sign and the two cancel; bit 0 (one unit) stays whole. The drivers keep the
+   first attempt's L = 0.39u, so the net step's delay stays what it was there (one-bit
+   hops +-0.3 to 0.5 ps) instead of the second attempt's ~250 ps.
+2. *A VB the balance can follow.* The balance VB moves with the drivers' P/N ratio as
+   well as with the corner. With the PMOS at 1.2u it wants ~100 / ~49 / ~165 mV at
+   typ / slow / fast (this attempt's split bank, ideal VB); no DC reference among ~2700
+   two- and three-diode stacks on rhigh sinks (build/hop3/dc, DC) came closer than 17 mV
+   to it at every corner (best: two NMOS diodes, 102 / 65 / 148 mV). With the PMOS at
+   2.4u it wants ~209 / ~173 / ~272 mV, and VDD - Vgs(NMOS diode) - |Vgs(PMOS diode)| on
+   an rhigh sink gives 211 / 174 / 274 mV at DC: VDD's -60 / +60 mV carries the move and
+   the diodes' drop stays within a few mV over the corners (rhigh's negative tempco raises
+   their current at 125 C). The wider PMOS also lowers the kick's slope against VB: -34 /
+   -51 / -25 ps/V at typ / slow / fast (first attempt ~-55 at slow).
+
+**Method.** As the second attempt's, in build/hop3 (scratch, not kept): benches/dco.sp's
+DUT (analog/dco.sp with dco_coarse swapped for the candidate, coils of
+analog/dco_tank.sp, benches/dco_hop.sp's deck) through the settings (31, 16), (32, 16),
+(31, 16), (31, 23), (32, 10), (31, 23), (40, 23), (41, 10), (40, 23), (40, 16), (41, 16),
+(40, 16) with no restart (benches/hops.py run_hops, its fit: 40 rising zero crossings of
+OUTP - OUTN before the change and 40 from 5 ns after it, the kick at the code lines'
+mid-edge, positive: the DCO lost time), fine 16, the proportional cell parked, 100 ps
+code edges, trap at a fixed 5 ps step, 600 cycles of start-up where VB comes from the
+generator (200 where it is a source), ~70 cycles a state; the corners' headers of
+benches/spice.py. Each corner's bank ran with the hops shifted by 0, 31, 62, 94, 125 and
+188 ps (runs `F_<corner>_p<shift>`): eighth-cycle steps, so the sin 2 theta part is met
+at four values of 2 theta a half-turn apart (the quarter-cycle shifts alone, 0 / 62 / 125 /
+188, meet it at only two: p0 and p125 give the same kicks within 0.1 ps, as do p62 and
+p188). VB read from the runs' waveforms. Runs of 2026-12-22 on branch wip-cunit3 (parent
+198dc6e), one ngspice thread a run, at most four at a time.
+
+**On the way (typ unless stated; VB from a source; kicks in ps, the largest one-code hop
+over the phases run).**
+
+| bank | phases | worst | carry mean | 40 -> 41 / 41 -> 40 |
+|---|---|---|---|---|
+| first attempt's drivers (L 0.39u, PMOS 1.2u), VB 100 mV (`A1_vb0.10`, `t0`) | 2 | 2.10 | -0.29 | +0.33 / -0.39 |
+| all drivers L 0.6u, VB 100 mV (`L0.6_vb10`) | 4 | 2.38 | -1.41 | +0.45 / -0.54 |
+| all drivers L 0.8u (`L0.8_vb10`) | 4 | 3.78 | -2.64 | +0.58 / -0.71 |
+| all drivers L 1.0u (`L1.0_vb10`) | 4 | 5.50 | -4.10 | +0.74 / -0.92 |
+| halves: B with L 0.65u drivers, VB 100 / 70 mV (`S0.65_*`) | 4 | 2.33 / 1.56 | -1.05 / +0.48 | +0.33 / -0.38 |
+| halves: B through rppd 0.5u x 22u (`D22_vb0.10`) | 1 | 2.03 | +0.62 | +0.36 / -0.38 |
+| halves: B through rppd 0.5u x 11u (`D11_vb0.10`) | 2 | 1.11 | -0.17 | +0.32 / -0.39 |
+| halves: B through rppd 0.5u x 14u (`D14_vb0.10`) | 2 | 0.90 | -0.14 | +0.33 / -0.39 |
+| the same, slow, VB 45 / 70 mV (`D14_slow_*`) | 2 | 1.41 / 2.15 | +0.25 / -1.20 | +0.50 / -0.54 |
+| the same, fast, VB 150 mV (`D14_fast_vb0.15`) | 2 | 1.33 | +0.70 | +0.21 / -0.24 |
+| the same, VB of two NMOS diodes W 0.3u L 1u on rhigh 0.5u x 9u, m=8 (97 / 61 / 142 mV while oscillating; `G8D14_*`) | 1 / 2 / 2 | 0.71 / 1.75 / 1.69 | +0.14 / -0.54 / +1.07 | |
+| PMOS 2.4u, rppd 8u, VB 150 / 250 mV (`W24_typ_*`) | 2 | 2.83 / 2.21 | +2.04 / -1.40 | +0.33 / -0.34, +0.26 / -0.39 |
+| the same, slow, VB 100 / 200 mV (`W24_slow_*`) | 2 | 4.73 / 2.14 | +3.72 / -1.35 | +0.54 / -0.46, +0.46 / -0.55 |
+| the same, fast, VB 200 / 300 mV (`W24_fast_*`) | 2 | 2.64 / 1.17 | +1.80 / -0.70 | +0.23 / -0.24, +0.19 / -0.25 |
+
+Slowing every driver (L 0.6 to 1.0u) narrows the RF-phase spread but adds the net step's
+delay and moves the balance; B halves with slower drivers (L 0.65u) do not cancel A's part,
+since their closing is not A's shifted but a different shape. B halves through an input RC
+keep A's edge and shift it: 14u (~7 kOhm a unit) cancels best of the three lengths run
+at PMOS 1.2u, and 8u (4.2 kOhm) with the 2.4u PMOS's larger input (1.7 times the gate
+area) keeps about the same RC; other lengths were not run with the 2.4u PMOS.
+The W24 pairs give the balance by interpolation: 209 / 173 / 272 mV.
+A generator of m=1 (~3 uA, `G1D14_*`) sat ~20 mV (typ) to ~35 mV (slow) above its DC value
+while oscillating (carry means -1.0 and -2.8 ps); at m=8 VB while oscillating is its DC
+value within 1 mV (`G8D14_*`, `F_*`).
+
+**The bank (build/hop3/final/dco_coarse_gd.sp, committed as analog/dco_coarse_gd.sp on wip-cunit3; analog/dco.sp's dco_coarse since it is drawn, with an rppd sink: "Drawn" below).**
+- Unit (both halves): cap_cmim 3u x 3u from each tank node to a switch node; switch
+  sg13_lv_nmos W 4u L 0.13u; driver inverter sg13_lv_nmos W 0.5u / sg13_lv_pmos W 2.4u,
+  both L 0.39u, one a unit (m = the instance's units); rppd 0.5u x 100u from each switch
+  node to VB.
+- Half B's unit only: rppd 0.5u x 8u (4.20 kOhm at typ, DC) from the code line to its
+  driver's input, one a unit (m = the instance's units).
+- Bits: bit k (k = 1..5) is an A instance of 2^(k-1) units and a B instance of 2^(k-1)
+  units on the same code line; bit 0 is one A unit.
+- VB: sg13_lv_nmos diode W 0.5u L 0.5u from VDD, under it a sg13_lv_pmos diode W 4u
+  L 0.8u (bulk at VDD) whose drain is VB, rhigh 0.5u x 30u from VB to VSS, all m=8
+  (the sink 12.2 kOhm at typ); cap_cmim 4 x 13u x 13u (~1 pF) on VB. The port VBN stays
+  (unused), so the bank drops in where the first attempt's did.
+
+**Result (`F_typ_p*`, `F_slow_p*`, `F_fast_p*`; VB while oscillating 210 / 174 / 274 mV).**
+Each one-code hop's kick, ps, over the six phases: its range and (bold) its largest size.
+
+| hop | typ | slow | fast |
+|---|---|---|---|
+| 31 -> 32 | +0.38 .. +0.83 (**0.83**) | +0.50 .. +0.93 (**0.93**) | -0.11 .. +0.93 (**0.93**) |
+| 32 -> 31 | -0.63 .. -0.09 (**0.63**) | -0.78 .. -0.39 (**0.78**) | -0.78 .. +0.12 (**0.78**) |
+| (31, 23) -> (32, 10) | +0.12 .. +0.63 (**0.63**) | +0.55 .. +0.93 (**0.93**) | -0.07 .. +0.82 (**0.82**) |
+| (32, 10) -> (31, 23) | -0.74 .. -0.33 (**0.74**) | -0.87 .. -0.50 (**0.87**) | -0.93 .. +0.15 (**0.93**) |
+| (40, 23) -> (41, 10) | +0.16 .. +0.23 (**0.23**) | +0.31 .. +0.43 (**0.43**) | +0.04 .. +0.17 (**0.17**) |
+| (41, 10) -> (40, 23) | -0.45 .. -0.38 (**0.45**) | -0.58 .. -0.47 (**0.58**) | -0.38 .. -0.28 (**0.38**) |
+| 40 -> 41 | +0.27 .. +0.31 (**0.31**) | +0.45 .. +0.49 (**0.49**) | +0.16 .. +0.24 (**0.24**) |
+| 41 -> 40 | -0.38 .. -0.32 (**0.38**) | -0.53 .. -0.47 (**0.53**) | -0.30 .. -0.22 (**0.30**) |
+| largest one-code hop | **0.83** | **0.93** | **0.93** |
+
+The 31 -> 40 hop (five bits flip, a net 9 units; only the band search makes it) kicks
++3.47 to +3.88 ps at typ, +5.15 to +5.52 at slow and +2.29 to +3.04 at fast, as before the net step's delay times its size.
+
+**Cost.** 35 MOS in the bank (11 unit instances of 3, two diodes; first attempt 20,
+dco_coarse 6): the DCO cell from 60 to 89 in the loop deck, and 5 rppd input resistors.
+VB draws 17 uA at typ (14 at slow, 25 at fast; first attempt ~27 uA at typ). One unit at
+4 GHz (`build/hop3/ac`, the note's small-signal method at VB 211 / 174 / 274 mV):
+
+| | in: C, Q | out: C, Q | step |
+|---|---|---|---|
+| typ | 6.971 fF, 24.7 | 2.673 fF, 17.0 | 4.298 fF |
+| slow | 7.626 fF, 17.1 | 2.802 fF, 19.0 | 4.824 fF |
+| fast | 6.302 fF, 30.4 | 2.547 fF, 15.5 | 3.755 fF |
+
+(first attempt at VB 0.105 V: in Q 30.8 / 20.0 / 41.6, out 17.3 / 19.2 / 15.9, step
+4.288 / 4.820 / 3.739 fF): the step is the first attempt's; with VB ~0.1 V higher the
+switch's Vgs is lower and the in-state Q falls from 30.8 to 24.7 at typ (26.8 for
+dco_coarse's unit), 17.1 at slow (17.7), 30.4 at fast (35.0).
+Range on the schematic (fine 16, runs `R_<corner>`, codes 0 -> 31 -> 63): 3.855 - 4.666 GHz
+at typ, 3.724 - 4.592 at slow, 3.994 - 4.721 at fast (first attempt: top 4.697 GHz at typ;
+second: 3.840 - 4.691 at typ).
+
+**Where it stands.** On the schematic every one-code hop of the row's plan (31 <-> 32 and
+40 <-> 41, each with and without the fine jump) kicks at most 0.83 / 0.93 / 0.93 ps at
+typ / slow / fast over six RF phases a hop, within the 1 ps of row hop_kick, against the
+first attempt's 2.0 / 3.3 / 3.0. It is the first bank to do so, but not with margin, and
+only where measured:
+- the margin is 0.07 ps at slow and fast; the largest kicks are the carry's, its net
+  step's delay (+-0.3 to 0.5 ps, the 40 <-> 41 rows) plus what is left of the RF-phase part
+  (the carry's kicks spread by 0.4 to 0.55 ps peak to peak over the phases at typ and
+  slow, 0.9 to 1.0 at fast) plus the skew left by
+  VB, which sits within 3 mV of balances that were interpolated from two VB a corner
+  (-34 / -51 / -25 ps/V: 0.1 to 0.15 ps);
+- the halves' delay is an RC fixed in time, a quarter period at ~4.2 GHz, where these hops
+  ran on the schematic; the loop locks at 4.0 GHz on the drawn cell (~4 % below the
+  schematic), and the cancellation falls off as the frequency moves from the RC's
+  quarter period. One check at a lower code: the five-bit carry 15 <-> 16 (15 units
+  in, 16 out) at 4.01 GHz at typ and 3.89 GHz at slow, up and back and with the fine
+  jump (15, 23) <-> (16, 10), four phases (0, 31, 62, 94 ps; runs `X15_<corner>_p*` of
+  the committed file): at most 0.76 ps at typ and 0.80 at slow (fast not run);
+- VB recovers slowly from a many-unit hop: 31 -> 40 pulls it down by ~12 mV at typ and
+  ~11 at slow, back within 2 mV after ~40 ns (a hop in that time is shifted by up to
+  ~0.4 ps at typ, ~0.55 at slow; in the plan (40, 23) -> (41, 10) comes ~18 ns after it,
+  VB ~6 mV low), and 31 -> 63 by ~30 to 40 mV; one-code hops move it by 1 to 2 mV;
+- the fine jump changes a carry's kick by up to 0.5 ps either way (the fine lines switch
+  at the code edge, the coarse net step ~100 ps later); the fine lines through an RC
+  (direction (a)) were not tried;
+- not run: mismatch or Monte Carlo, supply steps, the loop with this bank.
+The row is judged on the extracted drawn cell, which still holds dco_coarse: it stays
+pending with the drawn cell's figures until this bank is drawn and bench dco hops it;
+the drawn wiring will move the halves' delay and the balance, so the bench's figures
+decide. Third and last recorded attempt at row hop_kick in issue 13.

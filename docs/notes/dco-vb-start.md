@@ -36,3 +36,31 @@ have not been run. The loop deck reaches gear 0 ~27 reference cycles (~216 ns) a
 its `uic` start; the DCO probe (benches/loop_probe.sp) solves an operating point.
 An `.ic` on VB would not act under `uic` (a kit cap_cmim's inner node holds it,
 docs/notes/dco-start-uic.md).
+
+## The third attempt's generator (VB from VDD, no VBN)
+
+**Seen.** With the third attempt's bank drawn (analog/dco.sp dco_coarse: VB = VDD -
+Vgs(MG1) - |Vgs(MG2)| on an rppd sink RG, 1 pF of decoupling; VBN no longer reaches
+the dco), VB from `uic` no longer starts high because of a sink that waits for VBN: the
+two diodes conduct at once and charge CVB and the 63 units' switch nodes past VB's point
+(the diodes shut off above it), and RG alone brings VB down.
+
+**Run** (by hand, 2026-12-22, branch wip-draw3 at b6c3aa3, `make layout` then
+build/runs/vbstart3/mk.py typ, not kept: benches/dco.sp's deck with the extracted cell
+build/extracted/dco_merged.spice and spice.corner_header's corner, code 32 fine 16,
+proportional cell parked, trap 5 ps, `uic`, 160 ns; VB is the extracted node
+xcrs_vb), typ only (slow and fast not run), mV:
+
+| t (ns) | 2 | 5 | 10 | 20 | 30 | 50 | 75 | 100 | 125 | 150 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| VB | 282.3 | 284.7 | 273.8 | 256.0 | 242.8 | 226.0 | 215.8 | 211.4 | 209.4 | 208.6 |
+
+against its DC point, 207.9 mV at typ (operating point, the lead's DC search): ~30 ns
+time constant, 0.7 mV high at 150 ns (~0.02 ps on a carry's kick at -34 ps/V).
+
+**Kept.** The benches' waits stay at 600 cycles (~150 ns) from `uic` (benches/dco.py and
+benches/hops.py START_CYCLES), which hold for this generator at typ; every deck's
+bias-start statement now says that VBN reaches no device of the dco and how VB starts
+(benches/dco.sp, dco_hop.sp, loop.sp, loop_probe.sp, pn.py). benches/pn.py's kicks
+start after ~65 ns, VB then ~12 mV high at typ (not changed, not rerun). The loop deck
+reaches gear 0 ~27 reference cycles (~216 ns) after its start, VB settled by then.
