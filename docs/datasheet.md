@@ -206,9 +206,11 @@ What stands open, in short (the pending list has each row's figure and reason; t
 figures are from the clean-clone CI run of 2711231, 2026-12-22, unless a row says):
 - `hop_kick` (T1): a coarse hop kicks the drawn DCO's phase by up to 23.5 / 14.9 / 35.8 ps
   at typ / slow / fast (bench dco's hops), budget 1 ps; the first attempt at a unit that
-  switches alike (a gate driver a unit cell) reaches 2.0 / 3.3 / 3.0 ps on the schematic;
-  it is drawn on branch wip-draw as analog/dco.sp's dco_coarse (docs/notes/dco-coarse-hop-kick.md,
-  "Drawn").
+  switches alike (a gate driver a unit cell) reaches 2.0 / 3.3 / 3.0 ps on the schematic,
+  the third (bits 1 to 5 in two halves a quarter RF period apart, a diode VB) 0.83 / 0.93 /
+  0.93 ps; the third is drawn on branch wip-draw3 as analog/dco.sp's dco_coarse and kicks
+  1.72 ps at typ on the extracted cell (bench dco, 2026-12-22; slow and fast not run;
+  docs/notes/dco-coarse-hop-kick.md, "Drawn (the third attempt)").
 - `dj_pp`: 71.06 ps at typ (the major carry's kick), 9.50 at slow and 10.47 at fast (the
   pair two codes from the lock code, not learned before the lock), bench `model`'s forced
   hops with each hop's measured kick; the learned neighbouring pairs give 5.0 to 7.1 ps,

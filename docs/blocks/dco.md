@@ -253,8 +253,14 @@ the RF-phase part but landed the net step ~250 ps late: 3.3 / 6.0 / 5.0 ps, wors
 kept (same note). The third attempt, drawn in the cell since (see Coarse above): bits 1
 to 5 in two halves a quarter RF period apart, drivers' PMOS 2.4 um and VB from two
 diodes on VDD: on the schematic (rhigh sink) at most 0.83 / 0.93 / 0.93 ps at typ /
-slow / fast over six RF phases; the drawn cell's figures are under "Drawn" in the same
-note.
+slow / fast over six RF phases. Drawn and extracted (bench dco at typ, branch wip-draw3,
+2026-12-22, run folder build/signoff/shrewdclock.sim.dco/spec/dco/typ; slow and fast not
+run): hop_kick_ps 1.72 (carry 31 <-> 32 -1.22 / -1.72 ps, with the fine jump -0.86 /
+-1.56; one-bit 40 <-> 41 +0.22 / -0.30, with the fine jump +0.12 / -0.33), over row
+hop_kick's 1 ps (docs/notes/dco-hop-kick-third-drawn.md); the same run: f_low 3.690 GHz,
+f_high 4.297 GHz, coarse step at most 11.30 MHz (least 7.18), overlap at least 228.2 %,
+4.0 GHz at code 36 (3.997 GHz at fine 16), fine unit 0.981 MHz, kp_acq / kp_trk 392.9 /
+100.2 kHz, 2.689 mW.
 
 ## Noise
 

@@ -371,3 +371,51 @@ The row is judged on the extracted drawn cell, which still holds dco_coarse: it 
 pending with the drawn cell's figures until this bank is drawn and bench dco hops it;
 the drawn wiring will move the halves' delay and the balance, so the bench's figures
 decide. Third and last recorded attempt at row hop_kick in issue 13.
+
+### Drawn (the third attempt)
+
+**Drawn.** analog/dco.sp's dco_coarse is the third attempt's bank since branch wip-draw3
+(b6c3aa3, 2026-12-22), with one change from analog/dco_coarse_gd.sp: the VB sink is rppd
+0.5u x 200u (m=8) instead of rhigh, which is not among the specification's devices, with
+the diodes searched again for it (MG1 NMOS 0.4u / 1u, MG2 PMOS 8u / 1u, m=8; the lead's
+DC search of 2026-12-22: VB 207.9 / 177.0 / 275.6 mV at typ / slow / fast at DC, against
+the rhigh version's 210.8 / 174.2 / 273.8 and the balance's ~209 / ~173 / ~272).
+layout/dco.tcl draws it with the kit's generators and box/paint: each of bits 1 to 5 as an
+A half (dco_cunit) and a B half (dco_cunitd) of 2^(k-1) unit rows, the B rows with their
+rppd 0.5u x 8u on the PMOS gate's line and the bit's code column beside them; drivers'
+PMOS 2.4u; the diode VB generator below the bank in place of the first attempt's divider,
+follower and sink (layout/README.md). `signoff run signoff/dco.toml`: SIGNOFF PASS (DRC,
+LVS, pex, row tank_wiring 160.21 fF of at most 180). Extracted wiring a unit: G ~4 fF
+(as the first attempt's drawing), the B halves' CKD ~3.6 fF beside the drivers' ~12 fF
+of gate (estimated from its area), C[k] ~2 fF.
+
+**Extracted, typ** (`signoff sim signoff/shrewdclock.toml dco --corner typ`, branch
+wip-draw3 at b6c3aa3, whose bench decks' comments 535c3e0 edited during the run
+(comments only), 2026-12-22, 13.5 minutes, run folder
+build/signoff/shrewdclock.sim.dco/spec/dco/typ; slow and fast not run): the carry sits at
+3.95 GHz (31, fine 16) and the one-bit pair at 4.03 GHz, kicks in ps:
+
+| hop | kick |
+|---|---|
+| 31 -> 32 (fine 16) | -1.22 |
+| 32 -> 31 | -1.72 |
+| (31, 16) -> (32, 8) | -0.86 |
+| (32, 8) -> (31, 16) | -1.56 |
+| 40 -> 41 (fine 16) | +0.22 |
+| 41 -> 40 | -0.30 |
+| (40, 16) -> (41, 7) | +0.12 |
+| (41, 7) -> (40, 16) | -0.33 |
+| 31 -> 40 (not in the row) | +1.42 |
+| hop_kick_ps | **1.72**, row hop_kick missed (at most 1) |
+
+against 23.51 ps for the code-line-biased cell at typ (CI of 2711231) and 0.83 ps for this
+bank on the schematic. The one-bit hops keep their schematic size (+0.22 / -0.30 against
++0.27..+0.31 / -0.38..-0.32); the carry's kicks are both negative, up and down alike,
+where on the schematic they had opposite signs (+0.38..+0.83 / -0.63..-0.09). The bench
+hops at one RF phase a hop, so this run does not tell a part that follows the RF phase
+from one that does not. Not known yet, and not run: whether the drawn B halves' extra
+input capacitance (~30 % on CKD) or the carry's lower frequency (3.95 GHz against the
+~4.2 GHz where the halves' delay was set, the note's "Where it stands") leaves the
+RF-phase parts uncancelled, or the drawn wiring moves the balance VB; the carry at more
+RF phases on the extracted cell would tell. Row hop_kick stays missed on the drawn cell
+(docs/notes/dco-hop-kick-third-drawn.md).
