@@ -17,15 +17,18 @@
 #   the whole height; every bank's tank capacitor sits under its bus, so the bus is its
 #   top plate's wire. The coil terminals (ports OUTP, OUTN) are at the buses' top end,
 #   beside the core. From the bottom up:
-#     VB gen.      below the bank: RD1/RD2 divider, CVM, the follower MVF and its sink
-#                  MVK (gate VBN), CVB (four cap_cmim); VB to the bank on a Metal4 line
-#     coarse bank  63 unit cells (dco_cunit) in rows of 5 um: bit 5 = rows 0-31, bit 4
-#                  32-47, bit 3 48-55, bit 2 56-59, bit 1 60-61, bit 0 62; in each row the
-#                  switch on the axis, CA/CB under the buses, RA/RB (100 um) outward to
-#                  the VB columns, the gate driver split over the row's ends (NMOS left,
-#                  PMOS right) with the row's G line (Metal4) across to the switch's
-#                  gate; the code line C<k> is a Metal3 column at each end joined by
-#                  Metal4 across
+#     VB gen.      below the bank: the sink RG (eight 200 um rppd across the axis), the
+#                  diodes MG2 over MG1 (eight each) left of the axis, CVB (four
+#                  cap_cmim) right of it; VB to the bank on a Metal4 line
+#     coarse bank  63 unit cells in rows of 5 um: bit 5 = rows 0-15 (A) and 16-31 (B),
+#                  bit 4 32-39 / 40-47, bit 3 48-51 / 52-55, bit 2 56-57 / 58-59, bit 1
+#                  60 / 61, bit 0 62 (A); A rows dco_cunit, B rows dco_cunitd (RIN into
+#                  the drivers' input); in each row the switch on the axis, CA/CB under
+#                  the buses, RA/RB (100 um) outward to the VB columns, the gate driver
+#                  just outside the buses (NMOS left, PMOS right) with the row's G line
+#                  (Metal4) across to the switch's gate; a half's input (the code line
+#                  in A, CKD in B) is a Metal3 column at x = +-7.3 joined by Metal4
+#                  across; a bit's code column beside the B rows' RIN at x = 23
 #     fine bank    16 rows of 2.5 um: F<2j> (OUTP) left, F<2j+1> (OUTN) right; Fk leaves
 #                  on Metal2 at the cell's side
 #     prop cell    the tap rows (A halves left, B halves right); its gear logic, RFB and

@@ -43,10 +43,12 @@ at every corner is a held start.
 - `uic` decks (benches/dco.sp, benches/pn.py's kick transients): an `.ic` does not act on
   a node of MOS gates only under `uic` (tried: a diode stand-in with `.ic v(vbn)=0.5`
   started at 0.30 V). They say in words that the lines start at 0 V with every node;
-  this revision of the dco uses neither line. (Since the gate-driven coarse bank, branch
-  wip-draw, 2026-12-22: VBN reaches the gate of the bank's VB sink MVK; VBN is at its
-  point within 5 ns, the bank's VB within ~150 ns, which the dco and hop decks' first
-  windows now wait for: docs/notes/dco-vb-start.md.) benches/bias.sp starts at the zero state
+  this revision of the dco uses neither line. (With the first attempt's gate-driven
+  coarse bank, branch wip-draw, 2026-12-22, VBN reached the gate of the bank's VB sink
+  MVK; since the third attempt's bank, branch wip-draw3, VBN again reaches no device of
+  the dco and the bank's VB comes from two diodes on VDD: from `uic` it overshoots to
+  ~285 mV and is within 1 mV of its point at 150 ns at typ, which the dco and hop decks'
+  first windows wait for: docs/notes/dco-vb-start.md.) benches/bias.sp starts at the zero state
   on purpose (its start-up is what it measures). pn.py's `.noise` decks solve each
   stand-in line alone. The noise sources' `.noise` decks hold every node, VBN too, at
   the transient's value.

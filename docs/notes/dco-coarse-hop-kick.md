@@ -375,7 +375,7 @@ decide. Third and last recorded attempt at row hop_kick in issue 13.
 ### Drawn (the third attempt)
 
 **Drawn.** analog/dco.sp's dco_coarse is the third attempt's bank since branch wip-draw3
-(b6c3aa3, 2026-12-22), with one change from analog/dco_coarse_gd.sp: the VB sink is rppd
+(b6c3aa3, 2026-12-22), with one change from analog/dco_coarse_gd.sp (wip-cunit3, 53b3f4c): the VB sink is rppd
 0.5u x 200u (m=8) instead of rhigh, which is not among the specification's devices, with
 the diodes searched again for it (MG1 NMOS 0.4u / 1u, MG2 PMOS 8u / 1u, m=8; the lead's
 DC search of 2026-12-22: VB 207.9 / 177.0 / 275.6 mV at typ / slow / fast at DC, against
