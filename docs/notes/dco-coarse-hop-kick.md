@@ -419,3 +419,21 @@ input capacitance (~30 % on CKD) or the carry's lower frequency (3.95 GHz agains
 RF-phase parts uncancelled, or the drawn wiring moves the balance VB; the carry at more
 RF phases on the extracted cell would tell. Row hop_kick stays missed on the drawn cell
 (docs/notes/dco-hop-kick-third-drawn.md).
+
+**Cost in the loop deck** (by hand, 2026-12-22: `python3 benches/loop.py --corner typ
+--cycles 24 --dir <run>` with SIGNOFF_HEADER / SIGNOFF_NETLIST / SIGNOFF_CORNER set to a
+header of spice.corner_header('typ') with the bondpad library and analog/coil_pi.sp, and
+the tree's build/extracted/dco_merged.spice with the other blocks' schematics, as
+signoff gives them: by hand without them the bench reads analog/dco.sp, the schematic;
+each tree's own `make layout`; one ngspice thread, beside two other ngspice runs; runs
+/tmp/h4_main/loop_main and /tmp/h4_main/loop_draw3, not kept). Neither run locks in 24
+cycles (not its aim):
+
+| tree | DCO's MOS (merged) | loop deck's transient | a reference cycle | time points | whole run (probe, logic, deck) |
+|---|---|---|---|---|---|
+| /work/main at f0a5113 (code-line-biased bank) | 60 | 193.4 s | 8.06 s | 39,746 | 348 s |
+| wip-draw3 at a9b0926 (this bank) | 89 | 237.2 s | 9.88 s | 39,738 | 430 s |
+
+The same time points cost ~23 % more (4.87 -> 5.97 ms a point): the loop deck costs
+~1.8 s more a reference cycle at 50 steps a DCO cycle, against the issue's aim of no
+more a cycle. Not run: the other corners, a whole loop run.
