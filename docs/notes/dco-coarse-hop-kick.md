@@ -64,7 +64,7 @@ came to -1.0 / +0.7 ps (VB ~0.17 V and still settling, `rd144_typ`), but:
    alone but leaves slow about 40 mV high. The sink, near triode at VB ~0.1 V and more
    so at slow, weakens the fall there.
 
-**After: the first attempt's bank (then analog/dco_coarse_gd.sp, now analog/dco.sp's dco_coarse; `final_typ`, `gen4_slow`, `final_fast`).**
+**After: the first attempt's bank (then analog/dco_coarse_gd.sp, later drawn as analog/dco.sp's dco_coarse on branch wip-draw, replaced by the third attempt's bank since; `final_typ`, `gen4_slow`, `final_fast`).**
 The slow run is of the same coarse bank with the acquisition taps' CS still at 1.6u (the
 proportional cell is parked in these runs).
 
@@ -130,7 +130,7 @@ Q rises in and out; its larger junction and overlap, at 0.1 V rather than VDD, a
 ~0.25 fF of off capacitance: the step falls ~5 % and the span with it. The bank adds
 14 MOS (60 -> 74 in the cell) and ~27 uA at typ for VB.
 
-**Where it stood** (before "Drawn: the first attempt" below). The bank was kept apart in a file of its own (analog/dco_coarse_gd.sp, folded into analog/dco.sp since) and was not drawn:
+**Where it stood** (before the third attempt, "Drawn (the third attempt)" below). The bank was kept apart in a file of its own (analog/dco_coarse_gd.sp; drawn on branch wip-draw, replaced by the third attempt since) and was not drawn:
 analog/dco.sp's code-line-biased dco_coarse stays what layout/dco.tcl draws, what every
 bench simulates and what the loop holds, since the schematic misses the 1 ps budget
 (row hop_kick, on `signoff/pending` with the drawn cell's figures). This is the
@@ -204,9 +204,9 @@ above the extracted cell). 20 MOS (as the first attempt), ~11 uA for VB.
 
 **Not met, and worse than the first attempt** at every corner with a realisable VB
 (3.3 / 6.0 / 5.0 ps against 2.0 / 3.3 / 3.0). The first attempt, the better one, was kept
-(then analog/dco_coarse_gd.sp; analog/dco.sp's dco_coarse since it is drawn); this one's devices are those listed under "Tried" and in item 6
+(then analog/dco_coarse_gd.sp; drawn on branch wip-draw, replaced by the third attempt since); this one's devices are those listed under "Tried" and in item 6
 (VB: two PMOS diodes W 3u L 0.13u from VDD on an rhigh 0.5u x 6u sink, the 1 pF
-decoupling kept). Neither was drawn then (the first is now: "Drawn: the first attempt" below). Second
+decoupling kept). Neither was drawn then (the first is now, "Drawn: the first attempt" below, and the third replaced it, "Drawn (the third attempt)"). Second
 recorded attempt at row hop_kick.
 
 **Next.** The trade in (1) and (2) is one of the closing's spread against its delay,
@@ -290,7 +290,7 @@ A generator of m=1 (~3 uA, `G1D14_*`) sat ~20 mV (typ) to ~35 mV (slow) above it
 while oscillating (carry means -1.0 and -2.8 ps); at m=8 VB while oscillating is its DC
 value within 1 mV (`G8D14_*`, `F_*`).
 
-**The bank (build/hop3/final/dco_coarse_gd.sp, committed as analog/dco_coarse_gd.sp).**
+**The bank (build/hop3/final/dco_coarse_gd.sp, committed as analog/dco_coarse_gd.sp on wip-cunit3; analog/dco.sp's dco_coarse since it is drawn, with an rppd sink: "Drawn (the third attempt)" below).**
 - Unit (both halves): cap_cmim 3u x 3u from each tank node to a switch node; switch
   sg13_lv_nmos W 4u L 0.13u; driver inverter sg13_lv_nmos W 0.5u / sg13_lv_pmos W 2.4u,
   both L 0.39u, one a unit (m = the instance's units); rppd 0.5u x 100u from each switch
@@ -372,7 +372,7 @@ pending with the drawn cell's figures until this bank is drawn and bench dco hop
 the drawn wiring will move the halves' delay and the balance, so the bench's figures
 decide. Third and last recorded attempt at row hop_kick in issue 13.
 
-## Drawn: the first attempt
+## Drawn: the first attempt (replaced by the third)
 
 **What was drawn** (branch wip-draw, 2026-12-22). The first attempt's bank, its devices
 and sizes unchanged, is analog/dco.sp's dco_coarse / dco_cunit (dco_coarse gains VBN,
@@ -425,3 +425,69 @@ nodes' wiring being what the schematic lacks. Not run: the model with the new ki
 keeps the sizes as parameters at the head of the dco_cunit section of layout/dco.tcl
 (`cu(...)`, `vbg(...)`), so a change of driver sizes or of the VB generator is a change
 of those lines and a rerun of `make layout` and `signoff run signoff/dco.toml`.
+
+## Drawn (the third attempt)
+
+**Drawn.** analog/dco.sp's dco_coarse is the third attempt's bank since branch wip-draw3
+(b6c3aa3, 2026-12-22), with one change from analog/dco_coarse_gd.sp (wip-cunit3, 53b3f4c): the VB sink is rppd
+0.5u x 200u (m=8) instead of rhigh, which is not among the specification's devices, with
+the diodes searched again for it (MG1 NMOS 0.4u / 1u, MG2 PMOS 8u / 1u, m=8; the lead's
+DC search of 2026-12-22: VB 207.9 / 177.0 / 275.6 mV at typ / slow / fast at DC, against
+the rhigh version's 210.8 / 174.2 / 273.8 and the balance's ~209 / ~173 / ~272).
+layout/dco.tcl draws it with the kit's generators and box/paint: each of bits 1 to 5 as an
+A half (dco_cunit) and a B half (dco_cunitd) of 2^(k-1) unit rows, the B rows with their
+rppd 0.5u x 8u on the PMOS gate's line and the bit's code column beside them; drivers'
+PMOS 2.4u; the diode VB generator below the bank in place of the first attempt's divider,
+follower and sink (layout/README.md). `signoff run signoff/dco.toml`: SIGNOFF PASS (DRC,
+LVS, pex, row tank_wiring 160.21 fF of at most 180). Extracted wiring a unit: G ~4 fF
+(as the first attempt's drawing), the B halves' CKD ~3.6 fF beside the drivers' ~12 fF
+of gate (estimated from its area), C[k] ~2 fF.
+
+**Extracted, typ** (`signoff sim signoff/shrewdclock.toml dco --corner typ`, branch
+wip-draw3 at b6c3aa3, whose bench decks' comments 535c3e0 edited during the run
+(comments only), 2026-12-22, 13.5 minutes, run folder
+build/signoff/shrewdclock.sim.dco/spec/dco/typ; slow and fast not run): the carry sits at
+3.95 GHz (31, fine 16) and the one-bit pair at 4.03 GHz, kicks in ps:
+
+| hop | kick |
+|---|---|
+| 31 -> 32 (fine 16) | -1.22 |
+| 32 -> 31 | -1.72 |
+| (31, 16) -> (32, 8) | -0.86 |
+| (32, 8) -> (31, 16) | -1.56 |
+| 40 -> 41 (fine 16) | +0.22 |
+| 41 -> 40 | -0.30 |
+| (40, 16) -> (41, 7) | +0.12 |
+| (41, 7) -> (40, 16) | -0.33 |
+| 31 -> 40 (not in the row) | +1.42 |
+| hop_kick_ps | **1.72**, row hop_kick missed (at most 1) |
+
+against 23.51 ps for the code-line-biased cell at typ (CI of 2711231) and 0.83 ps for this
+bank on the schematic. The one-bit hops keep their schematic size (+0.22 / -0.30 against
++0.27..+0.31 / -0.38..-0.32); the carry's kicks are both negative, up and down alike,
+where on the schematic they had opposite signs (+0.38..+0.83 / -0.63..-0.09). The bench
+hops at one RF phase a hop, so this run does not tell a part that follows the RF phase
+from one that does not. Not known yet, and not run: whether the drawn B halves' extra
+input capacitance (~30 % on CKD) or the carry's lower frequency (3.95 GHz against the
+~4.2 GHz where the halves' delay was set, the note's "Where it stands") leaves the
+RF-phase parts uncancelled, or the drawn wiring moves the balance VB; the carry at more
+RF phases on the extracted cell would tell. Row hop_kick stays missed on the drawn cell
+(docs/notes/dco-hop-kick-third-drawn.md).
+
+**Cost in the loop deck** (by hand, 2026-12-22: `python3 benches/loop.py --corner typ
+--cycles 24 --dir <run>` with SIGNOFF_HEADER / SIGNOFF_NETLIST / SIGNOFF_CORNER set to a
+header of spice.corner_header('typ') with the bondpad library and analog/coil_pi.sp, and
+the tree's build/extracted/dco_merged.spice with the other blocks' schematics, as
+signoff gives them: by hand without them the bench reads analog/dco.sp, the schematic;
+each tree's own `make layout`; one ngspice thread, beside two other ngspice runs; runs
+/tmp/h4_main/loop_main and /tmp/h4_main/loop_draw3, not kept). Neither run locks in 24
+cycles (not its aim):
+
+| tree | DCO's MOS (merged) | loop deck's transient | a reference cycle | time points | whole run (probe, logic, deck) |
+|---|---|---|---|---|---|
+| /work/main at f0a5113 (code-line-biased bank) | 60 | 193.4 s | 8.06 s | 39,746 | 348 s |
+| wip-draw3 at 535c3e0 (this bank) | 89 | 237.2 s | 9.88 s | 39,738 | 430 s |
+
+The same time points cost ~23 % more (4.87 -> 5.97 ms a point): the loop deck costs
+~1.8 s more a reference cycle at 50 steps a DCO cycle, against the issue's aim of no
+more a cycle. Not run: the other corners, a whole loop run.
