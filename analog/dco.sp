@@ -40,8 +40,8 @@
 * Level above: analog/dco_tank.sp puts the tank coil (2 nH) across OUTP-OUTN and the
 * degeneration coil (1.2 nH) across LT-LS.
 * Supply and budget: VDD, 3.0 mW at typ (2.7 mW measured at the 4 GHz code with the
-* code-line-biased coarse bank). The coarse bank's VB generator draws ~16 uA at typ
-* (~19 uW; VB / RG, estimated); its drivers draw only while switching; the
+* code-line-biased coarse bank). The coarse bank's VB generator draws 21 uA at typ
+* (~25 uW; operating point, 2026-12-22); its drivers draw only while switching; the
 * proportional cell's FB load draws 23 uA while acquiring only.
 * Control inputs: UP sees ~6 um of gate (two NAND2 inputs); C5..C0 each drive 2^k
 * driver inputs (NMOS 0.5u and PMOS 2.4u at L 0.39u a unit, ~1.13 um2 of gate, ~15 fF
@@ -135,9 +135,15 @@ XB2B VDD VSS VB OUTP OUTN C2 dco_cunitd mu=2
 XB1A VDD VSS VB OUTP OUTN C1 dco_cunit mu=1
 XB1B VDD VSS VB OUTP OUTN C1 dco_cunitd mu=1
 XB0  VDD VSS VB OUTP OUTN C0 dco_cunit mu=1
-* VB -- the switch nodes' DC level, VDD - Vgs(MG1) - |Vgs(MG2)|: 207.9 / 177.0 /
-*       275.6 mV at typ / slow / fast at DC (operating point at each corner, DC search
-*       of 2026-12-22, /work/sink/grid2.py), against the balance's ~209 / ~173 / ~272.
+* VB -- the switch nodes' DC level, VDD - Vgs(MG1) - |Vgs(MG2)|: 166.9 / 136.9 /
+*       229.3 mV at typ / slow / fast at DC (operating point at each corner). The
+*       diodes were searched at DC (2026-12-22, a scratch sweep, not kept) to follow the
+*       schematic's balance (~209 / ~173 / ~272 mV); on the extracted cell the carry's
+*       kicks then came out of one sign both ways (-1.3 / -1.5 / -1.3 ps mean at typ /
+*       slow / fast, RG 200u: the drawn gate and switch-node wiring moves the balance),
+*       and RG was set again on the extracted cell, 200u -> 125u, which lowers VB by
+*       41 / 40 / 46 mV and centres the carry's kicks (at most 0.86 / 0.65 / 0.62 ps over
+*       two RF phases; docs/notes/dco-coarse-hop-kick.md, "Drawn (the third attempt)").
 *       VDD's -60 / +60 mV at the corners carries most of the move; the two diodes'
 *       drop, ~2 uA a finger, stays within a few mV over the corners. m=8 keeps VB's
 *       source resistance at a few kOhm: the third attempt's m=1 generator sat 20 to
@@ -146,10 +152,11 @@ XB0  VDD VSS VB OUTP OUTN C0 dco_cunit mu=1
 XMG1 VDD VDD NG VSS sg13_lv_nmos w=0.4u l=1u ng=1 m=8
 * MG2  PMOS diode below it, W=8u L=1u (m=8), drain and gate at VB, bulk at VDD
 XMG2 VB VB NG VDD sg13_lv_pmos w=8u l=1u ng=1 m=8
-* RG   the sink, rppd 0.5u x 200u (m=8: ~13 kOhm at typ, ~16 uA): the specification's
-*      devices have no rhigh (the third attempt's sink); with rppd's small tempco the
-*      diodes' sizes above were searched again so that VB keeps the balance
-XRG VB VSS VSS rppd w=0.5u l=200u m=8
+* RG   the sink, rppd 0.5u x 125u (m=8: ~8 kOhm at typ; 21 / 15 / 32 uA at typ / slow / fast): the specification's
+*      devices have no rhigh (the third attempt's sink on the schematic); with rppd's
+*      small tempco the diodes' sizes above were searched again, and its length sets
+*      VB's level on the drawn cell (above)
+XRG VB VSS VSS rppd w=0.5u l=125u m=8
 * CVB  VB decoupling, cap_cmim 4 x 13u x 13u (~1 pF): a carry's net switch charge
 *      moves VB by a few mV (~5 fC for each unit that switches, mostly cancelled
 *      between the units going in and out)

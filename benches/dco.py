@@ -52,9 +52,10 @@ The bias lines, the coarse bank's switch nodes (rppd, ~1 ns) and the proportiona
 cell's taps settle within a few ns; the coarse bank's VB (1 pF, analog/dco.sp
 dco_coarse) does not: from uic its two diodes lift it to ~285 mV within 5 ns, above its
 point, and its rppd sink brings it down with a ~30 ns time constant (extracted cell at
-typ: 256 mV at 20 ns, 226 at 50, 211.4 at 100, 208.6 at 150; its DC point 207.9;
-docs/notes/dco-vb-start.md). The first window therefore waits START_CYCLES = 600
-cycles (~150 ns; 104 before the gate-driven bank).
+typ with the sink at 200u: 256 mV at 20 ns, 226 at 50, 211.4 at 100, 208.6 at 150;
+its DC point 207.9; docs/notes/dco-vb-start.md; the drawn 125u sink's point is 166.9 mV
+and its time constant ~40 % shorter). The first window therefore waits START_CYCLES =
+600 cycles (~150 ns; 104 before the gate-driven bank).
 """
 import argparse
 import os

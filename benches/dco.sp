@@ -35,9 +35,10 @@ XMBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 * dco (the core is self-biased; the coarse bank makes its VB from VDD, analog/dco.sp
 * dco_coarse); the stand-in stays as in the level above. The bank's VB (1 pF) has no .ic (under
 * uic a kit cap_cmim's inner node holds it): from 0 V its two diodes lift it to
-* ~285 mV within 5 ns and its rppd sink brings it down to its point (207.9 mV at typ,
-* DC) with a ~30 ns time constant, 208.6 mV at 150 ns (extracted cell at typ,
-* docs/notes/dco-vb-start.md), which the first window waits for (benches/dco.py
+* ~285 mV within 5 ns and its rppd sink brings it down to its point with a ~30 ns time
+* constant (extracted cell at typ with the sink at 200u: 208.6 mV at 150 ns against
+* 207.9 at DC, docs/notes/dco-vb-start.md; the drawn 125u sink's point is 166.9 mV and
+* its time constant ~40 % shorter), which the first window waits for (benches/dco.py
 * START_CYCLES).
 
 *** STIMULUS ***********************************************************************

@@ -208,7 +208,7 @@ set cu(ld)  0.39   ;# drivers' L
 set cu(rin) 8.0    ;# the B halves' input resistor RIN, rppd 0.5 um x this
 set vbg(mg1) {w 0.4 l 1.0}   ;# MG1, NMOS diode from VDD (eight)
 set vbg(mg2) {w 8.0 l 1.0}   ;# MG2, PMOS diode to VB (eight)
-set vbg(rg)  200.0           ;# RG, the sink, rppd 0.5 um x this (eight)
+set vbg(rg)  125.0           ;# RG, the sink, rppd 0.5 um x this (eight); 125 (200 before) centres the extracted carry
 set vbg(cvb) 13.0  ;# CVB, cap_cmim side, four of them
 # Columns of the bank (|x|, um): the drivers just outside the tank buses (NMOS on the
 # left, PMOS on the right) with their code columns (Metal3) inside them, the left ptap

@@ -54,10 +54,10 @@ Metal2 line from x = 13.4 um) leads out to the bit's code column at x = 23.0 um 
 up from the A half's first row, where the A half's Metal4 across reaches it). A half's
 G lines are joined by Metal3 on the axis, its switch nodes at x = +-6.6.
 
-The VB generator (sizes in `vbg(...)`), below the bank: RG, eight 200 um rppd across the
+The VB generator (sizes in `vbg(...)`), below the bank: RG, eight 125 um rppd (200 um until the extracted carry was centred) across the
 axis in rows of 1.2 um under the VB line (Metal4, joining the VB columns), their left
-ends on a Metal2 column at x = -100.24 um (VSS: up to the bank's ptap columns, down to
-the generator's VSS line), their right ends on one at x = +100.24 um up to the VB line.
+ends on a Metal2 column at x = -62.74 um (VSS: up to the bank's ptap columns, down to
+the generator's VSS line), their right ends on one at x = +62.74 um up to the VB line.
 Under the VSS (Metal1) and VDD (Metal3) lines, left of the axis from x = -14 um: the
 eight MG2 (PMOS diodes 8/1 um, in one NWell with an NTAP column at each side, to VDD)
 over the eight MG1 (NMOS diodes 0.4/1 um, a ptap strip under them); each row's drains

@@ -58,12 +58,14 @@ from its extraction.
   (4.2 kOhm) a unit into its drivers' inputs, a quarter RF period later at ~4.2 GHz, so
   that the RF-phase parts of the two halves' closings cancel; bit 0 is one A unit. VB is
   VDD - Vgs(MG1) - |Vgs(MG2)|: an NMOS diode (0.4/1 um) and a PMOS diode (8/1 um), each
-  m = 8, on an rppd sink RG (0.5 x 200 um, m = 8), decoupled by 1 pF (CVB, four 13 um
-  cap_cmim): 207.9 / 177.0 / 275.6 mV at typ / slow / fast at DC, on the balance of the
-  drivers' P/N ratio (~209 / ~173 / ~272 mV, where a unit going in and one going out
-  change C at the same instant). One unit, small-signal at 4 GHz (schematic, the note's
-  third attempt, VB 211 mV): Q in / out 24.7 / 17.0 at typ, step 4.30 fF; ~16 uA for VB at
-  typ (estimated from VB and RG); 35 MOS (coarse; 20 in the first attempt) and 5 rppd in
+  m = 8, on an rppd sink RG (0.5 x 125 um, m = 8), decoupled by 1 pF (CVB, four 13 um
+  cap_cmim): 166.9 / 136.9 / 229.3 mV at typ / slow / fast at DC (21 / 15 / 32 uA). The
+  diodes were sized for the schematic's balance of the drivers' P/N ratio (~209 / ~173 /
+  ~272 mV, where a unit going in and one going out change C at the same instant) with
+  RG 200u; the drawn wiring moves that balance down by ~40 mV, and RG's length was set
+  again on the extracted cell (docs/notes/dco-coarse-hop-kick.md, "The sink set again on
+  the extracted cell"). One unit, small-signal at 4 GHz (schematic, the note's
+  third attempt, VB 211 mV): Q in / out 24.7 / 17.0 at typ, step 4.30 fF; 35 MOS (coarse; 20 in the first attempt) and 5 rppd in
   the B halves' inputs.
 - Fine: 32 sg13_lv_nmos varactors (rfmode=1, W = 0.65 um L = 0.26 um), gate on the
   tank, source/drain on F[k]; one device per unit, alternating between OUTP and OUTN

@@ -491,3 +491,47 @@ cycles (not its aim):
 The same time points cost ~23 % more (4.87 -> 5.97 ms a point): the loop deck costs
 ~1.8 s more a reference cycle at 50 steps a DCO cycle, against the issue's aim of no
 more a cycle. Not run: the other corners, a whole loop run.
+
+**The sink set again on the extracted cell** (2026-12-22). The drawn cell at RG 200u ran
+hop_kick 1.72 / 1.96 / 1.40 ps at typ / slow / fast (bench dco at typ above; slow and
+fast: `signoff sim signoff/shrewdclock.toml dco --corner C` of 535c3e0's tree, 2026-12-22),
+every carry kick negative, up and down alike: the mean of the four carry hops was -1.34 /
+-1.54 / -1.29 ps, a skew between the units going in and out that the drawn wiring adds
+(the first attempt's drawing showed the same, "Drawn: the first attempt"). Method: the
+same hops (`benches/hops.py`'s run, the corner's signoff header and the extracted cell
+of that run), with one device of the extracted netlist edited by text, the sink's length
+or the drivers' PMOS width (the drawn wiring kept), and for RG 125u the hops also
+shifted by 62 and 125 ps (two RF phases; 0 and 125 ps meet the same sin 2 theta). Runs
+by hand, not kept. Carry kicks up / down / with the fine jump up / down, and the worst
+one-code hop, ps:
+
+| edit | VB at DC, mV (typ / slow / fast) | typ | slow | fast |
+|---|---|---|---|---|
+| none (RG 200u, PMOS 2.4u) | 207.9 / 177.0 / 275.6 | -1.22 / -1.72 / -0.86 / -1.56: 1.72 | -1.10 / -1.54 / -1.56 / -1.96: 1.96 | -1.07 / -1.37 / -1.40 / -1.32: 1.40 |
+| RG 160u | ~188 / ~157 / ~254 | -0.77 / -1.28 / -0.26 / -1.31: 1.31 | -0.23 / -1.01 / -0.81 / -0.87: 1.01 | -0.75 / -0.92 / -1.00 / -1.06: 1.06 |
+| RG 130u | 170.3 / 140.1 / 233.1 | -0.41 / -0.70 / +0.04 / -0.94: 0.94 | +0.20 / -0.62 / +0.46 / -0.41: 0.62 | -0.35 / -0.57 / -0.50 / -0.62: 0.62 |
+| RG 125u, two phases | 166.9 / 136.9 / 229.3 | -0.34..+0.34 / -0.58..-0.40 / -0.41..+0.08 / -0.86..-0.32: **0.86** | +0.21..+0.63 / -0.49..+0.09 / +0.03..+0.65 / -0.47..0.00: **0.65** | -0.53..-0.28 / -0.52..-0.46 / -0.41..-0.31 / -0.62..-0.55: **0.62** |
+| PMOS 2.8u (RG 200u) | | -0.49 / -1.15 / +0.18 / -1.06: 1.15 | +0.32 / -0.27 / -0.43 / -0.45: 0.45 | -0.44 / -0.97 / -0.87 / -1.00: 1.00 |
+| PMOS 3.2u (RG 200u) | | +0.17 / -0.65 / +1.05 / -0.51: 1.05 | +1.43 / +0.72 / +0.57 / +0.67: 1.43 | +0.16 / -0.62 / -0.37 / -0.55: 0.62 |
+
+The one-bit hops stayed at +0.13 to +0.43 / -0.17 to -0.42 ps in every row. Per mV of VB
+lower the carry's mean rose by ~0.027 / 0.047 / 0.022 ps at typ / slow / fast; per um of
+PMOS by ~1.7 / ~3 / ~1.2 ps: both favour slow alike, so neither centres the three
+corners at once, and the lowest worst mean over the corners lies near VB 40 to 45 mV
+below RG 200u's. **RG 125u is drawn** (analog/dco.sp XRG, layout/dco.tcl `vbg(rg)`); the
+PMOS stays 2.4u. Bench dco on the redrawn cell (`signoff sim signoff/shrewdclock.toml dco
+--corner C`, main's working tree with RG 125u drawn, 2026-12-22, one RF phase a hop;
+`signoff run signoff/dco.toml` SIGNOFF PASS on the same tree), ps:
+
+| hop | typ | slow | fast |
+|---|---|---|---|
+| carry_up / carry_down | -0.34 / -0.58 | +0.25 / -0.49 | -0.30 / -0.52 |
+| carry_jump_up / carry_jump_down | +0.10 / -0.78 | +0.63 / -0.27 | -0.41 / -0.62 |
+| **hop_kick_ps** (at most 1) | **0.78, met** | **0.63, met** | **0.62, met** |
+
+The same runs: f_low / f_high 3.690 / 4.296, 3.562 / 4.203 and 3.826 / 4.380 GHz; coarse
+step at most 11.29 / 12.30 / 9.94 MHz; overlap at least 228.1 / 179.5 / 313.2 %;
+kp_acq 391.6 / 405.3 / 370.6 kHz; rows dco_low, dco_high, band_overlap, coarse_step and
+hop_kick met at every corner. Row hop_kick is met on the drawn, extracted cell at the
+third recorded attempt, with 0.22 to 0.38 ps to spare at the bench's RF phase; over the
+two phases run above the worst was 0.86 ps (typ).
