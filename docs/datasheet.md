@@ -203,36 +203,38 @@ Nothing here is signed off: only a `signoff run` whose last line is SIGNOFF PASS
 What is not built or not met is in `signoff/pending`, each row with its reason and best
 figure; the review table is docs/review.md.
 What stands open, in short (the pending list has each row's figure and reason; the
-figures are from the clean-clone CI run of 2711231, 2026-12-22, unless a row says):
-- `hop_kick` (T1): a coarse hop kicks the drawn DCO's phase by up to 23.5 / 14.9 / 35.8 ps
-  at typ / slow / fast (bench dco's hops), budget 1 ps; the first attempt at a unit that
-  switches alike (a gate driver a unit cell) reaches 2.0 / 3.3 / 3.0 ps on the schematic,
-  the third (bits 1 to 5 in two halves a quarter RF period apart, a diode VB) 0.83 / 0.93 /
-  0.93 ps; the third is drawn on branch wip-draw3 as analog/dco.sp's dco_coarse and kicks
-  1.72 ps at typ on the extracted cell (bench dco, 2026-12-22; slow and fast not run;
-  docs/notes/dco-coarse-hop-kick.md, "Drawn (the third attempt)").
-- `dj_pp`: 71.06 ps at typ (the major carry's kick), 9.50 at slow and 10.47 at fast (the
-  pair two codes from the lock code, not learned before the lock), bench `model`'s forced
-  hops with each hop's measured kick; the learned neighbouring pairs give 5.0 to 7.1 ps,
-  no hops 4.1 to 4.4 ps. Three attempts.
-- `model_agreement`: 45.4 % at slow (typ 8.6, fast 6.5; bench `loop`): the figure moves
+figures are from the clean-clone CI run of 0ecd37b, 2026-12-22, unless a row says):
+- That run ended with bench `model`'s typ run stopped at its 45-minute limit before a
+  figure (its phase-noise part's `.noise` decks need gmin stepping at every DC solution
+  with the third coarse bank drawn; docs/notes/model-typ-pn-timeout.md): jitter_rms,
+  the lock time, the monitor rows, phase_hit, dj_pp and relock have no typ figure from
+  it, and the rows judged at typ fail there (signoff/pending `model_typ_time`).
+- `hop_kick` (T1) is met on the drawn, extracted DCO: 0.78 / 0.63 / 0.62 ps at typ /
+  slow / fast (bench dco's hops), budget 1 ps, the third recorded attempt at the coarse
+  unit (docs/notes/dco-coarse-hop-kick.md); 23.5 / 14.9 / 35.8 ps before it.
+- `dj_pp`: 7.463 ps at slow and 8.508 at fast (typ not measured, above); the hops' kicks
+  are now 0.16 to 0.55 ps and the learned pairs' hops give 3.9 to 4.0 ps; what is left is
+  the pair two codes from the lock code, not learned before the lock (7.3 to 7.5 ps at
+  slow). Three attempts.
+- `model_agreement`: 21.9 % at fast (typ 7.7, slow 2.6; bench `loop`): the figure moves
   with where the step lands in the locked delta-sigma pattern (T4, issue 14).
-- `logic_setup_slack`: -6.553 ns at slow, -0.739 at fast on UPD's half-cycle path (bench
-  flow; -5.93 ns before the learning hops and the ride); an RTL restructure reached
+- `logic_setup_slack`: on UPD's half-cycle path (bench flow; the figure is in the
+  results table; -6.553 ns at slow in the run of 2711231); an RTL restructure reached
   -1.36 ns but put the power row over 24 mW (docs/notes/flow-setup-rtl-restructure.md).
-  Hold (+0.077 ns) and DRC (0) meet their rows.
 - L7: the DCO's current-reuse PMOS sit 0.24 to 0.29 V above threshold and its current
   follows the corner (docs/notes/dco-l7-subthreshold.md: three attempts).
 - `dco_rfmode`: the benches simulate the project's own merge of Magic's extraction,
   which keeps the schematic's rfmode on the core pairs; signoff's own extraction marks
   them rfmode=1 (docs/notes/dco-extracted-rfmode.md).
-- stretch rows: `relock` 3.224 us at fast, 2.112 at slow, 2.056 at typ over 2 us (a
+- The coarse bank costs the transistor loop deck ~23 % more a time point (its 35 MOS for
+  6); the loop bench took 56.8, 56.0 and 58.2 minutes at typ, slow and fast in that run.
+- stretch rows: `relock` 3.152 us at fast, 1.800 at slow (met), typ not measured (a
   relock across an unlearned pair makes the learning hops again,
-  docs/notes/relock-learning-hops.md); `fabric_duty` misses at slow: 50.91 % +- 3 x
-  7.05 % with mismatch, on the schematic (bench fabric; docs/notes/fabric-c2c-replica-mismatch.md).
+  docs/notes/relock-learning-hops.md); `fabric_duty` misses at slow with mismatch, on
+  the schematic (bench fabric; docs/notes/fabric-c2c-replica-mismatch.md).
 - R3: four acquisition starts at slow with the coarse step 30 % off still break (model).
-- Third review: T2, T7 and T8 are fixed (docs/review.md); T1 open (above); T3 to T6 are
-  issue 14's (signoff/pending).
+- Third review: T1, T2, T7 and T8 are fixed (docs/review.md); T3 to T6 are issue 14's
+  (signoff/pending).
 
 ### The release run
 

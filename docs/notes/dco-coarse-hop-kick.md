@@ -535,3 +535,9 @@ kp_acq 391.6 / 405.3 / 370.6 kHz; rows dco_low, dco_high, band_overlap, coarse_s
 hop_kick met at every corner. Row hop_kick is met on the drawn, extracted cell at the
 third recorded attempt, with 0.22 to 0.38 ps to spare at the bench's RF phase; over the
 two phases run above the worst was 0.86 ps (typ).
+
+**In the clean-clone CI run of 0ecd37b** (2026-12-22): bench dco printed the same
+hop_kick, 0.78 / 0.63 / 0.62 ps at typ / slow / fast (met); bench loop locked at every
+corner and took 56.8, 56.0 and 58.2 minutes at typ, slow and fast (55.1, 50.1 and 52.0 in
+the run of 2711231 with the code-line-biased bank); bench model's typ run ended at its
+limit (docs/notes/model-typ-pn-timeout.md).
