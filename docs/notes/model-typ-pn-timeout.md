@@ -14,10 +14,14 @@ bench `dco_pn` at slow 20.5 minutes, all within their limits.
 ngspice's dynamic gmin stepping (640 "gmin stepping completed" notes in that run's
 noise.log, two for each analysis; the slow `dco_pn` run's noise.log has none). One
 analysis's operating point, cut from that deck and run alone (by hand, 2026-12-22), took
-2.8 s with gmin stepping; `.options itl1=1000` did not remove it (15 s). The deck holds
-the nodes of the extracted cell with the third attempt's coarse bank (35 MOS, 34 rppd in
-the bank against 6 MOS and 12 rppd before, docs/notes/dco-coarse-hop-kick.md); which of
-its nodes the direct Newton solve trips on is not found yet. pn.py also still takes its
+2.8 s with gmin stepping; `.options itl1=1000` did not remove it (15 s). With the holds of
+the coarse bank's 40 nodes taken out of that deck (their nodes then solved freely) it
+still needed gmin stepping (3.7 s), so the bank's held nodes are not the cause by
+themselves; whether the typ deck of the code-line-biased cell needed gmin stepping too
+was not checked (that run's folder is not on this machine), and which node the direct
+Newton solve trips on is not found yet. The deck holds the nodes of the extracted cell
+with the third attempt's coarse bank (35 MOS, 34 rppd in the bank against 6 MOS and 12
+rppd before, docs/notes/dco-coarse-hop-kick.md). pn.py also still takes its
 bias cycle after 260 DCO cycles from `uic`, when the bank's VB has not settled
 (docs/notes/dco-vb-start.md).
 
