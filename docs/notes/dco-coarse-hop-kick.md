@@ -485,7 +485,7 @@ cycles (not its aim):
 
 | tree | DCO's MOS (merged) | loop deck's transient | a reference cycle | time points | whole run (probe, logic, deck) |
 |---|---|---|---|---|---|
-| /work/main at f0a5113 (code-line-biased bank) | 60 | 193.4 s | 8.06 s | 39,746 | 348 s |
+| main at f0a5113 (code-line-biased bank) | 60 | 193.4 s | 8.06 s | 39,746 | 348 s |
 | wip-draw3 at 535c3e0 (this bank) | 89 | 237.2 s | 9.88 s | 39,738 | 430 s |
 
 The same time points cost ~23 % more (4.87 -> 5.97 ms a point): the loop deck costs
