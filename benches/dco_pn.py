@@ -9,12 +9,13 @@ and works in $SIGNOFF_DIR; by hand it writes the corner's header itself and work
 --dir, else build/runs/dco_pn_<corner>. It exits non-zero when a simulation fails.
 
 The method is benches/pn.py's (Hajimiri and Lee's ISF theory): a short code search at
-50 steps a cycle for the coarse code nearest 4.0 GHz at fine 16, then two ngspice
-processes at a time:
+50 steps a cycle for the coarse code nearest 4.0 GHz at fine 16, then three ngspice
+processes at a time, each from 600 DCO cycles of start-up (uic):
   kicks_tank  24 kicks of 10 fC into OUTP, then 24 into OUTN (trap, 200 steps a cycle)
-  bias_cycle  one cycle with every node saved, 32 bias points
-  noise       .noise at each bias point with the dco cell's nodes held (Sparse solver)
   kicks_cm    16 kicks into each of LT and LS
+  bias_cycle  one cycle with every node saved, 32 bias points, then
+  noise       .noise at each bias point with the dco cell's nodes held (Sparse solver;
+              the stand-in's VBN and VBP started from the bias cycle by .nodeset)
 Printed (name = number): pn_1mhz_dbc (the row: every source of the deck, the bench's
 bias_cgm stand-in on VBN/VBP included), pn_1mhz_cell_dbc (the cell and its coils
 without the stand-in), each source group's part
@@ -84,6 +85,7 @@ def main():
     for df in (1e4, 1e5, 1e6, 1e7, 6.25e7):
         print(f"# L({df:g} Hz) = {pn.l_dbc(r['a2'], r['a3'], df):.1f} dBc/Hz")
     print(f"pn_1mhz_dbc = {r['pn_1mhz_dbc']:.2f}")
+    print(f"# .noise operating points: {r['noise_ops']}, {r['noise_ops_gmin']} of them with gmin stepping")
     print("# times: " + ", ".join(f"{k} {v:.0f}" for k, v in r["times_s"].items()))
     print(f"bench_wall_min = {(time.time() - t0) / 60:.1f}")
     print(f"# run folder: {workdir}")

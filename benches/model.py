@@ -48,7 +48,8 @@ design review R3, R7, R9, R11, T1, T2, T7; second review case 2):
     edges) and its integral; the plot pn_sources.png in the run folder (phase noise by
     source); and a time-domain check: the same sources drawn (seeded) into
     model/loop.py's loop locked in tracking at TD_FRACTIONS lock frequencies across a
-    fine unit (the DCO's white part only), TD_CYCLES cycles each;
+    fine unit (the DCO's white part only), TD_CYCLES cycles each; the row takes the
+    worse of the linearised figure and the time-domain check's (review T5);
     then fits model/loop.py's Dco to the measured figures (benches/loop.py `fitted_dco`)
     and runs the model noise-free (model/loop.py's Logic, the logic's filter, hop and
     gears, with the register defaults of model/registers.toml; the detector with the
@@ -127,7 +128,10 @@ Figures (name = number; the units are in the names):
   dj_pp_nohop_ps, dj_pp_hop_ps, dj_pp_ps
   jitter_rms_ps            (typ) integrated jitter 10 kHz .. 62.5 MHz of the DCO's edges
                            (the same in seconds for the 2.0 GHz fabric clock, up to the
-                           divide-by-2's and the spine's own edge noise), all sources (RSS)
+                           divide-by-2's and the spine's own edge noise): the worse of
+                           jitter_lin_ps and jitter_td_ps (review T5)
+  jitter_lin_ps            the linearised model's figure, all sources (RSS); the shares
+                           below are its own
   jitter_dco_ps, jitter_ref_ps, jitter_pd_ps, jitter_div_ps, jitter_dsm_ps, jitter_bb_ps
                            each source's share: DCO, reference floor, detector with the
                            replica path, divider chain, delta-sigma, bang-bang residue
@@ -135,7 +139,7 @@ Figures (name = number; the units are in the names):
   loop_bw_mhz, loop_peak_db   where |G/(1+G)|^2 falls to 1/2, and its peak
   dco_pn_1mhz_dbc          the DCO's L(1 MHz) at the lock code (benches/pn.py)
   pd_sigma_fs, div_sigma_fs   the detector's and the divider chain's timing noise a cycle
-  jitter_seq_ps            jitter_rms_ps without the hold (the DCO sampled at clk_fb's edges)
+  jitter_seq_ps            jitter_lin_ps without the hold (the DCO sampled at clk_fb's edges)
   jitter_td_ps, sigma_t_td_ps, td_lock_share_min   the time-domain check: worst over the
                            lock frequencies, and the least share of its cycles with lock up
   hop_kicks_measured       1 when the kicks come from this run's hop transient, 0 when
@@ -167,6 +171,7 @@ import importlib.util
 import json
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -684,35 +689,60 @@ def phase_hit_figures(runs):
 
 def measure_all(workdir, corner):
     """Every transistor figure the fit needs; returns (probe, tc, temps, pd, noise) (noise:
-    None outside JITTER_CORNERS)."""
+    None outside JITTER_CORNERS). At JITTER_CORNERS the DCO's phase noise (three ngspice
+    processes, the longest part) runs in the background from the start, beside the
+    probe, the temperature runs and the detector's decks (one process)."""
     vdd = spice.corner_vdd(corner)
+    dco_job = start_dco_noise(workdir, corner) if corner in JITTER_CORNERS else None
     probe = loop_bench.dco_probe(workdir / "probe", corner, [])
     probe["coarse_steps_hz"].update(wider_steps(workdir / "span", corner, probe))
     tc, f_t = dco_tc(workdir / "tc", corner, probe)
     flip0, flip1 = pd_flip_search(workdir / "pd", corner, vdd)
     t_upd = pd_upd_timing(workdir / "pd", corner, vdd, flip0, flip1)
     pd = dict(flip0_ps=flip0, flip1_ps=flip1, t_upd_ps=t_upd)
-    nz = measure_noise(workdir, corner) if corner in JITTER_CORNERS else None
+    nz = measure_noise(workdir, corner, dco_job) if dco_job else None
     return probe, tc, f_t, pd, nz
 
 
-def measure_noise(workdir, corner):
+def start_dco_noise(workdir, corner):
+    """benches/pn.py's dco_noise in a background thread (its own code search, nearest
+    4.0 GHz at fine 16, on the dco cell with its coils as pn.py builds it); measure_noise
+    joins it."""
+    import pn  # benches/pn.py (imported here: only the jitter's corners need it)
+    job = dict(t0=time.time())
+
+    def run():
+        try:
+            job["result"] = pn.dco_noise(workdir / "pn", corner,
+                                         log=lambda m: print(m if m.startswith("#") else f"# {m}", file=sys.stderr))
+        except Exception as err:  # reported by measure_noise: the bench fails
+            job["error"] = err
+        job["t1"] = time.time()
+
+    job["thread"] = threading.Thread(target=run, daemon=True)
+    job["thread"].start()
+    return job
+
+
+def measure_noise(workdir, corner, dco_job):
     """The loop's noise sources through the transistor netlists: the detector's and the
     divider chain's white timing noise (benches/noise_sources.py) and the DCO's phase
-    noise at the coarse code nearest 4.0 GHz (benches/pn.py dco_noise: impulse sensitivity
-    and .noise). Returns a dict for save_measured."""
-    import pn  # benches/pn.py (imported here: only the jitter's corners need it)
+    noise at the coarse code nearest 4.0 GHz (dco_job: benches/pn.py dco_noise, impulse
+    sensitivity and .noise, started by start_dco_noise). Returns a dict for save_measured."""
     t0 = time.time()
     pdn = noise_sources.detector_noise(workdir / "noise_pd", corner)
     divn = noise_sources.divider_noise(workdir / "noise_div", corner)
     noise_sources.print_edges("detector", pdn["edges"])
     noise_sources.print_edges("divider", divn["edges"])
     t1 = time.time()
-    # the code: dco_noise's own search (nearest 4.0 GHz at fine 16, its kicks' period
-    # follows from it), on the dco cell with its coils as benches/pn.py builds it
-    dn = pn.dco_noise(workdir / "pn", corner, log=lambda m: print(m if m.startswith("#") else f"# {m}",
-                                                                     file=sys.stderr))
-    print(f"# noise sources: detector and divider {t1 - t0:.0f} s, DCO {time.time() - t1:.0f} s", file=sys.stderr)
+    dco_job["thread"].join()
+    if "error" in dco_job:
+        raise RuntimeError(f"DCO phase noise: {dco_job['error']}")
+    dn = dco_job["result"]
+    print(f"# noise sources: detector and divider {t1 - t0:.0f} s; DCO {dco_job['t1'] - dco_job['t0']:.0f} s "
+          f"(beside the other decks), waited for it {time.time() - t1:.0f} s", file=sys.stderr)
+    print(f"# DCO .noise operating points: {dn['noise_ops']}, {dn['noise_ops_gmin']} of them with gmin stepping",
+          file=sys.stderr)
     return dict(sigma_pd_s=pdn["sigma_s"], sigma_div_s=divn["sigma_s"], pd_pin_skew_ps=pdn["pin_skew_ps"],
                 edges={e["name"]: e["sigma_s"] for e in pdn["edges"] + divn["edges"]},
                 dco=dict(f0_hz=dn["f0_hz"], code=dn["code"], pn_1mhz_dbc=dn["pn_1mhz_dbc"], a2=dn["a2"], a3=dn["a3"],
@@ -730,7 +760,7 @@ def jitter_run(probe, pd, nz, workdir, corner):
     dn = nz["dco"]
     src = loop_noise.make_sources(g, nz["sigma_pd_s"], nz["sigma_div_s"], loop_noise.dco_psd(dn["a2"], dn["a3"]))
     res = loop_noise.jitter(g, src)
-    fig = {"jitter_rms_ps": res["total_rms_s"] * 1e12}
+    fig = {"jitter_lin_ps": res["total_rms_s"] * 1e12}
     for name in ("dco", "ref", "pd", "div", "dsm", "bb"):
         fig[f"jitter_{name}_ps"] = res["rms_s"][name] * 1e12
     fig["sigma_t_ps"] = res["sigma_x_s"] * 1e12
@@ -761,6 +791,9 @@ def jitter_run(probe, pd, nz, workdir, corner):
     fig["jitter_td_ps"] = max(r["rms_s"] for r in td) * 1e12
     fig["sigma_t_td_ps"] = max(r["sigma_x_s"] for r in td) * 1e12
     fig["td_lock_share_min"] = min(r["lock_share"] for r in td)
+    # the row carries the worse of the two views: the linearised model sees the delta-sigma
+    # as white quantisation noise, the time-domain run its idle patterns (review T5)
+    fig["jitter_rms_ps"] = max(fig["jitter_lin_ps"], fig["jitter_td_ps"])
     run = "/".join(Path(workdir).resolve().parts[-3:])
     title = (f"shrewdclock {corner}: phase noise by source at the DCO (4.0 GHz), model/noise.py\n"
              f"sigma_t {fig['sigma_t_ps']:.3f} ps, K_bb {fig['k_bb_per_ps']:.3f}/ps, loop "

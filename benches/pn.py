@@ -262,7 +262,8 @@ DUT_PREFIX = "xdut.xdco."                            # nodes inside the dco cell
 KICK_FC = 10.0             # kick charge [fC]: ~5 mrad at a tank node, ~1 % of the swing
 KICK_PS = 3.0              # kick width (flat 2 ps, 1 ps edges): ~1/80 cycle
 STEPS = 200                # time steps a DCO cycle (trap), as for jitter
-START_CYCLES = 260         # start-up before the first kick or the bias cycle
+START_CYCLES = 600         # start-up before the first kick or the bias cycle: the coarse
+                           # bank's VB settles from uic in ~150 ns (benches/dco.py's wait)
 START_KICK_EVERY = 16      # start kicks every 16 cycles ...
 START_KICKS_UNTIL = 160    # ... up to cycle 160
 SETTLED = 0.05             # swing before the first kick within 5 % of the end's (0.4 dB in L)
@@ -298,9 +299,11 @@ def bench_lines(code, fine=16, extra=()):
         "* line alone, a current into its diode. Neither line reaches a device of the dco (the",
         "* core is self-biased; the coarse bank makes its VB from VDD). From uic the bank's VB",
         "* overshoots to ~285 mV and comes down to its point in ~150 ns (docs/notes/dco-vb-start.md;",
-        "* the kicks start after START_CYCLES, ~65 ns, VB then ~12 mV high at typ); the .noise",
-        "* decks hold VB, a node of the dco cell, at the transient's value",
-        "* (docs/notes/bench-bias-start.md)",
+        "* the kicks and the bias cycle start after START_CYCLES, ~150 ns, VB then within ~1 mV",
+        "* of its point at typ); the .noise decks hold VB, a node of the dco cell, at the",
+        "* transient's value, and start VBN and VBP from it with .nodeset: a current into a",
+        "* diode from 0 V trips the direct solve (docs/notes/model-typ-pn-timeout.md,",
+        "* docs/notes/bench-bias-start.md)",
     ]
     lines += [f"V{n} {n.lower()} 0 {{{lv[n]}*vdd}}" for n in dco.CONTROLS]
     lines += list(extra)
@@ -398,7 +401,8 @@ def run_kicks(workdir, corner, cells, code, period_s, nodes, counts, name):
 
 def run_bias_cycle(workdir, corner, cells, code, period_s, name="bias_cycle"):
     """The oscillator after START_CYCLES with every node saved over its last two
-    cycles; returns (names, voltages at the N_BIAS points [N x nodes], f0, vdiff peak)."""
+    cycles; returns (names, voltages at the N_BIAS points [N x nodes], f0, vdiff peak,
+    {stand-in node: volts at the first point})."""
     step = period_s / STEPS
     t_stop = (START_CYCLES + 3) * period_s
     lines = [f"* dco_pn: every node over one cycle after {START_CYCLES} cycles", ".options method=trap"]
@@ -411,10 +415,15 @@ def run_bias_cycle(workdir, corner, cells, code, period_s, name="bias_cycle"):
     return bias_points(run_dir / "cycle.raw", N_BIAS)
 
 
+STANDIN_NODES = ("vbn", "vbp")   # the bench's bias_cgm stand-in: a current into a diode each
+
+
 def bias_points(raw_path, n_points):
     """From a saved stretch of the oscillator: the last full cycle of OUTP - OUTN (rising
     crossing to rising crossing), every node of the dco cell (and the injection nodes)
-    at n_points phases x_k = 2 pi k / n. Returns (names, volts [n x nodes], f, vdiff peak)."""
+    at n_points phases x_k = 2 pi k / n. Returns (names, volts [n x nodes], f, vdiff peak,
+    {stand-in node: volts}); the stand-in's VBN and VBP reach no device of the dco and
+    stay put over the cycle: their values at the first point start the .noise decks."""
     names, data = read_raw(raw_path)[0]
     t = data[:, names.index("time")]
     vd = data[:, names.index("outp")] - data[:, names.index("outn")]
@@ -426,8 +435,12 @@ def bias_points(raw_path, n_points):
     nodes = [n for n in names if n != "time" and "#" not in n and "(" not in n
              and not n.startswith("@") and (n.startswith(DUT_PREFIX) or n in INJECTION)]
     v = np.column_stack([np.interp(tx, t, data[:, names.index(n)]) for n in nodes])
+    missing = [n for n in STANDIN_NODES if n not in names]
+    if missing:
+        raise RuntimeError(f"dco_pn: the bias cycle did not save the stand-in's {', '.join(missing)}")
+    standin = {n: float(np.interp(tx[0], t, data[:, names.index(n)])) for n in STANDIN_NODES}
     m = (t >= t0) & (t <= t1)
-    return nodes, v, 1.0 / (t1 - t0), 0.5 * (vd[m].max() - vd[m].min())
+    return nodes, v, 1.0 / (t1 - t0), 0.5 * (vd[m].max() - vd[m].min()), standin
 
 
 def read_raw(path):
@@ -476,9 +489,17 @@ def noise_outputs():
     return outs
 
 
-def run_noise(workdir, corner, cells, code, nodes, volts, f0, name="noise"):
-    """The DC-held decks' .noise at each bias point. Returns a dict device ->
-    (N_BIAS x len(outputs) x 3) densities [A^2/Hz] at F_FLICKER[0], F_FLICKER[1], f0."""
+def run_noise(workdir, corner, cells, code, nodes, volts, f0, standin, name="noise"):
+    """The DC-held decks' .noise at each bias point. Returns (a dict device ->
+    (N_BIAS x len(outputs) x 3) densities [A^2/Hz] at F_FLICKER[0], F_FLICKER[1], f0,
+    the number of operating points that needed gmin stepping).
+
+    ngspice's .noise solves the operating point again for each output and sweep. Every
+    node of the dco cell is held, so each of those is one direct Newton solve of a few
+    iterations, once the stand-in's VBN and VBP (a current into a diode each, reaching
+    no device of the dco) start from their transient values (standin, .nodeset): from
+    0 V they trip the direct solve into gmin stepping, ~2.8 s each at typ against ~0.8 s
+    for a whole analysis (docs/notes/model-typ-pn-timeout.md)."""
     run_dir = Path(workdir) / name
     holds = []
     for j, node in enumerate(nodes):
@@ -491,6 +512,9 @@ def run_noise(workdir, corner, cells, code, nodes, volts, f0, name="noise"):
     if missing:
         raise RuntimeError(f"dco_pn: injection nodes not found in the saved cycle: {missing}")
     holds += ["VNIN nin 0 dc 0 ac 1", "RNIN nin 0 1k"]
+    holds += ["* the stand-in's diodes start from the bias cycle (a current into a diode from 0 V",
+              "* trips the direct solve into gmin stepping at every analysis)",
+              ".nodeset " + " ".join(f"v({n})={v:.9e}" for n, v in standin.items())]
     ctl = [".control", "set filetype=ascii", "set appendwrite"]
     outs = noise_outputs()
     for k in range(N_BIAS):
@@ -506,7 +530,8 @@ def run_noise(workdir, corner, cells, code, nodes, volts, f0, name="noise"):
     lines = [f"* dco_pn: .noise at {N_BIAS} bias points, the dco cell's nodes held",
              "* Sparse: KLU breaks .noise", ".options sparse"]
     lines += bench_lines(code, extra=holds) + ctl
-    spice.run("\n".join(lines) + "\n", run_dir, corner, cells=cells, name=name)
+    out = spice.run("\n".join(lines) + "\n", run_dir, corner, cells=cells, name=name)
+    n_gmin = len(re.findall(r"starting (?:dynamic )?gmin stepping", out, re.I))
     dens, totals_of = {}, {}
     for k in range(N_BIAS):
         plots = read_raw(run_dir / f"bias{k}.raw")
@@ -528,7 +553,7 @@ def run_noise(workdir, corner, cells, code, nodes, volts, f0, name="noise"):
                         arr[k, o, 0:2] = col[:2]
                     else:
                         arr[k, o, 2] = col[0]
-    return dens
+    return dens, n_gmin
 
 
 def cross_matrices(p):
@@ -629,7 +654,7 @@ def dco_noise(workdir, corner, cells=None, code=None, log=print):
     cells    cell files for runs by hand (default ['dco']); ignored under signoff
     code     coarse code; None: the code nearest 4.0 GHz at fine 16 (find_code); a
              given code's frequency is measured first (one short transient)
-    Runs at most two ngspice processes at a time. Raises RuntimeError when a
+    Runs at most three ngspice processes at a time. Raises RuntimeError when a
     simulation fails.
 
     Returns a dict:
@@ -681,16 +706,19 @@ def dco_noise(workdir, corner, cells=None, code=None, log=print):
             errs.append(f"{key}: {err}")
         times[key + "_s"] = time.time() - t0
 
+    # three ngspice processes: the tank kicks (984 cycles at 200 steps, ~9 minutes at typ),
+    # the common-mode kicks (856 cycles, ~8) and the bias cycle (603 cycles, ~5) with the
+    # .noise decks (~9)
     def chain_b():
         job("bias", run_bias_cycle, workdir, corner, cells, code, period)
         if "bias" in res:
-            nodes, volts, f0b, _ = res["bias"]
-            job("noise", run_noise, workdir, corner, cells, code, nodes, volts, f0b)
-        job("kicks_cm", run_kicks, workdir, corner, cells, code, period, ["xdut.lt", "xdut.ls"],
-            [KICKS_CM, KICKS_CM], "kicks_cm")
+            nodes, volts, f0b, _, standin = res["bias"]
+            job("noise", run_noise, workdir, corner, cells, code, nodes, volts, f0b, standin)
 
     th = [threading.Thread(target=job, args=("kicks_tank", run_kicks, workdir, corner, cells, code, period,
                                              ["outp", "outn"], [KICKS_TANK, KICKS_TANK], "kicks_tank")),
+          threading.Thread(target=job, args=("kicks_cm", run_kicks, workdir, corner, cells, code, period,
+                                             ["xdut.lt", "xdut.ls"], [KICKS_CM, KICKS_CM], "kicks_cm")),
           threading.Thread(target=chain_b)]
     for x in th:
         x.start()
@@ -722,15 +750,17 @@ def dco_noise(workdir, corner, cells=None, code=None, log=print):
     gam = np.column_stack([fourier_eval(isf[k], xg) for k in INJ_NAMES])
     gd = gam[:, 0] - gam[:, 1]
 
-    groups = source_budget(gam, res["noise"], q_max)
+    dens, n_gmin = res["noise"]
+    groups = source_budget(gam, dens, q_max)
     a2 = sum(g["a2"] for g in groups.values())
     a3 = sum(g["a3"] for g in groups.values())
     times["total_s"] = time.time() - t_start
-    nodes, volts, f0_bias, vpk_bias = res["bias"]
+    nodes, volts, f0_bias, vpk_bias, _ = res["bias"]
     result = dict(f0_hz=f0, code=code, q_max=q_max, vdiff_peak=vpk, isf_rms=rms(gd), isf_dc=cycle_mean(gd),
                 pn_1mhz_dbc=float(l_dbc(a2, a3, 1e6)), a2=a2, a3=a3, sources=groups, isf=isf, kicks=kicks,
                 coil_l_scale=scale, f0_bias_hz=f0_bias, vdiff_peak_bias=vpk_bias,
                 kick_resid_s=dict(tank=kt["resid_s"], cm=kc["resid_s"]), n_hold_nodes=len(nodes), times_s=times,
+                noise_ops=N_BIAS * 2 * len(noise_outputs()), noise_ops_gmin=n_gmin,
                 vdiff_peak_end=kt["vdiff_peak_end"])
     write_result(workdir / "pn_result.json", result, corner)
     return result

@@ -59,6 +59,19 @@ Run: signoff run of commit 0ecd37b on a clean clone (.ci/run with an empty HOME 
 | T7: reference phase steps of 5 to 300 ps either way in tracking, at seeded random moments, without and with 1.5 ps rms detector jitter, in the loop model fitted to the corner's transistors: 1 when every run kept the lock and the spine gate with no re-phase and settled | at least 1 |  |  |  |  |  | not measured |
 <!-- results:end -->
 
+**Reading the status column** (the table is signoff's own, word for word). signoff writes
+"met on the schematic" or "missed on the schematic" for every row whose bench holds a
+cell simulated from its schematic. Here that means the bench also holds one of the blocks
+that are not drawn yet (div2_ms, c2c, spine_gate, the TSPC stages, retime, bbpd, refbuf,
+bias_cgm); the DCO in those benches is still its extracted netlist, as in every bench that
+holds it. "met" alone (rows of benches `dco` and `dco_pn`) is the extracted DCO; the
+logic's rows come from the routed logic (bench `flow`) and its cocotb regression (bench
+`rtl`). Rows whose figure comes from the **model** (model/loop.py and model/noise.py,
+fitted at each corner to that corner's transistor benches, bench `model`): `jitter_rms`,
+`dj_pp`, `lock_time`, `ref_loss_flag`, `freq_step_flag`, `relock` and `phase_hit`; the
+monitor and lock rows run the logic's RTL in cocotb against that fitted model.
+`model_agreement` compares the model with the transistor loop (bench `loop`).
+
 ## Phase noise and jitter
 
 All figures in this section are from the clean-clone CI run of 0b2dfd9 (2026-12-21):

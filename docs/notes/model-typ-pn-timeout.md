@@ -1,31 +1,69 @@
-# model: the typ run's phase-noise part outlasts the bench's 45 minutes with the third coarse bank
+# model: the typ run's phase-noise part outlasted the bench's 45 minutes (review U5)
 
-**Seen.** In the clean-clone CI run of 0ecd37b (2026-12-22, started 15:51 UTC) bench
-`model` at typ started at 16:09:55 and was ended by signoff's 45-minute limit
-(`minutes = 45`, signoff/shrewdclock.toml) before it printed a figure: its run folder's
-command.log stops after the DCO code search. Its phase-noise part (benches/pn.py: the bias
-cycle, the tank kicks, then `.noise` at 32 bias points, each a DC deck that holds every
-node of the dco cell through a 1 MH inductor) ran from 16:16 to 16:48; the common-mode
-kicks had started when the limit came. In the clean-clone CI run of 2711231 the whole typ
-run took 16.6 minutes. Slow and fast (no phase-noise part) took 8.7 and 11.0 minutes, and
-bench `dco_pn` at slow 20.5 minutes, all within their limits.
+**Seen.** In the clean-clone CI runs of 0ecd37b and b661b5c (2026-12-22) bench `model` at
+typ was ended by signoff's 45-minute limit (`minutes = 45`, signoff/shrewdclock.toml)
+before it printed a figure: its run folder's command.log stops after the DCO code search.
+Its phase-noise part (benches/pn.py: the bias cycle, the tank kicks, then `.noise` at 32
+bias points, each a DC deck that holds every node of the dco cell through a 1 MH
+inductor) took 32 and 36 minutes. In the clean-clone CI run of 2711231, before the third
+coarse bank was drawn, the whole typ run took 16.6 minutes. Every DC solution of the typ
+`.noise` decks needed ngspice's dynamic gmin stepping (640 "gmin stepping completed"
+notes, two for each analysis); the slow `dco_pn` run's decks needed none.
 
-**Cause, as far as it is known.** Every DC solution of the typ `.noise` deck now needs
-ngspice's dynamic gmin stepping (640 "gmin stepping completed" notes in that run's
-noise.log, two for each analysis; the slow `dco_pn` run's noise.log has none). One
-analysis's operating point, cut from that deck and run alone (by hand, 2026-12-22), took
-2.8 s with gmin stepping; `.options itl1=1000` did not remove it (15 s). With the holds of
-the coarse bank's 40 nodes taken out of that deck (their nodes then solved freely) it
-still needed gmin stepping (3.7 s), so the bank's held nodes are not the cause by
-themselves; whether the typ deck of the code-line-biased cell needed gmin stepping too
-was not checked (that run's folder is not on this machine), and which node the direct
-Newton solve trips on is not found yet. The deck holds the nodes of the extracted cell
-with the third attempt's coarse bank (35 MOS, 34 rppd in the bank against 6 MOS and 12
-rppd before, docs/notes/dco-coarse-hop-kick.md). pn.py also still takes its
-bias cycle after 260 DCO cycles from `uic`, when the bank's VB has not settled
-(docs/notes/dco-vb-start.md).
+**Cause.** Not the bank's nodes: they are held. The `.noise` decks of benches/pn.py hold
+every node of the dco cell, so only the nodes outside it are solved: the coils' midpoints
+(tied to held nodes through the coils) and the bench's bias_cgm stand-in, VBN and VBP,
+each a 20 uA current into a diode-connected device. With the third coarse bank neither
+line reaches a device of the dco any more (VB is made from VDD), so each is a current
+source into a lone diode, which the direct Newton solve starts at 0 V, where the diode
+conducts nothing; the solve does not converge within its 100 iterations, and gmin
+stepping takes over. ngspice's `.noise`
+solves the operating point again for each output and sweep, 20 times a bias point, so
+each of the 640 analyses paid ~2.3 s of failed direct solve and gmin stepping.
 
-**Fix.** Not made in this session (it ended before a rerun could show one). Next: find
-the node (ngspice's op on that deck with `.options` printing the non-converged node),
-hold or `.nodeset` it, wait 600 cycles in pn.py as the other benches do, and time bench
-`model` at typ alone before the clean-clone CI run.
+Found by hand (2026-12-22, not kept) on the typ `.noise` deck that `signoff sim
+signoff/shrewdclock.toml dco_pn --corner typ` wrote at b661b5c, cut to one bias point:
+
+| deck, bias point 0 | iterations | time |
+|---|---|---|
+| one operating point, as the bench wrote it | 134 (100 direct, failed; then gmin stepping) | 2.0 s |
+| the same with `.nodeset` on VBN and VBP at the bias cycle's values | 5 | 0.38 s (0.32 of it the matrix's reorder) |
+| the same, VBN and VBP held by sources (to locate the node) | 4 | 0.40 s |
+| the 20 `.noise` analyses of the point, as written | 2680, 20 gmin steppings | 46.6 s |
+| the 20 analyses with the `.nodeset` | 100, none | 16.0 s |
+
+The densities of the two 20-analysis runs agree to 3e-10 (relative): the `.nodeset` only
+starts the solve.
+
+**Fix.** benches/pn.py:
+- the bias cycle also returns VBN and VBP (they do not move over the cycle), and the
+  `.noise` deck starts them there with `.nodeset`. Each analysis is then one direct
+  solve of a few iterations; ngspice's `.noise` still solves the operating point itself
+  for each of the 20 analyses of a point, which no ngspice option skips for a nonlinear
+  circuit. pn.py counts the gmin steppings in the deck's output, and benches dco_pn and
+  model print the count (`# .noise operating points: 640, 0 of them with gmin stepping`);
+- the kicks and the bias cycle start after 600 DCO cycles (~150 ns) from `uic`, as
+  benches/dco.py and benches/hops.py wait, so VB has settled (docs/notes/dco-vb-start.md);
+  it was 260 cycles, with VB still ~12 mV high at typ;
+- the two chains of runs are balanced: the two kick runs on one, the bias cycle and the
+  `.noise` decks on the other.
+
+benches/model.py starts the DCO's phase noise in a background thread at the start of the
+typ run, beside the probe, the temperature runs and the detector's decks (three ngspice
+processes at most, one of them the bench's own).
+
+**Runs** (signoff sim of the fix, 2026-12-22, by hand, not kept):
+- `model --corner typ` with the DCO's part on two processes, started 23:03 UTC, one
+  helper's bbpd runs beside it (load ~3.5): 21.6 minutes in all; the bias cycle 5.0, the
+  32 points' `.noise` 9.4 with no gmin stepping, the tank kicks 8.7, the common-mode
+  kicks 7.8 minutes.
+- the same on three processes, started 23:28 UTC beside `dco_pn --corner slow` and the
+  helper's runs (load 6 to 9): 19.9 minutes in all (the DCO's part 16.0, the bench's
+  other decks beside it 7), 640 operating points with no gmin stepping. The margin
+  against the bench's 45 minutes is 25 minutes on that machine. `jitter_rms_ps` 0.8994
+  (the worse of the linearised 0.5624 and the time-domain 0.8994, review T5),
+  `dco_pn_1mhz_dbc` -119.01 at typ, `dj_pp_ps` 6.358.
+- `dco_pn --corner slow`, the same three processes: 15.9 minutes, -116.83 dBc/Hz (the run
+  of 0ecd37b: -116.81 from the 260-cycle start).
+
+The clean-clone CI run is the test of record (the README's table of bench times).
