@@ -65,22 +65,28 @@ import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = Path(__file__).with_suffix(".sp")
-CELLS = ["bbpd", "retime", "refbuf"]
+# the cells by hand (files of analog/: tspc_div2.sp holds the four stages, retime.sp the
+# latch and the synchroniser); inside signoff the bench's `cell` list names each subcircuit
+CELLS = ["bbpd", "retime", "refbuf", "tspc_div2"]
+CK_NODE = "xchain.q2"   # the retiming latch's clock pin: stage 2's Q (the loop bench's node)
 
 T_CYC_PS = 8000.0      # 125 MHz reference period
-T_HALF_PS = 4000.0     # the reference and D are squares
-T_CK_PS = 2000.0       # stage-2-like clock, 500 MHz
-T_START_PS = 1500.0    # first cycle's srcck rising edge (CK falls, clk_fb rises)
-EDGE_PS = 30.0         # srcck's ramp (a stage-1-like edge into the stand-in)
+T_HALF_PS = 4000.0     # the reference is a square
+T_CK2G_PS = 500.0      # ck2g, 2.0 GHz (16 x 125 MHz, the lock)
+T_FIRST_PS = 250.0     # srcck's first rising edge: ck2g's edge 9 of the chain's 16 (the deck's .ic)
+T_START_PS = T_FIRST_PS + 6 * T_CK2G_PS  # edge 15: the first cycle's source edge (stage 2
+                       # falls, clk_fb rises), after three stage-2 cycles from the stated state
+EDGE_PS = 30.0         # srcck's ramp, into the c2c copy's last two inverters
 REF_EDGE_PS = 30.0     # REFIN's ramp: the reference pad's output, as in the loop deck
-D_EDGE_PS = 40.0       # stage-4-like D's ramp
-D_AFTER_PS = 150.0     # D's edge after CK's rising edge: the ripple of stages 3 and 4
 PRESET_PS = 100.0      # skew of the preset cycles: a clear decision
 SPAN_PS = 20.0         # first interval: zero skew +- SPAN_PS
 RESOLUTION_PS = 0.1    # the searches stop at this width: 40 ps / 2^9 = 0.08 ps
 TMAX_PS = (10, 5, 3)   # search transients' maximum time step, and the reruns' (see
                        # simulate): 10 ps moved no flip against 5 ps (20 ps moved it 0.1)
 TMAX_FINAL_PS = (5, 4, 3)  # the terms' transient: crossings interpolated on 5 ps at most
+D_CK_MOVE_PS = 1.0     # CK's edge may differ by this much from its first estimate: the
+                       # detector's state (~0.1 ps) and the 10 ps step's grid (~0.3 ps) move
+                       # it; more means the chain is not running as stated
 READ_AT_PS = 3000.0    # decision read 3 ns after the edge (held by the SR latch)
 
 
@@ -90,31 +96,24 @@ def ramp_pts(t_mid, edge, lo, hi):
 
 def stimulus(offsets_ps):
     """Sources for one transient, cycle k starting at T_k = T_START + k T_CYC (srcck's rising
-    mid-rail, after which CK falls and clk_fb rises); REFIN's rising mid-rail at T_k + u_k."""
+    mid-rail of ck2g's edge 15, 31, ...: stage 2 falls after it and clk_fb rises); REFIN's
+    rising mid-rail at T_k + u_k."""
     n = len(offsets_ps)
     t0 = cycle_starts(n)
     tstop = t0[-1] + READ_AT_PS + 100.0
-    # srcck: high at t = 0 (CK low, latch open), every 2 ns a rising edge at T_START + 2 ns m
-    ck = ["0 {vdd}"]
-    m = -1
-    while True:
-        t_rise = T_START_PS + m * T_CK_PS
-        t_fall = t_rise - T_CK_PS / 2
-        if t_fall > tstop:
-            break
-        if t_fall > EDGE_PS:
-            ck += ramp_pts(t_fall, EDGE_PS, "{vdd}", "0")
-        if t_rise > EDGE_PS and t_rise < tstop:
-            ck += ramp_pts(t_rise, EDGE_PS, "0", "{vdd}")
-        m += 1
-    d, ref = ["0 0"], ["0 0"]
+    # srcck: low at t = 0 (ck2g low), a rising edge every 500 ps from T_FIRST_PS
+    ck = ["0 0"]
+    t_rise = T_FIRST_PS
+    while t_rise - T_CK2G_PS / 2 < tstop:
+        ck += ramp_pts(t_rise, EDGE_PS, "0", "{vdd}")
+        ck += ramp_pts(t_rise + T_CK2G_PS / 2, EDGE_PS, "{vdd}", "0")
+        t_rise += T_CK2G_PS
+    ref = ["0 0"]
     for t, u in zip(t0, offsets_ps):
-        t_d = t - T_CK_PS / 2 + D_AFTER_PS
-        d += ramp_pts(t_d, D_EDGE_PS, "0", "{vdd}") + ramp_pts(t_d + T_HALF_PS, D_EDGE_PS, "{vdd}", "0")
         ref += (ramp_pts(t + u, REF_EDGE_PS, "0", "{vdd}")
                 + ramp_pts(t + u + T_HALF_PS, REF_EDGE_PS, "{vdd}", "0"))
     lines = []
-    for name, node, pts in (("SCK", "srcck", ck), ("SD", "d", d), ("SREF", "refin", ref)):
+    for name, node, pts in (("SCK", "srcck", ck), ("SREF", "refin", ref)):
         body = "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
         lines.append(f"V{name} {node} 0 PWL(\n+ {body} )")
     return "\n".join(lines), tstop
@@ -132,11 +131,28 @@ def deck(offsets_ps, measures):
     return text.replace("@MEASURES@", "\n".join(measures))
 
 
-def ck_measures(vdd):
-    """The stand-in's delay in the first cycle: CK's falling mid-rail after srcck's rising."""
-    t = T_START_PS
-    return [f"meas tran tck0 when v(ck)={vdd / 2} fall=1 td={t - 500:.1f}p",
-            f"let d_ck_psx = (tck0 - {t * 1e-12:.6e}) * 1e12", "print d_ck_psx"]
+def ck_measures(vdd, cycle=1, tag=""):
+    """The chain's delay in cycle CYCLE: CK's (stage 2's Q at the latch's pin) falling
+    mid-rail after srcck's rising edge (d_ck_psxTAG), and clk_fb's rise after it
+    (d_fbr_psxTAG: the chain in its designed phase makes clk_fb rise on that edge)."""
+    t = cycle_starts(cycle + 1)[cycle]
+    return [f"meas tran tck{tag} when v({CK_NODE})={vdd / 2} fall=1 td={t - 500:.1f}p",
+            f"meas tran tfbr{tag} when v(fb)={vdd / 2} rise=1 td={t - 500:.1f}p",
+            f"let d_ck_psx{tag} = (tck{tag} - {t * 1e-12:.6e}) * 1e12", f"print d_ck_psx{tag}",
+            f"let d_fbr_psx{tag} = (tfbr{tag} - tck{tag}) * 1e12", f"print d_fbr_psx{tag}"]
+
+
+def chain_delay_of(fig, tag=""):
+    """d_ck from a transient's figures, with the check that clk_fb rose on that edge."""
+    d, dfb = fig.get(f"d_ck_psx{tag}"), fig.get(f"d_fbr_psx{tag}")
+    if d is None or dfb is None:
+        print("bbpd: CK's or clk_fb's edge was not measured", file=sys.stderr)
+        sys.exit(1)
+    if not 0 < dfb < 400:
+        print(f"bbpd: clk_fb did not rise on the expected edge of CK ({dfb:.1f} ps after it): "
+              "the chain is not in its stated phase", file=sys.stderr)
+        sys.exit(1)
+    return d
 
 
 def decision_measures(idx):
@@ -173,7 +189,8 @@ def decisions(fig, idx, vdd):
 
 def search_transient(points0, points1, workdir, corner, vdd, name, d_ck):
     """One transient: (preset, test) pairs, after UP = 0 for POINTS0, after UP = 1 for
-    POINTS1 (offsets from srcck's edge). Returns the decisions and the stand-in's delay."""
+    POINTS1 (offsets from srcck's edge). Returns the decisions and the chain's delay in
+    each test cycle."""
     offs, idx0, idx1 = [], [], []
     for s in points0:
         offs += [d_ck + PRESET_PS, s]
@@ -181,42 +198,50 @@ def search_transient(points0, points1, workdir, corner, vdd, name, d_ck):
     for s in points1:
         offs += [d_ck - PRESET_PS, s]
         idx1.append(len(offs) - 1)
-    fig = simulate(deck(offs, decision_measures(idx0 + idx1) + ck_measures(vdd)),
-                   workdir, corner, name)
-    if "d_ck_psx" not in fig:
-        print("bbpd: CK's edge was not measured", file=sys.stderr)
-        sys.exit(1)
-    return decisions(fig, idx0, vdd), decisions(fig, idx1, vdd), fig["d_ck_psx"]
+    tests = idx0 + idx1
+    m = decision_measures(tests)
+    for i in tests:
+        m += ck_measures(vdd, i, f"_{i}")
+    fig = simulate(deck(offs, m), workdir, corner, name)
+    return (decisions(fig, idx0, vdd), decisions(fig, idx1, vdd),
+            [chain_delay_of(fig, f"_{i}") for i in tests])
 
 
-def stand_in_delay(workdir, corner, vdd):
-    """A one-cycle transient: the stage-2-like stand-in's delay, srcck to CK (ps)."""
-    fig = simulate(deck([PRESET_PS], ck_measures(vdd)), workdir, corner, "ck")
-    if "d_ck_psx" not in fig:
-        print("bbpd: CK's edge was not measured", file=sys.stderr)
-        sys.exit(1)
-    return fig["d_ck_psx"]
+def chain_delay(workdir, corner, vdd):
+    """A two-cycle transient: the chain's delay, srcck to CK (ps), in its second cycle,
+    where the search's first test cycle sits: the first estimate, which centres the
+    searches and places the presets. With REF 100 ps ahead the detector loads clk_fb,
+    and through the latch's clock device CK, a little otherwise than near balance
+    (~0.1 ps at typ), so the flips are taken against CK's edge in their own test
+    cycles (flip_search)."""
+    fig = simulate(deck([PRESET_PS, PRESET_PS], ck_measures(vdd, 1)), workdir, corner, "ck")
+    return chain_delay_of(fig)
 
 
 def flip_search(workdir, corner, vdd):
     """Both searches at once, in offsets u of REFIN's edge from srcck's; returns the flip
-    offsets after UP = 0 and after UP = 1 and the stand-in's delay (ps). The interval
+    offsets after UP = 0 and after UP = 1, CK's edge (srcck to CK) in each search's test
+    cycles near its flip (the mean over its last three transients, which share the flip's
+    time grid), and the first estimate of it (ps). The interval
     starts at zero skew +- SPAN_PS; a search that closes on one of its ends has not
     bracketed its flip, and its interval moves on past that end."""
-    d_ck = stand_in_delay(workdir, corner, vdd)
+    d_ck = chain_delay(workdir, corner, vdd)
     start = [d_ck - SPAN_PS, d_ck + SPAN_PS]
     win = [list(start), list(start)]
     npass = 0
+    d_near = [[], []]
     for moves in range(4):
         while any(w[1] - w[0] > RESOLUTION_PS for w in win):
             mids = [(w[0] + w[1]) / 2 for w in win]
             up0, up1, d = search_transient([mids[0]], [mids[1]], workdir, corner, vdd,
                                            f"search{npass}", d_ck)
             npass += 1
-            if abs(d - d_ck) > 0.05:
-                print(f"bbpd: the stand-in's delay moved between transients: {d_ck} {d}",
+            if max(abs(x - d_ck) for x in d) > D_CK_MOVE_PS:
+                print(f"bbpd: the chain's delay moved between transients or cycles: {d_ck} {d}",
                       file=sys.stderr)
                 sys.exit(1)
+            for k in range(2):
+                d_near[k].append(d[k])
             for w, m, u in zip(win, mids, (up0[0], up1[0])):
                 if w[1] - w[0] > RESOLUTION_PS:
                     w[0 if u else 1] = m
@@ -229,7 +254,8 @@ def flip_search(workdir, corner, vdd):
                 print(f"# search {k} closed on its lower end {start[0]:.1f} ps: moved on")
                 win[k], moved = [start[0] - 4 * SPAN_PS, start[0]], True
         if not moved:
-            return (win[0][0] + win[0][1]) / 2, (win[1][0] + win[1][1]) / 2, d_ck
+            d0, d1 = (sum(x[-3:]) / len(x[-3:]) for x in d_near)
+            return (win[0][0] + win[0][1]) / 2, (win[1][0] + win[1][1]) / 2, d0, d1, d_ck
         start = [min(w[0] for w in win), max(w[1] for w in win)]
     print(f"bbpd: the flip was not bracketed: {win}", file=sys.stderr)
     sys.exit(1)
@@ -257,7 +283,9 @@ def final_run(workdir, corner, vdd, flip0, flip1, d_ck, internals=True):
     for name in ("near_dn", "near_up"):
         ta, td = at[name], at[name] - 500
         m += [f"meas tran dec_{name} find v(up) at={ta + READ_AT_PS:.1f}p",
-              f"meas tran tck_{name} when v(ck)={half} fall=1 td={td:.1f}p",
+              f"meas tran tck_{name} when v({CK_NODE})={half} fall=1 td={td:.1f}p",
+              f"meas tran tc8_{name} when v({CK_NODE})={0.8 * vdd} fall=1 td={td:.1f}p",
+              f"meas tran tc2_{name} when v({CK_NODE})={0.2 * vdd} fall=1 td={td:.1f}p",
               f"meas tran tin_{name} when v(refin)={half} rise=1 td={td:.1f}p",
               f"meas tran tref_{name} when v(refp)={half} rise=1 td={td:.1f}p",
               f"meas tran tql_{name} when v(refp)={0.25 * vdd} rise=1 td={td:.1f}p",
@@ -273,9 +301,10 @@ def final_run(workdir, corner, vdd, flip0, flip1, d_ck, internals=True):
               f"let shape_{name} = ((tql_{name} - tfl_{name}) - (tref_{name} - tfb_{name})) * 1e12",
               f"let sref_{name} = {0.6 * vdd * 1e3} / ((tr8_{name} - tr2_{name}) * 1e12)",
               f"let sfb_{name} = {0.6 * vdd * 1e3} / ((tf8_{name} - tf2_{name}) * 1e12)",
+              f"let sck_{name} = {0.6 * vdd * 1e3} / ((tc2_{name} - tc8_{name}) * 1e12)",
               f"let cref_{name} = qref_{name} / {vdd} * 1e15",
               f"let cfb_{name} = qfb_{name} / {vdd} * 1e15"]
-        m += [f"print {v}_{name}" for v in ("d_ref", "d_fb", "shape", "sref", "sfb", "cref", "cfb")]
+        m += [f"print {v}_{name}" for v in ("d_ref", "d_fb", "shape", "sref", "sfb", "sck", "cref", "cfb")]
     if internals:
         m.append("let xsplit = abs(v(xdut.xp) - v(xdut.xn))")
         for name in ("near_dn", "near_up"):
@@ -289,7 +318,7 @@ def final_run(workdir, corner, vdd, flip0, flip1, d_ck, internals=True):
           f"let refbuf_power_mwx = -iavgrb * {vdd} * 1e3", "print refbuf_power_mwx"]
     # the power window runs to the fifth cycle's end: one more (warm) cycle closes it
     offs = [u for _, u in plan] + [d_ck + PRESET_PS]
-    return simulate(deck(offs, m + ck_measures(vdd)), workdir, corner, "final",
+    return simulate(deck(offs, m), workdir, corner, "final",
                     fatal=not internals, tmaxes=TMAX_FINAL_PS)
 
 
@@ -319,7 +348,7 @@ def main():
                    or ROOT / "build" / "runs" / f"bbpd_{a.corner}{tag}")
     vdd = spice.corner_vdd(a.corner)
 
-    u0, u1, d_ck = flip_search(workdir, a.corner, vdd)
+    u0, u1, d_ck0, d_ck1, d_ck = flip_search(workdir, a.corner, vdd)
     fig = final_run(workdir, a.corner, vdd, u0, u1, d_ck)
     if fig is None:
         # an extracted netlist may not keep the internal node names: measure without them
@@ -329,16 +358,16 @@ def main():
         print("bbpd: decisions at 1 ps either side of the flip skew disagree with the search",
               file=sys.stderr)
         return 1
-    terms = {k: mean(fig, k) for k in ("d_ref", "d_fb", "shape", "sref", "sfb", "cref", "cfb", "dsa")}
+    terms = {k: mean(fig, k) for k in ("d_ref", "d_fb", "shape", "sref", "sfb", "sck", "cref", "cfb", "dsa")}
     upd = [fig.get(f"dupd_{n}") for n in ("near_dn", "near_up")]
     upd_far = [fig.get(f"dupd_{n}") for n in ("far_dn", "far_up")]
     missing = [k for k, v in terms.items() if v is None and k != "dsa"]
     if missing or None in upd or None in upd_far or "power_mwx" not in fig:
         print(f"bbpd: a timing, charge or power measure failed {missing}", file=sys.stderr)
         return 1
-    # the flips against CK's edge as the search's transients place it (the final
-    # transient's finer steps place CK's edge and the flips alike, 0.3 ps apart)
-    flip0, flip1 = u0 - d_ck, u1 - d_ck
+    # the flips against CK's edge in their own test cycles, as the search's transients place
+    # it (the final transient's finer steps place CK's edge and the flips alike, 0.3 ps apart)
+    flip0, flip1 = u0 - d_ck0, u1 - d_ck1
     offset = (flip0 + flip1) / 2
     sys_path = terms["d_fb"] - terms["d_ref"]
     print(f"flip_after_dn_ps = {flip0:.3f}")
@@ -352,10 +381,11 @@ def main():
     print(f"sys_shape_ps = {terms['shape']:.3f}")
     print(f"slope_ref_mv_ps = {terms['sref']:.2f}")
     print(f"slope_fb_mv_ps = {terms['sfb']:.2f}")
+    print(f"slope_ck_mv_ps = {terms['sck']:.2f}")
     print(f"c_ref_pin_ff = {terms['cref']:.2f}")
     print(f"c_fb_pin_ff = {terms['cfb']:.2f}")
     print(f"sys_load_ff = {terms['cref'] - terms['cfb']:.3f}")
-    print(f"d_ck_ps = {d_ck:.2f}")
+    print(f"d_ck_ps = {(d_ck0 + d_ck1) / 2:.2f}")
     if terms["dsa"] is not None:
         print(f"t_resolve_ps = {max(fig['dsa_near_dn'], fig['dsa_near_up']):.1f}")
     print(f"t_upd_ps = {max(upd):.1f}")

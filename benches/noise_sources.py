@@ -323,8 +323,9 @@ def divider_noise(workdir, corner):
 # The detector and the reference's replica path (benches/bbpd.sp's deck)
 # ----------------------------------------------------------------------------------
 
-PD_CELLS = ["bbpd", "retime", "refbuf"]
-PD_SOURCES = ("vdd", "vrb", "vrt", "vdrv", "srcck", "d", "refin")   # supplies and stimuli
+PD_CELLS = ["bbpd", "retime", "refbuf", "tspc_div2"]   # files of analog/ (by hand)
+# supplies and stimuli, and the divider chain's supply behind its 0 V sense sources
+PD_SOURCES = ("vdd", "vrb", "vch", "vdrv", "srcck", "refin", "xchain.vddt", "xchain.vdds", "xchain.vddr")
 PD_PINS = ("refp", "fbp")        # the detector's pins, behind 0 V sources from ref and fb
 
 
@@ -349,7 +350,7 @@ def bbpd_bench():
 def pd_dc_body(bb, vals):
     """benches/bbpd.sp with its stimuli as DC sources at `vals`, no .ic, no control."""
     text = bb.TEMPLATE.read_text()
-    stim = "\n".join(f"V{n.upper()} {n} 0 DC {vals[n]:.9g}" for n in ("srcck", "d", "refin"))
+    stim = "\n".join(f"V{n.upper()} {n} 0 DC {vals[n]:.9g}" for n in ("srcck", "refin"))
     text = text.replace("@STIMULUS@", stim)
     text = re.sub(r"^\.ic .*\n(\+.*\n)*", "", text, flags=re.M)
     text = re.sub(r"^\.control\n.*?^\.endc\n", "", text, flags=re.M | re.S)
@@ -362,11 +363,12 @@ def detector_noise(workdir, corner):
     workdir = Path(workdir)
     vdd = spice.corner_vdd(corner)
     bb = bbpd_bench()
-    # the stand-in's delay (srcck to CK), so that the test cycle is balanced at the sources
-    fig = spice.figures(spice.run(bb.deck([bb.PRESET_PS], bb.ck_measures(vdd)).replace("@TMAX@", "5p"),
-                                  workdir, corner, PD_CELLS, name="pd_ck"))
+    # the chain's delay (srcck to CK) in the second cycle, so that the test cycle there is
+    # balanced at the sources
+    fig = spice.figures(spice.run(bb.deck([bb.PRESET_PS, bb.PRESET_PS], bb.ck_measures(vdd, 1))
+                                  .replace("@TMAX@", "5p"), workdir, corner, PD_CELLS, name="pd_ck"))
     if "d_ck_psx" not in fig:
-        raise RuntimeError("detector: the stand-in's delay was not measured")
+        raise RuntimeError("detector: the chain's delay was not measured")
     d_ck = fig["d_ck_psx"]
     # a preset cycle (UP = 0), then the test cycle at zero skew at the sources
     text = bb.deck([d_ck + bb.PRESET_PS, d_ck], ["set filetype=binary", "write pd_tran.raw"])

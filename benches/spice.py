@@ -123,9 +123,22 @@ def run(deck, workdir, corner="typ", cells=None, seed=1, timeout_s=None, name="d
     (workdir / ".spiceinit").write_text(spiceinit())
     title, _, body = deck.partition("\n")
     text = title + "\n" + header_and_cells(corner, cells, seed) + body
+    copy_includes(text, workdir)
     path = workdir / f"{name}.sp"
     path.write_text(text)
     return batch(workdir, name, timeout_s)
+
+
+def copy_includes(text, workdir):
+    """Copy into WORKDIR/analog/ each project file that TEXT includes as
+    `.include analog/NAME` (the levels above the cells), so that the run folder holds what
+    ran and ngspice, run there, finds it."""
+    local = Path(workdir) / "analog"
+    if local.is_symlink():
+        local.unlink()   # a run folder of an earlier version linked analog/ itself
+    for inc in re.findall(r"^\.include\s+analog/(\S+)\s*$", text, re.M | re.I):
+        local.mkdir(exist_ok=True)
+        (local / inc).write_text((ROOT / "analog" / inc).read_text())
 
 
 def write_bench(deck, workdir, files, name):
@@ -140,12 +153,7 @@ def write_bench(deck, workdir, files, name):
     for fname, text in files.items():
         (workdir / fname).write_text(text)
     text = deck.read_text() if isinstance(deck, Path) else deck
-    local = workdir / "analog"
-    if local.is_symlink():
-        local.unlink()   # a run folder of an earlier version linked analog/ itself
-    for inc in re.findall(r"^\.include\s+analog/(\S+)\s*$", text, re.M | re.I):
-        local.mkdir(exist_ok=True)
-        (local / inc).write_text((ROOT / "analog" / inc).read_text())
+    copy_includes(text, workdir)
     path = workdir / f"{name}.sp"
     path.write_text(text)
     return path
