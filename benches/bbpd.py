@@ -1,31 +1,50 @@
 #!/usr/bin/env python3
 """bbpd bench: the detector and retiming bench of the specification (static phase error).
 
-The detector (bbpd) is driven as in the loop: FB is clk_fb from the real retiming latch
-(retime), clocked as in analog/divchain.sp by a stage-2-like 500 MHz clock CK (clk_fb
-rises on CK's falling edge) with a stage-4-like D, into its 30 fF wire and the logic's
-clock buffer; REF comes from the reference pad's edge through the replica path
-(refbuf), which copies that output stage and load. UP and UPD carry their loads
-(benches/bbpd.sp). Every device, stand-ins included, carries its mismatch in a signoff
-sample.
+The detector (bbpd) is driven as in the loop: FB is clk_fb from the real divider chain
+(analog/divchain.sp as the loop deck holds it: the re-phase synchroniser, TSPC stages 1
+to 4 and the retiming latch, RPH released), into its 30 fF wire and the logic's clock
+buffer. ck2g comes from an ideal 2.0 GHz square (srcck, 30 ps edges) through the last
+two inverters of the c2c ck2g copy (N 2u / P 4u each: that copy's strength), so stage
+1 and the synchroniser see ck2g's edge, stage 2's Q (CK, the latch's clock) carries
+its real loads (the latch, stage 3's clock input, its own feedback) and falls as it
+does in the loop, and the latch's D is stage 4's own Q. REF comes from the reference
+pad's edge through the replica path (refbuf), which copies the latch's output stage and
+load. UP and UPD carry their loads (benches/bbpd.sp). Every device, the chain and
+ck2g's inverters included, carries its mismatch in a signoff sample.
 
 Skew is measured at the sources: the reference's edge into refbuf (REFIN crossing
-mid-rail) minus the edge that makes clk_fb (CK falling through mid-rail at the latch's
-pin). A negative skew (reference first) must give UP = 1. The flip skew is found by two
-binary searches run together, one after UP = 0 and one after UP = 1: each transient
-holds, for each search, a preset cycle of +-PRESET_PS skew and then a test cycle at the
-middle of the interval still open (four reference cycles in all). A one-cycle transient
-first measures CK's edge; the interval starts at zero skew +- SPAN_PS and nine halvings
-narrow it to 0.08 ps (a search that closes on an end of it moves on past that end). A
-last transient measures the terms, the resolution time and the power at 1 ps either
-side of the flip. Every transient starts from stated node voltages (uic): the latches'
-balance points are never the solver's to choose.
+mid-rail) minus the edge that makes clk_fb (stage 2's Q, xchain.q2, falling through
+mid-rail at the latch's pin). The loop bench's src_skew_locked_ps is taken between the
+same two nodes (benches/loop.py analyse: its `ref` is refbuf's input, its
+`xchain.q2` the same node of the same chain), so this bench's nominal offset_ps is
+the loop's locked source skew less what the loop adds (its dithering, its own step).
+A negative skew (reference first) must give UP = 1.
+
+Every transient starts from stated node voltages (uic): the chain as it stands after
+ck2g's rising edge 8 of its 16 (q1..q4 = 0, 0, 1, 0; divchain.sp counts the edges),
+three stage-2 cycles before edge 15, on which stage 2 falls and clk_fb rises (cycle 0);
+then every 16 ck2g edges, 8 ns, a cycle. The detector precharged and UP = 1: the
+latches' balance points are never the solver's to choose. A two-cycle transient first
+estimates CK's edge (d_ck, srcck to CK) and checks that clk_fb rises on it. The flip
+skew is found by two binary searches run together, one after UP = 0 and one after
+UP = 1: each transient holds, for each search, a preset cycle of +-PRESET_PS skew and
+then a test cycle at the middle of the interval still open (four reference cycles in
+all). The interval starts at zero skew +- SPAN_PS and nine halvings narrow it to 0.08 ps
+(a search that closes on an end of it moves on past that end). Each flip is taken
+against CK's edge measured in its own search's test cycles (the mean over its last
+three transients): near balance the detector loads clk_fb, and through the latch's
+clock device CK, ~0.1 ps otherwise than with REF 100 ps ahead. A last transient
+measures the terms, the resolution time and the power at 1 ps either side of the flip.
+Runs are bounded by counts: at most 1 + 4 x 10 + 1 transients (1 + 9 + 1 when the first
+interval brackets both flips), of 2, 4 and 6 reference cycles.
 
     python3 benches/bbpd.py --corner typ [--dir RUN] [--mismatch-seed N]
 
 Figures (name = number):
   offset_ps        flip skew at the sources, mean of the two searches: the static phase
-                   error (REFIN against CK, each at mid-rail)
+                   error (REFIN against CK, each at mid-rail); its terms:
+                   offset_ps = sys_path_ps + offset_pin_ps
   flip_after_dn_ps / flip_after_up_ps   the two searches' flip skews
   sys_hyst_ps      flip after UP = 1 minus flip after UP = 0
   d_ref_ps         REFIN to the detector's REF pin, mid-rail to mid-rail (refbuf)
@@ -39,10 +58,12 @@ Figures (name = number):
                    at mid-rail: how the two pins' edges differ where the input pair
                    starts to conduct (0 for like edges; the L4 term)
   slope_ref_mv_ps / slope_fb_mv_ps   20-80 % edge rates at the pins
+  slope_ck_mv_ps   80-20 % fall rate of CK (stage 2's Q) at the latch's clock pin: the
+                   edge that sets d_fb_ps, the term the former stand-in missed
   c_ref_pin_ff / c_fb_pin_ff   charge into each detector pin over its rising edge, over
                    the supply: the pins' loads; sys_load_ff is their difference
-  d_ck_ps          the stage-2-like stand-in's delay, srcck to CK (not a term: the skew
-                   starts at CK)
+  d_ck_ps          the chain's delay, srcck through ck2g's inverters and stages 1 and 2
+                   to CK (not a term: the skew starts at CK)
   t_resolve_ps     FB pin's rising edge to XP, XN lying half the supply apart, at 1 ps
                    either side of the flip skew, the later of the two (R9)
   t_upd_ps         the same to UPD's mid-rail crossing (the logic captures it 4 ns on)

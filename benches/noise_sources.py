@@ -370,11 +370,6 @@ def detector_noise(workdir, corner):
     if "d_ck_psx" not in fig:
         raise RuntimeError("detector: the chain's delay was not measured")
     d_ck = fig["d_ck_psx"]
-    # a preset cycle (UP = 0), then the test cycle at zero skew at the sources
-    text = bb.deck([d_ck + bb.PRESET_PS, d_ck], ["set filetype=binary", "write pd_tran.raw"])
-    spice.run(text.replace("@TMAX@", f"{TMAX_PS}p"), workdir, corner, PD_CELLS, name="pd_tran")
-    wave = measure.read_raw(workdir / "pd_tran.raw")
-    t, v = wave["time"], node_waves(wave)
     t1 = bb.cycle_starts(2)[1] * 1e-12
     end = t1 + 1.5e-9
 
@@ -384,6 +379,21 @@ def detector_noise(workdir, corner):
         if not len(x):
             raise RuntimeError(f"detector: {node} does not cross {level:.3f} V in the test cycle")
         return float(x[0])
+
+    # a preset cycle (UP = 0), then the test cycle, first at zero skew at the sources, then
+    # moved by the pins' skew there so that the two pins' edges meet (the decision near
+    # balance): at the sources the balance lies sys_path_ps of benches/bbpd.py away from
+    # zero, +4.8 ps at typ with the real divider chain on FB
+    u_ps = d_ck
+    for _ in range(3):
+        text = bb.deck([d_ck + bb.PRESET_PS, u_ps], ["set filetype=binary", "write pd_tran.raw"])
+        spice.run(text.replace("@TMAX@", f"{TMAX_PS}p"), workdir, corner, PD_CELLS, name="pd_tran")
+        wave = measure.read_raw(workdir / "pd_tran.raw")
+        t, v = wave["time"], node_waves(wave)
+        pin_skew_ps = (first("refp", 0.5 * vdd) - first("fbp", 0.5 * vdd)) * 1e12
+        if abs(pin_skew_ps) < 0.5:
+            break
+        u_ps -= pin_skew_ps
 
     def slope_at(node, t_x):
         k = int(np.searchsorted(t, t_x))
