@@ -2,8 +2,8 @@
 
 Source: `analog/bbpd.sp` (subcircuit `bbpd`, 26 MOS devices).
 Bench: `benches/bbpd.py` with the deck template `benches/bbpd.sp`: the specification's
-detector and retiming bench (the detector with the real retiming latch on FB and the
-replica path `refbuf` on REF).
+detector and retiming bench (the detector with the real divider chain and retiming
+latch on FB and the replica path `refbuf` on REF).
 
 ## Purpose
 
@@ -67,31 +67,45 @@ edge of clk_fb, 4 ns after the decision (R9).
 
 `python3 benches/bbpd.py --corner {typ,slow,fast} [--mismatch-seed N]`, or through
 signoff, `signoff sim signoff/shrewdclock.toml bbpd --corner CORNER` (cells bbpd,
-retime, refbuf; 30 mismatch samples for the row `static_phase_error`, every device in
-the deck drawn, stand-ins included).
+retime, retime_sync, refbuf, tspc_div2, tspc_div2_rst, tspc_div2_set, tspc_div2_seth;
+30 mismatch samples for the row `static_phase_error`, every device in the deck drawn,
+the chain and ck2g's inverters included).
 
-- **FB** is clk_fb from the real retiming latch (`retime`), clocked as in
-  `analog/divchain.sp`: its clock CK is a stage-2-like 500 MHz square (an ideal
-  30 ps-edged source through a copy of stage 2's output devices, P 4u and a 1.2u NMOS
-  2-stack, loaded with stage 3's clock gates), so clk_fb rises on CK's falling edge;
-  its D is a stage-4-like 125 MHz edge 150 ps after CK's rising edge, while the latch
-  is closed. clk_fb carries its 30 fF wire and the logic's 3 fF clock-buffer input.
+- **FB** is clk_fb from the real divider chain, `analog/divchain.sp` instantiated as
+  the loop deck does (the re-phase synchroniser, TSPC stages 1 to 4 and the retiming
+  latch; RPH at 0, released), with divchain's 30 fF wire and the logic's 3 fF
+  clock-buffer input. ck2g, its clock, is an ideal 2.0 GHz square (30 ps edges)
+  through the last two inverters of the c2c ck2g copy (N 2u / P 4u each, drive = 0.5),
+  so stage 2's Q, the latch's clock CK, falls as in the loop: driven by stage 1's real
+  Q, loaded by the latch, stage 3's clock input and its own feedback; the latch's D is
+  stage 4's Q. Until 2026-12-22 CK was a stand-in (an ideal 30 ps edge into a copy of
+  stage 2's output devices), which fell faster than the real Q and put the nominal
+  offset 6 ps from the loop's locked source skew (design review T3,
+  docs/notes/bbpd-bench-stage2-stand-in.md).
 - **REF** comes from `refbuf` (docs/blocks/refbuf.md) driven by REFIN, a 30 ps-edged
   125 MHz square (the loop deck's reference).
 - **UP** carries the DCO's proportional cell (two NAND2 inputs of N 1.5u / P 1.5u) and
   its 5 fF wire, besides the detector's own 5 fF; **UPD** 5 fF (the logic's flop).
-- **Skew at the sources:** REFIN's mid-rail crossing minus CK's falling mid-rail
-  crossing at the latch's pin. A one-cycle transient measures CK's edge (d_ck_ps, the
-  stand-in's delay); then two binary searches run together, one after UP = 0 and one
-  after UP = 1, each transient holding a preset cycle (+-100 ps) and a test cycle per
-  search, from zero skew +- 20 ps down to 0.08 ps (nine transients of four reference
-  cycles; a search that closes on an end of its interval moves on past it). A last
-  transient takes the terms, the resolution time and the power in cycles 1 ps either
-  side of the flip. Search transients at a 10 ps maximum step, the last at 5 ps
-  (docs/notes/bbpd-bench-reference-points.md).
-- **Start:** every transient starts from stated node voltages (`.ic` with `uic`):
-  CK low, D, REFIN, clk_fb and REF low, the detector precharged and its SR latch
-  holding UP = 1, so no latch's balance point is left to the solver.
+- **Skew at the sources:** REFIN's mid-rail crossing minus CK's (stage 2's Q,
+  `xchain.q2`) falling mid-rail crossing at the latch's pin: the two nodes between
+  which the loop bench takes `src_skew_locked_ps` (benches/loop.py), so the nominal
+  `offset_ps` compares with the loop's locked figure. A two-cycle transient first
+  estimates CK's edge (d_ck_ps, srcck to CK) and checks that clk_fb rises on it; then
+  two binary searches run together, one after UP = 0 and one after UP = 1, each
+  transient holding a preset cycle (+-100 ps) and a test cycle per search, from zero
+  skew +- 20 ps down to 0.08 ps (nine transients of four reference cycles; a search
+  that closes on an end of its interval moves on past it). Each flip is taken against
+  CK's edge in its own test cycles (the mean over its last three transients): the
+  detector's state moves CK's edge by ~0.1 ps through clk_fb and the latch's clock
+  device. A last transient takes the terms, the resolution time and the power in
+  cycles 1 ps either side of the flip. Search transients at a 10 ps maximum step, the
+  last at 5 ps (docs/notes/bbpd-bench-reference-points.md).
+- **Start:** every transient starts from stated node voltages (`.ic` with `uic`): the
+  chain as it stands after ck2g's rising edge 8 of its 16 (q1..q4 = 0, 0, 1, 0, each
+  stage's X and Y as that state drives them, clk_fb low), three stage-2 cycles before
+  edge 15, on which clk_fb rises (the first cycle); REFIN and REF low, the detector
+  precharged and its SR latch holding UP = 1, so no latch's balance point is left to
+  the solver.
 
 Figures: `offset_ps` (flip skew at the sources, the mean of the two searches: the
 static phase error), `flip_after_dn_ps`, `flip_after_up_ps`, `sys_hyst_ps`; the path
@@ -99,7 +113,8 @@ term `sys_path_ps` = `d_fb_ps` - `d_ref_ps` (CK to the FB pin against REFIN to t
 REF pin, mid-rail to mid-rail); `offset_pin_ps` = `offset_ps` - `sys_path_ps` (the
 flip skew at the pins: the detector's own offset against these two edges);
 `sys_shape_ps` (REF pin minus FB pin at a quarter of the supply, less the same at
-mid-rail: the L4 term, the edges' shape), `slope_ref_mv_ps`, `slope_fb_mv_ps`; the
+mid-rail: the L4 term, the edges' shape), `slope_ref_mv_ps`, `slope_fb_mv_ps`,
+`slope_ck_mv_ps` (CK's 80-20 % fall at the latch's pin, the edge that sets `d_fb_ps`); the
 pins' loads `c_ref_pin_ff`, `c_fb_pin_ff` (charge into each pin over its rising edge)
 and `sys_load_ff`; `d_ck_ps`; `t_resolve_ps` (FB pin to XP, XN half the supply apart,
 1 ps either side of the flip, R9), `t_upd_ps`, `t_upd_far_ps` (at +-100 ps),
