@@ -47,9 +47,9 @@ edge of clk_fb, 4 ns after the decision (R9).
   samples +0.005, +0.008, -0.003 ps at typ, slow, fast; without the equaliser the
   former bench gave -0.06 ps at typ, -0.18 ps at slow).
 - **Speed.** No tail: the first rising edge switches its half of the amplifier on
-  directly; regeneration tau ~50 ps at slow near balance. t_resolve_ps 246 at slow
-  with the real drivers' slower edges (221 with the former stand-ins), well inside
-  R9's 0.5 ns.
+  directly; regeneration tau ~50 ps at slow near balance. t_resolve_ps 241 at slow
+  (nominal) with the real divider chain on FB (246 with the stage-2 stand-in, 221
+  with the former stand-in inverters), well inside R9's 0.5 ns.
 - **Blind band at the wrap.** The precharge window is 4 ns - |skew|. Below ~0.25 ns
   of it (slow; ~0.15 ns at typ and fast) XP/XN are not restored and the last
   decision is kept, where the old sampling detector followed the sign up to the
@@ -122,6 +122,43 @@ and `sys_load_ff`; `d_ck_ps`; `t_resolve_ps` (FB pin to XP, XN half the supply a
 
 ## Results
 
+### With the real divider chain on FB (2026-12-22)
+
+Runs of `signoff sim signoff/shrewdclock.toml bbpd --corner typ --samples 0`, then
+`--corner slow`, then `--corner fast` (one at a time, schematic, nominal models only:
+the row `static_phase_error` is not judged in these runs), beside the transistor
+loop's locked source skew (the review's figures, T3). The same typ figures came from
+`python3 benches/bbpd.py --corner typ` by hand.
+
+| figure, nominal | typ | slow | fast |
+|---|---|---|---|
+| offset_ps | +5.507 | +14.027 | +1.362 |
+| the loop's src_skew_locked_ps | +5.52 | +12.63 | +2.14 |
+| offset_ps - the loop's | -0.01 | +1.40 | -0.78 |
+| sys_path_ps = d_fb_ps - d_ref_ps | +4.780 | +12.870 | +0.930 |
+| offset_pin_ps | +0.727 | +1.157 | +0.432 |
+| sys_hyst_ps | +0.026 | +0.010 | -0.060 |
+| sys_shape_ps | 5.265 | 7.880 | 4.550 |
+| sys_load_ff | -0.017 | +0.007 | -0.167 |
+| d_fb_ps / d_ref_ps | 88.09 / 83.31 | 127.58 / 114.70 | 62.19 / 61.26 |
+| slope_ck_mv_ps / slope_fb_mv_ps / slope_ref_mv_ps | 9.72 / 8.78 / 10.06 | 6.31 / 5.96 / 6.87 | 12.83 / 12.83 / 15.07 |
+| c_fb_pin_ff / c_ref_pin_ff | 7.69 / 7.67 | 7.33 / 7.33 | 8.31 / 8.14 |
+| d_ck_ps (srcck to CK, not a term) | 225.51 | 319.56 | 171.62 |
+| t_resolve_ps (row detector_resolution, 500) | 154.8 | 240.6 | 105.7 |
+| t_upd_ps / t_upd_far_ps | 296.8 / 238.0 | 443.0 / 329.5 | 205.9 / 170.6 |
+| power_mw / refbuf_power_mw | 0.0109 / 0.0168 | 0.0098 / 0.0146 | 0.0125 / 0.0190 |
+| wall time, one run | 1 min 44 s | 1 min 25 s | 1 min 36 s |
+
+Reading it: the nominal offset now follows the loop's locked source skew (within
+0.01, 1.40 and 0.78 ps). The systematic part is the path term: clk_fb's delay from the
+real CK (d_fb_ps) is 6 to 12 ps longer than from the former stand-in, and refbuf,
+balanced against the stand-in, is now faster than clk_fb's path by sys_path_ps
+(docs/notes/bbpd-bench-stage2-stand-in.md). With the former bench's sigma at slow
+(3.06 ps) the row would read about +23 ps at slow, over its 15 ps: refbuf's balance
+against the real chain is open (not part of this bench's change).
+
+### Former bench: stage-2 stand-in on the latch's clock (2026-12-20)
+
 Runs of `signoff sim signoff/shrewdclock.toml bbpd --corner typ`, `--corner slow` and
 `--corner fast` (`-j 3`), 2026-12-20, schematic: 30 mismatch samples and the nominal
 run each. The row's values (mean - 3 sigma, mean + 3 sigma) are from the runs'
@@ -167,6 +204,10 @@ Not run: the transistor loop with refbuf in place, extracted layout.
 
 ## Design notes
 
+- `docs/notes/bbpd-bench-stage2-stand-in.md`: the stage-2 stand-in on the latch's
+  clock missed 6 ps (typ) to 12 ps (slow) of clk_fb's delay (review T3); the bench
+  now runs the real divider chain; CK's edge taken in each flip's own test cycles;
+  the detector's noise point moved to the pins' balance.
 - `docs/notes/bbpd-bench-reference-points.md`: where the skew is taken from (CK's
   stand-in delay), the sign of the path term, the search's time step.
 - `docs/notes/refbuf-input-inverter.md`: the replica path's delay balance over the
