@@ -149,13 +149,22 @@ loop's locked source skew (the review's figures, T3). The same typ figures came 
 | power_mw / refbuf_power_mw | 0.0109 / 0.0168 | 0.0098 / 0.0146 | 0.0125 / 0.0190 |
 | wall time, one run | 1 min 44 s | 1 min 25 s | 1 min 36 s |
 
+At slow, 30 mismatch samples (`signoff sim -j 2 signoff/shrewdclock.toml bbpd
+--corner slow --samples 30`, 23 min on 2 cores, 2026-12-22): row `static_phase_error`
+**missed**, mean - 3 sigma / mean + 3 sigma = +6.08 / **+22.06 ps** against +-15 ps
+(from the run's `spec/table.md`). Over the 30 samples (the runs' logs), mean (sigma):
+offset_ps +14.07 (2.66), range +8.39 to +18.24; sys_path_ps +12.81 (1.91);
+offset_pin_ps +1.26 (1.93); sys_hyst_ps +0.002 (0.033); sys_shape_ps 7.82 (0.59);
+d_fb_ps 127.50 (1.56), d_ref_ps 114.69 (1.71); t_resolve_ps 240.7 (3.4), largest
+248.3 (row `detector_resolution` met). typ and fast were not run with samples.
+
 Reading it: the nominal offset now follows the loop's locked source skew (within
 0.01, 1.40 and 0.78 ps). The systematic part is the path term: clk_fb's delay from the
 real CK (d_fb_ps) is 6 to 12 ps longer than from the former stand-in, and refbuf,
 balanced against the stand-in, is now faster than clk_fb's path by sys_path_ps
-(docs/notes/bbpd-bench-stage2-stand-in.md). With the former bench's sigma at slow
-(3.06 ps) the row would read about +23 ps at slow, over its 15 ps: refbuf's balance
-against the real chain is open (not part of this bench's change).
+(docs/notes/bbpd-bench-stage2-stand-in.md). That term, +12.8 ps at slow, puts the row
+over its 15 ps there: refbuf's balance against the real chain is open (a design change,
+not part of this bench's).
 
 ### Former bench: stage-2 stand-in on the latch's clock (2026-12-20)
 

@@ -63,6 +63,12 @@ against ~211 fs with the pins balanced (232 fs for the former deck, 1.26 ps apar
 pins' skew until they meet within 0.5 ps (-0.04 ps at typ; pd_sigma_fs 219.10 against
 238.82 for the former deck, whose pins stood 1.26 ps apart).
 
+**What it shows.** The systematic term the bench now sees puts the row over its limit
+at slow: 30 mismatch samples there give mean - 3 sigma / mean + 3 sigma = +6.08 /
++22.06 ps against +-15 ps (offset_ps mean +14.07, sigma 2.66; `signoff sim -j 2
+signoff/shrewdclock.toml bbpd --corner slow --samples 30`). Balancing refbuf against
+the real chain (sys_path_ps to ~0 at every corner) is the design fix; it is open.
+
 Runs (2026-12-22, schematic, nominal models): `signoff sim signoff/shrewdclock.toml
 bbpd --corner typ --samples 0`, then `--corner slow`, then `--corner fast`, one at a
 time (about 1.5 min each); `python3 benches/bbpd.py --corner typ` by hand gave the same
