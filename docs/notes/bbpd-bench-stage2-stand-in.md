@@ -39,9 +39,11 @@ through the last two inverters of the c2c ck2g copy (N 2u / P 4u each). Its nomi
 offset_ps is now within 0.01 ps (typ), 1.40 ps (slow) and 0.78 ps (fast) of the
 loop's locked source skew. ck2g's own edge barely matters: at slow an 80 ps source
 edge in place of 30 ps moved offset_ps by 0.006 ps (`benches/bbpd.py --corner slow`
-with EDGE_PS = 80, by hand). The slow and fast residues are of the size of the loop's
-own limits (its figure is a mean over a dithering lock, its steps 5 ps at reltol 1e-3
-against the bench's 10 ps at 1e-4); they were not pursued.
+with EDGE_PS = 80, by hand). The slow and fast residues are not the solver's settings: with the
+loop deck's (default reltol 1e-3, 5 ps maximum step in every transient) the bench gave
++14.28 ps at slow and +1.55 at fast (by hand, nominal models), 0.25 and 0.19 ps from
+its own. The loop's figure is a mean over a dithering lock, from one run a corner;
+the residues were not pursued further.
 
 **Failure 2: the check on CK's edge.** The first run with the chain stopped at its
 first search transient: "the chain's delay moved between transients or cycles: 225.67
