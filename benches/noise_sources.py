@@ -323,8 +323,9 @@ def divider_noise(workdir, corner):
 # The detector and the reference's replica path (benches/bbpd.sp's deck)
 # ----------------------------------------------------------------------------------
 
-PD_CELLS = ["bbpd", "retime", "refbuf"]
-PD_SOURCES = ("vdd", "vrb", "vrt", "vdrv", "srcck", "d", "refin")   # supplies and stimuli
+PD_CELLS = ["bbpd", "retime", "refbuf", "tspc_div2"]   # files of analog/ (by hand)
+# supplies and stimuli, and the divider chain's supply behind its 0 V sense sources
+PD_SOURCES = ("vdd", "vrb", "vch", "vdrv", "srcck", "refin", "xchain.vddt", "xchain.vdds", "xchain.vddr")
 PD_PINS = ("refp", "fbp")        # the detector's pins, behind 0 V sources from ref and fb
 
 
@@ -349,7 +350,7 @@ def bbpd_bench():
 def pd_dc_body(bb, vals):
     """benches/bbpd.sp with its stimuli as DC sources at `vals`, no .ic, no control."""
     text = bb.TEMPLATE.read_text()
-    stim = "\n".join(f"V{n.upper()} {n} 0 DC {vals[n]:.9g}" for n in ("srcck", "d", "refin"))
+    stim = "\n".join(f"V{n.upper()} {n} 0 DC {vals[n]:.9g}" for n in ("srcck", "refin"))
     text = text.replace("@STIMULUS@", stim)
     text = re.sub(r"^\.ic .*\n(\+.*\n)*", "", text, flags=re.M)
     text = re.sub(r"^\.control\n.*?^\.endc\n", "", text, flags=re.M | re.S)
@@ -362,17 +363,13 @@ def detector_noise(workdir, corner):
     workdir = Path(workdir)
     vdd = spice.corner_vdd(corner)
     bb = bbpd_bench()
-    # the stand-in's delay (srcck to CK), so that the test cycle is balanced at the sources
-    fig = spice.figures(spice.run(bb.deck([bb.PRESET_PS], bb.ck_measures(vdd)).replace("@TMAX@", "5p"),
-                                  workdir, corner, PD_CELLS, name="pd_ck"))
+    # the chain's delay (srcck to CK) in the second cycle, so that the test cycle there is
+    # balanced at the sources
+    fig = spice.figures(spice.run(bb.deck([bb.PRESET_PS, bb.PRESET_PS], bb.ck_measures(vdd, 1))
+                                  .replace("@TMAX@", "5p"), workdir, corner, PD_CELLS, name="pd_ck"))
     if "d_ck_psx" not in fig:
-        raise RuntimeError("detector: the stand-in's delay was not measured")
+        raise RuntimeError("detector: the chain's delay was not measured")
     d_ck = fig["d_ck_psx"]
-    # a preset cycle (UP = 0), then the test cycle at zero skew at the sources
-    text = bb.deck([d_ck + bb.PRESET_PS, d_ck], ["set filetype=binary", "write pd_tran.raw"])
-    spice.run(text.replace("@TMAX@", f"{TMAX_PS}p"), workdir, corner, PD_CELLS, name="pd_tran")
-    wave = measure.read_raw(workdir / "pd_tran.raw")
-    t, v = wave["time"], node_waves(wave)
     t1 = bb.cycle_starts(2)[1] * 1e-12
     end = t1 + 1.5e-9
 
@@ -382,6 +379,21 @@ def detector_noise(workdir, corner):
         if not len(x):
             raise RuntimeError(f"detector: {node} does not cross {level:.3f} V in the test cycle")
         return float(x[0])
+
+    # a preset cycle (UP = 0), then the test cycle, first at zero skew at the sources, then
+    # moved by the pins' skew there so that the two pins' edges meet (the decision near
+    # balance): at the sources the balance lies sys_path_ps of benches/bbpd.py away from
+    # zero, +4.8 ps at typ with the real divider chain on FB
+    u_ps = d_ck
+    for _ in range(3):
+        text = bb.deck([d_ck + bb.PRESET_PS, u_ps], ["set filetype=binary", "write pd_tran.raw"])
+        spice.run(text.replace("@TMAX@", f"{TMAX_PS}p"), workdir, corner, PD_CELLS, name="pd_tran")
+        wave = measure.read_raw(workdir / "pd_tran.raw")
+        t, v = wave["time"], node_waves(wave)
+        pin_skew_ps = (first("refp", 0.5 * vdd) - first("fbp", 0.5 * vdd)) * 1e12
+        if abs(pin_skew_ps) < 0.5:
+            break
+        u_ps -= pin_skew_ps
 
     def slope_at(node, t_x):
         k = int(np.searchsorted(t, t_x))
