@@ -310,7 +310,8 @@ Hajimiri and Lee's ISF theory ("A General Theory of Phase Noise in Electrical
 Oscillators", sections III to V). At the coarse code nearest 4.0 GHz at fine 16 (a short
 search at 50 steps a cycle), proportional cell parked, bias_cgm stand-in on VBN/VBP:
 - ISF: 10 fC kicks (3 ps, alternate signs, one every 8 cycles) into OUTP and OUTN (24
-  each), LT and LS (16 each), trap at 200 steps a cycle, after 260 cycles of start-up;
+  each), LT and LS (16 each), trap at 200 steps a cycle, after 600 cycles of start-up
+  (the coarse bank's VB settled; 260 before 2026-12-22);
   each kick's lasting phase shift is the step in the rising zero crossings of
   OUTP - OUTN against a smooth trend plus a relaxation tail a kick; a Fourier series
   through the kicks gives each node's ISF.
@@ -318,7 +319,9 @@ search at 50 steps a cycle), proportional cell parked, bias_cgm stand-in on VBN/
   (Sparse solver) with the four injection nodes held by voltage sources and every node
   of the cell held through 1 MH inductors (DC only) gives each device's cross-spectral
   matrix of its currents into OUTP, OUTN, LT, LS: at f0 for the white part (the coils'
-  series R appears as 4kT/Rp) and at 10/100 kHz for the flicker coefficient.
+  series R appears as 4kT/Rp) and at 10/100 kHz for the flicker coefficient. The
+  bench's VBN and VBP start from the bias cycle (`.nodeset`): from 0 V every operating
+  point needed gmin stepping (docs/notes/model-typ-pn-timeout.md).
 - L(df) = sum over devices of a2/df^2 + a3/df^3: a2 from the cycle mean of
   Gamma^T M Gamma, a3 from the DC ISF of each source's flicker current, grouped by
   source. q_max = V_diff,peak / (w0^2 L_tank).
