@@ -22,7 +22,7 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | R11 model and transistors not compared like for like | model noise-free from the same preload, 15 ps step in tracking, run threshold 64 above the step's run | `loop` bench: the fitted model from the same preload, residue and gear schedule (`step_error_pct`), `step_run` | shown at typ and fast, open at slow: the fitted model noise-free from the same preload and the residue against the loop's balance, the 15 ps step 8 cycles after each one's own lock, 64 cycles compared: `step_error_pct` 9.8 typ, 34.2 slow, 5.4 fast with the extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 6.6, 3.5, 14.2 on the schematic in the run of 106bb35). At slow the two responses have the same shape, the model 8 cycles ahead, and the model alone with its step moved over 62 cycles gives 4.0 to 44.2 % against the same run: the comparison does not yet put the model in the run's locked state (docs/notes/loop-step-error-extracted-slow.md; `model_agreement` in signoff/pending); docs/notes/loop-model-start-offset.md, loop-slow-step-gear.md, loop-bench-time.md |
 | R12 spine carries trial frequencies | glitch-free gate opened at lock, override, clock-valid flag | cocotb of the gate enable through cold start, loss of lock, relock; fabric bench through the gate | cocotb half shown: `test_clkgen.test_spine_and_clock_valid` (spine gate and clock-valid follow the lock through cold start with the band search, loss of lock by a 1 % step and relock; bench `rtl`); fabric bench through the gate: built, its row unmet: bench `fabric` (div2_ms, both c2c copies, spine_gate enabled into 500 fF, 30 mismatch samples at slow) gives 50.91 % +- 3 x 7.05 % (signoff sim of 9344010, 2026-12-21; `fabric_row` in signoff/pending, docs/notes/fabric-c2c-replica-mismatch.md) |
 | case 1 lost reference stops clk_fb through re-phase | re-phase only after fresh ref/4 edges; release RPH by a timeout on ck2g | cocotb with the reference stopped during re-phase | shown: cocotb `test_rph_timeout` and `test_loop.test_lost_reference_during_rephase_is_flagged` (RPH released by its time-out on ck2g, flagged 1.84 us after the last edge; bench `rtl`) |
-| case 2 coarse hop after lock breaks 6 ps | step per code pair, forced hops in dj_pp at every corner | model `dj_pp` with forced hops | built, row unmet: bench `model` forces hops up and down across the lock code's neighbouring pairs and the pairs two codes away at every corner, each with its measured kick; with the pairs learned before the lock (T2) and the third coarse bank drawn (T1), `dj_pp` is 7.463 ps at slow and 8.508 at fast (clean-clone CI run of 0ecd37b, 2026-12-22; typ not measured: its run ended at the bench's limit, docs/notes/model-typ-pn-timeout.md): the learned pairs' hops give 3.9 to 4.0 ps, the pair two codes away, unlearned, 7.3 to 7.5 ps; 71.06 / 9.50 / 10.47 ps with the code-line-biased bank (run of 2711231); three attempts (`shrewdclock:spec:dj_pp` in signoff/pending) |
+| case 2 coarse hop after lock breaks 6 ps | step per code pair, forced hops in dj_pp at every corner | model `dj_pp` with forced hops | built, row unmet: bench `model` forces hops up and down across the lock code's neighbouring pairs and the pairs two codes away at every corner, each with its measured kick; with the pairs learned before the lock (T2) and the third coarse bank drawn (T1), `dj_pp` is 6.358 ps at typ, 7.463 at slow and 8.508 at fast (clean-clone CI run of 980171f, 2026-12-23; slow and fast the same in the run of 0ecd37b, whose typ run ended at the bench's limit): the learned pairs' hops give 3.9 to 4.0 ps, the pair two codes away, unlearned, 7.3 to 7.5 ps; 71.06 / 9.50 / 10.47 ps with the code-line-biased bank (run of 2711231); three attempts (`shrewdclock:spec:dj_pp` in signoff/pending) |
 | case 3 relock enters gear 1 with up to 1 ns | gear 0 after every re-phase; relock worst over residues to 1 ns | tests/test_model_relock.py (model: from residues of 0.5 to 1 ns, gear 1 alone still leaves 340 to 530 ps after 500 cycles; gear 0 first brings the error inside +-20 ps); `seq` runs gear 0 after each re-phase (cocotb `test_lock_and_loss`), the `loop` bench too | shown on the model and the logic: gear 0 after every re-phase; bench `model`'s cocotb relock after a 2 us dropout, worst over residues to +-1 ns: 1.976 us typ, 1.912 fast, 2.040 slow with the extracted DCO (clean-clone CI run of 0b2dfd9; 1.904, 1.776, 2.032 on the schematic), over the stretch row's 2 us (`relock_row` in signoff/pending) |
 | case 4 duty bench leaves out the spine gate | fabric bench through spine_gate into 500 fF; gate sized as the spine driver | fabric bench at slow with mismatch | built, row unmet: bench `fabric` runs through spine_gate into 500 fF with mismatch at slow: 50.91 % +- 3 x 7.05 %, the spread from c2c's spine copy (sigma 5.44 % at its output), the gate stretching it 1.29 times; a self-biased spine copy (analog/c2c_sb.sp) gives 50.15 % +- 3 x 0.52 % in that bench alone, not adopted (docs/notes/fabric-c2c-replica-mismatch.md; `fabric_row` in signoff/pending) |
 | L1 loop bench can't show a lock | the step follows the lock by construction; run length from the step | the wrapper's harness (tb/loop_cosim.v: step 8 reference cycles after the lock, `done` 66 after the step (72 before 2026-12-21), ngspice `stop when`); cap from the registers and the model's latest lock (benches/loop.py); cocotb `test_bench_schedule.test_step_follows_lock` (the logic in the bench's wrapper closed around the model: lock before the step, held through it) | shown on the schematic: the typical transistor loop locked at cycle 142, the step came at 151 by the harness, the run ended 66 cycles later, `locked` = 1 (clean-clone CI run of commit 6c18b72, 2026-12-21; slow locked at 145, fast at 158, each held through its step); cocotb `test_bench_schedule` passes |
@@ -34,10 +34,10 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.252 V (typ), +0.236 (slow), +0.291 (fast) above threshold and the core current goes 1.78 to 2.73 mA with the corner (bench dco on the extracted DCO, clean-clone CI run of 0b2dfd9, 2026-12-21; the schematic gave the same within 1 mV, run of 106bb35); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
 | T1 a coarse hop across a binary carry kicks the DCO's phase by tens of ps | coarse units that switch in and out fast and alike (at most 1 ps a hop at every corner), the coarse and the fine change of a hop landing together; the dco bench hops and prints the kick; the model adds the kick to each hop | bench `dco` with hops of the extracted DCO (31 <-> 32, a one-bit pair, a hop with the fine bank's jump), own row `hop_kick`; bench `model`'s forced hops with the kicks | fixed in the circuit (issue 13, third recorded attempt): the coarse unit has its own gate driver, bits 1 to 5 in two halves a quarter RF period apart (their RF-phase parts cancel), the switch nodes at a VB from two diodes on VDD whose sink was set on the extracted cell (analog/dco.sp dco_coarse, drawn by layout/dco.tcl, SIGNOFF PASS of signoff/dco.toml); bench `dco` hops the extracted cell: hop_kick 0.78 / 0.63 / 0.62 ps at typ / slow / fast (the same in the clean-clone CI run of 0ecd37b, 2026-12-22), against 23.51 / 14.93 / 35.80 ps for the code-line-biased unit; the fine change lands ~100 to 160 ps before the coarse, carried by the model in each hop's measured kick (benches/hops.py kick_for_hop); the bank costs the loop deck ~23 % more a time point (docs/notes/dco-coarse-hop-kick.md, docs/notes/dco-hop-kick-third-drawn.md) |
 | T2 a hop across a pair not yet learned settles through gear 0 at level 0 | the lock code's neighbouring pairs learned before the lock; no hop after lock settles at gear 0's level 0; dj_pp's forced hops include a pair two codes away | model and RTL alike with cocotb cases (learning hops in the cold start, an unlearned hop after lock); bench `model`'s `dj_pp` | fixed in the logic (issue 13): before the lock flag seq hops up across the lock code's upper pair and back and down across its lower pair and back, each settled and learned (both within 0.063 unit on the model at every corner, lock 308 to 388 cycles later; LEARN_SKIP skips it, the loop bench sets it); an unlearned hop after the lock settles from gear 0's last level with HOP_STEP plus the last correction learned (rtl/seq.sv, model/loop.py; tb/test_learn.py, tests/test_model_learn.py; docs/notes/loop-learn-before-lock.md). The row is still missed: in the clean-clone CI run of 2711231 (2026-12-22) the learned neighbouring pairs give 5.0 to 7.1 ps, the pair two codes away, not learned, 7.2 to 10.5 ps, and at typ the major carry's kick (T1) 71.06 ps; the relock stretch row grew at fast (3.224 us: learning hops again, docs/notes/relock-learning-hops.md) (`shrewdclock:spec:dj_pp` in signoff/pending) |
-| T3 the detector and retiming bench misses about 6 ps of the loop's systematic skew | the retiming latch clocked through the real TSPC stages from a ck2g-like edge; the bench's nominal sample within 1 ps of the loop's locked source skew | bench `bbpd` with the real stages; a test against `loop.src_skew_locked_ps` at each corner | bench built (issue 14): FB is driven by the whole divider chain (analog/divchain.sp) from a ck2g-like edge, mismatch on every device; nominal `offset_ps` +5.507 / +14.027 / +1.362 ps at typ / slow / fast against the loop's locked +5.52 / +12.63 / +2.14 (within 0.01 / 1.40 / 0.78 ps; signoff sim by hand, 2026-12-22, docs/blocks/bbpd.md, docs/notes/bbpd-bench-stage2-stand-in.md). The re-measured row misses at slow: +6.08 .. +22.06 ps with 30 samples (`shrewdclock:spec:static_phase_error`): refbuf, balanced against the old stand-in, is faster than the real path by +12.9 ps there; its repair and the 1 ps test are open (`T3` in signoff/pending) |
+| T3 the detector and retiming bench misses about 6 ps of the loop's systematic skew | the retiming latch clocked through the real TSPC stages from a ck2g-like edge; the bench's nominal sample within 1 ps of the loop's locked source skew | bench `bbpd` with the real stages; a test against `loop.src_skew_locked_ps` at each corner | bench built (issue 14): FB is driven by the whole divider chain (analog/divchain.sp) from a ck2g-like edge, mismatch on every device; nominal `offset_ps` +5.507 / +14.027 / +1.362 ps at typ / slow / fast against the loop's locked `src_skew_locked_ps` +5.59 / +13.33 / +1.27 in the same run (within 0.08 / 0.70 / 0.09 ps; clean-clone CI run of 980171f, 2026-12-23; docs/blocks/bbpd.md, docs/notes/bbpd-bench-stage2-stand-in.md). The re-measured row misses at slow: +6.08 .. +22.06 ps with 30 samples (typ -0.25 .. +11.19, fast -2.81 .. +5.42; same run; `shrewdclock:spec:static_phase_error`): refbuf, balanced against the old stand-in, is faster than the real path by +12.9 ps there; its repair and a test that holds the two figures within 1 ps are open (`T3` in signoff/pending) |
 | T4 the model-agreement figure measures where the step lands | the model's step response from the logic's own state at the step; the figure's spread over step placements printed | bench `loop`'s `step_error_pct` and `step_error_spread_pct` | open: the model still starts from the preload; 34.2 % at slow (issue 14; `shrewdclock:spec:model_agreement` and `T4` in signoff/pending) |
-| T5 the jitter row carries the optimistic figure | the worse of the linearised model and the time-domain check; the datasheet says which shares are computed | bench `model`'s `jitter_rms_ps` | fixed (issue 14): `jitter_rms_ps` is the worse of `jitter_lin_ps` and `jitter_td_ps`, 0.8994 ps at typ (the time-domain check where the delta-sigma idles; linearised 0.5624; signoff sim of bench model at typ by hand, 2026-12-22); the datasheet's jitter table says how each share is obtained |
+| T5 the jitter row carries the optimistic figure | the worse of the linearised model and the time-domain check; the datasheet says which shares are computed | bench `model`'s `jitter_rms_ps` | fixed (issue 14): `jitter_rms_ps` is the worse of `jitter_lin_ps` and `jitter_td_ps`: 0.9027 ps at typ, the time-domain check's (linearised 0.5612; clean-clone CI run of 980171f, 2026-12-23); the datasheet's jitter table says how each share is obtained, measured or computed |
 | T6 the results tables' status words need their legend | the table stays signoff's; README and datasheet say what "on the schematic" means there and which rows come from the model | README and datasheet beside the table | fixed (issue 14): a paragraph under each results table reads the status column and names the rows that come from the model |
 | T7 a small reference phase hit in tracking drops the lock | a long run in tracking shifts back to gear 1 with the lock and the spine held; the lock drops only on the count or a run gear 1 can't end | model and RTL alike with cocotb cases; bench `model` with reference phase steps at every corner, own row `phase_hit` | fixed in the logic (issue 13): a run of RUN_RIDE (48) on a proven lock in tracking rides through gear 0's levels with the integrator at tracking's mean, the lock flag and the spine held; the lock drops on the count, a lost reference or a run of RUN_MAX inside the ride (rtl/lock_detect.sv, rtl/seq.sv, model/loop.py; tb/test_ride.py, tests/test_model_ride.py; docs/notes/loop-ride-through.md). Not gear 1 as the review proposed: gear 1 rang on a hit of 50 ps or more (19 to 21 rides, the phase to 0.5 to 1.6 ns; attempt 1 of that note). Bench `model`'s 156 hits a corner (5 to 300 ps either way, with and without 1.5 ps jitter) held with no drop: row `phase_hit` met at every corner in the clean-clone CI run of 2711231 (2026-12-22), longest settling 144, 145 and 160 cycles at typ, slow and fast |
 | T8 the loop bench runs without its logic when the checkout's path has a capital letter | a path for d_cosim that case folding can't break; the bench fails at once on the port-count warning | a test of the bench's deck and log check (tests/test_loop_cosim_path.py: a 2-cycle run from a run folder with capital letters has its logic; the deck with the absolute path planted back in stops within a second with the error); tb's smoke run fails on the same warnings | fixed (issue 13): d_cosim names the compiled logic by a bare lower-case name copied into the run folder, and benches/loop.py stops the run at once on XSPICE's port-count warning or Icarus's missing file, and fails a run in which the logic never drove RPH (docs/notes/loop-cosim-case-folding.md) |
-| U5 the model bench's typ run outlasts its limit | find the node that trips the direct solve; one operating point per bias point; the bench's typ time in the clean-clone run with its margin | bench `model` at typ in the clean-clone CI run; the count of .noise operating points with gmin stepping in its log | fixed (issue 19): the bias stand-in's VBN and VBP (a current into a lone diode each, started at 0 V) tripped every direct solve into gmin stepping; benches/pn.py starts them from the bias cycle (`.nodeset`), waits 600 cycles, runs on three processes beside the bench's other decks: 640 operating points with no gmin stepping, 19.9 minutes at typ by hand on a loaded machine against 45 (docs/notes/model-typ-pn-timeout.md); ngspice's .noise still solves each analysis's operating point itself, in a few iterations |
+| U5 the model bench's typ run outlasts its limit | find the node that trips the direct solve; one operating point per bias point; the bench's typ time in the clean-clone run with its margin | bench `model` at typ in the clean-clone CI run; the count of .noise operating points with gmin stepping in its log | fixed (issue 19): the bias stand-in's VBN and VBP (a current into a lone diode each, started at 0 V) tripped every direct solve into gmin stepping; benches/pn.py starts them from the bias cycle (`.nodeset`), waits 600 cycles, runs on three processes beside the bench's other decks: 640 operating points with no gmin stepping; bench `model` at typ took 25.4 minutes against its 45 (margin 19.6) in the clean-clone CI run of 980171f (2026-12-23, 87 minutes in all, SIGNOFF OPEN), and printed every typ figure (docs/notes/model-typ-pn-timeout.md); ngspice's .noise still solves each analysis's operating point itself, in a few iterations |

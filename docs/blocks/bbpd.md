@@ -156,7 +156,15 @@ At slow, 30 mismatch samples (`signoff sim -j 2 signoff/shrewdclock.toml bbpd
 offset_ps +14.07 (2.66), range +8.39 to +18.24; sys_path_ps +12.81 (1.91);
 offset_pin_ps +1.26 (1.93); sys_hyst_ps +0.002 (0.033); sys_shape_ps 7.82 (0.59);
 d_fb_ps 127.50 (1.56), d_ref_ps 114.69 (1.71); t_resolve_ps 240.7 (3.4), largest
-248.3 (row `detector_resolution` met). typ and fast were not run with samples.
+248.3 (row `detector_resolution` met).
+
+In the clean-clone CI run of 980171f (2026-12-23; 30 samples and the nominal run at
+each corner, from that run's `spec/table.md` and the samples' logs), row
+`static_phase_error`, mean - 3 sigma / mean + 3 sigma: typ -0.25 / +11.19 ps (mean +5.47,
+sigma 1.91), slow +6.08 / **+22.06 ps** (the same samples as above), fast -2.81 / +5.42
+(mean +1.31, sigma 1.37): **missed at slow**. The loop's locked `src_skew_locked_ps` in
+the same run: +5.59 / +13.33 / +1.27 ps at typ / slow / fast, within 0.08 / 0.70 / 0.09 ps
+of the nominal `offset_ps` (the review's figures above came from the run of 0118e5e).
 
 Reading it: the nominal offset now follows the loop's locked source skew (within
 0.01, 1.40 and 0.78 ps). The systematic part is the path term: clk_fb's delay from the

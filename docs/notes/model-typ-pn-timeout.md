@@ -66,4 +66,11 @@ processes at most, one of them the bench's own).
 - `dco_pn --corner slow`, the same three processes: 15.9 minutes, -116.83 dBc/Hz (the run
   of 0ecd37b: -116.81 from the 260-cycle start).
 
-The clean-clone CI run is the test of record (the README's table of bench times).
+**Shown** in the clean-clone CI run of 980171f (2026-12-23, `.ci/run` with an empty HOME,
+87 minutes, SIGNOFF OPEN; one run of the same bench by hand beside its first 16 minutes):
+bench `model` at typ took 25.4 minutes against its 45 (margin 19.6 minutes, beside the
+three loop runs, the flow and the model's slow and fast runs, load 9 to 10 on 8 cores),
+printed every typ figure (jitter_rms 0.9027 ps, dj_pp 6.358, lock_time 18.063 us,
+phase_hit held, relock 1.800 us), and its log counts 640 `.noise` operating points with
+no gmin stepping; bench `dco_pn` at slow took 16.3 minutes (-116.83 dBc/Hz). The
+pending row `model_typ_time` is removed.
