@@ -498,8 +498,8 @@ def run_noise(workdir, corner, cells, code, nodes, volts, f0, standin, name="noi
     node of the dco cell is held, so each of those is one direct Newton solve of a few
     iterations, once the stand-in's VBN and VBP (a current into a diode each, reaching
     no device of the dco) start from their transient values (standin, .nodeset): from
-    0 V they trip the direct solve into gmin stepping, ~2.8 s each at typ against ~0.8 s
-    for a whole analysis (docs/notes/model-typ-pn-timeout.md)."""
+    0 V they trip the direct solve into gmin stepping, ~2.3 s an analysis at typ against
+    ~0.8 s for a whole analysis without it (docs/notes/model-typ-pn-timeout.md)."""
     run_dir = Path(workdir) / name
     holds = []
     for j, node in enumerate(nodes):
