@@ -9,7 +9,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIMDIR   = build/signoff/shrewdclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv lock check pytest cocotb synth signoff signoff_dco pending dco dco_pn loop bbpd divider model rtl fabric flow design regs layout clean
+.PHONY: all venv lock check pytest cocotb synth signoff signoff_dco skew_agreement pending dco dco_pn loop bbpd divider model rtl fabric flow design regs layout clean
 
 all: lock
 
@@ -34,10 +34,11 @@ lock: $(PY) layout
 	@grep -q '^locked = 1' $(call SIMDIR,loop)/command.log || { echo "the loop did not lock" >&2; exit 1; }
 
 # Tests: our measurement code and the model's grid, the logic's cocotb regression and its
-# synthesis check (no latch), the sign-off, the pending list.
-# The sign-off's benches take the longest, so the other three run beside it.
+# synthesis check (no latch), the sign-off, then the agreement of two of its benches, the
+# pending list. The sign-off's benches take the longest, so the other three run beside it.
 check:
 	$(MAKE) -j5 pytest cocotb synth signoff signoff_dco
+	$(MAKE) skew_agreement
 	$(MAKE) pending
 
 pytest: $(PY)
@@ -58,6 +59,12 @@ signoff: $(PY) layout
 # its wiring row (signoff/dco.toml), beside the main run.
 signoff_dco: $(PY) layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/dco.toml
+
+# Review T3: bench bbpd's nominal offset_ps within 1 ps of bench loop's locked
+# src_skew_locked_ps at each corner, read from the run folders of the `signoff` target's run
+# (no row can hold two benches' figures together); fails when either figure is missing.
+skew_agreement:
+	python3 benches/skew_agreement.py build/signoff/shrewdclock
 
 pending:
 	@echo "---- signoff/pending: what is not built or not met yet ----"
