@@ -14,11 +14,11 @@
 *   VDD    in   supply, 1.2 V +-5 %
 *   VSS    in   ground
 *   REFIN  in   the reference pad's output: full-swing 125 MHz square (30 ps edges in
-*               the loop deck); ~5 um of gate (~5 fF): MI1, MI2, MX1, MX2
+*               the loop deck); ~3.7 um of gate (~4 fF): MI1, MI2, MX1, MX2
 *   REF    out  to the detector's REF pin (~8 fF, the same gates as its FB pin); carries
 *               its own copy of clk_fb's other loads (CW, CLB)
-* Supply: VDD only, no static current. Budget: within the detector's 0.3 mW (measured:
-*   refbuf_power_mw, benches/bbpd.py; docs/blocks/refbuf.md).
+* Supply: VDD only, no static current. Budget: within the detector's 0.3 mW; 0.018 mW
+*   at typ measured (refbuf_power_mw, benches/bbpd.py, nominal).
 * Devices: 8 MOS, two load capacitors.
 *
 * Delay. Skew is taken at the sources (REFIN against CK, both at mid-rail), so this
@@ -28,23 +28,26 @@
 * CK falls 20-80 % in 74 ps at typ, 108 at slow, 59 at fast (the stack and the slow
 * rise of stage 1's Q that gates it). This path has one stage more (REFIN to CKR) and
 * makes up for it with a faster gate edge than CK's. The former input inverter (N 1.3u
-* / P 0.4u, a 16 ps edge) made up the same ~20 ps at every corner where clk_fb's path
-* slows by 40 ps more than it at slow: its balance against the real chain was +4.8 /
-* +12.9 / +0.9 ps. A 2-stack, like CK's pull-down, slows with the corner as CK does:
-* its width trades the balance's level against its spread over the corners, because
-* REFIN's own 30 ps edge adds ~10 ps to this path that no corner moves (a stack as slow
-* as 1/2.3 of CK, 1.2u each, follows clk_fb's path within 0.4 ps over the corners, but
-* 15 ps behind it). Nominal models, d_fb_ps - d_ref_ps at typ / slow / fast, one-cycle
-* transients in the bbpd deck at zero skew (by hand, 2026-12-23):
+* / P 0.4u, a 16 ps edge) barely slowed with the corner: from typ to slow clk_fb's path
+* slows by 39 ps and the inverter's path did by 31, so its balance against the real
+* chain was +4.8 / +12.9 / +0.9 ps. A 2-stack, like CK's pull-down, slows with the
+* corner as CK does; its width trades the balance's level against its spread over the
+* corners, because REFIN's own 30 ps edge adds ~10 ps to this path that no corner moves
+* (a stack of 1.2u, whose edge takes 0.43 of CK's time, follows clk_fb's path within
+* 0.4 ps over the corners, but 15 ps behind it). Nominal models, d_fb_ps - d_ref_ps at
+* typ / slow / fast, one-cycle transients in the bbpd deck at zero skew (by hand,
+* 2026-12-23; more in docs/notes/refbuf-matched-delay.md):
 *   inverter N 1.3u / P 0.4u  +4.8 / +12.7 / +0.9 ps  (the former refbuf)
 *   stack 2.6u   / P 0.4u     +4.2 / +12.2 / +0.1 ps
 *   stack 2.0u   / P 0.4u     -0.9 /  +5.1 / -3.9 ps
 *   stack 1.75u  / P 0.4u     -4.0 /  +0.5 / -6.4 ps  (chosen)
 *   stack 1.6u   / P 0.4u     -6.5 /  -2.9 / -8.2 ps
 *   stack 1.2u   / P 0.2u    -14.9 / -14.9 / -14.8 ps
-* Chosen: the slow corner, where the row's mismatch spread is the widest (sigma 2.7 ps,
+* The chosen stack in bench bbpd itself: -4.10 / +0.56 / -6.44 ps (sys_path_ps, nominal,
+* `signoff sim signoff/shrewdclock.toml bbpd --corner C --samples 0`, 2026-12-23).
+* Chosen: the slow corner, where the row's mismatch spread is the widest (sigma ~3 ps,
 * 30 samples), sits near zero, and typ and fast, with less spread, lie a few ps early
-* (the row's margins, the bench's figures: docs/notes/refbuf-matched-delay.md).
+* (the row's margins and the runs: docs/notes/refbuf-matched-delay.md).
 * REFIN's edge still matters: the pad's output must keep its 30 ps edge.
 
 .subckt refbuf VDD VSS REFIN REF

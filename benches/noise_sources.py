@@ -43,8 +43,9 @@ Edges:
            (clk_fb) rising. Stages 3 and 4 are retimed away: clk_fb's edge follows stage
            2's falling edge (analog/divchain.sp).
   detector the sense amplifier's decision at near balance (both pins ~mid-rail), and the
-           reference's replica path (refbuf): its input inverter CKR and the REF pin's
-           rising edge, in benches/bbpd.sp's deck (bbpd, retime, refbuf with their loads).
+           reference's replica path (refbuf): its M5 copy's gate CKR (the 2-stack's
+           output) and the REF pin's rising edge, in benches/bbpd.sp's deck (bbpd,
+           retime, refbuf with their loads).
 Not included: flicker noise of these edges at in-band offsets (the PSDs are white; a
 stage's slow noise below 1 MHz is outside the sweep), the spine path (not in the loop),
 the logic's clock buffer, supply and substrate noise.

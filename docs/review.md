@@ -16,7 +16,7 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | R5 divider range narrower than the DCO's | every divider stage and the retiming work from 3.3 to 4.9 GHz at every corner; watchdog | own rows `divider_range_low`, `divider_range_high` (the whole chain from an ideal DCO sine, every corner) | divider: shown on the schematic (1 and 1 at slow, same run as R2); watchdog: shown by cocotb `test_clkgen.test_watchdog_resets_core` (clk_fb stopped in tracking: the loop core reset within WD_CYCLES reference cycles, relock from START; bench `rtl`) |
 | R6 transistor loop can't lock within 500 cycles | preload from the model's state, re-phase, short lock window, pilot sets the cap | `loop` bench (row `lock_typ`), pilot in docs/notes/loop-pilot.md | shown with the extracted DCO: preload from the probe with the real loads, re-phase, gear 0, 1, 2 and the lock at cycle 174 of 249 at typ (193 at slow, 182 at fast; clean-clone CI run of commit 0b2dfd9, 2026-12-21; on the schematic, cycle 142 in the run of 106bb35); the run takes longer than 50 minutes (`loop_bench_time`) |
 | R7 model fitted at the wrong code | steps measured at the code that brackets 4.0 GHz at each corner, long-window differences in one transient | `dco` bench `fine_unit_mhz`, `kp_acq_khz`, `kp_trk_khz`; the `loop` bench's own probe (`kfine_mhz`, `kp_acq_khz`, `kp_trk_khz`, `code_4ghz`) feeds the model comparison | shown for the measurement (docs/blocks/dco.md, every corner); the fitted model: next issue |
-| R8 static phase error under-budgeted | REF path carries a copy of the feedback clock path; logic takes clk_fb from its own buffer; terms printed | `bbpd` bench at all corners with mismatch (row `static_phase_error`) | missed since the bench sees the whole clock path (review T3): with FB driven by the real divider chain the row gives -0.25 .. +11.19 ps at typ, +6.08 .. +22.06 at slow, -2.81 .. +5.42 at fast (30 samples each, clean-clone CI run of 980171f, 2026-12-23); refbuf, balanced against the old stand-in, is 12.9 ps faster than the real path at slow (`shrewdclock:spec:static_phase_error`, docs/notes/bbpd-bench-stage2-stand-in.md); the bench with the stand-in gave -8.16 .. +11.18 ps (2026-12-20) |
+| R8 static phase error under-budgeted | REF path carries a copy of the feedback clock path; logic takes clk_fb from its own buffer; terms printed | `bbpd` bench at all corners with mismatch (row `static_phase_error`) | met on the schematic in own runs (2026-12-23, not yet in a clean-clone CI run): with refbuf's CKR pulled down by a 2-stack like CK's (docs/notes/refbuf-matched-delay.md) row `static_phase_error` gives -9.50 .. +1.84 ps at typ, -6.76 .. +9.02 at slow, -10.35 .. -2.24 at fast (30 samples each, `signoff sim -j 2 signoff/shrewdclock.toml bbpd --corner C --samples 30`); with the former input inverter, balanced against the old stand-in, the clean-clone CI run of 980171f gave +6.08 .. +22.06 ps at slow (review T3, docs/notes/bbpd-bench-stage2-stand-in.md) |
 | R9 logic races the detector for UPD | UPD captured in one flop on the falling edge; integral latency exactly one cycle | cocotb `test_integral_latency` (60 random UPD changes around the falling edge); own row `detector_resolution` (`bbpd.t_resolve_ps` at most 500 ps) | shown: the cocotb case passes (`make cocotb`); resolution 142.7 ps typ, 220.5 ps slow (bbpd bench runs, docs/blocks/bbpd.md); the flow's SDC (flow/clkgen.sdc) gives UPD 0.5 ns after clk_fb's rise, captured on its fall, and that half-cycle path misses setup at slow (-5.93 ns, `shrewdclock:spec:logic_setup_slack`, docs/notes/flow-setup-slow-upd.md) |
 | R10 retiming window with a 2 GHz clock | retime on a clock whose period covers the spread, 25 to 75 % | own row `retime_margin` (`divider.retime_margin_pct`, every corner) | shown on the schematic: 30.0 % at slow, 4.9 GHz (same run as R2); the retiming latch closes on stage 2's falling edge (docs/blocks/retime.md) |
 | R11 model and transistors not compared like for like | model noise-free from the same preload, 15 ps step in tracking, run threshold 64 above the step's run | `loop` bench: the fitted model from the same preload, residue and gear schedule (`step_error_pct`), `step_run` | shown at typ and fast, open at slow: the fitted model noise-free from the same preload and the residue against the loop's balance, the 15 ps step 8 cycles after each one's own lock, 64 cycles compared: `step_error_pct` 9.8 typ, 34.2 slow, 5.4 fast with the extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 6.6, 3.5, 14.2 on the schematic in the run of 106bb35). At slow the two responses have the same shape, the model 8 cycles ahead, and the model alone with its step moved over 62 cycles gives 4.0 to 44.2 % against the same run: the comparison does not yet put the model in the run's locked state (docs/notes/loop-step-error-extracted-slow.md; `model_agreement` in signoff/pending); docs/notes/loop-model-start-offset.md, loop-slow-step-gear.md, loop-bench-time.md |
@@ -28,13 +28,13 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | L1 loop bench can't show a lock | the step follows the lock by construction; run length from the step | the wrapper's harness (tb/loop_cosim.v: step 8 reference cycles after the lock, `done` 66 after the step (72 before 2026-12-21), ngspice `stop when`); cap from the registers and the model's latest lock (benches/loop.py); cocotb `test_bench_schedule.test_step_follows_lock` (the logic in the bench's wrapper closed around the model: lock before the step, held through it) | shown on the schematic: the typical transistor loop locked at cycle 142, the step came at 151 by the harness, the run ended 66 cycles later, `locked` = 1 (clean-clone CI run of commit 6c18b72, 2026-12-21; slow locked at 145, fast at 158, each held through its step); cocotb `test_bench_schedule` passes |
 | L2 lock hangs on an exact preload | gear 0 with its integral; the DCO with its real loads in probe and loop; schedule designed on a grid of starts | analog/dco_loaded.sp in both decks; `python3 model/design.py` and pytest `tests/test_model_grid.py` (85 starts a corner, -32 to +32 MHz, -1 to +1 ns, each corner's steps, noise-free and 1.5 ps jitter: every start locks, no slip, within 600 cycles) | shown: every start of the model's grid locks (`tests/test_model_grid.py`; with the extracted DCO's steps one typ start spans 6.14 ps after its lock, over the grid's own 5 ps bound, `grid_typ_pp`), and the transistor loop with the extracted DCO from its own probe's preload (12.34 units) locked at cycle 174 (clean-clone CI run of commit 0b2dfd9, 2026-12-21; on the schematic 13.38 units and cycle 142, run of 6c18b72) |
 | L3 two register sets, unstable under noise | one source of register defaults chosen on the model; KI2 < KI1; shift on alternation with the mean carried across | model/registers.toml (generated rtl/reg_defaults_pkg.sv; read by the model, the loop bench, cocotb); gear_window, seq levels, loop_filter mean (docs/notes/loop-gear-shift.md); cocotb `test_lock_and_loss` (gear lengths equal the model's) | shown on the model and the logic: one source of defaults (model/registers.toml, generated rtl/reg_defaults_pkg.sv), KI2 6 < KI1 64; the grid noise-free and with 1.5 ps jitter locks every start, longest run after lock inside RUN_MAX (`tests/test_model_grid.py`); cocotb `test_bench_schedule` (lock at edge 181, model 189) |
-| L4 static phase error judged on a bench that can't see the systematic term | refbuf (REF path copying clk_fb's output stage and load) in the loop and in the detector and retiming bench with mismatch; the loop prints the locked mean phase error | bench `bbpd` (row `static_phase_error`), `loop.mean_locked_ps` | shown for what it asks (refbuf in the loop and in the bench, the loop's locked figures printed); the row itself is missed at slow: bench `bbpd` with the real divider chain gives +6.08 .. +22.06 ps there, and its nominal sample lies within 0.08 / 0.70 / 0.09 ps of the loop's locked `src_skew_locked_ps` (+5.59 / +13.33 / +1.27 ps at typ / slow / fast), all from the clean-clone CI run of 980171f, 2026-12-23 (T3) |
+| L4 static phase error judged on a bench that can't see the systematic term | refbuf (REF path copying clk_fb's output stage and load) in the loop and in the detector and retiming bench with mismatch; the loop prints the locked mean phase error | bench `bbpd` (row `static_phase_error`), `loop.mean_locked_ps` | shown for what it asks (refbuf in the loop and in the bench, the loop's locked figures printed); the row is met on the schematic in own runs with refbuf's 2-stack (2026-12-23): -9.50 .. +1.84, -6.76 .. +9.02 and -10.35 .. -2.24 ps at typ, slow and fast, and the loop at slow locked with `src_skew_locked_ps` +0.63 ps against the bench's nominal +1.612 (docs/notes/refbuf-matched-delay.md); the clean-clone CI run of 980171f, with the former refbuf, gave +6.08 .. +22.06 ps at slow (T3) |
 | L5 quoted analog power from an unlocked run | power only from a locked window with the spine running | benches/loop.py prints `power_analog_mw` only when `locked` = 1, over the lock to the end of the run (spine gate open from the lock); 5.07 mW taken out of the README and notes | shown: `power_analog_mw` 7.220 at typ over the locked window with the spine running, extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 7.234 on the schematic, run of 6c18b72); the row `power` adds the logic's power from OpenSTA on the routed netlist (the loop bench runs the flow itself beside the transistor run) with the activity of a cocotb gate-level run in the locked state: `power_mw` 22.094 mW at typ, 7.220 analog and 14.874 logic, in the clean-clone CI run of 6c8c549 (2026-12-21; row `power` met; docs/notes/power-logic.md) |
 | L6 the transistor loop doesn't fit CI | 60 minutes at typ, 45 at slow and fast; the loop's rows first; cycle counts from the registers | the locked file lists the loop's rows first; start-up before gear 0 cut from ~28 to ~25 cycles; the step 8 cycles after the lock at every corner, the run's end 66 cycles after the step (was 72; docs/notes/loop-bench-time.md, attempt 3); `signoff run -j 6` in `make check`, so the three loop runs keep whole cores; each bench's time in the README | open: in the clean-clone CI run of 980171f (2026-12-23, the flow and the model bench started beside the loops, 87 minutes in all) the loop bench took 60.4 min at typ, 58.7 at slow and 61.5 at fast against 60 and 45; 56.8 / 56.0 / 58.2 in the run of 0ecd37b with the flow after them; 43 / 43 / 46 on the schematic with nothing else running (run of 8386450); the third coarse bank costs the deck ~23 % more a time point; three attempts in docs/notes/loop-bench-time.md; each bench's time in the README (`loop_bench_time` in signoff/pending) |
 | L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.252 V (typ), +0.236 (slow), +0.291 (fast) above threshold and the core current goes 1.78 to 2.73 mA with the corner (bench dco on the extracted DCO, clean-clone CI run of 0b2dfd9, 2026-12-21; the schematic gave the same within 1 mV, run of 106bb35); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
 | T1 a coarse hop across a binary carry kicks the DCO's phase by tens of ps | coarse units that switch in and out fast and alike (at most 1 ps a hop at every corner), the coarse and the fine change of a hop landing together; the dco bench hops and prints the kick; the model adds the kick to each hop | bench `dco` with hops of the extracted DCO (31 <-> 32, a one-bit pair, a hop with the fine bank's jump), own row `hop_kick`; bench `model`'s forced hops with the kicks | fixed in the circuit (issue 13, third recorded attempt): the coarse unit has its own gate driver, bits 1 to 5 in two halves a quarter RF period apart (their RF-phase parts cancel), the switch nodes at a VB from two diodes on VDD whose sink was set on the extracted cell (analog/dco.sp dco_coarse, drawn by layout/dco.tcl, SIGNOFF PASS of signoff/dco.toml); bench `dco` hops the extracted cell: hop_kick 0.78 / 0.63 / 0.62 ps at typ / slow / fast (the same in the clean-clone CI run of 0ecd37b, 2026-12-22), against 23.51 / 14.93 / 35.80 ps for the code-line-biased unit; the fine change lands ~100 to 160 ps before the coarse, carried by the model in each hop's measured kick (benches/hops.py kick_for_hop); the bank costs the loop deck ~23 % more a time point (docs/notes/dco-coarse-hop-kick.md, docs/notes/dco-hop-kick-third-drawn.md) |
 | T2 a hop across a pair not yet learned settles through gear 0 at level 0 | the lock code's neighbouring pairs learned before the lock; no hop after lock settles at gear 0's level 0; dj_pp's forced hops include a pair two codes away | model and RTL alike with cocotb cases (learning hops in the cold start, an unlearned hop after lock); bench `model`'s `dj_pp` | fixed in the logic (issue 13): before the lock flag seq hops up across the lock code's upper pair and back and down across its lower pair and back, each settled and learned (both within 0.063 unit on the model at every corner, lock 308 to 388 cycles later; LEARN_SKIP skips it, the loop bench sets it); an unlearned hop after the lock settles from gear 0's last level with HOP_STEP plus the last correction learned (rtl/seq.sv, model/loop.py; tb/test_learn.py, tests/test_model_learn.py; docs/notes/loop-learn-before-lock.md). The row is still missed: in the clean-clone CI run of 2711231 (2026-12-22) the learned neighbouring pairs give 5.0 to 7.1 ps, the pair two codes away, not learned, 7.2 to 10.5 ps, and at typ the major carry's kick (T1) 71.06 ps; the relock stretch row grew at fast (3.224 us: learning hops again, docs/notes/relock-learning-hops.md) (`shrewdclock:spec:dj_pp` in signoff/pending) |
-| T3 the detector and retiming bench misses about 6 ps of the loop's systematic skew | the retiming latch clocked through the real TSPC stages from a ck2g-like edge; the bench's nominal sample within 1 ps of the loop's locked source skew | bench `bbpd` with the real stages; a test against `loop.src_skew_locked_ps` at each corner | bench built (issue 14): FB is driven by the whole divider chain (analog/divchain.sp) from a ck2g-like edge, mismatch on every device; nominal `offset_ps` +5.507 / +14.027 / +1.362 ps at typ / slow / fast against the loop's locked `src_skew_locked_ps` +5.59 / +13.33 / +1.27 in the same run (within 0.08 / 0.70 / 0.09 ps; clean-clone CI run of 980171f, 2026-12-23; docs/blocks/bbpd.md, docs/notes/bbpd-bench-stage2-stand-in.md). The re-measured row misses at slow: +6.08 .. +22.06 ps with 30 samples (typ -0.25 .. +11.19, fast -2.81 .. +5.42; same run; `shrewdclock:spec:static_phase_error`): refbuf, balanced against the old stand-in, is faster than the real path by +12.9 ps there; its repair and a test that holds the two figures within 1 ps are open (`T3` in signoff/pending) |
+| T3 the detector and retiming bench misses about 6 ps of the loop's systematic skew | the retiming latch clocked through the real TSPC stages from a ck2g-like edge; the bench's nominal sample within 1 ps of the loop's locked source skew | bench `bbpd` with the real stages; `make skew_agreement` (benches/skew_agreement.py) against `loop.src_skew_locked_ps` at each corner | built (issue 14), open until a clean-clone CI run shows the comparison passing (`T3` in signoff/pending). The bench drives FB through the whole divider chain (analog/divchain.sp) from a ck2g-like edge; the comparison is `benches/skew_agreement.py`, run by `make check` after the `signoff` target: bench bbpd's nominal `offset_ps` within 1 ps of bench loop's `src_skew_locked_ps` at typ, slow and fast, read from that run's folders, failing on a missing figure (unit tests: tests/test_skew_agreement.py). refbuf is balanced against the real chain (CKR pulled down by a 2-stack like CK's; docs/notes/refbuf-matched-delay.md): nominal `sys_path_ps` -4.10 / +0.56 / -6.44 ps at typ / slow / fast (was +4.78 / +12.87 / +0.93), row `static_phase_error` met at every corner in own runs (2026-12-23). The loop at slow with this refbuf (own run, 2026-12-23) locked with `src_skew_locked_ps` +0.63 ps against the bench's nominal +1.612: 0.98 ps apart, within the 1 ps by 0.02; typ and fast were not run with this refbuf (with the former refbuf the clean-clone CI run of 980171f had them 0.08 / 0.70 / 0.09 ps apart) |
 | T4 the model-agreement figure measures where the step lands | the model's step response from the logic's own state at the step; the figure's spread over step placements printed | bench `loop`'s `step_error_pct` and `step_error_spread_pct` | open: the model still starts from the preload; 34.2 % at slow (issue 14; `shrewdclock:spec:model_agreement` and `T4` in signoff/pending) |
 | T5 the jitter row carries the optimistic figure | the worse of the linearised model and the time-domain check; the datasheet says which shares are computed | bench `model`'s `jitter_rms_ps` | fixed (issue 14): `jitter_rms_ps` is the worse of `jitter_lin_ps` and `jitter_td_ps`: 0.9027 ps at typ, the time-domain check's (linearised 0.5612; clean-clone CI run of 980171f, 2026-12-23); the datasheet's jitter table says how each share is obtained, measured or computed |
 | T6 the results tables' status words need their legend | the table stays signoff's; README and datasheet say what "on the schematic" means there and which rows come from the model | README and datasheet beside the table | fixed (issue 14): a paragraph under each results table reads the status column and names the rows that come from the model |

@@ -122,6 +122,48 @@ and `sys_load_ff`; `d_ck_ps`; `t_resolve_ps` (FB pin to XP, XN half the supply a
 
 ## Results
 
+### With refbuf's 2-stack on REF (2026-12-23)
+
+refbuf's input inverter gave way to an NMOS 2-stack in the role of CK's pull-down
+(docs/notes/refbuf-matched-delay.md). Nominal runs: `signoff sim
+signoff/shrewdclock.toml bbpd --corner C --samples 0` for C = typ, slow, fast (two at
+once, each with its own `--out`, about 2 min each); 30 samples: `signoff sim -j 2
+signoff/shrewdclock.toml bbpd --corner C --samples 30` for C = slow, typ, fast, one
+after the other (24, 27 and 30 min on 2 cores, the loop run below beside them;
+each also runs the nominal sample for row `detector_resolution`). Schematic. The row's
+values from each run's `spec/table.md`, means and sigmas over the 30 samples from the
+samples' logs.
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| offset_ps, mean - 3 sigma / mean + 3 sigma (row static_phase_error) | -9.50 / +1.84 | -6.76 / +9.02 | -10.35 / -2.24 | -15 / +15 |
+| offset_ps, mean (sigma) of 30 | -3.83 (1.89) | +1.13 (2.63) | -6.29 (1.35) | |
+| offset_ps, nominal | -3.321 | +1.612 | -5.930 | |
+| the loop's src_skew_locked_ps (slow: the run below) | not run | +0.63 | not run | |
+| sys_path_ps, nominal | -4.095 | +0.560 | -6.435 | |
+| sys_path_ps, mean (sigma) | -4.36 (1.22) | +0.30 (1.61) | -6.66 (0.91) | |
+| offset_pin_ps, nominal; mean (sigma) | +0.774; +0.53 (1.23) | +1.052; +0.84 (1.84) | +0.505; +0.37 (0.83) | |
+| sys_hyst_ps, nominal | +0.108 | +0.003 | +0.003 | |
+| sys_shape_ps, nominal | 4.695 | 7.185 | 3.995 | |
+| sys_load_ff, nominal | -0.019 | +0.006 | -0.159 | |
+| d_fb_ps / d_ref_ps, nominal | 88.10 / 92.20 | 127.58 / 127.02 | 62.18 / 68.61 | |
+| d_fb_ps / d_ref_ps, sigma of 30 | 1.28 / 1.49 | 1.53 / 1.83 | 1.01 / 1.15 | |
+| slope_ck_mv_ps / slope_fb_mv_ps / slope_ref_mv_ps, nominal | 9.72 / 8.78 / 9.89 | 6.31 / 5.96 / 6.76 | 12.82 / 12.82 / 14.72 | |
+| c_fb_pin_ff / c_ref_pin_ff, nominal | 7.69 / 7.67 | 7.33 / 7.33 | 8.30 / 8.14 | |
+| t_resolve_ps, nominal (largest of 30) | 163.6 (171.8) | 245.9 (262.7) | 108.1 (113.7) | 500 (row detector_resolution) |
+| t_upd_ps / t_upd_far_ps, nominal | 294.1 / 238.6 | 437.5 / 330.9 | 202.0 / 170.6 | |
+| power_mw / refbuf_power_mw, nominal | 0.0109 / 0.0176 | 0.0098 / 0.0153 | 0.0125 / 0.0199 | |
+
+Reading it: the path term is now +0.6 ps at slow, where the spread is widest, and
+-4.1 and -6.4 ps at typ and fast (the trade the stack's width makes: refbuf's note);
+row `static_phase_error` is met at every corner, the closest bar 4.65 ps away (fast, -10.35 against -15). The
+transistor loop at slow with this refbuf (`signoff sim signoff/shrewdclock.toml loop
+--corner slow`, 2026-12-23, 51.6 min on one core beside the sample runs) locked
+(lock_cycle 177) with `src_skew_locked_ps` +0.63 ps, 0.98 ps from this bench's nominal
++1.612: within the 1 ps of review T3, by 0.02 ps (that run's figures were printed
+before its lock plot failed: the run's PATH lacked the project's venv, so matplotlib
+was missing; the Makefile's targets set it). The loop was not run at typ or fast.
+
 ### With the real divider chain on FB (2026-12-22)
 
 Runs of `signoff sim signoff/shrewdclock.toml bbpd --corner typ --samples 0`, then
@@ -171,8 +213,8 @@ Reading it: the nominal offset now follows the loop's locked source skew (within
 real CK (d_fb_ps) is 6 to 12 ps longer than from the former stand-in, and refbuf,
 balanced against the stand-in, is now faster than clk_fb's path by sys_path_ps
 (docs/notes/bbpd-bench-stage2-stand-in.md). That term, +12.8 ps at slow, puts the row
-over its 15 ps there: refbuf's balance against the real chain is open (a design change,
-not part of this bench's).
+over its 15 ps there. refbuf was balanced against the real chain on 2026-12-23 (the
+section above).
 
 ### Former bench: stage-2 stand-in on the latch's clock (2026-12-20)
 
@@ -227,8 +269,11 @@ Not run: the transistor loop with refbuf in place, extracted layout.
   the detector's noise point moved to the pins' balance.
 - `docs/notes/bbpd-bench-reference-points.md`: where the skew is taken from (CK's
   stand-in delay), the sign of the path term, the search's time step.
-- `docs/notes/refbuf-input-inverter.md`: the replica path's delay balance over the
-  corners.
+- `docs/notes/refbuf-matched-delay.md`: refbuf's input inverter replaced by a 2-stack
+  like CK's pull-down, so its balance follows the real chain over the corners; the
+  widths tried, and why a constant ~10 ps (REFIN's own edge) is left to trade.
+- `docs/notes/refbuf-input-inverter.md`: the replica path's former delay balance over
+  the corners, against the stand-in.
 - `docs/notes/bbpd-device-budget.md`: from 50 devices to 26; what was removed, the
   earlier-decision and blind-band changes, and a rejected 25-device PMOS-input
   version (0.8 to 1.4 ps offset, 0.8 ps hysteresis).
