@@ -77,8 +77,14 @@ REGS = dict(registers.defaults(), LEARN_SKIP=1)
 # start-up, the latest lock of the model over the bench's own starts (this corner's
 # measured steps, preload error +-PRELOAD_ERR_HZ, re-phase residue +-RESIDUE_S), the
 # margin and the cycles after the step.
-STEP_MARGIN = 8            # reference cycles from the lock (or gear 2) to the step: 8 settled
-                           # tracking cycles (2 gave 26.1 % at slow: docs/notes/loop-bench-time.md)
+STEP_MARGIN = 8            # reference cycles from the trigger (typ: the lock; slow and fast: gear 2's
+                           # entry) to the step (2 gave 26.1 % at slow from the model's own lock:
+                           # docs/notes/loop-bench-time.md; since the model starts from the logic's
+                           # state at the step, the state no longer has to be settled: T4)
+PLACEMENTS = 32            # step placements of step_error_spread_pct (the model alone, from the
+                           # logic's state at the step: the delta-sigma's pattern repeats within a few
+                           # tens of cycles at the lock's fractions)
+CAL_CYCLES = 32            # cycles before the step over which the model's DCO offset is set (calibrated_dco)
 COMPARE = 64               # the comparison's cycles after the step (eight 8-cycle means)
 AFTER_STEP = COMPARE + 2   # reference cycles from the step to the run's end: the comparison's, and
                            # one more each for the last edge's clk_fb and the stop
@@ -298,25 +304,23 @@ def preload_lsb(probe):
     return int(round(units * loop_model.ONE))
 
 
-def latest_trigger(probe, step_on_lock, n_cycles=600):
-    """The latest lock (or gear 2 entry) of the model, from gear 0's start, over the
-    bench's own starts: preload error +-PRELOAD_ERR_HZ and re-phase residue +-RESIDUE_S."""
+def latest_trigger(probe, n_cycles=600):
+    """The latest gear 2 entry and the latest lock of the model, from gear 0's start, over
+    the bench's own starts: preload error +-PRELOAD_ERR_HZ and re-phase residue
+    +-RESIDUE_S. Returns (gear 2, lock), cycles after gear 0."""
     dco, int0 = fitted_dco(probe), preload_lsb(probe)
-    worst = 0
+    worst_g2 = worst = 0
     for df in (-PRELOAD_ERR_HZ, 0.0, PRELOAD_ERR_HZ):
         for e0 in (-RESIDUE_S, -0.5 * RESIDUE_S, 0.0, 0.5 * RESIDUE_S, RESIDUE_S):
             d = loop_model.Dco(**{**dco.__dict__, "f0_hz": dco.f0_hz + df})
             out = loop_model.simulate(d, REGS, n_cycles, e0_s=e0, int0_lsb=int0)
-            if step_on_lock:
-                k = loop_model.lock_cycle(out)
-            else:
-                g2 = np.flatnonzero(out["gear"] == 2)
-                k = int(g2[0]) if len(g2) else -1
-            if k < 0 or out["slips"]:
+            k = loop_model.lock_cycle(out)
+            g2 = np.flatnonzero(out["gear"] == 2)
+            if k < 0 or not len(g2) or out["slips"]:
                 raise RuntimeError(f"model: no lock from the bench's start (preload {df / 1e6:+.1f} MHz, "
                                    f"residue {e0 * 1e12:+.0f} ps) within {n_cycles} cycles")
-            worst = max(worst, k)
-    return worst
+            worst, worst_g2 = max(worst, k), max(worst_g2, int(g2[0]))
+    return worst_g2, worst
 
 
 # ----------------------------------------------------------------------------------
@@ -375,7 +379,8 @@ def build_logic(workdir, probe, step_on_lock):
     """Compile the logic with this run's preloads and the harness's counts (tb/loop_cosim.v);
     every other register takes its default from reg_defaults_pkg."""
     params = dict(PRELOAD=1, PRE_C=probe["code"], PRE_INT=preload_lsb(probe), PRE_FRAC=0, LEARN_SKIP=1,
-                  STEP_ON_LOCK=int(step_on_lock), STEP_MARGIN=STEP_MARGIN, AFTER_STEP=AFTER_STEP)
+                  STEP_ON_LOCK=int(step_on_lock), STEP_MARGIN=STEP_MARGIN, AFTER_STEP=AFTER_STEP,
+                  STATE_LOG=1)
     args = [f"-Ploop_cosim.{k}={v}" for k, v in params.items()]
     proc = subprocess.run(["sh", str(ROOT / "tb" / "build_cosim.sh"), str(workdir)] + args,
                           capture_output=True, text=True)
@@ -427,51 +432,139 @@ def trigger_cycle(lock, gear, step_on_lock):
     return int(hit[0]) if len(hit) else -1
 
 
-def model_response(probe, per, step_on_lock):
-    """The fitted model, noise-free, from the same preload and re-phase residue at the
-    first gear-0 edge; its step comes as far after its own trigger (its lock, or its gear 2
-    entry) as the run's came after the run's, so that both answer the step in the same
-    gear and state however their acquisitions differ in length (R11: like for like).
-    Returns the first gear-0 edge g0, the model's run from it (e_k, gear, ...) and the
-    model's step cycle counted from g0."""
-    g0 = int(np.argmax(per["gear"] == 0))
-    # the residue against the loop's own balance: clk_fb - ref at the first gear-0 edge less
-    # the run's locked mean over the 32 cycles before the step (refbuf's delay from the
-    # reference pin to the detector and the static error, which the model has not)
+STATE_FILE = "loop_state.txt"   # the harness's log of the loop core's registers, one line a clk_fb edge
+STATE_COLS = ("t_ps seq_state level cnt c int acc units upd lock ld_win ld_ups ld_spoiled ld_good "
+              "ld_run ld_last ride_arm ride_rep avg step_en").split()
+
+
+def read_state(path):
+    """The harness's log (tb/loop_cosim.v, STATE_LOG = 1): the loop core's registers after
+    each clk_fb rising edge, as a dict of integer arrays by STATE_COLS, and t_s, the edge's
+    time in s."""
+    if not Path(path).exists():
+        raise RuntimeError(f"no logic state log {path}: the model can't start from the logic's state")
+    rows = [ln.split() for ln in Path(path).read_text().splitlines() if ln.strip()]
+    rows = [r for r in rows if len(r) == len(STATE_COLS)]
+    if not rows:
+        raise RuntimeError(f"the logic state log {path} is empty")
+    arr = np.array(rows, dtype=np.int64)
+    log = {name: arr[:, i] for i, name in enumerate(STATE_COLS)}
+    log["t_s"] = log["t_ps"] * 1e-12
+    return log
+
+
+def state_rows(per, log, tol_s=1e-9):
+    """For each reference cycle k, the log's row of the clk_fb edge that made e_k (the
+    logic's edge within tol_s of clk_fb's crossing at the pin: the bridge's 1 ps and the
+    buffer), -1 where e_k was not measured or no edge was logged."""
+    t_fb = per["ref_edges"] + per["e_s"]
+    rows = np.full(len(t_fb), -1)
+    t = log["t_s"]
+    for k, tk in enumerate(t_fb):
+        if not np.isfinite(tk):
+            continue
+        j = int(np.searchsorted(t, tk))
+        best = min((i for i in (j - 1, j) if 0 <= i < len(t)), key=lambda i: abs(t[i] - tk), default=None)
+        if best is not None and abs(t[best] - tk) < tol_s:
+            rows[k] = best
+    return rows
+
+
+def logged_state(log, row):
+    """The registers of one log row, by the RTL's names (model/loop.py logic_from_state)."""
+    return {name: int(log[name][row]) for name in STATE_COLS}
+
+
+def calibrated_dco(dco, per, log, rows, k1, n=CAL_CYCLES):
+    """The fitted DCO with its frequency offset set from the run itself (like for like,
+    R11): over the n cycles a = k1 - n .. k1 - 1 the run's phase error moved by
+
+        e_k1 - e_a = sum_j (N / f_j - T_ref),   so   mean f_run = N / (T_ref + (e_k1 - e_a) / n),
+
+    while the model's DCO, driven by the logic's own codes of those cycles (C_j, F_j and
+    the gear from the log) and the run's decisions d_j (the UPD the logic took at edge
+    j + 1), gives mean f_model. f0 moves by the difference: the probe's preload stands
+    up to +-PRELOAD_ERR_HZ off the loop's own DCO, and started from the logic's
+    integrator, 1 MHz off is a phase ramp of 2 ps a cycle that gear 2's integral takes
+    ~170 cycles to remove. k1 is the cycle before the step (its error holds no step).
+    Returns the DCO and the shift, Hz."""
+    e = per["e_s"]
+    a = k1 - n
+    idx = rows[a:k1 + 1]
+    if a < 0 or np.any(idx < 0) or not np.all(np.isfinite(e[[a, k1]])):
+        raise RuntimeError(f"no logged state over the {n} cycles before the step to set the model's DCO from")
+    f_mod = []
+    for j in range(a, k1):
+        r, r_next = rows[j], rows[j + 1]
+        gear = loop_model.GEAR_OF[loop_model.STATE_OF_SEQ.get(int(log["seq_state"][r]), loop_model.PARK)]
+        d = 1 if log["upd"][r_next] else -1
+        f_mod.append(dco.frequency(int(log["c"][r]), int(log["units"][r]), d, gear))
+    f_run = loop_model.N_DIV / (T_REF_S + (e[k1] - e[a]) / n)
+    shift = f_run - float(np.mean(f_mod))
+    return loop_model.Dco(**{**dco.__dict__, "f0_hz": dco.f0_hz + shift}), shift
+
+
+def model_response(probe, per, log, placements=1):
+    """The fitted model, noise-free, from the logic's own state at the step (design review
+    T4): the registers the harness logged after the clk_fb edge of the run's step cycle ks
+    (coarse code, integrator, delta-sigma accumulator, fine units, gear and level, the lock
+    detector's window and run, the ride's registers; model/loop.py logic_from_state), and
+    the run's phase error at ks less the run's mean over the 32 cycles before the step
+    (the loop's balance: refbuf's delay from the reference pin and the static error, which
+    the model has not), with the step taken out:
+
+        e_0 = e_ks - mean(e_ks-32 .. e_ks-1) + STEP
+
+    its DCO the probe's, f0 set from the run (calibrated_dco). Placement j (0 .. placements
+    - 1) runs the model on from that state with its step at cycle j; placement 0 is the
+    run's own (e_0 - STEP at cycle 0, the error the run measured). Returns the DCO's shift
+    (Hz) and the list of the model's runs (each in the run's frame: its phase error less
+    the run's pre-step mean), the step of run j at cycle j."""
     ks = per["step_cycle"]
-    off = np.nanmean(per["e_s"][ks - 32:ks]) if ks >= 32 else 0.0
-    e0 = per["e_s"][g0] - (off if np.isfinite(off) else 0.0)
-    e0 = e0 if np.isfinite(e0) else 0.0
-    margin = ks - trigger_cycle(per["lock"], per["gear"], step_on_lock)
-    dco, int0 = fitted_dco(probe), preload_lsb(probe)
-    n = len(per["e_s"]) - g0 + 400           # room for a model slower to its trigger
-    free = loop_model.simulate(dco, REGS, n, e0_s=e0, int0_lsb=int0)
-    km = trigger_cycle(free["lock"], free["gear"], step_on_lock)
-    if ks < 0 or margin < 0 or km < 0:
-        raise RuntimeError("no step to compare: the run's or the model's trigger never came")
-    km += margin
-    out = loop_model.simulate(dco, REGS, km + AFTER_STEP + 8, e0_s=e0, int0_lsb=int0, step_at=km,
-                              step_s=STEP_PS * 1e-12)
-    return g0, out, km
+    if ks < CAL_CYCLES + 1:
+        raise RuntimeError("no step to compare: the run's step never came, or came too early")
+    e = per["e_s"]
+    rows = state_rows(per, log)
+    if rows[ks] < 0 or not np.isfinite(e[ks]):
+        raise RuntimeError(f"no logged logic state or phase error at the step's cycle {ks}")
+    pre = np.nanmean(e[ks - 32:ks])
+    dco, shift = calibrated_dco(fitted_dco(probe), per, log, rows, ks - 1)
+    st = logged_state(log, rows[ks])
+    e0 = e[ks] - pre + STEP_PS * 1e-12
+    outs = [loop_model.simulate(dco, REGS, j + AFTER_STEP + 8, e0_s=e0, start=st, step_at=j,
+                                step_s=STEP_PS * 1e-12) for j in range(placements)]
+    return shift, outs
 
 
 def step_error_pct(per, model_e, km, window, avg=8):
     """Largest difference of the two responses to the step over `window` cycles from each
     one's own step (the run's at per["step_cycle"], the model's at km), each averaged over
-    `avg` cycles and taken from its mean over the 32 cycles before its step, as a share of
-    the step."""
+    `avg` cycles, as a share of the step. The run's response is taken from its mean over
+    the 32 cycles before its step; the model's is already in that frame (model_response:
+    it starts from the run's error less that mean)."""
     e_tr, k = per["e_s"], per["step_cycle"]
     pre_tr = np.nanmean(e_tr[k - 32:k])
-    pre_mo = np.mean(model_e[km - 32:km])
     seg = e_tr[k:k + window]
     finite = np.isfinite(seg)
     seg = seg[:int(np.argmin(finite)) if not finite.all() else len(seg)]  # to the last measured edge
     a = measure.block_average(seg - pre_tr, avg)
-    b = measure.block_average(model_e[km:km + window] - pre_mo, avg)
+    b = measure.block_average(model_e[km:km + window], avg)
     n = min(len(a), len(b))
     if n * avg < 64 or not np.all(np.isfinite(a[:n])):
         raise RuntimeError(f"only {n * avg} cycles of phase-error response after the step (at least 64)")
     return 100 * np.max(np.abs(a[:n] - b[:n])) / (STEP_PS * 1e-12)
+
+
+def step_error_spread(per, outs, window):
+    """step_error_spread_pct: the figure's range over step placements on the model alone.
+    From the same logic state and phase error at the run's step cycle (model_response),
+    the model puts its step at each of cycles j = 0 .. PLACEMENTS - 1 and each response,
+    from its own step, is compared with the run's as step_error_pct does; the spread is
+    the largest of those figures less the smallest. It is what the figure moves by with
+    where the step lands in the delta-sigma's pattern alone: the comparison tells the
+    model from the transistors only where it is well below the row's limit."""
+    figs = [step_error_pct(per, out["e_s"], j, window) for j, out in enumerate(outs)]
+    return max(figs) - min(figs), figs
 
 
 def plot(per, model, km, path, title):
@@ -486,14 +579,12 @@ def plot(per, model, km, path, title):
     # with its step on the run's
     ks = per["step_cycle"]
     off_t = np.nanmean(per["e_s"][ks - 32:ks]) if ks >= 32 else 0.0
-    off_m = np.mean(me[km - 32:km]) if km >= 32 else 0.0
     shift = ks - km
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True, gridspec_kw=dict(height_ratios=[3, 1]))
     ax[0].plot(k, (per["e_s"] - off_t) * 1e12, ".-", ms=2, lw=0.6,
                label=f"transistor run: clk_fb - ref less its locked mean ({off_t * 1e12:.1f} ps)")
-    ax[0].plot(np.arange(len(me)) + shift, (me - off_m) * 1e12, lw=0.8, alpha=0.8,
-               label=f"model, noise-free, same start, less its mean ({off_m * 1e12:.1f} ps); "
-                     f"its step drawn on the run's ({shift:+d} cycles)")
+    ax[0].plot(np.arange(len(me)) + shift, me * 1e12, lw=0.8, alpha=0.8,
+               label="model, noise-free, from the logic's state and the run's error at the step")
     if per["step_cycle"] >= 0:
         ax[0].axvline(per["step_cycle"], color="grey", lw=0.6, ls="--")
     ax[0].set_ylabel("phase error (ps)")
@@ -538,10 +629,13 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_vdd(a.corner)
     step_ps = round(250.0 / a.steps, 3)
-    # the step follows the lock at every corner: the comparison with the model needs both
-    # in settled tracking; a step soon after gear 2's entry met the model still in gear 1,
-    # or both with the gear shift's own frequency error (docs/notes/loop-slow-step-gear.md)
-    step_on_lock = True
+    # the step follows the lock at typ (row lock_typ: the lock held through the step); at
+    # slow and fast it follows gear 2's entry, and the run goes on after the step's
+    # response until the lock flag is up (row lock_corners: up by the run's end and never
+    # dropped after it rose). The model starts from the logic's own state at the step, so
+    # it no longer needs both loops settled (docs/notes/loop-step-from-logic-state.md;
+    # before: docs/notes/loop-slow-step-gear.md)
+    step_on_lock = a.corner == "typ"
     t_start = time.time()
     # the logic's power (typ only): the flow's routed netlist and the locked window's
     # activity, in the background with 1 thread beside the transistor run
@@ -565,10 +659,13 @@ def main():
             units = preload_lsb(probe) / loop_model.ONE
             if not REGS["CENTRE_MARGIN"] <= units <= 32 - REGS["CENTRE_MARGIN"]:
                 raise RuntimeError(f"DCO probe: integrator preload {units:.2f} units is off the centred fine range")
-            latest = latest_trigger(probe, step_on_lock)
-            cap = a.cycles or STARTUP_CYCLES + latest + STEP_MARGIN + AFTER_STEP + 4
-            print(f"# model's latest {'lock' if step_on_lock else 'gear 2 entry'}: {latest} cycles after gear 0; "
-                  f"cap {cap} cycles", file=sys.stderr)
+            latest_g2, latest_lock = latest_trigger(probe)
+            latest = latest_lock if step_on_lock else latest_g2
+            # the step's response, and (slow, fast) the lock after it
+            cap = a.cycles or STARTUP_CYCLES + max(latest + STEP_MARGIN + AFTER_STEP, latest_lock + 2) + 4
+            print(f"# model's latest gear 2 entry {latest_g2}, lock {latest_lock} cycles after gear 0; "
+                  f"the step follows the {'lock' if step_on_lock else 'gear 2 entry'}; cap {cap} cycles",
+                  file=sys.stderr)
             vvp = build_logic(workdir, probe, step_on_lock)
             run_deck(loop_deck(cap, step_ps, vvp), workdir, "loop", a.corner, behav)
             wave = measure.read_raw(workdir / "loop.raw")
@@ -587,36 +684,49 @@ def main():
     print(f"kp_trk_khz = {probe['kp_trk_hz'] / 1e3:.2f}")
     print(f"preload_units = {preload_lsb(probe) / loop_model.ONE:.3f}")
     print(f"cap_cycles = {cap}")
+    g0 = int(np.argmax(per["gear"] == 0))
+    g2 = trigger_cycle(lock, per["gear"], False)
+    outs, shift = None, 0.0
     try:
-        g0, model, km = model_response(probe, per, step_on_lock)
+        log = read_state(workdir / STATE_FILE)
+        shift, outs = model_response(probe, per, log, PLACEMENTS)
     except RuntimeError as err:
         print(f"loop.py: {err}", file=sys.stderr)
-        g0, model, km = int(np.argmax(per["gear"] == 0)), None, -1
+    model = outs[0] if outs else None
     print(f"gear0_cycle = {g0}")
-    if model is not None:
-        print(f"residue_ps = {model['e_s'][0] * 1e12:.1f}")
+    print(f"gear2_cycle = {g2}")
     print(f"step_cycle = {k_step}")
     locked_at = int(np.argmax(lock)) if lock.any() else -1
-    # locked: the lock flag rose (before the step, by the harness's construction) and held
-    # from then to the end, with at least 64 cycles of response after the step
-    locked = int(locked_at >= 0 and 0 <= k_step and locked_at < k_step and lock[locked_at:].all()
-                 and n_edges - k_step >= 64)
+    # locked: the lock flag rose and held from then to the end, with at least 64 cycles of
+    # response after the step; at typ the lock came before the step (the harness's trigger:
+    # row lock_typ, held through the step), at slow and fast it may rise during the step's
+    # response (the harness ends the run only with the lock up: row lock_corners)
+    locked = int(locked_at >= 0 and 0 <= k_step and (locked_at < k_step or not step_on_lock)
+                 and lock[locked_at:].all() and n_edges - k_step >= 64)
     print(f"lock_cycle = {locked_at}")
     e = per["e_s"]
-    if locked_at >= 0 and k_step > locked_at:
-        pre = e[locked_at:k_step]
+    # the locked window: from the lock to the step, or, where the lock rose in the step's
+    # response (slow, fast), from the lock but at least 32 cycles after the step to the end
+    lw0, lw1 = (locked_at, k_step) if 0 <= locked_at < k_step else (max(locked_at, k_step + 32), n_edges)
+    if locked_at >= 0 and lw1 - lw0 >= 8:
+        pre = e[lw0:lw1]
         print(f"pp_locked_ps = {1e12 * (np.nanmax(pre) - np.nanmin(pre)):.2f}")
         print(f"mean_locked_ps = {1e12 * np.nanmean(pre):.2f}")
         # the locked static phase error at the sources, beside the bbpd bench's offset_ps (L4)
-        print(f"src_skew_locked_ps = {1e12 * np.nanmean(per['src_s'][locked_at:k_step]):.2f}")
+        print(f"src_skew_locked_ps = {1e12 * np.nanmean(per['src_s'][lw0:lw1]):.2f}")
     if k_step >= 0:
         d = np.sign(e[k_step:])
         print(f"step_run = {loop_model.longest_run(d[np.isfinite(d)])}")
         try:
             if model is None:
                 raise RuntimeError("no model response to compare")
-            print(f"model_step_cycle = {g0 + km}")
-            print(f"step_error_pct = {step_error_pct(per, model['e_s'], km, COMPARE):.1f}")
+            print(f"model_f0_shift_khz = {shift / 1e3:.1f}")
+            print(f"start_error_ps = {model['e_s'][0] * 1e12:.2f}")
+            print(f"step_error_pct = {step_error_pct(per, model['e_s'], 0, COMPARE):.1f}")
+            spread, figs = step_error_spread(per, outs, COMPARE)
+            print(f"step_error_spread_pct = {spread:.1f}")
+            print(f"# step_error_pct over the model's {len(figs)} placements: {min(figs):.1f} to "
+                  f"{max(figs):.1f} %", file=sys.stderr)
         except RuntimeError as err:
             print(f"loop.py: {err}", file=sys.stderr)
     # power only from a locked window with the spine running (L5): lock to the end
@@ -638,7 +748,7 @@ def main():
     print(f"locked = {locked}")
     print(f"# wall time {time.time() - t_start:.0f} s, run folder {workdir}", file=sys.stderr)
     if model is not None:
-        plot(per, model, km, workdir / f"lock_{a.corner}.png",
+        plot(per, model, 0, workdir / f"lock_{a.corner}.png",
              f"shrewdclock loop bench, {a.corner}, {'behavioural: ' + ','.join(behav) if behav else 'transistors'}")
     return 0
 

@@ -494,11 +494,46 @@ class Logic:
         return self.code, self.fine
 
 
+# rtl/seq.sv's states (its status register's state_q) as the model's; the parked ones
+# (start, load, settle, search, re-phase, lost, self-test, no band) are PARK
+STATE_OF_SEQ = {6: G0, 7: G1, 8: G2, 9: HOP, 13: HOP0, 15: RIDE}
+
+
+def logic_from_state(regs, st):
+    """The model's logic in the state the RTL's registers held after one clk_fb rising
+    edge (design review T4: the loop bench's harness writes them at every edge), so that
+    the model goes on from there cycle for cycle. `st` holds, by the RTL's names:
+
+        seq_state, level, cnt            seq: state (STATE_OF_SEQ), gear 0's level, cycles in it
+        c, int, acc, units               loop_filter's C and I_k, dsm's accumulator and F_k
+        lock, ld_win, ld_ups, ld_spoiled, ld_good, ld_run, ld_last, ride_arm, ride_rep
+                                         lock_detect's flag, window, run and ride registers
+        avg                              loop_filter's tracking mean A_k (2^-AVG_LOG2 LSB)
+
+    The gear window's sums restart (0): they run only in gears 0 and 1, and the bench
+    starts the model in gear 2. The learned hop table is empty and the learning done (the
+    bench's LEARN_SKIP start, with no hop before the step)."""
+    lg = Logic(regs, int(st["c"]), int(st["int"]), int(st["acc"]), STATE_OF_SEQ.get(int(st["seq_state"]), PARK))
+    lg.fine = int(st["units"])
+    lg.level, lg.cnt = int(st["level"]), int(st["cnt"])
+    lg.lock = bool(st["lock"])
+    lg.lwin, lg.lups, lg.lspoil = int(st["ld_win"]), int(st["ld_ups"]), bool(st["ld_spoiled"])
+    lg.lgood, lg.lrun, lg.llast = int(st["ld_good"]), int(st["ld_run"]), (1 if st["ld_last"] else -1)
+    lg.rarm, lg.rrep = bool(st["ride_arm"]), bool(st["ride_rep"])
+    lg.iavg = int(st["avg"])
+    lg.lrn = 4
+    return lg
+
+
 def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0=0,
-             step_at=None, step_s=0.0, jitter_s=0.0, seed=1, offset_s=0.0, state=G0, drift_hz=None):
+             step_at=None, step_s=0.0, jitter_s=0.0, seed=1, offset_s=0.0, state=G0, drift_hz=None,
+             start=None):
     """Run the loop n_cycles reference cycles from phase error e0 (after the re-phase),
     coarse code code0 and integrator int0, starting in `state` (gear 0 after a
-    re-phase). A reference phase step of step_s (the reference later by step_s) at
+    re-phase); or, with `start` (a dict of the RTL's registers after one clk_fb edge,
+    logic_from_state), from that state: cycle 0 is that edge's, its codes C_0 and F_0 the
+    registers' and e_0 = e0 its phase error, and the loop goes on by the equations above
+    (code0, int0_lsb, frac0 and state unused). A reference phase step of step_s (the reference later by step_s) at
     cycle step_at; detector noise of jitter_s rms (seeded) and a static offset offset_s;
     drift_hz (an array of n_cycles, or None) adds to the DCO's frequency at each cycle
     (a temperature ramp); each coarse hop adds the DCO's kick of that hop (dco.kicks_s) to
@@ -507,7 +542,7 @@ def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0
     and the logic itself (`logic`)."""
     rng = np.random.default_rng(seed)
     code0 = dco.code0 if code0 is None else code0
-    lg = Logic(regs, code0, int0_lsb, frac0, state)
+    lg = logic_from_state(regs, start) if start is not None else Logic(regs, code0, int0_lsb, frac0, state)
     keys = ("e_s", "d", "gear", "lock", "integ", "fine", "code", "f_hz")
     out = {key: np.zeros(n_cycles) for key in keys}
     e, u, slips, code_was = e0_s, 0, 0, lg.code

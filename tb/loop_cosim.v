@@ -42,7 +42,11 @@ module loop_cosim #(
   // step and the end of the run follow the run itself (design review L1).
   parameter STEP_ON_LOCK   = 1,      // 1: the step follows the lock flag; 0: gear 2's entry
   parameter STEP_MARGIN    = 8,      // reference cycles from the trigger to the step
-  parameter AFTER_STEP     = 66      // reference cycles from the step to the end of the run
+  parameter AFTER_STEP     = 66,     // reference cycles from the step to the end of the run (and,
+                                     // with STEP_ON_LOCK = 0, the lock flag up: the run ends locked)
+  parameter STATE_LOG      = 0       // 1: write the loop core's state at every clk_fb rising edge
+                                     // into loop_state.txt in the working folder (the loop bench's
+                                     // model starts from it at the step: design review T4)
 ) (
   input  wire [3:0]  din,     // {rst_n, upd, clk_ref, clk_fb}
   output wire [14:0] dout,    // {step_en, done, spine_en, lock, rph, trk, acq, gear[1:0], c[5:0]}
@@ -132,12 +136,32 @@ module loop_cosim #(
     end
     if (step_en) begin
       n_post <= n_post + 16'd1;
-      if (n_post + 16'd1 >= AFTER_STEP) done <= 1'b1;
+      // after a step on gear 2's entry the run goes on until the lock flag is up
+      if (n_post + 16'd1 >= AFTER_STEP && (STEP_ON_LOCK || lock)) done <= 1'b1;
     end
   end
 
   always @(negedge din[1]) begin
     if (armed) step_en <= 1'b1;
+  end
+
+  // The loop core's state after each clk_fb rising edge (STATE_LOG = 1), one line an edge,
+  // for the bench's model to continue from cycle for cycle (benches/loop.py read_state):
+  //   t_ps seq_state level cnt c int acc units upd lock ld_win ld_ups ld_spoiled ld_good
+  //   ld_run ld_last ride_arm ride_rep avg step_en
+  // t_ps is the edge's time in the co-simulation (ps: the timescale); upd the decision this
+  // edge took (captured on clk_fb's falling edge before it); $fstrobe prints the registers'
+  // values after the edge's updates.
+  integer state_fd = 0;
+  initial if (STATE_LOG) state_fd = $fopen("loop_state.txt", "w");
+  always @(posedge din[0]) begin
+    if (STATE_LOG && state_fd != 0)
+      $fstrobe(state_fd, "%0t %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+               $time, u_clkgen.u_seq.state, u_clkgen.u_seq.level, u_clkgen.u_seq.cnt,
+               u_clkgen.u_lf.c, u_clkgen.u_lf.int_q, u_clkgen.u_dsm.acc_q, u_clkgen.u_dsm.units_q,
+               u_clkgen.upd_q, u_clkgen.u_ld.lock, u_clkgen.u_ld.win_cnt, u_clkgen.u_ld.ups,
+               u_clkgen.u_ld.spoiled, u_clkgen.u_ld.good_cnt, u_clkgen.u_ld.run, u_clkgen.u_ld.last,
+               u_clkgen.u_ld.ride_arm, u_clkgen.u_ld.ride_rep, u_clkgen.u_lf.avg_q, step_en);
   end
 
   assign dout   = {step_en, done, spine_en, lock, rph, trk, acq, gear, c};
