@@ -660,9 +660,10 @@ def main():
             if not REGS["CENTRE_MARGIN"] <= units <= 32 - REGS["CENTRE_MARGIN"]:
                 raise RuntimeError(f"DCO probe: integrator preload {units:.2f} units is off the centred fine range")
             latest_g2, latest_lock = latest_trigger(probe)
-            latest = latest_lock if step_on_lock else latest_g2
-            # the step's response, and (slow, fast) the lock after it
-            cap = a.cycles or STARTUP_CYCLES + max(latest + STEP_MARGIN + AFTER_STEP, latest_lock + 2) + 4
+            # the cap is the bound of the lock-led schedule at every corner: at slow and fast
+            # the harness ends the run once the step's response is in and the lock is up,
+            # which, after the model's latest lock, is no later than typ's schedule
+            cap = a.cycles or STARTUP_CYCLES + latest_lock + STEP_MARGIN + AFTER_STEP + 4
             print(f"# model's latest gear 2 entry {latest_g2}, lock {latest_lock} cycles after gear 0; "
                   f"the step follows the {'lock' if step_on_lock else 'gear 2 entry'}; cap {cap} cycles",
                   file=sys.stderr)
