@@ -504,22 +504,47 @@ def calibrated_dco(dco, per, log, rows, k1, n=CAL_CYCLES):
     return loop_model.Dco(**{**dco.__dict__, "f0_hz": dco.f0_hz + shift}), shift
 
 
+def decision_point(per, log, rows, a, b):
+    """The phase error at which the run's detector turns, from its own decisions over the
+    cycles a .. b - 1: d_k (the UPD the logic took at edge k + 1) is UP where e_k lies above
+    it. The run's e is clk_fb against the reference at the pin, so this point holds
+    refbuf's delay to the detector and the detector's offset (the loop's balance), which
+    the model has not: the model's detector turns at 0. The point is where the fewest
+    decisions disagree with it, the middle of that interval (with no disagreement: midway
+    between the lowest e of an UP and the highest of a DOWN). Returns s."""
+    e = per["e_s"]
+    pts = [(e[k], 1 if log["upd"][rows[k + 1]] else -1) for k in range(a, b)
+           if rows[k] >= 0 and rows[k + 1] >= 0 and np.isfinite(e[k])]
+    if len(pts) < 8:
+        raise RuntimeError("too few logged decisions before the step to place the run's detector")
+    pts.sort()
+    es = np.array([p[0] for p in pts])
+    ds = np.array([p[1] for p in pts])
+    # the threshold between sorted point i - 1 and i: DOWN above it and UP below it disagree
+    bad = [int(np.sum(ds[:i] > 0) + np.sum(ds[i:] < 0)) for i in range(len(pts) + 1)]
+    i = int(np.argmin(bad))
+    lo = es[i - 1] if i > 0 else es[0] - 1e-12
+    hi = es[i] if i < len(es) else es[-1] + 1e-12
+    return 0.5 * (lo + hi)
+
+
 def model_response(probe, per, log, placements=1):
     """The fitted model, noise-free, from the logic's own state at the step (design review
     T4): the registers the harness logged after the clk_fb edge of the run's step cycle ks
     (coarse code, integrator, delta-sigma accumulator, fine units, gear and level, the lock
     detector's window and run, the ride's registers; model/loop.py logic_from_state), and
-    the run's phase error at ks less the run's mean over the 32 cycles before the step
-    (the loop's balance: refbuf's delay from the reference pin and the static error, which
-    the model has not), with the step taken out:
+    the run's phase error at ks less the point where the run's detector turns (the loop's
+    balance: refbuf's delay from the reference pin and the detector's offset, which the
+    model has not; decision_point, from the run's decisions over the 32 cycles before the
+    step), with the step taken out:
 
-        e_0 = e_ks - mean(e_ks-32 .. e_ks-1) + STEP
+        e_0 = e_ks - theta + STEP
 
     its DCO the probe's, f0 set from the run (calibrated_dco). Placement j (0 .. placements
     - 1) runs the model on from that state with its step at cycle j; placement 0 is the
     run's own (e_0 - STEP at cycle 0, the error the run measured). Returns the DCO's shift
-    (Hz) and the list of the model's runs (each in the run's frame: its phase error less
-    the run's pre-step mean), the step of run j at cycle j."""
+    (Hz), theta (s) and the list of the model's runs (each in the model's frame: the run's
+    error less theta), the step of run j at cycle j."""
     ks = per["step_cycle"]
     if ks < CAL_CYCLES + 1:
         raise RuntimeError("no step to compare: the run's step never came, or came too early")
@@ -527,35 +552,36 @@ def model_response(probe, per, log, placements=1):
     rows = state_rows(per, log)
     if rows[ks] < 0 or not np.isfinite(e[ks]):
         raise RuntimeError(f"no logged logic state or phase error at the step's cycle {ks}")
-    pre = np.nanmean(e[ks - 32:ks])
+    theta = decision_point(per, log, rows, ks - 32, ks)
     dco, shift = calibrated_dco(fitted_dco(probe), per, log, rows, ks - 1)
     st = logged_state(log, rows[ks])
-    e0 = e[ks] - pre + STEP_PS * 1e-12
+    e0 = e[ks] - theta + STEP_PS * 1e-12
     outs = [loop_model.simulate(dco, REGS, j + AFTER_STEP + 8, e0_s=e0, start=st, step_at=j,
                                 step_s=STEP_PS * 1e-12) for j in range(placements)]
-    return shift, outs
+    return shift, theta, outs
 
 
-def step_error_pct(per, model_e, km, window, avg=8):
+def step_error_pct(per, model_e, km, window, theta, avg=8):
     """Largest difference of the two responses to the step over `window` cycles from each
     one's own step (the run's at per["step_cycle"], the model's at km), each averaged over
-    `avg` cycles, as a share of the step. The run's response is taken from its mean over
-    the 32 cycles before its step; the model's is already in that frame (model_response:
-    it starts from the run's error less that mean)."""
+    `avg` cycles, as a share of the step. Each response is taken from the mean over the 32
+    cycles before the run's step, the model's in its own frame (model_response: the run's
+    error less theta, so that mean less theta)."""
     e_tr, k = per["e_s"], per["step_cycle"]
     pre_tr = np.nanmean(e_tr[k - 32:k])
+    pre_mo = pre_tr - theta
     seg = e_tr[k:k + window]
     finite = np.isfinite(seg)
     seg = seg[:int(np.argmin(finite)) if not finite.all() else len(seg)]  # to the last measured edge
     a = measure.block_average(seg - pre_tr, avg)
-    b = measure.block_average(model_e[km:km + window], avg)
+    b = measure.block_average(model_e[km:km + window] - pre_mo, avg)
     n = min(len(a), len(b))
     if n * avg < 64 or not np.all(np.isfinite(a[:n])):
         raise RuntimeError(f"only {n * avg} cycles of phase-error response after the step (at least 64)")
     return 100 * np.max(np.abs(a[:n] - b[:n])) / (STEP_PS * 1e-12)
 
 
-def step_error_spread(per, outs, window):
+def step_error_spread(per, outs, window, theta):
     """step_error_spread_pct: the figure's range over step placements on the model alone.
     From the same logic state and phase error at the run's step cycle (model_response),
     the model puts its step at each of cycles j = 0 .. PLACEMENTS - 1 and each response,
@@ -563,11 +589,11 @@ def step_error_spread(per, outs, window):
     the largest of those figures less the smallest. It is what the figure moves by with
     where the step lands in the delta-sigma's pattern alone: the comparison tells the
     model from the transistors only where it is well below the row's limit."""
-    figs = [step_error_pct(per, out["e_s"], j, window) for j, out in enumerate(outs)]
+    figs = [step_error_pct(per, out["e_s"], j, window, theta) for j, out in enumerate(outs)]
     return max(figs) - min(figs), figs
 
 
-def plot(per, model, km, path, title):
+def plot(per, model, km, theta, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -583,7 +609,7 @@ def plot(per, model, km, path, title):
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True, gridspec_kw=dict(height_ratios=[3, 1]))
     ax[0].plot(k, (per["e_s"] - off_t) * 1e12, ".-", ms=2, lw=0.6,
                label=f"transistor run: clk_fb - ref less its locked mean ({off_t * 1e12:.1f} ps)")
-    ax[0].plot(np.arange(len(me)) + shift, me * 1e12, lw=0.8, alpha=0.8,
+    ax[0].plot(np.arange(len(me)) + shift, (me + theta - off_t) * 1e12, lw=0.8, alpha=0.8,
                label="model, noise-free, from the logic's state and the run's error at the step")
     if per["step_cycle"] >= 0:
         ax[0].axvline(per["step_cycle"], color="grey", lw=0.6, ls="--")
@@ -687,10 +713,10 @@ def main():
     print(f"cap_cycles = {cap}")
     g0 = int(np.argmax(per["gear"] == 0))
     g2 = trigger_cycle(lock, per["gear"], False)
-    outs, shift = None, 0.0
+    outs, shift, theta = None, 0.0, 0.0
     try:
         log = read_state(workdir / STATE_FILE)
-        shift, outs = model_response(probe, per, log, PLACEMENTS)
+        shift, theta, outs = model_response(probe, per, log, PLACEMENTS)
     except RuntimeError as err:
         print(f"loop.py: {err}", file=sys.stderr)
     model = outs[0] if outs else None
@@ -722,9 +748,10 @@ def main():
             if model is None:
                 raise RuntimeError("no model response to compare")
             print(f"model_f0_shift_khz = {shift / 1e3:.1f}")
+            print(f"decision_point_ps = {theta * 1e12:.2f}")
             print(f"start_error_ps = {model['e_s'][0] * 1e12:.2f}")
-            print(f"step_error_pct = {step_error_pct(per, model['e_s'], 0, COMPARE):.1f}")
-            spread, figs = step_error_spread(per, outs, COMPARE)
+            print(f"step_error_pct = {step_error_pct(per, model['e_s'], 0, COMPARE, theta):.1f}")
+            spread, figs = step_error_spread(per, outs, COMPARE, theta)
             print(f"step_error_spread_pct = {spread:.1f}")
             print(f"# step_error_pct over the model's {len(figs)} placements: {min(figs):.1f} to "
                   f"{max(figs):.1f} %", file=sys.stderr)
@@ -749,7 +776,7 @@ def main():
     print(f"locked = {locked}")
     print(f"# wall time {time.time() - t_start:.0f} s, run folder {workdir}", file=sys.stderr)
     if model is not None:
-        plot(per, model, 0, workdir / f"lock_{a.corner}.png",
+        plot(per, model, 0, theta, workdir / f"lock_{a.corner}.png",
              f"shrewdclock loop bench, {a.corner}, {'behavioural: ' + ','.join(behav) if behav else 'transistors'}")
     return 0
 
