@@ -81,9 +81,9 @@ STEP_MARGIN = 8            # reference cycles from the trigger (typ: the lock; s
                            # entry) to the step (2 gave 26.1 % at slow from the model's own lock:
                            # docs/notes/loop-bench-time.md; since the model starts from the logic's
                            # state at the step, the state no longer has to be settled: T4)
-PLACEMENTS = 32            # step placements of step_error_spread_pct (the model alone, from the
-                           # logic's state at the step: the delta-sigma's pattern repeats within a few
-                           # tens of cycles at the lock's fractions)
+PLACEMENTS = 32            # step placements of step_error_spread_pct: the model alone, from the
+                           # logic's state at the step with the delta-sigma accumulator at each of 32
+                           # points of its 2^10 (step_error_spread)
 CAL_CYCLES = 32            # cycles before the step over which the model's DCO offset is set (calibrated_dco)
 COMPARE = 64               # the comparison's cycles after the step (eight 8-cycle means)
 AFTER_STEP = COMPARE + 2   # reference cycles from the step to the run's end: the comparison's, and
@@ -541,10 +541,11 @@ def model_response(probe, per, log, placements=1):
         e_0 = e_ks - theta + STEP
 
     its DCO the probe's, f0 set from the run (calibrated_dco). Placement j (0 .. placements
-    - 1) runs the model on from that state with its step at cycle j; placement 0 is the
-    run's own (e_0 - STEP at cycle 0, the error the run measured). Returns the DCO's shift
-    (Hz), theta (s) and the list of the model's runs (each in the model's frame: the run's
-    error less theta), the step of run j at cycle j."""
+    - 1) is the same step from the same state with the delta-sigma accumulator moved on by
+    j 2^10 / placements (modulo 2^10): where in the delta-sigma's pattern the step lands.
+    Placement 0 is the run's own state. Returns the DCO's shift (Hz), theta (s) and the
+    list of the model's runs (each in the model's frame: the run's error less theta), the
+    step of each at cycle 0."""
     ks = per["step_cycle"]
     if ks < CAL_CYCLES + 1:
         raise RuntimeError("no step to compare: the run's step never came, or came too early")
@@ -556,8 +557,11 @@ def model_response(probe, per, log, placements=1):
     dco, shift = calibrated_dco(fitted_dco(probe), per, log, rows, ks - 1)
     st = logged_state(log, rows[ks])
     e0 = e[ks] - theta + STEP_PS * 1e-12
-    outs = [loop_model.simulate(dco, REGS, j + AFTER_STEP + 8, e0_s=e0, start=st, step_at=j,
-                                step_s=STEP_PS * 1e-12) for j in range(placements)]
+    outs = []
+    for j in range(placements):
+        stj = dict(st, acc=(st["acc"] + j * loop_model.ONE // placements) % loop_model.ONE)
+        outs.append(loop_model.simulate(dco, REGS, AFTER_STEP + 8, e0_s=e0, start=stj, step_at=0,
+                                        step_s=STEP_PS * 1e-12))
     return shift, theta, outs
 
 
@@ -584,12 +588,17 @@ def step_error_pct(per, model_e, km, window, theta, avg=8):
 def step_error_spread(per, outs, window, theta):
     """step_error_spread_pct: the figure's range over step placements on the model alone.
     From the same logic state and phase error at the run's step cycle (model_response),
-    the model puts its step at each of cycles j = 0 .. PLACEMENTS - 1 and each response,
-    from its own step, is compared with the run's as step_error_pct does; the spread is
-    the largest of those figures less the smallest. It is what the figure moves by with
-    where the step lands in the delta-sigma's pattern alone: the comparison tells the
-    model from the transistors only where it is well below the row's limit."""
-    figs = [step_error_pct(per, out["e_s"], j, window, theta) for j, out in enumerate(outs)]
+    the model takes the same step with the delta-sigma accumulator at each of PLACEMENTS
+    points of its range (acc + j 2^10 / PLACEMENTS), i.e. with the step landing at each
+    point of the delta-sigma's pattern, the rest of the state the run's; each response is
+    compared with the run's as step_error_pct does, and the spread is the largest of those
+    figures less the smallest. It is what the figure moves by with where the step lands in
+    the delta-sigma's pattern alone: the comparison tells the model from the transistors
+    only where it is well below the row's limit. (Placements in time, the step j cycles
+    later from the same state, also move the lock detector: past its window's end the lock
+    is proven, and the 15 ps step's run of ~50 decisions then rides through at RUN_RIDE, a
+    different response, not a placement.)"""
+    figs = [step_error_pct(per, out["e_s"], 0, window, theta) for out in outs]
     return max(figs) - min(figs), figs
 
 
