@@ -18,19 +18,25 @@ design review R6, R7, R11, L1, L2, L5, L6):
     CML-to-CMOS buffers, the spine gate into 500 fF, the TSPC chain with re-phase and
     retiming, the detector, and the logic (d_cosim, Icarus), from reset through
     re-phase, gears 0, 1 and 2 and the lock; the wrapper's harness raises the 15 ps
-    reference step 8 cycles after the lock (at every corner) and
-    ends the run 66 cycles after the step (ngspice's stop when);
- 5. prints `locked` (1 when the lock flag rose, before the step by construction, and
-    held to the end), `power_analog_mw` (analog supply from the lock to the end, the
-    spine running; no figure without a lock), at typ `power_logic_mw` (OpenSTA on the
-    flow's routed netlist with the activity of a locked window of the same registers
-    and fitted DCO: benches/logic_power.py, run in the background beside the transistor
-    run) and `power_mw`, their sum, and `step_error_pct`: the model fitted to
-    this corner's measured steps, run noise-free from the same preload and the re-phase
-    residue against the loop's balance, its step as many cycles after its own lock as the
-    run's came after the run's; both phase-error responses averaged over 8 reference
-    cycles and taken from their means over the 32 cycles before their steps, the largest
-    difference over the 64 cycles after them, as a share of the step.
+    reference step 8 cycles after the lock at typ, 8 cycles after gear 2's entry at slow
+    and fast, and ends the run 66 cycles after the step (ngspice's stop when), at slow
+    and fast not before the lock flag is up; it logs the loop core's registers at every
+    clk_fb edge (loop_state.txt in the run folder);
+ 5. prints `locked` (1 when the lock flag rose and held to the end, with the step's
+    response in; at typ the lock came before the step, by construction), `power_analog_mw`
+    (analog supply from the lock to the end, the spine running; no figure without a
+    lock), at typ `power_logic_mw` (OpenSTA on the flow's routed netlist with the activity
+    of a locked window of the same registers and fitted DCO: benches/logic_power.py, run
+    in the background beside the transistor run) and `power_mw`, their sum, and
+    `step_error_pct` (design review T4): the model fitted to this corner's measured steps
+    (its f0 set from the run's own codes before the step, `model_f0_shift_khz`), run
+    noise-free from the logic's own registers at the step's clk_fb edge and the run's
+    phase error there less the point where the run's detector turns
+    (`decision_point_ps`); both phase-error responses averaged over 8 reference cycles
+    and taken from the run's mean over the 32 cycles before the step, the largest
+    difference over the 64 cycles after it, as a share of the step; and
+    `step_error_spread_pct`, that figure's range over 32 placements of the step in the
+    delta-sigma's pattern on the model alone, from the same state (step_error_spread).
 Exits non-zero when a simulation fails.
 """
 import argparse
@@ -70,10 +76,11 @@ REGS = dict(registers.defaults(), LEARN_SKIP=1)
 
 # The run's length (design review L1, L6). The reference phase step follows the run
 # itself: the bench's harness in the d_cosim wrapper raises the step STEP_MARGIN
-# reference cycles after the lock flag (at every corner; the harness can also follow gear
-# 2's entry, which the comparison can't use: docs/notes/loop-slow-step-gear.md) and ends
-# the run AFTER_STEP cycles after the step
-# (ngspice's "stop when"). The cap on the run is computed from the registers: the
+# reference cycles after the lock flag at typ (row lock_typ: the lock held through the
+# step) and after gear 2's entry at slow and fast (the model starts from the logic's state
+# at the step, so the loops need not be settled: docs/notes/loop-step-from-logic-state.md),
+# and ends the run AFTER_STEP cycles after the step, at slow and fast once the lock flag is
+# up too (row lock_corners) (ngspice's "stop when"). The cap on the run is computed from the registers: the
 # start-up, the latest lock of the model over the bench's own starts (this corner's
 # measured steps, preload error +-PRELOAD_ERR_HZ, re-phase residue +-RESIDUE_S), the
 # margin and the cycles after the step.
