@@ -18,12 +18,11 @@ design review R6, R7, R11, L1, L2, L5, L6):
     CML-to-CMOS buffers, the spine gate into 500 fF, the TSPC chain with re-phase and
     retiming, the detector, and the logic (d_cosim, Icarus), from reset through
     re-phase, gears 0, 1 and 2 and the lock; the wrapper's harness raises the 15 ps
-    reference step 8 cycles after the lock at typ, 8 cycles after gear 2's entry at slow
-    and fast, and ends the run 66 cycles after the step (ngspice's stop when), at slow
-    and fast not before the lock flag is up; it logs the loop core's registers at every
+    reference step 8 cycles after the lock (at every corner) and ends the run 66 cycles
+    after the step (ngspice's stop when); it logs the loop core's registers at every
     clk_fb edge (loop_state.txt in the run folder);
- 5. prints `locked` (1 when the lock flag rose and held to the end, with the step's
-    response in; at typ the lock came before the step, by construction), `power_analog_mw`
+ 5. prints `locked` (1 when the lock flag rose, before the step by construction, and
+    held to the end, with the step's response in), `power_analog_mw`
     (analog supply from the lock to the end, the spine running; no figure without a
     lock), at typ `power_logic_mw` (OpenSTA on the flow's routed netlist with the activity
     of a locked window of the same registers and fitted DCO: benches/logic_power.py, run
@@ -76,18 +75,15 @@ REGS = dict(registers.defaults(), LEARN_SKIP=1)
 
 # The run's length (design review L1, L6). The reference phase step follows the run
 # itself: the bench's harness in the d_cosim wrapper raises the step STEP_MARGIN
-# reference cycles after the lock flag at typ (row lock_typ: the lock held through the
-# step) and after gear 2's entry at slow and fast (the model starts from the logic's state
-# at the step, so the loops need not be settled: docs/notes/loop-step-from-logic-state.md),
-# and ends the run AFTER_STEP cycles after the step, at slow and fast once the lock flag is
-# up too (row lock_corners) (ngspice's "stop when"). The cap on the run is computed from the registers: the
+# reference cycles after the lock flag at every corner (rows lock_typ and lock_corners;
+# the harness can also follow gear 2's entry and then ends the run only with the lock up,
+# which at slow came later than this schedule's end: docs/notes/loop-step-from-logic-state.md),
+# and ends the run AFTER_STEP cycles after the step (ngspice's "stop when"). The cap on the run is computed from the registers: the
 # start-up, the latest lock of the model over the bench's own starts (this corner's
 # measured steps, preload error +-PRELOAD_ERR_HZ, re-phase residue +-RESIDUE_S), the
 # margin and the cycles after the step.
-STEP_MARGIN = 8            # reference cycles from the trigger (typ: the lock; slow and fast: gear 2's
-                           # entry) to the step (2 gave 26.1 % at slow from the model's own lock:
-                           # docs/notes/loop-bench-time.md; since the model starts from the logic's
-                           # state at the step, the state no longer has to be settled: T4)
+STEP_MARGIN = 8            # reference cycles from the lock to the step (2 gave 26.1 % at slow from the
+                           # model's own lock: docs/notes/loop-bench-time.md)
 PLACEMENTS = 32            # step placements of step_error_spread_pct: the model alone, from the
                            # logic's state at the step with the delta-sigma accumulator at each of 32
                            # points of its 2^10 (step_error_spread)
@@ -671,13 +667,13 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_vdd(a.corner)
     step_ps = round(250.0 / a.steps, 3)
-    # the step follows the lock at typ (row lock_typ: the lock held through the step); at
-    # slow and fast it follows gear 2's entry, and the run goes on after the step's
-    # response until the lock flag is up (row lock_corners: up by the run's end and never
-    # dropped after it rose). The model starts from the logic's own state at the step, so
-    # it no longer needs both loops settled (docs/notes/loop-step-from-logic-state.md;
-    # before: docs/notes/loop-slow-step-gear.md)
-    step_on_lock = a.corner == "typ"
+    # the step follows the lock at every corner (rows lock_typ and lock_corners). A step 8
+    # cycles after gear 2's entry was run at slow (the model starts from the logic's own
+    # state, so the loops need not be settled): the step's ring (runs of 43 and 55+ equal
+    # decisions) spoiled every lock window to the cap, and the model from the same state
+    # locks 182 to 246 cycles after such a step, later than this schedule's end
+    # (docs/notes/loop-step-from-logic-state.md)
+    step_on_lock = True
     t_start = time.time()
     # the logic's power (typ only): the flow's routed netlist and the locked window's
     # activity, in the background with 1 thread beside the transistor run
@@ -702,9 +698,6 @@ def main():
             if not REGS["CENTRE_MARGIN"] <= units <= 32 - REGS["CENTRE_MARGIN"]:
                 raise RuntimeError(f"DCO probe: integrator preload {units:.2f} units is off the centred fine range")
             latest_g2, latest_lock = latest_trigger(probe)
-            # the cap is the bound of the lock-led schedule at every corner: at slow and fast
-            # the harness ends the run once the step's response is in and the lock is up,
-            # which, after the model's latest lock, is no later than typ's schedule
             cap = a.cycles or STARTUP_CYCLES + latest_lock + STEP_MARGIN + AFTER_STEP + 4
             print(f"# model's latest gear 2 entry {latest_g2}, lock {latest_lock} cycles after gear 0; "
                   f"the step follows the {'lock' if step_on_lock else 'gear 2 entry'}; cap {cap} cycles",
@@ -740,16 +733,16 @@ def main():
     print(f"gear2_cycle = {g2}")
     print(f"step_cycle = {k_step}")
     locked_at = int(np.argmax(lock)) if lock.any() else -1
-    # locked: the lock flag rose and held from then to the end, with at least 64 cycles of
-    # response after the step; at typ the lock came before the step (the harness's trigger:
-    # row lock_typ, held through the step), at slow and fast it may rise during the step's
-    # response (the harness ends the run only with the lock up: row lock_corners)
+    # locked: the lock flag rose (before the step, by the harness's construction; after it
+    # only in a run that follows gear 2's entry) and held from then to the end, with at
+    # least 64 cycles of response after the step
     locked = int(locked_at >= 0 and 0 <= k_step and (locked_at < k_step or not step_on_lock)
                  and lock[locked_at:].all() and n_edges - k_step >= 64)
     print(f"lock_cycle = {locked_at}")
     e = per["e_s"]
     # the locked window: from the lock to the step, or, where the lock rose in the step's
-    # response (slow, fast), from the lock but at least 32 cycles after the step to the end
+    # response (a run that follows gear 2's entry), from the lock but at least 32 cycles
+    # after the step to the end
     lw0, lw1 = (locked_at, k_step) if 0 <= locked_at < k_step else (max(locked_at, k_step + 32), n_edges)
     if locked_at >= 0 and lw1 - lw0 >= 8:
         pre = e[lw0:lw1]

@@ -1,11 +1,14 @@
 """The loop bench's harness on the logic alone (design review T4, issue 14 items 4 and 5):
-tb/loop_cosim.v built as the bench builds it at slow and fast (STEP_ON_LOCK = 0,
-STATE_LOG = 1), in ngspice's d_cosim on Icarus, driven by tb/cosim_smoke.sp's ideal
-clk_fb, reference and UPD (its own stimulus; its control block replaced by this test's):
+tb/loop_cosim.v with the state log the bench sets (STATE_LOG = 1) and the harness's
+gear-2 trigger (STEP_ON_LOCK = 0: the bench's own runs follow the lock, which
+tb/test_bench_schedule.py holds; this mode was the slow run of
+docs/notes/loop-step-from-logic-state.md), in ngspice's d_cosim on Icarus, driven by
+tb/cosim_smoke.sp's ideal clk_fb, reference and UPD (its own stimulus; its control block
+replaced by this test's):
 
   - the state log holds one line a clk_fb rising edge, at that edge's time;
   - the step follows gear 2's entry by STEP_MARGIN reference cycles, and with a short
-    AFTER_STEP `done` waits for the lock flag (the run ends locked: row lock_corners);
+    AFTER_STEP `done` waits for the lock flag (such a run ends locked: row lock_corners);
   - from the logged registers of the first gear-2 edge, model/loop.py's logic
     (logic_from_state), fed the decisions the logic took (the log's upd), goes on cycle
     for cycle with the logic: the same coarse code, integrator, delta-sigma accumulator,
