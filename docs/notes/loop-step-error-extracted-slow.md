@@ -45,3 +45,5 @@ run's. The row's limit and the response window stay as they are.
 
 **State.** `model_agreement` is on signoff/pending with this figure (attempt 1 with the
 extracted DCO).
+
+**Afterwards.** The fix above was built as attempt 2: docs/notes/loop-step-from-logic-state.md.
