@@ -78,10 +78,10 @@ REGS = dict(registers.defaults(), LEARN_SKIP=1)
 # reference cycles after the lock flag at every corner (rows lock_typ and lock_corners;
 # the harness can also follow gear 2's entry and then ends the run only with the lock up,
 # which at slow came later than this schedule's end: docs/notes/loop-step-from-logic-state.md),
-# and ends the run AFTER_STEP cycles after the step (ngspice's "stop when"). The cap on the run is computed from the registers: the
-# start-up, the latest lock of the model over the bench's own starts (this corner's
-# measured steps, preload error +-PRELOAD_ERR_HZ, re-phase residue +-RESIDUE_S), the
-# margin and the cycles after the step.
+# and ends the run AFTER_STEP cycles after the step (ngspice's "stop when"). The cap on
+# the run is computed from the registers: the start-up, the latest lock of the model over
+# the bench's own starts (this corner's measured steps, preload error +-PRELOAD_ERR_HZ,
+# re-phase residue +-RESIDUE_S), the margin and the cycles after the step.
 STEP_MARGIN = 8            # reference cycles from the lock to the step (2 gave 26.1 % at slow from the
                            # model's own lock: docs/notes/loop-bench-time.md)
 PLACEMENTS = 32            # step placements of step_error_spread_pct: the model alone, from the
