@@ -7,11 +7,14 @@ blocks and the logic (rtl/) do it:
     d_k     = +1 if (e_k + n_k) mod T_ref < T_ref/2 else -1   bbpd on wrapped phase (a slip shows)
     u_k     = d_{k-1}                                       UPD captured on clk_fb's fall: one cycle (R9)
     I_k     = I_{k-1} + Ki(gear) u_k                        integrator, 2^-10 fine units
-    F_k     = floor(I_k) + c_k + Kp0 u_k [gear 0]           first-order delta-sigma carry c_k, 0..32
+    F_k     = floor(I_{k-1}) + c_k + Kp0 u_k [gear 0]       first-order delta-sigma carry c_k of
+                                                            frac(I_{k-1}), 0..32: the integral a cycle
+                                                            after the proportional (review U3)
     C_k     = C_{k-1} +- 1 when I_k leaves M..32-M units    coarse hop, I_k -+ S(pair)
                                                             (M = CENTRE_MARGIN in gear 0, else 0)
     S(pair) = HOP_STEP + 2^7 corr(pair)                     the step learned for the pair (c, c+1)
-    f_k     = f(C_k) + Kfine F_k + f_p(gear) + Kp(gear)/2 d_k   DCO; the analog step follows d_k at once
+    f_k     = f(C_{k-1}) + Kfine F_k + f_p(gear) + Kp(gear)/2 d_k   DCO (its C in step with F's
+                                                            integral); the analog step follows d_k
     e_{k+1} = e_k + N / f_k - T_ref + kick(C_{k-1}, C_k)    divider: N DCO periods a feedback cycle
 
 A coarse hop is an analog event in the DCO (design review T1): the units switch in and
@@ -191,6 +194,7 @@ class Logic:
         self.code, self.integ, self.acc = code0, int(int0_lsb), int(frac0)
         self.state, self.cnt = state, 0
         self.fine = self._units(self.integ, 0, 0)[0]
+        self.code_dco = code0     # the DCO's coarse code: C a cycle later, in step with F (dsm)
         # gear window
         self.wcnt, self.wsum, self.wrun, self.wlast, self.wmax, self.wups = 0, 0, 0, 0, 0, 0
         self.win_done, self.win_mean, self.win_alt = False, self.integ, False
@@ -302,6 +306,7 @@ class Logic:
         r, gear = self.r, self.gear
         run = gear != 3
         lock_prev = self.lock     # the lock flag before this edge (seq reads the register)
+        code_before = self.code   # C before this edge: the DCO's code after it
         # loop_filter: the pairs above and below C not learned yet and reachable by a
         # learning hop (the integrator lands LEARN_MARGIN inside the range), before this edge
         can_up = (self.code < 63 and self._entry(self.code) is None
@@ -361,7 +366,10 @@ class Logic:
         else:
             integ = self.integ
         prop = (r["KP0"] >> self.level) * u if (gear == 0 and not shift) else 0
-        self.fine, self.acc = self._units(integ, self.acc, prop)
+        # dsm works on the integrator before this edge (the integral a cycle later than the
+        # proportional, review U3), and the DCO's C follows C by the same cycle
+        self.fine, self.acc = self._units(self.integ, self.acc, prop)
+        self.code_dco = code_before
         # the integrator's mean in tracking, first order, 2^AVG_LOG2 cycles (set to the
         # integrator in every other state, so it starts from each gear 2's first value)
         if self.state == G2:
@@ -491,7 +499,7 @@ class Logic:
         else:
             self.cnt += 1
         self.k += 1
-        return self.code, self.fine
+        return self.code_dco, self.fine
 
 
 def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0=0,
@@ -510,11 +518,11 @@ def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0
     lg = Logic(regs, code0, int0_lsb, frac0, state)
     keys = ("e_s", "d", "gear", "lock", "integ", "fine", "code", "f_hz")
     out = {key: np.zeros(n_cycles) for key in keys}
-    e, u, slips, code_was = e0_s, 0, 0, lg.code
+    e, u, slips, code_was = e0_s, 0, 0, lg.code_dco
     for k in range(n_cycles):
         if step_at is not None and k == step_at:
             e -= step_s                       # reference edge later: feedback comes earlier
-        code, fine = lg.edge(u) if k > 0 else (lg.code, lg.fine)
+        code, fine = lg.edge(u) if k > 0 else (lg.code_dco, lg.fine)
         kick, code_was = dco.hop_kick_s(code_was, code), code   # a hop's kick in this cycle's edges
         d = detector(e, jitter_s * rng.standard_normal() + offset_s)
         f = dco.frequency(code, fine, d, lg.gear) + (drift_hz[k] if drift_hz is not None else 0.0)

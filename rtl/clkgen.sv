@@ -84,7 +84,9 @@ module clkgen #(
   logic        mon_restart;   // seq: the monitor's window starts again
   logic        open_ack;      // seq: parked for the self-test
   logic        hop;           // loop_filter hopped
-  logic signed [19:0] hop_shift; // loop_filter: this edge's hop moves the integrator by this
+  logic [1:0]  hop_up_l;      // loop_filter, per lane of UPD: a hop up this edge
+  logic [1:0]  hop_dn_l;      // per lane: a hop down this edge
+  logic signed [19:0] step_up, step_dn;  // the steps of the pairs above and below C
   logic        hop_known;     // loop_filter: that hop's step was learned
   logic        learn;         // seq: a hop's settling ends, learn its step
   logic        lost;          // lock_detect lost lock
@@ -101,11 +103,12 @@ module clkgen #(
   logic        ld_ride;       // seq: a ride-through runs
   logic        ride_go;       // seq: this edge enters the ride
   logic [15:0] int_q;         // integrator
-  logic [15:0] int_d;         // integrator's next value
-  logic signed [7:0] prop_d;  // digital proportional of this edge
+  logic [5:0]  kp;            // digital proportional's size (gear 0)
+  logic        kp_on;         // it acts this edge
   logic [9:0]  dsm_acc;       // delta-sigma accumulator
   logic [5:0]  units;         // fine units on
   logic [5:0]  lf_c;          // loop_filter's coarse code (the kept code)
+  logic [5:0]  lf_c_dco;      // that code a cycle later, in step with F
   logic [5:0]  load_c;        // coarse code to load
   logic [15:0] load_int;      // integrator to load
   logic [9:0]  load_frac;     // accumulator to load
@@ -156,6 +159,11 @@ module clkgen #(
   logic        cfg_valid, gains_pending, st_start, mon_clear;
   logic [5:0]  cfg_kp0;
   logic [15:0] cfg_ki0, cfg_ki1, cfg_ki2;
+  logic [15:0] cfg_ki0_n, cfg_ki1_n, cfg_ki2_n;  // the gains after this edge (loop_filter's ki register)
+  logic [1:0]  gear_n, level_n;  // seq: gear and level after this edge
+  logic [2:0]  cfg_shift_win_log2_n, cfg_shift_win1_log2_n;  // the window lengths after this edge
+  logic        ride_n;           // seq: ride after this edge
+  logic        hold_n;           // seq: ld_hold after this edge
   logic [1:0]  cfg_g0_steps;
   logic [2:0]  cfg_shift_win_log2, cfg_shift_win1_log2;
   logic [7:0]  cfg_shift_run;
@@ -235,6 +243,10 @@ module clkgen #(
     .rph_req           (rph_req),
     .gear              (gear),
     .level             (level),
+    .gear_n            (gear_n),
+    .level_n           (level_n),
+    .ride_n            (ride_n),
+    .hold_n            (hold_n),
     .shift             (shift),
     .learn             (learn),
     .win_clear         (win_clear),
@@ -277,14 +289,22 @@ module clkgen #(
     .load_int          (load_int),
     .cfg_hop_step      (cfg_hop_step),
     .cfg_kp0           (cfg_kp0),
-    .cfg_ki0           (cfg_ki0),
-    .cfg_ki1           (cfg_ki1),
-    .cfg_ki2           (cfg_ki2),
+    .gear_n            (gear_n),
+    .level_n           (level_n),
+    .ride_n            (ride_n),
+    .settle_n          (hold_n),
+    .cfg_ki0_n         (cfg_ki0_n),
+    .cfg_ki1_n         (cfg_ki1_n),
+    .cfg_ki2_n         (cfg_ki2_n),
     .c                 (lf_c),
+    .c_dco             (lf_c_dco),
     .int_q             (int_q),
-    .int_d             (int_d),
-    .prop_d            (prop_d),
-    .hop_shift         (hop_shift),
+    .kp                (kp),
+    .kp_on             (kp_on),
+    .hop_up_l          (hop_up_l),
+    .hop_dn_l          (hop_dn_l),
+    .step_up           (step_up),
+    .step_dn           (step_dn),
     .hop               (hop),
     .hop_known         (hop_known),
     .hops              (hops)
@@ -297,8 +317,11 @@ module clkgen #(
     .clear         (win_clear),
     .upd_q         (upd_q),
     .int_q         (int_q),
-    .hop_shift     (hop_shift),
-    .cfg_win_log2  ((gear == 2'd0) ? cfg_shift_win_log2 : cfg_shift_win1_log2),
+    .hop_up_l      (hop_up_l),
+    .hop_dn_l      (hop_dn_l),
+    .step_up       (step_up),
+    .step_dn       (step_dn),
+    .cfg_win_log2_n((gear_n == 2'd0) ? cfg_shift_win_log2_n : cfg_shift_win1_log2_n),
     .cfg_shift_run (cfg_shift_run),
     .win_done      (win_done),
     .win_alt       (win_alt),
@@ -311,8 +334,11 @@ module clkgen #(
     .load     (load),
     .freeze   (dsm_freeze),
     .load_acc (load_frac),
-    .int_d    (int_d),
-    .prop_d   (prop_d),
+    .upd_q    (upd_q),
+    .load_int (load_int),
+    .int_q    (int_q),
+    .kp       (kp),
+    .kp_on    (kp_on),
     .acc_q    (dsm_acc),
     .units_q  (units),
     .f        (f)
@@ -465,7 +491,7 @@ module clkgen #(
   );
 
   // The coarse code on the DCO: the self-test's step, the band search's trial, or the loop's.
-  assign c = c_ovr_valid ? c_ovr : (c_search ? bs_code : lf_c);
+  assign c = c_ovr_valid ? c_ovr : (c_search ? bs_code : lf_c_dco);
 
   // R12: the spine runs only at lock, unless the register forces it open; the
   // clock-valid flag also needs the monitor's whole count in its window.
@@ -525,8 +551,13 @@ module clkgen #(
     .cfg_g0_steps        (cfg_g0_steps),
     .cfg_ki1             (cfg_ki1),
     .cfg_ki2             (cfg_ki2),
+    .cfg_ki0_n           (cfg_ki0_n),
+    .cfg_ki1_n           (cfg_ki1_n),
+    .cfg_ki2_n           (cfg_ki2_n),
     .cfg_shift_win_log2  (cfg_shift_win_log2),
     .cfg_shift_win1_log2 (cfg_shift_win1_log2),
+    .cfg_shift_win_log2_n  (cfg_shift_win_log2_n),
+    .cfg_shift_win1_log2_n (cfg_shift_win1_log2_n),
     .cfg_shift_run       (cfg_shift_run),
     .cfg_g0_min          (cfg_g0_min),
     .cfg_g0_max          (cfg_g0_max),

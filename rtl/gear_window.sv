@@ -33,8 +33,11 @@ module gear_window #(
   input  logic        clear,                  // restart the window this edge
   input  logic        upd_q,                  // decision captured on clk_fb's falling edge
   input  logic [15:0] int_q,                  // integrator before this edge, 2^-10 fine units
-  input  logic signed [19:0] hop_shift,       // loop_filter: this edge's hop moves the integrator by this (0: none)
-  input  logic [2:0]  cfg_win_log2,           // window length, log2 cycles (1..LOG2_MAX)
+  input  logic [1:0]  hop_up_l,               // loop_filter, per lane (bit u: UPD = u): a hop up this edge
+  input  logic [1:0]  hop_dn_l,               // per lane: a hop down this edge
+  input  logic signed [19:0] step_up,         // a hop up moves the integrator by -step_up
+  input  logic signed [19:0] step_dn,         // a hop down by +step_dn
+  input  logic [2:0]  cfg_win_log2_n,         // window length after this edge, log2 cycles (1..LOG2_MAX)
   input  logic [7:0]  cfg_shift_run,          // longest run a window may hold and still alternate
   output logic        win_done,               // a window closed on the last edge
   output logic        win_alt,                // that window's decisions alternate
@@ -42,6 +45,7 @@ module gear_window #(
 );
 
   logic [LOG2_MAX:0]    wcnt;    // edges done in this window
+  logic [2:0]           cfg_win_log2;  // window length in force (a register: the shifts start at it)
   // shifts: a hop moves the integrator by |S| < 2^17; dsh holds a few hops' worth.
   // sum: up to 2^LOG2_MAX samples of 0..2^15 less dsh: signed
   localparam int DW = 20;
@@ -55,30 +59,84 @@ module gear_window #(
   logic                 wlast;   // the previous decision
   logic [7:0]           wmax;    // longest run so far in this window
 
-  logic [7:0]           run_d;   // run including this decision, saturating
-  logic [7:0]           max_d;   // longest run including this decision
-  logic signed [SW-1:0] sum_d;   // sum including this edge's sample
-  logic signed [DW-1:0] dsh_d;   // dsh including this edge's hop
-  logic signed [SW-1:0] mean_d;  // the window's mean in the last code, before the clip
-  logic [LOG2_MAX:0]    ups_d;   // UP count including this edge
   logic [LOG2_MAX:0]    w;       // window length, cycles
   logic                 last_edge;
-  logic [LOG2_MAX+1:0]  two_ups; // 2 ups
-  logic [LOG2_MAX+1:0]  dev;     // |2 ups - W|
+  logic signed [SW-1:0] sum_d;   // sum including this edge's sample
+  logic                 h_up, h_dn;  // UPD's lane: this edge's hop
+  logic signed [DW-1:0] dsh_n;   // dsh after this edge's hop (up and down never both)
+  logic [15:0]          mean_n;  // the window's mean after this edge's hop
 
   always_comb begin
     w         = (LOG2_MAX + 1)'(1) << cfg_win_log2;
-    run_d     = (wrun != 8'd0 && upd_q == wlast) ? ((wrun == 8'hff) ? wrun : wrun + 8'd1) : 8'd1;
-    max_d     = (run_d > wmax) ? run_d : wmax;
+    last_edge = (wcnt + 1'b1 == w);
     // this edge's sample is the integrator before this edge's hop: in the frame of dsh
     sum_d     = wsum + $signed({{(SW-16){1'b0}}, int_q}) - SW'(dsh);
-    dsh_d     = dsh + DW'(hop_shift);
-    mean_d    = (sum_d >>> cfg_win_log2) + SW'(dsh_d);
-    ups_d     = wups + {{LOG2_MAX{1'b0}}, upd_q};
-    last_edge = (wcnt + 1'b1 == w);
-    two_ups   = {ups_d, 1'b0};
-    dev       = (two_ups >= {1'b0, w}) ? (two_ups - {1'b0, w}) : ({1'b0, w} - two_ups);
   end
+
+  // shifts by the window's log2 length as constant shifts in a case: a shifter shared
+  // between the hop's outcomes would put the decision before the sums (docs/notes)
+  function automatic logic signed [SW+3:0] shl_k(input logic signed [SW+3:0] v);
+    case (cfg_win_log2)
+      3'd0:    return v;
+      3'd1:    return v <<< 1;
+      3'd2:    return v <<< 2;
+      3'd3:    return v <<< 3;
+      default: return v <<< 4;
+    endcase
+  endfunction
+  function automatic logic signed [SW+3:0] shr_k(input logic signed [SW+3:0] v);
+    case (cfg_win_log2)
+      3'd0:    return v;
+      3'd1:    return v >>> 1;
+      3'd2:    return v >>> 2;
+      3'd3:    return v >>> 3;
+      default: return v >>> 4;
+    endcase
+  endfunction
+
+  // The hop's three outcomes (h = 0 none, 1 up, 2 down) summed before the decision
+  // (R3's shift of the window's frame), and the decisions' two lanes (u: UPD = u);
+  // upd_q only selects at the registers (R9's half cycle, review U3).
+  // The mean as one sum shifted once: floor((s + d 2^k) / 2^k) = floor(s / 2^k) + d.
+  for (genvar h = 0; h < 3; h++) begin : g_hop
+    logic signed [DW-1:0]   delta;   // this edge's hop: 0, -step_up, +step_dn
+    logic signed [DW-1:0]   dsh_d;   // dsh including this edge's hop
+    logic signed [SW+3:0]   tot;     // sum_d + dsh_d 2^k, one sum of registers
+    logic signed [SW+3:0]   mean_d;  // the window's mean in the last code, before the clip
+    logic [15:0]            mean_c;  // clipped to 0..32.0
+    always_comb begin
+      delta  = (h == 1) ? -step_up : ((h == 2) ? step_dn : '0);
+      dsh_d  = dsh + delta;
+      tot    = (SW+4)'(wsum) + (SW+4)'($signed({1'b0, int_q})) - (SW+4)'(dsh)
+             + shl_k((SW+4)'(dsh)) + shl_k((SW+4)'(delta));
+      mean_d = shr_k(tot);
+      mean_c = (mean_d < 0) ? 16'd0 : ((mean_d > (SW+4)'(MEAN_MAX)) ? 16'(MEAN_MAX) : 16'(mean_d));
+    end
+  end
+  for (genvar u = 0; u < 2; u++) begin : g_lane
+    logic [7:0]           run_d;   // run including this decision, saturating
+    logic [7:0]           max_d;   // longest run including this decision
+    logic [LOG2_MAX:0]    ups_d;   // UP count including this edge
+    logic [LOG2_MAX+1:0]  two_ups; // 2 ups
+    logic [LOG2_MAX+1:0]  dev;     // |2 ups - W|
+    logic                 alt;     // the window's decisions alternate
+    always_comb begin
+      run_d   = (wrun != 8'd0 && 1'(u) == wlast) ? ((wrun == 8'hff) ? wrun : wrun + 8'd1) : 8'd1;
+      max_d   = (run_d > wmax) ? run_d : wmax;
+      ups_d   = wups + (LOG2_MAX + 1)'(u);
+      two_ups = {ups_d, 1'b0};
+      dev     = (two_ups >= {1'b0, w}) ? (two_ups - {1'b0, w}) : ({1'b0, w} - two_ups);
+      alt     = (max_d <= cfg_shift_run) && (dev <= ({1'b0, w} >> 1));
+    end
+  end
+  assign h_up = upd_q ? hop_up_l[1] : hop_up_l[0];
+  assign h_dn = upd_q ? hop_dn_l[1] : hop_dn_l[0];
+  // the hop's outcome selected as AND-OR, not a mux: synthesis merges adders that feed
+  // one mux into one adder behind it (opt_share), which puts the decision first
+  assign dsh_n  = ({DW{h_up}} & g_hop[1].dsh_d) | ({DW{h_dn}} & g_hop[2].dsh_d)
+                | ({DW{!h_up && !h_dn}} & g_hop[0].dsh_d);
+  assign mean_n = ({16{h_up}} & g_hop[1].mean_c) | ({16{h_dn}} & g_hop[2].mean_c)
+                | ({16{!h_up && !h_dn}} & g_hop[0].mean_c);
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
@@ -91,7 +149,6 @@ module gear_window #(
       wmax     <= 8'd0;
       win_done <= 1'b0;
       win_alt  <= 1'b0;
-      win_mean <= 16'd0;
     end else if (!active || clear) begin
       wcnt     <= '0;
       wsum     <= '0;
@@ -101,12 +158,11 @@ module gear_window #(
       wmax     <= 8'd0;
       win_done <= 1'b0;
     end else begin
-      wrun  <= run_d;
+      wrun  <= upd_q ? g_lane[1].run_d : g_lane[0].run_d;
       wlast <= upd_q;
       if (last_edge) begin
         win_done <= 1'b1;
-        win_mean <= (mean_d < 0) ? 16'd0 : ((mean_d > MEAN_MAX) ? 16'(MEAN_MAX) : 16'(mean_d));
-        win_alt  <= (max_d <= cfg_shift_run) && (dev <= ({1'b0, w} >> 1));
+        win_alt  <= upd_q ? g_lane[1].alt : g_lane[0].alt;
         wcnt     <= '0;
         wsum     <= '0;
         dsh      <= '0;
@@ -116,11 +172,24 @@ module gear_window #(
         win_done <= 1'b0;
         wcnt     <= wcnt + 1'b1;
         wsum     <= sum_d;
-        dsh      <= dsh_d;
-        wups     <= ups_d;
-        wmax     <= max_d;
+        dsh      <= dsh_n;
+        wups     <= upd_q ? g_lane[1].ups_d : g_lane[0].ups_d;
+        wmax     <= upd_q ? g_lane[1].max_d : g_lane[0].max_d;
       end
     end
+  end
+
+  always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+    if (!rst_fb_n) cfg_win_log2 <= reg_defaults_pkg::SHIFT_WIN1_LOG2_RST;  // parked: gear 1's
+    else           cfg_win_log2 <= cfg_win_log2_n;
+  end
+
+  // The mean is taken at every window's last edge in gear 0 or 1, also one that a clear
+  // ends: it is read only with win_done, which such an edge leaves low (the clear, a
+  // function of seq's state and count, stays off this register's enable)
+  always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+    if (!rst_fb_n)                win_mean <= 16'd0;
+    else if (active && last_edge) win_mean <= mean_n;
   end
 
 endmodule

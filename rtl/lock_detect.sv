@@ -98,33 +98,62 @@ module lock_detect (
   logic       rise;       // this window raises the phase criteria
   logic       ride_rep;   // a ride ran and no good window since
   logic       ride_arm;   // no good window since the lock rose: no ride
+  logic       longer;     // run_d beats the longest run
 
   // continuous assignments (not always_comb) for the bit selects: Icarus keeps exact sensitivities
   assign rule_phase = cfg_lock_rule[0];
   assign rule_count = cfg_lock_rule[1];
 
+  // the window's limits and the count's verdict: registers only
   always_comb begin
-    run_d     = (run != 8'd0 && upd_q == last) ? ((run == 8'hff) ? run : run + 8'd1) : 8'd1;
-    ups_d     = ups + {7'd0, upd_q};
-    spoiled_d = spoiled | (run_d >= cfg_run_lock);
     win_end   = (win_cnt + 8'd1 >= cfg_lock_win);
     ups_lo    = (cfg_lock_win >> 1) - (cfg_lock_win >> 2);
     ups_hi    = (cfg_lock_win >> 1) + (cfg_lock_win >> 2);
-    good      = !spoiled_d && ups_d >= ups_lo && ups_d <= ups_hi;
-    run_bad   = rule_phase && (run_d >= cfg_run_max);
     count_bad = rule_count && cnt_full && !freq_ok;
     // rule 3: the whole count when it is in, else the window so far (at least a
     // slice); rule 2: the whole count alone must pass
     count_ok  = !rule_count || (rule_phase ? (cnt_full ? freq_ok : (part_in && part_ok))
                                            : (cnt_full && freq_ok));
-    ride_d    = lock && !ride_arm && rule_phase && !(run_bad || count_bad) && (run_d >= cfg_run_ride);
-    rise      = win_end && good && ({1'b0, good_cnt} + 5'd1 >= {1'b0, cfg_lock_good});
-    plock_d   = plock;
-    if (run_bad || count_bad)
-      plock_d = 1'b0;
-    else if ((rise && lock_en) || lock_set)
-      plock_d = 1'b1;
   end
+
+  // Both decisions (lane u: UPD = u) from rising-edge registers; upd_q only
+  // selects at the registers (R9's half cycle, review U3).
+  for (genvar u = 0; u < 2; u++) begin : g_lane
+    logic [7:0] run_d;      // run including this decision, saturating
+    logic [7:0] ups_d;      // UP count including this decision
+    logic       spoiled_d;  // window spoiled including this decision
+    logic       good;       // the window that closes now is good
+    logic       run_bad;    // phase criteria on and a run reached RUN_MAX
+    logic       ride_d;     // this decision starts a ride-through
+    logic       rise;       // this window raises the phase criteria
+    logic       plock_d;    // plock after this edge
+    logic       longer;     // run_d beats the longest run
+    always_comb begin
+      run_d     = (run != 8'd0 && 1'(u) == last) ? ((run == 8'hff) ? run : run + 8'd1) : 8'd1;
+      ups_d     = ups + 8'(u);
+      spoiled_d = spoiled | (run_d >= cfg_run_lock);
+      good      = !spoiled_d && ups_d >= ups_lo && ups_d <= ups_hi;
+      run_bad   = rule_phase && (run_d >= cfg_run_max);
+      ride_d    = lock && !ride_arm && rule_phase && !(run_bad || count_bad) && (run_d >= cfg_run_ride);
+      rise      = win_end && good && ({1'b0, good_cnt} + 5'd1 >= {1'b0, cfg_lock_good});
+      plock_d   = plock;
+      if (run_bad || count_bad)
+        plock_d = 1'b0;
+      else if ((rise && lock_en) || lock_set)
+        plock_d = 1'b1;
+      longer    = (run_d > longest_run);
+    end
+  end
+
+  assign run_d     = upd_q ? g_lane[1].run_d     : g_lane[0].run_d;
+  assign ups_d     = upd_q ? g_lane[1].ups_d     : g_lane[0].ups_d;
+  assign spoiled_d = upd_q ? g_lane[1].spoiled_d : g_lane[0].spoiled_d;
+  assign good      = upd_q ? g_lane[1].good      : g_lane[0].good;
+  assign run_bad   = upd_q ? g_lane[1].run_bad   : g_lane[0].run_bad;
+  assign ride_d    = upd_q ? g_lane[1].ride_d    : g_lane[0].ride_d;
+  assign rise      = upd_q ? g_lane[1].rise      : g_lane[0].rise;
+  assign plock_d   = upd_q ? g_lane[1].plock_d   : g_lane[0].plock_d;
+  assign longer    = upd_q ? g_lane[1].longer    : g_lane[0].longer;
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
@@ -159,7 +188,7 @@ module lock_detect (
       last  <= upd_q;
       plock <= plock_d;
       lock  <= (plock_d || !rule_phase) && count_ok && !(run_bad || count_bad);
-      if (run_d > longest_run)
+      if (longer)
         longest_run <= run_d;
       if (run_bad || count_bad) begin       // loss of lock: start again
         lost     <= 1'b1;

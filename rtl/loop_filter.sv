@@ -76,14 +76,22 @@ module loop_filter #(
   input  logic [15:0]        load_int,      // preload integrator, fine units x 2^FRAC_BITS (0..32.0)
   input  logic [15:0]        cfg_hop_step,  // design value of the coarse step, fine units x 2^FRAC_BITS
   input  logic [5:0]         cfg_kp0,       // gear 0 digital proportional, whole fine units
-  input  logic [15:0]        cfg_ki0,       // gear 0 integral step, fine units x 2^FRAC_BITS
-  input  logic [15:0]        cfg_ki1,       // gear 1 integral step
-  input  logic [15:0]        cfg_ki2,       // gear 2 integral step
+  input  logic [1:0]         gear_n,        // seq: gear after this edge
+  input  logic [1:0]         level_n,       // seq: level after this edge
+  input  logic               ride_n,        // seq: ride after this edge
+  input  logic               settle_n,      // seq: settle after this edge
+  input  logic [15:0]        cfg_ki0_n,     // gear 0 integral step after this edge, fine units x 2^FRAC_BITS
+  input  logic [15:0]        cfg_ki1_n,     // gear 1 integral step after this edge
+  input  logic [15:0]        cfg_ki2_n,     // gear 2 integral step after this edge
   output logic [5:0]         c,             // coarse code to the DCO, 0..63
   output logic [15:0]        int_q,         // integrator, fine units x 2^FRAC_BITS
-  output logic [15:0]        int_d,         // integrator's next value (to dsm, same edge)
-  output logic signed [7:0]  prop_d,        // digital proportional term of this edge (to dsm)
-  output logic signed [19:0] hop_shift,     // this edge's hop: -S up, +S down, else 0 (gear_window, R3)
+  output logic [5:0]         c_dco,         // coarse code to the DCO: C a cycle later, in step with dsm's F
+  output logic [5:0]         kp,            // digital proportional's size (gear 0's KP0 >> level, else 0)
+  output logic               kp_on,         // it acts this edge (dsm: +kp for UPD, -kp else; off: 0)
+  output logic [1:0]         hop_up_l,      // per lane (bit u: UPD = u), a hop up taken this edge (gear_window, R3)
+  output logic [1:0]         hop_dn_l,      // per lane, a hop down taken this edge
+  output logic signed [19:0] step_up,       // S of the pair above C (gear_window moves its sum by -S at a hop up)
+  output logic signed [19:0] step_dn,       // S of the pair below C (+S at a hop down)
   output logic               hop,           // one-cycle pulse: the coarse code hopped this edge
   output logic               hop_known,     // with hop: its step came from the learned table
   output logic [7:0]         hops           // hops counted since reset, saturating
@@ -94,6 +102,11 @@ module loop_filter #(
   localparam int PW = $clog2(LEARN_PAIRS);
   localparam int AVG_LOG2 = 7;
   localparam logic signed [19:0] LEARN_MARGIN = 20'sd2048;  // 2 units: a learning hop's landing inside the range (model/loop.py)  // tracking's mean integrator: first order over 2^7 cycles (model/loop.py AVG_LOG2)
+
+  // the integrator's range: 0 .. 32.0 units (coarse code saturated, or a step too small)
+  function automatic logic signed [19:0] clamp(input logic signed [19:0] v);
+    return (v > INT_MAX) ? INT_MAX : ((v < 0) ? 20'sd0 : v);
+  endfunction
 
   logic [15+AVG_LOG2:0] avg_q;  // tracking's mean integrator, 2^-AVG_LOG2 LSB
   logic [15:0]          avg_int;  // its whole LSB
@@ -113,13 +126,17 @@ module loop_filter #(
   logic signed [19:0] pend_sum;     // the integrator before that hop
   logic signed [6:0]  last_corr;    // the last correction learned: the estimate for a pair not in the table
 
-  logic               centring;          // gear 0 of the acquisition: centring hops by HOP_STEP
-  logic               up_hit, dn_hit;    // the pairs above and below C are in the table
-  assign centring = (gear == 2'd0) && !settle;
-  logic signed [6:0]  up_corr, dn_corr;
-  logic signed [19:0] step_up, step_dn;  // S of the pair above / below C
+  logic               centring;          // gear 0 of the acquisition: centring hops by HOP_STEP (register)
+  logic               up_hit, dn_hit;    // the pairs above and below C are in the table (registers)
+  logic [16:0]        up_ls, dn_ls;      // their learned steps S (registers)
+  logic [3:0][5:0]    lk_key;            // pairs C-2 .. C+1: those of C's next value
+  logic [3:0]         lk_hit;            // in the table after this edge's write
+  logic signed [6:0]  lk_corr [4];       // their corrections after the write
+  logic signed [20:0] lk_sum  [4];       // HOP_STEP + 2^7 corr
+  logic [3:0][16:0]   lk_step;           // max(0, lk_sum)
+  logic signed [6:0]  lk_last;           // last_corr after the write
   logic               known_d;           // this edge's hop uses a learned step
-  logic signed [19:0] s_meas;            // learned step: where the settling put the integrator
+  logic signed [20:0] cd_up, cd_dn;      // c_diff of a hop up and of a hop down
   logic signed [20:0] c_diff;            // S - HOP_STEP + half an LSB of corr
   logic signed [13:0] c_raw;             // (S - HOP_STEP) / 2^7, rounded
   logic signed [6:0]  c_new;             // clipped to 7 bits
@@ -127,111 +144,172 @@ module loop_filter #(
   logic [PW-1:0]      w_idx;             // entry to write at learn
   logic               do_learn;          // learn this edge
 
-  logic signed [19:0] ki;        // integral step of the gear in force
-  logic signed [19:0] sum;       // integrator plus step, before the overflow check
-  logic signed [19:0] next;      // integrator after a hop and the clamp
-  logic [15:0]        next_lo;   // next, in the integrator's width (0..32.0 after the clamp)
+  logic signed [19:0] ki;        // integral step of the gear in force (a register: no mux before the sums)
+  logic signed [19:0] ki_n;      // ki after this edge
+  logic signed [19:0] sum;       // integrator plus step, before the overflow check (UPD's lane)
+  logic [15:0]        int_d;     // integrator's next value (UPD's lane)
+  logic               step;      // the integrator takes a step this edge (no load, shift or ride start)
   logic [5:0]         c_d;       // coarse code after a hop
   logic               hop_d;     // a hop happens this edge
   logic               up_d;      // the hop (if any) goes up
   logic               run;       // gear 0..2: the loop filter runs
-  logic signed [19:0] hi;        // upper hop threshold, 2^-FRAC_BITS units
   logic signed [19:0] lo;        // lower hop threshold
 
-  // first table entry holding a pair (lowest index first: the same entry is read and written)
+  // the write at learn: the entry of the pending pair (lowest index first), else the oldest
   always_comb begin
-    up_hit = 1'b0; up_corr = last_corr;   // a pair not in the table: the last correction learned
-    dn_hit = 1'b0; dn_corr = last_corr;
-    w_hit  = 1'b0; w_idx   = t_ptr;
-    for (int i = LEARN_PAIRS - 1; i >= 0; i--) begin
-      if (t_valid[i] && t_pair[i] == c)          begin up_hit = 1'b1; up_corr = t_corr[i]; end
-      if (t_valid[i] && t_pair[i] == c - 6'd1)   begin dn_hit = 1'b1; dn_corr = t_corr[i]; end
-      if (t_valid[i] && t_pair[i] == pend_pair)  begin w_hit  = 1'b1; w_idx   = PW'(i); end
-    end
-    // gear 0's centring hops (acquisition) move by HOP_STEP alone: with the learned steps a
-    // relock after the learning hopped more and locked later (docs/notes/loop-learn-before-lock.md)
-    step_up = $signed({4'd0, hop_step_q}) + (centring ? 20'sd0 : (20'(up_corr) <<< 7));
-    step_dn = $signed({4'd0, hop_step_q}) + (centring ? 20'sd0 : (20'(dn_corr) <<< 7));
-    if (step_up < 0) step_up = 20'sd0;
-    if (step_dn < 0) step_dn = 20'sd0;
+    w_hit = 1'b0; w_idx = t_ptr;
+    for (int i = LEARN_PAIRS - 1; i >= 0; i--)
+      if (t_valid[i] && t_pair[i] == pend_pair) begin w_hit = 1'b1; w_idx = PW'(i); end
     // the learned step at the settling's end
-    s_meas = pend_up ? (pend_sum - $signed({4'd0, win_mean})) : ($signed({4'd0, win_mean}) - pend_sum);
-    c_diff = 21'(s_meas) - $signed({5'd0, hop_step_q}) + 21'sd64;
+    // c_diff = S - HOP_STEP + 2^6, S = pend_sum - win_mean (up) or win_mean - pend_sum (down):
+    // each one sum of its addends, the direction only selects
+    cd_up  = 21'(pend_sum) - $signed({5'd0, win_mean}) - $signed({5'd0, hop_step_q}) + 21'sd64;
+    cd_dn  = $signed({5'd0, win_mean}) - 21'(pend_sum) - $signed({5'd0, hop_step_q}) + 21'sd64;
+    c_diff = pend_up ? cd_up : cd_dn;
     c_raw  = 14'(c_diff >>> 7);
     if (c_raw > 14'sd63)       c_new = 7'sd63;
     else if (c_raw < -14'sd64) c_new = -7'sd64;
     else                       c_new = 7'(c_raw);
     do_learn = shift && learn && pend_v;
+    // gear 0's centring hops (acquisition) move by HOP_STEP alone: with the learned steps a
+    // relock after the learning hopped more and locked later (docs/notes/loop-learn-before-lock.md)
+    step_up = centring ? $signed({4'd0, hop_step_q}) : $signed({3'd0, up_ls});
+    step_dn = centring ? $signed({4'd0, hop_step_q}) : $signed({3'd0, dn_ls});
     // learning hops before the lock (seq): the pair not learned yet, the landing inside
     can_up = (c != 6'd63) && !up_hit && ($signed({4'd0, int_q}) - step_up >= LEARN_MARGIN);
     can_dn = (c != 6'd0)  && !dn_hit && ($signed({4'd0, int_q}) + step_dn <= INT_MAX - LEARN_MARGIN);
   end
 
+  // The steps of the pairs above and below C are registers (up_ls, dn_ls and their hits),
+  // looked up an edge ahead in the table after this edge's write, for the pairs C-2 .. C+1
+  // that C's next value needs: no table and no adder between C and the hop.
+  //   S(pair) = max(0, HOP_STEP + 2^7 corr), corr the entry's, else the last learned
+  always_comb begin
+    lk_last = do_learn ? c_new : last_corr;
+    for (int k = 0; k < 4; k++) begin
+      lk_key[k]  = c + 6'(k) - 6'd2;
+      lk_hit[k]  = 1'b0;
+      lk_corr[k] = lk_last;
+      for (int i = LEARN_PAIRS - 1; i >= 0; i--)
+        if (t_valid[i] && t_pair[i] == lk_key[k]) begin lk_hit[k] = 1'b1; lk_corr[k] = t_corr[i]; end
+      if (do_learn) begin
+        if (pend_pair == lk_key[k]) begin
+          lk_hit[k] = 1'b1; lk_corr[k] = c_new;
+        end else if (!w_hit && t_valid[t_ptr] && t_pair[t_ptr] == lk_key[k]) begin
+          lk_hit[k] = 1'b0; lk_corr[k] = c_new;   // the oldest entry is overwritten
+        end
+      end
+      lk_sum[k]  = $signed({5'd0, hop_step_q}) + (21'(lk_corr[k]) <<< 7);
+      lk_step[k] = (lk_sum[k] < 0) ? 17'd0 : lk_sum[k][16:0];
+    end
+  end
+
+  // the gain of the gear in force and the hop thresholds: rising-edge registers only
   always_comb begin
     run = (gear != 2'd3);
-    if (ride) ki = 20'sd0;
-    else case (gear)
-      2'd0:    ki = $signed({4'd0, cfg_ki0 >> level});
-      2'd1:    ki = $signed({4'd0, cfg_ki1});
-      2'd2:    ki = $signed({4'd0, cfg_ki2});
-      default: ki = 20'sd0;
+    // the gain after this edge, from seq's gear, level and ride and regs' gains after it
+    if (ride_n) ki_n = 20'sd0;
+    else case (gear_n)
+      2'd0:    ki_n = $signed({4'd0, cfg_ki0_n >> level_n});
+      2'd1:    ki_n = $signed({4'd0, cfg_ki1_n});
+      2'd2:    ki_n = $signed({4'd0, cfg_ki2_n});
+      default: ki_n = 20'sd0;
     endcase
-    sum   = $signed({4'd0, int_q}) + (upd_q ? ki : -ki);
-    next  = sum;
-    c_d   = c;
-    hop_d = 1'b0;
-    known_d = 1'b0;
-    lo    = (gear == 2'd0 && !settle) ? $signed({6'd0, cfg_centre_margin, 10'd0}) : 20'sd0;
-    hi    = INT_MAX - lo;
-    up_d  = (sum > hi) || (force_up && gear == 2'd2);
-    if (up_d) begin                    // fine range exhausted upwards (or a learning hop): next coarse code up
-      if (c != 6'd63) begin
-        c_d   = c + 6'd1;
-        next  = sum - step_up;
-        hop_d = 1'b1;
-        known_d = up_hit;
-      end
-    end else if ((sum < lo) || (force_dn && gear == 2'd2)) begin   // downwards: next coarse code down
-      if (c != 6'd0) begin
-        c_d   = c - 6'd1;
-        next  = sum + step_dn;
-        hop_d = 1'b1;
-        known_d = dn_hit;
-      end
-    end
-    if (next > INT_MAX) next = INT_MAX;  // coarse code saturated (or step too small): hold at the end
-    if (next < 0)       next = 20'sd0;
+    lo    = $signed({6'd0, cfg_centre_margin & {4{centring}}, 10'd0});
+    step  = run && !load && !shift && !ride_go;   // the integrator takes a step this edge
+    // the digital proportional, for dsm's lanes: its size in gear 0, and whether it acts
+    kp    = (gear == 2'd0) ? (cfg_kp0 >> level) : 6'd0;
+    kp_on = step;
   end
 
-  assign next_lo = next[15:0];
-
-  // The step this edge's hop takes (before the clamp): gear_window moves its sum by it,
-  // so a window across the hop averages in the new code (R3). Only when the hop is taken.
-  assign hop_shift = (!load && run && !shift && !ride_go && hop_d) ? (up_d ? -step_up : step_dn) : 20'sd0;
-
-  always_comb begin
-    if (load) begin
-      int_d  = load_int;
-      prop_d = 8'sd0;
-    end else if (ride_go) begin
-      int_d  = ride_keep ? int_q : avg_int;
-      prop_d = 8'sd0;
-    end else if (shift) begin
-      int_d  = win_mean;
-      prop_d = 8'sd0;
-    end else if (run) begin
-      int_d  = next_lo;
-      prop_d = (gear == 2'd0) ? (upd_q ? $signed({2'b00, cfg_kp0 >> level}) : -$signed({2'b00, cfg_kp0 >> level})) : 8'sd0;
-    end else begin
-      int_d  = int_q;
-      prop_d = 8'sd0;
+  // Both outcomes of UPD (lane u: UPD = u) from rising-edge registers; upd_q only
+  // selects between them at the registers' D inputs (R9's half cycle, review U3).
+  // Each lane sums its three candidates (no hop, hop up, hop down) at once and
+  // clamps each, so the hop decision only selects.
+  for (genvar u = 0; u < 2; u++) begin : g_lane
+    logic signed [19:0] sum;     // integrator plus step, before the overflow check
+    logic signed [19:0] s_up;    // sum less the step of the pair above
+    logic signed [19:0] s_dn;    // sum plus the step of the pair below
+    logic signed [19:0] t_hi;    // sum - hi - 1 (hi = INT_MAX - lo): its sign says sum <= hi
+    logic signed [19:0] t_lo;    // sum - lo: its sign says sum < lo
+    logic signed [19:0] next;    // integrator after a hop and the clamp
+    logic [15:0]        int_n;   // int_q after this edge
+    logic [5:0]         c_d;     // coarse code after a hop
+    logic               hop_d;   // a hop happens this edge
+    logic               up_d;    // the hop (if any) goes up
+    logic               known_d; // the hop's step came from the table
+    logic               hop_up;  // a hop up is taken this edge (gear_window, R3)
+    logic               hop_dn;  // a hop down is taken this edge
+    logic               up_hit_n, dn_hit_n;  // the pairs about C's next value
+    logic [16:0]        up_ls_n, dn_ls_n;
+    always_comb begin
+      // each candidate and each threshold test one sum of its addends (a carry-save tree
+      // and one carry chain): sum > hi <=> sum + ~hi >= 0, sum < lo <=> sum - lo < 0
+      // (the addends ordered so that no two share a partial sum: a shared one
+      // splits a sum into two carry chains)
+      if (u) begin
+        sum   = $signed({4'd0, int_q}) + ki;
+        s_up  = ki - step_up + $signed({4'd0, int_q});
+        s_dn  = step_dn + ki + $signed({4'd0, int_q});
+        t_hi  = lo + ki + $signed({4'd0, int_q}) - (INT_MAX + 20'sd1);
+        t_lo  = ki - lo + $signed({4'd0, int_q});
+      end else begin
+        sum   = $signed({4'd0, int_q}) - ki;
+        s_up  = $signed({4'd0, int_q}) - (ki + step_up);
+        s_dn  = step_dn - ki + $signed({4'd0, int_q});
+        t_hi  = lo - ki + $signed({4'd0, int_q}) - (INT_MAX + 20'sd1);
+        t_lo  = $signed({4'd0, int_q}) - (lo + ki);
+      end
+      next    = clamp(sum);
+      c_d     = c;
+      hop_d   = 1'b0;
+      known_d = 1'b0;
+      up_d    = !t_hi[19] || (force_up && gear == 2'd2);
+      if (up_d) begin                  // fine range exhausted upwards (or a learning hop): next code up
+        if (c != 6'd63) begin
+          c_d = c + 6'd1; next = clamp(s_up); hop_d = 1'b1; known_d = up_hit;
+        end
+      end else if (t_lo[19] || (force_dn && gear == 2'd2)) begin   // downwards: next code down
+        if (c != 6'd0) begin
+          c_d = c - 6'd1; next = clamp(s_dn); hop_d = 1'b1; known_d = dn_hit;
+        end
+      end
+      hop_up = step && hop_d && up_d;
+      hop_dn = step && hop_d && !up_d;
+      up_hit_n = hop_up ? lk_hit[3]  : (hop_dn ? lk_hit[1]  : lk_hit[2]);
+      up_ls_n  = hop_up ? lk_step[3] : (hop_dn ? lk_step[1] : lk_step[2]);
+      dn_hit_n = hop_up ? lk_hit[2]  : (hop_dn ? lk_hit[0]  : lk_hit[1]);
+      dn_ls_n  = hop_up ? lk_step[2] : (hop_dn ? lk_step[0] : lk_step[1]);
+      if (load)         int_n = load_int;
+      else if (ride_go) int_n = ride_keep ? int_q : avg_int;
+      else if (shift)   int_n = win_mean;
+      else if (run)     int_n = next[15:0];
+      else              int_n = int_q;
     end
   end
+
+  // lane select: upd_q picks at the registers' inputs
+  assign sum     = upd_q ? g_lane[1].sum     : g_lane[0].sum;
+  assign c_d     = upd_q ? g_lane[1].c_d     : g_lane[0].c_d;
+  assign hop_d   = upd_q ? g_lane[1].hop_d   : g_lane[0].hop_d;
+  assign up_d    = upd_q ? g_lane[1].up_d    : g_lane[0].up_d;
+  assign known_d = upd_q ? g_lane[1].known_d : g_lane[0].known_d;
+  assign int_d   = upd_q ? g_lane[1].int_n   : g_lane[0].int_n;
+  // each lane's hop, taken (gear_window moves its window's sum by -S up, +S down)
+  assign hop_up_l = {g_lane[1].hop_up, g_lane[0].hop_up};
+  assign hop_dn_l = {g_lane[1].hop_dn, g_lane[0].hop_dn};
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
       int_q      <= 16'(INT_MAX >>> 1);   // mid: 16.0 units
       c          <= 6'd32;                // mid coarse code
+      c_dco      <= 6'd32;
+      ki         <= 20'sd0;               // parked (seq's gear 3 at reset)
+      centring   <= 1'b0;
+      up_hit     <= 1'b0;                 // the table is empty
+      dn_hit     <= 1'b0;
+      up_ls      <= 17'(reg_defaults_pkg::HOP_STEP_RST);
+      dn_ls      <= 17'(reg_defaults_pkg::HOP_STEP_RST);
       hop_step_q <= reg_defaults_pkg::HOP_STEP_RST;  // the design value of one coarse step
       hop        <= 1'b0;
       hop_known  <= 1'b0;
@@ -252,6 +330,13 @@ module loop_filter #(
       int_q      <= load_int;
       avg_q      <= {load_int, {AVG_LOG2{1'b0}}};
       c          <= load_c;
+      c_dco      <= load_c;
+      ki         <= ki_n;
+      centring   <= (gear_n == 2'd0) && !settle_n;
+      up_hit     <= 1'b0;                 // the table is emptied
+      dn_hit     <= 1'b0;
+      up_ls      <= {1'b0, cfg_hop_step};
+      dn_ls      <= {1'b0, cfg_hop_step};
       hop_step_q <= cfg_hop_step;
       hop        <= 1'b0;
       hop_known  <= 1'b0;
@@ -263,6 +348,14 @@ module loop_filter #(
       int_q      <= int_d;
       avg_q      <= (gear == 2'd2) ? avg_q + {{AVG_LOG2{1'b0}}, int_q} - {{AVG_LOG2{1'b0}}, avg_int}
                                    : {int_d, {AVG_LOG2{1'b0}}};
+      c_dco      <= c;                    // the DCO's code a cycle after C, with F (dsm)
+      ki         <= ki_n;
+      centring   <= (gear_n == 2'd0) && !settle_n;
+      // upd_q picks the lane at the registers' D inputs
+      up_hit     <= upd_q ? g_lane[1].up_hit_n : g_lane[0].up_hit_n;
+      dn_hit     <= upd_q ? g_lane[1].dn_hit_n : g_lane[0].dn_hit_n;
+      up_ls      <= upd_q ? g_lane[1].up_ls_n  : g_lane[0].up_ls_n;
+      dn_ls      <= upd_q ? g_lane[1].dn_ls_n  : g_lane[0].dn_ls_n;
       c          <= (run && !shift && !ride_go) ? c_d : c;
       hop        <= run & !shift & !ride_go & hop_d;
       hop_known  <= run & !shift & !ride_go & hop_d & known_d;

@@ -44,6 +44,9 @@
 // pulses; ref_lost falls after 4 ref4_rise in a row with no such gap.
 // Hops: hop_cnt counts loop_filter's hop pulses, saturating, until clear.
 // Outputs are registers; the *_ev are one-cycle pulses.
+// Timing: the density and run registers' next values are computed for both
+// decisions (g_lane[u]: UPD = u) from rising-edge state; upd_q picks the lane at
+// the registers (R9).
 // Clock: clk_fb. Reset: rst_fb_n (all clear).
 
 module monitor #(
@@ -101,12 +104,9 @@ module monitor #(
   // density and run
   logic [7:0]  dcyc;       // cycles done in the density window
   logic [8:0]  ups;        // UP decisions in it
-  logic [8:0]  ups_d;      // including this decision
   logic [7:0]  run;        // current run (0: none yet)
-  logic [7:0]  run_d;      // including this decision, saturating
   logic        last;       // previous decision
   logic [7:0]  win_max;    // longest run in the density window
-  logic [7:0]  win_max_d;  // including this decision
   logic        counting;   // density and run checks active
   // lost reference
   logic [7:0]  gap;        // clk_fb cycles since the last ref4_rise, saturating
@@ -120,9 +120,22 @@ module monitor #(
     over_d    = (part_d > cfg_cnt_max);
     under_d   = (part_d < cfg_cnt_min);
     counting  = enable && !blank;
-    run_d     = (run != 8'd0 && upd_q == last) ? ((run == 8'hff) ? run : run + 8'd1) : 8'd1;
-    ups_d     = ups + {8'd0, upd_q};
-    win_max_d = (run_d > win_max) ? run_d : win_max;
+  end
+
+  // The two lanes: density and run for UPD = u.
+  for (genvar u = 0; u < 2; u++) begin : g_lane
+    logic [8:0] ups_d;      // UP count including this decision
+    logic [7:0] run_d;      // run including this decision, saturating
+    logic [7:0] win_max_d;  // longest run including this decision
+    logic       run_ev_n;   // run_ev after this edge
+    logic       dens_ev_n;  // dens_ev after this edge (at the window's end)
+    always_comb begin
+      run_d     = (run != 8'd0 && 1'(u) == last) ? ((run == 8'hff) ? run : run + 8'd1) : 8'd1;
+      ups_d     = ups + 9'(u);
+      win_max_d = (run_d > win_max) ? run_d : win_max;
+      run_ev_n  = (run_d >= cfg_run_max) && (run < cfg_run_max);
+      dens_ev_n = (ups_d < cfg_dens_lo) || (ups_d > cfg_dens_hi);
+    end
   end
 
   // Frequency count over the sliding window.
@@ -197,20 +210,21 @@ module monitor #(
       run_long <= 8'd0;
       run_ev   <= 1'b0;
     end else if (counting) begin
-      run    <= run_d;
+      // upd_q picks the lane at each register's D input
+      run    <= upd_q ? g_lane[1].run_d : g_lane[0].run_d;
       last   <= upd_q;
-      run_ev <= (run_d >= cfg_run_max) && (run < cfg_run_max);
+      run_ev <= upd_q ? g_lane[1].run_ev_n : g_lane[0].run_ev_n;
       dcyc   <= dcyc + 8'd1;                         // wraps: a window of 256
       if (dcyc == 8'hff) begin
-        dens     <= ups_d;
-        dens_ev  <= (ups_d < cfg_dens_lo) || (ups_d > cfg_dens_hi);
-        run_long <= win_max_d;
+        dens     <= upd_q ? g_lane[1].ups_d     : g_lane[0].ups_d;
+        dens_ev  <= upd_q ? g_lane[1].dens_ev_n : g_lane[0].dens_ev_n;
+        run_long <= upd_q ? g_lane[1].win_max_d : g_lane[0].win_max_d;
         ups      <= 9'd0;
         win_max  <= 8'd0;
       end else begin
         dens_ev  <= 1'b0;
-        ups      <= ups_d;
-        win_max  <= win_max_d;
+        ups      <= upd_q ? g_lane[1].ups_d     : g_lane[0].ups_d;
+        win_max  <= upd_q ? g_lane[1].win_max_d : g_lane[0].win_max_d;
       end
     end else begin
       dcyc    <= 8'd0;

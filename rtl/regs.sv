@@ -101,8 +101,13 @@ module regs
   output logic [1:0]         cfg_g0_steps,      // G0_STEPS
   output logic [15:0]        cfg_ki1,           // KI1 (at the safe point)
   output logic [15:0]        cfg_ki2,           // KI2 (at the safe point)
+  output logic [15:0]        cfg_ki0_n,         // KI0 after this edge (loop_filter's gain register)
+  output logic [15:0]        cfg_ki1_n,         // KI1 after this edge
+  output logic [15:0]        cfg_ki2_n,         // KI2 after this edge
   output logic [2:0]         cfg_shift_win_log2,// SHIFT_WIN_LOG2
   output logic [2:0]         cfg_shift_win1_log2,// SHIFT_WIN1_LOG2
+  output logic [2:0]         cfg_shift_win_log2_n,  // SHIFT_WIN_LOG2 after this edge (gear_window's register)
+  output logic [2:0]         cfg_shift_win1_log2_n, // SHIFT_WIN1_LOG2 after this edge
   output logic [7:0]         cfg_shift_run,     // SHIFT_RUN
   output logic [15:0]        cfg_g0_min,        // G0_MIN
   output logic [15:0]        cfg_g0_max,        // G0_MAX
@@ -323,6 +328,7 @@ module regs
   logic        tbl_send;        // a table to send
   logic        tbl_take;        // it is taken this cycle
   logic [TW-1:0] tbl_fb;        // the table in clk_fb (the copy)
+  logic [TW-1:0] tbl_fb_n;      // the copy after this clk_fb edge
   logic        tbl_load_fb;     // pulse: a new table in clk_fb
   logic        act_ready;       // the actions' sync_bus is idle
   logic        act_send;        // actions to send
@@ -502,6 +508,7 @@ module regs
     .clk_dst   (clk_fb),
     .rst_dst_n (rst_fb_n),
     .dst_data  (tbl_fb),
+    .dst_data_n(tbl_fb_n),
     .dst_load  (tbl_load_fb)
   );
 
@@ -514,6 +521,7 @@ module regs
     .clk_dst   (clk_fb),
     .rst_dst_n (rst_fb_n),
     .dst_data  (act_fb),
+    .dst_data_n(),                  // (the word after the edge: not needed here)
     .dst_load  (act_load_fb)
   );
 
@@ -566,12 +574,18 @@ module regs
     end
   end
 
+  assign cfg_ki0_n = safe ? cfg_fb[R_KI0] : cfg_ki0;
+  assign cfg_ki1_n = safe ? cfg_fb[R_KI1] : cfg_ki1;
+  assign cfg_ki2_n = safe ? cfg_fb[R_KI2] : cfg_ki2;
+
   assign gains_pending = (cfg_kp0 != cfg_fb[R_KP0][5:0]) || (cfg_ki0 != cfg_fb[R_KI0])
                       || (cfg_ki1 != cfg_fb[R_KI1])       || (cfg_ki2 != cfg_fb[R_KI2]);
 
   assign cfg_g0_steps       = cfg_fb[R_G0_STEPS][1:0];
   assign cfg_shift_win_log2 = cfg_fb[R_SHIFT_WIN_LOG2][2:0];
   assign cfg_shift_win1_log2= cfg_fb[R_SHIFT_WIN1_LOG2][2:0];
+  assign cfg_shift_win_log2_n  = tbl_fb_n[16*R_SHIFT_WIN_LOG2 +: 3];
+  assign cfg_shift_win1_log2_n = tbl_fb_n[16*R_SHIFT_WIN1_LOG2 +: 3];
   assign cfg_shift_run      = cfg_fb[R_SHIFT_RUN][7:0];
   assign cfg_g0_min         = cfg_fb[R_G0_MIN];
   assign cfg_g0_max         = cfg_fb[R_G0_MAX];
@@ -628,6 +642,7 @@ module regs
     .clk_dst   (pclk),
     .rst_dst_n (rst_p_n),
     .dst_data  (snap),
+    .dst_data_n(),                  // (the word after the edge: not needed here)
     .dst_load  (snap_load)
   );
 

@@ -112,6 +112,10 @@ module seq (
   output logic        rph_req,           // re-phase request to rephase (level)
   output logic [1:0]  gear,              // 0 pull-in, 1 acquisition, 2 tracking, 3 park
   output logic [1:0]  level,             // gear 0's level: its gains are KP0 >> level, KI0 >> level
+  output logic [1:0]  gear_n,            // gear after this edge (loop_filter's gain register)
+  output logic [1:0]  level_n,           // level after this edge
+  output logic        ride_n,            // ld_ride after this edge
+  output logic        hold_n,            // ld_hold after this edge
   output logic        shift,             // this edge steps on: the integrator takes the window's mean
   output logic        learn,             // with shift: a hop's settling ends, loop_filter learns its step
   output logic        win_clear,         // gear_window restarts this edge
@@ -246,6 +250,25 @@ module seq (
       endcase
     end
     ride_go   = (state == S_G2) && (state_d == S_RIDE);
+    // gear and level after this edge (loop_filter takes its gain a edge ahead from them)
+    if (state == S_G2 && state_d == S_HOP0)
+      // an unlearned hop settles from gear 0's last level after the lock (T2), from the
+      // one before it before the lock (the learning hops)
+      level_n = lock ? cfg_g0_steps : ((cfg_g0_steps == 2'd0) ? 2'd0 : cfg_g0_steps - 2'd1);
+    else if (state_d != S_G0 && state_d != S_HOP0 && state_d != S_RIDE)
+      level_n = 2'd0;
+    else if ((state == S_G0 || state == S_HOP0 || state == S_RIDE) && shift && level != cfg_g0_steps)
+      level_n = level + 2'd1;           // gear 0's next level: half the gains
+    else
+      level_n = level;
+    case (state_d)
+      S_G0, S_HOP0, S_RIDE: gear_n = 2'd0;
+      S_G1, S_HOP:          gear_n = 2'd1;
+      S_G2:                 gear_n = 2'd2;
+      default:              gear_n = 2'd3;
+    endcase
+    ride_n    = (state_d == S_RIDE);
+    hold_n    = (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_RIDE);
   end
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
@@ -281,7 +304,7 @@ module seq (
       c_search     <= (state_d == S_SEARCH) || (state_d == S_SLOAD);
       rph_req      <= (state_d == S_RPH_REQ);
       ld_enable    <= (state_d == S_G2);
-      ld_hold      <= (state_d == S_HOP0) || (state_d == S_HOP) || (state_d == S_RIDE);
+      ld_hold      <= hold_n;
       ld_ride      <= (state_d == S_RIDE);
       force_up     <= fup_d;
       force_dn     <= fdn_d;
@@ -298,19 +321,13 @@ module seq (
                         || (state_d == S_ST))
                       || (state == S_G0 && state_d == S_G1);   // the pull-in left out
       open_ack     <= (state_d == S_ST);
-      if (state == S_G2 && state_d == S_HOP0)
-        // an unlearned hop settles from gear 0's last level after the lock (T2), from the
-        // one before it before the lock (the learning hops)
-        level <= lock ? cfg_g0_steps : ((cfg_g0_steps == 2'd0) ? 2'd0 : cfg_g0_steps - 2'd1);
-      else if (state_d != S_G0 && state_d != S_HOP0 && state_d != S_RIDE)
-        level <= 2'd0;
-      else if ((state == S_G0 || state == S_HOP0 || state == S_RIDE) && shift && level != cfg_g0_steps)
-        level <= level + 2'd1;          // gear 0's next level: half the gains
+      level        <= level_n;
+      gear         <= gear_n;
       case (state_d)
-        S_G0, S_HOP0, S_RIDE: begin gear <= 2'd0; acq <= 1'b1; trk <= 1'b1; end
-        S_G1, S_HOP:  begin gear <= 2'd1; acq <= 1'b1; trk <= 1'b1; end
-        S_G2:         begin gear <= 2'd2; acq <= 1'b0; trk <= 1'b1; end
-        default:      begin gear <= 2'd3; acq <= 1'b0; trk <= 1'b0; end
+        S_G0, S_HOP0, S_RIDE: begin acq <= 1'b1; trk <= 1'b1; end
+        S_G1, S_HOP:  begin acq <= 1'b1; trk <= 1'b1; end
+        S_G2:         begin acq <= 1'b0; trk <= 1'b1; end
+        default:      begin acq <= 1'b0; trk <= 1'b0; end
       endcase
     end
   end

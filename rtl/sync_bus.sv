@@ -28,6 +28,7 @@ module sync_bus #(
   input  logic             clk_dst,       // destination clock
   input  logic             rst_dst_n,     // destination reset, active low
   output logic [WIDTH-1:0] dst_data,      // last word received (RST_VAL after reset)
+  output logic [WIDTH-1:0] dst_data_n,    // dst_data after this clk_dst edge (for registers kept in step with it)
   output logic             dst_load       // one clk_dst cycle: dst_data changed on the edge before
 );
 
@@ -41,6 +42,7 @@ module sync_bus #(
   sync2 u_sync_ack (.clk_dst(clk_src), .rst_dst_n(rst_src_n), .d(ack), .q(ack_s));
 
   assign src_ready = !req && !ack_s;
+  assign dst_data_n = (req_s && !ack) ? hold : dst_data;
 
   always_ff @(posedge clk_src or negedge rst_src_n) begin
     if (!rst_src_n) begin
