@@ -95,13 +95,17 @@ def run(cmd, cwd, log, timeout_s):
 
 def synthesise(workdir):
     """clkgen synthesised by Yosys to sg13g2_stdcell at typ with tb/synth.sh's script
-    (read_slang, flatten, dfflibmap, abc, no latch), written to workdir/clkgen.v."""
+    (read_slang, flatten, dfflibmap, abc, no latch outside the kit's clock gate), written to
+    workdir/clkgen.v."""
     workdir.mkdir(parents=True, exist_ok=True)
     lib = kit_paths()["lib"]
     netlist = workdir / "clkgen.v"
     srcs = " ".join(str(p) for p in rtl_sources())
+    # the kit's cells as blackboxes first: rtl/clk_gate.sv instantiates its clock gate
+    # under SYNTHESIS, as ORFS's read_slang defines it
     script = f"""
-      read_slang {srcs} --top clkgen
+      read_liberty -lib {lib}
+      read_slang -D SYNTHESIS {srcs} --top clkgen
       hierarchy -check -top clkgen
       proc
       check -assert

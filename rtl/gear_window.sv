@@ -46,13 +46,14 @@ module gear_window #(
 
   logic [LOG2_MAX:0]    wcnt;    // edges done in this window
   logic [2:0]           cfg_win_log2;  // window length in force (a register: the shifts start at it)
+  logic [LOG2_MAX:0]    k_oh;          // the same, one-hot (bit LOG2_MAX for LOG2_MAX and above)
   // shifts: a hop moves the integrator by |S| < 2^17; dsh holds a few hops' worth.
   // sum: up to 2^LOG2_MAX samples of 0..2^15 less dsh: signed
   localparam int DW = 20;
   localparam int SW = LOG2_MAX + DW;
   localparam logic signed [SW-1:0] MEAN_MAX = SW'(32 << 10);   // 32.0 units
 
-  logic signed [SW-1:0] wsum;    // sum so far of int_q - dsh (the window's first code)
+  logic signed [SW+3:0] wacc;    // sum so far of int_q - dsh (the window's first code), plus dsh 2^k
   logic signed [DW-1:0] dsh;     // the shifts of this window's hops on the edges before
   logic [LOG2_MAX:0]    wups;    // UP decisions so far
   logic [7:0]           wrun;    // current run of equal decisions (0: none yet)
@@ -61,7 +62,7 @@ module gear_window #(
 
   logic [LOG2_MAX:0]    w;       // window length, cycles
   logic                 last_edge;
-  logic signed [SW-1:0] sum_d;   // sum including this edge's sample
+  logic signed [SW+3:0] wacc_n;  // wacc after this edge's sample and hop
   logic                 h_up, h_dn;  // UPD's lane: this edge's hop
   logic signed [DW-1:0] dsh_n;   // dsh after this edge's hop (up and down never both)
   logic [15:0]          mean_n;  // the window's mean after this edge's hop
@@ -70,28 +71,22 @@ module gear_window #(
     w         = (LOG2_MAX + 1)'(1) << cfg_win_log2;
     last_edge = (wcnt + 1'b1 == w);
     // this edge's sample is the integrator before this edge's hop: in the frame of dsh
-    sum_d     = wsum + $signed({{(SW-16){1'b0}}, int_q}) - SW'(dsh);
   end
 
-  // shifts by the window's log2 length as constant shifts in a case: a shifter shared
-  // between the hop's outcomes would put the decision before the sums (docs/notes)
+  // shifts by the window's log2 length as constant shifts picked by a one-hot register
+  // (AND-OR): a shifter shared between the hop's outcomes would put the decision before
+  // the sums (docs/notes/rtl-timing-shared-shifter.md, attempt 1)
   function automatic logic signed [SW+3:0] shl_k(input logic signed [SW+3:0] v);
-    case (cfg_win_log2)
-      3'd0:    return v;
-      3'd1:    return v <<< 1;
-      3'd2:    return v <<< 2;
-      3'd3:    return v <<< 3;
-      default: return v <<< 4;
-    endcase
+    logic signed [SW+3:0] r;
+    r = '0;
+    for (int j = 0; j <= LOG2_MAX; j++) r = r | ({(SW+4){k_oh[j]}} & (v <<< j));
+    return r;
   endfunction
   function automatic logic signed [SW+3:0] shr_k(input logic signed [SW+3:0] v);
-    case (cfg_win_log2)
-      3'd0:    return v;
-      3'd1:    return v >>> 1;
-      3'd2:    return v >>> 2;
-      3'd3:    return v >>> 3;
-      default: return v >>> 4;
-    endcase
+    logic signed [SW+3:0] r;
+    r = '0;
+    for (int j = 0; j <= LOG2_MAX; j++) r = r | ({(SW+4){k_oh[j]}} & (v >>> j));
+    return r;
   endfunction
 
   // The hop's three outcomes (h = 0 none, 1 up, 2 down) summed before the decision
@@ -101,16 +96,19 @@ module gear_window #(
   for (genvar h = 0; h < 3; h++) begin : g_hop
     logic signed [DW-1:0]   delta;   // this edge's hop: 0, -step_up, +step_dn
     logic signed [DW-1:0]   dsh_d;   // dsh including this edge's hop
-    logic signed [SW+3:0]   tot;     // sum_d + dsh_d 2^k, one sum of registers
+    logic signed [SW+3:0]   tot;     // wacc after this edge: sum + dsh_d 2^k, one sum of registers
     logic signed [SW+3:0]   mean_d;  // the window's mean in the last code, before the clip
     logic [15:0]            mean_c;  // clipped to 0..32.0
+    logic                   over;    // the mean is above 32.0
     always_comb begin
       delta  = (h == 1) ? -step_up : ((h == 2) ? step_dn : '0);
       dsh_d  = dsh + delta;
-      tot    = (SW+4)'(wsum) + (SW+4)'($signed({1'b0, int_q})) - (SW+4)'(dsh)
-             + shl_k((SW+4)'(dsh)) + shl_k((SW+4)'(delta));
+      tot    = wacc + (SW+4)'($signed({1'b0, int_q})) - (SW+4)'(dsh) + shl_k((SW+4)'(delta));
       mean_d = shr_k(tot);
-      mean_c = (mean_d < 0) ? 16'd0 : ((mean_d > (SW+4)'(MEAN_MAX)) ? 16'(MEAN_MAX) : 16'(mean_d));
+      // the clip judged on the sum beside its shift: floor(tot / 2^k) > MEAN_MAX <=>
+      // tot >= (MEAN_MAX + 1) 2^k, and the mean's sign is the sum's
+      over   = (tot >= shl_k((SW+4)'(MEAN_MAX) + (SW+4)'(1)));
+      mean_c = tot[SW+3] ? 16'd0 : (over ? 16'(MEAN_MAX) : 16'(mean_d));
     end
   end
   for (genvar u = 0; u < 2; u++) begin : g_lane
@@ -135,13 +133,15 @@ module gear_window #(
   // one mux into one adder behind it (opt_share), which puts the decision first
   assign dsh_n  = ({DW{h_up}} & g_hop[1].dsh_d) | ({DW{h_dn}} & g_hop[2].dsh_d)
                 | ({DW{!h_up && !h_dn}} & g_hop[0].dsh_d);
+  assign wacc_n = ({(SW+4){h_up}} & g_hop[1].tot) | ({(SW+4){h_dn}} & g_hop[2].tot)
+                | ({(SW+4){!h_up && !h_dn}} & g_hop[0].tot);
   assign mean_n = ({16{h_up}} & g_hop[1].mean_c) | ({16{h_dn}} & g_hop[2].mean_c)
                 | ({16{!h_up && !h_dn}} & g_hop[0].mean_c);
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
       wcnt     <= '0;
-      wsum     <= '0;
+      wacc     <= '0;
       dsh      <= '0;
       wups     <= '0;
       wrun     <= 8'd0;
@@ -151,7 +151,7 @@ module gear_window #(
       win_alt  <= 1'b0;
     end else if (!active || clear) begin
       wcnt     <= '0;
-      wsum     <= '0;
+      wacc     <= '0;
       dsh      <= '0;
       wups     <= '0;
       wrun     <= 8'd0;
@@ -164,14 +164,14 @@ module gear_window #(
         win_done <= 1'b1;
         win_alt  <= upd_q ? g_lane[1].alt : g_lane[0].alt;
         wcnt     <= '0;
-        wsum     <= '0;
+        wacc     <= '0;
         dsh      <= '0;
         wups     <= '0;
         wmax     <= 8'd0;
       end else begin
         win_done <= 1'b0;
         wcnt     <= wcnt + 1'b1;
-        wsum     <= sum_d;
+        wacc     <= wacc_n;
         dsh      <= dsh_n;
         wups     <= upd_q ? g_lane[1].ups_d : g_lane[0].ups_d;
         wmax     <= upd_q ? g_lane[1].max_d : g_lane[0].max_d;
@@ -180,8 +180,14 @@ module gear_window #(
   end
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
-    if (!rst_fb_n) cfg_win_log2 <= reg_defaults_pkg::SHIFT_WIN1_LOG2_RST;  // parked: gear 1's
-    else           cfg_win_log2 <= cfg_win_log2_n;
+    if (!rst_fb_n) begin
+      cfg_win_log2 <= reg_defaults_pkg::SHIFT_WIN1_LOG2_RST;  // parked: gear 1's
+      k_oh         <= (LOG2_MAX + 1)'(1) << reg_defaults_pkg::SHIFT_WIN1_LOG2_RST;
+    end else begin
+      cfg_win_log2 <= cfg_win_log2_n;
+      k_oh         <= (cfg_win_log2_n >= 3'(LOG2_MAX)) ? (LOG2_MAX + 1)'(1) << LOG2_MAX
+                                                     : (LOG2_MAX + 1)'(1) << cfg_win_log2_n;
+    end
   end
 
   // The mean is taken at every window's last edge in gear 0 or 1, also one that a clear

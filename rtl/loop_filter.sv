@@ -134,7 +134,13 @@ module loop_filter #(
   logic signed [6:0]  lk_corr [4];       // their corrections after the write
   logic signed [20:0] lk_sum  [4];       // HOP_STEP + 2^7 corr
   logic [3:0][16:0]   lk_step;           // max(0, lk_sum)
-  logic signed [6:0]  lk_last;           // last_corr after the write
+  logic [3:0]         lk_told;           // in the table before the write
+  logic [3:0]         lk_pk, lk_ow;      // a learn gives it the new step / drops it
+  logic [3:0]         lw_hit;            // pairs C (2) and C - 1 (1) in the table after a learn
+  logic [3:0][16:0]   lw_step;           // their steps after a learn
+  logic signed [20:0] sr_up, sr_dn;      // HOP_STEP + 2^7 c_raw for a hop up / down
+  logic signed [20:0] s_raw, s_lsum;     // the new entry's step before max(0, .); the last one's
+  logic [16:0]        s_new, s_last;     // the step learned this edge; the last learned step
   logic               known_d;           // this edge's hop uses a learned step
   logic signed [20:0] cd_up, cd_dn;      // c_diff of a hop up and of a hop down
   logic signed [20:0] c_diff;            // S - HOP_STEP + half an LSB of corr
@@ -184,24 +190,41 @@ module loop_filter #(
   // looked up an edge ahead in the table after this edge's write, for the pairs C-2 .. C+1
   // that C's next value needs: no table and no adder between C and the hop.
   //   S(pair) = max(0, HOP_STEP + 2^7 corr), corr the entry's, else the last learned
+  // The step learned this edge, from c_diff without its clip and shift in series:
+  //   HOP_STEP + 2^7 c_raw = S + 2^6 - (c_diff mod 2^7)
   always_comb begin
-    lk_last = do_learn ? c_new : last_corr;
+    sr_up   = 21'sd64 - $signed({14'd0, cd_up[6:0]}) + 21'(pend_sum) - $signed({5'd0, win_mean});
+    sr_dn   = 21'sd64 - $signed({14'd0, cd_dn[6:0]}) + $signed({5'd0, win_mean}) - 21'(pend_sum);
+    if (c_diff >= 21'sd8192)       s_raw = $signed({5'd0, hop_step_q}) + 21'sd8064;   // corr 63
+    else if (c_diff < -21'sd8192)  s_raw = $signed({5'd0, hop_step_q}) - 21'sd8192;   // corr -64
+    else                           s_raw = pend_up ? sr_up : sr_dn;
+    s_new   = (s_raw < 0) ? 17'd0 : s_raw[16:0];
+    s_lsum  = $signed({5'd0, hop_step_q}) + (21'(last_corr) <<< 7);
+    s_last  = (s_lsum < 0) ? 17'd0 : s_lsum[16:0];
     for (int k = 0; k < 4; k++) begin
       lk_key[k]  = c + 6'(k) - 6'd2;
-      lk_hit[k]  = 1'b0;
-      lk_corr[k] = lk_last;
+      lk_told[k] = 1'b0;
+      lk_corr[k] = last_corr;
       for (int i = LEARN_PAIRS - 1; i >= 0; i--)
-        if (t_valid[i] && t_pair[i] == lk_key[k]) begin lk_hit[k] = 1'b1; lk_corr[k] = t_corr[i]; end
-      if (do_learn) begin
-        if (pend_pair == lk_key[k]) begin
-          lk_hit[k] = 1'b1; lk_corr[k] = c_new;
-        end else if (!w_hit && t_valid[t_ptr] && t_pair[t_ptr] == lk_key[k]) begin
-          lk_hit[k] = 1'b0; lk_corr[k] = c_new;   // the oldest entry is overwritten
-        end
-      end
+        if (t_valid[i] && t_pair[i] == lk_key[k]) begin lk_told[k] = 1'b1; lk_corr[k] = t_corr[i]; end
       lk_sum[k]  = $signed({5'd0, hop_step_q}) + (21'(lk_corr[k]) <<< 7);
-      lk_step[k] = (lk_sum[k] < 0) ? 17'd0 : lk_sum[k][16:0];
+      // the write: the pending pair takes the new step; the oldest entry, when taken by a
+      // new pair, drops its own; a pair not in the table takes the last learned
+      lk_hit[k]  = lk_told[k];
+      lk_step[k] = lk_told[k] ? ((lk_sum[k] < 0) ? 17'd0 : lk_sum[k][16:0]) : s_last;
     end
+    // A learn (at a gear step: no hop, C stays) writes the table: the pairs C and C - 1
+    // after the write, which go to the registers directly, past the lanes. The pending
+    // pair takes the new step; the oldest entry, when a new pair takes it, drops its
+    // own; a pair not in the table takes the last learned (now the new one).
+    for (int k = 1; k <= 2; k++) begin
+      lk_pk[k] = (pend_pair == lk_key[k]);
+      lk_ow[k] = !w_hit && t_valid[t_ptr] && (t_pair[t_ptr] == lk_key[k]);
+      lw_hit[k]  = lk_pk[k] || (lk_told[k] && !lk_ow[k]);
+      lw_step[k] = (lk_told[k] && !lk_ow[k] && !lk_pk[k]) ? lk_step[k] : s_new;
+    end
+    lk_pk[0] = 1'b0; lk_pk[3] = 1'b0; lk_ow[0] = 1'b0; lk_ow[3] = 1'b0;
+    lw_hit[0] = 1'b0; lw_hit[3] = 1'b0; lw_step[0] = '0; lw_step[3] = '0;
   end
 
   // the gain of the gear in force and the hop thresholds: rising-edge registers only
@@ -352,10 +375,10 @@ module loop_filter #(
       ki         <= ki_n;
       centring   <= (gear_n == 2'd0) && !settle_n;
       // upd_q picks the lane at the registers' D inputs
-      up_hit     <= upd_q ? g_lane[1].up_hit_n : g_lane[0].up_hit_n;
-      dn_hit     <= upd_q ? g_lane[1].dn_hit_n : g_lane[0].dn_hit_n;
-      up_ls      <= upd_q ? g_lane[1].up_ls_n  : g_lane[0].up_ls_n;
-      dn_ls      <= upd_q ? g_lane[1].dn_ls_n  : g_lane[0].dn_ls_n;
+      up_hit     <= do_learn ? lw_hit[2]  : (upd_q ? g_lane[1].up_hit_n : g_lane[0].up_hit_n);
+      dn_hit     <= do_learn ? lw_hit[1]  : (upd_q ? g_lane[1].dn_hit_n : g_lane[0].dn_hit_n);
+      up_ls      <= do_learn ? lw_step[2] : (upd_q ? g_lane[1].up_ls_n  : g_lane[0].up_ls_n);
+      dn_ls      <= do_learn ? lw_step[1] : (upd_q ? g_lane[1].dn_ls_n  : g_lane[0].dn_ls_n);
       c          <= (run && !shift && !ride_go) ? c_d : c;
       hop        <= run & !shift & !ride_go & hop_d;
       hop_known  <= run & !shift & !ride_go & hop_d & known_d;

@@ -463,7 +463,6 @@ module regs
 
   always_ff @(posedge pclk or negedge rst_p_n) begin
     if (!rst_p_n) begin
-      for (int k = 0; k < 64; k++) cfg_q[k] <= rst_of(6'(k));
       act_pend   <= 2'd0;
       flags      <= 10'd0;
       wd_count   <= 4'd0;
@@ -472,9 +471,6 @@ module regs
       wd_tog_d   <= 1'b0;
       s_lock_d   <= 1'b0;
     end else begin
-      // configuration writes
-      for (int k = 0; k < 64; k++)
-        if (cfg_wr && idx == 6'(k)) cfg_q[k] <= wval & mask_of(6'(k));
       // actions wait here until taken; one written in the same cycle stays
       if (wr && paddr == 12'h004 && !bad)
         act_pend <= (act_take ? 2'd0 : act_pend) | pwdata[1:0];
@@ -497,9 +493,24 @@ module regs
     end
   end
 
+  // the configuration registers change only on a write: their clock is gated by it
+  logic pclk_cfg;  // pclk on the cycles of an accepted configuration write
+  // (open in reset too: the bank then also takes its reset values on clock edges, as a
+  // simulator needs when the reset starts low with no edge)
+  clk_gate u_cg_cfg (.clk(pclk), .en(cfg_wr || !rst_p_n), .gclk(pclk_cfg));
+
+  always_ff @(posedge pclk_cfg or negedge rst_p_n) begin
+    if (!rst_p_n) begin
+      for (int k = 0; k < 64; k++) cfg_q[k] <= rst_of(6'(k));
+    end else begin
+      for (int k = 0; k < 64; k++)
+        if (cfg_wr && idx == 6'(k)) cfg_q[k] <= wval & mask_of(6'(k));
+    end
+  end
+
   // both crossings' pclk sides are reset by en alone (with their clk_fb sides),
   // never by PRESETn alone: a handshake is never cut on one side only
-  sync_bus #(.WIDTH(TW), .RST_VAL(RST_TABLE)) u_table (
+  sync_bus #(.WIDTH(TW), .RST_VAL(RST_TABLE), .GATE(1'b1)) u_table (
     .clk_src   (pclk),
     .rst_src_n (rst_pe_n),
     .src_send  (tbl_send),
@@ -633,7 +644,7 @@ module regs
     else           ev_pend <= snap_ready ? 4'd0 : ev_all;   // a snapshot is taken whenever ready
   end
 
-  sync_bus #(.WIDTH(SW)) u_status (
+  sync_bus #(.WIDTH(SW), .GATE(1'b1)) u_status (
     .clk_src   (clk_fb),
     .rst_src_n (rst_fb_n),
     .src_send  (1'b1),

@@ -14,11 +14,14 @@
 // hold and dst_data reset to RST_VAL: a request cut short by the source's reset
 // can then only ever deliver RST_VAL (regs gives its configuration table the
 // register defaults here, so such a word is the reset state anyway).
+// GATE = 1: hold and dst_data clock only on the cycles they load (clk_gate), so a
+// wide word costs no clock power while it stands.
 // Clocks: clk_src, clk_dst. Resets: rst_src_n, rst_dst_n (hold, dst_data to RST_VAL).
 
 module sync_bus #(
   parameter int WIDTH = 8,                // bits of the word
-  parameter logic [WIDTH-1:0] RST_VAL = '0 // hold and dst_data after reset
+  parameter logic [WIDTH-1:0] RST_VAL = '0, // hold and dst_data after reset
+  parameter bit GATE = 1'b0               // 1: hold and dst_data on gated clocks
 ) (
   input  logic             clk_src,       // source clock
   input  logic             rst_src_n,     // source reset, active low
@@ -44,12 +47,37 @@ module sync_bus #(
   assign src_ready = !req && !ack_s;
   assign dst_data_n = (req_s && !ack) ? hold : dst_data;
 
+  logic take_src;   // hold loads on this clk_src edge
+  logic take_dst;   // dst_data loads on this clk_dst edge
+  logic gclk_src;   // clk_src for hold
+  logic gclk_dst;   // clk_dst for dst_data
+  assign take_src = src_send && src_ready;
+  assign take_dst = req_s && !ack;
+
+  if (GATE) begin : g_gate
+    // open in reset too: the words also take RST_VAL on clock edges (a simulator's
+    // reset that starts low has no edge)
+    clk_gate u_cg_src (.clk(clk_src), .en(take_src || !rst_src_n), .gclk(gclk_src));
+    clk_gate u_cg_dst (.clk(clk_dst), .en(take_dst || !rst_dst_n), .gclk(gclk_dst));
+  end else begin : g_free
+    assign gclk_src = clk_src;
+    assign gclk_dst = clk_dst;
+  end
+
+  always_ff @(posedge gclk_src or negedge rst_src_n) begin
+    if (!rst_src_n)    hold <= RST_VAL;
+    else if (take_src) hold <= src_data;
+  end
+
+  always_ff @(posedge gclk_dst or negedge rst_dst_n) begin
+    if (!rst_dst_n)    dst_data <= RST_VAL;
+    else if (take_dst) dst_data <= hold;
+  end
+
   always_ff @(posedge clk_src or negedge rst_src_n) begin
     if (!rst_src_n) begin
-      hold <= RST_VAL;
       req  <= 1'b0;
-    end else if (src_send && src_ready) begin
-      hold <= src_data;
+    end else if (take_src) begin
       req  <= 1'b1;
     end else if (req && ack_s) begin
       req  <= 1'b0;
@@ -59,13 +87,10 @@ module sync_bus #(
   always_ff @(posedge clk_dst or negedge rst_dst_n) begin
     if (!rst_dst_n) begin
       ack      <= 1'b0;
-      dst_data <= RST_VAL;
       dst_load <= 1'b0;
     end else begin
       ack      <= req_s;
-      dst_load <= req_s && !ack;
-      if (req_s && !ack)
-        dst_data <= hold;
+      dst_load <= take_dst;
     end
   end
 

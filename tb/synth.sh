@@ -1,7 +1,9 @@
 #!/bin/sh
 # Synthesis check of the logic: reads rtl/*.sv with read_slang (the package
-# first), synthesises each top to the kit's sg13g2_stdcell at the typical corner
-# and fails on any latch left (none is allowed outside the analog clock gate):
+# first; SYNTHESIS defined, as ORFS defines it, so rtl/clk_gate.sv takes the kit's
+# clock gate sg13g2_slgcp_1, its cells read as blackboxes), synthesises each top to
+# the kit's sg13g2_stdcell at the typical corner and fails on any latch left (none
+# is allowed outside the kit's clock gate):
 # a latch of always_latch or always @* is a $dlatch cell; one of always_comb
 # comes out of read_slang as a combinational loop, which `check -assert` fails.
 #   tb/synth.sh [TOP ...]      default: clkgen (the whole logic); any module of
@@ -27,7 +29,8 @@ for top in $tops; do
   stat=$out/$top.stat
   rm -f "$stat"
   if yosys -q -l "$log" -p "
-      read_slang $srcs --top $top
+      read_liberty -lib $lib
+      read_slang -D SYNTHESIS $srcs --top $top
       hierarchy -check -top $top
       proc
       check -assert
