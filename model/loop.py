@@ -7,9 +7,10 @@ blocks and the logic (rtl/) do it:
     d_k     = +1 if (e_k + n_k) mod T_ref < T_ref/2 else -1   bbpd on wrapped phase (a slip shows)
     u_k     = d_{k-1}                                       UPD captured on clk_fb's fall: one cycle (R9)
     I_k     = I_{k-1} + Ki(gear) u_k                        integrator, 2^-10 fine units
-    F_k     = floor(I_{k-1}) + c_k + Kp0 u_k [gear 0]       first-order delta-sigma carry c_k of
-                                                            frac(I_{k-1}), 0..32: the integral a cycle
-                                                            after the proportional (review U3)
+    F_k     = floor(I'_k) + c_k + Kp0 u_k [gear 0]          first-order delta-sigma carry c_k, 0..32;
+                                                            I'_k = I_{k-1} + Ki u_k, before the hop and
+                                                            the clamp (review U3: they reach F a cycle
+                                                            later, with the DCO's C)
     C_k     = C_{k-1} +- 1 when I_k leaves M..32-M units    coarse hop, I_k -+ S(pair)
                                                             (M = CENTRE_MARGIN in gear 0, else 0)
     S(pair) = HOP_STEP + 2^7 corr(pair)                     the step learned for the pair (c, c+1)
@@ -342,6 +343,7 @@ class Logic:
                 self._learn(self.win_mean)
         elif run:
             integ = self.integ + self._ki(gear) * u
+            integ_f = integ           # F's integrator: this step, before the hop and the clamp
             margin = r["CENTRE_MARGIN"] * ONE if self.state == G0 else 0   # fine centring in gear 0
             direction = 0
             force = self.force_q if gear == 2 else 0   # seq's learning hop (tracking only)
@@ -366,9 +368,10 @@ class Logic:
         else:
             integ = self.integ
         prop = (r["KP0"] >> self.level) * u if (gear == 0 and not shift) else 0
-        # dsm works on the integrator before this edge (the integral a cycle later than the
-        # proportional, review U3), and the DCO's C follows C by the same cycle
-        self.fine, self.acc = self._units(self.integ, self.acc, prop)
+        # dsm: the integrator's step of this edge before its hop and clamp (review U3: the
+        # lanes' sums from registers); the hop reaches F a cycle later, with the DCO's C
+        self.fine, self.acc = self._units(integ_f if (run and not ride_go and not shift) else integ,
+                                          self.acc, prop)
         self.code_dco = code_before
         # the integrator's mean in tracking, first order, 2^AVG_LOG2 cycles (set to the
         # integrator in every other state, so it starts from each gear 2's first value)

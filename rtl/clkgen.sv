@@ -104,7 +104,9 @@ module clkgen #(
   logic        ride_go;       // seq: this edge enters the ride
   logic [15:0] int_q;         // integrator
   logic [5:0]  kp;            // digital proportional's size (gear 0)
-  logic        kp_on;         // it acts this edge
+  logic        int_step;      // the integrator takes its step this edge
+  logic signed [19:0] ki_q;   // its size
+  logic [15:0] int_ns;        // the integrator's next value on an edge with no step
   logic [9:0]  dsm_acc;       // delta-sigma accumulator
   logic [5:0]  units;         // fine units on
   logic [5:0]  lf_c;          // loop_filter's coarse code (the kept code)
@@ -300,7 +302,9 @@ module clkgen #(
     .c_dco             (lf_c_dco),
     .int_q             (int_q),
     .kp                (kp),
-    .kp_on             (kp_on),
+    .int_step          (int_step),
+    .ki_q              (ki_q),
+    .int_ns            (int_ns),
     .hop_up_l          (hop_up_l),
     .hop_dn_l          (hop_dn_l),
     .step_up           (step_up),
@@ -335,10 +339,11 @@ module clkgen #(
     .freeze   (dsm_freeze),
     .load_acc (load_frac),
     .upd_q    (upd_q),
-    .load_int (load_int),
+    .step     (int_step),
     .int_q    (int_q),
+    .ki       (ki_q),
+    .int_ns   (int_ns),
     .kp       (kp),
-    .kp_on    (kp_on),
     .acc_q    (dsm_acc),
     .units_q  (units),
     .f        (f)

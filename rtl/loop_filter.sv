@@ -87,7 +87,9 @@ module loop_filter #(
   output logic [15:0]        int_q,         // integrator, fine units x 2^FRAC_BITS
   output logic [5:0]         c_dco,         // coarse code to the DCO: C a cycle later, in step with dsm's F
   output logic [5:0]         kp,            // digital proportional's size (gear 0's KP0 >> level, else 0)
-  output logic               kp_on,         // it acts this edge (dsm: +kp for UPD, -kp else; off: 0)
+  output logic               int_step,      // the integrator takes its step this edge (dsm's lanes)
+  output logic signed [19:0] ki_q,          // the step's size, KI of the gear in force (register)
+  output logic [15:0]        int_ns,        // the integrator's next value on an edge with no step
   output logic [1:0]         hop_up_l,      // per lane (bit u: UPD = u), a hop up taken this edge (gear_window, R3)
   output logic [1:0]         hop_dn_l,      // per lane, a hop down taken this edge
   output logic signed [19:0] step_up,       // S of the pair above C (gear_window moves its sum by -S at a hop up)
@@ -242,7 +244,7 @@ module loop_filter #(
     step  = run && !load && !shift && !ride_go;   // the integrator takes a step this edge
     // the digital proportional, for dsm's lanes: its size in gear 0, and whether it acts
     kp    = (gear == 2'd0) ? (cfg_kp0 >> level) : 6'd0;
-    kp_on = step;
+    int_step = step;
   end
 
   // Both outcomes of UPD (lane u: UPD = u) from rising-edge registers; upd_q only
@@ -310,6 +312,15 @@ module loop_filter #(
       else              int_n = int_q;
     end
   end
+
+  // the integrator's next value on an edge with no step (load, ride start, shift, park)
+  always_comb begin
+    if (load)         int_ns = load_int;
+    else if (ride_go) int_ns = ride_keep ? int_q : avg_int;
+    else if (shift)   int_ns = win_mean;
+    else              int_ns = int_q;
+  end
+  assign ki_q = ki;
 
   // lane select: upd_q picks at the registers' inputs
   assign sum     = upd_q ? g_lane[1].sum     : g_lane[0].sum;

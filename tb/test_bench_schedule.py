@@ -111,7 +111,10 @@ async def test_step_follows_lock(dut):
             s["fb"] = 1
             fb_rises.append(t)
             # the detector: UP when the reference edge came in the half period before
-            ref_last = max(r for r in ref_rises if r <= t) if any(r <= t for r in ref_rises) else t - T_REF_PS
+            # (the reference edges before clk_fb's exact time, not its whole ps: an edge
+            # within 0.5 ps of the reference's would take the wrong one, docs/notes/rtl-bench-harness-tie.md)
+            ref_last = (max(r for r in ref_rises if r <= fb_exact) if any(r <= fb_exact for r in ref_rises)
+                        else fb_exact - T_REF_PS)
             e = fb_exact - ref_last
             d = 1 if e < T_REF_PS // 2 else -1
             upd_at, upd_next = t + T_RESOLVE_PS, (1 if d > 0 else 0)   # the decision resolves

@@ -122,11 +122,11 @@ async def wait_gear(dut, gear, limit):
     raise AssertionError(f"gear {gear} not reached within {limit} cycles (gear {val(dut.gear)})")
 
 
-def expected_units(int_q, acc_old, prop):
-    """dsm: units = clip(int_q >> FRAC + carry(acc + frac(int_q)) + prop, 0, 32), int_q the
-    integrator before the edge (review U3)."""
-    carry = (acc_old + (int_q & (UNIT - 1))) >> FRAC_BITS
-    return min(max((int_q >> FRAC_BITS) + carry + prop, 0), FINE_UNITS)
+def expected_units(int_new, acc_old, prop):
+    """dsm: units = clip(int >> FRAC + carry(acc + frac(int)) + prop, 0, 32), int the
+    integrator after this edge's step, before a hop or clamp (review U3)."""
+    carry = (acc_old + (int_new & (UNIT - 1))) >> FRAC_BITS
+    return min(max((int_new >> FRAC_BITS) + carry + prop, 0), FINE_UNITS)
 
 
 def therm(units):
@@ -135,8 +135,8 @@ def therm(units):
 
 @cocotb.test()
 async def test_integral_latency(dut):
-    """R9: a decision present at clk_fb's falling edge moves int and F's proportional on the
-    next rising edge; F's integral part follows the integrator a cycle later (review U3)."""
+    """R9: a decision present at clk_fb's falling edge moves int and F on the next rising
+    edge (a hop and the integrator's clamp reach F a cycle later, with the DCO's C: U3)."""
     # stay in gear 0 at level 0 (both KI0 and KP0 act), no centring hops, a small KI0
     # so the random walk of the integrator stays inside the fine range
     regs = await start(dut, G0_MIN=2000, G0_MAX=4000, CENTRE_MARGIN=0, KI0=512)
@@ -169,7 +169,7 @@ async def test_integral_latency(dut):
         assert val(dut.u_lf.int_q) == int_new, (
             f"integrator {val(dut.u_lf.int_q)} after the edge, expected {int_new} "
             f"from the decision captured at the falling edge (upd={captured})")
-        units = expected_units(int_old, acc_old, sign * kp)
+        units = expected_units(int_new, acc_old, sign * kp)
         assert val(dut.f) == therm(units), (
             f"F has {bin(val(dut.f)).count('1')} units, expected {units}")
         checked += 1

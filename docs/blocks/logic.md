@@ -78,9 +78,14 @@ Resets, each released through its own `sync2`:
 ## Design in a few lines
 
 - **R9, latency.** UPD is captured in one flop on clk_fb's falling edge, 4 ns
-  after the decision; every user reads that flop. The integrator's next value and
-  the gear-0 proportional term go straight into `dsm`. So the integrator and F
-  both change on the next rising edge: the latency is exactly one cycle.
+  after the decision; every user reads that flop, and only as a select: each
+  register that UPD decides has both outcomes computed from rising-edge registers
+  (lanes), and upd_q picks one at its D input (review U3). The integrator and F
+  change on the next rising edge (one cycle): `dsm` sums each outcome's integral step
+  (the integrator register plus or minus KI), its accumulator and the gear-0
+  proportional term from registers. A coarse hop's step and the integrator's clamp
+  reach F a cycle later, together with the DCO's C (loop_filter's C registered once
+  more), so C and F move on the same edge.
 - **dsm.** First order: `acc + frac(int)`; its carry adds one unit. The count
   is `int_units + carry ± KP0` (KP0 in gear 0 only), clipped to 0..32. It then
   becomes a thermometer. `freeze` (lost reference, self-test) holds it.
@@ -172,9 +177,10 @@ Resets, each released through its own `sync2`:
   earlier runs' elsewhere). The clkgen cases write their registers through APB while
   `en` is low.
   - tb/test_loop.py (clkgen, free 125 MHz clocks; the last case closed-loop):
-    - `test_integral_latency` (R9): 60 cycles in gear 0 with random UPD changed
-      before or after the falling edge; at every rising edge the integrator and F
-      equal the reference model fed with UPD at the falling edge before.
+    - `test_integral_latency` (R9, U3): 60 cycles in gear 0 with random UPD changed
+      before or after the falling edge; at every rising edge the integrator and F's
+      proportional term follow the UPD of the falling edge before, F's integral part
+      the integrator before that edge.
     - `test_lock_and_loss`: parked, RPH pulses, gear 0 and gear 1 as long as the
       model's logic says; lock 32 cycles into gear 2, spine_en with it; a run of
       RUN_MAX − 8 keeps lock, a run of 96 drops it; re-acquisition park → 0 → 1 → 2
