@@ -8,14 +8,12 @@ blocks and the logic (rtl/) do it:
     u_k     = d_{k-1}                                       UPD captured on clk_fb's fall: one cycle (R9)
     I_k     = I_{k-1} + Ki(gear) u_k                        integrator, 2^-10 fine units
     F_k     = floor(I'_k) + c_k + Kp0 u_k [gear 0]          first-order delta-sigma carry c_k, 0..32;
-                                                            I'_k = I_{k-1} + Ki u_k, before the hop and
-                                                            the clamp (review U3: they reach F a cycle
-                                                            later, with the DCO's C)
+                                                            I'_k is I_k before the clamp to 0..32.0
+                                                            (review U3: dsm's sums from registers)
     C_k     = C_{k-1} +- 1 when I_k leaves M..32-M units    coarse hop, I_k -+ S(pair)
                                                             (M = CENTRE_MARGIN in gear 0, else 0)
     S(pair) = HOP_STEP + 2^7 corr(pair)                     the step learned for the pair (c, c+1)
-    f_k     = f(C_{k-1}) + Kfine F_k + f_p(gear) + Kp(gear)/2 d_k   DCO (its C in step with F's
-                                                            integral); the analog step follows d_k
+    f_k     = f(C_k) + Kfine F_k + f_p(gear) + Kp(gear)/2 d_k   DCO; the analog step follows d_k at once
     e_{k+1} = e_k + N / f_k - T_ref + kick(C_{k-1}, C_k)    divider: N DCO periods a feedback cycle
 
 A coarse hop is an analog event in the DCO (design review T1): the units switch in and
@@ -195,7 +193,6 @@ class Logic:
         self.code, self.integ, self.acc = code0, int(int0_lsb), int(frac0)
         self.state, self.cnt = state, 0
         self.fine = self._units(self.integ, 0, 0)[0]
-        self.code_dco = code0     # the DCO's coarse code: C a cycle later, in step with F (dsm)
         # gear window
         self.wcnt, self.wsum, self.wrun, self.wlast, self.wmax, self.wups = 0, 0, 0, 0, 0, 0
         self.win_done, self.win_mean, self.win_alt = False, self.integ, False
@@ -307,7 +304,6 @@ class Logic:
         r, gear = self.r, self.gear
         run = gear != 3
         lock_prev = self.lock     # the lock flag before this edge (seq reads the register)
-        code_before = self.code   # C before this edge: the DCO's code after it
         # loop_filter: the pairs above and below C not learned yet and reachable by a
         # learning hop (the integrator lands LEARN_MARGIN inside the range), before this edge
         can_up = (self.code < 63 and self._entry(self.code) is None
@@ -343,7 +339,6 @@ class Logic:
                 self._learn(self.win_mean)
         elif run:
             integ = self.integ + self._ki(gear) * u
-            integ_f = integ           # F's integrator: this step, before the hop and the clamp
             margin = r["CENTRE_MARGIN"] * ONE if self.state == G0 else 0   # fine centring in gear 0
             direction = 0
             force = self.force_q if gear == 2 else 0   # seq's learning hop (tracking only)
@@ -364,15 +359,13 @@ class Logic:
                 self.code += direction
                 integ -= direction * step
                 hop = True
+            integ_f = integ           # dsm's integrator: after the hop, before the clamp (U3)
             integ = int(np.clip(integ, 0, INT_MAX))
         else:
             integ = self.integ
         prop = (r["KP0"] >> self.level) * u if (gear == 0 and not shift) else 0
-        # dsm: the integrator's step of this edge before its hop and clamp (review U3: the
-        # lanes' sums from registers); the hop reaches F a cycle later, with the DCO's C
         self.fine, self.acc = self._units(integ_f if (run and not ride_go and not shift) else integ,
                                           self.acc, prop)
-        self.code_dco = code_before
         # the integrator's mean in tracking, first order, 2^AVG_LOG2 cycles (set to the
         # integrator in every other state, so it starts from each gear 2's first value)
         if self.state == G2:
@@ -502,7 +495,7 @@ class Logic:
         else:
             self.cnt += 1
         self.k += 1
-        return self.code_dco, self.fine
+        return self.code, self.fine
 
 
 def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0=0,
@@ -521,11 +514,11 @@ def simulate(dco, regs, n_cycles, e0_s=0.0, code0=None, int0_lsb=16 * ONE, frac0
     lg = Logic(regs, code0, int0_lsb, frac0, state)
     keys = ("e_s", "d", "gear", "lock", "integ", "fine", "code", "f_hz")
     out = {key: np.zeros(n_cycles) for key in keys}
-    e, u, slips, code_was = e0_s, 0, 0, lg.code_dco
+    e, u, slips, code_was = e0_s, 0, 0, lg.code
     for k in range(n_cycles):
         if step_at is not None and k == step_at:
             e -= step_s                       # reference edge later: feedback comes earlier
-        code, fine = lg.edge(u) if k > 0 else (lg.code_dco, lg.fine)
+        code, fine = lg.edge(u) if k > 0 else (lg.code, lg.fine)
         kick, code_was = dco.hop_kick_s(code_was, code), code   # a hop's kick in this cycle's edges
         d = detector(e, jitter_s * rng.standard_normal() + offset_s)
         f = dco.frequency(code, fine, d, lg.gear) + (drift_hz[k] if drift_hz is not None else 0.0)

@@ -110,7 +110,6 @@ module clkgen #(
   logic [9:0]  dsm_acc;       // delta-sigma accumulator
   logic [5:0]  units;         // fine units on
   logic [5:0]  lf_c;          // loop_filter's coarse code (the kept code)
-  logic [5:0]  lf_c_dco;      // that code a cycle later, in step with F
   logic [5:0]  load_c;        // coarse code to load
   logic [15:0] load_int;      // integrator to load
   logic [9:0]  load_frac;     // accumulator to load
@@ -299,7 +298,6 @@ module clkgen #(
     .cfg_ki1_n         (cfg_ki1_n),
     .cfg_ki2_n         (cfg_ki2_n),
     .c                 (lf_c),
-    .c_dco             (lf_c_dco),
     .int_q             (int_q),
     .kp                (kp),
     .int_step          (int_step),
@@ -340,10 +338,16 @@ module clkgen #(
     .load_acc (load_frac),
     .upd_q    (upd_q),
     .step     (int_step),
+    .shift    (shift),
+    .win_mean (win_mean),
     .int_q    (int_q),
     .ki       (ki_q),
     .int_ns   (int_ns),
     .kp       (kp),
+    .hop_up_l (hop_up_l),
+    .hop_dn_l (hop_dn_l),
+    .step_up  (step_up),
+    .step_dn  (step_dn),
     .acc_q    (dsm_acc),
     .units_q  (units),
     .f        (f)
@@ -496,7 +500,7 @@ module clkgen #(
   );
 
   // The coarse code on the DCO: the self-test's step, the band search's trial, or the loop's.
-  assign c = c_ovr_valid ? c_ovr : (c_search ? bs_code : lf_c_dco);
+  assign c = c_ovr_valid ? c_ovr : (c_search ? bs_code : lf_c);
 
   // R12: the spine runs only at lock, unless the register forces it open; the
   // clock-valid flag also needs the monitor's whole count in its window.

@@ -85,13 +85,12 @@ module loop_filter #(
   input  logic [15:0]        cfg_ki2_n,     // gear 2 integral step after this edge
   output logic [5:0]         c,             // coarse code to the DCO, 0..63
   output logic [15:0]        int_q,         // integrator, fine units x 2^FRAC_BITS
-  output logic [5:0]         c_dco,         // coarse code to the DCO: C a cycle later, in step with dsm's F
   output logic [5:0]         kp,            // digital proportional's size (gear 0's KP0 >> level, else 0)
-  output logic               int_step,      // the integrator takes its step this edge (dsm's lanes)
+  output logic               int_step,      // the integrator takes its step this edge unless it shifts (dsm's lanes)
   output logic signed [19:0] ki_q,          // the step's size, KI of the gear in force (register)
-  output logic [15:0]        int_ns,        // the integrator's next value on an edge with no step
-  output logic [1:0]         hop_up_l,      // per lane (bit u: UPD = u), a hop up taken this edge (gear_window, R3)
-  output logic [1:0]         hop_dn_l,      // per lane, a hop down taken this edge
+  output logic [15:0]        int_ns,        // the integrator's next value on an edge with no step and no shift
+  output logic [1:0]         hop_up_l,      // per lane (bit u: UPD = u), a hop up if this edge steps (gear_window, R3; dsm)
+  output logic [1:0]         hop_dn_l,      // per lane, a hop down if this edge steps
   output logic signed [19:0] step_up,       // S of the pair above C (gear_window moves its sum by -S at a hop up)
   output logic signed [19:0] step_dn,       // S of the pair below C (+S at a hop down)
   output logic               hop,           // one-cycle pulse: the coarse code hopped this edge
@@ -131,6 +130,9 @@ module loop_filter #(
   logic               centring;          // gear 0 of the acquisition: centring hops by HOP_STEP (register)
   logic               up_hit, dn_hit;    // the pairs above and below C are in the table (registers)
   logic [16:0]        up_ls, dn_ls;      // their learned steps S (registers)
+  logic [16:0]        es_up, es_dn;      // the steps a hop takes: HOP_STEP while centring, else up_ls, dn_ls
+  logic [16:0]        up_ls_x, dn_ls_x;  // up_ls and dn_ls after this edge
+  logic               cent_x;            // centring after this edge
   logic [3:0][5:0]    lk_key;            // pairs C-2 .. C+1: those of C's next value
   logic [3:0]         lk_hit;            // in the table after this edge's write
   logic signed [6:0]  lk_corr [4];       // their corrections after the write
@@ -181,8 +183,9 @@ module loop_filter #(
     do_learn = shift && learn && pend_v;
     // gear 0's centring hops (acquisition) move by HOP_STEP alone: with the learned steps a
     // relock after the learning hopped more and locked later (docs/notes/loop-learn-before-lock.md)
-    step_up = centring ? $signed({4'd0, hop_step_q}) : $signed({3'd0, up_ls});
-    step_dn = centring ? $signed({4'd0, hop_step_q}) : $signed({3'd0, dn_ls});
+    // (registers, es_up and es_dn, taken with the centring flag: no mux before the sums)
+    step_up = $signed({3'd0, es_up});
+    step_dn = $signed({3'd0, es_dn});
     // learning hops before the lock (seq): the pair not learned yet, the landing inside
     can_up = (c != 6'd63) && !up_hit && ($signed({4'd0, int_q}) - step_up >= LEARN_MARGIN);
     can_dn = (c != 6'd0)  && !dn_hit && ($signed({4'd0, int_q}) + step_dn <= INT_MAX - LEARN_MARGIN);
@@ -244,7 +247,7 @@ module loop_filter #(
     step  = run && !load && !shift && !ride_go;   // the integrator takes a step this edge
     // the digital proportional, for dsm's lanes: its size in gear 0, and whether it acts
     kp    = (gear == 2'd0) ? (cfg_kp0 >> level) : 6'd0;
-    int_step = step;
+    int_step = run && !load && !ride_go;          // (a shift: dsm selects it on its own, last)
   end
 
   // Both outcomes of UPD (lane u: UPD = u) from rising-edge registers; upd_q only
@@ -265,6 +268,7 @@ module loop_filter #(
     logic               known_d; // the hop's step came from the table
     logic               hop_up;  // a hop up is taken this edge (gear_window, R3)
     logic               hop_dn;  // a hop down is taken this edge
+    logic               hop_up_r, hop_dn_r;  // the same on an edge with a step
     logic               up_hit_n, dn_hit_n;  // the pairs about C's next value
     logic [16:0]        up_ls_n, dn_ls_n;
     always_comb begin
@@ -301,6 +305,8 @@ module loop_filter #(
       end
       hop_up = step && hop_d && up_d;
       hop_dn = step && hop_d && !up_d;
+      hop_up_r = hop_d && up_d;        // (for dsm and gear_window: an edge with no step
+      hop_dn_r = hop_d && !up_d;       // takes neither's lanes, so the step stays off them)
       up_hit_n = hop_up ? lk_hit[3]  : (hop_dn ? lk_hit[1]  : lk_hit[2]);
       up_ls_n  = hop_up ? lk_step[3] : (hop_dn ? lk_step[1] : lk_step[2]);
       dn_hit_n = hop_up ? lk_hit[2]  : (hop_dn ? lk_hit[0]  : lk_hit[1]);
@@ -313,12 +319,15 @@ module loop_filter #(
     end
   end
 
-  // the integrator's next value on an edge with no step (load, ride start, shift, park)
+  assign up_ls_x = do_learn ? lw_step[2] : (upd_q ? g_lane[1].up_ls_n : g_lane[0].up_ls_n);
+  assign dn_ls_x = do_learn ? lw_step[1] : (upd_q ? g_lane[1].dn_ls_n : g_lane[0].dn_ls_n);
+  assign cent_x  = (gear_n == 2'd0) && !settle_n;
+
+  // the integrator's next value on an edge with no step (load, ride start, park)
   always_comb begin
     if (load)         int_ns = load_int;
     else if (ride_go) int_ns = ride_keep ? int_q : avg_int;
-    else if (shift)   int_ns = win_mean;
-    else              int_ns = int_q;
+    else              int_ns = int_q;     // (a shift's win_mean: dsm takes it on its own)
   end
   assign ki_q = ki;
 
@@ -330,20 +339,21 @@ module loop_filter #(
   assign known_d = upd_q ? g_lane[1].known_d : g_lane[0].known_d;
   assign int_d   = upd_q ? g_lane[1].int_n   : g_lane[0].int_n;
   // each lane's hop, taken (gear_window moves its window's sum by -S up, +S down)
-  assign hop_up_l = {g_lane[1].hop_up, g_lane[0].hop_up};
-  assign hop_dn_l = {g_lane[1].hop_dn, g_lane[0].hop_dn};
+  assign hop_up_l = {g_lane[1].hop_up_r, g_lane[0].hop_up_r};
+  assign hop_dn_l = {g_lane[1].hop_dn_r, g_lane[0].hop_dn_r};
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
       int_q      <= 16'(INT_MAX >>> 1);   // mid: 16.0 units
       c          <= 6'd32;                // mid coarse code
-      c_dco      <= 6'd32;
       ki         <= 20'sd0;               // parked (seq's gear 3 at reset)
       centring   <= 1'b0;
       up_hit     <= 1'b0;                 // the table is empty
       dn_hit     <= 1'b0;
       up_ls      <= 17'(reg_defaults_pkg::HOP_STEP_RST);
       dn_ls      <= 17'(reg_defaults_pkg::HOP_STEP_RST);
+      es_up      <= 17'(reg_defaults_pkg::HOP_STEP_RST);
+      es_dn      <= 17'(reg_defaults_pkg::HOP_STEP_RST);
       hop_step_q <= reg_defaults_pkg::HOP_STEP_RST;  // the design value of one coarse step
       hop        <= 1'b0;
       hop_known  <= 1'b0;
@@ -364,13 +374,14 @@ module loop_filter #(
       int_q      <= load_int;
       avg_q      <= {load_int, {AVG_LOG2{1'b0}}};
       c          <= load_c;
-      c_dco      <= load_c;
       ki         <= ki_n;
-      centring   <= (gear_n == 2'd0) && !settle_n;
+      centring   <= cent_x;
       up_hit     <= 1'b0;                 // the table is emptied
       dn_hit     <= 1'b0;
       up_ls      <= {1'b0, cfg_hop_step};
       dn_ls      <= {1'b0, cfg_hop_step};
+      es_up      <= {1'b0, cfg_hop_step};   // the table is emptied: HOP_STEP either way
+      es_dn      <= {1'b0, cfg_hop_step};
       hop_step_q <= cfg_hop_step;
       hop        <= 1'b0;
       hop_known  <= 1'b0;
@@ -382,14 +393,15 @@ module loop_filter #(
       int_q      <= int_d;
       avg_q      <= (gear == 2'd2) ? avg_q + {{AVG_LOG2{1'b0}}, int_q} - {{AVG_LOG2{1'b0}}, avg_int}
                                    : {int_d, {AVG_LOG2{1'b0}}};
-      c_dco      <= c;                    // the DCO's code a cycle after C, with F (dsm)
       ki         <= ki_n;
-      centring   <= (gear_n == 2'd0) && !settle_n;
+      centring   <= cent_x;
       // upd_q picks the lane at the registers' D inputs
       up_hit     <= do_learn ? lw_hit[2]  : (upd_q ? g_lane[1].up_hit_n : g_lane[0].up_hit_n);
       dn_hit     <= do_learn ? lw_hit[1]  : (upd_q ? g_lane[1].dn_hit_n : g_lane[0].dn_hit_n);
-      up_ls      <= do_learn ? lw_step[2] : (upd_q ? g_lane[1].up_ls_n  : g_lane[0].up_ls_n);
-      dn_ls      <= do_learn ? lw_step[1] : (upd_q ? g_lane[1].dn_ls_n  : g_lane[0].dn_ls_n);
+      up_ls      <= up_ls_x;
+      dn_ls      <= dn_ls_x;
+      es_up      <= cent_x ? {1'b0, hop_step_q} : up_ls_x;
+      es_dn      <= cent_x ? {1'b0, hop_step_q} : dn_ls_x;
       c          <= (run && !shift && !ride_go) ? c_d : c;
       hop        <= run & !shift & !ride_go & hop_d;
       hop_known  <= run & !shift & !ride_go & hop_d & known_d;

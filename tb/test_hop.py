@@ -84,9 +84,7 @@ async def start_in_gear0(dut, regs):
         if val(dut.gear) == 0:
             break
     assert val(dut.gear) == 0, "gear 0 not reached"
-    lg = loop_model.Logic(regs, val(dut.u_lf.c), val(dut.u_lf.int_q), val(dut.u_dsm.acc_q), state=loop_model.G0)
-    lg.code_dco = val(dut.c)      # the DCO's C, a cycle after loop_filter's (review U3)
-    return lg
+    return loop_model.Logic(regs, val(dut.c), val(dut.u_lf.int_q), val(dut.u_dsm.acc_q), state=loop_model.G0)
 
 
 def assert_edge_matches(dut, lg, k):
@@ -95,7 +93,7 @@ def assert_edge_matches(dut, lg, k):
     units = bin(val(dut.f)).count("1")
     code, gear = val(dut.c), val(dut.gear)
     got = (code, units, val(dut.u_lf.int_q), gear, val(dut.lock))
-    want = (lg.code_dco, lg.fine, lg.integ, lg.gear, int(lg.lock))
+    want = (lg.code, lg.fine, lg.integ, lg.gear, int(lg.lock))
     assert got == want, f"edge {k}: logic (C, F, int, gear, lock) {got}, model {want}"
     return code, units, gear
 
@@ -125,7 +123,7 @@ async def test_learned_hop_against_model(dut, step_error):
         code, gear = val(dut.c), val(dut.gear)
         # the logic against the model, this edge
         got = (code, units, val(dut.u_lf.int_q), gear, val(dut.lock))
-        want = (lg.code_dco, lg.fine, lg.integ, lg.gear, int(lg.lock))
+        want = (lg.code, lg.fine, lg.integ, lg.gear, int(lg.lock))
         assert got == want, f"edge {k}: logic (C, F, int, gear, lock) {got}, model {want}"
         if val(dut.lock) and lock_seen is None:
             lock_seen, hops_at_lock = k, val(dut.hops)

@@ -123,8 +123,7 @@ async def wait_gear(dut, gear, limit):
 
 
 def expected_units(int_new, acc_old, prop):
-    """dsm: units = clip(int >> FRAC + carry(acc + frac(int)) + prop, 0, 32), int the
-    integrator after this edge's step, before a hop or clamp (review U3)."""
+    """dsm: units = clip(int >> FRAC + carry(acc + frac(int)) + prop, 0, 32)."""
     carry = (acc_old + (int_new & (UNIT - 1))) >> FRAC_BITS
     return min(max((int_new >> FRAC_BITS) + carry + prop, 0), FINE_UNITS)
 
@@ -135,8 +134,7 @@ def therm(units):
 
 @cocotb.test()
 async def test_integral_latency(dut):
-    """R9: a decision present at clk_fb's falling edge moves int and F on the next rising
-    edge (a hop and the integrator's clamp reach F a cycle later, with the DCO's C: U3)."""
+    """R9: a decision present at clk_fb's falling edge moves int and F on the next rising edge."""
     # stay in gear 0 at level 0 (both KI0 and KP0 act), no centring hops, a small KI0
     # so the random walk of the integrator stays inside the fine range
     regs = await start(dut, G0_MIN=2000, G0_MAX=4000, CENTRE_MARGIN=0, KI0=512)
@@ -302,19 +300,17 @@ async def test_coarse_hop(dut):
     assert val(dut.c) == 40 and val(dut.hops) == 0
     int_old = val(dut.u_lf.int_q)
     await after_rise(dut)
-    assert val(dut.u_lf.c) == 41, f"C = {val(dut.u_lf.c)} after an upward overflow"
+    assert val(dut.c) == 41, f"C = {val(dut.c)} after an upward overflow"
     assert val(dut.u_lf.int_q) == int_old + regs["KI0"] - hop_step
-    assert val(dut.c) == 40, "the DCO's C moved with the integrator, not a cycle later with F"
     await after_rise(dut)
     assert val(dut.hops) == 1
-    assert val(dut.c) == 41, "the DCO's C did not follow a cycle later"
     # downward: run the integrator below 0 with UPD = 0
     dut.upd.value = 0
     for _ in range(60):
         await after_rise(dut)
-        if val(dut.u_lf.c) == 40:
+        if val(dut.c) == 40:
             break
-    assert val(dut.u_lf.c) == 40, "no downward hop"
+    assert val(dut.c) == 40, "no downward hop"
     await after_rise(dut)
     assert val(dut.hops) == 2
     dut._log.info("up and down hops: C 40 -> 41 -> 40, hops = %d", val(dut.hops))
@@ -354,7 +350,7 @@ async def test_hop_in_tracking(dut):
         await after_rise(dut)
         n += 1
         assert n < regs["RUN_MAX"], "no hop before the run reached RUN_MAX"
-    assert val(dut.u_lf.c) == 41
+    assert val(dut.c) == 41
     dut._log.info("hop in tracking after a run of %d", n)
     # back to alternating: gear 0's levels and gear 1 with lock held, then gear 2
     g0 = g1 = 0

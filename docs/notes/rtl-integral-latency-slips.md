@@ -13,10 +13,18 @@ delay on the integral (and on the coarse hops) takes enough phase margin that th
 largest starts wrap the phase before the loop catches them. With C to the DCO left
 undelayed (C a cycle before F's compensation) 35, 13 and 50 starts failed.
 
-**Fix.** dsm sums each outcome's integral step from registers: t = int_q +- KI +
-acc +- KP0 2^10 (one sum a lane), so F has the integrator's step on the next edge as
-before; only a hop's step and the integrator's clamp reach F a cycle later, together
-with the DCO's C (loop_filter's C registered once more), so C and F move on the same
-edge and the DCO's frequency across a hop is the same as before. The grid then locks
-every start at every corner (noise-free). The model follows (model/loop.py: F from
-I_{k-1} + Ki u_k before the hop and the clamp; the DCO's C from C_{k-1}).
+**First fix, not kept** (b158cf5). dsm summed each outcome's integral step from
+registers (int_q +- KI + acc +- KP0 2^10), with a hop's step and the clamp a cycle
+later together with the DCO's C. The grid then locked every start, but seven other
+model cases failed (`pytest tests`, 2026-12-23): the R3 starts at slow, the learning
+hops before the lock at fast and three unlearned hops after the lock at fast (a hop a
+cycle late in the DCO moved them).
+
+**Fix.** dsm has a sum for each outcome of UPD and of the hop (none, up, down), from
+registers: int_q +- KI (- S_up | + S_dn) + acc +- KP0 2^10; the hop decision and upd_q
+only select the thermometer, the shift its own sum of win_mean, last. C goes to the DCO
+on the integrator's edge again. F is the integrator after the hop, before its clamp to
+0..32.0 (the units' clip takes its place: the two part only with C at 0 or 63, or a step
+larger than the integrator). The model follows in one line (model/loop.py: F from the
+integrator before the clamp). `pytest tests`: 163 passed, 4 xfailed; cocotb 70 tests,
+0 failures.
