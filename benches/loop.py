@@ -25,7 +25,8 @@ design review R6, R7, R11, L1, L2, L5, L6):
     spine running; no figure without a lock), at typ `power_logic_mw` (OpenSTA on the
     flow's routed netlist with the activity of a locked window of the same registers
     and fitted DCO: benches/logic_power.py, run in the background beside the transistor
-    run) and `power_mw`, their sum, and `step_error_pct`: the model fitted to
+    run), `power_mw`, their sum, and `power_margin_mw`, the power row's 24 mW less it,
+    and `step_error_pct`: the model fitted to
     this corner's measured steps, run noise-free from the same preload and the re-phase
     residue against the loop's balance, its step as many cycles after its own lock as the
     run's came after the run's; both phase-error responses averaged over 8 reference
@@ -55,6 +56,8 @@ import spice  # noqa: E402
 import loop as loop_model  # noqa: E402
 import registers  # noqa: E402
 import logic_power  # noqa: E402
+
+POWER_ROW_MW = 24.0        # the specification's power row at typ (signoff/shrewdclock.limits.toml)
 
 T_REF_S = 8e-9
 F_TARGET_HZ = 4.0e9
@@ -631,6 +634,8 @@ def main():
         if res:
             print(f"power_logic_mw = {res['power_logic_mw']:.3f}")
             print(f"power_mw = {power_mw + res['power_logic_mw']:.3f}")
+            # the margin under the specification's power row (24 mW, signoff/shrewdclock.limits.toml)
+            print(f"power_margin_mw = {POWER_ROW_MW - power_mw - res['power_logic_mw']:.3f}")
         else:
             print(f"loop.py: power_mw not measured: the logic's power failed ({why})", file=sys.stderr)
     print(f"cycles = {n_edges}")

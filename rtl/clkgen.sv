@@ -1,32 +1,10 @@
-// clkgen: top of shrewdclock's logic: the loop core, band search, monitor,
-// self-test, watchdog, re-phase with its time-out, and the APB register block.
-//
+// clkgen: the top of shrewdclock's logic. It captures the detector's decision UPD
+// once, on clk_fb's falling edge, and wires the loop core (seq, loop_filter,
+// gear_window, dsm, lock_detect), the band search, monitor, self-test, watchdog,
+// re-phase and the APB register block, each clock domain with its own reset
+// synchroniser. Its outputs are the DCO's codes C and F, the proportional cell's
+// gear, RPH, the lock and clock-valid flags and the spine gate's enable.
 // Clock domains:
-//   clk_fb  loop core (seq, loop_filter, gear_window, dsm, lock_detect,
-//           band_search, monitor, selftest) and regs' clk_fb side;
-//           125 MHz locked, timed at 6.25 ns
-//   clk_ref raw reference: rephase, the ref/4 divider, the watchdog
-//   pclk    APB (regs) and rph_timeout, which must keep running when the
-//           reference and clk_fb stop (case 1: >= 50 MHz keeps the lost
-//           reference flag under 4 us)
-// Resets: rst_n comes from en, asserts at once and is released into each
-// domain through sync2. The loop core's reset is en's AND the watchdog's
-// (wd_rst_n, R5), so a stopped clk_fb restarts the core from START; regs'
-// clk_fb side, refdiv4_sync and the watchdog's own clk_fb counter see en
-// alone. rst_p_n is the APB's PRESETn: the registers keep what software wrote
-// while en is low (write the registers, then raise en).
-// UPD is captured in ONE flop on clk_fb's falling edge, 4 ns after the
-// detector's decision, and fanned out from there (R9).
-// Outputs: registers of clk_fb, except
-//   rph      rephase's RPH (clk_ref register) AND NOT rph_timeout's kill (pclk
-//            register; they never change together): the chain runs again when
-//            a re-phase outlives the reference (case 1)
-//   c        a mux of registers: selftest's override while c_ovr_valid, the
-//            band search's code while seq searches, else loop_filter's code
-//   spine_en lock OR the static override (R12)
-//   APB      regs' (prdata, pslverr combinational from the bus)
-// Reset state: parked (acq = trk = 0), C = 32, F mid (16 units), integrator
-// 16.0, RPH high (the chain held while en is low).
 
 module clkgen #(
   parameter int FRAC_BITS = 10                 // fraction bits of the integrator

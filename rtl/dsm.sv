@@ -1,18 +1,8 @@
-// dsm: first-order delta-sigma of the integrator's fraction at the reference
-// (clk_fb) rate, and the fine bank's thermometer code.
-// Each outcome of UPD and of the hop has its own sum, from registers: the integrator,
-// this edge's integral step, the hop's step, the accumulator and the digital
-// proportional; the hop decision and upd_q only select between the thermometers
-// (R9's half cycle, review U3). F is the integrator after this edge's hop, before its
-// clamp to 0..32.0 units (the clip of the unit count takes its place).
-//
-//   t[n]     = int_q[n] + s KI (- S_up | + S_dn) + acc[n] + s KP0 2^FRAC_BITS   a step edge
-//   t[n]     = int_d[n] + acc[n]                              no step (load: int_d alone)
-//   acc[n+1] = t[n] mod 2^FRAC_BITS                            (load: the preload's fraction)
-//   units[n] = clip(floor(t[n] / 2^FRAC_BITS), 0, FINE_UNITS); F[k] = (k < units[n])
-//   s = +1 for UPD, -1 else
-//
-// freeze (seq: lost reference, self-test) holds the accumulator and F.
+// dsm: the first-order delta-sigma of the integrator's fraction at the reference
+// rate, and the fine bank's thermometer F. Each outcome of UPD and of the hop has its
+// own sum of registers (integrator, integral step, hop step, accumulator, digital
+// proportional), so the decisions only select a thermometer (review U3); F follows the
+// integrator after its hop and before its clamp, and freeze holds it.
 // Clock: clk_fb. Reset: rst_fb_n (F to mid: FINE_UNITS/2 units on).
 
 module dsm #(

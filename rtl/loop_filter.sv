@@ -1,52 +1,9 @@
-// loop_filter: proportional-integral filter of the detector's decision UPD,
-// with three gears, and the coarse hop on fine overflow.
-//
-// UPD = 1: the reference edge came first (the DCO is slow); it raises the code.
-//   s[n]       = +1 if upd_q else -1
-//   int[n+1]   = int[n] + s[n] * KI(gear)           fine units x 2^FRAC_BITS
-//   prop[n]    = s[n] * KP0 in gear 0, else 0       whole fine units, added to F by dsm
-//   in gear 0 both gains are shifted down by seq's level: KP0 >> level, KI0 >> level
-//   at a gear step (shift): int[n+1] = win_mean     the window's mean carried across (L3)
-//   fine overflow (int[n+1] above FINE_UNITS - M or below M, M = CENTRE_MARGIN
-//   in gear 0 of the acquisition (fine centring before tracking), 0 in the other
-//   gears and in a hop's settling):
-//     C[n+1]   = C[n] +- 1 (saturating 0..63)       C + 1 raises the DCO frequency
-//     int[n+1] = int[n+1] -+ S(pair)                keeps the frequency across the hop
-//   hop_shift = -S(pair) up, +S(pair) down, on the hop's edge (else 0): gear_window
-//   moves its window's sum by it, so its mean stays in one code (R3)
-// Learned hop step (design review R3, second review case 2): the pair (p, p+1)
-// the hop crosses (p = C up, C - 1 down) has the step
-//     S(pair)  = max(0, HOP_STEP + 2^7 corr)         corr from the table, else the
-//                                                   last correction learned (any pair: the
-//                                                   corner's offset; 0 until one is learned)
-// The table holds the LEARN_PAIRS most recent pairs: valid, pair, corr (7-bit
-// signed, 1/8 fine unit: -8.0 .. +7.875 units). A hop in gear 2 keeps its pair,
-// direction and the integrator before it (sum: the tracking loop's frequency);
-// any other hop drops it. The hop settles (seq: from gear 0 when the pair is
-// not in the table, else in gear 1) and at the shift back to gear 2 (learn) the
-// window's mean is where the hop should have put the integrator:
-//     S        = sum - win_mean (up), win_mean - sum (down)
-//     corr     = clip((S - HOP_STEP + 2^6) >>> 7, -64, 63)
-// written to the pair's entry (the first that holds it) or else to the entry
-// the pointer names (the oldest), which then moves on. hop_known tells seq
-// whether the hop's step came from the table. load empties the table.
-// Cost: 4 x (1 + 6 + 7) table + 2 pointer + 28 pending (valid, pair, direction,
-// 20-bit sum) + 1 hop_known = 87 flops.
-// Ride-through (T7): the mean of the integrator in tracking,
-//     avg[n+1] = avg[n] + int[n] - avg[n] / 2^AVG_LOG2   in gear 2 (else int[n+1] 2^AVG_LOG2)
-// (first order, 2^7 = 128 cycles) is where the integrator goes on the edge seq
-// enters RIDE (ride_go): the run that started the ride moved the integrator off
-// the frequency, a phase hit moved none. In RIDE (ride) the integral step is 0:
-// gear 0's digital proportional alone takes the hit, and no hop can happen.
-// A ride that follows another with no good window between (ride_keep: a
-// frequency step, not a hit) keeps the integrator instead.
-// Cost: 23 flops.
-// gear: 0 pull-in (KI0, digital KP0), 1 acquisition (KI1), 2 tracking (KI2),
-// 3 park (integrator and coarse code frozen). The analog proportional cell
-// (ACQ, TRK) is set by seq from the same gear. model/loop.py (Logic.edge) is
-// the same filter in Python.
-// upd_q is the ONE flop that captured UPD on clk_fb's falling edge (clkgen);
-// the integrator moves on the next rising edge: latency exactly one cycle (R9).
+// loop_filter: the proportional-integral filter of the detector's decision UPD in
+// three gears, and the coarse hop when the integrator leaves the fine range, with the
+// hop steps learned per code pair. Every register that UPD decides is computed for
+// both decisions (lanes) from rising-edge registers and upd_q only selects at its D
+// input; KI, the hop steps about C and the centring flag are registers taken an edge
+// ahead. Equations and history: docs/blocks/logic.md, docs/notes/rtl-module-headers.md.
 // Clock: clk_fb. Reset: rst_fb_n (C = 32, integrator 16.0 units, table empty).
 
 module loop_filter #(
