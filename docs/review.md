@@ -17,7 +17,7 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | R6 transistor loop can't lock within 500 cycles | preload from the model's state, re-phase, short lock window, pilot sets the cap | `loop` bench (row `lock_typ`), pilot in docs/notes/loop-pilot.md | shown with the extracted DCO: preload from the probe with the real loads, re-phase, gear 0, 1, 2 and the lock at cycle 174 of 249 at typ (193 at slow, 182 at fast; clean-clone CI run of commit 0b2dfd9, 2026-12-21; on the schematic, cycle 142 in the run of 106bb35); the run takes longer than 50 minutes (`loop_bench_time`) |
 | R7 model fitted at the wrong code | steps measured at the code that brackets 4.0 GHz at each corner, long-window differences in one transient | `dco` bench `fine_unit_mhz`, `kp_acq_khz`, `kp_trk_khz`; the `loop` bench's own probe (`kfine_mhz`, `kp_acq_khz`, `kp_trk_khz`, `code_4ghz`) feeds the model comparison | shown for the measurement (docs/blocks/dco.md, every corner); the fitted model: next issue |
 | R8 static phase error under-budgeted | REF path carries a copy of the feedback clock path; logic takes clk_fb from its own buffer; terms printed | `bbpd` bench at all corners with mismatch (row `static_phase_error`) | missed since the bench sees the whole clock path (review T3): with FB driven by the real divider chain the row gives -0.25 .. +11.19 ps at typ, +6.08 .. +22.06 at slow, -2.81 .. +5.42 at fast (30 samples each, clean-clone CI run of 980171f, 2026-12-23); refbuf, balanced against the old stand-in, is 12.9 ps faster than the real path at slow (`shrewdclock:spec:static_phase_error`, docs/notes/bbpd-bench-stage2-stand-in.md); the bench with the stand-in gave -8.16 .. +11.18 ps (2026-12-20) |
-| R9 logic races the detector for UPD | UPD captured in one flop on the falling edge; integral latency exactly one cycle | cocotb `test_integral_latency` (60 random UPD changes around the falling edge); own row `detector_resolution` (`bbpd.t_resolve_ps` at most 500 ps) | shown: the cocotb case passes (`make cocotb`); resolution 142.7 ps typ, 220.5 ps slow (bbpd bench runs, docs/blocks/bbpd.md); the flow's SDC (flow/clkgen.sdc) gives UPD 0.5 ns after clk_fb's rise, captured on its fall, and that half-cycle path misses setup at slow (-5.93 ns, `shrewdclock:spec:logic_setup_slack`, docs/notes/flow-setup-slow-upd.md) |
+| R9 logic races the detector for UPD | UPD captured in one flop on the falling edge; integral latency exactly one cycle | cocotb `test_integral_latency` (60 random UPD changes around the falling edge); own row `detector_resolution` (`bbpd.t_resolve_ps` at most 500 ps) | shown: the cocotb case passes (`make cocotb`); resolution 142.7 ps typ, 220.5 ps slow (bbpd bench runs, docs/blocks/bbpd.md); the flow's SDC (flow/clkgen.sdc) gives UPD 0.5 ns after clk_fb's rise, captured on its fall, and that half-cycle path missed setup at slow (-5.93 ns, docs/notes/flow-setup-slow-upd.md); with U3's lanes (637f00f) upd_q only selects and the half cycle meets (+0.96 ns in the quick check) |
 | R10 retiming window with a 2 GHz clock | retime on a clock whose period covers the spread, 25 to 75 % | own row `retime_margin` (`divider.retime_margin_pct`, every corner) | shown on the schematic: 30.0 % at slow, 4.9 GHz (same run as R2); the retiming latch closes on stage 2's falling edge (docs/blocks/retime.md) |
 | R11 model and transistors not compared like for like | model noise-free from the same preload, 15 ps step in tracking, run threshold 64 above the step's run | `loop` bench: the fitted model from the same preload, residue and gear schedule (`step_error_pct`), `step_run` | shown at typ and fast, open at slow: the fitted model noise-free from the same preload and the residue against the loop's balance, the 15 ps step 8 cycles after each one's own lock, 64 cycles compared: `step_error_pct` 9.8 typ, 34.2 slow, 5.4 fast with the extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 6.6, 3.5, 14.2 on the schematic in the run of 106bb35). At slow the two responses have the same shape, the model 8 cycles ahead, and the model alone with its step moved over 62 cycles gives 4.0 to 44.2 % against the same run: the comparison does not yet put the model in the run's locked state (docs/notes/loop-step-error-extracted-slow.md; `model_agreement` in signoff/pending); docs/notes/loop-model-start-offset.md, loop-slow-step-gear.md, loop-bench-time.md |
 | R12 spine carries trial frequencies | glitch-free gate opened at lock, override, clock-valid flag | cocotb of the gate enable through cold start, loss of lock, relock; fabric bench through the gate | cocotb half shown: `test_clkgen.test_spine_and_clock_valid` (spine gate and clock-valid follow the lock through cold start with the band search, loss of lock by a 1 % step and relock; bench `rtl`); fabric bench through the gate: built, its row unmet: bench `fabric` (div2_ms, both c2c copies, spine_gate enabled into 500 fF, 30 mismatch samples at slow) gives 50.91 % +- 3 x 7.05 % (signoff sim of 9344010, 2026-12-21; `fabric_row` in signoff/pending, docs/notes/fabric-c2c-replica-mismatch.md) |
@@ -42,7 +42,7 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | T8 the loop bench runs without its logic when the checkout's path has a capital letter | a path for d_cosim that case folding can't break; the bench fails at once on the port-count warning | a test of the bench's deck and log check (tests/test_loop_cosim_path.py: a 2-cycle run from a run folder with capital letters has its logic; the deck with the absolute path planted back in stops within a second with the error); tb's smoke run fails on the same warnings | fixed (issue 13): d_cosim names the compiled logic by a bare lower-case name copied into the run folder, and benches/loop.py stops the run at once on XSPICE's port-count warning or Icarus's missing file, and fails a run in which the logic never drove RPH (docs/notes/loop-cosim-case-folding.md) |
 | U1 a preloaded start hops first with the design step | the default step from the extracted DCO; no hop at a step the logic has not measured | bench `model`'s `dj_pp` forced hops also from the preloaded start (PRELOAD = 1, LEARN_SKIP = 1), every corner; cocotb cases of a preloaded start that hops and a relock with LEARN_SKIP set | open: not built; `dj_pp`'s forced hops run from the cold start with the learning only (6.358 / 7.463 / 8.508 ps at typ / slow / fast, clean-clone CI run of 980171f, 2026-12-23) (issue 20 part B; `U1` in signoff/pending) |
 | U2 the ride turns a small hit into a large swing | the ride's first level from the run's length | bench `model`'s `phase_hit_overshoot_ps` at every corner, own row `phase_hit_overshoot` (at most 6 ps) | open: not built; the ride still starts at gear 0's level 0; `phase_hit` (lock held) met at every corner in the clean-clone CI run of 980171f, which does not judge the swing (issue 20 part C; `U2` in signoff/pending) |
-| U3 registering the integral path alone does not close setup | both outcomes of UPD from rising-edge registers, UPD only a select; the write-only registers clock-gated | bench `flow`'s `setup_slack_ns` at the kit's slow and fast Liberty; the power row | open: not built; `logic_setup_slack` -6.553 ns, power 22.972 mW (logic 15.756) in the clean-clone CI run of 980171f (issue 20 part A; `shrewdclock:spec:logic_setup_slack`, `U3` in signoff/pending) |
+| U3 registering the integral path alone does not close setup | both outcomes of UPD from rising-edge registers, UPD only a select; the write-only registers clock-gated | bench `flow`'s `setup_slack_ns` at the kit's slow and fast Liberty; the power row | built, row unmet: attempt 2 (637f00f, wip-u3): setup -1.765 / +1.740 ns at slow / fast after global routing (by hand; the routed stage not finished, DRC not run on it), the half cycle met; cocotb 70 tests, 0 failures; model tests 163 passed, 4 xfailed, the grid's 255 rows as main's; the logic's power 7.495 mW against main's 11.566 on Yosys netlists (benches/logic_power.py by hand); `logic_setup_slack` and `U3` in signoff/pending (docs/notes/flow-setup-rtl-restructure.md, Attempt 2) |
 | U4 the coarse bank's VB sits on the kick's balance only along the corner diagonal | VB that follows the balance over the whole range | each block's shortest bench at the crossings of the specification's ranges, bench dco's hops among them | open: not run; `hop_kick` met at the three corners only (0.78 / 0.63 / 0.62 ps, clean-clone CI run of 980171f); the review's held-out run at ss, -40 C, 1.14 V gave -1.44 ps (issue 21 part A; `U4` in signoff/pending) |
 | U5 the model bench's typ run outlasts its limit | find the node that trips the direct solve; one operating point per bias point; the bench's typ time in the clean-clone run with its margin | bench `model` at typ in the clean-clone CI run; the count of .noise operating points with gmin stepping in its log | fixed (issue 19): the bias stand-in's VBN and VBP (a current into a lone diode each, started at 0 V) tripped every direct solve into gmin stepping; benches/pn.py starts them from the bias cycle (`.nodeset`), waits 600 cycles, runs on three processes beside the bench's other decks: 640 operating points with no gmin stepping; bench `model` at typ took 25.4 minutes against its 45 (margin 19.6) in the clean-clone CI run of 980171f (2026-12-23, 87 minutes in all, SIGNOFF OPEN), and printed every typ figure (docs/notes/model-typ-pn-timeout.md); ngspice's .noise still solves each analysis's operating point itself, in a few iterations |
 | U6 three of the four planted faults are missing | a fault in a circuit caught by a short bench's row, one that moves a row of the model, one in the DCO's layout caught by signoff/dco.toml | [[fault]] entries caught in the clean-clone run | open: not built; the one fault built (`monitor_freq_flag_stuck`, the logic) was caught in the clean-clone CI run of 980171f (issue 21 part B; `fault_circuit_bench`, `fault_circuit_model`, `fault_layout` in signoff/pending) |
