@@ -68,7 +68,7 @@ table's and the status snapshot's word registers sit on the kit's clock gate
 | quick timing at slow, no wires (Yosys with ORFS's Kogge-Stone adders, OpenROAD's `repair_design`, clk_fb 6.8 ns; scripts in build/qt, not committed) | -9.01 ns (UPD's half cycle) | -0.94 ns (whole cycle; half cycle +0.96) |
 | flow at slow / fast after global routing and its timing repair (OpenSTA on 5_1_grt.odb, `estimate_parasitics -global_routing`, by hand; `python3 benches/flow.py --threads 3 --no-drc` on 637f00f) | - | -1.765 / +1.740 ns |
 | the same run's flow log after that repair (both corners) | - | -1.528 ns, u_dsm.f[19] |
-| routed at slow / fast (bench flow) | -6.553 / -0.739 ns (clean-clone CI run of 980171f) | not finished by the deadline (detailed routing still running, 80 % of its first optimisation pass with 5,009 violations at 06:07) |
+| routed at slow / fast (bench flow) | -6.553 / -0.739 ns (clean-clone CI run of 980171f) | not finished: detailed routing stopped by hand at 06:18 in its second optimisation pass (3,680 violations at 80 %, 5,009 after the first, 7,343 during it); 43 % more cells on the same die at 0.55 placement density route much slower than main's |
 | hold slow / fast | - | +0.287 / +0.082 ns (after global routing, as above) |
 | cells / flops (Yosys, typ, tb/synth.sh) | 10,993 / 2,108 | 15,671 / 2,172 (+43 % cells) |
 | the logic's power, Yosys netlist, no tree, no SPEF (`benches/logic_power.py` by hand, its by-hand DCO and preload, 128 locked cycles) | 11.566 mW (sequential 11.160) | 7.495 mW (sequential 6.645, combinational 0.836) |
