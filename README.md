@@ -29,7 +29,7 @@ the DCO divided by two, gated onto a 500 fF spine once the loop has locked.
 | `tspc_div2`, `retime` | analog/tspc_div2.sp, analog/retime.sp (level above analog/divchain.sp) | four TSPC stages with re-phase hold (R2), retiming flop (R10) |
 | `bbpd` | analog/bbpd.sp | StrongARM phase detector with matched REF and FB inputs (R8) and a latch |
 | `bias_cgm` | analog/bias_cgm.sp | constant-gm bias with start-up |
-| `refbuf` | analog/refbuf.sp | the reference's path to the detector: a copy of clk_fb's output stage and load (R8, L4) |
+| `refbuf` | analog/refbuf.sp | the reference's path to the detector: a copy of clk_fb's output stage and load, gated through a 2-stack like the pull-down of clk_fb's clock (R8, L4, T3) |
 | logic | rtl/*.sv | `clkgen` and below: sequencer, band search, PI filter with gears 0/1/2 (gear windows, shift on alternation), delta-sigma, lock detector with the frequency count, monitor, ref/4 synchroniser and watchdog, re-phase with its time-out, self-test, APB registers (d_cosim wrapper with the loop bench's harness: tb/loop_cosim.v) |
 | model | model/loop.py, model/registers.toml | the sampled loop model; the one source of register defaults (the logic's reset values are generated from it: rtl/reg_defaults_pkg.sv) |
 
@@ -140,6 +140,20 @@ signoff/pending). The table is signoff's own spec/table.md of the finished run; 
 unmet row is on signoff/pending. The commits after 1666a4d change documentation and
 comments only.
 
+**The clean-clone CI run of 9f14f11** (2026-12-23, 06:22 to 07:54 UTC, exit 2, SIGNOFF
+FAIL; a by-hand model refit and unit tests of another branch ran beside it) had review
+U2's ride change in the RTL: its logic flow failed global routing's incremental pass
+after the timing repair (docs/notes/flow-grt-incremental-ride.md), in bench `flow` and in
+the loop's power row, so those rows gave no value. That change is reverted on main, whose
+RTL and model are the table's run's again; the table above stays the last green run's.
+The same run measured main's other changes: `static_phase_error` met at every corner
+(-10.35 .. +9.02 ps, refbuf matched to the real clk_fb path, review T3); bench `bbpd`'s
+nominal offset within 0.42 / 0.98 / 0.23 ps of the loop's locked source skew at typ /
+slow / fast (benches/skew_agreement.py on that run's folder, by hand); `model_agreement`
+8.3 / 4.2 / 3.8 % with the model started from the logic's own state (review T4), its
+spread over delta-sigma placements 20.1 / 11.5 / 8.3 %; the loops locked at every corner.
+These are not yet figures of a green run.
+
 Plots, each from the run that made it: docs/plots/lock_typ.png (the transistor loop's
 lock and step at typ, bench `loop`) and docs/plots/pn_sources.png (phase noise by source,
 the linearised model, bench `model` at typ), both from the clean-clone CI run of 980171f;
@@ -155,10 +169,13 @@ sign-off command):
     make lock     # main job: the transistor loop at typ; prints lock and power,
                   # writes docs/plots/lock_typ.png (makes .venv first)
     make check    # tests: pytest, the logic's cocotb regression, the DCO's layout
-                  # (make layout), signoff run of the loop and of the drawn dco, pending list
+                  # (make layout), signoff run of the loop and of the drawn dco, then
+                  # benches/skew_agreement.py on that run (review T3), pending list
 
 `make check` exits 0 when the sign-off ends SIGNOFF OPEN (everything that fails is
-on `signoff/pending`) or SIGNOFF PASS, and non-zero on SIGNOFF FAIL or ERROR. Only
+on `signoff/pending`) or SIGNOFF PASS, and non-zero on SIGNOFF FAIL or ERROR, or when
+bench `bbpd`'s nominal offset lies more than 1 ps from the loop's locked source skew at a
+corner of that run (benches/skew_agreement.py; it also fails on a missing figure). Only
 **SIGNOFF PASS**, the last line of `signoff run`, means signed off; this project is not
 signed off while `signoff/pending` has rows.
 

@@ -170,7 +170,7 @@ signoff/pending); the figures are in the table above.
 
 | pin | direction | description |
 |---|---|---|
-| ref | in | 125 MHz reference, CMOS; reaches the detector through `refbuf` (a copy of clk_fb's output stage and load) |
+| ref | in | 125 MHz reference, CMOS; reaches the detector through `refbuf` (a copy of clk_fb's output stage and load, gated through a 2-stack like clk_fb's clock pull-down) |
 | en | in | enable; low holds the loop core in reset and the divider chain in its re-phase hold |
 | spine | out | 2.0 GHz fabric clock, through the glitch-free gate opened at lock (or by SPINE_FORCE) |
 | pclk, presetn, psel, penable, pwrite, paddr[11:0], pwdata[31:0] | in | APB3 register port (pclk free-running, 50 MHz or more: it times the re-phase's time-out) |
@@ -222,21 +222,31 @@ What is not built or not met is in `signoff/pending`, each row with its reason a
 figure; the review table is docs/review.md.
 What stands open, in short (the pending list has each row's figure and reason; the
 figures are from the clean-clone CI run of 980171f, 2026-12-23, SIGNOFF OPEN in 87
-minutes, unless a row says):
+minutes, unless a row says). The clean-clone CI run of 9f14f11 (2026-12-23, 06:22 to
+07:54 UTC) ended SIGNOFF FAIL: its logic flow, with review U2's ride change in the RTL,
+failed global routing's incremental pass (docs/notes/flow-grt-incremental-ride.md), so
+the setup, hold, DRC and power rows gave no value; that change is reverted on main, whose
+RTL and model are those of 980171f's run again. Its other benches ran main's analog and
+benches as they stand:
+- `static_phase_error`: met at every corner in the run of 9f14f11: -10.35 .. +9.02 ps
+  over typ, slow and fast (mean -+ 3 sigma of 30 samples each), with refbuf's CKR pulled
+  down by a 2-stack like CK's (review T3, docs/notes/refbuf-matched-delay.md); bench
+  `bbpd`'s nominal offset lies within 0.42 / 0.98 / 0.23 ps of the loop's locked source
+  skew at typ / slow / fast (benches/skew_agreement.py on that run's folder, by hand,
+  since `make check` stopped at the sign-off).
+- `model_agreement`: met in the run of 9f14f11: 8.3 / 4.2 / 3.8 % at typ / slow / fast,
+  the model started from the logic's own state at the step (review T4,
+  docs/notes/loop-step-from-logic-state.md); `step_error_spread_pct`, the figure's range
+  over the delta-sigma's placements on the model alone, 20.1 / 11.5 / 8.3 %, so at typ
+  the comparison says little. It stays on signoff/pending until a green run shows it.
 - `dj_pp`: 6.358 ps at typ, 7.463 at slow and 8.508 at fast; the learned pairs' hops give
   3.9 to 4.0 ps at slow; what is left is the pair two codes from the lock code, not
-  learned before the lock (7.3 to 7.5 ps at slow). Three attempts; the fourth review's
-  U1 (a preloaded start's first hop) is next (issue 20).
-- `static_phase_error`: +6.08 .. +22.06 ps at slow (30 samples), since bench `bbpd` clocks
-  its retiming latch through the real divider chain (review T3); its nominal sample now
-  lies within 0.08 / 0.70 / 0.09 ps of the loop's locked skew at typ / slow / fast. refbuf,
-  balanced against the old stand-in, is faster than clk_fb's real path by 12.9 ps at slow:
-  not repaired yet (docs/notes/bbpd-bench-stage2-stand-in.md).
-- `model_agreement`: 21.9 % at fast (typ 7.7, slow 2.6; bench `loop`): the figure moves
-  with where the step lands in the locked delta-sigma pattern (T4, issue 14).
-- `logic_setup_slack`: -6.553 ns (bench flow) on UPD's half-cycle path; an RTL
-  restructure reached -1.36 ns but put the power row over 24 mW
-  (docs/notes/flow-setup-rtl-restructure.md; U3, issue 20).
+  learned before the lock (7.3 to 7.5 ps at slow). Three attempts; U1 (a preloaded
+  start's first hop) is in part on branch wip-u1 (docs/notes/u1-preloaded-first-hop.md).
+- `logic_setup_slack`: -6.553 ns (bench flow) on UPD's half-cycle path; two RTL
+  restructures: -1.36 ns routed but over the power row (attempt 1), -1.765 ns after
+  global routing with detailed routing unfinished (attempt 2, with clock gating, on
+  branch wip-u3: docs/notes/flow-setup-rtl-restructure.md; U3, issue 20).
 - L7: the DCO's current-reuse PMOS sit 0.24 to 0.29 V above threshold and its current
   follows the corner (docs/notes/dco-l7-subthreshold.md: three attempts).
 - `dco_rfmode`: the benches simulate the project's own merge of Magic's extraction,
@@ -250,9 +260,10 @@ minutes, unless a row says):
   `fabric_duty` misses at slow with mismatch, on the schematic (bench fabric;
   docs/notes/fabric-c2c-replica-mismatch.md).
 - R3: four acquisition starts at slow with the coarse step 30 % off still break (model).
-- Third review: T1, T2, T5 to T8 are fixed, T3 in part, T4 open (docs/review.md). Fourth
-  review: U5 is fixed (bench `model`'s typ run took 25.4 of its 45 minutes); U1 to U4 and
-  U6 (three planted faults not built) are open (issues 20 and 21).
+- Third review: T1, T2, T5 to T8 are fixed, T3 and T4 built (their rows met in the run of
+  9f14f11, not yet in a green run) (docs/review.md). Fourth review: U5 is fixed; U2 built
+  and reverted (above); U1 and U3 in part on branches kept in main's history; U4 and U6
+  (three planted faults not built) are open (issues 20 and 21).
 
 ### The release run
 
