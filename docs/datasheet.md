@@ -104,7 +104,7 @@ The linearised model's shares, and which are measured through the transistor net
 | fine bank's delta-sigma | first-order, error taken as white (1/12 unit^2), Kfine from the bench | computed (the step Kfine measured) | 0.480 ps |
 | bang-bang detector's residue | its limit cycle, linearised: (pi/2 - 1) sigma_t^2 white | computed (sigma_t from the loop) | 0.218 ps |
 | reference | -150 dBc/Hz floor (-119.9 dBc/Hz at 4 GHz in band) | computed (the specification's floor) | 0.151 ps |
-| detector and replica path | `.noise` at the decision's bias point (its pins' edges meeting, the real divider chain on FB) and at refbuf's edges: 219 fs a cycle | measured | 0.073 ps |
+| detector and replica path | `.noise` at the decision's bias point (its pins' edges meeting, the real divider chain on FB) and at refbuf's edges: 219 fs a cycle (with the refbuf before T3's 2-stack; 222.9 fs with it, bench `model` at typ in the clean-clone CI run of 9f14f11, whose run ended SIGNOFF FAIL) | measured | 0.073 ps |
 | divider chain | `.noise` at nine edges from div2_ms to clk_fb: 217 fs a cycle | measured | 0.072 ps |
 | DCO | impulse sensitivity and `.noise` (benches/pn.py): -119.01 dBc/Hz at 1 MHz | measured | 0.061 ps |
 
