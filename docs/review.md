@@ -34,8 +34,8 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | L7 the oscillator is not the one specified | sub-threshold current-reuse devices, bias_cgm sets the core current | the dco bench prints each core pair's Vgs - Vth and gm/Id at its oscillating DC point, the core current and the swing at every corner (`benches/dco.py` `core_points`, table in docs/blocks/dco.md); three attempts at the specified core in docs/notes/dco-l7-subthreshold.md | open: the current-reuse PMOS sit +0.252 V (typ), +0.236 (slow), +0.291 (fast) above threshold and the core current goes 1.78 to 2.73 mA with the corner (bench dco on the extracted DCO, clean-clone CI run of 0b2dfd9, 2026-12-21; the schematic gave the same within 1 mV, run of 106bb35); AC-coupled gates below threshold do not start, and a tail from VBN falls into triode at slow (1.14 V): the stack does not fit (`L7` in signoff/pending) |
 | T1 a coarse hop across a binary carry kicks the DCO's phase by tens of ps | coarse units that switch in and out fast and alike (at most 1 ps a hop at every corner), the coarse and the fine change of a hop landing together; the dco bench hops and prints the kick; the model adds the kick to each hop | bench `dco` with hops of the extracted DCO (31 <-> 32, a one-bit pair, a hop with the fine bank's jump), own row `hop_kick`; bench `model`'s forced hops with the kicks | fixed in the circuit (issue 13, third recorded attempt): the coarse unit has its own gate driver, bits 1 to 5 in two halves a quarter RF period apart (their RF-phase parts cancel), the switch nodes at a VB from two diodes on VDD whose sink was set on the extracted cell (analog/dco.sp dco_coarse, drawn by layout/dco.tcl, SIGNOFF PASS of signoff/dco.toml); bench `dco` hops the extracted cell: hop_kick 0.78 / 0.63 / 0.62 ps at typ / slow / fast (the same in the clean-clone CI run of 0ecd37b, 2026-12-22), against 23.51 / 14.93 / 35.80 ps for the code-line-biased unit; the fine change lands ~100 to 160 ps before the coarse, carried by the model in each hop's measured kick (benches/hops.py kick_for_hop); the bank costs the loop deck ~23 % more a time point (docs/notes/dco-coarse-hop-kick.md, docs/notes/dco-hop-kick-third-drawn.md) |
 | T2 a hop across a pair not yet learned settles through gear 0 at level 0 | the lock code's neighbouring pairs learned before the lock; no hop after lock settles at gear 0's level 0; dj_pp's forced hops include a pair two codes away | model and RTL alike with cocotb cases (learning hops in the cold start, an unlearned hop after lock); bench `model`'s `dj_pp` | fixed in the logic (issue 13): before the lock flag seq hops up across the lock code's upper pair and back and down across its lower pair and back, each settled and learned (both within 0.063 unit on the model at every corner, lock 308 to 388 cycles later; LEARN_SKIP skips it, the loop bench sets it); an unlearned hop after the lock settles from gear 0's last level with HOP_STEP plus the last correction learned (rtl/seq.sv, model/loop.py; tb/test_learn.py, tests/test_model_learn.py; docs/notes/loop-learn-before-lock.md). The row is still missed: in the clean-clone CI run of 2711231 (2026-12-22) the learned neighbouring pairs give 5.0 to 7.1 ps, the pair two codes away, not learned, 7.2 to 10.5 ps, and at typ the major carry's kick (T1) 71.06 ps; the relock stretch row grew at fast (3.224 us: learning hops again, docs/notes/relock-learning-hops.md) (`shrewdclock:spec:dj_pp` in signoff/pending) |
-| T3 the detector and retiming bench misses about 6 ps of the loop's systematic skew | the retiming latch clocked through the real TSPC stages from a ck2g-like edge; the bench's nominal sample within 1 ps of the loop's locked source skew | bench `bbpd` with the real stages; `make skew_agreement` (benches/skew_agreement.py) against `loop.src_skew_locked_ps` at each corner | built (issue 14), open until a clean-clone CI run shows the comparison passing (`T3` in signoff/pending). The bench drives FB through the whole divider chain (analog/divchain.sp) from a ck2g-like edge; the comparison is `benches/skew_agreement.py`, run by `make check` after the `signoff` target: bench bbpd's nominal `offset_ps` within 1 ps of bench loop's `src_skew_locked_ps` at typ, slow and fast, read from that run's folders, failing on a missing figure (unit tests: tests/test_skew_agreement.py). refbuf is balanced against the real chain (CKR pulled down by a 2-stack like CK's; docs/notes/refbuf-matched-delay.md): nominal `sys_path_ps` -4.10 / +0.56 / -6.44 ps at typ / slow / fast (was +4.78 / +12.87 / +0.93), row `static_phase_error` met at every corner in own runs (2026-12-23). The loop at slow with this refbuf (own run, 2026-12-23) locked with `src_skew_locked_ps` +0.63 ps against the bench's nominal +1.612: 0.98 ps apart, within the 1 ps by 0.02; typ and fast were not run with this refbuf (with the former refbuf the clean-clone CI run of 980171f had them 0.08 / 0.70 / 0.09 ps apart) |
-| T4 the model-agreement figure measures where the step lands | the model's step response from the logic's own state at the step; the figure's spread over step placements printed | bench `loop`'s `step_error_pct` and `step_error_spread_pct` | built (issue 14 part B): the harness logs the logic's registers at every clk_fb edge (tb/loop_cosim.v STATE_LOG) and the model starts from them at the step (model/loop.py logic_from_state), with the run's error less its detector's decision point and its DCO's f0 set from the run's codes before the step; `step_error_spread_pct` is the figure's range over 32 placements of the step in the delta-sigma's pattern on the model alone. Slow transistor run (signoff sim of 6edcf66, 2026-12-23, its step 8 cycles after gear 2's entry): 10.1 %, spread 9.7 %; that run did not lock by its cap, so the step follows the lock again at every corner, not yet run (tests/test_loop_state_log.py, tests/test_model_start_state.py; docs/notes/loop-step-from-logic-state.md; `shrewdclock:spec:model_agreement` in signoff/pending); in the clean-clone CI run of 9f14f11 (2026-12-23) `step_error_pct` 8.3 / 4.2 / 3.8 % at typ / slow / fast (met) and `step_error_spread_pct` 20.1 / 11.5 / 8.3 % (at typ the spread reaches the limit, so the comparison says little there); that run ended SIGNOFF FAIL on the logic flow (U2's ride, reverted), so the row is not yet shown by a green run |
+| T3 the detector and retiming bench misses about 6 ps of the loop's systematic skew | the retiming latch clocked through the real TSPC stages from a ck2g-like edge; the bench's nominal sample within 1 ps of the loop's locked source skew | bench `bbpd` with the real stages; `make skew_agreement` (benches/skew_agreement.py) against `loop.src_skew_locked_ps` at each corner | fixed (issue 14): the retiming latch clocked through the real divider chain; refbuf's CKR pulled down by a 2-stack like CK's (docs/notes/refbuf-matched-delay.md); in the clean-clone CI run of 7b2e01f (2026-12-23, green) `static_phase_error` met at every corner (-10.35 .. +9.02 ps) and benches/skew_agreement.py in `make check` held bbpd's nominal offset within 0.42 / 0.98 / 0.23 ps of the loop's locked source skew at typ / slow / fast (1 ps allowed; slow's margin 0.02 ps) |
+| T4 the model-agreement figure measures where the step lands | the model's step response from the logic's own state at the step; the figure's spread over step placements printed | bench `loop`'s `step_error_pct` and `step_error_spread_pct` | fixed (issue 14): the harness logs the logic's registers at every edge and the model's step response starts from them (docs/notes/loop-step-from-logic-state.md); in the clean-clone CI run of 7b2e01f (2026-12-23, green) `step_error_pct` 8.3 / 4.2 / 3.8 % at typ / slow / fast (met) and `step_error_spread_pct` 20.1 / 11.5 / 8.3 % (at typ the spread reaches the limit, so the comparison says little there) |
 | T5 the jitter row carries the optimistic figure | the worse of the linearised model and the time-domain check; the datasheet says which shares are computed | bench `model`'s `jitter_rms_ps` | fixed (issue 14): `jitter_rms_ps` is the worse of `jitter_lin_ps` and `jitter_td_ps`: 0.9027 ps at typ, the time-domain check's (linearised 0.5612; clean-clone CI run of 980171f, 2026-12-23); the datasheet's jitter table says how each share is obtained, measured or computed |
 | T6 the results tables' status words need their legend | the table stays signoff's; README and datasheet say what "on the schematic" means there and which rows come from the model | README and datasheet beside the table | fixed (issue 14): a paragraph under each results table reads the status column and names the rows that come from the model |
 | T7 a small reference phase hit in tracking drops the lock | a long run in tracking shifts back to gear 1 with the lock and the spine held; the lock drops only on the count or a run gear 1 can't end | model and RTL alike with cocotb cases; bench `model` with reference phase steps at every corner, own row `phase_hit` | fixed in the logic (issue 13): a run of RUN_RIDE (48) on a proven lock in tracking rides through gear 0's levels with the integrator at tracking's mean, the lock flag and the spine held; the lock drops on the count, a lost reference or a run of RUN_MAX inside the ride (rtl/lock_detect.sv, rtl/seq.sv, model/loop.py; tb/test_ride.py, tests/test_model_ride.py; docs/notes/loop-ride-through.md). Not gear 1 as the review proposed: gear 1 rang on a hit of 50 ps or more (19 to 21 rides, the phase to 0.5 to 1.6 ns; attempt 1 of that note). Bench `model`'s 156 hits a corner (5 to 300 ps either way, with and without 1.5 ps jitter) held with no drop: row `phase_hit` met at every corner in the clean-clone CI run of 2711231 (2026-12-22), longest settling 144, 145 and 160 cycles at typ, slow and fast |
