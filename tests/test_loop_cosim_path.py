@@ -14,7 +14,6 @@ logic. Here, in a run folder under a folder named with capital letters:
   - cosim_arg refuses a name that case folding would change.
 Needs ngspice, Icarus and the kit (the cells' models), as the bench does.
 """
-import importlib.util
 import sys
 import time
 from pathlib import Path
@@ -25,17 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
-
-
-def _load_loop_bench():
-    """benches/loop.py under its own name (model/loop.py holds the name `loop`)."""
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-lb = _load_loop_bench()
+import loop_bench as lb  # noqa: E402  (tests/conftest.py)
 
 # a DCO probe's figures, as dco_probe returns them: only the preloads are compiled from
 # them (coarse code 40, integrator 16 units)

@@ -15,7 +15,6 @@ replaced by this test's):
     fine units, state, lock detector window and run, and lock flag at every later edge.
 Needs ngspice and Icarus (no kit: the deck has no transistor).
 """
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -28,16 +27,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import loop as loop_model  # noqa: E402
 import registers  # noqa: E402
-
-
-def _load_loop_bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-lb = _load_loop_bench()
+import loop_bench as lb  # noqa: E402  (tests/conftest.py)
 
 REGS = dict(registers.defaults(), LEARN_SKIP=1)
 AFTER_STEP_SHORT = 4     # shorter than the gap from the step to the lock: done must wait for the lock

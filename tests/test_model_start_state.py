@@ -12,7 +12,6 @@ registers logged after each clk_fb edge as tb/loop_cosim.v's harness logs them
   - a missing state log fails (a check that can't run fails).
 No simulator.
 """
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -23,16 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import loop as loop_model  # noqa: E402
-
-
-def _load_loop_bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-lb = _load_loop_bench()
+import loop_bench as lb  # noqa: E402  (tests/conftest.py)
 SEQ_OF = {state: code for code, state in loop_model.STATE_OF_SEQ.items()}
 
 # a DCO probe at slow with the extracted DCO (docs/notes/loop-step-error-extracted-slow.md:
