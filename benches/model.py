@@ -82,7 +82,11 @@ design review R3, R7, R9, R11, T1, T2, T7; second review case 2):
       cycles stays inside the range its twin run's (the same start and noise, no step)
       spans over the same cycles, widened by 1 ps and a quarter of that range either
       side, at least PHASE_HIT_TAIL cycles before the end. phase_hit_held: 1 when every
-      run held.
+      run held. The swing past the hit (U2): the largest distance by which the phase
+      error, from the step to the run's end, passes beyond its twin's range over the
+      same cycles on the far side (above it for a later reference, whose step moves the
+      phase error down; below it for an earlier one): phase_hit_overshoot_ps, the worst
+      run (row phase_hit_overshoot), and a `#` line a hit size.
  3. runs cocotb with the RTL (rtl/clkgen.sv, the whole logic; Icarus, built from
     tb/run_cocotb.py's sources() under the run folder's cocotb/) against the fitted
     model: tb/figures_clkgen.py, with tb/models.py's ClkgenEnv (a Python DCO with the
@@ -157,6 +161,7 @@ Figures (name = number; the units are in the names):
   phase_hit_settle_cycles_max   the longest settling, reference cycles
   phase_hit_run_max        the longest run of equal decisions after a step
   phase_hit_drop_min_ps    the smallest step (magnitude) of a run that did not hold
+  phase_hit_overshoot_ps   the largest swing past the no-hit twin's range on the far side (row phase_hit_overshoot)
                            (printed only when one did not)
   slips                    cycle slips over every model run
   lock_time_us, ref_loss_flag_us, freq_step_flag_us, relock_us   cocotb, microseconds
@@ -635,6 +640,17 @@ def settle_cycles(e_s, e_twin_s, k_step, tail=PHASE_HIT_TAIL, widen_s=PHASE_HIT_
     return n if k_step + n <= len(e) - tail else None
 
 
+def overshoot_s(e_s, e_twin_s, k_step, step_s):
+    """The swing past the hit (design review U2): how far the phase error e passes beyond
+    its no-hit twin's range over the cycles from the step k on the far side, 0 if never:
+        step_s > 0 (e stepped down):  max(0, max_n e_n - max_n t_n)
+        step_s < 0 (e stepped up):    max(0, min_n t_n - min_n e_n),   n = k .. end."""
+    e, t = np.asarray(e_s, float)[k_step:], np.asarray(e_twin_s, float)[k_step:]
+    if len(e) == 0 or len(t) != len(e):
+        raise ValueError("phase hit: no cycles after the step to judge its swing")
+    return max(0.0, float(e.max() - t.max()) if step_s > 0 else float(t.min() - e.min()))
+
+
 def phase_hit_run(dco, int0_lsb, flips_s, step_s, jitter_s, seed, regs=None, logic=loop.Logic):
     """One phase-hit run: the start drawn from `seed` (the lock frequency anywhere across a
     fine unit of the preload, the re-phase residue within +-PHASE_HIT_RESIDUE_S), lock from
@@ -659,7 +675,7 @@ def phase_hit_run(dco, int0_lsb, flips_s, step_s, jitter_s, seed, regs=None, log
     held = bool(lock[k_rise:].all() and not out["lost"][k_rise:].any())
     settle = settle_cycles(out["e_s"], twin["e_s"], k)
     return out, dict(step_s=step_s, jitter_s=jitter_s, seed=seed, df_hz=df, e0_s=e0, delay=delay, held=held,
-                     settle=settle, run=loop.longest_run(out["d"][k:]), hops=int(out["hops"][-1] - out["hops"][k]),
+                     settle=settle, overshoot_s=overshoot_s(out["e_s"], twin["e_s"], k, step_s), run=loop.longest_run(out["d"][k:]), hops=int(out["hops"][-1] - out["hops"][k]),
                      slips=out["slips"])
 
 
@@ -677,7 +693,8 @@ def phase_hit_figures(runs):
     fig = dict(phase_hit_runs=len(runs), phase_hit_held=int(not bad), phase_hit_dropped=len(bad),
                phase_hit_unsettled=sum(r["settle"] is None for r in runs),
                phase_hit_settle_cycles_max=max(settled) if settled else -1,
-               phase_hit_run_max=max(r["run"] for r in runs))
+               phase_hit_run_max=max(r["run"] for r in runs),
+               phase_hit_overshoot_ps=max(r["overshoot_s"] for r in runs) * 1e12)
     if bad:
         fig["phase_hit_drop_min_ps"] = min(abs(r["step_s"]) for r in bad) * 1e12
     return fig
@@ -956,11 +973,13 @@ def print_phase_hits(hits, fig):
             held = sum(r["held"] and r["settle"] is not None for r in rs)
             st = [r["settle"] for r in rs if r["settle"] is not None]
             print(f"# phase hit {sign * ps:+d} ps: held {held}/{len(rs)}, longest run {max(r['run'] for r in rs)}, "
-                  f"settled in at most {max(st) if st else '-'} cycles"
+                  f"settled in at most {max(st) if st else '-'} cycles, "
+                  f"swing past the twin at most {max(r['overshoot_s'] for r in rs) * 1e12:.2f} ps"
                   + (f" ({len(rs) - len(st)} not settled)" if len(st) < len(rs) else ""), file=sys.stderr)
     for k in ("phase_hit_runs", "phase_hit_held", "phase_hit_dropped", "phase_hit_unsettled",
               "phase_hit_settle_cycles_max", "phase_hit_run_max"):
         print(f"{k} = {fig[k]}")
+    print(f"phase_hit_overshoot_ps = {fig['phase_hit_overshoot_ps']:.3f}")
     if "phase_hit_drop_min_ps" in fig:
         print(f"phase_hit_drop_min_ps = {fig['phase_hit_drop_min_ps']:.1f}")
     print(f"# phase hits: longest settling {fig['phase_hit_settle_cycles_max'] * T_REF_S * 1e6:.2f} us",

@@ -66,23 +66,28 @@ Lock (rtl/lock_detect.sv): in gear 2, windows of LOCK_WIN cycles whose UP count 
 within LOCK_WIN/2 +- LOCK_WIN/4 and with no run of RUN_LOCK; lock after LOCK_GOOD good
 windows in a row; a run of RUN_MAX drops lock and re-phases.
 
-Ride-through (design review T7; rtl/lock_detect.sv, rtl/seq.sv, rtl/loop_filter.sv): a
+Ride-through (design review T7, U2; rtl/lock_detect.sv, rtl/seq.sv, rtl/loop_filter.sv): a
 run of RUN_RIDE while locked, with a good window since the lock rose (a proven lock),
 starts a ride (RIDE) instead of waiting for RUN_MAX:
 
     I       = A >> AVG_LOG2      on the edge into RIDE (a repeated ride, with no good
                                  window since the last: I kept)
     A_k+1   = A_k + I_k - A_k / 2^AVG_LOG2 in gear 2, else I_k+1 2^AVG_LOG2   tracking's mean
-    RIDE    = gear 0's levels (KP0 >> level digital proportional, 8 to 1 units) with the
-              integral step 0 and no centring, lock flag held, run monitor blanked;
-              back to gear 2 after the last level on gear 0's shift rule
+    RIDE    = gear 0's levels from the last (KP0 >> G0_STEPS, 1 unit) with the integral
+              step 0 and no centring, lock flag held, run monitor blanked; while the ride's
+              run goes on, at its lengths RIDE_ESC, RIDE_ESC + 16, ... the level steps
+              down (the gain doubles), to level 0; back to gear 2 after the last level on
+              gear 0's shift rule (its G0_MAX timeout waits while a run of RUN_RIDE goes on)
 
 A phase hit moved no frequency, so the integrator goes back to tracking's mean (the run
-had moved it) and the proportional alone pulls the phase back; a frequency step within
-tracking's reach takes several rides, the later ones keeping the integrator tracking's
-integral has moved. The ride's run still counts: a run of RUN_MAX in it (a hit beyond
-1.2 to 2 ns by corner, or a frequency error the proportional can't hold) drops the lock; a lock
-not yet proven does not ride and falls at a run of RUN_MAX, as before.
+had moved it) and the proportional alone pulls the phase back. It starts at the last level
+because a run of RUN_RIDE leaves a small hit a few ps (U2: level 0's 8 units swung a +10 ps
+hit 47 ps peak-to-peak); a run that goes on RIDE_ESC cycles (about 300 ps of hit at one
+unit) doubles the gain every 16 cycles. A frequency step within tracking's reach takes
+several rides, the later ones keeping the integrator tracking's integral has moved. The
+ride's run still counts: a run of RIDE_RUN_MAX in it (a hit beyond about 1.4 ns, or a
+frequency error the proportional can't hold) drops the lock; a lock not yet proven does
+not ride and falls at a run of RUN_MAX, as before.
 
 The lock's phase criteria (above) are the part of the lock rule the model has. The count criterion (LOCK_RULE bit 1) is the
 monitor's, which the model has not: the lock also needs the clk_fb count since gear 1
@@ -114,6 +119,9 @@ SETTLING = (HOP0, HOP, RIDE)   # lock flag held, run monitor blanked (seq's ld_h
 LEARN_PAIRS = 4            # learned hop steps kept: the most recent pairs (rtl/loop_filter.sv)
 LEARN_MARGIN = 2 * ONE     # a learning hop is taken only if the integrator lands this far inside the range
 AVG_LOG2 = 7               # tracking's mean integrator: a first-order average over 2^7 cycles (T7)
+RIDE_ESC = 160             # a ride's run this long steps its level down (rtl/lock_detect.sv RIDE_ESC) ...
+RIDE_ESC_EVERY = 16        # ... and again every 16 cycles of the same run
+RIDE_RUN_MAX = 255         # a ride's run this long drops the lock (the run count's end)
 UNKNOWN_FROM_LAST = True   # an unlearned pair's step: HOP_STEP with the last correction learned
 HOP0_FROM = "issue13"      # "zero": every unlearned hop from level 0, as before issue 13 (comparisons by hand)
 
@@ -293,7 +301,10 @@ class Logic:
             self.lock_set_q = True
 
     def _g_limits(self):
-        if self.state in (G0, HOP0, RIDE):
+        if self.state == RIDE:
+            # a ride's G0_MAX timeout waits while its run goes on (a large hit not yet crossed)
+            return self.r["G0_MIN"], (self.r["G0_MAX"] if self.lrun < self.r["RUN_RIDE"] else float("inf"))
+        if self.state in (G0, HOP0):
             return self.r["G0_MIN"], self.r["G0_MAX"]
         return self.r["G1_MIN"], self.r["G1_MAX"]
 
@@ -322,6 +333,10 @@ class Logic:
                     self.level += 1           # gear 0's next step: half the gains
                 else:
                     nxt = {G0: G1, G1: G2, HOP0: HOP, HOP: G2, RIDE: G2}[self.state]
+        # a ride's run that goes on (lock_detect's run from the last edge) doubles the gain
+        # from the next edge (seq's level register; this edge's proportional keeps the level)
+        esc = (self.state == RIDE and not shift and self.level > 0 and self.lrun >= RIDE_ESC
+               and (self.lrun - RIDE_ESC) % RIDE_ESC_EVERY == 0)
         # --- loop_filter: integrator, hop, or the window's mean at a shift
         hop = False
         # a ride-through starts this edge (seq): the integrator goes back to where it was
@@ -361,6 +376,7 @@ class Logic:
         else:
             integ = self.integ
         prop = (r["KP0"] >> self.level) * u if (gear == 0 and not shift) else 0
+        self.level -= esc
         self.fine, self.acc = self._units(integ, self.acc, prop)
         # the integrator's mean in tracking, first order, 2^AVG_LOG2 cycles (set to the
         # integrator in every other state, so it starts from each gear 2's first value)
@@ -440,12 +456,12 @@ class Logic:
                     self.rarm = False                # a good window while locked: the next long run may ride
         elif self.state == RIDE:
             # windows blanked, lock kept; the run counts from the ride's start and a
-            # run of RUN_MAX that the ride does not end drops the lock
+            # run of RIDE_RUN_MAX that the ride does not end drops the lock
             self.lwin = self.lups = self.lgood = 0
             self.lspoil = False
             self.lrun = self.lrun + 1 if (self.lrun and u == self.llast) else 1
             self.llast = u
-            if self.lrun >= r["RUN_MAX"]:
+            if self.lrun >= RIDE_RUN_MAX:
                 self.lock, self.lost, self.lrun = False, True, 0
         elif self.state in (HOP0, HOP):
             self.lwin = self.lups = self.lgood = self.lrun = 0
@@ -478,8 +494,10 @@ class Logic:
         elif nxt != self.state:
             if shift:
                 self.shifts.append((self.k, self.state, nxt))
-            if nxt in (G0, RIDE):
+            if nxt == G0:
                 self.level = 0
+            elif nxt == RIDE:
+                self.level = r["G0_STEPS"]   # U2: a run of RUN_RIDE leaves a few ps: the last level first
             elif nxt == HOP0:
                 self.level = HOP0_LEVEL(r, lock_prev)
                 self.hop0_log.append((self.k, self.state, self.level))

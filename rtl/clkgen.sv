@@ -90,6 +90,8 @@ module clkgen #(
   logic        lost;          // lock_detect lost lock
   logic        ride;          // lock_detect: a run of RUN_RIDE while locked (T7)
   logic        ride_keep;     // lock_detect: with ride, a repeated ride keeps the integrator
+  logic        ride_esc;      // lock_detect: the ride's run is long: double its gain
+  logic        ride_long;     // lock_detect: the ride's run is RUN_RIDE or more
   logic        ld_ready;      // lock_detect: a window would raise the lock (learning first)
   logic        lock_en;       // seq: the lock may rise
   logic        lock_set;      // seq: raise the lock now
@@ -221,6 +223,8 @@ module clkgen #(
     .hop_known         (hop_known),
     .lost              (lost),
     .ride              (ride),
+    .ride_esc          (ride_esc),
+    .ride_long         (ride_long),
     .ready             (ld_ready),
     .lock              (lock),
     .can_up            (can_up),
@@ -341,6 +345,8 @@ module clkgen #(
     .lost          (lost),
     .ride          (ride),
     .ride_keep     (ride_keep),
+    .ride_esc      (ride_esc),
+    .ride_long     (ride_long),
     .ready         (ld_ready),
     .longest_run   (longest_run)
   );

@@ -22,19 +22,17 @@
 //   gate opened at a wrong frequency: R12, R1, docs/notes/lock-false-no-band.md.)
 //   LOCK_RULE = 1: phase criteria alone; 3: both (the default); 2: the count
 //   alone (lock once a whole window is counted and in its limits).
-// Ride-through (T7): in gear 2 with the lock flag high, a run reaching RUN_RIDE
-// (below RUN_MAX) pulses ride instead: seq rides it through (RIDE: gear 0's
-// digital proportional with the integrator held, lock kept) and the run counts
-// again from 0. Only a proven lock rides: ride_arm is high while the lock is
-// low and from its rise until a good window closes with the lock high; a lock
-// not yet proven falls at a run of RUN_MAX as before (a lock raised before the
-// loop settled; the loop bench's step 8 cycles after the lock). A
-// frequency step within the tracking loop's reach may take several rides: a
-// ride that follows another with no good window between (ride_rep) pulses
-// ride_keep with ride, and loop_filter then keeps the integrator that tracking's
-// integral has been moving to the new frequency, instead of tracking's mean. In the ride (ride_mode, with hold) the windows are blanked and
-// the lock kept, but the run still counts: a run of RUN_MAX that the ride can't
-// end, or a whole count window outside its limits, drops the lock (lost).
+// Ride-through (T7, U2): in gear 2 with the lock flag high, a run reaching
+// RUN_RIDE (below RUN_MAX) pulses ride instead: seq rides it through (RIDE) and the
+// run counts again from 0. Only a proven lock rides: ride_arm is high while the
+// lock is low and from its rise until a good window closes with the lock high. A
+// ride that follows another with no good window between (ride_rep, a frequency
+// step) pulses ride_keep with ride: loop_filter keeps the integrator. In the ride
+// (ride_mode, with hold) the windows are blanked and the lock kept, but the run
+// still counts: ride_esc marks its lengths RIDE_ESC, RIDE_ESC + 16, ... (seq
+// doubles the ride's gain), ride_long a run of RUN_RIDE or more (seq's timeout
+// waits), and a run of RIDE_RUN_MAX, or a whole count window
+// outside its limits, drops the lock (lost).
 // Learning before the lock (seq, issue 13 item 6): the lock rises on a good
 // window only while lock_en is high; else the window pulses ready and seq hops
 // to learn a neighbouring pair, or, with nothing (more) to learn, pulses
@@ -62,7 +60,7 @@ module lock_detect (
   input  logic [3:0] cfg_lock_good,  // good windows in a row for lock (default 1)
   input  logic [7:0] cfg_run_lock,   // a run this long spoils a window (default 24)
   input  logic [7:0] cfg_run_max,    // a run this long drops lock (default 96)
-  input  logic [7:0] cfg_run_ride,   // a run this long while locked rides through (default 48)
+  input  logic [7:0] cfg_run_ride,   // a run this long while locked rides through (default 34)
   input  logic       lock_en,        // seq: the lock may rise on a good window (learning done)
   input  logic       lock_set,       // seq: raise the lock now (nothing more to learn)
   output logic       lock,           // lock flag
@@ -70,8 +68,13 @@ module lock_detect (
   output logic       ride,           // one-cycle pulse: a run of RUN_RIDE while locked in gear 2
   output logic       ride_keep,      // with ride: another ride ran since the last good window
   output logic       ready,          // one-cycle pulse: a window would have raised the lock (lock_en low)
+  output logic       ride_esc,       // in a ride: its run is RIDE_ESC, RIDE_ESC + 16, ... long (seq doubles the gain)
+  output logic       ride_long,      // in a ride: its run is RUN_RIDE long or more (seq's timeout waits)
   output logic [7:0] longest_run     // longest run of equal decisions since gear 2 was entered
 );
+
+  localparam logic [7:0] RIDE_ESC     = 8'd160;  // a ride's run this long: ~300 ps of hit at one unit a cycle
+  localparam logic [7:0] RIDE_RUN_MAX = 8'd255;  // a ride's run this long drops the lock (the count's end)
 
   logic [7:0] win_cnt;    // cycles done in the current window
   logic [7:0] ups;        // UP decisions in the current window
@@ -102,6 +105,8 @@ module lock_detect (
   // continuous assignments (not always_comb) for the bit selects: Icarus keeps exact sensitivities
   assign rule_phase = cfg_lock_rule[0];
   assign rule_count = cfg_lock_rule[1];
+  assign ride_esc   = (run >= RIDE_ESC) && (run[3:0] == 4'd0);   // RIDE_ESC is a multiple of 16
+  assign ride_long  = (run >= cfg_run_ride);
 
   always_comb begin
     run_d     = (run != 8'd0 && upd_q == last) ? ((run == 8'hff) ? run : run + 8'd1) : 8'd1;
@@ -111,7 +116,7 @@ module lock_detect (
     ups_lo    = (cfg_lock_win >> 1) - (cfg_lock_win >> 2);
     ups_hi    = (cfg_lock_win >> 1) + (cfg_lock_win >> 2);
     good      = !spoiled_d && ups_d >= ups_lo && ups_d <= ups_hi;
-    run_bad   = rule_phase && (run_d >= cfg_run_max);
+    run_bad   = rule_phase && (run_d >= ((hold && ride_mode) ? RIDE_RUN_MAX : cfg_run_max));
     count_bad = rule_count && cnt_full && !freq_ok;
     // rule 3: the whole count when it is in, else the window so far (at least a
     // slice); rule 2: the whole count alone must pass
@@ -186,7 +191,7 @@ module lock_detect (
         end
       end
     end else if (hold && ride_mode) begin
-      // ride: windows blanked, lock kept; a run of RUN_MAX or a bad count drops it
+      // ride: windows blanked, lock kept; a run of RIDE_RUN_MAX or a bad count drops it
       ride      <= 1'b0;
       ride_keep <= 1'b0;
       ready     <= 1'b0;

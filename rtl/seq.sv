@@ -31,15 +31,16 @@
 // rule; else HOP0 first, gear 0's levels from level 0 with no centring (its
 // digital proportional takes the step's error, up to +-8 units), then HOP. The
 // shift from HOP to G2 has loop_filter learn the pair's step (learn).
-// Ride-through (T7): in G2 a run of RUN_RIDE while locked (lock_detect's ride)
-// goes to RIDE: gear 0's levels from level 0 (its digital proportional takes
-// the phase hit, KP0 >> level) with the integrator held (loop_filter's ride)
-// and no centring, the lock flag held and the run monitor blanked (ld_hold),
-// back to G2 after gear 0's last level on its shift rule. On the edge into
-// RIDE (ride_go) loop_filter sets the integrator to tracking's mean (before the
-// run moved it): a phase hit moved no frequency. lock_detect still counts the
-// ride's run (ld_ride): a run of RUN_MAX that the ride can't end, or a count
-// outside its window, drops the lock (lost) and re-phases.
+// Ride-through (T7, U2): in G2 a run of RUN_RIDE while locked (lock_detect's ride)
+// goes to RIDE: gear 0's levels from the last (KP0 >> G0_STEPS: a run of RUN_RIDE
+// leaves a small hit a few ps) with the integrator held (loop_filter's ride) and no
+// centring, the lock flag held and the run monitor blanked (ld_hold); while the
+// ride's run goes on (lock_detect's ride_esc) the level steps down, doubling the
+// gain; back to G2 after gear 0's last level on its shift rule (its G0_MAX
+// timeout waits while a run of RUN_RIDE goes on: a large hit not yet crossed). On the edge into RIDE (ride_go) loop_filter sets the integrator to
+// tracking's mean (before the run moved it): a phase hit moved no frequency.
+// lock_detect still counts the ride's run (ld_ride): a run it can't end, or a
+// count outside its window, drops the lock (lost) and re-phases.
 // Learning hops before the lock (issue 13 item 6, review T2): in G2, while the
 // lock is not yet allowed (lock_en low), each window that would raise it
 // (lock_detect's ready: the loop has settled at this code) takes the next step:
@@ -98,6 +99,8 @@ module seq (
   input  logic        hop_known,         // with hop: the hop's step was learned
   input  logic        lost,              // lock_detect: loss of lock in gear 2 or a ride
   input  logic        ride,              // lock_detect: a run of RUN_RIDE while locked in gear 2
+  input  logic        ride_esc,          // lock_detect: the ride's run is RIDE_ESC, +16, ... long
+  input  logic        ride_long,         // lock_detect: the ride's run is RUN_RIDE long or more
   input  logic        ready,             // lock_detect: a window would raise the lock (lock_en low)
   input  logic        lock,              // lock_detect: the lock flag
   input  logic        can_up,            // loop_filter: a learning hop up is needed and lands inside
@@ -168,7 +171,8 @@ module seq (
     g_ready   = 1'b0;
     g_timeout = 1'b0;
     case (state)
-      S_G0, S_HOP0, S_RIDE: begin g_ready = (cnt >= cfg_g0_min); g_timeout = (cnt >= cfg_g0_max); end
+      S_G0, S_HOP0: begin g_ready = (cnt >= cfg_g0_min); g_timeout = (cnt >= cfg_g0_max); end
+      S_RIDE:       begin g_ready = (cnt >= cfg_g0_min); g_timeout = (cnt >= cfg_g0_max) && !ride_long; end
       S_G1, S_HOP:  begin g_ready = (cnt >= cfg_g1_min); g_timeout = (cnt >= cfg_g1_max); end
       default:      ;
     endcase
@@ -298,7 +302,9 @@ module seq (
                         || (state_d == S_ST))
                       || (state == S_G0 && state_d == S_G1);   // the pull-in left out
       open_ack     <= (state_d == S_ST);
-      if (state == S_G2 && state_d == S_HOP0)
+      if (state == S_G2 && state_d == S_RIDE)
+        level <= cfg_g0_steps;          // U2: a run of RUN_RIDE leaves a few ps: the last level first
+      else if (state == S_G2 && state_d == S_HOP0)
         // an unlearned hop settles from gear 0's last level after the lock (T2), from the
         // one before it before the lock (the learning hops)
         level <= lock ? cfg_g0_steps : ((cfg_g0_steps == 2'd0) ? 2'd0 : cfg_g0_steps - 2'd1);
@@ -306,6 +312,8 @@ module seq (
         level <= 2'd0;
       else if ((state == S_G0 || state == S_HOP0 || state == S_RIDE) && shift && level != cfg_g0_steps)
         level <= level + 2'd1;          // gear 0's next level: half the gains
+      else if (state == S_RIDE && ride_esc && level != 2'd0)
+        level <= level - 2'd1;          // the ride's run goes on: double the gain
       case (state_d)
         S_G0, S_HOP0, S_RIDE: begin gear <= 2'd0; acq <= 1'b1; trk <= 1'b1; end
         S_G1, S_HOP:  begin gear <= 2'd1; acq <= 1'b1; trk <= 1'b1; end

@@ -12,8 +12,8 @@ test_integral_latency   R9: UPD is captured on clk_fb's falling edge and the
 test_lock_and_loss      lock rises in gear 2 with alternating decisions, holds
                         through runs shorter than RUN_MAX (the lock just risen:
                         no ride yet); once proven by a good window, a run of
-                        RUN_RIDE rides (seq's RIDE, lock held: T7) and a run of
-                        RUN_MAX in the ride drops the lock; the loop re-acquires (re-phase, gears 0, 1, 2)
+                        RUN_RIDE rides (seq's RIDE, lock held: T7) and a ride's
+                        run of 255 drops the lock; the loop re-acquires (re-phase, gears 0, 1, 2)
                         and relocks; spine_en follows lock and its override (R12),
                         the override written through APB while running.
 test_coarse_hop         fine overflow hops C by +-1 and moves the integrator by
@@ -186,7 +186,7 @@ async def drive_alternating(dut, cycles, first=0):
 
 @cocotb.test()
 async def test_lock_and_loss(dut):
-    """Lock rises with alternating UPD in gear 2; falls at a run of RUN_MAX; relock from kept codes."""
+    """Lock rises with alternating UPD in gear 2; falls at a run of RUN_MAX, or of 255 in a ride; relock from kept codes."""
     regs = await start(dut)
     win, good, run_max = regs["LOCK_WIN"], regs["LOCK_GOOD"], regs["RUN_MAX"]
     assert val(dut.gear) == GEAR_PARK and val(dut.acq) == 0 and val(dut.trk) == 0
@@ -240,11 +240,12 @@ async def test_lock_and_loss(dut):
     assert last == 0 and val(dut.lock) == 1
     upd = 0
     # the lock is proven now (a good window since its rise): a run of RUN_RIDE rides (T7:
-    # seq's RIDE, lock and spine held), and a run of RUN_MAX in the ride drops the lock
-    run_ride = regs["RUN_RIDE"]
+    # seq's RIDE, lock and spine held), and a ride's run of 255 (lock_detect's RIDE_RUN_MAX,
+    # U2: the ride's gain grows with its run) drops the lock
+    run_ride, ride_run_max = regs["RUN_RIDE"], 255
     dut.upd.value = 1
     t_ride = t_loss = None
-    for k in range(run_ride + run_max + 16):
+    for k in range(run_ride + ride_run_max + 16):
         await after_rise(dut)
         if t_ride is None and val(dut.u_seq.state_q) == S_RIDE:
             t_ride = k + 1
@@ -253,8 +254,8 @@ async def test_lock_and_loss(dut):
             t_loss = k + 1
             break
     assert t_ride is not None and run_ride <= t_ride <= run_ride + 3, f"ride {t_ride} cycles into the run"
-    assert t_loss is not None, "lock held through a run of RUN_MAX in the ride"
-    assert run_max - 3 <= t_loss - t_ride <= run_max + 3, f"lock fell {t_loss - t_ride} cycles into the ride"
+    assert t_loss is not None, "lock held through a ride's run of 255"
+    assert ride_run_max - 3 <= t_loss - t_ride <= ride_run_max + 3, f"lock fell {t_loss - t_ride} cycles into the ride"
     assert val(dut.spine_en) == 0, "spine gate open after loss of lock"
     longest = val(dut.longest_run)
     dut._log.info("ride %d cycles into a run, lock fell %d cycles into the ride; longest_run = %d",
@@ -284,7 +285,7 @@ async def test_lock_and_loss(dut):
         await after_rise(dut)
     assert val(dut.lock) == 1 and val(dut.spine_en) == 1
     dut.upd.value = 1
-    for _ in range(run_ride + run_max + 16):   # a ride first if the lock is proven by now
+    for _ in range(run_ride + ride_run_max + 16):   # a ride first if the lock is proven by now
         await after_rise(dut)
     assert val(dut.lock) == 0 and val(dut.spine_en) == 1, "override did not hold the spine gate open"
 

@@ -2,10 +2,11 @@
 whole logic (clkgen) closed around the loop (tb/models.py, ClkgenEnv).
 
 A reference phase hit while locked gives a long run of equal decisions in gear 2. A
-run of RUN_RIDE (48) while locked starts a ride (seq's RIDE, state 15): gear 0's
-levels with the integrator held at tracking's mean, the lock flag held and the run
-monitor blanked; back to gear 2 on gear 0's shift rule. The lock drops only on the
-frequency count or on a run of RUN_MAX that the ride can't end.
+run of RUN_RIDE (34) while locked starts a ride (seq's RIDE, state 15): gear 0's
+levels from the last (U2), doubling the gain while the ride's run goes on, with the
+integrator held at tracking's mean, the lock flag held and the run monitor blanked; back
+to gear 2 on gear 0's shift rule. The lock drops only on the frequency count or on a
+ride's run of 255 that the ride can't end.
 
 test_phase_hit_rides_through     a reference phase step of +-25 ps and +-300 ps in
                                  tracking: a ride, lock and spine_en held at every edge,
@@ -17,8 +18,8 @@ test_phase_hit_against_model     the logic closed around the model's DCO and det
                                  (model/loop.py, the typical corner's measured steps)
                                  with the model's Logic beside it on the same decisions:
                                  locked from the preload, a reference phase step of
-                                 +-300 ps (one ride) or a 1 MHz DCO step (several: the
-                                 later ones keep the integrator); C, F, the integrator,
+                                 +-300 ps (one ride) or a 1 MHz DCO step (one ride or
+                                 more); C, F, the integrator,
                                  the gear and the lock flag equal the model's at every
                                  clk_fb edge, the rides are the same and the lock holds.
 test_freq_step_flagged           a 1 % DCO step either way (runs of ~50 on the wrapped
@@ -93,7 +94,10 @@ async def test_phase_hit_rides_through(dut, step_ps):
 @cocotb.parametrize(hit=[(300.0, 0.0), (-300.0, 0.0), (0.0, 1e6)])
 async def test_phase_hit_against_model(dut, hit):
     """The ride in the logic and in the model, edge by edge: a phase hit of step_ps (one
-    ride) or a DCO step of step_hz (several rides, the later ones keep the integrator)."""
+    ride) or a DCO step of step_hz (one ride or more; a later one keeps the integrator).
+    Since the ride starts at gear 0's last level (U2), its unit of proportional with the
+    acquisition half holds a 1 MHz step, and one ride may follow it where level 0's
+    eight units took several."""
     step_ps, step_hz = hit
     st = design.CORNER_STEPS["typ"]
     kf = st["kfine_hz"]
@@ -125,8 +129,6 @@ async def test_phase_hit_against_model(dut, hit):
     assert hit_at is not None and entries == lg.rides >= 1, f"rides: logic {entries}, model {lg.rides}"
     if step_ps:
         assert entries == 1
-    else:
-        assert entries > 1
     assert val(dut.gear) == 2 and val(dut.lock)
     dut._log.info("phase step %+.0f ps, DCO step %+.1f MHz at edge %d (lock at %d): %d rides, %d edges in them, "
                   "model and logic equal at each of 2000 edges", step_ps, step_hz * 1e-6, hit_at, lock_at,

@@ -80,10 +80,10 @@ def test_settle_needs_cycles_after_the_step():
 
 
 def test_figures_held_only_when_every_run_held_and_settled():
-    ok = dict(step_s=10e-12, held=True, settle=80, run=40)
-    assert bench.phase_hit_figures([ok, dict(ok, settle=120)]) == dict(
+    ok = dict(step_s=10e-12, held=True, settle=80, run=40, overshoot_s=1e-12)
+    assert bench.phase_hit_figures([ok, dict(ok, settle=120, overshoot_s=2.5e-12)]) == dict(
         phase_hit_runs=2, phase_hit_held=1, phase_hit_dropped=0, phase_hit_unsettled=0,
-        phase_hit_settle_cycles_max=120, phase_hit_run_max=40)
+        phase_hit_settle_cycles_max=120, phase_hit_run_max=40, phase_hit_overshoot_ps=pytest.approx(2.5))
     fig = bench.phase_hit_figures([ok, dict(ok, step_s=-25e-12, held=False, run=97),
                                    dict(ok, step_s=300e-12, settle=None)])
     assert (fig["phase_hit_held"], fig["phase_hit_dropped"], fig["phase_hit_unsettled"]) == (0, 2, 1)
@@ -96,3 +96,24 @@ def test_a_small_hit_rides_through():
     int0 = int(round(16 * loop.ONE))
     _, r = bench.phase_hit_run(DCO, int0, (0.0, 0.0), 5e-12, 0.0, seed=11)
     assert r["held"] and r["settle"] is not None
+
+
+def test_overshoot_is_the_swing_past_the_twin_on_the_far_side():
+    """A later reference steps e down by 20 ps: only a rise above the twin's top counts
+    (here 3 ps above its 1 ps); the same trace mirrored for an earlier reference."""
+    k, n = 10, 60
+    twin = np.where(np.arange(n) % 2, 1e-12, -1e-12)
+    e = twin.copy()
+    e[k:] -= 20e-12 * np.exp(-np.arange(n - k) / 5.0)
+    e[k + 30] = 4e-12
+    assert bench.overshoot_s(e, twin, k, 20e-12) == pytest.approx(3e-12)
+    assert bench.overshoot_s(-e, -twin, k, -20e-12) == pytest.approx(3e-12)
+    assert bench.overshoot_s(twin, twin, k, 20e-12) == 0.0
+
+
+def test_a_small_hit_does_not_swing_past_its_twin():
+    """U2: a +10 ps hit on the test DCO, no noise: the ride (from gear 0's last level)
+    keeps the swing past the no-hit twin within the row's 6 ps."""
+    int0 = int(round(16 * loop.ONE))
+    _, r = bench.phase_hit_run(DCO, int0, (0.0, 0.0), 10e-12, 0.0, seed=11)
+    assert r["held"] and r["overshoot_s"] < 6e-12, r

@@ -193,9 +193,9 @@ slices at their aim. The window starts again at each re-phase and when gear 1 be
 so gear 0's pull-in is left out of it, and ref/4 is taken on clk_fb's falling edge, half
 a cycle from the locked edge, so that at lock the count is exact
 (docs/notes/lock-partial-count-slow.md). A whole count outside its window, or
-a run of RUN_MAX = 96 (on a lock with no good window since it rose, or inside a ride),
-drops the lock and starts a re-phase; on a proven lock a run of RUN_RIDE = 48 rides
-through in gear 0's levels with the lock held (operating modes, "reference phase hit"). CLK_VALID (STATUS bit 14)
+a run of RUN_MAX = 96 (on a lock with no good window since it rose), or of 255 inside
+a ride, drops the lock and starts a re-phase; on a proven lock a run of RUN_RIDE = 34
+rides through in gear 0's levels from the last, with the lock held (operating modes, "reference phase hit"). CLK_VALID (STATUS bit 14)
 = lock and a whole count within its window. No band in reach (STATUS.NO_BAND, FLAGS.NO_BAND):
 the loop parks at the end code with lock low and the spine gate closed, SEQ_STATE 14
 (NOBAND), until en falls and rises again (docs/notes/lock-false-no-band.md).
@@ -213,7 +213,7 @@ the loop parks at the end code with lock low and the spine gate closed, SEQ_STAT
 | manual band | MAN_BAND = 1: the band search gives MAN_C at once | cocotb `test_band_search.test_manual_band` |
 | no band in reach | the band search parks at the nearer end code and sets STATUS.NO_BAND and FLAGS.NO_BAND; the sequencer parks (SEQ_STATE 14): no re-phase, lock, spine gate and clock-valid held low until en falls and rises again (or the watchdog resets the core); before the count's whole window is in, the lock also needs the running count within its limits | cocotb `test_clkgen.test_no_band_no_lock`, `test_clkgen.test_far_dco_count_blocks_lock`, `test_band_search.test_no_band_slow`/`_fast` |
 | hop in tracking | fine overflow: the coarse code hops by one and the integrator moves by the pair's learned step (HOP_STEP plus the last correction learned until the pair is learned); an unlearned pair settles from gear 0's last level (1 unit), a learned one in gear 1, both with the lock flag held and the run monitor blanked; the pair's step is learned at the return to tracking (a table of the 4 most recent pairs) | cocotb `test_hop`, `test_learn`; pytest `tests/test_model_hop.py`, `tests/test_model_learn.py` |
-| reference phase hit | a run of RUN_RIDE = 48 equal decisions on a proven lock in tracking (a good window since the lock rose) rides through: gear 0's levels with the integrator at tracking's mean, lock flag and spine held, no re-phase (SEQ_STATE 15); the lock drops on the count, a lost reference, or a run of RUN_MAX inside the ride (a hit beyond about 1.2 ns at slow) | cocotb `test_ride`; pytest `tests/test_model_ride.py`; bench `model`'s row `phase_hit` |
+| reference phase hit | a run of RUN_RIDE = 34 equal decisions on a proven lock in tracking (a good window since the lock rose) rides through: gear 0's levels from the last (1 unit of proportional: a run of 34 leaves a small hit a few ps), the gain doubled every 16 cycles once the ride's run reaches 160 (about 300 ps of hit), with the integrator at tracking's mean, lock flag and spine held, no re-phase (SEQ_STATE 15); the lock drops on the count, a lost reference, or a ride's run of 255 (a hit beyond about 1.4 ns) | cocotb `test_ride`; pytest `tests/test_model_ride.py`; bench `model`'s rows `phase_hit` and `phase_hit_overshoot` |
 
 ## Not signed off
 

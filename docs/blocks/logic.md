@@ -340,7 +340,7 @@ the package's default.
 | 0x148 | RPH_HOLD [loop] | 4 | 2 | 1 to 15 | reference cycles RPH holds the divider chain |
 | 0x14C | SPINE_FORCE [loop] | 1 | 0 | 0 to 1 | 1: spine gate open regardless of lock |
 | 0x150 | SHIFT_WIN1_LOG2 [loop] | 3 | 4 | 2 to 4 | gear 1's windows of 2^N cycles (longer: its mean sets tracking's start within the 100 kHz step) |
-| 0x154 | RUN_RIDE [loop] | 8 | 48 | 2 to 255 | a run of equal decisions this long on a proven lock in tracking rides through (T7: gear 0's levels, the integrator at tracking's mean, lock and spine held; a run of RUN_MAX in the ride drops the lock); a lock with no good window since its rise does not ride; at or above RUN_MAX no ride (docs/notes/loop-ride-through.md) |
+| 0x154 | RUN_RIDE [loop] | 8 | 34 | 2 to 255 | a run of equal decisions this long on a proven lock in tracking rides through (T7, U2: gear 0's levels from the last, the gain doubled every 16 cycles from a ride's run of 160, the integrator at tracking's mean, lock and spine held; a ride's run of 255 drops the lock); a lock with no good window since its rise does not ride; at or above RUN_MAX no ride (docs/notes/loop-ride-through.md, docs/notes/phase-hit-ride-swing.md) |
 | 0x180 | PRELOAD [regs] | 1 | 0 | 0 to 1 | 1: start from PRE_C, PRE_INT, PRE_FRAC and skip the band search |
 | 0x184 | PRE_C [regs] | 6 | 32 | 0 to 63 | preload coarse code |
 | 0x188 | PRE_INT [regs] | 16 | 16384 | 0 to 32768 | preload integrator, fine units x 2^10 (0 to 32.0 units) |
