@@ -49,6 +49,13 @@ proportional with acquisition's analog half), where level 0 took several; the
 logic-against-model cocotb case no longer asks for more than one ride
 (tb/test_ride.py).
 
+**On the fitted slow model.** Bench `model` at slow on this change
+(`signoff sim signoff/shrewdclock.toml model --corner slow`, the venv's Python on PATH as
+`make model` sets it, 2026-12-23, 8.7 minutes): `phase_hit_overshoot_ps` 4.434 (every
+hit size 1.50 to 4.43 ps), `phase_hit_held` 1, `dj_pp_ps` 7.463 (as before),
+`lock_time_us` 17.751, `relock_us` 1.992 (1.800 in the clean-clone CI run of 980171f;
+the stretch row's limit is 2 us). A 5 ps hit now rides too (its run reached 36).
+
 **State.** Built in model and RTL alike (cocotb `test_ride` edge by edge against the
 model, pytest `tests/test_model_ride.py`, `tests/test_model_phase_hit.py`); the row's
 figures at the three corners come from the clean-clone CI run.
