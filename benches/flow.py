@@ -70,7 +70,7 @@ CROSSING_KINDS = [
     ("the RPH pin's AND of rephase and rph_timeout (never change together)", r"^rph$", r"^u_rto\.rph_kill\$"),
 ]
 FLOW_FILES = ["config.mk", "clkgen.sdc", "make_tracks.tcl", "fastroute.tcl",
-              "post_cts.tcl", "sta.tcl"]
+              "post_cts.tcl", "pre_grt.tcl", "sta.tcl"]
 
 
 class StageError(RuntimeError):

@@ -47,6 +47,10 @@ export CTS_BUF_LIST = sg13g2_buf_2
 # Timing repair after the tree in POST_CTS_TCL, with the SDC read again.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = flow/post_cts.tcl
+# Global routing's repair bounded to the worst endpoint, no last gasp (in the hook):
+# the full one stopped on congestion in its incremental route with the ride's RTL
+# (docs/notes/flow-grt-incremental-ride.md)
+export PRE_GLOBAL_ROUTE_TCL = flow/pre_grt.tcl
 
 # Filler only: decap cells placed before detailed routing broke its rules.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
