@@ -59,3 +59,12 @@ the stretch row's limit is 2 us). A 5 ps hit now rides too (its run reached 36).
 **State.** Built in model and RTL alike (cocotb `test_ride` edge by edge against the
 model, pytest `tests/test_model_ride.py`, `tests/test_model_phase_hit.py`); the row's
 figures at the three corners come from the clean-clone CI run.
+
+**Reverted, then back (2026-12-23).** The clean-clone CI run of 9f14f11 (this change
+with T3's refbuf and T4's loop bench) measured `phase_hit_overshoot_ps` 4.199 / 4.434 /
+4.506 ps at typ / slow / fast with `phase_hit` held, but the logic's OpenROAD flow,
+17,180 cells against 17,153 before, failed global routing with congestion (GRT-0232) in
+bench `flow` and in the loop bench's own flow for the power row, and main reverted
+0a9a714 and 0b4d707 (4da1531, 60f18d9). The change comes back with the flow's fix: global
+routing's timing repair on the worst endpoint alone, without the last gasp
+(docs/notes/flow-grt-incremental-ride.md).
