@@ -66,7 +66,7 @@ and left setup 0.27 ns worse. No limit or gate changed; logic_setup_slack stays 
 on signoff/pending.
 
 **The ride's RTL through the whole bench with the fix** (`PATH=$PWD/.venv/bin:$PATH
-signoff sim signoff/shrewdclock.toml flow` on branch wip-u2b at 361497c, 2026-12-23,
+signoff sim signoff/shrewdclock.toml flow` on branch wip-u2b at bb953f1 (run as 361497c, the same tree before its parents' commit messages were reworded), 2026-12-23,
 41.4 minutes, nothing else of this branch running beside it; exit 1 on the unmet row
 logic_setup_slack alone). The clock tree's stage and global routing's repair gave the
 same figures as the by-hand attempt above (post-CTS -6.749 ns after its repair, global
