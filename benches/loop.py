@@ -68,10 +68,11 @@ FRAC_BITS = 10
 
 # Registers of the transistor run: the register defaults (model/registers.toml, the one
 # source the logic's reset values and the model read too, design review L3); the run sets
-# the preloads (coarse code, integrator, fraction) from its own DCO probe, and LEARN_SKIP
-# (no learning hops before the lock: ~420 reference cycles the run can't afford, issue 13
-# item 6), in the logic (build_logic) and in its model alike.
-REGS = dict(registers.defaults(), LEARN_SKIP=1)
+# the preloads (coarse code, integrator, fraction) from its own DCO probe, and the measured
+# steps of the code's two pairs (PRE_CORR_DN, PRE_CORR_UP: design review U1), so that no
+# learning hop is left before the lock (~420 reference cycles the run can't afford, issue
+# 13 item 6), in the logic (build_logic) and in its model alike (preload_regs).
+REGS = registers.defaults()
 
 # The run's length (design review L1, L6). The reference phase step follows the run
 # itself: the bench's harness in the d_cosim wrapper raises the step STEP_MARGIN
@@ -301,6 +302,17 @@ def fitted_dco(probe):
                           coarse_step_hz=float(np.median(list(probe["coarse_steps_hz"].values()))))
 
 
+def preload_regs(probe):
+    """The run's preload: PRELOAD, PRE_C, PRE_INT, PRE_FRAC and the measured steps of the
+    code's two pairs, PRE_CORR_DN and PRE_CORR_UP (bit 7 valid, the correction against
+    HOP_STEP in 1/8 fine unit: model/loop.py corr_of), each only where the probe measured
+    the pair (else the logic learns it before the lock)."""
+    c, steps = probe["code"], probe["coarse_steps_hz"]
+    corr = {p: loop_model.corr_of(steps[p] / probe["kfine_hz"], REGS["HOP_STEP"]) for p in (c - 1, c) if p in steps}
+    return dict(PRELOAD=1, PRE_C=c, PRE_INT=preload_lsb(probe), PRE_FRAC=0,
+                PRE_CORR_DN=corr.get(c - 1, 0), PRE_CORR_UP=corr.get(c, 0))
+
+
 def preload_lsb(probe):
     """Integrator preload for 4.0 GHz in gears 0 and 1 (acquisition pair's mid), 2^-10 units."""
     units = (F_TARGET_HZ - (probe["f16_hz"] - 16 * probe["kfine_hz"]) - probe["acq_mid_hz"]) / probe["kfine_hz"]
@@ -311,12 +323,12 @@ def latest_trigger(probe, n_cycles=600):
     """The latest gear 2 entry and the latest lock of the model, from gear 0's start, over
     the bench's own starts: preload error +-PRELOAD_ERR_HZ and re-phase residue
     +-RESIDUE_S. Returns (gear 2, lock), cycles after gear 0."""
-    dco, int0 = fitted_dco(probe), preload_lsb(probe)
+    dco, int0, regs = fitted_dco(probe), preload_lsb(probe), dict(REGS, **preload_regs(probe))
     worst_g2 = worst = 0
     for df in (-PRELOAD_ERR_HZ, 0.0, PRELOAD_ERR_HZ):
         for e0 in (-RESIDUE_S, -0.5 * RESIDUE_S, 0.0, 0.5 * RESIDUE_S, RESIDUE_S):
             d = loop_model.Dco(**{**dco.__dict__, "f0_hz": dco.f0_hz + df})
-            out = loop_model.simulate(d, REGS, n_cycles, e0_s=e0, int0_lsb=int0)
+            out = loop_model.simulate(d, regs, n_cycles, e0_s=e0, int0_lsb=int0)
             k = loop_model.lock_cycle(out)
             g2 = np.flatnonzero(out["gear"] == 2)
             if k < 0 or not len(g2) or out["slips"]:
@@ -381,8 +393,7 @@ def loop_deck(n_cycles, step_ps, vvp):
 def build_logic(workdir, probe, step_on_lock):
     """Compile the logic with this run's preloads and the harness's counts (tb/loop_cosim.v);
     every other register takes its default from reg_defaults_pkg."""
-    params = dict(PRELOAD=1, PRE_C=probe["code"], PRE_INT=preload_lsb(probe), PRE_FRAC=0, LEARN_SKIP=1,
-                  STEP_ON_LOCK=int(step_on_lock), STEP_MARGIN=STEP_MARGIN, AFTER_STEP=AFTER_STEP,
+    params = dict(preload_regs(probe), STEP_ON_LOCK=int(step_on_lock), STEP_MARGIN=STEP_MARGIN, AFTER_STEP=AFTER_STEP,
                   STATE_LOG=1)
     args = [f"-Ploop_cosim.{k}={v}" for k, v in params.items()]
     proc = subprocess.run(["sh", str(ROOT / "tb" / "build_cosim.sh"), str(workdir)] + args,
@@ -563,7 +574,7 @@ def model_response(probe, per, log, placements=1):
     outs = []
     for j in range(placements):
         stj = dict(st, acc=(st["acc"] + j * loop_model.ONE // placements) % loop_model.ONE)
-        outs.append(loop_model.simulate(dco, REGS, AFTER_STEP + 8, e0_s=e0, start=stj, step_at=0,
+        outs.append(loop_model.simulate(dco, dict(REGS, **preload_regs(probe)), AFTER_STEP + 8, e0_s=e0, start=stj, step_at=0,
                                         step_s=STEP_PS * 1e-12))
     return shift, theta, outs
 
@@ -692,8 +703,7 @@ def main():
             probe = dco_probe(workdir / "probe", a.corner, behav)
             save_probe(workdir / "probe.json", probe)
             if logic:
-                logic_power.send(logic, dict(REGS, PRELOAD=1, PRE_C=probe["code"], PRE_INT=preload_lsb(probe),
-                                             PRE_FRAC=0), fitted_dco(probe))
+                logic_power.send(logic, dict(REGS, **preload_regs(probe)), fitted_dco(probe))
             units = preload_lsb(probe) / loop_model.ONE
             if not REGS["CENTRE_MARGIN"] <= units <= 32 - REGS["CENTRE_MARGIN"]:
                 raise RuntimeError(f"DCO probe: integrator preload {units:.2f} units is off the centred fine range")

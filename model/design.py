@@ -194,14 +194,16 @@ FAR_PHASE_MAX_S = 12e-12             # an unlearned pair's hop after the lock: t
 
 def learning(corner, regs=None, jitter_s=0.0, seed=1):
     """The grid's centre start with the learning hops: the lock cycle with and without them
-    (LEARN_SKIP), the learning hops (cycle, pair, direction) and each learned pair's error
+    (both pairs' measured steps preloaded: nothing to learn, U1), the learning hops (cycle, pair, direction) and each learned pair's error
     against the DCO's step, units."""
     regs = regs or registers.defaults()
     st = CORNER_STEPS[corner]
     dco = loop.Dco(f0_hz=4.0e9 - 16 * st["kfine_hz"], code0=32, kfine_hz=st["kfine_hz"],
                    kp_acq_hz=st["kp_acq_hz"], kp_trk_hz=st["kp_trk_hz"], coarse_step_hz=st["coarse_step_hz"])
     out = loop.simulate(dco, regs, N_CYCLES, e0_s=0.3e-9, int0_lsb=16 * loop.ONE, jitter_s=jitter_s, seed=seed)
-    skip = loop.simulate(dco, dict(regs, LEARN_SKIP=1), N_CYCLES, e0_s=0.3e-9, int0_lsb=16 * loop.ONE,
+    s_corr = loop.corr_of(st["coarse_step_hz"] / st["kfine_hz"], regs["HOP_STEP"])
+    skip = loop.simulate(dco, dict(regs, PRELOAD=1, PRE_C=32, PRE_CORR_DN=s_corr, PRE_CORR_UP=s_corr), N_CYCLES,
+                         e0_s=0.3e-9, int0_lsb=16 * loop.ONE,
                          jitter_s=jitter_s, seed=seed)
     lg = out["logic"]
     s_units = st["coarse_step_hz"] / st["kfine_hz"]
@@ -351,7 +353,7 @@ def main():
         print(f"{c:4s} learning hops before the lock (centre start): "
               f"{[(p, 'up' if d > 0 else 'down') for _, p, d in r['learn_log']]}, learned off by "
               + ", ".join(f"({p}, {p + 1}) {e:+.3f}" for p, e in sorted(r["errors"].items()))
-              + f" units; lock at cycle {r['lock']} ({r['lock_skip']} with LEARN_SKIP)")
+              + f" units; lock at cycle {r['lock']} ({r['lock_skip']} with the steps preloaded)")
         bad_all += [f"{c}, learning: {b}" for b in ([] if r["lock"] >= 0 and r["slips"] == 0 and
                     r["lock"] - r["lock_skip"] <= LEARN_CYCLES_MAX else ["lock late or slips"])]
         for dlt in FAR_DELTA_HZ:

@@ -60,7 +60,9 @@ takes the next step: a hop up across (c0, c0 + 1) and back, then down across
 (c0 - 1, c0) and back, each only for a pair not learned whose hop lands LEARN_MARGIN
 inside the fine range (else that pair is far: a drift of at least 32 - S - LEARN_MARGIN
 units), each settled and learned as a hop in tracking; with nothing left the lock rises.
-LEARN_SKIP = 1 skips it (the transistor loop bench's preload start).
+A preload brings the measured steps of its code's two pairs (PRE_CORR_DN, PRE_CORR_UP,
+design review U1), so nothing is left to learn there; no start skips the learning of a
+pair the table lacks (LEARN_SKIP, until U1, let a preloaded start hop first by HOP_STEP).
 
 Lock (rtl/lock_detect.sv): in gear 2, windows of LOCK_WIN cycles whose UP count lies
 within LOCK_WIN/2 +- LOCK_WIN/4 and with no run of RUN_LOCK; lock after LOCK_GOOD good
@@ -130,6 +132,21 @@ def HOP0_LEVEL(regs, locked):
 
 CORR_LSB = 1 << 7          # a learned correction's unit: 1/8 fine unit
 CORR_MIN, CORR_MAX = -64, 63  # 7-bit signed: -8.0 .. +7.875 units against HOP_STEP
+
+
+def pre_corr(value):
+    """PRE_CORR_DN / PRE_CORR_UP: bit 7 valid, bits 6:0 the correction (two's complement,
+    1/8 fine unit against HOP_STEP); None when not valid."""
+    if not (value >> 7) & 1:
+        return None
+    c = value & 0x7F
+    return c - 128 if c >= 64 else c
+
+
+def corr_of(step_units, hop_step_lsb):
+    """The register value of a measured step: valid, clip(round((S - HOP_STEP) / 2^7))."""
+    c = int(np.clip(int(np.floor((step_units * ONE - hop_step_lsb) / CORR_LSB + 0.5)), CORR_MIN, CORR_MAX))
+    return 0x80 | (c & 0x7F)
 
 
 def kick_key(pair, direction):
@@ -213,7 +230,18 @@ class Logic:
         self.level = 0            # gear 0's step: gains KP0 >> level, KI0 >> level
         # learning hops before the lock (seq, issue 13 item 6): the step of learning (0 up
         # next, 1 back down, 2 down next, 3 back up, 4 done: the lock may rise), the lock code
-        self.lrn, self.c0 = (4 if regs.get("LEARN_SKIP", 0) else 0), code0
+        self.lrn, self.c0 = 0, code0
+        # a preload's measured steps of its code's two pairs (PRE_CORR_DN, PRE_CORR_UP, U1):
+        # entry 0 the pair below, entry 1 the pair above, the last correction the upper's
+        if regs.get("PRELOAD", 0):
+            dn, up = pre_corr(regs.get("PRE_CORR_DN", 0)), pre_corr(regs.get("PRE_CORR_UP", 0))
+            if dn is not None and code0 > 0:
+                self.learned[0] = [code0 - 1, dn]
+            if up is not None and code0 < 63:
+                self.learned[1] = [code0, up]
+            if self.learned[0] or self.learned[1]:
+                self.lptr = 2
+                self.last_corr = self.learned[1][1] if self.learned[1] else self.learned[0][1]
         self.force_q = 0          # seq's forced hop for the next edge: +1 up, -1 down
         self.ready_q = False      # lock_detect: a window would have raised the lock (not yet allowed)
         self.lock_set_q = False   # seq: nothing (more) to learn, raise the lock now
@@ -484,7 +512,7 @@ class Logic:
                 self.level = HOP0_LEVEL(r, lock_prev)
                 self.hop0_log.append((self.k, self.state, self.level))
             if nxt == G0:
-                self.lrn = 4 if r.get("LEARN_SKIP", 0) else 0   # a re-phase: learn again what is not known
+                self.lrn = 0   # a re-phase: learn what the table lacks (U1: never skipped)
             self.state, self.cnt = nxt, 0
             if nxt in (HOP0, HOP, RIDE):
                 self.wcnt = self.wsum = self.wmax = self.wrun = self.wups = 0

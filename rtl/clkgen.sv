@@ -97,7 +97,8 @@ module clkgen #(
   logic        force_dn;      // seq: a learning hop down
   logic        can_up;        // loop_filter: the pair above C may be learned
   logic        can_dn;        // loop_filter: the pair below C may be learned
-  logic        cfg_learn_skip;
+  logic [7:0]  cfg_pre_corr_dn, cfg_pre_corr_up;   // preloaded learned steps (U1)
+  logic [7:0]  load_corr_dn, load_corr_up;         // to loop_filter at a preload's load
   logic        ld_ride;       // seq: a ride-through runs
   logic        ride_go;       // seq: this edge enters the ride
   logic [15:0] int_q;         // integrator
@@ -199,6 +200,8 @@ module clkgen #(
   assign load_c    = load_search ? bs_code : (cfg_preload ? cfg_pre_c    : 6'd32);
   assign load_int  = (load_search || !cfg_preload) ? 16'(16 << FRAC_BITS) : cfg_pre_int;
   assign load_frac = (load_search || !cfg_preload) ? 10'd0 : cfg_pre_frac;
+  assign load_corr_dn = (load_search || !cfg_preload) ? 8'd0 : cfg_pre_corr_dn;
+  assign load_corr_up = (load_search || !cfg_preload) ? 8'd0 : cfg_pre_corr_up;
 
   seq u_seq (
     .clk_fb            (clk_fb),
@@ -211,7 +214,6 @@ module clkgen #(
     .cfg_g0_steps      (cfg_g0_steps),
     .cfg_g1_min        (cfg_g1_min),
     .cfg_g1_max        (cfg_g1_max),
-    .cfg_learn_skip    (cfg_learn_skip),
     .win_done          (win_done),
     .win_alt           (win_alt),
     .search_done       (bs_done),
@@ -275,6 +277,8 @@ module clkgen #(
     .load              (load),
     .load_c            (load_c),
     .load_int          (load_int),
+    .load_corr_dn      (load_corr_dn),
+    .load_corr_up      (load_corr_up),
     .cfg_hop_step      (cfg_hop_step),
     .cfg_kp0           (cfg_kp0),
     .cfg_ki0           (cfg_ki0),
@@ -549,7 +553,8 @@ module clkgen #(
     .cfg_man_band        (cfg_man_band),
     .cfg_man_c           (cfg_man_c),
     .cfg_lock_rule       (cfg_lock_rule),
-    .cfg_learn_skip      (cfg_learn_skip),
+    .cfg_pre_corr_dn     (cfg_pre_corr_dn),
+    .cfg_pre_corr_up     (cfg_pre_corr_up),
     .cfg_search_settle   (cfg_search_settle),
     .cfg_search_margin   (cfg_search_margin),
     .cfg_mon_slice       (cfg_mon_slice),

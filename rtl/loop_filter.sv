@@ -29,7 +29,8 @@
 //     corr     = clip((S - HOP_STEP + 2^6) >>> 7, -64, 63)
 // written to the pair's entry (the first that holds it) or else to the entry
 // the pointer names (the oldest), which then moves on. hop_known tells seq
-// whether the hop's step came from the table. load empties the table.
+// whether the hop's step came from the table. load empties the table, but for a
+// preload's measured steps of its code's two pairs (load_corr_dn, load_corr_up: U1).
 // Cost: 4 x (1 + 6 + 7) table + 2 pointer + 28 pending (valid, pair, direction,
 // 20-bit sum) + 1 hop_known = 87 flops.
 // Ride-through (T7): the mean of the integrator in tracking,
@@ -74,6 +75,8 @@ module loop_filter #(
   input  logic               load,          // preload coarse code, integrator and hop step this edge
   input  logic [5:0]         load_c,        // preload coarse code
   input  logic [15:0]        load_int,      // preload integrator, fine units x 2^FRAC_BITS (0..32.0)
+  input  logic [7:0]         load_corr_dn,  // preloaded step of (load_c - 1, load_c): bit 7 valid, 6:0 corr
+  input  logic [7:0]         load_corr_up,  // preloaded step of (load_c, load_c + 1): bit 7 valid, 6:0 corr
   input  logic [15:0]        cfg_hop_step,  // design value of the coarse step, fine units x 2^FRAC_BITS
   input  logic [5:0]         cfg_kp0,       // gear 0 digital proportional, whole fine units
   input  logic [15:0]        cfg_ki0,       // gear 0 integral step, fine units x 2^FRAC_BITS
@@ -112,6 +115,9 @@ module loop_filter #(
   logic               pend_up;
   logic signed [19:0] pend_sum;     // the integrator before that hop
   logic signed [6:0]  last_corr;    // the last correction learned: the estimate for a pair not in the table
+  logic               ld_dn, ld_up;  // a load brings the measured step of the pair below / above load_c
+  assign ld_dn = load_corr_dn[7] && (load_c != 6'd0);
+  assign ld_up = load_corr_up[7] && (load_c != 6'd63);
 
   logic               centring;          // gear 0 of the acquisition: centring hops by HOP_STEP
   logic               up_hit, dn_hit;    // the pairs above and below C are in the table
@@ -255,10 +261,18 @@ module loop_filter #(
       hop_step_q <= cfg_hop_step;
       hop        <= 1'b0;
       hop_known  <= 1'b0;
-      t_ptr      <= '0;
       pend_v     <= 1'b0;
-      last_corr  <= 7'sd0;
+      // the table empties, but for a preload's measured steps of the code's two pairs (U1):
+      // entry 0 the pair below, entry 1 the pair above; the last correction the upper's
       for (int i = 0; i < LEARN_PAIRS; i++) t_valid[i] <= 1'b0;
+      t_valid[0] <= ld_dn;
+      t_pair[0]  <= load_c - 6'd1;
+      t_corr[0]  <= load_corr_dn[6:0];
+      t_valid[1] <= ld_up;
+      t_pair[1]  <= load_c;
+      t_corr[1]  <= load_corr_up[6:0];
+      t_ptr      <= (ld_dn || ld_up) ? PW'(2) : '0;
+      last_corr  <= ld_up ? load_corr_up[6:0] : (ld_dn ? load_corr_dn[6:0] : 7'sd0);
     end else begin
       int_q      <= int_d;
       avg_q      <= (gear == 2'd2) ? avg_q + {{AVG_LOG2{1'b0}}, int_q} - {{AVG_LOG2{1'b0}}, avg_int}

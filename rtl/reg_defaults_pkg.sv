@@ -47,12 +47,13 @@ package reg_defaults_pkg;
   localparam logic [3:0] WD_PULSE_RST    = 4'd4;  // reference cycles the watchdog holds the loop core in reset; fixed at build
   localparam logic [7:0] RPH_TIMEOUT_RST = 8'd128;  // cycles of the free-running clock after which a held RPH is released (case 1); fixed at build
   // [regs]
-  localparam logic [0:0] PRELOAD_RST    = 1'd0;  // 1: start from PRE_C, PRE_INT, PRE_FRAC and skip the band search
-  localparam logic [0:0] LEARN_SKIP_RST = 1'd0;  // 1: no learning hops before the lock (the neighbouring pairs' steps, issue 13 item 6): the lock rises on its first good window, as before; for a start from a preload that can't afford the ~420 cycles (the transistor loop bench)
-  localparam logic [5:0] PRE_C_RST      = 6'd32;  // preload coarse code
-  localparam logic [15:0] PRE_INT_RST    = 16'd16384;  // preload integrator, fine units x 2^10 (0 to 32.0 units)
-  localparam logic [9:0] PRE_FRAC_RST   = 10'd0;  // preload delta-sigma accumulator
-  localparam logic [0:0] MAN_BAND_RST   = 1'd0;  // 1: the band search takes MAN_C instead of searching
-  localparam logic [5:0] MAN_C_RST      = 6'd32;  // manual band, coarse code
-  localparam logic [1:0] LOCK_RULE_RST  = 2'd3;  // lock needs: bit 0 density and run windows, bit 1 also the monitor's count in MON_CNT_MIN..MAX (R1)
+  localparam logic [0:0] PRELOAD_RST     = 1'd0;  // 1: start from PRE_C, PRE_INT, PRE_FRAC and skip the band search
+  localparam logic [5:0] PRE_C_RST       = 6'd32;  // preload coarse code
+  localparam logic [15:0] PRE_INT_RST     = 16'd16384;  // preload integrator, fine units x 2^10 (0 to 32.0 units)
+  localparam logic [9:0] PRE_FRAC_RST    = 10'd0;  // preload delta-sigma accumulator
+  localparam logic [7:0] PRE_CORR_DN_RST = 8'd0;  // preload of the learned step of the pair (PRE_C - 1, PRE_C): bit 7 valid, bits 6:0 its correction against HOP_STEP in 1/8 fine unit, two's complement (-8.0 .. +7.875 units); with PRELOAD it enters the learned table at the load, so the first hop down uses a step measured on this DCO (design review U1)
+  localparam logic [7:0] PRE_CORR_UP_RST = 8'd0;  // the same for the pair (PRE_C, PRE_C + 1); the last correction learned starts as this one if valid, else as PRE_CORR_DN's. A pair of the lock code's not in the table is learned before the lock (U1: no learning skipped)
+  localparam logic [0:0] MAN_BAND_RST    = 1'd0;  // 1: the band search takes MAN_C instead of searching
+  localparam logic [5:0] MAN_C_RST       = 6'd32;  // manual band, coarse code
+  localparam logic [1:0] LOCK_RULE_RST   = 2'd3;  // lock needs: bit 0 density and run windows, bit 1 also the monitor's count in MON_CNT_MIN..MAX (R1)
 endpackage

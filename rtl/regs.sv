@@ -126,7 +126,8 @@ module regs
   output logic               cfg_man_band,      // MAN_BAND
   output logic [5:0]         cfg_man_c,         // MAN_C
   output logic [1:0]         cfg_lock_rule,     // LOCK_RULE
-  output logic               cfg_learn_skip,    // LEARN_SKIP
+  output logic [7:0]         cfg_pre_corr_dn,   // PRE_CORR_DN
+  output logic [7:0]         cfg_pre_corr_up,   // PRE_CORR_UP
   // [search]
   output logic [7:0]         cfg_search_settle, // SEARCH_SETTLE
   output logic [3:0]         cfg_search_margin, // SEARCH_MARGIN
@@ -176,9 +177,11 @@ module regs
   localparam logic [5:0] R_MAN_BAND       = 6'd36;
   localparam logic [5:0] R_MAN_C          = 6'd37;
   localparam logic [5:0] R_LOCK_RULE      = 6'd38;
-  localparam logic [5:0] R_LEARN_SKIP     = 6'd39;
+  //                      39: LEARN_SKIP until U1 (reserved)
   localparam logic [5:0] R_SEARCH_SETTLE  = 6'd40;
   localparam logic [5:0] R_SEARCH_MARGIN  = 6'd41;
+  localparam logic [5:0] R_PRE_CORR_DN    = 6'd42;
+  localparam logic [5:0] R_PRE_CORR_UP    = 6'd43;
   localparam logic [5:0] R_MON_SLICE      = 6'd44;
   localparam logic [5:0] R_MON_CNT_MIN    = 6'd45;
   localparam logic [5:0] R_MON_CNT_MAX    = 6'd46;
@@ -227,9 +230,10 @@ module regs
       R_MAN_BAND:       row = {1'b1, 16'(MAN_BAND_RST),       16'd0,  16'd1};
       R_MAN_C:          row = {1'b1, 16'(MAN_C_RST),          16'd0,  16'd63};
       R_LOCK_RULE:      row = {1'b1, 16'(LOCK_RULE_RST),      16'd1,  16'd3};
-      R_LEARN_SKIP:     row = {1'b1, 16'(LEARN_SKIP_RST),     16'd0,  16'd1};
       R_SEARCH_SETTLE:  row = {1'b1, 16'(SEARCH_SETTLE_RST),  16'd1,  16'd255};
       R_SEARCH_MARGIN:  row = {1'b1, 16'(SEARCH_MARGIN_RST),  16'd0,  16'd15};
+      R_PRE_CORR_DN:    row = {1'b1, 16'(PRE_CORR_DN_RST),    16'd0,  16'd255};
+      R_PRE_CORR_UP:    row = {1'b1, 16'(PRE_CORR_UP_RST),    16'd0,  16'd255};
       R_MON_SLICE:      row = {1'b1, 16'(MON_SLICE_RST),      16'd1,  16'd32};    // window of 8 slices: up to 1024 reference cycles
       R_MON_CNT_MIN:    row = {1'b1, 16'(MON_CNT_MIN_RST),    16'd0,  16'd4095};  // <= MON_CNT_MAX
       R_MON_CNT_MAX:    row = {1'b1, 16'(MON_CNT_MAX_RST),    16'd0,  16'd4095};
@@ -594,7 +598,8 @@ module regs
   assign cfg_man_band       = cfg_fb[R_MAN_BAND][0];
   assign cfg_man_c          = cfg_fb[R_MAN_C][5:0];
   assign cfg_lock_rule      = cfg_fb[R_LOCK_RULE][1:0];
-  assign cfg_learn_skip     = cfg_fb[R_LEARN_SKIP][0];
+  assign cfg_pre_corr_dn    = cfg_fb[R_PRE_CORR_DN][7:0];
+  assign cfg_pre_corr_up    = cfg_fb[R_PRE_CORR_UP][7:0];
   assign cfg_search_settle  = cfg_fb[R_SEARCH_SETTLE][7:0];
   assign cfg_search_margin  = cfg_fb[R_SEARCH_MARGIN][3:0];
   assign cfg_mon_slice      = cfg_fb[R_MON_SLICE][5:0];

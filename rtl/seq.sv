@@ -88,7 +88,6 @@ module seq (
   input  logic [1:0]  cfg_g0_steps,      // gear 0: levels of halved gains before gear 1
   input  logic [15:0] cfg_g1_min,        // gear 1 (and after a hop in tracking): cycles before it may shift
   input  logic [15:0] cfg_g1_max,        // gear 1: cycles after which it shifts anyway
-  input  logic        cfg_learn_skip,    // 1: no learning hops before the lock
   input  logic        win_done,          // gear_window: a window closed on the last edge
   input  logic        win_alt,           // gear_window: its decisions alternate
   input  logic        search_done,       // band_search: result ready
@@ -287,7 +286,7 @@ module seq (
       force_dn     <= fdn_d;
       lock_set     <= lset_d;
       if (state_d == S_G0 && state != S_G0)
-        lrn <= cfg_learn_skip ? 3'd4 : 3'd0;   // a re-phase: learn again what is not known
+        lrn <= 3'd0;                     // a re-phase: learn what the table lacks (U1: never skipped)
       else
         lrn <= lrn_d;
       if (state == S_G2 && ready && !hop && lrn == 3'd0)

@@ -21,8 +21,8 @@
 //   acq, trk: proportional cell halves; rph: re-phase (to the chain)
 // The transistor bench has no clock but the reference: pclk = clk_ref. The
 // wrapper's own PRESETn is low until the first reference edge (from time 0, not
-// from en), so its APB master writes PRELOAD, PRE_C, PRE_INT, PRE_FRAC and LEARN_SKIP
-// back to back on reference edges 2 to 11 (the last write is taken on edge 12), while en's
+// from en), so its APB master writes PRELOAD, PRE_C, PRE_INT, PRE_FRAC, PRE_CORR_DN and
+// PRE_CORR_UP back to back on reference edges 2 to 13 (the last write is taken on edge 14), while en's
 // power-on re-phase still holds the chain; clkgen's register block sends its
 // table into clk_fb only after that burst (no table while a write is under way),
 // as soon as the clk_fb side is out of reset, and seq loads the preload when the
@@ -37,7 +37,9 @@ module loop_cosim #(
   parameter PRE_C          = 32,     // preload coarse code
   parameter PRE_INT        = 16384,  // preload integrator, fine units x 1024 (16.0 units)
   parameter PRE_FRAC       = 0,      // preload delta-sigma accumulator
-  parameter LEARN_SKIP     = 1,      // 1: no learning hops before the lock (the bench can't afford ~420 cycles)
+  parameter PRE_CORR_DN    = 8'h80,  // preloaded step of (PRE_C - 1, PRE_C): bit 7 valid, 6:0 correction (U1;
+                                     // the default: valid, HOP_STEP's own)
+  parameter PRE_CORR_UP    = 8'h80,  // the same for (PRE_C, PRE_C + 1): with both valid no learning hops
   // The loop bench's own harness (not the product's logic): the reference phase
   // step and the end of the run follow the run itself (design review L1).
   parameter STEP_ON_LOCK   = 1,      // 1: the step follows the lock flag; 0: gear 2's entry
@@ -61,28 +63,30 @@ module loop_cosim #(
   wire        pready, pslverr;
   wire        pclk = din[1];         // the reference: the bench's only clock
 
-  // The wrapper's APB master: PRESETn from time 0, then five writes back to back
+  // The wrapper's APB master: PRESETn from time 0, then six writes back to back
   // (setup, access), in the order of the table below.
   reg         prst_n  = 1'b0;        // PRESETn: low until the first pclk edge
-  reg  [2:0]  wr_k    = 3'd0;        // write under way (5: done)
+  reg  [2:0]  wr_k    = 3'd0;        // write under way (6: done)
   reg         psel    = 1'b0;
   reg         penable = 1'b0;
   // (continuous assignments: an always @(*) would not run at time 0 in Icarus)
-  wire [11:0] paddr  = (wr_k == 3'd4) ? 12'h19C                      // LEARN_SKIP
+  wire [11:0] paddr  = (wr_k == 3'd4) ? 12'h1A8                      // PRE_CORR_DN
+                     : (wr_k == 3'd5) ? 12'h1AC                      // PRE_CORR_UP
                      : 12'h180 + {7'd0, wr_k[1:0], 2'b00};            // PRELOAD, PRE_C, PRE_INT, PRE_FRAC
   wire [31:0] pwdata = (wr_k == 3'd0) ? PRELOAD : (wr_k == 3'd1) ? PRE_C :
-                       (wr_k == 3'd2) ? PRE_INT : (wr_k == 3'd3) ? PRE_FRAC : LEARN_SKIP;
+                       (wr_k == 3'd2) ? PRE_INT : (wr_k == 3'd3) ? PRE_FRAC :
+                       (wr_k == 3'd4) ? PRE_CORR_DN : PRE_CORR_UP;
 
   always @(posedge pclk) begin
     prst_n <= 1'b1;
-    if (prst_n && wr_k < 3'd5) begin
+    if (prst_n && wr_k < 3'd6) begin
       if (!psel) begin
         psel <= 1'b1;                                // setup
       end else if (!penable) begin
         penable <= 1'b1;                             // access
       end else if (pready) begin                     // taken on this edge
         penable <= 1'b0;
-        psel    <= (wr_k < 3'd4);                    // the next write's setup at once
+        psel    <= (wr_k < 3'd5);                    // the next write's setup at once
         wr_k    <= wr_k + 3'd1;
       end
     end

@@ -4,7 +4,7 @@ defaults and the bench's timing, closed around the loop model's DCO, divider and
 detector (model/loop.py) in Python.
 
 test_step_follows_lock   the reset release, the power-on re-phase, the wrapper's APB
-                         writes of the preload and LEARN_SKIP (taken before seq loads: no
+                         writes of the preload and its two steps (PRE_CORR_DN, PRE_CORR_UP) (taken before seq loads: no
                          band search, no learning hops,
                          gear 0 within 20 clk_fb edges), gears 0, 1, 2 and
                          the lock come first; the harness raises the reference step
@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import loop as loop_model  # noqa: E402
 import registers  # noqa: E402
 
-REG = dict(registers.defaults(), LEARN_SKIP=1)   # the wrapper writes LEARN_SKIP = 1, as the loop bench does
+REG = dict(registers.defaults(), PRELOAD=1, PRE_CORR_DN=0x80, PRE_CORR_UP=0x80)   # the wrapper's preload: both pairs' steps valid (HOP_STEP's own), as the loop bench writes its measured ones
 T_REF_PS = 8000
 RESIDUE_PS = 300          # clk_fb's first edge after a re-phase, after the reference edge
 T_RST_PS = 20000          # the bench releases rst_n at 20 ns
@@ -143,7 +143,7 @@ async def test_step_follows_lock(dut):
     # the start-up: the wrapper's APB writes landed before seq loaded (PRELOAD = 1 in the
     # clk_fb copy, no band search), and gear 0 came within 20 clk_fb edges
     assert dut.u_clkgen.u_regs.cfg_preload.value == 1, "PRELOAD did not reach the clk_fb copy"
-    assert dut.u_clkgen.u_regs.cfg_learn_skip.value == 1, "LEARN_SKIP did not reach the clk_fb copy"
+    assert dut.u_clkgen.u_regs.cfg_pre_corr_up.value == 0x80, "PRE_CORR_UP did not reach the clk_fb copy"
     assert k_g0 < 20, f"gear 0 only at clk_fb edge {k_g0}"
     locks = [k for k, (_, lk, _, _, _) in enumerate(log) if lk]
     if not locks:

@@ -6,12 +6,13 @@ test_learned_hop_against_model
     The loop locks at C = 40 with the integrator near the top of the fine range; the
     DCO then drifts slower (a temperature ramp) until the fine range overflows and C
     hops to 41, and back faster until it hops down to 40 again. The DCO's coarse step
-    is 30 % above HOP_STEP, then 30 % below. LEARN_SKIP = 1 (no learning hops before the
-    lock), so the first hop moves the integrator by HOP_STEP (the pair is not learned: its
-    settling runs gear 0's levels from the last, HOP0, then gear 1, HOP); at the
-    shift back to gear 2 the pair's step is learned; the second hop across the same
-    pair moves the integrator by the learned step, within 1/4 unit of the DCO's, and
-    settles in gear 1 alone. The lock flag holds from the first lock to the end, and the
+    is 30 % above HOP_STEP, then 30 % below. The preload brings both pairs' steps as
+    HOP_STEP's own (PRE_CORR_DN, PRE_CORR_UP valid with correction 0: a stale preload,
+    design review U1), so no learning hop runs before the lock and the first hop moves
+    the integrator by HOP_STEP, a step the table holds (its settling is gear 1, HOP); at
+    the shift back to gear 2 the pair's step is learned again; the second hop across the
+    same pair moves the integrator by the learned step, within 1/4 unit of the DCO's,
+    and settles in gear 1 too. The lock flag holds from the first lock to the end, and the
     logic's coarse code, fine units, integrator, gear and lock flag equal the model's
     at every clk_fb edge.
 
@@ -107,9 +108,10 @@ async def test_learned_hop_against_model(dut, step_error):
     s_units = step_hz / kf
     dco = loop_model.Dco(f0_hz=4.0e9 - I_LOCK * kf, code0=C0, kfine_hz=kf, kp_acq_hz=410.1e3,
                          kp_trk_hz=103.2e3, coarse_step_hz=step_hz)
-    # LEARN_SKIP: no learning hops before the lock, so the ramp's first hop after the lock
-    # crosses a pair not learned (tb/test_learn.py has the learning hops)
-    regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=int(I_LOCK * UNIT), PRE_FRAC=0, LEARN_SKIP=1)
+    # both pairs preloaded with HOP_STEP's own step: no learning hops before the lock, and
+    # the ramp's first hop after the lock uses that stale step (tb/test_learn.py has the
+    # learning hops)
+    regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=int(I_LOCK * UNIT), PRE_FRAC=0, PRE_CORR_DN=0x80, PRE_CORR_UP=0x80)
     lg = await start_in_gear0(dut, regs)
     # the drift: flat until locked, slower by (32 - I_LOCK + 2) units (the integrator would
     # need 2 units above the top at C0), then faster until it would need 2 units below 0 at C0 + 1
@@ -179,13 +181,14 @@ async def test_learned_hop_against_model(dut, step_error):
     entries = [(val(dut.u_lf.t_pair[i]), dut.u_lf.t_corr[i].value.to_signed()) if val(dut.u_lf.t_valid[i])
                else None for i in range(loop_model.LEARN_PAIRS)]
     assert entries == [tuple(x) if x else None for x in lg.learned], f"table {entries}, model {lg.learned}"
-    assert entries[0][0] == C0 and abs(entries[0][1] * 128 / UNIT - (s_units - REG["HOP_STEP"] / UNIT)) <= LEARNED_MAX_UNITS
-    # the first hop's settling ran HOP0 (from gear 0's last level, after the lock: T2) then
-    # HOP, the second HOP alone
-    assert hop0_levels and set(hop0_levels) == {REG["G0_STEPS"]}, f"HOP0 entered at levels {hop0_levels}"
+    up = [x for x in entries if x and x[0] == C0]
+    assert len(up) == 1 and abs(up[0][1] * 128 / UNIT - (s_units - REG["HOP_STEP"] / UNIT)) <= LEARNED_MAX_UNITS
+    # both hops' steps came from the table (the preload's, then the learned one): each
+    # settled in gear 1 alone (HOP), none from gear 0 (HOP0)
+    assert not hop0_levels, f"HOP0 entered at levels {hop0_levels}"
     runs = [s for i, s in enumerate(shifts_seen) if i == 0 or s != shifts_seen[i - 1]]
     hop_states = [s for s in runs if s in GEAR_OF_STATE]
-    assert hop_states == [13, 9, 9], f"settling states {hop_states}"
+    assert hop_states == [9, 9], f"settling states {hop_states}"
     assert val(dut.hops) == hops_at_lock + 2, "hops not counted"
     dut._log.info("first hop %.2f units off, the second %.3f; lock held %d edges; model and logic "
                   "equal at each of %d edges", err1, err2, k - lock_seen, k)

@@ -12,9 +12,13 @@ test_learning_hops_at_cold_start   from the preload (C = 40, the integrator at 1
                                    hop in tracking and learned at its end); the lock
                                    rises only after the last; both pairs in the table
                                    within 1/4 unit of the DCO's step.
-test_learn_skip                    LEARN_SKIP = 1 (the loop bench's preload start): no
-                                   hop before the lock, which rises on the first good
-                                   window in gear 2, as before the learning was built.
+test_preloaded_steps               a preload with both pairs' measured steps
+                                   (PRE_CORR_DN, PRE_CORR_UP: the loop bench's start,
+                                   design review U1): they are in the table from the
+                                   load, no hop before the lock, which rises on the
+                                   first good window in gear 2 (two edges for seq's
+                                   lock_set); the same preload without them learns both
+                                   pairs first, as a cold start does.
 test_unlearned_hop_after_lock      the far ramp (model/design.py far_ramp): after the
                                    lock and the learning, the DCO drifts until C hops
                                    up across (40, 41), learned, and on across (41, 42),
@@ -100,18 +104,25 @@ async def test_learning_hops_at_cold_start(dut):
     learned = {p: (REG["HOP_STEP"] + corr * 128) / UNIT for p, corr in filter(None, table(dut))}
     assert set(learned) == {C0, C0 - 1} and all(abs(v - s_units) <= design.LEARNED_MAX_UNITS
                                                 for v in learned.values()), f"learned {learned}, DCO {s_units:.3f}"
-    skip = loop_model.simulate(dco, dict(REG, LEARN_SKIP=1), 1200, e0_s=0.3e-9, int0_lsb=16 * UNIT)
-    dut._log.info("hops (edge, C after) %s, the learning hops at edges %s; lock at edge %d (%d without the learning, LEARN_SKIP); "
+    corr = loop_model.corr_of(s_units, REG["HOP_STEP"])
+    skip = loop_model.simulate(dco, dict(REG, PRELOAD=1, PRE_C=C0, PRE_CORR_DN=corr, PRE_CORR_UP=corr), 1200,
+                               e0_s=0.3e-9, int0_lsb=16 * UNIT)
+    dut._log.info("hops (edge, C after) %s, the learning hops at edges %s; lock at edge %d (%d with the steps preloaded); "
                   "learned steps %s units, the DCO's %.3f", [h[:2] for h in hops], [h[0] for h in lg.learn_log], lock_at,
                   loop_model.lock_cycle(skip), {p: round(v, 3) for p, v in learned.items()}, s_units)
 
 
 @cocotb.test()
-async def test_learn_skip(dut):
-    """LEARN_SKIP = 1: no hop before the lock."""
+async def test_preloaded_steps(dut):
+    """PRE_CORR_DN and PRE_CORR_UP valid (U1): both pairs in the table from the load, no
+    hop before the lock."""
     dco = corner_dco()
-    regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=16 * UNIT, PRE_FRAC=0, LEARN_SKIP=1)
+    st = design.CORNER_STEPS["typ"]
+    corr = loop_model.corr_of(st["coarse_step_hz"] / st["kfine_hz"], REG["HOP_STEP"])
+    regs = dict(REG, PRELOAD=1, PRE_C=C0, PRE_INT=16 * UNIT, PRE_FRAC=0, PRE_CORR_DN=corr, PRE_CORR_UP=corr)
     lg = await start_in_gear0(dut, regs)
+    want = [(C0 - 1, loop_model.pre_corr(corr)), (C0, loop_model.pre_corr(corr)), None, None]
+    assert table(dut) == want, f"table after the load {table(dut)}, the preload {want}"
     g2_hops = []
 
     def watch(k, lock_at):
@@ -120,12 +131,11 @@ async def test_learn_skip(dut):
 
     lock_at = await closed_loop(dut, lg, dco, 400, watch=watch)
     assert lock_at is not None and val(dut.lock), "no lock"
-    assert not g2_hops and not lg.learn_log and all(x is None for x in table(dut)), (
+    assert not g2_hops and not lg.learn_log and table(dut) == want, (
         f"hops in gear 2 {g2_hops}, learning hops {lg.learn_log}, table {table(dut)}")
-    # the model before the learning: the lock on the first good window of gear 2
-    g2 = next(k for k, (_, st, _) in enumerate(lg.shifts) if st == loop_model.G1)
-    dut._log.info("LEARN_SKIP: lock at edge %d, no hop in gear 2, table empty (gear 2 from edge %d; "
-                  "%d centring hops in gear 0)", lock_at, lg.shifts[g2][0], val(dut.hops))
+    g2 = next(k for k, (_, st_, _) in enumerate(lg.shifts) if st_ == loop_model.G1)
+    dut._log.info("preloaded steps (corr %d): lock at edge %d, no hop in gear 2 (gear 2 from edge %d; "
+                  "%d centring hops in gear 0)", loop_model.pre_corr(corr), lock_at, lg.shifts[g2][0], val(dut.hops))
 
 
 @cocotb.test()

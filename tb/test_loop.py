@@ -17,9 +17,9 @@ test_lock_and_loss      lock rises in gear 2 with alternating decisions, holds
                         and relocks; spine_en follows lock and its override (R12),
                         the override written through APB while running.
 test_coarse_hop         fine overflow hops C by +-1 and moves the integrator by
-                        the hop step; C saturates at 63; a hop in tracking with
-                        an unlearned step settles in gear 0's levels (HOP0), then
-                        gear 1 (HOP), with the lock flag held (R3). The learned
+                        the hop step; C saturates at 63; a hop in tracking
+                        across a pair the table holds (the preload's, U1) settles
+                        in gear 1 (HOP) with the lock flag held (R3). The learned
                         step itself: tb/test_hop.py.
 test_cold_start_mid_codes PRELOAD = 0: reset values, the band search from the mid
                         code, gear 0 from the found code with the integrator at 16.0.
@@ -54,9 +54,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import registers  # noqa: E402
 
 REG = registers.defaults()
-# LEARN_SKIP: these cases drive UPD by hand (no DCO), so no learning hops before the lock
+# The preload brings both pairs' steps (PRE_CORR_DN, PRE_CORR_UP valid, HOP_STEP's own):
+# these cases drive UPD by hand (no DCO), so no learning hops before the lock
 # (tb/test_learn.py closes the loop for those)
-DESIGN = dict(REG, PRELOAD=1, PRE_C=40, PRE_INT=16 * UNIT, PRE_FRAC=0, LEARN_SKIP=1)
+DESIGN = dict(REG, PRELOAD=1, PRE_C=40, PRE_INT=16 * UNIT, PRE_FRAC=0, PRE_CORR_DN=0x80, PRE_CORR_UP=0x80)
 
 GEAR_PARK = 3
 S_RIDE = 15       # seq's ride-through of a long run on a proven lock (T7)
@@ -331,8 +332,9 @@ async def test_coarse_saturation(dut):
 
 @cocotb.test()
 async def test_hop_in_tracking(dut):
-    """R3: a hop in gear 2 (its pair not learned yet) drops to gear 0's levels (HOP0),
-    then gear 1 (HOP), with the lock flag held, then back to gear 2 on gear 1's shift rule."""
+    """R3: a hop in gear 2 across a pair whose step the table holds (the preload's, U1)
+    settles in gear 1 (HOP) with the lock flag held, then back to gear 2 on gear 1's shift
+    rule (a pair not in the table, from gear 0's last level first: tb/test_learn.py)."""
     # no centring hops in gear 0 (the preload sits near the top of the fine range), and
     # a larger tracking integral (still below KI1) so a run of UP crosses 32 units before RUN_MAX
     regs = await start(dut, PRE_C=40, PRE_INT=32000, CENTRE_MARGIN=0, KI2=32)
@@ -364,7 +366,7 @@ async def test_hop_in_tracking(dut):
         g1 += val(dut.gear) == 1
         if g1 and val(dut.gear) == 2:
             break
-    assert g0 >= regs["G0_MIN"], f"gear 0 lasted {g0} cycles after the hop (unlearned step: HOP0)"
+    assert g0 == 0, f"gear 0 lasted {g0} cycles after the hop (its step is in the table: no HOP0)"
     assert val(dut.gear) == 2, "did not return to gear 2"
     dut._log.info("after the hop: %d cycles in gear 0, %d in gear 1 with lock held, back in gear 2", g0, g1)
     assert regs["G1_MIN"] <= g1 <= regs["G1_MAX"] + 2, f"gear 1 lasted {g1} cycles"

@@ -50,7 +50,7 @@ NEW = dict(
     G0_MAX=150, G1_MIN=7, G1_MAX=60, CENTRE_MARGIN=6, SETTLE_CYCLES=3, LOCK_WIN=40,
     LOCK_GOOD=2, RUN_LOCK=20, RUN_MAX=70, HOP_STEP=12000, RPH_HOLD=3, SPINE_FORCE=1,
     SHIFT_WIN1_LOG2=3, RUN_RIDE=40,
-    PRELOAD=1, PRE_C=40, PRE_INT=32000, PRE_FRAC=300, MAN_BAND=1, MAN_C=41, LOCK_RULE=1, LEARN_SKIP=1,
+    PRELOAD=1, PRE_C=40, PRE_INT=32000, PRE_FRAC=300, MAN_BAND=1, MAN_C=41, LOCK_RULE=1, PRE_CORR_DN=0x85, PRE_CORR_UP=0xFB,
     SEARCH_SETTLE=20, SEARCH_MARGIN=2, MON_SLICE=16, MON_CNT_MAX=530, MON_CNT_MIN=500,
     MON_DENS_LO=60, MON_DENS_HI=200, MON_RUN_MAX=60, MON_REF_LOST=80,
     ST_STEP=6, ST_MIN_COUNTS=2, ST_SETTLE=12,
@@ -238,7 +238,7 @@ async def test_out_of_range_refused(dut):
 async def test_unmapped_and_read_only(dut):
     b = Bench(dut)
     await b.reset()
-    for a in (0x024, 0x0FC, 0x17C, 0x1A8, 0x1DC, 0x200, 0x300, 0xFFC, 0x101, 0x102, 0x003):
+    for a in (0x024, 0x0FC, 0x17C, 0x19C, 0x1DC, 0x200, 0x300, 0xFFC, 0x101, 0x102, 0x003):
         data, err = await b.apb.read(a)
         assert err and data == 0, f"read of unmapped {a:#x}: {data:#x}, pslverr {err}"
         assert await b.apb.write(a, 1), f"write to unmapped {a:#x} taken"

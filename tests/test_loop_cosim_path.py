@@ -38,8 +38,8 @@ def _load_loop_bench():
 lb = _load_loop_bench()
 
 # a DCO probe's figures, as dco_probe returns them: only the preloads are compiled from
-# them (coarse code 40, integrator 16 units)
-PROBE = dict(code=40, f16_hz=4.0e9, kfine_hz=1.1e6, acq_mid_hz=0.0)
+# them (coarse code 40, integrator 16 units, the steps of the pairs (39, 40) and (40, 41))
+PROBE = dict(code=40, f16_hz=4.0e9, kfine_hz=1.1e6, acq_mid_hz=0.0, coarse_steps_hz={39: 12.1e6, 40: 12.4e6})
 SHORT_CYCLES = 2          # reference cycles of the short run (its stop: 2 ns + 2 x 8 ns)
 LONG_CYCLES = 400         # the planted run's cap: 3.2 us, hours of transistor transient
 STEP_PS = 5.0             # 50 time steps a DCO cycle, as the bench

@@ -39,12 +39,12 @@ def _load_loop_bench():
 
 lb = _load_loop_bench()
 
-REGS = dict(registers.defaults(), LEARN_SKIP=1)
+REGS = dict(registers.defaults(), PRELOAD=1, PRE_CORR_DN=0x80, PRE_CORR_UP=0x80)   # the wrapper's preload
 AFTER_STEP_SHORT = 4     # shorter than the gap from the step to the lock: done must wait for the lock
 T_REF_NS = 8.0
 
 CONTROL = """.control
-tran 50p 1200n
+tran 50p 4000n
 meas tran t_gear2 when v(acq)=0.6 fall=1
 meas tran t_step  when v(step_en)=0.6 rise=1
 meas tran t_lock  when v(lock)=0.6 rise=1
@@ -111,8 +111,11 @@ def test_step_follows_gear2_and_the_run_ends_locked(run):
 
 def test_model_goes_on_from_the_logged_state_cycle_for_cycle(run):
     _, log = run
-    g2 = [i for i, s in enumerate(log["seq_state"]) if s == 8]
-    assert g2, "no gear 2 in the log"
+    # from the first locked edge in gear 2: the learning hops before the lock (the wrapper's
+    # preloaded pairs are (39, 40) and (40, 41); gear 0's centring moved C past them, U1)
+    # are done there, as the model's state from the log assumes
+    g2 = [i for i, s in enumerate(log["seq_state"]) if s == 8 and log["lock"][i]]
+    assert g2, "no locked gear 2 in the log"
     r0 = g2[0]
     lg = loop_model.logic_from_state(REGS, lb.logged_state(log, r0))
     assert lg.state == loop_model.G2 and lg.gear == 2

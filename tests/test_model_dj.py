@@ -57,8 +57,9 @@ def test_drift_moves_the_integrator_by_the_drift_over_the_fine_unit():
     kfine = 1.1e6
     dco = loop.Dco(f0_hz=4.0e9 - 16 * kfine, code0=30, kfine_hz=kfine, kp_acq_hz=410e3, kp_trk_hz=103e3)
     n, start, rate = 9000, 1000, -500.0
-    # LEARN_SKIP: no learning hops before the lock (they would hop C; tests/test_model_learn.py)
-    out = bench.run_loop(dco, dict(bench.REGS, LEARN_SKIP=1), n, int0_lsb=16 * loop.ONE, drift=(start, rate, 2000))
+    # both pairs' steps preloaded (HOP_STEP's own): no learning hops before the lock (they
+    # would hop C; tests/test_model_learn.py)
+    out = bench.run_loop(dco, dict(bench.REGS, PRELOAD=1, PRE_CORR_DN=0x80, PRE_CORR_UP=0x80), n, int0_lsb=16 * loop.ONE, drift=(start, rate, 2000))
     drift_hz = rate * (n - 1 - start + 1)
     assert out["drift_hz"][-1] == pytest.approx(drift_hz)
     rise_units = (out["integ"][-200:].mean() - out["integ"][800:1000].mean()) / loop.ONE
