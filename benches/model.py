@@ -69,7 +69,10 @@ design review R3, R7, R9, R11, T1, T2, T7; second review case 2):
       two codes from it, up and down. The phase error's peak-to-peak from the lock
       flag's rise to HOLD cycles after the run's last hop: dj_pp_hop_CASE_ps; each hop's
       own, from 256 cycles before it to HOLD cycles after it: dj_pp_hop_CASE_I_ps;
-      the worst run: dj_pp_hop_ps;
+      the same four runs from the preloaded start (PRELOAD = 1 at the lock code with its two
+      pairs' measured steps as PRE_CORR_DN and PRE_CORR_UP, design review U1: no learning
+      hops, the first hop by a measured step): dj_pp_hop_pre_CASE_ps;
+      the worst run of the eight: dj_pp_hop_ps;
     - dj_pp_ps, the row's figure: the worse of the two.
     - phase hits (T7): a reference phase step of each size of PHASE_HIT_PS (5 to 300 ps),
       either way, without and with PHASE_HIT_JITTER_S (1.5 ps rms) at the detector's
@@ -822,6 +825,12 @@ def fit_and_run(probe, pd, kicks=None):
     for name, way, n_out in hop_cases(dco.code0):
         runs.append((name, hop_run(dco, dco.code0, flips, way, n_out)[1]))
         fig[f"dj_pp_hop_{name}_ps"] = runs[-1][1]["dj_s"] * 1e12
+    # the same hops from the preloaded start the datasheet documents (design review U1): the
+    # code's two pairs' measured steps preloaded (PRE_CORR_DN, PRE_CORR_UP), no learning hops
+    pre = preload_regs(dco.code0, pair_steps_units(probe))
+    for name, way, n_out in hop_cases(dco.code0):
+        runs.append((f"pre_{name}", hop_run(dco, dco.code0, flips, way, n_out, regs=pre)[1]))
+        fig[f"dj_pp_hop_pre_{name}_ps"] = runs[-1][1]["dj_s"] * 1e12
     fig["dj_pp_hop_ps"] = max(r["dj_s"] for _, r in runs) * 1e12
     fig["dj_pp_ps"] = max(fig["dj_pp_nohop_ps"], fig["dj_pp_hop_ps"])
     fig["hop_pairs"] = len({h["pair"] for _, r in runs for h in r["hop"]})
@@ -902,6 +911,15 @@ def save_kicks(kicks):
     """load_kicks' form of a hop measurement (kicks_ps in ps)."""
     return {**{k: v for k, v in kicks.items() if k != "kicks_s"},
             "kicks_ps": {k: v * 1e12 for k, v in kicks["kicks_s"].items()}}
+
+
+def preload_regs(code, steps_units):
+    """The preloaded start at `code` (PRELOAD = 1, PRE_C) with the measured steps of its two
+    pairs as PRE_CORR_DN and PRE_CORR_UP (model/loop.py corr_of), the registers' defaults
+    otherwise."""
+    return dict(REGS, PRELOAD=1, PRE_C=code,
+                PRE_CORR_DN=loop.corr_of(steps_units[code - 1], REGS["HOP_STEP"]),
+                PRE_CORR_UP=loop.corr_of(steps_units[code], REGS["HOP_STEP"]))
 
 
 def pair_steps_units(probe):
