@@ -37,19 +37,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import registers  # noqa: E402
 
-# Each corner's DCO steps at the code that brackets 4.0 GHz (R7), from the dco bench on
-# the extracted cell (layout/dco.tcl through layout/merge.py; `python3 benches/dco.py
-# --corner C` with $SIGNOFF_NETLIST on build/extracted/dco_merged.spice, 2026-12-21,
-# build/runs/ext/dco2_C; docs/blocks/dco.md): fine unit (15 to 16), both proportional
-# steps, the coarse step at the lock code.
+# Each corner's DCO at its lock code, from bench loop's probe of the extracted DCO (the
+# lock code's fine unit, both proportional steps and the coarse steps of the four pairs
+# around it; probe.json of `signoff` in the clean-clone CI run of 7b2e01f, 2026-12-23,
+# build/signoff/shrewdclock/spec/loop/C): lock code 37 / 48 / 24 at typ / slow / fast.
+# `pair_steps_hz` {k: f(c + k + 1) - f(c + k)} around the lock code c, so k = -1 is the pair
+# below it and k = 0 the pair above (typ 9.40 / 9.71 units, slow 10.33 / 11.11, fast
+# 7.07 / 7.45); `coarse_step_hz` is their median, bench loop's step for the other pairs
+# (benches/loop.py fitted_dco). The model's starts put the lock code at C = 32.
 CORNER_STEPS = {
-    "typ": dict(kfine_hz=0.9807e6, kp_acq_hz=356.5e3, kp_trk_hz=100.3e3, coarse_step_hz=10.5e6),
-    "slow": dict(kfine_hz=0.9636e6, kp_acq_hz=365.8e3, kp_trk_hz=99.8e3, coarse_step_hz=11.8e6),
-    "fast": dict(kfine_hz=1.0311e6, kp_acq_hz=335.2e3, kp_trk_hz=97.1e3, coarse_step_hz=8.7e6),
+    "typ": dict(kfine_hz=0.98609e6, kp_acq_hz=399.24e3, kp_trk_hz=103.54e3, coarse_step_hz=9.422e6,
+                pair_steps_hz={-2: 8.838e6, -1: 9.269e6, 0: 9.574e6, 1: 9.634e6}),
+    "slow": dict(kfine_hz=0.97263e6, kp_acq_hz=423.52e3, kp_trk_hz=105.21e3, coarse_step_hz=10.860e6,
+                 pair_steps_hz={-2: 10.952e6, -1: 10.045e6, 0: 10.808e6, 1: 10.912e6}),
+    "fast": dict(kfine_hz=1.04864e6, kp_acq_hz=385.85e3, kp_trk_hz=101.40e3, coarse_step_hz=7.833e6,
+                 pair_steps_hz={-2: 7.986e6, -1: 7.412e6, 0: 7.811e6, 1: 7.855e6}),
 }
+
+
+def pair_steps(corner, code0=32, scale=1.0):
+    """Dco.coarse_steps_hz of a corner's measured pairs with its lock code at code0."""
+    return {code0 + k: v * scale for k, v in CORNER_STEPS[corner]["pair_steps_hz"].items()}
+
+
 FREQ_ERRORS_HZ = np.arange(-32e6, 32.1e6, 4e6)
 RESIDUES_S = np.array([-1000, -500, 0, 500, 1000]) * 1e-12
-STEP_ERRORS = (0.0,)                 # the corner's coarse step (the hop step's design value is 12 units)
+STEP_ERRORS = (0.0,)                 # the corner's measured coarse steps (pair_steps) and their median
 R3_STEP_ERRORS = (-0.3, 0.3)         # R3: the coarse step 30 % off either way at the starts, reported
                                      # (gear 0's hops in acquisition learn nothing; tests/test_model_hop.py
                                      # lists the starts that break as expected misses)
@@ -74,7 +87,8 @@ def start(corner, df_hz, e0_s, step_error=0.0, regs=None, jitter_s=0.0, seed=1):
     st = CORNER_STEPS[corner]
     dco = loop.Dco(f0_hz=4.0e9 - 16 * st["kfine_hz"] + df_hz, code0=32, kfine_hz=st["kfine_hz"],
                    kp_acq_hz=st["kp_acq_hz"], kp_trk_hz=st["kp_trk_hz"],
-                   coarse_step_hz=st["coarse_step_hz"] * (1 + step_error))
+                   coarse_step_hz=st["coarse_step_hz"] * (1 + step_error),
+                   coarse_steps_hz=pair_steps(corner, 32, 1 + step_error))
     out = loop.simulate(dco, regs, N_CYCLES, e0_s=e0_s, int0_lsb=16 * loop.ONE, jitter_s=jitter_s, seed=seed)
     k = loop.lock_cycle(out)
     after = slice(k, None) if k >= 0 else slice(len(out["e_s"]), None)
@@ -210,6 +224,96 @@ def learning(corner, regs=None, jitter_s=0.0, seed=1):
     errors = {p: (regs["HOP_STEP"] + c * loop.CORR_LSB) / loop.ONE - s_units for p, c in filter(None, lg.learned)}
     return dict(lock=loop.lock_cycle(out), lock_skip=loop.lock_cycle(skip), slips=out["slips"],
                 learn_log=lg.learn_log, errors=errors)
+
+
+def preloaded_dco(corner, code0=32):
+    """The corner's DCO with its measured pairs around code0 (4.0 GHz at 16 units there)
+    and the preload that brings the two pairs' measured steps (U1: PRE_CORR_DN,
+    PRE_CORR_UP by loop.corr_of, as bench loop's preload_regs). Returns (dco, regs)."""
+    regs = registers.defaults()
+    st = CORNER_STEPS[corner]
+    kf = st["kfine_hz"]
+    dco = loop.Dco(f0_hz=4.0e9 - 16 * kf, code0=code0, kfine_hz=kf, kp_acq_hz=st["kp_acq_hz"],
+                   kp_trk_hz=st["kp_trk_hz"], coarse_step_hz=st["coarse_step_hz"],
+                   coarse_steps_hz=pair_steps(corner, code0))
+    corr = {p: loop.corr_of(dco.coarse_steps_hz[p] / kf, regs["HOP_STEP"]) for p in (code0 - 1, code0)}
+    return dco, dict(regs, PRELOAD=1, PRE_C=code0, PRE_INT=16 * loop.ONE, PRE_FRAC=0,
+                     PRE_CORR_DN=corr[code0 - 1], PRE_CORR_UP=corr[code0])
+
+
+def preloaded_hop(corner, direction, rate_hz=FAR_RATE_HZ, jitter_s=0.0, seed=1):
+    """U1's case: the preloaded start (both pairs' measured steps, nothing to learn), locked
+    at C = 32 with the integrator at 16 units; the DCO then drifts until C hops across the
+    pair above (direction +1: the integrator's need up to 2 units above the top) or below
+    (-1: 2 units below 0). Returns the run's figures: the lock, the learning hops, every
+    hop (cycle, pair, direction, step used, its error against the DCO's step in units, the
+    largest phase error in the 400 cycles after), lock held, slips, HOP0 entries after
+    the lock."""
+    dco, regs = preloaded_dco(corner)
+    kf = dco.kfine_hz
+    end = 34.0 if direction > 0 else -2.0
+    n_flat = 1500
+    need = np.concatenate([np.full(n_flat, 16.0), np.linspace(16.0, end, int(abs(end - 16.0) * kf / rate_hz)),
+                           np.full(600, end)])
+    out = loop.simulate(dco, regs, len(need), e0_s=0.3e-9, int0_lsb=16 * loop.ONE,
+                        drift_hz=-(need - 16.0) * kf, jitter_s=jitter_s, seed=seed)
+    lock = out["lock"] > 0
+    k = int(np.argmax(lock)) if lock.any() else -1
+    after = slice(k, None) if k >= 0 else slice(len(lock), None)
+    hops = [(c, p, dr, used, used / loop.ONE - dco.coarse_steps_hz.get(p, dco.coarse_step_hz) / kf,
+             float(np.abs(out["e_s"][c:c + 400]).max())) for c, p, dr, used, g in out["hop_log"]]
+    lg = out["logic"]
+    return dict(lock=k, unlocked=int((~lock[after]).sum()) if k >= 0 else -1, slips=out["slips"],
+                learn_log=lg.learn_log, hops=hops, hop0=[x for x in lg.hop0_log if k >= 0 and x[0] >= k],
+                learned=lg.learned, regs=regs)
+
+
+RELOCK_RESIDUE_S = 0.3e-9            # the re-phase's residue at the relock
+
+
+def relock(corner, n_after=1200, jitter_s=0.0, seed=1):
+    """U1's relock: the preloaded start locks at C = 32 (both pairs' measured steps in the
+    table); 300 cycles after the lock the detector says UP at every edge (a lost
+    reference, say) until the lock falls (the ride, then RUN_MAX in it); the re-phase
+    puts the phase error at RELOCK_RESIDUE_S and the loop goes on from the kept codes and
+    table for n_after cycles. This is the relock with LEARN_SKIP = 1 of the design before
+    U1: the table holds the lock code's two pairs, so the relock has nothing to learn.
+    Returns: the first lock, the cycle the lock fell, the relock (cycles after the fall),
+    the learning hops after the fall, the hops after it (cycle, pair, direction, step
+    used, its error in units), the table at the fall and at the end."""
+    dco, regs = preloaded_dco(corner)
+    kf = dco.kfine_hz
+    rng = np.random.default_rng(seed)
+    lg = loop.Logic(regs, 32, 16 * loop.ONE, 0, loop.G0)
+    e, u, k, lock_at, fell, relock_at, forced = 0.3e-9, 0, 0, None, None, None, 0
+    table_at_fall, learn_before = None, 0
+    while k < 6000:
+        code, fine = lg.edge(u) if k > 0 else (lg.code, lg.fine)
+        if lock_at is None and lg.lock:
+            lock_at = k
+        if fell is None and lock_at is not None and k >= lock_at + 300:
+            if not lg.lock:
+                fell, table_at_fall, learn_before = k, [list(x) if x else None for x in lg.learned], len(lg.learn_log)
+                e = RELOCK_RESIDUE_S      # the re-phase
+            else:
+                forced += 1
+                u = 1
+                k += 1
+                continue
+        if fell is not None and relock_at is None and lg.lock:
+            relock_at = k
+        if fell is not None and k >= fell + n_after:
+            break
+        d = loop.detector(e, jitter_s * rng.standard_normal())
+        f = dco.frequency(code, fine, d, lg.gear)
+        e += loop.N_DIV / f - loop.T_REF_S
+        u = d
+        k += 1
+    hops = [(c, p, dr, used, used / loop.ONE - dco.coarse_steps_hz.get(p, dco.coarse_step_hz) / kf)
+            for c, p, dr, used, g in lg.hop_log if fell is not None and c >= fell]
+    return dict(lock=lock_at, fell=fell, forced=forced, relock=(relock_at - fell) if relock_at is not None else -1,
+                learn_after=lg.learn_log[learn_before:], hops=hops, table_at_fall=table_at_fall,
+                table=[list(x) if x else None for x in lg.learned], regs=regs)
 
 
 def far_faults(r):

@@ -49,7 +49,8 @@ window's mean I_set is where the hop should have put it, so the pair's true step
 
 kept in a table of the LEARN_PAIRS most recent pairs (a pair not in it: the last
 correction learned, any pair's, 0 before one is: the corner's offset from HOP_STEP); the
-next hop across the pair, up or down, moves the integrator by S. An unlearned pair's hop
+next hop across the pair, up or down, moves the integrator by S; gear 0's centring hops
+too when the pair is in the table (U1), else by HOP_STEP alone. An unlearned pair's hop
 settles from gear 0's levels (HOP0) starting at the last one (KP0 >> G0_STEPS) when
 locked (T2: level 0's 8 units swung the phase 16 ps a cycle), at the one before it before
 the lock.
@@ -374,9 +375,10 @@ class Logic:
                 direction, pair = -1, self.code - 1
             if direction:
                 known = self._entry(pair) is not None
-                # gear 0's centring hops (acquisition) by HOP_STEP alone: with the learned
-                # steps a relock after the learning hopped more and locked later
-                step = r["HOP_STEP"] if self.state == G0 else self.hop_step(pair)
+                # gear 0's centring hops (acquisition): a pair in the table by its measured
+                # step (U1: a preloaded start's first hops), any other by HOP_STEP alone (with
+                # the last correction a relock after the learning hopped more and locked later)
+                step = r["HOP_STEP"] if (self.state == G0 and not known) else self.hop_step(pair)
                 self.hop_log.append((self.k, pair, direction, step, gear))
                 if force:
                     self.learn_log.append((self.k, pair, direction))

@@ -119,7 +119,7 @@ module loop_filter #(
   assign ld_dn = load_corr_dn[7] && (load_c != 6'd0);
   assign ld_up = load_corr_up[7] && (load_c != 6'd63);
 
-  logic               centring;          // gear 0 of the acquisition: centring hops by HOP_STEP
+  logic               centring;          // gear 0 of the acquisition: centring hops (HOP_STEP for a pair not in the table)
   logic               up_hit, dn_hit;    // the pairs above and below C are in the table
   assign centring = (gear == 2'd0) && !settle;
   logic signed [6:0]  up_corr, dn_corr;
@@ -154,10 +154,11 @@ module loop_filter #(
       if (t_valid[i] && t_pair[i] == c - 6'd1)   begin dn_hit = 1'b1; dn_corr = t_corr[i]; end
       if (t_valid[i] && t_pair[i] == pend_pair)  begin w_hit  = 1'b1; w_idx   = PW'(i); end
     end
-    // gear 0's centring hops (acquisition) move by HOP_STEP alone: with the learned steps a
-    // relock after the learning hopped more and locked later (docs/notes/loop-learn-before-lock.md)
-    step_up = $signed({4'd0, hop_step_q}) + (centring ? 20'sd0 : (20'(up_corr) <<< 7));
-    step_dn = $signed({4'd0, hop_step_q}) + (centring ? 20'sd0 : (20'(dn_corr) <<< 7));
+    // gear 0's centring hops (acquisition): a pair in the table by its measured step (U1: a
+    // preloaded start's first hops), any other by HOP_STEP alone (with the last correction a
+    // relock after the learning hopped more and locked later: docs/notes/loop-learn-before-lock.md)
+    step_up = $signed({4'd0, hop_step_q}) + ((centring && !up_hit) ? 20'sd0 : (20'(up_corr) <<< 7));
+    step_dn = $signed({4'd0, hop_step_q}) + ((centring && !dn_hit) ? 20'sd0 : (20'(dn_corr) <<< 7));
     if (step_up < 0) step_up = 20'sd0;
     if (step_dn < 0) step_dn = 20'sd0;
     // the learned step at the settling's end

@@ -24,7 +24,7 @@ package reg_defaults_pkg;
   localparam logic [7:0] RUN_LOCK_RST        = 8'd24;  // a run of equal decisions this long spoils a lock window
   localparam logic [7:0] RUN_MAX_RST         = 8'd96;  // a run of equal decisions this long drops lock (above a 15 ps step's run in tracking, 66 in the model; a frequency step of 1 % runs only ~50 cycles on the wrapped phase: the monitor's count catches that)
   localparam logic [7:0] RUN_RIDE_RST        = 8'd48;  // a run of equal decisions this long on a proven lock in tracking rides through (T7: gear 0's levels, integrator held, lock held; a run of RUN_MAX in the ride drops lock); a lock with no good window since its rise does not ride. Above the no-hit runs (32 at most in the model's grid), below a 10 ps hit's 51 (design review T7)
-  localparam logic [15:0] HOP_STEP_RST        = 16'd12288;  // design value of one coarse step, fine units x 2^10
+  localparam logic [15:0] HOP_STEP_RST        = 16'd11520;  // design value of one coarse step, fine units x 2^10: 11.25 units, the extracted DCO's largest lock-code step (slow, pair (48, 49): 11.11 units; bench loop's probe, clean-clone CI run of 7b2e01f) rounded up to 1/4 unit; a centring hop in gear 0 by less than the DCO's step hops to and fro (9.5 units: 965 slips in the slow grid, design review U1)
   localparam logic [3:0] RPH_HOLD_RST        = 4'd2;  // reference cycles RPH holds the divider chain
   localparam logic [0:0] SPINE_FORCE_RST     = 1'd0;  // 1: spine gate open regardless of lock
   // [search]

@@ -42,9 +42,10 @@ def bits(v, lo, n):
 
 @cocotb.test()
 async def test_step_follows_lock(dut):
-    # the DCO at the preload: 16.0 units give 4.0 GHz exactly in gears 0 and 1
+    # the DCO at the preload: 16.0 units give 4.0 GHz exactly in gears 0 and 1; its coarse
+    # step HOP_STEP's own, the step the wrapper's preload brings (PRE_CORR 0x80)
     dco = loop_model.Dco(f0_hz=4.0e9 - 16 * 1.1e6, code0=32, kfine_hz=1.1e6, kp_acq_hz=416e3,
-                         kp_trk_hz=104e3, coarse_step_hz=13.2e6)
+                         kp_trk_hz=104e3, coarse_step_hz=REG["HOP_STEP"] / loop_model.ONE * 1.1e6)
     s = dict(fb=0, ref=0, upd=0, rst=0)
 
     def push():

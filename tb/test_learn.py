@@ -28,6 +28,22 @@ test_unlearned_hop_after_lock      the far ramp (model/design.py far_ramp): afte
                                    level (HOP0 at level G0_STEPS, not level 0) and then
                                    gear 1, with the lock flag held, and its pair is
                                    learned after it.
+test_preloaded_start_then_hops     U1: the typical corner's extracted DCO (its pairs
+                                   around C = 40: 9.40 units below, 9.71 above) and a
+                                   preload of both measured steps: no learning hop, and
+                                   every hop, the first included (gear 0's centring
+                                   hops), then the drift's hop in tracking across the
+                                   pair above (direction 1) or below (-1), moves the
+                                   integrator by its pair's preloaded step, within 1/16
+                                   unit of the DCO's.
+test_relock_keeps_preloaded_steps  U1's relock: from that preloaded start's lock a run of
+                                   UP decisions rides and drops the lock; after the
+                                   re-phase the table is the one kept, the relock makes
+                                   no learning hop (what LEARN_SKIP = 1 stood for before
+                                   U1: the table holds the lock code's two pairs), and
+                                   its hops move by the measured steps; the logic and the
+                                   model's Logic agree edge for edge before the run and
+                                   from gear 0's first edge after the re-phase.
 """
 import sys
 from pathlib import Path
@@ -182,3 +198,105 @@ async def test_unlearned_hop_after_lock(dut):
                   "settled in HOP0 at level %d; learned after it %.3f; table %s; lock held %d edges",
                   [(p, dr) for _, p, dr, _ in after], used / UNIT, s_far, hop0[0][1], entry[C0 + 1],
                   learned_before, n - lock_at)
+
+
+def preloaded_typ():
+    """The typical corner's extracted DCO with its measured pairs around C0 (model/design.py
+    CORNER_STEPS: 9.40 units below, 9.71 above) and the preload of both (U1)."""
+    return design.preloaded_dco("typ", C0)
+
+
+def assert_measured_steps(lg, dco, regs, since=0):
+    """Every hop from edge `since` moved the integrator by the step the preload measured
+    for its pair (HOP_STEP + 2^7 corr), within half a correction LSB of the DCO's step."""
+    pre = {C0 - 1: loop_model.pre_corr(regs["PRE_CORR_DN"]), C0: loop_model.pre_corr(regs["PRE_CORR_UP"])}
+    hops = [(k, p, dr, used) for k, p, dr, used, g in lg.hop_log if k >= since]
+    for k, p, dr, used in hops:
+        assert p in pre, f"edge {k}: a hop across ({p}, {p + 1}), not a preloaded pair"
+        true = dco.coarse_steps_hz[p] / dco.kfine_hz
+        assert used == regs["HOP_STEP"] + pre[p] * 128 and abs(used / UNIT - true) <= 1 / 16 + 1e-9, (
+            f"edge {k}: hop across ({p}, {p + 1}) by {used / UNIT:.4f} units, measured {true:.4f}")
+    return hops
+
+
+@cocotb.test()
+@cocotb.parametrize(direction=[1, -1])
+async def test_preloaded_start_then_hops(dut, direction):
+    """U1: the preloaded start (both pairs' measured steps) makes no learning hop, and every
+    hop, the first included (gear 0's centring hops, then the drift's hop in tracking
+    across the pair above or below), moves the integrator by its pair's measured step."""
+    dco, regs = preloaded_typ()
+    kf = dco.kfine_hz
+    lg = await start_in_gear0(dut, regs)
+    want = [(C0 - 1, loop_model.pre_corr(regs["PRE_CORR_DN"])), (C0, loop_model.pre_corr(regs["PRE_CORR_UP"])),
+            None, None]
+    assert table(dut) == want, f"table after the load {table(dut)}, the preload {want}"
+    rate, end = design.FAR_RATE_HZ, (34.0 if direction > 0 else -2.0)
+    state = dict(start=None)
+
+    def drift(k):
+        if state["start"] is None:
+            return 0.0
+        need = 16.0 + direction * min((k - state["start"]) * rate / kf, abs(end - 16.0))
+        return -(need - 16.0) * kf
+
+    def watch(k, lock_at):
+        if lock_at is not None and state["start"] is None and k >= lock_at + 200:
+            state["start"] = k
+        if lock_at is not None:
+            assert val(dut.lock), f"lock fell at edge {k}"
+
+    n = 600 + int(abs(end - 16.0) * kf / rate) + 800
+    lock_at = await closed_loop(dut, lg, dco, n, drift=drift, watch=watch)
+    assert lock_at is not None and not lg.learn_log, f"lock at {lock_at}, learning hops {lg.learn_log}"
+    hops = assert_measured_steps(lg, dco, regs)
+    pair = C0 if direction > 0 else C0 - 1
+    after = [(p, dr) for k, p, dr, _ in hops if k >= lock_at]
+    assert after == [(pair, direction)], f"hops after the lock {after}"
+    assert not lg.hop0_log or all(k < lock_at for k, _, _ in lg.hop0_log), f"HOP0 after the lock {lg.hop0_log}"
+    dut._log.info("preloaded start, drift %s: lock at edge %d with no learning hop; hops (edge, pair, direction, "
+                  "units) %s; the DCO's steps %.3f / %.3f units", "up" if direction > 0 else "down", lock_at,
+                  [(k, p, dr, round(u / UNIT, 4)) for k, p, dr, u in hops],
+                  dco.coarse_steps_hz[C0 - 1] / kf, dco.coarse_steps_hz[C0] / kf)
+
+
+@cocotb.test()
+async def test_relock_keeps_preloaded_steps(dut):
+    """U1's relock: the preloaded start locks; a run of UP decisions (the detector stuck:
+    a lost reference, say) rides and then drops the lock; the re-phase and gear 0 start
+    from the kept codes and the kept table, so the relock has nothing to learn (the case
+    LEARN_SKIP = 1 stood for before U1) and each hop moves by its pair's measured step.
+    The logic and the model's Logic agree edge for edge before the run and from gear 0's
+    first edge after the re-phase."""
+    dco, regs = preloaded_typ()
+    lg = await start_in_gear0(dut, regs)
+    lock_at = await closed_loop(dut, lg, dco, 500)
+    assert lock_at is not None and val(dut.lock) and not lg.learn_log, f"lock at {lock_at}, learning {lg.learn_log}"
+    assert_measured_steps(lg, dco, regs)
+    kept = table(dut)
+    dut.upd.value = 1
+    fell = None
+    for k in range(regs["RUN_RIDE"] + regs["RUN_MAX"] + 16):
+        await after_rise(dut)
+        if not val(dut.lock):
+            fell = k + 1
+            break
+    assert fell is not None, "the lock held through the run"
+    saw_rph = False
+    for _ in range(200):
+        await after_rise(dut)
+        saw_rph |= bool(val(dut.rph))
+        if val(dut.gear) == 0:
+            break
+    assert saw_rph and val(dut.gear) == 0, "no re-phase into gear 0 after the loss"
+    assert table(dut) == kept, f"table after the loss {table(dut)}, before {kept}"
+    lg2 = loop_model.Logic(regs, val(dut.c), val(dut.u_lf.int_q), val(dut.u_dsm.acc_q), state=loop_model.G0)
+    lg2.learned = [list(x) if x else None for x in kept]
+    lg2.last_corr, lg2.lptr = dut.u_lf.last_corr.value.to_signed(), val(dut.u_lf.t_ptr)
+    relock_at = await closed_loop(dut, lg2, dco, 700)
+    assert relock_at is not None and val(dut.lock), "no relock"
+    assert not lg2.learn_log and table(dut) == kept, f"learning hops at the relock {lg2.learn_log}, table {table(dut)}"
+    hops = assert_measured_steps(lg2, dco, regs)
+    dut._log.info("lock at edge %d, lost %d edges into the run; relock %d edges after gear 0 with no learning hop; "
+                  "hops at the relock (edge, pair, direction, units) %s; table kept %s", lock_at, fell, relock_at,
+                  [(k, p, dr, round(u / UNIT, 4)) for k, p, dr, u in hops], kept)

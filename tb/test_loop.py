@@ -293,9 +293,10 @@ async def test_lock_and_loss(dut):
 @cocotb.test()
 async def test_coarse_hop(dut):
     """Fine overflow hops C and moves the integrator by the hop step; saturation; a hop in gear 2."""
-    hop_step = 12 * UNIT
-    # upward: integrator 31.75 units + KI0 passes 32 -> C + 1, integrator - 12 units
+    # upward: integrator 31.75 units + KI0 passes 32 -> C + 1, integrator - HOP_STEP (the
+    # preload's pair step: HOP_STEP's own, correction 0)
     regs = await start(dut, PRE_C=40, PRE_INT=32 * UNIT - 256, G0_MIN=2000, G0_MAX=4000, CENTRE_MARGIN=0)
+    hop_step = regs["HOP_STEP"]
     dut.upd.value = 1
     await wait_gear(dut, 0, 200)
     assert val(dut.c) == 40 and val(dut.hops) == 0

@@ -33,16 +33,18 @@ import design  # noqa: E402
 # equal decisions and 19 ps after the lock). Which far starts break moves with the
 # steps: the subset test below holds every other start. With the learning hops before
 # the lock (issue 13 item 6, 2026-12-22) the typ and fast starts pass (their strict
-# expected misses passed: removed); the four slow ones still break (no lock within
-# design.LOCK_CYCLES_MAX, or a run or phase error after it).
+# expected misses passed: removed); the four slow ones still broke (no lock within
+# design.LOCK_CYCLES_MAX, or a run or phase error after it). With CORNER_STEPS from bench
+# loop's probe of the extracted DCO (clean-clone CI run of 7b2e01f: lock-code steps 9.4 to
+# 9.8, 10.3 to 11.3 and 7.1 to 7.6 units at typ, slow and fast) and HOP_STEP 11.25 units
+# (design review U1, 2026-12-23) the four slow starts pass (removed) and one typ start
+# breaks: +32 MHz, -1 ns, the step 30 % below the corner's (6.6 units against HOP_STEP's
+# 11.25: gear 0's centring hops overshoot by 4.6 units).
 MISS_REASON = ("acquisition with the coarse step 30 % off HOP_STEP: gear 0's centring hops "
                "(margin 7) move the integrator by HOP_STEP, nothing is learned before tracking, "
                "and gear 0 hops to and fro across the pair and slips, or settles late (R3, open)")
 EXPECTED_MISSES = [
-    ("slow", -32, 1000, 0.3),
-    ("slow", -28, -1000, 0.3),
-    ("slow", 28, 1000, 0.3),
-    ("slow", 32, 1000, 0.3),
+    ("typ", 32, -1000, -0.3),
 ]
 
 

@@ -204,8 +204,8 @@ the loop parks at the end code with lock low and the spine gate closed, SEQ_STAT
 
 | mode | what the logic does | shown by |
 |---|---|---|
-| cold start | en rises: reset released into each domain, power-on re-phase, registers into clk_fb, band search (binary, MSB first, 256 reference cycles a step), load of the found code with the integrator at mid, re-phase, gear 0 in four levels, gear 1, gear 2; then, before the lock flag, the learning hops: up across the lock code's upper pair and back, down across its lower pair and back, each settled and its step learned (about 420 reference cycles; LEARN_SKIP = 1 skips them), lock | cocotb `test_clkgen.test_spine_and_clock_valid` (lock 14.9 us after en against the test's DCO) |
-| preloaded start | PRELOAD = 1: the search is skipped and PRE_C, PRE_INT, PRE_FRAC loaded; the transistor loop bench starts so, with LEARN_SKIP = 1 (no learning hops: its run can't afford the 420 cycles, about 18 s each) | bench `loop`; cocotb `test_bench_schedule` |
+| cold start | en rises: reset released into each domain, power-on re-phase, registers into clk_fb, band search (binary, MSB first, 256 reference cycles a step), load of the found code with the integrator at mid, re-phase, gear 0 in four levels, gear 1, gear 2; then, before the lock flag, the learning hops: up across the lock code's upper pair and back, down across its lower pair and back, each settled and its step learned (about 420 reference cycles; a pair the table holds, from a preload's PRE_CORR_DN / PRE_CORR_UP, is not learned again), lock | cocotb `test_clkgen.test_spine_and_clock_valid` (lock 14.9 us after en against the test's DCO) |
+| preloaded start | PRELOAD = 1: the search is skipped and PRE_C, PRE_INT, PRE_FRAC loaded, and PRE_CORR_DN / PRE_CORR_UP bring the lock code's two measured steps into the learned table (design review U1); the transistor loop bench starts so with its probe's steps (no learning hops: its run can't afford the 420 cycles, about 18 s each) | bench `loop`; cocotb `test_bench_schedule` |
 | relock | loss of lock (a run of RUN_MAX, or the count outside its window): re-phase, gear 0 from level 0, gear 1, gear 2, from the kept codes | cocotb `test_loop.test_lock_and_loss` |
 | lost reference | no ref/4 edge for MON_REF_LOST clk_fb cycles: integrator, hops and delta-sigma frozen, proportional cell parked, no re-phase; a re-phase stuck on a lost reference is released by its time-out on pclk; on fresh reference edges: re-phase and relock | cocotb `test_clkgen.test_lost_reference_freezes`, `test_loop.test_lost_reference_during_rephase_is_flagged` (flag 1.84 us) |
 | clk_fb stopped | the reference-clocked watchdog resets the loop core 16 reference cycles after clk_fb's last edge (R5) | cocotb `test_clkgen.test_watchdog_resets_core` |

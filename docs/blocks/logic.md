@@ -336,7 +336,7 @@ the package's default.
 | 0x138 | LOCK_GOOD [loop] | 4 | 1 | 1 to 15 | good windows in a row for lock |
 | 0x13C | RUN_LOCK [loop] | 8 | 24 | 2 to 255 | a run of equal decisions this long spoils a lock window |
 | 0x140 | RUN_MAX [loop] | 8 | 96 | 2 to 255 | a run of equal decisions this long drops lock (above a 15 ps step's run in tracking, 66 in the model; a frequency step of 1 % runs only ~50 cycles on the wrapped phase: the monitor's count catches that) |
-| 0x144 | HOP_STEP [loop] | 16 | 12288 | 1 to 32768 | design value of one coarse step, fine units x 2^10 |
+| 0x144 | HOP_STEP [loop] | 16 | 11520 | 1 to 32768 | design value of one coarse step, fine units x 2^10 (11.25 units: the extracted DCO's largest lock-code step, U1) |
 | 0x148 | RPH_HOLD [loop] | 4 | 2 | 1 to 15 | reference cycles RPH holds the divider chain |
 | 0x14C | SPINE_FORCE [loop] | 1 | 0 | 0 to 1 | 1: spine gate open regardless of lock |
 | 0x150 | SHIFT_WIN1_LOG2 [loop] | 3 | 4 | 2 to 4 | gear 1's windows of 2^N cycles (longer: its mean sets tracking's start within the 100 kHz step) |
@@ -348,9 +348,11 @@ the package's default.
 | 0x190 | MAN_BAND [regs] | 1 | 0 | 0 to 1 | 1: the band search takes MAN_C instead of searching |
 | 0x194 | MAN_C [regs] | 6 | 32 | 0 to 63 | manual band, coarse code |
 | 0x198 | LOCK_RULE [regs] | 2 | 3 | 1 to 3 | lock needs: bit 0 density and run windows, bit 1 also the monitor's count in MON_CNT_MIN..MAX (R1); before its window is whole after a re-phase the running count must be in range for the lock to rise, once whole a count outside drops the lock |
-| 0x19C | LEARN_SKIP [regs] | 1 | 0 | 0 to 1 | 1: no learning hops before the lock: the lock rises on its first good window; for a start from a preload that can't afford the ~420 reference cycles of learning (the transistor loop bench sets it) (docs/notes/loop-learn-before-lock.md) |
+| 0x19C | (reserved) | | | | LEARN_SKIP until design review U1: retired, every start learns the lock code's pairs the table lacks (docs/notes/u1-preloaded-first-hop.md) |
 | 0x1A0 | SEARCH_SETTLE [search] | 8 | 16 | 1 to 255 | clk_fb cycles the band search waits after each code change |
 | 0x1A4 | SEARCH_MARGIN [search] | 4 | 1 | 0 to 15 | counts beyond 256 at an end code that mean no band is in reach |
+| 0x1A8 | PRE_CORR_DN [regs] | 8 | 0 | 0 to 255 | preload of the measured step of the pair (PRE_C - 1, PRE_C): bit 7 valid, bits 6:0 its correction against HOP_STEP in 1/8 fine unit, two's complement (-8.0 to +7.875 units); with PRELOAD it enters the learned table at the load (U1) |
+| 0x1AC | PRE_CORR_UP [regs] | 8 | 0 | 0 to 255 | the same for the pair (PRE_C, PRE_C + 1); the last correction learned starts as this one if valid, else as PRE_CORR_DN's (U1) |
 | 0x1B0 | MON_SLICE [monitor] | 6 | 8 | 1 to 32 | slice of the sliding frequency-count window, ref/4 periods (8: 32 reference cycles; the window is 8 slices, 256) |
 | 0x1B4 | MON_CNT_MIN [monitor] | 12 | 255 | 0 to 4095, <= MON_CNT_MAX | fewest clk_fb edges in the window that pass (256 - 1: the window ends' synchroniser) |
 | 0x1B8 | MON_CNT_MAX [monitor] | 12 | 257 | 0 to 4095, >= MON_CNT_MIN | most clk_fb edges in the window that pass (a 1 % step gives 258.6) |
