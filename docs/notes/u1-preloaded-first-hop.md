@@ -85,6 +85,8 @@ clean-clone CI run of 7b2e01f's measured figures (`python3 benches/model.py --re
 | lock_time, us | 17.751 | 17.879 | 18.071 | 18.901 |
 | phase_hit held / longest settling, cycles | 1 / 144 | 1 / 135 | 1 / 151 | 1 / 192 |
 
+Bench model's own run at slow on the branch (`signoff sim signoff/shrewdclock.toml model --corner slow` on 7be16ef, the extracted DCO, 8 minutes, 2026-12-23) measured the same figures as the refit: dj_pp 9.221 ps (preloaded start's down2; cold start's worst 7.489), the preloaded pairs' hops 4.10 to 4.14 ps, lock_time 17.879 us, relock 1.864 us (met, at most 2), phase_hit held with the longest settling 135 cycles; rows lock_time, ref_loss_flag (0.544 us), freq_step_flag (1.504 us), relock and phase_hit met, dj_pp missed.
+
 The first part's refit reproduces the CI run's own figures (dj_pp 7.463 / 8.508, relock
 1.800 / 3.152 us). What is left of dj_pp in both starts is the hop across a pair two
 codes from the lock code, which the table lacks: it moves by HOP_STEP with the last
