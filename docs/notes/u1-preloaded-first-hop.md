@@ -85,7 +85,7 @@ clean-clone CI run of 7b2e01f's measured figures (`python3 benches/model.py --re
 | lock_time, us | 17.751 | 17.879 | 18.071 | 18.901 |
 | phase_hit held / longest settling, cycles | 1 / 144 | 1 / 135 | 1 / 151 | 1 / 192 |
 
-Bench model's own run at slow on the branch (`signoff sim signoff/shrewdclock.toml model --corner slow` on 7be16ef, the extracted DCO, 8 minutes, 2026-12-23) measured the same figures as the refit: dj_pp 9.221 ps (preloaded start's down2; cold start's worst 7.489), the preloaded pairs' hops 4.10 to 4.14 ps, lock_time 17.879 us, relock 1.864 us (met, at most 2), phase_hit held with the longest settling 135 cycles; rows lock_time, ref_loss_flag (0.544 us), freq_step_flag (1.504 us), relock and phase_hit met, dj_pp missed.
+Bench model's own run at slow on the branch (`signoff sim signoff/shrewdclock.toml model --corner slow` on 7be16ef, the extracted DCO, 8 minutes, 2026-12-23) measured the same figures as the refit: dj_pp 9.221 ps (preloaded start's down2; cold start's worst 7.489), the preloaded pairs' hops 4.10 to 4.14 ps, lock_time 17.879 us, relock 1.864 us (met, at most 2), phase_hit held with the longest settling 135 cycles; rows lock_time, ref_loss_flag (0.544 us), freq_step_flag (1.504 us), relock and phase_hit met, dj_pp missed. The same at fast (on bef8554, 10 minutes) measured the refit's figures too: dj_pp 8.766 ps (cold start's down2; preloaded start's worst 8.718), lock_time 18.901 us, relock 3.280 us (missed, at most 2), phase_hit held (settling 192 cycles), ref_loss_flag 0.544 us, freq_step_flag 1.52 us.
 
 The first part's refit reproduces the CI run's own figures (dj_pp 7.463 / 8.508, relock
 1.800 / 3.152 us). What is left of dj_pp in both starts is the hop across a pair two
