@@ -24,7 +24,7 @@ package reg_defaults_pkg;
   localparam logic [7:0] RUN_LOCK_RST        = 8'd24;  // a run of equal decisions this long spoils a lock window
   localparam logic [7:0] RUN_MAX_RST         = 8'd96;  // a run of equal decisions this long drops lock (above a 15 ps step's run in tracking, 66 in the model; a frequency step of 1 % runs only ~50 cycles on the wrapped phase: the monitor's count catches that)
   localparam logic [7:0] RUN_RIDE_RST        = 8'd34;  // a run of equal decisions this long on a proven lock in tracking rides through (T7: gear 0's levels from the last, integrator held, lock held; a run of 255 in the ride drops lock); a lock with no good window since its rise does not ride. Above the no-hit runs (32 at most in the model's grid); 34, not 48: a 10 to 15 ps hit then rides before tracking's integral swings it past the far side (design review U2)
-  localparam logic [15:0] HOP_STEP_RST        = 16'd12288;  // design value of one coarse step, fine units x 2^10
+  localparam logic [15:0] HOP_STEP_RST        = 16'd11520;  // design value of one coarse step, fine units x 2^10: 11.25 units, the extracted DCO's largest lock-code step (slow, pair (48, 49): 11.11 units; bench loop's probe, clean-clone CI run of 7b2e01f) rounded up to 1/4 unit; a centring hop in gear 0 by less than the DCO's step hops to and fro (9.5 units: 965 slips in the slow grid, design review U1)
   localparam logic [3:0] RPH_HOLD_RST        = 4'd2;  // reference cycles RPH holds the divider chain
   localparam logic [0:0] SPINE_FORCE_RST     = 1'd0;  // 1: spine gate open regardless of lock
   // [search]
@@ -47,12 +47,13 @@ package reg_defaults_pkg;
   localparam logic [3:0] WD_PULSE_RST    = 4'd4;  // reference cycles the watchdog holds the loop core in reset; fixed at build
   localparam logic [7:0] RPH_TIMEOUT_RST = 8'd128;  // cycles of the free-running clock after which a held RPH is released (case 1); fixed at build
   // [regs]
-  localparam logic [0:0] PRELOAD_RST    = 1'd0;  // 1: start from PRE_C, PRE_INT, PRE_FRAC and skip the band search
-  localparam logic [0:0] LEARN_SKIP_RST = 1'd0;  // 1: no learning hops before the lock (the neighbouring pairs' steps, issue 13 item 6): the lock rises on its first good window, as before; for a start from a preload that can't afford the ~420 cycles (the transistor loop bench)
-  localparam logic [5:0] PRE_C_RST      = 6'd32;  // preload coarse code
-  localparam logic [15:0] PRE_INT_RST    = 16'd16384;  // preload integrator, fine units x 2^10 (0 to 32.0 units)
-  localparam logic [9:0] PRE_FRAC_RST   = 10'd0;  // preload delta-sigma accumulator
-  localparam logic [0:0] MAN_BAND_RST   = 1'd0;  // 1: the band search takes MAN_C instead of searching
-  localparam logic [5:0] MAN_C_RST      = 6'd32;  // manual band, coarse code
-  localparam logic [1:0] LOCK_RULE_RST  = 2'd3;  // lock needs: bit 0 density and run windows, bit 1 also the monitor's count in MON_CNT_MIN..MAX (R1)
+  localparam logic [0:0] PRELOAD_RST     = 1'd0;  // 1: start from PRE_C, PRE_INT, PRE_FRAC and skip the band search
+  localparam logic [5:0] PRE_C_RST       = 6'd32;  // preload coarse code
+  localparam logic [15:0] PRE_INT_RST     = 16'd16384;  // preload integrator, fine units x 2^10 (0 to 32.0 units)
+  localparam logic [9:0] PRE_FRAC_RST    = 10'd0;  // preload delta-sigma accumulator
+  localparam logic [7:0] PRE_CORR_DN_RST = 8'd0;  // preload of the learned step of the pair (PRE_C - 1, PRE_C): bit 7 valid, bits 6:0 its correction against HOP_STEP in 1/8 fine unit, two's complement (-8.0 .. +7.875 units); with PRELOAD it enters the learned table at the load, so the first hop down uses a step measured on this DCO (design review U1)
+  localparam logic [7:0] PRE_CORR_UP_RST = 8'd0;  // the same for the pair (PRE_C, PRE_C + 1); the last correction learned starts as this one if valid, else as PRE_CORR_DN's. A pair of the lock code's not in the table is learned before the lock (U1: no learning skipped)
+  localparam logic [0:0] MAN_BAND_RST    = 1'd0;  // 1: the band search takes MAN_C instead of searching
+  localparam logic [5:0] MAN_C_RST       = 6'd32;  // manual band, coarse code
+  localparam logic [1:0] LOCK_RULE_RST   = 2'd3;  // lock needs: bit 0 density and run windows, bit 1 also the monitor's count in MON_CNT_MIN..MAX (R1)
 endpackage
