@@ -1,27 +1,9 @@
-// band_search: binary search of the coarse code, MSB first, by counting clk_fb
-// edges against the reference (design review R1).
-//
-// Each step puts a trial code on the DCO, waits SEARCH_SETTLE clk_fb cycles,
-// then counts clk_fb edges from one ref4_rise to the 64th after it (256 reference
-// cycles): n = 256 at 4.0 GHz, 1 count = 4 GHz / 256 = 15.6 MHz, and n carries
-// +-1 from the synchronised window ends.
-//   result = 0; for b = 5 .. 0:  trial = result | 2^b;  n(trial) <= 256 -> result = trial
-// (C + 1 raises the frequency: a count above 256 means the trial code is too
-// high). The result is the highest code whose count is not above 256; gear 0
-// pulls in what is left (up to a step and a count, about 30 MHz).
-// No band in reach:
-//   result 63: the last trial was 63 itself; n(63) < 256 - SEARCH_MARGIN -> no_band
-//   result 0:  code 0 was never a trial; it is counted once more, and
-//              n(0) > 256 + SEARCH_MARGIN -> no_band
-// Either way the code parks at that end, the nearer one to 4.0 GHz.
-// Manual band (MAN_BAND = 1): the result is MAN_C at once, nothing counted.
-// A lost reference (freeze) discards the step in progress; it restarts from its
-// settling when freeze falls. Time: 6 steps of 16 + about 258 reference cycles,
-// 13.2 us at 125 MHz (15.4 us when code 0 is counted too).
-// start is a level (seq's search_start): a search begins when it rises while
-// idle; done holds while start stays high; start low returns to idle, keeping
-// code and no_band (until the next search).
-// Clock: clk_fb. Reset: rst_fb_n (idle, code 32, mid).
+// band_search: binary search of the coarse code, MSB first, by counting clk_fb edges
+// over 64 ref/4 periods (256 reference cycles: 256 edges at 4.0 GHz). A trial code is
+// kept when its count is not above 256 (C + 1 raises the frequency); an end code still
+// more than SEARCH_MARGIN off raises no_band, parked at that end. MAN_BAND takes MAN_C
+// at once, and a lost reference (freeze) restarts the step in progress.
+// Clock: clk_fb. Reset: rst_fb_n (idle, code 32).
 
 module band_search #(
   parameter int WIN_REF4 = 64,   // window, ref/4 periods (256 reference cycles)

@@ -1,32 +1,11 @@
-// clkgen: top of shrewdclock's logic: the loop core, band search, monitor,
-// self-test, watchdog, re-phase with its time-out, and the APB register block.
-//
-// Clock domains:
-//   clk_fb  loop core (seq, loop_filter, gear_window, dsm, lock_detect,
-//           band_search, monitor, selftest) and regs' clk_fb side;
-//           125 MHz locked, timed at 6.25 ns
-//   clk_ref raw reference: rephase, the ref/4 divider, the watchdog
-//   pclk    APB (regs) and rph_timeout, which must keep running when the
-//           reference and clk_fb stop (case 1: >= 50 MHz keeps the lost
-//           reference flag under 4 us)
-// Resets: rst_n comes from en, asserts at once and is released into each
-// domain through sync2. The loop core's reset is en's AND the watchdog's
-// (wd_rst_n, R5), so a stopped clk_fb restarts the core from START; regs'
-// clk_fb side, refdiv4_sync and the watchdog's own clk_fb counter see en
-// alone. rst_p_n is the APB's PRESETn: the registers keep what software wrote
-// while en is low (write the registers, then raise en).
-// UPD is captured in ONE flop on clk_fb's falling edge, 4 ns after the
-// detector's decision, and fanned out from there (R9).
-// Outputs: registers of clk_fb, except
-//   rph      rephase's RPH (clk_ref register) AND NOT rph_timeout's kill (pclk
-//            register; they never change together): the chain runs again when
-//            a re-phase outlives the reference (case 1)
-//   c        a mux of registers: selftest's override while c_ovr_valid, the
-//            band search's code while seq searches, else loop_filter's code
-//   spine_en lock OR the static override (R12)
-//   APB      regs' (prdata, pslverr combinational from the bus)
-// Reset state: parked (acq = trk = 0), C = 32, F mid (16 units), integrator
-// 16.0, RPH high (the chain held while en is low).
+// clkgen: top of shrewdclock's logic: the loop core (seq, loop_filter, gear_window,
+// dsm, lock_detect), the band search, monitor, self-test, watchdog, the re-phase with
+// its time-out, and the APB register block. UPD is captured once, on clk_fb's falling
+// edge; the outputs to the analog blocks are clk_fb registers but for RPH (rephase's,
+// released by rph_timeout) and the coarse code's mux.
+// Clocks: clk_fb (loop core), clk_ref (re-phase, ref/4, watchdog), pclk (APB, time-out).
+// Resets: rst_n (en) through sync2 into each domain, the loop core's also by the
+// watchdog; rst_p_n (PRESETn) for the registers alone.
 
 module clkgen #(
   parameter int FRAC_BITS = 10                 // fraction bits of the integrator
@@ -52,10 +31,10 @@ module clkgen #(
   output logic        acq,                     // proportional cell, acquisition half
   output logic        trk,                     // proportional cell, tracking half
   output logic        rph,                     // re-phase of the TSPC chain (holds it while high)
-  output logic        spine_en,                // spine gate enable (R12)
+  output logic        spine_en,                // spine gate enable: lock, or the override
   // status
   output logic        lock,                    // lock flag
-  output logic        clk_valid,               // fabric clock valid: lock, count whole and in its window (R12)
+  output logic        clk_valid,               // fabric clock valid: lock, count whole and in its window
   output logic [1:0]  gear,                    // 0 pull-in, 1 acquisition, 2 tracking, 3 park
   output logic        ref_lost                 // the reference is lost (monitor)
 );
@@ -88,7 +67,7 @@ module clkgen #(
   logic        hop_known;     // loop_filter: that hop's step was learned
   logic        learn;         // seq: a hop's settling ends, learn its step
   logic        lost;          // lock_detect lost lock
-  logic        ride;          // lock_detect: a run of RUN_RIDE while locked (T7)
+  logic        ride;          // lock_detect: a run of RUN_RIDE while locked
   logic        ride_keep;     // lock_detect: with ride, a repeated ride keeps the integrator
   logic        ride_esc;      // lock_detect: the ride's run is long: double its gain
   logic        ride_long;     // lock_detect: the ride's run is RUN_RIDE or more
@@ -99,7 +78,7 @@ module clkgen #(
   logic        force_dn;      // seq: a learning hop down
   logic        can_up;        // loop_filter: the pair above C may be learned
   logic        can_dn;        // loop_filter: the pair below C may be learned
-  logic [7:0]  cfg_pre_corr_dn, cfg_pre_corr_up;   // preloaded learned steps (U1)
+  logic [7:0]  cfg_pre_corr_dn, cfg_pre_corr_up;   // preloaded learned steps
   logic [7:0]  load_corr_dn, load_corr_up;         // to loop_filter at a preload's load
   logic        ld_ride;       // seq: a ride-through runs
   logic        ride_go;       // seq: this edge enters the ride
@@ -191,7 +170,7 @@ module clkgen #(
   sync2 u_sync_rst_fb    (.clk_dst(clk_fb),  .rst_dst_n(rst_n & wd_rst_n), .d(1'b1), .q(rst_fb_n));
   sync2 u_sync_rst_pe    (.clk_dst(pclk),    .rst_dst_n(rst_n),            .d(1'b1), .q(rst_pe_n));
 
-  // R9: UPD captured once, on the falling edge, 4 ns after the decision.
+  // UPD captured once, on the falling edge: 4 ns after the detector's decision.
   always_ff @(negedge clk_fb or negedge rst_fb_n) begin
     if (!rst_fb_n) upd_q <= 1'b0;
     else           upd_q <= upd;
@@ -366,7 +345,7 @@ module clkgen #(
 
   sync2 u_sync_rph_done (.clk_dst(clk_fb), .rst_dst_n(rst_fb_n), .d(rph_done), .q(rph_done_s));
 
-  // Case 1: a re-phase that no reference edge ends is released by a time-out on pclk.
+  // A re-phase that no reference edge ends is released by a time-out on pclk.
   rph_timeout u_rto (
     .clk_free   (pclk),
     .rst_free_n (rst_pe_n),
@@ -413,7 +392,7 @@ module clkgen #(
     .hop          (hop),
     .clear        (mon_clear),
     .restart      (mon_restart),
-    .check        ((ld_enable & ~ld_hold) | ld_ride),   // tracking, and a ride (lock held: T7)
+    .check        ((ld_enable & ~ld_hold) | ld_ride),   // tracking, and a ride (lock held)
     .cfg_slice    (cfg_mon_slice),
     .cfg_cnt_min  (cfg_mon_cnt_min),
     .cfg_cnt_max  (cfg_mon_cnt_max),
@@ -462,7 +441,7 @@ module clkgen #(
     .delta          (st_delta)
   );
 
-  // R5: clk_fb stopped for WD_CYCLES reference cycles resets the loop core.
+  // clk_fb stopped for WD_CYCLES reference cycles resets the loop core.
   watchdog u_wd (
     .clk_ref   (clk_ref),
     .rst_ref_n (rst_ref_n),
@@ -477,7 +456,7 @@ module clkgen #(
   // The coarse code on the DCO: the self-test's step, the band search's trial, or the loop's.
   assign c = c_ovr_valid ? c_ovr : (c_search ? bs_code : lf_c);
 
-  // R12: the spine runs only at lock, unless the register forces it open; the
+  // The spine runs only at lock, unless the register forces it open; the
   // clock-valid flag also needs the monitor's whole count in its window.
   assign spine_en = lock | cfg_spine_force;
 

@@ -1,14 +1,7 @@
-// dsm: first-order delta-sigma of the integrator's fraction at the reference
-// (clk_fb) rate, and the fine bank's thermometer code.
-//
-//   acc[n+1], carry[n] = acc[n] + frac(int[n])          (FRAC_BITS wide, carry out)
-//   units[n]           = clip(int_units[n] + carry[n] + prop[n], 0, FINE_UNITS)
-//   F[k]               = (k < units[n])                  F[k] = 1 raises the DCO frequency
-//
-// It works on the integrator's next value (int_d) and the proportional term of
-// the same edge, so F changes on the same clk_fb rising edge as the integrator:
-// the integral and proportional latency is exactly one cycle from UPD's capture (R9).
-// freeze (seq: lost reference, self-test) holds the accumulator and F as they are.
+// dsm: first-order delta-sigma of the integrator's fraction, and the fine bank's
+// thermometer F. Each edge adds the fraction of the integrator's next value to the
+// accumulator; its carry, the integer part and the proportional term, clipped to
+// 0..FINE_UNITS, set F on the same edge as the integrator moves. freeze holds both.
 // Clock: clk_fb. Reset: rst_fb_n (F to mid: FINE_UNITS/2 units on).
 
 module dsm #(
@@ -35,8 +28,7 @@ module dsm #(
   logic [5:0]           units_d;  // clipped unit count
   logic [FINE_UNITS-1:0] f_d;     // thermometer of units_d
 
-  // Continuous assignments (not always_comb) for the part selects: Icarus
-  // then keeps exact sensitivities.
+  // continuous assignments (not always_comb) for the part selects: Icarus keeps exact sensitivities
   assign acc_sum   = {1'b0, acc_q} + {1'b0, int_d[FRAC_BITS-1:0]};
   assign acc_low   = acc_sum[FRAC_BITS-1:0];
   assign carry     = load ? 1'b0 : acc_sum[FRAC_BITS];

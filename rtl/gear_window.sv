@@ -1,27 +1,8 @@
-// gear_window: watches the decisions and the integrator in windows of
-// 2^SHIFT_WIN_LOG2 cycles while gear 0 or 1 runs, so that seq shifts gear only
-// once the decisions alternate, and the integrator carries its recent mean
-// across the shift (design review L3; architecture, loop_filter).
-//
-//   over one window of W = 2^cfg_win_log2 edges:
-//     sum      = sum of int_q                    (the integrator before each edge)
-//     ups      = UP decisions in the window
-//     maxrun   = longest run of equal decisions  (a run may start in the window before)
-//   at the window's last edge (registered, valid for one cycle as win_done):
-//     win_mean = clip(sum >> cfg_win_log2, 0, 32.0 units)
-//     win_alt  = maxrun <= cfg_shift_run and |2 ups - W| <= W/2
-// A coarse hop on an edge of the window (loop_filter's hop_shift: the integrator
-// moved by -S up, +S down) also moves the samples summed so far, this edge's
-// included, into the new code's frame (design review R3): in effect
-//     sum     += hop_shift x (samples so far)
-// so a window that spans a hop averages the integrator in one code; without it
-// the mean handed to the next gear was off by up to a coarse step. Built without
-// the multiplier (a 20 x 6 bit one cost ~660 cells): the sum is kept in the
-// window's first code, each sample less dsh (the shifts of the hops before it in
-// the window), and the mean moved by the window's whole shift at its end:
-//     win_mean = clip((sum of (int_q - dsh)) >> cfg_win_log2 + dsh_end, 0, 32.0)
-// which is the same number (a whole dsh_end x W comes out of the floor exactly).
-// clear restarts the window (a shift, a change of state, gear 2 or park).
+// gear_window: watches the decisions and the integrator in windows of 2^cfg_win_log2
+// edges while gear 0 or 1 runs, so that seq shifts gear only once the decisions
+// alternate (a short longest run, about half UP) and the integrator carries the
+// window's mean across the shift. A coarse hop inside a window moves the samples
+// before it into the new code's frame, so the mean is taken in one code.
 // Clock: clk_fb. Reset: rst_fb_n (empty window).
 
 module gear_window #(

@@ -1,47 +1,8 @@
-// lock_detect: lock flag and loss of lock in gear 2, from the early/late density
-// and the longest run of equal decisions (the phase criteria) and from the
-// monitor's frequency count (R1), as LOCK_RULE selects.
-//
-// Phase criteria (LOCK_RULE bit 0):
-//   a window of LOCK_WIN cycles is good when
-//     LOCK_WIN/2 - LOCK_WIN/4 <= (UP decisions in it) <= LOCK_WIN/2 + LOCK_WIN/4
-//     and no run of equal decisions reached RUN_LOCK in it;
-//   they hold after LOCK_GOOD good windows in a row;
-//   a run of equal decisions reaching RUN_MAX breaks them: lock falls, lost pulses.
-// Count criterion (LOCK_RULE bit 1), from the monitor:
-//   cnt_full high (a whole window since gear 1 began): the lock needs freq_ok, and
-//   a count outside its window (cnt_full and not freq_ok) drops the lock and
-//   pulses lost. A 1 % frequency step runs only ~50 cycles on the wrapped phase,
-//   below RUN_MAX: the count catches it.
-//   cnt_full low: the lock needs part_in and part_ok, the window so far with its
-//   missing slices at their aim (at least one slice since gear 1 began); it
-//   neither drops the lock with lost nor re-phases, it only keeps the flag low.
-//   (Before: the count did not judge until it was whole, so with a DCO 1 GHz fast
-//   and no band in reach the phase criteria alone raised the lock, on a fast phase
-//   wrap that looks alternating, for ~1.5 us after each re-phase, and the spine
-//   gate opened at a wrong frequency: R12, R1, docs/notes/lock-false-no-band.md.)
-//   LOCK_RULE = 1: phase criteria alone; 3: both (the default); 2: the count
-//   alone (lock once a whole window is counted and in its limits).
-// Ride-through (T7, U2): in gear 2 with the lock flag high, a run reaching
-// RUN_RIDE (below RUN_MAX) pulses ride instead: seq rides it through (RIDE) and the
-// run counts again from 0. Only a proven lock rides: ride_arm is high while the
-// lock is low and from its rise until a good window closes with the lock high. A
-// ride that follows another with no good window between (ride_rep, a frequency
-// step) pulses ride_keep with ride: loop_filter keeps the integrator. In the ride
-// (ride_mode, with hold) the windows are blanked and the lock kept, but the run
-// still counts: ride_esc marks its lengths RIDE_ESC, RIDE_ESC + 16, ... (seq
-// doubles the ride's gain), ride_long a run of RUN_RIDE or more (seq's timeout
-// waits), and a run of RIDE_RUN_MAX, or a whole count window
-// outside its limits, drops the lock (lost).
-// Learning before the lock (seq, issue 13 item 6): the lock rises on a good
-// window only while lock_en is high; else the window pulses ready and seq hops
-// to learn a neighbouring pair, or, with nothing (more) to learn, pulses
-// lock_set, which raises the lock on the next edge.
-// enable: gear 2 is running. hold: a hop in tracking is settling (R3) or a ride
-// runs: the checks and the windows are blanked and the lock flag is kept.
-// Neither: all cleared, lock low.
-// Outputs are registers; the count is read from the monitor's registers, so it
-// acts one cycle after the monitor's edge.
+// lock_detect: the lock flag and loss of lock in gear 2, from the phase criteria
+// (density and longest run of the decisions in windows of LOCK_WIN) and the
+// monitor's frequency count, as LOCK_RULE selects. A run of RUN_MAX or a whole count
+// outside its limits drops the lock (lost); while locked, a run of RUN_RIDE pulses
+// ride instead, and until seq's learning is done a good window pulses ready.
 // Clock: clk_fb. Reset: rst_fb_n (not locked).
 
 module lock_detect (

@@ -1,53 +1,9 @@
-// loop_filter: proportional-integral filter of the detector's decision UPD,
-// with three gears, and the coarse hop on fine overflow.
-//
-// UPD = 1: the reference edge came first (the DCO is slow); it raises the code.
-//   s[n]       = +1 if upd_q else -1
-//   int[n+1]   = int[n] + s[n] * KI(gear)           fine units x 2^FRAC_BITS
-//   prop[n]    = s[n] * KP0 in gear 0, else 0       whole fine units, added to F by dsm
-//   in gear 0 both gains are shifted down by seq's level: KP0 >> level, KI0 >> level
-//   at a gear step (shift): int[n+1] = win_mean     the window's mean carried across (L3)
-//   fine overflow (int[n+1] above FINE_UNITS - M or below M, M = CENTRE_MARGIN
-//   in gear 0 of the acquisition (fine centring before tracking), 0 in the other
-//   gears and in a hop's settling):
-//     C[n+1]   = C[n] +- 1 (saturating 0..63)       C + 1 raises the DCO frequency
-//     int[n+1] = int[n+1] -+ S(pair)                keeps the frequency across the hop
-//   hop_shift = -S(pair) up, +S(pair) down, on the hop's edge (else 0): gear_window
-//   moves its window's sum by it, so its mean stays in one code (R3)
-// Learned hop step (design review R3, second review case 2): the pair (p, p+1)
-// the hop crosses (p = C up, C - 1 down) has the step
-//     S(pair)  = max(0, HOP_STEP + 2^7 corr)         corr from the table, else the
-//                                                   last correction learned (any pair: the
-//                                                   corner's offset; 0 until one is learned)
-// The table holds the LEARN_PAIRS most recent pairs: valid, pair, corr (7-bit
-// signed, 1/8 fine unit: -8.0 .. +7.875 units). A hop in gear 2 keeps its pair,
-// direction and the integrator before it (sum: the tracking loop's frequency);
-// any other hop drops it. The hop settles (seq: from gear 0 when the pair is
-// not in the table, else in gear 1) and at the shift back to gear 2 (learn) the
-// window's mean is where the hop should have put the integrator:
-//     S        = sum - win_mean (up), win_mean - sum (down)
-//     corr     = clip((S - HOP_STEP + 2^6) >>> 7, -64, 63)
-// written to the pair's entry (the first that holds it) or else to the entry
-// the pointer names (the oldest), which then moves on. hop_known tells seq
-// whether the hop's step came from the table. load empties the table, but for a
-// preload's measured steps of its code's two pairs (load_corr_dn, load_corr_up: U1).
-// Cost: 4 x (1 + 6 + 7) table + 2 pointer + 28 pending (valid, pair, direction,
-// 20-bit sum) + 1 hop_known = 87 flops.
-// Ride-through (T7): the mean of the integrator in tracking,
-//     avg[n+1] = avg[n] + int[n] - avg[n] / 2^AVG_LOG2   in gear 2 (else int[n+1] 2^AVG_LOG2)
-// (first order, 2^7 = 128 cycles) is where the integrator goes on the edge seq
-// enters RIDE (ride_go): the run that started the ride moved the integrator off
-// the frequency, a phase hit moved none. In RIDE (ride) the integral step is 0:
-// gear 0's digital proportional alone takes the hit, and no hop can happen.
-// A ride that follows another with no good window between (ride_keep: a
-// frequency step, not a hit) keeps the integrator instead.
-// Cost: 23 flops.
-// gear: 0 pull-in (KI0, digital KP0), 1 acquisition (KI1), 2 tracking (KI2),
-// 3 park (integrator and coarse code frozen). The analog proportional cell
-// (ACQ, TRK) is set by seq from the same gear. model/loop.py (Logic.edge) is
-// the same filter in Python.
-// upd_q is the ONE flop that captured UPD on clk_fb's falling edge (clkgen);
-// the integrator moves on the next rising edge: latency exactly one cycle (R9).
+// loop_filter: proportional-integral filter of the detector's decision UPD in three
+// gears, with a coarse hop when the integrator leaves the fine range. Each edge moves
+// the integrator by the gear's KI, up for UPD = 1 (DCO slow), and gear 0 adds a digital
+// proportional KP0 through dsm, both shifted down by seq's level; a hop moves C by one
+// and the integrator back by the pair's step, learned in tracking (LEARN_PAIRS kept).
+// A gear step loads the window's mean, and the edge into a ride tracking's mean.
 // Clock: clk_fb. Reset: rst_fb_n (C = 32, integrator 16.0 units, table empty).
 
 module loop_filter #(
@@ -86,7 +42,7 @@ module loop_filter #(
   output logic [15:0]        int_q,         // integrator, fine units x 2^FRAC_BITS
   output logic [15:0]        int_d,         // integrator's next value (to dsm, same edge)
   output logic signed [7:0]  prop_d,        // digital proportional term of this edge (to dsm)
-  output logic signed [19:0] hop_shift,     // this edge's hop: -S up, +S down, else 0 (gear_window, R3)
+  output logic signed [19:0] hop_shift,     // this edge's hop: -S up, +S down, else 0 (gear_window)
   output logic               hop,           // one-cycle pulse: the coarse code hopped this edge
   output logic               hop_known,     // with hop: its step came from the learned table
   output logic [7:0]         hops           // hops counted since reset, saturating
@@ -95,8 +51,8 @@ module loop_filter #(
   localparam logic signed [19:0] INT_MAX = 20'(FINE_UNITS * (1 << FRAC_BITS));  // 32.0 units
 
   localparam int PW = $clog2(LEARN_PAIRS);
-  localparam int AVG_LOG2 = 7;
-  localparam logic signed [19:0] LEARN_MARGIN = 20'sd2048;  // 2 units: a learning hop's landing inside the range (model/loop.py)  // tracking's mean integrator: first order over 2^7 cycles (model/loop.py AVG_LOG2)
+  localparam int AVG_LOG2 = 7;  // tracking's mean integrator: first order over 2^7 cycles (model/loop.py AVG_LOG2)
+  localparam logic signed [19:0] LEARN_MARGIN = 20'sd2048;  // 2 units: a learning hop's landing inside the range (model/loop.py)
 
   logic [15+AVG_LOG2:0] avg_q;  // tracking's mean integrator, 2^-AVG_LOG2 LSB
   logic [15:0]          avg_int;  // its whole LSB
@@ -154,9 +110,8 @@ module loop_filter #(
       if (t_valid[i] && t_pair[i] == c - 6'd1)   begin dn_hit = 1'b1; dn_corr = t_corr[i]; end
       if (t_valid[i] && t_pair[i] == pend_pair)  begin w_hit  = 1'b1; w_idx   = PW'(i); end
     end
-    // gear 0's centring hops (acquisition): a pair in the table by its measured step (U1: a
-    // preloaded start's first hops), any other by HOP_STEP alone (with the last correction a
-    // relock after the learning hopped more and locked later: docs/notes/loop-learn-before-lock.md)
+    // gear 0's centring hops: a pair in the table by its measured step, any other by HOP_STEP
+    // alone (the last correction made relocks hop more: docs/notes/loop-learn-before-lock.md)
     step_up = $signed({4'd0, hop_step_q}) + ((centring && !up_hit) ? 20'sd0 : (20'(up_corr) <<< 7));
     step_dn = $signed({4'd0, hop_step_q}) + ((centring && !dn_hit) ? 20'sd0 : (20'(dn_corr) <<< 7));
     if (step_up < 0) step_up = 20'sd0;
@@ -212,8 +167,7 @@ module loop_filter #(
 
   assign next_lo = next[15:0];
 
-  // The step this edge's hop takes (before the clamp): gear_window moves its sum by it,
-  // so a window across the hop averages in the new code (R3). Only when the hop is taken.
+  // the step this edge's hop takes (before the clamp), for gear_window; only when taken
   assign hop_shift = (!load && run && !shift && !ride_go && hop_d) ? (up_d ? -step_up : step_dn) : 20'sd0;
 
   always_comb begin
@@ -263,7 +217,7 @@ module loop_filter #(
       hop        <= 1'b0;
       hop_known  <= 1'b0;
       pend_v     <= 1'b0;
-      // the table empties, but for a preload's measured steps of the code's two pairs (U1):
+      // the table empties, but for a preload's measured steps of the code's two pairs:
       // entry 0 the pair below, entry 1 the pair above; the last correction the upper's
       for (int i = 0; i < LEARN_PAIRS; i++) t_valid[i] <= 1'b0;
       t_valid[0] <= ld_dn;

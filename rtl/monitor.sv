@@ -1,49 +1,9 @@
-// monitor: frequency count, early/late density, longest run, lost reference
-// and coarse hops, for the register block, lock_detect, seq and selftest.
-//
-// Frequency: clk_fb edges counted over a sliding window of 8 slices; a slice
-// runs from one ref4_rise to the MON_SLICE-th after it (8: 32 reference
-// cycles), so the window is 256 reference cycles and at lock cnt = 32 x
-// MON_SLICE (256) +-1 (the slices' ends telescope: the sum has the +-1 of one
-// window). At each slice's end, once 8 slices are in:
-//   freq_hi = cnt > MON_CNT_MAX,  freq_lo = cnt < MON_CNT_MIN,  freq_ok = neither,
-//   freq_ev pulses when either.
-// A 1 % step is 2.6 counts (258.6 against 257): the first window wholly after
-// it ends within 256 + 32 reference cycles (2.3 us), and each slice after it is
-// a new chance, so it is flagged within about 2.6 us. A window of back-to-back
-// blocks would take up to two windows (4.1 us). The run check can't flag it: the
-// detector sees the phase wrapped to +-4 ns, so 80 ps a cycle gives runs of 50
-// (half the 100-cycle beat), below MON_RUN_MAX.
-// A slice that a lost reference interrupts is discarded and the window starts
-// again (8 slices before the next cnt); freq_ok is low while the reference is lost.
-// restart does the same while high, keeping freq_ok: seq holds it through a
-// re-phase, when clk_fb stands still and a window would count short, and pulses
-// it as gear 1 begins, so the count that gates the lock leaves out the pull-in.
-// cnt_full is high once a whole window has been counted since the last restart or
-// lost reference (lock_detect: the count may drop the lock only then, R1).
-// Before that the window so far is judged at each slice's end, its missing slices
-// counted at their aim (4 x MON_SLICE each: the clk_fb edges at 4.0 GHz):
-//   part_ok = MON_CNT_MIN <= sum + (slices missing) x 4 x MON_SLICE <= MON_CNT_MAX
-// The slices telescope, so the sum so far also carries only the +-1 of its two ends:
-// one slice fails a DCO more than 6 % off (1 GHz off: 40 against 32), four more than
-// 1.6 %, the whole window more than 0.8 %. part_in rises with the first
-// slice since the restart or lost reference. Once the window is full, part_ok is
-// freq_ok's check. lock_detect needs part_ok to raise the lock before cnt_full, so a
-// DCO far off (no band in reach) can't lock on the phase criteria alone (R12, R1).
-// freq_ev only while check is high (tracking: the band search and acquisition
-// are off frequency on purpose); cnt and freq_hi, freq_lo, freq_ok always.
-// Density and run (enable = gear 2, not blank = no hop settling, R3):
-//   dens  = UP decisions in each window of 256 cycles; dens_ev when outside
-//           MON_DENS_LO .. MON_DENS_HI;
-//   run   = length of the current run of equal decisions; run_ev when it
-//           reaches MON_RUN_MAX (64: a 15 ps step in tracking runs about 41;
-//           a frequency error the loop can't follow, below 0.8 %, runs longer);
-//           run_long = longest run in the last density window.
-// Lost reference: no ref4_rise for MON_REF_LOST clk_fb cycles (64: 0.42 to
-// 0.62 us; ref4_rise comes every 3.3 to 4.9 cycles): ref_lost rises and lost_ev
-// pulses; ref_lost falls after 4 ref4_rise in a row with no such gap.
-// Hops: hop_cnt counts loop_filter's hop pulses, saturating, until clear.
-// Outputs are registers; the *_ev are one-cycle pulses.
+// monitor: frequency count, early/late density, longest run, lost reference and
+// coarse hops, for regs, lock_detect, seq and selftest. clk_fb edges are counted over
+// a sliding window of 8 slices of MON_SLICE ref/4 periods and judged against
+// MON_CNT_MIN..MAX at each slice's end; before the window is whole, the part so far is
+// judged with its missing slices at their aim (part_ok). No ref4_rise for
+// MON_REF_LOST cycles raises ref_lost, and 4 in a row clear it.
 // Clock: clk_fb. Reset: rst_fb_n (all clear).
 
 module monitor #(
@@ -54,7 +14,7 @@ module monitor #(
   input  logic        upd_q,         // THE capture flop of UPD (clkgen, falling edge)
   input  logic        ref4_rise,     // refdiv4_sync: one cycle a ref/4 rising edge
   input  logic        enable,        // gear 2: density and run checks count
-  input  logic        blank,         // hop settling in gear 1 (R3): density and run checks blanked
+  input  logic        blank,         // hop settling or ride: density and run checks blanked
   input  logic        hop,           // loop_filter: the coarse code hopped (pulse)
   input  logic        clear,         // pulse: clear the hop count
   input  logic        restart,       // parked, or gear 1 begins: discard the frequency window

@@ -1,21 +1,6 @@
-// refdiv4_sync: the reference divided by 4 in the clk_ref domain, and read in
-// clk_fb. ref/4 is a square wave of 4 reference cycles (32 ns at 125 MHz): each of
-// its levels lasts 16 ns, longer than the slowest clk_fb period (9.7 ns at
-// 103 MHz), so clk_fb sees every level and every edge.
-// ref4 is taken first on clk_fb's falling edge, then through sync2 (a three-flop
-// synchroniser, its first flop with half a cycle to settle). At lock clk_fb's
-// rising edge sits on the reference's, and so on ref4's edges, with the
-// detector's dither: a rising-edge first flop then took each ref4 edge one
-// cycle early or late at random, and the monitor's count over any stretch moved
-// by +-1 at each end (a lock flag dropped at slow on the partial count,
-// docs/notes/lock-partial-count-slow.md). The falling edge is half a clk_fb
-// cycle (3.3 to 4.9 ns) from the locked edge, so at lock every ref4 edge is
-// taken on the same clk_fb cycle and the count is exact.
-// ref4_rise pulses for one clk_fb cycle at each rising edge of ref/4, 3.5 to 4.5
-// clk_fb cycles after it (falling-edge flop, sync2, edge flop, pulse flop): the
-// band search and the monitor count clk_fb edges between these pulses, 64 of
-// them making 256 reference cycles; off lock each end of such a window moves by
-// up to one clk_fb cycle (the synchroniser), so a count carries +-1.
+// refdiv4_sync: the reference divided by 4 in clk_ref, and read in clk_fb. Each level
+// of ref/4 (16 ns) outlasts the slowest clk_fb period, so clk_fb sees every edge;
+// ref4_rise pulses for one clk_fb cycle at each rising edge, 3.5 to 4.5 cycles after it.
 // Clocks: clk_ref, clk_fb (both edges). Resets: rst_ref_n, rst_fb_n (all low).
 
 module refdiv4_sync (
@@ -42,7 +27,7 @@ module refdiv4_sync (
     end
   end
 
-  // half a cycle away from the locked edge (see above)
+  // falling edge: half a cycle from the locked edge, so at lock each ref4 edge is taken on one cycle
   always_ff @(negedge clk_fb or negedge rst_fb_n) begin
     if (!rst_fb_n) ref4_n <= 1'b0;
     else           ref4_n <= ref4;

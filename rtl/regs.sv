@@ -1,50 +1,11 @@
-// regs: APB register block (pclk) of shrewdclock's logic, with its crossings
-// into clk_fb (configuration) and back (status).
-//
-// APB3 slave, zero wait states (pready = 1), 32-bit data, 12-bit byte address;
-// APB4's pprot and pstrb are not used (a write writes the whole register).
-// The map is in docs/blocks/logic.md, "Register map":
-//   0x000 ID, 0x004 CTRL (actions), 0x008 FLAGS (sticky, write 1 to clear),
-//   0x00C STATUS, 0x010 .. 0x020 reports (read only),
-//   0x100 + 4 k: configuration register k (the table below; one a word).
-// Reset values: reg_defaults_pkg (model/registers.toml, the one source).
-// Defined answers to bad accesses (pslverr = 1, FLAGS.BAD, ERR_ADDR):
-//   unmapped or unaligned address: reads 0, writes nothing;
-//   write to a read-only register, or to CTRL with undefined bits;
-//   configuration value out of its range (e.g. PRE_C > 63, PRE_INT > 32.0 units,
-//   LOCK_WIN < 4 or a zero window or count) or against its partner (KI2 >= KI1,
-//   G0_MIN > G0_MAX, MON_CNT_MIN > MON_CNT_MAX, ...): refused, the old value stays.
-// No write reaches the loop's kept codes: preloads act only when seq loads them.
-//
-// Configuration into clk_fb: the whole table of registers crosses as one word
-// (sync_bus, a four-phase handshake), into a copy in clk_fb that drives the
-// cfg_* outputs. A write marks the table dirty; the pclk side sends it once the
-// clk_fb side is up (its reset released, seen through sync2) and no APB write
-// is in its setup or access phase (psel and pwrite: a burst of writes goes in
-// one table, after its last write). APB never waits and never hangs on a
-// stopped clk_fb: a table waits in the handshake until clk_fb runs.
-// Cold start (en): both sides of the crossing are reset by en; the clk_fb copy
-// holds the package defaults and cfg_valid is low; the first table sent after
-// the clk_fb side came up is the answer (a bit of the word), and cfg_valid rises
-// when it lands: about 6 cycles after the clk_fb side's reset release (seq
-// waits for cfg_valid before loading the codes). Software writes the registers
-// before it raises en; a write after that is an ordinary later write. The
-// watchdog does not reset this block (rst_fb_n is en's reset alone), so the
-// copy and cfg_valid survive its firing. A reset of the pclk side (PRESETn
-// alone) returns the registers to the defaults and sends that table too.
-// Safe point for the loop gains (KP0, KI0, KI1, KI2): the gains the loop uses
-// take the written values only while lock is low, or on a cycle when the gear
-// changes (a hop in tracking settles through gear 0's levels, seq's HOP0, when
-// its pair's step is not learned, or in gear 1, HOP, when it is; a gear shift;
-// a self-test's park);
-// while locked in tracking a new gain waits, and gains_pending is high.
-// Status into pclk: a snapshot of the clk_fb status, taken whenever the
-// previous one has arrived (sync_bus, free running); the monitor's event pulses
-// wait in clk_fb until a snapshot carries them, so none is lost. Watchdog
-// (clk_ref) and rph_timeout (clk_free) signals cross through sync2.
-// Clocks: pclk, clk_fb. Resets: rst_p_n (PRESETn: the registers, flags and
-// reports), rst_pe_n (en released into pclk: the crossings' pclk side),
-// rst_fb_n (en released into clk_fb: the clk_fb side).
+// regs: the APB3 register block (pclk, zero wait states), with its crossings into
+// clk_fb and back; the map is in docs/blocks/logic.md. The configuration table crosses
+// as one word through sync_bus into a clk_fb copy that drives cfg_*, and cfg_valid
+// rises when the first table since en lands; a status snapshot crosses back the same
+// way. A bad access gets pslverr and changes nothing; the loop gains take new values
+// only at a safe point (lock low, or a gear change).
+// Clocks: pclk, clk_fb. Resets: rst_p_n (PRESETn: registers, flags, reports),
+// rst_pe_n and rst_fb_n (en: the crossings' two sides).
 
 module regs
   import reg_defaults_pkg::*;
@@ -60,7 +21,7 @@ module regs
   input  logic [31:0]        pwdata,            // APB write data
   output logic [31:0]        prdata,            // APB read data
   output logic               pready,            // APB ready: always 1
-  output logic               pslverr,           // APB error: bad access (see above)
+  output logic               pslverr,           // APB error: bad access (nothing changes)
   // other domains' status, crossing here through sync2
   input  logic               wd_tog,            // watchdog: flips at each firing (clk_ref)
   input  logic               fb_alive,          // watchdog: clk_fb runs (clk_ref)
@@ -90,7 +51,7 @@ module regs
   input  logic               st_pass,           // selftest: passed
   input  logic               st_fail,           // selftest: failed
   input  logic signed [12:0] st_delta,          // selftest: count change of the step
-  input  logic               clk_valid,         // clkgen: the fabric clock is valid (spine gate open, R12)
+  input  logic               clk_valid,         // clkgen: the fabric clock is valid (spine gate open)
   output logic               cfg_valid,         // the clk_fb copy holds the written values (since en)
   output logic               gains_pending,     // a gain write waits for the safe point
   output logic               st_start,          // pulse: start the self-test (CTRL bit 0)
@@ -177,7 +138,7 @@ module regs
   localparam logic [5:0] R_MAN_BAND       = 6'd36;
   localparam logic [5:0] R_MAN_C          = 6'd37;
   localparam logic [5:0] R_LOCK_RULE      = 6'd38;
-  //                      39: LEARN_SKIP until U1 (reserved)
+  //                      39: reserved
   localparam logic [5:0] R_SEARCH_SETTLE  = 6'd40;
   localparam logic [5:0] R_SEARCH_MARGIN  = 6'd41;
   localparam logic [5:0] R_PRE_CORR_DN    = 6'd42;

@@ -1,23 +1,9 @@
-// rephase: the re-phase pulse RPH of the TSPC divider chain, in the reference
-// domain (R2). seq raises rph_req (clk_fb domain); it is synchronised into
-// clk_ref; RPH rises on a reference rising edge, is held for RPH_HOLD reference
-// cycles and drops on a reference rising edge, when rph_done rises. The divider
-// chain is held while RPH = 1, so clk_fb stops; the analog side retimes RPH's
-// drop into its 2 GHz clock, so clk_fb restarts a fixed delay after that
-// reference edge. seq reads rph_done through sync2 in clk_fb and then drops
-// rph_req; rph_done falls when the synchronised rph_req has fallen.
-// A reference lost during the hold leaves RPH high (this block has no clock);
-// clkgen then releases the chain by rph_timeout's kill (counted on pclk, second
-// review case 1), seq drops its request on the lost-reference flag, and when the
-// reference returns this block ends its hold and handshake on its own.
-// Reset holds the chain (RPH high): while en is low the divider chain and clk_fb
-// stand still in their held state, which also gives the analog deck a defined
-// operating point; after the reset's release RPH drops on a reference edge
-// RPH_HOLD_RST cycles later (the register's default: cfg_rph_hold is a register
-// of clk_fb, which does not run yet), so clk_fb starts re-phased (the power-on
-// re-phase). Later re-phases hold cfg_rph_hold cycles (quasi-static here: a new
-// value lands only while clk_fb runs, never during a hold).
-// Clock: clk_ref (raw 125 MHz reference). Reset: rst_ref_n (RPH high, holding).
+// rephase: the re-phase pulse RPH of the TSPC divider chain, in the reference domain.
+// On seq's rph_req (through sync2) RPH rises on a reference edge, holds the chain, and
+// clk_fb with it, for RPH_HOLD reference cycles, and drops on a reference edge with
+// rph_done, which stays high until the request falls. Reset holds the chain; the
+// power-on hold uses the default, as cfg_rph_hold is a clk_fb register not yet running.
+// Clock: clk_ref. Reset: rst_ref_n (RPH high, holding).
 
 module rephase (
   input  logic       clk_ref,       // raw reference, 125 MHz

@@ -1,24 +1,8 @@
-// selftest: steps the coarse code with the loop open and expects the monitor
-// to see the step.
-//
-//   start -> open_req; seq parks the loop (integrator, C and F kept) and
-//            answers open_ack
-//   base  = monitor count once WIN_SLICES + 1 slices have ended after the ack
-//           (a window of the monitor wholly at the kept code)
-//   C     = c_kept + ST_STEP (c_kept - ST_STEP when that passes 63), through
-//           c_ovr / c_ovr_valid (clkgen's override of C, after loop_filter);
-//           ST_SETTLE cycles, then WIN_SLICES + 1 slices (a window wholly at the
-//           stepped code):
-//   step  = its count, and the monitor's flag of that window (freq_hi for a
-//           step up, freq_lo for a step down: the monitor's fail bit)
-//   pass  = (step - base) has the step's sign and at least ST_MIN_COUNTS,
-//           and the monitor flagged that window;   fail = not pass
-//   restore: c_ovr_valid low (C back to the kept code), ST_SETTLE cycles,
-//            open_req low (seq re-phases and relocks from the kept codes)
-// An 8-code step is about 6 counts (a coarse step is 10 to 16 MHz, a count
-// 15.6 MHz). The test takes about 2 x 2.3 us plus settling. A lost reference
-// or 2^TIMEOUT_LOG2 cycles in the test (131 us)
-// fails it and restores at once. passed and failed hold until the next start.
+// selftest: steps the coarse code with the loop open and expects the monitor to see
+// the step. It parks the loop through seq, counts a window at the kept code, forces C
+// by ST_STEP (down when up would pass 63) and counts a window again; it passes when
+// the count moved the step's way by ST_MIN_COUNTS and the monitor flagged that window.
+// A lost reference or 2^TIMEOUT_LOG2 cycles fails it; C is restored either way.
 // Clock: clk_fb. Reset: rst_fb_n (idle, no override, passed = failed = 0).
 
 module selftest #(

@@ -1,81 +1,9 @@
-// seq: start-up and gear sequencer.
-//
-// Cold start, after the synchronised release of rst_fb_n (en, or the watchdog):
-//   START (waits for regs' cfg_valid: the clk_fb copy of the registers holds
-//   what was written) -> LOAD (preload registers, or mid codes C = 32 and 16.0
-//   units when PRELOAD = 0) -> SETTLE (parked, SETTLE_CYCLES)
-//   -> SEARCH (band search, C = band_search's trial code; skipped when
-//   PRELOAD = 1) -> SLOAD (the found code loaded with the integrator at 16.0)
-//   -> NOBAND instead of the re-phase when band_search found no band in reach
-//   (its no_band): parked (gear 3, ACQ = TRK = 0) at the nearer end code, which
-//   SLOAD loaded, no re-phase, no lock; it stays there until the loop core's
-//   next reset (en low and high again, or the watchdog): a new search needs a
-//   new en. Status: STATUS.NO_BAND (band_search keeps it), FLAGS.NO_BAND and
-//   STATUS.SEQ_STATE = 14. (Before: the loop ran on from the end code, a DCO
-//   far off locked on the phase criteria and opened the spine gate; R12, R1.)
-//   -> re-phase: RPH_REQ (request to rephase, loop parked; gear 0 starts as soon
-//   as rph_done arrives, rephase ends its handshake on its own; RPH_WAIT first
-//   when the last handshake has not ended yet)
-//   -> G0 -> G1 -> G2 (tracking, lock detection; the learning hops before the
-//   lock, below), and from G2 the settling states HOP0, HOP and RIDE.
-// Gear shifts (design review L3): gear_window closes a window every 2^WIN_LOG2
-// cycles in gears 0 and 1; at a window's end the sequencer steps on when the
-// gear has run G_MIN cycles and the window alternated, or when it has run
-// G_MAX cycles. In gear 0 a step first halves the gains (level 0 ..
-// G0_STEPS: KP0 >> level, KI0 >> level), so the phase handed on shrinks with
-// each step; after the last level it goes to gear 1. Each step (shift = 1 for
-// that edge) loads the integrator with the window's mean.
-// In G2 a coarse hop (seen on loop_filter's hop flop, the edge after it) starts
-// its settling with the run monitor blanked and the lock flag held (R3): when
-// its step was learned (hop_known) HOP, gear 1, back to G2 on gear 1's shift
-// rule; else HOP0 first, gear 0's levels from level 0 with no centring (its
-// digital proportional takes the step's error, up to +-8 units), then HOP. The
-// shift from HOP to G2 has loop_filter learn the pair's step (learn).
-// Ride-through (T7, U2): in G2 a run of RUN_RIDE while locked (lock_detect's ride)
-// goes to RIDE: gear 0's levels from the last (KP0 >> G0_STEPS: a run of RUN_RIDE
-// leaves a small hit a few ps) with the integrator held (loop_filter's ride) and no
-// centring, the lock flag held and the run monitor blanked (ld_hold); while the
-// ride's run goes on (lock_detect's ride_esc) the level steps down, doubling the
-// gain; back to G2 after gear 0's last level on its shift rule (its G0_MAX
-// timeout waits while a run of RUN_RIDE goes on: a large hit not yet crossed). On the edge into RIDE (ride_go) loop_filter sets the integrator to
-// tracking's mean (before the run moved it): a phase hit moved no frequency.
-// lock_detect still counts the ride's run (ld_ride): a run it can't end, or a
-// count outside its window, drops the lock (lost) and re-phases.
-// Learning hops before the lock (issue 13 item 6, review T2): in G2, while the
-// lock is not yet allowed (lock_en low), each window that would raise it
-// (lock_detect's ready: the loop has settled at this code) takes the next step:
-// at the lock code c0, a hop up across (c0, c0 + 1) when that pair is not
-// learned and the hop lands inside the fine range (loop_filter's can_up), then
-// the hop back down; then a hop down across (c0 - 1, c0) (can_dn) and back up.
-// Each hop is a loop_filter hop in tracking (force_up, force_dn the edge
-// after), settles as any other hop (HOP0 from the level before gear 0's last
-// when its pair is not learned, then HOP) and is learned at the shift back to G2. When no step is left (lrn = 4),
-// lock_set has the lock rise at once. LEARN_SKIP = 1 (the loop bench after a
-// preload) skips it all; a re-phase starts it again, for the pairs not known.
-// A hop after the lock across a pair not learned yet settles from gear 0's
-// last level (KP0 >> G0_STEPS, 1 unit), not level 0's 8 units (T2).
-// Loss of lock (lost: a run of RUN_MAX, or the frequency count outside its
-// window): re-acquire from the kept codes: re-phase, G0 (from level 0), G1, G2
-// (second review, case 3: gear 0 after every re-phase).
-// Lost reference (monitor's ref_lost), from any state but the band search
-// (band_search has its own freeze): LOST, parked (integrator, coarse code and
-// hops frozen, the DSM frozen by dsm_freeze, ACQ = TRK = 0), no re-phase
-// requested (a request in progress is dropped); when ref_lost falls (after
-// fresh ref/4 edges), re-phase and relock from the kept codes.
-// Self-test (selftest's open_req, taken in G0, G1, G2, HOP0, HOP or RIDE): ST, parked as in
-// LOST (C may be overridden by selftest meanwhile), open_ack high; when open_req
-// falls, re-phase and relock from the kept codes.
-// mon_restart is high while the monitor's frequency window must start again:
-// every parked state but ST (the self-test reads the counts), and for the first
-// cycle of G1 after G0, so that the count that gates the lock leaves out the
-// pull-in: a window from the re-phase carried gear 0's own phase movement (a
-// clk_fb cycle or more from a DCO 30 MHz off), which at slow dropped a lock
-// flag on the partial count (docs/notes/lock-partial-count-slow.md). Gear 1
-// runs at least 16 cycles and gear 2's first lock window 32, so the first slice
-// (at most 37 cycles) is in before the phase criteria can raise the lock. A
-// hop's settling (HOP0, HOP) keeps the window (the lock is held through it).
-// Not built: the failed-relock return to band search.
-// Outputs are registers and change on the clk_fb rising edge.
+// seq: the start-up and gear sequencer. From reset it waits for the configuration,
+// loads the codes (preload, or mid codes and the band search) and re-phases, then
+// steps gear 0's levels, gear 1 and gear 2 on gear_window's rule, settles coarse hops
+// in tracking (HOP0, HOP), rides long runs through (RIDE) and makes the learning hops
+// before the lock. Loss of lock re-phases; a lost reference (LOST) or the self-test
+// (ST) parks the loop, and no band in reach parks it until the next reset (NOBAND).
 // Clock: clk_fb. Reset: rst_fb_n (parked, START).
 
 module seq (
@@ -191,7 +119,7 @@ module seq (
                     else             state_d = S_SEARCH;
                   end
       S_SEARCH:   if (search_done) state_d = S_SLOAD;  // band_search freezes itself on ref_lost
-      S_SLOAD:    if (no_band) state_d = S_NOBAND;     // no band: no loop, no lock (R12)
+      S_SLOAD:    if (no_band) state_d = S_NOBAND;     // no band: no loop, no lock
                   else state_d = rph_go;
       S_NOBAND:   state_d = S_NOBAND;                    // until the next reset (en, watchdog)
       S_RPH_WAIT: if (ref_lost) state_d = S_LOST;
@@ -290,7 +218,7 @@ module seq (
       force_dn     <= fdn_d;
       lock_set     <= lset_d;
       if (state_d == S_G0 && state != S_G0)
-        lrn <= 3'd0;                     // a re-phase: learn what the table lacks (U1: never skipped)
+        lrn <= 3'd0;                     // a re-phase: learn what the table lacks
       else
         lrn <= lrn_d;
       if (state == S_G2 && ready && !hop && lrn == 3'd0)
@@ -302,9 +230,9 @@ module seq (
                       || (state == S_G0 && state_d == S_G1);   // the pull-in left out
       open_ack     <= (state_d == S_ST);
       if (state == S_G2 && state_d == S_RIDE)
-        level <= cfg_g0_steps;          // U2: a run of RUN_RIDE leaves a few ps: the last level first
+        level <= cfg_g0_steps;          // a run of RUN_RIDE leaves a few ps: the last level first
       else if (state == S_G2 && state_d == S_HOP0)
-        // an unlearned hop settles from gear 0's last level after the lock (T2), from the
+        // an unlearned hop settles from gear 0's last level after the lock, from the
         // one before it before the lock (the learning hops)
         level <= lock ? cfg_g0_steps : ((cfg_g0_steps == 2'd0) ? 2'd0 : cfg_g0_steps - 2'd1);
       else if (state_d != S_G0 && state_d != S_HOP0 && state_d != S_RIDE)

@@ -1,19 +1,7 @@
-// sync_bus: a word crossing from clk_src into clk_dst with a four-phase
-// request/acknowledge handshake; req and ack each cross through sync2.
-//
-//   src: send while ready   -> hold <= src_data, req <= 1
-//   dst: req seen (sync2)   -> dst_data <= hold, ack <= 1; dst_load pulses next cycle
-//   src: ack seen (sync2)   -> req <= 0
-//   dst: req gone           -> ack <= 0
-//   src: ack gone           -> ready again
-// hold does not change from req's rise until ack has come back, so dst_data is
-// loaded from a word that has been stable for at least two clk_dst edges: the
-// word itself needs no synchroniser. A reset on either side ends the handshake
-// cleanly: a request outstanding at the other side's reset is served after it.
-// A send every 2 x (2 to 3 clk_src + 2 to 3 clk_dst) cycles at most.
-// hold and dst_data reset to RST_VAL: a request cut short by the source's reset
-// can then only ever deliver RST_VAL (regs gives its configuration table the
-// register defaults here, so such a word is the reset state anyway).
+// sync_bus: a word from clk_src into clk_dst with a four-phase request/acknowledge
+// handshake; req and ack cross through sync2. The word holds still from req's rise
+// until ack returns, so it needs no synchroniser; a reset on either side ends the
+// handshake cleanly.
 // Clocks: clk_src, clk_dst. Resets: rst_src_n, rst_dst_n (hold, dst_data to RST_VAL).
 
 module sync_bus #(

@@ -1,24 +1,9 @@
-// watchdog: resets the loop core when clk_fb stops (design review R5).
-//
-// clk_fb's activity crosses into the reference domain as the top bit of a
-// 3-bit counter of clk_fb (a square wave of 8 clk_fb cycles: each level lasts
-// 4 cycles, 26 to 39 ns, so sync2 at 125 MHz sees every level). The reference
-// domain counts reference cycles since the last change it saw; a change reaches
-// it up to 3 reference edges after clk_fb's edge (sync2 and the edge flop), so
-//   idle reaches WD_CYCLES - 3 (13) -> wd_rst_n low for WD_PULSE reference cycles,
-//                                      wd_tog flips, fb_alive falls, idle restarts
-// and the loop core is in reset at most WD_CYCLES (16) reference cycles after
-// clk_fb's last edge (at least 10: the last change may be 4 clk_fb cycles old).
-// While clk_fb runs, changes come at most 5 to 6 reference cycles apart (103 MHz),
-// inside 13 by twice. While RPH is high the divider chain, and clk_fb, stand still on
-// purpose: idle is held at 0 then. A clk_fb that stays stopped is reset again
-// every WD_CYCLES + WD_PULSE cycles. The watchdog needs the reference: with the
-// reference lost too, it stands still (case 1 is rph_timeout's).
-// wd_rst_n is a clk_ref register: clkgen ANDs it into the loop core's
-// asynchronous reset (before the core's reset synchroniser), never into rst_fb_n
-// of this module, whose clk_fb counter must run while the core is held.
-// Clocks: clk_ref, clk_fb. Resets: rst_ref_n, rst_fb_n (en, released into each
-// domain). Reset: wd_rst_n high, fb_alive low.
+// watchdog: resets the loop core when clk_fb stops. A clk_fb / 8 square wave crosses
+// into clk_ref through sync2, and WD_CYCLES reference cycles without a change (none
+// counted while RPH holds the chain) pull wd_rst_n low for WD_PULSE cycles. wd_rst_n
+// goes into the core's asynchronous reset, never into this block's rst_fb_n, whose
+// counter must run while the core is held.
+// Clocks: clk_ref, clk_fb. Resets: rst_ref_n, rst_fb_n (en alone; wd_rst_n high).
 
 module watchdog #(
   parameter int WD_CYCLES = reg_defaults_pkg::WD_CYCLES_RST,  // reference cycles from clk_fb's last edge to the reset, at most
