@@ -95,3 +95,10 @@ against int_q +- 2 KI as registers), so the selects start at registers; or the w
 mean and the learned step in a cycle of their own, which the model must follow (a
 first try of the mean failed the learned step's accuracy,
 [rtl-timing-mean-late](rtl-timing-mean-late.md)).
+
+**State (2026-12-23).** Attempt 2 is not adopted: main keeps its RTL, since the routed
+flow did not finish and neither the flow's DRC nor the loop bench's routed power was
+measured on it. Its commits (f53be6e to e4ebdbc) are in main's history by the merge of
+branch wip-u3 with main's files kept (`git diff <merge>^1 <merge>^2 -- rtl` shows the
+change); the notes above and beside this one (rtl-timing-*, rtl-integral-latency-slips,
+rtl-clock-gate-sim-reset, rtl-bench-harness-tie) describe that tree, not main's.
