@@ -50,7 +50,9 @@ module dsm #(
           else             t = $signed({10'd0, acc_q}) - ki + $signed({4'd0, int_q}) - $signed({4'd0, kp, 10'd0});
         end
         units = t[19] ? 6'd0 : ((t[19:FRAC_BITS] > 10'(FINE_UNITS)) ? 6'(FINE_UNITS) : t[FRAC_BITS+5:FRAC_BITS]);
-        for (int k = 0; k < FINE_UNITS; k++) f_n[k] = (k < units);
+        // the thermometer from the sum's whole part itself, not from the clipped count:
+        // F[k] = (k < units) <=> t >= 0 and whole(t) > k (no clip and decode in series)
+        for (int k = 0; k < FINE_UNITS; k++) f_n[k] = !t[19] && (t[18:FRAC_BITS] > 9'(k));
       end
     end
     // this lane's hop selects, as AND-OR (a mux would let synthesis share the sums)
@@ -74,10 +76,10 @@ module dsm #(
   always_comb begin
     t_ns     = $signed({4'd0, int_ns}) + (load ? 20'sd0 : $signed({10'd0, acc_q}));
     units_ns = t_ns[19] ? 6'd0 : ((t_ns[19:FRAC_BITS] > 10'(FINE_UNITS)) ? 6'(FINE_UNITS) : t_ns[FRAC_BITS+5:FRAC_BITS]);
-    for (int k = 0; k < FINE_UNITS; k++) f_ns[k] = (k < units_ns);
+    for (int k = 0; k < FINE_UNITS; k++) f_ns[k] = !t_ns[19] && (t_ns[18:FRAC_BITS] > 9'(k));
     t_sh     = $signed({10'd0, acc_q}) + $signed({4'd0, win_mean});
     units_sh = (t_sh[19:FRAC_BITS] > 10'(FINE_UNITS)) ? 6'(FINE_UNITS) : t_sh[FRAC_BITS+5:FRAC_BITS];
-    for (int k = 0; k < FINE_UNITS; k++) f_sh[k] = (k < units_sh);
+    for (int k = 0; k < FINE_UNITS; k++) f_sh[k] = (t_sh[18:FRAC_BITS] > 9'(k));  // (t_sh >= 0)
   end
 
   always_ff @(posedge clk_fb or negedge rst_fb_n) begin
