@@ -81,9 +81,8 @@ module clkgen #(
   logic        ld_ride;       // seq: a ride-through runs
   logic        ride_go;       // seq: this edge enters the ride
   logic [15:0] int_q;         // integrator
-  logic [5:0]  kp;            // digital proportional's size (gear 0)
   logic        int_step;      // the integrator takes its step this edge
-  logic signed [19:0] ki_q;   // its size
+  logic signed [19:0] kk_q;   // its size plus the digital proportional's (gear 0), x 2^10
   logic [15:0] int_ns;        // the integrator's next value on an edge with no step
   logic [9:0]  dsm_acc;       // delta-sigma accumulator
   logic [5:0]  units;         // fine units on
@@ -138,6 +137,7 @@ module clkgen #(
   logic        cfg_valid, gains_pending, st_start, mon_clear;
   logic [5:0]  cfg_kp0;
   logic [15:0] cfg_ki0, cfg_ki1, cfg_ki2;
+  logic [5:0]  cfg_kp0_n;     // KP0 after this edge (loop_filter's kk register)
   logic [15:0] cfg_ki0_n, cfg_ki1_n, cfg_ki2_n;  // the gains after this edge (loop_filter's ki register)
   logic [1:0]  gear_n, level_n;  // seq: gear and level after this edge
   logic [2:0]  cfg_shift_win_log2_n, cfg_shift_win1_log2_n;  // the window lengths after this edge
@@ -250,7 +250,6 @@ module clkgen #(
     .rst_fb_n          (rst_fb_n),
     .upd_q             (upd_q),
     .gear              (gear),
-    .level             (level),
     .shift             (shift),
     .win_mean          (win_mean),
     .cfg_centre_margin (cfg_centre_margin),
@@ -267,19 +266,18 @@ module clkgen #(
     .load_c            (load_c),
     .load_int          (load_int),
     .cfg_hop_step      (cfg_hop_step),
-    .cfg_kp0           (cfg_kp0),
     .gear_n            (gear_n),
     .level_n           (level_n),
     .ride_n            (ride_n),
     .settle_n          (hold_n),
+    .cfg_kp0_n         (cfg_kp0_n),
     .cfg_ki0_n         (cfg_ki0_n),
     .cfg_ki1_n         (cfg_ki1_n),
     .cfg_ki2_n         (cfg_ki2_n),
     .c                 (lf_c),
     .int_q             (int_q),
-    .kp                (kp),
     .int_step          (int_step),
-    .ki_q              (ki_q),
+    .kk_q              (kk_q),
     .int_ns            (int_ns),
     .hop_up_l          (hop_up_l),
     .hop_dn_l          (hop_dn_l),
@@ -319,9 +317,8 @@ module clkgen #(
     .shift    (shift),
     .win_mean (win_mean),
     .int_q    (int_q),
-    .ki       (ki_q),
+    .kk       (kk_q),
     .int_ns   (int_ns),
-    .kp       (kp),
     .hop_up_l (hop_up_l),
     .hop_dn_l (hop_dn_l),
     .step_up  (step_up),
@@ -538,6 +535,7 @@ module clkgen #(
     .cfg_g0_steps        (cfg_g0_steps),
     .cfg_ki1             (cfg_ki1),
     .cfg_ki2             (cfg_ki2),
+    .cfg_kp0_n           (cfg_kp0_n),
     .cfg_ki0_n           (cfg_ki0_n),
     .cfg_ki1_n           (cfg_ki1_n),
     .cfg_ki2_n           (cfg_ki2_n),

@@ -1,7 +1,8 @@
 // dsm: the first-order delta-sigma of the integrator's fraction at the reference
 // rate, and the fine bank's thermometer F. Each outcome of UPD and of the hop has its
-// own sum of registers (integrator, integral step, hop step, accumulator, digital
-// proportional), so the decisions only select a thermometer (review U3); F follows the
+// own sum of registers (integrator, the integral and proportional step in one register,
+// hop step, accumulator), so the decisions only select a thermometer, taken from each
+// sum's whole part without a clip in series (review U3); F follows the
 // integrator after its hop and before its clamp, and freeze holds it.
 // Clock: clk_fb. Reset: rst_fb_n (F to mid: FINE_UNITS/2 units on).
 
@@ -19,9 +20,8 @@ module dsm #(
   input  logic                 shift,      // seq: a gear step this edge, the integrator takes win_mean
   input  logic [15:0]          win_mean,   // the window's mean (gear_window's register)
   input  logic [15:0]          int_q,      // integrator register, fine units x 2^FRAC_BITS
-  input  logic signed [19:0]   ki,         // the step's size (loop_filter's register)
+  input  logic signed [19:0]   kk,         // the step's size plus the digital proportional's, x 2^FRAC_BITS (loop_filter's register)
   input  logic [15:0]          int_ns,     // the integrator's next value on an edge with no step or shift
-  input  logic [5:0]           kp,         // digital proportional's size (0 outside gear 0), whole fine units
   input  logic [1:0]           hop_up_l,   // loop_filter, per lane (bit u: UPD = u): a hop up this edge
   input  logic [1:0]           hop_dn_l,   // per lane: a hop down this edge
   input  logic signed [19:0]   step_up,    // a hop up moves the integrator by -step_up
@@ -41,13 +41,13 @@ module dsm #(
       always_comb begin
         // (each one sum of its addends, ordered so that none shares a partial sum)
         if (u == 1) begin
-          if (h == 1)      t = $signed({10'd0, acc_q}) - step_up + $signed({4'd0, int_q}) + ki + $signed({4'd0, kp, 10'd0});
-          else if (h == 2) t = step_dn + $signed({10'd0, acc_q}) + ki + $signed({4'd0, int_q}) + $signed({4'd0, kp, 10'd0});
-          else             t = $signed({4'd0, int_q}) + ki + $signed({10'd0, acc_q}) + $signed({4'd0, kp, 10'd0});
+          if (h == 1)      t = $signed({10'd0, acc_q}) - step_up + $signed({4'd0, int_q}) + kk;
+          else if (h == 2) t = step_dn + $signed({10'd0, acc_q}) + kk + $signed({4'd0, int_q});
+          else             t = $signed({4'd0, int_q}) + kk + $signed({10'd0, acc_q});
         end else begin
-          if (h == 1)      t = $signed({4'd0, int_q}) - step_up - ki + $signed({10'd0, acc_q}) - $signed({4'd0, kp, 10'd0});
-          else if (h == 2) t = step_dn - ki + $signed({4'd0, int_q}) + $signed({10'd0, acc_q}) - $signed({4'd0, kp, 10'd0});
-          else             t = $signed({10'd0, acc_q}) - ki + $signed({4'd0, int_q}) - $signed({4'd0, kp, 10'd0});
+          if (h == 1)      t = $signed({4'd0, int_q}) - step_up - kk + $signed({10'd0, acc_q});
+          else if (h == 2) t = step_dn - kk + $signed({4'd0, int_q}) + $signed({10'd0, acc_q});
+          else             t = $signed({10'd0, acc_q}) - kk + $signed({4'd0, int_q});
         end
         units = t[19] ? 6'd0 : ((t[19:FRAC_BITS] > 10'(FINE_UNITS)) ? 6'(FINE_UNITS) : t[FRAC_BITS+5:FRAC_BITS]);
         // the thermometer from the sum's whole part itself, not from the clipped count:

@@ -2,8 +2,9 @@
 // three gears, and the coarse hop when the integrator leaves the fine range, with the
 // hop steps learned per code pair. Every register that UPD decides is computed for
 // both decisions (lanes) from rising-edge registers and upd_q only selects at its D
-// input; KI, the hop steps about C and the centring flag are registers taken an edge
-// ahead. Equations and history: docs/blocks/logic.md, docs/notes/rtl-module-headers.md.
+// input; KI (and KI + KP0 2^10 for dsm), the hop steps about C and the centring flag
+// are registers taken an edge ahead, and the pending hop's parts of the learn a
+// register after the hop. Equations and history: docs/blocks/logic.md, docs/notes/rtl-module-headers.md.
 // Clock: clk_fb. Reset: rst_fb_n (C = 32, integrator 16.0 units, table empty).
 
 module loop_filter #(
@@ -15,7 +16,6 @@ module loop_filter #(
   input  logic               rst_fb_n,      // synchronised reset, active low
   input  logic               upd_q,         // decision, captured on clk_fb's falling edge
   input  logic [1:0]         gear,          // 0 pull-in, 1 acquisition, 2 tracking, 3 park
-  input  logic [1:0]         level,         // gear 0's level: gains KP0 >> level, KI0 >> level
   input  logic               shift,         // a gear step this edge: take the window's mean
   input  logic [15:0]        win_mean,      // the window's mean integrator (gear_window)
   input  logic [3:0]         cfg_centre_margin, // gear 0 hops when the integrator leaves M..32-M units
@@ -32,19 +32,19 @@ module loop_filter #(
   input  logic [5:0]         load_c,        // preload coarse code
   input  logic [15:0]        load_int,      // preload integrator, fine units x 2^FRAC_BITS (0..32.0)
   input  logic [15:0]        cfg_hop_step,  // design value of the coarse step, fine units x 2^FRAC_BITS
-  input  logic [5:0]         cfg_kp0,       // gear 0 digital proportional, whole fine units
   input  logic [1:0]         gear_n,        // seq: gear after this edge
   input  logic [1:0]         level_n,       // seq: level after this edge
   input  logic               ride_n,        // seq: ride after this edge
   input  logic               settle_n,      // seq: settle after this edge
+  input  logic [5:0]         cfg_kp0_n,     // KP0 after this edge
   input  logic [15:0]        cfg_ki0_n,     // gear 0 integral step after this edge, fine units x 2^FRAC_BITS
   input  logic [15:0]        cfg_ki1_n,     // gear 1 integral step after this edge
   input  logic [15:0]        cfg_ki2_n,     // gear 2 integral step after this edge
   output logic [5:0]         c,             // coarse code to the DCO, 0..63
   output logic [15:0]        int_q,         // integrator, fine units x 2^FRAC_BITS
-  output logic [5:0]         kp,            // digital proportional's size (gear 0's KP0 >> level, else 0)
   output logic               int_step,      // the integrator takes its step this edge unless it shifts (dsm's lanes)
-  output logic signed [19:0] ki_q,          // the step's size, KI of the gear in force (register)
+  output logic signed [19:0] kk_q,          // KI of the gear in force plus the digital proportional's size,
+                                            // KP0 >> level in gear 0 (else 0), x 2^FRAC_BITS (register: dsm's sums)
   output logic [15:0]        int_ns,        // the integrator's next value on an edge with no step and no shift
   output logic [1:0]         hop_up_l,      // per lane (bit u: UPD = u), a hop up if this edge steps (gear_window, R3; dsm)
   output logic [1:0]         hop_dn_l,      // per lane, a hop down if this edge steps
@@ -105,6 +105,14 @@ module loop_filter #(
   logic               known_d;           // this edge's hop uses a learned step
   logic signed [20:0] cd_up, cd_dn;      // c_diff of a hop up and of a hop down
   logic signed [20:0] c_diff;            // S - HOP_STEP + half an LSB of corr
+  // the pending hop's parts of the learn's sums, registers taken on the edge after the hop
+  // (pend_sum, pend_up and HOP_STEP then hold until the learn, a settling window later)
+  logic               gclk_pend;         // clk_fb on the edge after a hop (clk_gate)
+  logic signed [20:0] lb_q, lb_n;        // c_diff less the mean's part: +-pend_sum - HOP_STEP + 2^6
+  logic signed [20:0] pb_q, pb_n;        // S + 2^6 less the mean's part: +-pend_sum + 2^6
+  logic signed [20:0] th_hi_q, th_hi_n;  // the mean at which c_diff reaches 2^13 (corr clipped at 63)
+  logic signed [20:0] th_lo_q, th_lo_n;  // the mean beyond which c_diff falls below -2^13 (corr -64)
+  logic               c_hi, c_lo;        // the learn's correction clipped at 63 / -64
   logic signed [13:0] c_raw;             // (S - HOP_STEP) / 2^7, rounded
   logic signed [6:0]  c_new;             // clipped to 7 bits
   logic               w_hit;             // the pending pair is in the table
@@ -113,6 +121,8 @@ module loop_filter #(
 
   logic signed [19:0] ki;        // integral step of the gear in force (a register: no mux before the sums)
   logic signed [19:0] ki_n;      // ki after this edge
+  logic [5:0]         kp_n;      // the digital proportional's size after this edge
+  logic signed [19:0] kk_n;      // kk_q after this edge
   logic signed [19:0] sum;       // integrator plus step, before the overflow check (UPD's lane)
   logic [15:0]        int_d;     // integrator's next value (UPD's lane)
   logic               step;      // the integrator takes a step this edge (no load, shift or ride start)
@@ -130,13 +140,17 @@ module loop_filter #(
     // the learned step at the settling's end
     // c_diff = S - HOP_STEP + 2^6, S = pend_sum - win_mean (up) or win_mean - pend_sum (down):
     // each one sum of its addends, the direction only selects
-    cd_up  = 21'(pend_sum) - $signed({5'd0, win_mean}) - $signed({5'd0, hop_step_q}) + 21'sd64;
-    cd_dn  = $signed({5'd0, win_mean}) - 21'(pend_sum) - $signed({5'd0, hop_step_q}) + 21'sd64;
+    // (each a sum of the mean and one register: lb_q, pb_q and the thresholds hold the
+    // pending hop's sum and HOP_STEP; the clip's tests compare the mean with a register)
+    cd_up  = lb_q - $signed({5'd0, win_mean});
+    cd_dn  = lb_q + $signed({5'd0, win_mean});
     c_diff = pend_up ? cd_up : cd_dn;
+    c_hi   = pend_up ? ($signed({5'd0, win_mean}) <= th_hi_q) : ($signed({5'd0, win_mean}) >= th_hi_q);
+    c_lo   = pend_up ? ($signed({5'd0, win_mean}) >  th_lo_q) : ($signed({5'd0, win_mean}) <  th_lo_q);
     c_raw  = 14'(c_diff >>> 7);
-    if (c_raw > 14'sd63)       c_new = 7'sd63;
-    else if (c_raw < -14'sd64) c_new = -7'sd64;
-    else                       c_new = 7'(c_raw);
+    if (c_hi)      c_new = 7'sd63;
+    else if (c_lo) c_new = -7'sd64;
+    else           c_new = 7'(c_raw);
     do_learn = shift && learn && pend_v;
     // gear 0's centring hops (acquisition) move by HOP_STEP alone: with the learned steps a
     // relock after the learning hopped more and locked later (docs/notes/loop-learn-before-lock.md)
@@ -155,11 +169,11 @@ module loop_filter #(
   // The step learned this edge, from c_diff without its clip and shift in series:
   //   HOP_STEP + 2^7 c_raw = S + 2^6 - (c_diff mod 2^7)
   always_comb begin
-    sr_up   = 21'sd64 - $signed({14'd0, cd_up[6:0]}) + 21'(pend_sum) - $signed({5'd0, win_mean});
-    sr_dn   = 21'sd64 - $signed({14'd0, cd_dn[6:0]}) + $signed({5'd0, win_mean}) - 21'(pend_sum);
-    if (c_diff >= 21'sd8192)       s_raw = $signed({5'd0, hop_step_q}) + 21'sd8064;   // corr 63
-    else if (c_diff < -21'sd8192)  s_raw = $signed({5'd0, hop_step_q}) - 21'sd8192;   // corr -64
-    else                           s_raw = pend_up ? sr_up : sr_dn;
+    sr_up   = pb_q - $signed({5'd0, win_mean}) - $signed({14'd0, cd_up[6:0]});
+    sr_dn   = pb_q + $signed({5'd0, win_mean}) - $signed({14'd0, cd_dn[6:0]});
+    if (c_hi)      s_raw = $signed({5'd0, hop_step_q}) + 21'sd8064;   // corr 63
+    else if (c_lo) s_raw = $signed({5'd0, hop_step_q}) - 21'sd8192;   // corr -64
+    else           s_raw = pend_up ? sr_up : sr_dn;
     s_new   = (s_raw < 0) ? 17'd0 : s_raw[16:0];
     s_lsum  = $signed({5'd0, hop_step_q}) + (21'(last_corr) <<< 7);
     s_last  = (s_lsum < 0) ? 17'd0 : s_lsum[16:0];
@@ -202,8 +216,10 @@ module loop_filter #(
     endcase
     lo    = $signed({6'd0, cfg_centre_margin & {4{centring}}, 10'd0});
     step  = run && !load && !shift && !ride_go;   // the integrator takes a step this edge
-    // the digital proportional, for dsm's lanes: its size in gear 0, and whether it acts
-    kp    = (gear == 2'd0) ? (cfg_kp0 >> level) : 6'd0;
+    // the digital proportional's size after this edge (gear 0: KP0 >> level), added to the
+    // gain in one register for dsm's lanes (one addend fewer in each of its sums)
+    kp_n  = (gear_n == 2'd0) ? (cfg_kp0_n >> level_n) : 6'd0;
+    kk_n  = ki_n + $signed({4'd0, kp_n, 10'd0});
     int_step = run && !load && !ride_go;          // (a shift: dsm selects it on its own, last)
   end
 
@@ -286,7 +302,34 @@ module loop_filter #(
     else if (ride_go) int_ns = ride_keep ? int_q : avg_int;
     else              int_ns = int_q;     // (a shift's win_mean: dsm takes it on its own)
   end
-  assign ki_q = ki;
+
+  // The pending hop's parts of the learn, from pend_sum, pend_up and HOP_STEP, taken on
+  // the edge after each hop (its flag hop) on a gated clock: a learn comes a settling
+  // window after the hop that set pend_v, and a load (HOP_STEP) drops pend_v.
+  //   up:   c_diff = lb - mean, lb = pend_sum - HOP_STEP + 2^6;  S + 2^6 = pb - mean, pb = pend_sum + 2^6
+  //   down: c_diff = lb + mean, lb = -pend_sum - HOP_STEP + 2^6; S + 2^6 = pb + mean, pb = 2^6 - pend_sum
+  //   corr 63 when c_diff >= 2^13: up mean <= lb - 2^13, down mean >= 2^13 - lb (th_hi)
+  //   corr -64 when c_diff < -2^13: up mean > lb + 2^13, down mean < -2^13 - lb (th_lo)
+  always_comb begin
+    lb_n    = (pend_up ? 21'(pend_sum) : -21'(pend_sum)) - $signed({5'd0, hop_step_q}) + 21'sd64;
+    pb_n    = (pend_up ? 21'(pend_sum) : -21'(pend_sum)) + 21'sd64;
+    th_hi_n = pend_up ? lb_n - 21'sd8192 : 21'sd8192 - lb_n;
+    th_lo_n = pend_up ? lb_n + 21'sd8192 : -21'sd8192 - lb_n;
+  end
+  clk_gate u_cg_pend (.clk(clk_fb), .en(hop || !rst_fb_n), .gclk(gclk_pend));
+  always_ff @(posedge gclk_pend or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
+      lb_q    <= '0;
+      pb_q    <= '0;
+      th_hi_q <= '0;
+      th_lo_q <= '0;
+    end else begin
+      lb_q    <= lb_n;
+      pb_q    <= pb_n;
+      th_hi_q <= th_hi_n;
+      th_lo_q <= th_lo_n;
+    end
+  end
 
   // lane select: upd_q picks at the registers' inputs
   assign sum     = upd_q ? g_lane[1].sum     : g_lane[0].sum;
@@ -304,6 +347,7 @@ module loop_filter #(
       int_q      <= 16'(INT_MAX >>> 1);   // mid: 16.0 units
       c          <= 6'd32;                // mid coarse code
       ki         <= 20'sd0;               // parked (seq's gear 3 at reset)
+      kk_q       <= 20'sd0;
       centring   <= 1'b0;
       up_hit     <= 1'b0;                 // the table is empty
       dn_hit     <= 1'b0;
@@ -332,6 +376,7 @@ module loop_filter #(
       avg_q      <= {load_int, {AVG_LOG2{1'b0}}};
       c          <= load_c;
       ki         <= ki_n;
+      kk_q       <= kk_n;
       centring   <= cent_x;
       up_hit     <= 1'b0;                 // the table is emptied
       dn_hit     <= 1'b0;
@@ -351,6 +396,7 @@ module loop_filter #(
       avg_q      <= (gear == 2'd2) ? avg_q + {{AVG_LOG2{1'b0}}, int_q} - {{AVG_LOG2{1'b0}}, avg_int}
                                    : {int_d, {AVG_LOG2{1'b0}}};
       ki         <= ki_n;
+      kk_q       <= kk_n;
       centring   <= cent_x;
       // upd_q picks the lane at the registers' D inputs
       up_hit     <= do_learn ? lw_hit[2]  : (upd_q ? g_lane[1].up_hit_n : g_lane[0].up_hit_n);

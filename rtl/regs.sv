@@ -60,6 +60,7 @@ module regs
   output logic [1:0]         cfg_g0_steps,      // G0_STEPS
   output logic [15:0]        cfg_ki1,           // KI1 (at the safe point)
   output logic [15:0]        cfg_ki2,           // KI2 (at the safe point)
+  output logic [5:0]         cfg_kp0_n,         // KP0 after this edge (loop_filter's kk register)
   output logic [15:0]        cfg_ki0_n,         // KI0 after this edge (loop_filter's gain register)
   output logic [15:0]        cfg_ki1_n,         // KI1 after this edge
   output logic [15:0]        cfg_ki2_n,         // KI2 after this edge
@@ -544,6 +545,7 @@ module regs
     end
   end
 
+  assign cfg_kp0_n = safe ? cfg_fb[R_KP0][5:0] : cfg_kp0;
   assign cfg_ki0_n = safe ? cfg_fb[R_KI0] : cfg_ki0;
   assign cfg_ki1_n = safe ? cfg_fb[R_KI1] : cfg_ki1;
   assign cfg_ki2_n = safe ? cfg_fb[R_KI2] : cfg_ki2;
