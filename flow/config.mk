@@ -27,10 +27,10 @@ export LIB_FILES = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan: 845.8 x 846.7 um core (cell grid: 0.48 x 3.78 um) at 0.55 placement density.
-# The two-outcome logic (review U3) has 43 % more cells than main's 11,000: on main's
-# 691.2 x 691.7 um core (utilisation about 0.50) detailed routing of attempt 2 did not
-# finish (3,680 violations in its second pass, docs/notes/flow-setup-rtl-restructure.md);
-# this core brings the utilisation back to main's 0.35. At the platform's 0.65 and a
+# The two-outcome logic (review U3) has 40 % more cells than main's 11,200: on main's
+# 691.2 x 691.7 um core (floorplan's utilisation about 0.63 against main's 0.478)
+# detailed routing of attempt 2 did not finish (docs/notes/flow-drt-core-utilisation.md);
+# on this core it is 0.42 and routing is clean. At the platform's 0.65 and a
 # smaller core, detailed routing left thousands of violations where cells crowd Metal2's
 # pin access.
 export DIE_AREA  = 0 0 881.28 884.52

@@ -42,7 +42,7 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | T8 the loop bench runs without its logic when the checkout's path has a capital letter | a path for d_cosim that case folding can't break; the bench fails at once on the port-count warning | a test of the bench's deck and log check (tests/test_loop_cosim_path.py: a 2-cycle run from a run folder with capital letters has its logic; the deck with the absolute path planted back in stops within a second with the error); tb's smoke run fails on the same warnings | fixed (issue 13): d_cosim names the compiled logic by a bare lower-case name copied into the run folder, and benches/loop.py stops the run at once on XSPICE's port-count warning or Icarus's missing file, and fails a run in which the logic never drove RPH (docs/notes/loop-cosim-case-folding.md) |
 | U1 a preloaded start hops first with the design step | the default step from the extracted DCO; no hop at a step the logic has not measured | bench `model`'s `dj_pp` forced hops also from the preloaded start (PRELOAD = 1, LEARN_SKIP = 1), every corner; cocotb cases of a preloaded start that hops and a relock with LEARN_SKIP set | open: not built; `dj_pp`'s forced hops run from the cold start with the learning only (6.358 / 7.463 / 8.508 ps at typ / slow / fast, clean-clone CI run of 980171f, 2026-12-23) (issue 20 part B; `U1` in signoff/pending) |
 | U2 the ride turns a small hit into a large swing | the ride's first level from the run's length | bench `model`'s `phase_hit_overshoot_ps` at every corner, own row `phase_hit_overshoot` (at most 6 ps) | open on main (issue 20 part C): built in model and RTL (commits 0a9a714, 0b4d707: the ride from gear 0's last level, the gain doubled while a long run goes on, RUN_RIDE 34; docs/notes/phase-hit-ride-swing.md) and shown in the clean-clone CI run of 9f14f11, own row `phase_hit_overshoot` 4.199 / 4.434 / 4.506 ps at typ / slow / fast; reverted on main because that run's logic flow failed global routing (congestion, GRT-0232) with the change's 27 more cells, so the run ended SIGNOFF FAIL (`U2` in signoff/pending) |
-| U3 registering the integral path alone does not close setup | both outcomes of UPD from rising-edge registers, UPD only a select; the write-only registers clock-gated | bench `flow`'s `setup_slack_ns` at the kit's slow and fast Liberty; the power row | open (issue 20 part A): attempt 2 on branch wip-u3 (kept in main's history, not adopted): both outcomes of UPD from rising-edge registers in loop_filter, gear_window, dsm, lock_detect and the monitor, the write-only banks on the kit's clock gate; setup -1.765 / +1.740 ns at slow / fast after global routing, detailed routing not finished, 7.50 mW of logic on the Yosys netlist against main's 11.57 (docs/notes/flow-setup-rtl-restructure.md); main's RTL keeps -6.553 ns (`shrewdclock:spec:logic_setup_slack` in signoff/pending) |
+| U3 registering the integral path alone does not close setup | both outcomes of UPD from rising-edge registers, UPD only a select; the write-only registers clock-gated | bench `flow`'s `setup_slack_ns` at the kit's slow and fast Liberty; the power row | open (issue 20 part A): three attempts, none on main (docs/notes/flow-setup-rtl-restructure.md). Attempt 3 on branch wip-u3c (81314ed): attempt 2's two-outcome RTL and clock gating merged with main, the learn's sums from registers, dsm's thermometers from each sum's whole part, one register for KI + KP0 2^10, and the flow's core 845.8 x 846.7 um, on which detailed routing finishes clean; routed setup -0.406 / +2.033 ns at slow / fast, hold +0.311 / +0.102 ns, 24,931 cells, 11.06 mW of routed logic with its SPEF (bench flow and benches/logic_power.py by hand, 2026-12-23); 39 endpoints on the lanes' sums miss at slow; DRC and the full sign-off run not run; 7 pclk -> clk_fb crossings into the window's length (docs/notes/flow-crossing-window-length.md); main's RTL keeps -6.553 ns (`shrewdclock:spec:logic_setup_slack` in signoff/pending) |
 | U4 the coarse bank's VB sits on the kick's balance only along the corner diagonal | VB that follows the balance over the whole range | each block's shortest bench at the crossings of the specification's ranges, bench dco's hops among them | open: not run; `hop_kick` met at the three corners only (0.78 / 0.63 / 0.62 ps, clean-clone CI run of 980171f); the review's held-out run at ss, -40 C, 1.14 V gave -1.44 ps (issue 21 part A; `U4` in signoff/pending) |
 | U5 the model bench's typ run outlasts its limit | find the node that trips the direct solve; one operating point per bias point; the bench's typ time in the clean-clone run with its margin | bench `model` at typ in the clean-clone CI run; the count of .noise operating points with gmin stepping in its log | fixed (issue 19): the bias stand-in's VBN and VBP (a current into a lone diode each, started at 0 V) tripped every direct solve into gmin stepping; benches/pn.py starts them from the bias cycle (`.nodeset`), waits 600 cycles, runs on three processes beside the bench's other decks: 640 operating points with no gmin stepping; bench `model` at typ took 25.4 minutes against its 45 (margin 19.6) in the clean-clone CI run of 980171f (2026-12-23, 87 minutes in all, SIGNOFF OPEN), and printed every typ figure (docs/notes/model-typ-pn-timeout.md); ngspice's .noise still solves each analysis's operating point itself, in a few iterations |
 | U6 three of the four planted faults are missing | a fault in a circuit caught by a short bench's row, one that moves a row of the model, one in the DCO's layout caught by signoff/dco.toml | [[fault]] entries caught in the clean-clone run | open: not built; the one fault built (`monitor_freq_flag_stuck`, the logic) was caught in the clean-clone CI run of 980171f (issue 21 part B; `fault_circuit_bench`, `fault_circuit_model`, `fault_layout` in signoff/pending) |

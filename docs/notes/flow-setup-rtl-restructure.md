@@ -102,3 +102,85 @@ measured on it. Its commits (f53be6e to e4ebdbc) are in main's history by the me
 branch wip-u3 with main's files kept (`git diff <merge>^1 <merge>^2 -- rtl` shows the
 change); the notes above and beside this one (rtl-timing-*, rtl-integral-latency-slips,
 rtl-clock-gate-sim-reset, rtl-bench-harness-tie) describe that tree, not main's.
+
+## Attempt 3 (issue 20 part A, review U3; branch wip-u3c, 2026-12-23)
+
+**What changed.** Attempt 2's RTL merged with main (38a3b1a: T3's refbuf, T4's state
+log and model start, U1's notes), then three exact changes (the same function at every
+edge: cocotb, 0 failures, 31 tests of clkgen, hop, learn, loop and ride after the
+first and all 70 after the third; `pytest tests` 177 passed, 4 xfailed; the
+model unchanged, so the lock-time row and the bandwidth do not move):
+
+1. dsm's thermometers straight from each sum's whole part, F[k] = (t >= 0 and whole(t)
+   > k), with no clip and decode in series (04b6e79).
+2. loop_filter's register kk_q = KI + (KP0 >> level in gear 0) 2^10, taken an edge
+   ahead from seq's gear and level and regs' new `cfg_kp0_n`: one addend fewer in each
+   of dsm's six sums (81314ed).
+3. The learned step's write (the worst endpoints after global routing of 04b6e79):
+   the pending hop's parts of the learn as registers on a clock gated by the hop flag,
+   so each of the learn's sums is the window's mean and one register
+   ([rtl-timing-learn-path](rtl-timing-learn-path.md), 81314ed).
+
+And the flow's core 845.8 x 846.7 um (from 691.2 x 691.7), the floorplan's utilisation
+0.42 (main's logic on the old core: 0.478): with it detailed routing finishes ([flow-drt-core-utilisation](flow-drt-core-utilisation.md)).
+
+**The hop decision a cycle ahead (attempt 2's "next") was probed, not built.** With the
+lanes' hop flags to dsm and gear_window made registers (a timing probe only, not the
+logic's function), the quick check moved from -0.211 to -0.186 ns: in this check the
+longest paths are dsm's and the learn's own sums, not the hop decision that selects
+between them; a cycle-ahead decision for every outcome of the next edge would have
+taken 24 more sign sums (lanes x hops x next lanes x directions), of the order of
+3,000 cells more (an estimate, not synthesised).
+
+The quick check here is a script of its own (build/u3c/qt, not committed): ORFS's
+synthesis of the RTL with flow/config.mk, OpenROAD's `repair_design` with no placement,
+OpenSTA at the slow Liberty, ideal clocks, clk_fb 6.8 ns; its reset-net endpoints
+(recovery, and the clock gates' enables that take `!rst_fb_n`) are left out, since the
+unplaced repair leaves that net's 800 loads unbuffered. It reads attempt 2's RTL at
+-0.211 ns (attempt 2's own script: -0.94).
+
+| | attempt 2 (637f00f, merged: 38a3b1a) | 04b6e79 (1 + core) | 81314ed (1 to 3 + core) |
+|---|---|---|---|
+| quick check, worst clk_fb endpoint | -0.211 ns, u_dsm.f | -0.189 ns, u_lf.es_dn | +0.25 ns, u_gw.win_mean (es_dn +0.62, f +0.62) |
+| after global routing and the flow's repair (flow log, both corners) | -1.528 ns (attempt 2's run) | -1.328 ns, u_lf.es_up | -0.728 ns, u_dsm.f |
+| routed setup slow / fast (bench flow by hand, `--threads 2 --no-drc`) | not finished | -0.889 / +2.032 ns | -0.406 / +2.033 ns |
+| routed hold slow / fast (same runs) | - | +0.276 / +0.089 ns | +0.311 / +0.102 ns |
+| clk_fb endpoints missing setup at slow (routed, SPEF) | - | 121: u_dsm.f -0.89, u_lf.avg_q -0.76, u_lf.int_q -0.74, u_lf.es_dn / es_up -0.69 / -0.66, u_gw.win_mean -0.39, u_lf.c -0.22, u_dsm.acc_q -0.15 | 39: u_dsm.f -0.41, u_lf.avg_q -0.21, u_lf.int_q -0.13 (u_gw.win_mean 0.00, u_lf.es_up / es_dn +0.22 / +0.24) |
+| detailed routing | stopped in its second pass, 3,680 violations | clean in 5 passes, 25.9 min | clean in 7 passes (8,622, 3,703, 3,262, 71, 1, 1, 0), and after the antenna repair in 4 (69, 13, 7, 0), 35.8 min beside another worker's flow |
+| routed cells (bench flow) | - | 25,219 | 24,931 |
+| cells / flops (Yosys, typ, tb/synth.sh) | 15,671 / 2,172 | 15,627 / 2,172 | 15,721 / 2,235 |
+| DRC (KLayout decks) | - | not run | not run |
+| the logic's power, Yosys netlist, no tree, no SPEF (`benches/logic_power.py` by hand, 128 locked cycles) | 7.495 mW | - | 7.514 mW |
+| the same bench on the routed netlist with its SPEF and the flow's SDC | - | 10.947 mW (sequential 6.484, combinational 2.037, clock 2.426) | 11.059 mW (sequential 6.553, combinational 2.030, clock 2.476) |
+
+Runs: the quick checks and the flows by hand on 2026-12-23 in build/u3c (qt/base, qt/a,
+qt/c; flow1 on 04b6e79, flow2 on 81314ed); the routed power with
+`python3 benches/logic_power.py --netlist 6_final.v --spef 6_final.spef --sdc flow/clkgen.sdc`
+in each flow's folder (its netlist matched the RTL at all 664 clk_fb edges of the run).
+The routed logic of 81314ed, 11.06 mW, and the analog supply's 7.217 mW make about
+18.3 mW against the power row's 24 mW (main's routed logic: 15.756 mW in the clean-clone
+CI's loop bench, attempt 2's section above): an estimate from these runs, the loop bench's own
+power on this RTL was not run. Bench flow also printed `unsynchronised_crossings = 7` on
+04b6e79 and on 81314ed, a path attempt 2 opened ([flow-crossing-window-length](flow-crossing-window-length.md)).
+
+**Why it falls short.** Setup misses at slow by 0.406 ns on 39 clk_fb endpoints (81314ed,
+routed); fast, and hold at both corners, are met. What is left is one kind of path, from
+the integrator, dsm's accumulator and the hop steps through one lane's sum (the
+integrator plus the accumulator plus kk_q, less or plus a hop step: four addends,
+20 bits) and its thermometer compare, then the hop's AND-OR, upd_q's select and the
+edge kinds' selects into `u_dsm.f`; and its sibling in loop_filter (the lane's sum
+and clamp, the hop's select, into `int_q` and, outside gear 2, `avg_q`). The worst
+routed path (acc_q[1] to f[9]) has 32 cells. The learn's path, attempt 2's and
+04b6e79's worst, now has +0.22 ns. DRC was not run (the routed setup is not met, so
+the full sign-off run of bench flow was not started), and the loop bench's own power on
+this RTL was not run.
+
+**Next.** Half a nanosecond off the lanes' sums at slow. Candidates, none
+tried: dsm's hop lanes from loop_filter's own lane sums in carry-save form (the two
+modules now add the same integrator, step and hop step apart); the window's mean and
+the thermometers of the rarely taken outcomes (hop, shift) given a cycle of their own
+only where the model shows no change; or the flow's timing repair with a setup margin
+(SETUP_SLACK_MARGIN), since the repair after global routing of 81314ed stopped at
+-0.728 ns and the routed result came out 0.3 ns better. Then DRC and the full sign-off
+run of bench flow, and the window length's crossing
+([flow-crossing-window-length](flow-crossing-window-length.md)).
