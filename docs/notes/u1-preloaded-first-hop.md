@@ -114,3 +114,18 @@ hops across pairs the table holds.
   cases' C = 32 (12 units did the same). R3's listed start: typ +32 MHz, -1 ns, the step
   30 % below the corner's (tests/test_model_hop.py); the four slow ones listed before pass.
 - The loop bench and bench model at every corner in a clean-clone CI run.
+
+**In the transistor loop (on main, merged with U2's ride).** Bench loop at the three
+corners (`signoff sim signoff/shrewdclock.toml loop --corner C` on 04ba5f0, 2026-12-23,
+the three beside bench flow and bench model, by hand) locked at every corner with
+model_agreement 4.7 / 5.4 / 3.9 % at typ / slow / fast. At fast it took 375 reference
+cycles and 73.4 minutes (257 cycles in the clean-clone CI run of 7b2e01f), where typ took
+287 (54.5 minutes, with its power flow) and slow 223 (43.1). The cause: the probe's code
+at fast is 24, but gear 0's centring hops the loop to 23 (the preload's integrator, 13.9
+units, is near the fine range's edge there, as before U1), and the lock code 23's lower
+pair (22, 23) is not among the preloaded ones, so the logic learns it before the lock
+(a learning hop down, settled from gear 0, and the hop back): lock at cycle 300 against
+the run of 7b2e01f's 145 or so, where LEARN_SKIP skipped that learning. Each start now
+learns what it lacks, as item 5 asks; the bench's time grows with it (row
+loop_bench_time, already on signoff/pending). Preloading the probe's four pairs (the next
+step above) also removes this learning hop.
