@@ -94,3 +94,9 @@ clock 3.607, combinational 0.828), all 55,552 pins annotated; the same by hand o
 routed netlist of the run of 980171f (its RTL, main at dcad3f8): 15.262 mW. The loop
 bench's own figure (its probe's DCO and preload) was 15.756 mW in that run; with the
 ride it is not yet measured.
+
+**In the clean-clone CI run of db7c617** (2026-12-23, main with the ride and U1's
+registers, SIGNOFF OPEN): bench `flow` routed in 57.1 minutes with 16,992 cells, DRC 0,
+hold 0.305 / 0.099 ns and setup -6.339 / -0.663 ns at slow / fast, no unsynchronised
+crossing; the loop bench's power row at typ gave 23.192 mW (15.974 of logic, 7.218
+analog) against its 24.

@@ -68,3 +68,7 @@ bench `flow` and in the loop bench's own flow for the power row, and main revert
 0a9a714 and 0b4d707 (4da1531, 60f18d9). The change comes back with the flow's fix: global
 routing's timing repair on the worst endpoint alone, without the last gasp
 (docs/notes/flow-grt-incremental-ride.md).
+
+**On main again.** In the clean-clone CI run of db7c617 (2026-12-23, SIGNOFF OPEN) row
+`phase_hit_overshoot` gave 4.517 / 4.554 / 4.795 ps at typ / slow / fast (at most 6) and
+`phase_hit` held at every corner; the logic's flow routed (the note above).
