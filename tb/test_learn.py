@@ -276,12 +276,14 @@ async def test_relock_keeps_preloaded_steps(dut):
     kept = table(dut)
     dut.upd.value = 1
     fell = None
-    for k in range(8 * (regs["RUN_RIDE"] + regs["RUN_MAX"])):   # the ride, then its end on the run
+    # the run rides at RUN_RIDE and the ride's own run of RIDE_RUN_MAX drops the lock
+    cap = regs["RUN_RIDE"] + loop_model.RIDE_RUN_MAX + 16
+    for k in range(cap):
         await after_rise(dut)
         if not val(dut.lock):
             fell = k + 1
             break
-    assert fell is not None, f"the lock held through a run of {8 * (regs['RUN_RIDE'] + regs['RUN_MAX'])} edges"
+    assert fell is not None, f"the lock held through a run of {cap} edges"
     saw_rph = False
     for _ in range(200):
         await after_rise(dut)
