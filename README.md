@@ -128,7 +128,9 @@ of 90, bench `model` at typ 22.3 of 45 (review U5), bench `dco` 16.6 of 40, `dco
 15.4 of 30, a `bbpd` run 1.6 of 10. Review L6 asks 60 minutes at typ and 45 at slow and
 fast (`loop_bench_time` in signoff/pending). The table is signoff's own spec/table.md of
 the finished run; every unmet row is on signoff/pending. The commits after db7c617 change
-documentation only.
+documentation, signoff/pending's wording and the wait of one cocotb case
+(tb/test_learn.py); on a clean clone of them pytest, the cocotb regression and the
+synthesis check passed (2026-12-23, 15:40 UTC); the whole CI was not run on them.
 
 The run holds review U1's preloaded measured steps (HOP_STEP 11.25 units from the
 extracted DCO), U2's ride from gear 0's last level (row `phase_hit_overshoot` met at
