@@ -9,7 +9,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 SIMDIR   = build/signoff/shrewdclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv lock check pytest cocotb synth signoff signoff_dco skew_agreement pending dco dco_pn loop bbpd divider model rtl fabric flow design regs layout clean
+.PHONY: all venv lock check pytest cocotb synth signoff signoff_dco skew_agreement pending dco dco_pn loop bbpd divider model rtl fabric flow crossings design regs layout clean
 
 all: lock
 
@@ -80,6 +80,12 @@ dco dco_pn loop bbpd divider model rtl: $(PY) layout
 fabric flow: $(PY)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
 	@echo "results: $(call SIMDIR,$@)"
+
+# The crossings of the specification's ranges (signoff/crossings.toml: ss at -40 C and
+# 1.14 V), outside CI: the loop's clock path from the DCO (bench clock_path, ~6 minutes).
+crossings: $(PY) layout
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/crossings.toml
+	@echo "results: build/signoff/crossings"
 
 # The gear schedule on the model over its grid of starts (model/design.py).
 design: $(PY)
