@@ -5,8 +5,9 @@ The detector (bbpd) is driven as in the loop: FB is clk_fb from the real divider
 (analog/divchain.sp as the loop deck holds it: the re-phase synchroniser, TSPC stages 1
 to 4 and the retiming latch, RPH released), into its 30 fF wire and the logic's clock
 buffer. ck2g comes from an ideal 2.0 GHz square (srcck, 30 ps edges) through the last
-two inverters of the c2c ck2g copy (N 2u / P 4u each: that copy's strength), so stage
-1 and the synchroniser see ck2g's edge, stage 2's Q (CK, the latch's clock) carries
+two inverters of the c2c ck2g copy (N 1u / P 2u, then N 2.1u / P 4u: that copy's
+strength), so stage 1 and the synchroniser see ck2g's edge, stage 2's Q (CK, the
+latch's clock) carries
 its real loads (the latch, stage 3's clock input, its own feedback) and falls as it
 does in the loop, and the latch's D is stage 4's own Q. REF comes from the reference
 pad's edge through the replica path (refbuf), which copies the latch's output stage and

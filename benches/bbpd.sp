@@ -33,12 +33,14 @@ VDRV vdrv 0 {vdd}
 * refin: the reference pad's output (125 MHz, 30 ps edges, as in the loop deck)
 @STIMULUS@
 
-* ck2g: the last two inverters of the c2c ck2g copy (analog/c2c.sp M11/M12, then
-* M13/M14 at drive = 0.5: both N 2u / P 4u), so ck2g has that copy's strength and edge
-* into the chain's real load (stage 1's clock gates and the synchroniser's)
-XCKIN1 cky  srcck 0    0    sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XCKIP1 cky  srcck vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XCKIN2 ck2g cky   0    0    sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* ck2g: the last two inverters of the c2c ck2g copy (analog/c2c.sp M9/M10, N 1u / P 2u,
+* then M13/M14 at drive = 0.5, N 2.1u / P 4u; c2c's coupling capacitor between them is
+* left out: the stand-in's first inverter swings rail to rail as M9/M10 do), so ck2g has
+* that copy's strength and edge into the chain's real load (stage 1's clock gates and
+* the synchroniser's)
+XCKIN1 cky  srcck 0    0    sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XCKIP1 cky  srcck vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XCKIN2 ck2g cky   0    0    sg13_lv_nmos w=2.1u l=0.13u ng=1 m=1
 XCKIP2 ck2g cky   vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 
 *** DUT ****************************************************************************

@@ -3,12 +3,14 @@
 
 Signoff runs benches/fabric.sp itself (the [[bench]] entry `fabric`, row fabric_duty).
 This script is for a recorded attempt only: it runs the same deck with the spine
-copy's instance (XC2CS) made of another cell file from analog/ (a variant such as
-c2c_sb, not a cell of the sign-off configuration), N mismatch samples with the kit's
+copy's instance (XC2CS) made of another cell file from analog/ (a candidate variant of
+c2c in a file of its own, not a cell of the sign-off configuration; c2c_sb, the attempt
+of docs/notes/fabric-c2c-replica-mismatch.md, was one until c2c took its form), N
+mismatch samples with the kit's
 mismatch sections (MOS, resistors, capacitors) and seeds 1..N, as many runs at once as
 --jobs, and prints each sample's figures and their mean and standard deviation.
 
-    python3 benches/fabric.py --corner slow --samples 30 --jobs 2 [--spine-cell c2c_sb]
+    python3 benches/fabric.py --corner slow --samples 30 --jobs 2 [--spine-cell NAME]
 
 With the default --spine-cell c2c it repeats what signoff runs, which checks the
 script against signoff's own samples. Exits non-zero when a simulation fails or a

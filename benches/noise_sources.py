@@ -38,8 +38,10 @@ Method (the kit's noise through ngspice's .noise; known-here: "trnoise can't be 
 Edges:
   divider  div2_ms's output (linear, differential; driven by an ideal 4.0 GHz sine of
            0.4 V peak a side, as benches/divider.py's real front), c2c's input node AN
-           (linear: its bias resistor and replica), c2c's three inverters XN, Y, OUT (ck2g
-           copy), TSPC stage 1's Y and Q, stage 2's Q falling, the retiming latch's Q
+           (linear: its bias resistor and coupling), c2c's five inverters XN, Y2, Y3, Y4,
+           OUT (ck2g copy; its AC-coupled nodes BN and BO are the next inverter's input,
+           held: their bias resistors' kT/C, ~0.3 mV on ~60 fF, ~0.01 ps, is left out),
+           TSPC stage 1's Y and Q, stage 2's Q falling, the retiming latch's Q
            (clk_fb) rising. Stages 3 and 4 are retimed away: clk_fb's edge follows stage
            2's falling edge (analog/divchain.sp).
   detector the sense amplifier's decision at near balance (both pins ~mid-rail), and the
@@ -85,6 +87,7 @@ DIV_LOAD_FF = 15.0         # clk_fb: the detector's pin and the logic's clock bu
 DIV_TSTART_NS, DIV_TSTOP_NS = 18.0, 30.0
 DIV_RELEASE_NS = 3.0       # RPH held from t = 0 (the chain's defined start), released here
 LINEAR_SLACK_S = 100e-12  # see div_edges_from
+AN_MEAN_S = 2e-9          # four periods of the 2 GHz clock: the span of AN's mean (div_edges_from)
 DIV_SOURCES = ("vdd", "inp", "inn", "rph")
 DIV_TIED = ("xdut.vddt", "xdut.vdds", "xdut.vddr")   # divchain's 0 V sense points: at VDD
 
@@ -238,8 +241,10 @@ DIV_EDGES = [
     ("tspc2_q", "xdut.q2", False, "switched", ["xdut.q1"]),
     ("tspc1_q", "xdut.q1", True, "switched", ["xdut.x1.y"]),
     ("tspc1_y", "xdut.x1.y", False, "switched", ["ck2g"]),
-    ("c2c_out", "ck2g", True, "switched", ["xc2c.y"]),
-    ("c2c_y", "xc2c.y", False, "switched", ["xc2c.xn"]),
+    ("c2c_out", "ck2g", True, "switched", ["xc2c.bo"]),
+    ("c2c_y4", "xc2c.y4", False, "switched", ["xc2c.y3"]),
+    ("c2c_y3", "xc2c.y3", True, "switched", ["xc2c.bn"]),
+    ("c2c_y2", "xc2c.y2", False, "switched", ["xc2c.xn"]),
     ("c2c_xn", "xc2c.xn", True, "switched", ["xc2c.an"]),
     ("c2c_an", "xc2c.an", False, "linear", ["d2p", "d2n"]),
     ("div2_out", ("d2p", "d2n"), True, "linear", []),
@@ -266,7 +271,10 @@ def div_edges_from(wave, vdd):
         elif isinstance(node, tuple):
             level = 0.0
         else:
-            level = float(np.interp(before, t, vals["xc2c.vm"]))   # c2c's replica threshold
+            # c2c's self-biased input: AN's mean over the last AN_MEAN_S before the edge
+            # is its inverter's own threshold (no DC current in the bias resistor)
+            win = (t > before - AN_MEAN_S) & (t <= before)
+            level = float(np.mean(vals["xc2c.an"][win]))
         # a linear node may cross its level a little after the edge it drives starts
         # (c2c's threshold lies off AN's mid-swing): look LINEAR_SLACK past it
         t_x, slope = edge_at(t, v, level, rising, before + (LINEAR_SLACK_S if kind == "linear" else 0.0))
