@@ -30,9 +30,10 @@
 * falling ck2g edge (0 to 0.5 ns) and the half period to edge 1, clk_fb's
 * first rising edge comes one reference period after the releasing reference
 * edge, within 1 ns of the next reference edge (R2; rephase_ns in
-* benches/divider.py). While held, stage 2's Q = 0 keeps the latch open and
-* stage 4's Q = 1 keeps clk_fb high, so its first rising edge after the
-* release is always the designed one.
+* benches/divider.py). While held with ck2g running, stage 2's Q = 0 keeps the
+* latch open and stage 4's Q = 1 keeps clk_fb high, so its first rising edge
+* after the release is always the designed one. With en low (no ck2g) the chain
+* is not held: the stages, clocked at mid-rail, run by themselves.
 *
 * Retiming (R10). clk_fb changes only on stage 2's falling edge (500 MHz).
 * Stage 4's edges follow a rising edge of stage 2 by the ripple delays of

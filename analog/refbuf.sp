@@ -13,8 +13,9 @@
 * Ports, in order:
 *   VDD    in   supply, 1.2 V +-5 %
 *   VSS    in   ground
-*   REFIN  in   the reference pad's output: full-swing 125 MHz square (30 ps edges in
-*               the loop deck); ~3.7 um of gate (~4 fF): MI1, MI2, MX1, MX2
+*   REFIN  in   the reference pad's output: 125 MHz square, rising 0 to VDD in 30 ps
+*               (a linear ramp) at every corner, from 50 Ohm or less; ~3.7 um of gate
+*               (~4 fF): MI1, MI2, MX1, MX2
 *   REF    out  to the detector's REF pin (~8 fF, the same gates as its FB pin); carries
 *               its own copy of clk_fb's other loads (CW, CLB)
 * Supply: VDD only, no static current. Budget: within the detector's 0.3 mW; 0.018 mW
@@ -48,7 +49,7 @@
 * Chosen: the slow corner, where the row's mismatch spread is the widest (sigma ~3 ps,
 * 30 samples), sits near zero, and typ and fast, with less spread, lie a few ps early
 * (the row's margins and the runs: docs/notes/refbuf-matched-delay.md).
-* REFIN's edge still matters: the pad's output must keep its 30 ps edge.
+* REFIN's edge still matters (port list above): a slower one needs the stack re-balanced.
 
 .subckt refbuf VDD VSS REFIN REF
 * MI1/MI3 CKR's pull-down, in the role of CK's (stage 2's M9/M10): a 2-stack, the upper

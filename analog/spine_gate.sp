@@ -1,6 +1,7 @@
-* spine_gate -- glitch-free clock gate and spine driver (design review R12):
+* spine_gate -- clock gate and spine driver (design review R12):
 * a latch transparent while CK is low captures EN, then Q = CK AND EN_latched.
-* EN may change at any time; Q only starts or stops with a whole high phase.
+* EN must settle before CK rises. An EN edge just before CK's rise cuts a short
+* pulse on the spine, and lock, loss of lock and SPINE_FORCE are not timed to CK.
 * Its output inverter drives the 500 fF fabric spine, so this block is the
 * spine driver (project notes, issue 4): its rise and fall are matched for
 * duty cycle.

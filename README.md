@@ -25,7 +25,7 @@ the DCO divided by two, gated onto a 500 fF spine once the loop has locked.
 | `dco` | analog/dco.sp (coils: analog/coil_pi.sp, level above analog/dco_tank.sp) | current-reuse LC core, 6-bit binary MIM coarse bank, 32 thermometer fine varactors, proportional cell (400 / 100 kHz) |
 | `div2_ms` | analog/div2_ms.sp | CML master-slave divide-by-2 driven by both DCO phases |
 | `c2c` | analog/c2c.sp | CML-to-CMOS buffer; spine copy and a half-drive ck2g copy |
-| `spine_gate` | analog/spine_gate.sp | glitch-free clock gate, the spine's driver (R12) |
+| `spine_gate` | analog/spine_gate.sp | clock gate, the spine's driver (R12) |
 | `tspc_div2`, `retime` | analog/tspc_div2.sp, analog/retime.sp (level above analog/divchain.sp) | four TSPC stages with re-phase hold (R2), retiming flop (R10) |
 | `bbpd` | analog/bbpd.sp | StrongARM phase detector with matched REF and FB inputs (R8) and a latch |
 | `bias_cgm` | analog/bias_cgm.sp | constant-gm bias with start-up |

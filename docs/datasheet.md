@@ -171,9 +171,9 @@ signoff/pending); the figures are in the table above.
 
 | pin | direction | description |
 |---|---|---|
-| ref | in | 125 MHz reference, CMOS; reaches the detector through `refbuf` (a copy of clk_fb's output stage and load, gated through a 2-stack like clk_fb's clock pull-down) |
-| en | in | enable; low holds the loop core in reset and the divider chain in its re-phase hold |
-| spine | out | 2.0 GHz fabric clock, through the glitch-free gate opened at lock (or by SPINE_FORCE) |
+| ref | in | 125 MHz reference, CMOS, rising 0 to VDD in 30 ps (a linear ramp) at every corner, from 50 Ohm or less; reaches the detector through `refbuf` (a copy of clk_fb's output stage and load, gated through a 2-stack like clk_fb's clock pull-down). A standard-cell buffer such as sg13g2_buf_4 on ref, whose edge slows at slow, fails the row `static_phase_error` at typ and slow |
+| en | in | enable; low holds the loop core in reset and stops the DCO; the divider chain is not held then, and clk_fb and the chain's supply current do not stop |
+| spine | out | 2.0 GHz fabric clock, through the clock gate opened at lock (or by SPINE_FORCE); lock, loss of lock and SPINE_FORCE are not timed to the clock, so the gate can cut a short high pulse on the spine as it opens or closes (docs/blocks/spine_gate.md) |
 | pclk, presetn, psel, penable, pwrite, paddr[11:0], pwdata[31:0] | in | APB3 register port (pclk free-running, 50 MHz or more: it times the re-phase's time-out) |
 | prdata[31:0], pready, pslverr | out | APB3 read data; pready is always 1; pslverr on a refused access |
 | vdda, vss | supply | 1.2 V analog supply |

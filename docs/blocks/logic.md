@@ -52,7 +52,7 @@ Conventions:
 | c[5:0] | out | clk_fb | coarse code: selftest's step while it overrides, band_search's trial while searching, else loop_filter's code; reset 32 |
 | f[31:0] | out | clk_fb | fine thermometer; reset 16 units on |
 | acq, trk | out | clk_fb | proportional cell: gear 0 and 1 → 1 1 (400 kHz), gear 2 → 0 1 (100 kHz), park → 0 0 |
-| rph | out | clk_ref, pclk | re-phase to the chain: rephase's RPH AND NOT rph_timeout's kill; high in reset (the chain stands still while `en` is low) |
+| rph | out | clk_ref, pclk | re-phase to the chain: rephase's RPH AND NOT rph_timeout's kill; high in reset (it holds the chain only while ck2g runs: with `en` low the DCO is off and the chain is not held) |
 | spine_en | out | clk_fb | lock OR SPINE_FORCE (R12) |
 | lock | out | clk_fb | lock flag |
 | clk_valid | out | clk_fb | clock-valid flag (R12): lock, the monitor's count whole since gear 1 began and in its window |
@@ -131,9 +131,10 @@ Resets, each released through its own `sync2`:
   re-acquires the same way.
 - **Clock-valid and spine gate (R12).** spine_en = lock | SPINE_FORCE;
   clk_valid is a register of lock & count whole & count in its window.
-- **rephase.** In reset RPH is high, so the divider chain and clk_fb stand still
-  while `en` is low; after the release RPH drops on a reference edge
-  RPH_HOLD_RST cycles later (the power-on re-phase; the package's default,
+- **rephase.** In reset RPH is high; the chain's hold needs ck2g running, so with
+  `en` low (the DCO off) the chain is not held and clk_fb does not stop. After the
+  release RPH drops on a reference edge RPH_HOLD_RST cycles later (the power-on
+  re-phase; the package's default,
   since the RPH_HOLD register lives in clk_fb, which does not run yet). Later
   re-phases hold RPH_HOLD cycles: a clk_fb register read quasi-statically in
   clk_ref (it changes only while clk_fb runs, never during a hold).

@@ -25,7 +25,7 @@ In the loop deck: `XREFBUF vdda 0 ref refb refbuf`, with the detector's REF pin 
 |---|---|---|---|
 | VDD | in | supply | 1.2 V (1.14 to 1.26 V); no static current |
 | VSS | in | ground | |
-| REFIN | in | reference, 125 MHz | the reference pad's output, full swing, 30 ps edges (the loop deck's); ~3.7 um of gate (MI1, MI2, MX1, MX2) |
+| REFIN | in | reference, 125 MHz | the reference pad's output, rising 0 to VDD in 30 ps (a linear ramp) at every corner, from 50 Ohm or less; ~3.7 um of gate (MI1, MI2, MX1, MX2) |
 | REF | out | reference, 125 MHz | to the detector's REF pin (~7.7 fF at typ, c_ref_pin_ff); carries its own copy of clk_fb's 30 fF wire and of the logic's 3 fF buffer input |
 
 ## Sizing in a few lines
@@ -57,8 +57,10 @@ In the loop deck: `XREFBUF vdda 0 ref refb refbuf`, with the detector's REF pin 
   fight while REFIN rises; CKR then rises in ~0.1 ns, which only delays REF's falling
   edge, unused by the detector.
 - **REFIN's edge matters.** With the former inverter a 60 ps REFIN edge delayed REF by
-  7.9 ps more at typ (nominal; not rerun with the stack). The pad's output must keep
-  the 30 ps edge, or the stack is re-balanced.
+  7.9 ps more at typ (nominal; not rerun with the stack). A slower edge than the 30 ps
+  ramp needs the stack re-balanced: a standard-cell buffer such as sg13g2_buf_4 on
+  REFIN, whose edge slows at slow, fails the static phase error row at typ and slow
+  (the run of issue 29, with mismatch).
 - **Power.** 0.018 mW at typ (refbuf_power_mw, nominal; 0.017 with the former
   inverter), inside the detector's 0.3 mW budget.
 
@@ -102,8 +104,9 @@ The transistor loop (`benches/loop.sp` holds refbuf) with this refbuf was run at
 only (`signoff sim signoff/shrewdclock.toml loop --corner slow`, 2026-12-23): locked,
 `src_skew_locked_ps` +0.63 ps against the bbpd bench's nominal `offset_ps` +1.612
 (docs/blocks/bbpd.md). Not run: the loop at typ and fast with this refbuf, a REFIN
-from a real pad cell, a REFIN edge other than 30 ps with the stack, the detector's
-noise share (`benches/noise_sources.py --only pd`) with the stack, extracted layout.
+from a real pad cell, REFIN edges other than the 30 ps ramp and sg13g2_buf_4's, the
+detector's noise share (`benches/noise_sources.py --only pd`) with the stack, extracted
+layout.
 
 ## Design notes
 

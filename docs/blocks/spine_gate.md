@@ -1,8 +1,9 @@
-# spine_gate: glitch-free clock gate and spine driver
+# spine_gate: clock gate and spine driver
 
 **Purpose.** Opens the fabric spine only at lock (design review R12): a latch,
-transparent while CK is low, captures EN; Q = CK AND EN_latched, so Q starts and
-stops only with whole high phases whatever EN does. Its output inverter drives the
+transparent while CK is low, captures EN; Q = CK AND EN_latched. EN must settle
+before CK rises. An EN edge just before CK's rise cuts a short pulse on the spine, and
+lock, loss of lock and SPINE_FORCE are not timed to CK. Its output inverter drives the
 500 fF spine, so this block is the spine driver (project notes, issue 4).
 
 ## Signal interface
@@ -20,6 +21,8 @@ stops only with whole high phases whatever EN does. Its output inverter drives t
 - Latch: local CK inverter, transmission gate (on while CK low), forward inverter
   and a clocked feedback inverter (on while CK high), so the latched enable stays
   static with CK stopped. Minimum sizes: EN settles within the 250 ps low phase.
+  The latched enable ENL is the latch node through two inverters, so an EN edge that
+  passes the latch just before CK rises reaches the NAND after CK is high.
 - NAND(CK, ENL) with CK on the device next to the output; 12u NMOS in series,
   14u PMOS; then the driver 27u / 48u (fan-out ~4 into 500 fF).
 - Duty: the NAND's PMOS and the driver's NMOS set the rise/fall balance. (8u, 16u)
@@ -54,8 +57,11 @@ Bench `fabric` (docs/blocks/fabric.md), EN = 1, slow, 30 mismatch samples, run o
 sigma in a diagnostic run with c2c_sb driving it,
 docs/notes/fabric-c2c-replica-mismatch.md); rise 85.2 ps and fall 70.3 ps (20-80 %),
 power 1.830 mW.
-Not run: EN toggling (glitch-freedom is by construction, not yet shown by a bench),
-the extracted spine.
+EN toggling, the run of issue 29 (typ, slow, fast; EN from a kit sg13g2_buf_1 toggled
+at 12 phases of CK, CK from the spine copy of c2c driven by a 2 GHz CML pair through
+1 kOhm, Q into 500 fF): fails at every corner, with a high pulse on the spine far
+shorter than half a period.
+Not run: the extracted spine.
 
 ## Design notes
 

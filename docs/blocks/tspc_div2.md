@@ -56,8 +56,8 @@ more (the detector's clock input and the logic's clock buffer).
   - stage 4 (CK resting high): Y would float; HG pulls it low, and Q = 1 is driven.
 
   In each, the other nodes are driven by the stage itself at its clock's resting level,
-  or refreshed every ck2g cycle (stage 1), so a long hold (reset, a lost reference)
-  leaks nothing away, and the release moves no node.
+  or refreshed every ck2g cycle (stage 1), so a long hold with ck2g running (a lost
+  reference) leaks nothing away, and the release moves no node.
 - **Why that state (R2).** Released, stage 1 starts on the first rising ck2g edge after
   the synchronised release (edge 1). Stage 2 then falls on edges 3, 7, 11, 15 and stage 4
   falls after edge 5 and rises after edge 13. The retiming latch opens on stage 2's
@@ -66,8 +66,11 @@ more (the detector's clock input and the logic's clock buffer).
   following reference edge.
 - **Synchroniser.** RPH is sampled on ck2g's falling edge (`retime_sync`). The hold
   reaches stage 1 in the low phase, and the chain starts on the next rising edge. While
-  held, stage 2's Q = 0 keeps the retiming latch open and stage 4's Q = 1 keeps clk_fb
-  high. Its first rising edge after the release is therefore always the designed one.
+  held with ck2g running, stage 2's Q = 0 keeps the retiming latch open and stage 4's
+  Q = 1 keeps clk_fb high. Its first rising edge after the release is therefore always
+  the designed one. With en low (no ck2g: the DCO is off and c2c rests at its
+  threshold) the hold does not reach the chain, and the stages, clocked at mid-rail,
+  run by themselves.
 
 Device count: 10 + 10 + 10 + 10 for the four stages, 9 for the synchroniser and 6 for
 the retiming latch: 55 MOS in divchain (was 101), plus one capacitor and three 0 V

@@ -10,8 +10,8 @@ the logic's outputs are undefined at DC (d_cosim holds X until its first event, 
 dac_bridge turned X into vdd/2 on every control line).
 
 **Fix.** Two changes, each a design choice rather than a simulator trick: the logic's
-re-phase block now resets with RPH high (rtl/rephase.sv: the chain stands still in its
-held state while `en` is low, and the first release after reset is a re-phase on a
+re-phase block now resets with RPH high (rtl/rephase.sv: with ck2g running the chain
+sits in its held state from reset, and the first release after reset is a re-phase on a
 reference edge); and the deck starts the transient from node voltages (`uic` with
 `.ic`: an unbalanced tank, an unbalanced divider, the bias near its point) instead of
 an operating point. The bridges turn X into 0. With these the first 30 ns ran in 23 s.
