@@ -53,24 +53,6 @@ def controls(code):
     return "\n".join(lines) + "\n"
 
 
-def full_swing_rises(t, v, vdd, t0, t1):
-    """Rising crossings of VDD/2 in [t0, t1) that follow a low below 10 % of VDD and reach
-    90 % of VDD before the next falling crossing of VDD/2."""
-    up = measure.crossings(t, v, vdd / 2, rising=True)
-    down = measure.crossings(t, v, vdd / 2, rising=False)
-    edges = []
-    for a in up[(up >= t0) & (up < t1)]:
-        before = down[down < a]
-        after = down[down > a]
-        lo_from = before[-1] if len(before) else t[0]
-        hi_to = after[0] if len(after) else t[-1]
-        low = v[(t >= lo_from) & (t <= a)].min()
-        high = v[(t >= a) & (t <= hi_to)].max()
-        if low < 0.1 * vdd and high > 0.9 * vdd:
-            edges.append(a)
-    return np.array(edges)
-
-
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "build/runs/clock_path"))
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
@@ -113,7 +95,7 @@ def main():
 
     sp = w["v(spine)"]
     sel = (t >= t0) & (t <= t1)
-    edges = full_swing_rises(t, sp, vdd, t0, t1)
+    edges = measure.full_swing_rises(t, sp, vdd / 2, 0.1 * vdd, 0.9 * vdd, t0, t1)
     print(f"spine_edges = {len(edges)}")
     print(f"spine_low_v = {sp[sel].min():.4f}")
     print(f"spine_high_v = {sp[sel].max():.4f}")

@@ -46,9 +46,9 @@ fabric -- the fabric clock's duty at the spine: div2_ms, both c2c, spine_gate in
 *             value works)
 * cspine_ff   the 500 fF fabric spine (specification)
 * cck2g_ff    ck2g's load: the TSPC chain's input and its wire
-* n_settle    output periods before the measures: c2c's input coupling (31 kOhm x
-*             ~75 fF, ~2.5 ns at slow) recentres from the start's 0.3 V kick by
-*             ~16 time constants
+* n_settle    output periods before the measures: c2c's AC couplings (52 kOhm x ~75 fF
+*             at its input, divided by the inverter's gain) recentre from the start's
+*             0.3 V kick; duty_half1_pct and duty_half2_pct check it
 * n_meas      output periods measured (two halves of n_meas/2 for the settling check)
 * steps       time steps per input period (50: the project's frequency rule)
 .param fin_hz=4.0e9 ampl_v=0.467 vcm_src_v=0.537

@@ -51,6 +51,26 @@ def duty_cycle(t, v, level):
     return high / (up[-1] - up[0])
 
 
+def full_swing_rises(t, v, level, low, high, t0=None, t1=None):
+    """Rising crossings of `level` in [t0, t1) that belong to a full-swing pulse: since the
+    previous falling crossing (or the record's start) v went below `low`, and before the
+    next falling crossing (or the record's end) it reaches above `high`."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    t0 = t[0] if t0 is None else t0
+    t1 = t[-1] + 1.0 if t1 is None else t1
+    up = crossings(t, v, level, rising=True)
+    down = crossings(t, v, level, rising=False)
+    edges = []
+    for a in up[(up >= t0) & (up < t1)]:
+        before, after = down[down < a], down[down > a]
+        lo_from = before[-1] if len(before) else t[0]
+        hi_to = after[0] if len(after) else t[-1]
+        if v[(t >= lo_from) & (t <= a)].min() < low and v[(t >= a) & (t <= hi_to)].max() > high:
+            edges.append(a)
+    return np.array(edges)
+
+
 def phase_error(t_ref_edges, t_fb_edges):
     """Phase error of each reference edge, e_k = t_fb - t_ref for the feedback edge
     nearest to it (positive: feedback late, i.e. the reference came first).

@@ -1,7 +1,8 @@
 // rephase: the re-phase pulse RPH of the TSPC divider chain, in the reference domain.
 // On seq's rph_req (through sync2) RPH rises on a reference edge, holds the chain, and
 // clk_fb with it, for RPH_HOLD reference cycles, and drops on a reference edge with
-// rph_done, which stays high until the request falls. Reset holds the chain; the
+// rph_done, which stays high until the request falls. Reset raises RPH (it holds the
+// chain only while ck2g runs: with en low the DCO is off and the chain is not held); the
 // power-on hold uses the default, as cfg_rph_hold is a clk_fb register not yet running.
 // Clock: clk_ref. Reset: rst_ref_n (RPH high, holding).
 

@@ -113,3 +113,34 @@ def test_raw_file_round_trip(tmp_path):
     t, v = w["time"], w["v(out)"]
     k = np.searchsorted(t, 1e-9)
     assert v[k] == pytest.approx(1 - np.exp(-t[k] / 1e-9), abs=0.01)
+
+
+def test_full_swing_rises_counts_every_edge_of_a_rail_to_rail_clock():
+    """200 periods of a 2 GHz clock from 0 to 1.14 V: each rise is full swing."""
+    f, vdd = 2.0e9, 1.14
+    t = np.arange(200 * 200 + 1) / (200 * f)
+    v = np.where((t * f) % 1.0 < 0.5, vdd, 0.0)
+    edges = measure.full_swing_rises(t, v, vdd / 2, 0.1 * vdd, 0.9 * vdd)
+    assert len(edges) == 200   # one rise at the end of each period, the record's last sample too
+    win = measure.full_swing_rises(t, v, vdd / 2, 0.1 * vdd, 0.9 * vdd, t0=10.1e-9, t1=60.1e-9)
+    assert len(win) == 100
+
+
+def test_full_swing_rises_finds_none_on_a_clock_stuck_near_the_rail():
+    """A spine that only wobbles between 1.03 and 1.17 V never crosses mid-rail."""
+    f, vdd = 2.0e9, 1.14
+    t = np.arange(100 * 100 + 1) / (100 * f)
+    v = 1.10 + 0.07 * np.sin(2 * np.pi * f * t)
+    assert len(measure.full_swing_rises(t, v, vdd / 2, 0.1 * vdd, 0.9 * vdd)) == 0
+
+
+def test_full_swing_rises_drops_runt_pulses():
+    """Every other high pulse reaches only 0.8 V (above mid-rail, below 90 % of 1.14 V):
+    half the rises count."""
+    f, vdd = 2.0e9, 1.14
+    t = np.arange(100 * 200 + 1) / (200 * f)
+    k = np.floor(t * f).astype(int)
+    high = np.where(k % 2 == 0, vdd, 0.8)
+    v = np.where((t * f) % 1.0 < 0.5, high, 0.0)
+    edges = measure.full_swing_rises(t, v, vdd / 2, 0.1 * vdd, 0.9 * vdd, t0=1e-9, t1=41e-9)
+    assert len(edges) == 40

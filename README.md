@@ -168,7 +168,9 @@ One bench at one corner: `make dco CORNER=slow`, `make dco_pn CORNER=slow`, `mak
 `make bbpd`, `make divider`, `make model`, `make fabric CORNER=slow`, `make flow` (the logic's
 OpenROAD flow, timing and DRC; about 50 minutes); the DCO's layout, DRC- and LVS-checked and
 extracted: `make layout` (build/layout/dco.gds, build/extracted/dco_merged.spice), then
-`signoff run signoff/dco.toml`; the logic's regression alone: `make cocotb` (or `make rtl` through
+`signoff run signoff/dco.toml`; the crossings of the specification's ranges, outside CI:
+`make crossings` (signoff/crossings.toml: the clock path from the extracted DCO at ss,
+-40 C, 1.14 V, bench `clock_path`, about 6 minutes); the logic's regression alone: `make cocotb` (or `make rtl` through
 signoff), its synthesis check `make synth`; the gear schedule on the model's grid of
 starts: `make design`; the register reset values from model/registers.toml: `make regs`.
 By hand, without signoff: `python3 benches/loop.py --corner typ` (add
@@ -177,9 +179,9 @@ By hand, without signoff: `python3 benches/loop.py --corner typ` (add
 ## Tools the project needs
 
 - `signoff` (its sign-off command; `signoff help`): judges the specification's rows in
-  `signoff/shrewdclock.toml`, which includes the locked limits file, and the drawn DCO
+  `signoff/shrewdclock.toml`, which includes the locked limits file, the drawn DCO
   alone in `signoff/dco.toml` (DRC in the kit's KLayout deck, LVS with netgen, its
-  extraction). Only **SIGNOFF PASS**, its last line, means signed off.
+  extraction), and the project's own rows at the crossings in `signoff/crossings.toml`. Only **SIGNOFF PASS**, its last line, means signed off.
 - Magic 8.3 with the kit's device generators, netgen and KLayout (the DCO's layout,
   `make layout`; `$PYTHON_EXE`'s klayout module for the GDS and the plot).
 - ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (the logic runs inside the

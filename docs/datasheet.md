@@ -251,8 +251,9 @@ slow / fast, met) and the flow's global-route repair bounded to the worst endpoi
   pair before the lock (375 reference cycles).
 - stretch rows: `relock` 3.408 us at fast, 1.928 at slow, 1.864 at typ (a relock across
   an unlearned pair makes the learning hops again, docs/notes/relock-learning-hops.md);
-  `fabric_duty` misses at slow with mismatch, on the schematic (bench fabric;
-  docs/notes/fabric-c2c-replica-mismatch.md).
+  `fabric_duty` is judged on the schematic path (div2_ms, c2c, spine_gate are not
+  drawn), where it is met: 49.93 % +- 3 x 0.52 % at slow (bench fabric, commit 05841d6,
+  docs/blocks/fabric.md); the specification asks it extracted.
 - R3: one acquisition start at typ with the coarse step 30 % below the corner's breaks
   (model; the four slow starts listed before pass with HOP_STEP 11.25 units).
 - Third review: T1 to T8 are fixed (docs/review.md). Fourth review: U2 and U5 are fixed;

@@ -20,11 +20,11 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | R9 logic races the detector for UPD | UPD captured in one flop on the falling edge; integral latency exactly one cycle | cocotb `test_integral_latency` (60 random UPD changes around the falling edge); own row `detector_resolution` (`bbpd.t_resolve_ps` at most 500 ps) | shown: the cocotb case passes (`make cocotb`); resolution 142.7 ps typ, 220.5 ps slow (bbpd bench runs, docs/blocks/bbpd.md); the flow's SDC (flow/clkgen.sdc) gives UPD 0.5 ns after clk_fb's rise, captured on its fall, and that half-cycle path misses setup at slow (-6.339 ns in the clean-clone CI run of db7c617, 2026-12-23; `shrewdclock:spec:logic_setup_slack`, docs/notes/flow-setup-slow-upd.md; U3) |
 | R10 retiming window with a 2 GHz clock | retime on a clock whose period covers the spread, 25 to 75 % | own row `retime_margin` (`divider.retime_margin_pct`, every corner) | shown on the schematic: 30.0 % at slow, 4.9 GHz (same run as R2); the retiming latch closes on stage 2's falling edge (docs/blocks/retime.md) |
 | R11 model and transistors not compared like for like | model noise-free from the same preload, 15 ps step in tracking, run threshold 64 above the step's run | `loop` bench: the fitted model from the same preload, residue and gear schedule (`step_error_pct`), `step_run` | shown at typ and fast, open at slow: the fitted model noise-free from the same preload and the residue against the loop's balance, the 15 ps step 8 cycles after each one's own lock, 64 cycles compared: `step_error_pct` 9.8 typ, 34.2 slow, 5.4 fast with the extracted DCO (clean-clone CI run of commit 0b2dfd9, 2026-12-21; 6.6, 3.5, 14.2 on the schematic in the run of 106bb35). At slow the two responses have the same shape, the model 8 cycles ahead, and the model alone with its step moved over 62 cycles gives 4.0 to 44.2 % against the same run: the comparison does not yet put the model in the run's locked state (docs/notes/loop-step-error-extracted-slow.md; `model_agreement` in signoff/pending); docs/notes/loop-model-start-offset.md, loop-slow-step-gear.md, loop-bench-time.md |
-| R12 spine carries trial frequencies | glitch-free gate opened at lock, override, clock-valid flag | cocotb of the gate enable through cold start, loss of lock, relock; fabric bench through the gate | cocotb half shown: `test_clkgen.test_spine_and_clock_valid` (spine gate and clock-valid follow the lock through cold start with the band search, loss of lock by a 1 % step and relock; bench `rtl`); fabric bench through the gate: built, its row unmet: bench `fabric` (div2_ms, both c2c copies, spine_gate enabled into 500 fF, 30 mismatch samples at slow) gives 50.91 % +- 3 x 7.05 % (signoff sim of 9344010, 2026-12-21; `fabric_row` in signoff/pending, docs/notes/fabric-c2c-replica-mismatch.md) |
+| R12 spine carries trial frequencies | glitch-free gate opened at lock, override, clock-valid flag | cocotb of the gate enable through cold start, loss of lock, relock; fabric bench through the gate | cocotb half shown: `test_clkgen.test_spine_and_clock_valid` (spine gate and clock-valid follow the lock through cold start with the band search, loss of lock by a 1 % step and relock; bench `rtl`); fabric bench through the gate: built and met on the schematic: bench `fabric` (div2_ms, both c2c copies, spine_gate enabled into 500 fF, 30 mismatch samples at slow) gives 49.93 % +- 3 x 0.52 % with c2c's gain pairs (signoff sim of 05841d6, 2026-12-24; the specification asks it extracted: `fabric_row` in signoff/pending; docs/blocks/fabric.md) |
 | case 1 lost reference stops clk_fb through re-phase | re-phase only after fresh ref/4 edges; release RPH by a timeout on ck2g | cocotb with the reference stopped during re-phase | shown: cocotb `test_rph_timeout` and `test_loop.test_lost_reference_during_rephase_is_flagged` (RPH released by its time-out on ck2g, flagged 1.84 us after the last edge; bench `rtl`) |
 | case 2 coarse hop after lock breaks 6 ps | step per code pair, forced hops in dj_pp at every corner | model `dj_pp` with forced hops | built, row unmet: bench `model` forces hops up and down across the lock code's neighbouring pairs and the pairs two codes away at every corner, each with its measured kick; with the pairs learned before the lock (T2) and the third coarse bank drawn (T1), `dj_pp` is 6.358 ps at typ, 7.463 at slow and 8.508 at fast (clean-clone CI run of 980171f, 2026-12-23; slow and fast the same in the run of 0ecd37b, whose typ run ended at the bench's limit): the learned pairs' hops give 3.9 to 4.0 ps, the pair two codes away, unlearned, 7.3 to 7.5 ps; 71.06 / 9.50 / 10.47 ps with the code-line-biased bank (run of 2711231); three attempts (`shrewdclock:spec:dj_pp` in signoff/pending) |
 | case 3 relock enters gear 1 with up to 1 ns | gear 0 after every re-phase; relock worst over residues to 1 ns | tests/test_model_relock.py (model: from residues of 0.5 to 1 ns, gear 1 alone still leaves 340 to 530 ps after 500 cycles; gear 0 first brings the error inside +-20 ps); `seq` runs gear 0 after each re-phase (cocotb `test_lock_and_loss`), the `loop` bench too | shown on the model and the logic: gear 0 after every re-phase; bench `model`'s cocotb relock after a 2 us dropout, worst over residues to +-1 ns: 1.976 us typ, 1.912 fast, 2.040 slow with the extracted DCO (clean-clone CI run of 0b2dfd9; 1.904, 1.776, 2.032 on the schematic), over the stretch row's 2 us (`relock_row` in signoff/pending) |
-| case 4 duty bench leaves out the spine gate | fabric bench through spine_gate into 500 fF; gate sized as the spine driver | fabric bench at slow with mismatch | built, row unmet: bench `fabric` runs through spine_gate into 500 fF with mismatch at slow: 50.91 % +- 3 x 7.05 %, the spread from c2c's spine copy (sigma 5.44 % at its output), the gate stretching it 1.29 times; a self-biased spine copy (analog/c2c_sb.sp) gives 50.15 % +- 3 x 0.52 % in that bench alone, not adopted (docs/notes/fabric-c2c-replica-mismatch.md; `fabric_row` in signoff/pending) |
+| case 4 duty bench leaves out the spine gate | fabric bench through spine_gate into 500 fF; gate sized as the spine driver | fabric bench at slow with mismatch | fixed on the schematic: bench `fabric` runs through spine_gate into 500 fF with mismatch at slow: 49.93 % +- 3 x 0.52 % with c2c's self-biased gain pairs (signoff sim of 05841d6, 2026-12-24; the replica-biased c2c gave 50.91 % +- 3 x 7.05 %, docs/notes/fabric-c2c-replica-mismatch.md); the extracted path is not drawn (`fabric_row` in signoff/pending) |
 | L1 loop bench can't show a lock | the step follows the lock by construction; run length from the step | the wrapper's harness (tb/loop_cosim.v: step 8 reference cycles after the lock, `done` 66 after the step (72 before 2026-12-21), ngspice `stop when`); cap from the registers and the model's latest lock (benches/loop.py); cocotb `test_bench_schedule.test_step_follows_lock` (the logic in the bench's wrapper closed around the model: lock before the step, held through it) | shown on the schematic: the typical transistor loop locked at cycle 142, the step came at 151 by the harness, the run ended 66 cycles later, `locked` = 1 (clean-clone CI run of commit 6c18b72, 2026-12-21; slow locked at 145, fast at 158, each held through its step); cocotb `test_bench_schedule` passes |
 | L2 lock hangs on an exact preload | gear 0 with its integral; the DCO with its real loads in probe and loop; schedule designed on a grid of starts | analog/dco_loaded.sp in both decks; `python3 model/design.py` and pytest `tests/test_model_grid.py` (85 starts a corner, -32 to +32 MHz, -1 to +1 ns, each corner's steps, noise-free and 1.5 ps jitter: every start locks, no slip, within 600 cycles) | shown: every start of the model's grid locks (`tests/test_model_grid.py`; with the extracted DCO's steps one typ start spans 6.14 ps after its lock, over the grid's own 5 ps bound, `grid_typ_pp`), and the transistor loop with the extracted DCO from its own probe's preload (12.34 units) locked at cycle 174 (clean-clone CI run of commit 0b2dfd9, 2026-12-21; on the schematic 13.38 units and cycle 142, run of 6c18b72) |
 | L3 two register sets, unstable under noise | one source of register defaults chosen on the model; KI2 < KI1; shift on alternation with the mean carried across | model/registers.toml (generated rtl/reg_defaults_pkg.sv; read by the model, the loop bench, cocotb); gear_window, seq levels, loop_filter mean (docs/notes/loop-gear-shift.md); cocotb `test_lock_and_loss` (gear lengths equal the model's) | shown on the model and the logic: one source of defaults (model/registers.toml, generated rtl/reg_defaults_pkg.sv), KI2 6 < KI1 64; the grid noise-free and with 1.5 ps jitter locks every start, longest run after lock inside RUN_MAX (`tests/test_model_grid.py`); cocotb `test_bench_schedule` (lock at edge 181, model 189) |
@@ -47,3 +47,4 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | U5 the model bench's typ run outlasts its limit | find the node that trips the direct solve; one operating point per bias point; the bench's typ time in the clean-clone run with its margin | bench `model` at typ in the clean-clone CI run; the count of .noise operating points with gmin stepping in its log | fixed (issue 19): the bias stand-in's VBN and VBP (a current into a lone diode each, started at 0 V) tripped every direct solve into gmin stepping; benches/pn.py starts them from the bias cycle (`.nodeset`), waits 600 cycles, runs on three processes beside the bench's other decks: 640 operating points with no gmin stepping; bench `model` at typ took 25.4 minutes against its 45 (margin 19.6) in the clean-clone CI run of 980171f (2026-12-23, 87 minutes in all, SIGNOFF OPEN), and printed every typ figure (docs/notes/model-typ-pn-timeout.md); ngspice's .noise still solves each analysis's operating point itself, in a few iterations |
 | U6 three of the four planted faults are missing | a fault in a circuit caught by a short bench's row, one that moves a row of the model, one in the DCO's layout caught by signoff/dco.toml | [[fault]] entries caught in the clean-clone run | open: not built; the one fault built (`monitor_freq_flag_stuck`, the logic) was caught in the clean-clone CI runs of 980171f and db7c617 (issue 21 part B; `fault_circuit_bench`, `fault_circuit_model`, `fault_layout` in signoff/pending) |
 | issue 29 three false claims: en low, the spine gate, REFIN's edge | documents say what holds | issue 29's runs | corrected: en low leaves the divider running; EN must settle before CK rises; REFIN a 30 ps ramp from 50 Ohm |
+| issue 28 no spine clock at ss, -40 C, 1.14 V | the fabric clocked at every crossing | bench `clock_path` (signoff/crossings.toml, `make crossings`) | fixed: c2c's self-biased gain pairs; 100 full-swing spine edges at 50.007 %, clk_fb at 1/32 (commit 05841d6; docs/notes/c2c-cold-gain.md) |

@@ -27,13 +27,14 @@ figure holds only the blocks' own errors. The DCO-to-divider wire (20 fF a side)
 on an ideal source and is left out.
 
 **Counts.** One transient of 2 x (80 + 20) + 4 input periods, 50 time steps an input
-period (trap). The first 80 output periods settle the AC couplings (c2c's input, 31 kOhm
-x ~75 fF, recentres from the start's 0.3 V kick by ~16 time constants); the duty is the
+period (trap). The first 80 output periods settle the AC couplings (c2c's input, 52 kOhm
+x ~75 fF divided by the inverter's gain, recentres from the start's 0.3 V kick); the duty is the
 sum of 20 high times at VDD/2 over the 20 periods (rise 1 to rise 21), and the same over
-each half of the window (`duty_half1_pct`, `duty_half2_pct`: they agree to 0.015 % at
+each half of the window (`duty_half1_pct`, `duty_half2_pct`: they agree to 0.001 % at
 slow). The start: div2_ms's outputs held 0.3 V apart in the operating point and
 released at t = 0 (docs/notes/clkpath-div-symmetric-start.md). 200 steps an input
-period moved the nominal slow duty by 0.014 % (51.103 against 51.089 %).
+period moved the nominal slow duty by 0.014 % (51.103 against 51.089 %, with the former
+replica-biased c2c).
 
 **Figures.** `duty_pct` (the row), each stage's duty (`duty_div_pct` at OUTP - OUTN = 0,
 `duty_c2c_pct` at spine_gate's CK, `duty_ck2g_pct`), the spine's 20-80 % rise and fall
@@ -45,40 +46,41 @@ edges, load and supply current (`tests/test_fabric_measures.py`).
 ## Results
 
 Schematic cells, slow corner, 30 mismatch samples, `signoff sim signoff/shrewdclock.toml
-fabric --corner slow --samples 30 -j 2`, runs of 2026-12-21 at commits 71a794a and
-9344010 (every figure the same to the digits printed; the duty figures also at bf48166);
-wall time 2 min 5 s at 9344010 and 2 min 14 s at 71a794a on 2 cores, the machine loaded
-(load average ~7.5 of 8). The row's figures as signoff's spec/table.md gives them: mean
-+- 3 sigma 29.752 to 72.077 %, "missed on the schematic (stretch)".
+fabric --corner slow -j 2`, commit 05841d6 (c2c's gain pairs, docs/blocks/c2c.md), run
+of 2026-12-24, 2 min 39 s on 2 cores beside the transistor loop's runs; every figure the
+same to the digits printed in an earlier run of the same commit on 8 cores. The row's
+figures as signoff's spec/table.md gives them: mean +- 3 sigma 48.374 to 51.479 %, "met
+on the schematic (stretch)".
 
 | figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit |
 |---|---|---|---|---|---|
-| duty_pct (spine) | 50.914 | 7.054 | 29.752 | **72.077** | 48 to 52 (stretch) |
-| duty_c2c_pct (spine copy's output) | 50.704 | 5.442 | 34.377 | 67.030 | |
-| duty_ck2g_pct | 51.255 | 4.566 | 37.558 | 64.951 | |
-| duty_div_pct | 49.993 | 0.429 | 48.705 | 51.280 | |
-| tr_spine_ps (20-80 %) | 85.20 | 1.64 | | | |
-| tf_spine_ps (80-20 %) | 70.29 | 1.32 | | | |
-| c_in_c2c_spine_ff | 17.81 | 0.10 | | | |
-| power_div_mw | 1.111 | 0.005 | | | |
-| power_c2c_spine_mw | 0.340 | 0.005 | | | |
-| power_c2c_ck2g_mw | 0.225 | 0.002 | | | |
-| power_gate_mw | 1.830 | 0.054 | | | |
+| duty_pct (spine) | 49.926 | 0.518 | **48.374** | 51.479 | 48 to 52 (stretch) |
+| duty_c2c_pct (spine copy's output) | 49.664 | 0.290 | 48.795 | 50.532 | |
+| duty_ck2g_pct | 50.133 | 0.290 | 49.262 | 51.003 | |
+| duty_div_pct | 49.944 | 0.477 | 48.514 | 51.374 | |
+| tr_spine_ps (20-80 %) | 85.45 | 1.33 | | | |
+| tf_spine_ps (80-20 %) | 70.63 | 0.54 | | | |
+| c_in_c2c_spine_ff | 13.63 | 0.21 | | | |
+| power_div_mw | 1.107 | 0.005 | | | |
+| power_c2c_spine_mw | 0.380 | 0.002 | | | |
+| power_c2c_ck2g_mw | 0.285 | 0.002 | | | |
+| power_gate_mw | 1.832 | 0.002 | | | |
 
-The row is missed: the spread comes from the spine copy of c2c (its replica-biased input
-amplifies the threshold mismatch; docs/notes/fabric-c2c-replica-mismatch.md), and the
-gate stretches it (spine against c2c output: correlation 0.996). Without mismatch
-(`python3 benches/spice.py benches/fabric.sp --corner C --cells div2_ms c2c spine_gate`,
-same day): 51.09 % slow, 51.44 typ, 51.00 fast (typ and fast with the slow DCO
-swing).
+The row is met on the schematic, 0.37 % inside its lower bound. What is left of the
+spread is mostly div2_ms's own (its output's sigma 0.48 %) and spine_gate's; c2c's
+output adds 0.29 %. Without mismatch (`signoff sim ... fabric --corner C --samples 0`,
+same commit): 49.98 % typ, 49.91 slow, 50.03 fast, 49.99 at ss, -40 C, 1.14 V (`--corner
+slow --at temp=-40`), all with the slow DCO swing.
 
-**Recorded attempt, not in the loop.** `analog/c2c_sb.sp` (every inverter of the INN
-half AC-coupled and self-biased, output NMOS trimmed) as the spine copy, in this bench
-alone (`python3 benches/fabric.py --corner slow --samples 30 --jobs 1 --spine-cell
-c2c_sb`, commit 71a794a, 4 min 20 s on one core): spine 50.153 % +- 3 x 0.518 % (48.60
-to 51.71 %), c2c_sb's output 50.01 % sigma 0.16; input capacitance 15.21 fF, power
-0.307 mW; at typ 49.76 % +- 3 x 0.38 %, at fast 49.83 % +- 3 x 0.30 % (same script,
-2 cores). The note has the four forms and what each fixed.
+Not run: the extracted path (nothing of it is drawn), the real DCO waveform (bench
+`clock_path` of signoff/crossings.toml drives the same path from the extracted DCO at
+ss, -40 C, 1.14 V, no mismatch: 50.007 %), the real bias_cgm, and a supply or
+temperature sweep with mismatch.
 
-Not run: the extracted path (nothing of it is drawn), the real DCO waveform, the real
-bias_cgm, a supply or temperature sweep, and the loop with c2c_sb.
+## Design notes
+
+- `docs/notes/fabric-c2c-replica-mismatch.md`: the replica-biased c2c turned threshold
+  mismatch into 7 % of spine duty (50.91 % +- 3 x 7.05 %, the row missed); the attempt
+  c2c_sb.
+- `docs/notes/c2c-cold-gain.md`: c2c's gain pairs, which carry that attempt's
+  self-biasing into the loop with rppd.

@@ -35,28 +35,29 @@ lock, loss of lock and SPINE_FORCE are not timed to CK. Its output inverter driv
 
 ## Bench and results
 
-Bench `benches/clkpath.sp`, EN = 1, runs of 2026-12-20 (build/runs/clkpath_typ,
-_slow, _fast), schematic, no mismatch, duty at VDD/2 on the spine node:
+Bench `benches/clkpath.sp`, EN = 1, runs of 2026-12-24 at commit 05841d6 (c2c's gain
+pairs; build/runs/clkpath_typ, _slow, _fast), schematic, no mismatch, duty at VDD/2 on
+the spine node:
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| f_out_ghz (4.0 GHz in) | 2.00000 | 2.00005 | 2.00000 | |
-| duty_pct (4.0 GHz in) | 49.65 | 48.95 | 49.90 | 50 +- 2 at slow |
-| duty_pct_3g3 | 50.06 | 49.32 | 49.82 | |
-| duty_pct_4g9 | 49.26 | **36.24** | 49.75 | |
-| f_out_ghz_4g9 | 2.45000 | 2.45187 | 2.44999 | |
-| power_gate_mw (4.0 GHz in) | 2.11 | 1.85 | 2.35 | |
-| power_gate_mw_3g3 / _4g9 | 1.74 / 2.57 | 1.55 / 2.01 | 1.94 / 2.89 | |
+| f_out_ghz (4.0 GHz in) | 2.00000 | 1.99999 | 2.00000 | |
+| duty_pct (4.0 GHz in) | 49.94 | 49.96 | 49.91 | 50 +- 2 at slow |
+| duty_pct_3g3 | 49.96 | 49.98 | 49.90 | |
+| duty_pct_4g9 | 49.93 | 49.91 | 49.86 | |
+| f_out_ghz_4g9 | 2.44999 | 2.44999 | 2.44999 | |
+| power_gate_mw (4.0 GHz in) | 2.10 | 1.83 | 2.35 | |
+| power_gate_mw_3g3 / _4g9 | 1.74 / 2.55 | 1.54 / 2.10 | 1.94 / 2.88 | |
 
-At slow with a 4.9 GHz input the spine path is marginal (duty 36 %, frequency
-0.08 % off over 20 periods): see `docs/notes/clkpath-spine-slow-4g9.md`. The duty
-limit applies at 2.0 GHz, where slow gives 48.95 %.
+With the former replica-biased c2c the path was marginal at slow and 4.9 GHz
+(docs/notes/clkpath-spine-slow-4g9.md).
 Bench `fabric` (docs/blocks/fabric.md), EN = 1, slow, 30 mismatch samples, run of
-2026-12-21 at commit 71a794a: spine duty 50.91 % +- 3 x 7.05 % (row fabric_duty, 48 to
-52 %: missed, from the spine copy of c2c; the gate's own mismatch alone gives 0.37 %
-sigma in a diagnostic run with c2c_sb driving it,
-docs/notes/fabric-c2c-replica-mismatch.md); rise 85.2 ps and fall 70.3 ps (20-80 %),
-power 1.830 mW.
+2026-12-24 at commit 05841d6: spine duty 49.93 % +- 3 x 0.52 % (row fabric_duty, 48 to
+52 %: met on the schematic; the gate's own mismatch alone gave 0.37 % sigma in a
+diagnostic run with c2c_sb driving it, docs/notes/fabric-c2c-replica-mismatch.md); rise
+85.4 ps and fall 70.6 ps (20-80 %), power 1.832 mW. Bench `clock_path`
+(signoff/crossings.toml) at ss, -40 C, 1.14 V, from the extracted DCO: 100 full-swing
+edges in 200 DCO periods, -0.024 to 1.166 V, 50.007 %.
 EN toggling, the run of issue 29 (typ, slow, fast; EN from a kit sg13g2_buf_1 toggled
 at 12 phases of CK, CK from the spine copy of c2c driven by a 2 GHz CML pair through
 1 kOhm, Q into 500 fF): fails at every corner, with a high pulse on the spine far
