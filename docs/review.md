@@ -46,5 +46,5 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | U4 the coarse bank's VB sits on the kick's balance only along the corner diagonal | VB that follows the balance over the whole range | each block's shortest bench at the crossings of the specification's ranges, bench dco's hops among them | open: not run; `hop_kick` met at the three corners only (0.78 / 0.63 / 0.62 ps at typ / slow / fast, clean-clone CI runs of 980171f and db7c617); the review's held-out run at ss, -40 C, 1.14 V gave -1.44 ps (issue 21 part A; `U4` in signoff/pending) |
 | U5 the model bench's typ run outlasts its limit | find the node that trips the direct solve; one operating point per bias point; the bench's typ time in the clean-clone run with its margin | bench `model` at typ in the clean-clone CI run; the count of .noise operating points with gmin stepping in its log | fixed (issue 19): the bias stand-in's VBN and VBP (a current into a lone diode each, started at 0 V) tripped every direct solve into gmin stepping; benches/pn.py starts them from the bias cycle (`.nodeset`), waits 600 cycles, runs on three processes beside the bench's other decks: 640 operating points with no gmin stepping; bench `model` at typ took 25.4 minutes against its 45 (margin 19.6) in the clean-clone CI run of 980171f (2026-12-23, 87 minutes in all, SIGNOFF OPEN), and printed every typ figure (docs/notes/model-typ-pn-timeout.md); ngspice's .noise still solves each analysis's operating point itself, in a few iterations |
 | U6 three of the four planted faults are missing | a fault in a circuit caught by a short bench's row, one that moves a row of the model, one in the DCO's layout caught by signoff/dco.toml | [[fault]] entries caught in the clean-clone run | open: not built; the one fault built (`monitor_freq_flag_stuck`, the logic) was caught in the clean-clone CI runs of 980171f and db7c617 (issue 21 part B; `fault_circuit_bench`, `fault_circuit_model`, `fault_layout` in signoff/pending) |
+| issue 28 no spine clock at ss, -40 C, 1.14 V | fabric clocked at every crossing | bench `clock_path` (signoff/crossings.toml) | fixed: c2c's self-biased gain pairs; 100 full-swing spine edges, 50.0 % duty (docs/notes/c2c-cold-gain.md) |
 | issue 29 three false claims: en low, the spine gate, REFIN's edge | documents say what holds | issue 29's runs | corrected: en low leaves the divider running; EN must settle before CK rises; REFIN a 30 ps ramp from 50 Ohm |
-| issue 28 no spine clock at ss, -40 C, 1.14 V | the fabric clocked at every crossing | bench `clock_path` (signoff/crossings.toml, `make crossings`) | fixed: c2c's self-biased gain pairs; 100 full-swing spine edges at 50.007 %, clk_fb at 1/32 (commit 05841d6; docs/notes/c2c-cold-gain.md) |

@@ -80,3 +80,8 @@ its duty.
 biases through rhigh, which is not among the specification's devices (sg13_lv MOS,
 cap_cmim, rppd); with rppd (~260 Ohm a square) its resistors would be ~800, 800 and
 170 squares long. The row stays on the pending list as `fabric_row`.
+
+**Outcome (issue 28).** c2c itself now biases each gain pair and its output stage from
+their own outputs, through rppd, with two half-size DC-coupled inverters added for gain
+at ss, -40 C, 1.14 V (docs/notes/c2c-cold-gain.md); c2c_sb is gone. Bench fabric at
+slow, 30 samples: 49.93 % +- 3 x 0.52 % (commit 05841d6).
