@@ -82,7 +82,8 @@ REGS = registers.defaults()
 # and ends the run AFTER_STEP cycles after the step (ngspice's "stop when"). The cap on
 # the run is computed from the registers: the start-up, the latest lock of the model over
 # the bench's own starts (this corner's measured steps, preload error +-PRELOAD_ERR_HZ,
-# re-phase residue +-RESIDUE_S), the margin and the cycles after the step.
+# re-phase residue +-RESIDUE_S), one lock window of slack, the margin and the cycles
+# after the step.
 STEP_MARGIN = 8            # reference cycles from the lock to the step (2 gave 26.1 % at slow from the
                            # model's own lock: docs/notes/loop-bench-time.md)
 PLACEMENTS = 32            # step placements of step_error_spread_pct: the model alone, from the
@@ -96,6 +97,11 @@ STARTUP_CYCLES = 27        # reset release to gear 0 (~23): reset synchronisers,
                            # load, SETTLE_CYCLES, re-phase (rtl/seq.sv, rtl/rephase.sv)
 PRELOAD_ERR_HZ = 1.0e6     # the probe's preload against the loop's DCO: same fragment, same step
 RESIDUE_S = 0.5e-9         # re-phase residue bound of the bench's starts (row rephase_residue: 0.28 ns worst)
+LOCK_SLACK = REGS["LOCK_WIN"]   # cycles of the cap beyond the model's latest lock: the transistor run may
+                           # lock one lock window later (typ, clean-clone CI run of 421a22b: 17 cycles
+                           # after the model's latest, the cap cut the step's response to 48 cycles:
+                           # docs/notes/loop-cap-lock-slack.md); the run still ends AFTER_STEP after
+                           # its step
 T_LEAD_S = 4e-9            # the probe's start: the tank's oscillation builds up before the first window
 
 
@@ -708,7 +714,7 @@ def main():
             if not REGS["CENTRE_MARGIN"] <= units <= 32 - REGS["CENTRE_MARGIN"]:
                 raise RuntimeError(f"DCO probe: integrator preload {units:.2f} units is off the centred fine range")
             latest_g2, latest_lock = latest_trigger(probe)
-            cap = a.cycles or STARTUP_CYCLES + latest_lock + STEP_MARGIN + AFTER_STEP + 4
+            cap = a.cycles or STARTUP_CYCLES + latest_lock + LOCK_SLACK + STEP_MARGIN + AFTER_STEP + 4
             print(f"# model's latest gear 2 entry {latest_g2}, lock {latest_lock} cycles after gear 0; "
                   f"the step follows the {'lock' if step_on_lock else 'gear 2 entry'}; cap {cap} cycles",
                   file=sys.stderr)
