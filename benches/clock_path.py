@@ -35,8 +35,7 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
-STEPS_PER_DCO_CYCLE = 50      # trap, the project's frequency rule: 5 ps at 4 GHz
-STEP_PS = 5
+STEP_PS = 5                   # trap, the project's frequency rule: 50 steps a 4 GHz DCO period
 N_WIN = 200                   # DCO periods measured: 100 spine periods, 6.25 of clk_fb
 T_SETTLE_NS = 180             # the coarse bank's VB within 1 mV at 150 ns (loop deck's start)
 FINE_UNITS = 16
