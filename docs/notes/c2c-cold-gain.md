@@ -54,5 +54,14 @@ slow / fast. benches/clkpath.sp (3.3, 4.0 and 4.9 GHz in) gives the spine 49.86 
 
 **Also changed with it.** benches/bbpd.sp's ck2g stand-in is c2c's last two inverters
 (1u/2u, then 2.1u/4u); benches/noise_sources.py traces the five inverters (the
-divider's timing noise at typ 232.10 fs, `--only div`). The transistor loop and the
-model bench run on the new c2c in the clean-clone CI run.
+divider's timing noise at typ 232.10 fs, `--only div`).
+
+**In the loop.** Clean-clone CI run of 8dda492 (2026-12-24, SIGNOFF OPEN): the
+transistor loop locked at every corner (`power_mw` 23.522 at typ, 0.12 mW of it the two
+c2c copies' more; `model_agreement` 3.5 / 3.6 / 6.4 %), bbpd's nominal offset within 0.09
+/ 0.44 / 0.33 ps of the loop's locked skew, `jitter_rms` 0.8986 ps (0.8965 before),
+`fabric_duty` met on the schematic. Two findings came with it: the run of 421a22b cut
+the typ loop's step response with its cap (docs/notes/loop-cap-lock-slack.md), and row
+`phase_hit_overshoot` misses at fast, 6.217 ps, because c2c's load moved the fitted DCO
+by a little and that row's worst case is not smooth in the DCO
+(docs/notes/phase-hit-overshoot-sensitivity.md).

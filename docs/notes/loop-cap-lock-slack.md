@@ -25,3 +25,8 @@ than the model's.
 cap. The run still ends at the harness's `done`, AFTER_STEP cycles after its step, so a
 run that locks on the model's schedule takes no longer; one that locks up to a window
 later keeps its 64 cycles of response. No row, limit or register changes.
+
+**Run.** Clean-clone CI run of 8dda492 (2026-12-24): caps 312 / 304 / 504 cycles at typ /
+slow / fast; the typ run locked at cycle 220 again, stepped at 229 and ended at its
+`done` at 295 cycles (`locked = 1`, `step_error_pct` 3.5, `power_mw` 23.522), in 66.3
+minutes against the bench's 110.
