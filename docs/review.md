@@ -43,7 +43,7 @@ or the issue that will show it. A finding marked open has a row in `signoff/pend
 | U1 a preloaded start hops first with the design step | the default step from the extracted DCO; no hop at a step the logic has not measured | bench `model`'s `dj_pp` forced hops also from the preloaded start (PRELOAD = 1, LEARN_SKIP = 1), every corner; cocotb cases of a preloaded start that hops and a relock with LEARN_SKIP set | in part (issue 20 part B), on main and in the clean-clone CI run of db7c617 (2026-12-23): PRE_CORR_DN / PRE_CORR_UP preload the lock code's two measured steps, LEARN_SKIP retired (a relock learns only the pairs the table lacks, none after a preload), gear 0's centring hops by the table's step for a pair it holds, HOP_STEP 11.25 units from the extracted DCO, CORNER_STEPS from its probes; `dj_pp`'s forced hops also from the preloaded start; cocotb `test_learn.test_preloaded_start_then_hops`, `test_relock_keeps_preloaded_steps` and the model's cases pass. Open: a pair two codes away still hops by an estimated step and settles from gear 0: `dj_pp` 8.293 / 9.221 / 8.766 ps at typ / slow / fast, relock 3.408 us at fast (docs/notes/u1-preloaded-first-hop.md; `U1` in signoff/pending) |
 | U2 the ride turns a small hit into a large swing | the ride's first level from the run's length | bench `model`'s `phase_hit_overshoot_ps` at every corner, own row `phase_hit_overshoot` (at most 6 ps) | open again: the clean-clone CI run of 421a22b gave 4.255 / 4.758 / 6.217 ps at typ / slow / fast (at most 6); the worst case moves 4.2 to 6.2 ps at fast and up to 25.3 ps at typ with the fitted DCO's centre 1 to 3 kHz off (docs/notes/phase-hit-overshoot-sensitivity.md; `shrewdclock:spec:phase_hit_overshoot` in signoff/pending); earlier: built (issue 20 part C): the ride starts at gear 0's last level and doubles its gain only while a long run goes on, RUN_RIDE 34 (rtl/seq.sv, rtl/lock_detect.sv, model/loop.py; cocotb `test_ride`, tests/test_model_phase_hit.py; docs/notes/phase-hit-ride-swing.md); the logic flow's global-route repair bounded to the worst endpoint so that it routes (flow/pre_grt.tcl; docs/notes/flow-grt-incremental-ride.md); own row `phase_hit_overshoot` 4.517 / 4.554 / 4.795 ps at typ / slow / fast and `phase_hit` held, in the clean-clone CI run of db7c617 (2026-12-23, SIGNOFF OPEN) |
 | U3 registering the integral path alone does not close setup | both outcomes of UPD from rising-edge registers, UPD only a select; the write-only registers clock-gated | bench `flow`'s `setup_slack_ns` at the kit's slow and fast Liberty; the power row | open (issue 20 part A): three attempts, none on main (docs/notes/flow-setup-rtl-restructure.md). Attempt 3 (commit 81314ed, in main's history by merge db7c617): attempt 2's two-outcome RTL and clock gating merged with main, the learn's sums from registers, dsm's thermometers from each sum's whole part, one register for KI + KP0 2^10, and the flow's core 845.8 x 846.7 um, on which detailed routing finishes clean; routed setup -0.406 / +2.033 ns at slow / fast, hold +0.311 / +0.102 ns, 24,931 cells, 11.06 mW of routed logic with its SPEF (bench flow and benches/logic_power.py by hand, 2026-12-23); 39 endpoints on the lanes' sums miss at slow; DRC and the full sign-off run not run; 7 pclk -> clk_fb crossings into the window's length (docs/notes/flow-crossing-window-length.md); main's RTL gives -6.339 ns at slow (clean-clone CI run of db7c617; `shrewdclock:spec:logic_setup_slack` in signoff/pending) |
-| U4 the coarse bank's VB sits on the kick's balance only along the corner diagonal | VB that follows the balance over the whole range | each block's shortest bench at the crossings of the specification's ranges, bench dco's hops among them | open: not run; `hop_kick` met at the three corners only (0.78 / 0.63 / 0.62 ps at typ / slow / fast, clean-clone CI runs of 980171f and db7c617); the review's held-out run at ss, -40 C, 1.14 V gave -1.44 ps (issue 21 part A; `U4` in signoff/pending) |
+| U4 the coarse bank's VB sits on the kick's balance only along the corner diagonal | VB that follows the balance over the whole range | each block's shortest bench at the crossings of the specification's ranges, bench dco's hops among them | open: of the crossings only ss, -40 C, 1.14 V is configured (signoff/crossings.toml, `make crossings`, outside CI), with one bench, `clock_path`, met since issue 28; the dco bench's hops not run there; `hop_kick` met at the three corners only (0.78 / 0.63 / 0.62 ps at typ / slow / fast, clean-clone CI runs of 980171f and db7c617); the review's held-out run at ss, -40 C, 1.14 V gave -1.44 ps (issue 21 part A; `U4` in signoff/pending) |
 | U5 the model bench's typ run outlasts its limit | find the node that trips the direct solve; one operating point per bias point; the bench's typ time in the clean-clone run with its margin | bench `model` at typ in the clean-clone CI run; the count of .noise operating points with gmin stepping in its log | fixed (issue 19): the bias stand-in's VBN and VBP (a current into a lone diode each, started at 0 V) tripped every direct solve into gmin stepping; benches/pn.py starts them from the bias cycle (`.nodeset`), waits 600 cycles, runs on three processes beside the bench's other decks: 640 operating points with no gmin stepping; bench `model` at typ took 25.4 minutes against its 45 (margin 19.6) in the clean-clone CI run of 980171f (2026-12-23, 87 minutes in all, SIGNOFF OPEN), and printed every typ figure (docs/notes/model-typ-pn-timeout.md); ngspice's .noise still solves each analysis's operating point itself, in a few iterations |
 | U6 three of the four planted faults are missing | a fault in a circuit caught by a short bench's row, one that moves a row of the model, one in the DCO's layout caught by signoff/dco.toml | [[fault]] entries caught in the clean-clone run | open: not built; the one fault built (`monitor_freq_flag_stuck`, the logic) was caught in the clean-clone CI runs of 980171f and db7c617 (issue 21 part B; `fault_circuit_bench`, `fault_circuit_model`, `fault_layout` in signoff/pending) |
 | issue 28 no spine clock at ss, -40 C, 1.14 V | fabric clocked at every crossing | bench `clock_path` (signoff/crossings.toml) | fixed: c2c's self-biased gain pairs; 100 full-swing spine edges, 50.0 % duty (docs/notes/c2c-cold-gain.md) |
