@@ -72,3 +72,7 @@ routing's timing repair on the worst endpoint alone, without the last gasp
 **On main again.** In the clean-clone CI run of db7c617 (2026-12-23, SIGNOFF OPEN) row
 `phase_hit_overshoot` gave 4.517 / 4.554 / 4.795 ps at typ / slow / fast (at most 6) and
 `phase_hit` held at every corner; the logic's flow routed (the note above).
+
+**Open again (issue 28).** In the clean-clone CI run of 8dda492 (2026-12-24) the row gave
+4.255 / 4.758 / 6.217 ps, after c2c's new load moved the fitted DCO slightly; the worst
+case is not smooth in the fitted DCO (docs/notes/phase-hit-overshoot-sensitivity.md).
